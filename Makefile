@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include rtl/Makefile.inc
+
+.PHONY: all setup rtl test signoff loop blocks clean
+
+all: setup rtl
+
+# tools and packages, once a machine
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@command -v ngspice >/dev/null && command -v iverilog >/dev/null || { apt-get update && apt-get install -y ngspice iverilog; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed on this machine"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+rtl: rtl-cosim
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rtl-test
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# single corners while designing, CORNER=tt|ss_hot|ff_cold
+CORNER ?= tt
+blocks: all
+	signoff sim signoff/lynlock.toml blocks --corner $(CORNER)
+
+loop: all
+	signoff sim signoff/lynlock.toml loop --corner $(CORNER)
+
+clean:
+	rm -rf build spec

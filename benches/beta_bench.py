@@ -1,0 +1,581 @@
+import argparse
+import hashlib
+import json
+import os
+import pathlib
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from lynlock import spice  # noqa: E402
+import ring_bench  # noqa: E402
+
+F_REF = 250e6
+TEST_TARGET = 0.3
+TEST_CODES = (0, 1, 3, 7)
+TEST_N = 16
+CHANNELS = (14, 18)
+MODEL_BANDS = (0, 4)
+FINE_MID = 64
+STEP = "2.5p"
+FREE_STOP = 4.5e-9
+FREE_FIT = 1.5e-9
+MODEL_START = 2.5e-9
+TUNE_TOLERANCE = 0.015
+FIRST_PULSE = 1.5e-9
+TAIL = 2.1e-9
+SETTLE = 1.0e-9
+GUARD = 0.1e-9
+STEP_SHARE = 1 / 24
+LOCK_PULSES = 1
+STEPS = (1, -1)
+
+# The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
+# the null, where the pull is steep. On the early side it is 1 to 2 ps a cycle at most, and
+# a ring that runs fast by a fraction of a ps a period would settle there and show no beta.
+DRIFT = 3e-12
+SOURCE_OHMS = 50
+REF_EDGE = 20e-12
+REF_WIRE = 17e-15
+
+# The runs start from initial conditions instead of an operating point, because gmin
+# stepping on these models prints singular-matrix warnings that fail the run. Breakpoints
+# of the reference and trim sources can land within a rounding error of a time point,
+# which stalls the step unless close breakpoints are merged. Trap also stalled on s1n at
+# ring edges (4 ps steps at typical, 2 and 2.5 ps at ff_cold). A tighter truncation and
+# relative tolerance and a 100 Mohm shunt on every node cure it, and save enough rejected
+# steps to halve the run time. The shunts slow the ring by 0.03%, which the free run
+# takes in. 4 ps steps moved the crossings by 20 ps over 16 ns, so the step stays at 2.5 ps.
+OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8\n"
+
+# At ff_cold the N = 14 case in band 7 still stalls on s1n, after singular-matrix warnings
+# at the internal drain of one of the ring's dummy MOS capacitors. Such a case is run again,
+# free run included, with trap slightly damped. The damping moves the ring's frequency by
+# about 0.7%, which the free run takes in, and the result names the cases that needed it.
+DAMPED_OPTIONS = OPTIONS.rstrip() + " xmu=0.4\n"
+
+
+def test_header(corner):
+    """The corner's process and passives at 25 C and 0.70 V, where the trim is chosen."""
+    text = spice.header(corner)
+    text = re.sub(r"(?im)^\.temp\s.*$", ".temp 25", text)
+    return re.sub(r"(?im)^\.param\s+vdd\s*=.*$", ".param vdd=0.70", text)
+
+
+def conditions(header):
+    temperature = re.search(r"(?im)^\.temp\s+([-0-9.eE+]+)", header)
+    return float(temperature[1]) if temperature else None, spice.supply(header)
+
+
+def crossings(time, value, level=0.0):
+    """Interpolated crossings of level, with +1 for rising and -1 for falling."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), np.where(above[index + 1], 1, -1)
+
+
+def fit_grid(times, polarity, least=6):
+    """Least-squares grid t = t0 + n T/2 + polarity e through one stretch of crossings.
+
+    The polarity term takes up a differential duty cycle away from one half.
+    Returns (t0, T, e) with n counted from the first crossing."""
+    if len(times) < least:
+        raise ValueError(f"only {len(times)} crossings in a stretch, too few for a phase")
+    half = np.median(np.diff(times))
+    n = np.round((times - times[0]) / half)
+    if np.any(np.diff(n) != 1):
+        raise ValueError("the ring skipped or doubled a crossing inside a stretch")
+    matrix = np.column_stack([np.ones_like(n), n / 2, polarity])
+    (t0, period, skew), *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    return t0, period, skew
+
+
+def predict(grid, near, polarity=None):
+    """The grid's crossing nearest to `near`, of the given polarity if one is given."""
+    t0, period, skew, first = grid
+    n = np.round((near - t0) / (period / 2))
+    candidates = []
+    for m in (n - 1, n, n + 1):
+        sign = first if m % 2 == 0 else -first
+        if polarity is None or sign == polarity:
+            candidates.append((t0 + m * period / 2 + sign * skew, sign))
+    return min(candidates, key=lambda c: abs(c[0] - near))
+
+
+def stretch(time, s1, begin, end, least=6):
+    times, polarity = crossings(time, s1)
+    keep = (times > begin) & (times < end)
+    times, polarity = times[keep], polarity[keep]
+    t0, period, skew = fit_grid(times, polarity, least)
+    return t0, period, skew, polarity[0]
+
+
+def bias_law(header, folder, name):
+    """vbn against vbp from one ring stage whose low output is held at vbp."""
+    vdd = spice.supply(header)
+    deck = header + spice.netlist() + f"""
+vsupply vdd 0 {vdd}
+vbp vbp 0 0.2
+vbn vbn 0 0.4
+xreplica vdd 0 high low vbp vbn vdd 0 ring_stage
+.dc vbn 0.2 {vdd:.4f} 0.002 vbp {ring_bench.VCTRL[0]:.4f} {ring_bench.VCTRL[-1]:.4f} 0.01
+"""
+    data = spice.run(deck, folder, name, ["v(low)"])
+    sweep, low = data["v-sweep"], data["v(low)"]
+    starts = np.concatenate(([0], np.nonzero(np.diff(sweep) < 0)[0] + 1, [len(sweep)]))
+    points = ring_bench.VCTRL[0] + 0.01 * np.arange(len(starts) - 1)
+    law = []
+    for k, vbp in enumerate(points):
+        part = slice(starts[k], starts[k + 1])
+        error = low[part] - vbp
+        index = np.nonzero((error[:-1] > 0) & (error[1:] <= 0))[0]
+        if not len(index):
+            raise ValueError(f"the replica stage cannot hold its low side at vbp = {vbp:.3f} V")
+        i = index[0]
+        share = error[i] / (error[i] - error[i + 1])
+        law.append((vbp, sweep[part][i] + share * (sweep[part][i + 1] - sweep[part][i])))
+    return np.array(law)
+
+
+def ref_source(edges, stop):
+    """PWL reference from the list of rising edges, each high for half a reference period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + REF_EDGE, "v"), (edge + 0.5 / F_REF, "v"), (edge + 0.5 / F_REF + REF_EDGE, 0.0)]
+    return points
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{t:.6g} {vdd if v == 'v' else v:.4g}" for t, v in points) + ")"
+
+
+def code_source(changes, bit, vdd):
+    """PWL for one trim bit from (time, code) pairs, switching between pulses."""
+    points = [(0.0, ((changes[0][1] >> bit) & 1) * vdd)]
+    for t, code in changes[1:]:
+        points += [(t, points[-1][1]), (t + REF_EDGE, ((code >> bit) & 1) * vdd)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, options=OPTIONS):
+    """Ring loaded as in the loop, with the pulser, both buffers and the retime flop on stage 1.
+
+    `codes` is a list of (time, trim code). `vbp_steps` replaces the fixed vbp by a
+    staircase of (time, vbp) for the frequency model."""
+    vdd = spice.supply(header)
+    text = header + spice.netlist()
+    text += f"vsupply vdd 0 {vdd}\nvpulser vddp 0 {vdd}\n"
+    if vbp_steps:
+        points = [(0.0, vbp_steps[0][1])]
+        for t, value in vbp_steps[1:]:
+            points += [(t, points[-1][1]), (t + REF_EDGE, value)]
+        vbn_points = [(t, float(np.interp(v, law[:, 0], law[:, 1]))) for t, v in points]
+        text += "vbp vbp 0 pwl(" + " ".join(f"{t:.6g} {v:.5f}" for t, v in points) + ")\n"
+        text += "vbn vbn 0 pwl(" + " ".join(f"{t:.6g} {v:.5f}" for t, v in vbn_points) + ")\n"
+        start_vbp = vbp_steps[0][1]
+    else:
+        text += f"vbp vbp 0 {vbp:.5f}\nvbn vbn 0 {float(np.interp(vbp, law[:, 0], law[:, 1])):.5f}\n"
+        start_vbp = vbp
+    for name, bit in zip(ring_bench.CODE_NAMES, ring_bench.codes_for(band, FINE_MID)):
+        text += f"v{name} {name} 0 {bit * vdd}\n"
+    text += "xring vbp vbn " + " ".join(ring_bench.CODE_NAMES) + " s1p s1n s3p s3n vdd 0 ring\n"
+
+    # reference through the receiver's source impedance and the ref_clk wire
+    text += f"vref refsource 0 {pwl(ref_source(edges, stop), vdd)}\n"
+    text += f"rref refsource ref {SOURCE_OHMS}\ncref ref 0 {REF_WIRE * 1e15:.3g}f\n"
+    text += f"ven en 0 {vdd}\n"
+    for bit in range(3):
+        text += f"vtrim{bit} trim{bit} 0 {code_source(codes, bit, vdd)}\n"
+    text += "xpulser ref en trim0 trim1 trim2 s1p s1n ref_mark vddp 0 pulser\n"
+    text += "cmark ref_mark 0 {0.5f*wire_scale*cap_scale}\n"
+
+    # the feedback path that ref_mark stands for
+    text += "xbufdiv s1p s1n clk_div vdd 0 buffer\nxbufout s3p s3n clk_out vdd 0 buffer\n"
+    text += "xflopa 0 clk_div qa vdd 0 divider_flop\nxflopb 0 clk_div qb vdd 0 divider_flop\n"
+    text += "xretime ref clk_div fb vdd 0 divider_retime\ncfb fb 0 {0.5f*wire_scale*cap_scale}\n"
+    for node in ("s1p", "s1n", "s3p", "s3n", "clk_div"):
+        text += f"cw_{node} {node} 0 {{0.3f*wire_scale*cap_scale}}\n"
+    text += "cout clk_out 0 {10f*cap_scale}\n"
+    text += ring_bench.ic_lines(vdd, start_vbp, band, FINE_MID)
+    text += "".join(f".ic v(x{name}.g{side})={vdd / 2:.4f}\n" for name in ("bufdiv", "bufout") for side in "pn")
+    text += options + f".tran {STEP} {stop:.12g} 0 {STEP} uic\n"
+    return text
+
+
+SIGNALS = ["v(s1p)", "v(s1n)", "v(ref)", "v(xpulser.gate)", "v(ref_mark)", "v(fb)", "i(vpulser)"]
+
+
+def frequency_model(header, law, folder, tag):
+    """1/f against band code at three vbp points, from the two end bands.
+
+    The band capacitors are binary, so 1/f is close to linear in the code at one vbp."""
+    window = ring_bench.VCTRL
+    points = [window[0], (window[0] + window[-1]) / 2, window[-1]]
+
+    def one(band):
+        hold = 1.2e-9 + 0.2e-9 * band
+        start = MODEL_START
+        steps = [(0.0, points[0])] + [(start + hold * k, v) for k, v in enumerate(points[1:])]
+        stop = start + hold * (len(points) - 1)
+        deck = ring_deck(header, law, band, None, [], [(0.0, 0)], stop, vbp_steps=steps)
+        data = spice.run(deck, folder / f"model{band}", f"model{band}_{tag}", ["v(s1p)", "v(s1n)"], stop=stop)
+        time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
+        periods = []
+        for k in range(len(points)):
+            end = start + hold * k
+            grid = stretch(time, s1, end - (1.5e-9 if k == 0 else hold - 0.4e-9), end, least=4)
+            periods.append(grid[1])
+        return np.array(periods)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rows = dict(zip(MODEL_BANDS, pool.map(one, MODEL_BANDS)))
+    return np.array(points), rows
+
+
+def band_choices(points, rows, n):
+    """(band, vbp) pairs that put the ring at n f_ref, lowest and highest vbp in the window."""
+    target = 1 / (n * F_REF)
+    low_band, high_band = MODEL_BANDS
+    found = []
+    for band in range(8):
+        share = (band - low_band) / (high_band - low_band)
+        periods = rows[low_band] + share * (rows[high_band] - rows[low_band])
+        if not np.all(np.diff(periods) > 0):
+            raise ValueError(f"band {band} does not slow down as vbp rises")
+        if periods[0] <= target <= periods[-1]:
+            vbp = float(np.interp(target, periods, points))
+            k = min(np.searchsorted(points, vbp), len(points) - 1)
+            slope = (periods[k] - periods[k - 1]) / (points[k] - points[k - 1])
+            found.append((vbp, band, slope))
+    if not found:
+        raise ValueError(f"no band reaches {n * F_REF / 1e9:.2f} GHz inside the vctrl window")
+    found.sort()
+    if len(found) == 1:
+        return [("only", found[0][1], found[0][0], found[0][2])]
+    return [("low", found[0][1], found[0][0], found[0][2]), ("high", found[-1][1], found[-1][0], found[-1][2])]
+
+
+def free_run(header, law, band, vbp, folder, name, options=OPTIONS):
+    """Period and crossing grid of the ring with the pulser idle."""
+    deck = ring_deck(header, law, band, vbp, [], [(0.0, 0)], FREE_STOP, options=options)
+    data = spice.run(deck, folder, name, ["v(s1p)", "v(s1n)"], stop=FREE_STOP)
+    return stretch(data["time"], data["v(s1p)"] - data["v(s1n)"], FREE_STOP - FREE_FIT, FREE_STOP)
+
+
+def pulse_centre_delay(header, folder, name, code=3):
+    """Start of the reference source's rising ramp to the pulse centre, from the pulser
+    alone with a resistive load. The schedule places the source's ramps, so the delay is
+    counted from them and not from ref's half-supply crossing, which is 11 ps later."""
+    vdd = spice.supply(header)
+    edges = [0.2e-9, 0.2e-9 + 1 / F_REF]
+    stop = round(edges[-1] + 0.5e-9, 12)
+    deck = header + spice.netlist() + f"vpulser vddp 0 {vdd}\n"
+    deck += f"vref refsource 0 {pwl(ref_source(edges, stop), vdd)}\n"
+    deck += f"rref refsource ref {SOURCE_OHMS}\ncref ref 0 {REF_WIRE * 1e15:.3g}f\nven en 0 {vdd}\n"
+    for bit in range(3):
+        deck += f"vtrim{bit} trim{bit} 0 {((code >> bit) & 1) * vdd}\n"
+    deck += f"vcm cm 0 {0.75 * vdd:.4f}\nrinjp cm injp 2k\nrinjn cm injn 2.2k\n"
+    deck += "xpulser ref en trim0 trim1 trim2 injp injn ref_mark vddp 0 pulser\ncmark ref_mark 0 0.5f\n"
+    deck += f".tran 1p {stop:.12g} 0 1p uic\n"
+    data = spice.run(deck, folder, name, ["v(ref)", "v(xpulser.gate)"], stop=stop)
+    pulses = pulse_edges(data, vdd)
+    if len(pulses["centre"]) != len(edges):
+        raise ValueError(f"{name}: {len(pulses['centre'])} pulses for {len(edges)} reference edges")
+    return float(np.mean(pulses["centre"] - np.array(edges)))
+
+
+def pulse_edges(data, vdd):
+    time = data["time"]
+    ref, ref_sign = crossings(time, data["v(ref)"], vdd / 2)
+    ref = ref[ref_sign > 0]
+    gate, gate_sign = crossings(time, data["v(xpulser.gate)"], vdd / 2)
+    on, off = gate[gate_sign < 0], gate[gate_sign > 0]
+    rows = []
+    for edge in ref:
+        after_on = on[on > edge]
+        if not len(after_on) or after_on[0] - edge > 0.5e-9:
+            raise ValueError(f"no switch pulse follows the reference edge at {edge * 1e9:.3f} ns")
+        after_off = off[off > after_on[0]]
+        if not len(after_off):
+            raise ValueError("a switch pulse never ends")
+        rows.append((edge, after_on[0], after_off[0]))
+    rows = np.array(rows)
+    return {"ref": rows[:, 0], "on": rows[:, 1], "off": rows[:, 2], "centre": rows[:, 1:].mean(axis=1),
+            "width": rows[:, 2] - rows[:, 1]}
+
+
+def schedule(grid, n, centre_delay, offsets):
+    """Reference edges n ring periods apart whose pulse centres land on rising stage-1
+    crossings of the free-running grid, each moved by its share of a period."""
+    period = grid[1]
+    target, _ = predict(grid, FIRST_PULSE, polarity=1)
+    return [target - centre_delay + k * (n * period - DRIFT) + share * period for k, share in enumerate(offsets)]
+
+
+def tuned_free_run(header, law, band, vbp, n, slope, folder, name, options):
+    """Free run at vbp, moved once along the model's slope when the ring is more than
+    TUNE_TOLERANCE away from n f_ref. Returns (vbp, grid)."""
+    grid = free_run(header, law, band, vbp, folder, name, options)
+    target = 1 / (n * F_REF)
+    if abs(grid[1] / target - 1) > TUNE_TOLERANCE:
+        window = ring_bench.VCTRL
+        vbp = float(np.clip(vbp + (target - grid[1]) / slope, window[0], window[-1]))
+        grid = free_run(header, law, band, vbp, folder, name + "_tuned", options)
+    return vbp, grid
+
+
+def injection_run(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope):
+    """One transient with a pulse every n ring periods, each reference edge moved by
+    its share of a period in `offsets`; returns one row per pulse. A stalled time step
+    repeats the free and injection runs with damped trap."""
+    try:
+        return injection_attempt(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope, OPTIONS)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    rows, info = injection_attempt(header, law, band, vbp, n, codes, offsets, pathlib.Path(folder) / "damped", name,
+                                   centre_delay, slope, DAMPED_OPTIONS)
+    info["damped"] = True
+    return rows, info
+
+
+def injection_attempt(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope, options):
+    vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, folder, name + "_free", options)
+    period = grid[1]
+    count = len(codes)
+    edges = schedule(grid, n, centre_delay, offsets)
+    changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * n * period, codes[k]) for k in range(1, count)]
+    stop = round(edges[-1] + TAIL, 12)
+    deck = ring_deck(header, law, band, vbp, edges, changes, stop, options=options)
+    data = spice.run(deck, folder, name, SIGNALS, stop=stop)
+    vdd = spice.supply(header)
+    time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
+    pulses = pulse_edges(data, vdd)
+    if len(pulses["ref"]) != count:
+        raise ValueError(f"{name}: {len(pulses['ref'])} reference edges for {count} pulses")
+
+    # phase before and after every pulse from the crossing grids on either side
+    bounds = [FIRST_PULSE - 1.2e-9] + list(pulses["off"] + SETTLE) + [stop]
+    rows = []
+    for k in range(count):
+        before = stretch(time, s1, bounds[k], pulses["on"][k] - GUARD)
+        after = stretch(time, s1, bounds[k + 1], (pulses["on"][k + 1] - GUARD) if k + 1 < count else stop)
+        crossing, sign = predict(before, pulses["centre"][k])
+        moved, _ = predict(after, crossing, polarity=sign)
+        rows.append({"index": k, "phase": crossing - pulses["centre"][k], "shift": moved - crossing, "sign": sign,
+                     "period": before[1], "code": codes[k], "centre": pulses["centre"][k] - pulses["ref"][k],
+                     "on": pulses["on"][k] - pulses["ref"][k], "width": pulses["width"][k]})
+
+    # marker and feedback edges after each reference edge
+    mark, mark_sign = crossings(time, data["v(ref_mark)"], vdd / 2)
+    fb, fb_sign = crossings(time, data["v(fb)"], vdd / 2)
+    mark, fb = mark[mark_sign > 0], fb[fb_sign > 0]
+    for k, row in enumerate(rows):
+        edge = pulses["ref"][k]
+        after_mark, after_fb = mark[mark > edge], fb[fb > edge]
+        if not len(after_mark) or not len(after_fb):
+            raise ValueError(f"{name}: no ref_mark or fb edge after reference edge {k}")
+        row["mark"] = after_mark[0] - edge
+        row["fb"] = after_fb[0] - edge
+
+    window = (time > pulses["ref"][0]) & (time < pulses["ref"][-1])
+    power = -np.trapezoid(data["i(vpulser)"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+    return rows, {"period": period, "power": power, "band": band, "vbp": vbp, "damped": False}
+
+
+def line_fit(rows, least=3):
+    """Shift against phase through every pulse of a group: beta is minus the slope, the
+    null is where the shift is zero. The response is one-sided (steep when the crossing
+    is later than the null, flat when earlier), so the line is a secant across both sides,
+    and a window around the null would drop the steep point and leave too few pulses."""
+    phase = np.array([r["phase"] for r in rows])
+    shift = np.array([r["shift"] for r in rows])
+    period = rows[0]["period"]
+    if len(rows) < least or np.ptp(phase) < 0.01 * period:
+        raise ValueError(f"{len(rows)} pulses spanning {np.ptp(phase) * 1e12:.1f} ps, too few for a slope")
+    slope, intercept = np.polyfit(phase, shift, 1)
+    if slope >= 0:
+        raise ValueError(f"the pulses move the ring away from the null (slope {slope:.2f})")
+    null = -intercept / slope
+    if np.max(abs(phase - null)) > period / 8:
+        raise ValueError(f"a pulse landed {np.max(abs(phase - null)) * 1e12:.1f} ps from the null, beyond an eighth of a period")
+    return -slope, null
+
+
+def marker_fit(rows, null):
+    """fb minus ref_mark with the stage-1 crossing at the null, and the phase at which
+    the two edges meet (the window's centre), both from a line through the rising crossings.
+
+    fb follows the phase at about half rate, because the short holds the crossing that
+    clocks the divider. The first pulse of a run is left out, as the retime flop
+    starts from an arbitrary state."""
+    rows = [r for r in rows if r["index"] > 0]
+    phase = np.array([r["phase"] for r in rows])
+    error = np.array([r["fb"] - r["mark"] for r in rows])
+    rising = np.array([r["sign"] > 0 for r in rows])
+    if rising.sum() < 2 or np.ptp(phase[rising]) < 1e-12:
+        raise ValueError("too few pulses at rising crossings to place fb against ref_mark")
+    slope, intercept = np.polyfit(phase[rising], error[rising], 1)
+    if not 0.1 < slope < 2:
+        raise ValueError(f"fb does not follow the ring's phase (slope {slope:.2f} against ref_mark)")
+    return intercept + slope * null, -intercept / slope
+
+
+def choose_code(betas):
+    """The code whose beta is nearest the test target, beta interpolated between measured
+    codes. Only codes up to the first that reaches the target are candidates, because
+    beta stops growing with width and can fall again for the widest codes, where the null
+    moves far ahead of the pulse centre."""
+    codes = np.array(sorted(betas))
+    values = np.array([betas[c] for c in codes])
+    estimate = np.interp(np.arange(8), codes, values)
+    reached = np.nonzero(estimate >= TEST_TARGET)[0]
+    last = reached[0] if len(reached) else int(np.argmax(estimate))
+    best = int(np.argmin(abs(estimate[:last + 1] - TEST_TARGET)))
+    return best, float(estimate[best])
+
+
+def fingerprint(*texts):
+    digest = hashlib.sha256()
+    for text in texts + (pathlib.Path(__file__).read_text(),):
+        digest.update(text.encode())
+    return digest.hexdigest()
+
+
+def test_result(folder, corner):
+    """Trim as at test: 25 C, 0.70 V, the corner's own process, N = 16, the band whose
+    point is nearest mid-window, codes 0, 1, 3 and 7 in one run. Kept in the folder and
+    reused while the header, the netlist and this bench are unchanged."""
+    folder = pathlib.Path(folder) / "test"
+    test = test_header(corner)
+    key = fingerprint(test, spice.netlist())
+    cache = folder / "trim.json"
+    if cache.exists():
+        saved = json.loads(cache.read_text())
+        if saved.get("key") == key:
+            return saved
+
+    law = bias_law(test, folder, f"law_test_{corner}")
+    centre = pulse_centre_delay(test, folder, f"centre_test_{corner}")
+    points, rows = frequency_model(test, law, folder, "test")
+    middle = (points[0] + points[-1]) / 2
+    _, band, vbp, slope = min(band_choices(points, rows, TEST_N), key=lambda c: abs(c[2] - middle))
+
+    # Codes go from narrow to wide because a wider pulse puts the null earlier, so each new
+    # code finds the ring on the steep side of its response.
+    codes, offsets = [], []
+    for c in TEST_CODES:
+        steps = [0.0] * LOCK_PULSES + [STEP_SHARE * s for s in STEPS]
+        codes += [c] * len(steps)
+        offsets += steps
+    trim_rows, info = injection_run(test, law, band, vbp, TEST_N, codes, offsets, folder, f"trim_{corner}", centre, slope)
+
+    betas, nulls, marker = {}, {}, {}
+    for c in TEST_CODES:
+        mine = [row for row in trim_rows if row["code"] == c]
+        betas[c], nulls[c] = line_fit(mine)
+        marker[c], _ = marker_fit(mine, nulls[c])
+    code, beta = choose_code(betas)
+    measured = sorted(betas)
+    saved = {
+        "key": key, "code": code, "beta": beta, "centre": centre,
+        "betas": {str(c): float(v) for c, v in betas.items()}, "nulls": {str(c): float(v) for c, v in nulls.items()},
+        "null": float(np.interp(code, measured, [nulls[c] for c in measured])),
+        "window_offset": float(np.interp(code, measured, [marker[c] for c in measured])),
+        "band": int(band), "vbp": info["vbp"], "period": info["period"], "damped": info["damped"],
+        "law": law.tolist(), "points": points.tolist(), "rows": {str(b): r.tolist() for b, r in rows.items()},
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(saved, indent=1))
+    return json.loads(cache.read_text())
+
+
+def test_trim(folder, corner):
+    """Trim code chosen as at test for this corner's process."""
+    return int(test_result(folder, corner)["code"])
+
+
+def measure(folder, corner):
+    folder = pathlib.Path(folder)
+    header = spice.header(corner)
+    test = test_result(folder, corner)
+    code = int(test["code"])
+
+    # the corner's own temperature and supply, both ends of the window, N = 14 and 18
+    centre = pulse_centre_delay(header, folder, f"centre_{corner}", code)
+    if conditions(header) == conditions(test_header(corner)):
+        law = np.array(test["law"])
+        points, rows = np.array(test["points"]), {int(b): np.array(r) for b, r in test["rows"].items()}
+    else:
+        law = bias_law(header, folder, f"law_{corner}")
+        points, rows = frequency_model(header, law, folder, corner)
+    cases = [(n, *choice) for n in CHANNELS for choice in band_choices(points, rows, n)]
+
+    def one(case):
+        n, end, band, vbp, slope = case
+        offsets = [0.0] * LOCK_PULSES + [STEP_SHARE * s for s in STEPS]
+        return injection_run(header, law, band, vbp, n, [code] * len(offsets), offsets, folder / f"n{n}_b{band}",
+                             f"beta_n{n}_b{band}_{corner}", centre + test["null"], slope)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(one, cases))
+
+    result = {"trim_code": code, "beta_test": test["beta"]}
+    for c, value in test["betas"].items():
+        result[f"beta_test_code{c}"] = value
+    result["pulser_window_offset_test_ps"] = test["window_offset"] * 1e12
+    result["damped_test"] = float(test["damped"])
+    betas, nulls, offsets, centres, marks, widths, ons, powers = [], [], [], [], [], [], [], []
+    for (n, end, band, _, _), (pulse_rows, info) in zip(cases, runs):
+        beta, null = line_fit(pulse_rows)
+        offset, meeting = marker_fit(pulse_rows, null)
+        tag = f"n{n}_{end}"
+        result[f"beta_{tag}"] = beta
+        result[f"null_{tag}_ps"] = null * 1e12
+        result[f"pulser_window_offset_{tag}_ps"] = offset * 1e12
+        result[f"f_{tag}_ghz"] = 1e-9 / info["period"]
+        result[f"vctrl_{tag}_v"] = info["vbp"]
+        result[f"band_{tag}"] = band
+        result[f"damped_{tag}"] = float(info["damped"])
+        betas.append(beta)
+        nulls.append(null)
+        offsets.append(offset)
+        centres.append(meeting - null)
+        marks += [r["mark"] for r in pulse_rows]
+        widths += [r["width"] for r in pulse_rows]
+        ons += [r["on"] for r in pulse_rows]
+        powers.append(info["power"])
+    result.update({
+        "beta_min": min(betas),
+        "beta_max": max(betas),
+        "pulse_width_ps": float(np.mean(widths)) * 1e12,
+        "pulse_on_ps": float(np.mean(ons)) * 1e12,
+        "null_ps": float(np.mean(nulls)) * 1e12,
+        "null_spread_ps": float(np.ptp(nulls)) * 1e12,
+        "t_off_ps": float(np.mean(centres)) * 1e12,
+        "t_off_max_ps": float(np.max(np.abs(centres))) * 1e12,
+        "refmark_delay_ps": float(np.mean(marks)) * 1e12,
+        "pulser_window_offset_ps": float(np.mean(offsets)) * 1e12,
+        "pulser_window_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
+        "pulser_power_uw": float(np.mean(powers)) * 1e6,
+    })
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "/tmp/beta_bench"))
+    args = parser.parse_args()
+    for name, value in measure(args.dir, args.corner).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

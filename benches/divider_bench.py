@@ -1,0 +1,138 @@
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from lynlock import measure as metrics, spice  # noqa: E402
+
+RATIOS = [14, 15, 16, 17, 18]
+TOP_GHZ = {"tt": 5.0, "ss_hot": 5.0, "ff_cold": 6.0}
+LOW_GHZ = 3.5
+TYPICAL_GHZ = 4.5
+VCTRL = 0.2
+SOURCE_OHMS = 2000.0
+FB_LOAD_FARADS = 2e-15
+RESET_CYCLES = 20
+FLUSH_CYCLES = 14
+INTERVALS = 2
+STEP = 2.5e-12
+
+
+def deck(corner, vdd, freq, ratios, step):
+    """One buffer and one divider for each ratio, all driven by the same ring-like sine."""
+    period = 1 / freq
+    release = RESET_CYCLES * period
+    stop = release + (INTERVALS + 0.5) * max(ratios) * period
+    common = (vdd + VCTRL) / 2
+    swing = (vdd - VCTRL) / 2
+    lines = [spice.header(corner), spice.netlist(),
+             f"vp srcp 0 sin({common} {swing} {freq} 0 0 90)",
+             f"vn srcn 0 sin({common} {swing} {freq} 0 0 270)",
+             f"vrst srcrst 0 pwl(0 0 {release:.5g} 0 {release + 20e-12:.5g} {vdd})",
+             f"vclksup clksup 0 {vdd}",
+             "rrst srcrst rstb 1000",
+             "cwrst rstb 0 {0.15f*wire_scale*cap_scale}"]
+    for k, ratio in enumerate(ratios):
+        code = ratio - 14
+        bits = [vdd if code >> b & 1 else 0 for b in range(3)]
+        lines += [
+            f"rp{k} srcp inp{k} {SOURCE_OHMS}",
+            f"rn{k} srcn inn{k} {SOURCE_OHMS}",
+            f"cwp{k} inp{k} 0 {{0.15f*wire_scale*cap_scale}}",
+            f"cwn{k} inn{k} 0 {{0.15f*wire_scale*cap_scale}}",
+            f"xbuffer{k} inp{k} inn{k} clk{k} clksup 0 buffer",
+            f"vsup{k} sup{k} 0 {vdd}",
+            f"vsel{k}0 nsel{k}0 0 {bits[0]}",
+            f"vsel{k}1 nsel{k}1 0 {bits[1]}",
+            f"vsel{k}2 nsel{k}2 0 {bits[2]}",
+            f"xdivider{k} clk{k} nsel{k}0 nsel{k}1 nsel{k}2 rstb fb{k} sup{k} 0 divider",
+            f"cfb{k} fb{k} 0 {{{FB_LOAD_FARADS}*cap_scale}}",
+            f".ic v(inp{k})={vdd} v(inn{k})={VCTRL} v(xbuffer{k}.gp)={vdd / 2 + swing} v(xbuffer{k}.gn)={vdd / 2 - swing}",
+        ]
+    # the tspc nodes float while the clock stands still and the operating point rarely converges,
+    # so the run starts from rest with the input coupling held near its trip point
+    lines += [".options method=trap", f".tran 1p {stop:.12g} 0 {step:.3g} uic"]
+    return "\n".join(lines), release, stop
+
+
+def simulate(folder, corner, vdd, freq, ratios, name, step):
+    text, release, stop = deck(corner, vdd, freq, ratios, step)
+    signals = ["v(inp0)", "v(inn0)", "v(rstb)"]
+    for k in range(len(ratios)):
+        signals += [f"v(clk{k})", f"v(fb{k})", f"i(vsup{k})"]
+    return spice.run(text, folder, name, signals, stop=stop), release
+
+
+def ratio_figures(time, clk, fb, vdd, release, period):
+    """Clock edges in each fb period, fb rising edges with their clock-to-fb delays, shortest fb level."""
+    clk_up = metrics.crossings(time, clk, vdd / 2, True)
+    fb_up = metrics.crossings(time, fb, vdd / 2, True)
+    fb_down = metrics.crossings(time, fb, vdd / 2, False)
+    flushed = (time > FLUSH_CYCLES * period) & (time < release)
+    if np.any(fb[flushed] > vdd / 2):
+        raise ValueError("fb was high while the divider was held in reset")
+    fb_up = fb_up[fb_up > release]
+    fb_down = fb_down[fb_down > release]
+    if len(fb_up) < INTERVALS + 1:
+        raise ValueError(f"fb rose {len(fb_up)} times after the reset release")
+    if not len(fb_down) or fb_down[-1] < fb_up[0] or fb_up[-1] < fb_down[0]:
+        raise ValueError("fb made no full pulse")
+
+    counts = [int(np.sum((clk_up > first) & (clk_up <= second))) for first, second in zip(fb_up[:-1], fb_up[1:])]
+    delays = metrics.preceding(fb_up, clk_up)
+    if len(delays) != len(fb_up):
+        raise ValueError("no clock edge before an fb edge")
+    high = metrics.following(fb_up, fb_down)
+    low = metrics.following(fb_down, fb_up)
+    return counts, fb_up, delays, min(high.min(), low.min())
+
+
+def measure(folder, corner):
+    vdd = spice.supply(spice.header(corner))
+    count_ok = True
+    spread = 0.0
+    shortest = []
+    for label, ghz in (("top", TOP_GHZ.get(corner, 5.0)), ("low", LOW_GHZ)):
+        freq = ghz * 1e9
+        data, release = simulate(folder, corner, vdd, freq, RATIOS, f"divider_{label}", STEP)
+        every = []
+        for k, ratio in enumerate(RATIOS):
+            counts, _, delays, pulse = ratio_figures(data["time"], data[f"v(clk{k})"], data[f"v(fb{k})"],
+                                                     vdd, release, 1 / freq)
+            count_ok &= all(count == ratio for count in counts)
+            every += list(delays)
+            shortest.append(pulse)
+        spread = max(spread, max(every) - min(every))
+
+    # delay and power at 4.5 GHz, N = 18
+    freq = TYPICAL_GHZ * 1e9
+    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", 1e-12)
+    time = data["time"]
+    counts, fb_up, delays, pulse = ratio_figures(time, data["v(clk0)"], data["v(fb0)"], vdd, release, 1 / freq)
+    count_ok &= all(count == 18 for count in counts)
+    drive_up = metrics.differential_crossings(time, data["v(inp0)"], data["v(inn0)"])
+    drive_to_clk = metrics.preceding(fb_up - delays, drive_up)
+    if len(drive_to_clk) != len(fb_up):
+        raise ValueError("no drive edge before the clock edge of an fb edge")
+    path = delays + drive_to_clk
+    power = metrics.power(time, data["i(vsup0)"], vdd, fb_up[0], fb_up[-1])
+
+    return {
+        "div_count_ok": 1.0 if count_ok else 0.0,
+        "div_clk_to_fb_ps": float(np.mean(delays)) * 1e12,
+        "div_clk_to_fb_spread_ps": spread * 1e12,
+        "div_in_to_fb_ps": float(np.mean(path)) * 1e12,
+        "div_fb_pulse_min_ns": min(shortest) * 1e9,
+        "div_power_uw": power * 1e6,
+    }
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+    for name, value in measure(args.dir, args.corner).items():
+        print(f"{name} = {value:.4g}")

@@ -1,0 +1,423 @@
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lynlock import measure as metrics, spice  # noqa: E402
+
+F_REF = 250e6
+FINE_HALF_RANGE = 0.032
+WINDOW_MISMATCH = 0.10
+REGULATION = 0.020
+STARTUP_IDLE = 0.25
+SWEEP = (0.10, 0.55, 0.005)
+
+PULSE = 3e-9
+RESET_PULSE = 40e-12
+RESET_COUNT = 10
+RESET_SPACING = 0.4e-9
+EDGE = 20e-12
+SETTLE = 1e-9
+STEP_MAX = 2e-12
+
+RING_BAND = 3
+RING_FINE = 64
+RING_STEP = 1e-12
+RING_STOP = 5e-9
+RING_MEASURE_FROM = 2.5e-9
+GAIN_STEP = 0.005
+
+PARK_SETTLE = 5e-9
+PARK_RAMP = 2e-9
+PARK_PLATEAU = 60e-9
+
+PRESET_ON = 60e-9
+PRESET_OFF = 260e-9
+PRESET_TOLERANCE = 0.005
+
+# crossings run by hand, outside signoff
+CROSSINGS = {"ss_cold": ("ss_hot", -40, None), "ff_hot": ("ff_cold", 125, 0.665)}
+
+
+def header(corner):
+    if corner in CROSSINGS and not os.environ.get("SIGNOFF_HEADER"):
+        base, temp, vdd = CROSSINGS[corner]
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", spice.header(base))
+        if vdd is not None:
+            text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        return text
+    return spice.header(corner)
+
+
+def cap_scale(head):
+    match = re.search(r"(?im)^\.param\s+cap_scale\s*=\s*([0-9.eE+-]+)", head)
+    if not match:
+        raise spice.SimulationError("the header gives no cap_scale")
+    return float(match[1])
+
+
+def block_text():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.netlist()
+    missing = [name for name in ("pump", "ring") if not (ROOT / "spice" / f"{name}.sp").exists()]
+    if missing:
+        raise spice.SimulationError(f"spice/{missing[0]}.sp is missing")
+    return "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in ("pump", "ring"))
+
+
+def loop_capacitance(text, head):
+    """The loop capacitor as written in the pump cell, scaled to the corner."""
+    body = re.search(r"(?ims)^\.subckt\s+pump\b.*?^\.ends", text)
+    if not body:
+        raise spice.SimulationError("the netlist holds no pump cell")
+    match = re.search(r"(?im)^c\S*\s+vctrl\s+\S+\s+\{([0-9.]+)p\*cap_scale\}", body[0])
+    if not match:
+        raise spice.SimulationError("the pump cell holds no loop capacitor on vctrl")
+    return float(match[1]) * 1e-12 * cap_scale(head)
+
+
+def levels(vdd, up, dn, park=0, preset=0):
+    return (f"vup up 0 {up * vdd}\nvupb upb 0 {(1 - up) * vdd}\nvdn dn 0 {dn * vdd}\n"
+            f"vdnb dnb 0 {(1 - dn) * vdd}\nvpark park 0 {park * vdd}\nvpreset preset 0 {preset * vdd}\n")
+
+
+def static_deck(head, text, vdd, up, dn, park=0, force_vbp=True):
+    vbp = "ebp vbp 0 vol='v(xp.r1)'\n" if force_vbp else ""
+    low, high, step = SWEEP
+    return (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 {low}\n" + levels(vdd, up, dn, park) + vbp
+            + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+            + "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
+            + f".dc vc {low} {high + step / 2} {step}\n")
+
+
+def static_sweeps(folder, head, text, vdd):
+    """Pump currents, follower, amplifier and start-up over vctrl, with static levels."""
+    signals = ["i(vc)", "i(vsup)", "v(vbp)", "v(vbn)", "v(xp.r1)", "v(xp.vfol)", "v(xp.su)"]
+    runs = {}
+    for name, up, dn, park, force in [("idle", 0, 0, 0, True), ("up", 1, 0, 0, True), ("dn", 0, 1, 0, True),
+                                      ("free", 0, 0, 0, False), ("free_up", 1, 0, 0, False),
+                                      ("free_dn", 0, 1, 0, False)]:
+        sig = signals + (["i(ebp)"] if force else [])
+        runs[name] = spice.run(static_deck(head, text, vdd, up, dn, park, force), folder, f"dc_{name}", sig)
+    lengths = {len(run["v-sweep"]) for run in runs.values()}
+    if len(lengths) != 1:
+        raise spice.SimulationError("the static sweeps have unequal lengths")
+    return runs
+
+
+def preset_voltage(folder, head, text, vdd):
+    """vctrl held by the preset switch alone, the pump idle."""
+    deck = (head + text + f"\nvsup vdd 0 {vdd}\n" + levels(vdd, 0, 0, 0, 1)
+            + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+            + f".dc vsup {vdd - 0.001} {vdd + 0.0005} 0.001\n")
+    waves = spice.run(deck, folder, "preset", ["v(vctrl)"])
+    return float(waves["v(vctrl)"][-1])
+
+
+def parked_leakage(folder, head, text, vdd, points):
+    """Current into vctrl with the pump parked, at each voltage in `points`.
+
+    The cold corners leave no DC solution with park high, so the pump is
+    parked from an idle operating point in a transient and vctrl is held on
+    plateaus. Gear is used here because trap rings without damping on a
+    capacitor across a source, by far more than the picoamperes measured."""
+    wave, edges, t = [(0.0, points[0])], [], PARK_SETTLE
+    for v in points:
+        wave += [(t + PARK_RAMP, v), (t + PARK_RAMP + PARK_PLATEAU, v)]
+        edges.append((t + PARK_RAMP, t + PARK_RAMP + PARK_PLATEAU))
+        t += PARK_RAMP + PARK_PLATEAU
+    text_wave = " ".join(f"{x * 1e9:.3f}n {v:.5f}" for x, v in wave)
+    deck = (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 pwl({text_wave})\n"
+            + levels(vdd, 0, 0).replace("vpark park 0 0.0", f"vpark park 0 pwl(0 0 {PARK_SETTLE * 0.2 * 1e9:.3f}n 0 "
+                                          f"{PARK_SETTLE * 0.3 * 1e9:.3f}n {vdd})")
+            + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+            + "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
+            + ".options abstol=1e-13 method=gear\n"
+            + f".tran 10p {t * 1e9:.3f}n 0 20p\n")
+    waves = spice.run(deck, folder, "parked", ["i(vc)"], stop=t)
+    time = waves["time"]
+    # the bias slews a few mV/ns on its 3 pF, so only each plateau's last third counts
+    return [charge(time, waves["i(vc)"], b - (b - a) / 3, b) / ((b - a) / 3) for a, b in edges]
+
+
+def drivers(vdd, name, edges, inverted):
+    """A level through two inverters, switching at the times in `edges`."""
+    start, rest = (vdd, 0.0) if inverted else (0.0, vdd)
+    points, level = [(0.0, start)], start
+    for t in edges:
+        new = rest if level == start else start
+        points += [(t, level), (t + EDGE, new)]
+        level = new
+    wave = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return (f"vs_{name} s_{name} 0 pwl({wave})\n"
+            f"nd1n_{name} d_{name} s_{name} 0 0 nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15\n"
+            f"nd1p_{name} d_{name} s_{name} vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15\n"
+            f"nd2n_{name} {name} d_{name} 0 0 nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15\n"
+            f"nd2p_{name} {name} d_{name} vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15\n"
+            f"cw_{name} {name} 0 {{0.5f*wire_scale*cap_scale}}\n")
+
+
+def pulse_plan():
+    up_on = SETTLE
+    dn_on = up_on + PULSE + 1e-9
+    both_on = dn_on + PULSE + 1e-9
+    reset_start = both_on + PULSE + 1e-9
+    resets = [reset_start + k * RESET_SPACING for k in range(RESET_COUNT)]
+    stop = resets[-1] + RESET_SPACING + 0.5e-9
+    up_edges = [up_on, up_on + PULSE, both_on, both_on + PULSE]
+    for t in resets:
+        up_edges += [t, t + RESET_PULSE]
+    dn_edges = [dn_on, dn_on + PULSE, both_on, both_on + PULSE]
+    for t in resets:
+        dn_edges += [t, t + RESET_PULSE]
+    return {"up": up_on, "dn": dn_on, "both": both_on, "resets": resets, "stop": stop,
+            "up_edges": up_edges, "dn_edges": dn_edges}
+
+
+def pulse_deck(head, text, vdd, vmid, plan):
+    # the sources reach vctrl and vbp through a few ohms, so trap cannot ring on the loop capacitor
+    deck = head + text + f"\nvsup vdd 0 {vdd}\nvc vc 0 {vmid}\nrc vc vctrl 10\nvpark park 0 0\nvpreset preset 0 0\n"
+    deck += drivers(vdd, "up", plan["up_edges"], False) + drivers(vdd, "upb", plan["up_edges"], True)
+    deck += drivers(vdd, "dn", plan["dn_edges"], False) + drivers(vdd, "dnb", plan["dn_edges"], True)
+    deck += "ebp bp 0 vol='v(xp.r1)'\nrbp bp vbp 10\nxp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+    deck += "cw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
+    deck += f".tran 1p {plan['stop'] * 1e9:.4f}n 0 {STEP_MAX * 1e12:.1f}p\n"
+    return deck
+
+
+def charge(time, current, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 10:
+        raise ValueError(f"too few samples between {start:.3g} s and {stop:.3g} s")
+    return np.trapezoid(current[mask], time[mask])
+
+
+def pulse_currents(waves, plan):
+    """Pump currents from the charge each pulse moves, less the idle current."""
+    time = waves["time"]
+    results = {}
+    for node, key in (("vctrl", "i(vc)"), ("vbp", "i(ebp)")):
+        current = waves[key]
+        idle = charge(time, current, SETTLE - 0.6e-9, SETTLE - 0.1e-9) / 0.5e-9
+        span = PULSE + 0.5e-9
+
+        def moved(start, length=span):
+            return charge(time, current, start - 0.1e-9, start - 0.1e-9 + length) - idle * length
+
+        results[node] = {
+            "up": -moved(plan["up"]) / PULSE,
+            "dn": moved(plan["dn"]) / PULSE,
+            "both": moved(plan["both"]) / PULSE,
+            "reset": moved(plan["resets"][0], RESET_COUNT * RESET_SPACING) / RESET_COUNT,
+        }
+    return results
+
+
+def ring_deck(head, text, vdd, vctrl, vbn, vbp_offset):
+    deck = head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 {vctrl}\n" + levels(vdd, 0, 0)
+    deck += "xp up upb dn dnb park preset vctrl vbp_pump vbn vdd 0 pump\n"
+    deck += f"ebp vbp 0 vol='v(vbp_pump)+{vbp_offset}'\n"
+    band = [(RING_BAND >> k) & 1 for k in range(3)]
+    fine = [(RING_FINE >> k) & 1 for k in range(7)]
+    for k, bit in enumerate(band):
+        deck += f"vband{k} band{k} 0 {bit * vdd}\n"
+    for k, bit in enumerate(fine):
+        deck += f"vfine{k} fine{k} 0 {bit * vdd}\n"
+    deck += ("xring vbp vbn band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 s1p s1n s3p s3n vdd 0 ring\n"
+             "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
+             "cw_s1p s1p 0 {0.3f*wire_scale*cap_scale}\ncw_s1n s1n 0 {0.3f*wire_scale*cap_scale}\n"
+             "cw_s3p s3p 0 {0.3f*wire_scale*cap_scale}\ncw_s3n s3n 0 {0.3f*wire_scale*cap_scale}\n")
+    # the ring's balanced point is a saddle, so the run starts from a kick instead of an operating point,
+    # with vbn preset because its 3 pF would take tens of ns to charge
+    deck += f".ic v(s1p)={vdd} v(s1n)=0 v(vctrl)={vctrl} v(vbn)={vbn}\n"
+    deck += f".tran {RING_STEP * 1e12:.1f}p {RING_STOP * 1e9:.3f}n 0 {RING_STEP * 1e12:.1f}p uic\n"
+    return deck
+
+
+def ring_frequency(folder, name, head, text, vdd, vctrl, vbn, vbp_offset=0.0):
+    waves = spice.run(ring_deck(head, text, vdd, vctrl, vbn, vbp_offset), folder, name,
+                      ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"], stop=RING_STOP)
+    return fundamental(waves, name)
+
+
+def fundamental(waves, name):
+    """Ring frequency from the s1 edges after RING_MEASURE_FROM, refused unless s3 lags as in the fundamental."""
+    time = waves["time"]
+    keep = time >= RING_MEASURE_FROM
+    one = metrics.differential_crossings(time[keep], waves["v(s1p)"][keep], waves["v(s1n)"][keep])
+    three = metrics.differential_crossings(time[keep], waves["v(s3p)"][keep], waves["v(s3n)"][keep])
+    if len(one) < 4 or len(three) < 2:
+        raise spice.SimulationError(f"{name}: the ring did not oscillate ({len(one)} crossings)")
+    period = float(np.mean(np.diff(one)))
+
+    # two of four stages lie between s1 and s3, so the fundamental puts s3 a quarter period late
+    # and the third harmonic three quarters
+    lag = float(np.median(metrics.following(one, three))) / period
+    if not 0.15 < lag < 0.35:
+        raise spice.SimulationError(f"{name}: s3 lags s1 by {lag:.2f} of a period, not the fundamental mode")
+    return 1.0 / period
+
+
+def startup_deck(head, text, vdd, stop):
+    """Bias from zero with vctrl at the supply, then preset on and off again."""
+    preset = (f"pwl(0 0 {PRESET_ON * 1e9:.3f}n 0 {(PRESET_ON + EDGE) * 1e9:.3f}n {vdd} "
+              f"{PRESET_OFF * 1e9:.3f}n {vdd} {(PRESET_OFF + EDGE) * 1e9:.3f}n 0)")
+    deck = head + text + f"\nvsup vdd 0 {vdd}\n" + levels(vdd, 0, 0).replace("vpreset preset 0 0.0", f"vpreset preset 0 {preset}")
+    deck += "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+    deck += "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
+    deck += f".ic v(vctrl)={vdd} v(vbn)=0 v(vbp)={vdd}\n"
+    deck += f".tran 10p {stop * 1e9:.3f}n 0 20p uic\n"
+    return deck
+
+
+def startup_and_preset(folder, head, text, vdd, vmid):
+    stop = PRESET_OFF + 20e-9
+    waves = spice.run(startup_deck(head, text, vdd, stop), folder, "startup",
+                      ["v(vctrl)", "v(vbn)", "v(xp.vmid)"], stop=stop)
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    vbn = float(np.interp(PRESET_ON, time, waves["v(vbn)"]))
+    target = float(np.interp(PRESET_OFF, time, waves["v(xp.vmid)"]))
+    outside = np.nonzero((time >= PRESET_ON) & (time <= PRESET_OFF) & (np.abs(vctrl - target) > PRESET_TOLERANCE))[0]
+    if len(outside) == 0 or time[outside[-1]] >= PRESET_OFF - 5e-9:
+        raise ValueError("vctrl did not settle at the preset voltage")
+    held = float(np.interp(stop, time, vctrl)) - float(np.interp(PRESET_OFF, time, vctrl))
+    return {"startup_vbn_v": vbn, "preset_settle_ns": (time[outside[-1]] - PRESET_ON) * 1e9,
+            "preset_error_mv": (float(np.interp(PRESET_OFF, time, vctrl)) - vmid) * 1e3,
+            "preset_release_mv": held * 1e3}
+
+
+def window(vctrl, ratios, regulation, startup, vdd, centre):
+    """Contiguous range around `centre` where every ratio and the amplifier hold, the start-up idle."""
+    good = np.all([np.abs(r - 1) <= WINDOW_MISMATCH for r in ratios], axis=0) & (np.abs(regulation) <= REGULATION)
+    good &= startup < STARTUP_IDLE * vdd
+    index = int(np.argmin(np.abs(vctrl - centre)))
+    if not good[index]:
+        raise ValueError(f"the pump is outside its window at the preset voltage {centre:.3f} V")
+    low = high = index
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(good) - 1 and good[high + 1]:
+        high += 1
+    if low == 0 or high == len(good) - 1:
+        raise ValueError("the window reaches the end of the sweep")
+    return float(vctrl[low]), float(vctrl[high])
+
+
+def loop_figures(icp, kvco, resistance, cap, n):
+    """Natural frequency, damping, -3 dB bandwidth and peaking of the continuous-time loop."""
+    gain = icp * kvco / (2 * math.pi * n)
+    omega_n = math.sqrt(gain / cap)
+    zeta = 0.5 * resistance * math.sqrt(gain * cap)
+    freqs = np.logspace(4, 10, 4000)
+    s = 2j * math.pi * freqs
+    open_loop = gain * (resistance + 1 / (s * cap)) / s
+    closed = np.abs(open_loop / (1 + open_loop))
+    below = np.nonzero(closed >= 1 / math.sqrt(2))[0]
+    return {"fn": omega_n / (2 * math.pi), "zeta": zeta, "bw": float(freqs[below[-1]]),
+            "peak": float(20 * np.log10(closed.max()))}
+
+
+def measure(folder, corner):
+    folder = pathlib.Path(folder)
+    head = header(corner)
+    vdd = spice.supply(head)
+    text = block_text()
+    cap = loop_capacitance(text, head)
+
+    runs = static_sweeps(folder, head, text, vdd)
+    vctrl = runs["idle"]["v-sweep"]
+    vmid = preset_voltage(folder, head, text, vdd)
+    integral_up = runs["idle"]["i(vc)"] - runs["up"]["i(vc)"]
+    integral_dn = runs["dn"]["i(vc)"] - runs["idle"]["i(vc)"]
+    proportional_up = runs["idle"]["i(ebp)"] - runs["up"]["i(ebp)"]
+    proportional_dn = runs["dn"]["i(ebp)"] - runs["idle"]["i(ebp)"]
+    if np.any(integral_up[np.abs(vctrl - vmid) < 0.02] <= 0) or np.any(integral_dn[np.abs(vctrl - vmid) < 0.02] <= 0):
+        raise ValueError("an integral pump current has the wrong sign near the preset voltage")
+    regulation = runs["idle"]["v(xp.r1)"] - vctrl
+    low, high = window(vctrl, [integral_up / integral_dn, proportional_up / proportional_dn], regulation,
+                       runs["idle"]["v(xp.su)"], vdd, vmid)
+
+    def at_mid(values):
+        return float(np.interp(vmid, vctrl, values))
+
+    step_up = at_mid(runs["free"]["v(vbp)"] - runs["free_up"]["v(vbp)"])
+    step_dn = at_mid(runs["free_dn"]["v(vbp)"] - runs["free"]["v(vbp)"])
+    buffer_resistance = 0.5 * (step_up / at_mid(proportional_up) + step_dn / at_mid(proportional_dn))
+    leakage = parked_leakage(folder, head, text, vdd, [low, vmid, high])
+    worst = int(np.argmax(np.abs(leakage)))
+    droop = leakage[worst] / cap
+
+    plan = pulse_plan()
+    waves = spice.run(pulse_deck(head, text, vdd, vmid, plan), folder, "pulses",
+                      ["i(vc)", "i(ebp)", "v(up)", "v(dn)"], stop=plan["stop"])
+    pulsed = pulse_currents(waves, plan)
+    icp1 = 0.5 * (pulsed["vctrl"]["up"] + pulsed["vctrl"]["dn"])
+    icp2 = 0.5 * (pulsed["vbp"]["up"] + pulsed["vbp"]["dn"])
+    if icp1 <= 0 or icp2 <= 0:
+        raise ValueError("a pulsed pump current is not positive")
+
+    vbn_mid = at_mid(runs["idle"]["v(vbn)"])
+    vbn_high = float(np.interp(vmid + GAIN_STEP, vctrl, runs["idle"]["v(vbn)"]))
+    f_mid = ring_frequency(folder, "ring_mid", head, text, vdd, vmid, vbn_mid)
+    f_high = ring_frequency(folder, "ring_vctrl", head, text, vdd, vmid + GAIN_STEP, vbn_high)
+    f_vbp = ring_frequency(folder, "ring_vbp", head, text, vdd, vmid, vbn_mid, GAIN_STEP)
+    kvco = (f_high - f_mid) / GAIN_STEP
+    kvbp = (f_vbp - f_mid) / GAIN_STEP
+    if kvco >= 0 or kvbp >= 0:
+        raise ValueError("a higher vctrl or vbp did not slow the ring")
+    relative_gain = abs(kvco) / f_mid
+    life = FINE_HALF_RANGE / (relative_gain * abs(droop))
+
+    resistance = buffer_resistance * (kvbp / kvco) * icp2 / icp1
+    figures = {
+        "pump_up_ua": pulsed["vctrl"]["up"] * 1e6,
+        "pump_dn_ua": pulsed["vctrl"]["dn"] * 1e6,
+        "pump_mismatch_pct": 100 * (pulsed["vctrl"]["dn"] - pulsed["vctrl"]["up"]) / icp1,
+        "prop_up_ua": pulsed["vbp"]["up"] * 1e6,
+        "prop_dn_ua": pulsed["vbp"]["dn"] * 1e6,
+        "prop_mismatch_pct": 100 * (pulsed["vbp"]["dn"] - pulsed["vbp"]["up"]) / icp2,
+        "reset_charge_fc": pulsed["vctrl"]["reset"] * 1e15,
+        "icp_ratio": icp2 / icp1,
+        "vbp_resistance_kohm": buffer_resistance / 1e3,
+        "prop_resistance_kohm": resistance / 1e3,
+        "loop_cap_pf": cap * 1e12,
+        "preset_v": vmid,
+        "vctrl_window_low_v": low,
+        "vctrl_window_high_v": high,
+        "amp_error_mv": at_mid(regulation) * 1e3,
+        "follower_error_mv": at_mid(runs["idle"]["v(xp.vfol)"] - vctrl) * 1e3,
+        "parked_leakage_pa": leakage[worst] * 1e12,
+        "droop_mv_per_us": droop * 1e-3,
+        "ring_f_mid_ghz": f_mid / 1e9,
+        "ring_gain_ghz_per_v": kvco / 1e9,
+        "ring_gain_vbp_ghz_per_v": kvbp / 1e9,
+        "fine_life_ms": life * 1e3,
+        "bias_power_mw": at_mid(-runs["idle"]["i(vsup)"]) * vdd * 1e3,
+    }
+    figures.update(startup_and_preset(folder, head, text, vdd, vmid))
+    # capacitor bands keep the gain a fixed share of frequency, so each channel scales the band-3 gain
+    for n in (14, 18):
+        channel_kvco = relative_gain * n * F_REF
+        loop = loop_figures(icp1, 2 * math.pi * channel_kvco, resistance, cap, n)
+        figures[f"bw_n{n}_mhz"] = loop["bw"] / 1e6
+        figures[f"zeta_n{n}"] = loop["zeta"]
+        figures[f"peaking_n{n}_db"] = loop["peak"]
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{key} is not finite")
+    return figures
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--dir", default="/tmp/lynlock-runs/pump/bench")
+    args = parser.parse_args()
+    for key, value in measure(args.dir, args.corner).items():
+        print(f"{key} = {value:.4g}")

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each
+finding below is a failing case worked by hand, with the fix that the plan now carries and the run that covers it. A
+finding whose run does not exist yet names the row of ``signoff/pending`` that stands in for it. Findings R1 to R11 come
+from the first review and S1 to S5 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Parked vctrl leaks on the loop capacitor (about 2 nA at ss_hot, 5 nA at ff 125 C), uses half the fine range in
+       0.1 to 0.6 ms, and fallback had no way back to injection.
+     - blocking
+     - Parking holds every off device on vctrl at zero volts. Fallback steps the fine code back to mid-scale while the
+       PLL follows and returns to injection after lock.
+     - Pump bench figures ``droop_mv_per_us`` and ``fine_life_ms`` at every corner. The cocotb droop case is pending
+       (``logic-bench``).
+   * - R2
+     - The spur budget added one tone as powers, and a sign-only detector never rests, so the code toggles a whole step
+       (-28.9 dBc at N = 18).
+     - serious
+     - Three-state window detector (early, late, inside) and an integral path that holds while inside. One fine step
+       is at most 0.05% and at most 2·β·δ a cycle.
+     - Loop bench ``spur_dbc`` at N = 18. Ring bench ``fine_step_max_pct``. The cocotb inside-hold case is pending
+       (``logic-bench``); the Icarus bench of the integral path holds still for constant and random inside.
+   * - R3
+     - Eight bands of 16% cover only 2.04:1, while one code table must serve ss_hot and ff_cold (1.33·R:1 with R of 2.2
+       to 2.9), so N = 14 and 15 had no band at ff_cold.
+     - serious
+     - Band span set from the measured R as (1.33·R·1.07^7)^(1/8), with coarse steps keeping 7% overlap.
+     - Ring bench ``range_low_ghz``, ``range_high_ghz``, ``band_overlap_pct`` at every corner and with wire loads
+       doubled. The crossings are pending (``crossings``).
+   * - R4
+     - A binary search that keeps the slower end of its bracket picks a band that cannot reach the channel, and a 0.5%
+       miss counts 64.3 and could pass as lock.
+     - serious
+     - Both bands of the final bracket are counted and the nearer kept. Lock needs 32 cycles inside the phase window as
+       well as matching counts. Acquisition times out and retries once, then flags.
+     - Pending (``sequencer``, ``logic-bench``). The loop bench already requires 32 cycles inside the window and matching
+       feedback periods.
+   * - R5
+     - The loop bench and CI did not fit their time limits (28 to 40 CPU minutes a corner, 234 minutes in all).
+     - blocking
+     - One transient per mode and corner, both modes side by side, faults aimed at short benches.
+     - Loop bench prints ``loop_cpu_min`` and ``loop_wall_min``, blocks bench ``blocks_cpu_min``; CI prints them.
+   * - R6
+     - Register writes could leave a running loop broken and unflagged (divide written in injection, dead zone of 0).
+     - serious
+     - Divide applied at band search, a write while running restarts it. Band and fine writable only with the loop
+       disabled. Dead zone below the model's stable minimum refused and flagged.
+     - Pending (``register-block``, ``logic-bench``).
+   * - R7
+     - An NMOS injection switch driven from vdd has 0.18 to 0.27 V of overdrive at the cold slow corner against a Vtn of
+       0.297 V, so β collapses.
+     - serious
+     - PMOS injection switch, β budgeted at both ends of the vctrl window, over N and temperature, at the test trim.
+     - Beta bench ``beta_min`` and ``beta_max`` over N = 14 and 18 at both ends of the vctrl window, at every corner.
+   * - R8
+     - With the code moving, a model of β alone cannot match a transistor step, and a step beyond a quarter period slips
+       the ring by half a period.
+     - serious
+     - The model's injection case carries the tracking path as built. Every bench step stays within an eighth of a
+       period.
+     - The loop runs start from an eighth of a period (``*_phase_error_start_ps``). The model comparison is pending
+       (``model``).
+   * - R9
+     - At a fixed residual the spur grows with f_out, so a run at N = 14 passes where N = 18 fails, and power was judged
+       at 4.0 GHz.
+     - serious
+     - Injection runs at N = 18 at every corner and power is judged there.
+     - Loop bench prints ``injection_channel_n`` and ``fallback_channel_n`` beside its figures. The every-N sweep is
+       pending (``sweep``).
+   * - R10
+     - At ff_cold the search probes bands near 5.3 GHz, above the divider's budget, and a miscount steers the search wrong.
+     - minor
+     - The divider budget is the fastest band at preset vctrl at ff_cold, with 10% margin.
+     - Divider bench ``div_count_ok`` for every N at the corner's top test frequency.
+   * - R11
+     - A 0.5 ps and 1 ps jitter budget needs a ring figure of merit near -162 dB.
+     - minor
+     - Budget of 1 ps with injection and 2 ps in fallback.
+     - Pending (``model``, ``noise``).
+   * - S1
+     - When the ring is late the detector sees the error after correction, (1-β)·φ, so a code can rest at
+       φ = (δ + t_off)/(1-β), giving D = 7.3 ps (-29.6 dBc) at β = 0.4. A spur run that starts on frequency misses it.
+     - serious
+     - The late side is budgeted as β/(1-β)·(δ + t_off). The spur is to be measured with the ring offset to each edge of
+       the resting window and the worse figure reported.
+     - Pending (``spur-resting-window``).
+   * - S2
+     - Warming from -40 C after band search can run vctrl out of its window. Lock is then lost once and never regained,
+       so no second failure restarts the search.
+     - serious
+     - Band span sized for the drift from a search at either temperature extreme. A fallback lock timeout restarts band
+       search.
+     - Pending (``band-drift``, ``sequencer``).
+   * - S3
+     - A 10 mV threshold sigma gives about 8 ps sigma of static phase offset through the pump and PFD, so parts settle
+       outside the lock window or lock with a larger t_off.
+     - serious
+     - A fixed-seed mismatch run of the pump, PFD and replica path reporting static offset, δ and t_off, with an offset
+       trim if needed.
+     - Pending (``mismatch-offset``).
+   * - S4
+     - Droop that just meets its budget saturates the fine code again 0.88 ms after the first fallback, which counts as a
+       second failure and restarts band search.
+     - serious
+     - Fine-code saturation that relocks is not a failure. Only repeated lock loss or failure to relock restarts the
+       search.
+     - Pending (``sequencer``, ``logic-bench``).
+   * - S5
+     - No register reports β or pulse width, so the β rows could rest on a trim code that no tester could find.
+     - serious
+     - A trim procedure on a quantity the tester can read, at stated test conditions, chosen per process and then kept
+       at the corner.
+     - The beta bench chooses the code at 25 C and 0.70 V on the corner's own process and keeps it at the corner. The
+       quantity a tester reads is pending (``trim-procedure``).

@@ -1,0 +1,99 @@
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCKS = ["receiver", "pfd", "pump", "ring", "divider", "pulser", "buffer"]
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff" / "lynlock.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner="tt", **overrides):
+    """Models, temperature and parameters of a corner.
+
+    Under signoff the header it wrote is used as it is; by hand one is built
+    from the corner table of the limits file."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        text = pathlib.Path(path).read_text()
+    else:
+        spec = corners()[corner]
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [f"* {corner}", f".include {pdk}/asap7/models/ngspice/{MODEL_FILE[spec['process']]}",
+                 f".temp {spec['temp']}", f".param vdd={spec['vdd']}"]
+        lines += [f".param {name}={value}" for name, value in spec["params"].items()]
+        text = "\n".join(lines) + "\n"
+    for name, value in overrides.items():
+        text += f".param {name}={value}\n"
+    return text
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def netlist(blocks=BLOCKS):
+    """The cells as signoff hands them over, or the sources by hand."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return pathlib.Path(path).read_text()
+    return "\n".join((ROOT / "spice" / f"{block}.sp").read_text() for block in blocks)
+
+
+def supply(text):
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text)
+    if not match:
+        raise SimulationError("the header gives no vdd")
+    return float(match[1])
+
+
+def run(deck, folder, name, signals, stop=None):
+    """Run one ngspice deck and return its saved vectors by name.
+
+    `deck` holds the circuit and analysis lines but no .control block; the
+    vectors in `signals` are written with wrdata.  A run that stops short
+    of `stop`, prints an error or leaves no data raises SimulationError."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+               f"wrdata {data.name} " + " ".join(signals), ".endc", ".end", ""]
+    (folder / f"{name}.sp").write_text(deck.rstrip() + "\n" + "\n".join(control))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = [line for line in log.splitlines()
+               if re.search(r"(?i)^\s*error|timestep too small|singular matrix|aborted|fatal|unable to open", line)]
+    if done.returncode != 0 or trouble:
+        raise SimulationError(f"{name}: ngspice failed ({(trouble or ['exit %d' % done.returncode])[0].strip()}), see {folder / (name + '.log')}")
+    if not data.exists():
+        raise SimulationError(f"{name}: ngspice wrote no data, see {folder / (name + '.log')}")
+    table = np.loadtxt(data, skiprows=1, ndmin=2)
+    names = data.read_text().split("\n", 1)[0].split()
+    if table.shape[0] < 2 or table.shape[1] != len(names):
+        raise SimulationError(f"{name}: the data file is empty or garbled")
+    # ngspice writes a breakpoint twice; keep the later row
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    table = table[keep]
+    vectors = {key: table[:, index] for index, key in enumerate(names)}
+    if stop is not None:
+        scale = table[:, 0]
+        if scale[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the run stopped at {scale[-1]:.4g} s of {stop:.4g} s")
+    return vectors

@@ -1,0 +1,57 @@
+# lynlock
+
+lynlock is an injection-locked ring clock multiplier for the forwarded clock of a die-to-die link. It multiplies a
+250 MHz reference by N = 14 to 18 and delivers a 3.5 to 4.5 GHz CMOS clock, on ASAP7 low-threshold FinFETs at
+0.7 V ±5% from -40 to 125 °C. A self-biased charge-pump PLL first brings a four-stage differential ring to N times the
+reference. The pump is then parked, and each reference edge is injected into the ring by briefly shorting the
+differential nodes of stage 1, which removes a fraction β of the ring's phase error every reference cycle. A digital
+integral path on the fine capacitor code keeps the free-running ring on frequency while the pump is parked. The same
+PLL with injection off is the fallback mode.
+
+```
+ref_in --> receiver --> ref_clk ---------------------------------------------> logic clock
+                           |
+                           +--> pulser ==short==> ring stage 1 (s1p, s1n)
+                                   |
+                                   +-- ref_mark --> pfd.ref
+ring stage 1 --> buffer --> clk_div --> divider /N --> fb --> pfd.fb
+pfd --> up, dn --> pump --> vctrl (loop capacitor), vbp, vbn --> ring
+pfd --> early, late --> logic --> fine[6:0] (integral path)
+ring stage 3 --> buffer --> clk_out
+```
+
+## Results
+
+Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says model. The runs
+are `signoff run signoff/lynlock.toml` (benches `blocks` and `loop`), at the corner named in the column.
+
+RESULTS_TABLE
+
+Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`.
+
+## Set-up and use
+
+The project needs the sign-off command `signoff`, which must be on the machine; it judges every row of the
+specification and its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`. Everything else (ngspice, Icarus Verilog, the Python packages in
+`requirements.txt`) is installed by the first make target that needs it, so on a fresh machine two commands do all:
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs what is missing, builds the logic for d_cosim and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | installs what is missing and runs the project's tests (pytest and the Icarus bench of the integral path) |
+
+While designing, `make blocks CORNER=tt` and `make loop CORNER=tt` run one bench at one corner through `signoff sim`.
+CI runs `.ci/run`, which does both of the above, prints `signoff/pending` and the CPU time of each bench.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a block (receiver, pfd, pump, ring, divider, pulser, buffer) and the top level `lynlock.sp`; `spice/dev/` holds the behavioural stand-ins of the development deck |
+| `rtl/` | the integral path in SystemVerilog and its d_cosim wrapper |
+| `benches/` | the block benches, the loop bench and its presets; `blocks.py` and `loop.py` are the two sign-off benches |
+| `lynlock/` | the ngspice runner and the measurement code |
+| `tests/` | pytest tests of the measurement code and bench helpers, and the integral path's Icarus bench |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review, block notes with their design failures |

@@ -1,0 +1,74 @@
+# Divider
+
+The divider counts the buffered clock of ring stage 1 and gives one rising edge on `fb` every N clock cycles, N = 14 + nsel. It is a pulse-swallow divider built from true single-phase clock (TSPC) flip-flops: a 2/3 prescaler on `clk`, a seven-state Johnson counter on the prescaler output, and a master-slave flip-flop on `clk` that retimes the counter output.
+
+## Ports
+
+| port | direction | level | notes |
+|---|---|---|---|
+| clk | in | CMOS | rising edge counts; load is 23 fins of gate (two prescaler flops and divider_retime) plus wire |
+| nsel0, nsel1, nsel2 | in | CMOS, static | N - 14 in binary, nsel0 the LSB; codes 5 to 7 give 19 to 21 and are refused by the logic |
+| rstb | in | CMOS | low holds the counter at its start state, release may be asynchronous |
+| fb | out | CMOS | rising edge one clk-to-fb delay after a clk rising edge; drives about 2 fF |
+| vdd, vss | supply | | |
+
+## Operation
+
+The prescaler flops `xa` and `xb` hold the state (qa, qb) and step 10, 01, then 10 again when `mc` is low (divide by 2) or 00 and 10 when `mc` is high (divide by 3). The AOI21 in front of `xa` computes the next qa from qa, qb and mc as a static gate. `mc` is sampled only in state 01, two clk cycles after qa rises, so the counter and the decode have about two clk periods to settle.
+
+The counter advances on every rising edge of qa (`cclk`). Its seven states, with c0 the first stage, are 0000, 0001, 0011, 0111, 1110, 1100 and 1000 (c3 c2 c1 c0), fed back by c0 = NOR(c2, c3). The flops invert, so odd stages hold the complement. The decode sets `mc` high in the four states with c3 low when nsel2 is set, in the two states with c3 and c2 high when nsel1 is set, and in the one state 1000 when nsel0 is set. Each counter state lasts 2 clk cycles, or 3 with `mc` high, so a full counter cycle is 14 + nsel clk cycles.
+
+`fb` is c1 retimed on `clk`. It is high for three counter states and low for four, so both levels last at least 6 clk cycles (1.0 ns at 6 GHz). Because `fb` is resampled on `clk`, its rising edge has the same delay after a clk rising edge for every N.
+
+## Reset
+
+With rstb low the counter feedback is forced low, so zeros shift in and the counter reaches 0000 within four prescaler cycles (12 clk cycles). The prescaler keeps running. `fb` is low from then on. Only the feedback input sees rstb, so an asynchronous release costs at most one prescaler cycle and cannot leave an illegal state. The Johnson counter also returns to its cycle from any illegal state. nsel should change only while rstb is low.
+
+## Retime flip-flop
+
+`divider_retime` (ports `d clk q vdd vss`) is a C2MOS master-slave flip-flop with a local clock inverter and a two-inverter output stage, non-inverting. A TSPC flip-flop was not used here because its output dips at each clock edge while it holds a high level, which would put false rising edges on `fb`. The pulser can copy this subckt to build the replica delay of ref_mark.
+
+## Sizes
+
+| part | devices | reason |
+|---|---|---|
+| prescaler flops xa, xb | 2 fins | count at 6 GHz at ff_cold and 5 GHz at ss_hot |
+| prescaler AOI21, qa inverter | 1 to 2 fins | static gate in the 2/3 loop |
+| counter clock inverter | 3p / 2n fins | drives the sixteen clock gates of the counter |
+| counter flops, feedback and decode | 1 fin, 2 fins in PMOS stacks | run at most at a third of clk |
+| retime output inverter | 4p / 3n fins | drives fb into the PFD, logic and wire |
+
+## Results
+
+Each figure comes from `python3 benches/divider_bench.py --corner CORNER --dir DIR` on the schematic. The bench clocks five dividers (N = 14 to 18) through a copy of the buffer from a ring-like differential sine (vctrl = 0.2 V, 2 kΩ source) at the corner's top frequency and at 3.5 GHz, and one divider at N = 18 and 4.5 GHz for delay and power. `fb` is loaded with 2 fF, and rstb and nsel come from the logic's levels, rstb through 1 kΩ.
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| top test frequency | 5.0 | 5.0 | 6.0 | GHz |
+| div_count_ok (every N, top and 3.5 GHz) | 1 | 1 | 1 | |
+| div_clk_to_fb_ps (clk rising to fb rising, 4.5 GHz) | 30.4 | 46.0 | 21.0 | ps |
+| div_clk_to_fb_spread_ps (over N and edges, each frequency) | 0.07 | 0.05 | 0.16 | ps |
+| div_in_to_fb_ps (buffer input crossing to fb rising) | 61.9 | 84.3 | 46.8 | ps |
+| div_fb_pulse_min_ns | 1.19 | 1.18 | 0.99 | ns |
+| div_power_uw (N = 18, 4.5 GHz, divider alone) | 8.9 | 8.7 | 9.6 | µW |
+
+The crossings were run once with the same bench and a hand-made header, on the netlist before the last wire-load cleanup (which removed a doubled 0.15 fF on six flop outputs and moved the tt delay by 0.4 ps): ss at -40 °C and 0.665 V (top frequency 5 GHz) and ff at 125 °C and 0.665 V (top frequency 6 GHz).
+
+| figure | ss, -40 °C | ff, 125 °C, 0.665 V | unit |
+|---|---|---|---|
+| div_count_ok | 1 | 1 | |
+| div_clk_to_fb_ps | 39.6 | 27.1 | ps |
+| div_in_to_fb_ps | 78.1 | 56.8 | ps |
+
+With an ideal clock of 15 ps edges, a hand run of one divider at N = 15 counted correctly at every frequency tried up to 9 GHz at ss_hot and ff_cold, so the prescaler is not the limit. div_fmax_ghz is not measured by the bench.
+
+## Design notes
+
+### Logic inside the prescaler flop's input stage miscounted
+The first prescaler merged the AOI21 into the input stage of the TSPC flop. It divided by 11 instead of 14 at tt. Cause: while clk was high, qb turned on the series NMOS and the charge on the node between the two series devices lifted the floating input node to 0.3 V, which partly discharged the second stage. qa's own feedback into that stage also raced the second stage's evaluation. Fix: the AOI21 became a separate static gate in front of a plain TSPC flop, which puts two gate delays in the self-feedback.
+
+### Operating point did not converge
+The bench's DC operating point failed at some corners, with or without rshunt. Cause: the TSPC nodes float while the clock stands still, and the flop loops have several DC solutions. Fix: the bench starts from rest (`uic`) with the buffer's coupling nodes set to their expected bias, and holds rstb low for 20 clk cycles. The first 12 are not checked, as the counter is still flushing its start-up state.
+
+### Time step collapsed at ff_cold
+At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 2.5 ps maximum step at every frequency, and the delay run 1 ps.

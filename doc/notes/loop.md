@@ -1,0 +1,43 @@
+# Loop bench and development deck
+
+The loop was first closed with every block replaced by the behavioural stand-ins of `spice/dev/behavioural.sp`
+(`python3 benches/loop.py --behavioural receiver,pfd,pump,ring,divider,pulser,buffer --corner tt`), then block by block
+with transistors.
+
+### Detector paired the wrong edges at start-up
+Cause: the behavioural divider gave an edge at time zero, before the first ref_mark edge. The tri-state PFD then held
+dn for almost a whole reference period each cycle and walked vctrl the wrong way, so the fallback run drifted by 300 ps
+a cycle. Fix: the divider output is held low in reset, and the presets place the first feedback edge an eighth of a
+period after the first ref_mark edge, so that both edges of the first comparison belong to the same cycle.
+
+### Injection run slipped half a period
+Cause: in the development deck the ref_mark delay did not match the feedback path, so the injection null sat 22 to
+38 ps from the detector's zero. The integral path drove the detector to zero against the injection, and the phase walked
+to the opposite null, half a period away. Fix: ref_mark delay matched to the pulse centre plus the feedback path. The
+transistor pulser's replica delay has to hold the same match at every corner, which the beta bench's null offset
+(`t_off_ps`) measures.
+
+### Repeated time points in ngspice data
+Cause: ngspice writes a breakpoint twice, so edge interpolation saw a time vector that was not strictly increasing.
+Fix: `lynlock.spice.run` keeps the later of two rows with the same time.
+
+### The whole loop has no operating point
+Cause: with every block on transistors, gmin stepping, source stepping and ngspice's transient fallback all failed at tt
+(NaN on every node), with or without rshunt. The TSPC divider and the PFD latches have several DC solutions, and the
+self-biased receiver and buffers sit at their trip points. Fix: every loop run starts from rest (`uic`) with the slow
+nodes set, namely the ring in motion (`ring_bench.ic_lines`), vctrl at its preset, vbp at vctrl, vbn from the ring's
+replica law, the buffers' self-biased inputs at half supply and the receiver's input at its own trip point from a small
+operating point of the receiver alone. The divider is held in reset for the first 5 ns while the latches settle.
+
+### The first reference edge was lost
+Cause: with the receiver's input set exactly at its trip point, ref_clk resolved high at start-up, so the first rising
+edge of the source produced no edge and the reference arrived one period later than placed. The preset run also took
+the start-up glitch on ref_mark as the first marker edge. Fix: the receiver's input starts 5 mV below its trip point, so
+ref_clk starts low, and the presets take only marker edges after the source's first edge. The 5 mV relaxes through the
+receiver's 200 kohm bias resistor and moves the reference edge by about 1 ps over a run.
+
+### The pump acted before the first comparison
+Cause: the PFD starts from rest in an undefined state and saw two feedback edges before the first ref_mark edge, so
+dn pumped vctrl up and the fallback run started from a phase error of 130 to 170 ps instead of 31 ps. Fix: the pump
+stays parked until 0.2 ns before the first reference edge, as the sequencer releases it when acquisition starts, and the
+first feedback edge is placed an eighth of a period after the first ref_mark edge.

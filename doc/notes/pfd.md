@@ -1,0 +1,67 @@
+# PFD and window detector
+
+The block holds a tri-state phase-frequency detector and a window phase detector that share the two input buffers. Both inputs pass two inverters (`refi`, `fbi`) that drive the same loads on each side, so the two paths stay matched.
+
+## Phase-frequency detector
+
+Two static master-slave flip-flops (`pfd_edge`) with the data input tied high are clocked by `refi` and `fbi`. A NAND of the two outputs, four inverters and a final driver form the reset `rst`, which clears the master and the slave of both flip-flops. The master must be cleared as well as the slave, because both clocks are still high when the reset ends and a slave that stayed open on a set master would set the output again.
+
+`up` is asserted while `ref` leads `fb` (the ring must speed up), `dn` while `fb` leads. Each output pair comes from `pfd_drive`, where the true output passes two inverters and the complement passes a transmission gate and one inverter. Two minimum inverters cross-coupled between the outputs pull the crossings together.
+
+## Window detector
+
+`fb` delayed by δ and `ref` race in one NAND arbiter, and `ref` delayed by δ and `fb` race in a second one. Each arbiter is a cross-coupled NAND pair that is cleared while both inputs are low, so it carries no state from one cycle to the next. The δ delay is two inverters of four fins. A copy of `ref`, delayed by eight inverters (seven of them at 42 nm length), clocks two flip-flops that hold `early` and `late` for a whole reference cycle. The hold clock comes well after both arbiters have settled and well before either input falls, because the arbiters flip as soon as one input goes low.
+
+| output | high when |
+|---|---|
+| `early` | the `fb` edge came more than δ before the `ref` edge |
+| `late` | the `fb` edge came more than δ after the `ref` edge |
+| both low | inside the window |
+
+## Ports and loads
+
+| port | direction | load or drive |
+|---|---|---|
+| `ref`, `fb` | in | one inverter of two fins each, about 0.25 fF |
+| `up`, `upb`, `dn`, `dnb` | out | four-fin driver, 0.5 fF route in the block, designed for a four-fin NMOS and a four-fin PMOS gate each |
+| `early`, `late` | out | two-fin driver, 1 fF route in the block, designed for one flip-flop input |
+
+`early` and `late` change about 70 ps (ff_cold) to 150 ps (ss_hot) after the `ref` edge at the pin and then hold for the rest of the cycle.
+
+## Results
+
+The bench sweeps the phase (`fb` minus `ref` at the pins) over 45 reference cycles at 250 MHz, one phase a cycle, with 0.5 ps steps from 3 to 10 ps on each side. Each input comes from a 20 ps ideal ramp through 1 kΩ and a two-fin inverter with 1 fF of route. Figures come from `python3 benches/pfd_bench.py --corner CORNER`.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reset pulse, `up` and `dn` width at zero phase (ps) | 46.0 | 66.4 | 33.9 |
+| dead zone (ps, 1 ps resolution) | 0 | 0 | 0 |
+| PFD offset (ps) | -0.19 | -0.20 | -0.17 |
+| PFD gain (ps of `up` minus `dn` per ps) | 1.05 | 1.04 | 1.04 |
+| `up`/`upb`, `dn`/`dnb` crossing skew (ps) | 1.4 | 1.7 | 1.4 |
+| δ early (ps) | 5.7 | 7.8 | 4.2 |
+| δ late (ps) | 5.7 | 7.8 | 4.2 |
+| window centre from the PFD zero (ps) | 0.19 | 0.20 | 0.18 |
+| `early`/`late` settled after the `ref` edge (ps) | 100 | 148 | 71 |
+| CPU a corner (s) | 98 | 98 | 87 |
+
+At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme) δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
+
+δ spreads from 4.2 to 7.8 ps over the corners, with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The window resolution is the 0.5 ps phase step, so each δ is good to ±0.25 ps.
+
+## Design notes
+
+### The flip-flop window detector remembered the previous cycle
+Cause: with `early` = DFF(D = `fb` delayed, CLK = `ref`), the switching phase moved with the flip-flop's previous output, by 3 ps at first and by 1 ps after the master was buffered from the slave. Sweeping the phase in the opposite order mirrored the two thresholds, so the window was a hysteresis and not a fixed δ. Fix: each decision is made by a NAND arbiter that is cleared while both inputs are low, and a flip-flop clocked about 75 ps after `ref` only holds the settled result. Both sweep orders now give the same thresholds.
+
+### The hold clock raced the late arbiter
+Cause: with a three-stage hold delay the flip-flops were clocked at about 30 ps after `refi`, while the late arbiter near its threshold settled at the same time, and `late` again depended on the sweep order. Fix: the hold chain was lengthened to eight stages, about 63 ps after `refi` at tt.
+
+### The operating point balanced the reset loop
+Cause: the flip-flop latches and the reset loop have a DC solution with `qup` and `rst` near mid-supply, and ngspice found it. Fix: the bench starts from rest (`uic`) and lets the first cycle settle before any measurement.
+
+### ngspice aborted with "timestep too small"
+Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Every figure comes from one complete run, and the step used is printed as `pfd_step_ps`.
+
+### Gate loads with drain and source on a rail made the matrix singular
+Cause: MOS capacitors with drain and source tied together left internal device nodes without a defined solution. Fix: each load is an inverter with a small capacitor on its output.

@@ -1,0 +1,136 @@
+# Pump and bias
+
+## Design
+
+The pump cell holds the replica bias generator, the vbp buffer, a vctrl follower, the integral and proportional pumps, the loop capacitor, the preset switch with its mid-window bias, and the start-up. Every replica is one tenth of a ring stage (tail 3 fins at 42 nm, pair 2 fins, each load device 1 fin at 42 nm against the ring's 30, 20 and 10), so it runs at the ring's current density and reproduces its voltages at a tenth of its current.
+
+The bias amplifier compares the replica's output r1 with vctrl and drives vbn until the replica swings down to vctrl. It is a two-stage amplifier with a PMOS input pair (vctrl reaches 0.4 V, where an NMOS pair has no headroom) and a class-A output stage. Its dominant pole is the 3 pF capacitor on vbn, which also filters the ring's kickback. Its tail currents come from a resistor reference (40 kΩ into an NMOS diode), so the amplifier has no zero-current state of its own. The vbp buffer is a second replica whose loads are both diode-connected, so vbp sits at vctrl with a low output impedance. A third, identical replica drives vfol, which holds the off branches of both pumps and the middle node of the preset switch.
+
+The integral pump charges the loop capacitor on vctrl. Its current is one tail fin's share of the stage current (a thirtieth) divided by 3 in a stacked PMOS mirror, and a stacked NMOS mirror copies it for the sink, so up and down stay matched across the window. The proportional pump injects into vbp with a tail share of 3 fins and a load share of 2 fins, a tenth of the stage current from each side, so it is matched by construction. The vbp buffer's output resistance, scaled by the ring's gain to vbp alone over its gain to vctrl, acts as the loop resistor. Both pumps steer their current between the output and vfol, so their branch nodes never swing. Asserting up sinks current from vctrl and vbp, which lowers them and speeds the ring up.
+
+The loop capacitor is 5 pF to vss, so vctrl powers up at 0 V with the bias at full current.
+
+### Park
+
+With park high the up and dn paths are gated off, the pump current sources lose their gate bias, and every branch node that meets vctrl is held at vfol through its own steering switch. The switches on vctrl are then off with about 3 mV across them and a reverse gate voltage, because vctrl sits in the middle of the supply. What remains on vctrl is gate tunnelling of the two PMOS gates on vctrl and GIDL of the preset switch's 10-fin NMOS at the top of the window.
+
+### Preset
+
+The mid-window bias is a PMOS diode of 8 load fins at 42 nm carrying eight reference currents, so the ring sits near 10 µA per load fin (about 170 µA a stage at typical). The bias runs only while preset is high. Preset connects it to vctrl through two transmission gates in series, whose middle node is held at vfol while preset is low. The NMOS halves are wide because the PMOS halves do not conduct at the low end of the window at 0.665 V.
+
+### Start-up
+
+A 6-fin copy of the tail is compared with half the reference current. When the stage current falls below about 25 µA the detector turns on a source follower from vdd into vbn that outruns the amplifier, so the trip point becomes a current floor. With vctrl at vdd (the state in which the replica asks for no current) vbn rests at 0.20 to 0.25 V instead of 0 V.
+
+## Sizes
+
+| group | device | size | reason |
+|---|---|---|---|
+| replicas | tail, pair, loads | 3, 2, 1 + 1 fins | a tenth of a ring stage |
+| amplifier | input pair | 4 fins, 21 nm | small gate area on vctrl |
+| amplifier | output stage | 4 fins NMOS, 4 fins PMOS | same density as the mirror, no systematic offset |
+| amplifier | vbn capacitor | 3 pF | phase margin of at least 56° at every corner |
+| integral pump | mirror diode | 3 fins, 2 × 42 nm | divides the tail share by 3 |
+| integral pump | source, sink | 1 fin, 2 × 42 nm | stacked for output resistance |
+| proportional pump | sink, source | 3 fins tail, 2 fins load | a tenth of the stage current |
+| proportional pump | PMOS switches | 8 fins | the source keeps its load's drain voltage |
+| preset | NMOS switches | 10 fins | settles 5 pF at 0.665 V |
+| preset | bias sink, diode | 16 fins, 8 fins | slews vctrl from the rail in about 50 ns |
+| start-up | detector, injector | 6 fins 42 nm, 6 fins 21 nm | trips near 25 µA a stage |
+| loop capacitor | cloop | 5 pF | bandwidth and damping below, droop |
+
+## Loop at typical
+
+The figures come from `python3 benches/pump_bench.py --corner tt` with the ring of spice/ring.sp in band 3, fine code 64, at the preset voltage.
+
+| quantity | value |
+|---|---|
+| integral pump current Icp | 1.90 µA (up 1.86, down 1.93) |
+| proportional pump current | 16.0 µA |
+| loop capacitor C | 5 pF |
+| vbp buffer output resistance | 7.34 kΩ |
+| ring gain to vctrl, band 3 at 3.54 GHz | -22.2 GHz/V, 6.3% of frequency per 10 mV |
+| ring gain to vbp alone | -8.9 GHz/V |
+| effective loop resistance R | 24.8 kΩ |
+| Kvco assumed, N = 14 and N = 18 | 22.0 and 28.3 GHz/V (6.29 per volt of frequency) |
+| natural frequency | 3.9 MHz at both N |
+| bandwidth, damping, peaking | 13.0 MHz, 1.52, 0.64 dB at both N |
+
+The effective resistance is the buffer resistance times the ratio of the vbp gain to the vctrl gain times the ratio of the two pump currents. Because the capacitor bands keep the gain a fixed share of frequency, Kvco grows with N and the bandwidth does not depend on N. The figures are for the continuous-time loop without delay. Three ring cycles and the divider add about 1.5 ns, 7° at 13 MHz, which the project model includes.
+
+## Results
+
+Each column is `python3 benches/pump_bench.py --corner C --dir /tmp/lynlock-runs/pump/g_C`. The ss_cold (ss, -40 °C, 0.665 V) and ff_hot (ff, 125 °C, 0.665 V) columns are the crossings, built by the bench from the ss_hot and ff_cold headers. Each column took 52 to 59 s of CPU.
+
+| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pump_up_ua | 1.86 | 1.47 | 2.53 | 1.31 | 2.33 |
+| pump_dn_ua | 1.93 | 1.58 | 2.58 | 1.36 | 2.46 |
+| pump_mismatch_pct | 3.4 | 6.8 | 2.1 | 3.8 | 5.6 |
+| prop_up_ua | 16.3 | 12.3 | 22.3 | 11.7 | 19.4 |
+| prop_dn_ua | 15.7 | 11.9 | 21.7 | 11.2 | 18.8 |
+| icp_ratio | 8.4 | 7.9 | 8.6 | 8.6 | 8.0 |
+| prop_resistance_kohm | 24.8 | 31.3 | 15.9 | 35.3 | 17.7 |
+| loop_cap_pf | 5 | 6 | 4 | 6 | 4 |
+| preset_v | 0.232 | 0.203 | 0.263 | 0.206 | 0.215 |
+| vctrl_window_low_v | 0.185 | 0.190 | 0.190 | 0.160 | 0.195 |
+| vctrl_window_high_v | 0.395 | 0.405 | 0.400 | 0.340 | 0.405 |
+| parked_leakage_pa | -7.6 | -7.1 | -11.4 | -2.6 | -14.3 |
+| droop_mv_per_us | -0.0015 | -0.0012 | -0.0028 | -0.0004 | -0.0036 |
+| ring_f_mid_ghz (band 3) | 3.54 | 2.50 | 5.55 | 2.10 | 5.58 |
+| ring_gain_ghz_per_v | -22.2 | -12.6 | -42.0 | -16.4 | -30.7 |
+| fine_life_ms | 3.4 | 5.4 | 1.5 | 9.3 | 1.6 |
+| bias_power_mw | 0.088 | 0.065 | 0.127 | 0.060 | 0.102 |
+| startup_vbn_v | 0.23 | 0.20 | 0.25 | 0.22 | 0.20 |
+| preset_settle_ns | 97 | 163 | 53 | 142 | 69 |
+| bw_n14_mhz, bw_n18_mhz | 13.0 | 10.4 | 14.7 | 15.4 | 11.4 |
+| zeta_n14, zeta_n18 | 1.52 | 1.68 | 1.11 | 2.21 | 1.02 |
+| peaking_n14_db | 0.64 | 0.54 | 1.07 | 0.33 | 1.22 |
+
+The window is the range around the preset voltage where both pumps' up and down currents agree within 10%, the amplifier holds r1 within 20 mV of vctrl, and the start-up is idle. The parked leakage is the worst of the window's two ends and the preset voltage, and a negative value lowers vctrl and speeds the ring up. The fine range's life uses the ring's relative gain at the preset voltage. The reset charge for a 40 ps pulse with both pumps on is below 0.005 fC at every corner. Preset settling is timed from vctrl at the supply to within 5 mV.
+
+## For other blocks
+
+- The logic should leave about 0.2 µs after raising preset before the first count window, since vctrl can start at the rail.
+- up, upb, dn and dnb each drive four to six gate fins. park and preset drive about ten.
+- vbp and vbn are driven at a tenth of a stage's current, so their ring-side loads are gates only. vbn carries 3 pF and the amplifier slews it at about 5 mV/ns.
+- The preset voltage is a current set by the resistor reference, about 170 µA a stage at typical, not a fixed voltage. The ring's bands should be placed around it.
+
+## Design failures
+
+### Bias amplifier oscillated
+Cause: with Miller compensation the right-half-plane zero of the weak output stage and the vbn load left no phase margin. Fix: the dominant pole moved to vbn (3 pF, no Miller capacitor), giving at least 56° at every corner with vctrl at 0.3 V.
+
+### Systematic offset of 10 mV between r1 and vctrl
+Cause: the output stage ran at twice the mirror's current density, so the first stage settled off balance. Fix: the output NMOS grew to 4 fins.
+
+### Integral pump down current 40% above up at low vctrl
+Cause: stacked NMOS and PMOS copies of the bias did not track each other's drain voltage. A current divider in vfol was tried next and failed because a few millivolts between vfol and vctrl moved the split. Fix: one tail share into a stacked PMOS mirror, copied to a stacked NMOS mirror for the sink.
+
+### Parked droop dominated by gates, not switches
+Cause: the switches on vctrl sit with reverse gate voltage in the middle of the supply and leak below 1 pA, so the amplifier's 8-fin input pair on vctrl set the droop. Fix: the input pair shrank to 4 fins at 21 nm.
+
+### No DC solution with park high at the cold corners
+Cause: the stack nodes of the gating logic and mirrors carry attoamperes at -40 °C and the DC solver fails. Fix: the bench parks the pump in a transient from an idle operating point and holds vctrl on plateaus. Gear is used there because trap rings on the loop capacitor across a source by hundreds of picoamperes.
+
+### Preset took 180 ns at ss_hot
+Cause: the PMOS halves of the preset gates are off at the low end of the window at 0.665 V, and the mid-window bias could sink only 30 µA. Fix: 10-fin NMOS halves and a 16-fin sink that runs only with preset.
+
+### Pulse charge hidden by capacitor ringing
+Cause: trap alternates the current of a capacitor held by an ideal source, so the loop capacitor's current swung by hundreds of nanoamperes between steps. Fix: the pulse bench reaches vctrl and vbp through 10 Ω and integrates charge over each pulse.
+
+### Ring runs stopped on a singular matrix
+Cause: the ring's balanced operating point is a saddle. Fix: the gain runs start with uic from a kick on s1p and s1n, with vbn preset from the DC sweep, and check that s3 lags s1 by a quarter period.
+
+### Start-up fought the bias inside the window
+Cause: a detector referred to a fixed voltage tripped at 0.35 V at the cold corner. Fix: the detector is a tail copy compared with a share of the reference current, and the window test requires the start-up idle.
+
+## Not done
+
+- Wire loads doubled were not run.
+- The loop figures are continuous-time and use band 3 only. The per-band gain should come from the ring bench.
+- Up and down mismatch at the preset voltage reaches 6.8% at ss_hot. It sets a static phase offset of about 3 ps in fallback with a 40 ps reset pulse.
+- The preset voltage is not yet checked against the ring's band table.
+
+### Ring mode check in the pump bench could not fail
+Cause: the lag of s3 behind s1 was folded with a modulo of half a period, which maps the third harmonic's 0.75 onto the fundamental's 0.25. Fix: the modulo is removed and `fundamental` has its own test with a third-harmonic case. The lag measured at tt is 0.2501 in all three ring runs, so no figure moved.

@@ -1,0 +1,111 @@
+# Ring
+
+The ring has four differential stages in a loop, and the wires cross once where stage 4 feeds stage 1. Each stage has an NMOS pair, an NMOS tail biased by vbn, and a symmetric load on each output made of a diode-connected PMOS in parallel with a PMOS biased by vbp. With vbn set by the replica, each output swings from vdd down to vbp, so vbp (which follows vctrl) sets both the swing and the load conductance. A lower vbp gives a faster ring. Every one of the eight outputs carries the same bank: a fixed capacitor, a 3-bit binary coarse bank and a 7-bit fine bank. A set bit connects its capacitor, so a higher code is slower.
+
+## Ports
+
+| port | direction | level or load |
+|---|---|---|
+| vbp | input | 0.19 to 0.27 V window, drives 8 PMOS gates of 10 fins each at l = 42 nm |
+| vbn | input | replica law below, drives 4 NMOS gates of 30 fins each at l = 42 nm |
+| band0..2, fine0..6 | input | CMOS 0 / vdd, each line drives 8 switch gates |
+| s1p, s1n | output | stage 1, which takes the pulser's PMOS switch (nfin = 4) and the divider buffer |
+| s3p, s3n | output | stage 3, which takes the output buffer |
+| vdd, vss | supply | 0.28 to 0.88 mW at mid window, which includes 0.35 uA a set bit on each node through the rest resistors |
+
+Stages 2, 3 and 4 carry a dummy off PMOS switch (nfin = 4, l = 21 nm, gate at vdd) like the pulser's switch on stage 1. Stages 2 and 4 carry a dummy buffer input (one nmos_lvt and one pmos_lvt gate, nfin = 2) on each output. Each buffer may therefore load s1 and s3 with at most that much.
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| pair | nfin = 20, l = 21 nm | pulls the low side down to vbp at the fast end of the window at ff_cold |
+| tail | nfin = 30, l = 42 nm | 80 to 390 uA a stage over the window and corners, long for flicker noise |
+| each load device | nfin = 10, l = 42 nm | sets the stage current, long for flicker noise |
+| fixed capacitor | 4.75 fF | places band 0 at 5.5 GHz at ss_hot and band 7 at 3.1 GHz at ff_cold |
+| coarse bits | 3.14, 6.28, 12.56 fF, switches of 4, 8, 16 fins | binary steps, sized from the corner speed ratio below |
+| fine bits | 21.8, 31.9, 47.0, 70.5, 108.0, 171.6, 285.3 aF, one fin each | binary effective steps of about 0.03% in band 0 |
+| rest resistors | 2 Mohm from every switch node to vdd | see the design failures below |
+
+Every capacitor and resistor is scaled by cap_scale or res_scale, and every net carries the usual 0.15 fF wire load.
+
+## Bias law
+
+The pump must give vbn so that a replica stage pulls its low output to exactly vbp. The bench's replica is the ring's own stage (ring_stage) with one input at vdd and the other at vss. A replica scaled by one tenth (pair nfin = 2, tail nfin = 3, each load device nfin = 1, same lengths) gives the same vbn at a tenth of the current. The relation the bench used (`bias_law` in benches/ring_bench.py) is tabulated below.
+
+| vbp (V) | vbn tt (V) | vbn ss_hot (V) | vbn ff_cold (V) | stage current tt (uA) |
+|---|---|---|---|---|
+| 0.19 | 0.441 | 0.407 | 0.517 | 218 |
+| 0.21 | 0.410 | 0.381 | 0.451 | 191 |
+| 0.23 | 0.389 | 0.362 | 0.421 | 165 |
+| 0.25 | 0.372 | 0.346 | 0.400 | 140 |
+| 0.27 | 0.357 | 0.332 | 0.383 | 117 |
+
+The replica loses control below vbp = 0.18 V at ff_cold, where vbn rises past 0.6 V, so the window's fast end has about 10 mV of margin there.
+
+## Window and band spans
+
+The vctrl window is 0.19 to 0.27 V, with the preset at 0.23 V. The corner speed ratio R, ff_cold over ss_hot at band 3, fine 64 and vbp = 0.23 V, is 6.98 / 2.17 = 3.21. The review's formula then asks for a span of 28% a band. The bank is binary, so its steps are equal in capacitance and its first step, from band 0 to band 1, is a frequency ratio of about 1.3. That step falls inside the range at ss_hot, where the span is smallest, and it sets the window. The spans measured over the window are 50 to 55% at ss_hot, 61 to 68% at tt and 62 to 73% at ff_cold. At mid window, the gain of the bands that reach 3.5 to 4.5 GHz is 19 to 34 GHz/V at tt, 18 to 23 GHz/V at ss_hot and 28 to 35 GHz/V at ff_cold. The bench prints it for every band as kvco_bandN_ghz_per_v.
+
+## Results
+
+The figures below come from `python3 benches/ring_bench.py --corner CORNER --dir /tmp/lynlock-runs/ring/f_CORNER`, fine code 64, with the band tables read from the same runs. The crossings were run with the same bench under a header changed to ss at -40 C and 0.665 V (cap_scale 1.2), and ff at 125 C and 0.665 V (cap_scale 0.8).
+
+| figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| range_low_ghz | 1.56 | 0.98 | 3.08 | 0.64 | 2.36 |
+| range_high_ghz | 9.09 | 5.55 | 16.63 | 5.10 | 11.90 |
+| band_overlap_pct | 26.2 | 12.0 | 40.4 | 39.3 | 29.3 |
+| fine_step_max_pct | 0.034 | 0.035 | 0.032 | 0.066 | 0.032 |
+| fine_range_band0_pct | 4.19 | 4.49 | 3.62 | 4.79 | 3.68 |
+| ring_ref_ghz | 3.57 | 2.17 | 6.98 | 1.72 | 5.09 |
+| ring_power_mw | 0.47 | 0.28 | 0.88 | 0.25 | 0.48 |
+| CPU (s) | 80 | 92 | 99 | 100 | 89 |
+
+Band table in GHz, fine code 64, at vbp = 0.19, 0.21, 0.23, 0.25 and 0.27 V:
+
+| band | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 9.09 8.17 7.30 6.47 5.66 | 5.55 5.05 4.59 4.14 3.71 | 16.63 14.93 13.31 11.77 10.27 |
+| 1 | 6.97 6.22 5.52 4.86 4.22 | 4.19 3.79 3.42 3.07 2.73 | 13.23 11.78 10.42 9.13 7.90 |
+| 2 | 5.49 4.89 4.33 3.80 3.30 | 3.26 2.94 2.65 2.38 2.11 | 10.68 9.47 8.35 7.29 6.28 |
+| 3 | 4.54 4.04 3.57 3.13 2.71 | 2.67 2.41 2.17 1.95 1.73 | 8.97 7.94 6.98 6.09 5.24 |
+| 4 | 3.81 3.39 2.99 2.63 2.27 | 2.23 2.01 1.81 1.62 1.44 | 7.60 6.72 5.90 5.15 4.42 |
+| 5 | 3.32 2.95 2.61 2.28 1.98 | 1.93 1.74 1.57 1.41 1.25 | 6.67 5.89 5.17 4.50 3.87 |
+| 6 | 2.92 2.59 2.29 2.01 1.74 | 1.69 1.53 1.38 1.23 1.10 | 5.90 5.21 4.57 3.98 3.42 |
+| 7 | 2.62 2.33 2.06 1.80 1.56 | 1.51 1.37 1.23 1.10 0.98 | 5.32 4.69 4.12 3.58 3.08 |
+
+The fine step is largest in band 0, where the total capacitance is smallest, so the bench measures it there. The fine range shrinks in the slower bands in proportion to their capacitance, to about 1.2% in band 7 at tt.
+
+## Bench
+
+`measure(folder, corner)` derives vbn from the replica, then runs each band once with vbp and vbn stepped through the five window points (two runs at a time, each in its own folder), and one fine run in band 0 with the codes 64, 63, 64, 0 and 127. Frequencies come from the zero crossings of s1p - s1n, a period spanning every other crossing. Each segment must show s3 a quarter period behind s1, which is the fundamental (the third harmonic puts it three quarters behind), and a swing above 100 mV. `band_table(folder, corner)` returns the window points, the frequency table and the power table for the loop bench.
+
+The ring starts from `ic_lines(vdd, vbp, band, fine)`. The stage k outputs are set to (vdd + vbp)/2 plus and minus (vdd - vbp)/2 times 1.0, 0.7, 0 and -0.7 for k = 1 to 4, which puts one edge in stage 3, and the operating point is solved with these nodes held (no uic). The switch node of every off bit starts at vdd plus its share of the node's offset from the common mode. s2 and s4 are internal and are named through the instance, as `v(xring.s2p)`.
+
+## Design failures
+
+### The replica could not reach a low vbp
+Cause: with the first sizes (pair 4 fins, tail 6 fins), the pair and tail could not pull the low output below 0.175 V at tt, so no vbn existed for the fast end of the window. Fix: the pair and tail were enlarged with the loads, and the window starts at 0.19 V.
+
+### A 60 mV window left a gap at ss_hot
+Cause: with vbp from 0.20 to 0.26 V the ss_hot span was 35%, and the binary bank's first step (a frequency ratio of 1.34) opened a gap between bands 0 and 1 near 4.35 GHz. Fix: the window was widened to 0.19 to 0.27 V and the fixed and coarse capacitors were chosen from a fit of period against capacitance at each corner.
+
+### Off switch nodes drifted and made the fine code non-monotonic
+Cause: the node under an off capacitor floated. It swung below ground, the off switch conducted on those peaks, and the bit's load drifted for tens of nanoseconds. At ss_hot code 63 ran 0.06% slower than code 64. Fix: every switch node rests at vdd through 2 Mohm, and the fine capacitors were refitted in transient.
+
+### The fine step depends on the switch node's parasitics
+Cause: a fine capacitor of 20 to 300 aF sits in series with about 0.16 fF of wire and junction at its switch node, so its step is close to C^2/(C + Cp) and the small bits are the most sensitive. The step from 63 to 64 is 0.5 to 1.1 LSB at the three corners, but 1.8 LSB (0.066%) at ss, -40 C. A bank whose switch nodes carry capacitors in proportion to the bit weight keeps the ratios, but it adds about 2.4 fF of fixed load to each ring node. Fix: none yet.
+
+### The slow bands gave too few crossings
+Cause: fixed segment lengths left fewer than two periods at 1 GHz and below. Fix: segments grow with the band, and with the replica current at the slow end of the window.
+
+### Two runs shared a .spiceinit
+Cause: two ngspice runs started in one folder, and one read the file while the other was writing it, so the OSDI model was not loaded. Fix: each band runs in its own folder.
+
+### ngspice stopped just short of the stop time
+Cause: ngspice aborted with "timestep too small" at the stop time when that time was a whole number of print steps. Fix: each run ends 50.3 ps after the last segment, off the step grid.
+
+## Open items
+
+The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. Noise, impulse sensitivity and β with the pulser were not run. The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
