@@ -52,12 +52,6 @@ REF_WIRE = 17e-15
 # takes in. 4 ps steps moved the crossings by 20 ps over 16 ns, so the step stays at 2.5 ps.
 OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8\n"
 
-# At ff_cold the N = 14 case in band 7 still stalls on s1n, after singular-matrix warnings
-# at the internal drain of one of the ring's dummy MOS capacitors. Such a case is run again,
-# free run included, with trap slightly damped. The damping moves the ring's frequency by
-# about 0.7%, which the free run takes in, and the result names the cases that needed it.
-DAMPED_OPTIONS = OPTIONS.rstrip() + " xmu=0.4\n"
-
 
 def test_header(corner):
     """The corner's process and passives at 25 C and 0.70 V, where the trim is chosen."""
@@ -163,7 +157,7 @@ def code_source(changes, bit, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, options=OPTIONS):
+def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None):
     """Ring loaded as in the loop, with the pulser, both buffers and the retime flop on stage 1.
 
     `codes` is a list of (time, trim code). `vbp_steps` replaces the fixed vbp by a
@@ -198,13 +192,18 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, option
     # the feedback path that ref_mark stands for
     text += "xbufdiv s1p s1n clk_div vdd 0 buffer\nxbufout s3p s3n clk_out vdd 0 buffer\n"
     text += "xflopa 0 clk_div qa vdd 0 divider_flop\nxflopb 0 clk_div qb vdd 0 divider_flop\n"
+
+    # The flop outputs carry their wire load as in the divider. Bare, a q that floats high
+    # between clock edges has only junction capacitance, clock feedthrough lifts it 0.24 V
+    # above vdd at ff_cold, and trap stalls at the next clock edge (named on s1n).
+    text += "cw_qa qa 0 {0.15f*wire_scale*cap_scale}\ncw_qb qb 0 {0.15f*wire_scale*cap_scale}\n"
     text += "xretime ref clk_div fb vdd 0 divider_retime\ncfb fb 0 {0.5f*wire_scale*cap_scale}\n"
     for node in ("s1p", "s1n", "s3p", "s3n", "clk_div"):
         text += f"cw_{node} {node} 0 {{0.3f*wire_scale*cap_scale}}\n"
     text += "cout clk_out 0 {10f*cap_scale}\n"
     text += ring_bench.ic_lines(vdd, start_vbp, band, FINE_MID)
     text += "".join(f".ic v(x{name}.g{side})={vdd / 2:.4f}\n" for name in ("bufdiv", "bufout") for side in "pn")
-    text += options + f".tran {STEP} {stop:.12g} 0 {STEP} uic\n"
+    text += OPTIONS + f".tran {STEP} {stop:.12g} 0 {STEP} uic\n"
     return text
 
 
@@ -261,9 +260,9 @@ def band_choices(points, rows, n):
     return [("low", found[0][1], found[0][0], found[0][2]), ("high", found[-1][1], found[-1][0], found[-1][2])]
 
 
-def free_run(header, law, band, vbp, folder, name, options=OPTIONS):
+def free_run(header, law, band, vbp, folder, name):
     """Period and crossing grid of the ring with the pulser idle."""
-    deck = ring_deck(header, law, band, vbp, [], [(0.0, 0)], FREE_STOP, options=options)
+    deck = ring_deck(header, law, band, vbp, [], [(0.0, 0)], FREE_STOP)
     data = spice.run(deck, folder, name, ["v(s1p)", "v(s1n)"], stop=FREE_STOP)
     return stretch(data["time"], data["v(s1p)"] - data["v(s1n)"], FREE_STOP - FREE_FIT, FREE_STOP)
 
@@ -318,41 +317,28 @@ def schedule(grid, n, centre_delay, offsets):
     return [target - centre_delay + k * (n * period - DRIFT) + share * period for k, share in enumerate(offsets)]
 
 
-def tuned_free_run(header, law, band, vbp, n, slope, folder, name, options):
+def tuned_free_run(header, law, band, vbp, n, slope, folder, name):
     """Free run at vbp, moved once along the model's slope when the ring is more than
     TUNE_TOLERANCE away from n f_ref. Returns (vbp, grid)."""
-    grid = free_run(header, law, band, vbp, folder, name, options)
+    grid = free_run(header, law, band, vbp, folder, name)
     target = 1 / (n * F_REF)
     if abs(grid[1] / target - 1) > TUNE_TOLERANCE:
         window = ring_bench.VCTRL
         vbp = float(np.clip(vbp + (target - grid[1]) / slope, window[0], window[-1]))
-        grid = free_run(header, law, band, vbp, folder, name + "_tuned", options)
+        grid = free_run(header, law, band, vbp, folder, name + "_tuned")
     return vbp, grid
 
 
 def injection_run(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope):
     """One transient with a pulse every n ring periods, each reference edge moved by
-    its share of a period in `offsets`; returns one row per pulse. A stalled time step
-    repeats the free and injection runs with damped trap."""
-    try:
-        return injection_attempt(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope, OPTIONS)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    rows, info = injection_attempt(header, law, band, vbp, n, codes, offsets, pathlib.Path(folder) / "damped", name,
-                                   centre_delay, slope, DAMPED_OPTIONS)
-    info["damped"] = True
-    return rows, info
-
-
-def injection_attempt(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope, options):
-    vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, folder, name + "_free", options)
+    its share of a period in `offsets`; returns one row per pulse."""
+    vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, folder, name + "_free")
     period = grid[1]
     count = len(codes)
     edges = schedule(grid, n, centre_delay, offsets)
     changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * n * period, codes[k]) for k in range(1, count)]
     stop = round(edges[-1] + TAIL, 12)
-    deck = ring_deck(header, law, band, vbp, edges, changes, stop, options=options)
+    deck = ring_deck(header, law, band, vbp, edges, changes, stop)
     data = spice.run(deck, folder, name, SIGNALS, stop=stop)
     vdd = spice.supply(header)
     time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
@@ -386,7 +372,7 @@ def injection_attempt(header, law, band, vbp, n, codes, offsets, folder, name, c
 
     window = (time > pulses["ref"][0]) & (time < pulses["ref"][-1])
     power = -np.trapezoid(data["i(vpulser)"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
-    return rows, {"period": period, "power": power, "band": band, "vbp": vbp, "damped": False}
+    return rows, {"period": period, "power": power, "band": band, "vbp": vbp}
 
 
 def line_fit(rows, least=3):
@@ -488,7 +474,7 @@ def test_result(folder, corner):
         "betas": {str(c): float(v) for c, v in betas.items()}, "nulls": {str(c): float(v) for c, v in nulls.items()},
         "null": float(np.interp(code, measured, [nulls[c] for c in measured])),
         "window_offset": float(np.interp(code, measured, [marker[c] for c in measured])),
-        "band": int(band), "vbp": info["vbp"], "period": info["period"], "damped": info["damped"],
+        "band": int(band), "vbp": info["vbp"], "period": info["period"],
         "law": law.tolist(), "points": points.tolist(), "rows": {str(b): r.tolist() for b, r in rows.items()},
     }
     folder.mkdir(parents=True, exist_ok=True)
@@ -530,7 +516,6 @@ def measure(folder, corner):
     for c, value in test["betas"].items():
         result[f"beta_test_code{c}"] = value
     result["pulser_window_offset_test_ps"] = test["window_offset"] * 1e12
-    result["damped_test"] = float(test["damped"])
     betas, nulls, offsets, centres, marks, widths, ons, powers = [], [], [], [], [], [], [], []
     for (n, end, band, _, _), (pulse_rows, info) in zip(cases, runs):
         beta, null = line_fit(pulse_rows)
@@ -542,7 +527,6 @@ def measure(folder, corner):
         result[f"f_{tag}_ghz"] = 1e-9 / info["period"]
         result[f"vctrl_{tag}_v"] = info["vbp"]
         result[f"band_{tag}"] = band
-        result[f"damped_{tag}"] = float(info["damped"])
         betas.append(beta)
         nulls.append(null)
         offsets.append(offset)

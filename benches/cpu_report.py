@@ -1,32 +1,24 @@
-import json
 import pathlib
+import re
 import sys
 
-CPU_FIGURES = ("blocks_cpu_min", "loop_cpu_min")
+FIGURES = ("blocks_cpu_min", "blocks_wall_min", "loop_cpu_min", "loop_wall_min")
 
 
 def main():
-    reports = sorted(pathlib.Path(sys.argv[1]).glob("*/report.json"))
-    if not reports:
-        sys.exit(f"no report.json below {sys.argv[1]}")
-    for report in reports:
-        text = json.loads(report.read_text())
-        found = [(key, value) for key, value in walk(text) if key.split(".")[-1] in CPU_FIGURES or key.endswith(CPU_FIGURES)]
-        if not found:
-            sys.exit(f"{report} holds no CPU figure")
-        for key, value in found:
-            print(f"{report.parent.name}: {key} = {value}")
-
-
-def walk(node, path=""):
-    if isinstance(node, dict):
-        for key, value in node.items():
-            yield from walk(value, f"{path}.{key}" if path else str(key))
-    elif isinstance(node, list):
-        for index, value in enumerate(node):
-            yield from walk(value, f"{path}[{index}]")
-    else:
-        yield path, node
+    logs = sorted(pathlib.Path(sys.argv[1]).glob("*/spec/*/*/command.log"))
+    found = 0
+    for log in logs:
+        text = log.read_text(errors="replace")
+        values = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)}) = (\S+)$", text)}
+        bench, point = log.parent.parent.name, log.parent.name
+        if values:
+            found += 1
+            print(f"{bench} {point}: " + ", ".join(f"{name} {value:.1f}" for name, value in values.items()))
+        else:
+            print(f"{bench} {point}: no CPU figure, the bench did not finish")
+    if not found:
+        sys.exit(f"no bench log with a CPU figure below {sys.argv[1]}")
 
 
 if __name__ == "__main__":

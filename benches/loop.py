@@ -23,6 +23,9 @@ RUN = {"injection": 0.30e-6, "fallback": 0.35e-6}
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 INJECTION_N = 18
 STEPS_PER_CYCLE = 50
+# Edges at ff and -40 C are about 8 ps, and the trap integrator stalled at 4.4 ps steps
+# there ("timestep too small" on ref_in), so the fast process takes a finer step.
+MAX_STEP = {"ff": 2.5e-12}
 # The injection run starts six fine steps slow of the code that the presets put on
 # frequency, so that the integral path has to move the code, and the spur is taken
 # with the code resting at the slow edge of the detector's window.
@@ -84,7 +87,7 @@ def logic_lines(enable, fine=64):
 
 def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=64, trim=None, start=""):
     period = 1 / (n * F_REF)
-    step = period / STEPS_PER_CYCLE
+    step = min(period / STEPS_PER_CYCLE, MAX_STEP.get(spice.process(corner), 1.0))
     inj_en = 1 if mode == "injection" else 0
     # the pump wakes just before the first reference edge, as the sequencer starts acquisition
     wake = ref_start - 0.2e-9
@@ -178,8 +181,9 @@ def main():
     import presets
     runs = {"injection": INJECTION_N, "fallback": FALLBACK_N[corner]}
     modes = list(runs) if args.mode == "both" else [args.mode]
+    common = presets.common_presets(folder / "preset", corner, substitutes)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(modes)) as pool:
-        jobs = {mode: pool.submit(presets.loop_presets, folder / f"preset_{mode}", corner, runs[mode], substitutes)
+        jobs = {mode: pool.submit(presets.loop_presets, folder / f"preset_{mode}", corner, runs[mode], substitutes, common)
                 for mode in modes}
         settings = {mode: job.result() for mode, job in jobs.items()}
 

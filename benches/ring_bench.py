@@ -46,6 +46,10 @@ def ic_lines(vdd, vbp, band=0, fine=FINE_MID, prefix="xring."):
             offset = sign * amplitude * share
             node = f"s{k}{side}" if k in (1, 3) else f"{prefix}s{k}{side}"
             terms.append(f"v({node})={common + offset:.4f}")
+            if k in (2, 4):
+                # dummy buffer input: self-biased near half supply, carrying the node's swing
+                terms.append(f"v({prefix}dummyg{k}{side})={vdd / 2 + 0.9 * offset:.4f}")
+                terms.append(f"v({prefix}dummyo{k}{side})={vdd / 2:.4f}")
             for name, bit in zip(CODE_NAMES, bits):
                 if not bit:
                     terms.append(f"v({prefix}xbank{k}{side}.x{name})={vdd + COUPLING[name] * offset:.4f}")

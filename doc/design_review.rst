@@ -82,7 +82,9 @@ from the first review and S1 to S5 from a second reading of the plan.
      - At ff_cold the search probes bands near 5.3 GHz, above the divider's budget, and a miscount steers the search wrong.
      - minor
      - The divider budget is the fastest band at preset vctrl at ff_cold, with 10% margin.
-     - Divider bench ``div_count_ok`` for every N at the corner's top test frequency.
+     - Divider bench ``div_count_ok`` for every N at the corner's top test frequency (6 GHz at ff_cold). The ring's
+       fastest band at preset vctrl reaches 13.2 GHz at ff_cold, beyond that, so the budget is pending
+       (``divider-fastest-band``).
    * - R11
      - A 0.5 ps and 1 ps jitter budget needs a ring figure of merit near -162 dB.
      - minor
@@ -92,9 +94,11 @@ from the first review and S1 to S5 from a second reading of the plan.
      - When the ring is late the detector sees the error after correction, (1-β)·φ, so a code can rest at
        φ = (δ + t_off)/(1-β), giving D = 7.3 ps (-29.6 dBc) at β = 0.4. A spur run that starts on frequency misses it.
      - serious
-     - The late side is budgeted as β/(1-β)·(δ + t_off). The spur is to be measured with the ring offset to each edge of
-       the resting window and the worse figure reported.
-     - Pending (``spur-resting-window``).
+     - The late side is budgeted as β/(1-β)·(δ + t_off). The spur is measured with the ring offset towards an edge of the
+       resting window.
+     - The loop bench's injection run starts six fine steps slow of the code that puts the ring on frequency, and the code
+       rests there with the phase inside the window, so ``spur_dbc`` is read off frequency. The fast edge is pending
+       (``spur-resting-window``).
    * - S2
      - Warming from -40 C after band search can run vctrl out of its window. Lock is then lost once and never regained,
        so no second failure restarts the search.

@@ -40,6 +40,10 @@ def header(corner="tt", **overrides):
     return text
 
 
+def process(corner):
+    return os.environ.get("SIGNOFF_PROCESS") or corners()[corner]["process"]
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 

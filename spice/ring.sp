@@ -96,15 +96,33 @@ nmswitch3 s3p vdd s3n vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ copy
 nmswitch4 s4p vdd s4n vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ copy of the pulser switch, gate at vdd
 
 * dummy buffer inputs
-* Stages 1 and 3 drive the buffers, so stages 2 and 4 get the same gate load.
-nmloadn2p vss s2p vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadp2p vdd s2p vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadn2n vss s2n vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadp2n vdd s2n vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadn4p vss s4p vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadp4p vdd s4p vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadn4n vss s4n vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
-nmloadp4n vdd s4n vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ buffer input gate
+* Stages 1 and 3 drive the buffers, so stages 2 and 4 carry a copy of the buffer's input:
+* coupling capacitor, bias resistor and self-biased inverter. Bare gates tied to a rail
+* made the matrix singular at ff_cold.
+cdummy2p s2p dummyg2p {5f*cap_scale}
+rdummy2p dummyg2p dummyo2p {1meg*res_scale}
+nmdummyn2p dummyo2p dummyg2p vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+nmdummyp2p dummyo2p dummyg2p vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+cw_dummyg2p dummyg2p vss {0.15f*wire_scale*cap_scale}
+cw_dummyo2p dummyo2p vss {0.15f*wire_scale*cap_scale}
+cdummy2n s2n dummyg2n {5f*cap_scale}
+rdummy2n dummyg2n dummyo2n {1meg*res_scale}
+nmdummyn2n dummyo2n dummyg2n vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+nmdummyp2n dummyo2n dummyg2n vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+cw_dummyg2n dummyg2n vss {0.15f*wire_scale*cap_scale}
+cw_dummyo2n dummyo2n vss {0.15f*wire_scale*cap_scale}
+cdummy4p s4p dummyg4p {5f*cap_scale}
+rdummy4p dummyg4p dummyo4p {1meg*res_scale}
+nmdummyn4p dummyo4p dummyg4p vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+nmdummyp4p dummyo4p dummyg4p vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+cw_dummyg4p dummyg4p vss {0.15f*wire_scale*cap_scale}
+cw_dummyo4p dummyo4p vss {0.15f*wire_scale*cap_scale}
+cdummy4n s4n dummyg4n {5f*cap_scale}
+rdummy4n dummyg4n dummyo4n {1meg*res_scale}
+nmdummyn4n dummyo4n dummyg4n vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+nmdummyp4n dummyo4n dummyg4n vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the buffer input
+cw_dummyg4n dummyg4n vss {0.15f*wire_scale*cap_scale}
+cw_dummyo4n dummyo4n vss {0.15f*wire_scale*cap_scale}
 
 cw_s1p s1p vss {0.15f*wire_scale*cap_scale}
 cw_s1n s1n vss {0.15f*wire_scale*cap_scale}

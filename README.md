@@ -22,10 +22,28 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says model. The runs
-are `signoff run signoff/lynlock.toml` (benches `blocks` and `loop`), at the corner named in the column.
+Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says otherwise.
+Blocks figures come from `python3 benches/blocks.py --corner C` and loop figures from `python3 benches/loop.py --corner C`,
+the two commands that signoff runs as the benches `blocks` and `loop`, on the tree of this commit.
 
-RESULTS_TABLE
+| row (limit) | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| bottom of the band span, GHz (at most 3.5) | 1.56 | 0.98 | 3.07 | schematic, ring bench |
+| top of the band span, GHz (at least 4.5) | 9.02 | 5.51 | 16.5 | schematic, ring bench |
+| least band overlap, % (at least 5) | 26.2 | 12.1 | 40.4 | schematic, ring bench |
+| β at the test trim, least (at least 0.2) | 0.210 | 0.346 | **0.186** | schematic, beta bench |
+| β at the test trim, greatest (at most 0.5) | 0.386 | 0.404 | 0.278 | schematic, beta bench |
+| loop locks in both modes | 1 | 1 | FF_LOCK | schematic, loop bench |
+| reference spur with injection, dBc (at most -30) | -35.4 | -31.0 | FF_SPUR | schematic, loop bench, N = 18 |
+| power with injection, mW (at most 10, tt) | 0.66 | 0.41 | FF_POWER | schematic, loop bench, N = 18 |
+| fallback bandwidth, MHz (8 to 25) | 13.0 | 10.4 | 14.7 | pump bench closed form, not the model |
+| fallback peaking, dB (at most 1.5) | 0.64 | 0.54 | 1.07 | pump bench closed form, not the model |
+| random jitter, cold start, phase-step agreement | | | | not built (model) |
+
+The β row misses at ff_cold, where the low end of the vctrl window in band 7 gives 0.186. The fallback bandwidth and
+peaking are the pump bench's continuous-time estimate without loop delay; the specification's rows need the model,
+which is not built yet. The injection run starts six fine steps slow of the on-frequency code, and the integral path
+moved the code by one step during the run at tt and ss_hot (70 to 69).
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`.
 

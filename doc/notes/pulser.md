@@ -89,24 +89,32 @@ supply, in the bands that put vctrl nearest each end of the window.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| trim code | TT_CODE | SS_CODE | FF_CODE |
-| β at test | TT_BT | SS_BT | FF_BT |
-| β over N = 14, 18 and the window ends | TT_B | SS_B | FF_B |
-| pulse width in the ring | TT_W | SS_W | FF_W |
-| null from pulse centre | TT_N | SS_N | FF_N |
-| ref to ref_mark | TT_M | SS_M | FF_M |
-| fb minus ref_mark at the null, N = 16 mid-window at test | TT_OT | SS_OT | FF_OT |
-| fb minus ref_mark at the null, mean and spread of the corner's cases | TT_O | SS_O | FF_O |
-| pulser power | TT_P | SS_P | FF_P |
-| bench CPU | TT_C | SS_C | FF_C |
+| trim code | 0 | 0 | 1 |
+| β at test (N = 16, mid-window, 25 C, 0.70 V) | 0.32 | 0.36 | 0.29 |
+| β at test, codes 0, 1, 3, 7 | 0.32, 0.36, 0.42, 0.46 | 0.36, 0.38, 0.41, 0.41 | 0.25, 0.29, 0.36, 0.44 |
+| β over N = 14, 18 and the window ends | 0.210 to 0.386 | 0.346 to 0.404 | 0.186 to 0.278 |
+| pulse width in the ring | 14.5 ps | 23.9 ps | 10.2 ps |
+| null from pulse centre | -2.4 ps | -2.2 ps | -3.0 ps |
+| ref to ref_mark | 117.6 ps | 171.0 ps | 82.7 ps |
+| fb minus ref_mark at the null, N = 16 mid-window at test | -0.1 ps | -2.2 ps | +1.4 ps |
+| fb minus ref_mark at the null, mean and spread of the cases | -1.0 ps, 5.4 ps | -1.4 ps, 6.4 ps | -0.4 ps, 3.5 ps |
+| window centre minus null (`t_off_ps`, largest) | 2.0 ps (6.1 ps) | 8.3 ps (22.4 ps) | 0.6 ps (3.3 ps) |
+| pulser power | 5.3 uW | 5.0 uW | 6.1 uW |
 
-All columns come from `python3 benches/beta_bench.py --corner CORNER --dir /tmp/lynlock-runs/pulser2/CORNER9`.
-At ss_hot only one band reaches each channel inside the vctrl window, so there is one case per N.
-The trim sits at code 0 at every corner, so the trim range only widens the pulse from there.
+Every column comes from `python3 benches/blocks.py --corner CORNER`, which runs this bench with the
+final ring and pulser. At tt β ranges from 0.21 (N = 14, low end of the window) to 0.39 (N = 18, high
+end), so the low end of the window at N = 14 sits just above the specification's minimum. At ff_cold the
+low end of the window in band 7 gives 0.186 at N = 18 and 0.193 at N = 14, below the minimum. At ss_hot only one band reaches
+each channel inside the vctrl window, so there is one case per N. The 100 Mohm shunts of the bench add
+about 0.5 uW to the pulser power. With 1 Gohm shunts the same tt run gave 4.8 uW.
+
+The trim sits at code 0 at tt and ss_hot, so the trim range only widens the pulse from there. A
+shorter narrowest pulse would bring runts back at ff (see below).
 
 The figures of the previous state (β of 0.27 to 0.38 at tt and 0.05 to 0.20 at ss_hot) are not
 comparable. That bench placed its first pulse 11 ps off (see below), ran 4 ps steps that moved the
 crossings by up to 20 ps, and fitted only the pulses within a twelfth of a period of its null guess.
+The ss_hot β now clears 0.2 at N = 18 mostly because of the bench, not the design.
 
 ## Design failures
 
@@ -132,14 +140,26 @@ in the frequency model runs at ff_cold. Fix: steps of at most 2.5 ps, trtol=1, r
 steps. The shunts slow the ring by 0.03%, which the free run takes in, while 4 ps steps had moved the
 crossings by up to 20 ps over 16 ns against 2.5 ps steps.
 
-### Timestep too small at ff_cold, band 7
-Cause: the N = 14 case at ff_cold (band 7, vctrl 0.25 V) still stalled on s1n, 1.1 ns into the run
-and before any pulse, after singular-matrix warnings at the internal drain of one of the ring's
-dummy MOS capacitors (xring.nmloadn4n). Steps of 2 and 1.5 ps, gmin=1e-10 and abstol=1e-10 each
-failed on one of the four stalled decks. Fix, a workaround: a case that stalls is run again, free
-run included, with xmu=0.4 (trap slightly damped), which ran all four. The damping moves the ring's
-frequency by about 0.7%, so it is kept out of the cases that run without it, and the bench reports
-`damped_*` for each case.
+### Timestep too small at ff_cold
+Cause: at ff_cold three of the four cases (N = 14 band 7, N = 18 bands 4 and 7) still stalled on s1n,
+some before any pulse, most after singular-matrix warnings at the internal nodes of the ring's dummy
+MOS capacitors (xring.nmloadn4n, xring.nmloadp2p, the buffer input loads on stages 2 and 4, whose
+drain, source and bulk are tied). Steps of 2 and 1.5 ps, gmin=1e-10, abstol=1e-10 and xmu=0.4 each
+failed on at least one of the stalled decks. The same decks, with only those eight devices turned into
+inverters with a floating output, all ran (/tmp/lynlock-runs/pulser2/ffrep4 and ffrep5, inv.sp).
+Fix: the ring's buffer-input dummies became copies of the buffer's input stage (capacitor, bias resistor and
+self-biased inverter), which removed the warnings, and the stall that remained is the next entry.
+
+### Timestep too small at ff_cold with the dummies changed
+Cause: with the ring's dummy loads turned into buffer inputs, the band 0 frequency model run at ff_cold
+still stalled 2.42 ns in, named on s1n, with no source edge or breakpoint near. The bench's two divider
+flops, which stand for the divider's clock load, had bare outputs qa and qb. A q that floats high
+between clock edges then has only junction capacitance, clock feedthrough lifted it to 0.98 V against
+a 0.735 V supply, and trap stalled at the next clock edge. The same deck ran to its end with the flops
+removed, and with 0.15 fF on each q both at trtol=1 and at the default trtol, where the bare deck had
+stalled at 0.82 ns (/tmp/lynlock-runs/betaff/repro). Fix: qa and qb carry their wire load as in the divider. ff_cold now
+runs to the end (`python3 benches/beta_bench.py --corner ff_cold --dir /tmp/lynlock-runs/betaff/run1`,
+β 0.19 to 0.28, trim code 1, 4.2 CPU minutes).
 
 ### Binary trim capacitors gave unequal steps
 Cause: an off capacitor still couples through its switch node, more for the small bits, so 0.23, 0.46
