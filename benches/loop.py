@@ -154,7 +154,9 @@ def analyse(waves, n, vdd, mode, substitutes=()):
     fine = fine_codes(time_axis, waves, vdd, refs)
     figures[f"{mode}_fine_first"], figures[f"{mode}_fine_last"] = fine[0], fine[-1]
     figures[f"{mode}_fine_min"], figures[f"{mode}_fine_max"] = fine.min(), fine.max()
-    if mode == "injection":
+    if mode == "injection" and not figures["injection_locked"]:
+        print("note: the injection run did not lock, so it gives no spur or power figure")
+    elif mode == "injection":
         window = (time_axis[-1] - 40 * T_REF, time_axis[-1])
         out = measure.crossings(time_axis, waves["v(clk_out)"], vdd / 2)
         out = out[(out >= window[0]) & (out <= window[1])]

@@ -33,14 +33,16 @@ the two commands that signoff runs as the benches `blocks` and `loop`, on the tr
 | least band overlap, % (at least 5) | 26.2 | 12.1 | 40.4 | schematic, ring bench |
 | β at the test trim, least (at least 0.2) | 0.210 | 0.346 | **0.186** | schematic, beta bench |
 | β at the test trim, greatest (at most 0.5) | 0.386 | 0.404 | 0.278 | schematic, beta bench |
-| loop locks in both modes | 1 | 1 | FF_LOCK | schematic, loop bench |
-| reference spur with injection, dBc (at most -30) | -35.4 | -31.0 | FF_SPUR | schematic, loop bench, N = 18 |
-| power with injection, mW (at most 10, tt) | 0.66 | 0.41 | FF_POWER | schematic, loop bench, N = 18 |
+| loop locks in both modes | 1 | 1 | **0** (fallback 1, injection 0) | schematic, loop bench |
+| reference spur with injection, dBc (at most -30) | -35.4 | -31.0 | **none**, injection run not locked | schematic, loop bench, N = 18 |
+| power with injection, mW (at most 10, tt) | 0.66 | 0.41 | none | schematic, loop bench, N = 18 |
 | fallback bandwidth, MHz (8 to 25) | 13.0 | 10.4 | 14.7 | pump bench closed form, not the model |
 | fallback peaking, dB (at most 1.5) | 0.64 | 0.54 | 1.07 | pump bench closed form, not the model |
 | random jitter, cold start, phase-step agreement | | | | not built (model) |
 
-The β row misses at ff_cold, where the low end of the vctrl window in band 7 gives 0.186. The fallback bandwidth and
+The β row misses at ff_cold, where the low end of the vctrl window in band 7 gives 0.186. At ff_cold the injection run
+starts 413 ps off instead of an eighth of a period and does not lock, so the loop gives no spur there; the fallback run
+locks at every corner. The fallback bandwidth and
 peaking are the pump bench's continuous-time estimate without loop delay; the specification's rows need the model,
 which is not built yet. The injection run starts six fine steps slow of the on-frequency code, and the integral path
 moved the code by one step during the run at tt and ss_hot (70 to 69).

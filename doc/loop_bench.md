@@ -38,8 +38,8 @@ The presets come from short runs of the same deck, at the same corner, with the 
 | `MODE_phase_error_start_ps`, `_end_ps` | feedback minus ref_mark at the first and last comparison |
 | `MODE_lock_cycle` | first reference cycle of the final run inside the window |
 | `MODE_fine_first`, `_last`, `_min`, `_max` | the fine code on the ring's pins at each reference edge |
-| `spur_dbc` | reference spur of clk_out over the last 40 reference cycles of the injection run, from edge times (`lynlock.measure.spur_dbc`) |
-| `power_mw` | supply power over the same 40 cycles of the injection run |
+| `spur_dbc` | only when the injection run is locked: reference spur of clk_out over the last 40 reference cycles of the injection run, from edge times (`lynlock.measure.spur_dbc`) |
+| `power_mw` | only when the injection run is locked: supply power over the same 40 cycles |
 | `MODE_channel_n`, `MODE_band`, `MODE_vctrl_preset_v`, `MODE_preset_error_ppm` | the run's channel and presets |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
 
@@ -59,7 +59,7 @@ stalled at 4.4 ps.
 |---|---|---|---|
 | tt | 34.1 | 17.0 | `python3 benches/loop.py --corner tt`, with other simulations sharing the 8 cores |
 | ss_hot | 33.2 | 16.8 | `python3 benches/loop.py --corner ss_hot`, with other simulations sharing the 8 cores |
-| ff_cold | FF_CPU | FF_WALL | `python3 benches/loop.py --corner ff_cold`, 2.5 ps step |
+| ff_cold | 46.8 | 22.3 | `python3 benches/loop.py --corner ff_cold`, 2.5 ps step |
 
 Earlier runs of the bench at tt and ss_hot, with fewer simulations beside them and an earlier pulser, took 24 to 28 CPU
 minutes and 11.5 to 13.5 minutes of wall time. Every corner stays under the specification's 30 minutes of wall time, so
