@@ -50,7 +50,10 @@ from the first review and S1 to S5 from a second reading of the plan.
      - The loop bench and CI did not fit their time limits (28 to 40 CPU minutes a corner, 234 minutes in all).
      - blocking
      - One transient per mode and corner, both modes side by side, faults aimed at short benches.
-     - Loop bench prints ``loop_cpu_min`` and ``loop_wall_min``, blocks bench ``blocks_cpu_min``; CI prints them.
+     - Loop bench prints ``loop_cpu_min`` and ``loop_wall_min``, blocks bench ``blocks_cpu_min``; CI prints them. The
+       ss_hot loop reached its stop time in 33.2 CPU minutes and 16.8 minutes of wall time
+       (``python3 benches/loop.py --corner ss_hot``, sharing the cores with other runs), and ff_cold, at a 2.5 ps step,
+       in 46.8 and 22.3 (doc/loop_bench.md).
    * - R6
      - Register writes could leave a running loop broken and unflagged (divide written in injection, dead zone of 0).
      - serious

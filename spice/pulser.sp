@@ -5,21 +5,21 @@ nmnri refb ref vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ light l
 nmpri refb ref vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ equal edges into both lines
 
 * trim complements
-nmnt0 trimb0 trim0 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmpt0 trimb0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmnt1 trimb1 trim1 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmpt1 trimb1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmnt2 trimb2 trim2 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmpt2 trimb2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
+nmnt0 trimb0 trim0 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
+nmpt0 trimb0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
+nmnt1 trimb1 trim1 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
+nmpt1 trimb1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
+nmnt2 trimb2 trim2 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
+nmpt2 trimb2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives one load line
 
 * start line, loaded by the complement code
 nmnda da refb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, so the switched loads set the step
 nmpda da refb vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, so the switched loads set the step
 xsa da trimb0 trimb1 trimb2 vdd vss pulser_load
-nmna2 a2 da vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpa2 a2 da vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmna3 start a2 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpa3 start a2 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmna2 a2 da vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ restores the slow trimmed edge
+nmpa2 a2 da vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ restores the slow trimmed edge
+nmna3 start a2 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ drives the pulse gate
+nmpa3 start a2 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ drives the pulse gate
 
 * stop line, loaded by the code
 nmndb db refb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ same as the start line
@@ -30,18 +30,18 @@ nmpb2 b2 db vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ same load 
 nmnb3 b3 b2 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ slow pair sets the shortest width
 nmpb3 b3 b2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ slow pair sets the shortest width
 cb3 b3 vss {0.95f*cap_scale}
-nmnb4 stop b3 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpb4 stop b3 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmnb4 stop b3 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ drives the pulse gate
+nmpb4 stop b3 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ drives the pulse gate
 
 * pulse gate and enable
-nmpg1 pulseb start vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpg2 pulseb stop vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpg3 pulseb en vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmpg1 pulseb start vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ nand pull-up, half the stack
+nmpg2 pulseb stop vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ nand pull-up, half the stack
+nmpg3 pulseb en vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ nand pull-up, half the stack
 nmng1 pulseb start ng1 vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ three-high stack, fast fall
 nmng2 ng1 stop ng2 vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ three-high stack, fast fall
 nmng3 ng2 en vss vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ three-high stack, fast fall
-nmnp pulse pulseb vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpp pulse pulseb vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15
+nmnp pulse pulseb vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ drives the switch driver
+nmpp pulse pulseb vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ drives the switch driver, equal edges
 nmns gate pulse vss vss nmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ sharp switch-on
 nmps gate pulse vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ sharp switch-off
 
@@ -53,30 +53,30 @@ nmpsw injp gate injn vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ pmos,
 * directions and leaves the pulse centre where it is.
 nmndm dm refb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ same as the trim lines
 nmpdm dm refb vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ same as the trim lines
-nmnm2 m2 dm vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpm2 m2 dm vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmnm2 m2 dm vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the start line
+nmpm2 m2 dm vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ as the start line
 nmnm3 m3 m2 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ with the rc edge below, lands the marker on the pulse centre
 nmpm3 m3 m2 vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ with the rc edge below, lands the marker on the pulse centre
-nmpg4 markb m3 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmpg4 markb m3 vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ copy of the nand pull-up
 nmpg5 markb vdd vdd vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ held off, stands for the other two inputs
 nmng4 markb m3 ng4 vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ same stack as the pulse gate
 nmng5 ng4 vdd ng5 vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ same stack as the pulse gate
 nmng6 ng5 vdd vss vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ same stack as the pulse gate
-nmnmp mpulse markb vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
-nmpmp mpulse markb vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15
-nmnmg mgate mpulse vss vss nmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15
-nmpmg mgate mpulse vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15
+nmnmp mpulse markb vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ copy of the switch driver
+nmpmp mpulse markb vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ copy of the switch driver
+nmnmg mgate mpulse vss vss nmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ copy of the switch gate driver
+nmpmg mgate mpulse vdd vdd pmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ copy of the switch gate driver
 cmsw mgate vss {0.25f*cap_scale}
 
 * ring-like edges into the buffer replica
 * An rc of 16 ps gives about twice the ring's slope at the crossing. Its value puts
 * ref_mark on fb when the ring's crossing sits at the injection null.
-nmndp dp mgate vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmpdp dp mgate vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
+nmndp dp mgate vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, the rc sets the edge
+nmpdp dp mgate vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, the rc sets the edge
 rrp dp rp {13k*res_scale}
 crp rp vss {1.2f*cap_scale}
-nmndn dn mpulse vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmpdn dn mpulse vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
+nmndn dn mpulse vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, the rc sets the edge
+nmpdn dn mpulse vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ weak, the rc sets the edge
 rrn dn rn {13k*res_scale}
 crn rn vss {1.2f*cap_scale}
 
@@ -103,8 +103,8 @@ nmnk1 kd ck vss vss nmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ clock gate
 * retime flop replica
 * The master is held open as a plain inverter, so the marker falls on the falling
 * reference edge through the transparent slave while only the rising edge sees the clock.
-nmnrd refd refb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
-nmprd refd refb vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
+nmnrd refd refb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, feeds the replica master
+nmprd refd refb vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, feeds the replica master
 nmpr1 ckb ck vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ copy of the retime flop
 nmnr1 ckb ck vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ copy of the retime flop
 nmpr2 rm1 refd vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ copy of the retime flop
@@ -174,13 +174,13 @@ cw_ref_mark ref_mark vss {0.15f*wire_scale*cap_scale}
 .subckt pulser_load node trim0 trim1 trim2 vdd vss
 * An off bit's switch node rests at vdd through a resistor that is slow against the
 * edges, so the node never floats.
-nmnl0 l0 trim0 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15
+nmnl0 l0 trim0 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ switch scaled with its capacitor
 cl0 node l0 {0.15f*cap_scale}
 rl0 l0 vdd {1meg*res_scale}
-nmnl1 l1 trim1 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15
+nmnl1 l1 trim1 vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ switch scaled with its capacitor
 cl1 node l1 {0.26f*cap_scale}
 rl1 l1 vdd {1meg*res_scale}
-nmnl2 l2 trim2 vss vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15
+nmnl2 l2 trim2 vss vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ switch scaled with its capacitor
 cl2 node l2 {0.435f*cap_scale}
 rl2 l2 vdd {1meg*res_scale}
 cw_l0 l0 vss {0.15f*wire_scale*cap_scale}

@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 
 import buffer_bench  # noqa: E402
 import divider_bench  # noqa: E402
+import loop  # noqa: E402
 import pfd_bench  # noqa: E402
 import pump_bench  # noqa: E402
 import receiver_bench  # noqa: E402
@@ -392,3 +393,28 @@ def test_pump_ring_frequency_refuses_a_ring_that_stopped():
         waves[key] = np.where(waves["time"] > 2 * NS, 0.3, waves[key])
     with pytest.raises((ValueError, pump_bench.spice.SimulationError)):
         pump_bench.fundamental(waves, "ring")
+
+
+
+def test_fine_code_read_from_pins():
+    time_axis = np.linspace(0, 10e-9, 1001)
+    waves = {f"v(fine{bit})": np.where(time_axis < 5e-9, (70 >> bit & 1) * 0.7, (69 >> bit & 1) * 0.7) for bit in range(7)}
+    codes = loop.fine_codes(time_axis, waves, 0.7, np.array([1e-9, 4e-9, 6e-9, 9e-9]))
+    assert list(codes) == [70, 70, 69, 69]
+
+
+def test_fine_code_bit_order():
+    time_axis = np.linspace(0, 1e-9, 11)
+    waves = {f"v(fine{bit})": np.full(time_axis.shape, 0.7 if bit == 0 else 0.0) for bit in range(7)}
+    assert list(loop.fine_codes(time_axis, waves, 0.7, np.array([0.5e-9]))) == [1]
+
+
+def test_code_bits_lsb_first():
+    lines = loop.code_bits("band", 6, 3)
+    assert lines == ["vband0 band0 vss {0*vdd}", "vband1 band1 vss {1*vdd}", "vband2 band2 vss {1*vdd}"]
+
+
+def test_cells_split_by_name():
+    text = ".subckt a x y\nr1 x y 1\n.ends\n.subckt B p q\nc1 p q 1f\n.ends B\n"
+    cells = loop.split_cells(text)
+    assert sorted(cells) == ["a", "b"] and cells["b"].endswith(".ends B")

@@ -22,9 +22,9 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says otherwise.
-Blocks figures come from `python3 benches/blocks.py --corner C` and loop figures from `python3 benches/loop.py --corner C`,
-the two commands that signoff runs as the benches `blocks` and `loop`, on the tree of this commit.
+Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says otherwise. The
+figures come from one run of `.ci/run` on a fresh clone, whose `signoff run signoff/lynlock.toml` ran the benches
+`blocks` (`python3 benches/blocks.py`) and `loop` (`python3 benches/loop.py`) at each corner; it ended in SIGNOFF OPEN.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
@@ -41,11 +41,13 @@ the two commands that signoff runs as the benches `blocks` and `loop`, on the tr
 | random jitter, cold start, phase-step agreement | | | | not built (model) |
 
 The β row misses at ff_cold, where the low end of the vctrl window in band 7 gives 0.186. At ff_cold the injection run
-starts 413 ps off instead of an eighth of a period and does not lock, so the loop gives no spur there; the fallback run
-locks at every corner. The fallback bandwidth and
-peaking are the pump bench's continuous-time estimate without loop delay; the specification's rows need the model,
-which is not built yet. The injection run starts six fine steps slow of the on-frequency code, and the integral path
-moved the code by one step during the run at tt and ss_hot (70 to 69).
+starts 413 ps off instead of an eighth of a period and does not lock, so the loop gives no spur there. The fallback run
+locks at every corner. The fallback bandwidth and peaking are the pump bench's continuous-time estimate without loop
+delay, and the specification's rows need the model, which is not built yet. The injection run starts six fine steps
+slow of the on-frequency code, and the integral path moved the code by one step during the run at tt and ss_hot.
+
+The loop took 41.2, 39.9 and 63.7 CPU minutes and 27.3, 26.3 and 38.1 minutes of wall time at tt, ss_hot and ff_cold
+in that run, with all nine bench runs sharing 8 cores, and each blocks run about 10 CPU minutes.
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`.
 

@@ -41,3 +41,13 @@ Cause: the PFD starts from rest in an undefined state and saw two feedback edges
 dn pumped vctrl up and the fallback run started from a phase error of 130 to 170 ps instead of 31 ps. Fix: the pump
 stays parked until 0.2 ns before the first reference edge, as the sequencer releases it when acquisition starts, and the
 first feedback edge is placed an eighth of a period after the first ref_mark edge.
+
+### Injection run at ff_cold starts two ring cycles off
+Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`) the divider's first edge after release came at 6.02 ns in
+the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the reference edges
+fell where the presets placed them. The first comparison then read -413 ps, the integral path walked the fine code from
+70 to 87 and the run did not lock. The fallback run at the same corner, and both runs at tt and ss_hot, started within
+a few picoseconds of an eighth of a period. Cause: not found. The injection run differs from its preset run before the
+first reference edge only in the pulser's enable, the fine code (70 against 64) and the logic's bridges, and the
+divider's count at release depends on how the ring starts up from rest. Fix: not done; the row stays pending. A fix
+should take the alignment from the run itself, for instance by releasing the divider on a reference edge.
