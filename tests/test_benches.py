@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import buffer_bench  # noqa: E402
 import divider_bench  # noqa: E402
 import loop  # noqa: E402
+import presets  # noqa: E402
 import pfd_bench  # noqa: E402
 import pump_bench  # noqa: E402
 import receiver_bench  # noqa: E402
@@ -418,3 +419,28 @@ def test_cells_split_by_name():
     text = ".subckt a x y\nr1 x y 1\n.ends\n.subckt B p q\nc1 p q 1f\n.ends B\n"
     cells = loop.split_cells(text)
     assert sorted(cells) == ["a", "b"] and cells["b"].endswith(".ends B")
+
+
+def band_common():
+    points = np.array([0.19, 0.23, 0.27])
+    table = np.array([[5.0, 4.4, 3.9], [4.3, 3.8, 3.3]])
+    return {"table": (points, table)}
+
+
+@pytest.mark.parametrize("target, band", [(4.2e9, 0), (3.6e9, 1)])
+def test_band_nearest_its_middle(target, band):
+    chosen, vctrl = presets.table_setting(band_common(), "tt", target, [])
+    assert chosen == band
+    points, table = band_common()["table"]
+    assert np.interp(target, table[band][::-1] * 1e9, points[::-1]) == pytest.approx(vctrl)
+
+
+def test_band_vctrl_falls_with_frequency():
+    _, fast = presets.table_setting(band_common(), "tt", 4.0e9, [])
+    _, slow = presets.table_setting(band_common(), "tt", 3.95e9, [])
+    assert slow > fast
+
+
+def test_band_out_of_reach_fails():
+    with pytest.raises(Exception, match="no band"):
+        presets.table_setting(band_common(), "tt", 5.5e9, [])
