@@ -49,6 +49,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["blocks_cpu_min"] = (children.ru_utime + children.ru_stime) / 60
     figures["blocks_wall_min"] = (time.time() - started) / 60
+    figures["blocks_ngspice_points"] = spice.effort["points"]
+    figures["blocks_ngspice_iterations"] = spice.effort["iterations"]
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -2,7 +2,8 @@ import pathlib
 import re
 import sys
 
-FIGURES = ("blocks_cpu_min", "blocks_wall_min", "loop_cpu_min", "loop_wall_min")
+FIGURES = tuple(f"{bench}_{what}" for bench in ("blocks", "loop", "logic")
+                for what in ("cpu_min", "wall_min", "ngspice_points", "ngspice_iterations"))
 
 
 def main():
@@ -14,7 +15,7 @@ def main():
         bench, point = log.parent.parent.name, log.parent.name
         if values:
             found += 1
-            print(f"{bench} {point}: " + ", ".join(f"{name} {value:.1f}" for name, value in values.items()))
+            print(f"{bench} {point}: " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
         else:
             print(f"{bench} {point}: no CPU figure, the bench did not finish")
     if not found:

@@ -204,6 +204,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["loop_cpu_min"] = (children.ru_utime + children.ru_stime) / 60
     figures["loop_wall_min"] = (time.time() - started) / 60
+    figures["loop_ngspice_points"] = spice.effort["points"]
+    figures["loop_ngspice_iterations"] = spice.effort["iterations"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -13,6 +14,22 @@ MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ngspice's own counts of every run in this process, which do not move with the machine's load
+effort = {"points": 0, "iterations": 0, "runs": 0}
+_effort_lock = threading.Lock()
+
+
+def count_effort(log):
+    """Transient time points and Newton iterations that one run's log reports."""
+    points = re.findall(r"(?m)^Transient timepoints = (\d+)", log)
+    iterations = re.findall(r"(?m)^Transient iterations = (\d+)", log)
+    totals = re.findall(r"(?m)^Total iterations = (\d+)", log)
+    with _effort_lock:
+        effort["points"] += sum(int(value) for value in points)
+        effort["iterations"] += sum(int(value) for value in iterations) or sum(int(value) for value in totals)
+        effort["runs"] += 1
 
 
 def corners():
@@ -76,12 +93,13 @@ def run(deck, folder, name, signals, stop=None):
         f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
-    control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage totiter traniter tranpoints",
                f"wrdata {data.name} " + " ".join(signals), ".endc", ".end", ""]
     (folder / f"{name}.sp").write_text(deck.rstrip() + "\n" + "\n".join(control))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    count_effort(log)
     trouble = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|timestep too small|singular matrix|aborted|fatal|unable to open", line)]
     if done.returncode != 0 or trouble:
