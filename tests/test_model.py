@@ -1,4 +1,5 @@
 import copy
+import functools
 import json
 import math
 import pathlib
@@ -11,6 +12,8 @@ from lynlock import model
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_tt.json"
 PS = 1e-12
+# pytest.approx alone accepts anything within 1e-12, which is a whole picosecond here
+approx = functools.partial(pytest.approx, rel=1e-6, abs=0)
 NOISE = model.RingNoise(white_coefficient=100.0, flicker_coefficient=1e8,
                         vctrl_noise_v2_hz=1e-17, vctrl_flicker_v2=1e-12)
 
@@ -33,22 +36,22 @@ def on_frequency(params, n):
 # corner parameters
 
 def test_band_table_interpolation_and_fine_code(params):
-    assert params.frequency(2, 0.23) == pytest.approx(4.33e9)
-    assert params.frequency(2, 0.24) == pytest.approx(0.5 * (4.33e9 + 3.80e9))
-    assert params.frequency(2, 0.23, 65) == pytest.approx(4.33e9 * (1 - 0.0002047))
-    assert params.frequency(2, 0.23, 54) == pytest.approx(4.33e9 * (1 + 10 * 0.0002047))
+    assert params.frequency(2, 0.23) == approx(4.33e9)
+    assert params.frequency(2, 0.24) == approx(0.5 * (4.33e9 + 3.80e9))
+    assert params.frequency(2, 0.23, 65) == approx(4.33e9 * (1 - 0.0002047))
+    assert params.frequency(2, 0.23, 54) == approx(4.33e9 * (1 + 10 * 0.0002047))
 
 
 def test_ring_gain_is_negative_and_the_table_slope(params):
-    assert params.kvco(2, 0.235) == pytest.approx((3.80e9 - 4.33e9) / 0.02)
-    assert params.kvco(7, 0.20) == pytest.approx((2.33e9 - 2.62e9) / 0.02)
+    assert params.kvco(2, 0.235) == approx((3.80e9 - 4.33e9) / 0.02)
+    assert params.kvco(7, 0.20) == approx((2.33e9 - 2.62e9) / 0.02)
 
 
 def test_vctrl_for_inverts_the_table_inside_the_window(params):
     vctrl = params.vctrl_for(2, 4.5e9)
     assert 0.21 < vctrl < 0.23
-    assert params.frequency(2, vctrl) == pytest.approx(4.5e9)
-    assert params.frequency(2, params.vctrl_for(2, 4.5e9, 80), 80) == pytest.approx(4.5e9)
+    assert params.frequency(2, vctrl) == approx(4.5e9)
+    assert params.frequency(2, params.vctrl_for(2, 4.5e9, 80), 80) == approx(4.5e9)
     assert params.vctrl_for(0, 3.5e9) is None
     assert params.vctrl_for(7, 4.5e9) is None
 
@@ -63,12 +66,12 @@ def test_channel_band_keeps_the_vctrl_nearest_the_centre(params):
 def test_pump_current_constant_or_from_its_curve(data):
     assert model.CornerParameters.from_dict(data).icp(0.25) == 1.9e-6
     curved = dict(data, icp_vctrl_v=[0.19, 0.27], icp_curve_a=[1.5e-6, 2.5e-6])
-    assert model.CornerParameters.from_dict(curved).icp(0.21) == pytest.approx(1.75e-6)
+    assert model.CornerParameters.from_dict(curved).icp(0.21) == approx(1.75e-6)
 
 
 def test_pull_curve_interpolates_and_is_zero_outside(params):
-    assert params.pull(7.5 * PS) == pytest.approx(-2.625 * PS)
-    assert params.pull(-7.5 * PS) == pytest.approx(1.125 * PS)
+    assert params.pull(7.5 * PS) == approx(-2.625 * PS)
+    assert params.pull(-7.5 * PS) == approx(1.125 * PS)
     assert params.pull(-40 * PS) == 0.0
 
 
@@ -125,7 +128,7 @@ def test_half_a_pump_curve_and_bad_json_fail(data, tmp_path):
 
 def test_ring_noise_keys_are_required():
     good = {"white_coefficient": 1.0, "flicker_coefficient": 0.0, "vctrl_noise_v2_hz": 0.0, "vctrl_flicker_v2": 0.0}
-    assert model.RingNoise.from_dict(good).free_running(10.0) == pytest.approx(0.01)
+    assert model.RingNoise.from_dict(good).free_running(10.0) == approx(0.01)
     for key in good:
         with pytest.raises(ValueError, match=key):
             model.RingNoise.from_dict({name: value for name, value in good.items() if name != key})
@@ -151,8 +154,8 @@ def test_worst_corner_in_both_orders(order):
 
 def test_period_jitter_of_a_10_ghz_oscillator():
     # -140 dBc/Hz at 10 MHz on a 1/f^2 slope is 1 fs of period jitter
-    assert model.period_jitter(-140, 10e6, 10e9) == pytest.approx(1e-15, rel=1e-3)
-    assert model.period_jitter(-134, 10e6, 10e9) == pytest.approx(2e-15, rel=2e-3)
+    assert model.period_jitter(-140, 10e6, 10e9) == approx(1e-15, rel=1e-3)
+    assert model.period_jitter(-140 + 20 * math.log10(2), 10e6, 10e9) == approx(2e-15, rel=1e-3)
 
 
 def test_reference_jitter_of_a_200_mhz_floor():
@@ -161,8 +164,8 @@ def test_reference_jitter_of_a_200_mhz_floor():
     # integrator needs a positive lower end, and 1 Hz leaves out 1e-8 of it.
     freqs = np.logspace(0, math.log10(100e6), 50)
     jitter = model.integrate_jitter(freqs, np.full(freqs.size, -160.0), 200e6, 1.0, 100e6)
-    assert jitter == pytest.approx(112.5e-15, rel=1e-3)
-    assert model.reference_jitter(-160, 200e6) == pytest.approx(112.5e-15, rel=1e-3)
+    assert jitter == approx(112.5e-15, rel=1e-3)
+    assert model.reference_jitter(-160, 200e6) == approx(112.5e-15, rel=1e-3)
 
 
 # jitter integrator
@@ -170,7 +173,7 @@ def test_reference_jitter_of_a_200_mhz_floor():
 def test_integrator_on_a_flat_spectrum():
     freqs = np.array([1e3, 1e6, 1e9])
     jitter = model.integrate_jitter(freqs, [-120.0] * 3, 4e9, 10e3, 100e6)
-    assert jitter == pytest.approx(math.sqrt(2 * 1e-12 * (100e6 - 10e3)) / (2 * math.pi * 4e9), rel=1e-9)
+    assert jitter == approx(math.sqrt(2 * 1e-12 * (100e6 - 10e3)) / (2 * math.pi * 4e9), rel=1e-9)
 
 
 def test_integrator_on_a_1_over_f2_spectrum():
@@ -180,13 +183,13 @@ def test_integrator_on_a_1_over_f2_spectrum():
         level = 10 * np.log10(c / freqs**2)
         jitter = model.integrate_jitter(freqs, level, 4.5e9, 10e3, 2e9)
         expected = math.sqrt(2 * c * (1 / 10e3 - 1 / 2e9)) / (2 * math.pi * 4.5e9)
-        assert jitter == pytest.approx(expected, rel=1e-9)
+        assert jitter == approx(expected, rel=1e-9)
 
 
 def test_integrator_on_a_1_over_f_spectrum():
     freqs = np.array([1e3, 1e9])
     jitter = model.integrate_jitter(freqs, 10 * np.log10(1e-6 / freqs), 1e9, 1e4, 1e8)
-    assert jitter == pytest.approx(math.sqrt(2 * 1e-6 * math.log(1e4)) / (2 * math.pi * 1e9), rel=1e-9)
+    assert jitter == approx(math.sqrt(2 * 1e-6 * math.log(1e4)) / (2 * math.pi * 1e9), rel=1e-9)
 
 
 @pytest.mark.parametrize("call", [
@@ -207,8 +210,8 @@ def test_integrator_refuses_bad_input(call):
 
 
 def test_figure_of_merit():
-    assert model.figure_of_merit(1e-12, 1e-3) == pytest.approx(-240.0)
-    assert model.figure_of_merit(100e-15, 10e-3) == pytest.approx(-250.0)
+    assert model.figure_of_merit(1e-12, 1e-3) == approx(-240.0)
+    assert model.figure_of_merit(100e-15, 10e-3) == approx(-250.0)
 
 
 # loop figures
@@ -222,10 +225,10 @@ def test_bandwidth_and_peaking_of_a_textbook_second_order_loop(zeta):
     transfer = (2 * zeta * w_n * s + w_n**2) / (s**2 + 2 * zeta * w_n * s + w_n**2)
 
     b = 1 + 2 * zeta**2
-    assert model.bandwidth(freqs, transfer) == pytest.approx(f_n * math.sqrt(b + math.sqrt(b**2 + 1)), rel=1e-3)
+    assert model.bandwidth(freqs, transfer) == approx(f_n * math.sqrt(b + math.sqrt(b**2 + 1)), rel=1e-3)
     x = (math.sqrt(1 + 8 * zeta**2) - 1) / (4 * zeta**2)
     peak = (1 + 4 * zeta**2 * x) / ((1 - x) ** 2 + 4 * zeta**2 * x)
-    assert model.peaking_db(transfer) == pytest.approx(10 * math.log10(peak), abs=1e-3)
+    assert model.peaking_db(transfer) == approx(10 * math.log10(peak), abs=1e-3)
 
 
 def test_bandwidth_needs_the_transfer_to_fall_inside_the_grid():
@@ -238,17 +241,17 @@ def test_bandwidth_needs_the_transfer_to_fall_inside_the_grid():
 
 def test_pll_transfer_follows_the_reference_in_band_and_the_ring_out_of_band(params):
     ch = model.channel(params, 16)
-    assert abs(model.pll_reference_transfer(ch, 10e3)) == pytest.approx(1.0, abs=1e-3)
+    assert abs(model.pll_reference_transfer(ch, 10e3)) == approx(1.0, abs=1e-3)
     assert abs(model.pll_oscillator_transfer(ch, 10e3)) < 1e-3
-    assert abs(model.pll_oscillator_transfer(ch, 100e6)) == pytest.approx(1.0, abs=0.1)
+    assert abs(model.pll_oscillator_transfer(ch, 100e6)) == approx(1.0, abs=0.1)
 
 
 def test_pll_figures_use_each_channel_own_band(params):
     low, high = model.pll_figures(params, 14), model.pll_figures(params, 18)
     assert (low["band"], high["band"]) == (3, 2)
-    assert low["kvco_hz_per_v"] == pytest.approx(-22.0e9)
-    assert high["kvco_hz_per_v"] == pytest.approx(-28.0e9)
-    assert low["bandwidth_hz"] != pytest.approx(high["bandwidth_hz"], rel=1e-3)
+    assert low["kvco_hz_per_v"] == approx(-22.0e9)
+    assert high["kvco_hz_per_v"] == approx(-28.0e9)
+    assert low["bandwidth_hz"] != approx(high["bandwidth_hz"], rel=1e-3)
     # the proportional path alone crosses unity at alpha_p f_ref / 2 pi
     for figures in (low, high):
         crossover = model.crossover_bandwidth(figures["alpha_p"], params.f_ref_hz)
@@ -270,7 +273,7 @@ def test_stability_boundary_matches_the_closed_form(params, n, delay):
     ch = model.channel(params, 16)
     numeric = model.stability_boundary(n, delay, ch.alpha_i / ch.alpha_p)
     closed = model.stability_boundary_closed_form(n, delay)
-    assert model.crossover_bandwidth(numeric, params.f_ref_hz) == pytest.approx(
+    assert model.crossover_bandwidth(numeric, params.f_ref_hz) == approx(
         model.crossover_bandwidth(closed, params.f_ref_hz), rel=0.05)
 
 
@@ -341,8 +344,8 @@ def test_injection_transfer_suppresses_the_ring_by_beta(params):
     for beta in (0.15, 0.35):
         suppression = abs(model.injection_oscillator_transfer(beta, N, f_ref, f))
         expected = 2 * math.pi * f / f_ref * ((1 - beta) / beta + (N - 1) / (2 * N))
-        assert suppression == pytest.approx(expected, rel=0.01)
-        assert abs(model.injection_reference_transfer(beta, N, f_ref, 1e3)) == pytest.approx(1.0, abs=1e-4)
+        assert suppression == approx(expected, rel=0.01)
+        assert abs(model.injection_reference_transfer(beta, N, f_ref, 1e3)) == approx(1.0, abs=1e-4)
 
 
 def test_time_domain_runs_refuse_short_jitter():
@@ -365,8 +368,8 @@ def test_phase_noise_needs_ring_noise(params):
 
 def test_vctrl_noise_through_the_ring_gain():
     # 10 GHz/V and 1e-16 V^2/Hz give 1e4 Hz^2/Hz of frequency noise, L = 5e-9 at 1 MHz
-    assert model.vctrl_phase_noise(1e6, 1e-16, -10e9) == pytest.approx(5e-9)
-    assert model.vctrl_phase_noise(2e6, 1e-16, 10e9) == pytest.approx(1.25e-9)
+    assert model.vctrl_phase_noise(1e6, 1e-16, -10e9) == approx(5e-9)
+    assert model.vctrl_phase_noise(2e6, 1e-16, 10e9) == approx(1.25e-9)
 
 
 @pytest.mark.parametrize("mode", ["pll", "injection"])
@@ -375,10 +378,10 @@ def test_phase_noise_by_source(params, mode):
     sources = model.phase_noise(params, 18, mode, freqs, NOISE)
     assert np.allclose(sources["total"], sources["reference"] + sources["ring"] + sources["vctrl"])
     # in band the output follows the reference floor raised by N^2
-    assert model.dbc(sources["reference"][0]) == pytest.approx(-150 + 20 * math.log10(18), abs=0.1)
+    assert model.dbc(sources["reference"][0]) == approx(-150 + 20 * math.log10(18), abs=0.1)
     # in band the loop suppresses the ring, out of band it leaves it alone
     assert sources["ring"][0] < 1e-3 * NOISE.free_running(freqs[0])
-    assert sources["ring"][-1] == pytest.approx(NOISE.free_running(freqs[-1]), rel=0.2)
+    assert sources["ring"][-1] == approx(NOISE.free_running(freqs[-1]), rel=0.2)
 
 
 def test_random_jitter_is_labelled_an_estimate(params):
@@ -387,14 +390,14 @@ def test_random_jitter_is_labelled_an_estimate(params):
     assert result["band_hz"] == (10e3, 2e9)
     parts = result["by_source_s"]
     assert set(parts) == {"reference", "ring", "vctrl"}
-    assert result["total_s"] == pytest.approx(math.sqrt(sum(value**2 for value in parts.values())), rel=1e-3)
+    assert result["total_s"] == approx(math.sqrt(sum(value**2 for value in parts.values())), rel=1e-3)
 
 
 def test_random_jitter_reads_ring_noise_from_the_parameters(data):
     with_noise = dict(data, ring_noise={"white_coefficient": 100.0, "flicker_coefficient": 1e8,
                                         "vctrl_noise_v2_hz": 1e-17, "vctrl_flicker_v2": 1e-12})
     params = model.CornerParameters.from_dict(with_noise)
-    assert model.random_jitter(params, 16, "pll")["total_s"] == pytest.approx(
+    assert model.random_jitter(params, 16, "pll")["total_s"] == approx(
         model.random_jitter(params, 16, "pll", NOISE)["total_s"])
 
 
@@ -420,7 +423,7 @@ def test_plant_injection_on_frequency_settles_by_beta(params, start, beta):
     band, vctrl = on_frequency(params, 18)
     plant = model.Plant(params, 18, start={"vctrl_v": vctrl, "phase_error_s": start})
     errors = np.array([plant.step(band, 64, False, False, True).phase_error_s for _ in range(6)])
-    assert errors[0] == pytest.approx(start)
+    assert errors[0] == approx(start)
     assert np.allclose(errors[1:] / errors[:-1], 1 - beta, atol=0.01)
 
 
@@ -447,12 +450,12 @@ def test_plant_divider_drops_edges_above_its_limit(params):
     f = params.frequency(0, params.vctrl_preset_v)
     assert f > params.divider_max_hz
     expected = 64 * f / (14 * params.f_ref_hz)
-    assert count_edges(model.Plant(params, 14, divider_drops=False), 0) == pytest.approx(expected, abs=1)
+    assert count_edges(model.Plant(params, 14, divider_drops=False), 0) == approx(expected, abs=1)
     dropped = count_edges(model.Plant(params, 14), 0)
     assert dropped < 0.8 * expected
     # below the limit nothing is dropped
     slow = 64 * params.frequency(4, params.vctrl_preset_v) / (14 * params.f_ref_hz)
-    assert count_edges(model.Plant(params, 14), 4) == pytest.approx(slow, abs=1)
+    assert count_edges(model.Plant(params, 14), 4) == approx(slow, abs=1)
 
 
 def test_plant_is_deterministic_for_a_seed(params):
@@ -464,12 +467,28 @@ def test_plant_is_deterministic_for_a_seed(params):
     assert edges(3) != edges(4)
 
 
+def test_plant_pll_first_cycle_known_answer(params):
+    # a late ring raises up from the reference edge until its own crossing,
+    # which the proportional path brings in by |Kvco| Icp R; the capacitor
+    # takes Icp over that time
+    band, vctrl = on_frequency(params, 18)
+    f = 18 * params.f_ref_hz
+    plant = model.Plant(params, 18, divider_drops=False, start={"vctrl_v": vctrl, "phase_error_s": 10 * PS})
+    plant.step(band, 64, True, False, False)
+    second = plant.step(band, 64, True, False, False)
+
+    Icp, R, C = params.icp_a, params.prop_resistance_ohm, params.loop_cap_f
+    pulse = 10 * PS * f / (f - params.kvco(band, vctrl) * Icp * R)
+    assert second.vctrl_v == approx(vctrl - Icp * pulse / C)
+    assert second.phase_error_s == approx(f * pulse / params.frequency(band, second.vctrl_v))
+
+
 def test_plant_pll_acquires_from_the_preset(params):
     band, vctrl = on_frequency(params, 18)
     plant = model.Plant(params, 18)
     results = [plant.step(band, 64, True, False, False) for _ in range(500)]
     assert results[0].vctrl_v == params.vctrl_preset_v
-    assert results[-1].vctrl_v == pytest.approx(vctrl, abs=1e-4)
+    assert results[-1].vctrl_v == approx(vctrl, abs=1e-4)
     assert all(not r.early and not r.late for r in results[-32:])
     assert all(len(r.fb_edges) == 1 for r in results[-32:])
 
@@ -478,7 +497,7 @@ def test_plant_parked_droop_and_preset(params):
     plant = model.Plant(params, 18)
     first = plant.step(2, 64, False, False, False).vctrl_v
     second = plant.step(2, 64, False, False, False).vctrl_v
-    assert second - first == pytest.approx(params.droop_v_per_s / params.f_ref_hz)
+    assert second - first == approx(params.droop_v_per_s / params.f_ref_hz)
     assert plant.step(2, 64, False, True, False).vctrl_v == params.vctrl_preset_v
 
 
@@ -497,7 +516,7 @@ def test_step_response_settles_inside_the_window(params, mode, step):
     band, vctrl = on_frequency(params, 18)
     start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": step}
     errors = model.step_response(params, 18, mode, start, 150)
-    assert errors[0] == pytest.approx(step)
+    assert errors[0] == approx(step)
     assert np.all(np.abs(errors[-20:] - params.t_off_s) <= params.delta_s)
 
 
@@ -508,7 +527,7 @@ def test_step_response_refuses_a_missing_start_key(params):
 
 def test_step_error_metric():
     measured = np.array([20.0, 10.0, 5.0, 2.5]) * PS
-    assert model.step_error_pct(measured + 2 * PS, measured) == pytest.approx(10.0)
+    assert model.step_error_pct(measured + 2 * PS, measured) == approx(10.0)
     assert model.step_error_pct(measured, measured) == 0.0
     with pytest.raises(ValueError):
         model.step_error_pct(measured[:-1], measured)
