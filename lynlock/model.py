@@ -8,6 +8,7 @@ crossing minus the reference edge (or the injection null), so a negative error
 is a ring running ahead.
 """
 
+import argparse
 import json
 import math
 import pathlib
@@ -562,10 +563,9 @@ def phase_noise(params, n, mode, freqs, ring_noise=None, reference_dbc_hz=REFERE
 
     if mode == "pll":
         reference = pll_reference_transfer(ch, freqs)
-        oscillator = 1 - reference
     else:
         reference = injection_reference_transfer(injection_beta(params), n, ch.f_ref, freqs)
-        oscillator = 1 - reference
+    oscillator = 1 - reference
 
     sources = {
         "reference": np.abs(reference) ** 2 * n**2 * L_ref,
@@ -621,7 +621,7 @@ def period_jitter(l_dbc_hz, offset, f_osc):
 
 def figure_of_merit(jitter, power):
     """Jitter-power figure of merit in dB, jitter in s and power in W."""
-    return 20 * math.log10(jitter / 1.0) + 10 * math.log10(power / 1e-3)
+    return 20 * math.log10(jitter) + 10 * math.log10(power / 1e-3)
 
 
 def random_jitter(params, n, mode, ring_noise=None, band=JITTER_BAND_HZ, points=3000):
@@ -630,7 +630,7 @@ def random_jitter(params, n, mode, ring_noise=None, band=JITTER_BAND_HZ, points=
     Above f_osc/2 the z-variables repeat, and the model is used as it stands there."""
     freqs = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
     sources = phase_noise(params, n, mode, freqs, ring_noise)
-    jitter = {name: integrate_jitter(freqs, dbc(value), n * params.f_ref_hz, band[0], band[1])
+    jitter = {name: integrate_jitter(freqs, dbc(value), n * params.f_ref_hz, band[0], band[1]) if np.any(value) else 0.0
               for name, value in sources.items()}
     return {"estimate": True, "band_hz": tuple(band), "total_s": jitter.pop("total"), "by_source_s": jitter}
 
@@ -692,6 +692,7 @@ class Plant:
         self.start_error = float(start.pop("phase_error_s", 0.0))
         if start:
             raise ValueError(f"unknown start keys {sorted(start)}")
+        self.band = None
         self.theta = None
         self.last_fb = None
         self.next_fb = 0
@@ -709,10 +710,10 @@ class Plant:
         lost = self.rng.negative_binomial(self.N, p) if p < 1.0 else 0
         return crossing + self.N + int(lost)
 
-    def _pulse(self, state, duration, f):
-        params, band = self.params, self._band
+    def _pulse(self, state, duration):
+        params = self.params
         Icp, R, C = params.icp(self.vctrl), params.prop_resistance_ohm, params.loop_cap_f
-        self.theta += params.kvco(band, self.vctrl) * (-state * Icp * R) * duration
+        self.theta += params.kvco(self.band, self.vctrl) * (-state * Icp * R) * duration
         self.vctrl -= state * Icp * duration / C
 
     def _divider_error(self, f):
@@ -723,7 +724,7 @@ class Plant:
 
     def step(self, band, fine, pump_on, preset, inject):
         params = self.params
-        self._band = band
+        self.band = band
         if preset:
             self.vctrl = params.vctrl_preset_v
         pumping = pump_on and not preset
@@ -740,7 +741,7 @@ class Plant:
         # a start ahead of the reference has had its down pulse running since the ring's edge
         if first and pumping and self.start_error < 0:
             self.pfd = -1
-            self._pulse(-1, -self.start_error, f)
+            self._pulse(-1, -self.start_error)
 
         # injection at the null
         if inject:
@@ -758,11 +759,11 @@ class Plant:
             rate = f + (Kvco * -self.pfd * params.icp(self.vctrl) * params.prop_resistance_ohm if pumping else 0.0)
             if rate <= 0:
                 raise ValueError("the proportional path stops the ring")
-            crossing = tau + (self.next_fb - self.theta) / rate
+            crossing = tau + max(self.next_fb - self.theta, 0.0) / rate
             stop = min(crossing, self.T_ref)
             self.theta += f * (stop - tau)
             if pumping and self.pfd:
-                self._pulse(self.pfd, stop - tau, f)
+                self._pulse(self.pfd, stop - tau)
             tau = stop
             if crossing >= self.T_ref:
                 break
@@ -820,3 +821,24 @@ def step_error_pct(model, measured):
     if measured[0] == 0:
         raise ValueError("the measured sequence starts without a step")
     return float(100 * np.sqrt(np.mean((model - measured) ** 2)) / abs(measured[0]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop figures of one corner from its model inputs")
+    parser.add_argument("parameters", help="model_inputs.json of a blocks run, or a corner file")
+    args = parser.parse_args()
+
+    params = CornerParameters.load(args.parameters)
+    for n in CHANNELS:
+        figures = pll_figures(params, n)
+        print(f"pll_bw_n{n}_mhz = {figures['bandwidth_hz'] / 1e6:.4g}")
+        print(f"pll_peaking_n{n}_db = {figures['peaking_db']:.4g}")
+        print(f"pll_alpha_margin_n{n} = {figures['alpha_max'] / figures['alpha_p']:.4g}")
+        if params.ring_noise is not None:
+            for mode in MODES:
+                jitter = random_jitter(params, n, mode)
+                print(f"rj_estimate_{mode}_n{n}_ps = {jitter['total_s'] * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -393,6 +393,14 @@ def test_random_jitter_is_labelled_an_estimate(params):
     assert result["total_s"] == approx(math.sqrt(sum(value**2 for value in parts.values())), rel=1e-3)
 
 
+def test_a_silent_source_gives_no_jitter(params):
+    quiet = model.RingNoise(white_coefficient=100.0, flicker_coefficient=0.0, vctrl_noise_v2_hz=0.0,
+                            vctrl_flicker_v2=0.0)
+    result = model.random_jitter(params, 18, "pll", quiet)
+    assert result["by_source_s"]["vctrl"] == 0.0
+    assert result["by_source_s"]["ring"] > 0
+
+
 def test_random_jitter_reads_ring_noise_from_the_parameters(data):
     with_noise = dict(data, ring_noise={"white_coefficient": 100.0, "flicker_coefficient": 1e8,
                                         "vctrl_noise_v2_hz": 1e-17, "vctrl_flicker_v2": 1e-12})

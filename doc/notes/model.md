@@ -1,0 +1,93 @@
+# Loop model
+
+The loop model in `lynlock/model.py` is the multirate timestamp model of "Multirate Timestamp Modeling for Ultralow-Jitter Frequency Synthesis: A Tutorial", Sections II and III. Timestamps are deviations in seconds. The ring's rate is carried by z_osc and the reference rate by z_ref, with z_ref = z_osc^N. A phase error is the ring's crossing minus the reference edge or injection null, so a negative error is a ring running ahead. The ring gain Kvco is negative because a higher vctrl slows the ring.
+
+## Corner parameters
+
+`CornerParameters.load(path)` and `CornerParameters.from_dict(data)` read the keys of the corner file that the blocks bench writes as `model_inputs.json`. A missing or garbled key raises `ValueError` with the key's name. The band table is interpolated linearly in vctrl and extended by its end segments, and each fine code step changes the frequency by `fine_step` of the band from code 64. The pull curve is interpolated between its measured points and gives no shift outside them, because no bench has seen the pulse act there.
+
+| method | returns |
+|---|---|
+| `frequency(band, vctrl, fine=64)` | ring frequency, Hz |
+| `kvco(band, vctrl)` | slope of the band table at vctrl, Hz/V |
+| `vctrl_for(band, f_target, fine=64)` | vctrl that gives f_target, or None outside `vctrl_window_v` |
+| `channel_band(n)` | band whose needed vctrl is nearest the window's centre, or None |
+| `icp(vctrl)` | integral pump current, from `icp_curve_a` when given |
+| `pull(phase)` | shift of the crossing from one pulse, s |
+
+The optional `ring_noise` entry must hold the four keys below. The model never supplies a default, so a jitter estimate without them fails.
+
+| key | meaning | unit |
+|---|---|---|
+| white_coefficient | L(f) = white_coefficient / f^2 of the free-running ring | Hz |
+| flicker_coefficient | L(f) = flicker_coefficient / f^3 | Hz^2 |
+| vctrl_noise_v2_hz | white noise density on vctrl, one-sided | V^2/Hz |
+| vctrl_flicker_v2 | S_v(f) = vctrl_flicker_v2 / f on vctrl | V^2 |
+
+## Fallback PLL
+
+Each channel N is taken at its own band and vctrl, with Kvco and Icp found there. The loop delay is L ring cycles, the first ring edge after `loop_delay_s`. The charge pump follows the reference's form for a type-II loop filter, with
+
+alpha(z_ref) = N Icp / T_ref (R + T_ref / (C (1 - z_ref^-1))) |Kvco| T_osc^2
+
+H_corr = alpha (1/N) (1 - z_ref^-1) / (1 - z_osc^-1) / (1 - z_osc^-1) z_osc^-L
+
+and the jitter transfer from the reference is (H_corr/N) / (1 + H_corr/N). The reference's phase noise also gains N^2. `pll_figures(params, n)` gives the -3 dB bandwidth and peaking of that transfer up to f_ref/2, alpha_p and alpha_i, and the stability limit of alpha_p.
+
+Note that this form holds each correction for a whole reference period, while the real pump kicks the ring during its pulse. The held correction acts about half a reference period later, which raises the closed-loop bandwidth above the pump bench's continuous-time figure. On the hand-made typical case (`python3 -m lynlock.model tests/cases/model_tt.json`) N = 14 gives 18.3 MHz and 0.72 dB, where the pump bench's continuous-time estimate at tt is 13.0 MHz and 0.64 dB. The loop bench's phase-step comparison is the check of which is nearer the transistors.
+
+## Stability boundary
+
+`stability_boundary(N, L, integral_ratio)` finds the largest stable alpha_p by bisection on time-domain runs of `pll_timestamps`. `stability_boundary_closed_form(N, L)` solves the reference-rate recursion of the proportional loop. A correction lands before the next sample for N - L + 1 of its N ring cycles, so with a = (L - 1)/N
+
+e[n+1] = (1 - alpha (1 - a)) e[n] - alpha a e[n-1]
+
+and the Jury test gives alpha < 2/(1 - 2a) for a up to 1/4 and alpha < 1/a above it. `crossover_bandwidth(alpha, f_ref)` expresses either limit as the unity-gain frequency alpha f_ref / 2 pi.
+
+## Injection
+
+The linearised transfer from the reference is (1/N) (1 - z_ref^-1) / (1 - z_osc^-1) beta / (1 - (1 - beta) z_ref^-1), and the ring's own noise passes through one minus that. The smaller of `beta_early` and `beta_late` is used. For steps and for the plant, the nonlinear form runs instead, e[k+1] = e[k] + pull(e[k]) + N/f - T_ref, with the tracking path as built: the window detector (δ around t_off), `sync_cycles` of latency, the dead-zone sum of `rtl/integral_path.sv` (class `IntegralPath`), fine-code saturation and the parked droop.
+
+## Noise and jitter
+
+`phase_noise(params, n, mode, freqs, ring_noise=None)` gives the output phase noise by source: the reference floor (-150 dBc/Hz, raised by N^2 and shaped by the loop), the free-running ring, and vctrl noise through Kvco, L = Kvco^2 S_v / (2 f^2). In fallback the vctrl noise is inside the loop and takes the ring's transfer. With injection the pump is parked and vctrl noise takes the injection's transfer. `random_jitter` integrates each source from 10 kHz to 2 GHz and marks the result as an estimate. Above f_osc/2 (1.75 GHz at N = 14) the model's z-terms repeat and are used as they stand.
+
+`integrate_jitter(freqs, l_dbc_hz, f_carrier, f_low, f_high)` returns sqrt(2 ∫L df) / (2 pi f_carrier), integrating each interval as a power law. `period_jitter` inverts the white-FM form of the reference's oscillator model, and `figure_of_merit(jitter, power)` is 20 log10(jitter / 1 s) + 10 log10(power / 1 mW).
+
+## Plant for the logic testbench
+
+`Plant(params, n, seed=1, divider_drops=True, start=None)` steps once a reference cycle with `step(band, fine, pump_on, preset, inject)` and returns a `CycleResult`. The ring's phase is advanced in time across the cycle. The tri-state PFD sets up on the reference edge and down on the divider's crossing, and while a pulse lasts the pump moves vctrl by Icp/C and shifts the ring's frequency by Kvco Icp R. `fb_edges` are the divider's crossings plus `loop_delay_s`. Parked, vctrl drifts at `droop_v_per_s`, and vctrl is held inside the pump's window.
+
+Above `divider_max_hz` the divider counts each ring cycle with a probability of (divider_max_hz / f)^2, drawn from the seed. This is a chosen behaviour, not a measured one. It makes a too-fast ring read slower than the divider's limit, which is the case that misleads a band search toward faster bands.
+
+The optional start dict holds `vctrl_v` and `phase_error_s`. `step_response(params, n, mode, start, cycles, dead_zone=2)` runs the plant from band, fine, vctrl and phase error, and `step_error_pct(model, measured)` is the rms difference of the two sequences divided by the measured initial step, in percent.
+
+## Tests
+
+`tests/test_model.py` uses the hand-made corner file `tests/cases/model_tt.json`, whose band table, pump, pull curve and window are typed in from the typical-corner block notes. It is not a bench output and carries no measured noise.
+
+| test | checks |
+|---|---|
+| known answers | 10 GHz at -140 dBc/Hz at 10 MHz gives 1 fs of period jitter, and a -160 dBc/Hz floor at 200 MHz integrated over both sidebands from 0 to f_ref/2 gives 112.5 fs |
+| integrator | flat, 1/f and 1/f^2 spectra against their integrals, on coarse and fine grids |
+| textbook loop | bandwidth and peaking of a second-order loop at ζ = 0.5, 0.707 and 1.5 |
+| stability | bisection on the time-domain model within 5% of the closed form, six (N, L) pairs on both sides of a = 1/4 |
+| noise transfer | time-domain runs driven by seeded white reference and ring jitter, within 1 dB of the closed form in eight bands from 2 MHz to f_ref/2, both modes |
+| worst corner | `measure.worst` through `worst_corner`, unequal values in both orders |
+| plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, droop and preset |
+| inputs | every required key missing, and garbled values, raise `ValueError` with the key |
+
+## Design failures
+
+### The stability search read every large gain as stable
+Cause: an unstable run's errors grew past 1e154, and their squares overflowed to infinity in both windows, so the later window never compared larger. Fix: the search compares the largest magnitude in each window and treats a non-finite run as unstable.
+
+### Femtosecond known answers passed at twice their value
+Cause: `pytest.approx` adds an absolute tolerance of 1e-12 by default, which is a whole picosecond. Fix: the tests use a relative tolerance with no absolute part.
+
+### The first entry of a step response was not the start
+Cause: a start ahead of the reference applied its down pulse before the first phase error was read. Fix: the error is read first and the pulse applied after it.
+
+## Not done
+
+The model has not been run on a blocks bench's `model_inputs.json`, and no figure above comes from one. The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison with the transistors' phase-step response belongs to the loop bench.
