@@ -15,7 +15,11 @@ $(RTL_BUILD)/lynlock_logic_cosim.vvp: $(LOGIC_SOURCES) rtl/lynlock_logic_cosim.s
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s lynlock_logic_cosim -o $@ $^
 
-.PHONY: rtl-cosim rtl-logic-cosim rtl-test rtl-smoke
+$(RTL_BUILD)/tb_lynlock_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_lynlock_logic_reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tb_lynlock_logic_reset -o $@ $^
+
+.PHONY: rtl-cosim rtl-logic-cosim rtl-test rtl-reset-test rtl-smoke
 
 rtl-cosim: $(RTL_BUILD)/integral_path_cosim.vvp $(RTL_BUILD)/lynlock_logic_cosim.vvp
 
@@ -23,6 +27,9 @@ rtl-logic-cosim: $(RTL_BUILD)/lynlock_logic_cosim.vvp
 
 # vvp -N turns the bench's $stop on failure into exit code 1
 rtl-test: $(RTL_BUILD)/tb_integral_path.vvp
+	vvp -N $<
+
+rtl-reset-test: $(RTL_BUILD)/tb_lynlock_logic_reset.vvp
 	vvp -N $<
 
 rtl-smoke: $(RTL_BUILD)/integral_path_cosim.vvp
