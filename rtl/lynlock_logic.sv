@@ -396,6 +396,7 @@ module lynlock_logic #(
                 SEARCH: begin
                     case (search)
                         PROBE_START: begin
+                            retried    <= 1'b0;
                             probe      <= 3'd7;
                             band       <= 3'd7;
                             fast_band  <= 3'd0;
