@@ -57,7 +57,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (usage.ru_utime + usage.ru_stime) / 60
-    print(f"corners = {cocotb_run.corners_folder().relative_to(ROOT)}")
+    print(f"plant parameters from {cocotb_run.corners_folder().relative_to(ROOT)}")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {len(failed)}")
     if reset is not None:

@@ -1,5 +1,99 @@
 # Logic notes
 
+The logic (rtl/lynlock_logic.sv) runs on the rising edge of ref_clk at 250 MHz. It holds the register block, the start-up sequencer with its band search, the lock and loss-of-lock detectors, the feedback counter and the integral path. The divider output fb is counted in its own clock domain by a 10-bit Gray counter (rtl/feedback_counter.sv), which ref_clk reads through a two-flop synchroniser. Early and late pass two-flop synchronisers in the top for the lock detector, and the integral path keeps its own pair. The register block is rtl/register_block.sv.
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | logic clock, rising edge |
+| rstb | in | 1 | active-low reset, asserted asynchronously, released synchronously inside |
+| fb | in | 1 | divider output, its own clock domain |
+| early, late | in | 1, 1 | window detector of the PFD, held for a reference cycle |
+| reg_write | in | 1 | writes reg_wdata to reg_addr on the next edge |
+| reg_addr | in | 3 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data of reg_addr, combinational |
+| band | out | 3 | coarse band, 0 is the fastest |
+| fine | out | 7 | fine capacitor code, a higher code is slower |
+| nsel | out | 3 | N - 14 for the divider, changed only while div_rstb is low |
+| trim | out | 3 | pulse-width trim |
+| inj_en | out | 1 | reference-edge injection enabled |
+| park | out | 1 | pump parked |
+| preset | out | 1 | vctrl forced to the preset voltage |
+| div_rstb | out | 1 | divider reset, released on a ref_clk edge |
+| lock | out | 1 | lock detected and not lost |
+| cal_fail | out | 1 | calibration failure, held until restart or enable low |
+| fallback | out | 1 | fallback mode |
+
+## Registers
+
+| address | register | bits | reset | contents |
+|---|---|---|---|---|
+| 0 | control | 5 | 0 | bit 0 enable, bit 1 pll_only, bit 2 restart (self-clearing, reads 0), bit 3 keep_band, bit 4 warm |
+| 1 | divide | 3 | 0 | N - 14, applied at the start of band search |
+| 2 | trim | 3 | 0 | pulse-width trim |
+| 3 | dead zone | 4 | 7 | threshold of the integral path |
+| 4 | status | 8 | 0 | bits 2:0 state, bit 3 lock, bit 4 cal_fail, bit 5 refused, bits 7:6 fallback count |
+| 5 | band | 3 | 7 | written band, reads the band in use |
+| 6 | fine | 7 | 64 | written fine code, reads the code in use |
+
+A write is refused, and the refused flag set, when divide is above 4, the dead zone is below DEAD_ZONE_MIN (7), band or fine is written with enable high, or the status or the unused address 7 is written. A refused write leaves the register unchanged. The flag stays set until a control write with restart set. A divide write accepted while the logic is running restarts band search, so that the new N is applied with the divider in reset. With keep_band set, the written band and fine are used and band search is skipped. With keep_band and warm both set, enabling the logic enters the tracking state of the mode directly from the preset vctrl, which is injection with the pump parked, or acquisition with the pump on when pll_only is set. The fallback count saturates at 3 and clears at every start.
+
+## States
+
+| state | code | band, fine | inj_en | park | preset | div_rstb | leaves when |
+|---|---|---|---|---|---|---|---|
+| idle | 0 | written codes | 0 | 1 | 1 | 0 | enable is set |
+| bias | 1 | band 7 or written, fine 64 or written | 0 | 1 | 1 | 0 | BIAS_CYCLES have passed |
+| search | 2 | probed band, fine 64 | 0 | 1 | 1 | 1 | the band is chosen |
+| acquire | 3 | chosen band | 0 | 0 | 0 | 1 | lock and HOLD_CYCLES, timeout, or loss after lock |
+| inject | 4 | integral path | 1 | 1 | 0 | 1 | fine near an end, lock lost, or no lock after a warm entry |
+| fallback | 5 | stepped to 64 | 0 | 0 | 0 | 1 | lock held at fine 64 for HOLD_CYCLES, or its timeout |
+| fail | 6 | held | 0 | 1 | 1 | 1 | restart or enable low |
+
+### Band search
+
+The search holds vctrl at the preset and the fine code at mid-scale, and counts fb edges over 64 reference cycles for each probed band, after 4 settling cycles. A ring at exactly N times the reference gives 64. The first probe is band 7, the slowest. A count of 64 or more puts the band on the fast side of the bracket, a lower count on the slow side, and the next probe is the middle of the bracket.
+
+No probe may be faster than the divider can count, because a divider that drops edges reads slow and would steer the search further toward faster bands. Before each probe the logic therefore walks from the slow side of the bracket toward faster bands, one band a cycle, multiplying the count by the largest band-to-band frequency ratio seen at the preset over the corners. The probe moves to the fastest band whose estimate stays within the count that DIVIDER_LIMIT_MHZ (5 GHz) gives at the applied N (91 at N = 14, 71 at N = 18). When even the next faster band would exceed it, that band's estimate stands in for its count.
+
+The two bands of the final bracket are then compared by the vctrl that each needs. With a relative ring gain K per volt, the band needs ln(count / 64) / K of vctrl from the preset, so the fast band is nearer the window centre when the product of the two counts is below 4096 exp(-2 K (v_preset - v_centre)). That product is the parameter BRACKET_PRODUCT, 4096 for a preset at the centre. When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 is taken. Acquisition then fails and the part ends in cal_fail, which is how a ring that reaches no band is reported.
+
+### Acquisition, lock and loss
+
+Lock is declared after 32 consecutive cycles with the detector inside its window and 31 to 33 fb edges counted over them. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
+
+Lock is lost after LOSS_CYCLES (64) consecutive decisions outside the window, or when a 64-cycle window counts other than 63 to 65 edges. A loss in acquisition restarts from bias. In injection, a loss or a fine code within 8 steps of either end starts fallback. A second loss of lock within LOSS_CLEAR_CYCLES of injection restarts band search instead. Fine-code saturation is not counted as a loss.
+
+### Fallback
+
+Fallback turns injection off and the pump on, and steps the fine code toward 64 by one code every FALLBACK_STEP_CYCLES while the PLL follows. Injection resumes once lock has held for HOLD_CYCLES with the code at 64. If that does not happen within FALLBACK_CYCLES, band search restarts.
+
+### Parameters
+
+Every count is in reference cycles of 4 ns.
+
+| parameter | value | reason |
+|---|---|---|
+| BIAS_CYCLES | 75 | the preset settles from the rail in 163 ns at ss_hot, and 0.3 us are allowed |
+| SETTLE_CYCLES | 4 | covers the count synchroniser after a band change |
+| DIVIDER_LIMIT_MHZ | 5000 | the highest frequency the divider with its buffer is benched to count at every corner |
+| BRACKET_PRODUCT | 4096 | preset at the window centre |
+| ACQUIRE_CYCLES | 400 | a slow pole of 200 ns (ss, -40 C) takes 1.16 us to bring a 12% error into the window, plus 32 cycles and 20% margin |
+| HOLD_CYCLES | 150 | three slow-pole time constants of lock before the pump is parked |
+| FALLBACK_STEP_CYCLES | 16 | keeps the PLL's error on the fine-code ramp near 5 ps |
+| FALLBACK_CYCLES | 1536 | 56 steps to mid-scale, a full acquisition and the hold |
+| LOSS_CYCLES | 64 | eight times the integral path's step interval at the minimum dead zone |
+| LOSS_CLEAR_CYCLES | 4096 | a second loss within 16 us counts as repeated |
+| DEAD_ZONE_MIN, DEAD_ZONE_RESET | 7, 7 | a step reaches the detector after two synchroniser cycles, one register and about 1/β = 5 cycles of injection settling at β = 0.2 |
+
+The band ratios used by the search walk are 1.342, 1.291, 1.221, 1.199, 1.153, 1.140 and 1.122 from band 0 over band 1 to band 6 over band 7, the largest of the three corners in the ring's band table at the preset. DEAD_ZONE_MIN is an estimate by that count of latency, not yet a figure from the model.
+
+### Timing
+
+A register write is applied at the edge that samples reg_write, and the sequencer acts on it at the following edge. The band and fine outputs follow the written registers one and two edges later while the logic is disabled. The outputs inj_en, park, preset, div_rstb and fallback are decoded from the state register, so each changes on a ref_clk edge, and div_rstb is released on the edge that enters search or a warm tracking state. A cold start takes 75 cycles of bias, four or five probes of 68 cycles and their walks, the acquisition and the hold.
+
 ## Integral path
 
 The integral path (rtl/integral_path.sv) keeps the ring's free-running frequency at N times the reference while the pump is parked. It runs on the rising edge of ref_clk. Each cycle it adds +1 when the window detector reports early, -1 when it reports late, and nothing when the phase is inside. Both asserted together cannot happen and is treated as inside. When the sum passes plus dead_zone, the fine code steps up by one and the sum clears. Early means the ring is ahead, and a higher fine code adds capacitance and slows it. When the sum passes minus dead_zone, the code steps down by one and the sum clears. The code saturates at 0 and 127 and never wraps.
@@ -27,7 +121,7 @@ The sum stays within plus or minus dead_zone, and its next value reaches plus or
 
 While rstb is low, fine equals fine_init directly, with or without a clock, and follows it if it changes. A small counter, cleared by rstb, keeps that state for two edges after the release while the code register loads fine_init, and then hands fine over to the register with both values equal. The code register itself has no reset, which keeps set and clear pins out of the code path. Tracking starts at the third edge after the release, when the synchronisers have filled.
 
-### Registers
+### Flip-flops
 
 | register | bits | reset | contents |
 |---|---|---|---|
@@ -43,14 +137,47 @@ Every target runs from the project root and writes into build/rtl/, which is not
 
 | command | result |
 |---|---|
-| `make -f rtl/Makefile.inc rtl-test` | builds and runs the self-checking Icarus testbench |
-| `make -f rtl/Makefile.inc rtl-cosim` | builds build/rtl/integral_path_cosim.vvp for d_cosim |
-| `make -f rtl/Makefile.inc rtl-smoke` | builds the vvp file and runs the ngspice smoke test |
-| `make -C tests/rtl` or `make -C tests/rtl smoke` | the same from the test folder |
+| `make -f rtl/Makefile.inc rtl-logic-cosim` | builds build/rtl/lynlock_logic_cosim.vvp for d_cosim |
+| `make -f rtl/Makefile.inc rtl-reset-test` | builds and runs the Icarus reset test of the whole logic |
+| `make -f rtl/Makefile.inc rtl-test` | builds and runs the self-checking Icarus testbench of the integral path |
+| `make -f rtl/Makefile.inc rtl-cosim` | builds both d_cosim files |
+| `make -f rtl/Makefile.inc rtl-smoke` | builds the integral path's vvp file and runs its ngspice smoke test |
+| `python3 benches/logic_bench.py --dir DIR` | the logic bench: the reset test and every cocotb case |
+| `python3 benches/cold_start.py PARAMS.json DIR` | the cold start alone at one corner's parameters, N = 14 to 18 |
 
-The testbench (tests/rtl/tb_integral_path.sv) checks the reset value without a clock, fine_init followed during reset, a reset during operation, constant early and late at dead zones 0, 1, 3 and 15 (step timing, single steps and count), inside, both and random inside holding still, enable low holding the code and clearing the sum, saturation at both ends, the near_end boundaries, and 20000 cycles of random traffic against a cycle-level reference. An unknown value on fine or near_end at any edge after reset fails. It ends with the line `N passed, N failed` and, run as `vvp -N`, exits with 1 on any failure. Mutations of the comparison, saturation, near_end bounds, vote, enable clear, synchroniser depth and reset hold each made it fail.
+The reset test (tests/rtl/tb_lynlock_logic_reset.sv) checks the outputs in reset without a clock and with one, the idle state after release, refused divide and dead-zone writes and their flag, a warm entry into injection from written codes, a band write refused while enabled, a fallback when no feedback arrives, and a cold start with a silent divider that must end in cal_fail. Every output is tested for x or z at every edge from the assertion of reset onwards. It prints `reset_unknowns = N` and ends with `N passed, N failed`.
+
+The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes the logic around the plant of lynlock/model.py, one call a reference cycle. The bench drives ref_clk, writes the detector's decision at the falling edge of the cycle it belongs to, so the logic samples it at the next rising edge, and places the plant's fb edges at their times within the period as 100 ps pulses. nsel is fed back to the plant's N, and fb is held low while div_rstb is low. Each case starts from reset. The lock time runs from the cycle after the control write to the first cycle that reads injection with lock in the status register, and must be at most 4 us (1000 cycles).
+
+| case | contents | passes when |
+|---|---|---|
+| cold_start_CORNER_nN | every corner, N = 14 to 18 | lock within 4 us |
+| channel_nN_inside/outside_0p5pct, _1p5pct | tt band table scaled so that N = 14 and 18 lie 0.5% and 1.5% inside or outside the range | inside locks within 4 us, outside ends in cal_fail within 3000 cycles |
+| no_band_too_fast, no_band_too_slow | tt table scaled by 2.5 at N = 14 and by 0.4 at N = 18 | cal_fail |
+| divider_drops_ff_cold_nN | ff_cold at N = 14 and 18 with the plant's divider dropping every other edge above its limit | same band as without drops, and lock |
+| inside_hold_constant, inside_hold_random | after a tt cold start at N = 16, the detector held inside for 500 cycles (random both-high or both-low, seed 7) | fine does not move |
+| droop_recentres | tt at N = 14 with the droop raised 100 times for 5000 cycles, the drift of 2 ms at the measured rate | at least one fallback, no band search, back in injection |
+| drift_exhausts_vctrl | tt at N = 16, the ring slowed by 35% over 100 us | a band search after a fallback, then injection again |
+| divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
+| dead_zone_sweep | every value 0 to 15 | values below 7 refused and flagged, others stored |
+| band_fine_writes_while_enabled | band and fine written while enabled | both refused and flagged |
+
+The bench prints `failures`, `reset_unknowns`, the failed cases and `logic_cpu_min`. A case missing from the cocotb results counts as failed. The corner parameters come from tests/cases/corners/ when all three files exist, otherwise from tests/cases/provisional_corners/, which holds figures typed from the block notes of the first loop and says so in its source key.
 
 ## d_cosim
+
+rtl/lynlock_logic_cosim.sv wraps the whole logic with one input vector and one output vector and a 1 ps timescale. d_cosim maps each vector most significant bit first, so the order below is the order of the pins on the instance line.
+
+| vector | bits, first to last |
+|---|---|
+| pins_in[16:0] | ref_clk, rstb, fb, early, late, reg_write, ra2, ra1, ra0, wd7 to wd0 |
+| pins_out[30:0] | rd7 to rd0, band2, band1, band0, fine6 to fine0, nsel2, nsel1, nsel0, trim2, trim1, trim0, inj_en, park, preset, div_rstb, lock, cal_fail, fallback |
+
+The model line is as for the integral path, with sim_args=["lynlock_logic_cosim.vvp"], and the same points hold. To enter a mode from preset codes, a bench releases rstb, writes band (address 5) and fine (address 6) with enable low, and then writes control with enable, keep_band and warm set (0x19 for injection, 0x1b for PLL acquisition). Each write takes one reference cycle, and the mode starts on the edge after the control write, with div_rstb released on that edge.
+
+The integral path's own wrapper, rtl/integral_path_cosim.sv, is kept for its smoke test.
+
+### Integral path wrapper
 
 rtl/integral_path_cosim.sv wraps the module with one input vector and one output vector and a 1 ps timescale. d_cosim maps each vector most significant bit first, so the order below is the order of the pins on the instance line.
 
@@ -89,6 +216,22 @@ The following points are easy to get wrong.
 
 ## Results
 
+The logic bench (`python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic/bench`, plant parameters from tests/cases/provisional_corners/, stand-in plant) ran 39 cases, with 2 failures and 0 unknown outputs in 0.60 CPU minutes. `signoff sim signoff/lynlock.toml logic` gave the same figures. Lock times of the cold starts are below, in us, with the chosen band in parentheses.
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 14 | 2.50 (3) | 3.21 (1) | 2.69 (6) |
+| 15 | 2.60 (3) | 2.82 (1) | 2.47 (6) |
+| 16 | 2.66 (2) | 2.62 (1) | 2.69 (5) |
+| 17 | 2.32 (2) | no lock in 4 us (0) | 2.30 (5) |
+| 18 | 2.49 (2) | no lock in 4 us (0) | 2.26 (4) |
+
+At ss_hot, N = 17 and 18 fail. The preset there is 0.203 V, 27 mV below the centre of the 0.19 to 0.27 V window, while BRACKET_PRODUCT assumes a centred preset. The search keeps band 1, which cannot reach the channel, and the retry in band 0 locks after the 4 us limit. The fix is a preset at the window centre at every corner, because one value of BRACKET_PRODUCT cannot serve the ff_cold preset of 0.263 V as well. Every other case passed.
+
+The Icarus reset test prints `19 passed, 0 failed` and `reset_unknowns = 0`. Yosys (read_slang, synth) builds the logic with no warning into 2413 generic cells, 271 of them flip-flops.
+
+### Integral path
+
 The smoke test (`make -f rtl/Makefile.inc rtl-smoke`, corner tt, run folder /tmp/lynlock-runs/rtl/cosim_smoke) drives a 250 MHz clock through 50 ohm with 20 ps edges, releases rstb at 12 ns, holds early from 20 to 120 ns and late from 160 to 260 ns, with dead_zone = 3 and fine_init = 64. It takes about 1 s of CPU time.
 
 | figure | value |
@@ -107,6 +250,18 @@ The first step comes at the edge of 41 ns, which is three edges after the 29 ns 
 The Icarus testbench (`make -f rtl/Makefile.inc rtl-test`) prints `46 passed, 0 failed`. Yosys (read_slang, synth) maps the module to 11 flip-flops with asynchronous reset and 7 plain ones.
 
 ## Design notes
+
+### Combinational loop through the fine code
+Cause: in fallback the next code was fine plus or minus one, fed to fine_init, and fine shows fine_init directly during the reset hold, so Yosys found a loop. Fix: the next fallback code is a register.
+
+### inside is a keyword
+Cause: a net named inside broke the SystemVerilog parse. Fix: it is named in_window.
+
+### Retry lost after a restart
+Cause: a band search that followed a loss of lock kept the retry already spent, so its first acquisition timeout ended in cal_fail. The drift case found it. Fix: every band search clears the retry.
+
+### Lock time read before the write acted
+Cause: the divide-write cases took the status of the cycle after the write, which still read injection with lock, and reported 4 ns. Fix: the lock time is taken only after the state has left injection and fallback.
 
 ### Per-bit preset and clear refused by read_slang
 Cause: the first version loaded fine_init during reset through a preset and a clear on each code bit, and Yosys's read_slang stops with "multiple asynchronous loads unsupported". Fix: fine shows fine_init through a multiplexer during reset and for two edges after it, while the code register, which has no reset, loads it.
