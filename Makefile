@@ -21,6 +21,7 @@ rtl: rtl-cosim
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-test
+	$(MAKE) --no-print-directory rtl-reset-test
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

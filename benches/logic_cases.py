@@ -9,12 +9,6 @@ from cocotb.triggers import Timer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-try:
-    from lynlock.model import CornerParameters, Plant
-except ImportError:
-    from standin_plant import CornerParameters, Plant
 
 PERIOD_PS = 4000
 CYCLE_S = 4e-9
@@ -75,6 +69,9 @@ class Harness:
     def __init__(self, dut, data, n, divider_drops=True):
         self.dut = dut
         self.data = data
+        # imported here so that the helpers load without the model, while every case fails without it
+        from lynlock.model import CornerParameters, Plant
+
         self.plant = Plant(CornerParameters.from_dict(data), n, seed=1, divider_drops=divider_drops)
         self.cycle = 0
         self.writes = []
@@ -414,7 +411,7 @@ async def drift_exhausts_vctrl(dut):
     # the ring slows by 35% over 100 us, past what the window reaches in its band but slow
     # enough for the PLL to follow within the detector window
     for step in range(250):
-        harness.plant.params = CornerParameters.from_dict(scaled(data, 1 - 0.35 * (step + 1) / 250))
+        harness.plant.params = type(harness.plant.params).from_dict(scaled(data, 1 - 0.35 * (step + 1) / 250))
         await harness.run(100)
     await harness.run(FAIL_LIMIT_CYCLES, until=lambda h: h.tracking())
     later = harness.states[first:]

@@ -138,7 +138,7 @@ Every target runs from the project root and writes into build/rtl/, which is not
 | command | result |
 |---|---|
 | `make -f rtl/Makefile.inc rtl-logic-cosim` | builds build/rtl/lynlock_logic_cosim.vvp for d_cosim |
-| `make -f rtl/Makefile.inc rtl-reset-test` | builds and runs the Icarus reset test of the whole logic |
+| `make -f rtl/Makefile.inc rtl-reset-test` or `make -C tests/rtl reset` | builds and runs the Icarus reset test of the whole logic |
 | `make -f rtl/Makefile.inc rtl-test` | builds and runs the self-checking Icarus testbench of the integral path |
 | `make -f rtl/Makefile.inc rtl-cosim` | builds both d_cosim files |
 | `make -f rtl/Makefile.inc rtl-smoke` | builds the integral path's vvp file and runs its ngspice smoke test |
@@ -216,7 +216,7 @@ The following points are easy to get wrong.
 
 ## Results
 
-The logic bench (`python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic/bench`, plant parameters from tests/cases/provisional_corners/, stand-in plant) ran 39 cases, with 2 failures and 0 unknown outputs in 0.60 CPU minutes. `signoff sim signoff/lynlock.toml logic` gave the same figures. Lock times of the cold starts are below, in us, with the chosen band in parentheses.
+The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic/final`, with the plant parameters of tests/cases/provisional_corners/ and a simple stand-in of the plant interface placed as lynlock/model.py for that run. The stand-in is not part of the project, so every cocotb case fails until the model is in lynlock/model.py, and the figures must be taken again with it and with the corner files of the blocks bench. The run had 39 cases, 2 failures and 0 unknown outputs, in 0.56 CPU minutes. `signoff sim signoff/lynlock.toml logic` gave the same failures and unknowns. Lock times of the cold starts are below, in us, with the chosen band in parentheses.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
