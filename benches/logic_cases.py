@@ -111,8 +111,8 @@ class Harness:
     def plant_step(self):
         dut = self.dut
         nsel = self.read("nsel")
-        if self.plant.n != 14 + nsel:
-            self.plant.n = 14 + nsel
+        if self.plant.N != 14 + nsel:
+            self.plant.N = 14 + nsel
         result = self.plant.step(self.read("band"), self.read("fine"), not self.read("park"),
                                  bool(self.read("preset")), bool(self.read("inj_en")))
         if not self.read("div_rstb"):
