@@ -44,10 +44,15 @@ def isf_from_kicks(shifts, charge, period, q_max):
     """Gamma at each kick from the settled crossing shift it caused.
 
     A charge dq that moves every later crossing by dt (positive = later)
-    moves the phase by dphi = -2*pi*dt/T, and Gamma = dphi * q_max / dq."""
+    moves the phase by dphi = -2*pi*dt/T, and Gamma = dphi * q_max / dq.
+    charge is one value or one for each shift."""
     shifts = _vector("shifts", shifts)
-    charge = _number("charge", charge)
-    if charge == 0:
+    if np.ndim(charge) == 0:
+        charge = _number("charge", charge)
+    else:
+        charge = _vector("charge", charge)
+        _pair("shifts", shifts, "charge", charge)
+    if np.any(np.asarray(charge) == 0):
         raise ValueError("charge must not be zero")
     period = _number("period", period, positive=True)
     q_max = _number("q_max", q_max, positive=True)
@@ -207,6 +212,32 @@ def period_jitter(frequency, white, flicker=0.0, low=JITTER_LOW):
         integral = np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2)
         variance += 2 * flicker / (np.pi ** 2 * frequency ** 2) * (np.pi / frequency) ** 2 * integral
     return float(np.sqrt(variance))
+
+
+def density_period_jitter(frequency, density, carrier, low=JITTER_LOW):
+    """rms period jitter in seconds from a one-sided density of frequency noise (Hz^2/Hz).
+
+    sigma^2 = integral of S_f(f) * sin^2(pi f / f0) / (pi f f0)^2 df, taken by
+    the trapezoid rule over the sampled axis from `low` upward. Far below f0
+    this is the rms frequency noise over one period, sigma / T = sigma_f / f0."""
+    frequency = _increasing_axis(frequency)
+    density = _density("density", density, least=2)
+    _pair("frequency", frequency, "density", density, least=2)
+    carrier = _number("carrier", carrier, positive=True)
+    low = _number("low", low, positive=True)
+    keep = frequency >= low
+    if keep.sum() < 2:
+        raise ValueError("fewer than two frequencies lie above the lower bound")
+    f, s = frequency[keep], density[keep]
+    y = s * np.sin(np.pi * f / carrier) ** 2 / (np.pi * f * carrier) ** 2
+    return float(np.sqrt(np.sum(np.diff(f) * (y[1:] + y[:-1]) / 2)))
+
+
+def _increasing_axis(values):
+    array = _vector("frequency", values, least=2)
+    if np.any(array <= 0) or np.any(np.diff(array) <= 0):
+        raise ValueError("frequency must be positive and strictly increasing")
+    return array
 
 
 def worst(results, key):

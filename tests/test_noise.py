@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 from lynlock import noise  # noqa: E402
+import noise_bench  # noqa: E402
 
 POINTS = 256
 THETA = np.arange(POINTS) / POINTS
@@ -106,6 +108,21 @@ def test_flicker_period_jitter_follows_its_log_law():
     assert noise.period_jitter(frequency, 0.0, flicker, low) ** 2 == pytest.approx(expected, rel=1e-4)
 
 
+def test_white_frequency_noise_integrates_to_the_white_period_jitter():
+    # S_f = S0 is L = S0 / (2 f^2), whose period jitter is S0 / (2 f0^3)
+    carrier, level = 4e9, 2e5
+    axis = np.geomspace(1e3, 1e3 * carrier, 400001)
+    sigma = noise.density_period_jitter(axis, np.full(axis.size, level), carrier, low=1e3)
+    assert sigma == pytest.approx(noise.period_jitter(carrier, level / 2), rel=0.01)
+
+
+def test_band_limited_frequency_noise_is_its_rms_over_one_period():
+    carrier = 4e9
+    axis = np.geomspace(1e3, 1e7, 2001)
+    sigma = noise.density_period_jitter(axis, np.full(axis.size, 1e6), carrier, low=1e3)
+    assert sigma == pytest.approx(np.sqrt(1e6 * (1e7 - 1e3)) / carrier ** 2, rel=1e-3)
+
+
 def test_corner_offset():
     assert noise.corner_offset(1e3, 2e9) == pytest.approx(2e6)
 
@@ -152,6 +169,9 @@ def test_worst_picks_the_largest_in_both_orders():
     lambda: noise.fit_white_flicker([1e3, 1e4], [1e-20, np.nan]),
     lambda: noise.fit_white_flicker([1e3, 1e4, 1e5], [1e-20, 1e-21], 1e2, 1e6),
     lambda: noise.period_jitter(0.0, 1.0),
+    lambda: noise.density_period_jitter([1e3, 1e2, 1e4], [1.0, 1.0, 1.0], 4e9),
+    lambda: noise.density_period_jitter([1e3, 1e4], [1.0, -1.0], 4e9),
+    lambda: noise.density_period_jitter([1e3, 1e4], [1.0, 1.0], 4e9, low=1e5),
     lambda: noise.phase_noise(1e6, None),
     lambda: noise.worst({}, "jitter"),
     lambda: noise.worst({"a": {"other": 1.0}}, "jitter"),
@@ -159,3 +179,98 @@ def test_worst_picks_the_largest_in_both_orders():
 def test_garbled_inputs_fail(call):
     with pytest.raises(ValueError):
         call()
+
+
+# bench helpers
+
+def grid(period, offset, kicks, shifts, stop, glitch=None):
+    """Crossings of one edge type on an ideal grid that every kick moves by its shift.
+
+    Kicks must lie further than a shift from any crossing."""
+    edges = offset + period * np.arange(int(stop / period))
+    moved = edges + np.array([sum(s for k, s in zip(kicks, shifts) if k <= e) for e in edges])
+    if glitch is not None:
+        moved = np.sort(np.append(moved, glitch))
+    return moved
+
+
+@pytest.mark.parametrize("shifts", [(3e-12, -5e-12, 0.5e-12), (-5e-12, 3e-12, -0.5e-12)])
+def test_kick_shifts_recover_each_step(shifts):
+    period = 200e-12
+    kicks = np.array([2.05e-9, 2.57e-9, 3.11e-9])
+    types = [grid(period, 13e-12, kicks, shifts, 4e-9), grid(period, 113e-12, kicks, shifts, 4e-9)]
+    fitted, offsets, steps, residual = noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert np.diff(steps) == pytest.approx(shifts, abs=1e-16)
+    assert np.mod(offsets, period) == pytest.approx([13e-12, 113e-12], abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_kick_shifts_ignore_a_glitch_while_settling():
+    period, kicks, shifts = 200e-12, np.array([2.05e-9, 2.57e-9]), (2e-12, -1e-12)
+    types = [grid(period, 13e-12, kicks, shifts, 4e-9, glitch=2.052e-9)]
+    assert np.diff(noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)[2]) == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_shifts_refuse_a_doubled_crossing():
+    period, kicks = 200e-12, np.array([2.05e-9, 2.57e-9])
+    types = [grid(period, 13e-12, kicks, (2e-12, -1e-12), 4e-9, glitch=3.5e-9)]
+    with pytest.raises(ValueError):
+        noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+
+
+def test_kick_shifts_need_a_reference_before_the_kicks():
+    period, kicks = 200e-12, np.array([0.6e-9, 2.53e-9])
+    types = [grid(period, 13e-12, kicks, (2e-12, -1e-12), 4e-9)]
+    with pytest.raises(ValueError):
+        noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+
+
+def test_band_for_picks_the_nearest_band():
+    # 1/f linear in the code from 8 GHz in band 0 to 2 GHz in band 7
+    probed = np.array([8e9, 2e9])
+    assert noise_bench.band_for(8e9, probed) == 0
+    assert noise_bench.band_for(2e9, probed) == 7
+    predicted = 1 / (1 / 8e9 + (1 / 2e9 - 1 / 8e9) * 3 / 7)
+    assert noise_bench.band_for(predicted * 1.01, probed) == 3
+    with pytest.raises(ValueError):
+        noise_bench.band_for(4e9, probed[::-1])
+
+
+def test_bias_noise_adds_correlated_lines_coherently():
+    densities = {"vbp": np.ones(3), "vbn": np.ones(3), "difference": np.full(3, 4.0)}
+    assert noise_bench.bias_frequency_noise(densities, -1.0, 1.0) == pytest.approx(np.full(3, 4.0))
+    assert noise_bench.bias_frequency_noise(densities, 1.0, 1.0) == pytest.approx(np.zeros(3), abs=1e-12)
+    densities["difference"] = np.zeros(3)
+    assert noise_bench.bias_frequency_noise(densities, 2.0, 1.0) == pytest.approx(np.full(3, 9.0))
+    with pytest.raises(ValueError):
+        noise_bench.bias_frequency_noise({"vbp": np.ones(3), "vbn": np.ones(3), "difference": np.full(3, 9.0)},
+                                         1.0, 1.0)
+
+
+def test_stage_devices_and_nodes_from_the_ring_netlist():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "ring.sp").read_text()
+    devices = noise_bench.stage_devices(text)
+    assert len(devices) == 7
+    pair = next(device for device in devices if device[0] == "nmpairp")
+    assert pair[1:5] == ("outn", "inp", "tail", "vss")
+    nodes = noise_bench.stage_nodes(text)
+    assert nodes["inp"] == "xring.s4n" and nodes["outp"] == "s1p" and nodes["vss"] == "0"
+    with pytest.raises(Exception):
+        noise_bench.stage_devices("* no cells here\n")
+
+
+def test_node_gamma_maps_outputs_and_rails():
+    gammas = {"output": np.arange(noise_bench.CYCLE_POINTS, dtype=float), "tail": np.ones(noise_bench.CYCLE_POINTS)}
+    half = noise_bench.CYCLE_POINTS // 2
+    assert noise_bench.node_gamma("s1n", gammas)[half] == 0.0
+    assert noise_bench.node_gamma("vdd", gammas).any() == False  # noqa: E712
+    with pytest.raises(Exception):
+        noise_bench.node_gamma("xring.s4n", gammas)
+
+
+def test_ring_noise_comes_from_its_prefixed_figures():
+    values = {"noise_band_n18": 2.0, "ring_noise_white_coefficient": 1e3, "ring_noise_channel_n": 18.0}
+    assert noise_bench.ring_noise(values) == {"white_coefficient": 1e3, "channel_n": 18.0}
+    with pytest.raises(ValueError):
+        noise_bench.ring_noise({"noise_band_n18": 2.0})

@@ -1,0 +1,606 @@
+import argparse
+import os
+import pathlib
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from lynlock import measure as metrics, noise, spice  # noqa: E402
+import ring_bench  # noqa: E402
+
+F_REF = 250e6
+CHANNELS = (18, 14)
+FINE = ring_bench.FINE_MID
+WINDOW = (ring_bench.VCTRL[0], ring_bench.VCTRL[-1])
+GAIN_POINTS = (ring_bench.VCTRL[1], ring_bench.VCTRL[3])
+PROBE_BANDS = (0, 7)
+VBN_STEP = 0.005
+
+KICK_CHARGE = 0.25e-15
+KICK_WIDTH = 4e-12
+# half the 200 steps a cycle usual for jitter, because the grid fit over many crossings
+# leaves about 5 fs rms against kick shifts of 0.1 to 1.5 ps
+STEPS_PER_CYCLE = 100
+BEGIN_CYCLES = 3
+PRE_CYCLES = 8
+SPACING_CYCLES = 1.618
+PAIR_CYCLES = 2.0
+SETTLE_CYCLES = 0.75
+TAIL = "xring.xstage1.tail"
+# node, charge in units of KICK_CHARGE, and cycles to the next kick; a pair of kicks a whole
+# number of cycles apart lands at nearly one phase, so its two sizes check the response is linear
+KICK_PLAN = ([("s1p", 1, SPACING_CYCLES)] * 20 + [("s1n", 1, SPACING_CYCLES)] * 12
+             + [(TAIL, 1, SPACING_CYCLES)] * 10 + [("s1p", 1, PAIR_CYCLES), ("s1p", 2, SPACING_CYCLES)] * 4)
+LINEARITY_LIMIT = 0.1
+
+STAGES = 4
+BIAS_PHASES = 16
+CYCLE_POINTS = 256
+DEVICE_FIT = (1e4, 1e9)
+BIAS_FIT = (1e4, 1e7)
+OFFSET = noise.REFERENCE_OFFSET
+
+WAVES = ["v(s1p)", "v(s1n)", "v(xring.s2p)", "v(xring.s2n)", "v(s3p)", "v(s3n)", "v(xring.s4p)", "v(xring.s4n)",
+         f"v({TAIL})"]
+
+
+# band and vctrl of a channel
+
+def probe(folder, corner, law):
+    """Ring frequency (Hz) of the fastest and slowest band at the middle of the window."""
+    middle = ring_bench.VCTRL[ring_bench.MID]
+    rows = ring_bench.stepped(folder, corner, f"probe_{corner}", [middle] * 2,
+                              ring_bench.vbn_for(law, np.array([middle] * 2)), list(PROBE_BANDS), [FINE] * 2,
+                              ring_bench.hold_time(max(PROBE_BANDS), law))
+    return rows[:, 0] * 1e9
+
+
+def band_for(target, probed):
+    """Band whose frequency at mid window, with 1/f taken as linear in the band code, is nearest the target."""
+    first, last = PROBE_BANDS
+    slope = (1 / probed[1] - 1 / probed[0]) / (last - first)
+    if slope <= 0:
+        raise ValueError("the slowest band is not slower than the fastest")
+    predicted = 1 / (1 / probed[0] + slope * (np.arange(8) - first))
+    return int(np.argmin(np.abs(np.log(predicted / target))))
+
+
+def channel_setting(folder, corner, law, target, band):
+    """vctrl that puts the band at the target, and the ring gain there, from two points of the window.
+
+    Frequency is taken as exponential in vctrl between the points. A band that
+    needs a vctrl outside the window is swapped once for its neighbour."""
+    for _ in range(2):
+        points = np.array(GAIN_POINTS)
+        rows = ring_bench.stepped(folder / f"band{band}", corner, f"gain{band}_{corner}", points,
+                                  ring_bench.vbn_for(law, points), [band] * 2, [FINE] * 2,
+                                  ring_bench.hold_time(band, law))
+        fast, slow = rows[:, 0] * 1e9
+        relative_gain = np.log(fast / slow) / (points[1] - points[0])
+        vctrl = points[0] + np.log(fast / target) / relative_gain
+        if vctrl < WINDOW[0] and band > 0:
+            band -= 1
+        elif vctrl > WINDOW[1] and band < 7:
+            band += 1
+        else:
+            break
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz inside the vctrl window")
+    return band, float(vctrl), -relative_gain * target
+
+
+def vbn_gain(folder, corner, law, band, vctrl):
+    """Ring gain to vbn alone (Hz/V) at vbp = vctrl, from vbn stepped by VBN_STEP either side,
+    and the mean frequency of the two steps."""
+    centre = float(ring_bench.vbn_for(law, vctrl)[0])
+    rows = ring_bench.stepped(folder, corner, f"vbn{band}_{corner}", [vctrl] * 2,
+                              [centre - VBN_STEP, centre + VBN_STEP], [band] * 2, [FINE] * 2,
+                              ring_bench.hold_time(band, law))
+    return (rows[1, 0] - rows[0, 0]) * 1e9 / (2 * VBN_STEP), float(np.mean(rows[:, 0])) * 1e9
+
+
+def law_slope(law, vctrl):
+    """dvbn/dvbp of the replica law at vctrl."""
+    low, high = ring_bench.vbn_for(law, np.array([vctrl - VBN_STEP, vctrl + VBN_STEP]))
+    return (high - low) / (2 * VBN_STEP)
+
+
+# impulse sensitivity
+
+def kick_schedule(period):
+    """Start time and charge of every kick, and the node it goes into."""
+    kicks = []
+    start = PRE_CYCLES * period
+    for node, size, spacing in KICK_PLAN:
+        kicks.append((node, start, size * KICK_CHARGE))
+        start += spacing * period
+    return kicks, start + SETTLE_CYCLES * period + 2 * period
+
+
+def kick_sources(kicks):
+    text = ""
+    for index, node in enumerate(dict.fromkeys(node for node, _, _ in kicks)):
+        points = ["0 0"]
+        for _, start, charge in (kick for kick in kicks if kick[0] == node):
+            peak = 2 * charge / KICK_WIDTH
+            points += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
+        text += f"ikick{index} 0 {node} pwl({' '.join(points)})\n"
+    return text
+
+
+def kick_run(folder, corner, name, band, vctrl, vbn, period):
+    kicks, stop = kick_schedule(period)
+    step = f"{period / STEPS_PER_CYCLE * 1e12:.4f}p"
+    text, stop, _ = ring_bench.deck(corner, [vctrl] * 2, [vbn] * 2, [band] * 2, [FINE] * 2,
+                                    stop - ring_bench.START, step)
+    head, tran = text.rsplit(".tran", 1)
+    text = head + kick_sources(kicks) + ".tran" + tran
+    return spice.run(text, folder, name, WAVES, stop=stop), kicks
+
+
+def edge_types(waves):
+    """Zero crossings of every stage's differential output, rising and falling, s1 rising first."""
+    time = waves["time"]
+    types = []
+    for p, n in (("v(s1p)", "v(s1n)"), ("v(xring.s2p)", "v(xring.s2n)"), ("v(s3p)", "v(s3n)"),
+                 ("v(xring.s4p)", "v(xring.s4n)")):
+        for rising in (True, False):
+            types.append(metrics.differential_crossings(time, waves[p], waves[n], rising))
+    return types
+
+
+def kick_shifts(types, kicks, period, begin, settle):
+    """Period, grid offsets, grid steps and fit residual of a run with kicks.
+
+    Every crossing of type j, m-th of its type, is fitted as
+    t = a_j + m * T + D_s, where segment s counts the kicks that started
+    before it and D_0 = 0 is the kick-free reference. Crossings before
+    `begin` or less than `settle` after the start of a kick are left out.
+    Returns T, a, D (one more than the kicks) and the rms residual.
+
+    A kick near a crossing of its own node can cross it two extra times, so
+    crossings are counted in cycles of the expected `period` from the time
+    between the kept ones."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("the kick times must be one or more rising times")
+    rows, times = [], []
+    for j, edges in enumerate(types):
+        edges = np.asarray(edges, dtype=float)
+        segment = np.searchsorted(kicks, edges, side="right")
+        since = edges - np.concatenate(([-np.inf], kicks))[segment]
+        keep = (edges >= begin) & (since >= settle)
+        edges, segment = edges[keep], segment[keep]
+        if edges.size < 3:
+            raise ValueError(f"edge type {j} has fewer than three settled crossings")
+        gaps = np.diff(edges) / period
+        cycles = np.round(gaps)
+        if np.any(np.abs(gaps - cycles) > 0.25) or np.any(cycles < 1):
+            raise ValueError(f"edge type {j} misses or doubles a crossing")
+        count = np.concatenate(([0], np.cumsum(cycles)))
+        for m, edge, s in zip(count, edges, segment):
+            row = np.zeros(len(types) + 1 + kicks.size)
+            row[j] = 1
+            row[len(types)] = m
+            if s > 0:
+                row[len(types) + s] = 1
+            rows.append(row)
+            times.append(edge)
+    rows, times = np.array(rows), np.array(times)
+    held = rows[:, len(types) + 1:].sum(axis=0)
+    if rows.shape[0] == 0 or np.any(held == 0) or np.any(rows[:, :len(types)].sum(axis=0) == 0):
+        raise ValueError("a segment or an edge type has no settled crossing to fit")
+    if not np.any(rows[:, len(types) + 1:].sum(axis=1) == 0):
+        raise ValueError("no settled crossing comes before the first kick")
+    solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
+    residual = float(np.sqrt(np.mean((rows @ solution - times) ** 2)))
+    offsets, fitted = solution[:len(types)], solution[len(types)]
+    return fitted, offsets, np.concatenate(([0.0], solution[len(types) + 1:])), residual
+
+
+def isf(waves, kicks):
+    """Gamma of the output and tail nodes on CYCLE_POINTS phases, normalised to the kick charge."""
+    types = edge_types(waves)
+    starts = np.array([start for _, start, _ in kicks])
+    before = types[0][types[0] < starts[0]]
+    if before.size < BEGIN_CYCLES + 2:
+        raise ValueError("the ring makes too few cycles before the first kick")
+    period_guess = float(np.median(np.diff(before)))
+    period, offsets, steps, residual = kick_shifts(types, starts, period_guess, BEGIN_CYCLES * period_guess,
+                                                   SETTLE_CYCLES * period_guess)
+    shifts = np.diff(steps)
+    phases = np.mod((starts + KICK_WIDTH / 2 - offsets[0] - steps[:-1]) / period, 1.0)
+    charges = np.array([charge for _, _, charge in kicks])
+    gamma = noise.isf_from_kicks(shifts, charges, period, KICK_CHARGE)
+    nodes = np.array([node for node, _, _ in kicks])
+    single = charges == KICK_CHARGE
+    double = ~single
+
+    # both outputs of the stage, s1n being s1p half a cycle later
+    on_p, on_n = (nodes == "s1p") & single, (nodes == "s1n") & single
+    output = noise.on_cycle(np.concatenate([phases[on_p], phases[on_n] - 0.5]),
+                            np.concatenate([gamma[on_p], gamma[on_n]]), CYCLE_POINTS)
+    p_only = np.interp(phases[on_n] - 0.5, phases[on_p], gamma[on_p], period=1.0)
+    symmetry = np.sqrt(np.mean((gamma[on_n] - p_only) ** 2)) / noise.gamma_rms(output)
+
+    # the tail moves at twice the ring frequency, so its samples are folded onto half a cycle
+    on_tail = nodes == TAIL
+    tail = noise.on_cycle(np.concatenate([phases[on_tail], phases[on_tail] + 0.5]),
+                          np.tile(gamma[on_tail], 2), CYCLE_POINTS)
+
+    # linearity from the pairs, the second kick twice the first, the small phase
+    # difference between them taken up along the measured curve
+    first = np.flatnonzero(double) - 1
+    grid = np.arange(CYCLE_POINTS) / CYCLE_POINTS
+    moved = np.interp(phases[double], grid, output, period=1.0) - np.interp(phases[first], grid, output, period=1.0)
+    peak = np.max(np.abs(output))
+    linearity = np.max(np.abs(gamma[double] - gamma[first] - moved)) / peak
+    if linearity > LINEARITY_LIMIT:
+        raise ValueError(f"a kick of {2 * KICK_CHARGE * 1e15:.2g} fC moves the ring {linearity * 100:.0f}% of the peak "
+                         "away from twice the shift of one half its size")
+    if residual > 0.05 * np.max(np.abs(shifts)):
+        raise ValueError(f"the crossing grid fits to {residual * 1e15:.1f} fs, too coarse for the kicks")
+    return {"period": period, "output": output, "tail": tail, "offset": offsets[0], "residual": residual,
+            "symmetry": symmetry, "linearity": linearity, "kicks": int(single.sum() + double.sum())}
+
+
+# device noise at frozen bias points
+
+def stage_devices(text):
+    """Transistors of ring_stage as (name, drain, gate, source, body, model and sizes), in stage port names."""
+    body = re.search(r"(?ims)^\.subckt\s+ring_stage\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimulationError("the netlist holds no ring_stage cell")
+    devices = []
+    for line in body[1].splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0].lower() == "n":
+            if len(fields) < 6:
+                raise spice.SimulationError(f"cannot read the transistor line '{line.strip()}'")
+            devices.append((fields[0].lower(), *[field.lower() for field in fields[1:5]], " ".join(fields[5:])))
+    if not devices:
+        raise spice.SimulationError("ring_stage holds no transistors")
+    return devices
+
+
+def stage_nodes(text):
+    """Probe name of every node of stage 1, by its port name in ring_stage."""
+    stage = re.search(r"(?im)^\.subckt\s+ring_stage\s+([^\n]*)$", text)
+    ring = re.search(r"(?im)^\.subckt\s+ring\s+([^\n]*)$", text)
+    instance = re.search(r"(?im)^xstage1\s+([^\n]*)$", text)
+    if not (stage and ring and instance):
+        raise spice.SimulationError("the netlist holds no ring with a stage xstage1")
+    ports = stage[1].lower().split()
+    connected = instance[1].lower().split()[:len(ports)]
+    outside = set(ring[1].lower().split())
+    nodes = {}
+    for port, node in zip(ports, connected):
+        nodes[port] = ("0" if node == "vss" else node) if node in outside else f"xring.{node}"
+    return nodes
+
+
+def terminal_voltage(node, samples, vdd, vbp, vbn):
+    fixed = {"0": 0.0, "vdd": vdd, "vbp": vbp, "vbn": vbn}
+    if node in fixed:
+        return fixed[node]
+    key = f"v({node})"
+    if key not in samples:
+        raise spice.SimulationError(f"no waveform of {node} to freeze a device on")
+    return samples[key]
+
+
+def frozen_deck(corner, devices, nodes, samples, vdd, vbp, vbn):
+    """Every stage device held at every sampled bias point, its drain current sensed into one chain."""
+    text = spice.header(corner) + "* every device with its terminals held at one bias point of the cycle\n"
+    names, sense = [], 0
+    first_gate = None
+    for k in range(BIAS_PHASES):
+        for name, drain, gate, source, body, sizes in devices:
+            label = f"{name}_{k:02d}"
+            values = []
+            for terminal, port in zip("dgsb", (drain, gate, source, body)):
+                node = nodes.get(port, f"xring.xstage1.{port}")
+                values.append(terminal_voltage(node, {key: wave[k] for key, wave in samples.items()}, vdd, vbp, vbn))
+            for terminal, value in zip("dgsb", values):
+                ac = " ac 1" if first_gate is None and terminal == "g" else ""
+                if ac:
+                    first_gate = f"v{terminal}_{label}"
+                text += f"v{terminal}_{label} {terminal}_{label} 0 dc {value:.5f}{ac}\n"
+            text += f"{label} d_{label} g_{label} s_{label} b_{label} {sizes}\n"
+            text += f"h_{label} sense{sense} sense{sense + 1} vd_{label} 1\n"
+            sense += 1
+            names.append(label)
+    text = text.replace(f"sense{sense} ", "0 ")
+    text += f".noise v(sense0) {first_gate} dec 5 1e3 1e10 1\n"
+    return text, names
+
+
+def device_noise(folder, corner, name, devices, nodes, samples, vdd, vbp, vbn):
+    """White density (A^2/Hz) and flicker at 1 Hz (A^2) of each device at each bias phase."""
+    text, labels = frozen_deck(corner, devices, nodes, samples, vdd, vbp, vbn)
+    data = spice.run(text, folder, name, [f"noise1.onoise_{label}" for label in labels])
+    frequency = data["frequency"]
+    white = np.zeros((len(devices), BIAS_PHASES))
+    flicker = np.zeros((len(devices), BIAS_PHASES))
+    for index, label in enumerate(labels):
+        k, j = divmod(index, len(devices))
+        white[j, k], flicker[j, k] = noise.fit_white_flicker(frequency, data[f"noise1.onoise_{label}"] ** 2,
+                                                             *DEVICE_FIT)
+    return white, flicker
+
+
+def stage_coefficients(devices, nodes, gammas, white, flicker):
+    """W and F of every device of one stage, each under the ISF of its source node minus that of its drain.
+
+    A drain current noise flows through the channel from drain to source, so
+    it takes charge from the drain node and gives it to the source node."""
+    phases = np.arange(BIAS_PHASES) / BIAS_PHASES
+    results = {}
+    for j, (name, drain, _, source, _, _) in enumerate(devices):
+        gamma = node_gamma(nodes.get(source, f"xring.xstage1.{source}"), gammas) - \
+            node_gamma(nodes.get(drain, f"xring.xstage1.{drain}"), gammas)
+        density = noise.on_cycle(phases, white[j], CYCLE_POINTS)
+        one_hertz = noise.on_cycle(phases, flicker[j], CYCLE_POINTS)
+        results[name] = (noise.white_coefficient(gamma, density, KICK_CHARGE),
+                         noise.flicker_coefficient(gamma, one_hertz, KICK_CHARGE))
+    return results
+
+
+def node_gamma(node, gammas):
+    if node in ("0", "vdd", "vbp", "vbn"):
+        return np.zeros(CYCLE_POINTS)
+    if node == "s1p":
+        return gammas["output"]
+    if node == "s1n":
+        return np.roll(gammas["output"], CYCLE_POINTS // 2)
+    if node == TAIL:
+        return gammas["tail"]
+    raise spice.SimulationError(f"no impulse sensitivity is measured at {node}")
+
+
+def bias_samples(waves, gammas):
+    """Node voltages at BIAS_PHASES points of one kick-free cycle, phase 0 at the s1 rising crossing."""
+    period = gammas["period"]
+    start = gammas["offset"] + np.ceil((BEGIN_CYCLES * period - gammas["offset"]) / period) * period
+    if start + period > PRE_CYCLES * period:
+        raise ValueError("no whole kick-free cycle to take bias points from")
+    times = start + np.arange(BIAS_PHASES) / BIAS_PHASES * period
+    return {key: np.interp(times, waves["time"], waves[key]) for key in WAVES}
+
+
+# bias lines
+
+def pump_deck(corner, output):
+    """The pump at its preset operating point, loaded by four ring stages."""
+    header = spice.header(corner)
+    vdd = spice.supply(header)
+    netlist = spice.netlist() if os.environ.get("SIGNOFF_NETLIST") else spice.netlist(["pump", "ring"])
+    text = header + netlist + f"\nvsupply vdd 0 dc {vdd} ac 1\n"
+    text += f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvpark park 0 0\nvpreset preset 0 {vdd}\n"
+    text += "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
+    # each load stage sits as the replica does, one input high, so its gates load vbp and vbn
+    text += "".join(f"xload{k} vdd 0 high{k} low{k} vbp vbn vdd 0 ring_stage\n" for k in range(STAGES))
+    text += f".noise v({output}) vsupply dec 5 1e3 1e10\n"
+    return text
+
+
+def bias_noise(folder, corner):
+    """Noise densities of vbp, vbn, their difference and vctrl, on one frequency axis."""
+    outputs = {"vbp": "vbp", "vbn": "vbn", "difference": "vbp,vbn", "vctrl": "vctrl"}
+
+    def one(item):
+        name, output = item
+        data = spice.run(pump_deck(corner, output), folder / name, f"pump_{name}", ["noise1.onoise_spectrum"])
+        return name, data
+
+    runs = dict(map(one, outputs.items()))
+    frequency = runs["vbp"]["frequency"]
+    for data in runs.values():
+        if data["frequency"].size != frequency.size or not np.allclose(data["frequency"], frequency):
+            raise spice.SimulationError("the pump noise runs have unequal frequency axes")
+    return frequency, {name: data["noise1.onoise_spectrum"] ** 2 for name, data in runs.items()}
+
+
+def bias_frequency_noise(densities, vbp_gain, vbn_gain):
+    """Density of the ring's frequency (Hz^2/Hz) from correlated noise on vbp and vbn.
+
+    The cross density comes from the difference: Re S_pn = (S_p + S_n - S_p-n) / 2."""
+    p, n, difference = densities["vbp"], densities["vbn"], densities["difference"]
+    cross = (p + n - difference) / 2
+    total = vbp_gain ** 2 * p + vbn_gain ** 2 * n + 2 * vbp_gain * vbn_gain * cross
+    if np.any(total < -1e-6 * (vbp_gain ** 2 * p + vbn_gain ** 2 * n)):
+        raise ValueError("the bias noise densities are not consistent with one another")
+    return np.maximum(total, 0.0)
+
+
+# one channel
+
+def channel(n, band, vctrl, vco_gain, law, bias, text, waves, kicks, gain_vbn, device_run):
+    """Figures of one channel from its kick run, its vbn gain and the bias line noise.
+
+    device_run(samples) runs the frozen bias points and returns the white and
+    flicker parts of every stage device."""
+    gammas = isf(waves, kicks)
+    frequency = 1 / gammas["period"]
+
+    devices = stage_devices(text)
+    nodes = stage_nodes(text)
+    white, flicker = device_run(devices, nodes, bias_samples(waves, gammas))
+    per_device = stage_coefficients(devices, nodes, gammas, white, flicker)
+    stage_white = STAGES * sum(value[0] for value in per_device.values())
+    stage_flicker = STAGES * sum(value[1] for value in per_device.values())
+
+    # bias lines, less the part that vctrl's own noise gives through the ring gain
+    axis, densities = bias
+    gain_vbp = vco_gain - gain_vbn * law_slope(law, vctrl)
+    lines = bias_frequency_noise(densities, gain_vbp, gain_vbn)
+    replica = np.maximum(lines - vco_gain ** 2 * densities["vctrl"], 0.0)
+    replica_white, replica_flicker = noise.fit_white_flicker(axis, replica, *BIAS_FIT)
+    preset_white, preset_flicker = noise.fit_white_flicker(axis, densities["vctrl"], *BIAS_FIT)
+    bias_white, bias_flicker = replica_white / 2, replica_flicker / 2
+    preset_coefficients = noise.control_coefficients(vco_gain, preset_white, preset_flicker)
+
+    white_total = stage_white + bias_white
+    flicker_total = stage_flicker + bias_flicker
+
+    # the bias lines roll off far below the ring frequency, so their jitter comes from the
+    # measured spectrum and not from the fitted white part
+    stage_jitter = noise.period_jitter(frequency, stage_white, stage_flicker)
+    bias_jitter = noise.density_period_jitter(axis, replica, frequency)
+    return {
+        "n": n, "band": band, "vctrl": vctrl, "frequency": frequency, "kvco": abs(vco_gain),
+        "vbn_gain": gain_vbn, "vbp_gain": gain_vbp,
+        "isf_rms": noise.gamma_rms(gammas["output"]), "isf_dc": noise.gamma_dc(gammas["output"]),
+        "tail_isf_rms": noise.gamma_rms(gammas["tail"]), "tail_isf_dc": noise.gamma_dc(gammas["tail"]),
+        "symmetry": gammas["symmetry"], "linearity": gammas["linearity"], "residual": gammas["residual"],
+        "stage_white": stage_white, "stage_flicker": stage_flicker, "bias_white": bias_white,
+        "bias_flicker": bias_flicker, "white": white_total, "flicker": flicker_total,
+        "replica_white_v2": replica_white / vco_gain ** 2, "replica_flicker_v2": replica_flicker / vco_gain ** 2,
+        "preset_white_v2": preset_white, "preset_flicker_v2": preset_flicker,
+        "total": noise.phase_noise(OFFSET, white_total, flicker_total),
+        "preset": noise.phase_noise(OFFSET, *preset_coefficients),
+        "bias": noise.phase_noise(OFFSET, bias_white, bias_flicker),
+        "jitter": float(np.hypot(stage_jitter, bias_jitter)), "stage_jitter": stage_jitter,
+        "bias_jitter": bias_jitter,
+        "devices": per_device,
+    }
+
+
+def figures(result):
+    """Printed figures of one channel, suffixed with its N."""
+    suffix = f"_n{result['n']}"
+    stage_white = noise.phase_noise(OFFSET, result["stage_white"])
+    stage_flicker = noise.phase_noise(OFFSET, 0.0, result["stage_flicker"])
+    values = {
+        "noise_band": result["band"],
+        "noise_vctrl_v": result["vctrl"],
+        "noise_ring_ghz": result["frequency"] / 1e9,
+        "noise_kvco_ghz_per_v": result["kvco"] / 1e9,
+        "noise_kvbn_ghz_per_v": result["vbn_gain"] / 1e9,
+        "noise_kvbp_ghz_per_v": result["vbp_gain"] / 1e9,
+        "noise_isf_rms": result["isf_rms"],
+        "noise_isf_dc": result["isf_dc"],
+        "noise_tail_isf_rms": result["tail_isf_rms"],
+        "noise_isf_symmetry_pct": 100 * result["symmetry"],
+        "noise_isf_linearity_pct": 100 * result["linearity"],
+        "noise_grid_residual_fs": result["residual"] * 1e15,
+        "noise_l1mhz_dbc_hz": noise.dbc(result["total"]),
+        "noise_l1mhz_stage_white_dbc_hz": noise.dbc(stage_white),
+        "noise_l1mhz_stage_flicker_dbc_hz": noise.dbc(stage_flicker),
+        "noise_l1mhz_bias_dbc_hz": noise.dbc(result["bias"]),
+        "noise_l1mhz_preset_vctrl_dbc_hz": noise.dbc(result["preset"]),
+        "noise_bias_share_pct": 100 * result["bias"] / result["total"],
+        "noise_preset_vctrl_share_pct": 100 * result["preset"] / (result["total"] + result["preset"]),
+        "noise_white_coefficient_hz": result["white"],
+        "noise_flicker_coefficient_hz2": result["flicker"],
+        "noise_flicker_corner_mhz": noise.corner_offset(result["white"], result["flicker"]) / 1e6,
+        "noise_period_jitter_fs": result["jitter"] * 1e15,
+        "noise_period_jitter_stage_fs": result["stage_jitter"] * 1e15,
+        "noise_period_jitter_bias_fs": result["bias_jitter"] * 1e15,
+    }
+    return {name + suffix: float(value) for name, value in values.items()}
+
+
+def ring_noise_entry(result):
+    """The model's ring_noise dict for one channel."""
+    return {
+        "channel_n": result["n"],
+        "frequency_hz": result["frequency"],
+        "kvco_hz_per_v": result["kvco"],
+        "l1mhz_dbc_hz": noise.dbc(result["total"]),
+        "white_coefficient": result["stage_white"],
+        "flicker_coefficient": result["stage_flicker"],
+        "vctrl_noise_v2_hz": result["replica_white_v2"],
+        "vctrl_flicker_v2": result["replica_flicker_v2"],
+        "preset_noise_v2_hz": result["preset_white_v2"],
+        "preset_flicker_v2": result["preset_flicker_v2"],
+        "period_jitter_s": result["jitter"],
+    }
+
+
+def ring_noise(values):
+    """ring_noise dict from the printed figures, whose ring_noise keys carry the prefix ring_noise_."""
+    entry = {name.removeprefix("ring_noise_"): value for name, value in values.items()
+             if name.startswith("ring_noise_")}
+    if not entry:
+        raise ValueError("the figures hold no ring_noise entries")
+    return entry
+
+
+def measure(folder, corner):
+    folder = pathlib.Path(folder)
+    text = ring_bench.netlist()
+    header = spice.header(corner)
+    vdd = spice.supply(header)
+
+    def locate():
+        law = ring_bench.bias_law(folder / "law", corner)
+        return law, probe(folder / "probe", corner, law)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bias = pool.submit(bias_noise, folder / "pump", corner)
+        law, probed = pool.submit(locate).result()
+        bias = bias.result()
+
+    def setting(n):
+        return channel_setting(folder / f"n{n}", corner, law, n * F_REF, band_for(n * F_REF, probed))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settings = dict(zip(CHANNELS, pool.map(setting, CHANNELS)))
+
+        # the vbn runs give each channel's period, which places the kicks
+        gains = dict(zip(CHANNELS, pool.map(lambda n: vbn_gain(folder / f"n{n}" / "vbn", corner, law,
+                                                                 *settings[n][:2]), CHANNELS)))
+
+        def kicked(n):
+            band, vctrl, _ = settings[n]
+            vbn = float(ring_bench.vbn_for(law, vctrl)[0])
+            return kick_run(folder / f"n{n}" / "kicks", corner, f"kicks_n{n}_{corner}", band, vctrl, vbn,
+                            1 / gains[n][1])
+
+        runs = dict(zip(CHANNELS, pool.map(kicked, CHANNELS)))
+
+        def one(n):
+            band, vctrl, vco_gain = settings[n]
+            vbn = float(ring_bench.vbn_for(law, vctrl)[0])
+            waves, kicks = runs[n]
+            gain_vbn = gains[n][0]
+
+            def device_run(devices, nodes, samples):
+                return device_noise(folder / f"n{n}" / "devices", corner, f"devices_n{n}_{corner}", devices, nodes,
+                                    samples, vdd, vctrl, vbn)
+
+            return channel(n, band, vctrl, vco_gain, law, bias, text, waves, kicks, gain_vbn, device_run)
+
+        results = dict(zip(CHANNELS, pool.map(one, CHANNELS)))
+
+    values = {}
+    for result in results.values():
+        values |= figures(result)
+    worst_n, _ = noise.worst({n: {"jitter": result["jitter"]} for n, result in results.items()}, "jitter")
+    values["noise_period_jitter_worst_fs"] = results[worst_n]["jitter"] * 1e15
+    values |= {f"ring_noise_{key}": float(value) for key, value in ring_noise_entry(results[worst_n]).items()}
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "/tmp/noise_bench"))
+    args = parser.parse_args()
+    values = measure(args.dir, args.corner)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"noise_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"noise_ngspice_points = {spice.effort['points']}")
+    print(f"noise_ngspice_iterations = {spice.effort['iterations']}")
+
+
+if __name__ == "__main__":
+    main()
