@@ -1,0 +1,138 @@
+# Ring noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The ring's phase noise and period jitter are therefore estimates, built from three simulated parts: the impulse sensitivity function (ISF) of the ring from charge kicks in one transient, the drain current noise of every stage device from `.noise` at frozen bias points of the cycle, and the noise of the bias lines from `.noise` of the pump cell, taken through the ring's measured gains. Every figure of the bench is such an estimate.
+
+The bench is `benches/noise_bench.py`, with `measure(folder, corner)` for the blocks bench. The equations are in `lynlock/noise.py`.
+
+## Channels
+
+The ring runs as the loop uses it, at fine code 64, with the pulser switch and the buffer inputs on s1 and s3 (the deck of the ring bench). Two channels are estimated, N = 18 (4.5 GHz) and N = 14 (3.5 GHz). The band is chosen from one short run of bands 0 and 7 at vctrl = 0.23 V, taking 1/f as linear in the band code. The vctrl of the channel comes from that band at 0.21 and 0.25 V, with the frequency taken as exponential in vctrl between them, and the same two points give the ring gain Kvco. A band that needs a vctrl outside 0.19 to 0.27 V is swapped once for its neighbour. vbn follows the replica law of the ring bench.
+
+## Impulse sensitivity
+
+One transient at 100 steps a cycle carries 50 triangular current kicks of 4 ps:
+
+| node | kicks | charge |
+|---|---|---|
+| s1p | 20 | 0.25 fC |
+| s1n | 12 | 0.25 fC |
+| tail of stage 1 (xring.xstage1.tail) | 10 | 0.25 fC |
+| s1p, pairs two cycles apart | 4 + 4 | 0.25 fC, then 0.5 fC |
+
+The first kick comes after 8 cycles and the rest follow every 1.618 cycles, so their phases spread over the cycle whatever the exact period. Every zero crossing of the four differential stage outputs, rising and falling, is fitted as t = a_j + m T + D_s, with one offset a_j for each of the eight edge types, one period T, and one step D_s for each segment between kicks. The segment before the first kick is the kick-free reference (D_0 = 0), and crossings less than 0.75 cycle after a kick starts are left out. The shift of kick k is D_k+1 - D_k, and
+
+Gamma(theta) = -2 pi (shift / T) (q_max / dq),
+
+with theta measured from the rising crossing of s1p - s1n. q_max is taken equal to the kick charge of 0.25 fC, so the printed Gamma values are normalised to that charge. q_max cancels from every phase noise figure.
+
+s1n is s1p half a cycle later, so the s1n samples are moved by half a cycle and merged with the s1p samples into one output ISF. The tail node moves at twice the ring frequency, and its samples are folded onto half a cycle. The bench refuses a run whose pairs differ by more than 10% of the output ISF's peak from linear scaling, after the small phase difference within each pair is taken up along the measured curve, and a run whose grid fit leaves more than 5% of the largest shift.
+
+## Device noise
+
+Sixteen bias points are taken from one kick-free cycle. At each point, every transistor of stage 1 is copied with its drain, gate, source and body held by DC sources at the voltages of the transient. The drain sources are sensed in one chain of current-controlled sources, and a single `.noise` run (sparse solver, 1 kHz to 10 GHz) gives each device's contribution, which is its drain current noise density. Each density is fitted as white + flicker / f over 10 kHz to 1 GHz.
+
+A drain current noise flows through the channel, so it takes charge from the drain node and gives it to the source node. Each device therefore sees the ISF of its source node minus that of its drain node, with zero at the rails and bias lines. The density over the cycle is written as peak times alpha(theta)^2, where alpha is the noise modulating function, and with Gamma_eff = Gamma alpha:
+
+| part | L(f) | coefficient |
+|---|---|---|
+| white | W / f^2 | W = Gamma_eff,rms^2 peak / (8 pi^2 q_max^2) |
+| flicker | F / f^3 | F = Gamma_eff,dc^2 peak_1Hz / (8 pi^2 q_max^2) |
+
+The four stages are alike and their devices are independent, so the stage totals are four times the sum over the devices of stage 1.
+
+## Bias lines
+
+The pump cell is held at its preset operating point (preset high, park, up and dn low), with four ring stages set as its replica loading vbp and vbn. Four `.noise` runs give the densities of v(vbp), v(vbn), v(vbp, vbn) and v(vctrl). The cross density of the two lines is Re S_pn = (S_p + S_n - S_p-n) / 2. The ring gains are Kvco along the replica law, Kvbn from vbn stepped by 5 mV either side at fixed vbp, and Kvbp = Kvco - Kvbn dvbn/dvbp. The frequency noise of the lines is
+
+S_f = Kvbp^2 S_p + Kvbn^2 S_n + 2 Kvbp Kvbn Re S_pn,
+
+and L(f) = S_f / (2 f^2), which is S_phi = (Kvco / f)^2 S_v for a single control voltage.
+
+While preset holds vctrl, the preset network's noise on vctrl reaches the lines as Kvco^2 S_vctrl. That part exists only during band search, so it is reported on its own (preset vctrl) and taken out of the lines. What remains is the replica bias (reference, bias amplifier and vbp buffer), which is present in every mode and is reported as the bias lines. Both are fitted as white + flicker / f over 10 kHz to 10 MHz.
+
+## Period jitter
+
+The period jitter of the stage devices is sqrt(W / f0^3) for the white part, plus the flicker part integrated from 10 kHz. The bias lines roll off far below the ring frequency, so their period jitter is integrated from their measured spectrum, sigma^2 = integral of S_f sin^2(pi f / f0) / (pi f f0)^2 df from 10 kHz to 10 GHz. The total is the root sum of squares.
+
+## Model entry
+
+`measure` prints the entry of the channel with the larger period jitter with the prefix `ring_noise_`, and `noise_bench.ring_noise(figures)` returns it as the dict for the model.
+
+| key | unit | meaning |
+|---|---|---|
+| channel_n | | N of the channel the entry describes |
+| frequency_hz | Hz | ring frequency of that channel |
+| kvco_hz_per_v | Hz/V | magnitude of the ring gain to vctrl (the frequency falls as vctrl rises) |
+| l1mhz_dbc_hz | dBc/Hz | free-running L at 1 MHz, stage devices and bias lines |
+| white_coefficient | Hz | stage devices only, L = white_coefficient / f^2 |
+| flicker_coefficient | Hz^2 | stage devices only, L = flicker_coefficient / f^3 |
+| vctrl_noise_v2_hz | V^2/Hz | bias line noise referred to vctrl, white part |
+| vctrl_flicker_v2 | V^2 | bias line noise referred to vctrl, S_v = vctrl_flicker_v2 / f |
+| preset_noise_v2_hz | V^2/Hz | vctrl noise while preset holds it, white part |
+| preset_flicker_v2 | V^2 | vctrl noise while preset holds it, S_v = preset_flicker_v2 / f |
+| period_jitter_s | s | free-running period jitter, stage devices and bias lines |
+
+The model adds the bias lines as S_phi = (kvco_hz_per_v / f)^2 (vctrl_noise_v2_hz + vctrl_flicker_v2 / f) to the ring's own white and flicker parts.
+
+## What the estimate leaves out
+
+- Noise of the capacitor bank switches and rest resistors, the dummy switches and buffer inputs, the pulser switch and the buffers.
+- Gate current noise that enters at a gate node. Only the current at each drain terminal is counted.
+- Bias line noise near the harmonics of the ring frequency. The lines act as slow frequency modulation only.
+- Pump current noise and the loop filter in fallback, and the leakage noise of the parked vctrl. The loop and injection shaping belong to the model.
+- Supply noise, and flicker noise below 1 kHz.
+- The flicker part assumes that each device's 1/f source is one source whose level the cycle modulates. The ISF is interpolated linearly between 32 output samples and 10 tail samples.
+
+## Results
+
+Each column is `python3 benches/noise_bench.py --corner CORNER --dir /tmp/lynlock-runs/noise/CORNER`, run once at each corner. All figures are estimates as described above, for the free-running ring. Gamma is normalised to q_max = 0.25 fC.
+
+| figure, N = 18 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl (V) | 2, 0.222 | 0, 0.232 | 6, 0.231 |
+| ring frequency (GHz) | 4.517 | 4.512 | 4.518 |
+| Kvco, Kvbn, Kvbp (GHz/V) | 28.3, 15.9, -12.3 | 22.3, 15.6, -9.2 | 30.3, 15.3, -12.3 |
+| Gamma_rms, Gamma_dc of an output | 0.0194, 0.0010 | 0.0310, 0.0006 | 0.0112, 0.0008 |
+| Gamma_rms of the tail | 0.0097 | 0.0169 | 0.0057 |
+| L(1 MHz), stage and bias lines (dBc/Hz) | -67.6 | -62.5 | -73.8 |
+| stage devices, white (dBc/Hz) | -79.4 | -76.2 | -82.9 |
+| stage devices, flicker (dBc/Hz) | -93.1 | -92.4 | -94.6 |
+| bias lines (dBc/Hz) | -67.9 | -62.7 | -74.4 |
+| preset vctrl, band search only (dBc/Hz) | -66.1 | -67.6 | -67.6 |
+| bias lines' share of L(1 MHz) (%) | 93 | 96 | 87 |
+| 1/f^3 corner (MHz) | 0.70 | 0.43 | 2.34 |
+| period jitter, total, stage, bias (fs) | 671, 353, 571 | 664, 512, 422 | 609, 236, 561 |
+
+| figure, N = 14 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl (V) | 3, 0.232 | 1, 0.224 | 7, 0.253 |
+| ring frequency (GHz) | 3.515 | 3.508 | 3.495 |
+| Kvco, Kvbn, Kvbp (GHz/V) | 22.2, 14.8, -8.8 | 18.4, 11.8, -7.7 | 23.6, 17.8, -7.6 |
+| Gamma_rms, Gamma_dc of an output | 0.0161, 0.0005 | 0.0248, 0.0005 | 0.0103, 0.0004 |
+| Gamma_rms of the tail | 0.0086 | 0.0137 | 0.0055 |
+| L(1 MHz), stage and bias lines (dBc/Hz) | -68.7 | -64.8 | -72.0 |
+| stage devices, white (dBc/Hz) | -81.2 | -78.0 | -84.1 |
+| stage devices, flicker (dBc/Hz) | -95.3 | -94.1 | -97.1 |
+| bias lines (dBc/Hz) | -68.9 | -65.0 | -72.3 |
+| preset vctrl, band search only (dBc/Hz) | -68.2 | -69.3 | -69.8 |
+| bias lines' share of L(1 MHz) (%) | 94 | 95 | 94 |
+| 1/f^3 corner (MHz) | 0.62 | 0.43 | 0.80 |
+| period jitter, total, stage, bias (fs) | 840, 420, 727 | 811, 607, 538 | 825, 302, 768 |
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CPU (s) | 132 | 150 | 187 |
+| ngspice time points | 30471 | 30131 | 32934 |
+| Newton iterations | 117742 | 110384 | 133565 |
+
+The pair checks stayed within 5% of linear and the s1n samples within 6% rms of the shifted s1p curve at every corner. The grid fit left 2.5 to 6.8 fs rms. The N = 18 kick run at tt was repeated once outside the bench at 200 steps a cycle, and Gamma_rms of the output moved by 0.1% (0.01936 against 0.01939).
+
+The bias lines set the ring's free-running noise at every corner. At 1 MHz they are 9 to 14 dB above the stage devices, and about 40 nV/sqrt(Hz) on vbp at tt is enough because the ring gain to vbp and vbn is 8 to 18 GHz/V. The replica bias devices are one to four fins, and their flicker noise still rises at 1 MHz. The preset network adds about as much again while preset holds vctrl, which matters only during band search. In the locked modes the model's loop and injection suppress all of this within their bandwidths, so the figure that sets the specification's rows is the model's integrated jitter, not the free-running figures here.
+
+## Design failures
+
+### Kicks of 1 and 2 fC were not linear
+Cause: the first runs kicked with 1 fC and 2 fC. Near the crossings of the kicked node, the 2 fC kicks moved the ring 14 to 18% of the ISF's peak away from twice the 1 fC shift. Fix: the kick is 0.25 fC, checked against 0.5 fC, which moves the ring by at most 1.5 ps and stays within 5% of linear.
+
+### A kick re-crossed its own node
+Cause: a kick just after a crossing of its node pulled the differential output back across zero before the kick's centre, so the crossing list held two extra edges and the grid count failed. Fix: crossings from the start of each kick to 0.75 cycle after it are left out, and the rest are counted in cycles of the expected period.
