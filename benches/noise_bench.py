@@ -24,7 +24,7 @@ VBN_STEP = 0.005
 KICK_CHARGE = 0.25e-15
 KICK_WIDTH = 4e-12
 # half the 200 steps a cycle usual for jitter, because the grid fit over many crossings
-# leaves about 5 fs rms against kick shifts of 0.1 to 1.5 ps
+# leaves about 5 fs rms against kick shifts of picoseconds
 STEPS_PER_CYCLE = 100
 BEGIN_CYCLES = 3
 PRE_CYCLES = 8

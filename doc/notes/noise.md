@@ -127,12 +127,12 @@ Each column is `python3 benches/noise_bench.py --corner CORNER --dir /tmp/lynloc
 
 The pair checks stayed within 5% of linear and the s1n samples within 6% rms of the shifted s1p curve at every corner. The grid fit left 2.5 to 6.8 fs rms. The N = 18 kick run at tt was repeated once outside the bench at 200 steps a cycle, and Gamma_rms of the output moved by 0.1% (0.01936 against 0.01939).
 
-The bias lines set the ring's free-running noise at every corner. At 1 MHz they are 9 to 14 dB above the stage devices, and about 40 nV/sqrt(Hz) on vbp at tt is enough because the ring gain to vbp and vbn is 8 to 18 GHz/V. The replica bias devices are one to four fins, and their flicker noise still rises at 1 MHz. The preset network adds about as much again while preset holds vctrl, which matters only during band search. In the locked modes the model's loop and injection suppress all of this within their bandwidths, so the figure that sets the specification's rows is the model's integrated jitter, not the free-running figures here.
+The bias lines set the ring's free-running noise at every corner. At 1 MHz they are 8 to 14 dB above the stage devices, and about 40 nV/sqrt(Hz) on vbp at tt is enough because the ring gain to vbp and vbn is 8 to 18 GHz/V. The replica bias devices are one to four fins, and their flicker noise still rises at 1 MHz. The preset network adds about as much again while preset holds vctrl, which matters only during band search. In the locked modes the model's loop and injection suppress all of this within their bandwidths, so the figure that sets the specification's rows is the model's integrated jitter, not the free-running figures here.
 
 ## Design failures
 
 ### Kicks of 1 and 2 fC were not linear
-Cause: the first runs kicked with 1 fC and 2 fC. Near the crossings of the kicked node, the 2 fC kicks moved the ring 14 to 18% of the ISF's peak away from twice the 1 fC shift. Fix: the kick is 0.25 fC, checked against 0.5 fC, which moves the ring by at most 1.5 ps and stays within 5% of linear.
+Cause: the first runs kicked with 1 fC and 2 fC. Near the crossings of the kicked node, the 2 fC kicks moved the ring 14 to 18% of the ISF's peak away from twice the 1 fC shift. Fix: the kick is 0.25 fC, checked against 0.5 fC in every run, and the pairs stay within 5% of linear.
 
 ### A kick re-crossed its own node
 Cause: a kick just after a crossing of its node pulled the differential output back across zero before the kick's centre, so the crossing list held two extra edges and the grid count failed. Fix: crossings from the start of each kick to 0.75 cycle after it are left out, and the rest are counted in cycles of the expected period.
