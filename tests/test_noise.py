@@ -1,0 +1,276 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+from lynlock import noise  # noqa: E402
+import noise_bench  # noqa: E402
+
+POINTS = 256
+THETA = np.arange(POINTS) / POINTS
+
+
+# impulse sensitivity
+
+def test_sinusoidal_isf_has_its_known_rms_and_dc():
+    gamma = 0.3 + 0.8 * np.cos(2 * np.pi * THETA) + 0.2 * np.sin(4 * np.pi * THETA)
+    assert noise.gamma_rms(gamma) == pytest.approx(np.sqrt(0.09 + 0.32 + 0.02), rel=1e-9)
+    assert noise.gamma_dc(gamma) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_isf_from_kicks_recovers_gamma_with_its_sign():
+    # Gamma = 0.5 with T = 200 ps, dq = 1 fC and q_max = 2 fC moves the crossings 7.958 ps earlier
+    gamma = noise.isf_from_kicks([-7.9577e-12, 7.9577e-12], 1e-15, 200e-12, 2e-15)
+    assert gamma == pytest.approx([0.5, -0.5], rel=1e-4)
+
+
+def test_on_cycle_wraps_scattered_phases():
+    phases = np.array([0.05, 1.3, -0.45, 0.8, 2.6, 0.93])
+    values = np.sin(2 * np.pi * phases)
+    grid = noise.on_cycle(phases, values, 8)
+    assert grid.size == 8
+    assert grid[0] == pytest.approx(np.interp(1.0, [0.93, 1.05], np.sin(2 * np.pi * np.array([0.93, 1.05]))))
+    assert grid[2] == pytest.approx(np.interp(0.25, [0.05, 0.3], np.sin(2 * np.pi * np.array([0.05, 0.3]))))
+
+
+# white noise
+
+def test_white_noise_gives_the_hand_computed_phase_noise():
+    # Gamma = cos, q_max = 100 fC, 1e-22 A^2/Hz: 0.5 * 1e-22 / (2 * 1e-26 * (2 pi 1 MHz)^2)
+    gamma = np.cos(2 * np.pi * THETA)
+    white = noise.white_coefficient(gamma, np.full(POINTS, 1e-22), 1e-13)
+    assert noise.phase_noise(1e6, white) == pytest.approx(6.3326e-11, rel=1e-4)
+    assert noise.dbc(noise.phase_noise(1e6, white)) == pytest.approx(-101.98, abs=0.01)
+
+
+def test_white_coefficient_matches_a_time_domain_random_walk():
+    # excess delay accumulated over one cycle by white current noise through h(theta) in s/C
+    rng = np.random.default_rng(5)
+    frequency, density, q_max = 4e9, 1e-22, 1e-14
+    gamma = 0.2 + np.cos(2 * np.pi * THETA)
+    delay_per_charge = gamma / (2 * np.pi * frequency * q_max)
+    step = 1 / (frequency * POINTS)
+    current = rng.normal(0.0, np.sqrt(density / 2 / step), size=(20000, POINTS))
+    variance = np.var((current * delay_per_charge).sum(axis=1) * step)
+    white = noise.white_coefficient(gamma, np.full(POINTS, density), q_max)
+    assert noise.period_jitter(frequency, white) ** 2 == pytest.approx(variance, rel=0.05)
+
+
+def test_modulated_white_noise_counts_only_where_it_flows():
+    gamma = np.ones(POINTS)
+    full = noise.white_coefficient(gamma, np.full(POINTS, 1e-22), 1e-14)
+    half = noise.white_coefficient(gamma, np.where(THETA < 0.5, 1e-22, 0.0), 1e-14)
+    assert half == pytest.approx(full / 2, rel=1e-9)
+
+
+# flicker noise
+
+def test_flicker_upconverts_through_the_dc_part_only():
+    offset = noise.flicker_coefficient(0.25 + np.cos(2 * np.pi * THETA), np.full(POINTS, 1e-16), 1e-14)
+    assert offset == pytest.approx(0.25 ** 2 * 1e-16 / 1e-28 / (8 * np.pi ** 2), rel=1e-9)
+    pure = noise.flicker_coefficient(np.cos(2 * np.pi * THETA), np.full(POINTS, 1e-16), 1e-14)
+    assert pure < 1e-12 * offset
+
+
+def test_modulated_flicker_keeps_the_dc_of_the_effective_isf():
+    gamma = np.ones(POINTS)
+    full = noise.flicker_coefficient(gamma, np.full(POINTS, 1e-16), 1e-14)
+    half = noise.flicker_coefficient(gamma, np.where(THETA < 0.5, 1e-16, 0.0), 1e-14)
+    assert half == pytest.approx(full / 4, rel=1e-9)
+
+
+# control voltage
+
+def test_control_noise_through_the_ring_gain():
+    # 20 GHz/V and 1e-16 V^2/Hz: S_phi(1 MHz) = 4e-8 and L = 2e-8
+    white, flicker = noise.control_coefficients(20e9, 1e-16, 0.0)
+    assert noise.phase_noise(1e6, white, flicker) == pytest.approx(2e-8, rel=1e-9)
+    white, flicker = noise.control_coefficients(-20e9, 0.0, 1e-12)
+    assert noise.phase_noise(1e6, white, flicker) == pytest.approx(2e-10, rel=1e-9)
+
+
+# period jitter
+
+def test_period_jitter_of_the_specification_oscillator():
+    # 10 GHz at -140 dBc/Hz at 10 MHz gives 1 fs
+    white = 1e-14 * 1e7 ** 2
+    assert noise.period_jitter(10e9, white) == pytest.approx(1e-15, rel=1e-6)
+
+
+def test_flicker_period_jitter_follows_its_log_law():
+    # integral of sin^2 x / x^3 from x0 is ln(1/x0) + 3/2 - Euler's gamma - ln 2 for small x0
+    frequency, flicker, low = 4e9, 1e3, 1e4
+    expected = 2 * flicker / frequency ** 4 * (np.log(frequency / (np.pi * low)) + 1.5 - np.euler_gamma - np.log(2))
+    assert noise.period_jitter(frequency, 0.0, flicker, low) ** 2 == pytest.approx(expected, rel=1e-4)
+
+
+def test_white_frequency_noise_integrates_to_the_white_period_jitter():
+    # S_f = S0 is L = S0 / (2 f^2), whose period jitter is S0 / (2 f0^3)
+    carrier, level = 4e9, 2e5
+    axis = np.geomspace(1e3, 1e3 * carrier, 400001)
+    sigma = noise.density_period_jitter(axis, np.full(axis.size, level), carrier, low=1e3)
+    assert sigma == pytest.approx(noise.period_jitter(carrier, level / 2), rel=0.01)
+
+
+def test_band_limited_frequency_noise_is_its_rms_over_one_period():
+    carrier = 4e9
+    axis = np.geomspace(1e3, 1e7, 2001)
+    sigma = noise.density_period_jitter(axis, np.full(axis.size, 1e6), carrier, low=1e3)
+    assert sigma == pytest.approx(np.sqrt(1e6 * (1e7 - 1e3)) / carrier ** 2, rel=1e-3)
+
+
+def test_corner_offset():
+    assert noise.corner_offset(1e3, 2e9) == pytest.approx(2e6)
+
+
+# fitting
+
+def test_fit_recovers_white_and_flicker():
+    frequency = np.geomspace(1e3, 1e10, 36)
+    white, flicker = noise.fit_white_flicker(frequency, 2e-23 + 4e-17 / frequency, 1e4, 1e9)
+    assert white == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(4e-17, rel=1e-6)
+
+
+def test_fit_refuses_a_rising_density():
+    frequency = np.geomspace(1e3, 1e9, 19)
+    with pytest.raises(ValueError):
+        noise.fit_white_flicker(frequency, 1e-23 * frequency)
+
+
+# worst of several
+
+def test_worst_picks_the_largest_in_both_orders():
+    low, high = {"jitter": 1e-13}, {"jitter": 3e-13}
+    assert noise.worst({"a": low, "b": high}, "jitter")[0] == "b"
+    assert noise.worst({"b": high, "a": low}, "jitter")[0] == "b"
+    assert noise.worst({"a": high, "b": low}, "jitter")[0] == "a"
+
+
+# garbled inputs
+
+@pytest.mark.parametrize("call", [
+    lambda: noise.gamma_rms([0.1, np.nan, 0.3]),
+    lambda: noise.gamma_dc(None),
+    lambda: noise.gamma_rms(["a", "b"]),
+    lambda: noise.isf_from_kicks([1e-12], 0.0, 200e-12, 1e-15),
+    lambda: noise.isf_from_kicks([1e-12], 1e-15, -200e-12, 1e-15),
+    lambda: noise.on_cycle([0.1, 1.1], [1.0, 2.0], 16),
+    lambda: noise.on_cycle([0.1, 0.2, 0.3], [1.0, 2.0], 16),
+    lambda: noise.white_coefficient(np.ones(8), np.ones(7), 1e-15),
+    lambda: noise.white_coefficient(np.ones(8), -np.ones(8), 1e-15),
+    lambda: noise.white_coefficient(np.ones(8), np.ones(8), 0.0),
+    lambda: noise.flicker_coefficient(np.ones(8), np.full(8, np.inf), 1e-15),
+    lambda: noise.control_coefficients(20e9, -1e-16, 0.0),
+    lambda: noise.fit_white_flicker([1e3, 1e4], [1e-20, np.nan]),
+    lambda: noise.fit_white_flicker([1e3, 1e4, 1e5], [1e-20, 1e-21], 1e2, 1e6),
+    lambda: noise.period_jitter(0.0, 1.0),
+    lambda: noise.density_period_jitter([1e3, 1e2, 1e4], [1.0, 1.0, 1.0], 4e9),
+    lambda: noise.density_period_jitter([1e3, 1e4], [1.0, -1.0], 4e9),
+    lambda: noise.density_period_jitter([1e3, 1e4], [1.0, 1.0], 4e9, low=1e5),
+    lambda: noise.phase_noise(1e6, None),
+    lambda: noise.worst({}, "jitter"),
+    lambda: noise.worst({"a": {"other": 1.0}}, "jitter"),
+])
+def test_garbled_inputs_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# bench helpers
+
+def grid(period, offset, kicks, shifts, stop, glitch=None):
+    """Crossings of one edge type on an ideal grid that every kick moves by its shift.
+
+    Kicks must lie further than a shift from any crossing."""
+    edges = offset + period * np.arange(int(stop / period))
+    moved = edges + np.array([sum(s for k, s in zip(kicks, shifts) if k <= e) for e in edges])
+    if glitch is not None:
+        moved = np.sort(np.append(moved, glitch))
+    return moved
+
+
+@pytest.mark.parametrize("shifts", [(3e-12, -5e-12, 0.5e-12), (-5e-12, 3e-12, -0.5e-12)])
+def test_kick_shifts_recover_each_step(shifts):
+    period = 200e-12
+    kicks = np.array([2.05e-9, 2.57e-9, 3.11e-9])
+    types = [grid(period, 13e-12, kicks, shifts, 4e-9), grid(period, 113e-12, kicks, shifts, 4e-9)]
+    fitted, offsets, steps, residual = noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert np.diff(steps) == pytest.approx(shifts, abs=1e-16)
+    assert np.mod(offsets, period) == pytest.approx([13e-12, 113e-12], abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_kick_shifts_ignore_a_glitch_while_settling():
+    period, kicks, shifts = 200e-12, np.array([2.05e-9, 2.57e-9]), (2e-12, -1e-12)
+    types = [grid(period, 13e-12, kicks, shifts, 4e-9, glitch=2.052e-9)]
+    assert np.diff(noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)[2]) == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_shifts_refuse_a_doubled_crossing():
+    period, kicks = 200e-12, np.array([2.05e-9, 2.57e-9])
+    types = [grid(period, 13e-12, kicks, (2e-12, -1e-12), 4e-9, glitch=3.5e-9)]
+    with pytest.raises(ValueError):
+        noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+
+
+def test_kick_shifts_need_a_reference_before_the_kicks():
+    period, kicks = 200e-12, np.array([0.6e-9, 2.53e-9])
+    types = [grid(period, 13e-12, kicks, (2e-12, -1e-12), 4e-9)]
+    with pytest.raises(ValueError):
+        noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
+
+
+def test_band_for_picks_the_nearest_band():
+    # 1/f linear in the code from 8 GHz in band 0 to 2 GHz in band 7
+    probed = np.array([8e9, 2e9])
+    assert noise_bench.band_for(8e9, probed) == 0
+    assert noise_bench.band_for(2e9, probed) == 7
+    predicted = 1 / (1 / 8e9 + (1 / 2e9 - 1 / 8e9) * 3 / 7)
+    assert noise_bench.band_for(predicted * 1.01, probed) == 3
+    with pytest.raises(ValueError):
+        noise_bench.band_for(4e9, probed[::-1])
+
+
+def test_bias_noise_adds_correlated_lines_coherently():
+    densities = {"vbp": np.ones(3), "vbn": np.ones(3), "difference": np.full(3, 4.0)}
+    assert noise_bench.bias_frequency_noise(densities, -1.0, 1.0) == pytest.approx(np.full(3, 4.0))
+    assert noise_bench.bias_frequency_noise(densities, 1.0, 1.0) == pytest.approx(np.zeros(3), abs=1e-12)
+    densities["difference"] = np.zeros(3)
+    assert noise_bench.bias_frequency_noise(densities, 2.0, 1.0) == pytest.approx(np.full(3, 9.0))
+    with pytest.raises(ValueError):
+        noise_bench.bias_frequency_noise({"vbp": np.ones(3), "vbn": np.ones(3), "difference": np.full(3, 9.0)},
+                                         1.0, 1.0)
+
+
+def test_stage_devices_and_nodes_from_the_ring_netlist():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "ring.sp").read_text()
+    devices = noise_bench.stage_devices(text)
+    assert len(devices) == 7
+    pair = next(device for device in devices if device[0] == "nmpairp")
+    assert pair[1:5] == ("outn", "inp", "tail", "vss")
+    nodes = noise_bench.stage_nodes(text)
+    assert nodes["inp"] == "xring.s4n" and nodes["outp"] == "s1p" and nodes["vss"] == "0"
+    with pytest.raises(Exception):
+        noise_bench.stage_devices("* no cells here\n")
+
+
+def test_node_gamma_maps_outputs_and_rails():
+    gammas = {"output": np.arange(noise_bench.CYCLE_POINTS, dtype=float), "tail": np.ones(noise_bench.CYCLE_POINTS)}
+    half = noise_bench.CYCLE_POINTS // 2
+    assert noise_bench.node_gamma("s1n", gammas)[half] == 0.0
+    assert noise_bench.node_gamma("vdd", gammas).any() == False  # noqa: E712
+    with pytest.raises(Exception):
+        noise_bench.node_gamma("xring.s4n", gammas)
+
+
+def test_ring_noise_comes_from_its_prefixed_figures():
+    values = {"noise_band_n18": 2.0, "ring_noise_white_coefficient": 1e3, "ring_noise_channel_n": 18.0}
+    assert noise_bench.ring_noise(values) == {"white_coefficient": 1e3, "channel_n": 18.0}
+    with pytest.raises(ValueError):
+        noise_bench.ring_noise({"noise_band_n18": 2.0})
