@@ -14,7 +14,8 @@ PERIOD_PS = 4000
 CYCLE_S = 4e-9
 LOCK_LIMIT_CYCLES = 1000
 FAIL_LIMIT_CYCLES = 3000
-DEAD_ZONE_MIN = 7
+DEAD_ZONE_MIN = 3
+DEAD_ZONE_RESET = 7
 
 CONTROL, DIVIDE, TRIM, DEAD_ZONE, STATUS, BAND, FINE = range(7)
 IDLE, BIAS, SEARCH, ACQUIRE, INJECT, FALLBACK, FAIL = range(7)
@@ -113,11 +114,9 @@ class Harness:
         nsel = self.read("nsel")
         if self.plant.N != 14 + nsel:
             self.plant.N = 14 + nsel
-        result = self.plant.step(self.read("band"), self.read("fine"), not self.read("park"),
-                                 bool(self.read("preset")), bool(self.read("inj_en")))
-        if not self.read("div_rstb"):
-            result.fb_edges = []
-        return result
+        return self.plant.step(self.read("band"), self.read("fine"), not self.read("park"),
+                               bool(self.read("preset")), bool(self.read("inj_en")),
+                               divider_reset=not self.read("div_rstb"))
 
     async def run(self, count, until=None):
         dut = self.dut
@@ -452,24 +451,69 @@ for _first, _second in ((14, 18), (18, 14), (16, 17)):
         globals()[_case.__name__] = bench_case(_case)
 
 
-@bench_case
-async def dead_zone_sweep(dut):
-    harness = Harness(dut, corner_data("tt"), 16)
-    await harness.reset()
-    wrong = []
-    for value in range(16):
-        harness.write(CONTROL, RESTART)
-        harness.write(DEAD_ZONE, DEAD_ZONE_MIN)
-        harness.write(DEAD_ZONE, value)
-        harness.peek(DEAD_ZONE)
-        harness.reads.clear()
-        await harness.run(7)
-        refused = harness.refused
-        expected = DEAD_ZONE_MIN if value < DEAD_ZONE_MIN else value
-        if refused != (value < DEAD_ZONE_MIN) or harness.reads.get(DEAD_ZONE) != expected:
-            wrong.append(value)
-    record("dead_zone_sweep", wrong=wrong)
-    assert not wrong, f"dead_zone_sweep: wrong at {wrong}"
+def linear_pull(data, beta):
+    copy = dict(data)
+    span = [-40e-12, -20e-12, -10e-12, -5e-12, 5e-12, 10e-12, 20e-12, 40e-12]
+    copy["pull_phase_s"] = span
+    copy["pull_shift_s"] = [-beta * phase for phase in span]
+    copy["droop_v_per_s"] = 0.0
+    return copy
+
+
+SWEEP_CYCLES = 1000
+SWEEP_TAIL = 400
+
+
+def dead_zone_sweep_case(beta):
+    name = f"dead_zone_sweep_beta_{beta:.1f}".replace(".", "p")
+
+    async def case(dut):
+        # the preset is placed at the channel's vctrl so that a warm entry starts on frequency,
+        # four fine steps slow, and any code movement left at the end is a limit cycle
+        from lynlock.model import CornerParameters
+
+        n = 16
+        data = linear_pull(corner_data("tt"), beta)
+        params = CornerParameters.from_dict(data)
+        band = params.channel_band(n)
+        data["vctrl_preset_v"] = params.vctrl_for(band, n * params.f_ref_hz)
+
+        wrong = []
+        for value in range(16):
+            harness = Harness(dut, data, n, divider_drops=False)
+            await harness.reset()
+            harness.write(DEAD_ZONE, value)
+            harness.peek(DEAD_ZONE)
+            await harness.run(6)
+            refused = harness.refused
+            expected = DEAD_ZONE_RESET if value < DEAD_ZONE_MIN else value
+            if refused != (value < DEAD_ZONE_MIN) or harness.reads.get(DEAD_ZONE) != expected:
+                wrong.append((value, "register"))
+                continue
+            harness.write(DIVIDE, n - 14)
+            harness.write(BAND, band)
+            harness.write(FINE, 68)
+            harness.write(CONTROL, ENABLE | KEEP_BAND | WARM)
+            codes = []
+            states = set()
+            for cycle in range(SWEEP_CYCLES):
+                await harness.run(1)
+                if cycle >= SWEEP_CYCLES - SWEEP_TAIL:
+                    codes.append(harness.read("fine"))
+                    states.add(harness.state_now)
+            if len(set(codes)) > 1 or states != {INJECT}:
+                changes = [(i, x) for i, x in enumerate(harness.states) if i == 0 or harness.states[i - 1] != x]
+                wrong.append((value, sorted(set(codes)), sorted(states), changes[:12]))
+        record(name, wrong=wrong)
+        assert not wrong, f"{name}: wrong at {wrong}"
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+dead_zone_sweep_beta_0p2 = bench_case(dead_zone_sweep_case(0.2))
+dead_zone_sweep_beta_0p5 = bench_case(dead_zone_sweep_case(0.5))
 
 
 @bench_case

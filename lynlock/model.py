@@ -9,6 +9,7 @@ is a ring running ahead.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import pathlib
@@ -698,6 +699,7 @@ class Plant:
         self.next_fb = 0
         self.pfd = 0
         self.pending = []
+        self.resetting = False
 
     def _first_edge(self, f):
         self.theta = -self.start_error * f
@@ -722,7 +724,7 @@ class Plant:
             candidates.append((self.last_fb - self.theta) / f)
         return min(candidates, key=abs)
 
-    def step(self, band, fine, pump_on, preset, inject):
+    def step(self, band, fine, pump_on, preset, inject, divider_reset=False):
         params = self.params
         self.band = band
         if preset:
@@ -733,10 +735,24 @@ class Plant:
         if first:
             self._first_edge(f)
 
-        error = self._divider_error(f)
-        result = CycleResult(fb_edges=[], early=bool(error < params.t_off_s - params.delta_s),
-                             late=bool(error > params.t_off_s + params.delta_s),
-                             phase_error_s=float(error), vctrl_v=self.vctrl, frequency_hz=f)
+        # a divider held in reset gives the PFD no edge, and on release it counts N crossings afresh.
+        # the count starts from the crossing nearest the releasing edge, because a crossing that
+        # falls on that edge would otherwise shift every later edge by a ring cycle on rounding.
+        if divider_reset:
+            self.resetting = True
+        elif self.resetting:
+            self.resetting = False
+            self.last_fb = math.floor(self.theta + 0.5)
+            self.next_fb = self.last_fb + self.N
+
+        if self.resetting:
+            result = CycleResult(fb_edges=[], early=False, late=False, phase_error_s=math.nan,
+                                 vctrl_v=self.vctrl, frequency_hz=f)
+        else:
+            error = self._divider_error(f)
+            result = CycleResult(fb_edges=[], early=bool(error < params.t_off_s - params.delta_s),
+                                 late=bool(error > params.t_off_s + params.delta_s),
+                                 phase_error_s=float(error), vctrl_v=self.vctrl, frequency_hz=f)
 
         # a start ahead of the reference has had its down pulse running since the ring's edge
         if first and pumping and self.start_error < 0:
@@ -749,24 +765,31 @@ class Plant:
             self.theta -= params.pull((nearest - self.theta) / f) * f
 
         # ring, divider and pump across the cycle
+        # the PFD's zero is the window's centre, so its reference mark comes t_off after the null
         edges = [t - self.T_ref for t in self.pending]
         self.pending = []
-        if pumping:
-            self.pfd = min(self.pfd + 1, 1)
+        mark = params.t_off_s % self.T_ref if pumping else math.inf
         tau = 0.0
         while True:
             Kvco = params.kvco(band, self.vctrl)
             rate = f + (Kvco * -self.pfd * params.icp(self.vctrl) * params.prop_resistance_ohm if pumping else 0.0)
             if rate <= 0:
                 raise ValueError("the proportional path stops the ring")
-            crossing = tau + max(self.next_fb - self.theta, 0.0) / rate
-            stop = min(crossing, self.T_ref)
+            if self.resetting:
+                crossing = math.inf
+            else:
+                crossing = tau + max(self.next_fb - self.theta, 0.0) / rate
+            stop = min(crossing, mark, self.T_ref)
             self.theta += f * (stop - tau)
             if pumping and self.pfd:
                 self._pulse(self.pfd, stop - tau)
             tau = stop
-            if crossing >= self.T_ref:
+            if stop >= self.T_ref:
                 break
+            if stop == mark:
+                mark = math.inf
+                self.pfd = min(self.pfd + 1, 1)
+                continue
             self.theta = float(self.next_fb)
             edges.append(crossing + params.loop_delay_s)
             self.last_fb, self.next_fb = self.next_fb, self._following(self.next_fb, f)
@@ -810,6 +833,42 @@ def step_response(params, n, mode, start, cycles, dead_zone=2):
             path.clock(result.early, result.late)
         errors.append(result.phase_error_s)
     return np.array(errors)
+
+
+def limit_cycles(params, n, beta, dead_zone, offset_steps=4, cycles=1500, tail=600):
+    """True when the fine code of the parked loop still moves in the last `tail` cycles.
+
+    The pull is made linear with slope beta on both sides of the null, and the
+    droop is removed, so that any movement left is the loop's own.  The ring
+    starts on frequency at mid-scale with the code offset_steps away, once on
+    each side."""
+    span = np.array([-40.0, -20.0, -10.0, -5.0, 5.0, 10.0, 20.0, 40.0]) * 1e-12
+    linear_pull = dataclasses.replace(params, pull_phase_s=span, pull_shift_s=-beta * span, droop_v_per_s=0.0)
+    band = params.channel_band(n)
+    if band is None:
+        raise ValueError(f"no band reaches N = {n} inside the vctrl window at {params.corner}")
+    vctrl = params.vctrl_for(band, n * params.f_ref_hz)
+    for sign in (1, -1):
+        plant = Plant(linear_pull, n, divider_drops=False, start={"vctrl_v": vctrl})
+        # the logic's sum register adds a cycle to the synchronisers
+        path = IntegralPath(dead_zone, FINE_MID + sign * offset_steps, params.sync_cycles + 1)
+        codes = []
+        for _ in range(cycles):
+            result = plant.step(band, path.fine, pump_on=False, preset=False, inject=True)
+            codes.append(path.clock(result.early, result.late))
+        if len(set(codes[-tail:])) > 1:
+            return True
+    return False
+
+
+def least_stable_dead_zone(params, n, beta):
+    """Least dead zone from which every larger value is free of limit cycles, or None."""
+    least = None
+    for dead_zone in range(15, -1, -1):
+        if limit_cycles(params, n, beta, dead_zone):
+            break
+        least = dead_zone
+    return least
 
 
 def step_error_pct(model, measured):

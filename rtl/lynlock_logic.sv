@@ -24,9 +24,9 @@ module lynlock_logic #(
     parameter int unsigned LOSS_CYCLES = 64,
     // a second loss of lock within 16 us of injection restarts band search
     parameter int unsigned LOSS_CLEAR_CYCLES = 4096,
-    // a code step reaches the detector after two synchroniser cycles, one register and about
-    // 1/beta = 5 cycles of injection settling at beta = 0.2, so the sum must span 8 cycles
-    parameter int unsigned DEAD_ZONE_MIN = 7,
+    // least dead zone without a limit cycle in lynlock.model.least_stable_dead_zone, 3 at
+    // beta = 0.2 (hand-made typical file, N = 18) and 0 at beta = 0.5
+    parameter int unsigned DEAD_ZONE_MIN = 3,
     parameter int unsigned DEAD_ZONE_RESET = 7
 ) (
     input  logic       ref_clk,

@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module register_block #(
-    parameter int unsigned DEAD_ZONE_MIN   = 7,
+    parameter int unsigned DEAD_ZONE_MIN   = 3,
     parameter int unsigned DEAD_ZONE_RESET = 7
 ) (
     input  logic       ref_clk,

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import functools
 import json
 import math
@@ -476,9 +477,9 @@ def test_plant_is_deterministic_for_a_seed(params):
 
 
 def test_plant_pll_first_cycle_known_answer(params):
-    # a late ring raises up from the reference edge until its own crossing,
-    # which the proportional path brings in by |Kvco| Icp R; the capacitor
-    # takes Icp over that time
+    # a late ring raises up from the PFD's mark, t_off after the null, until its
+    # own crossing, which the proportional path brings in by |Kvco| Icp R; the
+    # capacitor takes Icp over that time
     band, vctrl = on_frequency(params, 18)
     f = 18 * params.f_ref_hz
     plant = model.Plant(params, 18, divider_drops=False, start={"vctrl_v": vctrl, "phase_error_s": 10 * PS})
@@ -486,9 +487,47 @@ def test_plant_pll_first_cycle_known_answer(params):
     second = plant.step(band, 64, True, False, False)
 
     Icp, R, C = params.icp_a, params.prop_resistance_ohm, params.loop_cap_f
-    pulse = 10 * PS * f / (f - params.kvco(band, vctrl) * Icp * R)
+    pulse = (10 * PS - params.t_off_s) * f / (f - params.kvco(band, vctrl) * Icp * R)
     assert second.vctrl_v == approx(vctrl - Icp * pulse / C)
-    assert second.phase_error_s == approx(f * pulse / params.frequency(band, second.vctrl_v))
+    assert second.phase_error_s == approx(f * (params.t_off_s + pulse) / params.frequency(band, second.vctrl_v))
+
+
+@pytest.mark.parametrize("t_off", [6 * PS, -6 * PS])
+def test_plant_pll_rests_at_the_window_centre(params, t_off):
+    # the window is centred on the PFD's zero, so a PLL at rest reads inside
+    # even when the centre sits further than delta from the null
+    shifted = dataclasses.replace(params, t_off_s=t_off)
+    assert abs(t_off) > params.delta_s
+    band, vctrl = on_frequency(params, 18)
+    plant = model.Plant(shifted, 18, divider_drops=False, start={"vctrl_v": vctrl})
+    results = [plant.step(band, 64, True, False, False) for _ in range(300)]
+    assert results[-1].phase_error_s == approx(t_off, rel=0.02)
+    assert all(not r.early and not r.late for r in results[-32:])
+
+
+def test_plant_divider_reset_holds_up_and_restarts_the_count(params):
+    # with no feedback edge the PFD keeps up asserted, so vctrl falls at Icp/C to the window's low end
+    plant = model.Plant(params, 18, divider_drops=False)
+    plant.step(7, 64, True, False, False, divider_reset=True)
+    first = plant.step(7, 64, True, False, False, divider_reset=True)
+    second = plant.step(7, 64, True, False, False, divider_reset=True)
+    assert first.fb_edges == [] and second.fb_edges == []
+    assert first.vctrl_v - second.vctrl_v == approx(params.icp_a / params.loop_cap_f / params.f_ref_hz, rel=1e-6)
+    for _ in range(200):
+        plant.step(7, 64, True, False, False, divider_reset=True)
+    assert plant.vctrl == params.vctrl_window_v[0]
+
+    # released, the divider's first edge comes N crossings later
+    f = params.frequency(7, params.vctrl_window_v[0])
+    theta = plant.theta
+    edges = []
+    cycle = 0
+    while not edges:
+        edges = plant.step(7, 64, False, False, False).fb_edges
+        cycle += 1
+    crossing = (cycle - 1) * plant.T_ref + edges[0] - params.loop_delay_s
+    expected = (math.floor(theta + 0.5) + 18 - theta) / f
+    assert crossing == approx(expected, rel=1e-3)
 
 
 def test_plant_pll_acquires_from_the_preset(params):
@@ -526,6 +565,15 @@ def test_step_response_settles_inside_the_window(params, mode, step):
     errors = model.step_response(params, 18, mode, start, 150)
     assert errors[0] == approx(step)
     assert np.all(np.abs(errors[-20:] - params.t_off_s) <= params.delta_s)
+
+
+def test_dead_zone_limit_cycle_search(params):
+    # with three cycles of latency a dead zone of 2 still hunts at beta = 0.2, 3 rests,
+    # and beta = 0.5 rests even with none
+    assert model.limit_cycles(params, 18, 0.2, 2)
+    assert not model.limit_cycles(params, 18, 0.2, 3)
+    assert not model.limit_cycles(params, 18, 0.5, 0)
+    assert model.least_stable_dead_zone(params, 18, 0.5) == 0
 
 
 def test_step_response_refuses_a_missing_start_key(params):

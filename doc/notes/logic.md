@@ -38,7 +38,7 @@ The logic (rtl/lynlock_logic.sv) runs on the rising edge of ref_clk at 250 MHz. 
 | 5 | band | 3 | 7 | written band, reads the band in use |
 | 6 | fine | 7 | 64 | written fine code, reads the code in use |
 
-A write is refused, and the refused flag set, when divide is above 4, the dead zone is below DEAD_ZONE_MIN (7), band or fine is written with enable high, or the status or the unused address 7 is written. A refused write leaves the register unchanged. The flag stays set until a control write with restart set. A divide write accepted while the logic is running restarts band search, so that the new N is applied with the divider in reset. With keep_band set, the written band and fine are used and band search is skipped. With keep_band and warm both set, enabling the logic enters the tracking state of the mode directly from the preset vctrl, which is injection with the pump parked, or acquisition with the pump on when pll_only is set. The fallback count saturates at 3 and clears at every start.
+A write is refused, and the refused flag set, when divide is above 4, the dead zone is below DEAD_ZONE_MIN (3), band or fine is written with enable high, or the status or the unused address 7 is written. A refused write leaves the register unchanged. The flag stays set until a control write with restart set. A divide write accepted while the logic is running restarts band search, so that the new N is applied with the divider in reset. With keep_band set, the written band and fine are used and band search is skipped. With keep_band and warm both set, enabling the logic enters the tracking state of the mode directly from the preset vctrl, which is injection with the pump parked, or acquisition with the pump on when pll_only is set. The fallback count saturates at 3 and clears at every start.
 
 ## States
 
@@ -86,9 +86,12 @@ Every count is in reference cycles of 4 ns.
 | FALLBACK_CYCLES | 1536 | 56 steps to mid-scale, a full acquisition and the hold |
 | LOSS_CYCLES | 64 | eight times the integral path's step interval at the minimum dead zone |
 | LOSS_CLEAR_CYCLES | 4096 | a second loss within 16 us counts as repeated |
-| DEAD_ZONE_MIN, DEAD_ZONE_RESET | 7, 7 | a step reaches the detector after two synchroniser cycles, one register and about 1/β = 5 cycles of injection settling at β = 0.2 |
+| DEAD_ZONE_MIN | 3 | least dead zone without a limit cycle in the model, 3 at β = 0.2 and 0 at β = 0.5 |
+| DEAD_ZONE_RESET | 7 | reset value, well above the minimum |
 
-The band ratios used by the search walk are 1.342, 1.291, 1.221, 1.199, 1.153, 1.140 and 1.122 from band 0 over band 1 to band 6 over band 7, the largest of the three corners in the ring's band table at the preset. DEAD_ZONE_MIN is an estimate by that count of latency, not yet a figure from the model.
+The band ratios used by the search walk are 1.342, 1.291, 1.221, 1.199, 1.153, 1.140 and 1.122 from band 0 over band 1 to band 6 over band 7, the largest of the three corners in the ring's band table at the preset.
+
+DEAD_ZONE_MIN comes from `least_stable_dead_zone` in lynlock/model.py, run on the three provisional corner files at N = 14 and 18 and on the hand-made typical file tests/cases/model_tt.json at N = 18, with a linear pull of β = 0.2 and 0.5 and no droop. The code starts four fine steps off on each side, and a dead zone limit-cycles when the code still moves in the last 600 of 1500 cycles. The logic's sum register adds one cycle to the two synchroniser cycles, so the search runs with three cycles of latency. At β = 0.2 it gives 2 at tt and ss_hot, 1 at ff_cold and 3 on the hand-made file, and at β = 0.5 it gives 0 everywhere. The largest, 3, is used.
 
 ### Timing
 
@@ -147,7 +150,7 @@ Every target runs from the project root and writes into build/rtl/, which is not
 
 The reset test (tests/rtl/tb_lynlock_logic_reset.sv) checks the outputs in reset without a clock and with one, the idle state after release, refused divide and dead-zone writes and their flag, a warm entry into injection from written codes, a band write refused while enabled, a fallback when no feedback arrives, and a cold start with a silent divider that must end in cal_fail. Every output is tested for x or z at every edge from the assertion of reset onwards. It prints `reset_unknowns = N` and ends with `N passed, N failed`.
 
-The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes the logic around the plant of lynlock/model.py, one call a reference cycle. The bench drives ref_clk, writes the detector's decision at the falling edge of the cycle it belongs to, so the logic samples it at the next rising edge, and places the plant's fb edges at their times within the period as 100 ps pulses. nsel is fed back to the plant's N, and fb is held low while div_rstb is low. Each case starts from reset. The lock time runs from the cycle after the control write to the first cycle that reads injection with lock in the status register, and must be at most 4 us (1000 cycles).
+The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes the logic around the plant of lynlock/model.py, one call a reference cycle. The bench drives ref_clk, writes the detector's decision at the falling edge of the cycle it belongs to, so the logic samples it at the next rising edge, and places the plant's fb edges at their times within the period as 100 ps pulses. nsel is fed back to the plant's N, and div_rstb holds the plant's divider in reset, so that fb stays low and the PFD sees no feedback edge. Each case starts from reset. The lock time runs from the cycle after the control write to the first cycle that reads injection with lock in the status register, and must be at most 4 us (1000 cycles).
 
 | case | contents | passes when |
 |---|---|---|
@@ -159,7 +162,7 @@ The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes 
 | droop_recentres | tt at N = 14 with the droop raised 100 times for 5000 cycles, the drift of 2 ms at the measured rate | at least one fallback, no band search, back in injection |
 | drift_exhausts_vctrl | tt at N = 16, the ring slowed by 35% over 100 us | a band search after a fallback, then injection again |
 | divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
-| dead_zone_sweep | every value 0 to 15 | values below 7 refused and flagged, others stored |
+| dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop | values below 3 refused and flagged, others stored, and the code still and injection held over the last 400 of 1000 cycles |
 | band_fine_writes_while_enabled | band and fine written while enabled | both refused and flagged |
 
 The bench prints `failures`, `reset_unknowns`, the failed cases and `logic_cpu_min`. A case missing from the cocotb results counts as failed. The corner parameters come from tests/cases/corners/ when all three files exist, otherwise from tests/cases/provisional_corners/, which holds figures typed from the block notes of the first loop and says so in its source key.
@@ -216,17 +219,21 @@ The following points are easy to get wrong.
 
 ## Results
 
-The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic/final`, with the plant parameters of tests/cases/provisional_corners/ and a simple stand-in of the plant interface placed as lynlock/model.py for that run. The stand-in is not part of the project, so every cocotb case fails until the model is in lynlock/model.py, and the figures must be taken again with it and with the corner files of the blocks bench. The run had 39 cases, 2 failures and 0 unknown outputs, in 0.56 CPU minutes. `signoff sim signoff/lynlock.toml logic` gave the same failures and unknowns. Lock times of the cold starts are below, in us, with the chosen band in parentheses.
+The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic2/run3`, with lynlock/model.py as the plant and the parameters of tests/cases/provisional_corners/, because the blocks bench's corner files are not yet on main. The run had 40 cases, 4 failures and 0 unknown outputs, in 0.93 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 14 | 2.50 (3) | 3.21 (1) | 2.69 (6) |
-| 15 | 2.60 (3) | 2.82 (1) | 2.47 (6) |
-| 16 | 2.66 (2) | 2.62 (1) | 2.69 (5) |
-| 17 | 2.32 (2) | no lock in 4 us (0) | 2.30 (5) |
-| 18 | 2.49 (2) | no lock in 4 us (0) | 2.26 (4) |
+| 14 | 2.64 (3) | 3.25 (1) | 2.51 (6) |
+| 15 | 2.46 (3) | 3.13 (1) | 2.44 (6) |
+| 16 | 2.55 (2) | 2.34 (1) | 2.54 (5) |
+| 17 | 2.42 (2) | no lock in 4 us (0) | 2.16 (5) |
+| 18 | 2.48 (2) | no lock in 4 us (0) | 2.25 (4) |
 
-At ss_hot, N = 17 and 18 fail. The preset there is 0.203 V, 27 mV below the centre of the 0.19 to 0.27 V window, while BRACKET_PRODUCT assumes a centred preset. The search keeps band 1, which cannot reach the channel, and the retry in band 0 locks after the 4 us limit. The fix is a preset at the window centre at every corner, because one value of BRACKET_PRODUCT cannot serve the ff_cold preset of 0.263 V as well. Every other case passed.
+At ss_hot, N = 17 and 18 still fail. The preset there is 0.203 V, 27 mV below the centre of the 0.19 to 0.27 V window, while BRACKET_PRODUCT assumes a centred preset. The search keeps band 1, whose fastest point is 4.19 GHz, and the retry in band 0 needs the first timeout, a second bias phase and a 300-cycle acquisition, which ends near 5 us. No single value of BRACKET_PRODUCT serves both corners. The products of the bracket's counts are 4657 and 4153 at ss_hot N = 17 and 18, where the fast band is needed, and 4308 and 4337 at ff_cold N = 15 and 17, where the slow band is needed because the ff_cold preset of 0.263 V leaves band 5 and 4 too little room. The fix is a preset trimmed to the window centre at every corner, which is a change to the pump.
+
+A logic-only repair was studied and not built. The threshold that keeps the band nearer the centre is 4096 W / R^2, where W is a band's frequency ratio across the window (1.50 to 1.73 in the band tables) and R is the ratio of band 7's count at the window's fast end over its count at the preset. R can be learned by holding up with the divider in reset until vctrl reaches the end of the window, then counting band 7 with the pump parked. With W = 1.6 this picks the right band in every case above, but the pump-down, the count and a second bias add about 220 cycles, which puts ss_hot N = 14 (3.25 us now) past 4 us. It also relies on the pump stopping at the window's end, and band 7 at the fast end reaches 5.3 GHz at ff_cold, above the divider's limit.
+
+The two dead-zone sweeps fail as well. Each value from 0 to 15 is written, the refusal and the stored value are read back, and then a warm entry is made at tt, N = 16, with the preset placed at the channel's vctrl, the code four steps slow, a linear pull of β and no droop. The refusals and stored values are right, but the warm entry declares no lock within ACQUIRE_CYCLES at any value, so every run falls back once before the last 400 cycles. The cause is not found yet, and the sweep's stability check has therefore not been seen to pass.
 
 The Icarus reset test prints `19 passed, 0 failed` and `reset_unknowns = 0`. Yosys (read_slang, synth) builds the logic with no warning into 2413 generic cells, 271 of them flip-flops.
 
@@ -277,3 +284,10 @@ Cause: Icarus warns that a process reading early_sync[1] is sensitive to the who
 
 ### Bridges counted as a step
 Cause: the smoke test counted the first 18 ps, when the outputs rise from 0 V to the reset code, as a step up. Fix: it counts changes only after rstb is released.
+
+### PLL settled outside the lock window at ss_hot
+Cause: the plant's PFD took its reference at the injection null while its window detector sat at t_off, and at ss_hot t_off (8.3 ps) is larger than δ (7.8 ps). An acquisition in the right band therefore settled 0.5 ps outside the window and never declared lock, and ss_hot N = 14 and 15 failed after their retry. The beta bench measures t_off as the point where fb meets ref_mark, which is the PFD's zero, and the PFD notes put the window's centre on that zero. Fix: the plant's pump starts its up pulse t_off after the null, so a PLL rests at the window's centre.
+
+### Divider reset not seen by the plant
+Cause: the bench only hid fb while div_rstb was low, and the plant's divider kept its phase through every bias phase. Fix: the plant takes divider_reset, gives the PFD no edge while it is set, and counts N crossings afresh from the crossing nearest the releasing edge.
+

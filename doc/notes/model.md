@@ -62,6 +62,14 @@ Above `divider_max_hz` the divider counts each ring cycle with a probability of 
 
 The optional start dict holds `vctrl_v` and `phase_error_s`. `step_response(params, n, mode, start, cycles, dead_zone=2)` runs the plant from band, fine, vctrl and phase error, and `step_error_pct(model, measured)` is the rms difference of the two sequences divided by the measured initial step, in percent.
 
+## Dead zone
+
+`limit_cycles(params, n, beta, dead_zone)` runs the parked loop at channel N with a linear pull of slope β on both sides of the null and no droop. The ring starts on frequency with the code four steps off, once on each side, and the integral path has the synchronisers' `sync_cycles` plus one cycle for the logic's sum register. The loop limit-cycles when the code still moves in the last 600 of 1500 cycles. `least_stable_dead_zone(params, n, beta)` returns the least value from which no larger value limit-cycles.
+
+## Divider reset and the PFD's zero
+
+`step` takes `divider_reset`. While it is set the PFD sees no feedback edge, so a pump that is on holds up, and on release the divider counts N crossings from the crossing nearest the releasing edge. The PFD's reference mark comes `t_off_s` after the null, because the beta bench measures t_off where fb meets ref_mark and the window is centred there, so a PLL rests at the window's centre.
+
 ## Tests
 
 `tests/test_model.py` uses the hand-made corner file `tests/cases/model_tt.json`, whose band table, pump, pull curve and window are typed in from the typical-corner block notes. It is not a bench output and carries no measured noise.
@@ -74,7 +82,8 @@ The optional start dict holds `vctrl_v` and `phase_error_s`. `step_response(para
 | stability | bisection on the time-domain model within 5% of the closed form, six (N, L) pairs on both sides of a = 1/4 |
 | noise transfer | time-domain runs driven by seeded white reference and ring jitter, within 1 dB of the closed form in eight bands from 2 MHz to f_ref/2, both modes |
 | worst corner | `measure.worst` through `worst_corner`, unequal values in both orders |
-| plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, droop and preset |
+| plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, a PLL at rest at the window's centre for both signs of t_off, the divider reset, droop and preset |
+| dead zone | a dead zone of 2 hunts at β = 0.2 and 3 rests, β = 0.5 rests with none |
 | inputs | every required key missing, and garbled values, raise `ValueError` with the key |
 
 ## Design failures
