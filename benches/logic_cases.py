@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 PERIOD_PS = 4000
 CYCLE_S = 4e-9
 LOCK_LIMIT_CYCLES = 1000
+REPORT_LIMIT_CYCLES = 3 * LOCK_LIMIT_CYCLES
 FAIL_LIMIT_CYCLES = 3000
 DEAD_ZONE_MIN = 3
 DEAD_ZONE_RESET = 7
@@ -85,6 +86,12 @@ class Harness:
 
     def read(self, name):
         return int(getattr(self.dut, name).value)
+
+    def new_plant(self, data, n, start):
+        from lynlock.model import CornerParameters, Plant
+
+        self.plant = Plant(CornerParameters.from_dict(data), n, seed=1, divider_drops=False, start=start)
+        self.next_result = None
 
     async def reset(self):
         dut = self.dut
@@ -221,9 +228,9 @@ async def cold_start(dut, corner, n, name):
     harness = Harness(dut, corner_data(corner), n)
     await harness.reset()
     start = await harness.start(n)
-    lock_us = await harness.lock_time_us(start)
+    lock_us = await harness.lock_time_us(start, REPORT_LIMIT_CYCLES)
     record(name, corner=corner, n=n, lock_time_us=lock_us, band=harness.read("band"))
-    assert lock_us is not None, f"{name}: no lock in {LOCK_LIMIT_CYCLES} cycles, state {harness.state_now}"
+    assert lock_us is not None, f"{name}: no lock in {REPORT_LIMIT_CYCLES} cycles, state {harness.state_now}"
     assert lock_us <= 4.0, f"{name}: lock after {lock_us:.2f} us"
     return harness
 
@@ -249,9 +256,9 @@ def given_cold_start_case(n):
         harness = Harness(dut, data, n)
         await harness.reset()
         start = await harness.start(n)
-        lock_us = await harness.lock_time_us(start)
+        lock_us = await harness.lock_time_us(start, REPORT_LIMIT_CYCLES)
         record(name, n=n, lock_time_us=lock_us, band=harness.read("band"))
-        assert lock_us is not None, f"{name}: no lock in {LOCK_LIMIT_CYCLES} cycles, state {harness.state_now}"
+        assert lock_us is not None, f"{name}: no lock in {REPORT_LIMIT_CYCLES} cycles, state {harness.state_now}"
         assert lock_us <= 4.0, f"{name}: lock after {lock_us:.2f} us"
 
     case.__name__ = f"cold_start_given_n{n}"
@@ -493,15 +500,21 @@ def dead_zone_sweep_case(beta):
             harness.write(DIVIDE, n - 14)
             harness.write(BAND, band)
             harness.write(FINE, 68)
+            await harness.run(4)
+
+            # the ring is put back on the null three cycles before the entry. a ring that meets the
+            # injection more than a quarter period off is pulled onto its other crossing, half a period
+            # from the divider's edge, and the entry then falls back before the dead zone is seen.
+            harness.new_plant(data, n, {"vctrl_v": data["vctrl_preset_v"], "phase_error_s": 0.0})
             harness.write(CONTROL, ENABLE | KEEP_BAND | WARM)
             codes = []
             states = set()
             for cycle in range(SWEEP_CYCLES):
                 await harness.run(1)
+                states.add(harness.state_now)
                 if cycle >= SWEEP_CYCLES - SWEEP_TAIL:
                     codes.append(harness.read("fine"))
-                    states.add(harness.state_now)
-            if len(set(codes)) > 1 or states != {INJECT}:
+            if len(set(codes)) > 1 or states - {IDLE} != {INJECT} or not harness.tracking():
                 changes = [(i, x) for i, x in enumerate(harness.states) if i == 0 or harness.states[i - 1] != x]
                 wrong.append((value, sorted(set(codes)), sorted(states), changes[:12]))
         record(name, wrong=wrong)

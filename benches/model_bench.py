@@ -53,8 +53,8 @@ def cold_start_figures(inputs, folder):
     import cold_start
     result = cold_start.cold_start(inputs, folder)
     figures = {f"lock_time_n{n}_us": value for n, value in result["lock_times_us"].items() if value is not None}
-    for case in result["failed_cases"]:
-        print(f"note: cold start case {case} did not lock within the logic bench's limit, so lock_time_us is not given")
+    for n in result["no_lock"]:
+        print(f"note: the cold start at N = {n} did not lock in three times the 4 us limit, so lock_time_us is not given")
     if result["lock_time_us"] is not None:
         figures["lock_time_us"] = result["lock_time_us"]
     return figures

@@ -11,6 +11,10 @@ module lynlock_logic #(
     // it is 4096 * exp(-2 * K * (v_preset - v_centre)) for a relative ring gain K per volt,
     // so 4096 puts the preset at the window centre.
     parameter int unsigned BRACKET_PRODUCT = 4096,
+    // the preset follows the process, 27 mV below the window centre at ss_hot and 33 mV above it
+    // at ff_cold, so the product's limit is scaled by this frequency over band 7's at the preset.
+    // band 7 runs at 1.42, 2.03 and 3.25 GHz at the preset at ss_hot, tt and ff_cold.
+    parameter int unsigned BRACKET_SPEED_MHZ = 2000,
     // slow pole of 200 ns (ss, -40 C) over ln(2.55 ns / 7.8 ps) from a 12% residual error is
     // 1.16 us, plus 32 held cycles and 20% margin
     parameter int unsigned ACQUIRE_CYCLES = 400,
@@ -298,8 +302,15 @@ module lynlock_logic #(
     assign walk_next = walk_product[18:8] > 11'd1023 ? 10'd1023 : walk_product[17:8];
 
     logic [19:0] bracket_product;
+    logic [9:0]  seven_count;
+    logic [14:0] seven_speed;
+    logic [34:0] bracket_key;
+
+    localparam logic [34:0] BRACKET_LIMIT = 35'(BRACKET_PRODUCT) * 35'(BRACKET_SPEED_MHZ * COUNT_CYCLES / 250);
 
     assign bracket_product = fast_count * slow_count;
+    assign seven_speed = seven_count * (5'd14 + 5'(nsel));
+    assign bracket_key = bracket_product * seven_speed;
 
     logic [2:0] middle;
 
@@ -320,6 +331,7 @@ module lynlock_logic #(
             slow_band       <= 3'd7;
             fast_count      <= '0;
             slow_count      <= '0;
+            seven_count     <= '0;
             fast_known      <= 1'b0;
             slow_known      <= 1'b0;
             count_start     <= '0;
@@ -423,6 +435,9 @@ module lynlock_logic #(
                         end
 
                         PROBE_RESULT: begin
+                            if (probe == 3'd7)
+                                seven_count <= probe_count;
+
                             if (probe_count >= TARGET) begin
                                 fast_band  <= probe;
                                 fast_count <= probe_count;
@@ -504,7 +519,7 @@ module lynlock_logic #(
                                 chosen_band <= fast_band;
                                 other_band  <= fast_band == 3'd7 ? 3'd6 : fast_band + 3'd1;
                                 band        <= fast_band;
-                            end else if (fast_count < TARGET || bracket_product < 20'(BRACKET_PRODUCT)) begin
+                            end else if (fast_count < TARGET || bracket_key < BRACKET_LIMIT) begin
                                 chosen_band <= fast_band;
                                 other_band  <= slow_band;
                                 band        <= fast_band;

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cocotb_run  # noqa: E402
+import cold_start  # noqa: E402
 import logic_bench  # noqa: E402
 import logic_cases  # noqa: E402
 
@@ -62,3 +63,32 @@ def test_case_lists():
             assert f"cold_start_{corner}_n{n}" in logic_cases.CASES
     assert logic_cases.GIVEN_CASES == [f"cold_start_given_n{n}" for n in range(14, 19)]
     assert not set(logic_cases.GIVEN_CASES) & set(logic_cases.CASES)
+
+
+def test_cold_start_worst_time_either_order():
+    verdicts = {"cold_start_given_n14": True, "cold_start_given_n15": False}
+    for times in ({14: 2.5, 15: 5.1}, {15: 5.1, 14: 2.5}):
+        result = cold_start.summary(times, verdicts)
+        assert result["lock_time_us"] == 5.1
+        assert result["no_lock"] == []
+        assert result["failed_cases"] == ["cold_start_given_n15"]
+    assert cold_start.summary({14: 5.1, 15: 2.5}, verdicts)["lock_time_us"] == 5.1
+
+
+def test_cold_start_without_lock_or_record():
+    verdicts = {"cold_start_given_n14": True, "cold_start_given_n15": False, "cold_start_given_n16": False}
+    result = cold_start.summary({14: 2.5, 15: None}, verdicts)
+    assert result["lock_time_us"] is None
+    assert result["no_lock"] == [15, 16]
+    assert result["lock_times_us"] == {14: 2.5, 15: None, 16: None}
+    assert cold_start.summary({}, {})["lock_time_us"] is None
+
+
+def test_cold_start_record_read_and_garbled():
+    text = '{"case": "cold_start_given_n14", "n": 14, "lock_time_us": 2.5, "band": 3}\n' \
+           '{"case": "cold_start_given_n15", "n": 15, "lock_time_us": null, "band": 0}\n'
+    assert cold_start.read_record(text) == {14: 2.5, 15: None}
+    with pytest.raises(Exception):
+        cold_start.read_record('{"case": "cold_start_given_n14", "n": 14\n')
+    with pytest.raises(KeyError):
+        cold_start.read_record('{"case": "cold_start_given_n14", "n": 14}\n')
