@@ -58,7 +58,15 @@ The search holds vctrl at the preset and the fine code at mid-scale, and counts 
 
 No probe may be faster than the divider can count, because a divider that drops edges reads slow and would steer the search further toward faster bands. Before each probe the logic therefore walks from the slow side of the bracket toward faster bands, one band a cycle, multiplying the count by the largest band-to-band frequency ratio seen at the preset over the corners. The probe moves to the fastest band whose estimate stays within the count that DIVIDER_LIMIT_MHZ (5 GHz) gives at the applied N (91 at N = 14, 71 at N = 18). When even the next faster band would exceed it, that band's estimate stands in for its count.
 
-The two bands of the final bracket are then compared by the vctrl that each needs. With a relative ring gain K per volt, the band needs ln(count / 64) / K of vctrl from the preset, so the fast band is nearer the window centre when the product of the two counts is below 4096 exp(-2 K (v_preset - v_centre)). That product is the parameter BRACKET_PRODUCT, 4096 for a preset at the centre. When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 is taken. Acquisition then fails and the part ends in cal_fail, which is how a ring that reaches no band is reported.
+The two bands of the final bracket are then compared by the vctrl that each needs. With a relative ring gain K per volt, the band needs ln(count / 64) / K of vctrl from the preset, so the fast band is nearer the window centre when the product of the two counts is below 4096 exp(-2 K (v_preset - v_centre)). For a preset at the centre that limit is BRACKET_PRODUCT, 4096.
+
+The preset is not at the centre. It follows the process, 27 mV below the centre at ss_hot and 33 mV above it at ff_cold, and no fixed limit serves both corners. The logic therefore takes band 7's count at the preset, the first probe, as its measure of the corner. Band 7's frequency there is count × N × f_ref / 64, and the limit is scaled by BRACKET_SPEED_MHZ (2000) over that frequency. The fast band is kept when
+
+count_fast × count_slow × count_7 × N < 4096 × 512
+
+where 512 is BRACKET_SPEED_MHZ expressed as count_7 × N. Band 7 runs at 1.42, 2.03 and 3.25 GHz at the preset at ss_hot, tt and ff_cold, which makes the limit about 5770, 4040 and 2520. Over the three corners and N = 14 to 18, the left side is at most 1.66 million where only the fast band reaches the channel and at least 3.62 million where only the slow band does, and at tt the limit falls between the last case that prefers the fast band (2.01 million) and the first that prefers the slow band (2.30 million). The rule holds only while the preset keeps that relation to the process, and must be checked again when the blocks bench's corner files or a trimmed preset arrive.
+
+When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 is taken. Acquisition then fails and the part ends in cal_fail, which is how a ring that reaches no band is reported.
 
 ### Acquisition, lock and loss
 
@@ -80,6 +88,7 @@ Every count is in reference cycles of 4 ns.
 | SETTLE_CYCLES | 4 | covers the count synchroniser after a band change |
 | DIVIDER_LIMIT_MHZ | 5000 | the highest frequency the divider with its buffer is benched to count at every corner |
 | BRACKET_PRODUCT | 4096 | preset at the window centre |
+| BRACKET_SPEED_MHZ | 2000 | band 7's frequency at a centred preset, between the 1.42 GHz of ss_hot and the 3.25 GHz of ff_cold |
 | ACQUIRE_CYCLES | 400 | a slow pole of 200 ns (ss, -40 C) takes 1.16 us to bring a 12% error into the window, plus 32 cycles and 20% margin |
 | HOLD_CYCLES | 150 | three slow-pole time constants of lock before the pump is parked |
 | FALLBACK_STEP_CYCLES | 16 | keeps the PLL's error on the fine-code ramp near 5 ps |
@@ -146,11 +155,11 @@ Every target runs from the project root and writes into build/rtl/, which is not
 | `make -f rtl/Makefile.inc rtl-cosim` | builds both d_cosim files |
 | `make -f rtl/Makefile.inc rtl-smoke` | builds the integral path's vvp file and runs its ngspice smoke test |
 | `python3 benches/logic_bench.py --dir DIR` | the logic bench: the reset test and every cocotb case |
-| `python3 benches/cold_start.py PARAMS.json DIR` | the cold start alone at one corner's parameters, N = 14 to 18 |
+| `python3 benches/cold_start.py PARAMS.json DIR` | the cold start alone at one corner's parameters, N = 14 to 18, with the worst lock time, the time of each N and the N that did not lock in 12 us |
 
 The reset test (tests/rtl/tb_lynlock_logic_reset.sv) checks the outputs in reset without a clock and with one, the idle state after release, refused divide and dead-zone writes and their flag, a warm entry into injection from written codes, a band write refused while enabled, a fallback when no feedback arrives, and a cold start with a silent divider that must end in cal_fail. Every output is tested for x or z at every edge from the assertion of reset onwards. It prints `reset_unknowns = N` and ends with `N passed, N failed`.
 
-The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes the logic around the plant of lynlock/model.py, one call a reference cycle. The bench drives ref_clk, writes the detector's decision at the falling edge of the cycle it belongs to, so the logic samples it at the next rising edge, and places the plant's fb edges at their times within the period as 100 ps pulses. nsel is fed back to the plant's N, and div_rstb holds the plant's divider in reset, so that fb stays low and the PFD sees no feedback edge. Each case starts from reset. The lock time runs from the cycle after the control write to the first cycle that reads injection with lock in the status register, and must be at most 4 us (1000 cycles).
+The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes the logic around the plant of lynlock/model.py, one call a reference cycle. The bench drives ref_clk, writes the detector's decision at the falling edge of the cycle it belongs to, so the logic samples it at the next rising edge, and places the plant's fb edges at their times within the period as 100 ps pulses. nsel is fed back to the plant's N, and div_rstb holds the plant's divider in reset, so that fb stays low and the PFD sees no feedback edge. Each case starts from reset. The lock time runs from the cycle after the control write to the first cycle that reads injection with lock in the status register, and must be at most 4 us (1000 cycles). A cold start runs for up to 3000 cycles, so a late lock still records its time while its case fails.
 
 | case | contents | passes when |
 |---|---|---|
@@ -162,7 +171,7 @@ The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes 
 | droop_recentres | tt at N = 14 with the droop raised 100 times for 5000 cycles, the drift of 2 ms at the measured rate | at least one fallback, no band search, back in injection |
 | drift_exhausts_vctrl | tt at N = 16, the ring slowed by 35% over 100 us | a band search after a fallback, then injection again |
 | divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
-| dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop | values below 3 refused and flagged, others stored, and the code still and injection held over the last 400 of 1000 cycles |
+| dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop, the plant started on the null three cycles before the entry | values below 3 refused and flagged, others stored, no state but injection after the entry, lock at the end, and the code still over the last 400 of 1000 cycles |
 | band_fine_writes_while_enabled | band and fine written while enabled | both refused and flagged |
 
 The bench prints `failures`, `reset_unknowns`, the failed cases and `logic_cpu_min`. A case missing from the cocotb results counts as failed. The corner parameters come from tests/cases/corners/ when all three files exist, otherwise from tests/cases/provisional_corners/, which holds figures typed from the block notes of the first loop and says so in its source key.
@@ -219,21 +228,21 @@ The following points are easy to get wrong.
 
 ## Results
 
-The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic2/run3`, with lynlock/model.py as the plant and the parameters of tests/cases/provisional_corners/, because the blocks bench's corner files are not yet on main. The run had 40 cases, 4 failures and 0 unknown outputs, in 0.93 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
+The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic3/run2`, with lynlock/model.py as the plant and the parameters of tests/cases/provisional_corners/, because the blocks bench's corner files are not yet on main. The run had 40 cases, 0 failures and 0 unknown outputs, in 1.10 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 14 | 2.64 (3) | 3.25 (1) | 2.51 (6) |
+| 14 | 2.64 (3) | 3.25 (1) | 2.47 (7) |
 | 15 | 2.46 (3) | 3.13 (1) | 2.44 (6) |
-| 16 | 2.55 (2) | 2.34 (1) | 2.54 (5) |
-| 17 | 2.42 (2) | no lock in 4 us (0) | 2.16 (5) |
-| 18 | 2.48 (2) | no lock in 4 us (0) | 2.25 (4) |
+| 16 | 2.55 (2) | 3.12 (0) | 2.43 (6) |
+| 17 | 2.42 (2) | 3.08 (0) | 2.16 (5) |
+| 18 | 2.48 (2) | 3.09 (0) | 2.12 (5) |
 
-At ss_hot, N = 17 and 18 still fail. The preset there is 0.203 V, 27 mV below the centre of the 0.19 to 0.27 V window, while BRACKET_PRODUCT assumes a centred preset. The search keeps band 1, whose fastest point is 4.19 GHz, and the retry in band 0 needs the first timeout, a second bias phase and a 300-cycle acquisition, which ends near 5 us. No single value of BRACKET_PRODUCT serves both corners. The products of the bracket's counts are 4657 and 4153 at ss_hot N = 17 and 18, where the fast band is needed, and 4308 and 4337 at ff_cold N = 15 and 17, where the slow band is needed because the ff_cold preset of 0.263 V leaves band 5 and 4 too little room. The fix is a preset trimmed to the window centre at every corner, which is a change to the pump.
+Every cold start now keeps a band that reaches the channel at the first try, so none of them uses the retry. At ss_hot, N = 16 to 18 take band 0 and N = 14 and 15 band 1, and at ff_cold the slow band of each bracket is kept. The slowest is ss_hot N = 14, whose band 1 starts 12% fast and needs the slow pole's full settling. Without the speed scaling, ss_hot N = 17 and 18 kept band 1, whose fastest point is 4.19 GHz, and locked only after the retry in band 0, near 5 us.
 
-A logic-only repair was studied and not built. The threshold that keeps the band nearer the centre is 4096 W / R^2, where W is a band's frequency ratio across the window (1.50 to 1.73 in the band tables) and R is the ratio of band 7's count at the window's fast end over its count at the preset. R can be learned by holding up with the divider in reset until vctrl reaches the end of the window, then counting band 7 with the pump parked. With W = 1.6 this picks the right band in every case above, but the pump-down, the count and a second bias add about 220 cycles, which puts ss_hot N = 14 (3.25 us now) past 4 us. It also relies on the pump stopping at the window's end, and band 7 at the fast end reaches 5.3 GHz at ff_cold, above the divider's limit.
+A repair by early give-up in acquisition was studied and not built. In the plant, a band that cannot reach the channel does not read as a count error. With vctrl held at the window's end, the pump's proportional path still speeds the ring during its up pulses, so the loop settles at the right count with its phase held outside the window. Only the lock detector tells it from a reachable band still settling, and that takes the slow pole's settling time, which leaves no room for a retry within 4 us.
 
-The two dead-zone sweeps fail as well. Each value from 0 to 15 is written, the refusal and the stored value are read back, and then a warm entry is made at tt, N = 16, with the preset placed at the channel's vctrl, the code four steps slow, a linear pull of β and no droop. The refusals and stored values are right, but the warm entry declares no lock within ACQUIRE_CYCLES at any value, so every run falls back once before the last 400 cycles. The cause is not found yet, and the sweep's stability check has therefore not been seen to pass.
+The two dead-zone sweeps pass. Every value from 0 to 15 gives injection without a fallback and lock at the end, and the code is still over the last 400 cycles.
 
 The Icarus reset test prints `19 passed, 0 failed` and `reset_unknowns = 0`. Yosys (read_slang, synth) builds the logic with no warning into 2413 generic cells, 271 of them flip-flops.
 
@@ -291,3 +300,8 @@ Cause: the plant's PFD took its reference at the injection null while its window
 ### Divider reset not seen by the plant
 Cause: the bench only hid fb while div_rstb was low, and the plant's divider kept its phase through every bias phase. Fix: the plant takes divider_reset, gives the PFD no edge while it is set, and counts N crossings afresh from the crossing nearest the releasing edge.
 
+### Bracket limit and an off-centre preset
+Cause: the bracket's choice assumed a preset at the window centre. At ss_hot the preset sits 27 mV below it, so band 1 was kept for N = 17 and 18 although its fastest point is 4.19 GHz, and the retry in band 0 locked near 5 us. At ff_cold the preset sits 33 mV above the centre, which needs the opposite correction. Fix: the limit on the product of the bracket's counts is scaled by band 7's frequency at the preset, which follows the same process shift as the preset.
+
+### Warm entry on the ring's other crossing
+Cause: the dead-zone sweep entered injection with the ring at whatever phase the reset and register writes had left, 75 ps from the null. The injection pulls the nearest crossing of either sign, so the ring settled half a period (125 ps) from the divider's edge, the detector read late at every cycle, and each entry fell back after ACQUIRE_CYCLES. Fix: the sweep starts the plant on the null three cycles before the entry, as the model's limit-cycle search does. A warm entry from an arbitrary phase is not a designed start, and the fallback recovers it.
