@@ -1,29 +1,9 @@
 import numpy as np
 
+from lynlock.measure import _number, _vector
+
 REFERENCE_OFFSET = 1e6
 JITTER_LOW = 1e4
-
-
-def _vector(name, values, least=1):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values)
-    if array.dtype.kind not in "iuf" or array.ndim != 1:
-        raise ValueError(f"{name} is not a numeric vector")
-    if array.size < least:
-        raise ValueError(f"{name} holds {array.size} values where {least} or more are needed")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array.astype(float)
-
-
-def _number(name, value, positive=False):
-    array = None if value is None else np.asarray(value)
-    if array is None or array.dtype.kind not in "iuf" or array.ndim != 0 or not np.isfinite(array):
-        raise ValueError(f"{name} is not a finite number")
-    if positive and array <= 0:
-        raise ValueError(f"{name} must be positive")
-    return float(array)
 
 
 def _density(name, values, least=1):
