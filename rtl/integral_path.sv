@@ -1,6 +1,9 @@
 `timescale 1ps / 1ps
 
-module integral_path (
+module integral_path #(
+    // zero where early and late arrive already synchronised to ref_clk
+    parameter bit SYNCHRONISE = 1'b1
+) (
     input  logic       ref_clk,
     input  logic       rstb,
     input  logic       early,
@@ -16,23 +19,29 @@ module integral_path (
     localparam int unsigned NEAR_STEPS = 8;
 
     // early and late synchronisers
-    logic early_meta;
     logic early_sync;
-    logic late_meta;
     logic late_sync;
 
-    always_ff @(posedge ref_clk or negedge rstb) begin
-        if (!rstb) begin
-            early_meta <= 1'b0;
-            early_sync <= 1'b0;
-            late_meta  <= 1'b0;
-            late_sync  <= 1'b0;
-        end else begin
-            early_meta <= early;
-            early_sync <= early_meta;
-            late_meta  <= late;
-            late_sync  <= late_meta;
+    if (SYNCHRONISE) begin : synchroniser
+        logic early_meta;
+        logic late_meta;
+
+        always_ff @(posedge ref_clk or negedge rstb) begin
+            if (!rstb) begin
+                early_meta <= 1'b0;
+                early_sync <= 1'b0;
+                late_meta  <= 1'b0;
+                late_sync  <= 1'b0;
+            end else begin
+                early_meta <= early;
+                early_sync <= early_meta;
+                late_meta  <= late;
+                late_sync  <= late_meta;
+            end
         end
+    end else begin : direct
+        assign early_sync = early;
+        assign late_sync  = late;
     end
 
     // detector vote

@@ -239,11 +239,14 @@ module lynlock_logic #(
     logic       tracking;
     logic       near_end;
 
-    integral_path integral (
+    // one synchroniser serves the lock detector and the integral path, so that both see the same decision
+    integral_path #(
+        .SYNCHRONISE(1'b0)
+    ) integral (
         .ref_clk  (ref_clk),
         .rstb     (rstb),
-        .early    (early),
-        .late     (late),
+        .early    (early_sync),
+        .late     (late_sync),
         .enable   (tracking),
         .dead_zone(dead_zone),
         .fine_init(fine_init),

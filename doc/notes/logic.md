@@ -1,6 +1,6 @@
 # Logic notes
 
-The logic (rtl/lynlock_logic.sv) runs on the rising edge of ref_clk at 250 MHz. It holds the register block, the start-up sequencer with its band search, the lock and loss-of-lock detectors, the feedback counter and the integral path. The divider output fb is counted in its own clock domain by a 10-bit Gray counter (rtl/feedback_counter.sv), which ref_clk reads through a two-flop synchroniser. Early and late pass two-flop synchronisers in the top for the lock detector, and the integral path keeps its own pair. The register block is rtl/register_block.sv.
+The logic (rtl/lynlock_logic.sv) runs on the rising edge of ref_clk at 250 MHz. It holds the register block, the start-up sequencer with its band search, the lock and loss-of-lock detectors, the feedback counter and the integral path. The divider output fb is counted in its own clock domain by a 10-bit Gray counter (rtl/feedback_counter.sv), which ref_clk reads through a two-flop synchroniser. Early and late pass one pair of two-flop synchronisers in the top, whose outputs serve both the lock detector and the integral path, so that the two never act on different decisions in the same cycle. The integral path is instantiated with SYNCHRONISE = 0 there, and keeps its own pair by default when it stands alone (as in its own testbench and the integral-path d_cosim wrapper). The register block is rtl/register_block.sv.
 
 ## Ports
 
