@@ -1,6 +1,4 @@
 import argparse
-import hashlib
-import json
 import os
 import pathlib
 import re
@@ -31,8 +29,13 @@ TAIL = 2.1e-9
 SETTLE = 1.0e-9
 GUARD = 0.1e-9
 STEP_SHARE = 1 / 24
-LOCK_PULSES = 1
-STEPS = (1, -1)
+
+# Phase targets against the null in shares of a ring period, negative for a ring early. The
+# early side reverses about 25 ps before the pulse centre, so no early step goes past a 16th.
+TRIM_TARGETS = (0.0, -1 / 24, 1 / 24)
+CASE_TARGETS = (0.0, -1 / 48, -1 / 24, -1 / 16, 1 / 24, 1 / 16)
+BETA_STEPS = (1 / 24, 1 / 16)
+GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
 # The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
 # the null, where the pull is steep. On the early side it is 1 to 2 ps a cycle at most, and
@@ -309,6 +312,23 @@ def pulse_edges(data, vdd):
             "width": rows[:, 2] - rows[:, 1]}
 
 
+def plan_offsets(targets, period, early=GUESS_EARLY, late=GUESS_LATE, drift=DRIFT):
+    """Reference offsets, in shares of a period, that put pulse k at targets[k] from the null.
+
+    Each pulse carries the ring's phase forward by its shift, so the next offset
+    is planned from the shift that guessed strengths give. The first pulse lands
+    at the null by construction of the schedule, and the reference gains `drift`
+    on the ring every cycle."""
+    targets = [float(value) * period for value in targets]
+    if not targets or targets[0] != 0.0:
+        raise ValueError("the first target must be the null itself")
+    offsets = [0.0]
+    for before, after in zip(targets[:-1], targets[1:]):
+        shift = -(early if before < 0 else late) * before
+        offsets.append(offsets[-1] + (before + shift + drift - after) / period)
+    return offsets
+
+
 def schedule(grid, n, centre_delay, offsets):
     """Reference edges n ring periods apart whose pulse centres land on rising stage-1
     crossings of the free-running grid, each moved by its share of a period."""
@@ -329,13 +349,14 @@ def tuned_free_run(header, law, band, vbp, n, slope, folder, name):
     return vbp, grid
 
 
-def injection_run(header, law, band, vbp, n, codes, offsets, folder, name, centre_delay, slope):
-    """One transient with a pulse every n ring periods, each reference edge moved by
-    its share of a period in `offsets`; returns one row per pulse."""
+def injection_run(header, law, band, vbp, n, codes, targets, folder, name, centre_delay, slope):
+    """One transient with a pulse every n ring periods, the reference edges planned to put
+    each pulse at its target phase from the null (`targets`, shares of a period); returns
+    one row per pulse."""
     vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, folder, name + "_free")
     period = grid[1]
     count = len(codes)
-    edges = schedule(grid, n, centre_delay, offsets)
+    edges = schedule(grid, n, centre_delay, plan_offsets(targets, period))
     changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * n * period, codes[k]) for k in range(1, count)]
     stop = round(edges[-1] + TAIL, 12)
     deck = ring_deck(header, law, band, vbp, edges, changes, stop)
@@ -354,7 +375,10 @@ def injection_run(header, law, band, vbp, n, codes, offsets, folder, name, centr
         after = stretch(time, s1, bounds[k + 1], (pulses["on"][k + 1] - GUARD) if k + 1 < count else stop)
         crossing, sign = predict(before, pulses["centre"][k])
         moved, _ = predict(after, crossing, polarity=sign)
-        rows.append({"index": k, "phase": crossing - pulses["centre"][k], "shift": moved - crossing, "sign": sign,
+        if abs(moved - crossing) > before[1] / 4:
+            raise ValueError(f"{name}: pulse {k} slipped the ring by {(moved - crossing) * 1e12:.1f} ps")
+        rows.append({"index": k, "target": targets[k], "phase": crossing - pulses["centre"][k],
+                     "shift": moved - crossing, "sign": sign,
                      "period": before[1], "code": codes[k], "centre": pulses["centre"][k] - pulses["ref"][k],
                      "on": pulses["on"][k] - pulses["ref"][k], "width": pulses["width"][k]})
 
@@ -375,28 +399,62 @@ def injection_run(header, law, band, vbp, n, codes, offsets, folder, name, centr
     return rows, {"period": period, "power": power, "band": band, "vbp": vbp}
 
 
-def line_fit(rows, least=3):
-    """Shift against phase through every pulse of a group: beta is minus the slope, the
-    null is where the shift is zero. The response is one-sided (steep when the crossing
-    is later than the null, flat when earlier), so the line is a secant across both sides,
-    and a window around the null would drop the steep point and leave too few pulses."""
+def null_of(phase, shift):
+    """Phase at which the pull changes from delaying the ring to advancing it, by linear
+    interpolation between neighbouring pulses. Of several such changes the one nearest the
+    pulse centre is taken, and a pull that never changes that way has no null."""
+    phase = np.asarray(phase, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if phase.ndim != 1 or phase.size != shift.size or phase.size < 2:
+        raise ValueError("the pull needs two or more pulses, each with a phase and a shift")
+    if not np.all(np.isfinite(phase)) or not np.all(np.isfinite(shift)):
+        raise ValueError("the pull holds a phase or shift that is not finite")
+    order = np.argsort(phase)
+    phase, shift = phase[order], shift[order]
+    nulls = []
+    for k in range(phase.size - 1):
+        if shift[k] >= 0 > shift[k + 1] and phase[k + 1] > phase[k]:
+            nulls.append(phase[k] + shift[k] * (phase[k + 1] - phase[k]) / (shift[k] - shift[k + 1]))
+    if not nulls:
+        raise ValueError("the pull never turns from delaying the ring to advancing it, so it has no null")
+    return float(min(nulls, key=abs))
+
+
+def pull_figures(rows, n, steps=BETA_STEPS):
+    """Null, β of the early and late steps, hold range on each side, and the pull curve.
+
+    β of a step is the share of its phase error that its pulse removed, taken at
+    the pulses whose target was one of `steps` (shares of a period) on that side;
+    the smallest and largest are kept. The hold range of a side is the largest
+    shift that a pulse on that side gave, over n ring periods, the relative
+    frequency error that the pulses alone can hold there."""
     phase = np.array([r["phase"] for r in rows])
     shift = np.array([r["shift"] for r in rows])
+    target = np.array([r["target"] for r in rows])
     period = rows[0]["period"]
-    if len(rows) < least or np.ptp(phase) < 0.01 * period:
-        raise ValueError(f"{len(rows)} pulses spanning {np.ptp(phase) * 1e12:.1f} ps, too few for a slope")
-    slope, intercept = np.polyfit(phase, shift, 1)
-    if slope >= 0:
-        raise ValueError(f"the pulses move the ring away from the null (slope {slope:.2f})")
-    null = -intercept / slope
-    if np.max(abs(phase - null)) > period / 8:
-        raise ValueError(f"a pulse landed {np.max(abs(phase - null)) * 1e12:.1f} ps from the null, beyond an eighth of a period")
-    return -slope, null
+    null = null_of(phase, shift)
+    error = phase - null
+    if np.max(np.abs(error)) > period / 8:
+        raise ValueError(f"a pulse landed {np.max(np.abs(error)) * 1e12:.1f} ps from the null, beyond an eighth of a period")
+
+    figures = {"null": null, "pull_phase": error, "pull_shift": shift, "period": period}
+    for side, sign in (("early", -1), ("late", 1)):
+        chosen = np.isin(np.round(sign * target, 9), np.round(steps, 9))
+        if not chosen.any():
+            raise ValueError(f"no {side} step among the pulses")
+        if np.any(np.sign(error[chosen]) != sign):
+            raise ValueError(f"an {side} step landed on the other side of the null")
+        beta = -shift[chosen] / error[chosen]
+        figures[f"beta_{side}_low"] = float(beta.min())
+        figures[f"beta_{side}_high"] = float(beta.max())
+        pulled = -sign * shift[np.sign(error) == sign]
+        figures[f"hold_{side}"] = max(0.0, float(pulled.max())) / (n * period)
+    return figures
 
 
 def marker_fit(rows, null):
-    """fb minus ref_mark with the stage-1 crossing at the null, and the phase at which
-    the two edges meet (the window's centre), both from a line through the rising crossings.
+    """fb minus ref_mark against the stage-1 crossing's phase, from a line through the rising
+    crossings: its value at the null, the phase at which fb meets ref_mark, and its slope.
 
     fb follows the phase at about half rate, because the short holds the crossing that
     clocks the divider. The first pulse of a run is left out, as the retime flop
@@ -410,7 +468,7 @@ def marker_fit(rows, null):
     slope, intercept = np.polyfit(phase[rising], error[rising], 1)
     if not 0.1 < slope < 2:
         raise ValueError(f"fb does not follow the ring's phase (slope {slope:.2f} against ref_mark)")
-    return intercept + slope * null, -intercept / slope
+    return intercept + slope * null, -intercept / slope, slope
 
 
 def choose_code(betas):
@@ -427,26 +485,12 @@ def choose_code(betas):
     return best, float(estimate[best])
 
 
-def fingerprint(*texts):
-    digest = hashlib.sha256()
-    for text in texts + (pathlib.Path(__file__).read_text(),):
-        digest.update(text.encode())
-    return digest.hexdigest()
-
-
 def test_result(folder, corner):
     """Trim as at test: 25 C, 0.70 V, the corner's own process, N = 16, the band whose
-    point is nearest mid-window, codes 0, 1, 3 and 7 in one run. Kept in the folder and
-    reused while the header, the netlist and this bench are unchanged."""
+    point is nearest mid-window, codes 0, 1, 3 and 7 in one run. The code is judged by the
+    weaker side of its pull, early or late, and computed afresh in every run."""
     folder = pathlib.Path(folder) / "test"
     test = test_header(corner)
-    key = fingerprint(test, spice.netlist())
-    cache = folder / "trim.json"
-    if cache.exists():
-        saved = json.loads(cache.read_text())
-        if saved.get("key") == key:
-            return saved
-
     law = bias_law(test, folder, f"law_test_{corner}")
     centre = pulse_centre_delay(test, folder, f"centre_test_{corner}")
     points, rows = frequency_model(test, law, folder, "test")
@@ -455,31 +499,25 @@ def test_result(folder, corner):
 
     # Codes go from narrow to wide because a wider pulse puts the null earlier, so each new
     # code finds the ring on the steep side of its response.
-    codes, offsets = [], []
-    for c in TEST_CODES:
-        steps = [0.0] * LOCK_PULSES + [STEP_SHARE * s for s in STEPS]
-        codes += [c] * len(steps)
-        offsets += steps
-    trim_rows, info = injection_run(test, law, band, vbp, TEST_N, codes, offsets, folder, f"trim_{corner}", centre, slope)
+    codes = [c for c in TEST_CODES for _ in TRIM_TARGETS]
+    targets = list(TRIM_TARGETS) * len(TEST_CODES)
+    trim_rows, info = injection_run(test, law, band, vbp, TEST_N, codes, targets, folder, f"trim_{corner}", centre, slope)
 
-    betas, nulls, marker = {}, {}, {}
+    betas, early, late, nulls, marker = {}, {}, {}, {}, {}
     for c in TEST_CODES:
         mine = [row for row in trim_rows if row["code"] == c]
-        betas[c], nulls[c] = line_fit(mine)
-        marker[c], _ = marker_fit(mine, nulls[c])
+        pull = pull_figures(mine, TEST_N, steps=(STEP_SHARE,))
+        early[c], late[c], nulls[c] = pull["beta_early_low"], pull["beta_late_low"], pull["null"]
+        betas[c] = min(early[c], late[c])
+        marker[c] = marker_fit(mine, nulls[c])[0]
     code, beta = choose_code(betas)
     measured = sorted(betas)
-    saved = {
-        "key": key, "code": code, "beta": beta, "centre": centre,
-        "betas": {str(c): float(v) for c, v in betas.items()}, "nulls": {str(c): float(v) for c, v in nulls.items()},
+    return {
+        "code": code, "beta": beta, "centre": centre, "betas": betas, "early": early, "late": late, "nulls": nulls,
         "null": float(np.interp(code, measured, [nulls[c] for c in measured])),
         "window_offset": float(np.interp(code, measured, [marker[c] for c in measured])),
-        "band": int(band), "vbp": info["vbp"], "period": info["period"],
-        "law": law.tolist(), "points": points.tolist(), "rows": {str(b): r.tolist() for b, r in rows.items()},
+        "band": int(band), "vbp": info["vbp"], "period": info["period"], "law": law, "points": points, "rows": rows,
     }
-    folder.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(saved, indent=1))
-    return json.loads(cache.read_text())
 
 
 def test_trim(folder, corner):
@@ -487,7 +525,8 @@ def test_trim(folder, corner):
     return int(test_result(folder, corner)["code"])
 
 
-def measure(folder, corner):
+def measure(folder, corner, data=None):
+    """Figures of the pulser on the ring; `data`, if given, receives every case's pull."""
     folder = pathlib.Path(folder)
     header = spice.header(corner)
     test = test_result(folder, corner)
@@ -496,8 +535,7 @@ def measure(folder, corner):
     # the corner's own temperature and supply, both ends of the window, N = 14 and 18
     centre = pulse_centre_delay(header, folder, f"centre_{corner}", code)
     if conditions(header) == conditions(test_header(corner)):
-        law = np.array(test["law"])
-        points, rows = np.array(test["points"]), {int(b): np.array(r) for b, r in test["rows"].items()}
+        law, points, rows = test["law"], test["points"], test["rows"]
     else:
         law = bias_law(header, folder, f"law_{corner}")
         points, rows = frequency_model(header, law, folder, corner)
@@ -505,39 +543,57 @@ def measure(folder, corner):
 
     def one(case):
         n, end, band, vbp, slope = case
-        offsets = [0.0] * LOCK_PULSES + [STEP_SHARE * s for s in STEPS]
-        return injection_run(header, law, band, vbp, n, [code] * len(offsets), offsets, folder / f"n{n}_b{band}",
-                             f"beta_n{n}_b{band}_{corner}", centre + test["null"], slope)
+        return injection_run(header, law, band, vbp, n, [code] * len(CASE_TARGETS), CASE_TARGETS,
+                             folder / f"n{n}_b{band}", f"beta_n{n}_b{band}_{corner}", centre + test["null"], slope)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(one, cases))
 
     result = {"trim_code": code, "beta_test": test["beta"]}
-    for c, value in test["betas"].items():
-        result[f"beta_test_code{c}"] = value
+    for c in TEST_CODES:
+        result[f"beta_test_early_code{c}"] = test["early"][c]
+        result[f"beta_test_late_code{c}"] = test["late"][c]
     result["pulser_window_offset_test_ps"] = test["window_offset"] * 1e12
-    betas, nulls, offsets, centres, marks, widths, ons, powers = [], [], [], [], [], [], [], []
+    pulls, nulls, offsets, centres, marks, widths, ons, powers = [], [], [], [], [], [], [], []
     for (n, end, band, _, _), (pulse_rows, info) in zip(cases, runs):
-        beta, null = line_fit(pulse_rows)
-        offset, meeting = marker_fit(pulse_rows, null)
+        pull = pull_figures(pulse_rows, n)
+        offset, meeting, slope = marker_fit(pulse_rows, pull["null"])
+        intercept = offset - slope * pull["null"]
+        pull.update({"n": n, "end": end, "band": band, "vctrl": info["vbp"], "marker_slope": slope,
+                     "marker_intercept": intercept})
         tag = f"n{n}_{end}"
-        result[f"beta_{tag}"] = beta
-        result[f"null_{tag}_ps"] = null * 1e12
+        for side in ("early", "late"):
+            result[f"beta_{side}_{tag}"] = pull[f"beta_{side}_low"]
+            result[f"hold_{side}_{tag}_pct"] = 100 * pull[f"hold_{side}"]
+        result[f"null_{tag}_ps"] = pull["null"] * 1e12
         result[f"pulser_window_offset_{tag}_ps"] = offset * 1e12
         result[f"f_{tag}_ghz"] = 1e-9 / info["period"]
         result[f"vctrl_{tag}_v"] = info["vbp"]
         result[f"band_{tag}"] = band
-        betas.append(beta)
-        nulls.append(null)
+        pulls.append(pull)
+        nulls.append(pull["null"])
         offsets.append(offset)
-        centres.append(meeting - null)
+        centres.append(meeting - pull["null"])
         marks += [r["mark"] for r in pulse_rows]
         widths += [r["width"] for r in pulse_rows]
         ons += [r["on"] for r in pulse_rows]
         powers.append(info["power"])
+    if data is not None:
+        data["cases"] = pulls
+
+    early_low = [p["beta_early_low"] for p in pulls]
+    late_low = [p["beta_late_low"] for p in pulls]
+    early_high = [p["beta_early_high"] for p in pulls]
+    late_high = [p["beta_late_high"] for p in pulls]
     result.update({
-        "beta_min": min(betas),
-        "beta_max": max(betas),
+        "beta_early_min": min(early_low),
+        "beta_early_max": max(early_high),
+        "beta_late_min": min(late_low),
+        "beta_late_max": max(late_high),
+        "beta_min": min(early_low + late_low),
+        "beta_max": max(early_high + late_high),
+        "hold_early_min_pct": 100 * min(p["hold_early"] for p in pulls),
+        "hold_late_min_pct": 100 * min(p["hold_late"] for p in pulls),
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
         "pulse_on_ps": float(np.mean(ons)) * 1e12,
         "null_ps": float(np.mean(nulls)) * 1e12,

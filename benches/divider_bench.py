@@ -8,10 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from lynlock import measure as metrics, spice  # noqa: E402
 
 RATIOS = [14, 15, 16, 17, 18]
-TOP_GHZ = {"tt": 5.0, "ss_hot": 5.0, "ff_cold": 6.0}
 LOW_GHZ = 3.5
 TYPICAL_GHZ = 4.5
 VCTRL = 0.2
+PROBE_MARGIN = 1.1
+HALVINGS = 4
 SOURCE_OHMS = 2000.0
 FB_LOAD_FARADS = 2e-15
 RESET_CYCLES = 20
@@ -20,13 +21,14 @@ INTERVALS = 2
 STEP = 2.5e-12
 
 
-def deck(corner, vdd, freq, ratios, step):
-    """One buffer and one divider for each ratio, all driven by the same ring-like sine."""
+def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL):
+    """One buffer and one divider for each ratio, all driven by the same ring-like sine
+    that swings from vctrl to vdd."""
     period = 1 / freq
     release = RESET_CYCLES * period
     stop = release + (INTERVALS + 0.5) * max(ratios) * period
-    common = (vdd + VCTRL) / 2
-    swing = (vdd - VCTRL) / 2
+    common = (vdd + vctrl) / 2
+    swing = (vdd - vctrl) / 2
     lines = [spice.header(corner), spice.netlist(),
              f"vp srcp 0 sin({common} {swing} {freq} 0 0 90)",
              f"vn srcn 0 sin({common} {swing} {freq} 0 0 270)",
@@ -49,7 +51,7 @@ def deck(corner, vdd, freq, ratios, step):
             f"vsel{k}2 nsel{k}2 0 {bits[2]}",
             f"xdivider{k} clk{k} nsel{k}0 nsel{k}1 nsel{k}2 rstb fb{k} sup{k} 0 divider",
             f"cfb{k} fb{k} 0 {{{FB_LOAD_FARADS}*cap_scale}}",
-            f".ic v(inp{k})={vdd} v(inn{k})={VCTRL} v(xbuffer{k}.gp)={vdd / 2 + swing} v(xbuffer{k}.gn)={vdd / 2 - swing}",
+            f".ic v(inp{k})={vdd} v(inn{k})={vctrl} v(xbuffer{k}.gp)={vdd / 2 + swing} v(xbuffer{k}.gn)={vdd / 2 - swing}",
         ]
     # the tspc nodes float while the clock stands still and the operating point rarely converges,
     # so the run starts from rest with the input coupling held near its trip point
@@ -57,8 +59,8 @@ def deck(corner, vdd, freq, ratios, step):
     return "\n".join(lines), release, stop
 
 
-def simulate(folder, corner, vdd, freq, ratios, name, step):
-    text, release, stop = deck(corner, vdd, freq, ratios, step)
+def simulate(folder, corner, vdd, freq, ratios, name, step, vctrl=VCTRL):
+    text, release, stop = deck(corner, vdd, freq, ratios, step, vctrl)
     signals = ["v(inp0)", "v(inn0)", "v(rstb)"]
     for k in range(len(ratios)):
         signals += [f"v(clk{k})", f"v(fb{k})", f"i(vsup{k})"]
@@ -89,26 +91,67 @@ def ratio_figures(time, clk, fb, vdd, release, period):
     return counts, fb_up, delays, min(high.min(), low.min())
 
 
-def measure(folder, corner):
-    vdd = spice.supply(spice.header(corner))
-    count_ok = True
-    spread = 0.0
-    shortest = []
-    for label, ghz in (("top", TOP_GHZ.get(corner, 5.0)), ("low", LOW_GHZ)):
-        freq = ghz * 1e9
-        data, release = simulate(folder, corner, vdd, freq, RATIOS, f"divider_{label}", STEP)
-        every = []
-        for k, ratio in enumerate(RATIOS):
+def counts_at(folder, corner, vdd, freq, vctrl, name):
+    """True when every divider N = 14 to 18 counts exactly N clock edges a period at freq."""
+    data, release = simulate(folder, corner, vdd, freq, RATIOS, name, STEP, vctrl)
+    right, every, shortest = True, [], []
+    for k, ratio in enumerate(RATIOS):
+        try:
             counts, _, delays, pulse = ratio_figures(data["time"], data[f"v(clk{k})"], data[f"v(fb{k})"],
                                                      vdd, release, 1 / freq)
-            count_ok &= all(count == ratio for count in counts)
-            every += list(delays)
-            shortest.append(pulse)
-        spread = max(spread, max(every) - min(every))
+        except ValueError:
+            # a divider that stops or sticks at this frequency does not count
+            right = False
+            continue
+        right &= all(count == ratio for count in counts)
+        every += list(delays)
+        shortest.append(pulse)
+    return right, every, shortest
+
+
+def highest_count(passes, low, high, halvings=HALVINGS):
+    """Highest frequency that counts, from `passes(freq)`: high itself if it counts, else a
+    bisection in log frequency between low, which must count, and high. Returns
+    (highest counted frequency, or 0 if low fails too, and every frequency tried with its result)."""
+    tried = [(high, passes(high))]
+    if tried[-1][1]:
+        return high, tried
+    tried.append((low, passes(low)))
+    if not tried[-1][1]:
+        return 0.0, tried
+    for _ in range(halvings):
+        middle = (low * high) ** 0.5
+        ok = passes(middle)
+        tried.append((middle, ok))
+        low, high = (middle, high) if ok else (low, middle)
+    return low, tried
+
+
+def measure(folder, corner, probe_hz, vctrl=VCTRL):
+    """Counting up to the fastest frequency a band search can probe (`probe_hz`, before the
+    margin), delay and power. The clock swings from `vctrl` to vdd as the ring's does."""
+    folder = pathlib.Path(folder)
+    vdd = spice.supply(spice.header(corner))
+    probe = PROBE_MARGIN * probe_hz
+    spread = 0.0
+    shortest = []
+
+    def passes(freq):
+        nonlocal spread
+        right, every, pulses = counts_at(folder, corner, vdd, freq, vctrl, f"divider_{freq / 1e9:.3f}ghz")
+        if every:
+            spread = max(spread, max(every) - min(every))
+        shortest.extend(pulses)
+        return right
+
+    highest, tried = highest_count(passes, LOW_GHZ * 1e9, probe)
+    results = dict(tried)
+    low_ok = results[LOW_GHZ * 1e9] if LOW_GHZ * 1e9 in results else passes(LOW_GHZ * 1e9)
+    count_ok = low_ok and highest >= probe
 
     # delay and power at 4.5 GHz, N = 18
     freq = TYPICAL_GHZ * 1e9
-    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", 1e-12)
+    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", 1e-12, vctrl)
     time = data["time"]
     counts, fb_up, delays, pulse = ratio_figures(time, data["v(clk0)"], data["v(fb0)"], vdd, release, 1 / freq)
     count_ok &= all(count == 18 for count in counts)
@@ -119,8 +162,13 @@ def measure(folder, corner):
     path = delays + drive_to_clk
     power = metrics.power(time, data["i(vsup0)"], vdd, fb_up[0], fb_up[-1])
 
+    if not shortest:
+        raise ValueError("no divider made a full fb pulse at any frequency")
     return {
         "div_count_ok": 1.0 if count_ok else 0.0,
+        "divider_probe_ghz": probe / 1e9,
+        "divider_max_ghz": highest / 1e9,
+        "div_test_vctrl_v": vctrl,
         "div_clk_to_fb_ps": float(np.mean(delays)) * 1e12,
         "div_clk_to_fb_spread_ps": spread * 1e12,
         "div_in_to_fb_ps": float(np.mean(path)) * 1e12,
@@ -133,6 +181,8 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--probe-ghz", type=float, required=True, help="fastest band at the preset vctrl")
+    parser.add_argument("--vctrl", type=float, default=VCTRL)
     args = parser.parse_args()
-    for name, value in measure(args.dir, args.corner).items():
+    for name, value in measure(args.dir, args.corner, args.probe_ghz * 1e9, args.vctrl).items():
         print(f"{name} = {value:.4g}")

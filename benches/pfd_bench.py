@@ -96,6 +96,14 @@ def pulse_width(rises, falls, t0, t1):
     return fall - rise
 
 
+def following_within(rises, edge, reach=0.2e-9):
+    """Delay from an input edge to the first output rise after it, which must come within `reach`."""
+    rise = first_after(rises, edge, edge + reach)
+    if rise is None:
+        raise ValueError(f"no output rises within {reach * 1e12:.0f} ps of the input edge at {edge * 1e9:.3f} ns")
+    return rise - edge
+
+
 def level_at(t, v, when):
     return float(np.interp(when, t, v))
 
@@ -161,6 +169,10 @@ def analyse(r, vdd, ref_edges):
     dead = (error >= 0.9) & (error <= 20) & ((np.sign(net) != np.sign(phase - offset)) | (np.abs(net) < 0.5 * error))
     dead_zone = 2 * error[dead].max() if dead.any() else 0.0
 
+    # clock-to-output of each side, the PFD's share of the loop delay
+    fb_to_dn = [following_within(pulses["dn"][0], row[6]) for row in rows]
+    ref_to_up = [following_within(pulses["up"][0], row[5]) for row in rows]
+
     zero = np.argmin(np.abs(phase - offset))
     reset = 0.5 * (up[zero] + dn[zero])
     if up[zero] <= 0 or dn[zero] <= 0:
@@ -199,6 +211,8 @@ def analyse(r, vdd, ref_edges):
         "window_delta_late_ps": late_on,
         "window_offset_ps": 0.5 * (late_on + early_on) - offset,
         "window_settle_ps": settle * 1e12,
+        "pfd_fb_to_dn_ps": float(np.median(fb_to_dn)) * 1e12,
+        "pfd_ref_to_up_ps": float(np.median(ref_to_up)) * 1e12,
     }
 
 

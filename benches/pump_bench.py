@@ -11,8 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lynlock import measure as metrics, spice  # noqa: E402
 
-F_REF = 250e6
-FINE_HALF_RANGE = 0.032
 WINDOW_MISMATCH = 0.10
 REGULATION = 0.020
 STARTUP_IDLE = 0.25
@@ -319,11 +317,14 @@ def loop_figures(icp, kvco, resistance, cap, n):
     open_loop = gain * (resistance + 1 / (s * cap)) / s
     closed = np.abs(open_loop / (1 + open_loop))
     below = np.nonzero(closed >= 1 / math.sqrt(2))[0]
+    # slowest decay of the closed loop, the real pole nearer the origin when overdamped
+    slow = omega_n * (zeta - math.sqrt(zeta ** 2 - 1)) if zeta > 1 else zeta * omega_n
     return {"fn": omega_n / (2 * math.pi), "zeta": zeta, "bw": float(freqs[below[-1]]),
-            "peak": float(20 * np.log10(closed.max()))}
+            "peak": float(20 * np.log10(closed.max())), "slow_pole": slow}
 
 
-def measure(folder, corner):
+def measure(folder, corner, data=None):
+    """Figures of the pump; `data`, if given, receives what the loop model takes from it."""
     folder = pathlib.Path(folder)
     head = header(corner)
     vdd = spice.supply(head)
@@ -371,9 +372,6 @@ def measure(folder, corner):
     kvbp = (f_vbp - f_mid) / GAIN_STEP
     if kvco >= 0 or kvbp >= 0:
         raise ValueError("a higher vctrl or vbp did not slow the ring")
-    relative_gain = abs(kvco) / f_mid
-    life = FINE_HALF_RANGE / (relative_gain * abs(droop))
-
     resistance = buffer_resistance * (kvbp / kvco) * icp2 / icp1
     figures = {
         "pump_up_ua": pulsed["vctrl"]["up"] * 1e6,
@@ -397,17 +395,17 @@ def measure(folder, corner):
         "ring_f_mid_ghz": f_mid / 1e9,
         "ring_gain_ghz_per_v": kvco / 1e9,
         "ring_gain_vbp_ghz_per_v": kvbp / 1e9,
-        "fine_life_ms": life * 1e3,
         "bias_power_mw": at_mid(-runs["idle"]["i(vsup)"]) * vdd * 1e3,
     }
     figures.update(startup_and_preset(folder, head, text, vdd, vmid))
-    # capacitor bands keep the gain a fixed share of frequency, so each channel scales the band-3 gain
-    for n in (14, 18):
-        channel_kvco = relative_gain * n * F_REF
-        loop = loop_figures(icp1, 2 * math.pi * channel_kvco, resistance, cap, n)
-        figures[f"bw_n{n}_mhz"] = loop["bw"] / 1e6
-        figures[f"zeta_n{n}"] = loop["zeta"]
-        figures[f"peaking_n{n}_db"] = loop["peak"]
+
+    # static sweep for the shape of the integral current against vctrl, pulsed run for its scale
+    if data is not None:
+        inside = (vctrl >= low) & (vctrl <= high)
+        shape = 0.5 * (integral_up + integral_dn)
+        data.update({"preset_v": vmid, "window_v": (low, high), "icp_a": icp1,
+                     "icp_vctrl_v": vctrl[inside], "icp_curve_a": icp1 * shape[inside] / at_mid(shape),
+                     "prop_resistance_ohm": resistance, "loop_cap_f": cap, "droop_v_per_s": droop})
     for key, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{key} is not finite")

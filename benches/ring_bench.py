@@ -20,6 +20,7 @@ START = 2.0e-9
 COUPLING = {"band0": 0.95, "band1": 0.95, "band2": 0.95, "fine0": 0.13, "fine1": 0.18, "fine2": 0.24,
             "fine3": 0.33, "fine4": 0.43, "fine5": 0.54, "fine6": 0.66}
 SETTLE = 0.3e-9
+FINE_SETTLE = 2.5e-9
 SPEC_LOW, SPEC_HIGH = 3.5, 4.5
 
 
@@ -136,12 +137,20 @@ def codes_for(band, fine):
     return [(band >> k) & 1 for k in range(3)] + [(fine >> k) & 1 for k in range(7)]
 
 
+def holds_for(hold, count):
+    """Segment lengths after the start-up, from one length or a list of them."""
+    holds = [hold] * (count - 1) if np.isscalar(hold) else list(hold)
+    if len(holds) != count - 1:
+        raise ValueError(f"{len(holds)} segment lengths for {count - 1} segments after the start-up")
+    return holds
+
+
 def pwl(levels, hold, edge=20e-12):
     points = [(0.0, levels[0])]
     t = START
-    for level in levels[1:]:
+    for level, length in zip(levels[1:], holds_for(hold, len(levels))):
         points += [(t, points[-1][1]), (t + edge, level)]
-        t += hold
+        t += length
     return "pwl(" + " ".join(f"{a:.5g} {b:.5f}" for a, b in points) + ")"
 
 
@@ -150,7 +159,7 @@ def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p"):
     together every `hold` after a start-up of START."""
     header = spice.header(corner)
     vdd = spice.supply(header)
-    stop = float(f"{START + hold * (len(vbps) - 1):.5g}")
+    stop = float(f"{START + sum(holds_for(hold, len(vbps))):.5g}")
     text = header + netlist() + f"vsupply vdd 0 {vdd}\n"
     text += f"vbp vbp 0 {pwl(list(vbps), hold)}\nvbn vbn 0 {pwl(list(vbns), hold)}\n"
     bits = np.array([codes_for(b, f) for b, f in zip(band_codes, fine_codes)])
@@ -172,17 +181,22 @@ def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p"):
 
 
 def stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, hold, step="2p", settle=SETTLE):
-    """Frequency, s3 lag and supply power for every segment of one run."""
+    """Frequency, s3 lag and supply power for every segment of one run.
+
+    `hold` and `settle` may each be one value or one per segment after the start-up."""
     text, stop, vdd = deck(corner, vbps, vbns, band_codes, fine_codes, hold, step)
     data = spice.run(text, folder, name, ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)", "i(vsupply)"], stop=stop)
     time = data["time"]
     s1 = data["v(s1p)"] - data["v(s1n)"]
     s3 = data["v(s3p)"] - data["v(s3n)"]
+    holds = holds_for(hold, len(vbps))
+    settles = holds_for(settle, len(vbps))
+    ends = START + np.concatenate(([0.0], np.cumsum(holds)))
     rows = []
     for k in range(len(vbps)):
-        end = START + hold * k
-        length = START if k == 0 else hold
-        begin = end - length + min(settle, length / 2)
+        end = ends[k]
+        length = START if k == 0 else holds[k - 1]
+        begin = end - length + min(settles[max(k - 1, 0)], length / 2)
         frequency, lag = cycle(time, s1, s3, begin, end)
         if not 0.15 < lag < 0.35:
             raise ValueError(f"{name}: segment {k} runs in a harmonic mode (s3 lags s1 by {lag:.2f} periods)")
@@ -195,23 +209,52 @@ def stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, hold, step
     return np.array(rows)
 
 
-def band_table(folder, corner, law=None):
+def band_table(folder, corner, law=None, fine_ends=False):
     """Frequency (GHz) of every band at each vctrl point of VCTRL, fine at mid-scale.
 
-    Returns (vctrl points, table[band][point], power in mW [band][point])."""
+    Returns (vctrl points, table[band][point], power in mW [band][point]). With
+    `fine_ends` every run goes on to codes 127 and 0 at the middle point, and a
+    fourth item gives the frequencies (GHz) of codes 0, 64 and 127 in each band."""
     folder = pathlib.Path(folder)
     if law is None:
         law = bias_law(folder, corner)
-    vbns = vbn_for(law, np.array(VCTRL))
+    vctrl = list(VCTRL) + ([VCTRL[MID]] * 2 if fine_ends else [])
+    fines = [FINE_MID] * len(VCTRL) + ([127, 0] if fine_ends else [])
+    vbns = vbn_for(law, np.array(vctrl))
+
+    # a bit turned off waits for its switch node to charge back to vdd
+    def one(band):
+        hold = hold_time(band, law)
+        holds = [hold] * (len(VCTRL) - 1) + ([hold + 0.5e-9, hold + FINE_SETTLE] if fine_ends else [])
+        settles = [SETTLE] * (len(VCTRL) - 1) + ([0.5e-9, FINE_SETTLE] if fine_ends else [])
+        return stepped(folder / f"band{band}", corner, f"band{band}_{corner}", vctrl, vbns, [band] * len(vctrl),
+                       fines, holds, settle=settles)
 
     # each run gets its own folder, as the runner rewrites .spiceinit on every call
-    def one(band):
-        return stepped(folder / f"band{band}", corner, f"band{band}_{corner}", VCTRL, vbns, [band] * len(VCTRL),
-                       [FINE_MID] * len(VCTRL), hold_time(band, law))
-
     with ThreadPoolExecutor(max_workers=2) as pool:
         rows = list(pool.map(one, range(8)))
-    return np.array(VCTRL), np.array([r[:, 0] for r in rows]), np.array([r[:, 2] for r in rows])
+    table = np.array([r[:len(VCTRL), 0] for r in rows])
+    power = np.array([r[:len(VCTRL), 2] for r in rows])
+    if not fine_ends:
+        return np.array(VCTRL), table, power
+    ends = np.array([[r[-1, 0], r[MID, 0], r[-2, 0]] for r in rows])
+    return np.array(VCTRL), table, power, ends
+
+
+def fine_ranges(ends):
+    """Relative span of codes 0 to 127 in each band, and the halves below and above code 64.
+
+    `ends` holds the frequencies of codes 0, 64 and 127 in each band. A higher
+    code must be slower in every band."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.ndim != 2 or ends.shape[1] != 3 or ends.shape[0] < 1:
+        raise ValueError("the fine ends need three frequencies (codes 0, 64, 127) for each band")
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise ValueError("the fine ends hold a frequency that is not finite and positive")
+    fast, middle, slow = ends.T
+    if np.any(fast <= middle) or np.any(middle <= slow):
+        raise ValueError("a higher fine code is not slower in every band")
+    return (fast - slow) / middle, (fast - middle) / middle, (middle - slow) / middle
 
 
 def coverage(table, low=SPEC_LOW, high=SPEC_HIGH):
@@ -258,41 +301,42 @@ def coverage(table, low=SPEC_LOW, high=SPEC_HIGH):
 
 
 def fine_steps(folder, corner, law):
-    """Fine steps in band 0, where one step is the largest share of frequency.
-
-    The codes go 64, 63, 64 so that the 63 to 64 step, the bank's largest, is
-    taken against the mean of its neighbours, then 0 and 127 for the range.
-    Every segment waits 2.5 ns for the switch node of a bit just turned off to
-    charge back to vdd. Returns the 63 to 64 step, the mean step and the range,
-    in percent of the frequency at code 64."""
-    fines = [64, 64, 63, 64, 0, 127]
+    """The 63 to 64 step in band 0, the bank's largest step at the band's smallest capacitance,
+    taken against the mean of its neighbours (codes 64, 63, 64), in percent of the frequency
+    at code 64. Every segment waits 2.5 ns for the switch node of a bit just turned off."""
+    fines = [64, 64, 63, 64]
     vbp = [VCTRL[MID]] * len(fines)
     rows = stepped(folder, corner, f"fine_{corner}", vbp, vbn_for(law, np.array(vbp)), [0] * len(fines), fines,
-                   4.0e-9, settle=2.5e-9)
+                   4.0e-9, settle=FINE_SETTLE)
     f = rows[:, 0]
-    if not (f[1] < f[2] > f[3] and f[4] > f[1] > f[5]):
-        raise ValueError(f"the fine code is not monotonic in band 0: {f}")
-    msb = abs(f[2] - (f[1] + f[3]) / 2) / f[3]
-    return 100 * msb, 100 * (f[4] - f[5]) / f[3] / 127, 100 * (f[4] - f[5]) / f[3]
+    if not f[1] < f[2] > f[3]:
+        raise ValueError(f"code 63 is not faster than code 64 in band 0: {f}")
+    return 100 * abs(f[2] - (f[1] + f[3]) / 2) / f[3]
 
 
-def measure(folder, corner):
+def measure(folder, corner, data=None):
+    """Figures of the ring; `data`, if given, receives the band table and fine ends for the model."""
     folder = pathlib.Path(folder)
     law = bias_law(folder, corner)
-    vctrl, table, power = band_table(folder, corner, law)
+    vctrl, table, power, ends = band_table(folder, corner, law, fine_ends=True)
     if np.any(np.diff(table, axis=1) >= 0):
         raise ValueError("a band does not slow down as vctrl rises")
     if np.any(np.diff(table, axis=0) >= 0):
         raise ValueError("a higher band code is not slower")
     low, high, overlap = coverage(table)
-    step_msb, step_mean, fine_range = fine_steps(folder, corner, law)
+    spans, below, above = fine_ranges(ends)
+    step_msb = fine_steps(folder, corner, law)
+    step_mean = spans / 127
+    if data is not None:
+        data.update({"vctrl": vctrl, "table_ghz": table, "fine_ends_ghz": ends, "fine_range": spans,
+                     "fine_below": below, "fine_above": above})
     result = {
         "range_low_ghz": low,
         "range_high_ghz": high,
         "band_overlap_pct": overlap,
-        "fine_step_max_pct": max(step_msb, step_mean),
+        "fine_step_max_pct": max(step_msb, 100 * step_mean.max()),
         "fine_step_63_64_pct": step_msb,
-        "fine_range_band0_pct": fine_range,
+        "fine_range_min_pct": 100 * spans.min(),
         "ring_ref_ghz": table[REFERENCE_BAND, MID],
         "ring_power_mw": power[REFERENCE_BAND, MID],
         "vbn_mid_v": float(vbn_for(law, VCTRL[MID])[0]),
@@ -303,6 +347,7 @@ def measure(folder, corner):
         result[f"band{band}_bottom_ghz"] = table[band, -1]
         result[f"band{band}_span_pct"] = 100 * (table[band, 0] / table[band, -1] - 1)
         result[f"kvco_band{band}_ghz_per_v"] = (table[band, MID - 1] - table[band, MID + 1]) / (VCTRL[MID + 1] - VCTRL[MID - 1])
+        result[f"fine_range_band{band}_pct"] = 100 * spans[band]
     return result
 
 

@@ -19,6 +19,13 @@ class SimulationError(RuntimeError):
 # ngspice's own counts of every run in this process, which do not move with the machine's load
 effort = {"points": 0, "iterations": 0, "runs": 0}
 _effort_lock = threading.Lock()
+_slots = None
+
+
+def limit_runs(count):
+    """Cap the ngspice processes that this Python process runs at once, whatever its threads do."""
+    global _slots
+    _slots = threading.BoundedSemaphore(count) if count else None
 
 
 def count_effort(log):
@@ -96,7 +103,11 @@ def run(deck, folder, name, signals, stop=None):
     control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage totiter traniter tranpoints",
                f"wrdata {data.name} " + " ".join(signals), ".endc", ".end", ""]
     (folder / f"{name}.sp").write_text(deck.rstrip() + "\n" + "\n".join(control))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    if _slots is None:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    else:
+        with _slots:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     count_effort(log)

@@ -1,0 +1,278 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import beta_bench  # noqa: E402
+import blocks  # noqa: E402
+import channels  # noqa: E402
+import divider_bench  # noqa: E402
+import pfd_bench  # noqa: E402
+import ring_bench  # noqa: E402
+
+PS = 1e-12
+PERIOD = 250 * PS
+
+
+# fine range in every band
+
+def test_fine_ranges_known_answer():
+    spans, below, above = ring_bench.fine_ranges([[4.12, 4.0, 3.9], [2.02, 2.0, 1.99]])
+    assert spans == pytest.approx([0.055, 0.015])
+    assert below == pytest.approx([0.03, 0.01])
+    assert above == pytest.approx([0.025, 0.005])
+
+
+@pytest.mark.parametrize("ends", [[[3.9, 4.0, 4.12]], [[4.1, 4.0, 4.05]], [[4.1, np.nan, 3.9]], [[4.1, 4.0]], []])
+def test_fine_ranges_refuses_swapped_or_garbled_ends(ends):
+    with pytest.raises(ValueError):
+        ring_bench.fine_ranges(ends)
+
+
+def test_segment_lengths_from_one_value_or_a_list():
+    assert ring_bench.holds_for(1e-9, 4) == [1e-9] * 3
+    assert ring_bench.holds_for([1e-9, 2e-9], 3) == [1e-9, 2e-9]
+    with pytest.raises(ValueError):
+        ring_bench.holds_for([1e-9], 3)
+
+
+# injection pull
+
+def pull(phase, null=-2.5 * PS, early=0.15, late=0.35):
+    error = np.asarray(phase) - null
+    return np.where(error < 0, -early * error, -late * error)
+
+
+def pulses(targets, null=-2.5 * PS, early=0.15, late=0.35, offset=0.0):
+    # the first pulse at the null plus `offset`, then each pulse at its target from the null
+    phases = [null + offset + target * PERIOD for target in targets]
+    return [{"index": k, "target": target, "phase": phase, "shift": float(pull(phase, null, early, late)),
+             "period": PERIOD} for k, (target, phase) in enumerate(zip(targets, phases))]
+
+
+def test_null_found_between_the_pulses_that_change_sign():
+    phase = np.array([-20, -10, -1, 4, 12]) * PS
+    assert beta_bench.null_of(phase, pull(phase, late=0.15)) == pytest.approx(-2.5 * PS)
+    # an unequal pull bends at the null, so the line between its neighbours misses it
+    assert beta_bench.null_of(phase, pull(phase)) == pytest.approx((-10 + 9 * 1.125 / (1.125 + 0.525)) * PS)
+
+
+def test_null_does_not_depend_on_the_order_of_the_pulses():
+    phase = np.array([12, -1, -20, 4, -10]) * PS
+    expected = beta_bench.null_of(np.sort(phase), pull(np.sort(phase)))
+    assert beta_bench.null_of(phase, pull(phase)) == pytest.approx(expected)
+    assert beta_bench.null_of(phase[::-1], pull(phase[::-1])) == pytest.approx(expected)
+
+
+def test_null_skips_the_unstable_reversal_on_the_early_side():
+    phase = np.array([-40, -30, -10, 5]) * PS
+    shift = np.array([-2, 1.5, 1.5, -3]) * PS
+    null = beta_bench.null_of(phase, shift)
+    assert -10 * PS < null < 5 * PS
+
+
+@pytest.mark.parametrize("shift", [[1, 2, 3], [-1, -2, -3], [-1, 0.5, 2]])
+def test_a_pull_without_a_stable_null_is_refused(shift):
+    with pytest.raises(ValueError):
+        beta_bench.null_of(np.array([-10, 0, 10]) * PS, np.array(shift) * PS)
+
+
+@pytest.mark.parametrize("phase, shift", [([0.0], [0.0]), ([0.0, np.nan], [1.0, -1.0]), ([0.0, 1.0], [1.0])])
+def test_a_garbled_pull_is_refused(phase, shift):
+    with pytest.raises(ValueError):
+        beta_bench.null_of(np.array(phase), np.array(shift))
+
+
+def test_pull_figures_give_each_side_its_own_beta_and_hold():
+    rows = pulses(beta_bench.CASE_TARGETS)
+    figures = beta_bench.pull_figures(rows, 18)
+    assert figures["null"] == pytest.approx(-2.5 * PS)
+    assert figures["beta_early_low"] == pytest.approx(0.15)
+    assert figures["beta_late_low"] == pytest.approx(0.35)
+    early_hold = 0.15 * (PERIOD / 16) / (18 * PERIOD)
+    late_hold = 0.35 * (PERIOD / 16) / (18 * PERIOD)
+    assert figures["hold_early"] == pytest.approx(early_hold)
+    assert figures["hold_late"] == pytest.approx(late_hold)
+
+
+def test_pull_figures_follow_a_swapped_side():
+    figures = beta_bench.pull_figures(pulses(beta_bench.CASE_TARGETS, early=0.4, late=0.1), 14)
+    assert figures["beta_early_low"] == pytest.approx(0.4)
+    assert figures["beta_late_low"] == pytest.approx(0.1)
+    assert figures["hold_early"] > figures["hold_late"]
+
+
+def test_pull_figures_refuse_a_missing_side():
+    with pytest.raises(ValueError):
+        beta_bench.pull_figures(pulses((0.0, 1 / 24, 1 / 16)), 18)
+
+
+def test_pull_figures_refuse_a_pulse_beyond_an_eighth_of_a_period():
+    with pytest.raises(ValueError):
+        beta_bench.pull_figures(pulses((0.0, -1 / 24, 1 / 24, 1 / 6)), 18)
+
+
+def test_planned_offsets_put_each_pulse_on_its_target():
+    targets = beta_bench.CASE_TARGETS
+    offsets = beta_bench.plan_offsets(targets, PERIOD)
+    phase, phases = 0.0, [0.0]
+    for k in range(1, len(targets)):
+        shift = -(0.15 if phase < 0 else 0.35) * phase
+        phase = phase + shift + beta_bench.DRIFT - (offsets[k] - offsets[k - 1]) * PERIOD
+        phases.append(phase)
+    assert np.allclose(phases, np.array(targets) * PERIOD, atol=1e-16)
+    assert offsets[1] > 0 > -offsets[1]
+
+
+def test_planned_offsets_start_at_the_null():
+    with pytest.raises(ValueError):
+        beta_bench.plan_offsets((1 / 24, 0.0), PERIOD)
+
+
+def test_trim_is_not_cached():
+    assert not hasattr(beta_bench, "fingerprint")
+    assert "trim.json" not in pathlib.Path(beta_bench.__file__).read_text()
+
+
+# divider ceiling
+
+@pytest.mark.parametrize("limit", [5.3e9, 7.9e9])
+def test_highest_count_brackets_the_limit(limit):
+    highest, tried = divider_bench.highest_count(lambda f: f <= limit, 3.5e9, 12e9, halvings=6)
+    assert highest <= limit < highest * (12 / 3.5) ** (1 / 64)
+    assert len(tried) == 8
+
+
+def test_highest_count_stops_at_the_probe_when_it_counts():
+    assert divider_bench.highest_count(lambda f: True, 3.5e9, 6e9) == (6e9, [(6e9, True)])
+
+
+def test_highest_count_is_zero_when_nothing_counts():
+    assert divider_bench.highest_count(lambda f: False, 3.5e9, 6e9)[0] == 0.0
+
+
+# pfd clock to output
+
+def test_following_within_known_delay_and_missing_edge():
+    rises = np.array([1.0, 5.03]) * 1e-9
+    assert pfd_bench.following_within(rises, 5.0e-9) == pytest.approx(30 * PS)
+    with pytest.raises(ValueError):
+        pfd_bench.following_within(rises, 2.0e-9)
+
+
+# channels
+
+POINTS = np.array([0.19, 0.21, 0.23, 0.25, 0.27])
+
+
+def band_rows(*tops):
+    # each band falls 10% across the window, linear in vctrl
+    return np.array([[top * (1 - 0.1 * k / 4) for k in range(5)] for top in tops]) * 1e9
+
+
+def test_keep_band_takes_the_vctrl_nearest_the_centre():
+    table = band_rows(4.6, 4.2)
+    band, vctrl = channels.keep_band(POINTS, table, 4.4e9, (0.19, 0.27))
+    assert band == 0
+    assert vctrl == pytest.approx(0.19 + 0.08 * (0.2 / 0.46))
+    band, vctrl = channels.keep_band(POINTS, table, 4.0e9, (0.19, 0.27))
+    assert band == 1
+
+
+def test_keep_band_with_the_bands_listed_either_way_round():
+    # the same two candidates, nearer the centre in band 1 this time
+    table = band_rows(4.48, 4.1)
+    assert channels.keep_band(POINTS, table, 4.05e9, (0.19, 0.27))[0] == 1
+    table = band_rows(4.2, 4.06)
+    assert channels.keep_band(POINTS, table, 4.0e9, (0.19, 0.27))[0] == 0
+
+
+def test_keep_band_refuses_a_channel_that_no_band_reaches():
+    with pytest.raises(ValueError):
+        channels.keep_band(POINTS, band_rows(4.6, 4.2), 5.0e9, (0.19, 0.27))
+    with pytest.raises(ValueError):
+        channels.keep_band(POINTS, band_rows(4.6, 4.2)[:, ::-1], 4.4e9, (0.19, 0.27))
+
+
+def test_gain_at_reads_the_slope_with_its_sign():
+    row = band_rows(4.0)[0]
+    assert channels.gain_at(POINTS, row, 0.22) == pytest.approx(-0.4e9 / 0.08)
+
+
+def test_fine_life_takes_the_side_that_the_droop_walks():
+    rising = channels.fine_life(0.02, 0.01, 6.0, 1e3)
+    falling = channels.fine_life(0.02, 0.01, 6.0, -1e3)
+    assert rising == pytest.approx(0.02 * 56 / 64 / 6e3)
+    assert falling == pytest.approx(0.01 * 55 / 63 / 6e3)
+    assert channels.fine_life(0.02, 0.01, 6.0, 0.0) == math.inf
+    with pytest.raises(ValueError):
+        channels.fine_life(0.02, -0.01, 6.0, -1e3)
+
+
+def test_current_at_refuses_vctrl_outside_the_curve():
+    assert channels.current_at([0.2, 0.3], [1e-6, 2e-6], 0.25) == pytest.approx(1.5e-6)
+    with pytest.raises(ValueError):
+        channels.current_at([0.2, 0.3], [1e-6, 2e-6], 0.31)
+
+
+def ring_data(spans):
+    table = band_rows(5.6, 4.9, 4.3, 3.8, 3.4, 3.0, 2.7, 2.4) / 1e9
+    spans = np.asarray(spans, dtype=float)
+    return {"vctrl": POINTS, "table_ghz": table, "fine_range": spans, "fine_below": spans / 2,
+            "fine_above": spans / 2}
+
+
+def pump_data(droop=-2e3):
+    return {"window_v": (0.18, 0.40), "preset_v": 0.23, "icp_vctrl_v": np.linspace(0.18, 0.40, 23),
+            "icp_curve_a": np.full(23, 2e-6), "prop_resistance_ohm": 25e3, "loop_cap_f": 5e-12,
+            "droop_v_per_s": droop}
+
+
+def test_channel_figures_pick_the_worst_channel_both_ways_round():
+    narrow_fast = channel_and_life([0.04, 0.01, 0.04, 0.04, 0.04, 0.04, 0.04, 0.04])
+    narrow_slow = channel_and_life([0.04, 0.04, 0.04, 0.01, 0.04, 0.04, 0.04, 0.04])
+    assert narrow_fast[0] == 18
+    assert narrow_slow[0] in (14, 15)
+    assert narrow_fast[1] == pytest.approx(narrow_slow[1], rel=0.5)
+
+
+def channel_and_life(spans):
+    figures, rows = channels.channel_figures(ring_data(spans), pump_data())
+    lives = {n: row["life"] for n, row in rows.items()}
+    assert figures["fine_life_min_ms"] == pytest.approx(min(lives.values()) * 1e3)
+    assert figures["fine_life_min_channel"] == min(lives, key=lives.get)
+    return figures["fine_life_min_channel"], figures["fine_life_min_ms"]
+
+
+def test_channel_figures_residual_is_the_preset_frequency_against_the_channel():
+    figures, rows = channels.channel_figures(ring_data([0.04] * 8), pump_data())
+    table = ring_data([0.04] * 8)["table_ghz"] * 1e9
+    for n, row in rows.items():
+        assert row["residual"] == pytest.approx(table[row["band"], 2] / (n * 250e6) - 1)
+    assert figures["residual_max_pct"] == pytest.approx(100 * max(abs(r["residual"]) for r in rows.values()))
+
+
+# combined figures
+
+def test_window_in_ring_phase_scales_by_the_marker_slope():
+    figures = {"window_delta_early_ps": 6.0, "window_delta_late_ps": 8.0}
+    case = {"marker_slope": 0.5, "marker_intercept": 3 * PS, "null": -2 * PS}
+    (delta, offset), = blocks.window_in_ring_phase([case], figures)
+    assert delta == pytest.approx(14 * PS)
+    assert offset == pytest.approx((1 * PS - 3 * PS) / 0.5 + 2 * PS)
+
+
+def test_loop_delay_adds_the_divider_path_and_the_pfd():
+    assert blocks.loop_delay({"div_in_to_fb_ps": 62.0, "pfd_fb_to_dn_ps": 25.0}) == pytest.approx(87 * PS)
+    with pytest.raises(KeyError):
+        blocks.loop_delay({"div_in_to_fb_ps": 62.0})
+
+
+def test_combine_leaves_out_what_was_not_measured():
+    figures, inputs = blocks.combine({"divider_max_ghz": 7.5}, {}, "tt")
+    assert inputs == {"corner": "tt", "f_ref_hz": 250e6, "divider_max_hz": 7.5e9}
+    assert blocks.model_figures(figures, inputs) == {}
