@@ -33,7 +33,7 @@ STEP_SHARE = 1 / 24
 # Phase targets against the null in shares of a ring period, negative for a ring early. The
 # early side reverses about 25 ps before the pulse centre, so no early step goes past a 16th.
 TRIM_TARGETS = (0.0, -1 / 24, 1 / 24)
-CASE_TARGETS = (0.0, -1 / 48, -1 / 24, -1 / 16, 1 / 24, 1 / 16)
+CASE_TARGETS = (0.0, -1 / 48, -1 / 24, -1 / 16, 1 / 48, 1 / 24, 1 / 16)
 BETA_STEPS = (1 / 24, 1 / 16)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 

@@ -174,6 +174,8 @@ def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p"):
         text += f"nmbufp{node} vdd {node} vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15\n"
 
     text += ic_lines(vdd, vbps[0], band_codes[0], fine_codes[0])
+    # breakpoints of different sources a rounding error apart stalled trap at ss_hot, so close ones are merged
+    text += ".options minbreak=1e-13\n"
     # ngspice gives up on a vanishing last step when the stop time is a whole number of
     # print steps, so the run ends 50.3 ps past the last segment, off the step grid
     text += f".tran {step} {round(stop * 1e12) * 1e-12 + 50.3e-12:.7g}\n"
@@ -219,14 +221,15 @@ def band_table(folder, corner, law=None, fine_ends=False):
     if law is None:
         law = bias_law(folder, corner)
     vctrl = list(VCTRL) + ([VCTRL[MID]] * 2 if fine_ends else [])
-    fines = [FINE_MID] * len(VCTRL) + ([127, 0] if fine_ends else [])
+    fines = [FINE_MID] * len(VCTRL) + ([0, 127] if fine_ends else [])
     vbns = vbn_for(law, np.array(vctrl))
 
-    # a bit turned off waits for its switch node to charge back to vdd
+    # Code 0 comes before 127 because turning every bit off at once stalled trap at ss_hot,
+    # and it waits for the switch node of bit 6 to charge back to vdd.
     def one(band):
         hold = hold_time(band, law)
-        holds = [hold] * (len(VCTRL) - 1) + ([hold + 0.5e-9, hold + FINE_SETTLE] if fine_ends else [])
-        settles = [SETTLE] * (len(VCTRL) - 1) + ([0.5e-9, FINE_SETTLE] if fine_ends else [])
+        holds = [hold] * (len(VCTRL) - 1) + ([hold + FINE_SETTLE, hold + 0.5e-9] if fine_ends else [])
+        settles = [SETTLE] * (len(VCTRL) - 1) + ([FINE_SETTLE, 0.5e-9] if fine_ends else [])
         return stepped(folder / f"band{band}", corner, f"band{band}_{corner}", vctrl, vbns, [band] * len(vctrl),
                        fines, holds, settle=settles)
 
@@ -237,7 +240,7 @@ def band_table(folder, corner, law=None, fine_ends=False):
     power = np.array([r[:len(VCTRL), 2] for r in rows])
     if not fine_ends:
         return np.array(VCTRL), table, power
-    ends = np.array([[r[-1, 0], r[MID, 0], r[-2, 0]] for r in rows])
+    ends = np.array([[r[-2, 0], r[MID, 0], r[-1, 0]] for r in rows])
     return np.array(VCTRL), table, power, ends
 
 

@@ -85,8 +85,8 @@ from the first review and S1 to S5 from a second reading of the plan.
      - At ff_cold the search probes bands near 5.3 GHz, above the divider's budget, and a miscount steers the search wrong.
      - minor
      - The divider budget is the fastest band at preset vctrl at ff_cold, with 10% margin.
-     - Divider bench ``div_count_ok`` for every N at the corner's top test frequency (6 GHz at ff_cold). The ring's
-       fastest band at preset vctrl reaches 13.2 GHz at ff_cold, beyond that, so the budget is pending
+     - Divider bench ``divider_max_ghz`` against ``divider_probe_ghz``, band 0 at the preset vctrl of the same run
+       plus 10%, at every corner. Every N counts at 11.8 GHz at ff_cold. Bands above the preset are pending
        (``divider-fastest-band``).
    * - R11
      - A 0.5 ps and 1 ps jitter budget needs a ring figure of merit near -162 dB.

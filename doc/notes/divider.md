@@ -40,7 +40,21 @@ With rstb low the counter feedback is forced low, so zeros shift in and the coun
 
 ## Results
 
-Each figure comes from `python3 benches/divider_bench.py --corner CORNER --dir DIR` on the schematic. The bench clocks five dividers (N = 14 to 18) through a copy of the buffer from a ring-like differential sine (vctrl = 0.2 V, 2 kΩ source) at the corner's top frequency and at 3.5 GHz, and one divider at N = 18 and 4.5 GHz for delay and power. `fb` is loaded with 2 fF, and rstb and nsel come from the logic's levels, rstb through 1 kΩ.
+The blocks bench runs the divider after the ring and pump of the same run, because it is benched up to the fastest band that a band search can probe. That is band 0 at the preset vctrl, read from the ring bench's band table at the pump bench's preset, and the bench adds 10% (`divider_probe_ghz`). Five dividers (N = 14 to 18) are clocked through a copy of the buffer from a ring-like differential sine that swings from the preset vctrl to vdd through 2 kΩ. The bench tries the probe frequency first. If any N miscounts there, it checks 3.5 GHz and then halves the gap four times in log frequency, and `divider_max_ghz` is the highest frequency at which every N counted exactly N clock edges a period. One divider at N = 18 and 4.5 GHz gives delay and power. `fb` is loaded with 2 fF, and rstb and nsel come from the logic's levels, rstb through 1 kΩ. By hand the bench runs as `python3 benches/divider_bench.py --corner CORNER --dir DIR --probe-ghz F --vctrl V`.
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| band 0 at the preset vctrl (ring and pump benches of the run) | 7.17 | 5.17 | 10.72 | GHz |
+| divider_probe_ghz | 7.89 | 5.69 | 11.79 | GHz |
+| divider_max_ghz | 7.89 | 5.69 | 11.79 | GHz |
+| div_count_ok | 1 | 1 | 1 | |
+| clock swing, preset vctrl to vdd | 0.232 | 0.203 | 0.263 | V |
+| div_clk_to_fb_ps (4.5 GHz) | 30.4 | 46.0 | 21.0 | ps |
+| div_in_to_fb_ps (4.5 GHz) | 62.8 | 84.4 | 48.4 | ps |
+
+Each column is `python3 benches/corner_parameters.py --corner CORNER`. Every N counted at the probe frequency at every corner, so no bisection ran, and `divider_max_ghz` is the probe frequency itself, a lower bound of the divider's limit. The search may therefore probe every band at the preset vctrl. The ring's fastest band at the top of the window (0.19 V) is faster still (9.0, 5.5 and 16.5 GHz), so a search that moves vctrl before counting must stay below `divider_max_ghz`.
+
+The table below is from the earlier bench, which clocked the dividers at a fixed top frequency with vctrl at 0.2 V.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
@@ -60,7 +74,7 @@ The crossings were run once with the same bench and a hand-made header, on the n
 | div_clk_to_fb_ps | 39.6 | 27.1 | ps |
 | div_in_to_fb_ps | 78.1 | 56.8 | ps |
 
-With an ideal clock of 15 ps edges, a hand run of one divider at N = 15 counted correctly at every frequency tried up to 9 GHz at ss_hot and ff_cold, so the prescaler is not the limit. div_fmax_ghz is not measured by the bench.
+With an ideal clock of 15 ps edges, a hand run of one divider at N = 15 counted correctly at every frequency tried up to 9 GHz at ss_hot and ff_cold, so the prescaler is not the limit.
 
 ## Design notes
 

@@ -47,6 +47,8 @@ The bench sweeps the phase (`fb` minus `ref` at the pins) over 45 reference cycl
 
 At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme) δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
 
+The bench also prints the clock-to-output delays `pfd_fb_to_dn_ps` (fb at the pin to `dn` rising) and `pfd_ref_to_up_ps`, the median over every cycle. The blocks bench adds the first to the divider path for the loop delay. At tt both are 55.7 ps (`python3 benches/corner_parameters.py --corner tt`).
+
 δ spreads from 4.2 to 7.8 ps over the corners, with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The window resolution is the 0.5 ps phase step, so each δ is good to ±0.25 ps.
 
 ## Design notes

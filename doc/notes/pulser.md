@@ -73,48 +73,32 @@ by more than 1.5%, vctrl is moved once along the model's slope and the free run 
 stage 1 before and after each pulse comes from a least-squares grid through its crossings on either
 side, so every pulse gives its phase error against the pulse centre and the shift it caused.
 
-Each group of pulses is one pulse at the expected rest point and then reference steps of plus and minus
-a 24th of a period. β is minus the slope of a line through the group's shift against phase, and the
-null is where that line crosses zero. The response is one-sided, so this line is a secant across the
-steep and the flat side of the null. The reference runs 3 ps a cycle ahead of the ring, so that the
-ring rests on the steep side.
+Every pulse is planned to land at a target phase from the null, in shares of a ring period. A pulse carries the ring's phase forward by its shift, so the next reference edge is placed from the shift that guessed strengths (0.15 early, 0.35 late) would give, and each pulse's real phase and shift are measured afterwards. The null is where the pull turns from delaying the ring to advancing it, on the line between the two pulses on either side of it. β of a step is the share of its phase error that one pulse removes, taken separately for early and late steps. The hold range of a side is the largest shift that a pulse on that side gave, over N ring periods, which is the relative frequency error that the pulses alone can hold there. The pull reverses about 25 ps before the pulse centre, so no early step goes beyond a 16th of a period, and a pulse whose shift exceeds a quarter period is reported as a slip.
 
-The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process,
-N = 16, the band whose point is nearest mid-window, and codes 0, 1, 3 and 7 in one run, from narrow to
-wide. β is interpolated between them, and the code nearest 0.3 is kept among the codes up to the first
-that reaches 0.3, because β flattens and can fall again for the widest codes. The result is kept in
-the folder as trim.json and reused by `measure` while the header, the netlist and the bench are
-unchanged. `measure(folder, corner)` then takes β at N = 14 and 18 at the corner's own temperature and
-supply, in the bands that put vctrl nearest each end of the window.
+The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process, N = 16, the band whose point is nearest mid-window, and codes 0, 1, 3 and 7 in one run, from narrow to wide. Each code gets a pulse at the null and steps of a 24th of a period on both sides. A code is judged by its weaker side, β is interpolated between the codes, and the code nearest 0.3 is kept among the codes up to the first that reaches 0.3, because β flattens and can fall again for the widest codes. When no code reaches 0.3 the strongest is kept. Every run computes its own trim.
+
+`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window. Each case has a pulse at the null and targets of a 48th, a 24th and a 16th of a period on each side. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
+
+Each column is `python3 benches/corner_parameters.py --corner CORNER`, which runs this bench with the final ring and pulser. The tt column is from the generator's first version, whose cases had no late step of a 48th of a period.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| trim code | 0 | 0 | 1 |
-| β at test (N = 16, mid-window, 25 C, 0.70 V) | 0.32 | 0.36 | 0.29 |
-| β at test, codes 0, 1, 3, 7 | 0.32, 0.36, 0.42, 0.46 | 0.36, 0.38, 0.41, 0.41 | 0.25, 0.29, 0.36, 0.44 |
-| β over N = 14, 18 and the window ends | 0.210 to 0.386 | 0.346 to 0.404 | 0.186 to 0.278 |
-| pulse width in the ring | 14.5 ps | 23.9 ps | 10.2 ps |
-| null from pulse centre | -2.4 ps | -2.2 ps | -3.0 ps |
-| ref to ref_mark | 117.6 ps | 171.0 ps | 82.7 ps |
-| fb minus ref_mark at the null, N = 16 mid-window at test | -0.1 ps | -2.2 ps | +1.4 ps |
-| fb minus ref_mark at the null, mean and spread of the cases | -1.0 ps, 5.4 ps | -1.4 ps, 6.4 ps | -0.4 ps, 3.5 ps |
-| window centre minus null (`t_off_ps`, largest) | 2.0 ps (6.1 ps) | 8.3 ps (22.4 ps) | 0.6 ps (3.3 ps) |
-| pulser power | 5.3 uW | 5.0 uW | 6.1 uW |
+| trim code | 7 | 7 | 7 |
+| β at test, early and late, codes 0, 1, 3, 7 | 0.12, 0.14, 0.17, 0.22 and 0.40, 0.36, 0.42, 0.46 | 0.15, 0.16, 0.18, 0.20 and 0.45, 0.38, 0.41, 0.39 | 0.09, 0.11, 0.14, 0.18 and 0.29, 0.31, 0.38, 0.45 |
+| cases (N, band, vctrl in V) | 14: 4 at 0.201, 2 at 0.260; 18: 2 at 0.221, 1 at 0.258 | 14: 1 at 0.221; 18: 0 at 0.227 | 14: 7 at 0.251, 6 at 0.266; 18: 7 at 0.216, 4 at 0.266 |
+| β_early, least and greatest | 0.119, 0.258 | 0.099, 0.230 | 0.050, 0.157 |
+| β_late, least and greatest | 0.388, 0.561 | 0.437, 0.482 | 0.350, 0.492 |
+| hold range early, least (%) | 0.052 | 0.039 | 0.033 |
+| hold range late, least (%) | 0.144 | 0.115 | 0.118 |
+| pulse width in the ring (ps) | 28.9 | 49.4 | 16.9 |
+| null from pulse centre, mean (ps) | -1.7 | -6.7 | -0.2 |
+| ref to ref_mark (ps) | 117.6 | 171.0 | 82.8 |
+| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 1.7, 7.5 | 13.2, 20.0 | -1.9, 4.8 |
+| pulser power (µW) | 5.3 | 5.0 | 6.1 |
 
-Every column comes from `python3 benches/blocks.py --corner CORNER`, which runs this bench with the
-final ring and pulser. At tt β ranges from 0.21 (N = 14, low end of the window) to 0.39 (N = 18, high
-end), so the low end of the window at N = 14 sits just above the specification's minimum. At ff_cold the
-low end of the window in band 7 gives 0.186 at N = 18 and 0.193 at N = 14, below the minimum. At ss_hot only one band reaches
-each channel inside the vctrl window, so there is one case per N. The 100 Mohm shunts of the bench add
-about 0.5 uW to the pulser power. With 1 Gohm shunts the same tt run gave 4.8 uW.
+The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.08%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.56 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions (0.22 at tt, 0.20 at ss and 0.18 at ff), and it is kept at every corner.
 
-The trim sits at code 0 at tt and ss_hot, so the trim range only widens the pulse from there. A
-shorter narrowest pulse would bring runts back at ff (see below).
-
-The figures of the previous state (β of 0.27 to 0.38 at tt and 0.05 to 0.20 at ss_hot) are not
-comparable. That bench placed its first pulse 11 ps off (see below), ran 4 ps steps that moved the
-crossings by up to 20 ps, and fitted only the pulses within a twelfth of a period of its null guess.
-The ss_hot β now clears 0.2 at N = 18 mostly because of the bench, not the design.
+The trim used to sit at code 0 at tt and ss_hot, chosen by a secant through both sides of the pull (0.21 to 0.39 at tt). Judged by the weaker side, the widest code is kept instead, and the loop bench's presets take the same code through `test_trim`.
 
 ## Design failures
 
@@ -204,8 +188,8 @@ if that line's slope is not between 0.1 and 2.
 
 ## What the loop must know
 
-- β is not symmetric. A ring that runs fast by more than 1 to 2 ps a reference cycle is not held by the
-  pulses and slips, so the fine-code path must correct a fast ring early.
+- β is not symmetric. A ring that runs fast by more than the early hold range (0.03 to 0.05%, 1 to 2 ps a
+  reference cycle) is not held by the pulses and slips, so the fine-code path must correct a fast ring early.
 - fb moves only about half as fast as the ring's phase near the null, so the window detector sees a
   phase error at about half its size, and the window's centre sits t_off away from the null
   (`t_off_ps`, mean over the corner's cases, with `t_off_max_ps` the largest).

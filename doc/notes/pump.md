@@ -52,11 +52,8 @@ The figures come from `python3 benches/pump_bench.py --corner tt` with the ring 
 | ring gain to vctrl, band 3 at 3.54 GHz | -22.2 GHz/V, 6.3% of frequency per 10 mV |
 | ring gain to vbp alone | -8.9 GHz/V |
 | effective loop resistance R | 24.8 kΩ |
-| Kvco assumed, N = 14 and N = 18 | 22.0 and 28.3 GHz/V (6.29 per volt of frequency) |
-| natural frequency | 3.9 MHz at both N |
-| bandwidth, damping, peaking | 13.0 MHz, 1.52, 0.64 dB at both N |
 
-The effective resistance is the buffer resistance times the ratio of the vbp gain to the vctrl gain times the ratio of the two pump currents. Because the capacitor bands keep the gain a fixed share of frequency, Kvco grows with N and the bandwidth does not depend on N. The figures are for the continuous-time loop without delay. Three ring cycles and the divider add about 1.5 ns, 7° at 13 MHz, which the project model includes.
+The effective resistance is the buffer resistance times the ratio of the vbp gain to the vctrl gain times the ratio of the two pump currents. It is measured at the preset only. The loop of each channel, with its own band, vctrl, gain and pump current, is computed by the blocks bench and given in the blocks bench note.
 
 ## Results
 
@@ -79,15 +76,17 @@ Each column is `python3 benches/pump_bench.py --corner C --dir /tmp/lynlock-runs
 | droop_mv_per_us | -0.0015 | -0.0012 | -0.0028 | -0.0004 | -0.0036 |
 | ring_f_mid_ghz (band 3) | 3.54 | 2.50 | 5.55 | 2.10 | 5.58 |
 | ring_gain_ghz_per_v | -22.2 | -12.6 | -42.0 | -16.4 | -30.7 |
-| fine_life_ms | 3.4 | 5.4 | 1.5 | 9.3 | 1.6 |
 | bias_power_mw | 0.088 | 0.065 | 0.127 | 0.060 | 0.102 |
 | startup_vbn_v | 0.23 | 0.20 | 0.25 | 0.22 | 0.20 |
 | preset_settle_ns | 97 | 163 | 53 | 142 | 69 |
-| bw_n14_mhz, bw_n18_mhz | 13.0 | 10.4 | 14.7 | 15.4 | 11.4 |
-| zeta_n14, zeta_n18 | 1.52 | 1.68 | 1.11 | 2.21 | 1.02 |
-| peaking_n14_db | 0.64 | 0.54 | 1.07 | 0.33 | 1.22 |
 
-The window is the range around the preset voltage where both pumps' up and down currents agree within 10%, the amplifier holds r1 within 20 mV of vctrl, and the start-up is idle. The parked leakage is the worst of the window's two ends and the preset voltage, and a negative value lowers vctrl and speeds the ring up. The fine range's life uses the ring's relative gain at the preset voltage. The reset charge for a 40 ps pulse with both pumps on is below 0.005 fC at every corner. Preset settling is timed from vctrl at the supply to within 5 mV.
+The window is the range around the preset voltage where both pumps' up and down currents agree within 10%, the amplifier holds r1 within 20 mV of vctrl, and the start-up is idle. The parked leakage is the worst of the window's two ends and the preset voltage, and a negative value lowers vctrl and speeds the ring up. The reset charge for a 40 ps pulse with both pumps on is below 0.005 fC at every corner. Preset settling is timed from vctrl at the supply to within 5 mV.
+
+The columns above were run before the bench stopped printing the fine range's life and the loop figures of N = 14 and 18. Those came from the planned half range of 3.2% and the band-3 gain scaled to each channel, and gave 1.5 to 9.3 ms and 10.4 to 14.7 MHz. The blocks bench now computes both for every channel from the measured fine range of the channel's own band, its gain at its vctrl and the pump current there.
+
+## Model data
+
+`measure(folder, corner, data)` fills `data` with the preset vctrl, the window, the pulsed integral current, the static integral current over the window scaled to the pulsed one, the proportional resistance, the loop capacitor and the signed droop. The static sweep gives the shape because it sees the pump's own output resistance at every vctrl, and the pulsed run gives the scale because it includes the switching.
 
 ## For other blocks
 
@@ -128,7 +127,7 @@ Cause: a detector referred to a fixed voltage tripped at 0.35 V at the cold corn
 ## Not done
 
 - Wire loads doubled were not run.
-- The loop figures are continuous-time and use band 3 only. The per-band gain should come from the ring bench.
+- The proportional resistance is measured at the preset only, and every channel uses it.
 - Up and down mismatch at the preset voltage reaches 6.8% at ss_hot. It sets a static phase offset of about 3 ps in fallback with a 40 ps reset pulse.
 - The preset voltage is not yet checked against the ring's band table.
 

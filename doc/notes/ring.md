@@ -57,7 +57,7 @@ The figures below come from `python3 benches/ring_bench.py --corner CORNER --dir
 | range_high_ghz | 9.09 | 5.55 | 16.63 | 5.10 | 11.90 |
 | band_overlap_pct | 26.2 | 12.0 | 40.4 | 39.3 | 29.3 |
 | fine_step_max_pct | 0.034 | 0.035 | 0.032 | 0.066 | 0.032 |
-| fine_range_band0_pct | 4.19 | 4.49 | 3.62 | 4.79 | 3.68 |
+| fine_range_band0_pct (fine run in band 0) | 4.19 | 4.49 | 3.62 | 4.79 | 3.68 |
 | ring_ref_ghz | 3.57 | 2.17 | 6.98 | 1.72 | 5.09 |
 | ring_power_mw | 0.47 | 0.28 | 0.88 | 0.25 | 0.48 |
 | CPU (s) | 80 | 92 | 99 | 100 | 89 |
@@ -75,11 +75,24 @@ Band table in GHz, fine code 64, at vbp = 0.19, 0.21, 0.23, 0.25 and 0.27 V:
 | 6 | 2.92 2.59 2.29 2.01 1.74 | 1.69 1.53 1.38 1.23 1.10 | 5.90 5.21 4.57 3.98 3.42 |
 | 7 | 2.62 2.33 2.06 1.80 1.56 | 1.51 1.37 1.23 1.10 0.98 | 5.32 4.69 4.12 3.58 3.08 |
 
-The fine step is largest in band 0, where the total capacitance is smallest, so the bench measures it there. The fine range shrinks in the slower bands in proportion to their capacitance, to about 1.2% in band 7 at tt.
+The fine step is largest in band 0, where the total capacitance is smallest, so the bench measures the step from 63 to 64 there. The fine range is measured in every band, codes 0 and 127 against 64 at vctrl 0.23 V, and shrinks in the slower bands in proportion to their capacitance.
+
+| band | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 4.16 | 4.46 | 3.61 |
+| 1 | 3.38 | 3.60 | 3.05 |
+| 2 | 2.71 | 2.87 | 2.51 |
+| 3 | 2.26 | 2.38 | 2.12 |
+| 4 | 1.90 | 1.99 | 1.80 |
+| 5 | 1.66 | 1.74 | 1.58 |
+| 6 | 1.47 | 1.53 | 1.40 |
+| 7 | 1.32 | 1.38 | 1.27 |
+
+Fine range in percent of the code-64 frequency, from `python3 benches/corner_parameters.py --corner CORNER` (the tt column from the generator's first version, which stepped to code 127 before 0). fine_step_max_pct, the larger of the step from 63 to 64 and band 0's mean step, is 0.035, 0.035 and 0.033% in the same runs.
 
 ## Bench
 
-`measure(folder, corner)` derives vbn from the replica, then runs each band once with vbp and vbn stepped through the five window points (two runs at a time, each in its own folder), and one fine run in band 0 with the codes 64, 63, 64, 0 and 127. Frequencies come from the zero crossings of s1p - s1n, a period spanning every other crossing. Each segment must show s3 a quarter period behind s1, which is the fundamental (the third harmonic puts it three quarters behind), and a swing above 100 mV. `band_table(folder, corner)` returns the window points, the frequency table and the power table for the loop bench.
+`measure(folder, corner, data)` derives vbn from the replica, then runs each band once with vbp and vbn stepped through the five window points (two runs at a time, each in its own folder). Each band run then returns to the middle point and steps the fine code to 0 and to 127, so the fine range comes from every band against the band's own code-64 segment. Code 0 waits 2.5 ns for the switch node of bit 6 to charge back to vdd. One more run in band 0 steps the codes 64, 63, 64 for the step from 63 to 64, the bank's largest. Frequencies come from the zero crossings of s1p - s1n, a period spanning every other crossing. Each segment must show s3 a quarter period behind s1, which is the fundamental (the third harmonic puts it three quarters behind), and a swing above 100 mV. `data` receives the band table and the code 0, 64 and 127 frequencies of every band for the blocks bench. `band_table(folder, corner)` returns the window points, the frequency table and the power table for the loop bench, without the fine codes unless asked.
 
 The ring starts from `ic_lines(vdd, vbp, band, fine)`. The stage k outputs are set to (vdd + vbp)/2 plus and minus (vdd - vbp)/2 times 1.0, 0.7, 0 and -0.7 for k = 1 to 4, which puts one edge in stage 3, and the operating point is solved with these nodes held (no uic). The switch node of every off bit starts at vdd plus its share of the node's offset from the common mode. s2 and s4 are internal and are named through the instance, as `v(xring.s2p)`.
 
@@ -99,6 +112,9 @@ Cause: a fine capacitor of 20 to 300 aF sits in series with about 0.16 fF of wir
 
 ### The slow bands gave too few crossings
 Cause: fixed segment lengths left fewer than two periods at 1 GHz and below. Fix: segments grow with the band, and with the replica current at the slow end of the window.
+
+### A fine-code change stopped trap at ss_hot
+Cause: not found. With the fine codes added to the band runs, band 4 at ss_hot stopped with "timestep too small" on the fine-6 source at a fine-code change, in either order of codes 0 and 127, and at a vctrl step when the segment lengths were rounded to whole picoseconds. The same deck ran to its end with close breakpoints merged. Fix: the ring deck sets minbreak=1e-13, as the beta bench does.
 
 ### Two runs shared a .spiceinit
 Cause: two ngspice runs started in one folder, and one read the file while the other was writing it, so the OSDI model was not loaded. Fix: each band runs in its own folder.

@@ -1,0 +1,81 @@
+# Blocks bench and model inputs
+
+The blocks bench (`benches/blocks.py`, bench `blocks` of `signoff/lynlock.toml`) runs every block bench at one corner, then derives the figures that need more than one block, and writes the loop model's inputs into its own run folder as `model_inputs.json`. Nothing is carried between runs or between benches of different runs. The same code, limited to the ring, pump, beta, PFD and divider benches, is run by `benches/corner_parameters.py` to write the committed corner files in `tests/cases/corners/`.
+
+## Order of the benches
+
+Every bench runs in its own thread and the runner caps the ngspice processes of the whole bench at two, whatever the benches' own thread pools ask for. The divider waits for the ring and pump of the same run, because it is benched up to the fastest band that a search can probe, which is band 0 at the preset vctrl. The channel figures and the model's inputs are computed last, from the figures and the raw curves that the ring, pump and beta benches hand back. A final step, `model_figures(figures, inputs)`, is the place for the model's bandwidth, peaking, jitter and lock-time figures. The model is not part of the bench yet, so that step adds no figure.
+
+## Channel figures
+
+Each channel N = 14 to 18 gets the band that a sequencer keeps: of the bands whose fine-64 curve reaches N·f_ref inside the usable window, the one whose needed vctrl is nearest the window's centre. The usable window is the pump's working window cut to the band table's span (0.19 to 0.27 V), because the table is not measured outside it. At that vctrl the channel takes the ring gain from the local slope of its band's curve, and the integral pump current from the pump's static sweep (up and down averaged) scaled to the pulsed current at the preset. The proportional resistance is the one measured at the preset.
+
+| figure | meaning |
+|---|---|
+| band_nN, vctrl_nN_v | band kept for channel N and the vctrl it needs |
+| kvco_nN_ghz_per_v, icp_nN_ua | ring gain and integral pump current at that vctrl |
+| bw_ct_nN_mhz, zeta_nN, peaking_ct_nN_db | continuous-time loop without delay, not the model's figures |
+| slow_tau_nN_ns | time constant of the slower closed-loop pole |
+| residual_nN_pct | ring frequency at the preset vctrl in the kept band, against N·f_ref |
+| fine_life_nN_ms | parked droop walking the fine code from 64 to the fallback threshold |
+| fine_life_min_ms, slow_tau_max_ns, residual_max_pct | worst channel, each printed with its channel |
+| loop_delay_ps, loop_delay_nN_cycles | ring crossing to the PFD's output, in seconds and ring cycles |
+
+The fine life uses the half of the fine range that the droop walks. A falling vctrl speeds the ring up and the code climbs from 64 toward 119, 8 codes from the end, so the span above code 64 counts, scaled by 55/63. A rising vctrl uses the span below code 64, scaled by 56/64. The droop is the pump bench's worst parked drift over the window's ends and the preset, and the span is taken as linear in the code because the bank is binary.
+
+The loop delay is the divider bench's buffer-input crossing to `fb` (buffer, divider and retime, at 4.5 GHz, N = 18, the clock swinging from the preset vctrl) plus the PFD bench's `fb` to `dn` delay.
+
+The residual and the slow time constant set the acquisition timeout that the logic needs. Reaching the lock window from a residual r takes about τ·ln(r·T_ref / δ), with r·T_ref the phase that the residual piles up in one reference cycle.
+
+## Model inputs
+
+The keys follow the shared corner-parameter interface. Every value comes from a simulation of the same run. `sync_cycles` is a property of the logic and `ring_noise` needs the noise bench, so neither is written.
+
+| key | source |
+|---|---|
+| vctrl_points_v, band_hz | ring bench band table, fine 64 |
+| fine_range, fine_step | ring bench, codes 0 and 127 against 64 in every band, at vctrl 0.23 V; the step is the range over 127 |
+| vctrl_preset_v, icp_a, prop_resistance_ohm, loop_cap_f, droop_v_per_s | pump bench |
+| icp_vctrl_v, icp_curve_a | pump bench static sweep over the pump window, scaled to the pulsed current |
+| vctrl_window_v | pump window cut to the band table's span; the pump's own window is `pump_window_v` |
+| loop_delay_s | divider and PFD benches, as above |
+| divider_max_hz | divider bench, highest frequency at which every N counts |
+| delta_s, t_off_s | PFD window and beta bench marker line, in the ring's phase (below) |
+| pull_phase_s, pull_shift_s | beta bench, the case with the smallest early hold range; its channel and band are `pull_channel` and `pull_band` |
+| beta_early, beta_late, hold_early, hold_late | beta bench, the smallest over its cases |
+
+`fb` follows the ring's phase at the slope of the marker line (0.3 to 0.7, because the short holds the crossing that clocks the divider), so the PFD's half-window δ becomes δ/slope in the ring's phase. The window's centre in the ring's phase is where the marker line meets the PFD's window centre, and `t_off_s` is its distance from the null. The largest δ and the t_off of largest magnitude over the beta cases are written, as they give the largest resting error.
+
+## Results
+
+Every column comes from `python3 benches/corner_parameters.py --corner CORNER` on the schematic, which runs the ring, pump, beta, PFD and divider benches of this bench and writes `tests/cases/corners/CORNER.json`. The tt column is from the first version of the generator, whose beta cases had no late step of a 48th of a period and whose band runs stepped the fine code to 127 before 0.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| usable vctrl window (V) | 0.19 to 0.27 | 0.19 to 0.27 | 0.19 to 0.27 |
+| preset vctrl (V) | 0.232 | 0.203 | 0.263 |
+| band kept for N = 14, 15, 16, 17, 18 | 3, 3, 2, 2, 2 | 1, 1, 0, 0, 0 | 7, 7, 7, 7, 6 |
+| ring gain at N = 14 and 18 (GHz/V) | -22.3, -27.7 | -18.2, -22.4 | -25.8, -30.4 |
+| integral pump current at N = 14 and 18 (µA) | 1.88, 2.05 | 1.28, 1.21 | 2.81, 3.43 |
+| continuous-time bandwidth over N (MHz) | 12.5 to 13.9 | 7.6 to 9.9 | 15.5 to 17.9 |
+| continuous-time peaking, greatest (dB) | 0.67 | 0.72 | 1.01 |
+| slow time constant, greatest (ns, channel) | 110 (N = 15) | 169 (N = 15) | 51 (N = 17) |
+| residual after the search, greatest (%, channel) | 6.6 (N = 16) | 29.3 (N = 16) | 23.5 (N = 17) |
+| fine life, least (ms, channel) | 0.98 (N = 14) | 2.46 (N = 14) | 0.26 (N = 14) |
+| loop delay (ps) | 119 | 164 | 89 |
+| loop delay at N = 14 and 18 (ring cycles) | 0.41, 0.53 | 0.57, 0.74 | 0.31, 0.40 |
+| δ in the ring's phase over the beta cases (ps) | 9.4 to 19.2 | 17.1 to 20.4 | 5.8 to 8.0 |
+| t_off in the ring's phase, largest (ps) | 7.5 | 20.0 | 4.8 |
+| CPU (min) and ngspice time points | not printed | 38.0, 298 217 | 45.9, 322 959 |
+
+The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel. The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
+
+The CPU figures were taken with the loop engineers' runs sharing the eight cores. The ngspice time points and Newton iterations do not move with load. Against the earlier bench the beta cases now carry seven pulses instead of three and the band runs two more segments, which adds about a fifth to the bench's Newton iterations at ss_hot (two beta cases) and about a quarter at tt and ff_cold (four).
+
+## Design notes
+
+### The trim moved to the widest code at tt
+Cause: the trim is now judged by the weaker side of the pull. The early side is below 0.3 for every code, so the choice falls to the strongest early code, which is code 7 at tt, where code 0 was kept before. Fix: none in this bench. Code 7 also gives the largest margin to both limits at the test conditions, and the loop bench's presets take the same code.
+
+### A null placed between two pulses is biased
+Cause: the null is the zero of the line between the last pulse that delays the ring and the first that advances it. The pull bends at the null, so with unequal slopes the line misses it by up to a picosecond, and β taken against it moves by some 10% for a 24th-of-a-period step. Fix: each case carries pulses at a 48th of a period on both sides and the resting pulse, so the bracket is narrow.
