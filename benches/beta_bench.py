@@ -443,7 +443,7 @@ def pull_figures(rows, n, steps=BETA_STEPS):
         if not chosen.any():
             raise ValueError(f"no {side} step among the pulses")
         if np.any(np.sign(error[chosen]) != sign):
-            raise ValueError(f"an {side} step landed on the other side of the null")
+            raise ValueError(f"a step on the {side} side landed on the other side of the null")
         beta = -shift[chosen] / error[chosen]
         figures[f"beta_{side}_low"] = float(beta.min())
         figures[f"beta_{side}_high"] = float(beta.max())

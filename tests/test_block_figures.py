@@ -276,3 +276,35 @@ def test_combine_leaves_out_what_was_not_measured():
     figures, inputs = blocks.combine({"divider_max_ghz": 7.5}, {}, "tt")
     assert inputs == {"corner": "tt", "f_ref_hz": 250e6, "divider_max_hz": 7.5e9}
     assert blocks.model_figures(figures, inputs) == {}
+
+
+def test_corner_file_is_json_with_its_generator_first():
+    import json
+    import corner_parameters
+
+    text = corner_parameters.dump({"generated_by": "python3 benches/corner_parameters.py --corner tt", "corner": "tt",
+                                   "band_hz": [[4e9, 3.9e9], [3e9, 2.9e9]]})
+    document = json.loads(text)
+    assert list(document)[0] == "generated_by"
+    assert document["band_hz"][1] == [3e9, 2.9e9]
+    assert len(text.splitlines()) == 5
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_committed_corner_files_hold_the_shared_keys(corner):
+    import json
+
+    path = pathlib.Path(__file__).resolve().parent / "cases" / "corners" / f"{corner}.json"
+    document = json.loads(path.read_text())
+    assert list(document)[0] == "generated_by" and corner in document["generated_by"]
+    assert document["corner"] == corner
+    assert len(document["band_hz"]) == 8 and all(len(row) == len(document["vctrl_points_v"]) for row in document["band_hz"])
+    assert all(np.all(np.diff(row) < 0) for row in document["band_hz"])
+    assert len(document["fine_step"]) == 8 and len(document["fine_range"]) == 8
+    phase = np.array(document["pull_phase_s"])
+    shift = np.array(document["pull_shift_s"])
+    assert np.all(np.diff(phase) > 0) and np.any(phase < 0) and np.any(phase > 0)
+    assert np.all(shift[phase < -2e-12] > 0) and np.all(shift[phase > 2e-12] < 0)
+    assert 0 < document["beta_early"] < 1 and 0 < document["beta_late"] < 1
+    low, high = document["vctrl_window_v"]
+    assert low < document["vctrl_preset_v"] < high
