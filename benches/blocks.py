@@ -17,11 +17,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lynlock import spice  # noqa: E402
 import channels  # noqa: E402
 
-BENCHES = ["ring_bench", "pump_bench", "beta_bench", "pfd_bench", "buffer_bench", "receiver_bench", "divider_bench"]
-MODEL_BENCHES = ["ring_bench", "pump_bench", "beta_bench", "pfd_bench", "divider_bench"]
+BENCHES = ["ring_bench", "pump_bench", "beta_bench", "pfd_bench", "buffer_bench", "receiver_bench", "divider_bench",
+           "noise_bench"]
+MODEL_BENCHES = ["ring_bench", "pump_bench", "beta_bench", "pfd_bench", "divider_bench", "noise_bench"]
 WITH_DATA = {"ring_bench", "pump_bench", "beta_bench"}
 PARALLEL = 2
 F_REF = 250e6
+# early and late reach the integral path through the logic's two-flop synchronisers
+SYNC_CYCLES = 2
 
 
 def run_benches(folder, corner, names):
@@ -96,7 +99,7 @@ def combine(figures, data, corner):
     """Channel figures, loop delay and the model's inputs from the benches of this run.
 
     A key of the model's inputs is present only when the benches that measure it ran."""
-    extra, inputs = {}, {"corner": corner, "f_ref_hz": F_REF}
+    extra, inputs = {}, {"corner": corner, "f_ref_hz": F_REF, "sync_cycles": SYNC_CYCLES}
     ring, pump, beta = data.get("ring_bench"), data.get("pump_bench"), data.get("beta_bench")
 
     if ring:
@@ -146,17 +149,20 @@ def combine(figures, data, corner):
             extra["delta_ring_max_ps"] = max(deltas) * 1e12
             extra["t_off_ring_max_ps"] = abs(inputs["t_off_s"]) * 1e12
 
+    if any(name.startswith("ring_noise_") for name in figures):
+        import noise_bench
+        inputs["ring_noise"] = noise_bench.ring_noise(figures)
+
     clash = set(figures) & set(extra)
     if clash:
         raise ValueError(f"the combined figures repeat {sorted(clash)}")
     return figures | extra, inputs
 
 
-def model_figures(figures, inputs):
-    """Bandwidth, peaking, random jitter and lock time of the loop model, from the block figures
-    and the model's inputs. The model is not part of this bench yet, so it adds no figure and
-    those rows stay pending."""
-    return {}
+def model_figures(folder, inputs_path):
+    """Bandwidth, peaking, random jitter and cold-start lock time of the loop model at this corner."""
+    import model_bench
+    return model_bench.measure_model(inputs_path, pathlib.Path(folder) / "model")
 
 
 def main():
@@ -173,9 +179,17 @@ def main():
 
     figures, data = run_benches(folder, args.corner, names)
     figures, inputs = combine(figures, data, args.corner)
-    figures |= model_figures(figures, inputs)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
+    inputs_path = folder / "model_inputs.json"
+    inputs_path.write_text(json.dumps(inputs, indent=1) + "\n")
+    if set(MODEL_BENCHES) <= set(names):
+        modelled = model_figures(folder, inputs_path)
+        clash = set(figures) & set(modelled)
+        if clash:
+            raise ValueError(f"the model repeats the figures {sorted(clash)}")
+        figures |= modelled
+    else:
+        print("note: a subset of the benches ran, so the model gives no figures")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["blocks_cpu_min"] = (children.ru_utime + children.ru_stime) / 60

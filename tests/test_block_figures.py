@@ -274,8 +274,7 @@ def test_loop_delay_adds_the_divider_path_and_the_pfd():
 
 def test_combine_leaves_out_what_was_not_measured():
     figures, inputs = blocks.combine({"divider_max_ghz": 7.5}, {}, "tt")
-    assert inputs == {"corner": "tt", "f_ref_hz": 250e6, "divider_max_hz": 7.5e9}
-    assert blocks.model_figures(figures, inputs) == {}
+    assert inputs == {"corner": "tt", "f_ref_hz": 250e6, "sync_cycles": 2, "divider_max_hz": 7.5e9}
 
 
 def test_corner_file_is_json_with_its_generator_first():
