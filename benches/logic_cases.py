@@ -379,30 +379,76 @@ inside_hold_constant = bench_case(inside_hold_case("constant"))
 inside_hold_random = bench_case(inside_hold_case("random"))
 
 
-DROOP_SCALE = 100
-DROOP_CYCLES = 5000
+DROOP_SCALE = 10
+DROOP_CYCLES = 50000
+DROOP_CHANNEL = 14
+FINE_LOW_END = 8
+FINE_HIGH_END = 119
 
 
-@bench_case
-async def droop_recentres(dut):
-    # the droop is raised 100 times and the run shortened 100 times, so 5000 cycles drift
-    # vctrl as far as 2 ms at the measured rate
-    data = dict(corner_data("tt"))
-    data["droop_v_per_s"] = data["droop_v_per_s"] * DROOP_SCALE
-    harness = Harness(dut, data, 14)
-    await harness.reset()
-    start = await harness.start(14)
-    assert await harness.lock_time_us(start) is not None, "droop_recentres: no first lock"
-    first = len(harness.states)
-    await harness.run(DROOP_CYCLES)
-    await harness.run(FAIL_LIMIT_CYCLES, until=lambda h: h.tracking())
-    later = harness.states[first:]
-    fallbacks = sum(1 for a, b in zip(later, later[1:]) if b == FALLBACK and a != FALLBACK)
-    searches = sum(1 for s in later if s in (BIAS, SEARCH))
-    record("droop_recentres", fallbacks=fallbacks, search_cycles=searches, tracking=harness.tracking())
-    assert fallbacks >= 1, "droop_recentres: no fallback"
-    assert searches == 0, "droop_recentres: band search restarted"
-    assert harness.tracking(), "droop_recentres: not back in injection"
+def droop_case(corner):
+    name = f"droop_recentres_{corner}"
+
+    async def case(dut):
+        # the droop is raised 10 times and the run shortened 10 times, so 50000 cycles drift vctrl as
+        # far as 2 ms at the measured rate. a factor of 100 ramps the ring faster than the integral
+        # path follows, and at tt it pushed the ring off the early side of the pull within 200 cycles
+        # of each entry, a loss of lock that the measured droop does not cause.
+        from lynlock.model import CornerParameters
+
+        data = dict(corner_data(corner))
+        params = CornerParameters.from_dict(data)
+        n = DROOP_CHANNEL
+        band = params.channel_band(n)
+        vctrl = params.vctrl_for(band, n * params.f_ref_hz)
+        drift = abs(params.droop_v_per_s * params.kvco(band, vctrl)) / (n * params.f_ref_hz) \
+            * DROOP_SCALE * DROOP_CYCLES * CYCLE_S
+        usable = (FINE_HIGH_END - 64) * params.fine_step[band]
+
+        data["droop_v_per_s"] = params.droop_v_per_s * DROOP_SCALE
+        harness = Harness(dut, data, n)
+        await harness.reset()
+        start = await harness.start(n)
+        assert await harness.lock_time_us(start) is not None, f"{name}: no first lock"
+
+        # every exit from injection with the code it left at, and the earliest phase while locked there
+        trace = {"exits": [], "earliest": 0.0, "previous": INJECT}
+
+        def watch(h):
+            state = h.state_now
+            if trace["previous"] == INJECT and state != INJECT:
+                trace["exits"].append((h.cycle - start, state, h.read("fine")))
+            if h.tracking() and h.next_result is not None:
+                trace["earliest"] = min(trace["earliest"], h.next_result.phase_error_s)
+            trace["previous"] = state
+            return False
+
+        first = len(harness.states)
+        await harness.run(DROOP_CYCLES, until=watch)
+        await harness.run(FAIL_LIMIT_CYCLES, until=lambda h: watch(h) or h.tracking())
+        later = harness.states[first:]
+        searches = sum(1 for s in later if s in (BIAS, SEARCH))
+        fallbacks = [leave for leave in trace["exits"] if leave[1] == FALLBACK]
+        losses = [leave for leave in trace["exits"] if FINE_LOW_END < leave[2] < FINE_HIGH_END]
+        record(name, exits=trace["exits"], losses=len(losses), search_cycles=searches,
+               tracking=harness.tracking(), earliest_phase_ps=round(trace["earliest"] * 1e12, 2),
+               drift_pct=round(drift * 100, 3), usable_pct=round(usable * 100, 3))
+
+        # an exit with the code short of its ends is a loss of lock
+        assert not losses, f"{name}: lock lost in injection {len(losses)} times, first at (cycle, state, fine) " \
+            f"{losses[0] if losses else None}"
+        if drift > usable:
+            assert fallbacks, f"{name}: no fallback"
+        assert searches == 0, f"{name}: band search restarted"
+        assert harness.tracking(), f"{name}: not back in injection"
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+for _corner in ("tt", "ss_hot", "ff_cold"):
+    globals()[f"droop_recentres_{_corner}"] = bench_case(droop_case(_corner))
 
 
 @bench_case

@@ -168,7 +168,7 @@ The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes 
 | no_band_too_fast, no_band_too_slow | tt table scaled by 2.5 at N = 14 and by 0.4 at N = 18 | cal_fail |
 | divider_drops_ff_cold_nN | ff_cold at N = 14 and 18 with the plant's divider dropping every other edge above its limit | same band as without drops, and lock |
 | inside_hold_constant, inside_hold_random | after a tt cold start at N = 16, the detector held inside for 500 cycles (random both-high or both-low, seed 7) | fine does not move |
-| droop_recentres | tt at N = 14 with the droop raised 100 times for 5000 cycles, the drift of 2 ms at the measured rate | at least one fallback, no band search, back in injection |
+| droop_recentres_CORNER | every corner at N = 14, with the droop raised 10 times for 50000 cycles, the drift of 2 ms at the measured rate | no exit from injection with the code short of its ends, at least one fallback where the drift exceeds the code's usable half range, no band search, back in injection |
 | drift_exhausts_vctrl | tt at N = 16, the ring slowed by 35% over 100 us | a band search after a fallback, then injection again |
 | divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
 | dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop, the plant started on the null three cycles before the entry | values below 3 refused and flagged, others stored, no state but injection after the entry, lock at the end, and the code still over the last 400 of 1000 cycles |
@@ -228,17 +228,27 @@ The following points are easy to get wrong.
 
 ## Results
 
-The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic3/run2`, with lynlock/model.py as the plant and the parameters of tests/cases/provisional_corners/, because the blocks bench's corner files are not yet on main. The run had 40 cases, 0 failures and 0 unknown outputs, in 1.10 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
+The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic4/run2`, with lynlock/model.py as the plant and the measured corner files of tests/cases/corners/, each with sync_cycles = 2 added, because the committed files do not yet carry that key. The run had 42 cases, 1 failure (droop_recentres_ff_cold) and 0 unknown outputs, in 2.22 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 14 | 2.64 (3) | 3.25 (1) | 2.47 (7) |
-| 15 | 2.46 (3) | 3.13 (1) | 2.44 (6) |
-| 16 | 2.55 (2) | 3.12 (0) | 2.43 (6) |
-| 17 | 2.42 (2) | 3.08 (0) | 2.16 (5) |
-| 18 | 2.48 (2) | 3.09 (0) | 2.12 (5) |
+| 14 | 2.57 (3) | 3.08 (1) | 2.48 (7) |
+| 15 | 2.39 (3) | 2.91 (1) | 2.45 (6) |
+| 16 | 2.40 (2) | 2.98 (0) | 2.49 (6) |
+| 17 | 2.06 (2) | 2.92 (0) | 2.18 (5) |
+| 18 | 2.33 (2) | 2.87 (0) | 2.20 (5) |
 
-Every cold start now keeps a band that reaches the channel at the first try, so none of them uses the retry. At ss_hot, N = 16 to 18 take band 0 and N = 14 and 15 band 1, and at ff_cold the slow band of each bracket is kept. The slowest is ss_hot N = 14, whose band 1 starts 12% fast and needs the slow pole's full settling. Without the speed scaling, ss_hot N = 17 and 18 kept band 1, whose fastest point is 4.19 GHz, and locked only after the retry in band 0, near 5 us.
+Every cold start keeps a band that reaches the channel at the first try, so none of them uses the retry. The slowest is ss_hot N = 14, whose band 1 starts 12% fast and needs the slow pole's full settling.
+
+The droop cases run N = 14 with the measured droop raised 10 times over 50000 cycles. The drift is the ring's relative speed-up over the run at the channel's band and vctrl, and the usable range is the code's span from 64 to 119 in that band.
+
+| corner | droop (V/s) | drift | usable | exits from injection | earliest phase in injection | result |
+|---|---|---|---|---|---|---|
+| tt | -1.52 | 1.90% | 0.98% | one fallback at code 119, cycle 27661 | -12.85 ps | pass |
+| ss_hot | -1.18 | 1.24% | 1.56% | none, code 64 to 108 | -0.87 ps | pass |
+| ff_cold | -2.84 | 4.08% | 0.55% | 45 losses of lock at code 72, the first to fallback and the others to band search | -38.17 ps | fail |
+
+At ff_cold the measured droop itself breaks lock, so the failure is not an effect of the scaling. The early-side pull peaks at 1.32 ps a cycle at -9.9 ps and falls beyond it, while the window's early edge (t_off - δ) is at -12.8 ps. Once the ring's speed-up passes the pull's peak (hold_early, 0.033%), the phase runs away before the detector reports early, and the integral path needs four steps of 0.4 ps a cycle, 32 cycles, to stop a slip of 1.3 ps a cycle. By then the phase is 35 ps early, and the loss detector fires after 64 early decisions. In a run by hand with the case's harness at the measured rate (20000 cycles), this happened first at cycle 10286 of injection, and the fallback began with the code at 76. Because a loss comes only every 10000 cycles or so at the measured rate, more than LOSS_CLEAR_CYCLES apart, the real part would fall back and relock each time rather than restart band search. At 10 times the rate the losses come 1128 cycles apart, and every one after the first restarts band search. The repair belongs to the injection and the PFD (a stronger early-side pull, or the window's early edge inside the pull's peak), and the logic is not changed.
 
 A repair by early give-up in acquisition was studied and not built. In the plant, a band that cannot reach the channel does not read as a count error. With vctrl held at the window's end, the pump's proportional path still speeds the ring during its up pulses, so the loop settles at the right count with its phase held outside the window. Only the lock detector tells it from a reachable band still settling, and that takes the slow pole's settling time, which leaves no room for a retry within 4 us.
 
@@ -305,3 +315,6 @@ Cause: the bracket's choice assumed a preset at the window centre. At ss_hot the
 
 ### Warm entry on the ring's other crossing
 Cause: the dead-zone sweep entered injection with the ring at whatever phase the reset and register writes had left, 75 ps from the null. The injection pulls the nearest crossing of either sign, so the ring settled half a period (125 ps) from the divider's edge, the detector read late at every cycle, and each entry fell back after ACQUIRE_CYCLES. Fix: the sweep starts the plant on the null three cycles before the entry, as the model's limit-cycle search does. A warm entry from an arbitrary phase is not a designed start, and the fallback recovers it.
+
+### Droop case scaled past the tracking path
+Cause: the droop case raised the measured droop 100 times over 5000 cycles, so that at tt the ring sped up by one fine step every 47 cycles instead of about every 4700. The window's early edge (t_off - δ) is at -11.7 ps there and the last point of the measured pull at -14.1 ps, and between them the pull is flat at its peak of 2.1 ps a cycle. The ring crossed that gap in about 9 cycles, faster than the two synchroniser cycles and eight votes of the integral path, and ran off the pull 160 cycles after entering injection. The detector read early for 64 cycles and lock was lost at cycle 222 of injection with the code at 72. The next injection lost lock the same way 223 cycles after its entry, which is a repeated loss within LOSS_CLEAR_CYCLES, so band search restarted as designed. The code never came near its ends, and the logic broke no rule. Fix: the droop is raised 10 times over 50000 cycles, and the case runs at every corner. In runs by hand with the case's harness at tt, the earliest phase in injection was -12.13 ps at the measured rate (30000 cycles), -12.85 ps at 10 times and -13.33 ps at 20 times, and lock was lost at 100 times. The case also fails on any exit from injection with the code short of its ends, which the old case let through as a fallback.
