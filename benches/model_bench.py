@@ -18,10 +18,6 @@ def loop_figures(params):
         channel = model.pll_figures(params, n)
         figures[f"bw_n{n}_mhz"] = channel["bandwidth_hz"] / 1e6
         figures[f"peaking_n{n}_db"] = channel["peaking_db"]
-        figures[f"band_n{n}"] = channel["band"]
-        figures[f"vctrl_n{n}_v"] = channel["vctrl_v"]
-        figures[f"kvco_n{n}_ghz_per_v"] = channel["kvco_hz_per_v"] / 1e9
-        figures[f"icp_n{n}_ua"] = channel["icp_a"] * 1e6
         figures[f"stability_margin_n{n}"] = channel["alpha_max"] / channel["alpha_p"]
     bandwidths = {n: figures[f"bw_n{n}_mhz"] for n in model.CHANNELS}
     peaks = {n: figures[f"peaking_n{n}_db"] for n in model.CHANNELS}
