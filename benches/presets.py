@@ -1,25 +1,27 @@
 import pathlib
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import loop
+import loop_deck
 from lynlock import measure, spice
 
-PRE_CYCLES = 3
-VCTRL_PROBE = 0.01
+TRIAL_TAIL = 3.5e-9
+TRIAL_REFERENCE = loop_deck.RELEASE + 2e-9
+ALIGN_TAIL = 0.6e-9
 FREQUENCY_TOLERANCE = 2e-4
+TRIALS = 4
 
 
 def table_setting(common, corner, target, substitutes):
-    """Band whose vctrl span holds the channel nearest its middle, and the vctrl the ring table gives there."""
+    """Band whose vctrl span holds the channel nearest its middle, the vctrl the ring table gives there, and the
+    ring's gain (Hz/V) at that point."""
     if "ring" in substitutes:
         for band in range(8):
             scale = 1 - 0.06 * band
             vctrl = 0.3 + (4.5e9 - target / scale) / 2.5e9
             if 0.15 <= vctrl <= 0.45:
-                return band, vctrl
+                return band, vctrl, -2.5e9 * scale
         raise spice.SimulationError(f"no behavioural band reaches {target / 1e9:.3f} GHz")
     points, table = common["table"]
     best = None
@@ -30,120 +32,161 @@ def table_setting(common, corner, target, substitutes):
         centre = abs(np.log(target / np.sqrt(low * high)))
         if best is None or centre < best[0]:
             order = np.argsort(row)
-            best = (centre, band, float(np.interp(target, row[order], points[order])))
+            vctrl = float(np.interp(target, row[order], points[order]))
+            gain = float(np.gradient(row, points)[min(np.searchsorted(points, vctrl), len(points) - 1)])
+            best = (centre, band, vctrl, gain)
     if best is None:
         raise spice.SimulationError(f"no band of the ring reaches {target / 1e9:.3f} GHz at {corner}")
-    return best[1], best[2]
+    return best[1], best[2], best[3]
+
+
+def ring_model(folder, header, tag):
+    """Replica law and the ring's frequency (GHz) in every band at three vctrl points.
+
+    The band capacitors are binary, so the period is close to linear in the band code at one vctrl, and two ring
+    runs (bands 0 and 4) stand in for the ring bench's eight."""
+    import beta_bench
+    folder = pathlib.Path(folder)
+    law = beta_bench.bias_law(header, folder, f"law_{tag}")
+    points, rows = beta_bench.frequency_model(header, law, folder, tag)
+    return law, points, rows
+
+
+def band_table(points, rows):
+    import beta_bench
+    low, high = beta_bench.MODEL_BANDS
+    periods = np.array([rows[low] + (band - low) / (high - low) * (rows[high] - rows[low]) for band in range(8)])
+    return points, 1e-9 / periods
+
+
+def trim_code(folder, corner):
+    """The pulse-width trim chosen as at test, with the test's ring model for reuse.
+
+    This is the beta bench's test procedure (25 C, 0.70 V, the corner's process, N = 16, codes 0, 1, 3 and 7 in
+    that order in one run), stopped after codes 0 and 1 when one of them reaches the target. The choice never looks
+    past the first code that reaches the target, so it is the same as the whole procedure's."""
+    import beta_bench as beta
+    folder = pathlib.Path(folder)
+    test = beta.test_header(corner)
+    law, points, rows = ring_model(folder / "ring", test, "test")
+    centre = beta.pulse_centre_delay(test, folder, "centre_test")
+    middle = (points[0] + points[-1]) / 2
+    _, band, vbp, slope = min(beta.band_choices(points, rows, beta.TEST_N), key=lambda c: abs(c[2] - middle))
+
+    for group in (beta.TEST_CODES[:2], beta.TEST_CODES):
+        codes, offsets = [], []
+        for code in group:
+            steps = [0.0] * beta.LOCK_PULSES + [beta.STEP_SHARE * sign for sign in beta.STEPS]
+            codes += [code] * len(steps)
+            offsets += steps
+        pulses, _ = beta.injection_run(test, law, band, vbp, beta.TEST_N, codes, offsets, folder / f"codes{len(group)}",
+                                       f"trim_{corner}", centre, slope)
+        betas = {code: beta.line_fit([row for row in pulses if row["code"] == code])[0] for code in group}
+        if max(betas.values()) >= beta.TEST_TARGET:
+            break
+    return beta.choose_code(betas)[0], (law, points, rows)
 
 
 def common_presets(folder, corner, substitutes):
-    """What both runs of a corner share: the ring's band table and bias law, the receiver's trip point and the trim."""
+    """What every run of a corner needs: the trim, the replica law, the band table and the receiver's trip."""
+    import beta_bench
     folder = pathlib.Path(folder)
-    common = {"trim": trim_code(folder / "trim", corner, substitutes)}
-    if "ring" not in substitutes:
-        import ring_bench
-        common["law"] = ring_bench.bias_law(folder / "ring", corner)
-        points, table, _ = ring_bench.band_table(folder / "ring", corner, common["law"])
-        common["table"] = (points, table)
-    if "receiver" not in substitutes:
-        common["trip"] = receiver_trip(folder / "receiver", corner)
+    header = spice.header(corner)
+    same = beta_bench.conditions(header) == beta_bench.conditions(beta_bench.test_header(corner))
+    common = {"trim": 0}
+    ring = "ring" not in substitutes
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        trim = None if "pulser" in substitutes or not ring else pool.submit(trim_code, folder / "trim", corner)
+        model = pool.submit(ring_model, folder / "ring", header, corner) if ring and not (same and trim) else None
+        trip = None if "receiver" in substitutes else pool.submit(loop_deck.receiver_trip, folder / "receiver", corner)
+        if trim:
+            common["trim"], test_model = trim.result()
+        if ring:
+            common["law"], points, rows = model.result() if model else test_model
+            common["table"] = band_table(points, rows)
+        if trip:
+            common["trip"] = trip.result()
     return common
 
 
-def trim_code(folder, corner, substitutes):
-    if "pulser" in substitutes or "ring" in substitutes:
-        return 0
-    import beta_bench
-    return beta_bench.test_trim(folder, corner)
+def run_start(common, corner, band, fine, vctrl, substitutes):
+    return loop_deck.start_lines(corner, band, fine, vctrl, common.get("law"), common.get("trip", 0.0), substitutes)
 
 
-def start_lines(common, corner, band, vctrl, substitutes):
-    """Initial values for a run from rest (uic).
+def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes, stop):
+    """The run's own deck from rest with the reference held back until after the divider's first edge.
 
-    The whole loop has no reliable operating point (the TSPC and PFD latches
-    have several, and the self-biased receiver and buffers sit at their trip
-    points), so each run starts from rest with the slow nodes set here: the
-    ring in motion, the bias lines at the replica's law, and the self-biased
-    inputs at their trip points."""
+    Returns the ring frequency after the release, the delay from the reference source's first edge to ref_mark,
+    and the time of the first feedback edge."""
     vdd = spice.supply(spice.header(corner))
-    if "ring" in substitutes:
-        return ""
-    import ring_bench
-    vbn = float(ring_bench.vbn_for(common["law"], vctrl)[0])
-    lines = ring_bench.ic_lines(vdd, vctrl, band, 64, prefix="xtop.xring.")
-    lines = re.sub(r"v\((s[13][pn])\)", r"v(xtop.\1)", lines)
-    lines += f".ic v(xtop.vbp)={vctrl:.4f} v(xtop.vbn)={vbn:.4f}\n"
-    if "buffer" not in substitutes:
-        lines += "".join(f".ic v(xtop.{name}.g{side})={vdd / 2:.4f}\n" for name in ("xbufdiv", "xbufout") for side in "pn")
-    if "receiver" not in substitutes:
-        trip = common["trip"]
-        # just below the trip point, so that ref_clk starts low and the first reference edge is seen
-        lines += f".ic v(xtop.xreceiver.a)={trip - 0.005:.4f} v(xtop.xreceiver.b)={trip + 0.05:.4f}\n"
-    return lines
-
-
-def receiver_trip(folder, corner):
-    """The receiver's self-biased input level, from its own operating point."""
-    header = spice.header(corner)
-    vdd = spice.supply(header)
-    text = "\n".join(["receiver bias", header, spice.netlist(["receiver"]), f"vsupply vdd 0 {vdd}",
-                      "vinput ref_in 0 0", "xreceiver ref_in ref_clk vdd 0 receiver",
-                      f".nodeset v(ref_clk)={vdd / 2:.4f}", ".dc vinput 0 0.001 0.001"])
-    data = spice.run(text, folder, "receiver_trip", ["v(xreceiver.a)"])
-    return float(data["v(xreceiver.a)"][0])
-
-
-def trial(folder, name, corner, n, band, vctrl, common, substitutes, vdd):
-    """A short run with the pump parked and injection off: ring frequency and first edges."""
-    start = loop.RELEASE + 2e-9
-    stop = start + (PRE_CYCLES + 0.5) * loop.T_REF
-    loop.link_logic(folder / name)
-    lines = start_lines(common, corner, band, vctrl, substitutes)
-    text = loop.deck(corner, "preset", n, band, vctrl, start, stop, substitutes, trim=common["trim"], start=lines)
-    waves = spice.run(text, folder / name, "preset", loop.SIGNALS, stop=stop)
+    folder = pathlib.Path(folder)
+    if mode == "injection":
+        loop_deck.link_logic(folder)
+    start = run_start(common, corner, band, fine, vctrl, substitutes)
+    text = loop_deck.deck(corner, mode, n, band, vctrl, TRIAL_REFERENCE, stop, substitutes, fine=fine,
+                          trim=common["trim"], start=start, wake=stop)
+    waves = spice.run(text, folder, "trial", loop_deck.SIGNALS, stop=stop)
     output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
     marks = measure.crossings(waves["time"], waves["v(xtop.ref_mark)"], vdd / 2)
-    marks = marks[marks > start]
+    marks = marks[marks > TRIAL_REFERENCE]
     feedback = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2)
-    feedback = feedback[feedback > loop.RELEASE]
-    if len(feedback) < 2 or len(marks) < 2:
-        raise spice.SimulationError(f"preset run {name}: {len(feedback)} feedback and {len(marks)} reference edges")
-    return measure.frequency(output[output > loop.RELEASE]), marks[0] - start, feedback[0]
+    feedback = feedback[feedback > loop_deck.RELEASE]
+    if not len(feedback) or not len(marks) or feedback[0] > TRIAL_REFERENCE:
+        raise spice.SimulationError(f"trial in {folder}: {len(feedback)} feedback and {len(marks)} reference edges, "
+                                    "or the divider's first edge after the reference")
+    return {"frequency": measure.frequency(output[output > loop_deck.RELEASE]), "mark_delay": marks[0] - TRIAL_REFERENCE,
+            "first_feedback": feedback[0]}
 
 
-def loop_presets(folder, corner, n, substitutes, common):
-    """Codes, vctrl and the reference's start time for a loop run.
+def channel_presets(folder, corner, n, common, substitutes, runs):
+    """Band, vctrl and the reference's start time for every run of one channel.
 
-    Two short runs of the whole loop with the pump parked find the vctrl that
-    puts the ring at N times the reference through the pump's own bias
-    generator. A third, at that vctrl, finds where the divider's first edge
-    falls, and the reference is then placed so that the first feedback edge
-    lags the first ref_mark edge by an eighth of the output period."""
+    `runs` maps each run's name to its mode, fine code and phase step (a share of the output period, positive
+    when the ring is late). Preset runs of the whole loop with the pump parked put the ring at N times the
+    reference at mid-scale fine code, through the pump's own bias generator. Each run then gets an alignment
+    trial of its own deck, codes and start state, because the divider's prescaler is not reset and takes its phase
+    from how the ring starts up. The reference is placed so that the run's first feedback edge lags its first
+    ref_mark edge by the step."""
     folder = pathlib.Path(folder)
-    target = n * loop.F_REF
-    vdd = spice.supply(spice.header(corner))
-    band, vctrl = table_setting(common, corner, target, substitutes)
+    target = n * loop_deck.F_REF
+    band, vctrl, gain = table_setting(common, corner, target, substitutes)
+    frequency_stop = TRIAL_REFERENCE + TRIAL_TAIL
+    align_stop = TRIAL_REFERENCE + ALIGN_TAIL
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        probes = [vctrl, vctrl + VCTRL_PROBE]
-        found = list(pool.map(lambda item: trial(folder, f"probe{item[0]}", corner, n, band, item[1], common, substitutes, vdd),
-                              enumerate(probes)))
-    frequencies = [result[0] for result in found]
-    slope = (frequencies[1] - frequencies[0]) / VCTRL_PROBE
-    if slope >= 0:
-        raise spice.SimulationError(f"ring frequency does not fall with vctrl ({frequencies[0]:.4g} to {frequencies[1]:.4g} Hz)")
-    vctrl = vctrl + (target - frequencies[0]) / slope
+    # a fallback run at mid-scale is the probe's own deck until the pump wakes
+    shared = [name for name, (mode, fine, _) in runs.items() if mode == "fallback" and fine == loop_deck.FINE_MID]
+    history = []
+    for attempt in range(TRIALS):
+        found = trial(folder / f"probe{attempt}", corner, "preset", n, band, loop_deck.FINE_MID, vctrl, common,
+                      substitutes, frequency_stop)
+        history.append((vctrl, found["frequency"]))
+        error = found["frequency"] / target - 1
+        if abs(error) <= FREQUENCY_TOLERANCE:
+            break
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = history[-2:]
+            if f1 != f0:
+                gain = (f1 - f0) / (v1 - v0)
+        if gain >= 0:
+            raise spice.SimulationError(f"ring frequency does not fall with vctrl (gain {gain:.3g} Hz/V)")
+        vctrl += (target - found["frequency"]) / gain
+    else:
+        raise spice.SimulationError(f"the preset runs left the ring {error * 1e6:.0f} ppm off N f_ref at N = {n}")
 
-    frequency, mark_delay, first_feedback = trial(folder, "aligned", corner, n, band, vctrl, common, substitutes, vdd)
-    if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
-        vctrl += (target - frequency) / slope
-        frequency, mark_delay, first_feedback = trial(folder, "aligned2", corner, n, band, vctrl, common, substitutes, vdd)
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(trial, folder / name, corner, mode, n, band, fine, vctrl, common, substitutes,
+                                  align_stop)
+                for name, (mode, fine, _) in runs.items() if name not in shared}
+        aligned = {name: job.result() for name, job in jobs.items()} | {name: found for name in shared}
 
-    # first feedback edge an eighth of a period after the first ref_mark edge, so
-    # that the tri-state detector pairs the edges of the same cycle from the start
-    ref_start = first_feedback - 1 / (8 * target) - mark_delay
-    if ref_start < 0.2e-9:
-        raise spice.SimulationError(f"first feedback edge at {first_feedback * 1e9:.3f} ns leaves no room for the reference")
-    return {"band": band, "vctrl": vctrl, "ref_start": ref_start, "trim": common["trim"],
-            "start": start_lines(common, corner, band, vctrl, substitutes),
-            "preset_error_ppm": (frequency / target - 1) * 1e6}
+    settings = {}
+    for name, (mode, fine, step) in runs.items():
+        found = aligned[name]
+        ref_start = found["first_feedback"] - step / target - found["mark_delay"]
+        if ref_start < loop_deck.RELEASE + 0.1e-9:
+            raise spice.SimulationError(f"{name}: first feedback edge at {found['first_feedback'] * 1e9:.3f} ns leaves "
+                                        "no room for the reference after the release")
+        settings[name] = {"band": band, "vctrl": vctrl, "ref_start": ref_start, "trim": common["trim"], "fine": fine,
+                          "start": run_start(common, corner, band, fine, vctrl, substitutes),
+                          "preset_error_ppm": error * 1e6, "first_feedback": found["first_feedback"]}
+    return settings

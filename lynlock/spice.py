@@ -1,3 +1,4 @@
+import contextlib
 import os
 import pathlib
 import re
@@ -19,6 +20,13 @@ class SimulationError(RuntimeError):
 # ngspice's own counts of every run in this process, which do not move with the machine's load
 effort = {"points": 0, "iterations": 0, "runs": 0}
 _effort_lock = threading.Lock()
+_slots = contextlib.nullcontext()
+
+
+def limit(count):
+    """At most `count` ngspice runs of this process at once, however many threads ask."""
+    global _slots
+    _slots = threading.BoundedSemaphore(count)
 
 
 def count_effort(log):
@@ -96,7 +104,8 @@ def run(deck, folder, name, signals, stop=None):
     control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage totiter traniter tranpoints",
                f"wrdata {data.name} " + " ".join(signals), ".endc", ".end", ""]
     (folder / f"{name}.sp").write_text(deck.rstrip() + "\n" + "\n".join(control))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with _slots:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     count_effort(log)

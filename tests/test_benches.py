@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import buffer_bench  # noqa: E402
 import divider_bench  # noqa: E402
 import loop  # noqa: E402
+import loop_deck  # noqa: E402
 import presets  # noqa: E402
 import pfd_bench  # noqa: E402
 import pump_bench  # noqa: E402
@@ -411,13 +412,13 @@ def test_fine_code_bit_order():
 
 
 def test_code_bits_lsb_first():
-    lines = loop.code_bits("band", 6, 3)
+    lines = loop_deck.code_bits("band", 6, 3)
     assert lines == ["vband0 band0 vss {0*vdd}", "vband1 band1 vss {1*vdd}", "vband2 band2 vss {1*vdd}"]
 
 
 def test_cells_split_by_name():
     text = ".subckt a x y\nr1 x y 1\n.ends\n.subckt B p q\nc1 p q 1f\n.ends B\n"
-    cells = loop.split_cells(text)
+    cells = loop_deck.split_cells(text)
     assert sorted(cells) == ["a", "b"] and cells["b"].endswith(".ends B")
 
 
@@ -429,18 +430,168 @@ def band_common():
 
 @pytest.mark.parametrize("target, band", [(4.2e9, 0), (3.6e9, 1)])
 def test_band_nearest_its_middle(target, band):
-    chosen, vctrl = presets.table_setting(band_common(), "tt", target, [])
+    chosen, vctrl, _ = presets.table_setting(band_common(), "tt", target, [])
     assert chosen == band
     points, table = band_common()["table"]
     assert np.interp(target, table[band][::-1] * 1e9, points[::-1]) == pytest.approx(vctrl)
 
 
 def test_band_vctrl_falls_with_frequency():
-    _, fast = presets.table_setting(band_common(), "tt", 4.0e9, [])
-    _, slow = presets.table_setting(band_common(), "tt", 3.95e9, [])
+    _, fast, _ = presets.table_setting(band_common(), "tt", 4.0e9, [])
+    _, slow, _ = presets.table_setting(band_common(), "tt", 3.95e9, [])
     assert slow > fast
 
 
 def test_band_out_of_reach_fails():
     with pytest.raises(Exception, match="no band"):
         presets.table_setting(band_common(), "tt", 5.5e9, [])
+
+
+# loop verdict
+
+def loop_figures(late=-33.0, early=-31.0):
+    figures = {name: 1 for name in ("injection_late_locked", "injection_early_locked", "fallback_locked")}
+    if late is not None:
+        figures |= {"spur_late_dbc": late, "power_late_mw": 0.6}
+    if early is not None:
+        figures["spur_early_dbc"] = early
+    return figures
+
+
+@pytest.mark.parametrize("late, early", [(-33.0, -31.0), (-31.0, -33.0)])
+def test_spur_is_the_worse_edge(late, early):
+    figures = loop.summary(loop_figures(late, early), list(loop.RUNS))
+    assert figures["spur_dbc"] == -31.0 and figures["locked"] == 1 and figures["power_mw"] == 0.6
+
+
+def test_spur_needs_both_edges():
+    figures = loop_figures(early=None)
+    figures["injection_early_locked"] = 0
+    figures = loop.summary(figures, list(loop.RUNS))
+    assert "spur_dbc" not in figures and figures["locked"] == 0
+
+
+def test_locked_needs_every_run():
+    for name in loop.RUNS:
+        figures = loop_figures()
+        figures[f"{name}_locked"] = 0
+        assert loop.summary(figures, list(loop.RUNS))["locked"] == 0
+
+
+def test_band_gain_is_negative():
+    _, _, gain = presets.table_setting(band_common(), "tt", 4.2e9, [])
+    assert gain == pytest.approx(-1.1e9 / 0.08, rel=0.2)
+
+
+# loop presets with the ring replaced by a line
+
+def fake_trials(monkeypatch, offset_ppm):
+    calls = []
+
+    def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes, stop):
+        calls.append((mode, fine, round(vctrl, 6)))
+        target = n * 250e6
+        frequency = target * (1 + offset_ppm * 1e-6) - 20e9 * (vctrl - 0.23) - 1e6 * (fine - 64)
+        return {"frequency": frequency, "mark_delay": 0.1e-9, "first_feedback": 6.0e-9}
+
+    monkeypatch.setattr(presets, "trial", trial)
+    monkeypatch.setattr(presets, "run_start", lambda *args: "")
+    return calls
+
+
+def one_band(n):
+    return {"trim": 1, "table": (np.array([0.19, 0.23, 0.27]), np.array([[n * 0.25 + 0.8, n * 0.25, n * 0.25 - 0.8]]))}
+
+
+@pytest.mark.parametrize("offset_ppm", [0.0, 3000.0, -5000.0])
+def test_presets_put_every_run_on_its_step(monkeypatch, offset_ppm):
+    calls = fake_trials(monkeypatch, offset_ppm)
+    runs = {"late": ("injection", 70, 1 / 8), "early": ("injection", 62, -1 / 24), "fallback": ("fallback", 64, 1 / 8)}
+    settings = presets.channel_presets("/nonexistent", "tt", 18, one_band(18), [], runs)
+    period = 1 / 4.5e9
+    for name, (_, fine, step) in runs.items():
+        assert settings[name]["fine"] == fine
+        assert 6.0e-9 - settings[name]["ref_start"] - 0.1e-9 == pytest.approx(step * period)
+        assert abs(settings[name]["preset_error_ppm"]) <= 200
+    final = settings["late"]["vctrl"]
+    assert {call[:2] for call in calls if call[2] == round(final, 6)} >= {("injection", 70), ("injection", 62)}
+
+
+def test_presets_with_only_a_fallback_run(monkeypatch):
+    fake_trials(monkeypatch, 0.0)
+    settings = presets.channel_presets("/nonexistent", "tt", 16, one_band(16), [], {"fallback": ("fallback", 64, 1 / 8)})
+    assert settings["fallback"]["ref_start"] == pytest.approx(6.0e-9 - 0.1e-9 - 1 / (8 * 4e9))
+
+
+def test_presets_refuse_a_ring_that_speeds_up_with_vctrl(monkeypatch):
+    monkeypatch.setattr(presets, "trial", lambda *args: {"frequency": 4.6e9 + 1e9 * args[6], "mark_delay": 0.1e-9,
+                                                         "first_feedback": 6e-9})
+    monkeypatch.setattr(presets, "run_start", lambda *args: "")
+    with pytest.raises(presets.spice.SimulationError):
+        presets.channel_presets("/nonexistent", "tt", 18, one_band(18), [], {"fallback": ("fallback", 64, 1 / 8)})
+
+
+# loop run analysis on straight-edged clocks
+
+def loop_waves(fb_offsets, n=18, cycles=60):
+    """ref_mark every reference period from 6 ns, fb edges at the given offsets, clk_out on the grid."""
+    period = 1 / (n * 250e6)
+    marks = 6e-9 + 4e-9 * np.arange(cycles)
+    feedback = marks + np.asarray(fb_offsets)
+    out = 5.5e-9 + period * np.arange(int((marks[-1] - 5.5e-9) / period))
+    time_axis = np.arange(0.0, marks[-1] + 1e-9, 1e-12)
+    waves = {"time": time_axis, "v(xtop.ref_mark)": square(time_axis, marks, marks + 2e-9),
+             "v(fb)": square(time_axis, feedback, feedback + 1.5e-9),
+             "v(clk_out)": square(time_axis, out, out + period / 2, rise_edge=5 * PS, fall_edge=5 * PS),
+             "i(vsupply)": np.full(time_axis.shape, -1e-3)}
+    waves |= {f"v(fine{bit})": np.full(time_axis.shape, (70 >> bit & 1) * VDD) for bit in range(7)}
+    return waves
+
+
+def settling(first, cycles=60):
+    return first * 0.6 ** np.arange(cycles)
+
+
+def test_loop_run_locks_from_its_step():
+    step = 1 / (8 * 4.5e9)
+    figures = loop.analyse(loop_waves(settling(step)), "injection_late", 18, VDD, step)
+    assert figures["injection_late_locked"] == 1
+    assert figures["injection_late_phase_error_start_ps"] == pytest.approx(step / PS, abs=0.5)
+    assert figures["injection_late_lock_cycle"] == 2
+    assert figures["power_late_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["injection_late_fine_first"] == 70
+
+
+def test_loop_run_two_ring_cycles_off_is_not_locked():
+    step = 1 / (8 * 4.5e9)
+    offsets = settling(step) - 2 / 4.5e9
+    figures = loop.analyse(loop_waves(offsets), "injection_late", 18, VDD, step)
+    assert figures["injection_late_locked"] == 0 and "spur_late_dbc" not in figures
+
+
+def test_loop_run_far_from_its_step_is_not_locked():
+    step = 1 / (24 * 4.5e9)
+    figures = loop.analyse(loop_waves(settling(step)), "injection_early", 18, VDD, -step * 4)
+    assert figures["injection_early_locked"] == 0
+
+
+def test_loop_run_that_leaves_the_window_is_not_locked():
+    step = 1 / (8 * 4.5e9)
+    offsets = settling(step)
+    offsets[-5:] = 15 * PS
+    assert loop.analyse(loop_waves(offsets), "fallback", 18, VDD, step)["fallback_locked"] == 0
+
+
+def test_step_record_refuses_a_garbled_file(tmp_path):
+    import step_plot
+    path = tmp_path / "step.csv"
+    path.write_text("ref_mark_s,phase_error_s,fine\n1e-9,2e-12\n")
+    with pytest.raises(ValueError):
+        step_plot.read_step(path)
+
+
+def test_step_presets_read_from_the_printed_figures(tmp_path):
+    import step_plot
+    log = tmp_path / "loop.log"
+    log.write_text("injection_late_band = 2\ninjection_late_vctrl_preset_v = 0.2213\nfallback_band = 3\n")
+    assert step_plot.read_presets(log) == {"injection_late": (2, 0.2213)}

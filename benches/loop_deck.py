@@ -1,0 +1,153 @@
+import pathlib
+import re
+
+from lynlock import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+STEPS_PER_CYCLE = 50
+RELEASE = 5.0e-9
+OUTPUT_LOAD = 10e-15
+DEAD_ZONE = 3
+FINE_MID = 64
+VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
+
+OPTIONS = ".options method=trap"
+# Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
+# 4.4 ps step). FAST_OPTIONS cures it at the full step, which costs fewer points than a finer step.
+FAST_OPTIONS = {"ff": ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"}
+
+
+def options(corner):
+    return FAST_OPTIONS.get(spice.process(corner), OPTIONS)
+
+
+SIGNALS = ["v(ref_clk)", "v(xtop.ref_mark)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(early)", "v(late)", "i(vsupply)",
+           *(f"v(fine{bit})" for bit in range(7))]
+
+
+def split_cells(text):
+    cells = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        cells[match[1].lower()] = match[0]
+    return cells
+
+
+def cells_text(substitutes, n=18):
+    """The block netlists, with the named blocks swapped for their behavioural stand-ins."""
+    cells = split_cells(spice.netlist([block for block in spice.BLOCKS if block not in substitutes]))
+    if substitutes:
+        behavioural = (ROOT / "spice" / "dev" / "behavioural.sp").read_text().replace("beh_ndiv=18", f"beh_ndiv={n}")
+        stand_ins = split_cells(behavioural)
+        models = "\n".join(line for line in behavioural.splitlines() if line.lower().startswith((".model", ".param")))
+        for block in substitutes:
+            cells[block] = stand_ins[block]
+        return models + "\n" + "\n".join(cells.values())
+    return "\n".join(cells.values())
+
+
+def code_bits(name, value, width):
+    return [f"v{name}{bit} {name}{bit} vss {{{(value >> bit) & 1}*vdd}}" for bit in range(width)]
+
+
+def logic_lines(enable, fine=FINE_MID):
+    """The integral path in d_cosim, tracking in injection and holding its code otherwise."""
+    ties = {"enable": enable, "load": 0}
+    ties |= {f"dz{bit}": DEAD_ZONE >> bit & 1 for bit in range(4)}
+    ties |= {f"fi{bit}": fine >> bit & 1 for bit in range(7)}
+    return "\n".join([
+        *(f"r{name} {name} {'logic_one' if value else 'vss'} 1" for name, value in ties.items()),
+        "vlogic_one logic_one vss {vdd}",
+        "alogic_adc [ref_clk div_rstb early late enable load dz3 dz2 dz1 dz0 fi6 fi5 fi4 fi3 fi2 fi1 fi0]",
+        "+ [d_ref_clk d_rstb d_early d_late d_enable d_load d_dz3 d_dz2 d_dz1 d_dz0",
+        "+ d_fi6 d_fi5 d_fi4 d_fi3 d_fi2 d_fi1 d_fi0] logic_adc",
+        "alogic [d_ref_clk d_rstb d_early d_late d_enable d_load d_dz3 d_dz2 d_dz1 d_dz0",
+        "+ d_fi6 d_fi5 d_fi4 d_fi3 d_fi2 d_fi1 d_fi0]",
+        "+ [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_near_end] logic_integral",
+        "alogic_dac [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_near_end]",
+        "+ [fine6 fine5 fine4 fine3 fine2 fine1 fine0 near_end] logic_dac",
+        "* equal thresholds, so that an edge never passes through an unknown state",
+        ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f'.model logic_integral d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p',
+        ".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p",
+    ])
+
+
+def link_logic(folder):
+    """d_cosim lowers the case of its path, so the model names the file bare and a link sits beside the deck."""
+    if not VVP.exists():
+        raise spice.SimulationError(f"{VVP} is missing; run make rtl first")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / VVP.name).unlink(missing_ok=True)
+    (folder / VVP.name).symlink_to(VVP)
+
+
+def time_step(n):
+    return 1 / (n * F_REF) / STEPS_PER_CYCLE
+
+
+def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
+    """The whole loop from rest.
+
+    `mode` is injection (pulser on, fine code from the integral path), fallback
+    (pump on from `wake`) or preset (pump parked, injection off, fine code held)."""
+    step = time_step(n)
+    inj_en = 1 if mode == "injection" else 0
+    if mode == "fallback":
+        wake = ref_start - 0.2e-9 if wake is None else wake
+        park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
+    else:
+        park = "{vdd}"
+    lines = [f"lynlock loop, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
+             f".include {ROOT / 'spice' / 'lynlock.sp'}", options(corner),
+             "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"vref ref_source vss pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+             "rref ref_source ref_in 50",
+             *code_bits("band", band, 3), *code_bits("nsel", n - 14, 3), *code_bits("trim", trim, 3),
+             logic_lines(inj_en, fine) if mode == "injection" else "\n".join(code_bits("fine", fine, 7)),
+             f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
+             f"vdiv_rstb div_rstb vss pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})",
+             "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
+             "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
+             f"cload clk_out vss {OUTPUT_LOAD:.6g}",
+             f".ic v(vctrl)={vctrl:.6g}", start,
+             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+    return "\n".join(lines)
+
+
+def receiver_trip(folder, corner):
+    """The receiver's self-biased input level, from its own operating point."""
+    header = spice.header(corner)
+    vdd = spice.supply(header)
+    text = "\n".join(["receiver bias", header, spice.netlist(["receiver"]), f"vsupply vdd 0 {vdd}",
+                      "vinput ref_in 0 0", "xreceiver ref_in ref_clk vdd 0 receiver",
+                      f".nodeset v(ref_clk)={vdd / 2:.4f}", ".dc vinput 0 0.001 0.001"])
+    data = spice.run(text, folder, "receiver_trip", ["v(xreceiver.a)"])
+    return float(data["v(xreceiver.a)"][0])
+
+
+def start_lines(corner, band, fine, vctrl, law, trip, substitutes=()):
+    """Initial values for a run from rest (uic), for the run's own band and fine code.
+
+    The whole loop has no reliable operating point (the TSPC and PFD latches
+    have several, and the self-biased receiver and buffers sit at their trip
+    points), so each run starts from rest with the slow nodes set here: the
+    ring in motion, the bias lines at the replica's law, and the self-biased
+    inputs at their trip points."""
+    if "ring" in substitutes:
+        return ""
+    import ring_bench
+    vdd = spice.supply(spice.header(corner))
+    vbn = float(ring_bench.vbn_for(law, vctrl)[0])
+    lines = ring_bench.ic_lines(vdd, vctrl, band, fine, prefix="xtop.xring.")
+    lines = re.sub(r"v\((s[13][pn])\)", r"v(xtop.\1)", lines)
+    lines += f".ic v(xtop.vbp)={vctrl:.4f} v(xtop.vbn)={vbn:.4f}\n"
+    if "buffer" not in substitutes:
+        lines += "".join(f".ic v(xtop.{name}.g{side})={vdd / 2:.4f}\n" for name in ("xbufdiv", "xbufout") for side in "pn")
+    if "receiver" not in substitutes:
+        # just below the trip point, so that ref_clk starts low and the first reference edge is seen
+        lines += f".ic v(xtop.xreceiver.a)={trip - 0.005:.4f} v(xtop.xreceiver.b)={trip + 0.05:.4f}\n"
+    return lines

@@ -4,65 +4,71 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/lynlock.toml`) close
 transistors at one corner. The deck includes the seven block subcircuits as signoff hands them over, the top level
 `spice/lynlock.sp`, and the integral path of `rtl/integral_path.sv` in d_cosim under Icarus. The reference is a
 250 MHz full-swing clock with 100 ps edges behind 50 Ω, the output drives 10 fF, and the register values (band, nsel,
-trim, dead zone) are static levels.
+trim, dead zone) are static levels. The deck is built in `benches/loop_deck.py`, which both the bench and its presets
+import.
 
 ## Runs
 
-| run | channel | injection | pump | fine code | length |
-|---|---|---|---|---|---|
-| injection | N = 18 at every corner | on | parked, vctrl held on the loop capacitor | integral path in d_cosim, dead zone 3, starts 6 steps slow of the preset | 0.30 µs |
-| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | held at 64 | 0.35 µs |
+| run | channel | injection | pump | fine code at the start | phase step | length |
+|---|---|---|---|---|---|---|
+| injection_late | N = 18 | on | parked | 70, six steps slow, from the integral path | an eighth of a period, late | 0.22 µs |
+| injection_early | N = 18 | on | parked | 62, two steps fast, from the integral path | a 24th of a period, early | 0.22 µs |
+| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 64, held | an eighth of a period, late | 0.28 µs |
 
-The two runs start together, each on one core. Both start from rest (`uic`) because the whole loop has no reliable
-operating point, with the ring in motion, vctrl at its preset, vbp and vbn at the replica's values and the self-biased
-nodes at their trip points. The divider is held in reset for the first 5 ns.
+The three runs start together, each on one core. They start from rest (`uic`) because the whole loop has no reliable
+operating point, with the ring in motion for the run's own band and fine code, vctrl at its preset, vbp and vbn at the
+replica's values and the self-biased nodes at their trip points. The divider is held in reset for the first 5 ns.
+
+The two injection runs rest at the two edges of the detector's window. The late run starts slow enough that the
+integral path has to move the code, so the ring comes to rest at the slow edge. The early run starts fast with an early
+step that stays inside the early basin, which reverses about 25 ps before the pulse centre.
+
+The time step is a fiftieth of the output period at every corner. On the ff process trap stalls at that step
+("timestep too small" on ref_in and on the pulser's trim nodes), so ff decks use a tighter truncation and relative
+tolerance with a 100 MΩ shunt on every node, as the beta bench does (`loop_deck.FAST_OPTIONS`). Neither the tolerances
+alone nor the shunt alone passed 12 ns of the ff_cold deck.
 
 ## Presets
 
-The presets come from short runs of the same deck, at the same corner, with the pump parked and injection off.
+The presets come from short runs at the same corner.
 
-1. The ring bench's band table gives the band whose vctrl span holds N·f_ref nearest its middle, and a first vctrl.
-2. Two 17 ns runs at that vctrl and 10 mV above it give the ring's gain through the pump's own bias generator, and
-   vctrl is set to put the ring on N·f_ref. A third run checks it to within 200 ppm and is repeated once if needed.
-3. The same run gives the time of the divider's first edge and the delay from the reference source to ref_mark. The
-   reference is then placed so that the first feedback edge lags the first ref_mark edge by one eighth of the output
-   period, which is the phase step of both runs.
-4. The pulse-width trim is chosen as at test by `beta_bench.test_trim` (25 °C, 0.70 V, the corner's own process).
+1. The pulse-width trim is chosen as at test by the beta bench's procedure (25 °C, 0.70 V, the corner's own
+   process, N = 16). Codes 0 and 1 run first, and codes 3 and 7 only if neither reaches the target β, which gives the
+   same choice as running all four.
+2. Two ring runs (bands 0 and 4 at three vctrl points) give the band table, since the band bank is binary and the
+   period is close to linear in the band code. At tt they are the trim's own ring runs.
+3. For each channel, the band whose vctrl span holds N·f_ref nearest its middle is chosen. A 10.5 ns run of the whole
+   loop with the pump parked measures the ring's frequency through the pump's own bias generator, and vctrl is moved
+   along the measured gain until the ring is within 200 ppm of N·f_ref at fine code 64.
+4. At that vctrl, each run gets an alignment trial of its own deck, codes and start state, held to 7.6 ns, with the
+   reference held back until after the divider's first edge. The trial gives the time of that edge and the delay from
+   the reference source to ref_mark. The run's reference is then placed so that its first feedback edge lags its first
+   ref_mark edge by the run's phase step. The fallback run's deck is the probe's own until the pump wakes, so it takes
+   the probe's edge.
+
+The alignment must come from the run's own deck because the divider's prescaler is not reset and takes its phase
+from the ring's start-up (doc/notes/loop.md). Every run checks that its first comparison lies within an eighth of a
+period of its step, and a run that starts elsewhere is reported with a note and counts as not locked.
 
 ## Figures
 
 | figure | definition |
 |---|---|
-| `locked` | 1 when both runs reach and hold lock |
-| `MODE_locked` | the last 32 or more reference cycles have the feedback edge within ±11 ps of ref_mark, through to the end of the run, and the last 32 feedback periods equal the reference period within a quarter of an output period |
-| `MODE_phase_error_start_ps`, `_end_ps` | feedback minus ref_mark at the first and last comparison |
-| `MODE_lock_cycle` | first reference cycle of the final run inside the window |
-| `MODE_fine_first`, `_last`, `_min`, `_max` | the fine code on the ring's pins at each reference edge |
-| `spur_dbc` | only when the injection run is locked: reference spur of clk_out over the last 40 reference cycles of the injection run, from edge times (`lynlock.measure.spur_dbc`) |
-| `power_mw` | only when the injection run is locked: supply power over the same 40 cycles |
-| `MODE_channel_n`, `MODE_band`, `MODE_vctrl_preset_v`, `MODE_preset_error_ppm` | the run's channel and presets |
+| `locked` | 1 when all three runs reach and hold lock |
+| `RUN_locked` | the first comparison lies within an eighth of a period of the run's step, the last 32 or more reference cycles have the feedback edge within ±11 ps of ref_mark through to the end of the run, and the last 32 feedback periods equal the reference period within a quarter of an output period |
+| `RUN_step_ps`, `RUN_phase_error_start_ps`, `RUN_phase_error_end_ps` | the intended step, and feedback minus ref_mark at the first and last comparison |
+| `RUN_lock_cycle` | first reference cycle of the final stretch inside the window |
+| `RUN_fine_first`, `_last`, `_min`, `_max` | the fine code on the ring's pins at each reference edge |
+| `spur_late_dbc`, `spur_early_dbc` | reference spur of clk_out over the last 32 reference cycles of a locked injection run, from edge times (`lynlock.measure.spur_dbc`) |
+| `spur_dbc` | the worse of the two, given only when both injection runs locked |
+| `power_late_mw`, `power_mw` | supply power over the same 32 cycles of the injection_late run |
+| `RUN_channel_n`, `RUN_band`, `RUN_vctrl_preset_v`, `RUN_preset_error_ppm` | the run's channel and presets |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
+| `loop_ngspice_points`, `loop_ngspice_iterations` | transient time points and Newton iterations of every simulation of the bench |
 
-The ±11 ps window is the spur budget's limit on δ + t_off, so a loop inside it rests where the budget allows. The
-injection run starts six fine steps slow, so that the spur is read with the ring held off frequency near the slow edge
-of the detector's window rather than on frequency, where it reads far lower (-58.7 dBc at tt from the on-frequency code,
-against -35.4 dBc from six steps slow). The fast edge of the window is not run. Started twelve steps slow, the ring
-slipped a whole output period at tt and at ss_hot before the integral path caught it, so the hold range of the
-injection is below that offset.
+The ±11 ps window is the spur budget's limit on δ + t_off, so a loop inside it rests where the budget allows.
 
-The time step is a fiftieth of the output period, and at most 2.5 ps on the ff process, where the trap integrator
-stalled at 4.4 ps.
+## Cost
 
-## CPU time
-
-| corner | CPU (min) | wall (min) | run |
-|---|---|---|---|
-| tt | 34.1 | 17.0 | `python3 benches/loop.py --corner tt`, with other simulations sharing the 8 cores |
-| ss_hot | 33.2 | 16.8 | `python3 benches/loop.py --corner ss_hot`, with other simulations sharing the 8 cores |
-| ff_cold | 46.8 | 22.3 | `python3 benches/loop.py --corner ff_cold`, 2.5 ps step |
-| tt, ss_hot, ff_cold | 41.2, 39.9, 63.7 | 27.3, 26.3, 38.1 | `.ci/run` on a fresh clone, nine bench runs sharing 8 cores |
-
-Earlier runs of the bench at tt and ss_hot, with fewer simulations beside them and an earlier pulser, took 24 to 28 CPU
-minutes and 11.5 to 13.5 minutes of wall time. Run alone or beside a few other runs, every corner stays under the
-specification's 30 minutes of wall time, so the two-run substitute is not used. Under CI's full load ff_cold took 38
-minutes of wall time.
+Under load the CPU time of one Newton iteration of the whole loop moves by a factor of about three, so the points and
+iterations are the bench's measure of cost and the CPU minutes are given beside them.

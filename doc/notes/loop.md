@@ -42,12 +42,35 @@ dn pumped vctrl up and the fallback run started from a phase error of 130 to 170
 stays parked until 0.2 ns before the first reference edge, as the sequencer releases it when acquisition starts, and the
 first feedback edge is placed an eighth of a period after the first ref_mark edge.
 
-### Injection run at ff_cold starts two ring cycles off
-Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`) the divider's first edge after release came at 6.02 ns in
-the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the reference edges
-fell where the presets placed them. The first comparison then read -413 ps, the integral path walked the fine code from
-70 to 87 and the run did not lock. The fallback run at the same corner, and both runs at tt and ss_hot, started within
-a few picoseconds of an eighth of a period. Cause: not found. The injection run differs from its preset run before the
-first reference edge only in the pulser's enable, the fine code (70 against 64) and the logic's bridges, and the
-divider's count at release depends on how the ring starts up from rest. Fix: not done; the row stays pending. A fix
-should take the alignment from the run itself, for instance by releasing the divider on a reference edge.
+### Injection run at ff_cold started two ring cycles off
+Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`, first loop) the divider's first edge after release came at
+6.02 ns in the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the
+reference edges fell where the presets placed them. The first comparison then read -413 ps, which is two ring periods
+less the intended eighth of a period, so the ring itself started where it should and only the divider counted from
+another crossing. The injection held the ring's phase at its null, the detector read early every cycle, and the
+integral path walked the fine code from 70 to 87 without effect.
+
+Cause: the reference was placed from the divider's first edge in another deck. That edge is set by the phase of the
+divider's 2/3 prescaler at the release, because the reset clears only the Johnson counter and the prescaler runs from
+the start of the run. The first count comes on the first prescaler edge after div_rstb rises and fb follows two
+prescaler cycles later, so a prescaler phase one ring cycle different moves the first edge by one ring cycle or, when a
+prescaler edge falls on the other side of the release, by two (at N = 18 the prescaler divides by three in the reset
+state). The preset run and the injection run differed before the release in the fine code (64 against 70), the start
+values of the fine bank's switch nodes (set for 64 in both), the pulser's enable and the logic's bridges. A hand run at
+ff_cold (band 7, vctrl 0.20 V, `/tmp/lynlock-runs/loop/cause_ff`) traced the prescaler: with the release 238 ps before
+a prescaler edge, code 64 and code 70, with switch nodes for either code and with or without the logic, gave the same
+prescaler edges within 3 ps and first feedback edges at 6.073 and 6.076 ns. Which of the four differences moved the
+prescaler by a cycle in the failing run, at its own vctrl, was not isolated.
+
+Fix: the alignment now comes from each run's own deck. Every run gets a short trial of exactly its deck (its codes, its
+switch-node start values, its pulser enable and logic) with the reference held back until after the divider's first
+edge, and the run's reference is placed from that edge. Both decks are the same until the run's first reference edge,
+which comes after the prescaler's first count. Every run also checks that its first comparison lies within an eighth of
+a period of its step, and a run that starts elsewhere counts as not locked.
+
+The logic's own release cannot take this place. It releases div_rstb on a ref_clk edge, and the first feedback edge
+then comes a fixed number of ring cycles later (four to seven at N = 18: up to one prescaler cycle, one more, and the retime),
+which is not a multiple of N. In a warm entry to injection the ring's phase is set by the injection, so the divider
+then counts from a crossing four to seven cycles away from the injected one, and the detector reads an error of about
+a nanosecond that the integral path cannot remove. A PLL acquisition before injection aligns the divider, because
+the pump moves the ring's phase to the divider's count and the injected crossing follows it.
