@@ -16,7 +16,8 @@ VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
 
 OPTIONS = ".options method=trap"
 # Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
-# 4.4 ps step). FAST_OPTIONS cures it at the full step, which costs fewer points than a finer step.
+# 4.4 ps step). These tolerances and shunts pass at the full step, but the truncation tolerance
+# brings the mean step to about 2.5 ps, so they cost about as many points as the finer step did.
 FAST_OPTIONS = {"ff": ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"}
 
 

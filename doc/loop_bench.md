@@ -11,13 +11,17 @@ import.
 
 | run | channel | injection | pump | fine code at the start | phase step | length |
 |---|---|---|---|---|---|---|
-| injection_late | N = 18 | on | parked | 70, six steps slow, from the integral path | an eighth of a period, late | 0.22 µs |
-| injection_early | N = 18 | on | parked | 62, two steps fast, from the integral path | a 24th of a period, early | 0.22 µs |
-| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 64, held | an eighth of a period, late | 0.28 µs |
+| injection_late | N = 18 | on | parked | 70, six steps slow, from the integral path | an eighth of a period, late | 0.16 µs |
+| injection_early | N = 18 | on | parked | 62, two steps fast, from the integral path | a 24th of a period, early | 0.16 µs |
+| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 64, held | an eighth of a period, late | 0.16 µs |
 
 The three runs start together, each on one core. They start from rest (`uic`) because the whole loop has no reliable
 operating point, with the ring in motion for the run's own band and fine code, vctrl at its preset, vbp and vbn at the
 replica's values and the self-biased nodes at their trip points. The divider is held in reset for the first 5 ns.
+
+A run of 0.16 µs holds about 38 reference cycles after the first comparison, which leaves six cycles of settling
+before the 32 held cycles that lock needs. At tt the late injection run and the fallback run were inside the window from
+the second comparison on, and the phase step had decayed below 1 ps well before 0.16 µs.
 
 The two injection runs rest at the two edges of the detector's window. The late run starts slow enough that the
 integral path has to move the code, so the ring comes to rest at the slow edge. The early run starts fast with an early
@@ -25,8 +29,13 @@ step that stays inside the early basin, which reverses about 25 ps before the pu
 
 The time step is a fiftieth of the output period at every corner. On the ff process trap stalls at that step
 ("timestep too small" on ref_in and on the pulser's trim nodes), so ff decks use a tighter truncation and relative
-tolerance with a 100 MΩ shunt on every node, as the beta bench does (`loop_deck.FAST_OPTIONS`). Neither the tolerances
-alone nor the shunt alone passed 12 ns of the ff_cold deck.
+tolerance with a 100 MΩ shunt on every node, as the beta bench does (`loop_deck.FAST_OPTIONS`). In 12 ns of the ff_cold
+deck (band 7, vctrl 0.20 V) the default options stalled at 1.4 ns, a relative tolerance of 1e-4 alone at 7.5 ns, a
+truncation tolerance of 1 alone at 9.8 ns, the shunt alone at 9.9 ns and the shunt with the relative tolerance at
+3.2 ns, while all three together passed. The truncation tolerance brings the mean step to about 2.5 ps there (4830
+points in 12 ns), so the fix costs about as many points as the 2.5 ps step of the first loop, with 5.4 iterations a
+point. At tt the same options cost 42% more points and 39% more iterations than the default, so tt and ss keep the
+default.
 
 ## Presets
 
@@ -39,8 +48,9 @@ The presets come from short runs at the same corner.
    period is close to linear in the band code. At tt they are the trim's own ring runs.
 3. For each channel, the band whose vctrl span holds N·f_ref nearest its middle is chosen. A 10.5 ns run of the whole
    loop with the pump parked measures the ring's frequency through the pump's own bias generator, and vctrl is moved
-   along the measured gain until the ring is within 200 ppm of N·f_ref at fine code 64.
-4. At that vctrl, each run gets an alignment trial of its own deck, codes and start state, held to 7.6 ns, with the
+   along the table's gain, then along the secant of the last two runs, until the ring is within 200 ppm of N·f_ref at
+   fine code 64. At tt the first estimate was 1.6% to 1.7% fast, and the third run was within 20 ppm.
+4. At the final vctrl, each run gets an alignment trial of its own deck, codes and start state, held to 7.6 ns, with the
    reference held back until after the divider's first edge. The trial gives the time of that edge and the delay from
    the reference source to ref_mark. The run's reference is then placed so that its first feedback edge lags its first
    ref_mark edge by the run's phase step. The fallback run's deck is the probe's own until the pump wakes, so it takes
@@ -72,3 +82,14 @@ The ±11 ps window is the spur budget's limit on δ + t_off, so a loop inside it
 
 Under load the CPU time of one Newton iteration of the whole loop moves by a factor of about three, so the points and
 iterations are the bench's measure of cost and the CPU minutes are given beside them.
+
+| run | preset points and iterations | each loop run, points and iterations | CPU (min) | wall (min) |
+|---|---|---|---|---|
+| tt, 0.22, 0.22 and 0.28 µs | 180 thousand iterations | 50.7k and 219.5k (late), 50.8k and 219.1k (early), 56.9k and 253.7k (fallback) | 122.0 | 48.2 |
+
+The tt row is `python3 benches/loop.py --corner tt --dir /tmp/lynlock-runs/loop/tt2`, run with lengths of 0.22 µs
+(injection) and 0.28 µs (fallback) while four other engineers' simulations loaded the 8 cores. It took 873 thousand
+Newton iterations and 203 thousand time points in all, 8.4 ms of CPU an iteration, against about 2.5 ms on the first
+loop's less loaded runs. The presets took 8.5 minutes of wall time, of which 3.3 went to the trim. Cutting the runs to
+0.16 µs scales the loop runs' share to about 465 thousand iterations, so a tt corner costs about 650 thousand
+iterations, about 27 CPU minutes at 2.5 ms an iteration, which is still above the 20 minutes aimed at.

@@ -69,8 +69,23 @@ which comes after the prescaler's first count. Every run also checks that its fi
 a period of its step, and a run that starts elsewhere counts as not locked.
 
 The logic's own release cannot take this place. It releases div_rstb on a ref_clk edge, and the first feedback edge
-then comes a fixed number of ring cycles later (four to seven at N = 18: up to one prescaler cycle, one more, and the retime),
+then comes a fixed number of ring cycles later (four to seven at N = 18, which is up to one prescaler cycle, one more prescaler cycle and the retime),
 which is not a multiple of N. In a warm entry to injection the ring's phase is set by the injection, so the divider
 then counts from a crossing four to seven cycles away from the injected one, and the detector reads an error of about
 a nanosecond that the integral path cannot remove. A PLL acquisition before injection aligns the divider, because
 the pump moves the ring's phase to the divider's count and the injected crossing follows it.
+
+### Early injection run slips half a period at tt
+Seen: at tt (`python3 benches/loop.py --corner tt --dir /tmp/lynlock-runs/loop/tt2`) the injection run started two fine
+steps fast with an early step of a 24th of a period (first comparison -7.1 ps) moved early by 5 to 10 ps every
+reference cycle, although two fine steps account for only 2.7 ps a cycle. It kept moving early while the integral path
+stepped the code from 62 to 66, two steps slow of the on-frequency code, and came to rest at -110 to -112 ps, half an
+output period away, where the opposite crossing takes the injection. The integral path then walked the code to 74 as
+the ring crept back late. The late run at the same corner rested 3 to 7 ps late with its code six steps slow and never
+moved the code.
+
+Cause: the injection's pull is repelling on the early side of the null near the window, not merely weak (design review
+finding 16), so a ring even slightly early of the null is driven to the opposite null. A fast ring therefore has no rest
+state at the fast edge of the window. Fix: none in the bench, which keeps the run and reports `injection_early_locked`
+as 0. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. Until then `locked` is 0 and no
+`spur_dbc` is given wherever the early run slips.
