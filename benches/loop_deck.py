@@ -16,8 +16,10 @@ VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
 
 OPTIONS = ".options method=trap"
 # Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
-# 4.4 ps step). These tolerances and shunts pass at the full step, but the truncation tolerance
-# brings the mean step to about 2.5 ps, so they cost about as many points as the finer step did.
+# 4.4 ps step). These tolerances and shunts pass at that step, but the truncation tolerance brings
+# the mean step to about 2.5 ps, so they cost about as many points as the finer step did. N = 14
+# still stalled with them at its 5.7 ps step, so ff keeps the step of N = 18.
+FAST_STEP = {"ff": 4.45e-12}
 FAST_OPTIONS = {"ff": ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"}
 
 
@@ -86,8 +88,8 @@ def link_logic(folder):
     (folder / VVP.name).symlink_to(VVP)
 
 
-def time_step(n):
-    return 1 / (n * F_REF) / STEPS_PER_CYCLE
+def time_step(n, corner):
+    return min(1 / (n * F_REF) / STEPS_PER_CYCLE, FAST_STEP.get(spice.process(corner), 1.0))
 
 
 def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
@@ -95,7 +97,7 @@ def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_M
 
     `mode` is injection (pulser on, fine code from the integral path), fallback
     (pump on from `wake`) or preset (pump parked, injection off, fine code held)."""
-    step = time_step(n)
+    step = time_step(n, corner)
     inj_en = 1 if mode == "injection" else 0
     if mode == "fallback":
         wake = ref_start - 0.2e-9 if wake is None else wake

@@ -27,7 +27,7 @@ The two injection runs rest at the two edges of the detector's window. The late 
 integral path has to move the code, so the ring comes to rest at the slow edge. The early run starts fast with an early
 step that stays inside the early basin, which reverses about 25 ps before the pulse centre.
 
-The time step is a fiftieth of the output period at every corner. On the ff process trap stalls at that step
+The time step is a fiftieth of the output period. On the ff process trap stalls at that step
 ("timestep too small" on ref_in and on the pulser's trim nodes), so ff decks use a tighter truncation and relative
 tolerance with a 100 MΩ shunt on every node, as the beta bench does (`loop_deck.FAST_OPTIONS`). In 12 ns of the ff_cold
 deck (band 7, vctrl 0.20 V) the default options stalled at 1.4 ns, a relative tolerance of 1e-4 alone at 7.5 ns, a
@@ -35,15 +35,17 @@ truncation tolerance of 1 alone at 9.8 ns, the shunt alone at 9.9 ns and the shu
 3.2 ns, while all three together passed. The truncation tolerance brings the mean step to about 2.5 ps there (4830
 points in 12 ns), so the fix costs about as many points as the 2.5 ps step of the first loop, with 5.4 iterations a
 point. At tt the same options cost 42% more points and 39% more iterations than the default, so tt and ss keep the
-default.
+default. At N = 14 (a 5.7 ps step) the ff_cold preset run still stalled with these options, on the receiver at 2.3 ns,
+so the ff step is held at 4.45 ps for every channel (`loop_deck.FAST_STEP`).
 
 ## Presets
 
 The presets come from short runs at the same corner.
 
 1. The pulse-width trim is chosen as at test by the beta bench's procedure (25 °C, 0.70 V, the corner's own
-   process, N = 16). Codes 0 and 1 run first, and codes 3 and 7 only if neither reaches the target β, which gives the
-   same choice as running all four.
+   process, N = 16). Codes 0 and 1 run first, and all four codes only if neither reaches the target β, which gives the
+   same choice as running all four at once. At tt code 0 reaches it, so the short run serves. At ff_cold neither does,
+   and the two trim runs took 12.5 minutes of wall time (`/tmp/lynlock-runs/loop/ff1`).
 2. Two ring runs (bands 0 and 4 at three vctrl points) give the band table, since the band bank is binary and the
    period is close to linear in the band code. At tt they are the trim's own ring runs.
 3. For each channel, the band whose vctrl span holds N·f_ref nearest its middle is chosen. A 10.5 ns run of the whole
