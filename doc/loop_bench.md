@@ -23,9 +23,11 @@ A run of 0.16 µs holds about 38 reference cycles after the first comparison, wh
 before the 32 held cycles that lock needs. At tt the late injection run and the fallback run were inside the window from
 the second comparison on, and the phase step had decayed below 1 ps well before 0.16 µs.
 
-The two injection runs rest at the two edges of the detector's window. The late run starts slow enough that the
-integral path has to move the code, so the ring comes to rest at the slow edge. The early run starts fast with an early
-step that stays inside the early basin, which reverses about 25 ps before the pulse centre.
+The two injection runs are meant to rest at the two edges of the detector's window. The late run starts slow, so the
+ring rests late of the null. At tt it rested 3 to 7 ps late without the integral path moving the code, so six steps slow
+is still inside the window there and the slow edge itself is not reached. The early run starts fast with an early step
+meant to stay inside the early basin. At tt it slipped half a period instead (doc/notes/loop.md), so the fast edge gives
+no rest state and no spur.
 
 The time step is a fiftieth of the output period. On the ff process trap stalls at that step
 ("timestep too small" on ref_in and on the pulser's trim nodes), so ff decks use a tighter truncation and relative
