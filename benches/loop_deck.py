@@ -16,15 +16,19 @@ VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
 
 OPTIONS = ".options method=trap"
 # Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
-# 4.4 ps step). These tolerances and shunts pass at that step, but the truncation tolerance brings
-# the mean step to about 2.5 ps, so they cost about as many points as the finer step did. N = 14
-# still stalled with them at its 5.7 ps step, so ff keeps the step of N = 18.
-FAST_STEP = {"ff": 4.45e-12}
-FAST_OPTIONS = {"ff": ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"}
+# 4.4 ps step). Tighter tolerances and shunts pass at the 4.4 ps step of N = 18, but bring the mean
+# step to about 2.5 ps. At N = 14 they still stalled on the receiver at 5.7 and at 4.45 ps, so the
+# other ff channels keep the first loop's 2.5 ps step with the default options.
+FAST_OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"
+FAST_STEP = 2.5e-12
 
 
-def options(corner):
-    return FAST_OPTIONS.get(spice.process(corner), OPTIONS)
+def simulation_settings(corner, n):
+    """Options line and maximum time step of a loop deck."""
+    step = 1 / (n * F_REF) / STEPS_PER_CYCLE
+    if spice.process(corner) != "ff":
+        return OPTIONS, step
+    return (FAST_OPTIONS, step) if n == 18 else (OPTIONS, FAST_STEP)
 
 
 SIGNALS = ["v(ref_clk)", "v(xtop.ref_mark)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(early)", "v(late)", "i(vsupply)",
@@ -88,16 +92,12 @@ def link_logic(folder):
     (folder / VVP.name).symlink_to(VVP)
 
 
-def time_step(n, corner):
-    return min(1 / (n * F_REF) / STEPS_PER_CYCLE, FAST_STEP.get(spice.process(corner), 1.0))
-
-
 def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
     """The whole loop from rest.
 
     `mode` is injection (pulser on, fine code from the integral path), fallback
     (pump on from `wake`) or preset (pump parked, injection off, fine code held)."""
-    step = time_step(n, corner)
+    options, step = simulation_settings(corner, n)
     inj_en = 1 if mode == "injection" else 0
     if mode == "fallback":
         wake = ref_start - 0.2e-9 if wake is None else wake
@@ -105,7 +105,7 @@ def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_M
     else:
         park = "{vdd}"
     lines = [f"lynlock loop, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
-             f".include {ROOT / 'spice' / 'lynlock.sp'}", options(corner),
+             f".include {ROOT / 'spice' / 'lynlock.sp'}", options,
              "vsupply vdd 0 {vdd}", "vground vss 0 0",
              f"vref ref_source vss pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
              "rref ref_source ref_in 50",

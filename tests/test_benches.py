@@ -595,3 +595,12 @@ def test_step_presets_read_from_the_printed_figures(tmp_path):
     log = tmp_path / "loop.log"
     log.write_text("injection_late_band = 2\ninjection_late_vctrl_preset_v = 0.2213\nfallback_band = 3\n")
     assert step_plot.read_presets(log) == {"injection_late": (2, 0.2213)}
+
+
+def test_loop_deck_settings_by_process_and_channel():
+    options, step = loop_deck.simulation_settings("tt", 18)
+    assert options == loop_deck.OPTIONS and step == pytest.approx(1 / (18 * 250e6) / 50)
+    options, step = loop_deck.simulation_settings("ff_cold", 18)
+    assert options == loop_deck.FAST_OPTIONS and step == pytest.approx(1 / (18 * 250e6) / 50)
+    options, step = loop_deck.simulation_settings("ff_cold", 14)
+    assert options == loop_deck.OPTIONS and step == loop_deck.FAST_STEP

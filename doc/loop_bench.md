@@ -37,8 +37,9 @@ truncation tolerance of 1 alone at 9.8 ns, the shunt alone at 9.9 ns and the shu
 3.2 ns, while all three together passed. The truncation tolerance brings the mean step to about 2.5 ps there (4830
 points in 12 ns), so the fix costs about as many points as the 2.5 ps step of the first loop, with 5.4 iterations a
 point. At tt the same options cost 42% more points and 39% more iterations than the default, so tt and ss keep the
-default. At N = 14 (a 5.7 ps step) the ff_cold preset run still stalled with these options, on the receiver at 2.3 ns,
-so the ff step is held at 4.45 ps for every channel (`loop_deck.FAST_STEP`).
+default. At N = 14 the ff_cold preset run still stalled with these options, on the receiver at 2.3 ns with a 5.7 ps
+step and at 1.2 ns with a 4.45 ps step, so the ff channels other than N = 18 keep the first loop's 2.5 ps step with the
+default options (`loop_deck.simulation_settings`).
 
 ## Presets
 
