@@ -54,17 +54,19 @@ slow edge of the detector's window, one started fast to rest at the fast edge, a
 a trial of its own deck, and `locked` needs all three (doc/loop_bench.md). Its figures so far come from the runs below,
 which were made by hand and not through CI.
 
-| figure | tt | ff_cold | source |
-|---|---|---|---|
-| injection_late_locked, lock cycle | 1, 1 | FF_LATE | schematic, loop bench, N = 18 |
-| injection_early_locked | **0**, slipped half a period | FF_EARLY | schematic, loop bench, N = 18 |
-| fallback_locked, lock cycle | 1, 1 (N = 16) | FF_FALLBACK | schematic, loop bench |
-| spur_late_dbc (code resting six steps slow) | -33.8 | FF_SPUR | schematic, loop bench, N = 18 |
-| spur_dbc | none, the early run slipped | none | |
-| power_mw | 0.66 | | schematic, loop bench, N = 18 |
+| figure | tt | source |
+|---|---|---|
+| injection_late_locked, lock cycle | 1, 1 | schematic, loop bench, N = 18 |
+| injection_early_locked | **0**, slipped half a period | schematic, loop bench, N = 18 |
+| fallback_locked, lock cycle | 1, 1 (N = 16) | schematic, loop bench |
+| spur_late_dbc (code resting six steps slow) | -33.8 | schematic, loop bench, N = 18 |
+| spur_dbc | none, the early run slipped | |
+| power_mw | 0.66 | schematic, loop bench, N = 18 |
 
 The tt column is `python3 benches/loop.py --corner tt --dir /tmp/lynlock-runs/loop/tt2`, with runs of 0.22 µs
-(injection) and 0.28 µs (fallback) before they were cut to 0.16 µs. FF_NOTE ss_hot was not run with the current bench.
+(injection) and 0.28 µs (fallback) before they were cut to 0.16 µs. At ff_cold the current bench has no figure yet. Its presets
+ran, and the three loop runs were started by hand from them (`/tmp/lynlock-runs/loop/ff1`) but had not ended when
+these notes were written. ss_hot was not run with the current bench.
 The early run slipping means lock_typical, met in the CI run above, is not met by the current bench (doc/notes/loop.md).
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`.
