@@ -89,3 +89,12 @@ finding 16), so a ring even slightly early of the null is driven to the opposite
 state at the fast edge of the window. Fix: none in the bench, which keeps the run and reports `injection_early_locked`
 as 0. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. Until then `locked` is 0 and no
 `spur_dbc` is given wherever the early run slips.
+
+### ff_cold injection run after the alignment fix
+Seen: at ff_cold the late injection run was started by hand from the bench's own presets and alignment trial
+(`/tmp/lynlock-runs/loop/ff1/salvage_injection_late`, band 6, vctrl 0.231 V, trim code 1). Its first comparison read
+22.7 ps against the intended 27.8 ps, so the start is now right. The phase fell to 1 ps by the sixth comparison and then
+moved early by an increasing amount every cycle, to -93 ps after 31 comparisons, although the code started six steps
+slow and the integral path moved it further slow (70 to 73). This is the same early-side push as in the tt early run,
+reached here from the late side. The run then stopped at 128 ns with "timestep too small" (cause unrecorded by ngspice)
+under the ff tolerances, so those tolerances do not carry a whole 0.16 µs run. Fix: none yet; both are open.
