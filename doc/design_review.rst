@@ -130,3 +130,71 @@ from the first review and S1 to S5 from a second reading of the plan.
        at the corner.
      - The beta bench chooses the code at 25 C and 0.70 V on the corner's own process and keeps it at the corner. The
        quantity a tester reads is pending (``trim-procedure``).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches, block notes and pending list. Findings L12 to
+L19 below carry the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L12
+     - At ff_cold the injection run started two ring cycles off (-413 ps) and never locked, while its aligned preset run
+       did not.
+     - serious
+     - Cause found: the divider's 2/3 prescaler runs through reset, so its phase at the release sets the first count,
+       and the reference was placed from another deck's first edge. Every run now places its reference from a trial of
+       exactly its own deck, and checks its first comparison (doc/notes/loop.md).
+     - Loop bench ``*_phase_error_start_ps`` and ``lock_corners`` at every corner.
+   * - L13
+     - The search kept a band that cannot reach the channel at ss_hot (N = 17 and 18), and probed bands that the divider
+       cannot count at ff_cold.
+     - blocking
+     - The search starts from the slow end and never probes above the divider limit. The bracket's band is chosen by the
+       needed vctrl, with the limit scaled by band 7's speed at the preset, since the preset moves with the process.
+       The divider is benched to 1.1 times band 0 at the preset vctrl.
+     - Logic bench cold starts at N = 14 to 18 at every corner and the divider-drop cases. Blocks bench
+       ``divider_max_ghz`` and ``divider_probe_ghz``.
+   * - L14
+     - The acquisition timeout was shorter than the fallback loop's settling from the search's residual error.
+     - blocking
+     - ACQUIRE_CYCLES is set from the slow pole of 200 ns and a 12% residual error, with one retry.
+     - Logic bench cold starts, blocks bench ``lock_time_us`` from the model at every corner.
+   * - L15
+     - The fine range's life was computed from the planned 6.4% and missed 1 ms in the bands of the ff_cold channels.
+     - serious
+     - The life is computed per channel from the measured range of its band and the measured droop. Saturation that
+       relocks is no failure. The circuit repair (droop or fine bank) is not made yet.
+     - Blocks bench ``fine_life_min_ms``; logic bench droop cases at each corner. Pending (``fine-life``).
+   * - L16
+     - The injection pulls one way only, and a single secant β hid the weak early side.
+     - serious
+     - β is printed for early and late steps separately with hold ranges on both sides, and the model takes the
+       measured pull curve. The loop runs an early phase step beside the late one. The circuit repair is not made yet.
+     - Blocks bench ``beta_early_*``, ``beta_late_*``, ``hold_*``. Pending (``beta_low``, ``beta_high``,
+       ``injection-range``).
+   * - L17
+     - The spur was judged on one case that is not the worst, and δ was below the blind half-width.
+     - serious
+     - The loop's injection run rests at the slow edge of the window. The fast edge slips before it can rest there,
+       because the early side holds only one to two fine steps.
+     - Loop bench ``spur_dbc``. Pending (``spur``, ``spur-resting-window``).
+   * - L18
+     - The beta bench kept its trim in a cache.
+     - minor
+     - The cache is removed, and every run chooses its trim.
+     - Reading benches/beta_bench.py.
+   * - L19
+     - CI did not fit a 2-core machine (200 to 312 CPU minutes).
+     - serious
+     - Shorter loop runs set by what each must show, fewer preset runs, ff tolerances instead of a finer step. The CPU
+       report prints ngspice time points and Newton iterations beside CPU minutes.
+     - ``.ci/run``'s CPU report. Pending (``ci-budget``).
