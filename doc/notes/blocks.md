@@ -48,7 +48,7 @@ The keys follow the shared corner-parameter interface. Every value comes from a 
 
 ## Results
 
-Every column comes from `python3 benches/corner_parameters.py --corner CORNER` on the schematic, which runs the ring, pump, beta, PFD and divider benches of this bench and writes `tests/cases/corners/CORNER.json`. The tt column is from the first version of the generator, whose beta cases had no late step of a 48th of a period and whose band runs stepped the fine code to 127 before 0.
+Every column comes from `python3 benches/corner_parameters.py --corner CORNER` on the schematic, which runs the ring, pump, beta, PFD and divider benches of this bench and writes `tests/cases/corners/CORNER.json`.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every column comes from `python3 benches/corner_parameters.py --corner CORNER` o
 | loop delay at N = 14 and 18 (ring cycles) | 0.41, 0.53 | 0.57, 0.74 | 0.31, 0.40 |
 | δ in the ring's phase over the beta cases (ps) | 9.4 to 19.2 | 17.1 to 20.4 | 5.8 to 8.0 |
 | t_off in the ring's phase, largest (ps) | 7.5 | 20.0 | 4.8 |
-| CPU (min) and ngspice time points | not printed | 38.0, 298 217 | 45.9, 322 959 |
+| CPU (min) and ngspice time points | 42.2, 317 844 | 38.0, 298 217 | 45.9, 322 959 |
 
 The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel. The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
 

@@ -79,21 +79,21 @@ The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the 
 
 `measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window. Each case has a pulse at the null and targets of a 48th, a 24th and a 16th of a period on each side. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
-Each column is `python3 benches/corner_parameters.py --corner CORNER`, which runs this bench with the final ring and pulser. The tt column is from the generator's first version, whose cases had no late step of a 48th of a period.
+Each column is `python3 benches/corner_parameters.py --corner CORNER`, which runs this bench with the final ring and pulser.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | trim code | 7 | 7 | 7 |
 | β at test, early and late, codes 0, 1, 3, 7 | 0.12, 0.14, 0.17, 0.22 and 0.40, 0.36, 0.42, 0.46 | 0.15, 0.16, 0.18, 0.20 and 0.45, 0.38, 0.41, 0.39 | 0.09, 0.11, 0.14, 0.18 and 0.29, 0.31, 0.38, 0.45 |
 | cases (N, band, vctrl in V) | 14: 4 at 0.201, 2 at 0.260; 18: 2 at 0.221, 1 at 0.258 | 14: 1 at 0.221; 18: 0 at 0.227 | 14: 7 at 0.251, 6 at 0.266; 18: 7 at 0.216, 4 at 0.266 |
-| β_early, least and greatest | 0.119, 0.258 | 0.099, 0.230 | 0.050, 0.157 |
-| β_late, least and greatest | 0.388, 0.561 | 0.437, 0.482 | 0.350, 0.492 |
+| β_early, least and greatest | 0.118, 0.258 | 0.099, 0.230 | 0.050, 0.157 |
+| β_late, least and greatest | 0.398, 0.558 | 0.437, 0.482 | 0.350, 0.492 |
 | hold range early, least (%) | 0.052 | 0.039 | 0.033 |
-| hold range late, least (%) | 0.144 | 0.115 | 0.118 |
+| hold range late, least (%) | 0.138 | 0.115 | 0.118 |
 | pulse width in the ring (ps) | 28.9 | 49.4 | 16.9 |
 | null from pulse centre, mean (ps) | -1.7 | -6.7 | -0.2 |
 | ref to ref_mark (ps) | 117.6 | 171.0 | 82.8 |
-| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 1.7, 7.5 | 13.2, 20.0 | -1.9, 4.8 |
+| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 1.8, 7.5 | 13.2, 20.0 | -1.9, 4.8 |
 | pulser power (µW) | 5.3 | 5.0 | 6.1 |
 
 The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.08%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.56 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions (0.22 at tt, 0.20 at ss and 0.18 at ff), and it is kept at every corner.

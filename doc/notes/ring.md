@@ -86,9 +86,9 @@ The fine step is largest in band 0, where the total capacitance is smallest, so 
 | 4 | 1.90 | 1.99 | 1.80 |
 | 5 | 1.66 | 1.74 | 1.58 |
 | 6 | 1.47 | 1.53 | 1.40 |
-| 7 | 1.32 | 1.38 | 1.27 |
+| 7 | 1.33 | 1.38 | 1.27 |
 
-Fine range in percent of the code-64 frequency, from `python3 benches/corner_parameters.py --corner CORNER` (the tt column from the generator's first version, which stepped to code 127 before 0). fine_step_max_pct, the larger of the step from 63 to 64 and band 0's mean step, is 0.035, 0.035 and 0.033% in the same runs.
+Fine range in percent of the code-64 frequency, from `python3 benches/corner_parameters.py --corner CORNER`. fine_step_max_pct, the larger of the step from 63 to 64 and band 0's mean step, is 0.035, 0.035 and 0.033% in the same runs.
 
 ## Bench
 
