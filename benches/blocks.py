@@ -23,8 +23,6 @@ MODEL_BENCHES = ["ring_bench", "pump_bench", "beta_bench", "pfd_bench", "divider
 WITH_DATA = {"ring_bench", "pump_bench", "beta_bench"}
 PARALLEL = 2
 F_REF = 250e6
-# early and late reach the integral path through the logic's two-flop synchronisers
-SYNC_CYCLES = 2
 
 
 def run_benches(folder, corner, names):
@@ -99,7 +97,7 @@ def combine(figures, data, corner):
     """Channel figures, loop delay and the model's inputs from the benches of this run.
 
     A key of the model's inputs is present only when the benches that measure it ran."""
-    extra, inputs = {}, {"corner": corner, "f_ref_hz": F_REF, "sync_cycles": SYNC_CYCLES}
+    extra, inputs = {}, {"corner": corner, "f_ref_hz": F_REF}
     ring, pump, beta = data.get("ring_bench"), data.get("pump_bench"), data.get("beta_bench")
 
     if ring:
@@ -183,7 +181,12 @@ def main():
     inputs_path = folder / "model_inputs.json"
     inputs_path.write_text(json.dumps(inputs, indent=1) + "\n")
     if set(MODEL_BENCHES) <= set(names):
-        modelled = model_figures(folder, inputs_path)
+        # a model that cannot run leaves its rows without a figure, so they fail, and the block figures still print
+        try:
+            modelled = model_figures(folder, inputs_path)
+        except (ValueError, RuntimeError) as error:
+            print(f"note: the model gave no figures at this corner: {error}")
+            modelled = {}
         clash = set(figures) & set(modelled)
         if clash:
             raise ValueError(f"the model repeats the figures {sorted(clash)}")

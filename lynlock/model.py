@@ -23,6 +23,8 @@ from lynlock import measure
 
 BANDS = 8
 FINE_MID = 64
+# early and late pass the logic's two-flop synchronisers, a property of the logic and not of a corner
+SYNC_CYCLES = 2
 FINE_MAX = 127
 CHANNELS = range(14, 19)
 REFERENCE_FLOOR_DBC_HZ = -150.0
@@ -173,7 +175,7 @@ class CornerParameters:
         if window[0] >= window[1]:
             raise ValueError("vctrl_window_v is not [low, high]")
 
-        sync = _required(data, "sync_cycles")
+        sync = data.get("sync_cycles", SYNC_CYCLES)
         if isinstance(sync, bool) or not isinstance(sync, int) or sync < 0:
             raise ValueError("sync_cycles is not a count")
 
