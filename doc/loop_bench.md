@@ -12,7 +12,7 @@ import.
 | run | channel | injection | pump | fine code at the start | phase step | length |
 |---|---|---|---|---|---|---|
 | injection_late | N = 18 | on | parked | 70, six steps slow, from the integral path | an eighth of a period, late | 0.16 µs |
-| injection_early | N = 18 | on | parked | 62, two steps fast, from the integral path | a 24th of a period, early | 0.16 µs |
+| injection_early | N = 18 | on | parked | 64, on frequency, from the integral path | a 24th of a period, early | 0.16 µs |
 | fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 64, held | an eighth of a period, late | 0.16 µs |
 
 The three runs start together, each on one core. They start from rest (`uic`) because the whole loop has no reliable
@@ -23,11 +23,13 @@ A run of 0.16 µs holds about 38 reference cycles after the first comparison, wh
 before the 32 held cycles that lock needs. At tt the late injection run and the fallback run were inside the window from
 the second comparison on, and the phase step had decayed below 1 ps well before 0.16 µs.
 
-The two injection runs are meant to rest at the two edges of the detector's window. The late run starts slow, so the
-ring rests late of the null. At tt it rested 3 to 7 ps late without the integral path moving the code, so six steps slow
-is still inside the window there and the slow edge itself is not reached. The early run starts fast with an early step
-meant to stay inside the early basin. At tt it slipped half a period instead (doc/notes/loop.md), so the fast edge gives
-no rest state and no spur.
+The late injection run starts slow, so the ring rests late of the null. At tt it rested 3 to 7 ps late without the
+integral path moving the code, so six steps slow is still inside the window there and the slow edge itself is not
+reached. The early run takes its early step from the code that the presets put on frequency, so that lock is shown for
+both signs of the step. A first version of the early run started two fine steps fast to rest at the fast edge of the
+window, and at tt it slipped half a period (doc/notes/loop.md), because the early side holds only one to two fine steps.
+No run therefore rests at the fast edge, and the bench gives no `spur_dbc`, only `spur_late_dbc` and `spur_early_dbc`
+for the two runs as they are.
 
 The time step is a fiftieth of the output period. On the ff process trap stalls at that step
 ("timestep too small" on ref_in and on the pulser's trim nodes), so ff decks use a tighter truncation and relative

@@ -86,9 +86,10 @@ moved the code.
 
 Cause: the injection's pull is repelling on the early side of the null near the window, not merely weak (design review
 finding 16), so a ring even slightly early of the null is driven to the opposite null. A fast ring therefore has no rest
-state at the fast edge of the window. Fix: none in the bench, which keeps the run and reports `injection_early_locked`
-as 0. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. Until then `locked` is 0 and no
-`spur_dbc` is given wherever the early run slips.
+state at the fast edge of the window. Fix: the early run now takes its early step from the on-frequency code, which
+is the row's start from preset codes with a phase error of the other sign, and the fast-edge spur is listed as not
+measured. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. No `spur_dbc` is given
+until a run can rest at the fast edge.
 
 ### ff_cold injection run after the alignment fix
 Seen: at ff_cold the late injection run was started by hand from the bench's own presets and alignment trial
