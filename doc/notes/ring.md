@@ -124,4 +124,4 @@ Cause: ngspice aborted with "timestep too small" at the stop time when that time
 
 ## Open items
 
-The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. Noise, impulse sensitivity and β with the pulser were not run. The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
+The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. The ring's noise and impulse sensitivity are estimated by the noise bench (doc/notes/noise.md), and β with the pulser by the beta bench (doc/notes/pulser.md). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
