@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/Makefile.inc
 
-.PHONY: all setup rtl test signoff loop blocks clean
+.PHONY: all setup rtl test signoff loop blocks logic clean
 
 all: setup rtl
 
@@ -33,6 +33,9 @@ blocks: all
 
 loop: all
 	signoff sim signoff/lynlock.toml loop --corner $(CORNER)
+
+logic: all
+	signoff sim signoff/lynlock.toml logic
 
 clean:
 	rm -rf build spec

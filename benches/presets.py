@@ -60,31 +60,10 @@ def band_table(points, rows):
 
 
 def trim_code(folder, corner):
-    """The pulse-width trim chosen as at test, with the test's ring model for reuse.
-
-    This is the beta bench's test procedure (25 C, 0.70 V, the corner's process, N = 16, codes 0, 1, 3 and 7 in
-    that order in one run), stopped after codes 0 and 1 when one of them reaches the target. The choice never looks
-    past the first code that reaches the target, so it is the same as the whole procedure's."""
-    import beta_bench as beta
-    folder = pathlib.Path(folder)
-    test = beta.test_header(corner)
-    law, points, rows = ring_model(folder / "ring", test, "test")
-    centre = beta.pulse_centre_delay(test, folder, "centre_test")
-    middle = (points[0] + points[-1]) / 2
-    _, band, vbp, slope = min(beta.band_choices(points, rows, beta.TEST_N), key=lambda c: abs(c[2] - middle))
-
-    for group in (beta.TEST_CODES[:2], beta.TEST_CODES):
-        codes, offsets = [], []
-        for code in group:
-            steps = [0.0] * beta.LOCK_PULSES + [beta.STEP_SHARE * sign for sign in beta.STEPS]
-            codes += [code] * len(steps)
-            offsets += steps
-        pulses, _ = beta.injection_run(test, law, band, vbp, beta.TEST_N, codes, offsets, folder / f"codes{len(group)}",
-                                       f"trim_{corner}", centre, slope)
-        betas = {code: beta.line_fit([row for row in pulses if row["code"] == code])[0] for code in group}
-        if max(betas.values()) >= beta.TEST_TARGET:
-            break
-    return beta.choose_code(betas)[0], (law, points, rows)
+    """The pulse-width trim chosen as at test by the beta bench's own procedure, with the test's ring model for reuse."""
+    import beta_bench
+    test = beta_bench.test_result(folder, corner)
+    return int(test["code"]), (test["law"], test["points"], test["rows"])
 
 
 def common_presets(folder, corner, substitutes):
