@@ -46,6 +46,13 @@ def run_benches(folder, corner, names):
             figures = module.measure(place, corner, data[name]["probe_hz"], data["pump_bench"]["preset_v"])
         elif name in WITH_DATA:
             figures = module.measure(place, corner, data=data[name])
+        elif name == "noise_bench":
+            # the noise estimate feeds the jitter rows alone, so its failure must not take the block figures with it
+            try:
+                figures = module.measure(place, corner)
+            except (ValueError, RuntimeError) as error:
+                print(f"note: the noise bench failed, so the model gives no jitter estimate: {error}")
+                figures = {"noise_bench_failed": 1}
         else:
             figures = module.measure(place, corner)
         if not figures:

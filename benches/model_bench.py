@@ -60,10 +60,11 @@ def measure_model(inputs, folder):
     """Every figure of the model at the corner whose block parameters `inputs` holds."""
     folder = pathlib.Path(folder)
     params = model.CornerParameters.load(inputs)
-    if params.ring_noise is None:
-        raise ValueError(f"{inputs} holds no ring_noise, so the model gives no jitter")
     figures = loop_figures(params)
-    figures |= jitter_figures(params)
+    if params.ring_noise is None:
+        print(f"note: {inputs} holds no ring_noise, so the model gives no jitter estimate")
+    else:
+        figures |= jitter_figures(params)
     figures |= cold_start_figures(inputs, folder / "cold_start")
     return figures
 

@@ -139,6 +139,8 @@ def kick_run(folder, corner, name, band, vctrl, vbn, period):
     text, stop, _ = ring_bench.deck(corner, [vctrl] * 2, [vbn] * 2, [band] * 2, [FINE] * 2,
                                     stop - ring_bench.START, step)
     head, tran = text.rsplit(".tran", 1)
+    # merged breakpoints move the kicks' edges, so the ring bench's minbreak stays out of this run
+    head = head.replace(".options minbreak=1e-13\n", "")
     text = head + kick_sources(kicks) + ".tran" + tran
     return spice.run(text, folder, name, WAVES, stop=stop), kicks
 

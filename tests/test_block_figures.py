@@ -307,3 +307,21 @@ def test_committed_corner_files_hold_the_shared_keys(corner):
     assert 0 < document["beta_early"] < 1 and 0 < document["beta_late"] < 1
     low, high = document["vctrl_window_v"]
     assert low < document["vctrl_preset_v"] < high
+
+
+def test_model_bench_gives_no_jitter_without_ring_noise(tmp_path, monkeypatch, capsys):
+    import model_bench
+    source = pathlib.Path(__file__).resolve().parent / "cases" / "corners" / "tt.json"
+    monkeypatch.setattr(model_bench, "cold_start_figures", lambda inputs, folder: {"lock_time_us": 2.5})
+    figures = model_bench.measure_model(source, tmp_path)
+    assert not any(name.startswith("rj_") for name in figures)
+    assert 8 < figures["bw_min_mhz"] <= figures["bw_max_mhz"] < 25
+    assert "no jitter estimate" in capsys.readouterr().out
+
+
+def test_model_bench_fails_on_a_garbled_input(tmp_path):
+    import model_bench
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"corner": "tt"}')
+    with pytest.raises(ValueError):
+        model_bench.measure_model(broken, tmp_path)
