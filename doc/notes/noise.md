@@ -136,3 +136,6 @@ Cause: the first runs kicked with 1 fC and 2 fC. Near the crossings of the kicke
 
 ### A kick re-crossed its own node
 Cause: a kick just after a crossing of its node pulled the differential output back across zero before the kick's centre, so the crossing list held two extra edges and the grid count failed. Fix: crossings from the start of each kick to 0.75 cycle after it are left out, and the rest are counted in cycles of the expected period.
+
+### Merged breakpoints broke the kick pairs
+Cause: the ring bench's deck gained `.options minbreak=1e-13` to cure a stall at ss_hot. The kick run is built from that deck, and with the merged breakpoints the pairs at ss_hot moved the ring 27% of the ISF's peak away from linear (`python3 benches/noise_bench.py --corner ss_hot`), so the blocks bench stopped there in a CI run. Fix: the kick run drops that option, and the same command then gave 4.6 and 4.8% at N = 18 and 14. A failed noise bench now leaves the block figures standing and only the jitter rows without a figure.
