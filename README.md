@@ -14,62 +14,51 @@ ref_in --> receiver --> ref_clk ---------------------------------------------> l
                            +--> pulser ==short==> ring stage 1 (s1p, s1n)
                                    |
                                    +-- ref_mark --> pfd.ref
-ring stage 1 --> buffer --> clk_div --> divider /N --> fb --> pfd.fb
+ring stage 1 --> buffer --> clk_div --> divider /N --> fb --> pfd.fb, logic
 pfd --> up, dn --> pump --> vctrl (loop capacitor), vbp, vbn --> ring
-pfd --> early, late --> logic --> fine[6:0] (integral path)
+pfd --> early, late --> logic --> band, fine, nsel, trim, inj_en, park, preset, div_rstb
 ring stage 3 --> buffer --> clk_out
 ```
 
 ## Results
 
-Every figure is from the schematic (transistor-level ngspice with estimated wire loads) unless it says otherwise. The
-figures come from one run of `.ci/run` on a fresh clone, whose `signoff run signoff/lynlock.toml` ran the benches
-`blocks` (`python3 benches/blocks.py`) and `loop` (`python3 benches/loop.py`) at each corner; it ended in SIGNOFF OPEN.
+Each figure comes from one run of `.ci/run` on a fresh clone, whose `signoff run signoff/lynlock.toml` ran the benches
+`blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
+(`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN. Schematic figures are transistor-level ngspice with
+estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`) fed by the same blocks run,
+and its jitter is an estimate from simulated sensitivities and device noise.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
 | bottom of the band span, GHz (at most 3.5) | 1.56 | 0.98 | 3.07 | schematic, ring bench |
-| top of the band span, GHz (at least 4.5) | 9.02 | 5.51 | 16.5 | schematic, ring bench |
+| top of the band span, GHz (at least 4.5) | 9.02 | 5.51 | 16.51 | schematic, ring bench |
 | least band overlap, % (at least 5) | 26.2 | 12.1 | 40.4 | schematic, ring bench |
-| β at the test trim, least (at least 0.2) | 0.210 | 0.346 | **0.186** | schematic, beta bench |
-| β at the test trim, greatest (at most 0.5) | 0.386 | 0.404 | 0.278 | schematic, beta bench |
-| loop locks in both modes | 1 | 1 | **0** (fallback 1, injection 0) | schematic, loop bench |
-| reference spur with injection, dBc (at most -30) | -35.4 | -31.0 | **none**, injection run not locked | schematic, loop bench, N = 18 |
+| β, least of early and late steps (at least 0.2) | **0.118** | **0.099** | **0.050** | schematic, beta bench, trim chosen as at test |
+| β, greatest of early and late steps (at most 0.5) | **0.558** | 0.482 | 0.492 | schematic, beta bench, trim chosen as at test |
+| fallback bandwidth, least over N, MHz (at least 8) | 14.9 | 8.3 | 18.6 | model |
+| fallback bandwidth, greatest over N, MHz (at most 25) | 16.9 | 10.9 | 23.5 | model |
+| fallback peaking, greatest over N, dB (at most 1.5) | 0.70 | 0.75 | 1.10 | model |
+| random jitter with injection, ps rms (at most 3.5) | **13.0** | **22.6** | **16.9** | model, estimate |
+| random jitter in fallback, ps rms (at most 6) | **7.9** | **16.5** | 5.0 | model, estimate |
+| cold-start lock, worst N, µs (at most 4) | 2.57 | 3.08 | 2.49 | logic in Icarus around the model |
+| loop locks, both injection steps and fallback | 1 | **0** (early run 0) | **none**, ngspice stopped | schematic, loop bench |
+| spur with the code resting slow, dBc (spur_late_dbc; the row needs both edges) | -34.4 | -30.5 | none | schematic, loop bench, N = 18 |
 | power with injection, mW (at most 10, tt) | 0.66 | 0.41 | none | schematic, loop bench, N = 18 |
-| fallback bandwidth, MHz (8 to 25) | 13.0 | 10.4 | 14.7 | pump bench closed form, not the model |
-| fallback peaking, dB (at most 1.5) | 0.64 | 0.54 | 1.07 | pump bench closed form, not the model |
-| random jitter, cold start, phase-step agreement | | | | not built (model) |
+| logic bench failures, reset unknowns (at most 0) | **1** of 42, 0 | | | cocotb and Icarus, no corner |
+| model against transistors on the phase step | none | none | none | not built in the loop bench |
 
-The β row misses at ff_cold, where the low end of the vctrl window in band 7 gives 0.186. At ff_cold the injection run
-starts 413 ps off instead of an eighth of a period and does not lock, so the loop gives no spur there. The fallback run
-locks at every corner. The fallback bandwidth and peaking are the pump bench's continuous-time estimate without loop
-delay, and the specification's rows need the model, which is not built yet. The injection run starts six fine steps
-slow of the on-frequency code, and the integral path moved the code by one step during the run at tt and ss_hot.
+At ss_hot the early injection run drifted early out of the window while the integral path moved the code from 64 to
+68, and it had not held 32 cycles inside by the end of the run. At ff_cold ngspice stopped the late injection run at
+120 ns with "timestep too small". The late runs rest with the code six steps slow, and no run rests at the fast edge
+of the window, so the spur row has no figure. The blocks bench at ss_hot with wire loads doubled stopped in the beta
+bench ("fb does not follow the ring's phase"). The CI run took 79 minutes of wall time on 8 cores and 334 CPU minutes
+for the benches that finished (blocks 31 to 48, loop 65 to 71 at tt and ss_hot), far above the plan's 150.
 
-The loop took 41.2, 39.9 and 63.7 CPU minutes and 27.3, 26.3 and 38.1 minutes of wall time at tt, ss_hot and ff_cold
-in that run, with all nine bench runs sharing 8 cores, and each blocks run about 10 CPU minutes.
-
-The loop bench has changed since that CI run. It now runs three transients a corner (an injection run resting at the
-slow edge of the detector's window, one started fast to rest at the fast edge, and the fallback run), each aligned by
-a trial of its own deck, and `locked` needs all three (doc/loop_bench.md). Its figures so far come from the runs below,
-which were made by hand and not through CI.
-
-| figure | tt | source |
-|---|---|---|
-| injection_late_locked, lock cycle | 1, 1 | schematic, loop bench, N = 18 |
-| injection_early_locked | **0**, slipped half a period | schematic, loop bench, N = 18 |
-| fallback_locked, lock cycle | 1, 1 (N = 16) | schematic, loop bench |
-| spur_late_dbc (code resting six steps slow) | -33.8 | schematic, loop bench, N = 18 |
-| spur_dbc | none, the early run slipped | |
-| power_mw | 0.66 | schematic, loop bench, N = 18 |
-
-The tt column is `python3 benches/loop.py --corner tt --dir /tmp/lynlock-runs/loop/tt2`, with runs of 0.22 µs
-(injection) and 0.28 µs (fallback) before they were cut to 0.16 µs. At ff_cold the current bench has no figure yet. Its presets
-ran, and the three loop runs were started by hand from them (`/tmp/lynlock-runs/loop/ff1`) but had not ended when
-these notes were written. ss_hot was not run with the current bench.
-The early run slipping means lock_typical, met in the CI run above, is not met by the current bench (doc/notes/loop.md).
-
-Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`.
+Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
+estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's bias lines (vbp and vbn from the replica bias),
+which the ring gain of 18 to 35 GHz/V turns into 87 to 96% of the ring's phase noise at 1 MHz (doc/notes/noise.md).
+The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two fine steps), which sets β_low, the
+missing fast-edge spur, the ff_cold loop and the one failing logic case.
 
 ## Set-up and use
 
@@ -81,19 +70,20 @@ that failed is listed in `signoff/pending`. Everything else (ngspice, Icarus Ver
 | command | what it does |
 |---|---|
 | `make signoff` | installs what is missing, builds the logic for d_cosim and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | installs what is missing and runs the project's tests (pytest and the Icarus bench of the integral path) |
+| `make test` | installs what is missing and runs the project's tests (pytest, the Icarus bench of the integral path and the Icarus reset test of the whole logic) |
 
-While designing, `make blocks CORNER=tt` and `make loop CORNER=tt` run one bench at one corner through `signoff sim`.
-CI runs `.ci/run`, which does both of the above, prints `signoff/pending` and the CPU time of each bench.
+While designing, `make blocks CORNER=tt` and `make loop CORNER=tt` run one bench at one corner through `signoff sim`,
+and `make logic` runs the logic bench. CI runs `.ci/run`, which does both of the above, prints `signoff/pending` and the
+CPU time, ngspice time points and Newton iterations of each bench.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block (receiver, pfd, pump, ring, divider, pulser, buffer) and the top level `lynlock.sp`; `spice/dev/` holds the behavioural stand-ins of the development deck |
-| `rtl/` | the integral path in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the block benches, the loop bench and its presets; `blocks.py` and `loop.py` are the two sign-off benches |
-| `lynlock/` | the ngspice runner and the measurement code |
-| `tests/` | pytest tests of the measurement code and bench helpers, and the integral path's Icarus bench |
+| `rtl/` | the logic in SystemVerilog (sequencer, band search, lock detection, register block, integral path) and its d_cosim wrappers |
+| `benches/` | the block benches, the noise bench, the model bench, the loop bench and its presets, and the cocotb logic bench; `blocks.py`, `loop.py` and `logic_bench.py` are the sign-off benches |
+| `lynlock/` | the ngspice runner, the measurement code, the loop model and the noise estimate |
+| `tests/` | pytest tests of the measurement code, model, noise estimate and bench helpers, the Icarus benches of the logic, and the corner parameters of the logic bench in `tests/cases/corners/` (generated by `benches/corner_parameters.py`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review, block notes with their design failures |
