@@ -28,11 +28,12 @@ F_REF = 250e6
 def run_benches(folder, corner, names):
     """Figures of every named bench, and the raw data that the model and channel figures need.
 
-    The divider is benched up to the fastest band at the preset vctrl, so it waits for
-    the ring and pump of the same run."""
+    The divider is benched up to the fastest band at the preset vctrl, and the noise bench
+    runs at the channels' bands and vctrl, so both wait for the ring and pump of the same run."""
     folder = pathlib.Path(folder)
-    if "divider_bench" in names and not {"ring_bench", "pump_bench"} <= set(names):
-        raise ValueError("the divider bench needs the ring and pump benches of the same run")
+    for later in ("divider_bench", "noise_bench"):
+        if later in names and not {"ring_bench", "pump_bench"} <= set(names):
+            raise ValueError(f"the {later.removesuffix('_bench')} bench needs the ring and pump benches of the same run")
     data = {name: {} for name in names}
     jobs = {}
 
@@ -49,7 +50,9 @@ def run_benches(folder, corner, names):
         elif name == "noise_bench":
             # the noise estimate feeds the jitter rows alone, so its failure must not take the block figures with it
             try:
-                figures = module.measure(place, corner)
+                jobs["ring_bench"].result()
+                jobs["pump_bench"].result()
+                figures = module.measure(place, corner, data["ring_bench"], data["pump_bench"])
             except (ValueError, RuntimeError) as error:
                 print(f"note: the noise bench failed, so the model gives no jitter estimate: {error}")
                 figures = {"noise_bench_failed": 1}
@@ -59,8 +62,8 @@ def run_benches(folder, corner, names):
             raise spice.SimulationError(f"{name} gave no figures")
         return figures
 
-    # the divider goes last, so that no worker waits on it while a bench could run
-    order = sorted(names, key=lambda name: name == "divider_bench")
+    # the waiting benches go last, so that no worker waits on them while a bench could run
+    order = sorted(names, key=lambda name: name in ("divider_bench", "noise_bench"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(order)) as pool:
         for name in order:
             jobs[name] = pool.submit(one, name)

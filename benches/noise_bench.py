@@ -11,23 +11,21 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from lynlock import measure as metrics, noise, spice  # noqa: E402
+import channels  # noqa: E402
 import ring_bench  # noqa: E402
 
 F_REF = 250e6
 CHANNELS = (18, 14)
 FINE = ring_bench.FINE_MID
-WINDOW = (ring_bench.VCTRL[0], ring_bench.VCTRL[-1])
-GAIN_POINTS = (ring_bench.VCTRL[1], ring_bench.VCTRL[3])
-PROBE_BANDS = (0, 7)
 VBN_STEP = 0.005
 
 KICK_CHARGE = 0.25e-15
 KICK_WIDTH = 4e-12
-# half the 200 steps a cycle usual for jitter, because the grid fit over many crossings
-# leaves about 5 fs rms against kick shifts of picoseconds
-STEPS_PER_CYCLE = 100
-BEGIN_CYCLES = 3
-PRE_CYCLES = 8
+# well below the 200 steps a cycle usual for jitter, because the grid fit over many crossings
+# leaves some 10 fs rms against kick shifts of picoseconds
+STEPS_PER_CYCLE = 70
+BEGIN_CYCLES = 2
+PRE_CYCLES = 5
 SPACING_CYCLES = 1.618
 PAIR_CYCLES = 2.0
 SETTLE_CYCLES = 0.75
@@ -51,56 +49,26 @@ WAVES = ["v(s1p)", "v(s1n)", "v(xring.s2p)", "v(xring.s2n)", "v(s3p)", "v(s3n)",
 
 # band and vctrl of a channel
 
-def probe(folder, corner, law):
-    """Ring frequency (Hz) of the fastest and slowest band at the middle of the window."""
-    middle = ring_bench.VCTRL[ring_bench.MID]
-    rows = ring_bench.stepped(folder, corner, f"probe_{corner}", [middle] * 2,
-                              ring_bench.vbn_for(law, np.array([middle] * 2)), list(PROBE_BANDS), [FINE] * 2,
-                              ring_bench.hold_time(max(PROBE_BANDS), law))
-    return rows[:, 0] * 1e9
+def channel_settings(ring, pump=None, channels_n=CHANNELS):
+    """Band, vctrl and ring gain (Hz/V, negative) of every channel, chosen from the ring bench's
+    band table as the channel figures choose them. Without the pump's window the whole
+    vctrl span of the table is usable."""
+    points = np.asarray(ring["vctrl"], dtype=float)
+    table = np.asarray(ring["table_ghz"], dtype=float) * 1e9
+    window = channels.usable_window(pump["window_v"], points) if pump else (points[0], points[-1])
+    settings = {}
+    for n in channels_n:
+        band, vctrl = channels.keep_band(points, table, n * F_REF, window)
+        settings[n] = (band, vctrl, channels.gain_at(points, table[band], vctrl))
+    return settings
 
 
-def band_for(target, probed):
-    """Band whose frequency at mid window, with 1/f taken as linear in the band code, is nearest the target."""
-    first, last = PROBE_BANDS
-    slope = (1 / probed[1] - 1 / probed[0]) / (last - first)
-    if slope <= 0:
-        raise ValueError("the slowest band is not slower than the fastest")
-    predicted = 1 / (1 / probed[0] + slope * (np.arange(8) - first))
-    return int(np.argmin(np.abs(np.log(predicted / target))))
-
-
-def channel_setting(folder, corner, law, target, band):
-    """vctrl that puts the band at the target, and the ring gain there, from two points of the window.
-
-    Frequency is taken as exponential in vctrl between the points. A band that
-    needs a vctrl outside the window is swapped once for its neighbour."""
-    for _ in range(2):
-        points = np.array(GAIN_POINTS)
-        rows = ring_bench.stepped(folder / f"band{band}", corner, f"gain{band}_{corner}", points,
-                                  ring_bench.vbn_for(law, points), [band] * 2, [FINE] * 2,
-                                  ring_bench.hold_time(band, law))
-        fast, slow = rows[:, 0] * 1e9
-        relative_gain = np.log(fast / slow) / (points[1] - points[0])
-        vctrl = points[0] + np.log(fast / target) / relative_gain
-        if vctrl < WINDOW[0] and band > 0:
-            band -= 1
-        elif vctrl > WINDOW[1] and band < 7:
-            band += 1
-        else:
-            break
-    if not WINDOW[0] <= vctrl <= WINDOW[1]:
-        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz inside the vctrl window")
-    return band, float(vctrl), -relative_gain * target
-
-
-def vbn_gain(folder, corner, law, band, vctrl):
+def vbn_gain(folder, corner, law, band, vctrl, target):
     """Ring gain to vbn alone (Hz/V) at vbp = vctrl, from vbn stepped by VBN_STEP either side,
-    and the mean frequency of the two steps."""
+    and the mean frequency of the two steps. `target` (Hz) sizes the run."""
     centre = float(ring_bench.vbn_for(law, vctrl)[0])
-    rows = ring_bench.stepped(folder, corner, f"vbn{band}_{corner}", [vctrl] * 2,
-                              [centre - VBN_STEP, centre + VBN_STEP], [band] * 2, [FINE] * 2,
-                              ring_bench.hold_time(band, law))
+    rows = ring_bench.sized(folder, corner, f"vbn{band}_{corner}", [vctrl] * 2, [centre - VBN_STEP, centre + VBN_STEP],
+                            [band] * 2, [FINE] * 2, [target] * 2)
     return (rows[1, 0] - rows[0, 0]) * 1e9 / (2 * VBN_STEP), float(np.mean(rows[:, 0])) * 1e9
 
 
@@ -534,30 +502,25 @@ def ring_noise(values):
     return entry
 
 
-def measure(folder, corner):
+def measure(folder, corner, ring=None, pump=None):
+    """Figures of both channels. `ring` and `pump` are the data of the ring and pump benches
+    of the same run; without `ring` the ring bench runs first in its own folder."""
     folder = pathlib.Path(folder)
     text = ring_bench.netlist()
     header = spice.header(corner)
     vdd = spice.supply(header)
-
-    def locate():
-        law = ring_bench.bias_law(folder / "law", corner)
-        return law, probe(folder / "probe", corner, law)
+    if ring is None:
+        ring = {}
+        ring_bench.measure(folder / "ring", corner, data=ring)
+    law = np.asarray(ring["law"], dtype=float)
+    settings = channel_settings(ring, pump)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         bias = pool.submit(bias_noise, folder / "pump", corner)
-        law, probed = pool.submit(locate).result()
-        bias = bias.result()
-
-    def setting(n):
-        return channel_setting(folder / f"n{n}", corner, law, n * F_REF, band_for(n * F_REF, probed))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settings = dict(zip(CHANNELS, pool.map(setting, CHANNELS)))
 
         # the vbn runs give each channel's period, which places the kicks
         gains = dict(zip(CHANNELS, pool.map(lambda n: vbn_gain(folder / f"n{n}" / "vbn", corner, law,
-                                                                 *settings[n][:2]), CHANNELS)))
+                                                                 *settings[n][:2], n * F_REF), CHANNELS)))
 
         def kicked(n):
             band, vctrl, _ = settings[n]
@@ -566,6 +529,7 @@ def measure(folder, corner):
                             1 / gains[n][1])
 
         runs = dict(zip(CHANNELS, pool.map(kicked, CHANNELS)))
+        bias = bias.result()
 
         def one(n):
             band, vctrl, vco_gain = settings[n]

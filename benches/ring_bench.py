@@ -2,7 +2,6 @@ import argparse
 import os
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,14 +12,31 @@ VCTRL = (0.19, 0.21, 0.23, 0.25, 0.27)
 MID = 2
 REFERENCE_BAND = 3
 FINE_MID = 64
+FINE_TOP = 127
 CODE_NAMES = ["band0", "band1", "band2"] + [f"fine{k}" for k in range(7)]
 START = 2.0e-9
+LAW_VBP = (0.17, 0.29)
+LAW_VBN_STEP = 0.004
+
+# run sizing, in cycles of the ring
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 1.5
+MEASURE_PERIODS = 4
+FINE_PERIODS = 12
+DRIFT_LIMIT = 1e-3
+SCOUT_LENGTH = 0.6e-9
+SCOUT_STEP = 2.5e-12
+# a first guess of band 1 against band 0, from the binary bank's first step; a wrong one costs a rerun
+BAND_ONE_RATIO = 1.3
+
+# vctrl point and fine code of every segment of a band run, in the order run. Each change only
+# turns bits on, because a bit turned off leaves its switch node nanoseconds from its rest level.
+SEGMENTS = [(MID, 0)] + [(k, FINE_MID) for k in range(len(VCTRL))] + [(MID, FINE_TOP)]
 
 # share of a ring node's swing that reaches each bit's switch node while the bit is off
 COUPLING = {"band0": 0.95, "band1": 0.95, "band2": 0.95, "fine0": 0.13, "fine1": 0.18, "fine2": 0.24,
             "fine3": 0.33, "fine4": 0.43, "fine5": 0.54, "fine6": 0.66}
 SETTLE = 0.3e-9
-FINE_SETTLE = 2.5e-9
 SPEC_LOW, SPEC_HIGH = 3.5, 4.5
 
 
@@ -69,13 +85,13 @@ vsupply vdd 0 {vdd}
 vbp vbp 0 0.2
 vbn vbn 0 0.4
 xreplica vdd 0 high low vbp vbn vdd 0 ring_stage
-.dc vbn 0.2 {vdd:.4f} 0.002 vbp 0.15 0.325 0.01
+.dc vbn 0.2 {vdd:.4f} {LAW_VBN_STEP} vbp {LAW_VBP[0]} {LAW_VBP[1] + 0.005:.3f} 0.01
 """
     data = spice.run(deck, folder, f"replica_{corner}", ["v(low)", "i(vsupply)"])
     sweep, low, current = data["v-sweep"], data["v(low)"], -data["i(vsupply)"]
     starts = np.concatenate(([0], np.where(np.diff(sweep) < 0)[0] + 1, [len(sweep)]))
-    points = 0.15 + 0.01 * np.arange(len(starts) - 1)
-    if len(points) < 17:
+    points = LAW_VBP[0] + 0.01 * np.arange(len(starts) - 1)
+    if len(points) < round((LAW_VBP[1] - LAW_VBP[0]) / 0.01) + 1:
         raise spice.SimulationError("the replica sweep stopped short")
     law = []
     for k, vbp in enumerate(points):
@@ -121,16 +137,44 @@ def cycle(time, s1, s3, start, stop):
     return 1e-9 / period, float(np.median(lags))
 
 
-def hold_time(band, law):
-    """Segment length for a band, long enough for two periods at the slow end.
+def half_frequency(time, s1, start, stop):
+    """Frequency (Hz) from every other crossing of s1 between start and stop, or None with fewer than three."""
+    edges = metrics.transitions(time, s1, 0.0)
+    edges = edges[(edges > start) & (edges < stop)]
+    if len(edges) < 3:
+        return None
+    return 1 / np.mean(edges[2:] - edges[:-2])
 
-    The lengths suit a replica current of 90 uA at the slow end of the window,
-    and a corner with less current gets proportionally longer segments."""
+
+def law_shape(law, vdd, vctrl=VCTRL):
+    """Frequency at each vctrl relative to the first, taken as stage current over swing.
+
+    It only sizes runs, so a poor guess costs a rerun and never a figure."""
     valid = np.isfinite(law[:, 2])
-    current = np.interp(VCTRL[-1], law[valid, 0], law[valid, 2]) if valid.any() else np.nan
-    if not current > 0:
-        raise ValueError(f"the replica gives no stage current at vbp = {VCTRL[-1]} V")
-    return (1.2e-9 + 0.3e-9 * band) * max(1.0, 90e-6 / current)
+    if not valid.any():
+        raise ValueError("the replica gives no stage current")
+    vctrl = np.asarray(vctrl, dtype=float)
+    shape = np.interp(vctrl, law[valid, 0], law[valid, 2]) / (vdd - vctrl)
+    if not np.all(shape > 0):
+        raise ValueError("the replica gives no stage current in the vctrl window")
+    return shape / shape[0]
+
+
+def plan(guess, periods=MEASURE_PERIODS):
+    """Time step, start-up length, later segment lengths and settling times (s) for
+    segments whose frequencies (Hz) are guessed."""
+    guess = np.asarray(guess, dtype=float)
+    if guess.ndim != 1 or guess.size < 1 or not np.all(np.isfinite(guess)) or np.any(guess <= 0):
+        raise ValueError("the frequency guess must be one or more positive values")
+    lengths = (SETTLE_CYCLES + periods) / guess
+    return 1 / (STEPS_PER_CYCLE * guess.max()), lengths[0], list(lengths[1:]), list(SETTLE_CYCLES / guess)
+
+
+def step_text(step, stop):
+    """Print step for .tran, kept off a whole fraction of the stop time."""
+    while abs(stop / step - round(stop / step)) < 0.05:
+        step *= 0.99
+    return f"{step * 1e12:.4f}p"
 
 
 def codes_for(band, fine):
@@ -145,26 +189,29 @@ def holds_for(hold, count):
     return holds
 
 
-def pwl(levels, hold, edge=20e-12):
+def pwl(levels, hold, start=START, edge=20e-12):
+    if all(level == levels[0] for level in levels):
+        return f"{levels[0]:.5f}"
     points = [(0.0, levels[0])]
-    t = START
+    t = start
     for level, length in zip(levels[1:], holds_for(hold, len(levels))):
         points += [(t, points[-1][1]), (t + edge, level)]
         t += length
     return "pwl(" + " ".join(f"{a:.5g} {b:.5f}" for a, b in points) + ")"
 
 
-def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p"):
+def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p", start=START):
     """The ring loaded as in the loop, with vbp, vbn and the codes stepped
-    together every `hold` after a start-up of START."""
+    together every `hold` after a start-up of `start`. `step` is a .tran step
+    or a time in seconds."""
     header = spice.header(corner)
     vdd = spice.supply(header)
-    stop = float(f"{START + sum(holds_for(hold, len(vbps))):.5g}")
+    stop = float(f"{start + sum(holds_for(hold, len(vbps))):.5g}")
     text = header + netlist() + f"vsupply vdd 0 {vdd}\n"
-    text += f"vbp vbp 0 {pwl(list(vbps), hold)}\nvbn vbn 0 {pwl(list(vbns), hold)}\n"
+    text += f"vbp vbp 0 {pwl(list(vbps), hold, start)}\nvbn vbn 0 {pwl(list(vbns), hold, start)}\n"
     bits = np.array([codes_for(b, f) for b, f in zip(band_codes, fine_codes)])
     for k, name in enumerate(CODE_NAMES):
-        text += f"v{name} {name} 0 {pwl(list(vdd * bits[:, k]), hold)}\n"
+        text += f"v{name} {name} 0 {pwl(list(vdd * bits[:, k]), hold, start)}\n"
     text += "xring vbp vbn " + " ".join(CODE_NAMES) + " s1p s1n s3p s3n vdd 0 ring\n"
 
     # loads that the ring's ports see in the loop
@@ -178,27 +225,31 @@ def deck(corner, vbps, vbns, band_codes, fine_codes, hold, step="2p"):
     text += ".options minbreak=1e-13\n"
     # ngspice gives up on a vanishing last step when the stop time is a whole number of
     # print steps, so the run ends 50.3 ps past the last segment, off the step grid
-    text += f".tran {step} {round(stop * 1e12) * 1e-12 + 50.3e-12:.7g}\n"
+    end = round(stop * 1e12) * 1e-12 + 50.3e-12
+    text += f".tran {step if isinstance(step, str) else step_text(step, end)} {end:.7g}\n"
     return text, stop, vdd
 
 
-def stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, hold, step="2p", settle=SETTLE):
-    """Frequency, s3 lag and supply power for every segment of one run.
+def stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, hold, step="2p", settle=SETTLE, start=START):
+    """Frequency (GHz), s3 lag, supply power (mW) and drift of every segment of one run.
 
-    `hold` and `settle` may each be one value or one per segment after the start-up."""
-    text, stop, vdd = deck(corner, vbps, vbns, band_codes, fine_codes, hold, step)
+    `hold` and `settle` may each be one value or one per segment. The drift is the
+    relative change of frequency from the first to the second half of the measured part."""
+    text, stop, vdd = deck(corner, vbps, vbns, band_codes, fine_codes, hold, step, start)
     data = spice.run(text, folder, name, ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)", "i(vsupply)"], stop=stop)
     time = data["time"]
     s1 = data["v(s1p)"] - data["v(s1n)"]
     s3 = data["v(s3p)"] - data["v(s3n)"]
     holds = holds_for(hold, len(vbps))
-    settles = holds_for(settle, len(vbps))
-    ends = START + np.concatenate(([0.0], np.cumsum(holds)))
+    settles = [settle] * len(vbps) if np.isscalar(settle) else list(settle)
+    if len(settles) != len(vbps):
+        raise ValueError(f"{len(settles)} settling times for {len(vbps)} segments")
+    ends = start + np.concatenate(([0.0], np.cumsum(holds)))
     rows = []
     for k in range(len(vbps)):
         end = ends[k]
-        length = START if k == 0 else holds[k - 1]
-        begin = end - length + min(settles[max(k - 1, 0)], length / 2)
+        length = start if k == 0 else holds[k - 1]
+        begin = end - length + min(settles[k], length / 2)
         frequency, lag = cycle(time, s1, s3, begin, end)
         if not 0.15 < lag < 0.35:
             raise ValueError(f"{name}: segment {k} runs in a harmonic mode (s3 lags s1 by {lag:.2f} periods)")
@@ -207,41 +258,100 @@ def stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, hold, step
         if swing < 0.1:
             raise ValueError(f"{name}: segment {k} swings only {swing * 1e3:.0f} mV")
         power = metrics.power(time, data["i(vsupply)"], vdd, begin, end)
-        rows.append((frequency, lag, power * 1e3))
-    return np.array(rows)
+        halves = [half_frequency(time, s1, begin, (begin + end) / 2), half_frequency(time, s1, (begin + end) / 2, end)]
+        drift = np.nan if None in halves else halves[1] / halves[0] - 1
+        rows.append((frequency, lag, power * 1e3, drift))
+    return np.array(rows), time
 
 
-def band_table(folder, corner, law=None, fine_ends=False):
+def sized(folder, corner, name, vbps, vbns, band_codes, fine_codes, guess, periods=MEASURE_PERIODS, step=None):
+    """Rows of `stepped` for a run sized from guessed frequencies (Hz) of its segments.
+
+    A run whose step, settling or measured part falls below nine tenths of the plan at the
+    frequencies it measured is run once more, sized from those frequencies. A segment whose
+    frequency moves by more than DRIFT_LIMIT from the first half of its measured part to the
+    second has not settled, and the run fails."""
+    guess = np.asarray(guess, dtype=float)
+    for attempt in range(2):
+        run_step, start, holds, settles = plan(guess, periods)
+        run_step = run_step if step is None else step
+        try:
+            rows, _ = stepped(folder, corner, name, vbps, vbns, band_codes, fine_codes, holds, run_step, settles,
+                              start)
+        except ValueError:
+            if attempt:
+                raise
+            rows = None
+        if rows is not None:
+            measured = rows[:, 0] * 1e9
+            lengths = np.array([start] + holds) - np.array(settles)
+            short = (np.any(measured * lengths < 0.9 * periods) or np.any(measured * np.array(settles) < 0.9 * SETTLE_CYCLES)
+                     or 1 / (run_step * measured.max()) < 0.9 * STEPS_PER_CYCLE)
+            if not short:
+                break
+            if attempt:
+                raise ValueError(f"{name}: the run stays too short for its frequencies after a rerun")
+            guess = measured
+        else:
+            guess = guess / 2
+    moved = np.abs(rows[:, 3])
+    if not np.all(moved <= DRIFT_LIMIT):
+        raise ValueError(f"{name}: a segment has not settled (frequency drifts by {np.nanmax(moved) * 100:.3f}% "
+                         "within its measured part)")
+    return rows
+
+
+def scout(folder, corner, law):
+    """Rough frequency (Hz) of band 0 at the first vctrl point, from a short run at a fixed step,
+    to size the band runs."""
+    vbp = [VCTRL[0]]
+    text, stop, vdd = deck(corner, vbp, vbn_for(law, np.array(vbp)), [0], [FINE_MID], [], SCOUT_STEP,
+                           SCOUT_LENGTH)
+    data = spice.run(text, folder, f"scout_{corner}", ["v(s1p)", "v(s1n)"], stop=stop)
+    frequency = half_frequency(data["time"], data["v(s1p)"] - data["v(s1n)"], SCOUT_LENGTH / 4, SCOUT_LENGTH)
+    if frequency is None:
+        raise ValueError(f"band 0 makes less than one cycle in {SCOUT_LENGTH * 1e9:.1f} ns")
+    return frequency
+
+
+def band_guess(band, rows, scouted, shape):
+    """Frequencies (Hz) at the vctrl points of VCTRL expected for a band, from the bands run before it.
+
+    1/f is taken as linear in the band code, as the coarse bank is binary."""
+    if band == 0:
+        return scouted * shape
+    if band == 1:
+        return rows[0] / BAND_ONE_RATIO
+    return 1 / (2 / rows[band - 1] - 1 / rows[band - 2])
+
+
+def band_table(folder, corner, law=None):
     """Frequency (GHz) of every band at each vctrl point of VCTRL, fine at mid-scale.
 
-    Returns (vctrl points, table[band][point], power in mW [band][point]). With
-    `fine_ends` every run goes on to codes 127 and 0 at the middle point, and a
-    fourth item gives the frequencies (GHz) of codes 0, 64 and 127 in each band."""
+    Returns (vctrl points, table[band][point], power in mW [band][point], and the
+    frequencies (GHz) of codes 0, 64 and 127 at the middle point in each band). The
+    bands run one after another, fastest first, each sized from the ones before."""
     folder = pathlib.Path(folder)
     if law is None:
         law = bias_law(folder, corner)
-    vctrl = list(VCTRL) + ([VCTRL[MID]] * 2 if fine_ends else [])
-    fines = [FINE_MID] * len(VCTRL) + ([0, 127] if fine_ends else [])
-    vbns = vbn_for(law, np.array(vctrl))
-
-    # Code 0 comes before 127 because turning every bit off at once stalled trap at ss_hot,
-    # and it waits for the switch node of bit 6 to charge back to vdd.
-    def one(band):
-        hold = hold_time(band, law)
-        holds = [hold] * (len(VCTRL) - 1) + ([hold + FINE_SETTLE, hold + 0.5e-9] if fine_ends else [])
-        settles = [SETTLE] * (len(VCTRL) - 1) + ([FINE_SETTLE, 0.5e-9] if fine_ends else [])
-        return stepped(folder / f"band{band}", corner, f"band{band}_{corner}", vctrl, vbns, [band] * len(vctrl),
-                       fines, holds, settle=settles)
-
-    # each run gets its own folder, as the runner rewrites .spiceinit on every call
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rows = list(pool.map(one, range(8)))
-    table = np.array([r[:len(VCTRL), 0] for r in rows])
-    power = np.array([r[:len(VCTRL), 2] for r in rows])
-    if not fine_ends:
-        return np.array(VCTRL), table, power
-    ends = np.array([[r[-2, 0], r[MID, 0], r[-1, 0]] for r in rows])
-    return np.array(VCTRL), table, power, ends
+    vdd = spice.supply(spice.header(corner))
+    points = np.array([VCTRL[k] for k, _ in SEGMENTS])
+    fines = [fine for _, fine in SEGMENTS]
+    vbns = vbn_for(law, points)
+    index = [k for k, _ in SEGMENTS]
+    scouted = scout(folder / "scout", corner, law)
+    shape = law_shape(law, vdd)
+    measured, table, power, ends = [], [], [], []
+    for band in range(8):
+        guess = band_guess(band, measured, scouted, shape)[index]
+        rows = sized(folder / f"band{band}", corner, f"band{band}_{corner}", points, vbns, [band] * len(points),
+                     fines, guess)
+        sweep = rows[1:1 + len(VCTRL)]
+        measured.append(sweep[:, 0] * 1e9)
+        table.append(sweep[:, 0])
+        power.append(sweep[:, 2])
+        ends.append([rows[0, 0], sweep[MID, 0], rows[-1, 0]])
+    return np.array(VCTRL), np.array(table), np.array(power), np.array(ends)
 
 
 def fine_ranges(ends):
@@ -303,36 +413,40 @@ def coverage(table, low=SPEC_LOW, high=SPEC_HIGH):
     return span[0], span[1], min(shares)
 
 
-def fine_steps(folder, corner, law):
+def fine_steps(folder, corner, law, guess):
     """The 63 to 64 step in band 0, the bank's largest step at the band's smallest capacitance,
-    taken against the mean of its neighbours (codes 64, 63, 64), in percent of the frequency
-    at code 64. Every segment waits 2.5 ns for the switch node of a bit just turned off."""
-    fines = [64, 64, 63, 64]
-    vbp = [VCTRL[MID]] * len(fines)
-    rows = stepped(folder, corner, f"fine_{corner}", vbp, vbn_for(law, np.array(vbp)), [0] * len(fines), fines,
-                   4.0e-9, settle=FINE_SETTLE)
-    f = rows[:, 0]
-    if not f[1] < f[2] > f[3]:
+    in percent of the frequency at code 64, near `guess` (Hz).
+
+    Each code runs from its own start-up at one time step, because a bit turned off takes
+    nanoseconds to settle and would bias so small a step."""
+    vbp = [VCTRL[MID]]
+    step = plan([guess * 1.01])[0]
+    f = {}
+    for code in (FINE_MID, FINE_MID - 1):
+        rows = sized(folder / f"fine{code}", corner, f"fine{code}_{corner}", vbp, vbn_for(law, np.array(vbp)), [0],
+                     [code], [guess], FINE_PERIODS, step)
+        f[code] = rows[0, 0]
+    if not f[FINE_MID - 1] > f[FINE_MID]:
         raise ValueError(f"code 63 is not faster than code 64 in band 0: {f}")
-    return 100 * abs(f[2] - (f[1] + f[3]) / 2) / f[3]
+    return 100 * (f[FINE_MID - 1] - f[FINE_MID]) / f[FINE_MID]
 
 
 def measure(folder, corner, data=None):
     """Figures of the ring; `data`, if given, receives the band table and fine ends for the model."""
     folder = pathlib.Path(folder)
     law = bias_law(folder, corner)
-    vctrl, table, power, ends = band_table(folder, corner, law, fine_ends=True)
+    vctrl, table, power, ends = band_table(folder, corner, law)
     if np.any(np.diff(table, axis=1) >= 0):
         raise ValueError("a band does not slow down as vctrl rises")
     if np.any(np.diff(table, axis=0) >= 0):
         raise ValueError("a higher band code is not slower")
     low, high, overlap = coverage(table)
     spans, below, above = fine_ranges(ends)
-    step_msb = fine_steps(folder, corner, law)
+    step_msb = fine_steps(folder / "fine", corner, law, table[0, MID] * 1e9)
     step_mean = spans / 127
     if data is not None:
         data.update({"vctrl": vctrl, "table_ghz": table, "fine_ends_ghz": ends, "fine_range": spans,
-                     "fine_below": below, "fine_above": above})
+                     "fine_below": below, "fine_above": above, "law": law})
     result = {
         "range_low_ghz": low,
         "range_high_ghz": high,

@@ -75,14 +75,52 @@ def test_vbn_for_refuses_an_empty_law():
         ring_bench.vbn_for(empty, 0.23)
 
 
-def test_hold_time_grows_as_the_current_falls():
-    assert ring_bench.hold_time(0, law()) == pytest.approx(1.2 * NS)
-    weak = law()
-    weak[:, 2] = 45e-6
-    assert ring_bench.hold_time(2, weak) == pytest.approx(2 * 1.8 * NS)
-    weak[:, 2] = np.nan
+def test_law_shape_is_current_over_swing():
+    shape = ring_bench.law_shape(law(), 0.7, [0.19, 0.27])
+    assert shape == pytest.approx([1.0, (90e-6 / 0.43) / (98e-6 / 0.51)])
+    dead = law()
+    dead[:, 2] = np.nan
     with pytest.raises(ValueError):
-        ring_bench.hold_time(0, weak)
+        ring_bench.law_shape(dead, 0.7)
+
+
+# ring run sizing
+
+def test_plan_gives_fifty_steps_to_the_fastest_cycle_and_cycles_to_each_segment():
+    step, start, holds, settles = ring_bench.plan([4e9, 8e9, 2e9])
+    assert step == pytest.approx(1 / (50 * 8e9))
+    assert start == pytest.approx(5.5 / 4e9)
+    assert holds == pytest.approx([5.5 / 8e9, 5.5 / 2e9])
+    assert settles == pytest.approx([1.5 / 4e9, 1.5 / 8e9, 1.5 / 2e9])
+    assert ring_bench.plan([4e9], periods=12)[1] == pytest.approx(13.5 / 4e9)
+
+
+@pytest.mark.parametrize("guess", [[], [4e9, 0.0], [4e9, np.nan], [[4e9]]])
+def test_plan_refuses_a_bad_guess(guess):
+    with pytest.raises(ValueError):
+        ring_bench.plan(guess)
+
+
+def test_step_text_stays_off_a_whole_fraction_of_the_stop():
+    assert ring_bench.step_text(2e-12, 5.0503e-9) == "2.0000p"
+    text = ring_bench.step_text(2e-12, 5.0e-9)
+    assert float(text[:-1]) < 2.0
+    assert abs(5000 / float(text[:-1]) % 1 - 0.5) < 0.45
+
+
+def test_band_guess_from_the_bands_before():
+    shape = np.array([1.0, 0.8, 0.6])
+    assert ring_bench.band_guess(0, [], 9e9, shape) == pytest.approx([9e9, 7.2e9, 5.4e9])
+    rows = [np.array([9e9, 7.2e9]), np.array([6e9, 4.8e9])]
+    assert ring_bench.band_guess(1, rows[:1], 0, shape) == pytest.approx([9e9 / 1.3, 7.2e9 / 1.3])
+    # 1/f linear in the band code
+    assert ring_bench.band_guess(2, rows, 0, shape) == pytest.approx([1 / (2 / 6e9 - 1 / 9e9), 1 / (2 / 4.8e9 - 1 / 7.2e9)])
+
+
+def test_half_frequency_of_a_known_wave():
+    time, s1, _ = ring_waves(4e9, 0.25, offset=0.3)
+    assert ring_bench.half_frequency(time, s1, 1 * NS, 2 * NS) == pytest.approx(4e9, rel=1e-4)
+    assert ring_bench.half_frequency(time, s1, 1 * NS, 1.2 * NS) is None
 
 
 # ring frequency and mode

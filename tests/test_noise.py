@@ -226,15 +226,24 @@ def test_kick_shifts_need_a_reference_before_the_kicks():
         noise_bench.kick_shifts(types, kicks, period, 0.5e-9, period)
 
 
-def test_band_for_picks_the_nearest_band():
-    # 1/f linear in the code from 8 GHz in band 0 to 2 GHz in band 7
-    probed = np.array([8e9, 2e9])
-    assert noise_bench.band_for(8e9, probed) == 0
-    assert noise_bench.band_for(2e9, probed) == 7
-    predicted = 1 / (1 / 8e9 + (1 / 2e9 - 1 / 8e9) * 3 / 7)
-    assert noise_bench.band_for(predicted * 1.01, probed) == 3
+def test_channels_take_the_band_nearest_the_window_centre():
+    points = [0.19, 0.21, 0.23, 0.25, 0.27]
+    table = [[6.0, 5.5, 5.0, 4.5, 4.0], [5.0, 4.6, 4.2, 3.8, 3.4], [4.0, 3.7, 3.4, 3.1, 2.8]]
+    ring = {"vctrl": points, "table_ghz": table}
+    settings = noise_bench.channel_settings(ring, channels_n=(18, 14))
+    band, vctrl, gain = settings[18]
+    assert (band, vctrl, gain) == (1, pytest.approx(0.215), pytest.approx(-20e9))
+    band, vctrl, gain = settings[14]
+    assert (band, vctrl, gain) == (2, pytest.approx(0.21 + 0.04 / 3), pytest.approx(-15e9))
+    # a pump window that starts at 0.24 V moves N = 18 to the faster band
+    band, vctrl, _ = noise_bench.channel_settings(ring, {"window_v": (0.24, 0.4)}, (18,))[18]
+    assert (band, vctrl) == (0, pytest.approx(0.25))
+
+
+def test_channels_refuse_a_target_out_of_reach():
+    ring = {"vctrl": [0.19, 0.27], "table_ghz": [[3.0, 2.0]]}
     with pytest.raises(ValueError):
-        noise_bench.band_for(4e9, probed[::-1])
+        noise_bench.channel_settings(ring, channels_n=(18,))
 
 
 def test_bias_noise_adds_correlated_lines_coherently():
