@@ -26,7 +26,8 @@ KICK_WIDTH = 4e-12
 STEPS_PER_CYCLE = 70
 BEGIN_CYCLES = 2
 PRE_CYCLES = 5
-SPACING_CYCLES = 1.618
+# two minus the golden ratio, which spreads the phases as evenly as the ratio itself in fewer cycles
+SPACING_CYCLES = 1.382
 PAIR_CYCLES = 2.0
 SETTLE_CYCLES = 0.75
 TAIL = "xring.xstage1.tail"

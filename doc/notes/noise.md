@@ -6,11 +6,11 @@ The bench is `benches/noise_bench.py`, with `measure(folder, corner)` for the bl
 
 ## Channels
 
-The ring runs as the loop uses it, at fine code 64, with the pulser switch and the buffer inputs on s1 and s3 (the deck of the ring bench). Two channels are estimated, N = 18 (4.5 GHz) and N = 14 (3.5 GHz). The band is chosen from one short run of bands 0 and 7 at vctrl = 0.23 V, taking 1/f as linear in the band code. The vctrl of the channel comes from that band at 0.21 and 0.25 V, with the frequency taken as exponential in vctrl between them, and the same two points give the ring gain Kvco. A band that needs a vctrl outside 0.19 to 0.27 V is swapped once for its neighbour. vbn follows the replica law of the ring bench.
+The ring runs as the loop uses it, at fine code 64, with the pulser switch and the buffer inputs on s1 and s3 (the deck of the ring bench). Two channels are estimated, N = 18 (4.5 GHz) and N = 14 (3.5 GHz). The blocks bench hands the noise bench the band table and replica law of its ring bench and the working window of its pump bench, so the noise bench waits for both. Each channel takes the band and vctrl that the channel figures give it (the band whose needed vctrl is nearest the usable window's centre) and the ring gain Kvco from the local slope of that band's curve. vbn follows the replica law. Run on its own, the bench first runs the ring bench in its own folder and takes the whole span of the band table as the window.
 
 ## Impulse sensitivity
 
-One transient at 100 steps a cycle carries 50 triangular current kicks of 4 ps:
+One transient at 70 steps a cycle carries 50 triangular current kicks of 4 ps:
 
 | node | kicks | charge |
 |---|---|---|
@@ -19,7 +19,7 @@ One transient at 100 steps a cycle carries 50 triangular current kicks of 4 ps:
 | tail of stage 1 (xring.xstage1.tail) | 10 | 0.25 fC |
 | s1p, pairs two cycles apart | 4 + 4 | 0.25 fC, then 0.5 fC |
 
-The first kick comes after 8 cycles and the rest follow every 1.618 cycles, so their phases spread over the cycle whatever the exact period. Every zero crossing of the four differential stage outputs, rising and falling, is fitted as t = a_j + m T + D_s, with one offset a_j for each of the eight edge types, one period T, and one step D_s for each segment between kicks. The segment before the first kick is the kick-free reference (D_0 = 0), and crossings less than 0.75 cycle after a kick starts are left out. The shift of kick k is D_k+1 - D_k, and
+The first kick comes after 5 cycles and the rest follow every 1.618 cycles, so their phases spread over the cycle whatever the exact period. Every zero crossing of the four differential stage outputs, rising and falling, is fitted as t = a_j + m T + D_s, with one offset a_j for each of the eight edge types, one period T, and one step D_s for each segment between kicks. The segment before the first kick is the kick-free reference (D_0 = 0), and crossings less than 0.75 cycle after a kick starts are left out. The shift of kick k is D_k+1 - D_k, and
 
 Gamma(theta) = -2 pi (shift / T) (q_max / dq),
 

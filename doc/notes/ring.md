@@ -92,9 +92,25 @@ Fine range in percent of the code-64 frequency, from `python3 benches/corner_par
 
 ## Bench
 
-`measure(folder, corner, data)` derives vbn from the replica, then runs each band once with vbp and vbn stepped through the five window points (two runs at a time, each in its own folder). Each band run then returns to the middle point and steps the fine code to 0 and to 127, so the fine range comes from every band against the band's own code-64 segment. Code 0 waits 2.5 ns for the switch node of bit 6 to charge back to vdd. One more run in band 0 steps the codes 64, 63, 64 for the step from 63 to 64, the bank's largest. Frequencies come from the zero crossings of s1p - s1n, a period spanning every other crossing. Each segment must show s3 a quarter period behind s1, which is the fundamental (the third harmonic puts it three quarters behind), and a swing above 100 mV. `data` receives the band table and the code 0, 64 and 127 frequencies of every band for the blocks bench. `band_table(folder, corner)` returns the window points, the frequency table and the power table for the loop bench, without the fine codes unless asked.
+`measure(folder, corner, data)` derives vbn from the replica, runs the eight bands one after another, fastest first, and then measures the step from 63 to 64 in band 0. Frequencies come from the zero crossings of s1p - s1n, a period spanning every other crossing. Each segment must show s3 a quarter period behind s1, which is the fundamental (the third harmonic puts it three quarters behind), and a swing above 100 mV. `data` receives the band table, the code 0, 64 and 127 frequencies of every band and the replica law, for the blocks bench, the channel figures and the noise bench.
 
-The ring starts from `ic_lines(vdd, vbp, band, fine)`. The stage k outputs are set to (vdd + vbp)/2 plus and minus (vdd - vbp)/2 times 1.0, 0.7, 0 and -0.7 for k = 1 to 4, which puts one edge in stage 3, and the operating point is solved with these nodes held (no uic). The switch node of every off bit starts at vdd plus its share of the node's offset from the common mode. s2 and s4 are internal and are named through the instance, as `v(xring.s2p)`.
+The replica is swept at vbp = 0.17 to 0.29 V in 10 mV steps, which contains the window's points exactly, and at vbn steps of 4 mV. The crossing is interpolated between steps, and the 2 mV steps used before gave vbn within 0.02 mV of it.
+
+Each band is one run of seven segments, in this order:
+
+| segment | vctrl (V) | fine code |
+|---|---|---|
+| start-up | 0.23 | 0 |
+| sweep | 0.19, 0.21, 0.23, 0.25, 0.27 | 64 |
+| last | 0.23 | 127 |
+
+Every change within a run only turns bits on, because a bit turned off leaves its switch node charging through the rest resistor for nanoseconds. The start-up segment needs no such wait, since `ic_lines` places every off switch node at its rest level.
+
+Runs are sized in cycles of the ring. The time step is a fiftieth of the fastest segment's period, and every segment settles for 1.5 cycles and is then measured over 4 periods. The frequencies that size a run are guessed: band 0 from a 0.6 ns run at vctrl 0.19 V with a 2.5 ps step, shaped over the window by the replica's stage current over the swing, band 1 as band 0 divided by 1.3, and every later band with 1/f linear in the band code from the two bands before it. A run whose step, settling or measured part falls below nine tenths of the plan at the frequencies it measured is run once more, sized from those frequencies, and fails if it still falls short. A segment whose frequency moves by more than 0.1% from the first half of its measured part to the second has not settled, and the run fails.
+
+The step from 63 to 64 is measured in band 0 at vctrl 0.23 V, where the bank's largest step meets the smallest capacitance. Each code runs from its own start-up at one shared time step and is measured over 12 periods, because the step is a few hundredths of a percent and a bit turned off in the same run would still be settling.
+
+`band_table(folder, corner)` returns the window points, the frequency table, the power table and the code 0, 64 and 127 frequencies, and `sized(...)` runs any set of segments sized from guessed frequencies, as the noise bench does.
 
 ## Design failures
 
