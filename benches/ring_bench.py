@@ -23,6 +23,9 @@ STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 1.5
 MEASURE_PERIODS = 4
 FINE_PERIODS = 12
+# the step from 63 to 64 is a few parts in 1e4, and at 50 steps a cycle a 1% change of the
+# time step moved it by 2%, so its runs take twice the steps
+FINE_STEPS_PER_CYCLE = 100
 DRIFT_LIMIT = 1e-3
 SCOUT_LENGTH = 0.6e-9
 SCOUT_STEP = 2.5e-12
@@ -295,8 +298,10 @@ def sized(folder, corner, name, vbps, vbns, band_codes, fine_codes, guess, perio
         else:
             guess = guess / 2
     moved = np.abs(rows[:, 3])
-    if not np.all(moved <= DRIFT_LIMIT):
-        raise ValueError(f"{name}: a segment has not settled (frequency drifts by {np.nanmax(moved) * 100:.3f}% "
+    unsettled = np.flatnonzero(~(moved <= DRIFT_LIMIT))
+    if unsettled.size:
+        k = unsettled[0]
+        raise ValueError(f"{name}: segment {k} has not settled (its frequency moves {moved[k] * 100:.3f}% "
                          "within its measured part)")
     return rows
 
@@ -420,7 +425,7 @@ def fine_steps(folder, corner, law, guess):
     Each code runs from its own start-up at one time step, because a bit turned off takes
     nanoseconds to settle and would bias so small a step."""
     vbp = [VCTRL[MID]]
-    step = plan([guess * 1.01])[0]
+    step = 1 / (FINE_STEPS_PER_CYCLE * guess * 1.01)
     f = {}
     for code in (FINE_MID, FINE_MID - 1):
         rows = sized(folder / f"fine{code}", corner, f"fine{code}_{corner}", vbp, vbn_for(law, np.array(vbp)), [0],

@@ -117,6 +117,51 @@ def test_band_guess_from_the_bands_before():
     assert ring_bench.band_guess(2, rows, 0, shape) == pytest.approx([1 / (2 / 6e9 - 1 / 9e9), 1 / (2 / 4.8e9 - 1 / 7.2e9)])
 
 
+def fake_runs(monkeypatch, true, drift=0.0):
+    """ring_bench.stepped replaced by a ring at the `true` frequencies (Hz); returns the steps it was given."""
+    steps = []
+
+    def stepped(folder, corner, name, vbps, vbns, bands, fines, hold, step, settle, start):
+        steps.append(step)
+        return np.column_stack([np.asarray(true) / 1e9, 0.25 + 0 * np.asarray(true), 0 * np.asarray(true) + 1.0,
+                                drift + 0 * np.asarray(true)]), None
+
+    monkeypatch.setattr(ring_bench, "stepped", stepped)
+    return steps
+
+
+def test_sized_keeps_a_run_whose_guess_holds(monkeypatch):
+    steps = fake_runs(monkeypatch, [4e9, 3e9])
+    rows = ring_bench.sized("f", "tt", "r", [0.2, 0.2], [0.4, 0.4], [0, 0], [64, 64], [4.1e9, 3.05e9])
+    assert len(steps) == 1
+    assert rows[:, 0] == pytest.approx([4.0, 3.0])
+
+
+@pytest.mark.parametrize("guess", [[4.8e9, 3e9], [4e9, 3.6e9], [3e9, 2e9]])
+def test_sized_reruns_from_the_measured_frequencies(monkeypatch, guess):
+    # too fast a guess leaves too few measured periods, too slow a one too coarse a step
+    steps = fake_runs(monkeypatch, [4e9, 3e9])
+    ring_bench.sized("f", "tt", "r", [0.2, 0.2], [0.4, 0.4], [0, 0], [64, 64], guess)
+    assert len(steps) == 2
+    assert steps[1] == pytest.approx(1 / (50 * 4e9))
+
+
+def test_sized_refuses_a_segment_that_drifts(monkeypatch):
+    fake_runs(monkeypatch, [4e9, 3e9], drift=2e-3)
+    with pytest.raises(ValueError):
+        ring_bench.sized("f", "tt", "r", [0.2, 0.2], [0.4, 0.4], [0, 0], [64, 64], [4e9, 3e9])
+    fake_runs(monkeypatch, [4e9, 3e9], drift=np.nan)
+    with pytest.raises(ValueError):
+        ring_bench.sized("f", "tt", "r", [0.2, 0.2], [0.4, 0.4], [0, 0], [64, 64], [4e9, 3e9])
+
+
+def test_sized_fails_when_a_fixed_step_stays_too_coarse(monkeypatch):
+    steps = fake_runs(monkeypatch, [4e9])
+    with pytest.raises(ValueError):
+        ring_bench.sized("f", "tt", "r", [0.2], [0.4], [0], [64], [4e9], step=1 / (30 * 4e9))
+    assert len(steps) == 2
+
+
 def test_half_frequency_of_a_known_wave():
     time, s1, _ = ring_waves(4e9, 0.25, offset=0.3)
     assert ring_bench.half_frequency(time, s1, 1 * NS, 2 * NS) == pytest.approx(4e9, rel=1e-4)

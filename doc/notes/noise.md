@@ -19,7 +19,7 @@ One transient at 70 steps a cycle carries 50 triangular current kicks of 4 ps:
 | tail of stage 1 (xring.xstage1.tail) | 10 | 0.25 fC |
 | s1p, pairs two cycles apart | 4 + 4 | 0.25 fC, then 0.5 fC |
 
-The first kick comes after 5 cycles and the rest follow every 1.618 cycles, so their phases spread over the cycle whatever the exact period. Every zero crossing of the four differential stage outputs, rising and falling, is fitted as t = a_j + m T + D_s, with one offset a_j for each of the eight edge types, one period T, and one step D_s for each segment between kicks. The segment before the first kick is the kick-free reference (D_0 = 0), and crossings less than 0.75 cycle after a kick starts are left out. The shift of kick k is D_k+1 - D_k, and
+The first kick comes after 5 cycles and the rest follow every 1.382 cycles (two minus the golden ratio), so their phases spread over the cycle whatever the exact period. The fit starts 2 cycles after the start-up, which `ic_lines` makes settle within a cycle. Every zero crossing of the four differential stage outputs, rising and falling, is fitted as t = a_j + m T + D_s, with one offset a_j for each of the eight edge types, one period T, and one step D_s for each segment between kicks. The segment before the first kick is the kick-free reference (D_0 = 0), and crossings less than 0.75 cycle after a kick starts are left out. The shift of kick k is D_k+1 - D_k, and
 
 Gamma(theta) = -2 pi (shift / T) (q_max / dq),
 
@@ -42,7 +42,7 @@ The four stages are alike and their devices are independent, so the stage totals
 
 ## Bias lines
 
-The pump cell is held at its preset operating point (preset high, park, up and dn low), with four ring stages set as its replica loading vbp and vbn. Four `.noise` runs give the densities of v(vbp), v(vbn), v(vbp, vbn) and v(vctrl). The cross density of the two lines is Re S_pn = (S_p + S_n - S_p-n) / 2. The ring gains are Kvco along the replica law, Kvbn from vbn stepped by 5 mV either side at fixed vbp, and Kvbp = Kvco - Kvbn dvbn/dvbp. The frequency noise of the lines is
+The pump cell is held at its preset operating point (preset high, park, up and dn low), with four ring stages set as its replica loading vbp and vbn. Four `.noise` runs give the densities of v(vbp), v(vbn), v(vbp, vbn) and v(vctrl). The cross density of the two lines is Re S_pn = (S_p + S_n - S_p-n) / 2. The ring gains are Kvco along the replica law, Kvbn from vbn stepped by 5 mV either side at fixed vbp (one run sized by the ring bench's rules, 50 steps a cycle and two segments of 1.5 settling cycles and 4 measured periods), and Kvbp = Kvco - Kvbn dvbn/dvbp. The frequency noise of the lines is
 
 S_f = Kvbp^2 S_p + Kvbn^2 S_n + 2 Kvbp Kvbn Re S_pn,
 
@@ -82,6 +82,19 @@ The model adds the bias lines as S_phi = (kvco_hz_per_v / f)^2 (vctrl_noise_v2_h
 - Pump current noise and the loop filter in fallback, and the leakage noise of the parked vctrl. The loop and injection shaping belong to the model.
 - Supply noise, and flicker noise below 1 kHz.
 - The flicker part assumes that each device's 1/f source is one source whose level the cycle modulates. The ISF is interpolated linearly between 32 output samples and 10 tail samples.
+
+## Precision of the impulse sensitivity
+
+The kick run was repeated outside the bench, with the bench's own `kick_run` and `isf`, at tt for N = 14 (band 3, vctrl 0.2325 V), with the kicks 1.618 cycles apart and the first after 5 cycles, so that only the time step changed:
+
+| steps a cycle | Gamma_rms | Gamma_dc | Gamma_rms of the tail | Newton iterations |
+|---|---|---|---|---|
+| 200 | 0.01607 | 0.00052 | 0.0102 | 55 948 |
+| 100 | 0.01613 | 0.00061 | 0.0094 | 33 086 |
+| 70 | 0.01616 | 0.00072 | 0.0085 | 26 756 |
+| 60 | 0.01596 | 0.00084 | 0.0093 | 23 680 |
+
+Gamma_rms holds within 1% down to 60 steps a cycle. Gamma_dc is a small difference of large shifts, and it rises roughly with the square of the step, as if every kick added a few femtoseconds of shift, which is the size of the grid residual. The kick phases move it more: the same run at 100 steps with the first kick after 8 cycles gave Gamma_dc = 0.00054 at vctrl 0.2325 V and 0.00018 at 0.2320 V, where the 0.3% lower frequency moves the later kicks by up to a quarter cycle, and Gamma_rms moved from 0.0161 to 0.0149. The tail's Gamma_rms moves by some 10% in the same way. The white coefficient and L(1 MHz) therefore carry a scatter of about 10%, and the flicker coefficient, which goes with Gamma_dc squared, a factor of two or more. The bias lines set L(1 MHz) and the model's jitter, so the model's rj figures move by less than 3% between such runs.
 
 ## Results
 

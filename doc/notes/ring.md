@@ -138,6 +138,15 @@ Cause: two ngspice runs started in one folder, and one read the file while the o
 ### ngspice stopped just short of the stop time
 Cause: ngspice aborted with "timestep too small" at the stop time when that time was a whole number of print steps. Fix: each run ends 50.3 ps after the last segment, off the step grid.
 
+### A fixed 2 ps step was coarse at ff_cold and wasted elsewhere
+Cause: band 0 at ff_cold runs at 16.6 GHz, where 2 ps gave 30 steps a cycle and read the frequency low, while band 7 at tt got 190 steps a cycle and fixed segment lengths gave the fast corners twice the cycles they needed. The ring bench took 281k Newton iterations at tt and 319k at ff_cold. Fix: every run takes 50 steps to its fastest cycle and is sized in cycles, and the bands run one after another so that each is sized from the ones before.
+
+### A bit turned off in the same run kept the 63 to 64 step moving
+Cause: after code 64 went to 63 within one run, code 63 kept slowing for about 10 ns while the switch node of bit 6 charged through its rest resistor, by a fifth of the step. Fix: each code runs from its own start-up. At tt, with the bench's time step of 2.71 ps, the step read in the bench's window (0.03462%) agrees with the one read 8 to 12 ns later (0.03448%).
+
+### The 63 to 64 step moved with the time step
+Cause: at 50 steps a cycle, a 1% change of the time step (2.734 against 2.706 ps at tt) moved the step from 0.03396 to 0.03462%. Fix: the two runs of the step take 100 steps a cycle.
+
 ## Open items
 
 The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. The ring's noise and impulse sensitivity are estimated by the noise bench (doc/notes/noise.md), and β with the pulser by the beta bench (doc/notes/pulser.md). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
