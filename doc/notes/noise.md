@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The ring's phase noise and period jitter are therefore estimates, built from three simulated parts: the impulse sensitivity function (ISF) of the ring from charge kicks in one transient, the drain current noise of every stage device from `.noise` at frozen bias points of the cycle, and the noise of the bias lines from `.noise` of the pump cell, taken through the ring's measured gains. Every figure of the bench is such an estimate.
 
-The bench is `benches/noise_bench.py`, with `measure(folder, corner)` for the blocks bench. The equations are in `lynlock/noise.py`.
+The bench is `benches/noise_bench.py`, with `measure(folder, corner, ring, pump)` for the blocks bench. The equations are in `lynlock/noise.py`.
 
 ## Channels
 
@@ -98,47 +98,52 @@ Gamma_rms holds within 1% down to 60 steps a cycle. Gamma_dc is a small differen
 
 ## Results
 
-Each column is `python3 benches/noise_bench.py --corner CORNER --dir /tmp/lynlock-runs/noise/CORNER`, run once at each corner. All figures are estimates as described above, for the free-running ring. Gamma is normalised to q_max = 0.25 fC.
+Each column is `python3 benches/blocks.py --corner CORNER --only ring_bench,pump_bench,noise_bench --dir /tmp/lynlock-runs/ringcost/blocks_CORNER`, run once at each corner. All figures are estimates as described above, for the free-running ring. Gamma is normalised to q_max = 0.25 fC.
 
 | figure, N = 18 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl (V) | 2, 0.222 | 0, 0.232 | 6, 0.231 |
-| ring frequency (GHz) | 4.517 | 4.512 | 4.518 |
-| Kvco, Kvbn, Kvbp (GHz/V) | 28.3, 15.9, -12.3 | 22.3, 15.6, -9.2 | 30.3, 15.3, -12.3 |
-| Gamma_rms, Gamma_dc of an output | 0.0194, 0.0010 | 0.0310, 0.0006 | 0.0112, 0.0008 |
-| Gamma_rms of the tail | 0.0097 | 0.0169 | 0.0057 |
-| L(1 MHz), stage and bias lines (dBc/Hz) | -67.6 | -62.5 | -73.8 |
-| stage devices, white (dBc/Hz) | -79.4 | -76.2 | -82.9 |
-| stage devices, flicker (dBc/Hz) | -93.1 | -92.4 | -94.6 |
-| bias lines (dBc/Hz) | -67.9 | -62.7 | -74.4 |
-| preset vctrl, band search only (dBc/Hz) | -66.1 | -67.6 | -67.6 |
-| bias lines' share of L(1 MHz) (%) | 93 | 96 | 87 |
-| 1/f^3 corner (MHz) | 0.70 | 0.43 | 2.34 |
-| period jitter, total, stage, bias (fs) | 671, 353, 571 | 664, 512, 422 | 609, 236, 561 |
+| band, vctrl (V) | 2, 0.223 | 0, 0.232 | 6, 0.232 |
+| ring frequency (GHz) | 4.499 | 4.502 | 4.501 |
+| Kvco, Kvbn, Kvbp (GHz/V) | 27.6, 16.0, -11.7 | 22.4, 15.6, -9.4 | 30.4, 15.3, -12.6 |
+| Gamma_rms, Gamma_dc of an output | 0.0192, 0.0013 | 0.0307, 0.0008 | 0.0112, 0.0010 |
+| Gamma_rms of the tail | 0.0116 | 0.0184 | 0.0062 |
+| L(1 MHz), stage and bias lines (dBc/Hz) | -67.8 | -62.5 | -73.4 |
+| stage devices, white (dBc/Hz) | -79.3 | -76.1 | -82.9 |
+| stage devices, flicker (dBc/Hz) | -92.5 | -92.0 | -94.4 |
+| bias lines (dBc/Hz) | -68.1 | -62.7 | -73.9 |
+| preset vctrl, band search only (dBc/Hz) | -66.3 | -67.6 | -67.6 |
+| bias lines' share of L(1 MHz) (%) | 93 | 96 | 88 |
+| 1/f^3 corner (MHz) | 0.69 | 0.43 | 2.07 |
+| period jitter, total, stage, bias (fs) | 665, 361, 559 | 673, 519, 428 | 620, 237, 573 |
+| pair linearity, s1n symmetry (%) | 4.5, 10.6 | 3.5, 5.6 | 0.6, 14.4 |
+| grid fit residual (fs) | 5.7 | 7.5 | 3.8 |
 
 | figure, N = 14 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl (V) | 3, 0.232 | 1, 0.224 | 7, 0.253 |
-| ring frequency (GHz) | 3.515 | 3.508 | 3.495 |
-| Kvco, Kvbn, Kvbp (GHz/V) | 22.2, 14.8, -8.8 | 18.4, 11.8, -7.7 | 23.6, 17.8, -7.6 |
-| Gamma_rms, Gamma_dc of an output | 0.0161, 0.0005 | 0.0248, 0.0005 | 0.0103, 0.0004 |
-| Gamma_rms of the tail | 0.0086 | 0.0137 | 0.0055 |
-| L(1 MHz), stage and bias lines (dBc/Hz) | -68.7 | -64.8 | -72.0 |
-| stage devices, white (dBc/Hz) | -81.2 | -78.0 | -84.1 |
-| stage devices, flicker (dBc/Hz) | -95.3 | -94.1 | -97.1 |
-| bias lines (dBc/Hz) | -68.9 | -65.0 | -72.3 |
-| preset vctrl, band search only (dBc/Hz) | -68.2 | -69.3 | -69.8 |
+| band, vctrl (V) | 3, 0.233 | 1, 0.224 | 7, 0.253 |
+| ring frequency (GHz) | 3.501 | 3.500 | 3.499 |
+| Kvco, Kvbn, Kvbp (GHz/V) | 22.3, 14.8, -9.0 | 18.1, 11.8, -7.6 | 25.7, 17.7, -9.8 |
+| Gamma_rms, Gamma_dc of an output | 0.0160, 0.0008 | 0.0248, 0.0008 | 0.0102, 0.0006 |
+| Gamma_rms of the tail | 0.0104 | 0.0142 | 0.0068 |
+| L(1 MHz), stage and bias lines (dBc/Hz) | -68.5 | -64.8 | -71.1 |
+| stage devices, white (dBc/Hz) | -80.9 | -77.9 | -83.8 |
+| stage devices, flicker (dBc/Hz) | -94.5 | -93.9 | -96.0 |
+| bias lines (dBc/Hz) | -68.8 | -65.1 | -71.4 |
+| preset vctrl, band search only (dBc/Hz) | -68.2 | -69.4 | -69.0 |
 | bias lines' share of L(1 MHz) (%) | 94 | 95 | 94 |
-| 1/f^3 corner (MHz) | 0.62 | 0.43 | 0.80 |
-| period jitter, total, stage, bias (fs) | 840, 420, 727 | 811, 607, 538 | 825, 302, 768 |
+| 1/f^3 corner (MHz) | 0.61 | 0.43 | 0.81 |
+| period jitter, total, stage, bias (fs) | 859, 434, 741 | 811, 613, 532 | 904, 311, 849 |
+| pair linearity, s1n symmetry (%) | 4.1, 10.5 | 2.7, 5.8 | 1.3, 14.4 |
+| grid fit residual (fs) | 6.8 | 9.2 | 5.2 |
 
 | run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| CPU (s) | 132 | 150 | 187 |
-| ngspice time points | 30471 | 30131 | 32934 |
-| Newton iterations | 117742 | 110384 | 133565 |
+| ngspice time points | 13421 | 13421 | 13421 |
+| Newton iterations | 53416 | 52711 | 54012 |
 
-The pair checks stayed within 5% of linear and the s1n samples within 6% rms of the shifted s1p curve at every corner. The grid fit left 2.5 to 6.8 fs rms. The N = 18 kick run at tt was repeated once outside the bench at 200 steps a cycle, and Gamma_rms of the output moved by 0.1% (0.01936 against 0.01939).
+The kick runs take about 23k Newton iterations each, the vbn runs 2.3k each and the four pump runs 0.5k each. With its own channel search, probe, replica sweep and kick runs at 100 steps a cycle 1.618 cycles apart, the bench took 117742, 110384 and 133565 iterations in the last CI run.
+
+Against that run, the channels now sit at the vctrl of the channel figures, 0.1 to 0.6 mV from the old search, and Kvco is the channel figures' local slope. At ff_cold for N = 14 the old chord over 0.21 to 0.25 V gave 23.6 GHz/V where the channel's vctrl is 0.253 V, against 25.7 GHz/V from the slope there, and the bias part of the period jitter follows it (904 fs against 825). Gamma_rms moved by less than 1% at every corner and channel. Gamma_dc, the tail's Gamma_rms and the s1n symmetry moved by up to 65%, 23% and a factor of four, which is the scatter described in the section above, and the flicker coefficient of the model entry moved by 5 to 29%. The model entry's white coefficient moved by 1.3, 5.5 and 6.6% at ss_hot, tt and ff_cold.
 
 The bias lines set the ring's free-running noise at every corner. At 1 MHz they are 8 to 14 dB above the stage devices, and about 40 nV/sqrt(Hz) on vbp at tt is enough because the ring gain to vbp and vbn is 8 to 18 GHz/V. The replica bias devices are one to four fins, and their flicker noise still rises at 1 MHz. The preset network adds about as much again while preset holds vctrl, which matters only during band search. In the locked modes the model's loop and injection suppress all of this within their bandwidths, so the figure that sets the specification's rows is the model's integrated jitter, not the free-running figures here.
 

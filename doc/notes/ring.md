@@ -49,46 +49,64 @@ The vctrl window is 0.19 to 0.27 V, with the preset at 0.23 V. The corner speed 
 
 ## Results
 
-The figures below come from `python3 benches/ring_bench.py --corner CORNER --dir /tmp/lynlock-runs/ring/f_CORNER`, fine code 64, with the band tables read from the same runs. The crossings were run with the same bench under a header changed to ss at -40 C and 0.665 V (cap_scale 1.2), and ff at 125 C and 0.665 V (cap_scale 0.8).
+The tt column comes from `python3 benches/ring_bench.py --corner tt --dir /tmp/lynlock-runs/ringcost/ring_tt`, and the ss_hot and ff_cold columns from `python3 benches/blocks.py --corner CORNER --only ring_bench,pump_bench,noise_bench --dir /tmp/lynlock-runs/ringcost/blocks_CORNER`, all with the run plan described under Bench.
 
-| figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C, 0.665 V |
-|---|---|---|---|---|---|
-| range_low_ghz | 1.56 | 0.98 | 3.08 | 0.64 | 2.36 |
-| range_high_ghz | 9.09 | 5.55 | 16.63 | 5.10 | 11.90 |
-| band_overlap_pct | 26.2 | 12.0 | 40.4 | 39.3 | 29.3 |
-| fine_step_max_pct | 0.034 | 0.035 | 0.032 | 0.066 | 0.032 |
-| fine_range_band0_pct (fine run in band 0) | 4.19 | 4.49 | 3.62 | 4.79 | 3.68 |
-| ring_ref_ghz | 3.57 | 2.17 | 6.98 | 1.72 | 5.09 |
-| ring_power_mw | 0.47 | 0.28 | 0.88 | 0.25 | 0.48 |
-| CPU (s) | 80 | 92 | 99 | 100 | 89 |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range_low_ghz | 1.56 | 0.98 | 3.07 |
+| range_high_ghz | 9.02 | 5.50 | 16.57 |
+| band_overlap_pct | 26.2 | 12.0 | 40.3 |
+| fine_step_max_pct | 0.0348 | 0.0350 | 0.0338 |
+| fine_step_63_64_pct | 0.0348 | 0.0195 | 0.0338 |
+| fine_range_min_pct | 1.32 | 1.37 | 1.26 |
+| ring_ref_ghz | 3.555 | 2.162 | 6.947 |
+| ring_power_mw | 0.47 | 0.29 | 0.89 |
+| vbn_mid_v | 0.3890 | 0.3619 | 0.4210 |
+| Newton iterations | 95180 | 90296 | 99266 |
 
-Band table in GHz, fine code 64, at vbp = 0.19, 0.21, 0.23, 0.25 and 0.27 V:
+With fixed 2 ps steps and segment lengths the same bench took 281032, 288925 and 318659 Newton iterations in the last CI run.
+
+Band table in GHz, fine code 64, at vbp = 0.19, 0.23 and 0.27 V, from the same runs:
 
 | band | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 9.09 8.17 7.30 6.47 5.66 | 5.55 5.05 4.59 4.14 3.71 | 16.63 14.93 13.31 11.77 10.27 |
-| 1 | 6.97 6.22 5.52 4.86 4.22 | 4.19 3.79 3.42 3.07 2.73 | 13.23 11.78 10.42 9.13 7.90 |
-| 2 | 5.49 4.89 4.33 3.80 3.30 | 3.26 2.94 2.65 2.38 2.11 | 10.68 9.47 8.35 7.29 6.28 |
-| 3 | 4.54 4.04 3.57 3.13 2.71 | 2.67 2.41 2.17 1.95 1.73 | 8.97 7.94 6.98 6.09 5.24 |
-| 4 | 3.81 3.39 2.99 2.63 2.27 | 2.23 2.01 1.81 1.62 1.44 | 7.60 6.72 5.90 5.15 4.42 |
-| 5 | 3.32 2.95 2.61 2.28 1.98 | 1.93 1.74 1.57 1.41 1.25 | 6.67 5.89 5.17 4.50 3.87 |
-| 6 | 2.92 2.59 2.29 2.01 1.74 | 1.69 1.53 1.38 1.23 1.10 | 5.90 5.21 4.57 3.98 3.42 |
-| 7 | 2.62 2.33 2.06 1.80 1.56 | 1.51 1.37 1.23 1.10 0.98 | 5.32 4.69 4.12 3.58 3.08 |
+| 0 | 9.020 7.243 5.618 | 5.502 4.545 3.682 | 16.571 13.247 10.207 |
+| 1 | 6.918 5.482 4.194 | 4.154 3.393 2.717 | 13.156 10.359 7.852 |
+| 2 | 5.458 4.304 3.280 | 3.238 2.636 2.105 | 10.624 8.303 6.253 |
+| 3 | 4.519 3.555 2.704 | 2.659 2.162 1.725 | 8.923 6.947 5.215 |
+| 4 | 3.793 2.982 2.268 | 2.218 1.804 1.440 | 7.566 5.880 4.409 |
+| 5 | 3.304 2.596 1.974 | 1.923 1.564 1.248 | 6.637 5.151 3.858 |
+| 6 | 2.910 2.286 1.738 | 1.688 1.373 1.096 | 5.878 4.558 3.413 |
+| 7 | 2.610 2.050 1.558 | 1.510 1.228 0.980 | 5.296 4.103 3.071 |
 
-The fine step is largest in band 0, where the total capacitance is smallest, so the bench measures the step from 63 to 64 there. The fine range is measured in every band, codes 0 and 127 against 64 at vctrl 0.23 V, and shrinks in the slower bands in proportion to their capacitance.
+The fine step is largest in band 0, where the total capacitance is smallest, so the bench measures the step from 63 to 64 there. The fine range is measured in every band, codes 0 and 127 against 64 at vctrl 0.23 V, and shrinks in the slower bands in proportion to their capacitance. Fine range in percent of the code-64 frequency, from the same runs:
 
 | band | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 4.16 | 4.46 | 3.61 |
-| 1 | 3.38 | 3.60 | 3.05 |
-| 2 | 2.71 | 2.87 | 2.51 |
-| 3 | 2.26 | 2.38 | 2.12 |
-| 4 | 1.90 | 1.99 | 1.80 |
-| 5 | 1.66 | 1.74 | 1.58 |
-| 6 | 1.47 | 1.53 | 1.40 |
-| 7 | 1.33 | 1.38 | 1.27 |
+| 0 | 4.15 | 4.44 | 3.62 |
+| 1 | 3.37 | 3.59 | 3.05 |
+| 2 | 2.70 | 2.85 | 2.50 |
+| 3 | 2.25 | 2.36 | 2.11 |
+| 4 | 1.90 | 1.98 | 1.79 |
+| 5 | 1.66 | 1.73 | 1.57 |
+| 6 | 1.46 | 1.52 | 1.39 |
+| 7 | 1.32 | 1.37 | 1.26 |
 
-Fine range in percent of the code-64 frequency, from `python3 benches/corner_parameters.py --corner CORNER`. fine_step_max_pct, the larger of the step from 63 to 64 and band 0's mean step, is 0.035, 0.035 and 0.033% in the same runs.
+fine_step_max_pct is the larger of the step from 63 to 64 and band 0's mean step (its fine range over 127).
+
+At 50 steps a cycle trap reads a frequency about 0.2% low. Band 0 at 0.19 V and ff_cold, run for 1 ns outside the bench with the bench's deck, gave 16.510, 16.563, 16.585 and 16.591 GHz at steps of 2, 1.2, 0.6 and 0.3 ps, against 16.571 GHz in the bench (1.21 ps). The step from 63 to 64 at ff_cold, run outside the bench with its `sized` and a fixed time step, gave 0.03245% at 38 steps a cycle (the 2 ps of the earlier plan), 0.03385% at 100 and 0.03394% at 200. At tt it gave 0.03480, 0.03508 and 0.03486% at 100 steps a cycle with the step scaled by 1, 0.99 and 0.98.
+
+The crossings below were run with the earlier plan (fixed 2 ps steps and segment lengths) under a header changed to ss at -40 C and 0.665 V (cap_scale 1.2), and ff at 125 C and 0.665 V (cap_scale 0.8), with `python3 benches/ring_bench.py`. They have not been run with the current plan.
+
+| figure | ss, -40 C | ff, 125 C, 0.665 V |
+|---|---|---|
+| range_low_ghz | 0.64 | 2.36 |
+| range_high_ghz | 5.10 | 11.90 |
+| band_overlap_pct | 39.3 | 29.3 |
+| fine_step_max_pct | 0.066 | 0.032 |
+| fine_range_band0_pct | 4.79 | 3.68 |
+| ring_ref_ghz | 1.72 | 5.09 |
+| ring_power_mw | 0.25 | 0.48 |
 
 ## Bench
 
@@ -142,11 +160,11 @@ Cause: ngspice aborted with "timestep too small" at the stop time when that time
 Cause: band 0 at ff_cold runs at 16.6 GHz, where 2 ps gave 30 steps a cycle and read the frequency low, while band 7 at tt got 190 steps a cycle and fixed segment lengths gave the fast corners twice the cycles they needed. The ring bench took 281k Newton iterations at tt and 319k at ff_cold. Fix: every run takes 50 steps to its fastest cycle and is sized in cycles, and the bands run one after another so that each is sized from the ones before.
 
 ### A bit turned off in the same run kept the 63 to 64 step moving
-Cause: after code 64 went to 63 within one run, code 63 kept slowing for about 10 ns while the switch node of bit 6 charged through its rest resistor, by a fifth of the step. Fix: each code runs from its own start-up. At tt, with the bench's time step of 2.71 ps, the step read in the bench's window (0.03462%) agrees with the one read 8 to 12 ns later (0.03448%).
+Cause: after code 64 went to 63 within one run (24 ns at tt with a 2 ps step, outside the bench), code 63 kept slowing for about 10 ns while the switch node of bit 6 charged through its rest resistor, by a fifth of the step. Fix: each code runs from its own start-up. At tt, in two runs of 12 ns outside the bench at a time step of 2.71 ps, the step read in the bench's window (0.03462%) agrees with the one read 8 to 12 ns later (0.03448%).
 
 ### The 63 to 64 step moved with the time step
-Cause: at 50 steps a cycle, a 1% change of the time step (2.734 against 2.706 ps at tt) moved the step from 0.03396 to 0.03462%. Fix: the two runs of the step take 100 steps a cycle.
+Cause: at 50 steps a cycle, a 1% change of the time step (2.734 ps in the bench against 2.706 ps in the 12 ns runs above, at tt) moved the step from 0.03396 to 0.03462%. Fix: the two runs of the step take 100 steps a cycle, where the same change moves it by less than 1% (see Results).
 
 ## Open items
 
-The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. The ring's noise and impulse sensitivity are estimated by the noise bench (doc/notes/noise.md), and β with the pulser by the beta bench (doc/notes/pulser.md). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
+The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. The ring's noise and impulse sensitivity are estimated by the noise bench (see Ring noise), and β with the pulser by the beta bench (see Pulser). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
