@@ -157,3 +157,6 @@ Cause: a kick just after a crossing of its node pulled the differential output b
 
 ### Merged breakpoints broke the kick pairs
 Cause: the ring bench's deck gained `.options minbreak=1e-13` to cure a stall at ss_hot. The kick run is built from that deck, and with the merged breakpoints the pairs at ss_hot moved the ring 27% of the ISF's peak away from linear (`python3 benches/noise_bench.py --corner ss_hot`), so the blocks bench stopped there in a CI run. Fix: the kick run drops that option, and the same command then gave 4.6 and 4.8% at N = 18 and 14. A failed noise bench now leaves the block figures standing and only the jitter rows without a figure.
+
+### The noise bench chose its own channels
+Cause: the bench probed bands 0 and 7 at 0.23 V, picked a band with 1/f taken as linear in the code, and fitted vctrl and Kvco from that band at 0.21 and 0.25 V. Its vctrl differed from the channel figures' by up to 0.6 mV, and at ff_cold for N = 14 its Kvco was a chord that ended short of the channel's vctrl of 0.253 V and read 8.9% low. It also repeated the ring bench's replica sweep. Fix: the blocks bench hands it the ring bench's band table and law and the pump's window, and it takes each channel's band, vctrl and Kvco as the channel figures do.

@@ -167,4 +167,4 @@ Cause: at 50 steps a cycle, a 1% change of the time step (2.734 ps in the bench 
 
 ## Open items
 
-The fine step at ss, -40 C is 0.066%, above the 0.05% budget, and the wire_scale = 2 runs have not been made. Doubling the wire load on the fine switch nodes is expected to raise the step from 63 to 64 in the same way. The ring's noise and impulse sensitivity are estimated by the noise bench (see Ring noise), and β with the pulser by the beta bench (see Pulser). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
+The fine step at ss, -40 C is 0.066%, above the 0.05% budget. Doubling the wire load on the fine switch nodes raises the step from 63 to 64 far more: it was 0.20% at tt and 0.17% at ff_cold with wire_scale = 2 in the last CI run, and 0.206% at ss_hot in `python3 benches/ring_bench.py --corner ss_hot` under a header with wire_scale=2 (92169 Newton iterations), where a 12 ns hold of each code outside the bench gave 0.204 to 0.205% throughout. The ring's noise and impulse sensitivity are estimated by the noise bench (see Ring noise), and β with the pulser by the beta bench (see Pulser). The divider sees the search's first band at the preset vctrl, which at ff_cold is 7.0 GHz for band 3 and 5.9 GHz for band 4.
