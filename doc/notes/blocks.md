@@ -4,7 +4,7 @@ The blocks bench (`benches/blocks.py`, bench `blocks` of `signoff/lynlock.toml`)
 
 ## Order of the benches
 
-Every bench runs in its own thread and the runner caps the ngspice processes of the whole bench at two, whatever the benches' own thread pools ask for. The divider waits for the ring and pump of the same run, because it is benched up to the fastest band that a search can probe, which is band 0 at the preset vctrl. The channel figures and the model's inputs are computed last, from the figures and the raw curves that the ring, pump and beta benches hand back. A final step, `model_figures(figures, inputs)`, is the place for the model's bandwidth, peaking, jitter and lock-time figures. The model is not part of the bench yet, so that step adds no figure.
+Every bench runs in its own thread and the runner caps the ngspice processes of the whole bench at two, whatever the benches' own thread pools ask for. The divider and the noise bench wait for the ring and pump of the same run. The divider is benched up to the fastest band that a search can probe, which is band 0 at the preset vctrl, and the noise bench takes the bias law, the band table and each channel's band and vctrl from the ring bench and the window from the pump bench, so it runs no search of its own. The channel figures and the model's inputs are computed last, from the figures and the raw curves that the ring, pump and beta benches hand back, and the model then gives the bandwidth, peaking, jitter and lock-time figures (`model_figures`).
 
 ## Channel figures
 
