@@ -10,16 +10,26 @@ sys.path.insert(0, str(ROOT))
 from lynlock import measure as metrics, spice  # noqa: E402
 
 PERIOD = 4e-9
+SHORT = 1e-9
 EDGE = 20e-12
 START = 1e-9
 # ngspice can abort on the kit's devices at any of these; each is a complete run, so the next is tried
 STEP_LADDER = (3e-12, 2.5e-12, 2e-12)
 
-# one reference cycle per phase, fb minus ref in ps (positive: fb late)
-FINE = [0.5 * k for k in range(6, 21)]
-PHASES_PS = sorted({0.0, *FINE, *[-p for p in FINE],
-                    *[s * p for p in (1, 2, 12, 15, 20, 50, 300) for s in (1, -1)]})
+# the decision is static, so the sweep runs 1 ns cycles; early and late must still hold for a whole
+# reference period, which these phases check at its full length
+HELD_PS = (50.0, -50.0)
+SWEEP_PS = sorted({0.0, *[s * p for p in (1, 2, 4, 6, 8, 10, 20, 300) for s in (1, -1)]})
+RESOLUTION_PS = 0.5
 SETTLE_CYCLES = 1
+
+
+def plan(phases):
+    """(phase in ps, cycle length) of every cycle, the settling cycle first."""
+    cycles = [(0.0, SHORT)] * SETTLE_CYCLES
+    cycles += [(p, PERIOD) for p in phases if p in HELD_PS]
+    cycles += [(p, SHORT) for p in sorted(phases) if p not in HELD_PS]
+    return cycles
 
 
 def block_text():
@@ -28,11 +38,11 @@ def block_text():
     return (ROOT / "spice" / "pfd.sp").read_text()
 
 
-def source(name, node, edges, vdd):
-    """Ideal clock, low-going at each entry of `edges` (the driver inverts it)."""
+def source(name, node, edges, lengths, vdd):
+    """Ideal clock, low-going at each entry of `edges` for half its cycle (the driver inverts it)."""
     points = [(0.0, vdd)]
-    for t in edges:
-        points += [(t, vdd), (t + EDGE, 0.0), (t + PERIOD / 2, 0.0), (t + PERIOD / 2 + EDGE, vdd)]
+    for t, length in zip(edges, lengths):
+        points += [(t, vdd), (t + EDGE, 0.0), (t + length / 2, 0.0), (t + length / 2 + EDGE, vdd)]
     text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
     return f"v{name} {node} 0 pwl({text})\n"
 
@@ -49,18 +59,18 @@ def gate_load(name, node, nfin):
             + f"c{name} {out} vss 1f\n")
 
 
-def deck(corner, step):
+def deck(corner, step, cycles):
     head = spice.header(corner)
     vdd = spice.supply(head)
-    cycles = SETTLE_CYCLES + len(PHASES_PS)
-    ref_edges = [START + k * PERIOD for k in range(cycles)]
-    fb_edges = [t + 1e-12 * p for t, p in zip(ref_edges, [0.0] * SETTLE_CYCLES + PHASES_PS)]
+    lengths = [length for _, length in cycles]
+    ref_edges = list(START + np.concatenate(([0.0], np.cumsum(lengths[:-1]))))
+    fb_edges = [t + 1e-12 * p for t, (p, _) in zip(ref_edges, cycles)]
 
     text = head + f"vsup vdd 0 {vdd}\nvgnd vss 0 0\n"
     text += block_text() + "\n"
 
     # drivers as the pulser and divider would be, with their route
-    text += source("ref", "ref_ideal", ref_edges, vdd) + source("fb", "fb_ideal", fb_edges, vdd)
+    text += source("ref", "ref_ideal", ref_edges, lengths, vdd) + source("fb", "fb_ideal", fb_edges, lengths, vdd)
     for net in ("ref", "fb"):
         text += f"rsrc_{net} {net}_ideal {net}_src 1k\n"
         text += fet(f"drv{net}n", "n", net, f"{net}_src", "vss", 2) + fet(f"drv{net}p", "p", net, f"{net}_src", "vdd", 2)
@@ -75,7 +85,7 @@ def deck(corner, step):
         text += gate_load(f"load{net}", net, 2)
 
     # start from rest, because the operating point balances the reset loop at mid-supply
-    stop = START + cycles * PERIOD
+    stop = START + sum(lengths)
     text += f".tran 1p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p uic\n"
     return text, vdd, stop, ref_edges
 
@@ -85,14 +95,14 @@ def first_after(times, t0, t1):
     return hits[0] if len(hits) else None
 
 
-def pulse_width(rises, falls, t0, t1):
+def pulse_width(rises, falls, t0, t1, span=PERIOD / 2):
     """Width of the first pulse whose rising edge falls in [t0, t1), or 0 if none."""
     rise = first_after(rises, t0, t1)
     if rise is None:
         return 0.0
-    fall = first_after(falls, rise, rise + PERIOD / 2)
+    fall = first_after(falls, rise, rise + span)
     if fall is None:
-        raise ValueError("a pfd pulse did not end within half a period")
+        raise ValueError("a pfd pulse did not end within half a cycle")
     return fall - rise
 
 
@@ -121,16 +131,37 @@ def switch_on(phases, states):
     return 0.5 * (phases[first - 1] + phases[first])
 
 
-def analyse(r, vdd, ref_edges):
+def refinement(phases, states, resolution=RESOLUTION_PS):
+    """Phases on the planned grid strictly between the last off and the first on sample of one side."""
+    order = np.argsort(np.abs(phases))
+    phases, states = np.asarray(phases, dtype=float)[order], np.asarray(states)[order]
+    on = np.nonzero(states)[0]
+    if len(on) == 0 or on[0] == 0:
+        return []
+    low, high = phases[on[0] - 1], phases[on[0]]
+    count = int(round(abs(high - low) / resolution))
+    return [float(low + np.sign(high - low) * resolution * k) for k in range(1, count)]
+
+
+def window_moves(t, v, half):
+    """Crossings of a window output, none when a short run leaves it at one level throughout."""
+    if np.all(v > half) or np.all(v < half):
+        return np.array([])
+    return metrics.transitions(t, v, half)
+
+
+def cycle_rows(r, vdd, ref_edges, cycles):
+    """Phase at the pins, pulse widths, window outputs and edge times of every measured cycle."""
     t = r["time"]
     half = vdd / 2
     ref_cross = metrics.crossings(t, r["v(ref)"], half)
     fb_cross = metrics.crossings(t, r["v(fb)"], half)
     pulses = {name: (metrics.crossings(t, r[f"v({name})"], half), metrics.crossings(t, r[f"v({name})"], half, False))
               for name in ("up", "dn")}
+    moves = {name: window_moves(t, r[f"v({name})"], half) for name in ("early", "late")}
 
     rows = []
-    for k, edge in enumerate(ref_edges):
+    for k, (edge, (planned, length)) in enumerate(zip(ref_edges, cycles)):
         if k < SETTLE_CYCLES:
             continue
         t_ref = first_after(ref_cross, edge - 0.5e-9, edge + 0.5e-9)
@@ -138,20 +169,52 @@ def analyse(r, vdd, ref_edges):
         if t_ref is None or t_fb is None:
             raise ValueError(f"cycle {k}: missing ref or fb edge")
         window = (min(t_ref, t_fb) - 0.2e-9, max(t_ref, t_fb) + 0.5e-9)
-        up = pulse_width(*pulses["up"], *window)
-        dn = pulse_width(*pulses["dn"], *window)
-        early = [level_at(t, r["v(early)"], t_ref + d) for d in (1.0e-9, 3.5e-9)]
-        late = [level_at(t, r["v(late)"], t_fb + d) for d in (1.0e-9, 3.5e-9)]
+        up = pulse_width(*pulses["up"], *window, span=length / 2)
+        dn = pulse_width(*pulses["dn"], *window, span=length / 2)
+
+        # both outputs read once settled and again just before the next cycle
+        reads = (max(t_ref, t_fb) + 0.25 * length, t_ref + 0.875 * length)
+        early = [level_at(t, r["v(early)"], when) for when in reads]
+        late = [level_at(t, r["v(late)"], when) for when in reads]
         for pair in (early, late):
             if abs(pair[0] - pair[1]) > 0.1 * vdd or min(pair[0], vdd - pair[0]) > 0.1 * vdd:
                 raise ValueError(f"cycle {k}: early or late not settled to a level within the cycle")
-        rows.append(((t_fb - t_ref) * 1e12, up * 1e12, dn * 1e12, early[0] > half, late[0] > half, t_ref, t_fb))
 
-    phase = np.array([row[0] for row in rows])
-    up = np.array([row[1] for row in rows])
-    dn = np.array([row[2] for row in rows])
-    early = np.array([row[3] for row in rows])
-    late = np.array([row[4] for row in rows])
+        # both are held by a clock taken from ref, so both settle from the ref edge
+        settle = 0.0
+        for name in ("early", "late"):
+            hit = moves[name][(moves[name] > t_ref) & (moves[name] < t_ref + length)]
+            if len(hit):
+                settle = max(settle, hit[-1] - t_ref)
+        rows.append({"planned": planned, "phase": (t_fb - t_ref) * 1e12, "up": up * 1e12, "dn": dn * 1e12,
+                     "early": early[0] > half, "late": late[0] > half, "t_ref": t_ref, "t_fb": t_fb,
+                     "settle": settle})
+    return rows
+
+
+def complement_skew(r, vdd, ref_edges, cycles):
+    """Largest crossing skew of up against upb and dn against dnb after the settling cycles."""
+    t = r["time"]
+    half = vdd / 2
+    settled = t > ref_edges[SETTLE_CYCLES] - cycles[SETTLE_CYCLES - 1][1] / 2
+    least = len(cycles) - SETTLE_CYCLES
+    skew = 0.0
+    for a, b in (("up", "upb"), ("dn", "dnb")):
+        for rising in (True, False):
+            ta = metrics.crossings(t[settled], r[f"v({a})"][settled], half, rising)
+            tb = metrics.crossings(t[settled], r[f"v({b})"][settled], half, not rising)
+            if len(ta) < least or len(ta) != len(tb):
+                raise ValueError(f"{a} and {b} edges do not pair up")
+            skew = max(skew, np.abs(ta - tb).max())
+    return skew
+
+
+def analyse(rows, skew):
+    phase = np.array([row["phase"] for row in rows])
+    up = np.array([row["up"] for row in rows])
+    dn = np.array([row["dn"] for row in rows])
+    early = np.array([row["early"] for row in rows])
+    late = np.array([row["late"] for row in rows])
     net = up - dn
 
     # senses: fb late means ref leads, so up and late
@@ -170,8 +233,8 @@ def analyse(r, vdd, ref_edges):
     dead_zone = 2 * error[dead].max() if dead.any() else 0.0
 
     # clock-to-output of each side, the PFD's share of the loop delay
-    fb_to_dn = [following_within(pulses["dn"][0], row[6]) for row in rows]
-    ref_to_up = [following_within(pulses["up"][0], row[5]) for row in rows]
+    fb_to_dn = [row["fb_to_dn"] for row in rows]
+    ref_to_up = [row["ref_to_up"] for row in rows]
 
     zero = np.argmin(np.abs(phase - offset))
     reset = 0.5 * (up[zero] + dn[zero])
@@ -183,24 +246,6 @@ def analyse(r, vdd, ref_edges):
     if early[phase > 0].any() or late[phase < 0].any():
         raise ValueError("early and late overlap")
 
-    # complement skew and window output settling
-    skew = 0.0
-    settled = t > ref_edges[SETTLE_CYCLES] - PERIOD / 2
-    for a, b in (("up", "upb"), ("dn", "dnb")):
-        for rising in (True, False):
-            ta = metrics.crossings(t[settled], r[f"v({a})"][settled], half, rising)
-            tb = metrics.crossings(t[settled], r[f"v({b})"][settled], half, not rising)
-            if len(ta) < 10 or len(ta) != len(tb):
-                raise ValueError(f"{a} and {b} edges do not pair up")
-            skew = max(skew, np.abs(ta - tb).max())
-    settle = 0.0
-    for name, col in (("early", 5), ("late", 6)):
-        moves = metrics.transitions(t, r[f"v({name})"], half)
-        for row in rows:
-            hit = moves[(moves > row[col]) & (moves < row[col] + PERIOD)]
-            if len(hit):
-                settle = max(settle, hit[-1] - row[col])
-
     return {
         "pfd_reset_ps": reset,
         "pfd_dead_zone_ps": dead_zone,
@@ -210,25 +255,52 @@ def analyse(r, vdd, ref_edges):
         "window_delta_early_ps": -early_on,
         "window_delta_late_ps": late_on,
         "window_offset_ps": 0.5 * (late_on + early_on) - offset,
-        "window_settle_ps": settle * 1e12,
+        "window_settle_ps": max(row["settle"] for row in rows) * 1e12,
         "pfd_fb_to_dn_ps": float(np.median(fb_to_dn)) * 1e12,
         "pfd_ref_to_up_ps": float(np.median(ref_to_up)) * 1e12,
     }
 
 
-def measure(folder, corner):
+def simulate(folder, corner, phases, name, ladder=STEP_LADDER):
+    """Rows and skew of one run over `phases`, at the first step of `ladder` that ngspice completes."""
     signals = ["v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(early)", "v(late)"]
-    for attempt, step in enumerate(STEP_LADDER):
-        text, vdd, stop, ref_edges = deck(corner, step)
+    cycles = plan(phases)
+    for attempt, step in enumerate(ladder):
+        text, vdd, stop, ref_edges = deck(corner, step, cycles)
         try:
-            r = spice.run(text, folder, f"pfd_{corner}", signals, stop=stop)
+            r = spice.run(text, folder, name, signals, stop=stop)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(STEP_LADDER) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(ladder) - 1:
                 raise
             continue
-        figures = analyse(r, vdd, ref_edges)
-        figures["pfd_step_ps"] = step * 1e12
-        return figures
+        rows = cycle_rows(r, vdd, ref_edges, cycles)
+        ups = metrics.crossings(r["time"], r["v(up)"], vdd / 2)
+        dns = metrics.crossings(r["time"], r["v(dn)"], vdd / 2)
+        for row in rows:
+            row["fb_to_dn"] = following_within(dns, row["t_fb"])
+            row["ref_to_up"] = following_within(ups, row["t_ref"])
+        return rows, complement_skew(r, vdd, ref_edges, cycles), step
+
+
+def measure(folder, corner):
+    rows, skew, step = simulate(folder, corner, SWEEP_PS + list(HELD_PS), f"pfd_{corner}")
+
+    # each window edge again on the finer grid between its two bracketing phases
+    finer = []
+    for side in (1, -1):
+        inside = [row for row in rows if side * row["planned"] > 0]
+        finer += refinement([row["planned"] for row in inside], [row["late" if side > 0 else "early"] for row in inside])
+    steps = [step]
+    if finer:
+        more, more_skew, more_step = simulate(folder, corner, finer, f"pfd_{corner}_refine",
+                                              STEP_LADDER[STEP_LADDER.index(step):])
+        rows += more
+        skew = max(skew, more_skew)
+        steps.append(more_step)
+
+    figures = analyse(rows, skew)
+    figures["pfd_step_ps"] = max(steps) * 1e12
+    return figures
 
 
 if __name__ == "__main__":

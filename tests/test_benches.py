@@ -279,6 +279,43 @@ def test_pfd_switch_on_refuses_a_window_output_that_never_turns_on_or_chatters(s
         pfd_bench.switch_on(np.arange(1.0, 6.0), np.array(states))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pfd_refinement_fills_the_bracket_on_the_half_picosecond_grid(sign):
+    phases = sign * np.array([8.0, 1.0, 4.0, 2.0, 6.0])
+    states = np.array([True, False, False, False, True])
+    assert pfd_bench.refinement(phases, states) == pytest.approx(sign * np.array([4.5, 5.0, 5.5]))
+    assert pfd_bench.refinement(phases, np.array([True, False, False, False, False])) == pytest.approx(
+        sign * np.array([6.5, 7.0, 7.5]))
+
+
+def test_pfd_refinement_adds_nothing_without_a_bracket():
+    phases = np.array([1.0, 2.0, 4.0])
+    assert pfd_bench.refinement(phases, np.array([False, False, False])) == []
+    assert pfd_bench.refinement(phases, np.array([True, True, True])) == []
+    assert pfd_bench.refinement(np.array([1.0, 1.5]), np.array([False, True])) == []
+
+
+def test_pfd_plan_keeps_the_held_phases_at_the_reference_period():
+    cycles = pfd_bench.plan([3.0, 50.0, -3.0, -50.0])
+    assert cycles[0] == (0.0, pfd_bench.SHORT)
+    assert cycles[1:3] == [(50.0, pfd_bench.PERIOD), (-50.0, pfd_bench.PERIOD)]
+    assert cycles[3:] == [(-3.0, pfd_bench.SHORT), (3.0, pfd_bench.SHORT)]
+
+
+def test_pfd_pulse_width_searches_only_half_a_short_cycle():
+    rises = np.array([1.0]) * NS
+    assert pfd_bench.pulse_width(rises, rises + 0.4 * NS, 0.9 * NS, 1.5 * NS, span=0.5 * NS) == pytest.approx(0.4 * NS)
+    with pytest.raises(ValueError):
+        pfd_bench.pulse_width(rises, rises + 0.6 * NS, 0.9 * NS, 1.5 * NS, span=0.5 * NS)
+
+
+def test_pfd_window_moves_are_empty_for_an_output_held_at_one_level():
+    time = np.linspace(0, 2 * NS, 201)
+    assert pfd_bench.window_moves(time, np.full(time.size, 0.7), 0.35).size == 0
+    step = np.where(time > 1 * NS, 0.7, 0.0)
+    assert pfd_bench.window_moves(time, step, 0.35) == pytest.approx([1 * NS], abs=10 * PS)
+
+
 # receiver
 
 def receiver_waves(delay, high, rise_edge, fall_edge, current=-1e-3):
