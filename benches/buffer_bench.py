@@ -16,6 +16,7 @@ MEASURE_CYCLES = 8
 MISMATCH_SEEDS = 20
 MISMATCH_SIGMA = 0.010
 MISMATCH_CASES = [(0.2, 4.5e9), (0.4, 4.5e9)]
+STEP_MAX = 2e-12
 
 
 def edge_figures(time, drive, out, vdd, start, stop):
@@ -83,7 +84,7 @@ def deck(corner, vdd, cases=CASES, seeds=None):
             f"xbuffer{k} inp{k} inn{k} out{k} sup{k} 0 buffer" + (f"_seed{seed}" if seed is not None else ""),
             f"cload{k} out{k} 0 {{{LOAD_FARADS}*cap_scale}}",
         ]
-    lines += [".options method=trap", f".tran 1p {stop:.12g} 0 1p"]
+    lines += [".options method=trap", f".tran 1p {stop:.12g} 0 {STEP_MAX:.3g}"]
     return "\n".join(lines), stop, cases
 
 
