@@ -22,22 +22,24 @@ RESET_COUNT = 10
 RESET_SPACING = 0.4e-9
 EDGE = 20e-12
 SETTLE = 1e-9
-STEP_MAX = 2e-12
+PULSE_STEPS = (10e-12, 2e-12)
 
 RING_BAND = 3
 RING_FINE = 64
-RING_STEP = 1e-12
-RING_STOP = 5e-9
-RING_MEASURE_FROM = 2.5e-9
+RING_STEPS = (4e-12, 1e-12)
+RING_STOP = 3.5e-9
+RING_MEASURE_FROM = 1.5e-9
 GAIN_STEP = 0.005
 
 PARK_SETTLE = 5e-9
 PARK_RAMP = 2e-9
 PARK_PLATEAU = 60e-9
+PARK_STEPS = (50e-12, 20e-12)
 
 PRESET_ON = 60e-9
 PRESET_OFF = 260e-9
 PRESET_TOLERANCE = 0.005
+STARTUP_STEPS = (100e-12, 20e-12)
 
 # crossings run by hand, outside signoff
 CROSSINGS = {"ss_cold": ("ss_hot", -40, None), "ff_hot": ("ff_cold", 125, 0.665)}
@@ -58,6 +60,19 @@ def cap_scale(head):
     if not match:
         raise spice.SimulationError("the header gives no cap_scale")
     return float(match[1])
+
+
+def run_steps(make, steps, folder, name, signals, stop):
+    """The run at the first maximum step of `steps` that ngspice completes.
+
+    ngspice can abort with a time step too small on the kit's devices at a step that
+    passes elsewhere, so an aborted run is repeated whole at the next, finer step."""
+    for attempt, step in enumerate(steps):
+        try:
+            return spice.run(make(step), folder, name, signals, stop=stop)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
 
 
 def block_text():
@@ -131,14 +146,14 @@ def parked_leakage(folder, head, text, vdd, points):
         edges.append((t + PARK_RAMP, t + PARK_RAMP + PARK_PLATEAU))
         t += PARK_RAMP + PARK_PLATEAU
     text_wave = " ".join(f"{x * 1e9:.3f}n {v:.5f}" for x, v in wave)
-    deck = (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 pwl({text_wave})\n"
+    deck = lambda step: (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 pwl({text_wave})\n"
             + levels(vdd, 0, 0).replace("vpark park 0 0.0", f"vpark park 0 pwl(0 0 {PARK_SETTLE * 0.2 * 1e9:.3f}n 0 "
                                           f"{PARK_SETTLE * 0.3 * 1e9:.3f}n {vdd})")
             + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
             + "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
             + ".options abstol=1e-13 method=gear\n"
-            + f".tran 10p {t * 1e9:.3f}n 0 20p\n")
-    waves = spice.run(deck, folder, "parked", ["i(vc)"], stop=t)
+            + f".tran 10p {t * 1e9:.3f}n 0 {step * 1e12:.1f}p\n")
+    waves = run_steps(deck, PARK_STEPS, folder, "parked", ["i(vc)"], t)
     time = waves["time"]
     # the bias slews a few mV/ns on its 3 pF, so only each plateau's last third counts
     return [charge(time, waves["i(vc)"], b - (b - a) / 3, b) / ((b - a) / 3) for a, b in edges]
@@ -178,14 +193,14 @@ def pulse_plan():
             "up_edges": up_edges, "dn_edges": dn_edges}
 
 
-def pulse_deck(head, text, vdd, vmid, plan):
+def pulse_deck(head, text, vdd, vmid, plan, step):
     # the sources reach vctrl and vbp through a few ohms, so trap cannot ring on the loop capacitor
     deck = head + text + f"\nvsup vdd 0 {vdd}\nvc vc 0 {vmid}\nrc vc vctrl 10\nvpark park 0 0\nvpreset preset 0 0\n"
     deck += drivers(vdd, "up", plan["up_edges"], False) + drivers(vdd, "upb", plan["up_edges"], True)
     deck += drivers(vdd, "dn", plan["dn_edges"], False) + drivers(vdd, "dnb", plan["dn_edges"], True)
     deck += "ebp bp 0 vol='v(xp.r1)'\nrbp bp vbp 10\nxp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
     deck += "cw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
-    deck += f".tran 1p {plan['stop'] * 1e9:.4f}n 0 {STEP_MAX * 1e12:.1f}p\n"
+    deck += f".tran 1p {plan['stop'] * 1e9:.4f}n 0 {step * 1e12:.1f}p\n"
     return deck
 
 
@@ -217,7 +232,7 @@ def pulse_currents(waves, plan):
     return results
 
 
-def ring_deck(head, text, vdd, vctrl, vbn, vbp_offset):
+def ring_deck(head, text, vdd, vctrl, vbn, vbp_offset, step):
     deck = head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 {vctrl}\n" + levels(vdd, 0, 0)
     deck += "xp up upb dn dnb park preset vctrl vbp_pump vbn vdd 0 pump\n"
     deck += f"ebp vbp 0 vol='v(vbp_pump)+{vbp_offset}'\n"
@@ -234,14 +249,26 @@ def ring_deck(head, text, vdd, vctrl, vbn, vbp_offset):
     # the ring's balanced point is a saddle, so the run starts from a kick instead of an operating point,
     # with vbn preset because its 3 pF would take tens of ns to charge
     deck += f".ic v(s1p)={vdd} v(s1n)=0 v(vctrl)={vctrl} v(vbn)={vbn}\n"
-    deck += f".tran {RING_STEP * 1e12:.1f}p {RING_STOP * 1e9:.3f}n 0 {RING_STEP * 1e12:.1f}p uic\n"
+    deck += f".tran {step * 1e12:.1f}p {RING_STOP * 1e9:.3f}n 0 {step * 1e12:.1f}p uic\n"
     return deck
 
 
-def ring_frequency(folder, name, head, text, vdd, vctrl, vbn, vbp_offset=0.0):
-    waves = spice.run(ring_deck(head, text, vdd, vctrl, vbn, vbp_offset), folder, name,
-                      ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"], stop=RING_STOP)
-    return fundamental(waves, name)
+def ring_frequencies(folder, head, text, vdd, cases):
+    """Ring frequency of each (name, vctrl, vbn, vbp offset) case, every case at the same maximum step.
+
+    The gains are differences of a few percent between these runs, so a case that aborts sends
+    every case to the next, finer step rather than mixing steps."""
+    for attempt, step in enumerate(RING_STEPS):
+        try:
+            frequencies = []
+            for name, vctrl, vbn, vbp_offset in cases:
+                waves = spice.run(ring_deck(head, text, vdd, vctrl, vbn, vbp_offset, step), folder, name,
+                                  ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"], stop=RING_STOP)
+                frequencies.append(fundamental(waves, name))
+            return frequencies
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(RING_STEPS) - 1:
+                raise
 
 
 def fundamental(waves, name):
@@ -262,7 +289,7 @@ def fundamental(waves, name):
     return 1.0 / period
 
 
-def startup_deck(head, text, vdd, stop):
+def startup_deck(head, text, vdd, stop, step):
     """Bias from zero with vctrl at the supply, then preset on and off again."""
     preset = (f"pwl(0 0 {PRESET_ON * 1e9:.3f}n 0 {(PRESET_ON + EDGE) * 1e9:.3f}n {vdd} "
               f"{PRESET_OFF * 1e9:.3f}n {vdd} {(PRESET_OFF + EDGE) * 1e9:.3f}n 0)")
@@ -270,14 +297,14 @@ def startup_deck(head, text, vdd, stop):
     deck += "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
     deck += "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
     deck += f".ic v(vctrl)={vdd} v(vbn)=0 v(vbp)={vdd}\n"
-    deck += f".tran 10p {stop * 1e9:.3f}n 0 20p uic\n"
+    deck += f".tran 10p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p uic\n"
     return deck
 
 
 def startup_and_preset(folder, head, text, vdd, vmid):
     stop = PRESET_OFF + 20e-9
-    waves = spice.run(startup_deck(head, text, vdd, stop), folder, "startup",
-                      ["v(vctrl)", "v(vbn)", "v(xp.vmid)"], stop=stop)
+    waves = run_steps(lambda step: startup_deck(head, text, vdd, stop, step), STARTUP_STEPS, folder, "startup",
+                      ["v(vctrl)", "v(vbn)", "v(xp.vmid)"], stop)
     time, vctrl = waves["time"], waves["v(vctrl)"]
     vbn = float(np.interp(PRESET_ON, time, waves["v(vbn)"]))
     target = float(np.interp(PRESET_OFF, time, waves["v(xp.vmid)"]))
@@ -355,8 +382,8 @@ def measure(folder, corner, data=None):
     droop = leakage[worst] / cap
 
     plan = pulse_plan()
-    waves = spice.run(pulse_deck(head, text, vdd, vmid, plan), folder, "pulses",
-                      ["i(vc)", "i(ebp)", "v(up)", "v(dn)"], stop=plan["stop"])
+    waves = run_steps(lambda step: pulse_deck(head, text, vdd, vmid, plan, step), PULSE_STEPS, folder, "pulses",
+                      ["i(vc)", "i(ebp)", "v(up)", "v(dn)"], plan["stop"])
     pulsed = pulse_currents(waves, plan)
     icp1 = 0.5 * (pulsed["vctrl"]["up"] + pulsed["vctrl"]["dn"])
     icp2 = 0.5 * (pulsed["vbp"]["up"] + pulsed["vbp"]["dn"])
@@ -365,9 +392,9 @@ def measure(folder, corner, data=None):
 
     vbn_mid = at_mid(runs["idle"]["v(vbn)"])
     vbn_high = float(np.interp(vmid + GAIN_STEP, vctrl, runs["idle"]["v(vbn)"]))
-    f_mid = ring_frequency(folder, "ring_mid", head, text, vdd, vmid, vbn_mid)
-    f_high = ring_frequency(folder, "ring_vctrl", head, text, vdd, vmid + GAIN_STEP, vbn_high)
-    f_vbp = ring_frequency(folder, "ring_vbp", head, text, vdd, vmid, vbn_mid, GAIN_STEP)
+    f_mid, f_high, f_vbp = ring_frequencies(folder, head, text, vdd, [
+        ("ring_mid", vmid, vbn_mid, 0.0), ("ring_vctrl", vmid + GAIN_STEP, vbn_high, 0.0),
+        ("ring_vbp", vmid, vbn_mid, GAIN_STEP)])
     kvco = (f_high - f_mid) / GAIN_STEP
     kvbp = (f_vbp - f_mid) / GAIN_STEP
     if kvco >= 0 or kvbp >= 0:

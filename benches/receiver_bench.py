@@ -15,6 +15,8 @@ MEASURED = 4
 SMALL_VPP = 0.2
 FULL_EDGE = 100e-12
 SOURCE_OHMS = 50
+# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated finer
+STEPS = (2e-12, 1e-12)
 
 
 def block_text():
@@ -39,7 +41,7 @@ def full_swing(vdd):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4f}" for t, v in points) + ")"
 
 
-def deck(corner):
+def deck(corner, step=STEPS[0]):
     head = spice.header(corner)
     vdd = spice.supply(head)
     text = head + "vgnd vss 0 0\n" + block_text() + "\n"
@@ -60,7 +62,7 @@ def deck(corner):
     # the operating point of the self-biased chain fails at ff_cold from a zero guess
     text += f".nodeset v(clk_small)={vdd / 2} v(clk_full)={vdd / 2}\n"
     stop = CYCLES * PERIOD
-    text += f".tran 1p {stop * 1e9:.1f}n 0 1p\n"
+    text += f".tran 1p {stop * 1e9:.1f}n 0 {step * 1e12:.1f}p\n"
     return text, vdd, stop
 
 
@@ -107,10 +109,16 @@ def analyse(t, vin, vout, isup, vdd, kind):
 
 
 def measure(folder, corner):
-    text, vdd, stop = deck(corner)
     kinds = ("small", "full")
     signals = [name for k in kinds for name in (f"v(in_{k})", f"v(clk_{k})", f"i(vsup_{k})")]
-    r = spice.run(text, folder, f"receiver_{corner}", signals, stop=stop)
+    for attempt, step in enumerate(STEPS):
+        text, vdd, stop = deck(corner, step)
+        try:
+            r = spice.run(text, folder, f"receiver_{corner}", signals, stop=stop)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+                raise
     figures = {}
     for kind in kinds:
         figures.update(analyse(r["time"], r[f"v(in_{kind})"], r[f"v(clk_{kind})"], r[f"i(vsup_{kind})"], vdd, kind))
