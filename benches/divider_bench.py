@@ -151,7 +151,7 @@ def measure(folder, corner, probe_hz, vctrl=VCTRL):
 
     # delay and power at 4.5 GHz, N = 18
     freq = TYPICAL_GHZ * 1e9
-    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", 1e-12, vctrl)
+    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", STEP, vctrl)
     time = data["time"]
     counts, fb_up, delays, pulse = ratio_figures(time, data["v(clk0)"], data["v(fb0)"], vdd, release, 1 / freq)
     count_ok &= all(count == 18 for count in counts)
