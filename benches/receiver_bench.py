@@ -15,8 +15,9 @@ MEASURED = 4
 SMALL_VPP = 0.2
 FULL_EDGE = 100e-12
 SOURCE_OHMS = 50
-# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated finer
-STEPS = (2e-12, 1e-12)
+# (maximum step, trtol): a tight truncation-error limit puts fine steps on the edges and long ones between them;
+# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated at 1 ps
+STEPS = ((10e-12, 0.1), (1e-12, 7))
 
 
 def block_text():
@@ -41,7 +42,7 @@ def full_swing(vdd):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4f}" for t, v in points) + ")"
 
 
-def deck(corner, step=STEPS[0]):
+def deck(corner, step=STEPS[0][0], trtol=STEPS[0][1]):
     head = spice.header(corner)
     vdd = spice.supply(head)
     text = head + "vgnd vss 0 0\n" + block_text() + "\n"
@@ -62,7 +63,7 @@ def deck(corner, step=STEPS[0]):
     # the operating point of the self-biased chain fails at ff_cold from a zero guess
     text += f".nodeset v(clk_small)={vdd / 2} v(clk_full)={vdd / 2}\n"
     stop = CYCLES * PERIOD
-    text += f".tran 1p {stop * 1e9:.1f}n 0 {step * 1e12:.1f}p\n"
+    text += f".options trtol={trtol:g}\n.tran 1p {stop * 1e9:.1f}n 0 {step * 1e12:.1f}p\n"
     return text, vdd, stop
 
 
@@ -111,8 +112,8 @@ def analyse(t, vin, vout, isup, vdd, kind):
 def measure(folder, corner):
     kinds = ("small", "full")
     signals = [name for k in kinds for name in (f"v(in_{k})", f"v(clk_{k})", f"i(vsup_{k})")]
-    for attempt, step in enumerate(STEPS):
-        text, vdd, stop = deck(corner, step)
+    for attempt, (step, trtol) in enumerate(STEPS):
+        text, vdd, stop = deck(corner, step, trtol)
         try:
             r = spice.run(text, folder, f"receiver_{corner}", signals, stop=stop)
             break
@@ -141,6 +142,8 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--dir", default="/tmp/lynlock-runs/pfd/receiver")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="run length; the last four cycles are measured")
     args = parser.parse_args()
+    CYCLES = args.cycles
     for key, value in measure(args.dir, args.corner).items():
         print(f"{key} = {value:.4g}")

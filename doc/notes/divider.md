@@ -54,6 +54,14 @@ The blocks bench runs the divider after the ring and pump of the same run, becau
 
 Each column is `python3 benches/corner_parameters.py --corner CORNER`. Every N counted at the probe frequency at every corner, so no bisection ran, and `divider_max_ghz` is the probe frequency itself, a lower bound of the divider's limit. The search may therefore probe every band at the preset vctrl. The ring's fastest band at the top of the window (0.19 V) is faster still (9.0, 5.5 and 16.5 GHz), so a search that moves vctrl before counting must stay below `divider_max_ghz`.
 
+The delay and power run uses the counting runs' 2.5 ps maximum step, where it used 1 ps when the table above was made. Run by hand with the probe and vctrl of the table (`python3 benches/divider_bench.py --corner tt --dir DIR --probe-ghz 7.1725 --vctrl 0.2317`, and at ff_cold with 10.7203 and 0.2629), it gives the figures below. The counts, the probe and every other figure are unchanged. The bench took 57k Newton iterations at tt and 54k at ff_cold, against 81k and 77k at 1 ps, and the counting run at 3.5 GHz is now the largest at 25k.
+
+| figure | tt | ff_cold | unit |
+|---|---|---|---|
+| div_clk_to_fb_ps | 30.57 | 21.32 | ps |
+| div_in_to_fb_ps | 63.08 | 48.81 | ps |
+| div_power_uw | 8.89 | 9.64 | µW |
+
 The table below is from the earlier bench, which clocked the dividers at a fixed top frequency with vctrl at 0.2 V.
 
 | figure | tt | ss_hot | ff_cold | unit |

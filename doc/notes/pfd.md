@@ -30,7 +30,9 @@ Two static master-slave flip-flops (`pfd_edge`) with the data input tied high ar
 
 ## Results
 
-The bench sweeps the phase (`fb` minus `ref` at the pins) over 45 reference cycles at 250 MHz, one phase a cycle, with 0.5 ps steps from 3 to 10 ps on each side. Each input comes from a 20 ps ideal ramp through 1 kΩ and a two-fin inverter with 1 fF of route. Figures come from `python3 benches/pfd_bench.py --corner CORNER`.
+The bench sets one phase (`fb` minus `ref` at the pins) a cycle. Each input comes from a 20 ps ideal ramp through 1 kΩ and a two-fin inverter with 1 fF of route. The first run holds a settling cycle, the phases ±50 ps in full 4 ns reference cycles, and then 0, ±1, ±2, ±4, ±6, ±8, ±10, ±20 and ±300 ps in 1 ns cycles, in rising order. The PFD and the window detector are static and every output settles within 150 ps of an edge, so a 1 ns cycle decides exactly as a 4 ns one does. The two full cycles check that `early` and `late` hold for a whole reference period. A second, short run then sets every 0.5 ps phase strictly between the last phase where each window output stayed low and the first where it went high, so each δ is found on the same 0.5 ps grid as before with 6 extra cycles instead of 30. Figures come from `python3 benches/pfd_bench.py --corner CORNER`, and the two runs are `pfd_CORNER` and `pfd_CORNER_refine` in the run folder.
+
+The table below was made with the earlier plan of 45 full reference cycles with the whole 0.5 ps grid from 3 to 10 ps. The present plan's figures at tt and ff_cold follow it.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -46,6 +48,23 @@ The bench sweeps the phase (`fb` minus `ref` at the pins) over 45 reference cycl
 | CPU a corner (s) | 98 | 98 | 87 |
 
 At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme) δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
+
+With the present plan (`python3 benches/blocks.py --corner CORNER --only pfd_bench`) the figures are as follows. No figure moves by more than 0.15 ps against the earlier plan, and δ by no more than 0.003 ps.
+
+| figure | tt | ff_cold |
+|---|---|---|
+| reset pulse (ps) | 46.0 | 33.9 |
+| dead zone (ps) | 0 | 0 |
+| PFD offset (ps) | -0.18 | -0.17 |
+| PFD gain | 1.05 | 1.03 |
+| crossing skew (ps) | 1.4 | 1.4 |
+| δ early, δ late (ps) | 5.71, 5.71 | 4.20, 4.20 |
+| window centre from the PFD zero (ps) | 0.18 | 0.17 |
+| `early`/`late` settled after the `ref` edge (ps) | 100.6 | 71.6 |
+| `fb` to `dn` (ps) | 55.65 | 40.83 |
+| Newton iterations, both runs | 31.1k | 30.6k |
+
+The earlier plan took 136k Newton iterations at every corner.
 
 The bench also prints the clock-to-output delays `pfd_fb_to_dn_ps` (fb at the pin to `dn` rising) and `pfd_ref_to_up_ps`, the median over every cycle. The blocks bench adds the first to the divider path for the loop delay. At tt both are 55.7 ps (`python3 benches/corner_parameters.py --corner tt`).
 
@@ -63,7 +82,10 @@ Cause: with a three-stage hold delay the flip-flops were clocked at about 30 ps 
 Cause: the flip-flop latches and the reset loop have a DC solution with `qup` and `rst` near mid-supply, and ngspice found it. Fix: the bench starts from rest (`uic`) and lets the first cycle settle before any measurement.
 
 ### ngspice aborted with "timestep too small"
-Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Every figure comes from one complete run, and the step used is printed as `pfd_step_ps`.
+Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Each of the two runs is complete at one step, and the coarser of their steps is printed as `pfd_step_ps`. A later try at tt with 10 and 20 ps aborted within the first three cycles, with trap or gear, with KLU, and with the 1 kΩ input resistor shorted or loaded by 5 fF, so the bench cuts cycles instead of raising the step.
 
 ### Gate loads with drain and source on a rail made the matrix singular
 Cause: MOS capacitors with drain and source tied together left internal device nodes without a defined solution. Fix: each load is an inverter with a small capacitor on its output.
+
+### The late output's settling was timed from fb
+Cause: the settle figure timed `late` from the `fb` edge. Once the sweep put the full +50 ps cycle before the -50 ps one, `late` fell in a cycle whose `fb` came 50 ps early, and the figure rose from 100 to 150 ps at tt with no change in the circuit. Fix: both outputs are timed from the `ref` edge, whose delayed copy clocks both flip-flops.
