@@ -16,7 +16,8 @@ MEASURE_CYCLES = 8
 MISMATCH_SEEDS = 20
 MISMATCH_SIGMA = 0.010
 MISMATCH_CASES = [(0.2, 4.5e9), (0.4, 4.5e9)]
-STEP_MAX = 2e-12
+# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated finer
+STEPS = (2e-12, 1e-12)
 
 
 def edge_figures(time, drive, out, vdd, start, stop):
@@ -61,7 +62,7 @@ def mismatched_copies(netlist, seeds, sigma):
     return "\n".join(copies)
 
 
-def deck(corner, vdd, cases=CASES, seeds=None):
+def deck(corner, vdd, cases=CASES, seeds=None, step=STEPS[0]):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) / min(f for _, f in cases)
     netlist = spice.netlist()
     lines = [spice.header(corner), netlist]
@@ -84,17 +85,27 @@ def deck(corner, vdd, cases=CASES, seeds=None):
             f"xbuffer{k} inp{k} inn{k} out{k} sup{k} 0 buffer" + (f"_seed{seed}" if seed is not None else ""),
             f"cload{k} out{k} 0 {{{LOAD_FARADS}*cap_scale}}",
         ]
-    lines += [".options method=trap", f".tran 1p {stop:.12g} 0 {STEP_MAX:.3g}"]
+    lines += [".options method=trap", f".tran 1p {stop:.12g} 0 {step:.3g}"]
     return "\n".join(lines), stop, cases
+
+
+def simulate(folder, name, signals, **deck_args):
+    """Waves of one deck at the first step of STEPS that ngspice completes, and its cases."""
+    for attempt, step in enumerate(STEPS):
+        text, stop, cases = deck(**deck_args, step=step)
+        try:
+            return spice.run(text, folder, name, signals, stop=stop), cases
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+                raise
 
 
 def measure(folder, corner):
     vdd = spice.supply(spice.header(corner))
-    text, stop, _ = deck(corner, vdd)
     signals = []
     for k in range(len(CASES)):
         signals += [f"v(inp{k})", f"v(inn{k})", f"v(out{k})", f"i(vsup{k})"]
-    data = spice.run(text, folder, "buffer", signals, stop=stop)
+    data, _ = simulate(folder, "buffer", signals, corner=corner, vdd=vdd)
     time = data["time"]
 
     delays, falls, duties, powers = [], [], [], []
@@ -110,9 +121,10 @@ def measure(folder, corner):
         powers.append(power * 1e6)
 
     # duty under threshold mismatch
-    text, stop, cases = deck(corner, vdd, MISMATCH_CASES, range(MISMATCH_SEEDS))
-    signals = [name for k in range(len(cases)) for name in (f"v(inp{k})", f"v(inn{k})", f"v(out{k})")]
-    data = spice.run(text, folder, "buffer_mismatch", signals, stop=stop)
+    count = len(MISMATCH_CASES) * MISMATCH_SEEDS
+    signals = [name for k in range(count) for name in (f"v(inp{k})", f"v(inn{k})", f"v(out{k})")]
+    data, cases = simulate(folder, "buffer_mismatch", signals, corner=corner, vdd=vdd, cases=MISMATCH_CASES,
+                           seeds=range(MISMATCH_SEEDS))
     spread = []
     for k, (vctrl, freq, seed) in enumerate(cases):
         drive = data[f"v(inp{k})"] - data[f"v(inn{k})"]

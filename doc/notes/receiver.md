@@ -28,7 +28,7 @@ Each input is a 250 MHz source behind 50 Ω: a 200 mVpp sine (the slowest edge a
 
 At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme) both inputs work, with duty 50.2% and edges of 16 ps (ss) and 18 ps (ff). The sine's delay is 79 ps (ss) and 80 ps (ff). At ss_hot the sine still gave a clean clock at 100 and 50 mVpp, in a run made before the output driver was enlarged, which does not change the input stages.
 
-The run limits the step to 10 ps and sets trtol to 0.1, so the truncation-error control puts steps well under 1 ps on the edges and long steps between them. If ngspice aborts, the run is repeated at a 1 ps maximum step and the default trtol, the plan with which the table above was made. The two plans agree within 0.4 ps, the full-swing delay at ff_cold being the largest difference. A 0.5 ps run at ff_cold agrees with the 1 ps plan within 0.07 ps, so that difference is the present plan's error, 1.2% of the delay. The present plan takes about 14k Newton iterations a corner against 84k (`python3 benches/blocks.py --corner CORNER --only receiver_bench`).
+The run limits the step to 10 ps and sets trtol to 0.1, so the truncation-error control puts steps well under 1 ps on the edges and long steps between them. If ngspice aborts, the run is repeated at a 1 ps maximum step and the default trtol, the plan with which the table above was made. The two plans agree within 0.7 ps or 1.2% at tt, ss_hot and ff_cold, the full-swing delay being the largest difference at each. A 0.5 ps run at ff_cold agrees with the 1 ps plan within 0.07 ps, so that difference is the present plan's error. The present plan takes 12.9k to 13.8k Newton iterations a corner against 83k to 84k (`python3 benches/blocks.py --corner CORNER --only receiver_bench`).
 
 ### The sine's figures are not settled
 
