@@ -39,7 +39,7 @@ Each figure comes from `python3 benches/buffer_bench.py --corner CORNER --dir DI
 | buf_duty_mismatch_min_pct, buf_duty_mismatch_max_pct | 49.7, 51.5 | 49.3, 52.2 | 49.6, 50.7 | % |
 | buf_power_uw (worst case, 10 fF load) | 36.9 | 36.9 | 37.7 | µW |
 
-Both runs take a 2 ps maximum step. The table was made at 1 ps. At tt and ff_cold the 2 ps runs (`python3 benches/blocks.py --corner CORNER --only buffer_bench`) move no figure by more than 0.05 ps or 0.02 points of duty, and take 9.1k and 9.3k Newton iterations against 17.1k and 17.4k at 1 ps.
+Both runs take a 2 ps maximum step and are repeated at 1 ps if ngspice aborts. The table was made at 1 ps. At tt and ff_cold the 2 ps runs (`python3 benches/blocks.py --corner CORNER --only buffer_bench`) move no figure by more than 0.05 ps or 0.02 points of duty, and take 9.1k and 9.3k Newton iterations against 17.1k and 17.4k at 1 ps.
 
 The delay is longer at vctrl = 0.4 V, where the swing is smaller, by about 14 ps at tt. The crossings were run once with the same bench and a hand-made header.
 

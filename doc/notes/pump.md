@@ -84,6 +84,21 @@ The window is the range around the preset voltage where both pumps' up and down 
 
 The columns above were run before the bench stopped printing the fine range's life and the loop figures of N = 14 and 18. Those came from the planned half range of 3.2% and the band-3 gain scaled to each channel, and gave 1.5 to 9.3 ms and 10.4 to 14.7 MHz. The blocks bench now computes both for every channel from the measured fine range of the channel's own band, its gain at its vctrl and the pump current there.
 
+## Simulation plan
+
+The bench runs six DC sweeps of vctrl, the preset point and five transients. Each transient is repeated whole at the finer step in brackets if ngspice aborts with a time step too small, which it does on the kit's devices at steps that pass elsewhere.
+
+| run | maximum step | length | measures |
+|---|---|---|---|
+| parked | 30 ps (20 ps), gear | 191 ns | leakage over the last 20 ns of each 60 ns plateau |
+| pulses | 5 ps (2 ps) | 17.5 ns | charge of each pulse |
+| ring_mid, ring_vctrl, ring_vbp | 4 ps (1 ps) | 3.5 ns | ring period from 1.5 ns on |
+| startup | 100 ps (20 ps) | 280 ns | start-up bias, preset settling and release |
+
+The three ring runs always share one step, because the gains are differences of a few percent between them. The parked run aborted at ff_cold with 40, 50, 100 and 200 ps, each time during the park ramp at 1.1 to 1.3 ns, and a tighter trtol did not help. At 10 ps the pulses doubled the reset charge, which 1, 2 and 5 ps put at 0.0034 to 0.0037 fC at tt.
+
+With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) the bench took 41.8k Newton iterations at tt and 46.4k at ff_cold, against 121k and 123k before. Against the columns above, which were run at 20, 2, 1 and 20 ps, the currents and the resistance move by less than 0.1%, the parked leakage and droop by 1.3% (tt) and 2.0% (ff_cold), the ring frequency at the preset by 0.3%, the ring gains by 0.2% (tt) and 0.8% (ff_cold), and every voltage by less than 0.01 mV.
+
 ## Model data
 
 `measure(folder, corner, data)` fills `data` with the preset vctrl, the window, the pulsed integral current, the static integral current over the window scaled to the pulsed one, the proportional resistance, the loop capacitor and the signed droop. The static sweep gives the shape because it sees the pump's own output resistance at every vctrl, and the pulsed run gives the scale because it includes the switching.
@@ -133,3 +148,6 @@ Cause: a detector referred to a fixed voltage tripped at 0.35 V at the cold corn
 
 ### Ring mode check in the pump bench could not fail
 Cause: the lag of s3 behind s1 was folded with a modulo of half a period, which maps the third harmonic's 0.75 onto the fundamental's 0.25. Fix: the modulo is removed and `fundamental` has its own test with a third-harmonic case. The lag measured at tt is 0.2501 in all three ring runs, so no figure moved.
+
+### Parked run aborted at coarse steps
+Cause: at a maximum step of 40 ps or more, ngspice failed to converge on node `nref` during the park ramp at ff_cold and reported a time step too small, with trap or gear and with a trtol of 0.1. Fix: the parked run takes 30 ps and is repeated at 20 ps if it aborts.
