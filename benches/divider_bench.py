@@ -18,7 +18,10 @@ FB_LOAD_FARADS = 2e-15
 RESET_CYCLES = 20
 FLUSH_CYCLES = 14
 INTERVALS = 2
-STEP = 2.5e-12
+# counting needs no finer step than 3 ps, the delays need 2.5 ps; ngspice can abort on the kit's devices
+# at a step that passes elsewhere, so an aborted run is repeated at the next step
+COUNT_STEPS = (3e-12, 2.5e-12)
+DELAY_STEPS = (2.5e-12, 2e-12)
 
 
 def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL):
@@ -59,12 +62,17 @@ def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL):
     return "\n".join(lines), release, stop
 
 
-def simulate(folder, corner, vdd, freq, ratios, name, step, vctrl=VCTRL):
-    text, release, stop = deck(corner, vdd, freq, ratios, step, vctrl)
+def simulate(folder, corner, vdd, freq, ratios, name, steps, vctrl=VCTRL):
     signals = ["v(inp0)", "v(inn0)", "v(rstb)"]
     for k in range(len(ratios)):
         signals += [f"v(clk{k})", f"v(fb{k})", f"i(vsup{k})"]
-    return spice.run(text, folder, name, signals, stop=stop), release
+    for attempt, step in enumerate(steps):
+        text, release, stop = deck(corner, vdd, freq, ratios, step, vctrl)
+        try:
+            return spice.run(text, folder, name, signals, stop=stop), release
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
 
 
 def ratio_figures(time, clk, fb, vdd, release, period):
@@ -93,7 +101,7 @@ def ratio_figures(time, clk, fb, vdd, release, period):
 
 def counts_at(folder, corner, vdd, freq, vctrl, name):
     """True when every divider N = 14 to 18 counts exactly N clock edges a period at freq."""
-    data, release = simulate(folder, corner, vdd, freq, RATIOS, name, STEP, vctrl)
+    data, release = simulate(folder, corner, vdd, freq, RATIOS, name, COUNT_STEPS, vctrl)
     right, every, shortest = True, [], []
     for k, ratio in enumerate(RATIOS):
         try:
@@ -151,7 +159,7 @@ def measure(folder, corner, probe_hz, vctrl=VCTRL):
 
     # delay and power at 4.5 GHz, N = 18
     freq = TYPICAL_GHZ * 1e9
-    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", STEP, vctrl)
+    data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", DELAY_STEPS, vctrl)
     time = data["time"]
     counts, fb_up, delays, pulse = ratio_figures(time, data["v(clk0)"], data["v(fb0)"], vdd, release, 1 / freq)
     count_ok &= all(count == 18 for count in counts)

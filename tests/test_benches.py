@@ -415,6 +415,69 @@ def pump_ring_waves(frequency, lag):
     return {"time": time, "v(s1p)": one, "v(s1n)": -one, "v(s3p)": three, "v(s3n)": -three}
 
 
+def fake_runs(monkeypatch, module, failures):
+    """spice.run of `module` replaced by one that reads the .tran step and fails as `failures` says."""
+    steps = []
+
+    def run(deck, folder, name, signals, stop=None):
+        token = re.search(r"(?m)^\.tran \S+ \S+ 0 (\S+)", deck)[1]
+        step = float(token[:-1]) * 1e-12 if token.endswith("p") else float(token)
+        steps.append((name, step))
+        message = failures.get((name, step))
+        if message:
+            raise module.spice.SimulationError(f"{name}: ngspice failed ({message})")
+        return {"time": np.array([0.0, 1.0]), "step": step}
+
+    monkeypatch.setattr(module.spice, "run", run)
+    return steps
+
+
+def test_pump_run_steps_repeats_an_aborted_run_at_the_next_step(monkeypatch):
+    steps = fake_runs(monkeypatch, pump_bench, {("parked", 30e-12): "Timestep too small"})
+    make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
+    waves = pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
+    assert waves["step"] == pytest.approx(20e-12)
+    assert [step for _, step in steps] == pytest.approx([30e-12, 20e-12])
+
+
+@pytest.mark.parametrize("failures", [{("parked", 30e-12): "singular matrix"},
+                                      {("parked", 30e-12): "Timestep too small",
+                                       ("parked", 20e-12): "Timestep too small"}])
+def test_pump_run_steps_passes_on_other_failures_and_the_last_abort(monkeypatch, failures):
+    fake_runs(monkeypatch, pump_bench, failures)
+    make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
+    with pytest.raises(pump_bench.spice.SimulationError):
+        pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
+
+
+def test_pump_ring_runs_share_one_step(monkeypatch):
+    coarse, fine = pump_bench.RING_STEPS
+    steps = fake_runs(monkeypatch, pump_bench, {("ring_b", coarse): "Timestep too small"})
+    monkeypatch.setattr(pump_bench, "fundamental", lambda waves, name: 1 / waves["step"])
+    cases = [("ring_a", 0.23, 0.3, 0.0), ("ring_b", 0.235, 0.3, 0.0), ("ring_c", 0.23, 0.3, 0.005)]
+    frequencies = pump_bench.ring_frequencies("folder", "", "", 0.7, cases)
+    assert frequencies == pytest.approx([1 / fine] * 3)
+    assert steps == [("ring_a", pytest.approx(coarse)), ("ring_b", pytest.approx(coarse))] + [
+        (name, pytest.approx(fine)) for name, *_ in cases]
+
+
+def test_divider_counting_run_falls_back_to_the_next_step(monkeypatch):
+    coarse, fine = divider_bench.COUNT_STEPS
+    steps = fake_runs(monkeypatch, divider_bench, {("divider_4.000ghz", coarse): "Timestep too small"})
+    waves, _ = divider_bench.simulate("folder", "tt", VDD, 4e9, [14], "divider_4.000ghz", divider_bench.COUNT_STEPS)
+    assert waves["step"] == pytest.approx(fine)
+    assert [step for _, step in steps] == pytest.approx([coarse, fine])
+
+
+def test_buffer_run_falls_back_to_the_next_step(monkeypatch):
+    coarse, fine = buffer_bench.STEPS
+    monkeypatch.setattr(buffer_bench.spice, "netlist", lambda: ".subckt buffer inp inn out vdd vss\n.ends")
+    steps = fake_runs(monkeypatch, buffer_bench, {("buffer", coarse): "Timestep too small"})
+    waves, cases = buffer_bench.simulate("folder", "buffer", [], corner="tt", vdd=VDD)
+    assert waves["step"] == pytest.approx(fine) and len(cases) == len(buffer_bench.CASES)
+    assert [step for _, step in steps] == pytest.approx([coarse, fine])
+
+
 @pytest.mark.parametrize("ghz", [2.0, 4.0])
 def test_pump_ring_frequency_of_the_fundamental(ghz):
     assert pump_bench.fundamental(pump_ring_waves(ghz * 1e9, 0.25), "ring") == pytest.approx(ghz * 1e9, rel=1e-5)

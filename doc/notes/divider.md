@@ -54,13 +54,14 @@ The blocks bench runs the divider after the ring and pump of the same run, becau
 
 Each column is `python3 benches/corner_parameters.py --corner CORNER`. Every N counted at the probe frequency at every corner, so no bisection ran, and `divider_max_ghz` is the probe frequency itself, a lower bound of the divider's limit. The search may therefore probe every band at the preset vctrl. The ring's fastest band at the top of the window (0.19 V) is faster still (9.0, 5.5 and 16.5 GHz), so a search that moves vctrl before counting must stay below `divider_max_ghz`.
 
-The delay and power run uses the counting runs' 2.5 ps maximum step, where it used 1 ps when the table above was made. Run by hand with the probe and vctrl of the table (`python3 benches/divider_bench.py --corner tt --dir DIR --probe-ghz 7.1725 --vctrl 0.2317`, and at ff_cold with 10.7203 and 0.2629), it gives the figures below. The counts, the probe and every other figure are unchanged. The bench took 57k Newton iterations at tt and 54k at ff_cold, against 81k and 77k at 1 ps, and the counting run at 3.5 GHz is now the largest at 25k.
+The counting runs take a 3 ps maximum step and the delay and power run 2.5 ps, where the table above was made at 2.5 and 1 ps. Each run is repeated at the next finer step (2.5 and 2 ps) if ngspice aborts. Run by hand with the probe and vctrl of the table (`python3 benches/divider_bench.py --corner tt --dir DIR --probe-ghz 7.1725 --vctrl 0.2317`, and at ff_cold with 10.7203 and 0.2629), the bench gives the figures below. The counts and the probe are unchanged, the shortest fb level is unchanged, and the spread of the clock-to-fb delay over the counting runs grows from 0.09 to 0.15 ps at tt and from 0.16 to 0.33 ps at ff_cold, which is the interpolation of the coarser step and not the divider.
 
 | figure | tt | ff_cold | unit |
 |---|---|---|---|
 | div_clk_to_fb_ps | 30.57 | 21.32 | ps |
 | div_in_to_fb_ps | 63.08 | 48.81 | ps |
 | div_power_uw | 8.89 | 9.64 | µW |
+| Newton iterations (81k and 77k before) | 52.2k | 51.7k | |
 
 The table below is from the earlier bench, which clocked the dividers at a fixed top frequency with vctrl at 0.2 V.
 
@@ -93,4 +94,4 @@ The first prescaler merged the AOI21 into the input stage of the TSPC flop. It d
 The bench's DC operating point failed at some corners, with or without rshunt. Cause: the TSPC nodes float while the clock stands still, and the flop loops have several DC solutions. Fix: the bench starts from rest (`uic`) with the buffer's coupling nodes set to their expected bias, and holds rstb low for 20 clk cycles. The first 12 are not checked, as the counter is still flushing its start-up state.
 
 ### Time step collapsed at ff_cold
-At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 2.5 ps maximum step at every frequency, and the delay run 1 ps.
+At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 3 ps maximum step at every frequency and the delay run 2.5 ps, and each is repeated at a finer step if ngspice aborts.
