@@ -18,8 +18,8 @@ FB_LOAD_FARADS = 2e-15
 RESET_CYCLES = 20
 FLUSH_CYCLES = 14
 INTERVALS = 2
-# counting needs no finer step than 3 ps, the delays need 2.5 ps; ngspice can abort on the kit's devices
-# at a step that passes elsewhere, so an aborted run is repeated at the next step
+# counting needs no finer step than 3 ps and the delays need 2.5 ps. ngspice can abort on the kit's devices
+# at a step that passes elsewhere, so an aborted run is repeated at the next step.
 COUNT_STEPS = (3e-12, 2.5e-12)
 DELAY_STEPS = (2.5e-12, 2e-12)
 

@@ -16,8 +16,8 @@ START = 1e-9
 # ngspice can abort on the kit's devices at any of these; each is a complete run, so the next is tried
 STEP_LADDER = (3e-12, 2.5e-12, 2e-12)
 
-# the decision is static, so the sweep runs 1 ns cycles; early and late must still hold for a whole
-# reference period, which these phases check at its full length
+# the decision is static, so the sweep runs 1 ns cycles. Early and late must still hold for a whole
+# reference period, which these two phases check at its full length.
 HELD_PS = (50.0, -50.0)
 SWEEP_PS = sorted({0.0, *[s * p for p in (1, 2, 4, 6, 8, 10, 20, 300) for s in (1, -1)]})
 RESOLUTION_PS = 0.5

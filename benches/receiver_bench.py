@@ -15,8 +15,8 @@ MEASURED = 4
 SMALL_VPP = 0.2
 FULL_EDGE = 100e-12
 SOURCE_OHMS = 50
-# (maximum step, trtol): a tight truncation-error limit puts fine steps on the edges and long ones between them;
-# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated at 1 ps
+# (maximum step, trtol). A tight truncation-error limit puts fine steps on the edges and long ones between them.
+# ngspice can abort on the kit's devices at a step that passes elsewhere, so an aborted run is repeated at 1 ps.
 STEPS = ((10e-12, 0.1), (1e-12, 7))
 
 

@@ -139,6 +139,9 @@ Cause: the ring's balanced operating point is a saddle. Fix: the gain runs start
 ### Start-up fought the bias inside the window
 Cause: a detector referred to a fixed voltage tripped at 0.35 V at the cold corner. Fix: the detector is a tail copy compared with a share of the reference current, and the window test requires the start-up idle.
 
+### Parked run aborted at coarse steps
+Cause: at a maximum step of 40 ps or more, ngspice failed to converge on node `nref` during the park ramp at ff_cold and reported a time step too small, with trap or gear and with a trtol of 0.1. Fix: the parked run takes 30 ps and is repeated at 20 ps if it aborts.
+
 ## Not done
 
 - Wire loads doubled were not run.
@@ -148,6 +151,3 @@ Cause: a detector referred to a fixed voltage tripped at 0.35 V at the cold corn
 
 ### Ring mode check in the pump bench could not fail
 Cause: the lag of s3 behind s1 was folded with a modulo of half a period, which maps the third harmonic's 0.75 onto the fundamental's 0.25. Fix: the modulo is removed and `fundamental` has its own test with a third-harmonic case. The lag measured at tt is 0.2501 in all three ring runs, so no figure moved.
-
-### Parked run aborted at coarse steps
-Cause: at a maximum step of 40 ps or more, ngspice failed to converge on node `nref` during the park ramp at ff_cold and reported a time step too small, with trap or gear and with a trtol of 0.1. Fix: the parked run takes 30 ps and is repeated at 20 ps if it aborts.
