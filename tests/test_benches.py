@@ -362,6 +362,43 @@ def test_pfd_switch_on_refuses_a_window_output_that_never_turns_on_or_chatters(s
         pfd_bench.switch_on(np.arange(1.0, 6.0), np.array(states))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pfd_refinement_fills_the_bracket_on_the_half_picosecond_grid(sign):
+    phases = sign * np.array([8.0, 1.0, 4.0, 2.0, 6.0])
+    states = np.array([True, False, False, False, True])
+    assert pfd_bench.refinement(phases, states) == pytest.approx(sign * np.array([4.5, 5.0, 5.5]))
+    assert pfd_bench.refinement(phases, np.array([True, False, False, False, False])) == pytest.approx(
+        sign * np.array([6.5, 7.0, 7.5]))
+
+
+def test_pfd_refinement_adds_nothing_without_a_bracket():
+    phases = np.array([1.0, 2.0, 4.0])
+    assert pfd_bench.refinement(phases, np.array([False, False, False])) == []
+    assert pfd_bench.refinement(phases, np.array([True, True, True])) == []
+    assert pfd_bench.refinement(np.array([1.0, 1.5]), np.array([False, True])) == []
+
+
+def test_pfd_plan_keeps_the_held_phases_at_the_reference_period():
+    cycles = pfd_bench.plan([3.0, 50.0, -3.0, -50.0])
+    assert cycles[0] == (0.0, pfd_bench.SHORT)
+    assert cycles[1:3] == [(50.0, pfd_bench.PERIOD), (-50.0, pfd_bench.PERIOD)]
+    assert cycles[3:] == [(-3.0, pfd_bench.SHORT), (3.0, pfd_bench.SHORT)]
+
+
+def test_pfd_pulse_width_searches_only_half_a_short_cycle():
+    rises = np.array([1.0]) * NS
+    assert pfd_bench.pulse_width(rises, rises + 0.4 * NS, 0.9 * NS, 1.5 * NS, span=0.5 * NS) == pytest.approx(0.4 * NS)
+    with pytest.raises(ValueError):
+        pfd_bench.pulse_width(rises, rises + 0.6 * NS, 0.9 * NS, 1.5 * NS, span=0.5 * NS)
+
+
+def test_pfd_window_moves_are_empty_for_an_output_held_at_one_level():
+    time = np.linspace(0, 2 * NS, 201)
+    assert pfd_bench.window_moves(time, np.full(time.size, 0.7), 0.35).size == 0
+    step = np.where(time > 1 * NS, 0.7, 0.0)
+    assert pfd_bench.window_moves(time, step, 0.35) == pytest.approx([1 * NS], abs=10 * PS)
+
+
 # receiver
 
 def receiver_waves(delay, high, rise_edge, fall_edge, current=-1e-3):
@@ -459,6 +496,69 @@ def pump_ring_waves(frequency, lag):
     one = np.sin(2 * np.pi * frequency * time)
     three = np.sin(2 * np.pi * frequency * (time - lag / frequency))
     return {"time": time, "v(s1p)": one, "v(s1n)": -one, "v(s3p)": three, "v(s3n)": -three}
+
+
+def fake_runs(monkeypatch, module, failures):
+    """spice.run of `module` replaced by one that reads the .tran step and fails as `failures` says."""
+    steps = []
+
+    def run(deck, folder, name, signals, stop=None):
+        token = re.search(r"(?m)^\.tran \S+ \S+ 0 (\S+)", deck)[1]
+        step = float(token[:-1]) * 1e-12 if token.endswith("p") else float(token)
+        steps.append((name, step))
+        message = failures.get((name, step))
+        if message:
+            raise module.spice.SimulationError(f"{name}: ngspice failed ({message})")
+        return {"time": np.array([0.0, 1.0]), "step": step}
+
+    monkeypatch.setattr(module.spice, "run", run)
+    return steps
+
+
+def test_pump_run_steps_repeats_an_aborted_run_at_the_next_step(monkeypatch):
+    steps = fake_runs(monkeypatch, pump_bench, {("parked", 30e-12): "Timestep too small"})
+    make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
+    waves = pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
+    assert waves["step"] == pytest.approx(20e-12)
+    assert [step for _, step in steps] == pytest.approx([30e-12, 20e-12])
+
+
+@pytest.mark.parametrize("failures", [{("parked", 30e-12): "singular matrix"},
+                                      {("parked", 30e-12): "Timestep too small",
+                                       ("parked", 20e-12): "Timestep too small"}])
+def test_pump_run_steps_passes_on_other_failures_and_the_last_abort(monkeypatch, failures):
+    fake_runs(monkeypatch, pump_bench, failures)
+    make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
+    with pytest.raises(pump_bench.spice.SimulationError):
+        pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
+
+
+def test_pump_ring_runs_share_one_step(monkeypatch):
+    coarse, fine = pump_bench.RING_STEPS
+    steps = fake_runs(monkeypatch, pump_bench, {("ring_b", coarse): "Timestep too small"})
+    monkeypatch.setattr(pump_bench, "fundamental", lambda waves, name: 1 / waves["step"])
+    cases = [("ring_a", 0.23, 0.3, 0.0), ("ring_b", 0.235, 0.3, 0.0), ("ring_c", 0.23, 0.3, 0.005)]
+    frequencies = pump_bench.ring_frequencies("folder", "", "", 0.7, cases)
+    assert frequencies == pytest.approx([1 / fine] * 3)
+    assert steps == [("ring_a", pytest.approx(coarse)), ("ring_b", pytest.approx(coarse))] + [
+        (name, pytest.approx(fine)) for name, *_ in cases]
+
+
+def test_divider_counting_run_falls_back_to_the_next_step(monkeypatch):
+    coarse, fine = divider_bench.COUNT_STEPS
+    steps = fake_runs(monkeypatch, divider_bench, {("divider_4.000ghz", coarse): "Timestep too small"})
+    waves, _ = divider_bench.simulate("folder", "tt", VDD, 4e9, [14], "divider_4.000ghz", divider_bench.COUNT_STEPS)
+    assert waves["step"] == pytest.approx(fine)
+    assert [step for _, step in steps] == pytest.approx([coarse, fine])
+
+
+def test_buffer_run_falls_back_to_the_next_step(monkeypatch):
+    coarse, fine = buffer_bench.STEPS
+    monkeypatch.setattr(buffer_bench.spice, "netlist", lambda: ".subckt buffer inp inn out vdd vss\n.ends")
+    steps = fake_runs(monkeypatch, buffer_bench, {("buffer", coarse): "Timestep too small"})
+    waves, cases = buffer_bench.simulate("folder", "buffer", [], corner="tt", vdd=VDD)
+    assert waves["step"] == pytest.approx(fine) and len(cases) == len(buffer_bench.CASES)
+    assert [step for _, step in steps] == pytest.approx([coarse, fine])
 
 
 @pytest.mark.parametrize("ghz", [2.0, 4.0])
