@@ -498,7 +498,7 @@ def pump_ring_waves(frequency, lag):
     return {"time": time, "v(s1p)": one, "v(s1n)": -one, "v(s3p)": three, "v(s3n)": -three}
 
 
-def fake_runs(monkeypatch, module, failures):
+def failing_runs(monkeypatch, module, failures):
     """spice.run of `module` replaced by one that reads the .tran step and fails as `failures` says."""
     steps = []
 
@@ -516,7 +516,7 @@ def fake_runs(monkeypatch, module, failures):
 
 
 def test_pump_run_steps_repeats_an_aborted_run_at_the_next_step(monkeypatch):
-    steps = fake_runs(monkeypatch, pump_bench, {("parked", 30e-12): "Timestep too small"})
+    steps = failing_runs(monkeypatch, pump_bench, {("parked", 30e-12): "Timestep too small"})
     make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
     waves = pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
     assert waves["step"] == pytest.approx(20e-12)
@@ -527,7 +527,7 @@ def test_pump_run_steps_repeats_an_aborted_run_at_the_next_step(monkeypatch):
                                       {("parked", 30e-12): "Timestep too small",
                                        ("parked", 20e-12): "Timestep too small"}])
 def test_pump_run_steps_passes_on_other_failures_and_the_last_abort(monkeypatch, failures):
-    fake_runs(monkeypatch, pump_bench, failures)
+    failing_runs(monkeypatch, pump_bench, failures)
     make = lambda step: f".tran 10p 1n 0 {step * 1e12:.1f}p\n"
     with pytest.raises(pump_bench.spice.SimulationError):
         pump_bench.run_steps(make, (30e-12, 20e-12), "folder", "parked", [], 1e-9)
@@ -535,7 +535,7 @@ def test_pump_run_steps_passes_on_other_failures_and_the_last_abort(monkeypatch,
 
 def test_pump_ring_runs_share_one_step(monkeypatch):
     coarse, fine = pump_bench.RING_STEPS
-    steps = fake_runs(monkeypatch, pump_bench, {("ring_b", coarse): "Timestep too small"})
+    steps = failing_runs(monkeypatch, pump_bench, {("ring_b", coarse): "Timestep too small"})
     monkeypatch.setattr(pump_bench, "fundamental", lambda waves, name: 1 / waves["step"])
     cases = [("ring_a", 0.23, 0.3, 0.0), ("ring_b", 0.235, 0.3, 0.0), ("ring_c", 0.23, 0.3, 0.005)]
     frequencies = pump_bench.ring_frequencies("folder", "", "", 0.7, cases)
@@ -546,7 +546,7 @@ def test_pump_ring_runs_share_one_step(monkeypatch):
 
 def test_divider_counting_run_falls_back_to_the_next_step(monkeypatch):
     coarse, fine = divider_bench.COUNT_STEPS
-    steps = fake_runs(monkeypatch, divider_bench, {("divider_4.000ghz", coarse): "Timestep too small"})
+    steps = failing_runs(monkeypatch, divider_bench, {("divider_4.000ghz", coarse): "Timestep too small"})
     waves, _ = divider_bench.simulate("folder", "tt", VDD, 4e9, [14], "divider_4.000ghz", divider_bench.COUNT_STEPS)
     assert waves["step"] == pytest.approx(fine)
     assert [step for _, step in steps] == pytest.approx([coarse, fine])
@@ -555,7 +555,7 @@ def test_divider_counting_run_falls_back_to_the_next_step(monkeypatch):
 def test_buffer_run_falls_back_to_the_next_step(monkeypatch):
     coarse, fine = buffer_bench.STEPS
     monkeypatch.setattr(buffer_bench.spice, "netlist", lambda: ".subckt buffer inp inn out vdd vss\n.ends")
-    steps = fake_runs(monkeypatch, buffer_bench, {("buffer", coarse): "Timestep too small"})
+    steps = failing_runs(monkeypatch, buffer_bench, {("buffer", coarse): "Timestep too small"})
     waves, cases = buffer_bench.simulate("folder", "buffer", [], corner="tt", vdd=VDD)
     assert waves["step"] == pytest.approx(fine) and len(cases) == len(buffer_bench.CASES)
     assert [step for _, step in steps] == pytest.approx([coarse, fine])
