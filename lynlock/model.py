@@ -702,6 +702,7 @@ class Plant:
         self.pfd = 0
         self.pending = []
         self.resetting = False
+        self.down_since = 0.0
 
     def _first_edge(self, f):
         self.theta = -self.start_error * f
@@ -725,6 +726,22 @@ class Plant:
         if self.last_fb is not None:
             candidates.append((self.last_fb - self.theta) / f)
         return min(candidates, key=abs)
+
+    def move_reference(self, seconds, f, pumping):
+        """The reference moves later by `seconds` before its next edge, so the ring's phase there advances.
+
+        A crossing that the move carries the ring past counts as made, and with
+        the pump on its down pulse has run since then, as at an early start.
+        That pulse is applied after the edge's phase error is read."""
+        if self.theta is None:
+            raise ValueError("the reference can move only after the first cycle")
+        self.theta += seconds * f
+        while self.theta > self.next_fb:
+            if pumping:
+                self.down_since = (self.theta - self.next_fb) / f
+            self.last_fb, self.next_fb = self.next_fb, self.next_fb + self.N
+        while self.last_fb is not None and self.theta < self.last_fb:
+            self.last_fb, self.next_fb = self.last_fb - self.N, self.last_fb
 
     def step(self, band, fine, pump_on, preset, inject, divider_reset=False):
         params = self.params
@@ -760,6 +777,10 @@ class Plant:
         if first and pumping and self.start_error < 0:
             self.pfd = -1
             self._pulse(-1, -self.start_error)
+        if self.down_since and pumping:
+            self.pfd = -1
+            self._pulse(-1, self.down_since)
+        self.down_since = 0.0
 
         # injection at the null
         if inject:
@@ -811,30 +832,48 @@ class Plant:
 
 # phase-step response
 
-def step_response(params, n, mode, start, cycles, dead_zone=2):
-    """Phase error at each reference edge after a start state, the first entry being the start.
+def step_run(params, n, mode, start, cycles, steps=(), dead_zone=2):
+    """Phase error, fine code and vctrl at each reference edge after a start state, the first entry being the start.
 
-    start holds band, fine, vctrl_v and phase_error_s.  In the PLL the fine
-    code stays put, and with injection the pump is parked and the integral path
-    moves it."""
+    start holds band, fine, vctrl_v and phase_error_s.  steps holds (cycle,
+    seconds) pairs, each moving the reference later by that much just before
+    the edge of that cycle, so the phase error read there is already lower by
+    the step.  A step at cycle 0 is part of the start's phase error.  In the
+    PLL the fine code stays put, and with injection the pump is parked and the
+    integral path moves it."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     for key in ("band", "fine", "vctrl_v", "phase_error_s"):
         _required(start, key)
+    moves = {}
+    for cycle, seconds in steps:
+        if isinstance(cycle, bool) or not isinstance(cycle, (int, np.integer)) or not 0 <= cycle < cycles:
+            raise ValueError(f"a step at cycle {cycle!r} lies outside the {cycles} cycles")
+        moves[int(cycle)] = moves.get(int(cycle), 0.0) + _number("step", seconds)
     band, fine = start["band"], start["fine"]
     plant = Plant(params, n, divider_drops=False,
                   start={"vctrl_v": start["vctrl_v"], "phase_error_s": start["phase_error_s"]})
     path = IntegralPath(dead_zone, fine, params.sync_cycles)
 
-    errors = []
-    for _ in range(cycles):
+    errors, codes, vctrls = [], [], []
+    for cycle in range(cycles):
+        code = fine if mode == "pll" else path.fine
+        if cycle and cycle in moves:
+            plant.move_reference(moves[cycle], params.frequency(band, plant.vctrl, code), pumping=mode == "pll")
         if mode == "pll":
             result = plant.step(band, fine, pump_on=True, preset=False, inject=False)
         else:
             result = plant.step(band, path.fine, pump_on=False, preset=False, inject=True)
             path.clock(result.early, result.late)
         errors.append(result.phase_error_s)
-    return np.array(errors)
+        codes.append(code)
+        vctrls.append(result.vctrl_v)
+    return {"phase_error_s": np.array(errors), "fine": np.array(codes), "vctrl_v": np.array(vctrls)}
+
+
+def step_response(params, n, mode, start, cycles, dead_zone=2, steps=()):
+    """Phase error at each reference edge after a start state, the first entry being the start."""
+    return step_run(params, n, mode, start, cycles, steps, dead_zone)["phase_error_s"]
 
 
 def limit_cycles(params, n, beta, dead_zone, offset_steps=4, cycles=1500, tail=600):

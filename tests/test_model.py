@@ -596,3 +596,26 @@ def test_step_error_metric():
         model.step_error_pct(measured, np.zeros(4))
     with pytest.raises(ValueError):
         model.step_error_pct(measured, np.array([20.0, np.nan, 5.0, 2.5]) * PS)
+
+
+# reference steps mid-run
+
+@pytest.mark.parametrize("step", [-6 * PS, 6 * PS])
+@pytest.mark.parametrize("mode", ["injection", "pll"])
+def test_a_reference_step_moves_the_error_read_at_its_cycle_by_exactly_the_step(params, mode, step):
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": params.t_off_s}
+    still = model.step_run(params, 16, mode, start, 6)["phase_error_s"]
+    moved = model.step_run(params, 16, mode, start, 6, steps=[(3, step)])["phase_error_s"]
+    assert list(moved[:3]) == list(still[:3])
+    assert moved[3] - still[3] == approx(-step)
+    # the loop then takes back part of the step, from the side it landed on
+    assert abs(moved[5] - still[5]) < abs(step)
+    assert np.sign(moved[5] - still[5]) == np.sign(-step)
+
+
+def test_a_reference_step_outside_the_run_fails(params):
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": 0.0}
+    with pytest.raises(ValueError, match="outside"):
+        model.step_run(params, 16, "pll", start, 6, steps=[(6, 1 * PS)])

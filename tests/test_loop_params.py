@@ -1,0 +1,159 @@
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import beta_bench  # noqa: E402
+import divider_bench  # noqa: E402
+import loop_params  # noqa: E402
+import noise_bench  # noqa: E402
+import pfd_bench  # noqa: E402
+import pump_bench  # noqa: E402
+from lynlock import model, spice  # noqa: E402
+
+PS = 1e-12
+POINTS = np.array([0.19, 0.23, 0.27])
+TABLE = np.array([[9.0, 7.2, 5.6], [6.9, 5.5, 4.2], [5.4, 4.3, 3.3], [4.5, 3.6, 2.7], [3.8, 3.0, 2.3],
+                  [3.3, 2.6, 2.0], [2.9, 2.3, 1.7], [2.6, 2.1, 1.6]])
+CHANNELS = [{"n": 18, "band": 2, "vctrl": 0.2208, "trim": 7, "mode": "injection"},
+            {"n": 16, "band": 2, "vctrl": 0.2398, "trim": 7, "mode": "fallback"}]
+
+
+def presets_data():
+    return {"trim": 7, "law": np.zeros((3, 3)), "table": (POINTS, TABLE)}
+
+
+def case(n, band, slope=0.5, hold_early=5e-4):
+    phase = np.array([-14, -9.7, -5.4, 0.0, 4.0, 7.9, 11.6]) * PS
+    return {"n": n, "band": band, "null": -1.8 * PS, "pull_phase": phase, "pull_shift": -0.3 * phase,
+            "beta_early_low": 0.12, "beta_late_low": 0.40, "hold_early": hold_early, "hold_late": 1.4e-3,
+            "marker_slope": slope, "marker_intercept": -3 * PS}
+
+
+@pytest.fixture()
+def stubs(monkeypatch):
+    calls = {"cases": [], "divider": [], "ends": []}
+
+    def pump(folder, corner, data=None):
+        data.update({"preset_v": 0.232, "window_v": (0.185, 0.395), "icp_a": 1.9e-6,
+                     "icp_vctrl_v": np.linspace(0.185, 0.395, 5), "icp_curve_a": np.full(5, 1.9e-6),
+                     "prop_resistance_ohm": 24.8e3, "loop_cap_f": 5e-12, "droop_v_per_s": -1.5})
+        return {"pump_up_ua": 1.9}
+
+    def pfd(folder, corner):
+        return {"window_delta_early_ps": 5.0, "window_delta_late_ps": 6.0, "pfd_fb_to_dn_ps": 55.0}
+
+    def divider(folder, corner, probe_hz, vctrl):
+        calls["divider"].append((probe_hz, vctrl))
+        return {"divider_max_ghz": 7.9, "div_in_to_fb_ps": 63.0}
+
+    def channel_case(folder, corner, n, band, vctrl, trim):
+        calls["cases"].append((n, band, vctrl, trim))
+        return case(n, band)
+
+    def fine_ends(folder, corner, law, band, vctrl):
+        calls["ends"].append((band, vctrl))
+        return np.array([4.4, 4.3, 4.2])
+
+    monkeypatch.setattr(pump_bench, "measure", pump)
+    monkeypatch.setattr(pfd_bench, "measure", pfd)
+    monkeypatch.setattr(divider_bench, "measure", divider)
+    monkeypatch.setattr(beta_bench, "channel_case", channel_case, raising=False)
+    monkeypatch.setattr(loop_params, "fine_ends", fine_ends)
+    monkeypatch.setattr(noise_bench, "measure", lambda folder, corner: {"ring_noise_white_coefficient": 100.0,
+                                                                         "ring_noise_flicker_coefficient": 1e8,
+                                                                         "ring_noise_vctrl_noise_v2_hz": 1e-17,
+                                                                         "ring_noise_vctrl_flicker_v2": 1e-12})
+    return calls
+
+
+def test_inputs_are_corner_parameters_written_in_the_folder(stubs, tmp_path):
+    inputs = loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
+    params = model.CornerParameters.load(tmp_path / "model_inputs.json")
+    assert json.loads((tmp_path / "model_inputs.json").read_text()) == inputs
+    assert params.band_hz[2][1] == pytest.approx(4.3e9)
+    assert params.loop_delay_s == pytest.approx(118 * PS)
+    assert params.vctrl_window_v == (0.19, 0.27)
+    assert params.divider_max_hz == pytest.approx(7.9e9)
+    assert inputs["window_centre_s"] == pytest.approx(0.5 * PS)
+    assert inputs["marker_slope"] == 0.5
+    assert params.delta_s == pytest.approx(5.5 * PS / 0.5)
+    assert inputs["ring_noise"]["white_coefficient"] == 100.0
+
+
+def test_only_injection_channels_get_a_beta_case_and_the_presets_are_reused(stubs, tmp_path):
+    loop_params.measure(tmp_path, "ss_hot", CHANNELS, presets_data())
+    assert stubs["cases"] == [(18, 2, 0.2208, 7)]
+    assert stubs["ends"] == [(2, 0.2208)]
+    # band 0 at the preset vctrl, interpolated in the presets' table
+    assert stubs["divider"] == [(pytest.approx(np.interp(0.232, POINTS, TABLE[0]) * 1e9), 0.232)]
+
+
+def test_noise_only_at_tt(stubs, tmp_path):
+    assert "ring_noise" not in loop_params.measure(tmp_path, "ff_cold", CHANNELS, presets_data())
+
+
+def test_fine_span_of_an_unmeasured_band_scales_with_frequency():
+    spans, measured = loop_params.fine_table({2: np.array([4.4, 4.3, 4.2])}, POINTS, TABLE)
+    assert measured == [2]
+    assert spans[2] == pytest.approx(0.2 / 4.3)
+    assert spans[0] == pytest.approx(0.2 / 4.3 * 7.2 / 4.3)
+    assert spans[7] == pytest.approx(0.2 / 4.3 * 2.1 / 4.3)
+
+
+def test_the_nearest_measured_band_serves_in_both_orders():
+    ends = {1: np.array([6.0, 5.5, 5.0]), 4: np.array([3.1, 3.0, 2.9])}
+    for order in (ends, dict(reversed(list(ends.items())))):
+        spans, _ = loop_params.fine_table(order, POINTS, TABLE)
+        assert spans[2] == pytest.approx(1.0 / 5.5 * 4.3 / 5.5)
+        assert spans[3] == pytest.approx(0.2 / 3.0 * 3.6 / 3.0)
+
+
+def test_the_pull_is_the_case_with_the_least_fast_side_hold():
+    weak, strong = case(18, 2, slope=0.4, hold_early=3e-4), case(14, 4, slope=0.6, hold_early=6e-4)
+    assert loop_params.pull_case([weak, strong]) is weak
+    assert loop_params.pull_case([strong, weak]) is weak
+
+
+@pytest.mark.parametrize("key", ["trim", "law", "table"])
+def test_missing_presets_data_fails(stubs, tmp_path, key):
+    data = presets_data()
+    del data[key]
+    with pytest.raises(ValueError, match=key):
+        loop_params.measure(tmp_path, "tt", CHANNELS, data)
+
+
+@pytest.mark.parametrize("key", loop_params.CHANNEL_KEYS)
+def test_a_channel_without_a_key_fails(stubs, tmp_path, key):
+    channels = [dict(CHANNELS[0]), CHANNELS[1]]
+    del channels[0][key]
+    with pytest.raises(ValueError, match=key):
+        loop_params.measure(tmp_path, "tt", channels, presets_data())
+
+
+def test_no_channel_or_no_injection_channel_fails(stubs, tmp_path):
+    with pytest.raises(ValueError, match="no loop channels"):
+        loop_params.measure(tmp_path, "tt", [], presets_data())
+    with pytest.raises(ValueError, match="no injection channel"):
+        loop_params.measure(tmp_path, "tt", [CHANNELS[1]], presets_data())
+
+
+def test_a_garbled_band_table_fails(stubs, tmp_path):
+    with pytest.raises(ValueError, match="band table"):
+        loop_params.measure(tmp_path, "tt", CHANNELS, presets_data() | {"table": (POINTS, TABLE[:, ::-1])})
+    with pytest.raises(ValueError, match="band table"):
+        loop_params.measure(tmp_path, "tt", CHANNELS, presets_data() | {"table": (POINTS, TABLE[:7])})
+
+
+def test_a_failed_bench_fails_the_inputs(stubs, monkeypatch, tmp_path):
+    def broken(folder, corner):
+        raise spice.SimulationError("pfd_tt: ngspice failed (timestep too small)")
+    monkeypatch.setattr(pfd_bench, "measure", broken)
+    with pytest.raises(spice.SimulationError):
+        loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
+    assert not (tmp_path / "model_inputs.json").exists()
