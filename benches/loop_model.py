@@ -219,7 +219,14 @@ def step_csv_records(folder, params, names=("injection_late", "injection_early",
     figures = read_figures(folder / "command.log")
     records = []
     for name in names:
-        data = np.loadtxt(folder / name / "step.csv", delimiter=",", skiprows=1, ndmin=2)
+        wanted = [f"{name}_{key}" for key in ("channel_n", "band", "vctrl_preset_v")]
+        missing = [key for key in wanted if key not in figures]
+        if missing:
+            raise ValueError(f"{folder / 'command.log'} gives no {missing}")
+        try:
+            data = np.loadtxt(folder / name / "step.csv", delimiter=",", skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise ValueError(f"{folder / name / 'step.csv'} cannot be read: {error}") from None
         if data.shape[0] < 2 or data.shape[1] != 3:
             raise ValueError(f"{folder / name / 'step.csv'} holds no step record")
         mode = "fallback" if name.startswith("fallback") else "injection"

@@ -583,21 +583,6 @@ def test_loop_run_that_leaves_the_window_is_not_locked():
     assert loop.analyse(loop_waves(offsets), "fallback", 18, VDD, step)["fallback_locked"] == 0
 
 
-def test_step_record_refuses_a_garbled_file(tmp_path):
-    import step_plot
-    path = tmp_path / "step.csv"
-    path.write_text("ref_mark_s,phase_error_s,fine\n1e-9,2e-12\n")
-    with pytest.raises(ValueError):
-        step_plot.read_step(path)
-
-
-def test_step_presets_read_from_the_printed_figures(tmp_path):
-    import step_plot
-    log = tmp_path / "loop.log"
-    log.write_text("injection_late_band = 2\ninjection_late_vctrl_preset_v = 0.2213\nfallback_band = 3\n")
-    assert step_plot.read_presets(log) == {"injection_late": (2, 0.2213)}
-
-
 def test_loop_deck_settings_by_process_and_channel():
     options, step = loop_deck.simulation_settings("tt", 18)
     assert options == loop_deck.OPTIONS and step == pytest.approx(1 / (18 * 250e6) / 50)

@@ -218,3 +218,34 @@ def test_no_fom_without_noise_or_power(params):
     assert "fom_db" not in loop_model.compare(params, records, "tt")
     records[0]["power_w"] = None
     assert "fom_db" not in loop_model.compare(params, records, "tt", ring_noise=NOISE)
+
+
+# records of the step.csv format
+
+def write_run(folder, rows="6e-9,20e-12,64\n10e-9,8e-12,64\n14e-9,3e-12,64\n"):
+    (folder / "command.log").write_text("fallback_channel_n = 16\nfallback_band = 2\nfallback_vctrl_preset_v = 0.2398\n"
+                                        "note: a line that is not a figure\n")
+    (folder / "fallback").mkdir()
+    (folder / "fallback" / "step.csv").write_text("ref_mark_s,phase_error_s,fine\n" + rows)
+
+
+def test_a_step_csv_run_reads_as_a_record_with_its_start_as_the_step(params, tmp_path):
+    write_run(tmp_path)
+    record, = loop_model.step_csv_records(tmp_path, params, names=("fallback",))
+    assert (record["n"], record["band"], record["fine_start"]) == (16, 2, 64)
+    assert record["steps"] == [(0, pytest.approx(-19 * PS))]
+    assert loop_model.check_record(record)["phase_error_s"][1] == pytest.approx(8 * PS)
+
+
+@pytest.mark.parametrize("rows", ["1e-9,2e-12\n", "6e-9,20e-12,64\n", "6e-9,x,64\n10e-9,1e-12,64\n"])
+def test_a_garbled_step_csv_fails(params, tmp_path, rows):
+    write_run(tmp_path, rows)
+    with pytest.raises(ValueError):
+        loop_model.step_csv_records(tmp_path, params, names=("fallback",))
+
+
+def test_a_run_without_its_printed_settings_fails(params, tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "command.log").write_text("fallback_channel_n = 16\n")
+    with pytest.raises(ValueError, match="fallback_band"):
+        loop_model.step_csv_records(tmp_path, params, names=("fallback",))

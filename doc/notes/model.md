@@ -60,7 +60,7 @@ The linearised transfer from the reference is (1/N) (1 - z_ref^-1) / (1 - z_osc^
 
 Above `divider_max_hz` the divider counts each ring cycle with a probability of (divider_max_hz / f)^2, drawn from the seed. This is a chosen behaviour, not a measured one. It makes a too-fast ring read slower than the divider's limit, which is the case that misleads a band search toward faster bands.
 
-The optional start dict holds `vctrl_v` and `phase_error_s`. `step_response(params, n, mode, start, cycles, dead_zone=2)` runs the plant from band, fine, vctrl and phase error, and `step_error_pct(model, measured)` is the rms difference of the two sequences divided by the measured initial step, in percent.
+The optional start dict holds `vctrl_v` and `phase_error_s`. `step_run(params, n, mode, start, cycles, steps=(), dead_zone=2)` runs the plant from band, fine, vctrl and phase error and returns the phase error, fine code and vctrl at each reference edge. Each entry of `steps` is (cycle, seconds), a reference that moves later by that much just before the edge of that cycle, applied by `Plant.move_reference`. A step at cycle 0 is part of the start's error. `step_response` returns the phase errors alone, and `step_error_pct(model, measured)` is the rms difference of two sequences divided by the measured initial step, in percent. The comparison with the transistor loop and its error metric are described in the Model against transistors page.
 
 ## Dead zone
 
@@ -82,6 +82,7 @@ The optional start dict holds `vctrl_v` and `phase_error_s`. `step_response(para
 | stability | bisection on the time-domain model within 5% of the closed form, six (N, L) pairs on both sides of a = 1/4 |
 | noise transfer | time-domain runs driven by seeded white reference and ring jitter, within 1 dB of the closed form in eight bands from 2 MHz to f_ref/2, both modes |
 | worst corner | `measure.worst` through `worst_corner`, unequal values in both orders |
+| reference steps | a step of either sign moves the error read at its cycle by exactly the step, both modes, and a step outside the run fails |
 | plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, a PLL at rest at the window's centre for both signs of t_off, the divider reset, droop and preset |
 | dead zone | a dead zone of 2 hunts at β = 0.2 and 3 rests, β = 0.5 rests with none |
 | inputs | every required key missing, and garbled values, raise `ValueError` with the key |
@@ -97,6 +98,12 @@ Cause: `pytest.approx` adds an absolute tolerance of 1e-12 by default, which is 
 ### The first entry of a step response was not the start
 Cause: a start ahead of the reference applied its down pulse before the first phase error was read. Fix: the error is read first and the pulse applied after it.
 
+### A reference step was undone by the divider's count
+Cause: a step that carried the ring's phase past the divider's next count left that count pending, so the plant fired it at once and snapped the phase back to the count. An early step of 5 ps read as 0 ps on the next cycle. Fix: `move_reference` advances the divider's count for every crossing the step passes, and in fallback starts the down pulse that such a crossing starts.
+
+### The model started at the record's vctrl ran off frequency
+Cause: the blocks bench's band table at tt puts band 2 at 1.27% above N f_ref at the vctrl where the loop's presets found the transistor ring on frequency, so the model walked 40 ps a cycle from the start. Fix: the comparison starts the model on frequency with its own table and prints the table's error at the record's vctrl as a figure of its own.
+
 ## Not done
 
-The model has not been run on a blocks bench's `model_inputs.json`, and no figure above comes from one. The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison with the transistors' phase-step response belongs to the loop bench.
+The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison has been run on the last CI run's loop records at tt and ss_hot with that run's blocks inputs, not yet on the loop's own inputs and ten-cycle records. The model's fallback gain is about a third of the transistor loop's, and it gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors).

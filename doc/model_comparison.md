@@ -1,0 +1,93 @@
+# Model against transistors
+
+The loop model is checked against the whole transistor loop on its response to reference phase steps. Each transistor run gives a per-cycle record, the model is run from that record's start state with the steps applied at the same cycles, and the two are compared cycle by cycle. The model's parameters are measured in the loop bench's own folder at the same corner (`benches/loop_params.py`), so the comparison judges the model and its inputs together.
+
+## Inputs of the loop's model
+
+`loop_params.measure(folder, corner, channels, presets_data)` runs the block benches' own functions in `folder` and writes `model_inputs.json` there, in the corner-parameter format of `lynlock/model.py`.
+
+| input | source |
+|---|---|
+| vctrl points, band table | the presets' ring model (bands 0 and 4, three vctrl points), reused |
+| fine_range, fine_step | codes 0, 64 and 127 in each channel's band at its vctrl (`ring_bench.stepped`), other bands scaled by frequency |
+| pump window, preset, icp curve, R, C, droop | `pump_bench.measure` |
+| divider_max_hz, loop delay | `divider_bench.measure` up to band 0 at the preset vctrl, and `pfd_bench.measure` |
+| pull curve, β, hold ranges, δ, t_off | `beta_bench.channel_case` at each injection channel's N, band, vctrl and the presets' trim |
+| marker_slope, window_centre_s | the same case's marker line, and the centre of the PFD's window |
+| ring_noise (tt) | `noise_bench.measure` |
+
+`channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. The ring bench's eight bands follow this within 4% between neighbours and 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
+
+## Records
+
+A transistor run is given as a dict.
+
+| key | meaning |
+|---|---|
+| name, mode | run name, and "injection" or "fallback" |
+| n, band, trim, fine_start, vctrl_start_v | the run's codes and start vctrl |
+| steps | (comparison index, seconds) of each reference step, positive when the reference moves later |
+| ref_mark_s, phase_error_s, fine | ref_mark edge, fb minus ref_mark and fine code at each comparison after the divider's release |
+| vctrl_v | vctrl at each comparison (not used by the comparison) |
+| power_w | supply power of the injection run in lock before its first step, or None |
+| dead_zone | optional, the integral path's dead zone (3 when absent) |
+
+A missing key, a trace of fewer than two values, traces of unequal length, a value that is not finite, falling ref_mark times, a run without a step, a zero step or a step with no comparison after it raises `ValueError`. The loop bench's present output (`step.csv` and the printed band, channel and preset vctrl) is read by `loop_model.step_csv_records`, which takes the first comparison as the step.
+
+## Running the model from a record
+
+The model's phase is the ring's crossing against the injection null, and the record's is fb against ref_mark. With injection the pulse holds the crossing that clocks the divider, so fb follows the ring's phase at the marker's slope s measured by the beta bench, and
+
+fb - ref_mark = window_centre + s (phase - t_off)
+
+with s = 1 in fallback, where no pulse acts. The model starts from the record's first comparison mapped this way, with the record's band and fine code. A transistor run starts in lock, so the model starts on frequency at the vctrl that puts its own band table at N f_ref with that code. The table's error at the record's vctrl is printed as `<run>_table_offset_ppm`, because a table 1% off would otherwise walk the model by 40 ps a cycle.
+
+`model.step_run(params, n, mode, start, cycles, steps, dead_zone)` applies each step just before the reference edge of its cycle, so the error read at that cycle already holds it. A crossing that the step carries past the edge counts as made, and in fallback its down pulse runs from that crossing once the error has been read. Injection runs park the pump and move the fine code by the integral path of the logic, and fallback runs hold the code and run the pump.
+
+## Error metric
+
+For step j at comparison k_j with reference step s_j, the model's and the transistors' fb - ref_mark are compared over the comparisons after it, k_j + 1 up to and including the next step's comparison (or the record's last):
+
+error_j = 100 max over k of |fb_model[k] - fb_transistor[k]| / (slope |s_j|)  (%)
+
+The next step's own comparison belongs to step j because both runs show the same new step there, so their difference is still step j's. The denominator is the step as fb - ref_mark shows it. The rms of the same ratio is printed beside it (`_rms_pct`) but judges nothing.
+
+| figure | value |
+|---|---|
+| `step_error_injection_pct` | worst error_j over the injection records' steps, which must include a late and an early step |
+| `step_error_fallback_pct` | worst error_j over the fallback records' steps |
+| `<run>_step<k>_<side>_error_pct`, `_rms_pct`, `_ps` | each step's error, rms and size |
+| `fom_db` (tt only) | 20 log10(jitter) + 10 log10(power / 1 mW), an estimate |
+
+The peak is used because the rms over a few cycles after a step did not catch a factor of 2 in the fallback loop's gain. On the hand-made typical corner with a 20 ps fallback step and eight cycles after it, doubling the pump current gives 21.8% peak and 16.6% rms. The tests hold these cases above the 20% limit:
+
+| case | result |
+|---|---|
+| a record made by the model itself | 0% for both modes |
+| pull curve ×2 or ×0.5 (β off by two) | injection above 20% |
+| pump current ×2 or ×0.5 (loop gain off by two) | fallback above 20% |
+| a transistor trace mirrored about the window's centre, or a step written with the wrong sign | above 50% |
+| a marker slope of 1 where 0.5 is true | injection above 20% |
+
+The figure of merit takes `model.random_jitter` with injection at the injection record's N, from the ring noise measured at tt, and that record's power. It is an estimate and says so (`fom_is_estimate = 1`). Without ring noise or power the figure is not given, and its row then fails.
+
+## Results on the last CI run
+
+The new transistor runs (ten cycles, two steps in the injection run) have not been made yet. The code was developed on the loop bench of the last CI run (`signoff run` of main, loop bench at tt and ss_hot), whose runs start from the step and last 39 cycles, with that run's blocks `model_inputs.json` of the same corner. Those inputs carry no marker slope, so it was taken as the PFD's half window over `delta_s` (0.297 at tt, 0.380 at ss_hot), and the window's centre from the PFD's two deltas. The command was
+
+    python3 benches/loop_model.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0
+
+| corner | run | step (ps) | error (%) | rms (%) | table offset (ppm) |
+|---|---|---|---|---|---|
+| tt | injection_late | -60.9 (late) | 102.7 | 70.0 | 12687 |
+| tt | injection_early | 12.4 (early) | 247.7 | 109.7 | 13988 |
+| tt | fallback | -29.3 (late) | 53.0 | 20.1 | 12788 |
+| ss_hot | injection_late | -43.5 (late) | 168.1 | 102.7 | 18088 |
+| ss_hot | injection_early | -3.2 (late) | 1684.8 | 1019.8 | 20236 |
+| ss_hot | fallback | -26.6 (late) | 84.3 | 40.5 | 20236 |
+
+At tt `step_error_injection_pct` is 247.7% and `step_error_fallback_pct` 53.0%, and fom_db is -220.1 dB (an estimate, 12.2 ps at N = 18 and 0.658 mW). At ss_hot the early run started on the late side, so the injection figure cannot be given. The ff_cold loop of that run left no records. Both limits are missed. The steps are in ring phase (the record's start divided by the slope).
+
+Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 75% of the error in each of the first cycles and the model about 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's. With injection the mapped start lies far outside the measured pull curve (±14 ps), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span (a 16th of a period on each side) to be compared at all.
+
+![transistor steps beside the model at tt](plots/step_tt.png)
