@@ -60,9 +60,12 @@ def check_presets(presets_data):
     return points, table
 
 
-def fine_ends(folder, corner, law, band, vctrl):
-    """Ring frequency (GHz) at codes 0, 64 and 127 in one band at the channel's vctrl."""
-    hold = ring_bench.hold_time(band, law)
+def fine_ends(folder, corner, law, band, vctrl, frequency):
+    """Ring frequency (GHz) at codes 0, 64 and 127 in one band at the channel's vctrl.
+
+    The presets' replica law gives no stage current, so each segment is sized
+    from the band's frequency in their table instead, eight periods or more."""
+    hold = max(1.2e-9 + 0.3e-9 * band, 8 / frequency)
     vbps = [vctrl] * 3
     rows = ring_bench.stepped(folder, corner, f"fine_b{band}_{corner}", vbps, ring_bench.vbn_for(law, np.array(vbps)),
                               [band] * 3, [ring_bench.FINE_MID, 0, 127], [hold + ring_bench.FINE_SETTLE, hold + 0.5e-9],
@@ -157,7 +160,8 @@ def measure(folder, corner, channels, presets_data, noise=None):
     with ThreadPoolExecutor(max_workers=4) as pool:
         pump_job = pool.submit(pump_bench.measure, folder / "pump", corner, pump)
         pfd_job = pool.submit(pfd_bench.measure, folder / "pfd", corner)
-        ends_jobs = {band: pool.submit(fine_ends, folder / f"ring_b{band}", corner, law, band, vctrl)
+        ends_jobs = {band: pool.submit(fine_ends, folder / f"ring_b{band}", corner, law, band, vctrl,
+                                       float(np.interp(vctrl, points, table[band])) * 1e9)
                      for band, vctrl in bands.items()}
         case_jobs = [pool.submit(beta_bench.channel_case, folder / f"beta_n{n}_b{band}", corner, n, band,
                                  float(c["vctrl"]), int(c["trim"]))

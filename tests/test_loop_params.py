@@ -56,8 +56,9 @@ def stubs(monkeypatch):
         calls["cases"].append((n, band, vctrl, trim))
         return case(n, band)
 
-    def fine_ends(folder, corner, law, band, vctrl):
+    def fine_ends(folder, corner, law, band, vctrl, frequency):
         calls["ends"].append((band, vctrl))
+        assert frequency == pytest.approx(np.interp(vctrl, POINTS, TABLE[band]) * 1e9)
         return np.array([4.4, 4.3, 4.2])
 
     monkeypatch.setattr(pump_bench, "measure", pump)
