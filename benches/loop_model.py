@@ -24,7 +24,7 @@ TRACES = ("ref_mark_s", "phase_error_s", "fine")
 # records
 
 def check_record(record):
-    """The record's arrays and steps, checked; a missing key, a short or garbled trace or a bad step raises."""
+    """The record with its traces as arrays, after checking every key, trace and step."""
     if not isinstance(record, Mapping):
         raise ValueError("a record must be a mapping")
     missing = [key for key in RECORD_KEYS if key not in record]
@@ -82,9 +82,9 @@ def observation(params, mode):
 
 
 def windows(steps, cycles):
-    """Cycles that belong to each step: those after it, up to and including the next step's own cycle.
+    """Comparisons that judge each step, from the one after it up to and including the next step's own.
 
-    The next step's cycle shows the same step in both runs, so its difference is still the previous step's."""
+    Both runs show the next step at its own comparison, so the difference there is still the earlier step's."""
     spans = []
     for index, (cycle, _) in enumerate(steps):
         end = steps[index + 1][0] if index + 1 < len(steps) else cycles - 1
@@ -170,6 +170,7 @@ def compare(params, records, corner, ring_noise=None):
             figures[f"{tag}_ps"] = step["step_s"] * 1e12
             judged[checked["mode"]].append(step)
         figures[f"{checked['name']}_table_offset_ppm"] = table_offset(params, checked) * 1e6
+        figures[f"{checked['name']}_fine_difference_max"] = float(np.max(np.abs(predicted["fine"] - checked["fine"])))
 
     sides = {step["side"] for step in judged["injection"]}
     if sides != {"early", "late"}:

@@ -249,3 +249,11 @@ def test_a_run_without_its_printed_settings_fails(params, tmp_path):
     (tmp_path / "command.log").write_text("fallback_channel_n = 16\n")
     with pytest.raises(ValueError, match="fallback_band"):
         loop_model.step_csv_records(tmp_path, params, names=("fallback",))
+
+
+def test_the_fine_codes_are_compared_as_well(params):
+    record = made_by(params, injection(params))
+    record["fine"][-3:] += 2
+    figures = loop_model.compare(params, [record, made_by(params, fallback(params))], "ss_hot")
+    assert figures["injection_fine_difference_max"] == 2
+    assert figures["fallback_fine_difference_max"] == 0

@@ -57,6 +57,8 @@ The next step's own comparison belongs to step j because both runs show the same
 | `step_error_injection_pct` | worst error_j over the injection records' steps, which must include a late and an early step |
 | `step_error_fallback_pct` | worst error_j over the fallback records' steps |
 | `<run>_step<k>_<side>_error_pct`, `_rms_pct`, `_ps` | each step's error, rms and size |
+| `<run>_fine_difference_max` | largest difference of the fine code between the model and the record |
+| `<run>_table_offset_ppm` | the model's band table at the record's start vctrl and code, against N f_ref |
 | `fom_db` (tt only) | 20 log10(jitter) + 10 log10(power / 1 mW), an estimate |
 
 The peak is used because the rms over a few cycles after a step did not catch a factor of 2 in the fallback loop's gain. On the hand-made typical corner with a 20 ps fallback step and eight cycles after it, doubling the pump current gives 21.8% peak and 16.6% rms. The tests hold these cases above the 20% limit:
