@@ -18,6 +18,21 @@ The loop model is checked against the whole transistor loop on its response to r
 
 `channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. The ring bench's eight bands follow this within 4% between neighbours and 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
 
+The inputs were measured at tt by `loop_params.measure` in `/tmp/lynlock-runs/loopmodel/tt/params` for the channels of the last CI run's loop bench (injection at N = 18 in band 2 at 0.2208 V, fallback at N = 16 in band 2 at 0.2398 V, trim 7), with the presets' ring model run in the same folder. The beta bench's `channel_case` did not exist yet, so a stand-in built from `beta_bench.injection_run`, `pull_figures` and `marker_fit` served for it. The cost of each part is below, in ngspice Newton iterations, with the block benches as they stand before their cost cuts.
+
+| part | iterations at tt |
+|---|---|
+| pump bench | 120,776 |
+| PFD bench | 136,414 |
+| divider bench | 81,297 |
+| beta case at N = 18, band 2 (stand-in) | 72,569 |
+| fine range in band 2 | 14,286 |
+| model inputs without noise | 425,342 |
+| noise bench | 117,742 |
+| total | 543,084 |
+
+With the pump, PFD, divider and noise benches at their planned 50k, 35k, 35k and 55k, the inputs cost about 207k without the noise and 262k at tt. The beta case is the largest part left, and 17k of it (the replica law and the pulse centre) repeats what the presets and their trim already ran.
+
 ## Records
 
 A transistor run is given as a dict.
