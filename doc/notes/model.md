@@ -104,6 +104,12 @@ Cause: a step that carried the ring's phase past the divider's next count left t
 ### The model started at the record's vctrl ran off frequency
 Cause: the blocks bench's band table at tt puts band 2 at 1.27% above N f_ref at the vctrl where the loop's presets found the transistor ring on frequency, so the model walked 40 ps a cycle from the start. Fix: the comparison starts the model on frequency with its own table and prints the table's error at the record's vctrl as a figure of its own.
 
+### The rms over the cycles after a step missed a loop gain off by two
+Cause: a fallback step decays within a few cycles, so the rms over eight cycles after it averaged the difference down to 16.6% for twice the pump current on the hand-made typical corner. Fix: each step is judged by the largest difference after it, which gives 21.8% there, and the rms is printed beside it.
+
+### The fine-range run of the loop's inputs had no segment length
+Cause: `ring_bench.hold_time` reads the stage current from the ring bench's replica law, and the presets' law from the beta bench holds only vbp and vbn, so the run failed after every other bench of the inputs had finished. Fix: the segments are sized from the band's frequency in the presets' table, eight periods or more.
+
 ## Not done
 
 The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison has been run on the last CI run's loop records at tt and ss_hot with that run's blocks inputs, not yet on the loop's own inputs and ten-cycle records. The model's fallback gain is about a third of the transistor loop's, and it gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors).
