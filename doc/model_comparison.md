@@ -90,21 +90,32 @@ The figure of merit takes `model.random_jitter` with injection at the injection 
 
 ## Results on the last CI run
 
-The new transistor runs (ten cycles, two steps in the injection run) have not been made yet. The code was developed on the loop bench of the last CI run (`signoff run` of main, loop bench at tt and ss_hot), whose runs start from the step and last 39 cycles, with that run's blocks `model_inputs.json` of the same corner. Those inputs carry no marker slope, so it was taken as the PFD's half window over `delta_s` (0.297 at tt, 0.380 at ss_hot), and the window's centre from the PFD's two deltas. The command was
+The new transistor runs (ten cycles, two steps in the injection run) have not been made yet. The figures below come from the loop bench of the last CI run (`signoff run` of main, loop bench at tt and ss_hot), whose runs start from their step and last 39 cycles. Each record was compared twice, once with that run's blocks `model_inputs.json` of the same corner and once with the loop's own inputs measured as above. The blocks inputs carry no marker slope, so it was taken as the PFD's half window over `delta_s` (0.297 at tt, 0.380 at ss_hot), with the window's centre from the PFD's two deltas. The loop's own inputs measured 0.465 at tt and 0.455 at ss_hot. The commands were
 
     python3 benches/loop_model.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0
+    python3 benches/loop_model.py /tmp/lynlock-runs/loopmodel/tt/params/model_inputs.json <loop run> tt
 
-| corner | run | step (ps) | error (%) | rms (%) | table offset (ppm) |
-|---|---|---|---|---|---|
-| tt | injection_late | -60.9 (late) | 102.7 | 70.0 | 12687 |
-| tt | injection_early | 12.4 (early) | 247.7 | 109.7 | 13988 |
-| tt | fallback | -29.3 (late) | 53.0 | 20.1 | 12788 |
-| ss_hot | injection_late | -43.5 (late) | 168.1 | 102.7 | 18088 |
-| ss_hot | injection_early | -3.2 (late) | 1684.8 | 1019.8 | 20236 |
-| ss_hot | fallback | -26.6 (late) | 84.3 | 40.5 | 20236 |
+and the same at ss_hot. A step's size is the record's first error over the slope, the reference step that shows as that error.
 
-At tt `step_error_injection_pct` is 247.7% and `step_error_fallback_pct` 53.0%, and fom_db is -220.1 dB (an estimate, 12.2 ps at N = 18 and 0.658 mW). At ss_hot the early run started on the late side, so the injection figure cannot be given. The ff_cold loop of that run left no records. Both limits are missed. The steps are in ring phase (the record's start divided by the slope).
+| corner | run | inputs | step (ps) | error (%) | rms (%) | table offset (ppm) |
+|---|---|---|---|---|---|---|
+| tt | injection_late | blocks | -60.9 (late) | 102.7 | 70.0 | 12687 |
+| tt | injection_early | blocks | 12.4 (early) | 247.7 | 109.7 | 13988 |
+| tt | fallback | blocks | -29.3 (late) | 53.0 | 20.1 | 12788 |
+| tt | injection_late | loop | -38.9 (late) | 136.9 | 82.1 | -17584 |
+| tt | injection_early | loop | 7.9 (early) | 222.8 | 93.1 | -16324 |
+| tt | fallback | loop | -29.3 (late) | 53.8 | 20.5 | -16112 |
+| ss_hot | injection_late | blocks | -43.5 (late) | 168.1 | 102.7 | 18088 |
+| ss_hot | injection_early | blocks | -3.2 (late) | 1684.8 | 1019.8 | 20236 |
+| ss_hot | fallback | blocks | -26.6 (late) | 84.3 | 40.5 | 20236 |
+| ss_hot | injection_late | loop | -36.3 (late) | 161.1 | 100.2 | -6103 |
+| ss_hot | injection_early | loop | -2.7 (late) | 1684.8 | 1019.7 | -4010 |
+| ss_hot | fallback | loop | -26.6 (late) | 82.1 | 39.1 | -4010 |
 
-Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 75% of the error in each of the first cycles and the model about 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's. With injection the mapped start lies far outside the measured pull curve (±14 ps), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span (a 16th of a period on each side) to be compared at all.
+At tt `step_error_injection_pct` is 247.7% with the blocks inputs and 222.8% with the loop's own, and `step_error_fallback_pct` 53.0% and 53.8%. fom_db is -220.1 dB with the blocks inputs and -221.6 dB with the loop's own (estimates, 12.2 and 10.3 ps at N = 18, with the run's 0.658 mW). At ss_hot the early run started on the late side, so the injection figure is not given, and the fallback figure is 84.3% and 82.1%. The ff_cold loop of that run left no records. Both limits are missed at every corner that could be judged.
+
+Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 89% of the error in the first cycle and the model about 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's at tt. With injection the mapped start lies outside the measured pull curve (±14 ps at tt), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span, a 16th of a period on each side, to be compared at all.
+
+The measured marker slope (0.465 at tt) is close to 1 - β_late (0.532), which suggests that fb follows the ring's phase after the pulse one for one rather than the phase before it at the slope. The two readings differ only outside the pull curve's linear part, and the ten-cycle records will tell them apart.
 
 ![transistor steps beside the model at tt](plots/step_tt.png)
