@@ -78,9 +78,9 @@ def fine_table(measured, points, table):
 
     The fine bank is the same in every band, so its relative span falls as the
     band's capacitance grows. A band not measured takes the span of the nearest
-    measured band scaled by the two bands' frequency ratio at mid-window, which
-    the ring bench's eight bands follow within 4% between neighbours and 11%
-    from band 0 to band 2."""
+    measured band scaled by the two bands' frequency ratio at mid-window. The
+    ring bench's eight bands follow this within 2% between neighbours from band
+    1 up, and within 8% from band 0 to band 1."""
     if not measured:
         raise ValueError("no band's fine range was measured")
     middle = np.asarray(table)[:, len(points) // 2]

@@ -16,7 +16,7 @@ The loop model is checked against the whole transistor loop on its response to r
 | marker_slope, window_centre_s | the same case's marker line, and the centre of the PFD's window |
 | ring_noise (tt) | `noise_bench.measure` |
 
-`channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. The ring bench's eight bands follow this within 4% between neighbours and 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
+`channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
 
 The inputs were measured at tt by `loop_params.measure` in `/tmp/lynlock-runs/loopmodel/tt/params` for the channels of the last CI run's loop bench (injection at N = 18 in band 2 at 0.2208 V, fallback at N = 16 in band 2 at 0.2398 V, trim 7), with the presets' ring model run in the same folder. The beta bench's `channel_case` did not exist yet, so a stand-in built from `beta_bench.injection_run`, `pull_figures` and `marker_fit` served for it. The cost of each part is below, in ngspice Newton iterations, with the block benches as they stand before their cost cuts.
 
