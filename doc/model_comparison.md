@@ -122,7 +122,7 @@ and the same at ss_hot. A step's size is the record's first error over the slope
 
 At tt `step_error_injection_pct` is 247.7% with the blocks inputs and 222.8% with the loop's own, and `step_error_fallback_pct` 53.0% and 53.8%. fom_db is -220.1 dB with the blocks inputs and -221.6 dB with the loop's own (estimates, 12.2 and 10.3 ps at N = 18, with the run's 0.658 mW). At ss_hot the early run started on the late side, so the injection figure is not given, and the fallback figure is 84.3% and 82.1%. The ff_cold loop of that run left no records. Both limits are missed at every corner that could be judged.
 
-Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 89% of the error in the first cycle and the model 17 to 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's at tt. With injection the mapped start lies outside the measured pull curve (±14 ps at tt), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span, a 16th of a period on each side, to be compared at all.
+Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 89% of the error in the first cycle and the model 17 to 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's at tt. A gain error alone does not explain the fallback records. With the loop's own inputs, scaling R by up to 3.5 and C down by up to 32 leaves the best peak error at 22.5% at tt and 47.7% at ss_hot, because the transistors overshoot to -6 ps at tt and -10 ps at ss_hot and return on the slow pole over the rest of the run, which the model does not do. With injection the mapped start lies outside the measured pull curve (±14 ps at tt), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span, a 16th of a period on each side, to be compared at all.
 
 The measured marker slope (0.465 at tt) is close to 1 - β_late (0.532), which suggests that fb follows the ring's phase after the pulse one for one rather than the phase before it at the slope. The two readings differ only outside the pull curve's linear part, and the ten-cycle records will tell them apart.
 
