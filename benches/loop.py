@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -18,96 +19,245 @@ from lynlock import measure, spice  # noqa: E402
 from loop_deck import F_REF, T_REF  # noqa: E402
 
 WINDOW = 11e-12
-HOLD_CYCLES = 32
+CYCLES = 10
 INJECTION_N = 18
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
+SAMPLE_LEAD = T_REF / 4
 PARALLEL = 3
 
-# The late run starts six fine steps slow with a late step of an eighth of a period, so that the code rests off
-# frequency on the slow side. The early run takes the early step of a 24th of a period, inside the early basin, from
-# the code that the presets put on frequency: a ring one or two steps fast is beyond the early side's hold range and
-# slips, so no run rests at the window's fast edge and the bench gives no spur_dbc.
+# Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
+# reference itself moves earlier. The early step is a 24th of a period, inside the early basin of every corner.
 RUNS = {
-    "injection_late": ("injection", INJECTION_N, loop_deck.FINE_MID + 6, 1 / 8),
-    "injection_early": ("injection", INJECTION_N, loop_deck.FINE_MID, -1 / 24),
-    "fallback": ("fallback", None, loop_deck.FINE_MID, 1 / 8),
+    "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 24))},
+    "fallback": {"mode": "fallback", "steps": ((2, "late", 1 / 8),)},
 }
-LENGTH = {"injection_late": 0.16e-6, "injection_early": 0.16e-6, "fallback": 0.16e-6}
 
 
 def channel(name, corner):
-    return RUNS[name][1] or FALLBACK_N[corner]
+    return INJECTION_N if RUNS[name]["mode"] == "injection" else FALLBACK_N[corner]
 
 
-def simulate(folder, corner, name, substitutes, band, vctrl, ref_start, trim, fine, start, **_):
-    mode, n = RUNS[name][0], channel(name, corner)
-    stop = LENGTH[name]
-    if mode == "injection":
-        loop_deck.link_logic(folder)
-    text = loop_deck.deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=fine, trim=trim, start=start)
-    return spice.run(text, folder, name, loop_deck.SIGNALS, stop=stop)
+def reference_steps(name, n):
+    """(comparison index, step in seconds) with the record's sign: positive when the reference moves later."""
+    period = 1 / (n * F_REF)
+    return [(index, (share if side == "early" else -share) * period) for index, side, share in RUNS[name]["steps"]]
+
+
+def reference_edges(first, steps, cycles=CYCLES):
+    edges = first + T_REF * np.arange(cycles)
+    for index, step in steps:
+        edges[index:] += step
+    return edges
+
+
+def log_iterations(path):
+    """Newton iterations that one ngspice log reports, counted as lynlock.spice counts them."""
+    text = pathlib.Path(path).read_text()
+    transient = sum(int(value) for value in re.findall(r"(?m)^Transient iterations = (\d+)", text))
+    total = sum(int(value) for value in re.findall(r"(?m)^Total iterations = (\d+)", text))
+    if not transient and not total:
+        raise spice.SimulationError(f"{path} reports no iterations")
+    return transient or total
+
+
+def sample(time_axis, values, instants):
+    index = np.searchsorted(time_axis, instants)
+    if np.any(index >= len(time_axis)) or np.any(index == 0):
+        raise ValueError("a sample instant lies outside the record")
+    return values[index]
 
 
 def fine_codes(time_axis, waves, vdd, instants):
-    """The fine code on the ring's pins, read at each instant."""
-    index = np.searchsorted(time_axis, instants)
-    index = index[index < len(time_axis)]
-    bits = [(waves[f"v(fine{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(7)]
+    """The fine code on the ring's pins at each instant."""
+    bits = [(sample(time_axis, waves[f"v(fine{bit})"], instants) > vdd / 2).astype(int) << bit for bit in range(7)]
     return np.sum(bits, axis=0)
 
 
-def step_record(waves, vdd):
-    """Feedback minus ref_mark and the fine code at each ref_mark edge after the release."""
+def record(waves, vdd, n, release, cycles=CYCLES):
+    """ref_mark edges after the release, feedback minus ref_mark at each, and the fine code and vctrl a quarter
+    reference period before each, clear of the pump's pulses and the integral path's update."""
     time_axis = waves["time"]
-    refs = measure.crossings(time_axis, waves["v(xtop.ref_mark)"], vdd / 2)
+    marks = measure.crossings(time_axis, waves["v(xtop.ref_mark)"], vdd / 2)
+    marks = marks[marks > release]
     feedback = measure.crossings(time_axis, waves["v(fb)"], vdd / 2)
-    refs = refs[refs > loop_deck.RELEASE]
-    errors = measure.phase_error(feedback, refs)
-    return refs[:len(errors)], errors, fine_codes(time_axis, waves, vdd, refs[:len(errors)])
+    feedback = feedback[feedback > release]
+    if len(marks) < cycles or len(feedback) < 2:
+        raise ValueError(f"{len(marks)} ref_mark and {len(feedback)} feedback edges after the release, "
+                         f"{cycles} comparisons needed")
+    marks = marks[:cycles]
+    errors = measure.phase_error(feedback, marks)
+    if len(errors) < cycles:
+        raise ValueError(f"the feedback record ends before comparison {len(errors)}")
+    instants = marks - SAMPLE_LEAD
+    return {"ref_mark_s": marks, "phase_error_s": errors, "fine": fine_codes(time_axis, waves, vdd, instants),
+            "vctrl_v": sample(time_axis, waves["v(vctrl)"], instants)}
 
 
-def analyse(waves, name, n, vdd, expected_step, substitutes=()):
+def count_check(waves, vdd, n, marks):
+    """One feedback edge within half a reference period of every ref_mark edge, and exactly n output cycles between
+    consecutive feedback edges."""
     time_axis = waves["time"]
-    period = 1 / (n * F_REF)
-    refs, errors, fine = step_record(waves, vdd)
     feedback = measure.crossings(time_axis, waves["v(fb)"], vdd / 2)
-    start = measure.lock_state(errors, WINDOW, consecutive=HOLD_CYCLES)
-    periods = np.diff(feedback[feedback > loop_deck.RELEASE])
-    counts_match = bool(len(periods) > HOLD_CYCLES and np.all(np.abs(periods[-HOLD_CYCLES:] - T_REF) < 0.25 * period))
-
-    # a start more than an eighth of a period off the intended step is another run, whatever it does later
-    aligned = abs(errors[0] - expected_step) < period / 8
-    if not aligned:
-        print(f"note: {name} starts {errors[0] * 1e12:.1f} ps off, not at its step of {expected_step * 1e12:.1f} ps")
-    locked = int(aligned and start is not None and counts_match)
-    figures = {f"{name}_channel_n": n, f"{name}_locked": locked, f"{name}_step_ps": expected_step * 1e12,
-               f"{name}_phase_error_start_ps": errors[0] * 1e12, f"{name}_phase_error_end_ps": errors[-1] * 1e12}
-    if start is not None:
-        figures[f"{name}_lock_cycle"] = start
-    figures[f"{name}_fine_first"], figures[f"{name}_fine_last"] = fine[0], fine[-1]
-    figures[f"{name}_fine_min"], figures[f"{name}_fine_max"] = fine.min(), fine.max()
-
-    if name.startswith("injection") and not locked:
-        print(f"note: {name} did not lock, so it gives no spur or power figure")
-    elif name.startswith("injection"):
-        window = (refs[-HOLD_CYCLES], time_axis[-1])
-        out = measure.crossings(time_axis, waves["v(clk_out)"], vdd / 2)
-        out = out[(out >= window[0]) & (out <= window[1])]
-        edge = name.removeprefix("injection_")
-        figures[f"spur_{edge}_dbc"] = measure.spur_dbc(out, F_REF)
-        if not substitutes:
-            figures[f"power_{edge}_mw"] = measure.power(time_axis, waves["i(vsupply)"], vdd, *window) * 1e3
-    return figures
+    output = measure.crossings(time_axis, waves["v(clk_out)"], vdd / 2)
+    near = [int(np.sum((feedback >= mark - T_REF / 2) & (feedback < mark + T_REF / 2))) for mark in marks]
+    paired = feedback[(feedback >= marks[0] - T_REF / 2) & (feedback < marks[-1] + T_REF / 2)]
+    cycles = [int(np.sum((output >= early) & (output < late))) for early, late in zip(paired, paired[1:])]
+    passed = all(count == 1 for count in near) and len(cycles) == len(marks) - 1 and all(c == n for c in cycles)
+    return passed, near, cycles
 
 
-def summary(figures, names):
-    """The bench's verdict figures from the runs' own."""
-    figures["locked"] = int(all(figures[f"{name}_locked"] for name in names))
-    if any(name.startswith("spur_") for name in figures):
-        print("note: no run rests at the fast edge of the detector's window, so spur_dbc is not given")
-    if "power_late_mw" in figures:
-        figures["power_mw"] = figures["power_late_mw"]
-    return figures
+def sign_check(errors, steps, window=WINDOW):
+    """Every step shows with its sign, its error falls in magnitude within two cycles, and the error never crosses
+    to the other sign by more than the window before the next step.
+
+    Errors are taken from the rest phase, the mean of the comparisons before the first step. A step of the record's
+    sign (positive = reference later) leaves the ring early, a negative error."""
+    errors = np.asarray(errors, dtype=float)
+    first = steps[0][0]
+    if first < 1:
+        raise ValueError("a step needs at least one comparison before it for the rest phase")
+    rest = float(np.mean(errors[:first]))
+    relative = errors - rest
+    results = []
+    bounds = [index for index, _ in steps[1:]] + [len(errors)]
+    for (index, step), end in zip(steps, bounds):
+        if index + 2 >= len(errors) or index + 2 >= end:
+            raise ValueError(f"the step at comparison {index} has fewer than two cycles after it")
+        side = -np.sign(step)
+        shown = relative[index] * side > 0
+        falls = min(abs(relative[index + 1]), abs(relative[index + 2])) < abs(relative[index])
+        crossed = float(np.max(-side * relative[index:end]))
+        results.append({"index": index, "shown": bool(shown), "falls": bool(falls), "crossed": crossed,
+                        "first": float(relative[index]), "second": float(relative[index + 2]),
+                        "passed": bool(shown and falls and crossed <= window)})
+    return rest, results
+
+
+def vctrl_check(vctrl, steps):
+    """In fallback, vctrl must fall after a late step, which speeds the ring, and rise after an early one."""
+    results = []
+    for index, step in steps:
+        moved = float(vctrl[min(index + 2, len(vctrl) - 1)] - vctrl[index])
+        results.append({"index": index, "moved": moved, "passed": bool(moved * np.sign(step) > 0)})
+    return results
+
+
+def analyse(waves, name, n, vdd, steps, release):
+    """The run's record and its figures."""
+    data = record(waves, vdd, n, release)
+    counted, near, cycles = count_check(waves, vdd, n, data["ref_mark_s"])
+    rest, signs = sign_check(data["phase_error_s"], steps)
+    figures = {f"{name}_channel_n": n, f"{name}_count_ok": int(counted), f"{name}_rest_ps": rest * 1e12,
+               f"{name}_phase_error_start_ps": data["phase_error_s"][0] * 1e12,
+               f"{name}_fine_min": int(data["fine"].min()), f"{name}_fine_max": int(data["fine"].max())}
+    if not counted:
+        print(f"note: {name} feedback edges per comparison {near}, output cycles per feedback period {cycles}")
+    passed = counted
+    for k, (result, (_, step)) in enumerate(zip(signs, steps), start=1):
+        figures[f"{name}_step{k}_ps"] = step * 1e12
+        figures[f"{name}_step{k}_first_ps"] = result["first"] * 1e12
+        figures[f"{name}_step{k}_after2_ps"] = result["second"] * 1e12
+        figures[f"{name}_step{k}_crossed_ps"] = result["crossed"] * 1e12
+        passed = passed and result["passed"]
+    if RUNS[name]["mode"] == "fallback":
+        for k, result in enumerate(vctrl_check(data["vctrl_v"], steps), start=1):
+            figures[f"{name}_step{k}_vctrl_mv"] = result["moved"] * 1e3
+            passed = passed and result["passed"]
+    figures[f"{name}_sign_ok"] = int(all(r["passed"] for r in signs) and (
+        RUNS[name]["mode"] != "fallback" or all(r["passed"] for r in vctrl_check(data["vctrl_v"], steps))))
+    figures[f"{name}_ok"] = int(passed)
+
+    if RUNS[name]["mode"] == "injection":
+        held = (data["ref_mark_s"][0], data["ref_mark_s"][steps[0][0]])
+        data["power_w"] = measure.power(waves["time"], waves["i(vsupply)"], vdd, *held)
+        figures[f"{name}_power_mw"] = data["power_w"] * 1e3
+    else:
+        data["power_w"] = None
+    return figures, data
+
+
+def write_step(path, data):
+    columns = [data["ref_mark_s"], data["phase_error_s"], data["fine"], data["vctrl_v"]]
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header="ref_mark_s,phase_error_s,fine,vctrl_v",
+               comments="# generated by benches/loop.py\n")
+
+
+def presets_for(folder, corner, names, substitutes):
+    """Trim, band table, and every run's band, vctrl, start state and reference edges."""
+    common = presets.common_presets(folder / "preset", corner, substitutes)
+    channels = sorted({channel(name, corner) for name in names})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(channels)) as pool:
+        jobs = {n: pool.submit(presets.on_frequency, folder / f"preset_n{n}", corner, n, common, substitutes)
+                for n in channels}
+        tuned = {n: job.result() for n, job in jobs.items()}
+
+    def one(name):
+        n, mode = channel(name, corner), RUNS[name]["mode"]
+        band, vctrl = tuned[n]["band"], tuned[n]["vctrl"]
+        found = presets.trial(folder / f"preset_n{n}" / name, corner, mode, n, band, loop_deck.FINE_MID, vctrl,
+                              common, substitutes)
+        # the injection run starts at the null that the trim's test run found, the fallback run at the detector's zero
+        start_error = common.get("trim_test", {}).get("window_offset", 0.0) if mode == "injection" else 0.0
+        first = found["first_feedback"] - start_error - found["mark_delay"]
+        if first < loop_deck.release_time(n) + 0.1e-9:
+            raise spice.SimulationError(f"{name}: first feedback edge at {found['first_feedback'] * 1e9:.3f} ns leaves "
+                                        "no room for the reference after the release")
+        steps = reference_steps(name, n)
+        return {"name": name, "mode": mode, "n": n, "band": band, "vctrl": vctrl, "fine": loop_deck.FINE_MID,
+                "trim": common["trim"], "start_error": start_error, "steps": steps,
+                "edges": reference_edges(first, steps), "mark_delay": found["mark_delay"],
+                "probe_error": tuned[n]["error"], "trial_error": found["error"],
+                "start": presets.run_start(common, corner, band, loop_deck.FINE_MID, vctrl, substitutes)}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        settings = dict(zip(names, pool.map(one, names)))
+    return common, tuned, settings
+
+
+def simulate(folder, corner, setting, substitutes):
+    if setting["mode"] == "injection":
+        loop_deck.link_logic(folder)
+    stop = setting["edges"][-1] + setting["mark_delay"] + T_REF / 8
+    text = loop_deck.deck(corner, setting["mode"], setting["n"], setting["band"], setting["vctrl"], setting["edges"],
+                          stop, substitutes, fine=setting["fine"], trim=setting["trim"], start=setting["start"])
+    return spice.run(text, folder, setting["name"], loop_deck.SIGNALS, stop=stop)
+
+
+def transistor_runs(folder, corner, names, substitutes, settings):
+    """The ten-cycle runs side by side; returns their figures and per-cycle records."""
+    vdd = spice.supply(spice.header(corner))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        jobs = {name: pool.submit(simulate, folder / name, corner, settings[name], substitutes) for name in names}
+        waves = {name: job.result() for name, job in jobs.items()}
+    figures, records = {}, {}
+    for name in names:
+        setting = settings[name]
+        release = loop_deck.release_time(setting["n"])
+        found, data = analyse(waves[name], name, setting["n"], vdd, setting["steps"], release)
+        write_step(folder / name / "step.csv", data)
+        figures |= found
+        figures[f"{name}_band"] = setting["band"]
+        figures[f"{name}_vctrl_preset_v"] = setting["vctrl"]
+        figures[f"{name}_probe_error_ppm"] = setting["probe_error"] * 1e6
+        figures[f"{name}_trial_error_ppm"] = setting["trial_error"] * 1e6
+        records[name] = {"name": name, "mode": setting["mode"], "n": setting["n"], "band": setting["band"],
+                         "trim": setting["trim"], "fine_start": setting["fine"], "vctrl_start_v": setting["vctrl"],
+                         "steps": [(index, step) for index, step in setting["steps"]], **data}
+    return figures, records
+
+
+def whole_iterations(folder, names):
+    """Newton iterations of every whole-loop deck of the bench: the trials and the ten-cycle runs."""
+    logs = [folder / name / f"{name}.log" for name in names]
+    logs += sorted(folder.glob("preset_n*/*/trial.log"))
+    return sum(log_iterations(path) for path in logs if path.exists())
+
+
+def print_record(record):
+    print(f"record {record['name']}: comparison, ref_mark (ns), phase error (ps), fine, vctrl (V)")
+    for k in range(len(record["ref_mark_s"])):
+        print(f"  {record['name']} {k}: {record['ref_mark_s'][k] * 1e9:.4f} {record['phase_error_s'][k] * 1e12:.2f} "
+              f"{record['fine'][k]} {record['vctrl_v'][k]:.5f}")
 
 
 def main():
@@ -125,46 +275,34 @@ def main():
     unknown = set(names) - set(RUNS)
     if unknown:
         parser.error(f"unknown runs {sorted(unknown)}")
-    vdd = spice.supply(spice.header(corner))
     spice.limit_runs(PARALLEL)
     started = time.time()
 
-    # presets, one group a channel
-    common = presets.common_presets(folder / "preset", corner, substitutes)
-    groups = {}
-    for name in names:
-        mode, _, fine, step = RUNS[name]
-        groups.setdefault(channel(name, corner), {})[name] = (mode, fine, step)
-    settings = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        jobs = [pool.submit(presets.channel_presets, folder / f"preset_n{n}", corner, n, common, substitutes, runs)
-                for n, runs in groups.items()]
-        for job in jobs:
-            settings |= job.result()
+    common, tuned, settings = presets_for(folder, corner, names, substitutes)
+    figures, records = transistor_runs(folder, corner, names, substitutes, settings)
+    presets_data = {"trim": common["trim"], "trim_test": common.get("trim_test"), "table": common.get("table"),
+                    "law": common.get("law"), "channels": tuned, "runs": settings}
 
-    # loop runs side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        jobs = {name: pool.submit(simulate, folder / name, corner, name, substitutes, **settings[name]) for name in names}
-        waves = {name: job.result() for name, job in jobs.items()}
+    # settling runs (loop_settle.settle) and the model comparison (loop_params.measure, loop_model.compare) go here,
+    # each adding its own flag to `parts`
+    parts = {f"{name}_ok": figures[f"{name}_ok"] for name in names}
+    figures["transistor_runs_ok"] = int(all(parts.values()))
+    figures["locked"] = int(all(parts.values()) and set(names) == set(RUNS))
+    if "injection_power_mw" in figures and not substitutes:
+        figures["power_mw"] = figures["injection_power_mw"]
 
-    figures = {}
-    for name in names:
-        n = channel(name, corner)
-        figures |= analyse(waves[name], name, n, vdd, RUNS[name][3] / (n * F_REF), substitutes)
-        refs, errors, fine = step_record(waves[name], vdd)
-        np.savetxt(folder / name / "step.csv", np.column_stack([refs, errors, fine]), delimiter=",",
-                   header="ref_mark_s,phase_error_s,fine", comments="")
-        figures[f"{name}_band"] = settings[name]["band"]
-        figures[f"{name}_vctrl_preset_v"] = settings[name]["vctrl"]
-        figures[f"{name}_preset_error_ppm"] = settings[name]["preset_error_ppm"]
-    figures = summary(figures, names)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["loop_cpu_min"] = (children.ru_utime + children.ru_stime) / 60
     figures["loop_wall_min"] = (time.time() - started) / 60
     figures["loop_ngspice_points"] = spice.effort["points"]
     figures["loop_ngspice_iterations"] = spice.effort["iterations"]
+    figures["loop_whole_iterations"] = whole_iterations(folder, names)
+    print("note: no run rests at an edge of the detector's window, so no spur figure is given")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for name in names:
+        print_record(records[name])
+    return figures, records, presets_data
 
 
 if __name__ == "__main__":

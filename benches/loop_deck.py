@@ -8,7 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 250e6
 T_REF = 1 / F_REF
 STEPS_PER_CYCLE = 50
-RELEASE = 5.0e-9
+RESET_CYCLES = 14
+REF_EDGE = 100e-12
 OUTPUT_LOAD = 10e-15
 DEAD_ZONE = 3
 FINE_MID = 64
@@ -92,27 +93,76 @@ def link_logic(folder):
     (folder / VVP.name).symlink_to(VVP)
 
 
-def deck(corner, mode, n, band, vctrl, ref_start, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
-    """The whole loop from rest.
+def release_time(n):
+    """div_rstb rises after the counter has flushed its start-up state.
+
+    With rstb low the counter reaches its start state within 12 ring cycles, and two more cover the ring's own start
+    from its initial values."""
+    return RESET_CYCLES / (n * F_REF)
+
+
+def reference_source(edges, vdd):
+    """PWL reference with a rising edge at each time in `edges`, high for half a reference period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + T_REF / 2
+        points += [(edge, 0.0), (edge + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    times = [t for t, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("reference edges must rise at least a reference period apart")
+    return "pwl(" + " ".join(f"{t:.12g} {v:.4g}" for t, v in points) + ")"
+
+
+def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
+    """The whole loop from rest, with a reference edge at each time in `edges`.
 
     `mode` is injection (pulser on, fine code from the integral path), fallback
     (pump on from `wake`) or preset (pump parked, injection off, fine code held)."""
     options, step = simulation_settings(corner, n)
+    vdd = spice.supply(spice.header(corner))
+    release = release_time(n)
     inj_en = 1 if mode == "injection" else 0
     if mode == "fallback":
-        wake = ref_start - 0.2e-9 if wake is None else wake
+        wake = (edges[0] if edges else stop) - 0.2e-9 if wake is None else wake
         park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
     else:
         park = "{vdd}"
     lines = [f"lynlock loop, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
              f".include {ROOT / 'spice' / 'lynlock.sp'}", options,
              "vsupply vdd 0 {vdd}", "vground vss 0 0",
-             f"vref ref_source vss pulse(0 {{vdd}} {ref_start:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+             f"vref ref_source vss {reference_source(edges, vdd)}",
              "rref ref_source ref_in 50",
              *code_bits("band", band, 3), *code_bits("nsel", n - 14, 3), *code_bits("trim", trim, 3),
              logic_lines(inj_en, fine) if mode == "injection" else "\n".join(code_bits("fine", fine, 7)),
              f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
-             f"vdiv_rstb div_rstb vss pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})",
+             f"vdiv_rstb div_rstb vss pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})",
+             "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
+             "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
+             f"cload clk_out vss {OUTPUT_LOAD:.6g}",
+             f".ic v(vctrl)={vctrl:.6g}", start,
+             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+    return "\n".join(lines)
+
+
+def ring_pump_deck(corner, n, band, vctrl, stop, fine=FINE_MID, trim=0, inj_en=0, start=""):
+    """The loop with the receiver and the detector taken out: ring, pump, pulser, buffers and divider as in the
+    whole loop, the pump parked with its detector inputs idle, the pulser quiet and the divider held in reset.
+
+    The ring sees the same loads and the pump's own bias generator as in the whole loop, at a fraction of its cost."""
+    options, step = simulation_settings(corner, n)
+    top = (ROOT / "spice" / "lynlock.sp").read_text()
+    top = re.sub(r"(?im)^xreceiver\b.*$", "rref_clk ref_clk vss 1k", top)
+    idle = ["vup up vss 0", "vupb upb vss {vdd}", "vdn dn vss 0", "vdnb dnb vss {vdd}",
+            "rearly early vss 1meg", "rlate late vss 1meg"]
+    top = re.sub(r"(?im)^xpfd\b.*$", "\n".join(idle), top)
+    if re.search(r"(?im)^x(receiver|pfd)\b", top) or "vup up" not in top:
+        raise spice.SimulationError("the top level no longer has the receiver and detector lines this deck removes")
+    lines = [f"lynlock ring and pump at N = {n}", spice.header(corner), cells_text((), n), top, options,
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", "rref_in ref_in vss 1k",
+             *code_bits("band", band, 3), *code_bits("nsel", n - 14, 3), *code_bits("trim", trim, 3),
+             *code_bits("fine", fine, 7),
+             f"vinj_en inj_en vss {{{inj_en}*vdd}}", "vpark park vss {vdd}", "vpreset preset vss 0",
+             "vdiv_rstb div_rstb vss 0",
              "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
              "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
              f"cload clk_out vss {OUTPUT_LOAD:.6g}",

@@ -6,11 +6,13 @@ import numpy as np
 import loop_deck
 from lynlock import measure, spice
 
-TRIAL_TAIL = 3.5e-9
-TRIAL_REFERENCE = loop_deck.RELEASE + 2e-9
-ALIGN_TAIL = 0.6e-9
-FREQUENCY_TOLERANCE = 2e-4
-TRIALS = 4
+FREQUENCY_TOLERANCE = 1e-4
+PROBE_STOP = 6e-9
+PROBE_FIT = 3.5e-9
+PROBE_OFFSET = 0.01
+PROBES = 4
+TRIAL_CYCLES = 12
+TRIAL_TAIL = 0.4e-9
 
 
 def table_setting(common, corner, target, substitutes):
@@ -59,11 +61,11 @@ def band_table(points, rows):
     return points, 1e-9 / periods
 
 
-def trim_code(folder, corner):
-    """The pulse-width trim chosen as at test by the beta bench's own procedure, with the test's ring model for reuse."""
+def trim_result(folder, corner):
+    """The pulse-width trim chosen as at test by the beta bench's own procedure, with the test's ring model."""
     import beta_bench
     test = beta_bench.test_result(folder, corner)
-    return int(test["code"]), (test["law"], test["points"], test["rows"])
+    return int(test["code"]), (test["law"], test["points"], test["rows"]), test
 
 
 def common_presets(folder, corner, substitutes):
@@ -75,14 +77,17 @@ def common_presets(folder, corner, substitutes):
     common = {"trim": 0}
     ring = "ring" not in substitutes
     with ThreadPoolExecutor(max_workers=3) as pool:
-        trim = None if "pulser" in substitutes or not ring else pool.submit(trim_code, folder / "trim", corner)
+        trim = None if "pulser" in substitutes or not ring else pool.submit(trim_result, folder / "trim", corner)
         model = pool.submit(ring_model, folder / "ring", header, corner) if ring and not (same and trim) else None
         trip = None if "receiver" in substitutes else pool.submit(loop_deck.receiver_trip, folder / "receiver", corner)
         if trim:
-            common["trim"], test_model = trim.result()
+            common["trim"], test_model, test = trim.result()
+            common["trim_test"] = {key: test[key] for key in ("code", "beta", "betas", "early", "late", "nulls", "null",
+                                                              "window_offset", "band", "vbp", "period")}
         if ring:
             common["law"], points, rows = model.result() if model else test_model
             common["table"] = band_table(points, rows)
+            common["table_from_test"] = model is None
         if trip:
             common["trip"] = trip.result()
     return common
@@ -92,80 +97,75 @@ def run_start(common, corner, band, fine, vctrl, substitutes):
     return loop_deck.start_lines(corner, band, fine, vctrl, common.get("law"), common.get("trip", 0.0), substitutes)
 
 
-def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes, stop):
-    """The run's own deck from rest with the reference held back until after the divider's first edge.
+def probe(folder, corner, n, band, vctrl, common):
+    """Ring frequency at one vctrl in the ring-and-pump deck, fine code at mid-scale."""
+    vdd = spice.supply(spice.header(corner))
+    start = run_start(common, corner, band, loop_deck.FINE_MID, vctrl, ("receiver",))
+    text = loop_deck.ring_pump_deck(corner, n, band, vctrl, PROBE_STOP, trim=common["trim"], start=start)
+    waves = spice.run(text, folder, "probe", ["v(clk_out)", "v(xtop.vbn)"], stop=PROBE_STOP)
+    output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+    return measure.frequency(output[output > PROBE_STOP - PROBE_FIT])
 
-    Returns the ring frequency after the release, the delay from the reference source's first edge to ref_mark,
-    and the time of the first feedback edge."""
+
+def on_frequency(folder, corner, n, common, substitutes):
+    """Band and the vctrl that put the ring at N f_ref at mid-scale fine code.
+
+    Two probes either side of the table's estimate give the local gain, and the secant through the nearest two is
+    taken until a probe lands within the tolerance."""
+    folder = pathlib.Path(folder)
+    target = n * loop_deck.F_REF
+    band, estimate, _ = table_setting(common, corner, target, substitutes)
+    if "ring" in substitutes:
+        return {"band": band, "vctrl": estimate, "error": 0.0, "probes": []}
+    first = [estimate - PROBE_OFFSET / 2, estimate + PROBE_OFFSET / 2]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda k: probe(folder / f"probe{k}", corner, n, band, first[k], common), range(2)))
+    history = list(zip(first, found))
+    for attempt in range(2, PROBES + 1):
+        (v0, f0), (v1, f1) = sorted(history, key=lambda item: abs(item[1] - target))[:2]
+        if f1 == f0 or (f1 - f0) / (v1 - v0) >= 0:
+            raise spice.SimulationError(f"ring frequency does not fall with vctrl at N = {n} ({history})")
+        vctrl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+        if attempt == PROBES:
+            break
+        history.append((vctrl, probe(folder / f"probe{attempt}", corner, n, band, vctrl, common)))
+        if abs(history[-1][1] / target - 1) <= FREQUENCY_TOLERANCE:
+            vctrl = history[-1][0]
+            break
+    else:
+        vctrl = None
+    best_vctrl, best = min(history, key=lambda item: abs(item[1] - target))
+    error = best / target - 1
+    if abs(error) > FREQUENCY_TOLERANCE:
+        raise spice.SimulationError(f"the probes left the ring {error * 1e6:.0f} ppm off N f_ref at N = {n}")
+    return {"band": band, "vctrl": best_vctrl, "error": error, "probes": history}
+
+
+def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
+    """The run's own deck up to the divider's first edge after the release, with one reference edge after it.
+
+    The divider's prescaler is not reset and takes its phase from the ring's start, so only the run's own deck,
+    codes and start state tell where the first feedback edge falls. The reference edge gives the delay from the
+    source to ref_mark out of the same rest state as the run's first edge."""
     vdd = spice.supply(spice.header(corner))
     folder = pathlib.Path(folder)
     if mode == "injection":
         loop_deck.link_logic(folder)
     start = run_start(common, corner, band, fine, vctrl, substitutes)
-    text = loop_deck.deck(corner, mode, n, band, vctrl, TRIAL_REFERENCE, stop, substitutes, fine=fine,
-                          trim=common["trim"], start=start, wake=stop)
+    release = loop_deck.release_time(n)
+    reference = release + TRIAL_CYCLES / (n * loop_deck.F_REF)
+    stop = reference + TRIAL_TAIL
+    text = loop_deck.deck(corner, mode, n, band, vctrl, [reference], stop, substitutes, fine=fine, trim=common["trim"],
+                          start=start, wake=stop)
     waves = spice.run(text, folder, "trial", loop_deck.SIGNALS, stop=stop)
-    output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
-    marks = measure.crossings(waves["time"], waves["v(xtop.ref_mark)"], vdd / 2)
-    marks = marks[marks > TRIAL_REFERENCE]
     feedback = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2)
-    feedback = feedback[feedback > loop_deck.RELEASE]
-    if not len(feedback) or not len(marks) or feedback[0] > TRIAL_REFERENCE:
+    feedback = feedback[feedback > release]
+    marks = measure.crossings(waves["time"], waves["v(xtop.ref_mark)"], vdd / 2)
+    marks = marks[marks > reference]
+    if not len(feedback) or not len(marks) or feedback[0] > reference:
         raise spice.SimulationError(f"trial in {folder}: {len(feedback)} feedback and {len(marks)} reference edges, "
                                     "or the divider's first edge after the reference")
-    return {"frequency": measure.frequency(output[output > loop_deck.RELEASE]), "mark_delay": marks[0] - TRIAL_REFERENCE,
-            "first_feedback": feedback[0]}
-
-
-def channel_presets(folder, corner, n, common, substitutes, runs):
-    """Band, vctrl and the reference's start time for every run of one channel.
-
-    `runs` maps each run's name to its mode, fine code and phase step (a share of the output period, positive
-    when the ring is late). Preset runs of the whole loop with the pump parked put the ring at N times the
-    reference at mid-scale fine code, through the pump's own bias generator. Each run then gets an alignment
-    trial of its own deck, codes and start state, because the divider's prescaler is not reset and takes its phase
-    from how the ring starts up. The reference is placed so that the run's first feedback edge lags its first
-    ref_mark edge by the step."""
-    folder = pathlib.Path(folder)
-    target = n * loop_deck.F_REF
-    band, vctrl, gain = table_setting(common, corner, target, substitutes)
-    frequency_stop = TRIAL_REFERENCE + TRIAL_TAIL
-    align_stop = TRIAL_REFERENCE + ALIGN_TAIL
-
-    # a fallback run at mid-scale is the probe's own deck until the pump wakes
-    shared = [name for name, (mode, fine, _) in runs.items() if mode == "fallback" and fine == loop_deck.FINE_MID]
-    history = []
-    for attempt in range(TRIALS):
-        found = trial(folder / f"probe{attempt}", corner, "preset", n, band, loop_deck.FINE_MID, vctrl, common,
-                      substitutes, frequency_stop)
-        history.append((vctrl, found["frequency"]))
-        error = found["frequency"] / target - 1
-        if abs(error) <= FREQUENCY_TOLERANCE:
-            break
-        if len(history) > 1:
-            (v0, f0), (v1, f1) = history[-2:]
-            if f1 != f0:
-                gain = (f1 - f0) / (v1 - v0)
-        if gain >= 0:
-            raise spice.SimulationError(f"ring frequency does not fall with vctrl (gain {gain:.3g} Hz/V)")
-        vctrl += (target - found["frequency"]) / gain
-    else:
-        raise spice.SimulationError(f"the preset runs left the ring {error * 1e6:.0f} ppm off N f_ref at N = {n}")
-
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {name: pool.submit(trial, folder / name, corner, mode, n, band, fine, vctrl, common, substitutes,
-                                  align_stop)
-                for name, (mode, fine, _) in runs.items() if name not in shared}
-        aligned = {name: job.result() for name, job in jobs.items()} | {name: found for name in shared}
-
-    settings = {}
-    for name, (mode, fine, step) in runs.items():
-        found = aligned[name]
-        ref_start = found["first_feedback"] - step / target - found["mark_delay"]
-        if ref_start < loop_deck.RELEASE + 0.1e-9:
-            raise spice.SimulationError(f"{name}: first feedback edge at {found['first_feedback'] * 1e9:.3f} ns leaves "
-                                        "no room for the reference after the release")
-        settings[name] = {"band": band, "vctrl": vctrl, "ref_start": ref_start, "trim": common["trim"], "fine": fine,
-                          "start": run_start(common, corner, band, fine, vctrl, substitutes),
-                          "preset_error_ppm": error * 1e6, "first_feedback": found["first_feedback"]}
-    return settings
+    output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+    frequency = measure.frequency(output[(output > release) & (output < reference)])
+    return {"first_feedback": float(feedback[0]), "mark_delay": float(marks[0] - reference),
+            "error": frequency / (n * loop_deck.F_REF) - 1}
