@@ -26,9 +26,10 @@ SAMPLE_LEAD = T_REF / 4
 PARALLEL = 3
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
-# reference itself moves earlier. The early step is a 24th of a period, inside the early basin of every corner.
+# reference itself moves earlier. The early step of a 16th of a period lands the ring 9 to 14 ps early of its null
+# with the late step's residue, inside the early basin, which the beta bench finds restoring to 14 ps at every corner.
 RUNS = {
-    "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 24))},
+    "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 16))},
     "fallback": {"mode": "fallback", "steps": ((2, "late", 1 / 8),)},
 }
 
@@ -110,13 +111,14 @@ def sign_check(errors, steps, window=WINDOW):
     """Every step shows with its sign, its error falls in magnitude within two cycles, and the error never crosses
     to the other sign by more than the window before the next step.
 
-    Errors are taken from the rest phase, the mean of the comparisons before the first step. A step of the record's
-    sign (positive = reference later) leaves the ring early, a negative error."""
+    Errors are taken from the rest phase, the mean of the comparisons before the first step but the first, which
+    still shows where the run was placed. A step of the record's sign (positive = reference later) leaves the ring
+    early, a negative error."""
     errors = np.asarray(errors, dtype=float)
     first = steps[0][0]
-    if first < 1:
-        raise ValueError("a step needs at least one comparison before it for the rest phase")
-    rest = float(np.mean(errors[:first]))
+    if first < 2:
+        raise ValueError("a step needs two comparisons before it for the rest phase")
+    rest = float(np.mean(errors[1:first]))
     relative = errors - rest
     results = []
     bounds = [index for index, _ in steps[1:]] + [len(errors)]

@@ -123,7 +123,7 @@ def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, 
     release = release_time(n)
     inj_en = 1 if mode == "injection" else 0
     if mode == "fallback":
-        wake = (edges[0] if edges else stop) - 0.2e-9 if wake is None else wake
+        wake = (edges[0] if len(edges) else stop) - 0.2e-9 if wake is None else wake
         park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
     else:
         park = "{vdd}"

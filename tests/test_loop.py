@@ -69,7 +69,7 @@ def injection_steps(n=18):
 
 def test_steps_on_the_ring_side():
     period = 1 / (18 * 250e6)
-    assert loop.reference_steps("injection", 18) == [(3, pytest.approx(-period / 8)), (7, pytest.approx(period / 24))]
+    assert loop.reference_steps("injection", 18) == [(3, pytest.approx(-period / 8)), (7, pytest.approx(period / 16))]
     assert loop.reference_steps("fallback", 16) == [(2, pytest.approx(-1 / (16 * 250e6) / 8))]
 
 
@@ -124,7 +124,7 @@ def test_sign_check_needs_two_cycles_after_a_step():
     with pytest.raises(ValueError):
         loop.sign_check(np.zeros(10), [(2, -30 * PS), (3, 10 * PS)])
     with pytest.raises(ValueError):
-        loop.sign_check(np.zeros(10), [(0, -30 * PS)])
+        loop.sign_check(np.zeros(10), [(1, -30 * PS)])
 
 
 @pytest.mark.parametrize("moved, passed", [(-2e-3, True), (2e-3, False)])
