@@ -30,7 +30,7 @@ PARALLEL = 3
 # with the late step's residue, inside the early basin, which the beta bench finds restoring to 14 ps at every corner.
 RUNS = {
     "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 16))},
-    "fallback": {"mode": "fallback", "steps": ((2, "late", 1 / 8),)},
+    "fallback": {"mode": "fallback", "steps": ((3, "late", 1 / 8),)},
 }
 
 

@@ -9,7 +9,6 @@ from lynlock import measure, spice
 FREQUENCY_TOLERANCE = 1e-4
 PROBE_STOP = 6e-9
 PROBE_FIT = 3.5e-9
-PROBE_OFFSET = 0.01
 PROBES = 4
 TRIAL_CYCLES = 12
 TRIAL_TAIL = 0.4e-9
@@ -110,30 +109,27 @@ def probe(folder, corner, n, band, vctrl, common):
 def on_frequency(folder, corner, n, common, substitutes):
     """Band and the vctrl that put the ring at N f_ref at mid-scale fine code.
 
-    Two probes either side of the table's estimate give the local gain, and the secant through the nearest two is
-    taken until a probe lands within the tolerance."""
+    The first probe is at the table's estimate and the second is moved from it along the table's gain. The secant
+    through the two probes nearest the target is then taken until a probe lands within the tolerance."""
     folder = pathlib.Path(folder)
     target = n * loop_deck.F_REF
-    band, estimate, _ = table_setting(common, corner, target, substitutes)
+    band, vctrl, gain = table_setting(common, corner, target, substitutes)
     if "ring" in substitutes:
-        return {"band": band, "vctrl": estimate, "error": 0.0, "probes": []}
-    first = [estimate - PROBE_OFFSET / 2, estimate + PROBE_OFFSET / 2]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(lambda k: probe(folder / f"probe{k}", corner, n, band, first[k], common), range(2)))
-    history = list(zip(first, found))
-    for attempt in range(2, PROBES + 1):
-        (v0, f0), (v1, f1) = sorted(history, key=lambda item: abs(item[1] - target))[:2]
-        if f1 == f0 or (f1 - f0) / (v1 - v0) >= 0:
-            raise spice.SimulationError(f"ring frequency does not fall with vctrl at N = {n} ({history})")
-        vctrl = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-        if attempt == PROBES:
-            break
+        return {"band": band, "vctrl": vctrl, "error": 0.0, "probes": []}
+    history = []
+    for attempt in range(PROBES):
         history.append((vctrl, probe(folder / f"probe{attempt}", corner, n, band, vctrl, common)))
         if abs(history[-1][1] / target - 1) <= FREQUENCY_TOLERANCE:
-            vctrl = history[-1][0]
             break
-    else:
-        vctrl = None
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = sorted(history, key=lambda item: abs(item[1] - target))[:2]
+            gain = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+            vctrl, found = v0, f0
+        else:
+            found = history[-1][1]
+        if gain >= 0:
+            raise spice.SimulationError(f"ring frequency does not fall with vctrl at N = {n} ({history})")
+        vctrl += (target - found) / gain
     best_vctrl, best = min(history, key=lambda item: abs(item[1] - target))
     error = best / target - 1
     if abs(error) > FREQUENCY_TOLERANCE:
