@@ -136,10 +136,15 @@ def sign_check(errors, steps, window=WINDOW):
 
 
 def vctrl_check(vctrl, steps):
-    """In fallback, vctrl must fall after a late step, which speeds the ring, and rise after an early one."""
+    """In fallback the step must turn vctrl the way that removes the error: down for a late ring, which speeds it up.
+
+    vctrl is sampled once a cycle, so its change over the step's cycle, less its change over the cycle before,
+    is the charge that the step itself added."""
     results = []
     for index, step in steps:
-        moved = float(vctrl[min(index + 2, len(vctrl) - 1)] - vctrl[index])
+        if index < 1 or index + 1 >= len(vctrl):
+            raise ValueError(f"vctrl needs a sample on each side of the step at comparison {index}")
+        moved = float((vctrl[index + 1] - vctrl[index]) - (vctrl[index] - vctrl[index - 1]))
         results.append({"index": index, "moved": moved, "passed": bool(moved * np.sign(step) > 0)})
     return results
 
@@ -163,7 +168,7 @@ def analyse(waves, name, n, vdd, steps, release):
         passed = passed and result["passed"]
     if RUNS[name]["mode"] == "fallback":
         for k, result in enumerate(vctrl_check(data["vctrl_v"], steps), start=1):
-            figures[f"{name}_step{k}_vctrl_mv"] = result["moved"] * 1e3
+            figures[f"{name}_step{k}_vctrl_uv"] = result["moved"] * 1e6
             passed = passed and result["passed"]
     figures[f"{name}_sign_ok"] = int(all(r["passed"] for r in signs) and (
         RUNS[name]["mode"] != "fallback" or all(r["passed"] for r in vctrl_check(data["vctrl_v"], steps))))

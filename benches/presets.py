@@ -1,10 +1,13 @@
 import pathlib
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import loop_deck
-from lynlock import measure, spice
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import loop_deck  # noqa: E402
+from lynlock import measure, spice  # noqa: E402
 
 FREQUENCY_TOLERANCE = 1e-4
 PROBE_STOP = 6e-9
@@ -165,3 +168,45 @@ def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
     frequency = measure.frequency(output[(output > release) & (output < reference)])
     return {"first_feedback": float(feedback[0]), "mark_delay": float(marks[0] - reference),
             "error": frequency / (n * loop_deck.F_REF) - 1}
+
+
+def drift(folder, corner, n, band, vctrl, trim, stop, window=4e-9):
+    """Frequency error and bias lines of the parked ring over a long ring-and-pump run, one row a window."""
+    import beta_bench
+    header = spice.header(corner)
+    vdd = spice.supply(header)
+    folder = pathlib.Path(folder)
+    law = beta_bench.bias_law(header, folder, "law")
+    start = loop_deck.start_lines(corner, band, loop_deck.FINE_MID, vctrl, law, 0.0, ("receiver",))
+    text = loop_deck.ring_pump_deck(corner, n, band, vctrl, stop, trim=trim, start=start)
+    waves = spice.run(text, folder, "drift", ["v(clk_out)", "v(vctrl)", "v(xtop.vbp)", "v(xtop.vbn)"], stop=stop)
+    output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+    rows = []
+    for begin in np.arange(2e-9, stop - window + 1e-12, window):
+        inside = output[(output > begin) & (output < begin + window)]
+        middle = min(np.searchsorted(waves["time"], begin + window / 2), len(waves["time"]) - 1)
+        rows.append((begin, measure.frequency(inside) / (n * loop_deck.F_REF) - 1,
+                     *(waves[key][middle] for key in ("v(vctrl)", "v(xtop.vbp)", "v(xtop.vbn)"))))
+    return rows
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="parked ring in the ring-and-pump deck over a long run")
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--dir", default="build/ring_pump")
+    parser.add_argument("--n", type=int, default=18)
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--trim", type=int, default=0)
+    parser.add_argument("--stop", type=float, default=40e-9)
+    args = parser.parse_args()
+    print("start (ns), frequency error (ppm), vctrl, vbp, vbn (V)")
+    for begin, error, vctrl, vbp, vbn in drift(args.dir, args.corner, args.n, args.band, args.vctrl, args.trim,
+                                               args.stop):
+        print(f"{begin * 1e9:5.1f} {error * 1e6:8.1f} {vctrl:.6f} {vbp:.6f} {vbn:.6f}")
+    print(f"ring_pump_iterations = {spice.effort['iterations']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -127,11 +127,18 @@ def test_sign_check_needs_two_cycles_after_a_step():
         loop.sign_check(np.zeros(10), [(1, -30 * PS)])
 
 
-@pytest.mark.parametrize("moved, passed", [(-2e-3, True), (2e-3, False)])
-def test_vctrl_falls_after_a_late_step(moved, passed):
-    vctrl = np.array([0.22, 0.22, 0.22, 0.22 + moved / 2, 0.22 + moved])
-    assert loop.vctrl_check(vctrl, [(2, -30 * PS)])[0]["passed"] is passed
-    assert loop.vctrl_check(vctrl, [(2, 30 * PS)])[0]["passed"] is not passed
+@pytest.mark.parametrize("moved, passed", [(-2e-6, True), (2e-6, False)])
+def test_vctrl_turns_down_after_a_late_step(moved, passed):
+    # vctrl rising 3 uV a cycle before the step, as a fast ring's integral path does
+    vctrl = 0.22 + 3e-6 * np.arange(6)
+    vctrl[4:] += moved
+    assert loop.vctrl_check(vctrl, [(3, -30 * PS)])[0]["passed"] is passed
+    assert loop.vctrl_check(vctrl, [(3, 30 * PS)])[0]["passed"] is not passed
+
+
+def test_vctrl_check_needs_samples_around_the_step():
+    with pytest.raises(ValueError):
+        loop.vctrl_check(np.full(4, 0.22), [(3, -30 * PS)])
 
 
 def test_count_check_known_runs():
@@ -167,7 +174,7 @@ def test_analyse_a_correcting_injection_run():
 def test_analyse_a_fallback_run_whose_vctrl_goes_the_wrong_way():
     steps = loop.reference_steps("fallback", 16)
     errors = decay(steps)
-    rising = 0.22 + 1e-3 * np.clip(np.arange(10) - 2, 0, None)
+    rising = 0.22 + 1e-3 * np.clip(np.arange(10) - 3, 0, None)
     figures, _ = loop.analyse(run_waves(errors, n=16, vctrl=rising), "fallback", 16, VDD, steps, 3 * NS)
     assert figures["fallback_count_ok"] == 1 and figures["fallback_sign_ok"] == 0 and figures["fallback_ok"] == 0
     figures, _ = loop.analyse(run_waves(errors, n=16, vctrl=0.44 - rising), "fallback", 16, VDD, steps, 3 * NS)

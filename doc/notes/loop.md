@@ -99,3 +99,44 @@ moved early by an increasing amount every cycle, to -93 ps after 31 comparisons,
 slow and the integral path moved it further slow (70 to 73). This is the same early-side push as in the tt early run,
 reached here from the late side. The run then stopped at 128 ns with "timestep too small" (cause unrecorded by ngspice)
 under the ff tolerances, so those tolerances do not carry a whole 0.16 µs run. Fix: none yet; both are open.
+
+### Early injection run at ss_hot rested outside the window
+Seen: at ss_hot in the CI run of the three-run bench (`signoff run`, `loop` at ss_hot), the early injection run read
++1.2 ps at its first comparison, moved early to -18 to -19 ps within seven cycles, and stayed there while the integral
+path stepped the fine code from 64 to 68. The ring then came back to -6 ps, but too late for 32 held cycles inside
+±11 ps, so the run counted as not locked. The late run rested at -3.3 ps with its code six steps slow.
+
+Cause: the injection's null lies about 19 ps early of the detector's zero at ss_hot. The blocks bench measured the
+window's centre 20.0 ps late of the null there (`t_off_s` in `model_inputs.json` of the same CI run, against 7.5 ps at
+tt), with a half-width δ of 20.4 ps. A ring on frequency therefore rests at its null, outside the bench's ±11 ps window
+and at the early edge of the detector's own window, and the detector read early on some cycles. The integral path then
+slowed the ring until it rested late of its null. The preset was 52 ppm fast, which accounts for about 2 ps of the
+rest only. The late run rested near zero because six slow steps hold the ring about 16 ps late of its null.
+
+Fix: the ten-cycle runs start at the null and judge each step against the run's own rest phase, so the offset no
+longer reads as a failure of lock. The offset itself stays a fault of the pulser's marker delay (design review
+findings 16 and 17) and is left to the injection's repair.
+
+### Late injection run at ff_cold sped up
+Seen: the ff_cold late injection run of the three-run bench (band 6, vctrl 0.231 V, trim code 1) moved early by an
+increasing amount every cycle, to -93 ps after 31 comparisons, while the integral path moved the code slow.
+
+Cause: with the ring running, parked vctrl falls at about 2.8 mV/µs at ff_cold. In the ring-and-pump deck at the same
+band, vctrl and trim (`/tmp/lynlock-runs/looptr/dev/drift_ff_cold`, 40 ns), vctrl fell by 90 µV in 32 ns while the
+ring's frequency rose from -63 to +461 ppm against 4.5 GHz, about 17 ppm a nanosecond. At band 6's relative gain of
+-6.8 /V the fall of vctrl accounts for all of it. The pump alone, parked from the same start, held vctrl within 20 µV
+over 200 ns, and at tt the ring-and-pump deck held vctrl within 10 µV and the frequency within 35 ppm over 20 ns. The
+droop is about a thousand times the pump bench's static figure (-2.84 V/s at ff_cold), so the coupling comes from the
+running ring, through a path not yet isolated. A ring sped up this way leaves the early side's hold range (330 ppm at
+ff_cold) after about 20 ns and slips early.
+
+Fix: none in the circuits yet. The pump's parked droop under a running ring is a pump fault against design review
+finding 1. The ten-cycle runs end about 41 ns after the start, so they see up to about 700 ppm of it.
+
+### ff_cold injection run stopped with "timestep too small"
+Seen: in the same CI run, ngspice stopped the ff_cold late injection run at 119.7 ns with "timestep too small"
+(cause unrecorded, no node named) under the ff tolerances.
+
+Cause: not found. The stop came after the ring had slipped early by about 90 ps, so the injection pulse was landing
+far from the null, but the run gave no node and no hand run reproduced it. The ten-cycle runs end at about 41 ns,
+well before the stop.
