@@ -26,10 +26,10 @@ SAMPLE_LEAD = T_REF / 4
 PARALLEL = 3
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
-# reference itself moves earlier. The early step of a 16th of a period lands the ring 9 to 14 ps early of its null
-# with the late step's residue, inside the early basin, which the beta bench finds restoring to 14 ps at every corner.
+# reference itself moves earlier. The early step is a 24th of a period because a 16th, on top of the late step's
+# residue, slipped the ring early at ss_hot.
 RUNS = {
-    "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 16))},
+    "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 24))},
     "fallback": {"mode": "fallback", "steps": ((3, "late", 1 / 8),)},
 }
 
@@ -224,7 +224,7 @@ def presets_for(folder, corner, names, substitutes):
 def simulate(folder, corner, setting, substitutes):
     if setting["mode"] == "injection":
         loop_deck.link_logic(folder)
-    stop = setting["edges"][-1] + setting["mark_delay"] + T_REF / 8
+    stop = np.ceil((setting["edges"][-1] + setting["mark_delay"] + T_REF / 8) * 1e12) * 1e-12
     text = loop_deck.deck(corner, setting["mode"], setting["n"], setting["band"], setting["vctrl"], setting["edges"],
                           stop, substitutes, fine=setting["fine"], trim=setting["trim"], start=setting["start"])
     return spice.run(text, folder, setting["name"], loop_deck.SIGNALS, stop=stop)

@@ -153,7 +153,7 @@ def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
     start = run_start(common, corner, band, fine, vctrl, substitutes)
     release = loop_deck.release_time(n)
     reference = release + TRIAL_CYCLES / (n * loop_deck.F_REF)
-    stop = reference + TRIAL_TAIL
+    stop = np.ceil((reference + TRIAL_TAIL) * 1e12) * 1e-12
     text = loop_deck.deck(corner, mode, n, band, vctrl, [reference], stop, substitutes, fine=fine, trim=common["trim"],
                           start=start, wake=stop)
     waves = spice.run(text, folder, "trial", loop_deck.SIGNALS, stop=stop)

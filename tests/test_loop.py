@@ -69,7 +69,7 @@ def injection_steps(n=18):
 
 def test_steps_on_the_ring_side():
     period = 1 / (18 * 250e6)
-    assert loop.reference_steps("injection", 18) == [(3, pytest.approx(-period / 8)), (7, pytest.approx(period / 16))]
+    assert loop.reference_steps("injection", 18) == [(3, pytest.approx(-period / 8)), (7, pytest.approx(period / 24))]
     assert loop.reference_steps("fallback", 16) == [(3, pytest.approx(-1 / (16 * 250e6) / 8))]
 
 
