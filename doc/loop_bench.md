@@ -18,7 +18,7 @@ in `main()` where it says so.
 
 | run | channel | injection | pump | held cycles | steps (share of the ring period, on the ring's side) |
 |---|---|---|---|---|---|
-| injection | N = 18 | on | parked | 3 | late 1/8 at comparison 3, early 1/16 at comparison 7 |
+| injection | N = 18 | on | parked | 3 | late 1/8 at comparison 3, early 1/24 at comparison 7 |
 | fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 3 | late 1/8 at comparison 3 |
 
 Both runs start together, each on one core, with the fine code at 64 and vctrl at the value that puts the ring at
@@ -34,7 +34,13 @@ its start state plus two for the ring's own start.
 The injection run is placed so that its first feedback edge falls at the null that the trim's test run found
 (`window_offset` of the beta bench's test result). That estimate comes from the test conditions and lies a few
 picoseconds late of the loop's own null, and the late side pulls hard, so the ring takes its null within one cycle.
-The fallback run is placed with its first feedback edge on its first ref_mark edge.
+The fallback run is placed with its first feedback edge on its first ref_mark edge. Its pump wakes 0.2 ns before
+the first reference edge, as the sequencer releases it when acquisition starts, and the wake moves the ring's phase
+early by 14 to 22 ps within the first cycle, so the rest phase is taken after it.
+
+The early step is a 24th of a period. It comes four cycles after the late step, while the ring is still 4 to 5 ps
+late of its null, so it leaves the ring about 5 ps early of the null, inside the early basin. A step of a 16th of a
+period slipped the ring early at ss_hot (doc/notes/loop.md).
 
 The time step is a fiftieth of the output period. On the ff process, N = 18 decks use the tighter tolerances and
 100 MΩ shunt of `loop_deck.FAST_OPTIONS`, and the other channels a 2.5 ps step with the default options, because trap
@@ -69,8 +75,11 @@ and every feedback period holds exactly N rising edges of clk_out.
 The sign check takes every phase error from the rest phase, the mean of the comparisons before the first step except
 the first, which still shows where the run was placed. For each step it passes when the step shows with its sign at
 its own comparison, the error falls in magnitude within the next two comparisons, and before the next step the error
-never crosses to the other sign by more than 11 ps. In fallback, vctrl two comparisons after the step must have moved
-the way that removes the error (down for a late ring, which speeds it up).
+never crosses to the other sign by more than 11 ps. In fallback the step must also turn vctrl the way that removes
+the error, down for a late ring, which speeds it up. vctrl is sampled once a cycle, so its change over the step's
+cycle less its change over the cycle before is the charge that the step itself added, and it must have the step's
+sign. A plain change of vctrl would not do, because the pump's wake leaves the ring fast and the integral path
+raises vctrl by 1 to 3 µV a cycle throughout the run.
 
 Each run writes its per-cycle record to `step.csv` in its folder, and the bench prints it after the figures.
 
@@ -96,7 +105,7 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `RUN_stepK_ps` | the step applied, with the record's sign |
 | `RUN_stepK_first_ps`, `RUN_stepK_after2_ps` | error from the rest at the step's comparison and two comparisons later |
 | `RUN_stepK_crossed_ps` | largest excursion to the other sign before the next step (negative when none) |
-| `fallback_stepK_vctrl_mv` | vctrl two comparisons after the step less vctrl at it |
+| `fallback_stepK_vctrl_uv` | change of vctrl over the step's cycle less its change over the cycle before |
 | `RUN_fine_min`, `RUN_fine_max` | fine code over the run |
 | `injection_power_mw`, `power_mw` | supply power over the injection run's held cycles |
 | `RUN_channel_n`, `RUN_band`, `RUN_vctrl_preset_v` | the run's channel and presets |

@@ -140,3 +140,26 @@ Seen: in the same CI run, ngspice stopped the ff_cold late injection run at 119.
 Cause: not found. The stop came after the ring had slipped early by about 90 ps, so the injection pulse was landing
 far from the null, but the run gave no node and no hand run reproduced it. The ten-cycle runs end at about 41 ns,
 well before the stop.
+
+### Early step of a 16th of a period slipped at ss_hot
+Seen: in the ten-cycle injection run at ss_hot (trim code 7, band 0, vctrl 0.228 V, run by hand with the bench's
+functions in `/tmp/lynlock-runs/looptr/ss1`), the ring rested near -17 ps after the late step had decayed for four
+cycles. The early step of a 16th of a period (13.9 ps) then read -37 ps, and the ring kept moving early, to -58 ps two
+cycles later.
+
+Cause: the step put the ring about 10 ps early of its null, where the pull at ss_hot already pushes it further early
+(design review finding 16). The trim's test run gives the pull only at 25 °C and 0.70 V, where a 24th of a period is
+still restored.
+
+Fix: the early step is a 24th of a period (9.3 ps), which leaves the ring about 5 ps early of its null with the late
+step's residue.
+
+### Fallback run's vctrl check read the pump's wake
+Seen: at ss_hot the fallback run's vctrl rose by 0.5 µV over the two cycles after a late step, the wrong way for a late
+ring, while the phase error fell as it should (`/tmp/lynlock-runs/looptr/ss1`).
+
+Cause: the pump's wake, 0.2 ns before the first reference edge, leaves the ring fast, and the integral path raises
+vctrl by 1 to 3 µV every cycle to slow it. The step's own charge, about 3 µV down, was smaller than that rise.
+
+Fix: the check takes the change of vctrl over the step's cycle less its change over the cycle before, which is the
+step's own charge (-3.2 µV at ss_hot and -8.0 µV at tt in the same runs).
