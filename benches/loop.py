@@ -159,20 +159,17 @@ def analyse(waves, name, n, vdd, steps, release):
                f"{name}_fine_min": int(data["fine"].min()), f"{name}_fine_max": int(data["fine"].max())}
     if not counted:
         print(f"note: {name} feedback edges per comparison {near}, output cycles per feedback period {cycles}")
-    passed = counted
     for k, (result, (_, step)) in enumerate(zip(signs, steps), start=1):
         figures[f"{name}_step{k}_ps"] = step * 1e12
         figures[f"{name}_step{k}_first_ps"] = result["first"] * 1e12
         figures[f"{name}_step{k}_after2_ps"] = result["second"] * 1e12
         figures[f"{name}_step{k}_crossed_ps"] = result["crossed"] * 1e12
-        passed = passed and result["passed"]
-    if RUNS[name]["mode"] == "fallback":
-        for k, result in enumerate(vctrl_check(data["vctrl_v"], steps), start=1):
-            figures[f"{name}_step{k}_vctrl_uv"] = result["moved"] * 1e6
-            passed = passed and result["passed"]
-    figures[f"{name}_sign_ok"] = int(all(r["passed"] for r in signs) and (
-        RUNS[name]["mode"] != "fallback" or all(r["passed"] for r in vctrl_check(data["vctrl_v"], steps))))
-    figures[f"{name}_ok"] = int(passed)
+    turned = vctrl_check(data["vctrl_v"], steps) if RUNS[name]["mode"] == "fallback" else []
+    for k, result in enumerate(turned, start=1):
+        figures[f"{name}_step{k}_vctrl_uv"] = result["moved"] * 1e6
+    signed = all(result["passed"] for result in signs + turned)
+    figures[f"{name}_sign_ok"] = int(signed)
+    figures[f"{name}_ok"] = int(counted and signed)
 
     if RUNS[name]["mode"] == "injection":
         held = (data["ref_mark_s"][0], data["ref_mark_s"][steps[0][0]])
