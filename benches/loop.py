@@ -26,8 +26,8 @@ SAMPLE_LEAD = T_REF / 4
 PARALLEL = 3
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
-# reference itself moves earlier. The early step is a 24th of a period because a 16th, on top of the late step's
-# residue, slipped the ring early at ss_hot.
+# reference itself moves earlier. The early step comes while the late step's residue still holds the ring 4 to 5 ps
+# late of its null, so a 24th of a period leaves it about 5 ps early.
 RUNS = {
     "injection": {"mode": "injection", "steps": ((3, "late", 1 / 8), (7, "early", 1 / 24))},
     "fallback": {"mode": "fallback", "steps": ((3, "late", 1 / 8),)},

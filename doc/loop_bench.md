@@ -39,8 +39,8 @@ the first reference edge, as the sequencer releases it when acquisition starts, 
 early by 14 to 22 ps within the first cycle, so the rest phase is taken after it.
 
 The early step is a 24th of a period. It comes four cycles after the late step, while the ring is still 4 to 5 ps
-late of its null, so it leaves the ring about 5 ps early of the null, inside the early basin. A step of a 16th of a
-period slipped the ring early at ss_hot (doc/notes/loop.md).
+late of its null, so it leaves the ring about 5 ps early of the null. At ss_hot even that lies outside the early basin
+(doc/notes/loop.md).
 
 The time step is a fiftieth of the output period. On the ff process, N = 18 decks use the tighter tolerances and
 100 MΩ shunt of `loop_deck.FAST_OPTIONS`, and the other channels a 2.5 ps step with the default options, because trap
@@ -118,8 +118,46 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-RESULTS
+Each column is `python3 benches/loop.py --corner CORNER --dir /tmp/lynlock-runs/looptr/final_CORNER`, one corner at
+a time on three cores. Phase errors are from the run's rest phase.
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| trim code | 7 | 7 | FF_TRIM | |
+| injection band, vctrl | 2, 0.2208 | 0, 0.2280 | FF_INJ_BAND | V |
+| injection probe and trial error | 20, 26 | 30, 125 | FF_INJ_ERR | ppm |
+| injection rest phase | -8.4 | -16.5 | FF_INJ_REST | ps |
+| late step: applied, at its comparison, two later | 27.8, 13.2, 6.1 | 27.8, 10.5, 2.8 | FF_INJ_S1 | ps |
+| early step: applied, at its comparison, two later | 9.3, -1.4, -0.7 | 9.3, -12.8, -25.8 | FF_INJ_S2 | ps |
+| injection fine code | 64 | 64 to 65 | FF_INJ_FINE | |
+| injection count, sign | 1, 1 | 1, 0 | FF_INJ_OK | |
+| power_mw (held cycles) | 0.657 | 0.409 | FF_POWER | mW |
+| fallback channel, band, vctrl | 16, 2, 0.2398 | 18, 0, 0.2280 | FF_FB_SET | V |
+| fallback rest phase | -17.6 | -25.0 | FF_FB_REST | ps |
+| fallback step: applied, at its comparison, two later | 31.3, 33.3, 22.5 | 27.8, 26.0, 17.1 | FF_FB_S1 | ps |
+| fallback step's vctrl change | -9.2 | -4.0 | FF_FB_V | µV |
+| fallback count, sign | 1, 1 | 1, 1 | FF_FB_OK | |
+| `locked` | 1 | 0 | FF_LOCKED | |
+
+Late steps are listed by size, and the error at the step's comparison is smaller than the step because the pulse of
+the same reference edge has already acted before the feedback edge. At tt the early step reads only 1.4 ps because it
+came while the ring was still 4 ps late of its null, so it shows the sign but little more.
+
+At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
+about 4 ps of its null, the early step left it about 5 ps early of the null, and each pulse then pushed it a further
+4 to 7 ps early (-29, -35 and -42 ps). The early side of the pull already repels at that distance at ss_hot with trim
+code 7 (design review finding 16), and the integral path moved the code only from 64 to 65. FF_TEXT
 
 ## Cost
 
-COST
+| corner | whole-loop iterations (runs, trials) | small-circuit iterations (trim procedure and ring model, probes) | CPU (min) | wall (min) |
+|---|---|---|---|---|
+| tt | 90.7k (40.6k + 37.6k, 12.4k) | 166.3k (132.8k, 33.5k) | 21.8 | 14.1 |
+| ss_hot | 85.7k (37.3k + 37.4k, 10.9k) | 159.9k (149.7k, 10.2k) | 17.9 | 11.6 |
+| ff_cold | FF_COST |
+
+The runs are those of the results table. The probes are 5.1k to 6.1k iterations each, and two or three were needed for a
+channel. The trim procedure is the beta bench's test procedure as it stands (about 133k iterations at tt), and the
+ring model runs again only where the corner's temperature or supply differ from the test's. The budget is 100k
+whole-loop and 200k small-circuit iterations a corner. Under load the CPU time of one Newton iteration moves by a
+factor of about three, so the iterations are the bench's measure of cost.

@@ -141,18 +141,19 @@ Cause: not found. The stop came after the ring had slipped early by about 90 ps,
 far from the null, but the run gave no node and no hand run reproduced it. The ten-cycle runs end at about 41 ns,
 well before the stop.
 
-### Early step of a 16th of a period slipped at ss_hot
-Seen: in the ten-cycle injection run at ss_hot (trim code 7, band 0, vctrl 0.228 V, run by hand with the bench's
-functions in `/tmp/lynlock-runs/looptr/ss1`), the ring rested near -17 ps after the late step had decayed for four
-cycles. The early step of a 16th of a period (13.9 ps) then read -37 ps, and the ring kept moving early, to -58 ps two
-cycles later.
+### Early injection step slips at ss_hot
+Seen: in the ten-cycle injection run at ss_hot (trim code 7, band 0, vctrl 0.228 V), the ring came back from the late
+step to about -16 ps, some 4 ps late of its null. An early step of a 16th of a period (13.9 ps, run by hand with the
+bench's functions in `/tmp/lynlock-runs/looptr/ss1`) then read -37 ps and the ring kept moving early, to -58 ps two
+cycles later. With a 24th of a period (9.3 ps, `python3 benches/loop.py --corner ss_hot`) it read -29 ps and moved on
+to -35 and -42 ps, while the integral path moved the code only from 64 to 65.
 
-Cause: the step put the ring about 10 ps early of its null, where the pull at ss_hot already pushes it further early
-(design review finding 16). The trim's test run gives the pull only at 25 °C and 0.70 V, where a 24th of a period is
-still restored.
+Cause: at ss_hot with trim code 7 the pull already pushes a ring about 5 ps early of its null further early, by 4 to
+7 ps a pulse (design review finding 16). The trim's test run measures the pull only at 25 °C and 0.70 V, where a 24th
+of a period is still restored with β of 0.20.
 
-Fix: the early step is a 24th of a period (9.3 ps), which leaves the ring about 5 ps early of its null with the late
-step's residue.
+Fix: none in the bench, since a smaller step on top of the late step's residue would not leave the ring early of its
+null at all. The early step stays a 24th of a period, and the repair is the symmetric pull that finding 16 asks for.
 
 ### Fallback run's vctrl check read the pump's wake
 Seen: at ss_hot the fallback run's vctrl rose by 0.5 µV over the two cycles after a late step, the wrong way for a late
