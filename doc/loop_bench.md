@@ -40,11 +40,11 @@ early by 14 to 22 ps within the first cycle, so the rest phase is taken after it
 
 The early step is a 24th of a period. It comes four cycles after the late step, while the ring is still 4 to 5 ps
 late of its null, so it leaves the ring about 5 ps early of the null. At ss_hot even that lies outside the early basin
-(doc/notes/loop.md).
+(loop notes, "Early injection step slips at ss_hot").
 
 The time step is a fiftieth of the output period. On the ff process, N = 18 decks use the tighter tolerances and
 100 MΩ shunt of `loop_deck.FAST_OPTIONS`, and the other channels a 2.5 ps step with the default options, because trap
-stalled there with "timestep too small" (doc/notes/loop.md).
+stalled there with "timestep too small" (loop notes, "Trap stalled on the ff process").
 
 ## Presets
 
@@ -65,7 +65,7 @@ stalled there with "timestep too small" (doc/notes/loop.md).
    frequency in the whole loop before the reference arrives. The run's reference edges are placed from these.
 
 The alignment must come from the run's own deck because the divider's prescaler is not reset and takes its phase from
-the ring's start (doc/notes/loop.md).
+the ring's start (loop notes, "Injection run at ff_cold started two ring cycles off").
 
 ## Checks and record
 
@@ -156,8 +156,8 @@ code 7 (design review finding 16), and the integral path moved the code only fro
 | ss_hot | 85.7k (37.3k + 37.4k, 10.9k) | 159.9k (149.7k, 10.2k) | 17.9 | 11.6 |
 | ff_cold | FF_COST |
 
-The runs are those of the results table. The probes are 5.1k to 6.1k iterations each, and two or three were needed for a
-channel. The trim procedure is the beta bench's test procedure as it stands (about 133k iterations at tt), and the
+The runs are those of the results table. The probes are 5.1k to 6.1k iterations each, and two or three were
+needed for a channel. The trim procedure is the beta bench's test procedure as it stands (about 133k iterations at tt), and the
 ring model runs again only where the corner's temperature or supply differ from the test's. The budget is 100k
 whole-loop and 200k small-circuit iterations a corner. Under load the CPU time of one Newton iteration moves by a
 factor of about three, so the iterations are the bench's measure of cost.

@@ -42,6 +42,19 @@ dn pumped vctrl up and the fallback run started from a phase error of 130 to 170
 stays parked until 0.2 ns before the first reference edge, as the sequencer releases it when acquisition starts, and the
 first feedback edge is placed an eighth of a period after the first ref_mark edge.
 
+### Trap stalled on the ff process
+Seen: at a fiftieth of the output period, trap stopped ff decks with "timestep too small" on ref_in and on the
+pulser's trim nodes. In 12 ns of the ff_cold deck (band 7, vctrl 0.20 V) the default options stalled at 1.4 ns, a
+relative tolerance of 1e-4 alone at 7.5 ns, a truncation tolerance of 1 alone at 9.8 ns, the shunt alone at 9.9 ns and
+the shunt with the relative tolerance at 3.2 ns, while all three together passed.
+
+Fix: ff decks at N = 18 use the tighter truncation and relative tolerance with a 100 MΩ shunt on every node, as the
+beta bench does (`loop_deck.FAST_OPTIONS`). The truncation tolerance brings the mean step to about 2.5 ps there (4830
+points in 12 ns, 5.4 iterations a point). At tt the same options cost 42% more points and 39% more iterations than
+the default, so tt and ss keep the default. At N = 14 the ff_cold preset run still stalled with these options, on the
+receiver at 2.3 ns with a 5.7 ps step and at 1.2 ns with a 4.45 ps step, so the other ff channels keep a 2.5 ps step
+with the default options (`loop_deck.simulation_settings`).
+
 ### Injection run at ff_cold started two ring cycles off
 Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`, first loop) the divider's first edge after release came at
 6.02 ns in the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the
