@@ -134,17 +134,21 @@ findings 16 and 17) and is left to the injection's repair.
 Seen: the ff_cold late injection run of the three-run bench (band 6, vctrl 0.231 V, trim code 1) moved early by an
 increasing amount every cycle, to -93 ps after 31 comparisons, while the integral path moved the code slow.
 
-Cause: with the ring running, parked vctrl falls at about 2.8 mV/µs at ff_cold. In the ring-and-pump deck at the same
-band, vctrl and trim (`/tmp/lynlock-runs/looptr/dev/drift_ff_cold`, 40 ns), vctrl fell by 90 µV in 32 ns while the
-ring's frequency rose from -63 to +461 ppm against 4.5 GHz, about 17 ppm a nanosecond. At band 6's relative gain of
--6.8 /V the fall of vctrl accounts for all of it. The pump alone, parked from the same start, held vctrl within 20 µV
-over 200 ns, and at tt the ring-and-pump deck held vctrl within 10 µV and the frequency within 35 ppm over 20 ns. The
-droop is about a thousand times the pump bench's static figure (-2.84 V/s at ff_cold), so the coupling comes from the
-running ring, through a path not yet isolated. A ring sped up this way leaves the early side's hold range (330 ppm at
+Cause: with the ring running, parked vctrl falls at about 2.9 mV/µs at ff_cold. In the ring-and-pump deck at band 6,
+vctrl 0.2311 V and trim code 7 (`python3 benches/presets.py --corner ff_cold --band 6 --vctrl 0.231111 --trim 7
+--stop 40e-9`), vctrl fell by 92 µV between 4 and 36 ns while the ring's frequency error rose from +12 to +561 ppm,
+about 17 ppm a nanosecond. At band 6's relative gain of -6.8 /V the fall of vctrl accounts for all of it. The pump
+alone, parked from the same start, held vctrl within 20 µV over 200 ns (by hand, pump deck only), and at tt the same
+command at band 2 and 0.2208 V held vctrl within 1 µV and the frequency within 32 ppm over 40 ns. The droop is about a
+thousand times the pump bench's static figure (-2.84 V/s at ff_cold), so the charge comes from the running ring
+through the pump, by a path not yet isolated. A ring sped up this way leaves the early side's hold range (330 ppm at
 ff_cold) after about 20 ns and slips early.
 
+The ten-cycle injection run at ff_cold (`python3 benches/loop.py --corner ff_cold`) shows the same fall, 110 µV over
+36 ns. It passed its count check and the late step, and after the early step the ring moved early by 5 ps a cycle.
+
 Fix: none in the circuits yet. The pump's parked droop under a running ring is a pump fault against design review
-finding 1. The ten-cycle runs end about 41 ns after the start, so they see up to about 700 ppm of it.
+finding 1, and the model's droop parameter from the pump bench is a thousand times too small for a running loop.
 
 ### ff_cold injection run stopped with "timestep too small"
 Seen: in the same CI run, ngspice stopped the ff_cold late injection run at 119.7 ns with "timestep too small"
