@@ -42,6 +42,19 @@ dn pumped vctrl up and the fallback run started from a phase error of 130 to 170
 stays parked until 0.2 ns before the first reference edge, as the sequencer releases it when acquisition starts, and the
 first feedback edge is placed an eighth of a period after the first ref_mark edge.
 
+### Trap stalled on the ff process
+Seen: at a fiftieth of the output period, trap stopped ff decks with "timestep too small" on ref_in and on the
+pulser's trim nodes. In 12 ns of the ff_cold deck (band 7, vctrl 0.20 V) the default options stalled at 1.4 ns, a
+relative tolerance of 1e-4 alone at 7.5 ns, a truncation tolerance of 1 alone at 9.8 ns, the shunt alone at 9.9 ns and
+the shunt with the relative tolerance at 3.2 ns, while all three together passed.
+
+Fix: ff decks at N = 18 use the tighter truncation and relative tolerance with a 100 MΩ shunt on every node, as the
+beta bench does (`loop_deck.FAST_OPTIONS`). The truncation tolerance brings the mean step to about 2.5 ps there (4830
+points in 12 ns, 5.4 iterations a point). At tt the same options cost 42% more points and 39% more iterations than
+the default, so tt and ss keep the default. At N = 14 the ff_cold preset run still stalled with these options, on the
+receiver at 2.3 ns with a 5.7 ps step and at 1.2 ns with a 4.45 ps step, so the other ff channels keep a 2.5 ps step
+with the default options (`loop_deck.simulation_settings`).
+
 ### Injection run at ff_cold started two ring cycles off
 Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`, first loop) the divider's first edge after release came at
 6.02 ns in the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the
@@ -99,3 +112,72 @@ moved early by an increasing amount every cycle, to -93 ps after 31 comparisons,
 slow and the integral path moved it further slow (70 to 73). This is the same early-side push as in the tt early run,
 reached here from the late side. The run then stopped at 128 ns with "timestep too small" (cause unrecorded by ngspice)
 under the ff tolerances, so those tolerances do not carry a whole 0.16 µs run. Fix: none yet; both are open.
+
+### Early injection run at ss_hot rested outside the window
+Seen: at ss_hot in the CI run of the three-run bench (`signoff run`, `loop` at ss_hot), the early injection run read
++1.2 ps at its first comparison, moved early to -18 to -19 ps within seven cycles, and stayed there while the integral
+path stepped the fine code from 64 to 68. The ring then came back to -6 ps, but too late for 32 held cycles inside
+±11 ps, so the run counted as not locked. The late run rested at -3.3 ps with its code six steps slow.
+
+Cause: the injection's null lies about 19 ps early of the detector's zero at ss_hot. The blocks bench measured the
+window's centre 20.0 ps late of the null there (`t_off_s` in `model_inputs.json` of the same CI run, against 7.5 ps at
+tt), with a half-width δ of 20.4 ps. A ring on frequency therefore rests at its null, outside the bench's ±11 ps window
+and at the early edge of the detector's own window, and the detector read early on some cycles. The integral path then
+slowed the ring until it rested late of its null. The preset was 52 ppm fast, which accounts for about 2 ps of the
+rest only. The late run rested near zero because six slow steps hold the ring about 16 ps late of its null.
+
+Fix: the ten-cycle runs start at the null and judge each step against the run's own rest phase, so the offset no
+longer reads as a failure of lock. The offset itself stays a fault of the pulser's marker delay (design review
+findings 16 and 17) and is left to the injection's repair.
+
+### Late injection run at ff_cold sped up
+Seen: the ff_cold late injection run of the three-run bench (band 6, vctrl 0.231 V, trim code 1) moved early by an
+increasing amount every cycle, to -93 ps after 31 comparisons, while the integral path moved the code slow.
+
+Cause: with the ring running, parked vctrl falls at about 2.9 mV/µs at ff_cold. In the ring-and-pump deck at band 6,
+vctrl 0.2311 V and trim code 7 (`python3 benches/presets.py --corner ff_cold --band 6 --vctrl 0.231111 --trim 7
+--stop 40e-9`), vctrl fell by 92 µV between 4 and 36 ns while the ring's frequency error rose from +12 to +561 ppm,
+about 17 ppm a nanosecond. At band 6's relative gain of -6.8 /V the fall of vctrl accounts for all of it. The pump
+alone, parked from the same start, held vctrl within 20 µV over 200 ns (by hand, pump deck only), and at tt the same
+command at band 2 and 0.2208 V held vctrl within 1 µV and the frequency within 32 ppm over 40 ns. The droop is about a
+thousand times the pump bench's static figure (-2.84 V/s at ff_cold), so the charge comes from the running ring
+through the pump, by a path not yet isolated. A ring sped up this way leaves the early side's hold range (330 ppm at
+ff_cold) after about 20 ns and slips early.
+
+The ten-cycle injection run at ff_cold (`python3 benches/loop.py --corner ff_cold`) shows the same fall, 110 µV over
+36 ns. It passed its count check and the late step, and after the early step the ring moved early by 5 ps a cycle.
+
+Fix: none in the circuits yet. The pump's parked droop under a running ring is a pump fault against design review
+finding 1, and the model's droop parameter from the pump bench is a thousand times too small for a running loop.
+
+### ff_cold injection run stopped with "timestep too small"
+Seen: in the same CI run, ngspice stopped the ff_cold late injection run at 119.7 ns with "timestep too small"
+(cause unrecorded, no node named) under the ff tolerances.
+
+Cause: not found. The stop came after the ring had slipped early by about 90 ps, so the injection pulse was landing
+far from the null, but the run gave no node and no hand run reproduced it. The ten-cycle runs end at about 41 ns,
+well before the stop.
+
+### Early injection step slips at ss_hot
+Seen: in the ten-cycle injection run at ss_hot (trim code 7, band 0, vctrl 0.228 V), the ring came back from the late
+step to about -16 ps, some 4 ps late of its null. An early step of a 16th of a period (13.9 ps, run by hand with the
+bench's functions in `/tmp/lynlock-runs/looptr/ss1`) then read -37 ps and the ring kept moving early, to -58 ps two
+cycles later. With a 24th of a period (9.3 ps, `python3 benches/loop.py --corner ss_hot`) it read -29 ps and moved on
+to -35 and -42 ps, while the integral path moved the code only from 64 to 65.
+
+Cause: at ss_hot with trim code 7 the pull already pushes a ring about 5 ps early of its null further early, by 4 to
+7 ps a pulse (design review finding 16). The trim's test run measures the pull only at 25 °C and 0.70 V, where a 24th
+of a period is still restored with β of 0.20.
+
+Fix: none in the bench, since a smaller step on top of the late step's residue would not leave the ring early of its
+null at all. The early step stays a 24th of a period, and the repair is the symmetric pull that finding 16 asks for.
+
+### Fallback run's vctrl check read the pump's wake
+Seen: at ss_hot the fallback run's vctrl rose by 0.5 µV over the two cycles after a late step, the wrong way for a late
+ring, while the phase error fell as it should (`/tmp/lynlock-runs/looptr/ss1`).
+
+Cause: the pump's wake, 0.2 ns before the first reference edge, leaves the ring fast, and the integral path raises
+vctrl by 1 to 3 µV every cycle to slow it. The step's own charge, about 3 µV down, was smaller than that rise.
+
+Fix: the check takes the change of vctrl over the step's cycle less its change over the cycle before, which is the
+step's own charge (-3.2 µV at ss_hot and -8.0 µV at tt in the same runs).
