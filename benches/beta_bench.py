@@ -14,26 +14,34 @@ import ring_bench  # noqa: E402
 
 F_REF = 250e6
 TEST_TARGET = 0.3
-TEST_CODES = (0, 1, 3, 7)
+TOP_CODE = 7
 TEST_N = 16
 CHANNELS = (14, 18)
 MODEL_BANDS = (0, 4)
 FINE_MID = 64
 STEP = "2.5p"
-FREE_STOP = 4.5e-9
-FREE_FIT = 1.5e-9
-MODEL_START = 2.5e-9
+LAW_STEP = 0.01
+START_FIT = 0.2e-9
+FREE_STOP = 1.1e-9
+MODEL_START = 0.8e-9
+MODEL_HOLD = 0.75e-9
+MODEL_HOLD_BAND = 0.15e-9
+MODEL_SETTLE = 0.25e-9
 TUNE_TOLERANCE = 0.015
-FIRST_PULSE = 1.5e-9
-TAIL = 2.1e-9
-SETTLE = 1.0e-9
-GUARD = 0.1e-9
+SETTLE = 0.1e-9
+GUARD = 0.05e-9
+PULSE_SPAN = 0.05e-9
+FIT_PERIODS = 3
+PLAN_MARGIN = 0.1
 STEP_SHARE = 1 / 24
 
 # Phase targets against the null in shares of a ring period, negative for a ring early. The
 # early side reverses about 25 ps before the pulse centre, so no early step goes past a 16th.
+# The first pulse of a case tends to land early of the null, so the point a 48th late of
+# it places the null, and the early side is close to a line from there to a 24th.
 TRIM_TARGETS = (0.0, -1 / 24, 1 / 24)
-CASE_TARGETS = (0.0, -1 / 48, -1 / 24, -1 / 16, 1 / 48, 1 / 24, 1 / 16)
+CASE_TARGETS = (0.0, -1 / 24, -1 / 16, 1 / 48, 1 / 24, 1 / 16)
+NULL_TARGETS = (0.0, -1 / 48)
 BETA_STEPS = (1 / 24, 1 / 16)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
@@ -113,38 +121,46 @@ def stretch(time, s1, begin, end, least=6):
     return t0, period, skew, polarity[0]
 
 
-def bias_law(header, folder, name):
-    """vbn against vbp from one ring stage whose low output is held at vbp."""
+def bias_law(header, folder, name, vbp=None):
+    """vbn against vbp from one ring stage whose low output is held at vbp, over the vctrl
+    window or at the one vbp given."""
     vdd = spice.supply(header)
+    if vbp is None:
+        step, points = LAW_STEP, np.arange(ring_bench.VCTRL[0], ring_bench.VCTRL[-1] + 0.005, 0.01)
+        sweep_line = f".dc vbn 0.2 {vdd:.4f} {step} vbp {points[0]:.4f} {points[-1]:.4f} 0.01"
+    else:
+        step, points = 0.002, np.array([vbp])
+        sweep_line = f".dc vbn 0.2 {vdd:.4f} {step}"
     deck = header + spice.netlist() + f"""
 vsupply vdd 0 {vdd}
-vbp vbp 0 0.2
+vbp vbp 0 {points[0]:.5f}
 vbn vbn 0 0.4
 xreplica vdd 0 high low vbp vbn vdd 0 ring_stage
-.dc vbn 0.2 {vdd:.4f} 0.002 vbp {ring_bench.VCTRL[0]:.4f} {ring_bench.VCTRL[-1]:.4f} 0.01
+{sweep_line}
 """
     data = spice.run(deck, folder, name, ["v(low)"])
     sweep, low = data["v-sweep"], data["v(low)"]
     starts = np.concatenate(([0], np.nonzero(np.diff(sweep) < 0)[0] + 1, [len(sweep)]))
-    points = ring_bench.VCTRL[0] + 0.01 * np.arange(len(starts) - 1)
+    if len(starts) - 1 != len(points):
+        raise ValueError(f"{name}: {len(starts) - 1} vbn sweeps for {len(points)} vbp points")
     law = []
-    for k, vbp in enumerate(points):
+    for k, vbp_point in enumerate(points):
         part = slice(starts[k], starts[k + 1])
-        error = low[part] - vbp
+        error = low[part] - vbp_point
         index = np.nonzero((error[:-1] > 0) & (error[1:] <= 0))[0]
         if not len(index):
-            raise ValueError(f"the replica stage cannot hold its low side at vbp = {vbp:.3f} V")
+            raise ValueError(f"the replica stage cannot hold its low side at vbp = {vbp_point:.3f} V")
         i = index[0]
         share = error[i] / (error[i] - error[i + 1])
-        law.append((vbp, sweep[part][i] + share * (sweep[part][i + 1] - sweep[part][i])))
+        law.append((vbp_point, sweep[part][i] + share * (sweep[part][i + 1] - sweep[part][i])))
     return np.array(law)
 
 
-def ref_source(edges, stop):
-    """PWL reference from the list of rising edges, each high for half a reference period."""
+def ref_source(edges, stop, high=0.5 / F_REF):
+    """PWL reference from the list of rising edges, each high for `high`."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        points += [(edge, 0.0), (edge + REF_EDGE, "v"), (edge + 0.5 / F_REF, "v"), (edge + 0.5 / F_REF + REF_EDGE, 0.0)]
+        points += [(edge, 0.0), (edge + REF_EDGE, "v"), (edge + high, "v"), (edge + high + REF_EDGE, 0.0)]
     return points
 
 
@@ -160,7 +176,7 @@ def code_source(changes, bit, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None):
+def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, high=0.5 / F_REF):
     """Ring loaded as in the loop, with the pulser, both buffers and the retime flop on stage 1.
 
     `codes` is a list of (time, trim code). `vbp_steps` replaces the fixed vbp by a
@@ -184,7 +200,7 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None):
     text += "xring vbp vbn " + " ".join(ring_bench.CODE_NAMES) + " s1p s1n s3p s3n vdd 0 ring\n"
 
     # reference through the receiver's source impedance and the ref_clk wire
-    text += f"vref refsource 0 {pwl(ref_source(edges, stop), vdd)}\n"
+    text += f"vref refsource 0 {pwl(ref_source(edges, stop, high), vdd)}\n"
     text += f"rref refsource ref {SOURCE_OHMS}\ncref ref 0 {REF_WIRE * 1e15:.3g}f\n"
     text += f"ven en 0 {vdd}\n"
     for bit in range(3):
@@ -205,7 +221,13 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None):
         text += f"cw_{node} {node} 0 {{0.3f*wire_scale*cap_scale}}\n"
     text += "cout clk_out 0 {10f*cap_scale}\n"
     text += ring_bench.ic_lines(vdd, start_vbp, band, FINE_MID)
-    text += "".join(f".ic v(x{name}.g{side})={vdd / 2:.4f}\n" for name in ("bufdiv", "bufout") for side in "pn")
+
+    # Stage 1 starts at the top of its swing, so the divider buffer's inputs start by the swing
+    # that their coupling capacitors carry, as the ring's dummy buffer inputs do. Started at
+    # half supply they took some 5 ns to settle and moved the ring's period by 0.1%.
+    swing = 0.9 * (vdd - start_vbp) / 2
+    starts = {"bufdiv": (vdd / 2 + swing, vdd / 2 - swing), "bufout": (vdd / 2, vdd / 2)}
+    text += "".join(f".ic v(x{name}.gp)={p:.4f}\n.ic v(x{name}.gn)={n:.4f}\n" for name, (p, n) in starts.items())
     text += OPTIONS + f".tran {STEP} {stop:.12g} 0 {STEP} uic\n"
     return text
 
@@ -221,18 +243,18 @@ def frequency_model(header, law, folder, tag):
     points = [window[0], (window[0] + window[-1]) / 2, window[-1]]
 
     def one(band):
-        hold = 1.2e-9 + 0.2e-9 * band
-        start = MODEL_START
-        steps = [(0.0, points[0])] + [(start + hold * k, v) for k, v in enumerate(points[1:])]
-        stop = start + hold * (len(points) - 1)
+        # slower bands hold each point longer, for five crossings after the step settles
+        hold = MODEL_HOLD + MODEL_HOLD_BAND * band
+        steps = [(0.0, points[0])] + [(MODEL_START + hold * k, v) for k, v in enumerate(points[1:])]
+        stop = MODEL_START + hold * (len(points) - 1)
         deck = ring_deck(header, law, band, None, [], [(0.0, 0)], stop, vbp_steps=steps)
         data = spice.run(deck, folder / f"model{band}", f"model{band}_{tag}", ["v(s1p)", "v(s1n)"], stop=stop)
         time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
         periods = []
         for k in range(len(points)):
-            end = start + hold * k
-            grid = stretch(time, s1, end - (1.5e-9 if k == 0 else hold - 0.4e-9), end, least=4)
-            periods.append(grid[1])
+            end = MODEL_START + hold * k
+            begin = START_FIT if k == 0 else end - hold + MODEL_SETTLE
+            periods.append(stretch(time, s1, begin, end, least=4)[1])
         return np.array(periods)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -267,18 +289,19 @@ def free_run(header, law, band, vbp, folder, name):
     """Period and crossing grid of the ring with the pulser idle."""
     deck = ring_deck(header, law, band, vbp, [], [(0.0, 0)], FREE_STOP)
     data = spice.run(deck, folder, name, ["v(s1p)", "v(s1n)"], stop=FREE_STOP)
-    return stretch(data["time"], data["v(s1p)"] - data["v(s1n)"], FREE_STOP - FREE_FIT, FREE_STOP)
+    return stretch(data["time"], data["v(s1p)"] - data["v(s1n)"], START_FIT, FREE_STOP)
 
 
-def pulse_centre_delay(header, folder, name, code=3):
+def pulse_centre_delay(header, folder, name, code=TOP_CODE):
     """Start of the reference source's rising ramp to the pulse centre, from the pulser
     alone with a resistive load. The schedule places the source's ramps, so the delay is
     counted from them and not from ref's half-supply crossing, which is 11 ps later."""
     vdd = spice.supply(header)
-    edges = [0.2e-9, 0.2e-9 + 1 / F_REF]
-    stop = round(edges[-1] + 0.5e-9, 12)
+    edges = [0.2e-9, 0.6e-9]
+    high = 0.25e-9
+    stop = round(edges[-1] + high, 12)
     deck = header + spice.netlist() + f"vpulser vddp 0 {vdd}\n"
-    deck += f"vref refsource 0 {pwl(ref_source(edges, stop), vdd)}\n"
+    deck += f"vref refsource 0 {pwl(ref_source(edges, stop, high), vdd)}\n"
     deck += f"rref refsource ref {SOURCE_OHMS}\ncref ref 0 {REF_WIRE * 1e15:.3g}f\nven en 0 {vdd}\n"
     for bit in range(3):
         deck += f"vtrim{bit} trim{bit} 0 {((code >> bit) & 1) * vdd}\n"
@@ -329,12 +352,23 @@ def plan_offsets(targets, period, early=GUESS_EARLY, late=GUESS_LATE, drift=DRIF
     return offsets
 
 
-def schedule(grid, n, centre_delay, offsets):
-    """Reference edges n ring periods apart whose pulse centres land on rising stage-1
-    crossings of the free-running grid, each moved by its share of a period."""
+def pulse_spacing(period):
+    """Ring periods between pulses: the pulse, its settling, a fit of the crossings and the
+    guard before the next pulse.
+
+    The ring's phase settles to within 0.05 ps some 100 ps after a pulse ends, so the pulses
+    need not come every N periods. The hold range still counts N periods a pulse. The planned
+    offsets move a pulse by up to a tenth of a period against its neighbour."""
+    return int(np.ceil((PULSE_SPAN + SETTLE + GUARD) / period + FIT_PERIODS + PLAN_MARGIN))
+
+
+def schedule(grid, spacing, centre_delay, offsets):
+    """Reference edges `spacing` ring periods apart whose pulse centres land on rising
+    stage-1 crossings of the free-running grid, each moved by its share of a period."""
     period = grid[1]
-    target, _ = predict(grid, FIRST_PULSE, polarity=1)
-    return [target - centre_delay + k * (n * period - DRIFT) + share * period for k, share in enumerate(offsets)]
+    first = START_FIT + GUARD + PULSE_SPAN + (FIT_PERIODS + 0.5) * period
+    target, _ = predict(grid, first, polarity=1)
+    return [target - centre_delay + k * (spacing * period - DRIFT) + share * period for k, share in enumerate(offsets)]
 
 
 def tuned_free_run(header, law, band, vbp, n, slope, folder, name):
@@ -349,26 +383,40 @@ def tuned_free_run(header, law, band, vbp, n, slope, folder, name):
     return vbp, grid
 
 
-def injection_run(header, law, band, vbp, n, codes, targets, folder, name, centre_delay, slope):
-    """One transient with a pulse every n ring periods, the reference edges planned to put
-    each pulse at its target phase from the null (`targets`, shares of a period); returns
-    one row per pulse."""
-    vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, folder, name + "_free")
+def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
+    """One transient from the free run's start with a pulse every few ring periods, the
+    reference edges planned to put each pulse at its target phase from the null (`targets`,
+    shares of a period); returns one row per pulse.
+
+    `grid` comes from a free run of the same band and vbp, whose deck the transient repeats
+    up to the first pulse."""
     period = grid[1]
+    spacing = pulse_spacing(period)
     count = len(codes)
-    edges = schedule(grid, n, centre_delay, plan_offsets(targets, period))
-    changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * n * period, codes[k]) for k in range(1, count)]
-    stop = round(edges[-1] + TAIL, 12)
-    deck = ring_deck(header, law, band, vbp, edges, changes, stop)
+    edges = schedule(grid, spacing, centre_delay, plan_offsets(targets, period))
+
+    # ref stays high for half the spacing, so that it falls and the retime flop resets
+    # between pulses, and the code changes a quarter spacing ahead of the next edge
+    high = min(0.5 / F_REF, 0.5 * spacing * period)
+    changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * spacing * period, codes[k]) for k in range(1, count)]
+    stop = round(edges[-1] + centre_delay + PULSE_SPAN + SETTLE + (FIT_PERIODS + 0.5) * period, 12)
+    deck = ring_deck(header, law, band, vbp, edges, changes, stop, high=high)
     data = spice.run(deck, folder, name, SIGNALS, stop=stop)
-    vdd = spice.supply(header)
+    rows, power = pulse_rows(data, spice.supply(header), codes, targets, stop, name)
+    return rows, {"period": period, "power": power, "band": band, "vbp": vbp}
+
+
+def pulse_rows(data, vdd, codes, targets, stop, name):
+    """Phase, shift, marker and feedback edges of every pulse of an injection run, and the
+    pulser's power at one pulse a reference period."""
     time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
+    count = len(codes)
     pulses = pulse_edges(data, vdd)
     if len(pulses["ref"]) != count:
         raise ValueError(f"{name}: {len(pulses['ref'])} reference edges for {count} pulses")
 
     # phase before and after every pulse from the crossing grids on either side
-    bounds = [FIRST_PULSE - 1.2e-9] + list(pulses["off"] + SETTLE) + [stop]
+    bounds = [START_FIT] + list(pulses["off"] + SETTLE) + [stop]
     rows = []
     for k in range(count):
         before = stretch(time, s1, bounds[k], pulses["on"][k] - GUARD)
@@ -394,9 +442,24 @@ def injection_run(header, law, band, vbp, n, codes, targets, folder, name, centr
         row["mark"] = after_mark[0] - edge
         row["fb"] = after_fb[0] - edge
 
-    window = (time > pulses["ref"][0]) & (time < pulses["ref"][-1])
-    power = -np.trapezoid(data["i(vpulser)"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
-    return rows, {"period": period, "power": power, "band": band, "vbp": vbp}
+    return rows, pulser_power(time, data["v(ref)"], -data["i(vpulser)"], pulses["ref"], vdd)
+
+
+def pulser_power(time, ref, current, edges, vdd):
+    """Pulser power at one pulse a reference period with ref high for half of it.
+
+    The pulses come faster than the reference, so the run's average would overstate the
+    power. The quiet current is taken with ref high and with ref low, as medians over the
+    run, and the edge charge is what remains of each period's charge."""
+    window = (time >= edges[0]) & (time < edges[-1])
+    time, current, high = time[window], current[window], ref[window] > vdd / 2
+    if high.all() or not high.any():
+        raise ValueError("ref never changes level between the first and last pulse")
+    quiet_high, quiet_low = float(np.median(current[high])), float(np.median(current[~high]))
+    duration = np.diff(time, append=time[-1])
+    static = np.sum(np.where(high, quiet_high, quiet_low) * duration)
+    edge_charge = (np.trapezoid(current, time) - static) / (len(edges) - 1)
+    return (edge_charge * F_REF + 0.5 * (quiet_high + quiet_low)) * vdd
 
 
 def null_of(phase, shift):
@@ -471,58 +534,116 @@ def marker_fit(rows, null):
     return intercept + slope * null, -intercept / slope, slope
 
 
-def choose_code(betas):
-    """The code whose beta is nearest the test target, beta interpolated between measured
-    codes. Only codes up to the first that reaches the target are candidates, because
-    beta stops growing with width and can fall again for the widest codes, where the null
-    moves far ahead of the pulse centre."""
-    codes = np.array(sorted(betas))
-    values = np.array([betas[c] for c in codes])
-    estimate = np.interp(np.arange(8), codes, values)
-    reached = np.nonzero(estimate >= TEST_TARGET)[0]
-    last = reached[0] if len(reached) else int(np.argmax(estimate))
-    best = int(np.argmin(abs(estimate[:last + 1] - TEST_TARGET)))
-    return best, float(estimate[best])
+def search_code(judge, top=TOP_CODE, target=TEST_TARGET):
+    """Trim code whose β is nearest the target, from `judge(code)`, which measures a code's β.
+
+    β at test rises with the code at every corner, so the top code is measured first and
+    kept when it misses the target. Otherwise a bisection finds the first code that reaches
+    the target, and it or the code below it is kept, whichever is nearer. Returns the code
+    and the β of every code measured."""
+    betas = {top: judge(top)}
+    if betas[top] < target:
+        return top, betas
+    low, high = -1, top
+    while high - low > 1:
+        middle = (low + high) // 2
+        betas[middle] = judge(middle)
+        if betas[middle] >= target:
+            high = middle
+        else:
+            low = middle
+    best = min((code for code in (low, high) if code >= 0), key=lambda code: abs(betas[code] - target))
+    return best, betas
 
 
 def test_result(folder, corner):
     """Trim as at test: 25 C, 0.70 V, the corner's own process, N = 16, the band whose
-    point is nearest mid-window, codes 0, 1, 3 and 7 in one run. The code is judged by the
-    weaker side of its pull, early or late, and computed afresh in every run."""
+    point is nearest mid-window, the top code first. A code is judged by the weaker side of
+    its pull, early or late, from a run whose pulses are placed from the null that a short
+    run of two pulses gives. Everything is computed afresh in every run."""
     folder = pathlib.Path(folder) / "test"
     test = test_header(corner)
     law = bias_law(test, folder, f"law_test_{corner}")
-    centre = pulse_centre_delay(test, folder, f"centre_test_{corner}")
+    centre = pulse_centre_delay(test, folder, f"centre_test_{corner}", TOP_CODE)
     points, rows = frequency_model(test, law, folder, "test")
     middle = (points[0] + points[-1]) / 2
     _, band, vbp, slope = min(band_choices(points, rows, TEST_N), key=lambda c: abs(c[2] - middle))
+    vbp, grid = tuned_free_run(test, law, band, vbp, TEST_N, slope, folder, f"trim_{corner}_free")
 
-    # Codes go from narrow to wide because a wider pulse puts the null earlier, so each new
-    # code finds the ring on the steep side of its response.
-    codes = [c for c in TEST_CODES for _ in TRIM_TARGETS]
-    targets = list(TRIM_TARGETS) * len(TEST_CODES)
-    trim_rows, info = injection_run(test, law, band, vbp, TEST_N, codes, targets, folder, f"trim_{corner}", centre, slope)
+    early, late, nulls, marker = {}, {}, {}, {}
 
-    betas, early, late, nulls, marker = {}, {}, {}, {}, {}
-    for c in TEST_CODES:
-        mine = [row for row in trim_rows if row["code"] == c]
+    def judge(code):
+        probe, _ = injection_run(test, law, band, vbp, grid, [code] * len(NULL_TARGETS), NULL_TARGETS, folder,
+                                 f"null{code}_{corner}", centre)
+        mine, _ = injection_run(test, law, band, vbp, grid, [code] * len(TRIM_TARGETS), TRIM_TARGETS, folder,
+                                f"trim{code}_{corner}", centre + line_null(probe))
         pull = pull_figures(mine, TEST_N, steps=(STEP_SHARE,))
-        early[c], late[c], nulls[c] = pull["beta_early_low"], pull["beta_late_low"], pull["null"]
-        betas[c] = min(early[c], late[c])
-        marker[c] = marker_fit(mine, nulls[c])[0]
-    code, beta = choose_code(betas)
-    measured = sorted(betas)
+        early[code], late[code], nulls[code] = pull["beta_early_low"], pull["beta_late_low"], pull["null"]
+        marker[code] = marker_fit(mine, nulls[code])[0]
+        return min(early[code], late[code])
+
+    code, betas = search_code(judge)
     return {
-        "code": code, "beta": beta, "centre": centre, "betas": betas, "early": early, "late": late, "nulls": nulls,
-        "null": float(np.interp(code, measured, [nulls[c] for c in measured])),
-        "window_offset": float(np.interp(code, measured, [marker[c] for c in measured])),
-        "band": int(band), "vbp": info["vbp"], "period": info["period"], "law": law, "points": points, "rows": rows,
+        "code": code, "beta": betas[code], "centre": centre, "centre_code": TOP_CODE, "betas": betas, "early": early,
+        "late": late, "nulls": nulls, "null": nulls[code], "window_offset": marker[code], "band": int(band), "vbp": vbp,
+        "period": grid[1], "law": law, "points": points, "rows": rows,
     }
 
 
 def test_trim(folder, corner):
     """Trim code chosen as at test for this corner's process."""
     return int(test_result(folder, corner)["code"])
+
+
+def case_figures(pulse_rows, info, n):
+    """One case's pull, β, hold ranges and marker line from the rows of its injection run."""
+    pull = pull_figures(pulse_rows, n)
+    offset, meeting, slope = marker_fit(pulse_rows, pull["null"])
+    pull.update({
+        "n": n, "band": info["band"], "vctrl": info["vbp"], "marker_slope": slope,
+        "marker_intercept": offset - slope * pull["null"], "window_offset": offset, "t_off": meeting - pull["null"],
+        "power": info["power"], "marks": [r["mark"] for r in pulse_rows], "widths": [r["width"] for r in pulse_rows],
+        "ons": [r["on"] for r in pulse_rows],
+    })
+    return pull
+
+
+def line_null(rows):
+    """Phase at which the line through two pulses' shifts crosses zero. The late side of the
+    pull is close to a line, so two pulses near the null place it within a ps or so."""
+    if len(rows) != 2:
+        raise ValueError(f"the null needs two pulses, not {len(rows)}")
+    (phase0, shift0), (phase1, shift1) = [(r["phase"], r["shift"]) for r in rows]
+    if not np.all(np.isfinite([phase0, shift0, phase1, shift1])):
+        raise ValueError("the null needs two pulses with a finite phase and shift")
+    if shift0 == shift1 or phase0 == phase1:
+        raise ValueError("two pulses with the same phase or shift place no null")
+    null = phase0 - shift0 * (phase1 - phase0) / (shift1 - shift0)
+    if abs(null) > rows[0]["period"] / 8:
+        raise ValueError(f"the null lies {null * 1e12:.1f} ps from the pulse centre, beyond an eighth of a period")
+    return float(null)
+
+
+def channel_case(folder, corner, n, band, vctrl, trim):
+    """One case of `measure` at the corner's own temperature and supply, for channel n at the
+    band and vctrl given and the trim code given, with no trim search or frequency model.
+
+    A first run with two pulses near the pulse centre places the null, and the case's own
+    run then puts its pulses at the case targets from it. Both runs follow one free run."""
+    folder = pathlib.Path(folder)
+    header = spice.header(corner)
+    tag = f"n{n}_b{band}_{corner}"
+    law = bias_law(header, folder, f"law_{tag}", vbp=vctrl)
+    centre = pulse_centre_delay(header, folder, f"centre_{tag}", trim)
+    grid = free_run(header, law, band, vctrl, folder, f"beta_{tag}_free")
+    probe, _ = injection_run(header, law, band, vctrl, grid, [trim] * len(NULL_TARGETS), NULL_TARGETS, folder,
+                             f"null_{tag}", centre)
+    null = line_null(probe)
+    rows, info = injection_run(header, law, band, vctrl, grid, [trim] * len(CASE_TARGETS), CASE_TARGETS, folder,
+                               f"beta_{tag}", centre + null)
+    case = case_figures(rows, info, n)
+    case.update({"end": "given", "frequency": 1 / info["period"], "trim": trim})
+    return case
 
 
 def measure(folder, corner, data=None):
@@ -533,8 +654,12 @@ def measure(folder, corner, data=None):
     code = int(test["code"])
 
     # the corner's own temperature and supply, both ends of the window, N = 14 and 18
-    centre = pulse_centre_delay(header, folder, f"centre_{corner}", code)
-    if conditions(header) == conditions(test_header(corner)):
+    same = conditions(header) == conditions(test_header(corner))
+    if same and code == test["centre_code"]:
+        centre = test["centre"]
+    else:
+        centre = pulse_centre_delay(header, folder, f"centre_{corner}", code)
+    if same:
         law, points, rows = test["law"], test["points"], test["rows"]
     else:
         law = bias_law(header, folder, f"law_{corner}")
@@ -543,41 +668,32 @@ def measure(folder, corner, data=None):
 
     def one(case):
         n, end, band, vbp, slope = case
-        return injection_run(header, law, band, vbp, n, [code] * len(CASE_TARGETS), CASE_TARGETS,
-                             folder / f"n{n}_b{band}", f"beta_n{n}_b{band}_{corner}", centre + test["null"], slope)
+        place, name = folder / f"n{n}_b{band}", f"beta_n{n}_b{band}_{corner}"
+        vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, place, name + "_free")
+        pulse_rows, info = injection_run(header, law, band, vbp, grid, [code] * len(CASE_TARGETS), CASE_TARGETS,
+                                         place, name, centre + test["null"])
+        pull = case_figures(pulse_rows, info, n)
+        pull.update({"end": end, "frequency": 1 / info["period"]})
+        return pull
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(one, cases))
+        pulls = list(pool.map(one, cases))
 
     result = {"trim_code": code, "beta_test": test["beta"]}
-    for c in TEST_CODES:
+    for c in sorted(test["betas"]):
         result[f"beta_test_early_code{c}"] = test["early"][c]
         result[f"beta_test_late_code{c}"] = test["late"][c]
     result["pulser_window_offset_test_ps"] = test["window_offset"] * 1e12
-    pulls, nulls, offsets, centres, marks, widths, ons, powers = [], [], [], [], [], [], [], []
-    for (n, end, band, _, _), (pulse_rows, info) in zip(cases, runs):
-        pull = pull_figures(pulse_rows, n)
-        offset, meeting, slope = marker_fit(pulse_rows, pull["null"])
-        intercept = offset - slope * pull["null"]
-        pull.update({"n": n, "end": end, "band": band, "vctrl": info["vbp"], "marker_slope": slope,
-                     "marker_intercept": intercept})
-        tag = f"n{n}_{end}"
+    for pull in pulls:
+        tag = f"n{pull['n']}_{pull['end']}"
         for side in ("early", "late"):
             result[f"beta_{side}_{tag}"] = pull[f"beta_{side}_low"]
             result[f"hold_{side}_{tag}_pct"] = 100 * pull[f"hold_{side}"]
         result[f"null_{tag}_ps"] = pull["null"] * 1e12
-        result[f"pulser_window_offset_{tag}_ps"] = offset * 1e12
-        result[f"f_{tag}_ghz"] = 1e-9 / info["period"]
-        result[f"vctrl_{tag}_v"] = info["vbp"]
-        result[f"band_{tag}"] = band
-        pulls.append(pull)
-        nulls.append(pull["null"])
-        offsets.append(offset)
-        centres.append(meeting - pull["null"])
-        marks += [r["mark"] for r in pulse_rows]
-        widths += [r["width"] for r in pulse_rows]
-        ons += [r["on"] for r in pulse_rows]
-        powers.append(info["power"])
+        result[f"pulser_window_offset_{tag}_ps"] = pull["window_offset"] * 1e12
+        result[f"f_{tag}_ghz"] = pull["frequency"] * 1e-9
+        result[f"vctrl_{tag}_v"] = pull["vctrl"]
+        result[f"band_{tag}"] = pull["band"]
     if data is not None:
         data["cases"] = pulls
 
@@ -585,6 +701,9 @@ def measure(folder, corner, data=None):
     late_low = [p["beta_late_low"] for p in pulls]
     early_high = [p["beta_early_high"] for p in pulls]
     late_high = [p["beta_late_high"] for p in pulls]
+    nulls = [p["null"] for p in pulls]
+    offsets = [p["window_offset"] for p in pulls]
+    centres = [p["t_off"] for p in pulls]
     result.update({
         "beta_early_min": min(early_low),
         "beta_early_max": max(early_high),
@@ -594,16 +713,16 @@ def measure(folder, corner, data=None):
         "beta_max": max(early_high + late_high),
         "hold_early_min_pct": 100 * min(p["hold_early"] for p in pulls),
         "hold_late_min_pct": 100 * min(p["hold_late"] for p in pulls),
-        "pulse_width_ps": float(np.mean(widths)) * 1e12,
-        "pulse_on_ps": float(np.mean(ons)) * 1e12,
+        "pulse_width_ps": float(np.mean([w for p in pulls for w in p["widths"]])) * 1e12,
+        "pulse_on_ps": float(np.mean([t for p in pulls for t in p["ons"]])) * 1e12,
         "null_ps": float(np.mean(nulls)) * 1e12,
         "null_spread_ps": float(np.ptp(nulls)) * 1e12,
         "t_off_ps": float(np.mean(centres)) * 1e12,
         "t_off_max_ps": float(np.max(np.abs(centres))) * 1e12,
-        "refmark_delay_ps": float(np.mean(marks)) * 1e12,
+        "refmark_delay_ps": float(np.mean([m for p in pulls for m in p["marks"]])) * 1e12,
         "pulser_window_offset_ps": float(np.mean(offsets)) * 1e12,
         "pulser_window_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
-        "pulser_power_uw": float(np.mean(powers)) * 1e6,
+        "pulser_power_uw": float(np.mean([p["power"] for p in pulls])) * 1e6,
     })
     return result
 
@@ -612,9 +731,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "/tmp/beta_bench"))
+    parser.add_argument("--runs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
+    spice.limit_runs(args.runs)
     for name, value in measure(args.dir, args.corner).items():
         print(f"{name} = {value:.6g}")
+    print(f"beta_ngspice_iterations = {spice.effort['iterations']}")
 
 
 if __name__ == "__main__":

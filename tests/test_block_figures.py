@@ -1,4 +1,5 @@
 import math
+import re
 import pathlib
 import sys
 
@@ -13,6 +14,7 @@ import channels  # noqa: E402
 import divider_bench  # noqa: E402
 import pfd_bench  # noqa: E402
 import ring_bench  # noqa: E402
+from lynlock import spice  # noqa: E402
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -325,3 +327,118 @@ def test_model_bench_fails_on_a_garbled_input(tmp_path):
     broken.write_text('{"corner": "tt"}')
     with pytest.raises(ValueError):
         model_bench.measure_model(broken, tmp_path)
+
+
+# trim search
+
+def judge_from(table, calls):
+    def judge(code):
+        calls.append(code)
+        return table[code]
+    return judge
+
+
+def test_trim_keeps_the_top_code_when_it_misses_the_target():
+    calls = []
+    code, betas = beta_bench.search_code(judge_from([0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.21, 0.22], calls))
+    assert (code, calls) == (7, [7])
+    assert betas == {7: 0.22}
+
+
+@pytest.mark.parametrize("table, expected", [
+    ([0.1, 0.15, 0.2, 0.25, 0.28, 0.33, 0.4, 0.5], 4),
+    ([0.1, 0.15, 0.2, 0.25, 0.26, 0.31, 0.4, 0.5], 5),
+    ([0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7], 0),
+])
+def test_trim_bisection_finds_the_code_nearest_the_target(table, expected):
+    calls = []
+    code, betas = beta_bench.search_code(judge_from(table, calls))
+    assert code == expected
+    assert len(calls) == 4 and calls[0] == 7
+    assert all(betas[c] == table[c] for c in calls)
+
+
+# null from two pulses, spacing and start of the divider buffer
+
+def probe(phases, shifts):
+    return [{"phase": p * PS, "shift": s * PS, "period": PERIOD} for p, s in zip(phases, shifts)]
+
+
+def test_line_null_known_answer_in_both_orders():
+    assert beta_bench.line_null(probe([-4, 2], [1.5, -0.9])) == pytest.approx(-0.25 * PS)
+    assert beta_bench.line_null(probe([2, -4], [-0.9, 1.5])) == pytest.approx(-0.25 * PS)
+    # both pulses late of the null
+    assert beta_bench.line_null(probe([-5, 0], [-0.5, -2.5])) == pytest.approx(-6.25 * PS)
+
+
+@pytest.mark.parametrize("phases, shifts", [([0.0], [1.0]), ([0, 1, 2], [1, 0, -1]), ([-4, 2], [1.0, 1.0]),
+                                            ([-4, np.nan], [1.0, -1.0]), ([-1, 0], [0.1, 0.099])])
+def test_line_null_refuses_garbled_or_distant_pulses(phases, shifts):
+    with pytest.raises(ValueError):
+        beta_bench.line_null(probe(phases, shifts))
+
+
+@pytest.mark.parametrize("period", [222 * PS, 286 * PS, 330 * PS])
+def test_pulse_spacing_leaves_room_for_the_fits(period):
+    spacing = beta_bench.pulse_spacing(period)
+    room = spacing * period - beta_bench.PULSE_SPAN - beta_bench.SETTLE - beta_bench.GUARD
+    least = (beta_bench.FIT_PERIODS + beta_bench.PLAN_MARGIN) * period
+    assert least <= room < least + period
+
+
+def test_divider_buffer_starts_with_the_swing_of_stage_one():
+    law = np.array([[0.19, 0.36], [0.27, 0.44]])
+    deck = beta_bench.ring_deck(spice.header("tt"), law, 2, 0.23, [], [(0.0, 0)], 1e-9)
+    start = {name: float(value) for name, value in re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)", deck)}
+    assert start["s1p"] > start["s1n"]
+    assert start["xbufdiv.gp"] - 0.35 == pytest.approx(0.9 * (0.7 - 0.23) / 2, abs=1e-4)
+    assert start["xbufdiv.gn"] - 0.35 == pytest.approx(-0.9 * (0.7 - 0.23) / 2, abs=1e-4)
+    assert start["xbufout.gp"] == start["xbufout.gn"] == pytest.approx(0.35)
+
+
+# one channel's case for the loop bench
+
+def fake_runs(monkeypatch, null):
+    runs = []
+
+    def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
+        runs.append((name, centre_delay, list(targets)))
+        # the pulses land at their targets from where the schedule put the null, plus where it really is
+        placed = centre_delay - 50 * PS
+        rows = []
+        for k, target in enumerate(targets):
+            phase = placed + target * PERIOD
+            rows.append({"index": k, "target": target, "phase": phase, "shift": float(pull(phase, null)),
+                         "period": PERIOD, "sign": 1, "code": codes[k], "mark": 100 * PS,
+                         "fb": 100 * PS + 0.5 * (phase - null) + 1 * PS, "width": 29 * PS, "on": 38 * PS})
+        return rows, {"period": PERIOD, "power": 5e-6, "band": band, "vbp": vbp}
+
+    monkeypatch.setattr(beta_bench, "bias_law", lambda *args, **kwargs: np.array([[0.23, 0.4]]))
+    monkeypatch.setattr(beta_bench, "pulse_centre_delay", lambda *args: 50 * PS)
+    monkeypatch.setattr(beta_bench, "free_run", lambda *args: (1e-9, PERIOD, 0.0, 1))
+    monkeypatch.setattr(beta_bench, "injection_run", injection_run)
+    return runs
+
+
+def test_channel_case_places_its_pulses_from_the_measured_null(monkeypatch, tmp_path):
+    # both probe pulses land early of this null, where the fake pull is a line
+    runs = fake_runs(monkeypatch, null=3 * PS)
+    case = beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+    assert [name for name, _, _ in runs] == ["null_n18_b2_tt", "beta_n18_b2_tt"]
+    assert runs[1][1] - runs[0][1] == pytest.approx(3 * PS)
+    assert case["null"] == pytest.approx(3 * PS)
+    assert case["beta_early_low"] == pytest.approx(0.15)
+    assert case["beta_late_low"] == pytest.approx(0.35)
+    assert case["marker_slope"] == pytest.approx(0.5)
+    assert case["hold_early"] == pytest.approx(0.15 * (PERIOD / 16) / (18 * PERIOD))
+    expected = {"pull_phase", "pull_shift", "null", "period", "beta_early_low", "beta_early_high", "beta_late_low",
+                "beta_late_high", "hold_early", "hold_late", "n", "end", "band", "vctrl", "marker_slope",
+                "marker_intercept"}
+    assert expected <= set(case)
+    assert (case["n"], case["band"], case["vctrl"]) == (18, 2, 0.23)
+
+
+def test_channel_case_fails_when_the_null_is_out_of_reach(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, null=-60 * PS)
+    with pytest.raises(ValueError):
+        beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
