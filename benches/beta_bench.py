@@ -33,6 +33,8 @@ GUARD = 0.05e-9
 PULSE_SPAN = 0.05e-9
 FIT_PERIODS = 3
 PLAN_MARGIN = 0.1
+FIRST_PERIODS = 1.5
+START_MATCH = 0.05e-12
 STEP_SHARE = 1 / 24
 
 # Phase targets against the null in shares of a ring period, negative for a ring early. The
@@ -232,7 +234,7 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, high=0
     return text
 
 
-SIGNALS = ["v(s1p)", "v(s1n)", "v(ref)", "v(xpulser.gate)", "v(ref_mark)", "v(fb)", "i(vpulser)"]
+SIGNALS = ["v(s1p)", "v(s1n)", "v(ref)", "v(xpulser.gate)", "v(ref_mark)", "v(fb)"]
 
 
 def frequency_model(header, law, folder, tag):
@@ -366,7 +368,7 @@ def schedule(grid, spacing, centre_delay, offsets):
     """Reference edges `spacing` ring periods apart whose pulse centres land on rising
     stage-1 crossings of the free-running grid, each moved by its share of a period."""
     period = grid[1]
-    first = START_FIT + GUARD + PULSE_SPAN + (FIT_PERIODS + 0.5) * period
+    first = START_FIT + GUARD + PULSE_SPAN + FIRST_PERIODS * period
     target, _ = predict(grid, first, polarity=1)
     return [target - centre_delay + k * (spacing * period - DRIFT) + share * period for k, share in enumerate(offsets)]
 
@@ -399,27 +401,36 @@ def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, ce
     # between pulses, and the code changes a quarter spacing ahead of the next edge
     high = min(0.5 / F_REF, 0.5 * spacing * period)
     changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * spacing * period, codes[k]) for k in range(1, count)]
-    stop = round(edges[-1] + centre_delay + PULSE_SPAN + SETTLE + (FIT_PERIODS + 0.5) * period, 12)
+    stop = round(edges[-1] + centre_delay + PULSE_SPAN + SETTLE + (FIT_PERIODS + PLAN_MARGIN) * period, 12)
     deck = ring_deck(header, law, band, vbp, edges, changes, stop, high=high)
     data = spice.run(deck, folder, name, SIGNALS, stop=stop)
-    rows, power = pulse_rows(data, spice.supply(header), codes, targets, stop, name)
-    return rows, {"period": period, "power": power, "band": band, "vbp": vbp}
+    rows = pulse_rows(data, spice.supply(header), codes, targets, stop, name, grid)
+    return rows, {"period": period, "band": band, "vbp": vbp}
 
 
-def pulse_rows(data, vdd, codes, targets, stop, name):
-    """Phase, shift, marker and feedback edges of every pulse of an injection run, and the
-    pulser's power at one pulse a reference period."""
+def pulse_rows(data, vdd, codes, targets, stop, name, free):
+    """Phase, shift, marker and feedback edges of every pulse of an injection run.
+
+    The run repeats the free run up to its first pulse, so the free run's grid `free` is the
+    phase before that pulse, once the run's own crossings are seen to follow it."""
     time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
     count = len(codes)
     pulses = pulse_edges(data, vdd)
     if len(pulses["ref"]) != count:
         raise ValueError(f"{name}: {len(pulses['ref'])} reference edges for {count} pulses")
+    start, sign = crossings(time, s1)
+    keep = (start > START_FIT) & (start < pulses["on"][0] - GUARD)
+    if keep.sum() < 2:
+        raise ValueError(f"{name}: too few crossings before the first pulse to compare with the free run")
+    drift = max(abs(t - predict(free, t, polarity=p)[0]) for t, p in zip(start[keep], sign[keep]))
+    if drift > START_MATCH:
+        raise ValueError(f"{name}: the start moved {drift * 1e12:.2f} ps from the free run before the first pulse")
 
     # phase before and after every pulse from the crossing grids on either side
-    bounds = [START_FIT] + list(pulses["off"] + SETTLE) + [stop]
+    bounds = [None] + list(pulses["off"] + SETTLE) + [stop]
     rows = []
     for k in range(count):
-        before = stretch(time, s1, bounds[k], pulses["on"][k] - GUARD)
+        before = free if k == 0 else stretch(time, s1, bounds[k], pulses["on"][k] - GUARD)
         after = stretch(time, s1, bounds[k + 1], (pulses["on"][k + 1] - GUARD) if k + 1 < count else stop)
         crossing, sign = predict(before, pulses["centre"][k])
         moved, _ = predict(after, crossing, polarity=sign)
@@ -442,24 +453,7 @@ def pulse_rows(data, vdd, codes, targets, stop, name):
         row["mark"] = after_mark[0] - edge
         row["fb"] = after_fb[0] - edge
 
-    return rows, pulser_power(time, data["v(ref)"], -data["i(vpulser)"], pulses["ref"], vdd)
-
-
-def pulser_power(time, ref, current, edges, vdd):
-    """Pulser power at one pulse a reference period with ref high for half of it.
-
-    The pulses come faster than the reference, so the run's average would overstate the
-    power. The quiet current is taken with ref high and with ref low, as medians over the
-    run, and the edge charge is what remains of each period's charge."""
-    window = (time >= edges[0]) & (time < edges[-1])
-    time, current, high = time[window], current[window], ref[window] > vdd / 2
-    if high.all() or not high.any():
-        raise ValueError("ref never changes level between the first and last pulse")
-    quiet_high, quiet_low = float(np.median(current[high])), float(np.median(current[~high]))
-    duration = np.diff(time, append=time[-1])
-    static = np.sum(np.where(high, quiet_high, quiet_low) * duration)
-    edge_charge = (np.trapezoid(current, time) - static) / (len(edges) - 1)
-    return (edge_charge * F_REF + 0.5 * (quiet_high + quiet_low)) * vdd
+    return rows
 
 
 def null_of(phase, shift):
@@ -602,7 +596,7 @@ def case_figures(pulse_rows, info, n):
     pull.update({
         "n": n, "band": info["band"], "vctrl": info["vbp"], "marker_slope": slope,
         "marker_intercept": offset - slope * pull["null"], "window_offset": offset, "t_off": meeting - pull["null"],
-        "power": info["power"], "marks": [r["mark"] for r in pulse_rows], "widths": [r["width"] for r in pulse_rows],
+        "marks": [r["mark"] for r in pulse_rows], "widths": [r["width"] for r in pulse_rows],
         "ons": [r["on"] for r in pulse_rows],
     })
     return pull
@@ -722,7 +716,6 @@ def measure(folder, corner, data=None):
         "refmark_delay_ps": float(np.mean([m for p in pulls for m in p["marks"]])) * 1e12,
         "pulser_window_offset_ps": float(np.mean(offsets)) * 1e12,
         "pulser_window_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
-        "pulser_power_uw": float(np.mean([p["power"] for p in pulls])) * 1e6,
     })
     return result
 

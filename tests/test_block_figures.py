@@ -411,7 +411,7 @@ def fake_runs(monkeypatch, null):
             rows.append({"index": k, "target": target, "phase": phase, "shift": float(pull(phase, null)),
                          "period": PERIOD, "sign": 1, "code": codes[k], "mark": 100 * PS,
                          "fb": 100 * PS + 0.5 * (phase - null) + 1 * PS, "width": 29 * PS, "on": 38 * PS})
-        return rows, {"period": PERIOD, "power": 5e-6, "band": band, "vbp": vbp}
+        return rows, {"period": PERIOD, "band": band, "vbp": vbp}
 
     monkeypatch.setattr(beta_bench, "bias_law", lambda *args, **kwargs: np.array([[0.23, 0.4]]))
     monkeypatch.setattr(beta_bench, "pulse_centre_delay", lambda *args: 50 * PS)
@@ -442,3 +442,43 @@ def test_channel_case_fails_when_the_null_is_out_of_reach(monkeypatch, tmp_path)
     fake_runs(monkeypatch, null=-60 * PS)
     with pytest.raises(ValueError):
         beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+
+
+# phase and shift of every pulse from the waveforms
+
+def injection_waves(shifts, start=0.0):
+    # a ring whose phase steps by each shift at its pulse, and pulses centred on rising crossings
+    time = np.arange(0, 4.2e-9, 0.5 * PS)
+    edges = np.array([0.7e-9, 1.8e-9, 2.9e-9])
+    centres = edges + 50 * PS
+    lag = start + sum(np.where(time > centre + 10 * PS, shift, 0.0) for centre, shift in zip(centres, shifts))
+    wave = 0.2 * np.sin(2 * np.pi * (time + lag) / PERIOD)
+
+    def level(on, off):
+        return sum(np.where((time >= a) & (time < b), 0.7, 0.0) for a, b in zip(on, off))
+
+    ref = level(edges, edges + 0.4e-9)
+    return {"time": time, "v(s1p)": 0.45 + wave, "v(s1n)": 0.45 - wave, "v(ref)": ref,
+            "v(xpulser.gate)": 0.7 - level(centres - 10 * PS, centres + 10 * PS),
+            "v(ref_mark)": level(edges + 120 * PS, edges + 0.4e-9), "v(fb)": level(edges + 130 * PS, edges + 0.4e-9)}
+
+
+def free_grid():
+    # rising crossings of sin(2 pi t / T) at multiples of T
+    return (0.0, PERIOD, 0.0, 1)
+
+
+def test_pulse_rows_known_shifts_and_signs():
+    shifts = [-2 * PS, 3 * PS, -1 * PS]
+    rows = beta_bench.pulse_rows(injection_waves(shifts), 0.7, [7] * 3, [0.0, -1 / 24, 1 / 24], 4.2e-9, "known",
+                                 free_grid())
+    # a phase lead of the sine wave is an earlier crossing, so the crossing moves by minus the lag
+    assert [row["shift"] for row in rows] == pytest.approx([-s for s in shifts], abs=0.05 * PS)
+    assert [row["mark"] for row in rows] == pytest.approx([120 * PS] * 3, abs=1 * PS)
+    assert all(row["fb"] > row["mark"] for row in rows)
+
+
+def test_pulse_rows_refuse_a_start_that_does_not_repeat_the_free_run():
+    with pytest.raises(ValueError):
+        beta_bench.pulse_rows(injection_waves([-2 * PS, 3 * PS, -1 * PS], start=0.2 * PS), 0.7, [7] * 3,
+                              [0.0, -1 / 24, 1 / 24], 4.2e-9, "moved", free_grid())
