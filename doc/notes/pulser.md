@@ -67,38 +67,71 @@ N = 14 and 18, and no replica without a vctrl input can follow that.
 ## Injection strength
 
 The bench runs the ring with its loop loads (pulser, both buffers, the divider's clock load and the
-retime flop) at a band and vctrl that give N times the reference, and fires the pulser every N ring
-periods. A free run gives the ring's period and phase first. When the frequency model misses N f_ref
-by more than 1.5%, vctrl is moved once along the model's slope and the free run repeated. The phase of
-stage 1 before and after each pulse comes from a least-squares grid through its crossings on either
-side, so every pulse gives its phase error against the pulse centre and the shift it caused.
+retime flop) at a band and vctrl that give N times the reference. A free run of 1.1 ns gives the ring's
+period and phase first. When the frequency model misses N f_ref by more than 1.5%, vctrl is moved once
+along the model's slope and the free run repeated. The injection run then repeats the free run's deck
+with the reference edges added. The phase of stage 1 before and after each pulse comes from a
+least-squares grid through its crossings on either side, so every pulse gives its phase error against
+the pulse centre and the shift it caused. Before the first pulse the free run's own grid is used, and the
+run fails if its crossings there are more than 0.05 ps off that grid (0.009 ps was seen at tt).
+
+The pulses come every 4 ring periods instead of every N. The ring's phase is back on a straight line
+within 0.05 ps some 100 ps after a pulse ends, so each gap holds the pulse, 100 ps of settling, a fit over
+at least 3.1 periods and a 50 ps guard before the next pulse. The reference is high for half of each gap,
+so ref falls and the retime flop is reset between pulses. The hold range still counts N ring periods a
+pulse, so it is the frequency error that a pulse every reference period can hold.
 
 Every pulse is planned to land at a target phase from the null, in shares of a ring period. A pulse carries the ring's phase forward by its shift, so the next reference edge is placed from the shift that guessed strengths (0.15 early, 0.35 late) would give, and each pulse's real phase and shift are measured afterwards. The null is where the pull turns from delaying the ring to advancing it, on the line between the two pulses on either side of it. β of a step is the share of its phase error that one pulse removes, taken separately for early and late steps. The hold range of a side is the largest shift that a pulse on that side gave, over N ring periods, which is the relative frequency error that the pulses alone can hold there. The pull reverses about 25 ps before the pulse centre, so no early step goes beyond a 16th of a period, and a pulse whose shift exceeds a quarter period is reported as a slip.
 
-The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process, N = 16, the band whose point is nearest mid-window, and codes 0, 1, 3 and 7 in one run, from narrow to wide. Each code gets a pulse at the null and steps of a 24th of a period on both sides. A code is judged by its weaker side, β is interpolated between the codes, and the code nearest 0.3 is kept among the codes up to the first that reaches 0.3, because β flattens and can fall again for the widest codes. When no code reaches 0.3 the strongest is kept. Every run computes its own trim.
+The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process, N = 16 and the band whose point is nearest mid-window. A code is judged by its weaker side. β at test rises with the code at every corner of the CI run before this plan (early side, codes 0, 1, 3 and 7: 0.12, 0.14, 0.17, 0.22 at tt, 0.19, 0.19, 0.21, 0.25 at tt with wire_scale = 2, 0.15, 0.16, 0.18, 0.20 at ss_hot, 0.09, 0.11, 0.14, 0.18 at ff_cold and 0.09, 0.11, 0.13, 0.16 at ff_cold with wire_scale = 2, and the early side was the weaker one in every case. The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β). Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
 
-`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window. Each case has a pulse at the null and targets of a 48th, a 24th and a 16th of a period on each side. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
+`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
-Each column is `python3 benches/corner_parameters.py --corner CORNER`, which runs this bench with the final ring and pulser.
+`channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run, and returns the same dictionary as one case of `measure`.
+
+### Run plan and cost
+
+The counts are Newton iterations, summed over the ngspice logs of each group of runs. Before this plan they come from the last CI run of main, after it from the runs named below the next table.
+
+| run | before, tt | after, tt | before, ff_cold | after, ff_cold |
+|---|---|---|---|---|
+| bias law at test (9 vbp points, vbn in 10 mV steps) | 7.3k | 1.9k | 7.4k | 2.0k |
+| pulse centre at test, pulser alone, 2 edges 0.4 ns apart | 10.0k | 2.3k | 10.0k | 2.3k |
+| frequency model at test, bands 0 and 4 | 19.8k | 10.1k | 23.5k | 11.9k |
+| free runs of the trim, with the tuned one | 13.6k | 3.4k | 16.4k | 4.2k |
+| trim injection (4 codes in one run before, code 7 with its probe after) | 82.1k | 11.3k | 87.2k | 12.3k |
+| trim procedure | 132.8k | 28.9k | 144.4k | 32.6k |
+| corner's bias law, centre and frequency model | 10.0k | 0 | 45.9k | 19.0k |
+| four cases, each a free run, a tuned one where needed, and the case run | 240.4k | 61.8k | 244.9k | 66.7k |
+| whole bench | 383.2k | 90.8k | 435.2k | 118.3k |
+
+At tt the corner's temperature and supply are those of the test, so the law, the model and the pulse centre of code 7 come from the trim procedure. At ff_cold they are run again at -40 C and 0.735 V.
+
+Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt3 and ff2). The ss_hot column is from the CI run before this plan.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | trim code | 7 | 7 | 7 |
-| β at test, early and late, codes 0, 1, 3, 7 | 0.12, 0.14, 0.17, 0.22 and 0.40, 0.36, 0.42, 0.46 | 0.15, 0.16, 0.18, 0.20 and 0.45, 0.38, 0.41, 0.39 | 0.09, 0.11, 0.14, 0.18 and 0.29, 0.31, 0.38, 0.45 |
+| β at test of code 7, early and late | 0.223 and 0.472 | 0.20 and 0.39 | 0.181 and 0.447 |
 | cases (N, band, vctrl in V) | 14: 4 at 0.201, 2 at 0.260; 18: 2 at 0.221, 1 at 0.258 | 14: 1 at 0.221; 18: 0 at 0.227 | 14: 7 at 0.251, 6 at 0.266; 18: 7 at 0.216, 4 at 0.266 |
-| β_early, least and greatest | 0.118, 0.258 | 0.099, 0.230 | 0.050, 0.157 |
-| β_late, least and greatest | 0.398, 0.558 | 0.437, 0.482 | 0.350, 0.492 |
-| hold range early, least (%) | 0.052 | 0.039 | 0.033 |
-| hold range late, least (%) | 0.138 | 0.115 | 0.118 |
-| pulse width in the ring (ps) | 28.9 | 49.4 | 16.9 |
-| null from pulse centre, mean (ps) | -1.7 | -6.7 | -0.2 |
+| β_early, least and greatest | 0.122, 0.260 | 0.099, 0.230 | 0.048, 0.160 |
+| β_late, least and greatest | 0.380, 0.545 | 0.437, 0.482 | 0.337, 0.479 |
+| hold range early, least (%) | 0.052 | 0.039 | 0.034 |
+| hold range late, least (%) | 0.147 | 0.115 | 0.118 |
+| pulse width in the ring (ps) | 29.0 | 49.4 | 16.9 |
+| null from pulse centre, mean (ps) | -2.2 | -6.7 | -0.5 |
 | ref to ref_mark (ps) | 117.6 | 171.0 | 82.8 |
-| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 1.8, 7.5 | 13.2, 20.0 | -1.9, 4.8 |
-| pulser power (µW) | 5.3 | 5.0 | 6.1 |
+| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 3.6, 8.8 | 13.2, 20.0 | -1.3, 4.3 |
 
-The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.08%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.56 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions (0.22 at tt, 0.20 at ss and 0.18 at ff), and it is kept at every corner.
+The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.07%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.54 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions, and it is kept at every corner.
+
+Against the CI run before this plan, β_late is 0.012 to 0.034 lower at tt and 0.003 to 0.032 lower at ff_cold, and the nulls are 0.4 to 0.7 ps (tt) and up to 0.4 ps (ff_cold) earlier. β_early moved by at most 0.007, the hold ranges by at most 6%, and the pull curve that the model takes agrees within 0.31 ps at equal phase from the null at both corners. The difference is the start-up drift described under the design failures, which biased the shift of the first pulse of every case, the one that places the null. The marker figures moved by up to 1.1 ps for the same reason, since the divider buffer's bias was settling during those runs.
+
+`channel_case` at tt for N = 18, band 2, vctrl 0.2211 V and code 7 took 20.2k iterations (run folder /tmp/lynlock-runs/betacost/chan_tt) and gave β 0.146 early and 0.437 late and hold ranges of 0.053% and 0.146%, against 0.152, 0.454, 0.052% and 0.147% for the same case in `measure`. Its pulses are placed from its own probe run rather than from the null at test.
 
 The trim used to sit at code 0 at tt and ss_hot, chosen by a secant through both sides of the pull (0.21 to 0.39 at tt). Judged by the weaker side, the widest code is kept instead, and the loop bench's presets take the same code through `test_trim`.
+
+The bench no longer reports the pulser's power. With a pulse every 4 ring periods the pulser's supply current does not return to its quiet level between pulses, and scaled to one pulse a reference period it read 10% high at tt and 31% high at ff_cold. The loop run's power includes the pulser.
 
 ## Design failures
 
@@ -185,6 +218,26 @@ moves only 0.4 to 0.7 ps for each ps of phase error at tt and hardly at all with
 ss_hot. The first fb edge of a run also comes from an arbitrary flop state. Fix: the offset at the null
 comes from a line through fb minus ref_mark against phase, without the first pulse, and the bench raises
 if that line's slope is not between 0.1 and 2.
+
+### A start-up drift read as a shift
+Cause: the divider buffer's inputs started at half supply while stage 1 starts at the top of its
+swing, so the coupling capacitors set them about 0.17 V off and they settled through the 1 Mohm bias
+resistors for some 5 ns. The ring's period moved by 0.1% meanwhile (222.87 to 222.67 ps at tt, N = 18,
+band 2). In the free run of that case, with no pulse at all, the fits on either side of the first
+pulse's place read a shift of +0.26 ps. The first pulse is the one at the null, so the null came out
+about 0.5 ps late and β_late 0.01 to 0.04 high. Fix: the divider buffer's inputs start by 0.9 of stage
+1's swing, as the ring's dummy buffer inputs do. The same free run then moves 0.014 ps in period over
+3.5 ns and reads +0.015 ps (the CI run's deck with only those two initial conditions changed, in
+/tmp/lynlock-runs/betacost/exp).
+
+### Frequency model segment too short for band 4
+Cause: with 0.75 ns segments, band 4 at 0.27 V (444 ps at tt) left 3 crossings after the step had
+settled, and the fit needs 4. Fix: each segment lasts 0.75 ns plus 0.15 ns a band code.
+
+### Pulser power read high with pulses a few periods apart
+Cause: the pulser's supply current does not return to its quiet level within a 4-period gap, so the
+quiet current taken from the run was too high. Scaled to one pulse a reference period, the power read
+5.75 against 5.26 uW at tt and 8.04 against 6.13 uW at ff_cold. Fix: the bench no longer reports it.
 
 ## What the loop must know
 
