@@ -244,20 +244,28 @@ def frequency_model(header, law, folder, tag):
     window = ring_bench.VCTRL
     points = [window[0], (window[0] + window[-1]) / 2, window[-1]]
 
-    def one(band):
-        # slower bands hold each point longer, for five crossings after the step settles
-        hold = MODEL_HOLD + MODEL_HOLD_BAND * band
-        steps = [(0.0, points[0])] + [(MODEL_START + hold * k, v) for k, v in enumerate(points[1:])]
-        stop = MODEL_START + hold * (len(points) - 1)
+    def staircase(band, scale, name):
+        start, hold = MODEL_START * scale, (MODEL_HOLD + MODEL_HOLD_BAND * band) * scale
+        steps = [(0.0, points[0])] + [(start + hold * k, v) for k, v in enumerate(points[1:])]
+        stop = start + hold * (len(points) - 1)
         deck = ring_deck(header, law, band, None, [], [(0.0, 0)], stop, vbp_steps=steps)
-        data = spice.run(deck, folder / f"model{band}", f"model{band}_{tag}", ["v(s1p)", "v(s1n)"], stop=stop)
+        data = spice.run(deck, folder / f"model{band}", name, ["v(s1p)", "v(s1n)"], stop=stop)
         time, s1 = data["time"], data["v(s1p)"] - data["v(s1n)"]
         periods = []
         for k in range(len(points)):
-            end = MODEL_START + hold * k
+            end = start + hold * k
             begin = START_FIT if k == 0 else end - hold + MODEL_SETTLE
             periods.append(stretch(time, s1, begin, end, least=4)[1])
         return np.array(periods)
+
+    def one(band):
+        # Slower bands hold each point longer. At a slow corner band 4 can still leave too few
+        # crossings at the top of the window, and then it runs once more with every segment
+        # twice as long.
+        try:
+            return staircase(band, 1, f"model{band}_{tag}")
+        except ValueError:
+            return staircase(band, 2, f"model{band}_{tag}_long")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         rows = dict(zip(MODEL_BANDS, pool.map(one, MODEL_BANDS)))
