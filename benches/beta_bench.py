@@ -426,11 +426,11 @@ def pulse_rows(data, vdd, codes, targets, stop, name, free):
     pulses = pulse_edges(data, vdd)
     if len(pulses["ref"]) != count:
         raise ValueError(f"{name}: {len(pulses['ref'])} reference edges for {count} pulses")
-    start, sign = crossings(time, s1)
+    start, polarity = crossings(time, s1)
     keep = (start > START_FIT) & (start < pulses["on"][0] - GUARD)
     if keep.sum() < 2:
         raise ValueError(f"{name}: too few crossings before the first pulse to compare with the free run")
-    drift = max(abs(t - predict(free, t, polarity=p)[0]) for t, p in zip(start[keep], sign[keep]))
+    drift = max(abs(t - predict(free, t, polarity=p)[0]) for t, p in zip(start[keep], polarity[keep]))
     if drift > START_MATCH:
         raise ValueError(f"{name}: the start moved {drift * 1e12:.2f} ps from the free run before the first pulse")
 
