@@ -127,7 +127,7 @@ The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its h
 
 Against the CI run before this plan, β_late is 0.012 to 0.034 lower at tt and 0.003 to 0.032 lower at ff_cold, and the nulls are 0.4 to 0.7 ps (tt) and up to 0.4 ps (ff_cold) earlier. β_early moved by at most 0.007, the hold ranges by at most 6%, and the pull curve that the model takes agrees within 0.31 ps at equal phase from the null at both corners. The difference is the start-up drift described under the design failures, which biased the shift of the first pulse of every case, the one that places the null. The CI run's own case decks, rerun with only the divider buffer's two initial conditions changed and measured by the CI run's code, move the same way: β_late 0.484 for N = 14 band 2 at tt (CI run 0.530, this plan 0.496), 0.418 for N = 18 band 2 at tt (0.466, 0.454) and 0.445 for N = 18 band 4 at ff_cold (0.476, 0.444), with the nulls 0.6 to 0.95 ps earlier. What remains between those reruns and this plan comes from where the pulses land against the null. The marker figures moved by up to 1.1 ps for the same reason, since the divider buffer's bias was settling during the CI runs.
 
-`channel_case` at tt for N = 18, band 2, vctrl 0.2211 V and code 7 took 20.2k iterations (run folder /tmp/lynlock-runs/betacost/chan_tt) and gave β 0.146 early and 0.437 late and hold ranges of 0.053% and 0.146%, against 0.152, 0.454, 0.052% and 0.147% for the same case in `measure`. Its pulses are placed from its own probe run rather than from the null at test.
+`channel_case` at tt for N = 18, band 2, vctrl 0.2211 V and code 7 took 20.2k iterations (run folder /tmp/lynlock-runs/betacost/chan_tt) and gave β 0.146 early and 0.437 late and hold ranges of 0.053% and 0.146%, against 0.152, 0.454, 0.052% and 0.147% for the same case in `measure`. At ff_cold for N = 18, band 4, vctrl 0.2657 V and code 7 it took 26.0k iterations (chan_ff) and gave 0.081, 0.443, 0.038% and 0.148%, against 0.079, 0.444, 0.039% and 0.148%. Its pulses are placed from its own probe run rather than from the null at test.
 
 The trim used to sit at code 0 at tt and ss_hot, chosen by a secant through both sides of the pull (0.21 to 0.39 at tt). Judged by the weaker side, the widest code is kept instead, and the loop bench's presets take the same code through `test_trim`.
 
