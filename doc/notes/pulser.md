@@ -232,7 +232,10 @@ about 0.5 ps late and β_late 0.01 to 0.04 high. Fix: the divider buffer's input
 
 ### Frequency model segment too short for band 4
 Cause: with 0.75 ns segments, band 4 at 0.27 V (444 ps at tt) left 3 crossings after the step had
-settled, and the fit needs 4. Fix: each segment lasts 0.75 ns plus 0.15 ns a band code.
+settled, and the fit needs 4. Fix: each segment lasts 0.75 ns plus 0.15 ns a band code. At the ss test
+conditions band 4 at 0.27 V runs at 672 ps and again left 3 crossings. Segments long enough for that
+everywhere would take the ff_cold bench past its budget, so a band whose fit fails runs once more with
+every segment twice as long.
 
 ### Pulser power read high with pulses a few periods apart
 Cause: the pulser's supply current does not return to its quiet level within a 4-period gap, so the
