@@ -83,7 +83,17 @@ pulse, so it is the frequency error that a pulse every reference period can hold
 
 Every pulse is planned to land at a target phase from the null, in shares of a ring period. A pulse carries the ring's phase forward by its shift, so the next reference edge is placed from the shift that guessed strengths (0.15 early, 0.35 late) would give, and each pulse's real phase and shift are measured afterwards. The null is where the pull turns from delaying the ring to advancing it, on the line between the two pulses on either side of it. β of a step is the share of its phase error that one pulse removes, taken separately for early and late steps. The hold range of a side is the largest shift that a pulse on that side gave, over N ring periods, which is the relative frequency error that the pulses alone can hold there. The pull reverses about 25 ps before the pulse centre, so no early step goes beyond a 16th of a period, and a pulse whose shift exceeds a quarter period is reported as a slip.
 
-The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process, N = 16 and the band whose point is nearest mid-window. A code is judged by its weaker side. β at test rises with the code at every corner of the CI run before this plan (early side, codes 0, 1, 3 and 7: 0.12, 0.14, 0.17, 0.22 at tt, 0.19, 0.19, 0.21, 0.25 at tt with wire_scale = 2, 0.15, 0.16, 0.18, 0.20 at ss_hot, 0.09, 0.11, 0.14, 0.18 at ff_cold and 0.09, 0.11, 0.13, 0.16 at ff_cold with wire_scale = 2, and the early side was the weaker one in every case. The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β). Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
+The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the corner's own process, N = 16 and the band whose point is nearest mid-window. A code is judged by its weaker side, which was the early side for every code at every corner of the CI run before this plan. In that run the early side's β rose with the code everywhere:
+
+| corner | β at test, early side, codes 0, 1, 3 and 7 |
+|---|---|
+| tt | 0.12, 0.14, 0.17, 0.22 |
+| tt, wire_scale = 2 | 0.19, 0.19, 0.21, 0.25 |
+| ss_hot | 0.15, 0.16, 0.18, 0.20 |
+| ff_cold | 0.09, 0.11, 0.14, 0.18 |
+| ff_cold, wire_scale = 2 | 0.09, 0.11, 0.13, 0.16 |
+
+The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β. Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
 
 `measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
