@@ -44,6 +44,8 @@ STEP_SHARE = 1 / 24
 TRIM_TARGETS = (0.0, -1 / 24, 1 / 24)
 CASE_TARGETS = (0.0, -1 / 24, -1 / 16, 1 / 48, 1 / 24, 1 / 16)
 NULL_TARGETS = (0.0, -1 / 48)
+REFINE_TARGETS = (-1 / 96, 1 / 96)
+REFINE_GAP = 1 / 32
 BETA_STEPS = (1 / 24, 1 / 16)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
@@ -464,10 +466,11 @@ def pulse_rows(data, vdd, codes, targets, stop, name, free):
     return rows
 
 
-def null_of(phase, shift):
+def null_bracket(phase, shift):
     """Phase at which the pull changes from delaying the ring to advancing it, by linear
-    interpolation between neighbouring pulses. Of several such changes the one nearest the
-    pulse centre is taken, and a pull that never changes that way has no null."""
+    interpolation between neighbouring pulses, and the gap between those two pulses. Of
+    several such changes the one nearest the pulse centre is taken, and a pull that never
+    changes that way has no null."""
     phase = np.asarray(phase, dtype=float)
     shift = np.asarray(shift, dtype=float)
     if phase.ndim != 1 or phase.size != shift.size or phase.size < 2:
@@ -479,10 +482,15 @@ def null_of(phase, shift):
     nulls = []
     for k in range(phase.size - 1):
         if shift[k] >= 0 > shift[k + 1] and phase[k + 1] > phase[k]:
-            nulls.append(phase[k] + shift[k] * (phase[k + 1] - phase[k]) / (shift[k] - shift[k + 1]))
+            null = phase[k] + shift[k] * (phase[k + 1] - phase[k]) / (shift[k] - shift[k + 1])
+            nulls.append((float(null), float(phase[k + 1] - phase[k])))
     if not nulls:
         raise ValueError("the pull never turns from delaying the ring to advancing it, so it has no null")
-    return float(min(nulls, key=abs))
+    return min(nulls, key=lambda pair: abs(pair[0]))
+
+
+def null_of(phase, shift):
+    return null_bracket(phase, shift)[0]
 
 
 def pull_figures(rows, n, steps=BETA_STEPS):
@@ -610,6 +618,26 @@ def case_figures(pulse_rows, info, n):
     return pull
 
 
+def case_run(header, law, band, vbp, grid, code, folder, name, centre, null):
+    """Rows of one case's run, its pulses placed from `null`, with two more pulses a 96th of a
+    period either side of the measured null when the two pulses that place it are more than
+    a 32nd of a period apart.
+
+    The pull bends at the null, flatter on the early side, so a line between two distant
+    pulses misses it. The first pulse lands that far from the null when the null at the case
+    differs from the one it was placed from (2 to 3 ps at ss_hot), and the refinement reuses
+    the case's free run."""
+    rows, info = injection_run(header, law, band, vbp, grid, [code] * len(CASE_TARGETS), CASE_TARGETS, folder, name,
+                               centre + null)
+    phase, shift = [r["phase"] for r in rows], [r["shift"] for r in rows]
+    measured, gap = null_bracket(phase, shift)
+    if gap > REFINE_GAP * info["period"]:
+        extra, _ = injection_run(header, law, band, vbp, grid, [code] * len(REFINE_TARGETS), REFINE_TARGETS, folder,
+                                 name + "_refine", centre + measured)
+        rows = rows + extra
+    return rows, info
+
+
 def line_null(rows):
     """Phase at which the line through two pulses' shifts crosses zero. The late side of the
     pull is close to a line, so two pulses near the null place it within a ps or so."""
@@ -640,9 +668,7 @@ def channel_case(folder, corner, n, band, vctrl, trim):
     grid = free_run(header, law, band, vctrl, folder, f"beta_{tag}_free")
     probe, _ = injection_run(header, law, band, vctrl, grid, [trim] * len(NULL_TARGETS), NULL_TARGETS, folder,
                              f"null_{tag}", centre)
-    null = line_null(probe)
-    rows, info = injection_run(header, law, band, vctrl, grid, [trim] * len(CASE_TARGETS), CASE_TARGETS, folder,
-                               f"beta_{tag}", centre + null)
+    rows, info = case_run(header, law, band, vctrl, grid, trim, folder, f"beta_{tag}", centre, line_null(probe))
     case = case_figures(rows, info, n)
     case.update({"end": "given", "frequency": 1 / info["period"], "trim": trim})
     return case
@@ -672,8 +698,7 @@ def measure(folder, corner, data=None):
         n, end, band, vbp, slope = case
         place, name = folder / f"n{n}_b{band}", f"beta_n{n}_b{band}_{corner}"
         vbp, grid = tuned_free_run(header, law, band, vbp, n, slope, place, name + "_free")
-        pulse_rows, info = injection_run(header, law, band, vbp, grid, [code] * len(CASE_TARGETS), CASE_TARGETS,
-                                         place, name, centre + test["null"])
+        pulse_rows, info = case_run(header, law, band, vbp, grid, code, place, name, centre, test["null"])
         pull = case_figures(pulse_rows, info, n)
         pull.update({"end": end, "frequency": 1 / info["period"]})
         return pull

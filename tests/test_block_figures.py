@@ -398,13 +398,13 @@ def test_divider_buffer_starts_with_the_swing_of_stage_one():
 
 # one channel's case for the loop bench
 
-def fake_runs(monkeypatch, null):
+def fake_runs(monkeypatch, null, miss=-0.5 * PS):
     runs = []
 
     def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
         runs.append((name, centre_delay, list(targets)))
-        # the pulses land at their targets from where the schedule put the null, plus where it really is
-        placed = centre_delay - 50 * PS
+        # the pulses land at their targets from where the schedule put the null, the case's own a little off
+        placed = centre_delay - 50 * PS + (miss if name.startswith("beta") and not name.endswith("refine") else 0.0)
         rows = []
         for k, target in enumerate(targets):
             phase = placed + target * PERIOD
@@ -427,15 +427,36 @@ def test_channel_case_places_its_pulses_from_the_measured_null(monkeypatch, tmp_
     assert [name for name, _, _ in runs] == ["null_n18_b2_tt", "beta_n18_b2_tt"]
     assert runs[1][1] - runs[0][1] == pytest.approx(3 * PS)
     assert case["null"] == pytest.approx(3 * PS)
-    assert case["beta_early_low"] == pytest.approx(0.15)
-    assert case["beta_late_low"] == pytest.approx(0.35)
+    assert case["beta_early_low"] == pytest.approx(0.15, rel=0.05)
+    assert case["beta_late_low"] == pytest.approx(0.35, rel=0.05)
     assert case["marker_slope"] == pytest.approx(0.5)
-    assert case["hold_early"] == pytest.approx(0.15 * (PERIOD / 16) / (18 * PERIOD))
+    assert case["hold_early"] == pytest.approx(0.15 * (PERIOD / 16 + 0.5 * PS) / (18 * PERIOD))
     expected = {"pull_phase", "pull_shift", "null", "period", "beta_early_low", "beta_early_high", "beta_late_low",
                 "beta_late_high", "hold_early", "hold_late", "n", "end", "band", "vctrl", "marker_slope",
                 "marker_intercept"}
     assert expected <= set(case)
     assert (case["n"], case["band"], case["vctrl"]) == (18, 2, 0.23)
+
+
+def test_a_case_whose_first_pulse_lands_late_gets_two_pulses_either_side_of_the_null(monkeypatch, tmp_path):
+    # late of the null by 2 ps the first pulse pairs with the 24th early step, across the bend
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=2 * PS)
+    case = beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+    assert [name for name, _, _ in runs] == ["null_n18_b2_tt", "beta_n18_b2_tt", "beta_n18_b2_tt_refine"]
+    assert runs[2][2] == list(beta_bench.REFINE_TARGETS)
+    assert len(case["pull_phase"]) == len(beta_bench.CASE_TARGETS) + 2
+    # without the two pulses the line across the bend puts the null 1.7 ps early
+    assert case["null"] == pytest.approx(3 * PS, abs=1 * PS)
+
+
+def test_null_bracket_gives_the_gap_of_the_pair_it_used():
+    phase = np.array([-10, -1, 4, 12]) * PS
+    null, gap = beta_bench.null_bracket(phase, pull(phase, null=0.0, late=0.15))
+    assert null == pytest.approx(0.0, abs=1e-15)
+    assert gap == pytest.approx(5 * PS)
+    null, gap = beta_bench.null_bracket(phase[::-1], pull(phase[::-1], null=-3 * PS, late=0.15))
+    assert null == pytest.approx(-3 * PS)
+    assert gap == pytest.approx(9 * PS)
 
 
 def test_channel_case_fails_when_the_null_is_out_of_reach(monkeypatch, tmp_path):
