@@ -95,7 +95,7 @@ The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the 
 
 The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β. Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
 
-`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
+`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the two pulses on either side of the null are more than a 32nd of a period apart, the case gets a second run from its free run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
 `channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run, and returns the same dictionary as one case of `measure`.
 
@@ -251,6 +251,16 @@ every segment twice as long.
 Cause: the pulser's supply current does not return to its quiet level within a 4-period gap, so the
 quiet current taken from the run was too high. Scaled to one pulse a reference period, the power read
 5.75 against 5.26 uW at tt and 8.04 against 6.13 uW at ff_cold. Fix: the bench no longer reports it.
+
+### Null placed across the bend of the pull
+Cause: with six pulses a case, the first pulse landed 4.7 ps late of the null at ss_hot (N = 18,
+band 0), because the null at the corner is 2 to 3 ps earlier than at test, from where the pulses are
+placed. The null then lay between that pulse and the 24th early step, 10.6 ps apart, and the line
+between them crosses the flat early side and the steep late side. It put the null 2.7 ps early, and
+β_late came out 0.10 low and β_early 0.05 high against the CI run. The same happened at tt for N = 18,
+band 1 with a 9.5 ps gap. Fix: a case whose null lies between pulses more than a 32nd of a period
+apart gets two more pulses a 96th of a period either side of it, in a second run after the same
+free run. At ff_cold the gaps were 3.7 to 3.8 ps and no case needs it.
 
 ## What the loop must know
 
