@@ -659,7 +659,8 @@ def channel_case(folder, corner, n, band, vctrl, trim):
     band and vctrl given and the trim code given, with no trim search or frequency model.
 
     A first run with two pulses near the pulse centre places the null, and the case's own
-    run then puts its pulses at the case targets from it. Both runs follow one free run."""
+    run then puts its pulses at the case targets from it, refined as in `case_run`. All runs
+    follow one free run."""
     folder = pathlib.Path(folder)
     header = spice.header(corner)
     tag = f"n{n}_b{band}_{corner}"

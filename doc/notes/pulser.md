@@ -97,7 +97,7 @@ The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and
 
 `measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the two pulses on either side of the null are more than a 32nd of a period apart, the case gets a second run from its free run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
-`channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run, and returns the same dictionary as one case of `measure`.
+`channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run (with the refinement run when the null needs it), and returns the same dictionary as one case of `measure`.
 
 ### Run plan and cost
 
