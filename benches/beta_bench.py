@@ -44,7 +44,8 @@ STEP_SHARE = 1 / 24
 TRIM_TARGETS = (0.0, -1 / 24, 1 / 24)
 CASE_TARGETS = (0.0, -1 / 24, -1 / 16, 1 / 48, 1 / 24, 1 / 16)
 NULL_TARGETS = (0.0, -1 / 48)
-REFINE_TARGETS = (-1 / 96, 1 / 96)
+REFINE_TARGETS = (0.0, 1 / 48)
+REFINE_OFFSET = -1 / 96
 REFINE_GAP = 1 / 32
 BETA_STEPS = (1 / 24, 1 / 16)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
@@ -632,8 +633,10 @@ def case_run(header, law, band, vbp, grid, code, folder, name, centre, null):
     phase, shift = [r["phase"] for r in rows], [r["shift"] for r in rows]
     measured, gap = null_bracket(phase, shift)
     if gap > REFINE_GAP * info["period"]:
+        # the schedule starts at its null, so the pair is placed from a null a 96th early
+        start = measured + REFINE_OFFSET * info["period"]
         extra, _ = injection_run(header, law, band, vbp, grid, [code] * len(REFINE_TARGETS), REFINE_TARGETS, folder,
-                                 name + "_refine", centre + measured)
+                                 name + "_refine", centre + start)
         rows = rows + extra
     return rows, info
 

@@ -403,6 +403,7 @@ def fake_runs(monkeypatch, null, miss=-0.5 * PS):
 
     def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
         runs.append((name, centre_delay, list(targets)))
+        beta_bench.plan_offsets(targets, PERIOD)
         # the pulses land at their targets from where the schedule put the null, the case's own a little off
         placed = centre_delay - 50 * PS + (miss if name.startswith("beta") and not name.endswith("refine") else 0.0)
         rows = []
