@@ -112,28 +112,30 @@ The counts are Newton iterations, summed over the ngspice logs of each group of 
 | trim injection (4 codes in one run before, code 7 with its probe after) | 82.1k | 11.3k | 87.2k | 12.3k |
 | trim procedure | 132.8k | 28.9k | 144.4k | 32.6k |
 | corner's bias law, centre and frequency model | 10.0k | 0 | 45.9k | 19.0k |
-| four cases, each a free run, a tuned one where needed, and the case run | 240.4k | 61.8k | 244.9k | 66.7k |
-| whole bench | 383.2k | 90.8k | 435.2k | 118.3k |
+| four cases, each a free run, a tuned one where needed, the case run and a refinement where needed | 240.4k | 66.2k | 244.9k | 66.7k |
+| whole bench | 383.2k | 95.1k | 435.2k | 118.3k |
+
+At ss_hot the bench took 93.9k against 269.8k, of which 38.0k for the trim procedure with the frequency model's second try at band 4.
 
 At tt the corner's temperature and supply are those of the test, so the law, the model and the pulse centre of code 7 come from the trim procedure. At ff_cold they are run again at -40 C and 0.735 V.
 
-Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt3 and ff2). The ss_hot column is from the CI run before this plan.
+Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt4, ss3 and ff2).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | trim code | 7 | 7 | 7 |
-| β at test of code 7, early and late | 0.223 and 0.472 | 0.20 and 0.39 | 0.181 and 0.447 |
+| β at test of code 7, early and late | 0.223 and 0.472 | 0.211 and 0.402 | 0.181 and 0.447 |
 | cases (N, band, vctrl in V) | 14: 4 at 0.201, 2 at 0.260; 18: 2 at 0.221, 1 at 0.258 | 14: 1 at 0.221; 18: 0 at 0.227 | 14: 7 at 0.251, 6 at 0.266; 18: 7 at 0.216, 4 at 0.266 |
-| β_early, least and greatest | 0.122, 0.260 | 0.099, 0.230 | 0.048, 0.160 |
-| β_late, least and greatest | 0.380, 0.545 | 0.437, 0.482 | 0.337, 0.479 |
+| β_early, least and greatest | 0.122, 0.258 | 0.136, 0.257 | 0.048, 0.160 |
+| β_late, least and greatest | 0.380, 0.548 | 0.370, 0.447 | 0.337, 0.479 |
 | hold range early, least (%) | 0.052 | 0.039 | 0.034 |
-| hold range late, least (%) | 0.147 | 0.115 | 0.118 |
-| pulse width in the ring (ps) | 29.0 | 49.4 | 16.9 |
-| null from pulse centre, mean (ps) | -2.2 | -6.7 | -0.5 |
-| ref to ref_mark (ps) | 117.6 | 171.0 | 82.8 |
-| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 3.6, 8.8 | 13.2, 20.0 | -1.3, 4.3 |
+| hold range late, least (%) | 0.147 | 0.138 | 0.118 |
+| pulse width in the ring (ps) | 29.0 | 49.6 | 16.9 |
+| null from pulse centre, mean (ps) | -2.2 | -8.0 | -0.5 |
+| ref to ref_mark (ps) | 117.6 | 171.1 | 82.8 |
+| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 3.5, 8.8 | 17.1, 23.4 | -1.3, 4.3 |
 
-The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.07%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.54 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions, and it is kept at every corner.
+The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.09%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.55 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions, and it is kept at every corner.
 
 Against the CI run before this plan, β_late is 0.012 to 0.034 lower at tt and 0.003 to 0.032 lower at ff_cold, and the nulls are 0.4 to 0.7 ps (tt) and up to 0.4 ps (ff_cold) earlier. β_early moved by at most 0.007, the hold ranges by at most 6%, and the pull curve that the model takes agrees within 0.31 ps at equal phase from the null at both corners. The difference is the start-up drift described under the design failures, which biased the shift of the first pulse of every case, the one that places the null. The CI run's own case decks, rerun with only the divider buffer's two initial conditions changed and measured by the CI run's code, move the same way: β_late 0.484 for N = 14 band 2 at tt (CI run 0.530, this plan 0.496), 0.418 for N = 18 band 2 at tt (0.466, 0.454) and 0.445 for N = 18 band 4 at ff_cold (0.476, 0.444), with the nulls 0.6 to 0.95 ps earlier. What remains between those reruns and this plan comes from where the pulses land against the null. The marker figures moved by up to 1.1 ps for the same reason, since the divider buffer's bias was settling during the CI runs.
 
