@@ -47,6 +47,7 @@ NULL_TARGETS = (0.0, -1 / 48)
 REFINE_TARGETS = (0.0, 1 / 48)
 REFINE_OFFSET = -1 / 96
 REFINE_GAP = 1 / 32
+REPLACE_SHARE = 1 / 64
 BETA_STEPS = (1 / 24, 1 / 16)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
@@ -620,18 +621,22 @@ def case_figures(pulse_rows, info, n):
 
 
 def case_run(header, law, band, vbp, grid, code, folder, name, centre, null):
-    """Rows of one case's run, its pulses placed from `null`, with two more pulses a 96th of a
-    period either side of the measured null when the two pulses that place it are more than
-    a 32nd of a period apart.
+    """Rows of one case's run, its pulses placed from `null`.
 
-    The pull bends at the null, flatter on the early side, so a line between two distant
-    pulses misses it. The first pulse lands that far from the null when the null at the case
-    differs from the one it was placed from (2 to 3 ps at ss_hot), and the refinement reuses
-    the case's free run."""
+    When the measured null lies more than a 64th of a period from `null`, the steps have
+    landed that far from their targets, and the case runs again placed from the measured
+    null. This happens at ss_hot, where the null at the case is 3 to 5 ps earlier than at
+    test. When the two pulses that place the null are then more than a 32nd of a period
+    apart, two more pulses go a 96th of a period either side of it. The pull bends at the
+    null, flatter on the early side, so a line between two distant pulses misses it. Every
+    run reuses the case's free run."""
     rows, info = injection_run(header, law, band, vbp, grid, [code] * len(CASE_TARGETS), CASE_TARGETS, folder, name,
                                centre + null)
-    phase, shift = [r["phase"] for r in rows], [r["shift"] for r in rows]
-    measured, gap = null_bracket(phase, shift)
+    measured, gap = null_bracket([r["phase"] for r in rows], [r["shift"] for r in rows])
+    if abs(measured - null) > REPLACE_SHARE * info["period"]:
+        rows, info = injection_run(header, law, band, vbp, grid, [code] * len(CASE_TARGETS), CASE_TARGETS, folder,
+                                   name + "_again", centre + measured)
+        measured, gap = null_bracket([r["phase"] for r in rows], [r["shift"] for r in rows])
     if gap > REFINE_GAP * info["period"]:
         # the schedule starts at its null, so the pair is placed from a null a 96th early
         start = measured + REFINE_OFFSET * info["period"]

@@ -450,6 +450,20 @@ def test_a_case_whose_first_pulse_lands_late_gets_two_pulses_either_side_of_the_
     assert case["null"] == pytest.approx(3 * PS, abs=1 * PS)
 
 
+def test_a_case_placed_far_from_its_null_runs_again_from_the_measured_one(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=0.0)
+    rows, _ = beta_bench.case_run("", None, 2, 0.23, None, 7, tmp_path, "beta_x", 50 * PS, -3 * PS)
+    assert [name for name, _, _ in runs][:2] == ["beta_x", "beta_x_again"]
+    assert runs[1][1] == pytest.approx(53 * PS, abs=1 * PS)
+    assert len(rows) in (len(beta_bench.CASE_TARGETS), len(beta_bench.CASE_TARGETS) + 2)
+
+
+def test_a_case_placed_near_its_null_runs_once(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=0.0)
+    beta_bench.case_run("", None, 2, 0.23, None, 7, tmp_path, "beta_x", 50 * PS, 2.5 * PS)
+    assert [name for name, _, _ in runs] == ["beta_x"]
+
+
 def test_null_bracket_gives_the_gap_of_the_pair_it_used():
     phase = np.array([-10, -1, 4, 12]) * PS
     null, gap = beta_bench.null_bracket(phase, pull(phase, null=0.0, late=0.15))

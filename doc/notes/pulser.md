@@ -119,7 +119,7 @@ At ss_hot the bench took 93.9k against 269.8k, of which 38.0k for the trim proce
 
 At tt the corner's temperature and supply are those of the test, so the law, the model and the pulse centre of code 7 come from the trim procedure. At ff_cold they are run again at -40 C and 0.735 V.
 
-Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt4, ss3 and ff2).
+Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt4, ss3 and ff3).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
