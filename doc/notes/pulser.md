@@ -95,7 +95,7 @@ The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the 
 
 The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β. Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
 
-`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the two pulses on either side of the null are more than a 32nd of a period apart, the case gets a second run from its free run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
+`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the measured null lies more than a 64th of a period from the null the case was placed from, its steps have landed that far from their targets, and the case runs again placed from the measured null. When the two pulses on either side of the null are then more than a 32nd of a period apart, the case gets one more run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. Every run of a case follows its one free run. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
 `channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run (with the refinement run when the null needs it), and returns the same dictionary as one case of `measure`.
 
@@ -263,6 +263,12 @@ between them crosses the flat early side and the steep late side. It put the nul
 band 1 with a 9.5 ps gap. Fix: a case whose null lies between pulses more than a 32nd of a period
 apart gets two more pulses a 96th of a period either side of it, in a second run after the same
 free run. At ff_cold the gaps were 3.7 to 3.8 ps and no case needs it.
+
+The refined null at ss_hot (N = 18, band 0) was -10.4 ps from the pulse centre, where the CI run's
+deck rerun with the divider buffer's start fixed gives -10.0 ps and the CI run -8.7 ps. The steps had
+still landed 3.7 ps late of their targets, so the 16th early step sat at -11.5 ps instead of -13.9 ps
+and gave β_early 0.136, where the fixed deck gave 0.072. Fix: a case whose measured null lies more than
+a 64th of a period from the null it was placed from runs again from the measured null.
 
 ## What the loop must know
 
