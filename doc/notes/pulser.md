@@ -115,25 +115,25 @@ The counts are Newton iterations, summed over the ngspice logs of each group of 
 | four cases, each a free run, a tuned one where needed, the case run and a refinement where needed | 240.4k | 66.2k | 244.9k | 66.7k |
 | whole bench | 383.2k | 95.1k | 435.2k | 118.3k |
 
-At ss_hot the bench took 93.9k against 269.8k, of which 38.0k for the trim procedure with the frequency model's second try at band 4.
+At ss_hot the bench took 101.5k against 269.8k, of which 38.0k for the trim procedure with the frequency model's second try at band 4, and the N = 18 case ran twice.
 
 At tt the corner's temperature and supply are those of the test, so the law, the model and the pulse centre of code 7 come from the trim procedure. At ff_cold they are run again at -40 C and 0.735 V.
 
-Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt4, ss3 and ff3).
+Each figure column below comes from `blocks.run_benches` and `blocks.combine` with `--only beta_bench`, with one ngspice run at a time (run folders /tmp/lynlock-runs/betacost/tt5, ss4 and ff4).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | trim code | 7 | 7 | 7 |
 | β at test of code 7, early and late | 0.223 and 0.472 | 0.211 and 0.402 | 0.181 and 0.447 |
 | cases (N, band, vctrl in V) | 14: 4 at 0.201, 2 at 0.260; 18: 2 at 0.221, 1 at 0.258 | 14: 1 at 0.221; 18: 0 at 0.227 | 14: 7 at 0.251, 6 at 0.266; 18: 7 at 0.216, 4 at 0.266 |
-| β_early, least and greatest | 0.122, 0.258 | 0.136, 0.257 | 0.048, 0.160 |
-| β_late, least and greatest | 0.380, 0.548 | 0.370, 0.447 | 0.337, 0.479 |
-| hold range early, least (%) | 0.052 | 0.039 | 0.034 |
-| hold range late, least (%) | 0.147 | 0.138 | 0.118 |
-| pulse width in the ring (ps) | 29.0 | 49.6 | 16.9 |
+| β_early, least and greatest | 0.122, 0.258 | 0.076, 0.257 | 0.048, 0.160 |
+| β_late, least and greatest | 0.380, 0.548 | 0.359, 0.447 | 0.337, 0.479 |
+| hold range early, least (%) | 0.052 | 0.040 | 0.034 |
+| hold range late, least (%) | 0.147 | 0.124 | 0.118 |
+| pulse width in the ring (ps) | 29.0 | 49.5 | 16.9 |
 | null from pulse centre, mean (ps) | -2.2 | -8.0 | -0.5 |
 | ref to ref_mark (ps) | 117.6 | 171.1 | 82.8 |
-| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 3.5, 8.8 | 17.1, 23.4 | -1.3, 4.3 |
+| marker meeting point minus null, mean and largest (`t_off_ps`, `t_off_max_ps`) | 3.5, 8.8 | 16.6, 22.3 | -1.3, 4.3 |
 
 The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.09%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.55 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions, and it is kept at every corner.
 
