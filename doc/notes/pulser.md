@@ -137,7 +137,7 @@ Each figure column below comes from `blocks.run_benches` and `blocks.combine` wi
 
 The early side is the weak one at every corner. Its β is 0.05 to 0.26 and its hold range 0.03 to 0.09%, about one to two fine steps, so β_min misses the specification's 0.2 everywhere. The late side reaches 0.55 at tt (N = 18, band 1, high end of the window, a 16th-of-a-period step), above 0.5. No trim code meets both limits at every case. Code 7 has the strongest early side at the test conditions, and it is kept at every corner.
 
-Against the CI run before this plan, β_late is 0.012 to 0.034 lower at tt and 0.003 to 0.032 lower at ff_cold, and the nulls are 0.4 to 0.7 ps (tt) and up to 0.4 ps (ff_cold) earlier. β_early moved by at most 0.007, the hold ranges by at most 6%, and the pull curve that the model takes agrees within 0.31 ps at equal phase from the null at both corners. The difference is the start-up drift described under the design failures, which biased the shift of the first pulse of every case, the one that places the null. The CI run's own case decks, rerun with only the divider buffer's two initial conditions changed and measured by the CI run's code, move the same way: β_late 0.484 for N = 14 band 2 at tt (CI run 0.530, this plan 0.496), 0.418 for N = 18 band 2 at tt (0.466, 0.454) and 0.445 for N = 18 band 4 at ff_cold (0.476, 0.444), with the nulls 0.6 to 0.95 ps earlier. At ss_hot the effect is larger. The reruns give nulls of -5.7 and -10.0 ps and β_late 0.417 and 0.359 for N = 14 and 18 (this plan -5.7 and -10.4 ps, 0.430 and 0.359, the CI run -4.6 and -8.7 ps, 0.480 and 0.437), so this plan's ss_hot figures differ from the CI run's by up to 0.08 in β_late and 15% in the late hold range. What remains between those reruns and this plan comes from where the pulses land against the null, most on the flat early side, where β_early of N = 14 at ss_hot is 0.193 here and 0.149 in the rerun. The marker figures moved by up to 1.1 ps for the same reason, since the divider buffer's bias was settling during the CI runs.
+Against the CI run before this plan, β_late is 0.012 to 0.034 lower at tt and 0.003 to 0.032 lower at ff_cold, and the nulls are 0.4 to 0.7 ps (tt) and up to 0.4 ps (ff_cold) earlier. β_early moved by at most 0.007, the hold ranges by at most 6.1%, and the pull curve that the model takes agrees within 0.31 ps at equal phase from the null at both corners. The difference is the start-up drift described under the design failures, which biased the shift of the first pulse of every case, the one that places the null. The CI run's own case decks, rerun with only the divider buffer's two initial conditions changed and measured by the CI run's code, move the same way: β_late 0.484 for N = 14 band 2 at tt (CI run 0.530, this plan 0.496), 0.418 for N = 18 band 2 at tt (0.466, 0.454) and 0.445 for N = 18 band 4 at ff_cold (0.476, 0.444), with the nulls 0.6 to 0.95 ps earlier. At ss_hot the effect is larger. The reruns give nulls of -5.7 and -10.0 ps and β_late 0.417 and 0.359 for N = 14 and 18 (this plan -5.7 and -10.4 ps, 0.430 and 0.359, the CI run -4.6 and -8.7 ps, 0.480 and 0.437), so this plan's ss_hot figures differ from the CI run's by up to 0.08 in β_late and 15% in the late hold range. What remains between those reruns and this plan comes from where the pulses land against the null, most on the flat early side, where β_early of N = 14 at ss_hot is 0.193 here and 0.149 in the rerun. The marker figures moved by up to 1.1 ps at tt and ff_cold and 2.5 ps at ss_hot for the same reason, since the divider buffer's bias was settling during the CI runs.
 
 `channel_case` at tt for N = 18, band 2, vctrl 0.2211 V and code 7 took 20.2k iterations (run folder /tmp/lynlock-runs/betacost/chan_tt) and gave β 0.146 early and 0.437 late and hold ranges of 0.053% and 0.146%, against 0.152, 0.454, 0.052% and 0.147% for the same case in `measure`. At ff_cold for N = 18, band 4, vctrl 0.2657 V and code 7 it took 26.0k iterations (chan_ff) and gave 0.081, 0.443, 0.038% and 0.148%, against 0.079, 0.444, 0.039% and 0.148%. Its pulses are placed from its own probe run rather than from the null at test.
 
