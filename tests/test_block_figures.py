@@ -1,4 +1,5 @@
 import math
+import re
 import pathlib
 import sys
 
@@ -13,6 +14,7 @@ import channels  # noqa: E402
 import divider_bench  # noqa: E402
 import pfd_bench  # noqa: E402
 import ring_bench  # noqa: E402
+from lynlock import spice  # noqa: E402
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -325,3 +327,194 @@ def test_model_bench_fails_on_a_garbled_input(tmp_path):
     broken.write_text('{"corner": "tt"}')
     with pytest.raises(ValueError):
         model_bench.measure_model(broken, tmp_path)
+
+
+# trim search
+
+def judge_from(table, calls):
+    def judge(code):
+        calls.append(code)
+        return table[code]
+    return judge
+
+
+def test_trim_keeps_the_top_code_when_it_misses_the_target():
+    calls = []
+    code, betas = beta_bench.search_code(judge_from([0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.21, 0.22], calls))
+    assert (code, calls) == (7, [7])
+    assert betas == {7: 0.22}
+
+
+@pytest.mark.parametrize("table, expected", [
+    ([0.1, 0.15, 0.2, 0.25, 0.28, 0.33, 0.4, 0.5], 4),
+    ([0.1, 0.15, 0.2, 0.25, 0.26, 0.31, 0.4, 0.5], 5),
+    ([0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7], 0),
+])
+def test_trim_bisection_finds_the_code_nearest_the_target(table, expected):
+    calls = []
+    code, betas = beta_bench.search_code(judge_from(table, calls))
+    assert code == expected
+    assert len(calls) == 4 and calls[0] == 7
+    assert all(betas[c] == table[c] for c in calls)
+
+
+# null from two pulses, spacing and start of the divider buffer
+
+def probe(phases, shifts):
+    return [{"phase": p * PS, "shift": s * PS, "period": PERIOD} for p, s in zip(phases, shifts)]
+
+
+def test_line_null_known_answer_in_both_orders():
+    assert beta_bench.line_null(probe([-4, 2], [1.5, -0.9])) == pytest.approx(-0.25 * PS)
+    assert beta_bench.line_null(probe([2, -4], [-0.9, 1.5])) == pytest.approx(-0.25 * PS)
+    # both pulses late of the null
+    assert beta_bench.line_null(probe([-5, 0], [-0.5, -2.5])) == pytest.approx(-6.25 * PS)
+
+
+@pytest.mark.parametrize("phases, shifts", [([0.0], [1.0]), ([0, 1, 2], [1, 0, -1]), ([-4, 2], [1.0, 1.0]),
+                                            ([-4, np.nan], [1.0, -1.0]), ([-1, 0], [0.1, 0.099])])
+def test_line_null_refuses_garbled_or_distant_pulses(phases, shifts):
+    with pytest.raises(ValueError):
+        beta_bench.line_null(probe(phases, shifts))
+
+
+@pytest.mark.parametrize("period", [222 * PS, 286 * PS, 330 * PS])
+def test_pulse_spacing_leaves_room_for_the_fits(period):
+    spacing = beta_bench.pulse_spacing(period)
+    room = spacing * period - beta_bench.PULSE_SPAN - beta_bench.SETTLE - beta_bench.GUARD
+    least = (beta_bench.FIT_PERIODS + beta_bench.PLAN_MARGIN) * period
+    assert least <= room < least + period
+
+
+def test_divider_buffer_starts_with_the_swing_of_stage_one():
+    law = np.array([[0.19, 0.36], [0.27, 0.44]])
+    deck = beta_bench.ring_deck(spice.header("tt"), law, 2, 0.23, [], [(0.0, 0)], 1e-9)
+    start = {name: float(value) for name, value in re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)", deck)}
+    assert start["s1p"] > start["s1n"]
+    assert start["xbufdiv.gp"] - 0.35 == pytest.approx(0.9 * (0.7 - 0.23) / 2, abs=1e-4)
+    assert start["xbufdiv.gn"] - 0.35 == pytest.approx(-0.9 * (0.7 - 0.23) / 2, abs=1e-4)
+    assert start["xbufout.gp"] == start["xbufout.gn"] == pytest.approx(0.35)
+
+
+# one channel's case for the loop bench
+
+def fake_runs(monkeypatch, null, miss=-0.5 * PS):
+    runs = []
+
+    def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
+        runs.append((name, centre_delay, list(targets)))
+        beta_bench.plan_offsets(targets, PERIOD)
+        # the pulses land at their targets from where the schedule put the null, the case's own a little off
+        placed = centre_delay - 50 * PS + (miss if name.startswith("beta") and not name.endswith("refine") else 0.0)
+        rows = []
+        for k, target in enumerate(targets):
+            phase = placed + target * PERIOD
+            rows.append({"index": k, "target": target, "phase": phase, "shift": float(pull(phase, null)),
+                         "period": PERIOD, "sign": 1, "code": codes[k], "mark": 100 * PS,
+                         "fb": 100 * PS + 0.5 * (phase - null) + 1 * PS, "width": 29 * PS, "on": 38 * PS})
+        return rows, {"period": PERIOD, "band": band, "vbp": vbp}
+
+    monkeypatch.setattr(beta_bench, "bias_law", lambda *args, **kwargs: np.array([[0.23, 0.4]]))
+    monkeypatch.setattr(beta_bench, "pulse_centre_delay", lambda *args: 50 * PS)
+    monkeypatch.setattr(beta_bench, "free_run", lambda *args: (1e-9, PERIOD, 0.0, 1))
+    monkeypatch.setattr(beta_bench, "injection_run", injection_run)
+    return runs
+
+
+def test_channel_case_places_its_pulses_from_the_measured_null(monkeypatch, tmp_path):
+    # both probe pulses land early of this null, where the fake pull is a line
+    runs = fake_runs(monkeypatch, null=3 * PS)
+    case = beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+    assert [name for name, _, _ in runs] == ["null_n18_b2_tt", "beta_n18_b2_tt"]
+    assert runs[1][1] - runs[0][1] == pytest.approx(3 * PS)
+    assert case["null"] == pytest.approx(3 * PS)
+    assert case["beta_early_low"] == pytest.approx(0.15, rel=0.05)
+    assert case["beta_late_low"] == pytest.approx(0.35, rel=0.05)
+    assert case["marker_slope"] == pytest.approx(0.5)
+    assert case["hold_early"] == pytest.approx(0.15 * (PERIOD / 16 + 0.5 * PS) / (18 * PERIOD))
+    expected = {"pull_phase", "pull_shift", "null", "period", "beta_early_low", "beta_early_high", "beta_late_low",
+                "beta_late_high", "hold_early", "hold_late", "n", "end", "band", "vctrl", "marker_slope",
+                "marker_intercept"}
+    assert expected <= set(case)
+    assert (case["n"], case["band"], case["vctrl"]) == (18, 2, 0.23)
+
+
+def test_a_case_whose_first_pulse_lands_late_gets_two_pulses_either_side_of_the_null(monkeypatch, tmp_path):
+    # late of the null by 2 ps the first pulse pairs with the 24th early step, across the bend
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=2 * PS)
+    case = beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+    assert [name for name, _, _ in runs] == ["null_n18_b2_tt", "beta_n18_b2_tt", "beta_n18_b2_tt_refine"]
+    assert runs[2][2] == list(beta_bench.REFINE_TARGETS)
+    assert len(case["pull_phase"]) == len(beta_bench.CASE_TARGETS) + 2
+    # without the two pulses the line across the bend puts the null 1.7 ps early
+    assert case["null"] == pytest.approx(3 * PS, abs=1 * PS)
+
+
+def test_a_case_placed_far_from_its_null_runs_again_from_the_measured_one(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=0.0)
+    rows, _ = beta_bench.case_run("", None, 2, 0.23, None, 7, tmp_path, "beta_x", 50 * PS, -3 * PS)
+    assert [name for name, _, _ in runs][:2] == ["beta_x", "beta_x_again"]
+    assert runs[1][1] == pytest.approx(53 * PS, abs=1 * PS)
+    assert len(rows) in (len(beta_bench.CASE_TARGETS), len(beta_bench.CASE_TARGETS) + 2)
+
+
+def test_a_case_placed_near_its_null_runs_once(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, null=3 * PS, miss=0.0)
+    beta_bench.case_run("", None, 2, 0.23, None, 7, tmp_path, "beta_x", 50 * PS, 2.5 * PS)
+    assert [name for name, _, _ in runs] == ["beta_x"]
+
+
+def test_null_bracket_gives_the_gap_of_the_pair_it_used():
+    phase = np.array([-10, -1, 4, 12]) * PS
+    null, gap = beta_bench.null_bracket(phase, pull(phase, null=0.0, late=0.15))
+    assert null == pytest.approx(0.0, abs=1e-15)
+    assert gap == pytest.approx(5 * PS)
+    null, gap = beta_bench.null_bracket(phase[::-1], pull(phase[::-1], null=-3 * PS, late=0.15))
+    assert null == pytest.approx(-3 * PS)
+    assert gap == pytest.approx(9 * PS)
+
+
+def test_channel_case_fails_when_the_null_is_out_of_reach(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, null=-60 * PS)
+    with pytest.raises(ValueError):
+        beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7)
+
+
+# phase and shift of every pulse from the waveforms
+
+def injection_waves(shifts, start=0.0):
+    # a ring whose phase steps by each shift at its pulse, and pulses centred on rising crossings
+    time = np.arange(0, 4.2e-9, 0.5 * PS)
+    edges = np.array([0.7e-9, 1.8e-9, 2.9e-9])
+    centres = edges + 50 * PS
+    lag = start + sum(np.where(time > centre + 10 * PS, shift, 0.0) for centre, shift in zip(centres, shifts))
+    wave = 0.2 * np.sin(2 * np.pi * (time + lag) / PERIOD)
+
+    def level(on, off):
+        return sum(np.where((time >= a) & (time < b), 0.7, 0.0) for a, b in zip(on, off))
+
+    ref = level(edges, edges + 0.4e-9)
+    return {"time": time, "v(s1p)": 0.45 + wave, "v(s1n)": 0.45 - wave, "v(ref)": ref,
+            "v(xpulser.gate)": 0.7 - level(centres - 10 * PS, centres + 10 * PS),
+            "v(ref_mark)": level(edges + 120 * PS, edges + 0.4e-9), "v(fb)": level(edges + 130 * PS, edges + 0.4e-9)}
+
+
+def free_grid():
+    # rising crossings of sin(2 pi t / T) at multiples of T
+    return (0.0, PERIOD, 0.0, 1)
+
+
+def test_pulse_rows_known_shifts_and_signs():
+    shifts = [-2 * PS, 3 * PS, -1 * PS]
+    rows = beta_bench.pulse_rows(injection_waves(shifts), 0.7, [7] * 3, [0.0, -1 / 24, 1 / 24], 4.2e-9, "known",
+                                 free_grid())
+    # a phase lead of the sine wave is an earlier crossing, so the crossing moves by minus the lag
+    assert [row["shift"] for row in rows] == pytest.approx([-s for s in shifts], abs=0.05 * PS)
+    assert [row["mark"] for row in rows] == pytest.approx([120 * PS] * 3, abs=1 * PS)
+    assert all(row["fb"] > row["mark"] for row in rows)
+
+
+def test_pulse_rows_refuse_a_start_that_does_not_repeat_the_free_run():
+    with pytest.raises(ValueError):
+        beta_bench.pulse_rows(injection_waves([-2 * PS, 3 * PS, -1 * PS], start=0.2 * PS), 0.7, [7] * 3,
+                              [0.0, -1 / 24, 1 / 24], 4.2e-9, "moved", free_grid())
