@@ -41,24 +41,27 @@ def plot(params, records, title, out):
     plt.close(figure)
 
 
+def read_records(path):
+    """The records that the loop bench wrote, without its generated-file line."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if not line.startswith("#")]
+    records = json.loads("\n".join(lines))
+    if not records:
+        raise ValueError(f"{path} holds no record")
+    return list(records.values())
+
+
 def main():
     parser = argparse.ArgumentParser(description="each loop record's phase step beside the model's")
-    parser.add_argument("parameters", help="model_inputs.json measured at the run's corner")
-    parser.add_argument("run", help="folder of a loop bench run with command.log and each run's step.csv")
+    parser.add_argument("run", help="folder of a loop bench run, with records.json and params/model_inputs.json")
     parser.add_argument("corner")
-    parser.add_argument("--marker-slope", type=float, help="when the parameters lack it")
-    parser.add_argument("--window-centre-ps", type=float, help="when the parameters lack it")
     parser.add_argument("--cycles", type=int, default=0, help="cycles to show, all when 0")
     parser.add_argument("--title", default="")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "step.png"))
     args = parser.parse_args()
 
-    params = json.loads(pathlib.Path(args.parameters).read_text())
-    if args.marker_slope is not None:
-        params["marker_slope"] = args.marker_slope
-    if args.window_centre_ps is not None:
-        params["window_centre_s"] = args.window_centre_ps * 1e-12
-    records = loop_model.step_csv_records(args.run, params)
+    run = pathlib.Path(args.run)
+    params = json.loads((run / "params" / "model_inputs.json").read_text())
+    records = read_records(run / "records.json")
     if args.cycles:
         for record in records:
             for key in loop_model.TRACES:
