@@ -703,6 +703,7 @@ class Plant:
         self.pending = []
         self.resetting = False
         self.down_since = 0.0
+        self.down_run = 0.0
 
     def _first_edge(self, f):
         self.theta = -self.start_error * f
@@ -721,6 +722,25 @@ class Plant:
         self.theta += params.kvco(self.band, self.vctrl) * (-state * Icp * R) * duration
         self.vctrl -= state * Icp * duration / C
 
+    def _first_pulses(self):
+        """The PFD's pulses before the first edge, from the ring's crossing and this edge's mark.
+
+        A start ahead of the reference has had its down pulse running since the ring's
+        crossing. A negative t_off puts the mark before the null, so a ring that crosses
+        after the mark has had its up pulse running since the mark."""
+        crossing, mark = self.start_error, self.params.t_off_s
+        if mark >= 0:
+            if crossing < 0:
+                self._pulse(-1, -crossing)
+                self.pfd = -1
+        elif crossing < mark:
+            self._pulse(-1, mark - crossing)
+        elif crossing < 0:
+            self._pulse(1, crossing - mark)
+        else:
+            self._pulse(1, -mark)
+            self.pfd = 1
+
     def _divider_error(self, f):
         candidates = [(self.next_fb - self.theta) / f]
         if self.last_fb is not None:
@@ -731,17 +751,30 @@ class Plant:
         """The reference moves later by `seconds` before its next edge, so the ring's phase there advances.
 
         A crossing that the move carries the ring past counts as made, and with
-        the pump on its down pulse has run since then, as at an early start.
-        That pulse is applied after the edge's phase error is read."""
+        the pump on its down pulse has run since then, as at an early start, or
+        the up pulse that a negative t_off had started ended there.
+        That pulse is applied after the edge's phase error is read.  A crossing
+        that the move puts back after the edge is taken back with the down pulse
+        it started, and with a negative t_off the mark, now ahead of that
+        crossing, starts an up pulse."""
         if self.theta is None:
             raise ValueError("the reference can move only after the first cycle")
         self.theta += seconds * f
         while self.theta > self.next_fb:
-            if pumping:
+            if pumping and self.pfd == 1:
+                self._pulse(-1, (self.theta - self.next_fb) / f)
+                self.pfd = 0
+            elif pumping:
                 self.down_since = (self.theta - self.next_fb) / f
             self.last_fb, self.next_fb = self.next_fb, self.next_fb + self.N
         while self.last_fb is not None and self.theta < self.last_fb:
             self.last_fb, self.next_fb = self.last_fb - self.N, self.last_fb
+            if pumping:
+                self._pulse(1, self.down_run)
+                self.pfd, self.down_run = 0, 0.0
+                if self.params.t_off_s < 0:
+                    self._pulse(1, -self.params.t_off_s)
+                    self.pfd = 1
 
     def step(self, band, fine, pump_on, preset, inject, divider_reset=False):
         params = self.params
@@ -773,10 +806,8 @@ class Plant:
                                  late=bool(error > params.t_off_s + params.delta_s),
                                  phase_error_s=float(error), vctrl_v=self.vctrl, frequency_hz=f)
 
-        # a start ahead of the reference has had its down pulse running since the ring's edge
-        if first and pumping and self.start_error < 0:
-            self.pfd = -1
-            self._pulse(-1, -self.start_error)
+        if first and pumping:
+            self._first_pulses()
         if self.down_since and pumping:
             self.pfd = -1
             self._pulse(-1, self.down_since)
@@ -806,6 +837,7 @@ class Plant:
             self.theta += f * (stop - tau)
             if pumping and self.pfd:
                 self._pulse(self.pfd, stop - tau)
+                self.down_run += stop - tau if self.pfd < 0 else 0.0
             tau = stop
             if stop >= self.T_ref:
                 break
@@ -818,6 +850,7 @@ class Plant:
             self.last_fb, self.next_fb = self.next_fb, self._following(self.next_fb, f)
             if pumping:
                 self.pfd = max(self.pfd - 1, -1)
+                self.down_run = 0.0
         if not pumping:
             self.pfd = 0
             if not preset:

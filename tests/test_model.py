@@ -619,3 +619,38 @@ def test_a_reference_step_outside_the_run_fails(params):
     start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": 0.0}
     with pytest.raises(ValueError, match="outside"):
         model.step_run(params, 16, "pll", start, 6, steps=[(6, 1 * PS)])
+
+
+@pytest.mark.parametrize("t_off", [6 * PS, -6 * PS])
+def test_a_step_that_takes_back_a_crossing_takes_back_its_down_pulse(data, t_off):
+    # an early ring whose reference moves 30 ps earlier is late by about 20 ps, and the
+    # next cycle must remove a share of that near alpha_p, not a whole period of down pulse
+    params = model.CornerParameters.from_dict({**data, "t_off_s": t_off})
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": t_off - 10 * PS}
+    errors = model.step_run(params, 16, "pll", start, 6, steps=[(3, -30 * PS)])["phase_error_s"]
+    alpha = model.channel(params, 16).alpha_p
+    landed, after = errors[3] - t_off, errors[4] - t_off
+    assert landed > 15 * PS
+    assert 0.5 * alpha * landed < landed - after < 2 * alpha * landed
+
+
+def test_a_negative_t_off_start_rests_at_the_mark(data):
+    params = model.CornerParameters.from_dict({**data, "t_off_s": -6 * PS})
+    band, vctrl = on_frequency(params, 16)
+    for error in (-6 * PS, 0.0, 4 * PS):
+        start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": error}
+        errors = model.step_run(params, 16, "pll", start, 40)["phase_error_s"]
+        assert np.max(np.abs(np.diff(errors))) < abs(error + 6 * PS) + 0.5 * PS
+        assert errors[-1] == pytest.approx(-6 * PS, abs=0.5 * PS)
+
+
+def test_a_later_reference_ends_the_up_pulse_of_a_negative_t_off(data):
+    # with the mark before the null a late ring has up on at the edge; a reference that
+    # moves later past its crossing ends that pulse and starts no down pulse
+    params = model.CornerParameters.from_dict({**data, "t_off_s": -6 * PS})
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": 3 * PS}
+    errors = model.step_run(params, 16, "pll", start, 8, steps=[(1, 8 * PS)])["phase_error_s"]
+    assert np.all(np.abs(errors) < 20 * PS)
+    assert errors[-1] == pytest.approx(-6 * PS, abs=2 * PS)

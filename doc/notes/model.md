@@ -110,6 +110,58 @@ Cause: a fallback step decays within a few cycles, so the rms over eight cycles 
 ### The fine-range run of the loop's inputs had no segment length
 Cause: `ring_bench.hold_time` reads the stage current from the ring bench's replica law, and the presets' law from the beta bench holds only vbp and vbn, so the run failed after every other bench of the inputs had finished. Fix: the segments are sized from the band's frequency in the presets' table, eight periods or more.
 
+### A reference step across the ring's crossing ran a whole period of down pulse
+Cause: a step that moved the reference edge ahead of a crossing the ring had already made put the count back but left the PFD's down state on, so the next cycle's mark cleared it and the crossing set it again for a whole reference period. A record that starts early and steps late read 1000 ps after its step. Fix: `move_reference` takes back the down pulse that the crossing started, and with a negative t_off starts the up pulse from the mark, which now lies ahead of the crossing.
+
+### A negative t_off ran a whole period of down pulse in the first cycle
+Cause: with t_off below zero the mark of the first edge lies before the null, but the first cycle took a ring crossing at the edge as early and left the down state on until the next mark. Fix: the first cycle's pulses come from the order of the crossing and the mark before the edge (`_first_pulses`), and a later reference that passes a crossing while up is on ends the up pulse instead of starting a down pulse.
+
+## Fallback gain against the transistor loop
+
+The transistor fallback runs appeared to remove 72 to 89% of a phase step in the first cycle, against 17 to 22% in the model. The cause is the reference, not the loop gain. The receiver is AC coupled (500 fF into a 200 kΩ self-bias, τ = 100 ns) and the loop decks start it at its trip point with the input low, so ref_clk and ref_mark walk later by 6 to 10 ps in the first reference cycle and by 1.5 to 2.5 ps a cycle after it. The walk was read from the ref_clk and ref_mark crossings against the 4 ns grid of the ideal source in these runs:
+
+| run | walk in the first cycle | walk over the run |
+|---|---|---|
+| last CI run, fallback at tt (39 cycles) | 8.2 ps | 44.3 ps |
+| ten-cycle fallback at tt | 7.4 ps | 21.4 ps besides the step |
+| ten-cycle fallback at ss_hot | 6.1 ps | 18.3 ps besides the step |
+| ten-cycle fallback at ff_cold | 9.8 ps | 27.6 ps besides the step |
+
+In the ring's own frame (fb against the 4 ns grid) the loop removes 44% of the 29.3 ps error in the first cycle of the tt run, and the rest of that first move is the ring's own start transient, about 6 to 8 ps at tt and 15 ps at ss_hot with no error to drive it. The later overshoot to -6 ps (tt) and -10 ps (ss_hot) is the ring lagging the walking reference. A least-squares fit of the ring's move per cycle to α_p e + α_i Σe, from the fourth comparison on, gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
+
+| corner | record | fitted α_p | model alpha_p |
+|---|---|---|---|
+| tt, N = 16 | last CI run, 36 cycles | 0.22 | 0.28 |
+| ss_hot, N = 18 | last CI run, 36 cycles | 0.25 | 0.19 |
+| ff_cold, N = 14 | ten-cycle run, 7 cycles | 0.29 | 0.32 |
+
+The gains agree within 35%, so the pump bench's equivalent resistance and the model's `alpha_p = Icp R |Kvco| T_osc` stand. The comparison's fallback error, with the model driven by each comparison's measured ref_mark walk as a reference move (the step included), is below.
+
+| corner | record | inputs | error without the walk (%) | error with the walk (%) |
+|---|---|---|---|---|
+| tt | last CI run | blocks | 53.0 | 21.9 |
+| tt | last CI run | loop | 53.8 | 22.4 |
+| ss_hot | last CI run | blocks | 84.3 | 53.9 |
+| ss_hot | last CI run | loop | 82.1 | 52.0 |
+| tt | ten-cycle | blocks | 43.2 | 21.8 |
+| tt | ten-cycle | loop | 43.5 | 21.7 |
+| ss_hot | ten-cycle | blocks | 98.1 | 68.4 |
+| ss_hot | ten-cycle | loop | 96.6 | 68.1 |
+| ff_cold | ten-cycle | blocks | 27.0 | 4.6 |
+| ff_cold | ten-cycle | loop | 31.1 | 1.0 |
+
+The blocks inputs were the last CI run's `model_inputs.json` of each corner with the window's centre at 0, and the loop inputs those of the Model against transistors page. What remains at tt and ss_hot is the ring's start transient, which has not settled by the ten-cycle runs' step at the fourth comparison. At ss_hot the ring keeps moving earlier by 3.8, 2.3 and 1.6 ps a cycle after the step while its error is already negative. Before the two plant fixes above, the ten-cycle record at ff_cold read 1900% with the blocks inputs and 5000% with the walk.
+
+The fallback rows from `pll_figures` on the last CI run's blocks inputs are below. The fixes change the time-domain plant only, so they are the same before and after.
+
+| corner | bw_min_mhz | bw_max_mhz | peaking_db |
+|---|---|---|---|
+| tt | 14.86 | 16.88 | 0.70 |
+| ss_hot | 8.27 | 10.91 | 0.75 |
+| ff_cold | 18.62 | 23.45 | 1.10 |
+
+Every row holds (8 to 25 MHz, at most 1.5 dB). The fitted gains put the transistor bandwidth about 20% below the model at tt and up to 35% above it at ss_hot, which keeps both inside the rows.
+
 ## Not done
 
-The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison has been run on the last CI run's loop records at tt and ss_hot with that run's blocks inputs, not yet on the loop's own inputs and ten-cycle records. The model's fallback gain is about a third of the transistor loop's, and it gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors).
+The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The model gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors). The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk and the ring's start transient, so the fallback error at tt and ss_hot stays above 20%.
