@@ -118,16 +118,39 @@ Cause: with t_off below zero the mark of the first edge lies before the null, bu
 
 ## Fallback gain against the transistor loop
 
-The transistor fallback runs appeared to remove 72 to 89% of a phase step in the first cycle, against 17 to 22% in the model. The cause is the reference, not the loop gain. The receiver is AC coupled (500 fF into a 200 kΩ self-bias, τ = 100 ns) and the loop decks start it at its trip point with the input low, so ref_clk and ref_mark walk later by 6 to 10 ps in the first reference cycle and by 1.5 to 2.5 ps a cycle after it. The walk was read from the ref_clk and ref_mark crossings against the 4 ns grid of the ideal source in these runs:
+The transistor fallback runs appeared to remove 72 to 89% of a phase step in the first cycle, against 17 to 22% in the model. The loop gain is not the cause. Three effects of the runs' start add to the loop's own correction, and all three were found in the runs listed here.
 
-| run | walk in the first cycle | walk over the run |
+| run | source |
+|---|---|
+| last CI run, fallback at tt and ss_hot (39 cycles) | waveforms of that run's loop bench |
+| ten-cycle fallback at tt, ss_hot and ff_cold | the loop bench's ten-cycle runs, before their merge |
+| the ss_hot ten-cycle deck with vbp, vbn, up, dn and the receiver's input saved | rerun as it stands |
+| the same decks at every corner with park held high | rerun with vpark at vdd |
+
+### Reference walk
+
+The receiver is AC coupled (500 fF into a 200 kΩ self-bias, τ = 100 ns), and the loop decks start its input node at the trip point while the source starts low. The input node's mean starts 0.31 V above the trip point at ss_hot and decays with τ, so ref_clk and ref_mark walk later against the 4 ns grid of the ideal source.
+
+| run | walk in the first cycle | walk over the run besides the step |
 |---|---|---|
-| last CI run, fallback at tt (39 cycles) | 8.2 ps | 44.3 ps |
-| ten-cycle fallback at tt | 7.4 ps | 21.4 ps besides the step |
-| ten-cycle fallback at ss_hot | 6.1 ps | 18.3 ps besides the step |
-| ten-cycle fallback at ff_cold | 9.8 ps | 27.6 ps besides the step |
+| last CI run, tt | 8.2 ps | 44.3 ps in 38 cycles |
+| ten-cycle, tt | 7.4 ps | 21.4 ps in 9 cycles |
+| ten-cycle, ss_hot | 6.1 ps | 18.3 ps in 9 cycles |
+| ten-cycle, ff_cold | 9.8 ps | 27.6 ps in 9 cycles |
 
-In the ring's own frame (fb against the 4 ns grid) the loop removes 44% of the 29.3 ps error in the first cycle of the tt run, and the rest of that first move is the ring's own start transient, about 6 to 8 ps at tt and 15 ps at ss_hot with no error to drive it. The later overshoot to -6 ps (tt) and -10 ps (ss_hot) is the ring lagging the walking reference. A least-squares fit of the ring's move per cycle to α_p e + α_i Σe, from the fourth comparison on, gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
+The record's fb - ref_mark therefore falls by the walk on top of the loop's correction, and the later overshoot to -6 ps (tt) and -10 ps (ss_hot) is the ring lagging a reference that still walks 1 to 2.5 ps a cycle.
+
+### Release of park
+
+The pump leaves park 0.2 ns before the first reference edge. The replica output r1 jumps to 282 mV through its pass gate, and vbp stays 0.4 to 0.5 mV below the parked run's for about 1.5 ns. At the end of the first cycle the ring's edge is 3.4 ps (tt), 6.2 ps (ss_hot) and 1.7 ps (ff_cold) earlier than in the parked run, although the first errors (-3.5, -1.2 and -2.8 ps) ask for a small correction the other way.
+
+### Start frequency
+
+With park held high the ring runs -39 ppm (tt), +777 ppm (ss_hot) and -163 ppm (ff_cold) from N f_ref at the runs' start vctrl. The loop bench prints a probe error of -0.4, 30 and -9 ppm for the same runs. At ss_hot the offset is 3.1 ps a cycle, which the slow integral path leaves to the proportional path, so the error there settles toward -15 ps.
+
+### Gain
+
+A least-squares fit of the ring's move per cycle (fb against the 4 ns grid) to α_p e + α_i Σe, from the fourth comparison on, gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
 
 | corner | record | fitted α_p | model alpha_p |
 |---|---|---|---|
@@ -135,24 +158,30 @@ In the ring's own frame (fb against the 4 ns grid) the loop removes 44% of the 2
 | ss_hot, N = 18 | last CI run, 36 cycles | 0.25 | 0.19 |
 | ff_cold, N = 14 | ten-cycle run, 7 cycles | 0.29 | 0.32 |
 
-The gains agree within 35%, so the pump bench's equivalent resistance and the model's `alpha_p = Icp R |Kvco| T_osc` stand. The comparison's fallback error, with the model driven by each comparison's measured ref_mark walk as a reference move (the step included), is below.
+The gains agree within 35%, so the pump bench's equivalent resistance and the model's `alpha_p = Icp R |Kvco| T_osc` stand.
 
-| corner | record | inputs | error without the walk (%) | error with the walk (%) |
-|---|---|---|---|---|
-| tt | last CI run | blocks | 53.0 | 21.9 |
-| tt | last CI run | loop | 53.8 | 22.4 |
-| ss_hot | last CI run | blocks | 84.3 | 53.9 |
-| ss_hot | last CI run | loop | 82.1 | 52.0 |
-| tt | ten-cycle | blocks | 43.2 | 21.8 |
-| tt | ten-cycle | loop | 43.5 | 21.7 |
-| ss_hot | ten-cycle | blocks | 98.1 | 68.4 |
-| ss_hot | ten-cycle | loop | 96.6 | 68.1 |
-| ff_cold | ten-cycle | blocks | 27.0 | 4.6 |
-| ff_cold | ten-cycle | loop | 31.1 | 1.0 |
+### Comparison
 
-The blocks inputs were the last CI run's `model_inputs.json` of each corner with the window's centre at 0, and the loop inputs those of the Model against transistors page. What remains at tt and ss_hot is the ring's start transient, which has not settled by the ten-cycle runs' step at the fourth comparison. At ss_hot the ring keeps moving earlier by 3.8, 2.3 and 1.6 ps a cycle after the step while its error is already negative. Before the two plant fixes above, the ten-cycle record at ff_cold read 1900% with the blocks inputs and 5000% with the walk.
+The comparison's fallback error is below, with the model driven by each comparison's measured ref_mark walk as a reference move (the step included), then also started at the parked ring's frequency offset, and then also given the release of park as a reference move at the first cycle (4.3, 6.5 and 2.6 ps, the live-minus-parked edge less the loop's own share). The blocks inputs are the last CI run's `model_inputs.json` with the window's centre at 0, and the loop inputs those of the Model against transistors page.
 
-The fallback rows from `pll_figures` on the last CI run's blocks inputs are below. The fixes change the time-domain plant only, so they are the same before and after.
+| corner | record | inputs | as compared (%) | with the walk (%) | and the start offset (%) | and the release of park (%) |
+|---|---|---|---|---|---|---|
+| tt | last CI run | blocks | 53.0 | 21.9 | not run | not run |
+| tt | last CI run | loop | 53.8 | 22.4 | not run | not run |
+| ss_hot | last CI run | blocks | 84.3 | 53.9 | not run | not run |
+| ss_hot | last CI run | loop | 82.1 | 52.0 | not run | not run |
+| tt | ten-cycle | blocks | 43.2 | 21.8 | 23.1 | 15.7 |
+| tt | ten-cycle | loop | 43.5 | 21.7 | 23.1 | 15.5 |
+| ss_hot | ten-cycle | blocks | 98.1 | 68.4 | 33.8 | 20.9 |
+| ss_hot | ten-cycle | loop | 96.6 | 68.1 | 34.6 | 22.5 |
+| ff_cold | ten-cycle | blocks | 27.0 | 4.6 | 2.9 | 3.5 |
+| ff_cold | ten-cycle | loop | 31.1 | 1.0 | 6.4 | 5.6 |
+
+After the step the record and the model fall by the same few picoseconds a cycle. What is left at tt and ss_hot is an offset of 4 to 6 ps that the start leaves before the step. The ff_cold record read 1900% with the blocks inputs, and 5000% with the walk, before the two plant fixes above.
+
+### Fallback rows
+
+The rows from `pll_figures` on the last CI run's blocks inputs are below. The fixes change the time-domain plant only, so they are the same before and after.
 
 | corner | bw_min_mhz | bw_max_mhz | peaking_db |
 |---|---|---|---|
@@ -164,4 +193,4 @@ Every row holds (8 to 25 MHz, at most 1.5 dB). The fitted gains put the transist
 
 ## Not done
 
-The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The model gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors). The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk and the ring's start transient, so the fallback error at tt and ss_hot stays above 20%.
+The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The model gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors). The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk, the release of park and the start frequency offset, so the fallback error at tt and ss_hot stays above 20%.

@@ -103,6 +103,12 @@ With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) t
 
 `measure(folder, corner, data)` fills `data` with the preset vctrl, the window, the pulsed integral current, the static integral current over the window scaled to the pulsed one, the proportional resistance, the loop capacitor and the signed droop. The static sweep gives the shape because it sees the pump's own output resistance at every vctrl, and the pulsed run gives the scale because it includes the switching.
 
+## Proportional path in the loop
+
+The ring gain to vbp is measured with vbp forced 5 mV above the buffer's output and vbn left to the bias amplifier, which does not see vbp. The proportional pump acts on vbp in the same way, so the resistance above is the one the loop sees. The fallback runs of the whole transistor loop agree with it. Fitted from fb against the ideal reference grid after the first three comparisons, the ring removes 22% of its error a cycle at tt (N = 16) and 25% at ss_hot (N = 18) in the last CI run, and 29% at ff_cold (N = 14) in the ten-cycle run, where the model built on this bench's R gives 28%, 19% and 32%. The larger share seen in the first cycle of those runs comes from the reference path's start walk, the release of park and the ring's start frequency (see the loop model's note).
+
+Leaving park disturbs the bias for about 1.5 ns. In the ss_hot loop deck the replica output r1 jumps to 282 mV through its pass gate as park falls, and vbp sits 0.4 to 0.5 mV below the parked level, so the ring gains 1.7 ps (ff_cold) to 6.2 ps (ss_hot) in the first reference cycle with no phase error to drive it. A loop run whose first comparisons must be clean should release park a few reference cycles ahead of them.
+
 ## For other blocks
 
 - The logic should leave about 0.2 µs after raising preset before the first count window, since vctrl can start at the rail.
