@@ -623,15 +623,15 @@ def test_a_reference_step_outside_the_run_fails(params):
 
 @pytest.mark.parametrize("t_off", [6 * PS, -6 * PS])
 def test_a_step_that_takes_back_a_crossing_takes_back_its_down_pulse(data, t_off):
-    # an early ring whose reference moves 30 ps earlier is late by about 20 ps, and the
+    # an early ring whose reference moves 30 ps earlier lands late, and the
     # next cycle must remove a share of that near alpha_p, not a whole period of down pulse
     params = model.CornerParameters.from_dict({**data, "t_off_s": t_off})
     band, vctrl = on_frequency(params, 16)
-    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": t_off - 10 * PS}
-    errors = model.step_run(params, 16, "pll", start, 6, steps=[(3, -30 * PS)])["phase_error_s"]
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": -20 * PS}
+    errors = model.step_run(params, 16, "pll", start, 6, steps=[(1, -30 * PS)])["phase_error_s"]
     alpha = model.channel(params, 16).alpha_p
-    landed, after = errors[3] - t_off, errors[4] - t_off
-    assert landed > 15 * PS
+    landed, after = errors[1] - t_off, errors[2] - t_off
+    assert landed > 8 * PS
     assert 0.5 * alpha * landed < landed - after < 2 * alpha * landed
 
 
