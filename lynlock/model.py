@@ -412,6 +412,42 @@ def pll_figures(params, n):
     }
 
 
+def grid_offsets(edges, f_ref):
+    """Each edge's time against the grid of period 1/f_ref that starts at the first edge, s."""
+    edges = measure._increasing("edges", edges, least=2)
+    f_ref = _number("f_ref", f_ref, positive=True)
+    return edges - edges[0] - np.arange(edges.size) / f_ref
+
+
+def fit_pll_gains(ring, reference, skip=3):
+    """alpha_p, alpha_i and a constant drift fitted to a record's per-cycle moves of the ring.
+
+    ring and reference hold the feedback edge and the PFD's reference mark of each
+    comparison against the same ideal grid. The ring's move over cycle k is taken as
+    -alpha_p e[k] - alpha_i (e[0] + ... + e[k-1]) + drift, with e = ring - reference,
+    and the cycles before `skip` are left out of the fit but not out of the sum."""
+    ring = np.asarray(ring, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if ring.ndim != 1 or ring.shape != reference.shape:
+        raise ValueError("ring and reference must be sequences of equal length")
+    if not (np.all(np.isfinite(ring)) and np.all(np.isfinite(reference))):
+        raise ValueError("ring and reference must be finite")
+    if isinstance(skip, bool) or not isinstance(skip, (int, np.integer)) or skip < 0:
+        raise ValueError("skip must be a whole number of cycles")
+    error = ring - reference
+    moves = np.diff(ring)
+    sums = np.concatenate([[0.0], np.cumsum(error[:-2])])
+    rows = np.column_stack([-error[:-1], -sums, np.ones(moves.size)])[skip:]
+    if rows.shape[0] < 4:
+        raise ValueError(f"{rows.shape[0]} cycles after the first {skip} are too few to fit three gains")
+    solution, _, rank, _ = np.linalg.lstsq(rows, moves[skip:], rcond=None)
+    if rank < 3:
+        raise ValueError("the record does not move enough to tell the gains apart")
+    residual = rows @ solution - moves[skip:]
+    return {"alpha_p": float(solution[0]), "alpha_i": float(solution[1]), "drift_s": float(solution[2]),
+            "residual_rms_s": float(np.sqrt(np.mean(residual ** 2))), "cycles": int(rows.shape[0])}
+
+
 # PLL case in time
 
 def pll_timestamps(N, L, alpha_p, alpha_i, reference_jitter, period_jitter):

@@ -654,3 +654,46 @@ def test_a_later_reference_ends_the_up_pulse_of_a_negative_t_off(data):
     errors = model.step_run(params, 16, "pll", start, 8, steps=[(1, 8 * PS)])["phase_error_s"]
     assert np.all(np.abs(errors) < 20 * PS)
     assert errors[-1] == pytest.approx(-6 * PS, abs=2 * PS)
+
+
+# gains fitted to a record
+
+def synthetic_record(alpha_p, alpha_i, drift, walk, cycles=30, start=25 * PS):
+    reference = np.cumsum(np.concatenate([[0.0], walk * np.ones(cycles - 1)]))
+    ring = np.empty(cycles)
+    ring[0] = start
+    total = 0.0
+    for k in range(cycles - 1):
+        error = ring[k] - reference[k]
+        ring[k + 1] = ring[k] - alpha_p * error - alpha_i * total + drift
+        total += error
+    return ring, reference
+
+
+def test_fitted_gains_recover_a_known_loop():
+    ring, reference = synthetic_record(0.25, 0.01, 0.3 * PS, 1.5 * PS)
+    fit = model.fit_pll_gains(ring, reference)
+    assert fit["alpha_p"] == pytest.approx(0.25, rel=1e-4)
+    assert fit["alpha_i"] == pytest.approx(0.01, rel=1e-4)
+    assert fit["drift_s"] == pytest.approx(0.3 * PS, rel=1e-4)
+    assert fit["cycles"] == 26
+    doubled = model.fit_pll_gains(*synthetic_record(0.5, 0.01, 0.3 * PS, 1.5 * PS))
+    assert doubled["alpha_p"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_grid_offsets_of_a_walking_reference():
+    edges = 1e-9 + np.arange(6) * 4e-9 + np.array([0, 2, 3, 3, 5, 8]) * PS
+    assert model.grid_offsets(edges, 250e6) == approx(np.array([0, 2, 3, 3, 5, 8]) * PS)
+    with pytest.raises(ValueError):
+        model.grid_offsets(edges[::-1], 250e6)
+
+
+@pytest.mark.parametrize("ring, reference, skip", [
+    (np.zeros(6), np.zeros(6), 3),
+    (np.zeros(30), np.zeros(29), 3),
+    (np.r_[np.zeros(29), np.nan], np.zeros(30), 3),
+    (np.zeros(30), np.zeros(30), -1),
+])
+def test_fitted_gains_refuse_a_short_or_garbled_record(ring, reference, skip):
+    with pytest.raises(ValueError):
+        model.fit_pll_gains(ring, reference, skip)
