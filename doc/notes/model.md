@@ -86,6 +86,9 @@ The optional start dict holds `vctrl_v` and `phase_error_s`. `step_run(params, n
 | plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, a PLL at rest at the window's centre for both signs of t_off, the divider reset, droop and preset |
 | dead zone | a dead zone of 2 hunts at β = 0.2 and 3 rests, β = 0.5 rests with none |
 | inputs | every required key missing, and garbled values, raise `ValueError` with the key |
+| reference moves | a step that puts a made crossing back after the edge removes about alpha_p of the error next, for both signs of t_off, and a later reference past a crossing ends an up pulse |
+| negative t_off | a start at, before or after the mark rests at t_off without a first-cycle excursion |
+| fitted gains | a synthetic record with known α_p (0.25 and 0.5), α_i and drift, read back within 0.01%, and short, unequal or garbled records refused |
 
 ## Design failures
 
@@ -150,7 +153,7 @@ With park held high the ring runs -39 ppm (tt), +777 ppm (ss_hot) and -163 ppm (
 
 ### Gain
 
-A least-squares fit of the ring's move per cycle (fb against the 4 ns grid) to α_p e + α_i Σe, from the fourth comparison on, gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
+`fit_pll_gains(ring, reference, skip=3)` fits the ring's move over each cycle to -α_p e - α_i Σe plus a constant drift by least squares, from the fourth comparison on, with the fb and ref_mark crossings of each comparison taken against the 4 ns grid by `grid_offsets`. It gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
 
 | corner | record | fitted α_p | model alpha_p |
 |---|---|---|---|
