@@ -184,7 +184,7 @@ After the step the record and the model fall by the same few picoseconds a cycle
 
 ### Fallback rows
 
-The rows from `pll_figures` on the last CI run's blocks inputs are below. The fixes change the time-domain plant only, so they are the same before and after.
+The rows below were printed by `python3 benches/model_bench.py <blocks run>/model_inputs.json` on the last CI run's blocks inputs of each corner. The fixes change the time-domain plant only, so they are the same before and after, and lock_time_us came out at 2.568, 3.084 and 2.492 us, as in that run.
 
 | corner | bw_min_mhz | bw_max_mhz | peaking_db |
 |---|---|---|---|
