@@ -129,6 +129,7 @@ The transistor fallback runs appeared to remove 72 to 89% of a phase step in the
 | ten-cycle fallback at tt, ss_hot and ff_cold | the loop bench's ten-cycle runs, before their merge |
 | the ss_hot ten-cycle deck with vbp, vbn, up, dn and the receiver's input saved | rerun as it stands |
 | the same decks at every corner with park held high | rerun with vpark at vdd |
+| the tt and ss_hot decks with the receiver started settled | rerun with the receiver's input node changed |
 
 ### Reference walk
 
@@ -181,6 +182,17 @@ The comparison's fallback error is below, with the model driven by each comparis
 | ff_cold | ten-cycle | loop | 31.1 | 1.0 | 6.4 | 5.6 |
 
 After the step the record and the model fall by the same few picoseconds a cycle. What is left at tt and ss_hot is an offset of 4 to 6 ps that the start leaves before the step. The ff_cold record read 1900% with the blocks inputs, and 5000% with the walk, before the two plant fixes above.
+
+### Receiver started settled
+
+The ten-cycle decks at tt and ss_hot were rerun with only the receiver's input node started at its settled level (the trip point less the input's 0.35 V mean, -0.011 V at tt and -0.022 V at ss_hot). ref_clk then keeps to its grid within 0.2 ps over the run, which confirms the walk's cause. The bench's placement of the ring assumed the walking reference, so these runs start 54 to 56 ps early, and the step lands at +3.0 ps (tt) and -17.0 ps (ss_hot). Their fallback error is below, in the same columns as above.
+
+| corner | inputs | as compared (%) | with the walk (%) | and the start offset (%) | and the release of park (%) |
+|---|---|---|---|---|---|
+| tt | blocks | 26.7 | 26.0 | 27.4 | 19.9 |
+| tt | loop | 25.0 | 24.3 | 25.6 | 18.0 |
+| ss_hot | blocks | 55.2 | 55.2 | 21.5 | 6.1 |
+| ss_hot | loop | 61.4 | 61.3 | 28.7 | 14.1 |
 
 ### Fallback rows
 
