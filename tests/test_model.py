@@ -619,3 +619,81 @@ def test_a_reference_step_outside_the_run_fails(params):
     start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": 0.0}
     with pytest.raises(ValueError, match="outside"):
         model.step_run(params, 16, "pll", start, 6, steps=[(6, 1 * PS)])
+
+
+@pytest.mark.parametrize("t_off", [6 * PS, -6 * PS])
+def test_a_step_that_takes_back_a_crossing_takes_back_its_down_pulse(data, t_off):
+    # an early ring whose reference moves 30 ps earlier lands late, and the
+    # next cycle must remove a share of that near alpha_p, not a whole period of down pulse
+    params = model.CornerParameters.from_dict({**data, "t_off_s": t_off})
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": -20 * PS}
+    errors = model.step_run(params, 16, "pll", start, 6, steps=[(1, -30 * PS)])["phase_error_s"]
+    alpha = model.channel(params, 16).alpha_p
+    landed, after = errors[1] - t_off, errors[2] - t_off
+    assert landed > 8 * PS
+    assert 0.5 * alpha * landed < landed - after < 2 * alpha * landed
+
+
+def test_a_negative_t_off_start_rests_at_the_mark(data):
+    params = model.CornerParameters.from_dict({**data, "t_off_s": -6 * PS})
+    band, vctrl = on_frequency(params, 16)
+    for error in (-6 * PS, 0.0, 4 * PS):
+        start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": error}
+        errors = model.step_run(params, 16, "pll", start, 40)["phase_error_s"]
+        assert np.max(np.abs(np.diff(errors))) < abs(error + 6 * PS) + 0.5 * PS
+        assert errors[-1] == pytest.approx(-6 * PS, abs=0.5 * PS)
+
+
+def test_a_later_reference_ends_the_up_pulse_of_a_negative_t_off(data):
+    # with the mark before the null a late ring has up on at the edge; a reference that
+    # moves later past its crossing ends that pulse and starts no down pulse
+    params = model.CornerParameters.from_dict({**data, "t_off_s": -6 * PS})
+    band, vctrl = on_frequency(params, 16)
+    start = {"band": band, "fine": 64, "vctrl_v": vctrl, "phase_error_s": 3 * PS}
+    errors = model.step_run(params, 16, "pll", start, 8, steps=[(1, 8 * PS)])["phase_error_s"]
+    assert np.all(np.abs(errors) < 20 * PS)
+    assert errors[-1] == pytest.approx(-6 * PS, abs=2 * PS)
+
+
+# gains fitted to a record
+
+def synthetic_record(alpha_p, alpha_i, drift, walk, cycles=30, start=25 * PS):
+    reference = np.cumsum(np.concatenate([[0.0], walk * np.ones(cycles - 1)]))
+    ring = np.empty(cycles)
+    ring[0] = start
+    total = 0.0
+    for k in range(cycles - 1):
+        error = ring[k] - reference[k]
+        ring[k + 1] = ring[k] - alpha_p * error - alpha_i * total + drift
+        total += error
+    return ring, reference
+
+
+def test_fitted_gains_recover_a_known_loop():
+    ring, reference = synthetic_record(0.25, 0.01, 0.3 * PS, 1.5 * PS)
+    fit = model.fit_pll_gains(ring, reference)
+    assert fit["alpha_p"] == pytest.approx(0.25, rel=1e-4)
+    assert fit["alpha_i"] == pytest.approx(0.01, rel=1e-4)
+    assert fit["drift_s"] == pytest.approx(0.3 * PS, rel=1e-4)
+    assert fit["cycles"] == 26
+    doubled = model.fit_pll_gains(*synthetic_record(0.5, 0.01, 0.3 * PS, 1.5 * PS))
+    assert doubled["alpha_p"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_grid_offsets_of_a_walking_reference():
+    edges = 1e-9 + np.arange(6) * 4e-9 + np.array([0, 2, 3, 3, 5, 8]) * PS
+    assert model.grid_offsets(edges, 250e6) == approx(np.array([0, 2, 3, 3, 5, 8]) * PS)
+    with pytest.raises(ValueError):
+        model.grid_offsets(edges[::-1], 250e6)
+
+
+@pytest.mark.parametrize("ring, reference, skip", [
+    (np.zeros(6), np.zeros(6), 3),
+    (np.zeros(30), np.zeros(29), 3),
+    (np.r_[np.zeros(29), np.nan], np.zeros(30), 3),
+    (np.zeros(30), np.zeros(30), -1),
+])
+def test_fitted_gains_refuse_a_short_or_garbled_record(ring, reference, skip):
+    with pytest.raises(ValueError):
+        model.fit_pll_gains(ring, reference, skip)

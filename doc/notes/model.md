@@ -86,6 +86,9 @@ The optional start dict holds `vctrl_v` and `phase_error_s`. `step_run(params, n
 | plant | β per cycle on each side of the null, the detector window's two edges, dropped divider edges, seed determinism, the first pump cycle, acquisition from the preset, a PLL at rest at the window's centre for both signs of t_off, the divider reset, droop and preset |
 | dead zone | a dead zone of 2 hunts at β = 0.2 and 3 rests, β = 0.5 rests with none |
 | inputs | every required key missing, and garbled values, raise `ValueError` with the key |
+| reference moves | a step that puts a made crossing back after the edge removes about alpha_p of the error next, for both signs of t_off, and a later reference past a crossing ends an up pulse |
+| negative t_off | a start at, before or after the mark rests at t_off without a first-cycle excursion |
+| fitted gains | a synthetic record with known α_p (0.25 and 0.5), α_i and drift, read back within 0.01%, and short, unequal or garbled records refused |
 
 ## Design failures
 
@@ -110,6 +113,99 @@ Cause: a fallback step decays within a few cycles, so the rms over eight cycles 
 ### The fine-range run of the loop's inputs had no segment length
 Cause: `ring_bench.hold_time` reads the stage current from the ring bench's replica law, and the presets' law from the beta bench holds only vbp and vbn, so the run failed after every other bench of the inputs had finished. Fix: the segments are sized from the band's frequency in the presets' table, eight periods or more.
 
+### A reference step across the ring's crossing ran a whole period of down pulse
+Cause: a step that moved the reference edge ahead of a crossing the ring had already made put the count back but left the PFD's down state on, so the next cycle's mark cleared it and the crossing set it again for a whole reference period. A record that starts early and steps late read 1000 ps after its step. Fix: `move_reference` takes back the down pulse that the crossing started, and with a negative t_off starts the up pulse from the mark, which now lies ahead of the crossing.
+
+### A negative t_off ran a whole period of down pulse in the first cycle
+Cause: with t_off below zero the mark of the first edge lies before the null, but the first cycle took a ring crossing at the edge as early and left the down state on until the next mark. Fix: the first cycle's pulses come from the order of the crossing and the mark before the edge (`_first_pulses`), and a later reference that passes a crossing while up is on ends the up pulse instead of starting a down pulse.
+
+## Fallback gain against the transistor loop
+
+The transistor fallback runs appeared to remove 72 to 89% of a phase step in the first cycle, against 17 to 22% in the model. The loop gain is not the cause. Three effects of the runs' start add to the loop's own correction, and all three were found in the runs listed here.
+
+| run | source |
+|---|---|
+| last CI run, fallback at tt and ss_hot (39 cycles) | waveforms of that run's loop bench |
+| ten-cycle fallback at tt, ss_hot and ff_cold | the loop bench's ten-cycle runs, before their merge |
+| the ss_hot ten-cycle deck with vbp, vbn, up, dn and the receiver's input saved | rerun as it stands |
+| the same decks at every corner with park held high | rerun with vpark at vdd |
+| the tt and ss_hot decks with the receiver started settled | rerun with the receiver's input node changed |
+
+### Reference walk
+
+The receiver is AC coupled (500 fF into a 200 kΩ self-bias, τ = 100 ns), and the loop decks start its input node at the trip point while the source starts low. The input node's mean starts 0.31 V above the trip point at ss_hot and decays with τ, so ref_clk and ref_mark walk later against the 4 ns grid of the ideal source.
+
+| run | walk in the first cycle | walk over the run besides the step |
+|---|---|---|
+| last CI run, tt | 8.2 ps | 44.3 ps in 38 cycles |
+| ten-cycle, tt | 7.4 ps | 21.4 ps in 9 cycles |
+| ten-cycle, ss_hot | 6.1 ps | 18.3 ps in 9 cycles |
+| ten-cycle, ff_cold | 9.8 ps | 27.6 ps in 9 cycles |
+
+The record's fb - ref_mark therefore falls by the walk on top of the loop's correction, and the later overshoot to -6 ps (tt) and -10 ps (ss_hot) is the ring lagging a reference that still walks 1 to 2.5 ps a cycle.
+
+### Release of park
+
+The pump leaves park 0.2 ns before the first reference edge. The replica output r1 jumps to 282 mV through its pass gate, and vbp stays 0.4 to 0.5 mV below the parked run's for about 1.5 ns. At the end of the first cycle the ring's edge is 3.4 ps (tt), 6.2 ps (ss_hot) and 1.7 ps (ff_cold) earlier than in the parked run, although the first errors (-3.5, -1.2 and -2.8 ps) ask for a small correction the other way.
+
+### Start frequency
+
+With park held high the ring runs -39 ppm (tt), +777 ppm (ss_hot) and -163 ppm (ff_cold) from N f_ref at the runs' start vctrl. The loop bench prints a probe error of -0.4, 30 and -9 ppm for the same runs. At ss_hot the offset is 3.1 ps a cycle, which the slow integral path leaves to the proportional path, so the error there settles toward -15 ps.
+
+### Gain
+
+`fit_pll_gains(ring, reference, skip=3)` fits the ring's move over each cycle to -α_p e - α_i Σe plus a constant drift by least squares, from the fourth comparison on, with the fb and ref_mark crossings of each comparison taken against the 4 ns grid by `grid_offsets`. It gives the proportional share below, against the model's alpha_p at the same channel from the blocks inputs.
+
+| corner | record | fitted α_p | model alpha_p |
+|---|---|---|---|
+| tt, N = 16 | last CI run, 36 cycles | 0.22 | 0.28 |
+| ss_hot, N = 18 | last CI run, 36 cycles | 0.25 | 0.19 |
+| ff_cold, N = 14 | ten-cycle run, 7 cycles | 0.29 | 0.32 |
+
+The gains agree within 35%, so the pump bench's equivalent resistance and the model's `alpha_p = Icp R |Kvco| T_osc` stand.
+
+### Comparison
+
+The comparison's fallback error is below, with the model driven by each comparison's measured ref_mark walk as a reference move (the step included), then also started at the parked ring's frequency offset, and then also given the release of park as a reference move at the first cycle (4.3, 6.5 and 2.6 ps, the live-minus-parked edge less the loop's own share). The blocks inputs are the last CI run's `model_inputs.json` with the window's centre at 0, and the loop inputs those of the Model against transistors page.
+
+| corner | record | inputs | as compared (%) | with the walk (%) | and the start offset (%) | and the release of park (%) |
+|---|---|---|---|---|---|---|
+| tt | last CI run | blocks | 53.0 | 21.9 | not run | not run |
+| tt | last CI run | loop | 53.8 | 22.4 | not run | not run |
+| ss_hot | last CI run | blocks | 84.3 | 53.9 | not run | not run |
+| ss_hot | last CI run | loop | 82.1 | 52.0 | not run | not run |
+| tt | ten-cycle | blocks | 43.2 | 21.8 | 23.1 | 15.7 |
+| tt | ten-cycle | loop | 43.5 | 21.7 | 23.1 | 15.5 |
+| ss_hot | ten-cycle | blocks | 98.1 | 68.4 | 33.8 | 20.9 |
+| ss_hot | ten-cycle | loop | 96.6 | 68.1 | 34.6 | 22.5 |
+| ff_cold | ten-cycle | blocks | 27.0 | 4.6 | 2.9 | 3.5 |
+| ff_cold | ten-cycle | loop | 31.1 | 1.0 | 6.4 | 5.6 |
+
+After the step the record and the model fall by the same few picoseconds a cycle. What is left at tt and ss_hot is an offset of 4 to 6 ps that the start leaves before the step. The ff_cold record read 1900% with the blocks inputs, and 5000% with the walk, before the two plant fixes above.
+
+### Receiver started settled
+
+The ten-cycle decks at tt and ss_hot were rerun with only the receiver's input node started at its settled level (the trip point less the input's 0.35 V mean, -0.011 V at tt and -0.022 V at ss_hot). ref_clk then keeps to its grid within 0.2 ps over the run, which confirms the walk's cause. The bench's placement of the ring assumed the walking reference, so these runs start 54 to 56 ps early, and the step lands at +3.0 ps (tt) and -17.0 ps (ss_hot). Their fallback error is below, in the same columns as above.
+
+| corner | inputs | as compared (%) | with the walk (%) | and the start offset (%) | and the release of park (%) |
+|---|---|---|---|---|---|
+| tt | blocks | 26.7 | 26.0 | 27.4 | 19.9 |
+| tt | loop | 25.0 | 24.3 | 25.6 | 18.0 |
+| ss_hot | blocks | 55.2 | 55.2 | 21.5 | 6.1 |
+| ss_hot | loop | 61.4 | 61.3 | 28.7 | 14.1 |
+
+### Fallback rows
+
+The rows below were printed by `python3 benches/model_bench.py <blocks run>/model_inputs.json` on the last CI run's blocks inputs of each corner. The fixes change the time-domain plant only, so they are the same before and after, and lock_time_us came out at 2.568, 3.084 and 2.492 us, as in that run.
+
+| corner | bw_min_mhz | bw_max_mhz | peaking_db |
+|---|---|---|---|
+| tt | 14.86 | 16.88 | 0.70 |
+| ss_hot | 8.27 | 10.91 | 0.75 |
+| ff_cold | 18.62 | 23.45 | 1.10 |
+
+Every row holds (8 to 25 MHz, at most 1.5 dB). The fitted gains put the transistor bandwidth about 20% below the model at tt and up to 35% above it at ss_hot, which keeps both inside the rows.
+
 ## Not done
 
-The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The comparison has been run on the last CI run's loop records at tt and ss_hot with that run's blocks inputs, not yet on the loop's own inputs and ten-cycle records. The model's fallback gain is about a third of the transistor loop's, and it gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors).
+The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The model gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors). The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk, the release of park and the start frequency offset, so the fallback error at tt and ss_hot stays above 20%.
