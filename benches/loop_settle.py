@@ -97,16 +97,16 @@ def edge_sharpness(n, high=FB_HIGH_CYCLES, edge=FB_EDGE):
     return 2.1972 / (slope * edge)
 
 
-def start_phase(frequency, crossing, n):
-    """Start value of beh_theta and the divider's count origin that put a rising crossing
-    of a ring at `frequency` at time `crossing`, and make it the divider's."""
-    cycles = frequency * crossing
+def start_phase(frequency, crossing, n, run=0.0):
+    """Start value of beh_theta and the divider's count origin that put a rising crossing at time
+    `crossing` and make it one the divider counts. The phase stands still against N f_ref until
+    `run` and moves at `frequency` from then on."""
+    f_nom = n * F_REF
+    cycles = f_nom * crossing + (frequency - f_nom) * (crossing - run)
     theta = -(cycles - np.floor(cycles))
     if theta < -0.5:
         theta += 1
-    f_nom = n * F_REF
-    origin = round(f_nom * crossing + theta + (frequency - f_nom) * crossing) % n
-    return theta, origin
+    return theta, round(cycles + theta) % n
 
 
 def held_from(inside, consecutive=HOLD_CYCLES):
@@ -144,29 +144,52 @@ def fit_lines(params, band, n, width, delay, theta, origin, arm, null):
         pwl_function("beh_pull", phase, shift),
         f".param beh_f_nom={f_nom:.9g} beh_fine_step={params.fine_step[band]:.9g}",
         f".param beh_width_ps={width * 1e12:.6g} beh_delay={delay:.6g} beh_high={FB_HIGH_CYCLES}",
-        f".param beh_sharp={edge_sharpness(n):.6g} beh_origin={origin} beh_arm={arm:.6g}",
+        f".param beh_sharp={edge_sharpness(n):.6g} beh_origin={origin} beh_arm={arm:.6g} beh_run={ARM:.6g}",
         "ebeh_gate beh_gate 0 xtop.xpulser.gate 0 1",
         "ebeh_vctrl beh_vctrl 0 vctrl 0 1",
         f".ic v(beh_theta)={theta:.9f}",
     ])
 
 
+PUMP_PORTS = {"up", "upb", "dn", "dnb", "park", "preset", "vctrl", "vbp", "vbn", "vdd", "vss"}
+
+
+def cell_nodes(cell):
+    """Internal nodes of a cell, from its transistor, resistor and capacitor lines."""
+    lines = cell.splitlines()
+    ports = set(lines[0].split()[2:])
+    nodes = set()
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", "+", ".")):
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(words[0][0].lower(), 0)
+        nodes.update(word.lower() for word in words[1:1 + count])
+    return sorted(nodes - ports - {"0"})
+
+
 def bias_point(folder, corner, vctrl, park):
-    """vbp and vbn that the pump's bias generator holds at this vctrl."""
+    """Every node of the pump at its operating point for this vctrl, so that its bias generator
+    starts settled. From rest it moved vbp by some mV over tens of ns, and the ring with it."""
     header = spice.header(corner)
     vdd = spice.supply(header)
-    cells = loop_deck.split_cells(spice.netlist())
-    text = "\n".join(["pump bias", header, cells["pump"], f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
+    cell = loop_deck.split_cells(spice.netlist())["pump"]
+    nodes = cell_nodes(cell)
+    text = "\n".join(["pump bias", header, cell, f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
                       f"vpark park 0 {vdd if park else 0}", "vpreset preset 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
                       "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump",
                       ".dc vpreset 0 0.001 0.001"])
-    data = spice.run(text, folder, "pump_bias", ["v(vbp)", "v(vbn)"])
-    return float(data["v(vbp)"][0]), float(data["v(vbn)"][0])
+    names = ["v(vbp)", "v(vbn)", *(f"v(xpump.{node})" for node in nodes)]
+    data = spice.run(text, folder, "pump_bias", names)
+    return {name[2:-1].replace("xpump.", "xtop.xpump.", 1) if "xpump." in name else "xtop." + name[2:-1]:
+            float(data[name][0]) for name in names}
 
 
-def start_lines(corner, band, fine, vbp, vbn, trip):
+def start_lines(corner, band, fine, bias, trip):
     vdd = spice.supply(spice.header(corner))
-    lines = [f".ic v(xtop.vbp)={vbp:.5f} v(xtop.vbn)={vbn:.5f} v(xtop.xring.vbpslow)={vbp:.5f}"]
+    vbp = bias["xtop.vbp"]
+    lines = [f".ic v({node})={value:.5f}" for node, value in bias.items()]
+    lines.append(f".ic v(xtop.xring.vbpslow)={vbp:.5f}")
 
     # the stages at rest sit at the ring's common mode
     common = (vdd + vbp) / 2
@@ -295,14 +318,14 @@ def calibrate(folder, corner, params, run, trip, null):
     centre, the PFD's delay, and the free-running ring against the parameters."""
     n, band, fine, vctrl, trim = run["n"], run["band"], run["fine"], run["vctrl"], run["trim"]
     vdd = spice.supply(spice.header(corner))
-    vbp, vbn = bias_point(folder, corner, vctrl, park=True)
+    bias = bias_point(folder, corner, vctrl, park=True)
     stop = REF_START + CALIBRATION_CYCLES * T_REF
     f0 = params.frequency(band, vctrl, fine)
-    theta, origin = start_phase(f0, REF_START + 0.5 * T_REF, n)
+    theta, origin = start_phase(f0, REF_START + 0.5 * T_REF, n, ARM)
     provisional = divider_delay(params.loop_delay_s, 0.5 * params.loop_delay_s)
     fit = fit_lines(params, band, n, 30e-12, provisional, theta, origin, 1.0, null)
     text = deck(corner, "injection", n, band, fine, vctrl, trim, stop, fit,
-                start_lines(corner, band, fine, vbp, vbn, trip))
+                start_lines(corner, band, fine, bias, trip))
     loop_deck.link_logic(folder)
     waves = spice.run(text, folder, "calibration", SIGNALS, stop=stop)
 
@@ -311,7 +334,9 @@ def calibrate(folder, corner, params, run, trip, null):
     if len(pulses) != CALIBRATION_CYCLES:
         raise ValueError(f"calibration: {len(pulses)} switch pulses for {CALIBRATION_CYCLES} reference edges")
     width = float(np.mean(pulses[:, 1] - pulses[:, 0]))
-    centre = float(np.mean(pulses.mean(axis=1) - sources))
+    # the receiver's self-bias is still settling, so the centre moves some 15 ps over these cycles at tt
+    # and the first pulse's own is the one a run starts from
+    centre = float(pulses[0].mean() - sources[0])
     measured = free_frequency(waves, n, REF_START, stop)
     return {"width": width, "centre": centre, "pfd_delay": pfd_delay(waves, vdd),
             "frequency": measured, "expected": f0, "frequency_error": measured / f0 - 1,
@@ -321,14 +346,14 @@ def calibrate(folder, corner, params, run, trip, null):
 def settling_run(folder, corner, params, name, run, calibration, trip, null):
     n, band, fine, vctrl, trim, mode = run["n"], run["band"], run["fine"], run["vctrl"], run["trim"], run["mode"]
     vdd = spice.supply(spice.header(corner))
-    vbp, vbn = bias_point(folder / name, corner, vctrl, park=mode == "injection")
+    bias = bias_point(folder / name, corner, vctrl, park=mode == "injection")
     f0 = params.frequency(band, vctrl, fine)
     delay = divider_delay(params.loop_delay_s, calibration["pfd_delay"])
     first_crossing = REF_START + calibration["centre"] + null + run["step_s"]
-    theta, origin = start_phase(f0, first_crossing, n)
+    theta, origin = start_phase(f0, first_crossing, n, ARM)
     fit = fit_lines(params, band, n, calibration["width"], delay, theta, origin, ARM, null)
     stop = REF_START + (LIMIT_CYCLES + 0.5) * T_REF
-    text = deck(corner, mode, n, band, fine, vctrl, trim, stop, fit, start_lines(corner, band, fine, vbp, vbn, trip))
+    text = deck(corner, mode, n, band, fine, vctrl, trim, stop, fit, start_lines(corner, band, fine, bias, trip))
     if mode == "injection":
         loop_deck.link_logic(folder / name)
     waves = spice.run(text, folder / name, name, SIGNALS, stop=stop)
@@ -347,6 +372,11 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
     counts = bool(held.size == HOLD_CYCLES and np.all(np.abs(held - T_REF) < 0.25 / (n * F_REF)))
     codes = fine_codes(waves, vdd, marks)
 
+    # the ring free running before the first pulse, against the parameters at the deck's own vctrl
+    window = (waves["time"] >= ARM) & (waves["time"] <= REF_START - 0.25e-9)
+    measured = free_frequency(waves, n, ARM, REF_START - 0.25e-9)
+    expected = params.frequency(band, float(np.mean(waves["v(vctrl)"][window])), fine)
+
     figures = {
         f"settle_{name}_locked": int(first is not None and counts),
         f"settle_{name}_lock_cycle": first if first is not None else -1,
@@ -356,6 +386,7 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
         f"settle_{name}_fine_min": int(codes.min()),
         f"settle_{name}_fine_max": int(codes.max()),
         f"settle_{name}_cycles": int(inside.size),
+        f"settle_{name}_free_error_ppm": 1e6 * (measured / expected - 1),
         f"settle_{name}_ngspice_iterations": effort_of(folder / name, name),
     }
     if mode == "injection":
@@ -405,6 +436,7 @@ def settle(folder, corner, params, runs):
         total += result[f"settle_{name}_ngspice_iterations"]
 
     fit_ok = all(abs(c["frequency_error"]) <= FREQUENCY_TOLERANCE for c in calibrations.values())
+    fit_ok = fit_ok and all(abs(figures[f"settle_{name}_free_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE for name in runs)
     pulls = [figures[key] for key in figures if key.endswith("_pull_error_pct")]
     fit_ok = fit_ok and all(abs(value) <= 100 * PULL_TOLERANCE for value in pulls)
     figures["settle_fit_ok"] = int(fit_ok)

@@ -29,10 +29,11 @@ rcm cmraw cm 100k
 ccm cm vss 10f
 
 * frequency
-* vbp carries the proportional path's kicks. Its slow offset from vctrl is filtered out, so that
-* the ring runs at the table's frequency for vctrl at rest.
+* vbp carries the proportional path's kicks, which last tens of ps. What of vbp is slower than
+* 300 ps is filtered out, because the pump's bias generator is still settling in the first
+* 100 ns and would otherwise move the ring off the table's frequency for its vctrl.
 bslow vbpraw vss v = v(vbp)
-rslow vbpraw vbpslow 200k
+rslow vbpraw vbpslow 30k
 cslow vbpslow vss 10f
 bcode code vss v = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4) + 32*v(fine5) + 64*v(fine6))/v(vdd)
 * The offset from beh_f_nom is formed in MHz and reaches the phase node through linear sources,
@@ -61,7 +62,10 @@ cgiven given vss 10p
 bturn turn vss v = 2*(beh_f_nom*time + v(beh_theta) - v(given))
 brate rate vss v = -v(beh_freq)*v(on)/beh_width_ps
 + * beh_pull(-500*(v(turn) - floor(v(turn) + 0.5))/v(beh_freq) + v(elapsed) - 0.5*beh_width_ps)
-gtheta vss beh_theta offnom vss 1e-5
+* The phase stands still against beh_f_nom until beh_run, while the blocks start from rest, so
+* the start phase is where the deck puts it.
+bdrive drive vss v = (time > beh_run ? v(offnom) : 0)
+gtheta vss beh_theta drive vss 1e-5
 grate vss beh_theta rate vss 1e-2
 ctheta beh_theta vss 10p
 .ends

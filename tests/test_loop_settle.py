@@ -59,11 +59,11 @@ def test_divider_delay_takes_the_pfd_off_the_loop_delay():
 
 @pytest.mark.parametrize("frequency", [4.49e9, 4.51e9])
 def test_start_phase_puts_a_counted_crossing_at_the_time(frequency):
-    n, crossing = 18, 2.1234e-9
-    theta, origin = loop_settle.start_phase(frequency, crossing, n)
+    n, crossing, run = 18, 2.1234e-9, 1.5e-9
+    theta, origin = loop_settle.start_phase(frequency, crossing, n, run)
     assert -0.5 <= theta <= 0.5
     f_nom = n * loop_settle.F_REF
-    phase = f_nom * crossing + theta + (frequency - f_nom) * crossing
+    phase = f_nom * crossing + theta + (frequency - f_nom) * (crossing - run)
     assert phase == pytest.approx(round(phase), abs=1e-9)
     assert (round(phase) - origin) % n == 0
 
@@ -143,3 +143,9 @@ def test_a_run_without_its_step_fails(tmp_path):
     run = {"mode": "injection", "n": 18, "band": 2, "vctrl": 0.22, "fine": 64, "trim": 7}
     with pytest.raises(ValueError):
         loop_settle.settle(tmp_path, "tt", PARAMS, {"injection_late": run})
+
+
+def test_cell_nodes_lists_internal_nodes_only():
+    cell = "\n".join([".subckt demo a b vdd vss", "* comment", "nm1 x a vss vss nmos_lvt l=21n nfin=1",
+                      "+ asej=1e-15", "r1 x y 1k", "cy y 0 1f", "nm2 b y vdd vdd pmos_lvt l=21n nfin=1", ".ends"])
+    assert loop_settle.cell_nodes(cell) == ["x", "y"]
