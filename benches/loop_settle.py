@@ -24,11 +24,12 @@ LIMIT_CYCLES = 44
 CALIBRATION_CYCLES = 6
 REF_START = 2.0e-9
 ARM = REF_START - 0.5e-9
-# Trap stalled on ref_in, ref_clk and the pulser's nodes ("timestep too small") at every corner once
-# the step may grow past 4 ps, with the default options and also with gear. The loop deck's
-# tighter options hold up to a 10 ps step, and the short first step gets the blocks through the
-# start from rest.
-OPTIONS = loop_deck.FAST_OPTIONS
+# Trap stalled on ref_in, ref_clk and the pulser's nodes ("timestep too small") once the step may
+# grow past 4 ps, with the default options and also with gear. A tighter truncation and relative
+# tolerance hold up to a 10 ps step, and the short first step gets the blocks through the start
+# from rest. The loop deck's 100 Mohm node shunts are left out, because they drained the parked
+# vctrl at 2.2 mV/us, a thousand times the pump's own droop.
+OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4"
 FIRST_STEP = 4e-12
 MAX_STEP = 10e-12
 FB_HIGH_CYCLES = 4

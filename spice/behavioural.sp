@@ -44,9 +44,8 @@ bfreq beh_freq vss v = 1e-9*beh_f_nom + 1e-3*v(offnom)
 
 * switch on, elapsed time of the pulse in ps, and the shift given so far in cycles
 * The integrators' capacitors are sized so that their currents sit well above the current
-* tolerance, which sets the truncation error's limit on a node with little current, and so that
-* the 100 Mohm node shunts of the deck's options leave them alone for milliseconds. With a
-* 1 F capacitor the offset's rounding error alone held the step near zero.
+* tolerance, which sets the truncation error's limit on a node with little current. With a 1 F
+* capacitor the offset's rounding error alone held the step near zero.
 bon on vss v = (time > beh_arm ? 0.5*(1 - tanh((v(beh_gate) - 0.5*v(vdd))/0.03)) : 0)
 gelapsed vss elapsed on vss 1e-3
 belapsed elapsed vss i = 5e-6*(1 - v(on))*v(elapsed)

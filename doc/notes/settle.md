@@ -75,8 +75,10 @@ reference period within a quarter of an output period.
 ## Cost
 
 With trivial stand-ins (a constant fb and the ring stages at rest), the transistor blocks alone took about 2000
-Newton iterations a reference cycle at a 10 ps step limit and 2500 at 4 ps, so three runs of 44 cycles cost
-about 260 thousand iterations a corner whatever the stand-ins do. The budget of 50 thousand is not met.
+Newton iterations a reference cycle at a 10 ps step limit with the tighter options and 2500 at 4 ps with the
+default ones, so three runs of 44 cycles cost about 260 thousand iterations a corner whatever the stand-ins do.
+The first injection_late run at tt (with the shunts) took 99 thousand iterations and 28.7 thousand time points.
+The budget of 50 thousand iterations a corner is not met.
 
 ## Design failures met
 
@@ -96,8 +98,15 @@ pass with a 10 ps limit and a 4 ps first step.
 With those options the run stalled near zero step on the stand-ins' 1 F integrators, because a capacitor's
 truncation tolerance follows its current and the phase node's current then sat near the absolute current tolerance
 while rounding moved it by far more. The integrators now use 1 fF and 10 pF, with currents well above the
-tolerance and a 100 MΩ node shunt time constant of 0.1 µs and 1 ms.
+tolerance.
 
 The first calibration ran 2.5% fast, then 0.25% slow, because the slow filter on vbp (2 ns) passed the pump's
-bias generator settling from rest. The filter is now 300 ps, and the phase stands still until the deck's start-up
-has passed.
+bias generator settling from rest. The filter is now 300 ps, the pump starts with every node at its own operating
+point for the run's vctrl, and the phase stands still until the deck's start-up has passed.
+
+The first injection_late run at tt came inside the window at cycle 5 and then drifted early by 1 to 4 ps a cycle,
+to −70 ps at cycle 44, while the integral path raised the code from 63 to 70. The parked vctrl fell 0.4 mV in
+176 ns, 2.2 mV/µs against the pump's own 1.5 mV/ms, and the ring ran up to 0.24% fast. The cause was the 100 MΩ
+shunt on every node of `loop_deck.FAST_OPTIONS`, which drains the 5 pF loop capacitor. Without the shunts the
+deck still passes at a 10 ps step, and vctrl held within 1 µV over 11 ns. Note that the loop deck's ff runs use
+the same shunts.
