@@ -27,9 +27,9 @@ ARM = REF_START - 0.5e-9
 # Trap stalled on ref_in, ref_clk and the pulser's nodes ("timestep too small") once the step may
 # grow past 4 ps, with the default options and also with gear. A tighter truncation and relative
 # tolerance hold up to a 10 ps step, and the short first step gets the blocks through the start
-# from rest. The loop deck's 100 Mohm node shunts are left out, because they drained the parked
-# vctrl at 2.2 mV/us, a thousand times the pump's own droop.
-OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4"
+# from rest. The node shunts are 100 Gohm: the loop deck's 100 Mohm drained the parked vctrl at
+# 2.2 mV/us, a thousand times the pump's own droop, and without shunts the calibration stalled at 12 ns.
+OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 FIRST_STEP = 4e-12
 MAX_STEP = 10e-12
 FB_HIGH_CYCLES = 4
@@ -468,6 +468,8 @@ def main():
     parser.add_argument("--trim", type=int, required=True)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--runs", default=",".join(RUNS))
+    parser.add_argument("--calibration-only", action="store_true",
+                        help="the calibration run of the first run's trim, with its free-running check")
     args = parser.parse_args()
 
     folder = pathlib.Path(args.dir)
@@ -478,6 +480,14 @@ def main():
     params = json.loads(copy.read_text())
     runs = development_runs(CornerParameters.from_dict(params), args.corner, args.trim, args.runs.split(","))
     (folder / "runs.json").write_text(json.dumps(runs, indent=1) + "\n")
+    if args.calibration_only:
+        run = next(iter(runs.values()))
+        trip = loop_deck.receiver_trip(folder / "receiver", args.corner)
+        result = calibrate(folder / f"calibration_trim{run['trim']}", args.corner, CornerParameters.from_dict(params),
+                           run, trip, float(params.get("null_s", 0.0)))
+        for name, value in result.items():
+            print(f"{name} = {float(value):.6g}")
+        return
     for name, value in settle(folder, args.corner, params, runs).items():
         print(f"{name} = {float(value):.6g}")
 

@@ -67,7 +67,7 @@ reference period within a quarter of an output period.
 | `settle_RUN_fine_min`, `_max` | fine code on the ring's pins at the ref_mark edges |
 | `settle_RUN_free_error_ppm` | the stand-in's frequency before the first pulse against the parameters at the deck's vctrl and the run's code |
 | `settle_RUN_pull_phase_ps`, `_shift_ps`, `_expected_ps`, `_error_pct` | first pulse of an injection run: the crossing's offset from the pulse centre, the shift it gave, the pull curve's value there, and their difference |
-| `settle_trimT_pulse_width_ps`, `_pulse_centre_ps`, `_pfd_delay_ps`, `_free_error_ppm` | the calibration run |
+| `settle_trimT_pulse_width_ps`, `_pulse_centre_ps`, `_pfd_delay_ps`, `_free_error_ppm` | the calibration run, the centre being the first pulse's, from the reference source's edge |
 | `settle_RUN_ngspice_iterations`, `settle_ngspice_iterations` | Newton iterations of each run and of all runs of the corner, calibration included |
 | `settle_fit_ok` | every free-running error within 0.05% and every pull error within 10% |
 | `settle_locked` | the fit holds and every run is locked |
@@ -108,5 +108,7 @@ The first injection_late run at tt came inside the window at cycle 5 and then dr
 to −70 ps at cycle 44, while the integral path raised the code from 63 to 70. The parked vctrl fell 0.4 mV in
 176 ns, 2.2 mV/µs against the pump's own 1.5 mV/ms, and the ring ran up to 0.24% fast. The cause was the 100 MΩ
 shunt on every node of `loop_deck.FAST_OPTIONS`, which drains the 5 pF loop capacitor. Without the shunts the
-deck still passes at a 10 ps step, and vctrl held within 1 µV over 11 ns. Note that the loop deck's ff runs use
-the same shunts.
+deck passed 11 ns at a 10 ps step and vctrl held within 1 µV, but the 24 ns calibration stalled at 12 ns. With
+10 GΩ shunts it stalled at 8 ns, and with 100 GΩ it passed, so the deck takes 100 GΩ, which drains vctrl by about
+2 µV/ms. These stalls come and go with small changes of the deck, so a run may still stop on one. Note that the
+loop deck's ff runs use the 100 MΩ shunts.
