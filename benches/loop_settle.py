@@ -32,6 +32,10 @@ ARM = REF_START - 0.5e-9
 OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 FIRST_STEP = 4e-12
 MAX_STEP = 10e-12
+
+# These stalls come and go with small changes of the deck, so a deck that stalls is run again with a
+# shorter step limit. Only the solver's step changes, and the tries' iterations all count.
+RETRY_STEPS = (8e-12, 6e-12)
 FB_HIGH_CYCLES = 4
 FB_EDGE = 15e-12
 FREQUENCY_TOLERANCE = 5e-4
@@ -304,6 +308,22 @@ def pfd_delay(waves, vdd):
     return float(np.mean(delays))
 
 
+def run_deck(text, folder, name, stop):
+    """spice.run with the step limits of RETRY_STEPS after a stall; returns the waves, the
+    iterations of every try and the step limit that passed."""
+    iterations = 0
+    for step in (MAX_STEP, *RETRY_STEPS):
+        deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g} uic", text)
+        try:
+            waves = spice.run(deck_text, folder, name, SIGNALS, stop=stop)
+        except spice.SimulationError as error:
+            iterations += effort_of(folder, name)
+            if "timestep too small" not in str(error).lower() or step == RETRY_STEPS[-1]:
+                raise
+            continue
+        return waves, iterations + effort_of(folder, name), step
+
+
 def effort_of(folder, name):
     log = (pathlib.Path(folder) / f"{name}.log").read_text()
     found = re.findall(r"(?m)^Transient iterations = (\d+)", log)
@@ -328,7 +348,7 @@ def calibrate(folder, corner, params, run, trip, null):
     text = deck(corner, "injection", n, band, fine, vctrl, trim, stop, fit,
                 start_lines(corner, band, fine, bias, trip))
     loop_deck.link_logic(folder)
-    waves = spice.run(text, folder, "calibration", SIGNALS, stop=stop)
+    waves, iterations, step = run_deck(text, folder, "calibration", stop)
 
     pulses = gate_pulses(waves, vdd)
     sources = REF_START + T_REF * np.arange(CALIBRATION_CYCLES)
@@ -341,7 +361,7 @@ def calibrate(folder, corner, params, run, trip, null):
     measured = free_frequency(waves, n, REF_START, stop)
     return {"width": width, "centre": centre, "pfd_delay": pfd_delay(waves, vdd),
             "frequency": measured, "expected": f0, "frequency_error": measured / f0 - 1,
-            "iterations": effort_of(folder, "calibration")}
+            "iterations": iterations, "step": step}
 
 
 def settling_run(folder, corner, params, name, run, calibration, trip, null):
@@ -357,8 +377,17 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
     text = deck(corner, mode, n, band, fine, vctrl, trim, stop, fit, start_lines(corner, band, fine, bias, trip))
     if mode == "injection":
         loop_deck.link_logic(folder / name)
-    waves = spice.run(text, folder / name, name, SIGNALS, stop=stop)
+    waves, iterations, step = run_deck(text, folder / name, name, stop)
+    figures, record = analyse(waves, params, name, run, vdd, null)
+    figures[f"settle_{name}_ngspice_iterations"] = iterations
+    figures[f"settle_{name}_max_step_ps"] = step * 1e12
+    return figures, record
 
+
+def analyse(waves, params, name, run, vdd, null):
+    """Figures and per-cycle record of one settling run from its waveforms."""
+    n, band, fine, mode = run["n"], run["band"], run["fine"], run["mode"]
+    stop = waves["time"][-1]
     marks = rising(waves, "v(xtop.ref_mark)", vdd, ARM)
     feedback = rising(waves, "v(fb)", vdd, ARM)
     if marks.size < LIMIT_CYCLES or feedback.size < 2:
@@ -373,10 +402,15 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
     counts = bool(held.size == HOLD_CYCLES and np.all(np.abs(held - T_REF) < 0.25 / (n * F_REF)))
     codes = fine_codes(waves, vdd, marks)
 
-    # the ring free running before the first pulse, against the parameters at the deck's own vctrl
-    window = (waves["time"] >= ARM) & (waves["time"] <= REF_START - 0.25e-9)
-    measured = free_frequency(waves, n, ARM, REF_START - 0.25e-9)
-    expected = params.frequency(band, float(np.mean(waves["v(vctrl)"][window])), fine)
+    # the ring free running between pulses in the last eight cycles, against the parameters at the
+    # deck's own vctrl and code; the worse of them is kept
+    errors_free = []
+    for mark, code in zip(marks[-9:-1], codes[-9:-1]):
+        begin, end = mark + 0.8e-9, mark + 3.2e-9
+        window = (waves["time"] >= begin) & (waves["time"] <= end)
+        expected = params.frequency(band, float(np.mean(waves["v(vctrl)"][window])), int(code))
+        errors_free.append(free_frequency(waves, n, begin, end) / expected - 1)
+    free_error = max(errors_free, key=abs)
 
     figures = {
         f"settle_{name}_locked": int(first is not None and counts),
@@ -387,8 +421,7 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
         f"settle_{name}_fine_min": int(codes.min()),
         f"settle_{name}_fine_max": int(codes.max()),
         f"settle_{name}_cycles": int(inside.size),
-        f"settle_{name}_free_error_ppm": 1e6 * (measured / expected - 1),
-        f"settle_{name}_ngspice_iterations": effort_of(folder / name, name),
+        f"settle_{name}_free_error_ppm": 1e6 * free_error,
     }
     if mode == "injection":
         pulses = gate_pulses(waves, vdd)
@@ -428,6 +461,7 @@ def settle(folder, corner, params, runs):
             figures[f"{tag}_pfd_delay_ps"] = c["pfd_delay"] * 1e12
             figures[f"{tag}_free_error_ppm"] = c["frequency_error"] * 1e6
             figures[f"{tag}_calibration_iterations"] = c["iterations"]
+            figures[f"{tag}_calibration_max_step_ps"] = c["step"] * 1e12
 
     total = sum(c["iterations"] for c in calibrations.values())
     records = {}
