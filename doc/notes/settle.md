@@ -65,12 +65,31 @@ reference period within a quarter of an output period.
 | `settle_RUN_lock_cycle` | first reference cycle of the final stretch inside the window, −1 when there is none |
 | `settle_RUN_phase_error_start_ps`, `_end_ps` | fb minus ref_mark at the first and last comparison |
 | `settle_RUN_fine_min`, `_max` | fine code on the ring's pins at the ref_mark edges |
-| `settle_RUN_free_error_ppm` | the stand-in's frequency before the first pulse against the parameters at the deck's vctrl and the run's code |
+| `settle_RUN_free_error_ppm` | the worst of the stand-in's free-running frequency between pulses (0.8 to 3.2 ns after ref_mark) in the last eight cycles, against the parameters at the deck's vctrl and the code of that cycle |
+| `settle_RUN_max_step_ps` | the step limit of the try that passed |
 | `settle_RUN_pull_phase_ps`, `_shift_ps`, `_expected_ps`, `_error_pct` | first pulse of an injection run: the crossing's offset from the pulse centre, the shift it gave, the pull curve's value there, and their difference |
 | `settle_trimT_pulse_width_ps`, `_pulse_centre_ps`, `_pfd_delay_ps`, `_free_error_ppm` | the calibration run, the centre being the first pulse's, from the reference source's edge |
 | `settle_RUN_ngspice_iterations`, `settle_ngspice_iterations` | Newton iterations of each run and of all runs of the corner, calibration included |
 | `settle_fit_ok` | every free-running error within 0.05% and every pull error within 10% |
 | `settle_locked` | the fit holds and every run is locked |
+
+A deck that stalls ("timestep too small") is run again with a step limit of 8 ps, then 6 ps, and the iterations
+of every try are counted.
+
+## Results
+
+| run | corner | locked | lock cycle | phase error start, end (ps) | fine code | pull phase, shift, curve (ps) | free error (ppm) | iterations |
+|---|---|---|---|---|---|---|---|---|
+| injection_late | tt | 1 | 2 | 20.2, −3.8 | 64 | 27.2, −3.54, −3.58 | −0.8 | 96.9k |
+
+The row is `python3 benches/loop_settle.py --corner tt --params model_inputs.json --trim 7 --dir
+/tmp/lynlock-runs/settle/tt` with the blocks bench's model inputs of the last whole CI run at tt, run before the
+retry and the between-pulse frequency check were added, and its figures were taken from that run's waveforms by
+`loop_settle.analyse`. The calibration run gave a 28.76 ps pulse (28.9 ps in the beta bench), a PFD delay of
+56.0 ps (55.7 ps in its own bench) and a free-running frequency 20 ppm below the parameters' over 24 ns, the
+first 4 ns of which still carry the bias generator's start.
+
+The injection_early run at tt stalled at 26.6 ns before the retry was added.
 
 ## Cost
 
