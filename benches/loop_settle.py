@@ -34,8 +34,8 @@ FIRST_STEP = 4e-12
 MAX_STEP = 10e-12
 
 # These stalls come and go with small changes of the deck, so a deck that stalls is run again with a
-# shorter step limit. Only the solver's step changes, and the tries' iterations all count.
-RETRY_STEPS = (8e-12, 6e-12)
+# shorter first step and step limit. Only the solver's steps change, and the tries' iterations all count.
+STEPS = ((FIRST_STEP, MAX_STEP), (2e-12, 8e-12), (1e-12, 6e-12))
 FB_HIGH_CYCLES = 4
 FB_EDGE = 15e-12
 FREQUENCY_TOLERANCE = 5e-4
@@ -309,16 +309,16 @@ def pfd_delay(waves, vdd):
 
 
 def run_deck(text, folder, name, stop):
-    """spice.run with the step limits of RETRY_STEPS after a stall; returns the waves, the
+    """spice.run with the steps of STEPS in turn after a stall; returns the waves, the
     iterations of every try and the step limit that passed."""
     iterations = 0
-    for step in (MAX_STEP, *RETRY_STEPS):
-        deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g} uic", text)
+    for first, step in STEPS:
+        deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {first:.4g} {stop:.6g} 0 {step:.4g} uic", text)
         try:
             waves = spice.run(deck_text, folder, name, SIGNALS, stop=stop)
         except spice.SimulationError as error:
             iterations += effort_of(folder, name)
-            if "timestep too small" not in str(error).lower() or step == RETRY_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or (first, step) == STEPS[-1]:
                 raise
             continue
         return waves, iterations + effort_of(folder, name), step
