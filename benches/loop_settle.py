@@ -156,7 +156,8 @@ def fit_lines(params, band, n, width, delay, theta, origin, arm, null):
     ])
 
 
-PUMP_PORTS = {"up", "upb", "dn", "dnb", "park", "preset", "vctrl", "vbp", "vbn", "vdd", "vss"}
+# a single operating point of the pump failed at ff_cold, so vctrl is swept up to the run's value
+SWEEP_START = 0.15
 
 
 def cell_nodes(cell):
@@ -183,11 +184,13 @@ def bias_point(folder, corner, vctrl, park):
     text = "\n".join(["pump bias", header, cell, f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
                       f"vpark park 0 {vdd if park else 0}", "vpreset preset 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
                       "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump",
-                      ".dc vpreset 0 0.001 0.001"])
+                      f".dc vvctrl {SWEEP_START} {vctrl:.6g} {(vctrl - SWEEP_START) / 20:.6g}"])
     names = ["v(vbp)", "v(vbn)", *(f"v(xpump.{node})" for node in nodes)]
     data = spice.run(text, folder, "pump_bias", names)
+    if abs(data["v-sweep"][-1] - vctrl) > 1e-6:
+        raise spice.SimulationError(f"the pump's sweep ended at {data['v-sweep'][-1]:.4f} V, not at {vctrl:.4f} V")
     return {name[2:-1].replace("xpump.", "xtop.xpump.", 1) if "xpump." in name else "xtop." + name[2:-1]:
-            float(data[name][0]) for name in names}
+            float(data[name][-1]) for name in names}
 
 
 def start_lines(corner, band, fine, bias, trip):
