@@ -89,7 +89,19 @@ retry and the between-pulse frequency check were added, and its figures were tak
 56.0 ps (55.7 ps in its own bench) and a free-running frequency 20 ppm below the parameters' over 24 ns, the
 first 4 ns of which still carry the bias generator's start.
 
-The injection_early run at tt stalled at 26.6 ns before the retry was added.
+The injection_early run at tt stalled at 26.6 ns before the retry was added, and the fallback run's calibration at
+tt (N = 16, band 2, vctrl 0.2417 V) stalled at its first time point with every step of the retry, before the
+first step was varied too.
+
+The calibration alone (`--calibration-only`, the injection_late run's settings) gave these fits.
+
+| corner | pulse width (ps) | PFD delay (ps) | free-running error (ppm) | iterations |
+|---|---|---|---|---|
+| tt | 28.76 | 56.0 | −20 | 13.6k |
+| ss_hot | 50.30 (49.4 in the beta bench) | 79.2 (79.1 in its own bench) | −7.4 | 11.7k |
+
+At ff_cold the pump's single operating point did not converge (gmin and source stepping failed on its reference
+node), so the pump's start values now come from a sweep of vctrl from 0.15 V up to the run's value.
 
 ## Cost
 
