@@ -81,17 +81,19 @@ of every try are counted.
 | run | corner | locked | lock cycle | phase error start, end (ps) | fine code | pull phase, shift, curve (ps) | free error (ppm) | iterations |
 |---|---|---|---|---|---|---|---|---|
 | injection_late | tt | 1 | 2 | 20.2, −3.8 | 64 | 27.2, −3.54, −3.58 | −0.8 | 96.9k |
+| injection_early | tt | 1 | 11 | −11.3, −2.6 | 64 to 66 | −10.0, 2.16, 2.08 | −0.7 | 133.0k |
 
-The row is `python3 benches/loop_settle.py --corner tt --params model_inputs.json --trim 7 --dir
-/tmp/lynlock-runs/settle/tt` with the blocks bench's model inputs of the last whole CI run at tt, run before the
-retry and the between-pulse frequency check were added, and its figures were taken from that run's waveforms by
-`loop_settle.analyse`. The calibration run gave a 28.76 ps pulse (28.9 ps in the beta bench), a PFD delay of
+Both rows use the blocks bench's model inputs of the last whole CI run at tt and trim code 7. The late row is
+`python3 benches/loop_settle.py --corner tt --params model_inputs.json --trim 7 --dir /tmp/lynlock-runs/settle/tt`,
+run before the retry and the between-pulse frequency check were added, and its figures were taken from that run's
+waveforms by `loop_settle.analyse`. The early row is the same command with `--runs injection_early` and
+`--dir /tmp/lynlock-runs/settle/tt_early`. Its first try stalled at 26.6 ns and the second, with an 8 ps limit,
+passed, and its iterations hold both. The pull errors are −1.2% late and +3.6% early. The calibration run gave a 28.76 ps pulse (28.9 ps in the beta bench), a PFD delay of
 56.0 ps (55.7 ps in its own bench) and a free-running frequency 20 ppm below the parameters' over 24 ns, the
 first 4 ns of which still carry the bias generator's start.
 
-The injection_early run at tt stalled at 26.6 ns before the retry was added, and the fallback run's calibration at
-tt (N = 16, band 2, vctrl 0.2417 V) stalled at its first time point with every step of the retry, before the
-first step was varied too.
+The fallback run's calibration at tt (N = 16, band 2, vctrl 0.2417 V) stalled at its first time point with every
+step limit of the retry, before the first step was varied too.
 
 The calibration alone (`--calibration-only`, the injection_late run's settings) gave these fits.
 
