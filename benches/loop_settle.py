@@ -181,10 +181,11 @@ def bias_point(folder, corner, vctrl, park):
     vdd = spice.supply(header)
     cell = loop_deck.split_cells(spice.netlist())["pump"]
     nodes = cell_nodes(cell)
+    step = (vctrl - SWEEP_START) / 20
     text = "\n".join(["pump bias", header, cell, f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
                       f"vpark park 0 {vdd if park else 0}", "vpreset preset 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
                       "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump",
-                      f".dc vvctrl {SWEEP_START} {vctrl:.6g} {(vctrl - SWEEP_START) / 20:.6g}"])
+                      f".dc vvctrl {SWEEP_START} {vctrl + step / 2:.9g} {step:.9g}"])
     names = ["v(vbp)", "v(vbn)", *(f"v(xpump.{node})" for node in nodes)]
     data = spice.run(text, folder, "pump_bias", names)
     if abs(data["v-sweep"][-1] - vctrl) > 1e-6:
