@@ -102,8 +102,10 @@ The calibration alone (`--calibration-only`, the injection_late run's settings) 
 | tt | 28.76 | 56.0 | −20 | 13.6k |
 | ss_hot | 50.30 (49.4 in the beta bench) | 79.2 (79.1 in its own bench) | −7.4 | 11.7k |
 
-At ff_cold the pump's single operating point did not converge (gmin and source stepping failed on its reference
-node), so the pump's start values now come from a sweep of vctrl from 0.15 V up to the run's value.
+At ff_cold the pump's operating point does not converge (gmin and source stepping fail on its reference node),
+neither at the run's vctrl alone nor at the first point of a sweep from 0.15 V, so no settling deck runs there
+yet. The pump bench converges by forcing vbp onto its replica node, which this deck cannot do. The fallback run at
+tt was not run again after its first-point stall was met, and no run at ss_hot went past its calibration.
 
 ## Cost
 
