@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_deck  # noqa: E402
 import loop_model  # noqa: E402
 import loop_params  # noqa: E402
-import loop_settle  # noqa: E402
 import presets  # noqa: E402
 from lynlock import measure, spice  # noqa: E402
 from loop_deck import F_REF, T_REF  # noqa: E402
@@ -269,15 +268,14 @@ def print_record(record):
 
 
 def settling_runs(settings, corner):
-    """The settling runs at the transistor runs' channels, bands, vctrl and trim."""
+    """The model's settling runs at the transistor runs' channels, bands and codes."""
     runs = {}
-    for name, spec in loop_settle.RUNS.items():
-        n = spec["n"][corner] if isinstance(spec["n"], dict) else spec["n"]
-        base = next((s for s in settings.values() if s["mode"] == spec["mode"] and s["n"] == n), None)
+    for name, (mode, share) in loop_model.SETTLING.items():
+        base = next((s for s in settings.values() if s["mode"] == mode), None)
         if base is None:
-            raise ValueError(f"no transistor run gives the settling run {name} its channel N = {n}")
-        runs[name] = {"mode": spec["mode"], "n": n, "band": base["band"], "vctrl": base["vctrl"], "fine": base["fine"],
-                      "trim": base["trim"], "step_s": spec["step"] / (n * F_REF)}
+            raise ValueError(f"no transistor run gives the settling run {name} its channel")
+        runs[name] = {"mode": mode, "n": base["n"], "band": base["band"], "fine": base["fine"],
+                      "step_s": share / (base["n"] * F_REF)}
     return runs
 
 
@@ -289,7 +287,7 @@ def modelled(folder, corner, settings, records, presets_data):
     params = loop_params.measure(folder / "params", corner, channels, presets_data)
     settled, compared = {}, {}
     try:
-        settled = loop_settle.settle(folder / "settle", corner, params, settling_runs(settings, corner))
+        settled = loop_model.settle(params, settling_runs(settings, corner))
     except (ValueError, RuntimeError) as error:
         print(f"note: the settling runs gave no figures: {error}")
     try:

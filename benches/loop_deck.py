@@ -11,6 +11,7 @@ STEPS_PER_CYCLE = 50
 RESET_CYCLES = 14
 REF_EDGE = 100e-12
 OUTPUT_LOAD = 10e-15
+PARK_LEAD = 2.0e-9
 DEAD_ZONE = 3
 FINE_MID = 64
 VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
@@ -19,8 +20,9 @@ OPTIONS = ".options method=trap"
 # Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
 # 4.4 ps step). Tighter tolerances and shunts pass at the 4.4 ps step of N = 18, but bring the mean
 # step to about 2.5 ps. At N = 14 they still stalled on the receiver at 5.7 and at 4.45 ps, so the
-# other ff channels keep the first loop's 2.5 ps step with the default options.
-FAST_OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e8"
+# other ff channels keep the first loop's 2.5 ps step with the default options. The shunts are 100 Gohm,
+# because 100 Mohm on every node drained the parked vctrl by about 2.2 mV/us.
+FAST_OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 FAST_STEP = 2.5e-12
 
 
@@ -123,7 +125,8 @@ def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, 
     release = release_time(n)
     inj_en = 1 if mode == "injection" else 0
     if mode == "fallback":
-        wake = (edges[0] if len(edges) else stop) - 0.2e-9 if wake is None else wake
+        # the replica's dip at the release of park passes before the first comparison
+        wake = max((edges[0] if len(edges) else stop) - PARK_LEAD, 0.2e-9) if wake is None else wake
         park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
     else:
         park = "{vdd}"
@@ -201,6 +204,7 @@ def start_lines(corner, band, fine, vctrl, law, trip, substitutes=()):
     if "buffer" not in substitutes:
         lines += "".join(f".ic v(xtop.{name}.g{side})={vdd / 2:.4f}\n" for name in ("xbufdiv", "xbufout") for side in "pn")
     if "receiver" not in substitutes:
-        # just below the trip point, so that ref_clk starts low and the first reference edge is seen
-        lines += f".ic v(xtop.xreceiver.a)={trip - 0.005:.4f} v(xtop.xreceiver.b)={trip + 0.05:.4f}\n"
+        # the coupling capacitor starts charged to the reference's mean (vdd/2), so ref_clk does not walk by
+        # picoseconds a cycle while the 100 ns input pole settles
+        lines += f".ic v(xtop.xreceiver.a)={trip - vdd / 2:.4f} v(xtop.xreceiver.b)={vdd:.4f}\n"
     return lines

@@ -184,6 +184,69 @@ def compare(params, records, corner, ring_noise=None):
     return figures
 
 
+# settling runs on the model
+
+HOLD_CYCLES = 32
+SETTLE_CYCLES = 80
+# steps as shares of the output period, positive for a ring late of the reference. The injection steps stay
+# inside the pull curve's measured span (a 16th of a period each side), since the model takes no pull beyond it.
+SETTLING = {
+    "injection_late": ("injection", 1 / 24),
+    "injection_early": ("injection", -1 / 24),
+    "fallback": ("fallback", 1 / 8),
+}
+
+
+def held_cycles(inside):
+    """Consecutive cycles inside the window at the end of a run."""
+    count = 0
+    for flag in reversed(list(inside)):
+        if not flag:
+            break
+        count += 1
+    return count
+
+
+def settle(params, runs, cycles=SETTLE_CYCLES, hold=HOLD_CYCLES, dead_zone=DEAD_ZONE):
+    """Each run on the model, from on frequency with its phase step, until it has held lock for `hold` cycles.
+
+    runs maps a name to mode, n, band, fine and step_s (positive for a ring late
+    of the reference). The ring starts at the window's centre plus the step."""
+    corner = model.CornerParameters.from_dict(params)
+    figures, verdicts = {}, []
+    for name, run in runs.items():
+        missing = [key for key in ("mode", "n", "band", "fine", "step_s") if key not in run]
+        if missing:
+            raise ValueError(f"settling run {name} lacks {', '.join(missing)}")
+        if run["mode"] not in MODES:
+            raise ValueError(f"settling run {name} has mode {run['mode']!r}")
+        n, band, fine = int(run["n"]), int(run["band"]), int(run["fine"])
+        vctrl = on_frequency(corner, band, n, fine)
+        plant = model.Plant(corner, n, divider_drops=False,
+                            start={"vctrl_v": vctrl, "phase_error_s": corner.t_off_s + float(run["step_s"])})
+        path = model.IntegralPath(dead_zone, fine, corner.sync_cycles)
+        inside, codes, errors = [], [], []
+        for _ in range(cycles):
+            if run["mode"] == "fallback":
+                result = plant.step(band, fine, pump_on=True, preset=False, inject=False)
+            else:
+                result = plant.step(band, path.fine, pump_on=False, preset=False, inject=True)
+                path.clock(result.early, result.late)
+            inside.append(not (result.early or result.late))
+            codes.append(fine if run["mode"] == "fallback" else path.fine)
+            errors.append(result.phase_error_s)
+        held = held_cycles(inside)
+        locked = held >= hold
+        verdicts.append(locked)
+        figures[f"settle_{name}_locked"] = int(locked)
+        figures[f"settle_{name}_lock_cycle"] = cycles - held if held else -1
+        figures[f"settle_{name}_phase_error_start_ps"] = errors[0] * 1e12
+        figures[f"settle_{name}_phase_error_end_ps"] = errors[-1] * 1e12
+        figures[f"settle_{name}_fine_min"], figures[f"settle_{name}_fine_max"] = min(codes), max(codes)
+    figures["settle_locked"] = int(bool(verdicts) and all(verdicts))
+    return figures
+
+
 def merit(params, records, ring_noise=None):
     """Figure of merit from the model's random jitter with injection at the run's N and the run's power.
 

@@ -257,3 +257,36 @@ def test_the_fine_codes_are_compared_as_well(params):
     figures = loop_model.compare(params, [record, made_by(params, fallback(params))], "ss_hot")
     assert figures["injection_fine_difference_max"] == 2
     assert figures["fallback_fine_difference_max"] == 0
+
+
+# settling runs on the model
+
+def settling_runs(params, late=1 / 24, fallback=1 / 8):
+    corner = model.CornerParameters.from_dict(params)
+    runs = {}
+    for name, mode, n, share in (("injection_late", "injection", 18, late), ("fallback", "fallback", 16, fallback)):
+        runs[name] = {"mode": mode, "n": n, "band": corner.channel_band(n), "fine": 64, "step_s": share / (n * 250e6)}
+    return runs
+
+
+@pytest.mark.parametrize("flags, held", [([1, 0, 1, 1], 2), ([1, 1, 1], 3), ([1, 1, 0], 0), ([], 0)])
+def test_held_cycles_counts_from_the_end(flags, held):
+    assert loop_model.held_cycles(flags) == held
+
+
+def test_settling_runs_lock_from_their_steps(params):
+    figures = loop_model.settle(params, settling_runs(params))
+    assert figures["settle_locked"] == 1
+    assert figures["settle_fallback_phase_error_start_ps"] > figures["settle_fallback_phase_error_end_ps"] > 0
+
+
+def test_a_run_too_short_to_hold_is_not_locked(params):
+    figures = loop_model.settle(params, settling_runs(params), cycles=20)
+    assert figures["settle_locked"] == 0 and figures["settle_fallback_locked"] == 0
+
+
+def test_a_settling_run_without_its_step_fails(params):
+    runs = settling_runs(params)
+    del runs["fallback"]["step_s"]
+    with pytest.raises(ValueError, match="step_s"):
+        loop_model.settle(params, runs)
