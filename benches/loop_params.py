@@ -63,14 +63,12 @@ def check_presets(presets_data):
 def fine_ends(folder, corner, law, band, vctrl, frequency):
     """Ring frequency (GHz) at codes 0, 64 and 127 in one band at the channel's vctrl.
 
-    The presets' replica law gives no stage current, so each segment is sized
-    from the band's frequency in their table instead, eight periods or more."""
-    hold = max(1.2e-9 + 0.3e-9 * band, 8 / frequency)
-    vbps = [vctrl] * 3
-    rows = ring_bench.stepped(folder, corner, f"fine_b{band}_{corner}", vbps, ring_bench.vbn_for(law, np.array(vbps)),
-                              [band] * 3, [ring_bench.FINE_MID, 0, 127], [hold + ring_bench.FINE_SETTLE, hold + 0.5e-9],
-                              settle=[ring_bench.FINE_SETTLE, 0.5e-9])
-    return np.array([rows[1, 0], rows[0, 0], rows[2, 0]])
+    The codes run in that order, so that a bit is only ever turned on, and the run
+    is sized by the ring bench from the band's frequency in the presets' table."""
+    vbps = np.full(3, float(vctrl))
+    rows = ring_bench.sized(folder, corner, f"fine_b{band}_{corner}", vbps, ring_bench.vbn_for(law, vbps), [band] * 3,
+                            [0, ring_bench.FINE_MID, ring_bench.FINE_TOP], frequency * np.array([1.02, 1.0, 0.98]))
+    return rows[:, 0]
 
 
 def fine_table(measured, points, table):

@@ -158,3 +158,17 @@ def test_a_failed_bench_fails_the_inputs(stubs, monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
     assert not (tmp_path / "model_inputs.json").exists()
+
+
+def test_fine_ends_run_the_codes_upward(monkeypatch):
+    seen = {}
+
+    def sized(folder, corner, name, vbps, vbns, bands, fines, guess):
+        seen["fines"], seen["guess"] = list(fines), np.asarray(guess)
+        return np.array([[4.6, 0.25, 1.0, 0.0], [4.5, 0.25, 1.0, 0.0], [4.4, 0.25, 1.0, 0.0]])
+
+    monkeypatch.setattr(loop_params.ring_bench, "sized", sized)
+    law = np.array([[0.17, 0.40, 1e-5], [0.29, 0.30, 2e-5]])
+    ends = loop_params.fine_ends("/nonexistent", "tt", law, 2, 0.22, 4.5e9)
+    assert seen["fines"] == [0, 64, 127] and list(ends) == [4.6, 4.5, 4.4]
+    assert seen["guess"][0] > seen["guess"][1] > seen["guess"][2]

@@ -9,17 +9,19 @@ import.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
-and a correction of the right sign. Settling from preset codes with a phase error is shown by the settling runs, with
-a behavioural ring and divider fitted at the same corner, and the model is compared with the transistor records.
-The bench so far makes the presets and the transistor runs. The settling runs and the model comparison are added
-in `main()` where it says so.
+and a correction of the right sign. Settling from preset codes with a phase error is shown by settling runs on the loop model
+(`loop_model.settle`), whose inputs the bench measures in its own folder at the same corner and channels
+(`loop_params.measure`), and the model is compared with the transistor records (doc/model_comparison.md). A settling
+deck with a phase-domain ring and divider and every other block as transistors (`benches/loop_settle.py`) locks in
+injection at tt, but costs about 100 thousand Newton iterations a run, so it stays outside the bench
+(doc/notes/settle.md).
 
 ## Transistor runs
 
 | run | channel | injection | pump | held cycles | steps (share of the ring period, on the ring's side) |
 |---|---|---|---|---|---|
 | injection | N = 18 | on | parked | 3 | late 1/8 at comparison 3, early 1/24 at comparison 7 |
-| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 0.2 ns before the first reference edge | 3 | late 1/8 at comparison 3 |
+| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 2 ns before the first reference edge | 3 | late 1/8 at comparison 3 |
 
 Both runs start together, each on one core, with the fine code at 64 and vctrl at the value that puts the ring at
 N·f_ref. A late step leaves the ring late of the reference, so the reference edge itself moves earlier by the step.
@@ -34,16 +36,18 @@ its start state plus two for the ring's own start.
 The injection run is placed so that its first feedback edge falls at the null that the trim's test run found
 (`window_offset` of the beta bench's test result). That estimate comes from the test conditions and lies a few
 picoseconds late of the loop's own null, and the late side pulls hard, so the ring takes its null within one cycle.
-The fallback run is placed with its first feedback edge on its first ref_mark edge. Its pump wakes 0.2 ns before
-the first reference edge, as the sequencer releases it when acquisition starts, and the wake moves the ring's phase
-early by 14 to 22 ps within the first cycle, so the rest phase is taken after it.
+The fallback run is placed with its first feedback edge on its first ref_mark edge. Its pump wakes 2 ns before the
+first reference edge, because the replica's output dips for about 1.5 ns at the release of park and, released 0.2 ns
+before the first edge, moved the ring 2 to 6 ps early with no phase error driving it (model notes). The receiver's
+coupling capacitor starts charged to the reference's mean (vdd/2). Started at its trip point, it settled with its
+100 ns pole and walked ref_clk 6 to 10 ps late in the first cycle and 1 to 2.5 ps a cycle after.
 
 The early step is a 24th of a period. It comes four cycles after the late step, while the ring is still 4 to 5 ps
 late of its null, so it leaves the ring about 5 ps early of the null. At ss_hot even that lies outside the early basin
 (loop notes, "Early injection step slips at ss_hot").
 
 The time step is a fiftieth of the output period. On the ff process, N = 18 decks use the tighter tolerances and
-100 MΩ shunt of `loop_deck.FAST_OPTIONS`, and the other channels a 2.5 ps step with the default options, because trap
+100 GΩ shunt of `loop_deck.FAST_OPTIONS`, and the other channels a 2.5 ps step with the default options, because trap
 stalled there with "timestep too small" (loop notes, "Trap stalled on the ff process").
 
 ## Presets
@@ -98,7 +102,7 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 
 | figure | definition |
 |---|---|
-| `locked` | 1 when every part below passes; for now the two transistor runs |
+| `locked` | 1 when both transistor runs pass and every settling run on the model holds lock |
 | `transistor_runs_ok` | both transistor runs pass their count and sign checks |
 | `RUN_ok`, `RUN_count_ok`, `RUN_sign_ok` | the run's checks |
 | `RUN_rest_ps`, `RUN_phase_error_start_ps` | the rest phase and the first comparison |
@@ -110,6 +114,11 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `injection_power_mw`, `power_mw` | supply power over the injection run's held cycles |
 | `RUN_channel_n`, `RUN_band`, `RUN_vctrl_preset_v` | the run's channel and presets |
 | `RUN_probe_error_ppm`, `RUN_trial_error_ppm` | the ring's frequency against N·f_ref in the last probe and in the trial |
+| `settle_RUN_locked`, `settle_RUN_lock_cycle` | settling run on the model: 32 cycles inside the window by cycle 80, and the first of them |
+| `settle_RUN_phase_error_start_ps`, `_end_ps`, `settle_RUN_fine_min`, `_max` | the model's phase error against the null and its fine code |
+| `settle_locked` | every settling run holds lock |
+| `step_error_injection_pct`, `step_error_fallback_pct` | the model against the transistor records (doc/model_comparison.md) |
+| `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18 and the injection run's power |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
 | `loop_ngspice_points`, `loop_ngspice_iterations` | transient time points and Newton iterations of every simulation |
 | `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials and transistor runs) |
