@@ -135,7 +135,7 @@ Review of the first loop
 ------------------------
 
 The first transistor loop was reviewed by reading its netlists, benches, block notes and pending list. Findings L12 to
-L19 below carry the numbers of that review.
+L19 below carry the numbers of that review, and L20 to L22 were found in the loop and block runs that followed.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +195,34 @@ L19 below carry the numbers of that review.
    * - L19
      - CI did not fit a 2-core machine (200 to 312 CPU minutes).
      - serious
-     - Shorter loop runs set by what each must show, fewer preset runs, ff tolerances instead of a finer step. The CPU
-       report prints ngspice time points and Newton iterations beside CPU minutes.
-     - ``.ci/run``'s CPU report. Pending (``ci-budget``).
+     - The loop follows the specification's two-run rule: ten reference cycles on transistors started in lock, and
+       settling runs on the model with inputs measured in the loop's own folder. Every block bench is sized in cycles
+       of its own signal, at the step its figure needs, with a finer rerun where ngspice stalls. The beta bench starts
+       the divider buffer at its swing and spaces its pulses a few ring periods apart. The noise bench takes its
+       channels from the ring bench of the same run. The CPU report prints ngspice time points and Newton iterations
+       beside CPU minutes.
+     - ``.ci/run``'s CPU report. Pending (``ci-budget``) while it stays above 150 CPU minutes.
+   * - L20
+     - The transistor fallback run removed 72 to 89% of its phase step in the first cycle against the model's 17 to
+       22%, which read as a proportional gain four times the model's.
+     - serious
+     - Cause found in the bench, not the loop. The receiver's coupling capacitor started at its trip point and walked
+       ref_clk 6 to 10 ps late in the first cycle and 1 to 2.5 ps a cycle after, and park was released 0.2 ns before
+       the first edge, where the replica's dip moved the ring early. The capacitor now starts at the reference's mean
+       and park is released 2 ns ahead. Gains fitted to the records agree with the model's within 35%
+       (doc/notes/model.md).
+     - Loop bench ``step_error_fallback_pct`` at every corner.
+   * - L21
+     - With the ff options, parked vctrl fell about 2.9 mV/us in the loop, a thousand times the pump bench's droop, and
+       the ff_cold injection run slipped after its early step.
+     - serious
+     - The 100 MOhm shunt on every node of the ff options drained vctrl. The shunts are 100 GOhm
+       (doc/notes/settle.md).
+     - Loop bench ``injection_ok`` and ``injection_fine_max`` at ff_cold.
+   * - L22
+     - The beta bench's divider buffer started at half supply, so the ring's period drifted 0.1% over 5 ns and the
+       nulls sat 0.4 to 0.7 ps late, which raised β_late by up to 0.08.
+     - minor
+     - The buffer's inputs start with stage 1's swing, and a case whose null is far from where it was placed runs
+       again from it.
+     - Blocks bench ``beta_late_*`` at every corner (doc/notes/pulser.md).

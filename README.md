@@ -24,41 +24,49 @@ ring stage 3 --> buffer --> clk_out
 
 Each figure comes from one run of `.ci/run` on a fresh clone, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
-(`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN. Schematic figures are transistor-level ngspice with
-estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`) fed by the same blocks run,
-and its jitter is an estimate from simulated sensitivities and device noise.
+(`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
+transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
+fed by the same run's block benches, and its jitter is an estimate from simulated sensitivities and device noise. Bold
+figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
 | bottom of the band span, GHz (at most 3.5) | 1.56 | 0.98 | 3.07 | schematic, ring bench |
-| top of the band span, GHz (at least 4.5) | 9.02 | 5.51 | 16.51 | schematic, ring bench |
-| least band overlap, % (at least 5) | 26.2 | 12.1 | 40.4 | schematic, ring bench |
-| β, least of early and late steps (at least 0.2) | **0.118** | **0.099** | **0.050** | schematic, beta bench, trim chosen as at test |
-| β, greatest of early and late steps (at most 0.5) | **0.558** | 0.482 | 0.492 | schematic, beta bench, trim chosen as at test |
-| fallback bandwidth, least over N, MHz (at least 8) | 14.9 | 8.3 | 18.6 | model |
-| fallback bandwidth, greatest over N, MHz (at most 25) | 16.9 | 10.9 | 23.5 | model |
-| fallback peaking, greatest over N, dB (at most 1.5) | 0.70 | 0.75 | 1.10 | model |
-| random jitter with injection, ps rms (at most 3.5) | **13.0** | **22.6** | **16.9** | model, estimate |
-| random jitter in fallback, ps rms (at most 6) | **7.9** | **16.5** | 5.0 | model, estimate |
-| cold-start lock, worst N, µs (at most 4) | 2.57 | 3.08 | 2.49 | logic in Icarus around the model |
-| loop locks, both injection steps and fallback | 1 | **0** (early run 0) | **none**, ngspice stopped | schematic, loop bench |
-| spur with the code resting slow, dBc (spur_late_dbc; the row needs both edges) | -34.4 | -30.5 | none | schematic, loop bench, N = 18 |
-| power with injection, mW (at most 10, tt) | 0.66 | 0.41 | none | schematic, loop bench, N = 18 |
+| top of the band span, GHz (at least 4.5) | 9.02 | 5.50 | 16.57 | schematic, ring bench |
+| least band overlap, % (at least 5) | 26.2 | 12.0 | 40.3 | schematic, ring bench |
+| β, least of early and late steps (at least 0.2) | **0.122** | **0.076** | **0.048** | schematic, beta bench, trim chosen as at test |
+| β, greatest of early and late steps (at most 0.5) | **0.548** | 0.447 | 0.479 | schematic, beta bench, trim chosen as at test |
+| fallback bandwidth, least over N, MHz (at least 8) | 14.8 | 8.3 | 18.6 | model |
+| fallback bandwidth, greatest over N, MHz (at most 25) | 16.9 | 10.9 | 23.4 | model |
+| fallback peaking, greatest over N, dB (at most 1.5) | 0.70 | 0.75 | 1.11 | model |
+| random jitter with injection, ps rms (at most 3.5) | **12.9** | **27.1** | **18.1** | model, estimate |
+| random jitter in fallback, ps rms (at most 6) | **8.0** | **16.5** | 5.1 | model, estimate |
+| cold-start lock, worst N, µs (at most 4) | 2.61 | 3.13 | 2.49 | logic in Icarus around the model |
+| loop locks: ten-cycle transistor runs and settling runs | 1 | **0** | 1 | schematic and model, loop bench |
+| power with injection, mW (at most 10, tt) | 0.65 | 0.41 | 1.08 | schematic, loop bench, N = 18 |
+| model against transistors, injection step, % (at most 20) | **392** | **831** | **241** | model and schematic, loop bench |
+| model against transistors, fallback step, % (at most 20) | 19.2 | **63.8** | 8.7 | model and schematic, loop bench |
+| figure of merit with injection, dB (stretch, at most -222, tt) | -221.5 | | | model jitter estimate and loop-run power |
+| reference spur, dBc (at most -30) | none | none | none | no run rests at an edge of the window |
 | logic bench failures, reset unknowns (at most 0) | **1** of 42, 0 | | | cocotb and Icarus, no corner |
-| model against transistors on the phase step | none | none | none | not built in the loop bench |
 
-At ss_hot the early injection run drifted early out of the window while the integral path moved the code from 64 to
-68, and it had not held 32 cycles inside by the end of the run. At ff_cold ngspice stopped the late injection run at
-120 ns with "timestep too small". The late runs rest with the code six steps slow, and no run rests at the fast edge
-of the window, so the spur row has no figure. The blocks bench at ss_hot with wire loads doubled stopped in the beta
-bench ("fb does not follow the ring's phase"). The CI run took 79 minutes of wall time on 8 cores and 334 CPU minutes
-for the benches that finished (blocks 31 to 48, loop 65 to 71 at tt and ss_hot), far above the plan's 150.
+The loop follows the specification's two-run rule, because the whole loop on transistors costs about 8 ms a Newton
+iteration: ten reference cycles on transistors, started in lock, show the right count and a correction of the right
+sign after a late and an early phase step with injection and a late step in fallback, and settling runs on the model,
+with block parameters measured in the loop bench's own folder, show the lock from preset codes with a phase error
+(doc/loop_bench.md). At ss_hot the transistor injection run fails its sign check at the early step, because the early
+side of the pull repels there. The model follows the transistors' fallback step at tt and ff_cold, but not the
+injection steps (doc/model_comparison.md and `doc/plots/step_tt.png`, made by `benches/step_plot.py` from the tt loop
+run of the same CI run). With wire loads doubled every blocks row prints a figure at every corner, and β_min falls to
+0.017 at ss_hot.
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
-estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's bias lines (vbp and vbn from the replica bias),
-which the ring gain of 18 to 35 GHz/V turns into 87 to 96% of the ring's phase noise at 1 MHz (doc/notes/noise.md).
-The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two fine steps), which sets β_low, the
-missing fast-edge spur, the ff_cold loop and the one failing logic case.
+estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's
+bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's
+phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
+fine steps), which sets β_low, the missing spur figure, the ss_hot loop and the one failing logic case. The CI run took
+33 minutes of wall time on 8 cores and 202 CPU minutes for the benches (blocks 16 to 19 a run, loop 25 to 40), above the
+plan's 150.
 
 ## Set-up and use
 

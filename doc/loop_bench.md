@@ -127,52 +127,39 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-Each column is `python3 benches/loop.py --corner CORNER --dir /tmp/lynlock-runs/looptr/final_CORNER`, one corner at
-a time on three cores. Phase errors are from the run's rest phase.
+Each column is the loop bench of one `.ci/run` on a fresh clone (`signoff run signoff/lynlock.toml`, bench `loop`).
+Phase errors are from the run's rest phase.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| trim code | 7 | 7 | 7 | |
 | injection band, vctrl | 2, 0.2208 | 0, 0.2280 | 6, 0.2311 | V |
-| injection probe and trial error | 20, 26 | 30, 125 | -6, 58 | ppm |
-| injection rest phase | -8.4 | -16.5 | -7.3 | ps |
-| late step: applied, at its comparison, two later | 27.8, 13.2, 6.1 | 27.8, 10.5, 2.8 | 27.8, 15.7, 6.6 | ps |
-| early step: applied, at its comparison, two later | 9.3, -1.4, -0.7 | 9.3, -12.8, -25.8 | 9.3, -7.5, -17.6 | ps |
-| injection fine code | 64 | 64 to 65 | 64 | |
-| injection count, sign | 1, 1 | 1, 0 | 1, 0 | |
-| power_mw (held cycles) | 0.657 | 0.409 | 1.087 | mW |
-| fallback channel, band, vctrl | 16, 2, 0.2398 | 18, 0, 0.2280 | 14, 7, 0.2525 | V |
-| fallback rest phase | -17.6 | -25.0 | -13.4 | ps |
-| fallback step: applied, at its comparison, two later | 31.3, 33.3, 22.5 | 27.8, 26.0, 17.1 | 35.7, 37.8, 22.3 | ps |
-| fallback step's vctrl change | -9.2 | -4.0 | -21.2 | µV |
+| late step: at its comparison, two later | 14.8, 3.6 | 9.1, 0.4 | 20.8, 6.8 | ps |
+| early step: at its comparison, two later | -3.5, -2.2 | -11.4, -14.9 | -3.1, -1.9 | ps |
+| injection count, sign | 1, 1 | 1, 0 | 1, 1 | |
+| power_mw (held cycles) | 0.655 | 0.407 | 1.081 | mW |
+| fallback step: at its comparison, two later | 34.4, 22.4 | 27.4, 17.7 | 37.9, 21.1 | ps |
 | fallback count, sign | 1, 1 | 1, 1 | 1, 1 | |
-| `locked` | 1 | 0 | 0 | |
-
-Late steps are listed by size, and the error at the step's comparison is smaller than the step because the pulse of
-the same reference edge has already acted before the feedback edge. At tt the early step reads only 1.4 ps because it
-came while the ring was still 4 ps late of its null, so it shows the sign but little more.
+| settling runs on the model | 1 | 1 | 1 | |
+| step_error_injection_pct, step_error_fallback_pct | 392, 19.2 | 831, 63.8 | 241, 8.7 | % |
+| `locked` | 1 | 0 | 1 | |
 
 At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
-about 4 ps of its null, the early step left it about 5 ps early of the null, and each pulse then pushed it a further
-4 to 7 ps early (-29, -35 and -42 ps). The early side of the pull already repels at that distance at ss_hot with trim
-code 7 (design review finding 16), and the integral path moved the code only from 64 to 65.
-
-At ff_cold the injection run fails the same way. Parked vctrl fell by 110 µV over the run (0.23112 to 0.23101 V),
-which speeds the ring by about 750 ppm at band 6, beyond the early side's hold range, and after the early step the
-ring moved early by 5 ps a cycle (-14.8, -19.8 and -24.9 ps). The fallback runs pass at every corner.
+about 4 ps of its null, the early step left it early of the null, and each pulse then pushed it further early. The
+early side of the pull already repels at that distance at ss_hot with trim code 7 (design review finding 16). The
+ff_cold injection run slipped the same way in an earlier version of the bench, when the 100 MΩ node shunts of the ff
+options drained the parked vctrl (loop notes). With 100 GΩ shunts it passes.
 
 ## Cost
 
-| corner | whole-loop iterations (runs, trials) | small-circuit iterations (trim procedure and ring model, probes) | CPU (min) | wall (min) |
+| corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tt | 90.7k (40.6k + 37.6k, 12.4k) | 166.3k (132.8k, 33.5k) | 21.8 | 14.1 |
-| ss_hot | 85.7k (37.3k + 37.4k, 10.9k) | 159.9k (149.7k, 10.2k) | 17.9 | 11.6 |
-| ff_cold | 160.9k (76.9k + 61.3k, 22.7k) | 237.7k (180.9k, 56.7k) | 32.8 | 19.9 |
+| tt | 451k | 91k | 29.5 | 24.6 |
+| ss_hot | 303k | 86k | 25.5 | 24.3 |
+| ff_cold | 428k | 161k | 40.1 | 32.4 |
 
-The runs are those of the results table, and the budget is 100k whole-loop and 200k small-circuit iterations a
-corner. At ff_cold the tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of
-every deck, so the whole-loop decks exceed the budget there by 61% and the small-circuit runs by 19%. The probes take
-5.1k to 6.1k iterations each at tt and ss_hot and 8.6k to 10.4k at ff_cold, and two or three were needed for a
-channel. The trim procedure is the beta bench's test procedure as it stands (133k iterations at tt), and the ring
-model runs again only where the corner's temperature or supply differ from the test's. Under load the CPU time of one
-Newton iteration moves by a factor of about three, so the iterations are the bench's measure of cost.
+The runs are those of the results table, with the other benches of the CI run sharing the eight cores. At ff_cold the
+tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of every whole-loop deck.
+The loop's own model inputs (pump, PFD, divider, one beta case, the fine range in each channel's band) take about
+150k small-circuit iterations a corner, and at tt the noise run for fom_db about 150k more, since it runs the ring
+bench first. Under load the CPU time of one Newton iteration moves by a factor of about three, so the iterations are
+the bench's measure of cost.

@@ -96,34 +96,39 @@ The peak is used because the rms over a few cycles after a step did not catch a 
 
 The figure of merit takes `model.random_jitter` with injection at the injection record's N, from the ring noise measured at tt, and that record's power. It is an estimate and says so (`fom_is_estimate = 1`). Without ring noise or power the figure is not given, and its row then fails.
 
-## Results on the last CI run
+## Results
 
-The new transistor runs (ten cycles, two steps in the injection run) have not been made yet. The figures below come from the loop bench of the last CI run (`signoff run` of main, loop bench at tt and ss_hot), whose runs start from their step and last 39 cycles. Each record was compared twice, once with that run's blocks `model_inputs.json` of the same corner and once with the loop's own inputs measured as above. The blocks inputs carry no marker slope, so it was taken as the PFD's half window over `delta_s` (0.297 at tt, 0.380 at ss_hot), with the window's centre from the PFD's two deltas. The loop's own inputs measured 0.465 at tt and 0.455 at ss_hot. The commands were
+The figures below come from the loop bench of one `.ci/run` on a fresh clone (`signoff run signoff/lynlock.toml`,
+bench `loop`, at each corner), whose transistor runs last ten comparisons and whose model inputs were measured in the
+same bench run. The receiver's coupling capacitor started at the reference's mean and park was released 2 ns ahead in
+that run, so the reference walk and the release dip of the earlier runs (below) are gone from these records.
 
-    python3 benches/loop_model.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0
-    python3 benches/loop_model.py /tmp/lynlock-runs/loopmodel/tt/params/model_inputs.json <loop run> tt
+| corner | injection late step (%) | injection early step (%) | fallback step (%) | table offset (ppm) |
+|---|---|---|---|---|
+| tt | 133.8 | 391.9 | 19.2 | -15976 |
+| ss_hot | 252.9 | 831.1 | 63.8 | -2648 |
+| ff_cold | 85.8 | 241.2 | 8.7 | 9724 |
 
-and the same at ss_hot. A step's size is the record's first error over the slope, the reference step that shows as that error.
+`step_error_fallback_pct` meets the 20% limit at tt and ff_cold. At ss_hot the transistor ring drifts from its start
+while the model starts on frequency, and the cause of that start offset is not found. `step_error_injection_pct` misses
+at every corner. The model's injection trace stays flat after each step (`doc/plots/step_tt.png`, made by
+`python3 benches/step_plot.py <loop run> tt --out doc/plots/step_tt.png` from the tt loop run of that CI run), because
+the record's first comparison maps to a ring phase about 13 ps late of the null, at the end of the measured pull span
+(-14 to +13 ps at tt), and the late step carries it beyond, where the model takes no pull. The transistors remove most
+of the late step within two cycles. fom_db is -221.5 dB at tt, from a random-jitter estimate of 10.4 ps at N = 18 and
+the injection run's 0.655 mW.
 
-| corner | run | inputs | step (ps) | error (%) | rms (%) | table offset (ppm) |
-|---|---|---|---|---|---|---|
-| tt | injection_late | blocks | -60.9 (late) | 102.7 | 70.0 | 12687 |
-| tt | injection_early | blocks | 12.4 (early) | 247.7 | 109.7 | 13988 |
-| tt | fallback | blocks | -29.3 (late) | 53.0 | 20.1 | 12788 |
-| tt | injection_late | loop | -38.9 (late) | 136.9 | 82.1 | -17584 |
-| tt | injection_early | loop | 7.9 (early) | 222.8 | 93.1 | -16324 |
-| tt | fallback | loop | -29.3 (late) | 53.8 | 20.5 | -16112 |
-| ss_hot | injection_late | blocks | -43.5 (late) | 168.1 | 102.7 | 18088 |
-| ss_hot | injection_early | blocks | -3.2 (late) | 1684.8 | 1019.8 | 20236 |
-| ss_hot | fallback | blocks | -26.6 (late) | 84.3 | 40.5 | 20236 |
-| ss_hot | injection_late | loop | -36.3 (late) | 161.1 | 100.2 | -6103 |
-| ss_hot | injection_early | loop | -2.7 (late) | 1684.8 | 1019.7 | -4010 |
-| ss_hot | fallback | loop | -26.6 (late) | 82.1 | 39.1 | -4010 |
+## Earlier runs
 
-At tt `step_error_injection_pct` is 247.7% with the blocks inputs and 222.8% with the loop's own, and `step_error_fallback_pct` 53.0% and 53.8%. fom_db is -220.1 dB with the blocks inputs and -221.6 dB with the loop's own (estimates, 12.2 and 10.3 ps at N = 18, with the run's 0.658 mW). At ss_hot the early run started on the late side, so the injection figure is not given, and the fallback figure is 84.3% and 82.1%. The ff_cold loop of that run left no records. Both limits are missed at every corner that could be judged.
+Before the loop bench measured its own inputs, the records of an earlier CI run (runs started from their step, 39
+cycles) were compared with that run's blocks inputs and with inputs measured by `loop_params` by hand. In fallback the
+transistors removed 72 to 89% of the error in the first cycle against the model's 17 to 22%. The cause was in the
+bench: the receiver's coupling capacitor started at its trip point and walked ref_clk 6 to 10 ps late in the first
+cycle and 1 to 2.5 ps a cycle after, and park was released 0.2 ns before the first edge. Gains fitted to the records
+agree with the model's within 35% (doc/notes/model.md).
 
-Two causes show in the traces (`doc/plots/step_tt.png`, made by `python3 benches/step_plot.py <blocks run>/model_inputs.json <loop run> tt --marker-slope 0.297 --window-centre-ps 0 --cycles 12 --out doc/plots/step_tt.png`). In fallback the transistors remove 72 to 89% of the error in the first cycle and the model 17 to 22%, so the model's proportional gain, |Kvco| Icp R / f_osc with the pump bench's equivalent R, is about a third of the loop's at tt. A gain error alone does not explain the fallback records. With the loop's own inputs, scaling R by up to 3.5 and C down by up to 32 leaves the best peak error at 22.5% at tt and 47.7% at ss_hot, because the transistors overshoot to -6 ps at tt and -10 ps at ss_hot and return on the slow pole over the rest of the run, which the model does not do. With injection the mapped start lies outside the measured pull curve (±14 ps at tt), where the model gives no pull, while the transistors remove about 75% of a late step in one cycle. The new injection run's steps must lie inside the channel case's pull span, a 16th of a period on each side, to be compared at all.
-
-The measured marker slope (0.465 at tt) is close to 1 - β_late (0.532), which suggests that fb follows the ring's phase after the pulse one for one rather than the phase before it at the slope. The two readings differ only outside the pull curve's linear part, and the ten-cycle records will tell them apart.
+The measured marker slope (0.48 at tt) is close to 1 - β_late, which suggests that fb follows the ring's phase after
+the pulse one for one rather than the phase before it at the slope. The two readings differ only outside the pull
+curve's linear part.
 
 ![transistor steps beside the model at tt](plots/step_tt.png)

@@ -147,8 +147,11 @@ ff_cold) after about 20 ns and slips early.
 The ten-cycle injection run at ff_cold (`python3 benches/loop.py --corner ff_cold`) shows the same fall, 110 µV over
 36 ns. It passed its count check and the late step, and after the early step the ring moved early by 5 ps a cycle.
 
-Fix: none in the circuits yet. The pump's parked droop under a running ring is a pump fault against design review
-finding 1, and the model's droop parameter from the pump bench is a thousand times too small for a running loop.
+Cause, found later: the ff options (`loop_deck.FAST_OPTIONS`) put a 100 MΩ shunt on every node, and the shunt on
+vctrl and on the pump's parked nodes drained the loop capacitor. The settling deck showed the same drain, 2.2 mV/µs,
+with those shunts, and none with 100 GΩ (doc/notes/settle.md). The tt decks have no shunt, which is why tt held.
+
+Fix: the ff options use 100 GΩ shunts. The pump bench's droop stands as the circuit's own.
 
 ### ff_cold injection run stopped with "timestep too small"
 Seen: in the same CI run, ngspice stopped the ff_cold late injection run at 119.7 ns with "timestep too small"

@@ -6,6 +6,12 @@ runs in d_cosim. The deck is built in `benches/loop_settle.py` and the stand-ins
 Because the ring is kept in the phase domain, no node carries its 4 GHz waveform and the time step is set by the
 250 MHz blocks.
 
+The loop bench does not run this deck. Its transistor blocks alone take about 2000 Newton iterations a reference cycle,
+so three runs of 44 cycles cost about 300 thousand iterations a corner, and the fallback run and every ff_cold run are
+not working yet (below). The loop bench's settling runs are therefore made on the loop model with the inputs it
+measures in its own folder (doc/loop_bench.md), and this deck is run by hand with
+`python3 benches/loop_settle.py --corner CORNER --params model_inputs.json --trim CODE --dir FOLDER`.
+
 ## Stand-ins
 
 The ring's phase is a node, counted in cycles of the stage-1 differential against N·f_ref, with a rising crossing
