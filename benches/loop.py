@@ -3,7 +3,6 @@ import concurrent.futures
 import json
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -56,12 +55,10 @@ def reference_edges(first, steps, cycles=CYCLES):
 
 def log_iterations(path):
     """Newton iterations that one ngspice log reports, counted as lynlock.spice counts them."""
-    text = pathlib.Path(path).read_text()
-    transient = sum(int(value) for value in re.findall(r"(?m)^Transient iterations = (\d+)", text))
-    total = sum(int(value) for value in re.findall(r"(?m)^Total iterations = (\d+)", text))
-    if not transient and not total:
+    iterations = spice.log_iterations(pathlib.Path(path).read_text())
+    if not iterations:
         raise spice.SimulationError(f"{path} reports no iterations")
-    return transient or total
+    return iterations
 
 
 def sample(time_axis, values, instants):

@@ -115,6 +115,15 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{t:.12g} {v:.4g}" for t, v in points) + ")"
 
 
+def top_lines(vctrl, start, step, stop):
+    """The top level, its output load, the start state and the transient, as both loop decks end."""
+    return ["xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
+            "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
+            f"cload clk_out vss {OUTPUT_LOAD:.6g}",
+            f".ic v(vctrl)={vctrl:.6g}", start,
+            f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+
+
 def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
     """The whole loop from rest, with a reference edge at each time in `edges`.
 
@@ -139,11 +148,7 @@ def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, 
              logic_lines(inj_en, fine) if mode == "injection" else "\n".join(code_bits("fine", fine, 7)),
              f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
              f"vdiv_rstb div_rstb vss pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})",
-             "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
-             "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
-             f"cload clk_out vss {OUTPUT_LOAD:.6g}",
-             f".ic v(vctrl)={vctrl:.6g}", start,
-             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+             *top_lines(vctrl, start, step, stop)]
     return "\n".join(lines)
 
 
@@ -166,11 +171,7 @@ def ring_pump_deck(corner, n, band, vctrl, stop, fine=FINE_MID, trim=0, inj_en=0
              *code_bits("fine", fine, 7),
              f"vinj_en inj_en vss {{{inj_en}*vdd}}", "vpark park vss {vdd}", "vpreset preset vss 0",
              "vdiv_rstb div_rstb vss 0",
-             "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
-             "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
-             f"cload clk_out vss {OUTPUT_LOAD:.6g}",
-             f".ic v(vctrl)={vctrl:.6g}", start,
-             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
+             *top_lines(vctrl, start, step, stop)]
     return "\n".join(lines)
 
 

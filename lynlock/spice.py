@@ -29,14 +29,18 @@ def limit_runs(count):
     _slots = threading.BoundedSemaphore(count)
 
 
+def log_iterations(log):
+    """Newton iterations that one run's log reports: the transient's, or the total where no transient ran."""
+    transient = sum(int(value) for value in re.findall(r"(?m)^Transient iterations = (\d+)", log))
+    return transient or sum(int(value) for value in re.findall(r"(?m)^Total iterations = (\d+)", log))
+
+
 def count_effort(log):
     """Transient time points and Newton iterations that one run's log reports."""
     points = re.findall(r"(?m)^Transient timepoints = (\d+)", log)
-    iterations = re.findall(r"(?m)^Transient iterations = (\d+)", log)
-    totals = re.findall(r"(?m)^Total iterations = (\d+)", log)
     with _effort_lock:
         effort["points"] += sum(int(value) for value in points)
-        effort["iterations"] += sum(int(value) for value in iterations) or sum(int(value) for value in totals)
+        effort["iterations"] += log_iterations(log)
         effort["runs"] += 1
 
 
