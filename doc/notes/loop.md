@@ -184,3 +184,26 @@ vctrl by 1 to 3 µV every cycle to slow it. The step's own charge, about 3 µV d
 
 Fix: the check takes the change of vctrl over the step's cycle less its change over the cycle before, which is the
 step's own charge (-3.2 µV at ss_hot and -8.0 µV at tt in the same runs).
+
+### Model inputs stopped on a removed ring-bench constant
+Seen: the first whole loop bench with its own model inputs (`python3 benches/loop.py --corner tt --dir
+/tmp/lynlock-runs/main/loop_tt`) stopped after the transistor runs with an AttributeError on `ring_bench.FINE_SETTLE`,
+so no figure printed.
+
+Cause: the fine-range run of `loop_params` was written against the ring bench's old fixed settle times, which the ring
+bench's run sizing had removed.
+
+Fix: `loop_params.fine_ends` runs its three codes through the ring bench's own `sized`, codes upward, with a test of the
+order and the guess. A fault outside ValueError and RuntimeError still stops the bench, so that no bug passes as a
+missing figure.
+
+### Settling runs on the model started beyond the pull curve
+Seen: settling runs on the model from a late step of an eighth of a period did not lock within 80 cycles at any corner
+(the tt and ss_hot late runs held 15 and 30 cycles at the end, the ff_cold run none), with the blocks bench's inputs of
+the previous CI run.
+
+Cause: the beta bench measures the pull only to a 16th of a period each side, and the model takes no pull beyond it, so
+a ring an eighth late was moved back only by the integral path.
+
+Fix: the settling runs on the model take steps of a 24th of a period each way, inside the measured span. The
+transistor runs keep the eighth. Measuring the pull wider is the repair, and the step_injection row lists it.
