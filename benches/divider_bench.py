@@ -15,21 +15,25 @@ PROBE_MARGIN = 1.1
 HALVINGS = 4
 SOURCE_OHMS = 2000.0
 FB_LOAD_FARADS = 2e-15
-RESET_CYCLES = 20
-FLUSH_CYCLES = 14
-INTERVALS = 2
+RESET_CYCLES = 16
+FLUSH_CYCLES = 12
+# After the first fb edge the divider is a state machine back in one state at every fb edge, so
+# one whole interval shows its count, delay and power in a noiseless run.
+INTERVALS = 1
+FIRST_EDGE_CYCLES = 12
 # counting needs no finer step than 3 ps and the delays need 2.5 ps. ngspice can abort on the kit's devices
 # at a step that passes elsewhere, so an aborted run is repeated at the next step.
 COUNT_STEPS = (3e-12, 2.5e-12)
 DELAY_STEPS = (2.5e-12, 2e-12)
 
 
-def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL):
+def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL, intervals=INTERVALS):
     """One buffer and one divider for each ratio, all driven by the same ring-like sine
     that swings from vctrl to vdd."""
     period = 1 / freq
     release = RESET_CYCLES * period
-    stop = release + (INTERVALS + 0.5) * max(ratios) * period
+    # the first fb edge comes 4 to 8 clk cycles after the release, as the prescaler is not reset
+    stop = release + (intervals * max(ratios) + FIRST_EDGE_CYCLES) * period
     common = (vdd + vctrl) / 2
     swing = (vdd - vctrl) / 2
     lines = [spice.header(corner), spice.netlist(),
@@ -62,12 +66,12 @@ def deck(corner, vdd, freq, ratios, step, vctrl=VCTRL):
     return "\n".join(lines), release, stop
 
 
-def simulate(folder, corner, vdd, freq, ratios, name, steps, vctrl=VCTRL):
+def simulate(folder, corner, vdd, freq, ratios, name, steps, vctrl=VCTRL, intervals=INTERVALS):
     signals = ["v(inp0)", "v(inn0)", "v(rstb)"]
     for k in range(len(ratios)):
         signals += [f"v(clk{k})", f"v(fb{k})", f"i(vsup{k})"]
     for attempt, step in enumerate(steps):
-        text, release, stop = deck(corner, vdd, freq, ratios, step, vctrl)
+        text, release, stop = deck(corner, vdd, freq, ratios, step, vctrl, intervals)
         try:
             return spice.run(text, folder, name, signals, stop=stop), release
         except spice.SimulationError as error:
@@ -75,7 +79,7 @@ def simulate(folder, corner, vdd, freq, ratios, name, steps, vctrl=VCTRL):
                 raise
 
 
-def ratio_figures(time, clk, fb, vdd, release, period):
+def ratio_figures(time, clk, fb, vdd, release, period, intervals=INTERVALS):
     """Clock edges in each fb period, fb rising edges with their clock-to-fb delays, shortest fb level."""
     clk_up = metrics.crossings(time, clk, vdd / 2, True)
     fb_up = metrics.crossings(time, fb, vdd / 2, True)
@@ -85,7 +89,7 @@ def ratio_figures(time, clk, fb, vdd, release, period):
         raise ValueError("fb was high while the divider was held in reset")
     fb_up = fb_up[fb_up > release]
     fb_down = fb_down[fb_down > release]
-    if len(fb_up) < INTERVALS + 1:
+    if len(fb_up) < intervals + 1:
         raise ValueError(f"fb rose {len(fb_up)} times after the reset release")
     if not len(fb_down) or fb_down[-1] < fb_up[0] or fb_up[-1] < fb_down[0]:
         raise ValueError("fb made no full pulse")
@@ -135,9 +139,12 @@ def highest_count(passes, low, high, halvings=HALVINGS):
     return low, tried
 
 
-def measure(folder, corner, probe_hz, vctrl=VCTRL):
+def measure(folder, corner, probe_hz, vctrl=VCTRL, bottom=True):
     """Counting up to the fastest frequency a band search can probe (`probe_hz`, before the
-    margin), delay and power. The clock swings from `vctrl` to vdd as the ring's does."""
+    margin), delay and power. The clock swings from `vctrl` to vdd as the ring's does.
+
+    The count at the bottom of the range (3.5 GHz) runs when `bottom` is true or the probe
+    fails; div_count_low_ghz is the lowest frequency at which every N was counted."""
     folder = pathlib.Path(folder)
     vdd = spice.supply(spice.header(corner))
     probe = PROBE_MARGIN * probe_hz
@@ -154,33 +161,46 @@ def measure(folder, corner, probe_hz, vctrl=VCTRL):
 
     highest, tried = highest_count(passes, LOW_GHZ * 1e9, probe)
     results = dict(tried)
-    low_ok = results[LOW_GHZ * 1e9] if LOW_GHZ * 1e9 in results else passes(LOW_GHZ * 1e9)
-    count_ok = low_ok and highest >= probe
+    if bottom and LOW_GHZ * 1e9 not in results:
+        results[LOW_GHZ * 1e9] = passes(LOW_GHZ * 1e9)
+    counted = [freq for freq, ok in results.items() if ok]
+    # a bottom left out is no failure here, and div_count_low_ghz says it was not counted
+    count_ok = results.get(LOW_GHZ * 1e9, True) and highest >= probe
 
-    # delay and power at 4.5 GHz, N = 18
+    if not shortest:
+        raise ValueError("no divider made a full fb pulse at any frequency")
+    typical = path_delay(folder, corner, vctrl)
+    count_ok &= typical.pop("div_typical_counts_ok") == 1.0
+    return {
+        "div_count_ok": 1.0 if count_ok else 0.0,
+        "divider_probe_ghz": probe / 1e9,
+        "divider_max_ghz": highest / 1e9,
+        "div_count_low_ghz": min(counted) / 1e9 if counted else 0.0,
+        "div_test_vctrl_v": vctrl,
+        "div_clk_to_fb_spread_ps": spread * 1e12,
+        "div_fb_pulse_min_ns": min(shortest) * 1e9,
+        **typical,
+    }
+
+
+def path_delay(folder, corner, vctrl=VCTRL):
+    """Delay and power of one divider at N = 18 and 4.5 GHz, the clock swinging from `vctrl` to vdd,
+    and whether it counted 18 there."""
+    vdd = spice.supply(spice.header(corner))
     freq = TYPICAL_GHZ * 1e9
     data, release = simulate(folder, corner, vdd, freq, [18], "divider_typical", DELAY_STEPS, vctrl)
     time = data["time"]
     counts, fb_up, delays, pulse = ratio_figures(time, data["v(clk0)"], data["v(fb0)"], vdd, release, 1 / freq)
-    count_ok &= all(count == 18 for count in counts)
     drive_up = metrics.differential_crossings(time, data["v(inp0)"], data["v(inn0)"])
     drive_to_clk = metrics.preceding(fb_up - delays, drive_up)
     if len(drive_to_clk) != len(fb_up):
         raise ValueError("no drive edge before the clock edge of an fb edge")
     path = delays + drive_to_clk
     power = metrics.power(time, data["i(vsup0)"], vdd, fb_up[0], fb_up[-1])
-
-    if not shortest:
-        raise ValueError("no divider made a full fb pulse at any frequency")
     return {
-        "div_count_ok": 1.0 if count_ok else 0.0,
-        "divider_probe_ghz": probe / 1e9,
-        "divider_max_ghz": highest / 1e9,
-        "div_test_vctrl_v": vctrl,
+        "div_typical_counts_ok": 1.0 if all(count == 18 for count in counts) else 0.0,
         "div_clk_to_fb_ps": float(np.mean(delays)) * 1e12,
-        "div_clk_to_fb_spread_ps": spread * 1e12,
         "div_in_to_fb_ps": float(np.mean(path)) * 1e12,
-        "div_fb_pulse_min_ns": min(shortest) * 1e9,
         "div_power_uw": power * 1e6,
     }
 

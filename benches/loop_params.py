@@ -113,7 +113,6 @@ def assemble(corner, points, table, fine, pump, pfd, divider, cases):
                "vctrl_window_v": list(channel_figures.usable_window(pump["window_v"], points))}
 
     figures = pfd | divider
-    inputs["divider_max_hz"] = divider["divider_max_ghz"] * 1e9
     inputs["loop_delay_s"] = blocks.loop_delay(figures)
 
     worst = pull_case(cases)
@@ -164,12 +163,14 @@ def measure(folder, corner, channels, presets_data, noise=None):
         case_jobs = [pool.submit(beta_bench.channel_case, folder / f"beta_n{n}_b{band}", corner, n, band,
                                  float(c["vctrl"]), int(c["trim"]))
                      for (n, band), c in injection.items()]
-        noise_job = pool.submit(noise_bench.measure, folder / "noise", corner) if noise else None
-
-        # the divider is benched up to band 0 at the preset vctrl, the fastest a band search probes
+        # the loop reads the divider's delay alone, at the preset vctrl; its counting is the blocks bench's
         pump_job.result()
-        probe = float(np.interp(pump["preset_v"], points, table[0])) * 1e9
-        divider = divider_bench.measure(folder / "divider", corner, probe, pump["preset_v"])
+        # the noise run takes its channels' bands from the presets' table and puts them on frequency itself
+        ring = {"vctrl": points, "table_ghz": table, "law": law}
+        noise_job = pool.submit(noise_bench.measure, folder / "noise", corner, ring, pump, True) if noise else None
+        divider = divider_bench.path_delay(folder / "divider", corner, pump["preset_v"])
+        if divider["div_typical_counts_ok"] != 1.0:
+            raise spice.SimulationError(f"the divider miscounted N = 18 at 4.5 GHz at {corner}, so its delay means nothing")
         pfd = pfd_job.result()
         ends = {band: job.result() for band, job in ends_jobs.items()}
         cases = [job.result() for job in case_jobs]

@@ -18,6 +18,10 @@ F_REF = 250e6
 CHANNELS = (18, 14)
 FINE = ring_bench.FINE_MID
 VBN_STEP = 0.005
+# a channel taken from a coarse band table is put on frequency by sized ring runs of two vctrl steps
+VCTRL_STEP = 0.01
+ON_TARGET = 2e-3
+SETTING_RUNS = 3
 
 KICK_CHARGE = 0.25e-15
 KICK_WIDTH = 4e-12
@@ -62,6 +66,27 @@ def channel_settings(ring, pump=None, channels_n=CHANNELS):
         band, vctrl = channels.keep_band(points, table, n * F_REF, window)
         settings[n] = (band, vctrl, channels.gain_at(points, table[band], vctrl))
     return settings
+
+
+def measured_setting(folder, corner, law, n, band, vctrl):
+    """Vctrl and ring gain (Hz/V, negative) of channel n in `band`, from an estimate off a coarse
+    band table. A sized ring run at vctrl - VCTRL_STEP / 2 and + VCTRL_STEP / 2, vbn on the replica
+    law, gives the frequency and the local gain there, and vctrl moves along that gain until the
+    middle lies within ON_TARGET of N f_ref."""
+    target = n * F_REF
+    for attempt in range(SETTING_RUNS):
+        vbps = np.array([vctrl - VCTRL_STEP / 2, vctrl + VCTRL_STEP / 2])
+        rows = ring_bench.sized(folder, corner, f"setting{attempt}_n{n}_{corner}", vbps, ring_bench.vbn_for(law, vbps),
+                                [band] * 2, [FINE] * 2, [target] * 2)
+        low, high = rows[:, 0] * 1e9
+        gain = (high - low) / VCTRL_STEP
+        if not gain < 0:
+            raise ValueError(f"the ring does not slow as vctrl rises in band {band} at {vctrl:.4f} V")
+        middle = 0.5 * (low + high)
+        if abs(middle / target - 1) <= ON_TARGET:
+            return vctrl, gain
+        vctrl += (target - middle) / gain
+    raise ValueError(f"channel {n} stays more than {ON_TARGET:.1%} off N f_ref after {SETTING_RUNS} runs in band {band}")
 
 
 def vbn_gain(folder, corner, law, band, vctrl, target):
@@ -503,9 +528,12 @@ def ring_noise(values):
     return entry
 
 
-def measure(folder, corner, ring=None, pump=None):
+def measure(folder, corner, ring=None, pump=None, coarse=False):
     """Figures of both channels. `ring` and `pump` are the data of the ring and pump benches
-    of the same run; without `ring` the ring bench runs first in its own folder."""
+    of the same run; without `ring` the ring bench runs first in its own folder.
+
+    With `coarse` the ring's band table is an estimate (the loop's presets), so the table
+    gives each channel's band alone, and its vctrl and gain come from `measured_setting`."""
     folder = pathlib.Path(folder)
     text = ring_bench.netlist()
     header = spice.header(corner)
@@ -515,6 +543,11 @@ def measure(folder, corner, ring=None, pump=None):
         ring_bench.measure(folder / "ring", corner, data=ring)
     law = np.asarray(ring["law"], dtype=float)
     settings = channel_settings(ring, pump)
+    if coarse:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = dict(zip(CHANNELS, pool.map(
+                lambda n: measured_setting(folder / f"n{n}" / "setting", corner, law, n, *settings[n][:2]), CHANNELS)))
+        settings = {n: (settings[n][0], *found[n]) for n in CHANNELS}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         bias = pool.submit(bias_noise, folder / "pump", corner)

@@ -124,7 +124,6 @@ class CornerParameters:
     prop_resistance_ohm: float
     loop_cap_f: float
     loop_delay_s: float
-    divider_max_hz: float
     droop_v_per_s: float
     delta_s: float
     t_off_s: float
@@ -138,6 +137,8 @@ class CornerParameters:
     icp_vctrl_v: np.ndarray | None = None
     icp_curve_a: np.ndarray | None = None
     ring_noise: dict | None = field(default=None, repr=False)
+    # the divider's counting limit, which only a band search that may probe above it needs
+    divider_max_hz: float | None = None
 
     @classmethod
     def load(cls, path):
@@ -206,7 +207,7 @@ class CornerParameters:
             prop_resistance_ohm=number("prop_resistance_ohm", positive=True),
             loop_cap_f=number("loop_cap_f", positive=True),
             loop_delay_s=number("loop_delay_s", positive=True),
-            divider_max_hz=number("divider_max_hz", positive=True),
+            divider_max_hz=number("divider_max_hz", positive=True) if "divider_max_hz" in data else None,
             droop_v_per_s=number("droop_v_per_s"),
             delta_s=number("delta_s", positive=True),
             t_off_s=number("t_off_s"),
@@ -725,6 +726,8 @@ class Plant:
         self.params = params
         self.N = n
         self.T_ref = 1 / params.f_ref_hz
+        if divider_drops and params.divider_max_hz is None:
+            raise ValueError("divider_max_hz is not among the inputs, so a divider that drops counts has no limit")
         self.divider_drops = divider_drops
         self.rng = np.random.default_rng(seed)
         self.vctrl = float(start.pop("vctrl_v", params.vctrl_preset_v))

@@ -105,7 +105,7 @@ def run(deck, folder, name, signals, stop=None):
         f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
-    control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage totiter traniter tranpoints",
+    control = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage totiter traniter tranpoints time",
                f"wrdata {data.name} " + " ".join(signals), ".endc", ".end", ""]
     (folder / f"{name}.sp").write_text(deck.rstrip() + "\n" + "\n".join(control))
     with _slots:

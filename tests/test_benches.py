@@ -280,8 +280,11 @@ def test_divider_refuses_fb_high_in_reset_or_too_few_edges():
     with pytest.raises(ValueError):
         divider_bench.ratio_figures(time, clk, stuck, VDD, release, period)
     with pytest.raises(ValueError):
-        divider_bench.ratio_figures(time, clk, np.where(time > release + 20 * period, 0.0, fb), VDD, release,
+        divider_bench.ratio_figures(time, clk, np.where(time > release + 5 * period, 0.0, fb), VDD, release,
                                     period)
+    with pytest.raises(ValueError):
+        divider_bench.ratio_figures(time, clk, np.where(time > release + 20 * period, 0.0, fb), VDD, release,
+                                    period, intervals=2)
     with pytest.raises(ValueError):
         divider_bench.ratio_figures(time, clk, 0 * fb, VDD, release, period)
 
@@ -575,3 +578,40 @@ def test_pump_ring_frequency_refuses_a_ring_that_stopped():
         waves[key] = np.where(waves["time"] > 2 * NS, 0.3, waves[key])
     with pytest.raises((ValueError, pump_bench.spice.SimulationError)):
         pump_bench.fundamental(waves, "ring")
+
+
+def stub_divider_runs(monkeypatch, counting):
+    tried = []
+
+    def counts_at(folder, corner, vdd, freq, vctrl, name):
+        tried.append(freq)
+        return counting(freq), [30 * PS], [1e-9]
+
+    monkeypatch.setattr(divider_bench, "counts_at", counts_at)
+    monkeypatch.setattr(divider_bench, "path_delay", lambda folder, corner, vctrl: {
+        "div_typical_counts_ok": 1.0, "div_clk_to_fb_ps": 30.0, "div_in_to_fb_ps": 63.0, "div_power_uw": 9.0})
+    return tried
+
+
+def test_divider_bottom_left_out_is_named_by_the_lowest_counted_frequency(monkeypatch, tmp_path):
+    tried = stub_divider_runs(monkeypatch, lambda freq: True)
+    figures = divider_bench.measure(tmp_path, "tt", 6e9, bottom=False)
+    assert tried == [pytest.approx(6.6e9)]
+    assert figures["div_count_ok"] == 1.0 and figures["div_count_low_ghz"] == pytest.approx(6.6)
+    tried.clear()
+    figures = divider_bench.measure(tmp_path, "tt", 6e9)
+    assert tried == [pytest.approx(6.6e9), 3.5e9]
+    assert figures["div_count_low_ghz"] == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("bottom", [True, False])
+def test_divider_that_fails_the_probe_bisects_and_fails_the_count(monkeypatch, tmp_path, bottom):
+    stub_divider_runs(monkeypatch, lambda freq: freq < 5e9)
+    figures = divider_bench.measure(tmp_path, "tt", 6e9, bottom=bottom)
+    assert figures["div_count_ok"] == 0.0
+    assert 3.5 < figures["divider_max_ghz"] < 5.0
+
+
+def test_divider_failing_at_the_bottom_fails_the_count(monkeypatch, tmp_path):
+    stub_divider_runs(monkeypatch, lambda freq: freq > 4e9)
+    assert divider_bench.measure(tmp_path, "tt", 6e9)["div_count_ok"] == 0.0

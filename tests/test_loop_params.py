@@ -37,7 +37,7 @@ def case(n, band, slope=0.5, hold_early=5e-4):
 
 @pytest.fixture()
 def stubs(monkeypatch):
-    calls = {"cases": [], "divider": [], "ends": []}
+    calls = {"cases": [], "divider": [], "ends": [], "noise": []}
 
     def pump(folder, corner, data=None):
         data.update({"preset_v": 0.232, "window_v": (0.185, 0.395), "icp_a": 1.9e-6,
@@ -48,9 +48,9 @@ def stubs(monkeypatch):
     def pfd(folder, corner):
         return {"window_delta_early_ps": 5.0, "window_delta_late_ps": 6.0, "pfd_fb_to_dn_ps": 55.0}
 
-    def divider(folder, corner, probe_hz, vctrl):
-        calls["divider"].append((probe_hz, vctrl))
-        return {"divider_max_ghz": 7.9, "div_in_to_fb_ps": 63.0}
+    def divider(folder, corner, vctrl):
+        calls["divider"].append(vctrl)
+        return {"div_typical_counts_ok": 1.0, "div_in_to_fb_ps": 63.0}
 
     def channel_case(folder, corner, n, band, vctrl, trim):
         calls["cases"].append((n, band, vctrl, trim))
@@ -63,13 +63,15 @@ def stubs(monkeypatch):
 
     monkeypatch.setattr(pump_bench, "measure", pump)
     monkeypatch.setattr(pfd_bench, "measure", pfd)
-    monkeypatch.setattr(divider_bench, "measure", divider)
+    monkeypatch.setattr(divider_bench, "path_delay", divider)
     monkeypatch.setattr(beta_bench, "channel_case", channel_case, raising=False)
     monkeypatch.setattr(loop_params, "fine_ends", fine_ends)
-    monkeypatch.setattr(noise_bench, "measure", lambda folder, corner: {"ring_noise_white_coefficient": 100.0,
-                                                                         "ring_noise_flicker_coefficient": 1e8,
-                                                                         "ring_noise_vctrl_noise_v2_hz": 1e-17,
-                                                                         "ring_noise_vctrl_flicker_v2": 1e-12})
+    def noise(folder, corner, ring, pump, coarse):
+        calls["noise"].append((ring, pump, coarse))
+        return {"ring_noise_white_coefficient": 100.0, "ring_noise_flicker_coefficient": 1e8,
+                "ring_noise_vctrl_noise_v2_hz": 1e-17, "ring_noise_vctrl_flicker_v2": 1e-12}
+
+    monkeypatch.setattr(noise_bench, "measure", noise)
     return calls
 
 
@@ -80,7 +82,7 @@ def test_inputs_are_corner_parameters_written_in_the_folder(stubs, tmp_path):
     assert params.band_hz[2][1] == pytest.approx(4.3e9)
     assert params.loop_delay_s == pytest.approx(118 * PS)
     assert params.vctrl_window_v == (0.19, 0.27)
-    assert params.divider_max_hz == pytest.approx(7.9e9)
+    assert params.divider_max_hz is None
     assert inputs["window_centre_s"] == pytest.approx(0.5 * PS)
     assert inputs["marker_slope"] == 0.5
     assert params.delta_s == pytest.approx(5.5 * PS / 0.5)
@@ -91,8 +93,24 @@ def test_only_injection_channels_get_a_beta_case_and_the_presets_are_reused(stub
     loop_params.measure(tmp_path, "ss_hot", CHANNELS, presets_data())
     assert stubs["cases"] == [(18, 2, 0.2208, 7)]
     assert stubs["ends"] == [(2, 0.2208)]
-    # band 0 at the preset vctrl, interpolated in the presets' table
-    assert stubs["divider"] == [(pytest.approx(np.interp(0.232, POINTS, TABLE[0]) * 1e9), 0.232)]
+    # the divider's delay at the preset vctrl
+    assert stubs["divider"] == [0.232]
+
+
+def test_the_noise_run_takes_the_presets_table_as_coarse_and_this_folders_pump(stubs, tmp_path):
+    loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
+    (ring, pump, coarse), = stubs["noise"]
+    assert coarse is True
+    assert np.array_equal(ring["table_ghz"], TABLE) and np.array_equal(ring["vctrl"], POINTS)
+    assert np.array_equal(ring["law"], presets_data()["law"])
+    assert pump["window_v"] == (0.185, 0.395)
+
+
+def test_a_divider_that_miscounts_fails_the_inputs(stubs, monkeypatch, tmp_path):
+    monkeypatch.setattr(divider_bench, "path_delay", lambda folder, corner, vctrl: {"div_typical_counts_ok": 0.0,
+                                                                                      "div_in_to_fb_ps": 63.0})
+    with pytest.raises(spice.SimulationError, match="miscounted"):
+        loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
 
 
 def test_noise_only_at_tt(stubs, tmp_path):

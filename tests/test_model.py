@@ -83,7 +83,7 @@ def test_load_reads_the_case_file(params):
 
 
 REQUIRED = ["corner", "f_ref_hz", "vctrl_points_v", "band_hz", "fine_step", "fine_range", "vctrl_preset_v",
-            "vctrl_window_v", "icp_a", "prop_resistance_ohm", "loop_cap_f", "loop_delay_s", "divider_max_hz",
+            "vctrl_window_v", "icp_a", "prop_resistance_ohm", "loop_cap_f", "loop_delay_s",
             "droop_v_per_s", "delta_s", "t_off_s", "pull_phase_s", "pull_shift_s", "beta_early",
             "beta_late", "hold_early", "hold_late"]
 
@@ -91,6 +91,15 @@ REQUIRED = ["corner", "f_ref_hz", "vctrl_points_v", "band_hz", "fine_step", "fin
 def test_synchroniser_depth_defaults_to_the_logic(data):
     without = {name: value for name, value in data.items() if name != "sync_cycles"}
     assert model.CornerParameters.from_dict(without).sync_cycles == model.SYNC_CYCLES == 2
+
+
+def test_a_divider_that_drops_counts_needs_its_limit(data):
+    without = model.CornerParameters.from_dict({name: value for name, value in data.items()
+                                                if name != "divider_max_hz"})
+    assert without.divider_max_hz is None
+    with pytest.raises(ValueError, match="divider_max_hz"):
+        model.Plant(without, 18)
+    model.Plant(without, 18, divider_drops=False)
 
 
 @pytest.mark.parametrize("key", REQUIRED)

@@ -283,3 +283,30 @@ def test_ring_noise_comes_from_its_prefixed_figures():
     assert noise_bench.ring_noise(values) == {"white_coefficient": 1e3, "channel_n": 18.0}
     with pytest.raises(ValueError):
         noise_bench.ring_noise({"noise_band_n18": 2.0})
+
+
+def linear_ring(monkeypatch, f0=4.0e9, v0=0.25, gain=-25e9):
+    runs = []
+
+    def sized(folder, corner, name, vbps, vbns, band_codes, fine_codes, guess):
+        runs.append(np.array(vbps))
+        frequency = f0 + gain * (np.asarray(vbps) - v0)
+        return np.column_stack([frequency / 1e9, np.zeros((2, 3))])
+
+    monkeypatch.setattr(noise_bench.ring_bench, "sized", sized)
+    monkeypatch.setattr(noise_bench.ring_bench, "vbn_for", lambda law, vbps: np.asarray(vbps) * 0.5)
+    return runs
+
+
+def test_a_coarse_setting_is_moved_onto_n_f_ref_with_the_measured_gain(monkeypatch, tmp_path):
+    runs = linear_ring(monkeypatch)
+    vctrl, gain = noise_bench.measured_setting(tmp_path, "tt", None, 18, 2, 0.20)
+    # 4.5 GHz lies 20 mV below v0 on a line of -25 GHz/V
+    assert vctrl == pytest.approx(0.23) and gain == pytest.approx(-25e9)
+    assert len(runs) == 2 and runs[0] == pytest.approx([0.195, 0.205])
+
+
+def test_a_ring_that_speeds_up_with_vctrl_fails_the_setting(monkeypatch, tmp_path):
+    linear_ring(monkeypatch, gain=25e9)
+    with pytest.raises(ValueError, match="does not slow"):
+        noise_bench.measured_setting(tmp_path, "tt", None, 18, 2, 0.20)

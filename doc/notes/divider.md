@@ -40,7 +40,7 @@ With rstb low the counter feedback is forced low, so zeros shift in and the coun
 
 ## Results
 
-The blocks bench runs the divider after the ring and pump of the same run, because it is benched up to the fastest band that a band search can probe. That is band 0 at the preset vctrl, read from the ring bench's band table at the pump bench's preset, and the bench adds 10% (`divider_probe_ghz`). Five dividers (N = 14 to 18) are clocked through a copy of the buffer from a ring-like differential sine that swings from the preset vctrl to vdd through 2 kΩ. The bench tries the probe frequency first. If any N miscounts there, it checks 3.5 GHz and then halves the gap four times in log frequency, and `divider_max_ghz` is the highest frequency at which every N counted exactly N clock edges a period. One divider at N = 18 and 4.5 GHz gives delay and power. `fb` is loaded with 2 fF, and rstb and nsel come from the logic's levels, rstb through 1 kΩ. By hand the bench runs as `python3 benches/divider_bench.py --corner CORNER --dir DIR --probe-ghz F --vctrl V`.
+The blocks bench runs the divider after the ring and pump of the same run, because it is benched up to the fastest band that a band search can probe. That is band 0 at the preset vctrl, read from the ring bench's band table at the pump bench's preset, and the bench adds 10% (`divider_probe_ghz`). Five dividers (N = 14 to 18) are clocked through a copy of the buffer from a ring-like differential sine that swings from the preset vctrl to vdd through 2 kΩ. The bench tries the probe frequency first. If any N miscounts there, it checks 3.5 GHz and then halves the gap four times in log frequency, and `divider_max_ghz` is the highest frequency at which every N counted exactly N clock edges a period. Where the probe counts, the bench still counts every N at 3.5 GHz, the bottom of the range, except with wire loads doubled: no wire_scale = 2 row reads that count, so those runs count at the probe alone, and `div_count_low_ghz` prints the lowest frequency at which every N was counted (3.5 GHz, or the probe). One divider at N = 18 and 4.5 GHz gives delay and power (`path_delay`), and it must count 18 there too; the loop bench runs that one alone for its loop delay. `fb` is loaded with 2 fF, and rstb and nsel come from the logic's levels, rstb through 1 kΩ. By hand the bench runs as `python3 benches/divider_bench.py --corner CORNER --dir DIR --probe-ghz F --vctrl V`.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
@@ -62,6 +62,20 @@ The counting runs take a 3 ps maximum step and the delay and power run 2.5 ps, w
 | div_in_to_fb_ps | 63.08 | 48.81 | ps |
 | div_power_uw | 8.89 | 9.64 | µW |
 | Newton iterations (81k and 77k before) | 52.2k | 51.7k | |
+
+### One interval a count
+
+Each count run held rstb low for 20 clk cycles and ran two whole fb intervals after the first fb edge, and the delay run did the same. The divider is a state machine that is back in one state at every fb edge once the first edge after the release has passed, so in a noiseless run one whole interval shows its count, its delay and its power. The runs now hold rstb low for 16 cycles (fb is checked low from cycle 12, when the counter has flushed), and stop 12 clk cycles plus one interval of the largest N after the release; the first fb edge came 4 to 7.2 cycles after the release in every count run of the tt blocks bench. Run by hand through a short script calling `divider_bench.measure` with each corner's probe and vctrl from the CI run of 4671afc (probe frequencies 7.1726, 5.1687 and 10.7382 GHz before the 10% margin, vctrl 0.2317, 0.2034 and 0.2629 V), every N counted at the probe and at 3.5 GHz at tt, ss_hot and ff_cold, and:
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| div_in_to_fb_ps, before (CI run of 4671afc) | 63.08 | 84.64 | 48.81 | ps |
+| div_in_to_fb_ps, one interval | 62.98 | 84.45 | 48.77 | ps |
+| div_power_uw, before and now | 8.89, 8.89 | 8.67, 8.67 | 9.64, 9.64 | µW |
+| div_clk_to_fb_spread_ps, before and now | 0.155, 0.138 | 0.093, 0.092 | 0.346, 0.230 | ps |
+| ngspice analysis time of the bench at tt, before and now (delay run still at two intervals) | 284, 198 | | | s |
+
+The delay and power rows above are from the delay run alone at one interval (`path_delay`), which takes 22 to 24 s of analysis time at each corner, against 27 s at two intervals.
 
 The table below is from the earlier bench, which clocked the dividers at a fixed top frequency with vctrl at 0.2 V.
 
