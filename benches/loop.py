@@ -189,11 +189,22 @@ def write_step(path, data):
 def presets_for(folder, corner, names, substitutes):
     """Trim, band table, and every run's band, vctrl, start state and reference edges."""
     common = presets.common_presets(folder / "preset", corner, substitutes)
-    channels = sorted({channel(name, corner) for name in names})
+    channels = sorted({channel(name, corner) for name in names}, reverse=True)
+    # the first channel's first probe tells the others how far the table sits from the loop deck
+    ratio = concurrent.futures.Future()
+
+    def tuned_channel(n):
+        if n == channels[0]:
+            try:
+                return presets.on_frequency(folder / f"preset_n{n}", corner, n, common, substitutes,
+                                            tell=ratio.set_result)
+            finally:
+                if not ratio.done():
+                    ratio.set_exception(spice.SimulationError(f"the first probe at N = {n} gave no frequency"))
+        return presets.on_frequency(folder / f"preset_n{n}", corner, n, common, substitutes, scale=ratio.result())
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(channels)) as pool:
-        jobs = {n: pool.submit(presets.on_frequency, folder / f"preset_n{n}", corner, n, common, substitutes)
-                for n in channels}
-        tuned = {n: job.result() for n, job in jobs.items()}
+        tuned = dict(zip(channels, pool.map(tuned_channel, channels)))
 
     def one(name):
         n, mode = channel(name, corner), RUNS[name]["mode"]

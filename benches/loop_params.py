@@ -156,7 +156,8 @@ def measure(folder, corner, channels, presets_data, noise=None):
     pump = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
         pump_job = pool.submit(pump_bench.measure, folder / "pump", corner, pump)
-        pfd_job = pool.submit(pfd_bench.measure, folder / "pfd", corner)
+        # the loop reads the detector's window and delays; its sense and hold are the blocks bench's
+        pfd_job = pool.submit(pfd_bench.measure, folder / "pfd", corner, pfd_bench.WINDOW_PS)
         ends_jobs = {band: pool.submit(fine_ends, folder / f"ring_b{band}", corner, law, band, vctrl,
                                        float(np.interp(vctrl, points, table[band])) * 1e9)
                      for band, vctrl in bands.items()}
@@ -165,9 +166,12 @@ def measure(folder, corner, channels, presets_data, noise=None):
                      for (n, band), c in injection.items()]
         # the loop reads the divider's delay alone, at the preset vctrl; its counting is the blocks bench's
         pump_job.result()
-        # the noise run takes its channels' bands from the presets' table and puts them on frequency itself
+        # the noise run is for the FoM with injection, so it runs at the injection channels' N alone; it
+        # takes their bands from the presets' table and puts them on frequency itself
         ring = {"vctrl": points, "table_ghz": table, "law": law}
-        noise_job = pool.submit(noise_bench.measure, folder / "noise", corner, ring, pump, True) if noise else None
+        noise_n = tuple(sorted({n for n, _ in injection}, reverse=True))
+        noise_job = pool.submit(noise_bench.measure, folder / "noise", corner, ring, pump, True,
+                                noise_n) if noise else None
         divider = divider_bench.path_delay(folder / "divider", corner, pump["preset_v"])
         if divider["div_typical_counts_ok"] != 1.0:
             raise spice.SimulationError(f"the divider miscounted N = 18 at 4.5 GHz at {corner}, so its delay means nothing")

@@ -528,9 +528,10 @@ def ring_noise(values):
     return entry
 
 
-def measure(folder, corner, ring=None, pump=None, coarse=False):
-    """Figures of both channels. `ring` and `pump` are the data of the ring and pump benches
-    of the same run; without `ring` the ring bench runs first in its own folder.
+def measure(folder, corner, ring=None, pump=None, coarse=False, channels_n=CHANNELS):
+    """Figures of the channels N of `channels_n`, both by default. `ring` and `pump` are the data
+    of the ring and pump benches of the same run; without `ring` the ring bench runs first in its
+    own folder.
 
     With `coarse` the ring's band table is an estimate (the loop's presets), so the table
     gives each channel's band alone, and its vctrl and gain come from `measured_setting`."""
@@ -542,19 +543,19 @@ def measure(folder, corner, ring=None, pump=None, coarse=False):
         ring = {}
         ring_bench.measure(folder / "ring", corner, data=ring)
     law = np.asarray(ring["law"], dtype=float)
-    settings = channel_settings(ring, pump)
+    settings = channel_settings(ring, pump, channels_n)
     if coarse:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            found = dict(zip(CHANNELS, pool.map(
-                lambda n: measured_setting(folder / f"n{n}" / "setting", corner, law, n, *settings[n][:2]), CHANNELS)))
-        settings = {n: (settings[n][0], *found[n]) for n in CHANNELS}
+            found = dict(zip(channels_n, pool.map(
+                lambda n: measured_setting(folder / f"n{n}" / "setting", corner, law, n, *settings[n][:2]), channels_n)))
+        settings = {n: (settings[n][0], *found[n]) for n in channels_n}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         bias = pool.submit(bias_noise, folder / "pump", corner)
 
         # the vbn runs give each channel's period, which places the kicks
-        gains = dict(zip(CHANNELS, pool.map(lambda n: vbn_gain(folder / f"n{n}" / "vbn", corner, law,
-                                                                 *settings[n][:2], n * F_REF), CHANNELS)))
+        gains = dict(zip(channels_n, pool.map(lambda n: vbn_gain(folder / f"n{n}" / "vbn", corner, law,
+                                                                 *settings[n][:2], n * F_REF), channels_n)))
 
         def kicked(n):
             band, vctrl, _ = settings[n]
@@ -562,7 +563,7 @@ def measure(folder, corner, ring=None, pump=None, coarse=False):
             return kick_run(folder / f"n{n}" / "kicks", corner, f"kicks_n{n}_{corner}", band, vctrl, vbn,
                             1 / gains[n][1])
 
-        runs = dict(zip(CHANNELS, pool.map(kicked, CHANNELS)))
+        runs = dict(zip(channels_n, pool.map(kicked, channels_n)))
         bias = bias.result()
 
         def one(n):
@@ -577,7 +578,7 @@ def measure(folder, corner, ring=None, pump=None, coarse=False):
 
             return channel(n, band, vctrl, vco_gain, law, bias, text, waves, kicks, gain_vbn, device_run)
 
-        results = dict(zip(CHANNELS, pool.map(one, CHANNELS)))
+        results = dict(zip(channels_n, pool.map(one, channels_n)))
 
     values = {}
     for result in results.values():

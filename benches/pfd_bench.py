@@ -20,6 +20,8 @@ STEP_LADDER = (3e-12, 2.5e-12, 2e-12)
 # reference period, which these two phases check at its full length.
 HELD_PS = (50.0, -50.0)
 SWEEP_PS = sorted({0.0, *[s * p for p in (1, 2, 4, 6, 8, 10, 20, 300) for s in (1, -1)]})
+# the window's edges and the clock-to-output delays alone, for a bench that reads no more of the detector
+WINDOW_PS = [p for p in SWEEP_PS if abs(p) <= 20]
 RESOLUTION_PS = 0.5
 SETTLE_CYCLES = 1
 
@@ -282,8 +284,12 @@ def simulate(folder, corner, phases, name, ladder=STEP_LADDER):
         return rows, complement_skew(r, vdd, ref_edges, cycles), step
 
 
-def measure(folder, corner):
-    rows, skew, step = simulate(folder, corner, SWEEP_PS + list(HELD_PS), f"pfd_{corner}")
+def measure(folder, corner, phases=None):
+    """Figures of the detector over `phases` (ps), by default the whole sweep with the two held
+    cycles, each window edge refined. With WINDOW_PS the sense at large phases and the hold over a
+    whole period are not checked."""
+    phases = SWEEP_PS + list(HELD_PS) if phases is None else list(phases)
+    rows, skew, step = simulate(folder, corner, phases, f"pfd_{corner}")
 
     # each window edge again on the finer grid between its two bracketing phases
     finer = []

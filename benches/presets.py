@@ -109,19 +109,29 @@ def probe(folder, corner, n, band, vctrl, common):
     return measure.frequency(output[output > PROBE_STOP - PROBE_FIT])
 
 
-def on_frequency(folder, corner, n, common, substitutes):
+def on_frequency(folder, corner, n, common, substitutes, scale=1.0, tell=None):
     """Band and the vctrl that put the ring at N f_ref at mid-scale fine code.
 
     The first probe is at the table's estimate and the second is moved from it along the table's gain. The secant
-    through the two probes nearest the target is then taken until a probe lands within the tolerance."""
+    through the two probes nearest the target is then taken until a probe lands within the tolerance.
+
+    The table comes from bare ring runs and sits about 1% off the loop deck, by nearly the same ratio in every
+    channel of a corner. `scale` is that ratio (the deck's frequency over the table's) as another channel's first
+    probe found it, and this channel's first probe aims at N f_ref / scale in the table. `tell`, if given, receives
+    this channel's own ratio from its first probe."""
     folder = pathlib.Path(folder)
     target = n * loop_deck.F_REF
-    band, vctrl, gain = table_setting(common, corner, target, substitutes)
+    band, vctrl, gain = table_setting(common, corner, target / scale, substitutes)
+    gain *= scale
     if "ring" in substitutes:
+        if tell:
+            tell(1.0)
         return {"band": band, "vctrl": vctrl, "error": 0.0, "probes": []}
     history = []
     for attempt in range(PROBES):
         history.append((vctrl, probe(folder / f"probe{attempt}", corner, n, band, vctrl, common)))
+        if attempt == 0 and tell:
+            tell(history[0][1] / (target / scale))
         if abs(history[-1][1] / target - 1) <= FREQUENCY_TOLERANCE:
             break
         if len(history) > 1:

@@ -283,3 +283,17 @@ def test_probes_refuse_a_ring_that_never_settles(monkeypatch):
     fake_probes(monkeypatch, lambda v: 3.7e9 - 1.2e10 * (v - 0.23) + 5e7 * np.sin(v * 4e3))
     with pytest.raises(presets.spice.SimulationError):
         presets.on_frequency("/nonexistent", "tt", 15.2, band_common(), [])
+
+
+def test_a_channel_given_the_decks_ratio_needs_fewer_probes(monkeypatch):
+    # the deck runs 2.5% slower than the table at every vctrl; the first channel tells that ratio
+    table_at = lambda v: np.interp(v, [0.19, 0.23, 0.27], [4.3e9, 3.8e9, 3.3e9])  # band 1 of the table
+    calls = fake_probes(monkeypatch, lambda v: 0.975 * table_at(v))
+    told = []
+    first = presets.on_frequency("/nonexistent", "tt", 15.2, band_common(), [], tell=told.append)
+    assert told == [pytest.approx(0.975)] and len(calls) >= 2
+    calls.clear()
+    second = presets.on_frequency("/nonexistent", "tt", 15.6, band_common(), [], scale=told[0])
+    assert len(calls) == 1
+    assert abs(0.975 * table_at(second["vctrl"]) / (15.6 * 250e6) - 1) < 1e-4
+    assert abs(0.975 * table_at(first["vctrl"]) / (15.2 * 250e6) - 1) < 1e-4

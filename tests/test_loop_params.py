@@ -45,7 +45,8 @@ def stubs(monkeypatch):
                      "prop_resistance_ohm": 24.8e3, "loop_cap_f": 5e-12, "droop_v_per_s": -1.5})
         return {"pump_up_ua": 1.9}
 
-    def pfd(folder, corner):
+    def pfd(folder, corner, phases):
+        assert max(abs(p) for p in phases) <= 20
         return {"window_delta_early_ps": 5.0, "window_delta_late_ps": 6.0, "pfd_fb_to_dn_ps": 55.0}
 
     def divider(folder, corner, vctrl):
@@ -66,8 +67,8 @@ def stubs(monkeypatch):
     monkeypatch.setattr(divider_bench, "path_delay", divider)
     monkeypatch.setattr(beta_bench, "channel_case", channel_case, raising=False)
     monkeypatch.setattr(loop_params, "fine_ends", fine_ends)
-    def noise(folder, corner, ring, pump, coarse):
-        calls["noise"].append((ring, pump, coarse))
+    def noise(folder, corner, ring, pump, coarse, channels_n):
+        calls["noise"].append((ring, pump, coarse, channels_n))
         return {"ring_noise_white_coefficient": 100.0, "ring_noise_flicker_coefficient": 1e8,
                 "ring_noise_vctrl_noise_v2_hz": 1e-17, "ring_noise_vctrl_flicker_v2": 1e-12}
 
@@ -99,8 +100,8 @@ def test_only_injection_channels_get_a_beta_case_and_the_presets_are_reused(stub
 
 def test_the_noise_run_takes_the_presets_table_as_coarse_and_this_folders_pump(stubs, tmp_path):
     loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
-    (ring, pump, coarse), = stubs["noise"]
-    assert coarse is True
+    (ring, pump, coarse, channels_n), = stubs["noise"]
+    assert coarse is True and channels_n == (18,)
     assert np.array_equal(ring["table_ghz"], TABLE) and np.array_equal(ring["vctrl"], POINTS)
     assert np.array_equal(ring["law"], presets_data()["law"])
     assert pump["window_v"] == (0.185, 0.395)
@@ -170,7 +171,7 @@ def test_a_garbled_band_table_fails(stubs, tmp_path):
 
 
 def test_a_failed_bench_fails_the_inputs(stubs, monkeypatch, tmp_path):
-    def broken(folder, corner):
+    def broken(folder, corner, phases):
         raise spice.SimulationError("pfd_tt: ngspice failed (timestep too small)")
     monkeypatch.setattr(pfd_bench, "measure", broken)
     with pytest.raises(spice.SimulationError):

@@ -63,7 +63,11 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    with its bias generator running, and the divider is held in reset. The first probe is at the table's estimate, the
    second is moved from it along the table's gain, and then the secant through the two probes nearest the target is
    taken until a probe is within 100 ppm of N·f_ref, a third of the early side's smallest hold range. Each probe runs
-   6 ns and reads the frequency over its last 3.5 ns.
+   6 ns and reads the frequency over its last 3.5 ns. The table sits about 1% off the ring-and-pump deck, by nearly
+   the same ratio in each channel of a corner (the model comparison's table offsets were -15976 and -15696 ppm at N =
+   18 and 16 in a loop bench run by hand at tt, `python3 benches/loop.py --corner tt`, whose probes all started from
+   the table), so the channel of the larger N probes first and hands the ratio of its first probe to the other, whose
+   first probe then aims at N·f_ref over that ratio in the table and lands within a few hundred ppm.
 4. Each run gets one trial of its own whole-loop deck up to 12 ring cycles after the release, with one reference edge
    there. The trial gives the first feedback edge, the delay from the source's first edge to ref_mark, and the ring's
    frequency in the whole loop before the reference arrives. The run's reference edges are placed from these.

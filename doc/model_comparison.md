@@ -11,10 +11,10 @@ The loop model is checked against the whole transistor loop on its response to r
 | vctrl points, band table | the presets' ring model (bands 0 and 4, three vctrl points), reused |
 | fine_range, fine_step | codes 0, 64 and 127 in each channel's band at its vctrl (`ring_bench.stepped`), other bands scaled by frequency |
 | pump window, preset, icp curve, R, C, droop | `pump_bench.measure` |
-| divider_max_hz, loop delay | `divider_bench.measure` up to band 0 at the preset vctrl, and `pfd_bench.measure` |
+| loop delay | `divider_bench.path_delay` (one divider at N = 18 and 4.5 GHz, clocked from the preset vctrl to vdd, which must count 18) and `pfd_bench.measure` over the phases within 20 ps (`WINDOW_PS`, each window edge refined), which give the same window edges and delays as the whole sweep (doc/notes/pfd.md); the loop's model runs no band search, so its inputs carry no divider_max_hz |
 | pull curve, β, hold ranges, δ, t_off | `beta_bench.channel_case` at each injection channel's N, band, vctrl and the presets' trim |
 | marker_slope, window_centre_s | the same case's marker line, and the centre of the PFD's window |
-| ring_noise (tt) | `noise_bench.measure` |
+| ring_noise (tt) | `noise_bench.measure` at the injection channels' N, with the presets' table as a coarse one: it gives each channel's band, and sized ring runs put the channel on N·f_ref and give its gain (doc/notes/noise.md) |
 
 `channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
 
@@ -26,7 +26,7 @@ The inputs were measured by `loop_params.measure` in `/tmp/lynlock-runs/loopmode
 | ss_hot | N = 18, band 0, 0.2282 V | N = 18, band 0, 0.2282 V |
 | ff_cold | N = 18, band 6, 0.2311 V | N = 14, band 7, 0.2525 V |
 
-The beta bench's `channel_case` did not exist yet, so a stand-in built from `beta_bench.injection_run`, `pull_figures` and `marker_fit` served for it. The cost of each part is below, in ngspice Newton iterations, with the block benches as they stand before their cost cuts.
+The table below is that first measurement. The beta bench's `channel_case` did not exist yet, so a stand-in built from `beta_bench.injection_run`, `pull_figures` and `marker_fit` served for it. The cost of each part is below, in ngspice Newton iterations, with the block benches as they stand before their cost cuts.
 
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|

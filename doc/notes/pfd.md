@@ -70,6 +70,10 @@ The bench also prints the clock-to-output delays `pfd_fb_to_dn_ps` (fb at the pi
 
 δ spreads from 4.2 to 7.8 ps over the corners, with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The window resolution is the 0.5 ps phase step, so each δ is good to ±0.25 ps.
 
+## The loop's own run of the detector
+
+The loop bench reads only the window's edges and the clock-to-output delays, so it runs the sweep over the phases within 20 ps (`pfd_bench.WINDOW_PS`), without the two held cycles and the ±300 ps cycles, whose sense and hold the blocks bench checks. Run by hand through a short script calling `pfd_bench.measure(folder, corner, pfd_bench.WINDOW_PS)`, it gave the same window edges as the whole sweep at tt, ss_hot and ff_cold (5.71, 7.76 and 4.20 ps each side) and fb-to-dn delays within 0.01 ps of it (55.66, 79.14 and 40.83 ps), in 23k Newton iterations against 31k.
+
 ## Design notes
 
 ### The flip-flop window detector remembered the previous cycle
