@@ -199,9 +199,13 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
        settling runs on the model with inputs measured in the loop's own folder. Every block bench is sized in cycles
        of its own signal, at the step its figure needs, with a finer rerun where ngspice stalls. The beta bench starts
        the divider buffer at its swing and spaces its pulses a few ring periods apart. The noise bench takes its
-       channels from the ring bench of the same run. The CPU report prints ngspice time points and Newton iterations
-       beside CPU minutes.
-     - ``.ci/run``'s CPU report. Pending (``ci-budget``) while it stays above 150 CPU minutes.
+       channels from the ring bench of the same run. The divider counts over one fb interval, with wire loads doubled
+       at the probe alone. The loop measures only what its model reads: the divider's delay, the detector over the
+       window's phases, the noise at its injection channel's N with the channel put on frequency from the presets'
+       table, and its second channel's first probe starts from the first channel's deck-to-table ratio. The CPU report
+       prints ngspice time points and Newton iterations beside CPU minutes, and every ngspice log its analysis time.
+     - ``.ci/run``'s CPU report: 165.6 CPU minutes on a fresh clone of 5c72fcb (202 and 192 in the two CI runs
+       before). Pending (``ci-budget``) while it stays above 150 CPU minutes.
    * - L20
      - The transistor fallback run removed 72 to 89% of its phase step in the first cycle against the model's 17 to
        22%, which read as a proportional gain four times the model's.

@@ -22,7 +22,7 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone, whose `signoff run signoff/lynlock.toml` ran the benches
+Each figure comes from one run of `.ci/run` on a fresh clone of 5c72fcb, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
 (`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
 transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
@@ -45,8 +45,8 @@ figures miss their limit.
 | loop locks: ten-cycle transistor runs and settling runs | 1 | **0** | 1 | schematic and model, loop bench |
 | power with injection, mW (at most 10, tt) | 0.65 | 0.41 | 1.08 | schematic, loop bench, N = 18 |
 | model against transistors, injection step, % (at most 20) | **392** | **831** | **241** | model and schematic, loop bench |
-| model against transistors, fallback step, % (at most 20) | 19.2 | **63.8** | 8.7 | model and schematic, loop bench |
-| figure of merit with injection, dB (stretch, at most -222, tt) | -221.5 | | | model jitter estimate and loop-run power |
+| model against transistors, fallback step, % (at most 20) | 18.3 | **63.8** | 7.4 | model and schematic, loop bench |
+| figure of merit with injection, dB (stretch, at most -222, tt) | -222.6 | | | model jitter estimate at N = 18 and loop-run power |
 | reference spur, dBc (at most -30) | none | none | none | no run rests at an edge of the window |
 | logic bench failures, reset unknowns (at most 0) | **1** of 42, 0 | | | cocotb and Icarus, no corner |
 
@@ -58,15 +58,16 @@ with block parameters measured in the loop bench's own folder, show the lock fro
 side of the pull repels there. The model follows the transistors' fallback step at tt and ff_cold, but not the
 injection steps (doc/model_comparison.md and `doc/plots/step_tt.png`, made by `benches/step_plot.py` from the tt loop
 run of the same CI run). With wire loads doubled every blocks row prints a figure at every corner, and β_min falls to
-0.017 at ss_hot.
+0.017 at ss_hot. The figure of merit takes the ring noise of the N = 18 channel whose power it uses; earlier CI runs
+took the noisier N = 14 channel's, which gave -221.5 dB.
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
 estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's
 bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's
 phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
 fine steps), which sets β_low, the missing spur figure, the ss_hot loop and the one failing logic case. The CI run took
-33 minutes of wall time on 8 cores and 202 CPU minutes for the benches (blocks 16 to 19 a run, loop 25 to 40), above the
-plan's 150.
+31 minutes of wall time on 8 cores and 165.6 CPU minutes for the benches (blocks 13.4 to 16.7 a run, loop 19.4 to
+33.3), still above the plan's 150.
 
 ## Set-up and use
 

@@ -122,7 +122,7 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `settle_RUN_phase_error_start_ps`, `_end_ps`, `settle_RUN_fine_min`, `_max` | the model's phase error against the null and its fine code |
 | `settle_locked` | every settling run holds lock |
 | `step_error_injection_pct`, `step_error_fallback_pct` | the model against the transistor records (doc/model_comparison.md) |
-| `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18 and the injection run's power |
+| `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18, from the ring noise of the N = 18 channel, and the injection run's power |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
 | `loop_ngspice_points`, `loop_ngspice_iterations` | transient time points and Newton iterations of every simulation |
 | `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials and transistor runs) |
@@ -131,7 +131,8 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-Each column is the loop bench of one `.ci/run` on a fresh clone (`signoff run signoff/lynlock.toml`, bench `loop`).
+Each column is the loop bench of one `.ci/run` on a fresh clone of 5c72fcb (`signoff run signoff/lynlock.toml`, bench
+`loop`).
 Phase errors are from the run's rest phase.
 
 | figure | tt | ss_hot | ff_cold | unit |
@@ -141,10 +142,10 @@ Phase errors are from the run's rest phase.
 | early step: at its comparison, two later | -3.5, -2.2 | -11.4, -14.9 | -3.1, -1.9 | ps |
 | injection count, sign | 1, 1 | 1, 0 | 1, 1 | |
 | power_mw (held cycles) | 0.655 | 0.407 | 1.081 | mW |
-| fallback step: at its comparison, two later | 34.4, 22.4 | 27.4, 17.7 | 37.9, 21.1 | ps |
+| fallback step: at its comparison, two later | 34.5, 22.6 | 27.4, 17.7 | 38.0, 21.4 | ps |
 | fallback count, sign | 1, 1 | 1, 1 | 1, 1 | |
 | settling runs on the model | 1 | 1 | 1 | |
-| step_error_injection_pct, step_error_fallback_pct | 392, 19.2 | 831, 63.8 | 241, 8.7 | % |
+| step_error_injection_pct, step_error_fallback_pct | 392, 18.3 | 831, 63.8 | 241, 7.4 | % |
 | `locked` | 1 | 0 | 1 | |
 
 At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
@@ -157,13 +158,14 @@ options drained the parked vctrl (loop notes). With 100 GΩ shunts it passes.
 
 | corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tt | 451k | 91k | 29.5 | 24.6 |
-| ss_hot | 303k | 86k | 25.5 | 24.3 |
-| ff_cold | 428k | 161k | 40.1 | 32.4 |
+| tt | 283k | 91k | 20.7 | 18.9 |
+| ss_hot | 254k | 86k | 19.4 | 18.0 |
+| ff_cold | 373k | 161k | 33.3 | 25.6 |
 
 The runs are those of the results table, with the other benches of the CI run sharing the eight cores. At ff_cold the
-tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of every whole-loop deck.
-The loop's own model inputs (pump, PFD, divider, one beta case, the fine range in each channel's band) take about
-150k small-circuit iterations a corner, and at tt the noise run for fom_db about 150k more, since it runs the ring
-bench first. Under load the CPU time of one Newton iteration moves by a factor of about three, so the iterations are
-the bench's measure of cost.
+tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of every whole-loop deck;
+looser options and larger steps there stall ngspice or move the run's phase by several ps (loop notes). The loop's own
+model inputs (pump, PFD over the window's phases, the divider's delay, one beta case, the fine range in each channel's
+band) take about 110k Newton iterations a corner, and at tt the noise run for fom_db, at the injection channel's N
+with its band from the presets' table, about 30k more. A Newton iteration costs 1 to 9 ms of CPU by the deck's
+device count (the whole loop about 8 ms), so the iterations rank runs of one deck, not of different decks.

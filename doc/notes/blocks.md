@@ -70,7 +70,26 @@ Every column comes from `python3 benches/corner_parameters.py --corner CORNER` o
 
 The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel. The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
 
-The whole bench at tt (`python3 benches/blocks.py --corner tt`, every bench, with the final code) gave the same channel figures within 1% and took 44.8 CPU minutes and 23.1 minutes of wall time, with 363 576 ngspice time points and 1.103 million Newton iterations. Those iterations split as ring 266k, beta 376k, PFD 136k, pump 116k, receiver 84k, divider 81k and buffer 17k. The CPU figures were taken while other loop runs shared the eight cores, so they are far above the 10 CPU minutes of the earlier CI run, while the time points and iterations do not move with load. The seven-pulse beta cases (about 48k iterations each, where three pulses took about 20k) and the fine-code segments of the band runs add an estimated fifth to the bench's iterations.
+The whole bench at tt (`python3 benches/blocks.py --corner tt`, every bench, with the final code) gave the same channel figures within 1% and took 44.8 CPU minutes and 23.1 minutes of wall time, with 363 576 ngspice time points and 1.103 million Newton iterations. Those iterations split as ring 266k, beta 376k, PFD 136k, pump 116k, receiver 84k, divider 81k and buffer 17k. The CPU figures were taken while other loop runs shared the eight cores; the time points and iterations do not move with load (see Cost below for how much the CPU figure does). The seven-pulse beta cases (about 48k iterations each, where three pulses took about 20k) and the fine-code segments of the band runs add an estimated fifth to the bench's iterations.
+
+## Cost
+
+Every ngspice log now ends with its own analysis time (`rusage ... time`). That is the run's elapsed time, so it splits a bench's CPU by run only where every run has a core to itself: in the CI run of 5c72fcb the tt blocks bench's logs add up to 1694 s against 15.6 CPU minutes. The whole bench at tt, run by hand on an otherwise idle machine with its two runs at a time before the cuts below (`python3 benches/blocks.py --corner tt --dir DIR` at 820c8b8 with that line added), took 15.7 CPU minutes, of which ngspice's analysis time was 936 s:
+
+| bench | Newton iterations | analysis time (s) | time a Newton iteration (ms) |
+|---|---|---|---|
+| divider (five dividers and buffers a count run) | 52.2k | 284 | 5.4 (7.9 in the count runs) |
+| beta | 95.1k | 283 | 3.0 |
+| ring | 95.2k | 122 | 1.3 |
+| noise | 53.4k | 85 | 1.6 |
+| PFD | 31.1k | 69 | 2.2 |
+| pump | 41.8k | 53 | 1.3 |
+| buffer (20 mismatch seeds in one deck) | 9.1k | 36 | 3.9 |
+| receiver | 13.8k | 5 | 0.4 |
+
+The time a Newton iteration goes with the deck's device count, since about 80% of it is the BSIM-CMG evaluation (perf on the pump bench's parked deck: `eval_0` of the kit's OSDI library and its libm calls), so iterations alone do not rank the benches. A fresh OpenVAF build of the kit's BSIM-CMG source ran that deck no faster. Load moves the CPU figure far less than the earlier notes said: eight and sixteen copies of that deck at once on the eight cores took 13.5 to 16.6 s each against 12.6 s alone, and the CI run of 4671afc gave this bench 15.9 CPU minutes at tt.
+
+The divider's count runs were the largest single cost, and with wire loads doubled they counted at 3.5 GHz, which no wire_scale = 2 row reads; they now count over one interval, and the wire_scale = 2 runs count at the probe alone (doc/notes/divider.md).
 
 ## Design notes
 

@@ -105,7 +105,7 @@ With an ideal clock of 15 ps edges, a hand run of one divider at N = 15 counted 
 The first prescaler merged the AOI21 into the input stage of the TSPC flop. It divided by 11 instead of 14 at tt. Cause: while clk was high, qb turned on the series NMOS and the charge on the node between the two series devices lifted the floating input node to 0.3 V, which partly discharged the second stage. qa's own feedback into that stage also raced the second stage's evaluation. Fix: the AOI21 became a separate static gate in front of a plain TSPC flop, which puts two gate delays in the self-feedback.
 
 ### Operating point did not converge
-The bench's DC operating point failed at some corners, with or without rshunt. Cause: the TSPC nodes float while the clock stands still, and the flop loops have several DC solutions. Fix: the bench starts from rest (`uic`) with the buffer's coupling nodes set to their expected bias, and holds rstb low for 20 clk cycles. The first 12 are not checked, as the counter is still flushing its start-up state.
+The bench's DC operating point failed at some corners, with or without rshunt. Cause: the TSPC nodes float while the clock stands still, and the flop loops have several DC solutions. Fix: the bench starts from rest (`uic`) with the buffer's coupling nodes set to their expected bias, and holds rstb low for 16 clk cycles (20 before the one-interval count runs). The first 12 are not checked, as the counter is still flushing its start-up state.
 
 ### Time step collapsed at ff_cold
 At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 3 ps maximum step at every frequency and the delay run 2.5 ps, and each is repeated at a finer step if ngspice aborts.

@@ -55,6 +55,16 @@ the default, so tt and ss keep the default. At N = 14 the ff_cold preset run sti
 receiver at 2.3 ns with a 5.7 ps step and at 1.2 ns with a 4.45 ps step, so the other ff channels keep a 2.5 ps step
 with the default options (`loop_deck.simulation_settings`).
 
+Tried again on the whole ff_cold decks of the CI run of 4671afc and of a hand run of this bench (41 ns, N = 18
+injection and N = 14 fallback), each in its own folder with only the options line and the step changed, for a cheaper
+ff_cold loop: at N = 18 and a 4.44 ps step, trap with 100 GΩ shunts, gear with and without them, trap with a
+relative tolerance of 3e-4 or 2e-4, trap with minbreak alone, and trap with xmu 0.45 or 0.4 all stopped with "timestep
+too small" between 0.7 and 6.5 ns (on the pulser's pulse, trim and a2 nodes, on late, or with no node named). At
+N = 14, the same options at a 5.7 ps step and the ff options at 4 ps stopped within 9.4 ns. The default options at
+3.0 and 3.5 ps ran the N = 14 fallback deck through, but saved only 7% of its Newton iterations (more of them a point)
+and moved the run's phase error by 1 to 5 ps against the 2.5 ps run, so the ff settings stand. At tt, 40 steps a ring
+cycle instead of 50 stopped the injection run at 8.5 ns.
+
 ### Injection run at ff_cold started two ring cycles off
 Seen: at ff_cold (`python3 benches/loop.py --corner ff_cold`, first loop) the divider's first edge after release came at
 6.02 ns in the injection run against 6.46 ns in its aligned preset run, about two ring cycles earlier, while the

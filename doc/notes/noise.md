@@ -8,7 +8,7 @@ The bench is `benches/noise_bench.py`, with `measure(folder, corner, ring, pump)
 
 The ring runs as the loop uses it, at fine code 64, with the pulser switch and the buffer inputs on s1 and s3 (the deck of the ring bench). Two channels are estimated, N = 18 (4.5 GHz) and N = 14 (3.5 GHz). The blocks bench hands the noise bench the band table and replica law of its ring bench and the working window of its pump bench, so the noise bench waits for both. Each channel takes the band and vctrl that the channel figures give it (the band whose needed vctrl is nearest the usable window's centre) and the ring gain Kvco from the local slope of that band's curve. vbn follows the replica law. Run on its own, the bench first runs the ring bench in its own folder and takes the whole span of the band table as the window.
 
-The loop bench runs the noise bench at tt for its FoM with the band table of its presets, which interpolates bands 0 and 4 at three vctrl points and sits about 1.6% off the loop deck. With that table as a coarse one (`coarse=True`), the table chooses each channel's band alone: a sized ring-bench run at vctrl 5 mV either side of the table's estimate gives the frequency and the local gain, vctrl moves along that gain, and a second run finds the channel within 0.2% of N f_ref (`measured_setting`); Kvco is that measured local gain. This replaces the whole ring bench that the loop ran before (122 s of analysis time at tt) with four runs of about 3 s. Run by hand at tt through a short script (presets' ring model, pump bench, then `noise_bench.measure` with `coarse=True`), it put the channels at 4.504 and 3.503 GHz with Kvco 27.49 and 22.28 GHz/V, against 4.499 and 3.501 GHz and 27.64 and 22.31 GHz/V from the blocks bench's ring table in the CI run of 4671afc, and the worst channel's ring_noise entries came within 1.5% of that run's (period jitter 854.5 against 859.2 fs).
+The loop bench runs the noise bench at tt for its FoM, at its injection channel's N alone (18), with the band table of its presets, which interpolates bands 0 and 4 at three vctrl points and sits about 1.6% off the loop deck. With that table as a coarse one (`coarse=True`), the table chooses each channel's band alone: a sized ring-bench run at vctrl 5 mV either side of the table's estimate gives the frequency and the local gain, vctrl moves along that gain, and a second run finds the channel within 0.2% of N f_ref (`measured_setting`); Kvco is that measured local gain. This replaces the whole ring bench that the loop ran before (122 s of analysis time in a blocks bench run by hand at tt) with two runs of about 3 s a channel. Run by hand at tt for both channels through a short script (presets' ring model, pump bench, then `noise_bench.measure` with `coarse=True`), it put the channels at 4.504 and 3.503 GHz with Kvco 27.49 and 22.28 GHz/V, against 4.499 and 3.501 GHz and 27.64 and 22.31 GHz/V from the blocks bench's ring table in the CI run of 4671afc, and the worst channel's ring_noise entries came within 1.5% of that run's (period jitter 854.5 against 859.2 fs).
 
 ## Impulse sensitivity
 
