@@ -204,8 +204,9 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
        window's phases, the noise at its injection channel's N with the channel put on frequency from the presets'
        table, and its second channel's first probe starts from the first channel's deck-to-table ratio. The CPU report
        prints ngspice time points and Newton iterations beside CPU minutes, and every ngspice log its analysis time.
-     - ``.ci/run``'s CPU report: 165.6 CPU minutes on a fresh clone of 5c72fcb (202 and 192 in the two CI runs
-       before). Pending (``ci-budget``) while it stays above 150 CPU minutes.
+     - ``.ci/run``'s CPU report: 165.6 and 154.6 CPU minutes for the same Newton iterations on fresh clones of
+       5c72fcb and eb04eac (202 and 192 in the two CI runs before). Pending (``ci-budget``) while it stays above 150
+       CPU minutes.
    * - L20
      - The transistor fallback run removed 72 to 89% of its phase step in the first cycle against the model's 17 to
        22%, which read as a proportional gain four times the model's.

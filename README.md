@@ -67,7 +67,8 @@ bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 
 phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
 fine steps), which sets β_low, the missing spur figure, the ss_hot loop and the one failing logic case. The CI run took
 31 minutes of wall time on 8 cores and 165.6 CPU minutes for the benches (blocks 13.4 to 16.7 a run, loop 19.4 to
-33.3), still above the plan's 150.
+33.3), and a second one on a fresh clone of eb04eac, which changes only docs, made the same Newton iterations in 154.6
+CPU minutes and 30 minutes: still above the plan's 150.
 
 ## Set-up and use
 
