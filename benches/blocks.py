@@ -4,7 +4,6 @@ import importlib
 import json
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -47,7 +46,7 @@ def run_benches(folder, corner, names):
             data[name]["probe_hz"] = probe_frequency(data["ring_bench"], data["pump_bench"])
             # with wire loads doubled the divider is counted where the rows read it, at the fastest probe
             figures = module.measure(place, corner, data[name]["probe_hz"], data["pump_bench"]["preset_v"],
-                                     bottom=wire_scale(corner) == 1.0)
+                                     bottom=spice.parameter(spice.header(corner), "wire_scale") == 1.0)
         elif name in WITH_DATA:
             figures = module.measure(place, corner, data=data[name])
         elif name == "noise_bench":
@@ -79,14 +78,6 @@ def run_benches(folder, corner, names):
             raise ValueError(f"{name} repeats the figures {sorted(clash)}")
         figures |= results[name]
     return figures, data
-
-
-def wire_scale(corner):
-    """The wire-load scale of this run's header."""
-    match = re.search(r"(?im)^\.param\s+wire_scale\s*=\s*([0-9.eE+-]+)", spice.header(corner))
-    if not match:
-        raise ValueError("the header gives no wire_scale")
-    return float(match[1])
 
 
 def probe_frequency(ring, pump):

@@ -174,7 +174,8 @@ def measure(folder, corner, channels, presets_data, noise=None):
                                 noise_n) if noise else None
         divider = divider_bench.path_delay(folder / "divider", corner, pump["preset_v"])
         if divider["div_typical_counts_ok"] != 1.0:
-            raise spice.SimulationError(f"the divider miscounted N = 18 at 4.5 GHz at {corner}, so its delay means nothing")
+            raise spice.SimulationError(f"the divider miscounted N = 18 at 4.5 GHz at {corner}, "
+                                        "so its delay means nothing")
         pfd = pfd_job.result()
         ends = {band: job.result() for band, job in ends_jobs.items()}
         cases = [job.result() for job in case_jobs]

@@ -56,10 +56,7 @@ def header(corner):
 
 
 def cap_scale(head):
-    match = re.search(r"(?im)^\.param\s+cap_scale\s*=\s*([0-9.eE+-]+)", head)
-    if not match:
-        raise spice.SimulationError("the header gives no cap_scale")
-    return float(match[1])
+    return spice.parameter(head, "cap_scale")
 
 
 def run_steps(make, steps, folder, name, signals, stop):

@@ -85,11 +85,16 @@ def netlist(blocks=BLOCKS):
     return "\n".join((ROOT / "spice" / f"{block}.sp").read_text() for block in blocks)
 
 
-def supply(text):
-    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text)
+def parameter(text, name):
+    """The value of `.param name=value` in a header."""
+    match = re.search(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*([0-9.eE+-]+)", text)
     if not match:
-        raise SimulationError("the header gives no vdd")
+        raise SimulationError(f"the header gives no {name}")
     return float(match[1])
+
+
+def supply(text):
+    return parameter(text, "vdd")
 
 
 def run(deck, folder, name, signals, stop=None):

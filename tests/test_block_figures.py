@@ -518,3 +518,11 @@ def test_pulse_rows_refuse_a_start_that_does_not_repeat_the_free_run():
     with pytest.raises(ValueError):
         beta_bench.pulse_rows(injection_waves([-2 * PS, 3 * PS, -1 * PS], start=0.2 * PS), 0.7, [7] * 3,
                               [0.0, -1 / 24, 1 / 24], 4.2e-9, "moved", free_grid())
+
+
+def test_a_header_parameter_is_read_by_name():
+    head = "* tt\n.param vdd=0.665\n.param wire_scale=2.0\n.param cap_scale=1.2\n"
+    assert spice.parameter(head, "wire_scale") == 2.0 and spice.parameter(head, "cap_scale") == 1.2
+    assert spice.supply(head) == 0.665
+    with pytest.raises(spice.SimulationError, match="res_scale"):
+        spice.parameter(head, "res_scale")
