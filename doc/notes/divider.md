@@ -108,4 +108,4 @@ The first prescaler merged the AOI21 into the input stage of the TSPC flop. It d
 The bench's DC operating point failed at some corners, with or without rshunt. Cause: the TSPC nodes float while the clock stands still, and the flop loops have several DC solutions. Fix: the bench starts from rest (`uic`) with the buffer's coupling nodes set to their expected bias, and holds rstb low for 16 clk cycles (20 before the one-interval count runs). The first 12 are not checked, as the counter is still flushing its start-up state.
 
 ### Time step collapsed at ff_cold
-At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 3 ps maximum step at every frequency and the delay run 2.5 ps, and each is repeated at a finer step if ngspice aborts.
+At ff_cold and 3.5 GHz, with a maximum step of 5.7 ps (50 a cycle), ngspice stopped with "timestep too small" at the same time point whatever the integration method, iteration limit or tolerances. Cause: not found. The run fails just after a buffer edge, and it passes with a maximum step of 3 ps or less. Fix: the counting runs use a 3 ps maximum step at every frequency and the delay run 2.5 ps, and each is repeated at a finer step if ngspice aborts. A later try to save time on the 3.5 GHz count (five dividers, two intervals, by hand through a short script calling `divider_bench.simulate` with one step) with 4.5 and 6 ps steps counted right at tt and ss_hot but moved the clock-to-fb delay by 0.2 to 1.7 ps, and at ff_cold both stopped with "timestep too small" before 0.6 ns, so the 3 ps step stands.

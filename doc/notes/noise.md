@@ -162,3 +162,7 @@ Cause: the ring bench's deck gained `.options minbreak=1e-13` to cure a stall at
 
 ### The noise bench chose its own channels
 Cause: the bench probed bands 0 and 7 at 0.23 V, picked a band with 1/f taken as linear in the code, and fitted vctrl and Kvco from that band at 0.21 and 0.25 V. Its vctrl differed from the channel figures' by up to 0.6 mV, and at ff_cold for N = 14 its Kvco was a chord that ended short of the channel's vctrl of 0.253 V and read 8.9% low. It also repeated the ring bench's replica sweep. Fix: the blocks bench hands it the ring bench's band table and law and the pump's window, and it takes each channel's band, vctrl and Kvco as the channel figures do.
+
+### The loop's noise channels sat off frequency on the presets' table
+Cause: the first cut of the loop's noise run handed the noise bench the presets' band table as if it were the ring bench's. That table interpolates bands 0 and 4 at three vctrl points and sits about 1.6% off, so the N = 14 channel ran at 3.59 GHz instead of 3.50 GHz (`python3 benches/loop.py --corner tt`, model inputs' ring_noise frequency_hz). Fix: with `coarse=True` the table gives the band alone, and `measured_setting` puts each channel within 0.2% of N f_ref with two sized ring runs and takes Kvco from them.
+

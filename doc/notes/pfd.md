@@ -86,7 +86,7 @@ Cause: with a three-stage hold delay the flip-flops were clocked at about 30 ps 
 Cause: the flip-flop latches and the reset loop have a DC solution with `qup` and `rst` near mid-supply, and ngspice found it. Fix: the bench starts from rest (`uic`) and lets the first cycle settle before any measurement.
 
 ### ngspice aborted with "timestep too small"
-Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Each of the two runs is complete at one step, and the coarser of their steps is printed as `pfd_step_ps`. A later try at tt with 10 and 20 ps aborted within the first three cycles, with trap or gear, with KLU, and with the 1 kΩ input resistor shorted or loaded by 5 fF, so the bench cuts cycles instead of raising the step.
+Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Each of the two runs is complete at one step, and the coarser of their steps is printed as `pfd_step_ps`. A later try at tt with 10 and 20 ps aborted within the first three cycles, with trap or gear, with KLU, and with the 1 kΩ input resistor shorted or loaded by 5 fF, so the bench cuts cycles instead of raising the step. A 5 ps first step (by hand through a short script calling `pfd_bench.measure` with the ladder 5, 3 ps) ran at tt and ss_hot but widened the window by 1.0 and 0.45 ps and moved fb-to-dn by 1.2 and 0.9 ps, and at ff_cold it aborted and fell back to 3 ps, so the ladder stands.
 
 ### Gate loads with drain and source on a rail made the matrix singular
 Cause: MOS capacitors with drain and source tied together left internal device nodes without a defined solution. Fix: each load is an inverter with a small capacitor on its output.
