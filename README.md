@@ -59,7 +59,8 @@ side of the pull repels there. The model follows the transistors' fallback step 
 injection steps (doc/model_comparison.md and `doc/plots/step_tt.png`, made by `benches/step_plot.py` from the tt loop
 run of the same CI run). With wire loads doubled every blocks row prints a figure at every corner, and β_min falls to
 0.017 at ss_hot. The figure of merit takes the ring noise of the N = 18 channel whose power it uses; earlier CI runs
-took the noisier N = 14 channel's, which gave -221.5 dB.
+took the noisier N = 14 channel's, which gave -221.5 dB. No run measures the injection power at N = 14, so the worst
+channel's figure of merit is not given (`fom-channel` in `signoff/pending`).
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
 estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's
