@@ -49,6 +49,9 @@ REFINE_OFFSET = -1 / 96
 REFINE_GAP = 1 / 32
 REPLACE_SHARE = 1 / 64
 BETA_STEPS = (1 / 24, 1 / 16)
+# pull across the basin for the loop's settling runs, planned from the case's null; the early side
+# reverses about a tenth of a period out, the late side pulls on past an eighth
+BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, 1 / 8, 5 / 32, 3 / 16, 7 / 32)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
 # The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
@@ -662,13 +665,15 @@ def line_null(rows):
     return float(null)
 
 
-def channel_case(folder, corner, n, band, vctrl, trim):
+def channel_case(folder, corner, n, band, vctrl, trim, basin=()):
     """One case of `measure` at the corner's own temperature and supply, for channel n at the
     band and vctrl given and the trim code given, with no trim search or frequency model.
 
     A first run with two pulses near the pulse centre places the null, and the case's own
-    run then puts its pulses at the case targets from it, refined as in `case_run`. All runs
-    follow one free run."""
+    run then puts its pulses at the case targets from it, refined as in `case_run`. With
+    `basin` targets a further run places pulses there from the case's null, and their
+    phases against it and shifts come back as basin_phase and basin_shift. All runs follow
+    one free run."""
     folder = pathlib.Path(folder)
     header = spice.header(corner)
     tag = f"n{n}_b{band}_{corner}"
@@ -680,7 +685,32 @@ def channel_case(folder, corner, n, band, vctrl, trim):
     rows, info = case_run(header, law, band, vctrl, grid, trim, folder, f"beta_{tag}", centre, line_null(probe))
     case = case_figures(rows, info, n)
     case.update({"end": "given", "frequency": 1 / info["period"], "trim": trim})
+    if basin:
+        case["basin_phase"], case["basin_shift"] = basin_pull(header, law, band, vctrl, grid, trim, basin, folder,
+                                                              f"basin_{tag}", centre, case["null"])
     return case
+
+
+def basin_pull(header, law, band, vbp, grid, code, targets, folder, name, centre, null):
+    """Phases against `null` and shifts of pulses at `targets` across the basin, placed from that null."""
+    rows, _ = injection_run(header, law, band, vbp, grid, [code] * len(targets), targets, folder, name, centre + null)
+    return np.array([r["phase"] for r in rows]) - null, np.array([r["shift"] for r in rows])
+
+
+def pull_curve(case, least_gap=0.5e-12):
+    """The case's pull curve with its basin pulses, by rising phase. A basin pulse within
+    `least_gap` of a case pulse is left out, as the case's own pulses placed the null."""
+    phase = np.asarray(case["pull_phase"], dtype=float)
+    shift = np.asarray(case["pull_shift"], dtype=float)
+    far_phase = np.asarray(case.get("basin_phase", []), dtype=float)
+    far_shift = np.asarray(case.get("basin_shift", []), dtype=float)
+    if far_phase.shape != far_shift.shape:
+        raise ValueError("the basin pulses' phases and shifts differ in number")
+    keep = [k for k, value in enumerate(far_phase) if np.min(np.abs(phase - value)) >= least_gap]
+    phase = np.concatenate((phase, far_phase[keep]))
+    shift = np.concatenate((shift, far_shift[keep]))
+    order = np.argsort(phase)
+    return phase[order], shift[order]
 
 
 def measure(folder, corner, data=None):
@@ -710,10 +740,18 @@ def measure(folder, corner, data=None):
         pulse_rows, info = case_run(header, law, band, vbp, grid, code, place, name, centre, test["null"])
         pull = case_figures(pulse_rows, info, n)
         pull.update({"end": end, "frequency": 1 / info["period"]})
-        return pull
+        return pull, (place, name, band, vbp, grid)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pulls = list(pool.map(one, cases))
+        pulls, runs = zip(*pool.map(one, cases))
+
+    # the case whose pull the model takes is measured on across the basin
+    pulls = list(pulls)
+    weakest = min(range(len(pulls)), key=lambda k: pulls[k]["hold_early"])
+    place, name, band, vbp, grid = runs[weakest]
+    pulls[weakest]["basin_phase"], pulls[weakest]["basin_shift"] = basin_pull(
+        header, law, band, vbp, grid, code, BASIN_TARGETS, place, name.replace("beta_", "basin_", 1), centre,
+        pulls[weakest]["null"])
 
     result = {"trim_code": code, "beta_test": test["beta"]}
     for c in sorted(test["betas"]):

@@ -116,9 +116,9 @@ def assemble(corner, points, table, fine, pump, pfd, divider, cases):
     inputs["loop_delay_s"] = blocks.loop_delay(figures)
 
     worst = pull_case(cases)
-    order = np.argsort(worst["pull_phase"])
-    inputs["pull_phase_s"] = [float(v) for v in np.asarray(worst["pull_phase"])[order]]
-    inputs["pull_shift_s"] = [float(v) for v in np.asarray(worst["pull_shift"])[order]]
+    phase, shift = beta_bench.pull_curve(worst)
+    inputs["pull_phase_s"] = [float(v) for v in phase]
+    inputs["pull_shift_s"] = [float(v) for v in shift]
     inputs["pull_channel"] = int(worst["n"])
     inputs["pull_band"] = int(worst["band"])
     inputs["beta_early"] = min(case["beta_early_low"] for case in cases)
@@ -162,7 +162,7 @@ def measure(folder, corner, channels, presets_data, noise=None):
                                        float(np.interp(vctrl, points, table[band])) * 1e9)
                      for band, vctrl in bands.items()}
         case_jobs = [pool.submit(beta_bench.channel_case, folder / f"beta_n{n}_b{band}", corner, n, band,
-                                 float(c["vctrl"]), int(c["trim"]))
+                                 float(c["vctrl"]), int(c["trim"]), basin=beta_bench.BASIN_TARGETS)
                      for (n, band), c in injection.items()]
         # the loop reads the divider's delay alone, at the preset vctrl; its counting is the blocks bench's
         pump_job.result()

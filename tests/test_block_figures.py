@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import pathlib
@@ -305,7 +306,10 @@ def test_committed_corner_files_hold_the_shared_keys(corner):
     phase = np.array(document["pull_phase_s"])
     shift = np.array(document["pull_shift_s"])
     assert np.all(np.diff(phase) > 0) and np.any(phase < 0) and np.any(phase > 0)
-    assert np.all(shift[phase < -2e-12] > 0) and np.all(shift[phase > 2e-12] < 0)
+    # restoring within a 16th of a period each side; further out the curve reaches the basin's edge
+    near = np.abs(phase) < 1 / (18 * 250e6) / 16 + 1e-12
+    assert np.all(shift[near & (phase < -2e-12)] > 0) and np.all(shift[near & (phase > 2e-12)] < 0)
+    assert phase[0] < -18e-12 and phase[-1] > 40e-12
     assert 0 < document["beta_early"] < 1 and 0 < document["beta_late"] < 1
     low, high = document["vctrl_window_v"]
     assert low < document["vctrl_preset_v"] < high
@@ -313,7 +317,10 @@ def test_committed_corner_files_hold_the_shared_keys(corner):
 
 def test_model_bench_gives_no_jitter_without_ring_noise(tmp_path, monkeypatch, capsys):
     import model_bench
-    source = pathlib.Path(__file__).resolve().parent / "cases" / "corners" / "tt.json"
+    data = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "corners" / "tt.json").read_text())
+    data.pop("ring_noise")
+    source = tmp_path / "tt.json"
+    source.write_text(json.dumps(data))
     monkeypatch.setattr(model_bench, "cold_start_figures", lambda inputs, folder: {"lock_time_us": 2.5})
     figures = model_bench.measure_model(source, tmp_path)
     assert not any(name.startswith("rj_") for name in figures)
@@ -437,6 +444,18 @@ def test_channel_case_places_its_pulses_from_the_measured_null(monkeypatch, tmp_
                 "marker_intercept"}
     assert expected <= set(case)
     assert (case["n"], case["band"], case["vctrl"]) == (18, 2, 0.23)
+
+
+def test_basin_pulses_are_placed_from_the_case_null_and_given_against_it(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, null=3 * PS)
+    case = beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7, basin=beta_bench.BASIN_TARGETS)
+    assert [name for name, _, _ in runs][-1] == "basin_n18_b2_tt"
+    assert runs[-1][1] == pytest.approx(50 * PS + case["null"])
+    assert runs[-1][2] == list(beta_bench.BASIN_TARGETS)
+    expected = (runs[-1][1] - 50 * PS) + np.array(beta_bench.BASIN_TARGETS) * PERIOD - case["null"]
+    assert case["basin_phase"] == pytest.approx(expected)
+    assert case["basin_shift"] == pytest.approx(pull(case["basin_phase"] + case["null"], 3 * PS))
+    assert beta_bench.channel_case(tmp_path, "tt", 18, 2, 0.23, 7).get("basin_phase") is None
 
 
 def test_a_case_whose_first_pulse_lands_late_gets_two_pulses_either_side_of_the_null(monkeypatch, tmp_path):

@@ -53,9 +53,13 @@ def stubs(monkeypatch):
         calls["divider"].append(vctrl)
         return {"div_typical_counts_ok": 1.0, "div_in_to_fb_ps": 63.0}
 
-    def channel_case(folder, corner, n, band, vctrl, trim):
+    def channel_case(folder, corner, n, band, vctrl, trim, basin=()):
         calls["cases"].append((n, band, vctrl, trim))
-        return case(n, band)
+        calls["basin"] = basin
+        found = case(n, band)
+        found["basin_phase"] = np.array([-20.0, 28.0, 40.0]) * PS
+        found["basin_shift"] = np.array([-0.5, -8.0, -6.0]) * PS
+        return found
 
     def fine_ends(folder, corner, law, band, vctrl, frequency):
         calls["ends"].append((band, vctrl))
@@ -191,3 +195,31 @@ def test_fine_ends_run_the_codes_upward(monkeypatch):
     ends = loop_params.fine_ends("/nonexistent", "tt", law, 2, 0.22, 4.5e9)
     assert seen["fines"] == [0, 64, 127] and list(ends) == [4.6, 4.5, 4.4]
     assert seen["guess"][0] > seen["guess"][1] > seen["guess"][2]
+
+
+def test_the_pull_curve_reaches_across_the_basin(stubs, tmp_path):
+    inputs = loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
+    assert stubs["basin"] == beta_bench.BASIN_TARGETS
+    phase = np.array(inputs["pull_phase_s"])
+    assert np.all(np.diff(phase) > 0)
+    assert phase[0] == pytest.approx(-20 * PS) and phase[-1] == pytest.approx(40 * PS)
+    # the early basin edge turns the shift's sign
+    assert inputs["pull_shift_s"][0] == pytest.approx(-0.5 * PS)
+
+
+def test_a_basin_pulse_beside_a_case_pulse_is_left_out():
+    found = case(18, 2)
+    found["basin_phase"] = np.array([-14.2, 30.0]) * PS
+    found["basin_shift"] = np.array([9.0, -9.0]) * PS
+    phase, shift = beta_bench.pull_curve(found)
+    assert phase.size == len(found["pull_phase"]) + 1
+    assert 9.0 * PS not in shift
+    assert phase[-1] == pytest.approx(30 * PS) and shift[-1] == pytest.approx(-9 * PS)
+
+
+def test_a_garbled_basin_fails():
+    found = case(18, 2)
+    found["basin_phase"] = np.array([30.0]) * PS
+    found["basin_shift"] = np.array([-9.0, -8.0]) * PS
+    with pytest.raises(ValueError):
+        beta_bench.pull_curve(found)
