@@ -140,9 +140,11 @@ def combine(figures, data, corner):
 
     if beta:
         cases = beta["cases"]
+        import beta_bench
         worst = min(cases, key=lambda case: case["hold_early"])
-        inputs["pull_phase_s"] = [float(v) for v in worst["pull_phase"][np.argsort(worst["pull_phase"])]]
-        inputs["pull_shift_s"] = [float(v) for v in worst["pull_shift"][np.argsort(worst["pull_phase"])]]
+        phase, shift = beta_bench.pull_curve(worst)
+        inputs["pull_phase_s"] = [float(v) for v in phase]
+        inputs["pull_shift_s"] = [float(v) for v in shift]
         inputs["pull_channel"] = worst["n"]
         inputs["pull_band"] = worst["band"]
         inputs["beta_early"] = min(case["beta_early_low"] for case in cases)
@@ -158,6 +160,11 @@ def combine(figures, data, corner):
             extra["delta_ring_min_ps"] = min(deltas) * 1e12
             extra["delta_ring_max_ps"] = max(deltas) * 1e12
             extra["t_off_ring_max_ps"] = abs(inputs["t_off_s"]) * 1e12
+
+    # with the pump on fb follows the ring one to one, so the PFD's own window is the lock detector's
+    if "window_delta_early_ps" in figures:
+        inputs["pfd_delta_s"] = 0.5 * (figures["window_delta_early_ps"] + figures["window_delta_late_ps"]) * 1e-12
+        inputs["pfd_window_offset_s"] = figures["window_offset_ps"] * 1e-12
 
     if any(name.startswith("ring_noise_") for name in figures):
         import noise_bench

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import pathlib
 import random
@@ -67,14 +68,24 @@ def record(name, **values):
             handle.write(json.dumps({"case": name, **values}) + "\n")
 
 
+def plant_parameters(data):
+    """The model's parameters for the plant, which must carry the PFD's own window for the pump's modes."""
+    from lynlock.model import CornerParameters
+
+    params = CornerParameters.from_dict(data)
+    if params.pfd_delta_s is None:
+        raise ValueError(f"the {params.corner} parameters lack the PFD's own window (pfd_delta_s)")
+    return params
+
+
 class Harness:
-    def __init__(self, dut, data, n, divider_drops=True):
+    def __init__(self, dut, data, n, divider_drops=True, noise=None, seed=1):
         self.dut = dut
         self.data = data
         # imported here so that the helpers load without the model, while every case fails without it
-        from lynlock.model import CornerParameters, Plant
+        from lynlock.model import Plant
 
-        self.plant = Plant(CornerParameters.from_dict(data), n, seed=1, divider_drops=divider_drops)
+        self.plant = Plant(plant_parameters(data), n, seed=seed, divider_drops=divider_drops, noise=noise)
         self.cycle = 0
         self.writes = []
         self.detector = None
@@ -83,14 +94,15 @@ class Harness:
         self.next_result = None
         self.generator = random.Random(7)
         self.reads = {}
+        self.errors = []
 
     def read(self, name):
         return int(getattr(self.dut, name).value)
 
     def new_plant(self, data, n, start):
-        from lynlock.model import CornerParameters, Plant
+        from lynlock.model import Plant
 
-        self.plant = Plant(CornerParameters.from_dict(data), n, seed=1, divider_drops=False, start=start)
+        self.plant = Plant(plant_parameters(data), n, seed=1, divider_drops=False, start=start)
         self.next_result = None
 
     async def reset(self):
@@ -182,6 +194,8 @@ class Harness:
         else:
             self.reads[self.read_address] = value
         self.states.append(self.status_value & 0x7)
+        self.errors.append((self.status_value & 0xf, result.phase_error_s if result is not None else math.nan,
+                            int(early) - int(late)))
 
         if self.writes:
             address, data, writing = self.writes.pop(0)
@@ -590,3 +604,209 @@ async def band_fine_writes_while_enabled(dut):
     record("band_fine_writes_while_enabled", refused=results)
     assert all(results), f"band_fine_writes_while_enabled: refused {results}"
 
+
+
+# noise at the model's estimate and at the specification's limits
+
+SPECIFICATION_JITTER_S = {"injection": 3.5e-12, "pll": 6e-12}
+NOISE_LEVELS = ("estimate", "limit")
+HOLD_CHECK_CYCLES = 1000
+SLIP_CHANNEL = 16
+SLIP_SETTLE_CYCLES = 200
+# a ring held a cycle off is seen after two synchroniser cycles and LOSS_CYCLES outside, plus the
+# state change and the status read. one that sweeps back through the window is seen at the end of
+# the first whole run of 64 after the slip, so within two runs.
+SLIP_LIMIT_CYCLES = 72
+LOSS_LIMIT_CYCLES = 2 * 64 + 4
+RELOCK_LIMIT_CYCLES = 1600
+LOCKED = 0x08
+
+
+def noise_scales(data, n, level):
+    """The plant's noise: the model's estimate as it stands, or scaled so that the model's jitter of
+    channel N is the specification's limit in each mode."""
+    if level == "estimate":
+        return 1.0
+    from lynlock.model import noise_scale
+
+    params = plant_parameters(data)
+    return {mode: noise_scale(params, n, mode, jitter) for mode, jitter in SPECIFICATION_JITTER_S.items()}
+
+
+def error_rms_ps(readings, state):
+    """Rms phase error at the detector over the (status, error, decision) readings locked in `state`, or None."""
+    errors = [error for status, error, _ in readings if status == state | LOCKED and math.isfinite(error)]
+    if len(errors) < 16:
+        return None
+    mean = sum(errors) / len(errors)
+    return round(1e12 * math.sqrt(sum((error - mean) ** 2 for error in errors) / len(errors)), 2)
+
+
+def largest_error_ps(readings, state):
+    """Largest phase error at the detector over the readings locked in `state`, or None."""
+    errors = [abs(error) for status, error, _ in readings if status == state | LOCKED and math.isfinite(error)]
+    return round(1e12 * max(errors), 1) if errors else None
+
+
+def run_figures(readings, states, length=64):
+    """Fewest inside decisions and largest early-late difference over the runs of `length`
+    readings that lie wholly in lock in one of `states`, and the number of such runs."""
+    locked = {state | LOCKED for state in states}
+    runs, run = [], []
+    for status, _, decision in readings:
+        if status not in locked:
+            run = []
+            continue
+        run.append(decision)
+        if len(run) == length:
+            runs.append((run.count(0), abs(sum(run))))
+            run = []
+    if not runs:
+        return None, None, 0
+    return min(inside for inside, _ in runs), max(balance for _, balance in runs), len(runs)
+
+
+def slip_seen(states, limit):
+    """Cycles from a slip to the first state other than injection, or None when it stays past `limit`."""
+    for cycle, state in enumerate(states[:limit]):
+        if state != INJECT:
+            return cycle + 1
+    return None
+
+
+async def noisy_lock(dut, corner, n, level, facts):
+    """A cold start with the plant's noise at `level`, its lock time and figures in `facts`."""
+    data = corner_data(corner)
+    facts.update(corner=corner, n=n, level=level)
+    harness = Harness(dut, data, n, noise=noise_scales(data, n, level), seed=n)
+    await harness.reset()
+    start = await harness.start(n)
+    facts["lock_time_us"] = await harness.lock_time_us(start, REPORT_LIMIT_CYCLES)
+    facts["band"] = harness.read("band")
+    facts["acquire_rms_ps"] = error_rms_ps(harness.errors, ACQUIRE)
+    facts["pump_runs"] = run_figures(harness.errors, (ACQUIRE,))
+    return harness
+
+
+def noise_cold_start_case(corner, n, level):
+    name = f"noise_{level}_cold_start_{corner}_n{n}"
+
+    async def case(dut):
+        facts = {}
+        try:
+            harness = await noisy_lock(dut, corner, n, level, facts)
+            assert facts["lock_time_us"] is not None, \
+                f"{name}: no lock in {REPORT_LIMIT_CYCLES} cycles, state {harness.state_now}"
+            assert facts["lock_time_us"] <= 4.0, f"{name}: lock after {facts['lock_time_us']:.2f} us"
+        finally:
+            record(name, **facts)
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+def noise_hold_case(corner, n, level):
+    name = f"noise_{level}_hold_{corner}_n{n}"
+
+    async def case(dut):
+        facts = {}
+        try:
+            harness = await noisy_lock(dut, corner, n, level, facts)
+            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
+            begin = harness.cycle
+            lost = await harness.run(HOLD_CHECK_CYCLES, until=lambda h: not h.tracking())
+            facts["held_cycles"] = harness.cycle - begin
+            facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
+            facts["inject_peak_ps"] = largest_error_ps(harness.errors, INJECT)
+            facts["inject_runs"] = run_figures(harness.errors, (INJECT,))
+            facts["fine"] = harness.read("fine")
+            assert not lost, f"{name}: lock lost after {facts['held_cycles']} cycles of injection, " \
+                f"largest error {facts['inject_peak_ps']} ps"
+        finally:
+            record(name, **facts)
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+for _level in NOISE_LEVELS:
+    for _corner in ("tt", "ss_hot", "ff_cold"):
+        for _n in range(14, 19):
+            for _make in (noise_cold_start_case, noise_hold_case):
+                _case = _make(_corner, _n, _level)
+                globals()[_case.__name__] = bench_case(_case)
+
+
+def one_cycle_slip(harness):
+    """The ring gains one cycle before the next edge."""
+    plant = harness.plant
+    f = plant.params.frequency(plant.band, plant.vctrl, harness.read("fine"))
+    plant.move_reference(1 / f, f, pumping=False)
+    return len(harness.states)
+
+
+def slip_case(corner, level):
+    name = f"slip_flagged_{corner}_{level}"
+
+    async def case(dut):
+        # the pulse holds a ring that has gained a cycle, because the next crossing is as good a
+        # null, so the divider's edge stays a ring period early until the loss detector acts
+        facts = {}
+        try:
+            harness = await noisy_lock(dut, corner, SLIP_CHANNEL, level, facts)
+            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
+            held = not await harness.run(SLIP_SETTLE_CYCLES, until=lambda h: not h.tracking())
+            facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
+            assert held, f"{name}: lock lost before the slip"
+
+            first = one_cycle_slip(harness)
+            await harness.run(SLIP_LIMIT_CYCLES, until=lambda h: h.state_now != INJECT)
+            facts["loss_cycles"] = slip_seen(harness.states[first:], SLIP_LIMIT_CYCLES)
+            facts["left_to"] = harness.state_now
+            assert facts["loss_cycles"] is not None, f"{name}: no loss of lock within {SLIP_LIMIT_CYCLES} cycles"
+            assert facts["left_to"] == FALLBACK, f"{name}: the slip led to state {facts['left_to']}, not fallback"
+        finally:
+            record(name, **facts)
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+def relock_case(corner, level):
+    name = f"fallback_relock_{corner}_{level}"
+
+    async def case(dut):
+        # the slip comes on the first cycle of injection with lock, so every corner enters fallback
+        facts = {}
+        try:
+            harness = await noisy_lock(dut, corner, SLIP_CHANNEL, level, facts)
+            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
+            first = one_cycle_slip(harness)
+            entered = await harness.run(LOSS_LIMIT_CYCLES, until=lambda h: h.state_now == FALLBACK)
+            facts["loss_cycles"] = len(harness.states) - first
+            assert entered, f"{name}: no fallback within {LOSS_LIMIT_CYCLES} cycles of the slip"
+
+            begin = harness.cycle
+            relocked = await harness.run(RELOCK_LIMIT_CYCLES, until=lambda h: h.tracking())
+            facts["relock_cycles"] = harness.cycle - begin if relocked else None
+            facts["fallback_rms_ps"] = error_rms_ps(harness.errors, FALLBACK)
+            facts["fallback_runs"] = run_figures(harness.errors, (FALLBACK,))
+            facts["search_cycles"] = sum(1 for state in harness.states[first:] if state in (BIAS, SEARCH))
+            assert relocked, f"{name}: no relock within {RELOCK_LIMIT_CYCLES} cycles of fallback"
+            assert facts["search_cycles"] == 0, f"{name}: band search restarted"
+        finally:
+            record(name, **facts)
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+for _level in NOISE_LEVELS:
+    for _corner in ("tt", "ss_hot", "ff_cold"):
+        for _make in (slip_case, relock_case):
+            _case = _make(_corner, _level)
+            globals()[_case.__name__] = bench_case(_case)

@@ -139,6 +139,9 @@ class CornerParameters:
     ring_noise: dict | None = field(default=None, repr=False)
     # the divider's counting limit, which only a band search that may probe above it needs
     divider_max_hz: float | None = None
+    # the PFD's own window, which the plant's detector uses while the pump is on
+    pfd_delta_s: float | None = None
+    pfd_window_offset_s: float | None = None
 
     @classmethod
     def load(cls, path):
@@ -194,6 +197,11 @@ class CornerParameters:
         if ring_noise is not None and not isinstance(ring_noise, Mapping):
             raise ValueError("ring_noise is not a mapping")
 
+        pfd_delta = pfd_offset = None
+        if "pfd_delta_s" in data or "pfd_window_offset_s" in data:
+            pfd_delta = number("pfd_delta_s", positive=True)
+            pfd_offset = number("pfd_window_offset_s")
+
         return cls(
             corner=corner,
             f_ref_hz=number("f_ref_hz", positive=True),
@@ -221,6 +229,8 @@ class CornerParameters:
             icp_vctrl_v=icp_vctrl,
             icp_curve_a=icp_curve,
             ring_noise=ring_noise,
+            pfd_delta_s=pfd_delta,
+            pfd_window_offset_s=pfd_offset,
         )
 
     def _band(self, band):
@@ -701,6 +711,57 @@ class IntegralPath:
         return self.fine
 
 
+class RingNoiseSource:
+    """The free-running ring's frequency noise, one sample a reference cycle, seeded.
+
+    The ring's own part has S_f = 2 white_coefficient + 2 flicker_coefficient / f
+    (Hz^2/Hz), which is L(f) = white / f^2 + flicker / f^3, and the bias lines
+    give a vctrl noise S_v that reaches the ring through the gain in use.  White
+    parts are drawn as the mean over the cycle.  Each 1/f part is a sum of
+    first-order processes with corners three to a decade from FLICKER_LOW_HZ up to
+    FLICKER_HIGH_HZ, each of variance h ln(r), which gives h / f between them."""
+
+    FLICKER_LOW_HZ = 1e3
+    FLICKER_HIGH_HZ = 30e6
+    RATIO = 10 ** (1 / 3)
+
+    def __init__(self, ring_noise, f_ref, seed):
+        noise = ring_noise if isinstance(ring_noise, RingNoise) else RingNoise.from_dict(ring_noise)
+        self.noise = noise
+        self.T = 1 / _number("f_ref", f_ref, positive=True)
+        self.rng = np.random.default_rng([int(seed), 0x726E])
+        count = int(math.floor(math.log(self.FLICKER_HIGH_HZ / self.FLICKER_LOW_HZ) / math.log(self.RATIO))) + 1
+        corners = self.FLICKER_LOW_HZ * self.RATIO ** np.arange(count)
+        self.decay = np.exp(-2 * np.pi * corners * self.T)
+        self.kick = np.sqrt(1 - self.decay ** 2)
+        share = math.log(self.RATIO)
+        # ring in Hz, vctrl in V
+        self.white_rms = np.array([math.sqrt(2 * noise.white_coefficient / (2 * self.T)),
+                                   math.sqrt(noise.vctrl_noise_v2_hz / (2 * self.T))])
+        self.flicker_rms = np.array([math.sqrt(2 * noise.flicker_coefficient * share),
+                                     math.sqrt(noise.vctrl_flicker_v2 * share)])
+        self.state = self.rng.standard_normal((2, count)) * self.flicker_rms[:, None]
+
+    def draw(self):
+        """Mean frequency deviation of the ring itself (Hz) and of vctrl (V) over the next cycle."""
+        fresh = self.rng.standard_normal(self.state.shape)
+        self.state = self.decay * self.state + self.kick * self.flicker_rms[:, None] * fresh
+        total = self.state.sum(axis=1) + self.white_rms * self.rng.standard_normal(2)
+        return float(total[0]), float(total[1])
+
+
+def noise_scale(params, n, mode, jitter_s):
+    """Factor on the ring's noise amplitude that brings the model's random jitter of channel N in
+    `mode` to `jitter_s`, with the reference floor left as it is."""
+    jitter_s = _number("jitter_s", jitter_s, positive=True)
+    sources = random_jitter(params, n, mode)["by_source_s"]
+    ring = sources["ring"] ** 2 + sources["vctrl"] ** 2
+    rest = jitter_s ** 2 - sources["reference"] ** 2
+    if ring <= 0 or rest <= 0:
+        raise ValueError(f"no scale of the ring's noise gives {jitter_s * 1e12:.3g} ps in {mode} at N = {n}")
+    return math.sqrt(rest / ring)
+
+
 @dataclass
 class CycleResult:
     fb_edges: list
@@ -717,12 +778,20 @@ class Plant:
     The ring's phase theta counts rising crossings of stage 1 and is kept at
     each reference edge.  The divider fires on every Nth counted crossing, and
     its output reaches the logic one loop delay later.  Time within a step runs
-    from this reference edge, which is also the injection null."""
+    from this reference edge, which is also the injection null.
 
-    def __init__(self, params, n, seed=1, divider_drops=True, start=None):
+    With `noise` the ring carries the free-running noise of the parameters'
+    ring_noise, its amplitude scaled by that factor, or by a factor for each
+    mode, the injection's while the pulse is on.  It is seeded by `seed`."""
+
+    def __init__(self, params, n, seed=1, divider_drops=True, start=None, noise=None):
         if n not in CHANNELS:
             raise ValueError(f"N = {n} is not {CHANNELS.start} to {CHANNELS.stop - 1}")
         start = dict(start or {})
+        self.noise_scale = self._scales(noise)
+        self.noise = None
+        if self.noise_scale is not None:
+            self.noise = RingNoiseSource(params.noise(), params.f_ref_hz, seed)
         self.params = params
         self.N = n
         self.T_ref = 1 / params.f_ref_hz
@@ -743,6 +812,29 @@ class Plant:
         self.resetting = False
         self.down_since = 0.0
         self.down_run = 0.0
+
+    @staticmethod
+    def _scales(noise):
+        """Amplitude factor on the ring's noise for each mode, from one number or a mapping by mode."""
+        if noise is None:
+            return None
+        if isinstance(noise, Mapping):
+            if set(noise) != set(MODES):
+                raise ValueError(f"the noise scale must name exactly the modes {MODES}")
+            scales = {mode: _number(f"noise scale of {mode}", noise[mode]) for mode in MODES}
+        else:
+            scales = dict.fromkeys(MODES, _number("noise scale", noise))
+        if any(value < 0 for value in scales.values()):
+            raise ValueError("a noise scale is negative")
+        return scales
+
+    def _ring_noise(self, band, inject):
+        """Frequency deviation in Hz that the ring's noise gives over the cycle ahead."""
+        if self.noise is None:
+            return 0.0
+        ring_hz, vctrl_v = self.noise.draw()
+        deviation = ring_hz + self.params.kvco(band, self.vctrl) * vctrl_v
+        return self.noise_scale["injection" if inject else "pll"] * deviation
 
     def _first_edge(self, f):
         self.theta = -self.start_error * f
@@ -836,13 +928,16 @@ class Plant:
             self.last_fb = math.floor(self.theta + 0.5)
             self.next_fb = self.last_fb + self.N
 
+        # with the pump on nothing disturbs the crossing, so the PFD's own window applies
+        centre, half = params.t_off_s, params.delta_s
+        if pumping and params.pfd_delta_s is not None:
+            centre, half = params.t_off_s + params.pfd_window_offset_s, params.pfd_delta_s
         if self.resetting:
             result = CycleResult(fb_edges=[], early=False, late=False, phase_error_s=math.nan,
                                  vctrl_v=self.vctrl, frequency_hz=f)
         else:
             error = self._divider_error(f)
-            result = CycleResult(fb_edges=[], early=bool(error < params.t_off_s - params.delta_s),
-                                 late=bool(error > params.t_off_s + params.delta_s),
+            result = CycleResult(fb_edges=[], early=bool(error < centre - half), late=bool(error > centre + half),
                                  phase_error_s=float(error), vctrl_v=self.vctrl, frequency_hz=f)
 
         if first and pumping:
@@ -862,10 +957,14 @@ class Plant:
         edges = [t - self.T_ref for t in self.pending]
         self.pending = []
         mark = params.t_off_s % self.T_ref if pumping else math.inf
+        # the ring's noise is a frequency deviation held over the cycle, so crossings, fb edges and
+        # pump pulses all follow the noisy ring
+        running = f + self._ring_noise(band, inject)
         tau = 0.0
         while True:
             Kvco = params.kvco(band, self.vctrl)
-            rate = f + (Kvco * -self.pfd * params.icp(self.vctrl) * params.prop_resistance_ohm if pumping else 0.0)
+            pump = Kvco * -self.pfd * params.icp(self.vctrl) * params.prop_resistance_ohm if pumping else 0.0
+            rate = running + pump
             if rate <= 0:
                 raise ValueError("the proportional path stops the ring")
             if self.resetting:
@@ -873,7 +972,7 @@ class Plant:
             else:
                 crossing = tau + max(self.next_fb - self.theta, 0.0) / rate
             stop = min(crossing, mark, self.T_ref)
-            self.theta += f * (stop - tau)
+            self.theta += running * (stop - tau)
             if pumping and self.pfd:
                 self._pulse(self.pfd, stop - tau)
                 self.down_run += stop - tau if self.pfd < 0 else 0.0

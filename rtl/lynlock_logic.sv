@@ -16,16 +16,28 @@ module lynlock_logic #(
     // band 7 runs at 1.42, 2.03 and 3.25 GHz at the preset at ss_hot, tt and ff_cold.
     parameter int unsigned BRACKET_SPEED_MHZ = 2000,
     // slow pole of 200 ns (ss, -40 C) over ln(2.55 ns / 7.8 ps) from a 12% residual error is
-    // 1.16 us, plus 32 held cycles and 20% margin
-    parameter int unsigned ACQUIRE_CYCLES = 400,
+    // 1.16 us, plus two runs of the lock detector and 20% margin
+    parameter int unsigned ACQUIRE_CYCLES = 500,
     // three slow-pole time constants of PLL lock before the pump is parked
     parameter int unsigned HOLD_CYCLES = 150,
     // one fine step every 16 cycles keeps the PLL's ramp error near 5 ps
     parameter int unsigned FALLBACK_STEP_CYCLES = 16,
     // 56 steps back to mid-scale, a full acquisition and the hold
-    parameter int unsigned FALLBACK_CYCLES = 1536,
+    parameter int unsigned FALLBACK_CYCLES = 1600,
+    // inside decisions needed in a run of 64. at the specification's 6 ps in fallback the phase
+    // error at the PFD is as wide as the PFD's own window, so only 60 to 80% of the decisions
+    // fall inside and 32 in a row almost never come. a ring still slipping reads inside far
+    // less often.
+    parameter int unsigned LOCK_INSIDE = 16,
+    // largest difference of early and late decisions in that run. noise at 6 ps exceeds it in
+    // about one run in a hundred, and a phase held one window half-width off gives about 32.
+    parameter int unsigned LOCK_BALANCE = 24,
     // an unbroken run of detector decisions outside the window that means lock is lost
     parameter int unsigned LOSS_CYCLES = 64,
+    // a run of 64 with fewer inside decisions, or a larger difference of early and late, also
+    // loses lock, because noise breaks up the outside runs of a ring that wanders off the window
+    parameter int unsigned LOSS_INSIDE = 8,
+    parameter int unsigned LOSS_BALANCE = 40,
     // a second loss of lock within 16 us of injection restarts band search
     parameter int unsigned LOSS_CLEAR_CYCLES = 4096,
     // least dead zone without a limit cycle in lynlock.model.least_stable_dead_zone, 3 at
@@ -76,7 +88,7 @@ module lynlock_logic #(
     } search_t;
 
     localparam int unsigned COUNT_CYCLES = 64;
-    localparam int unsigned LOCK_CYCLES = 32;
+    localparam int unsigned RUN_CYCLES = 64;
     localparam logic [6:0] MID_SCALE = 7'd64;
     localparam logic [9:0] TARGET = 10'(COUNT_CYCLES);
 
@@ -161,64 +173,68 @@ module lynlock_logic #(
     assign in_window = early_sync == late_sync;
 
     // lock detector
-    // lock needs 32 inside decisions in a row and 32 feedback edges in them. the count is
-    // allowed one edge either way because its synchroniser and the detector's differ by a cycle.
-    logic [5:0] streak;
-    logic [9:0] streak_start;
-    logic [9:0] streak_count;
+    // every run of 64 decisions is judged at its last cycle: enough inside decisions, early and
+    // late in balance, and 63 to 65 feedback edges. the count is allowed one edge either way
+    // because its synchroniser and the detector's differ by a cycle.
+    logic [5:0] run_cycle;
+    logic [6:0] inside_count;
+    logic [7:0] balance;
+    logic [9:0] run_start;
+    logic [9:0] run_edges;
+    logic [6:0] inside_total;
+    logic [7:0] balance_total;
+    logic [7:0] balance_size;
+    logic       run_end;
+    logic       edges_right;
     logic       lock_found;
 
-    assign streak_count = fb_count - streak_start;
-    assign lock_found = in_window && streak == 6'(LOCK_CYCLES - 1)
-                        && streak_count >= 10'(LOCK_CYCLES - 1) && streak_count <= 10'(LOCK_CYCLES + 1);
+    assign run_end       = run_cycle == 6'(RUN_CYCLES - 1);
+    assign run_edges     = fb_count - run_start;
+    assign edges_right   = run_edges >= 10'(RUN_CYCLES - 1) && run_edges <= 10'(RUN_CYCLES + 1);
+    assign inside_total  = inside_count + 7'(in_window);
+    assign balance_total = balance + 8'(early_sync && !late_sync) - 8'(late_sync && !early_sync);
+    assign balance_size  = balance_total[7] ? -balance_total : balance_total;
+    assign lock_found    = run_end && edges_right && inside_total >= 7'(LOCK_INSIDE)
+                           && balance_size <= 8'(LOCK_BALANCE);
 
     always_ff @(posedge ref_clk or negedge rstb) begin
         if (!rstb) begin
-            streak       <= '0;
-            streak_start <= '0;
-        end else if (!in_window || streak == 6'(LOCK_CYCLES - 1)) begin
-            streak       <= '0;
-            streak_start <= fb_count;
+            run_cycle    <= '0;
+            inside_count <= '0;
+            balance      <= '0;
+            run_start    <= '0;
+        end else if (run_end) begin
+            run_cycle    <= '0;
+            inside_count <= '0;
+            balance      <= '0;
+            run_start    <= fb_count;
         end else begin
-            streak <= streak + 6'd1;
+            run_cycle    <= run_cycle + 6'd1;
+            inside_count <= inside_total;
+            balance      <= balance_total;
         end
     end
 
     // loss detector
     logic [7:0] outside_run;
-    logic [5:0] window;
-    logic [9:0] window_start;
-    logic [9:0] window_count;
-    logic       count_wrong;
+    logic       run_wrong;
     logic       lock_lost;
-
-    assign window_count = fb_count - window_start;
 
     always_ff @(posedge ref_clk or negedge rstb) begin
         if (!rstb) begin
-            outside_run  <= '0;
-            window       <= '0;
-            window_start <= '0;
-            count_wrong  <= 1'b0;
+            outside_run <= '0;
+            run_wrong   <= 1'b0;
         end else begin
             if (in_window)
                 outside_run <= '0;
             else if (outside_run != 8'hff)
                 outside_run <= outside_run + 8'd1;
-
-            window <= window + 6'd1;
-            count_wrong <= 1'b0;
-            if (lock_found) begin
-                window       <= '0;
-                window_start <= fb_count;
-            end else if (window == 6'd63) begin
-                window_start <= fb_count;
-                count_wrong  <= window_count < TARGET - 10'd1 || window_count > TARGET + 10'd1;
-            end
+            run_wrong <= run_end && (!edges_right || inside_total < 7'(LOSS_INSIDE)
+                                     || balance_size > 8'(LOSS_BALANCE));
         end
     end
 
-    assign lock_lost = locked && (count_wrong || outside_run >= 8'(LOSS_CYCLES));
+    assign lock_lost = locked && (run_wrong || outside_run >= 8'(LOSS_CYCLES));
 
     // divider limit in counts over a window
     logic [9:0] count_limit;

@@ -706,3 +706,129 @@ def test_grid_offsets_of_a_walking_reference():
 def test_fitted_gains_refuse_a_short_or_garbled_record(ring, reference, skip):
     with pytest.raises(ValueError):
         model.fit_pll_gains(ring, reference, skip)
+
+
+# plant noise
+
+WHITE_ONLY = {"white_coefficient": 1e4, "flicker_coefficient": 0.0, "vctrl_noise_v2_hz": 0.0, "vctrl_flicker_v2": 0.0}
+NOISE_CYCLES = 10000
+
+
+def free_running_steps(params, n, noise, seed=1, cycles=NOISE_CYCLES):
+    """Cycle-to-cycle change of the phase error of a free-running ring on frequency, s."""
+    params = dataclasses.replace(params, droop_v_per_s=0.0)
+    band, vctrl = on_frequency(params, n)
+    plant = model.Plant(params, n, seed=seed, divider_drops=False, start={"vctrl_v": vctrl}, noise=noise)
+    errors = np.array([plant.step(band, 64, False, False, False).phase_error_s for _ in range(cycles)])
+    return np.diff(errors)
+
+
+def test_plant_noise_has_the_rms_asked_for(data):
+    # white frequency noise L = W / f^2 moves the crossing by sqrt(W T_ref) / f0 rms a reference cycle,
+    # and the bias lines add Kvco^2 S_v / 2 to W
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=WHITE_ONLY))
+    f0 = 18 * params.f_ref_hz
+    expected = math.sqrt(WHITE_ONLY["white_coefficient"] / params.f_ref_hz) / f0
+    steps = free_running_steps(params, 18, 1.0)
+    assert np.std(steps) == pytest.approx(expected, rel=0.03)
+
+    band, vctrl = on_frequency(params, 18)
+    kvco = params.kvco(band, vctrl)
+    lines = dict(WHITE_ONLY, white_coefficient=1e-9, vctrl_noise_v2_hz=2 * 1e4 / kvco**2)
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=lines))
+    assert np.std(free_running_steps(params, 18, 1.0)) == pytest.approx(expected, rel=0.03)
+
+
+def test_plant_noise_scale_doubles_the_rms(data):
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=WHITE_ONLY))
+    single = np.std(free_running_steps(params, 18, 1.0))
+    assert np.std(free_running_steps(params, 18, 2.0)) == pytest.approx(2 * single, rel=0.03)
+    # a scale by mode takes the injection's with the pulse on, and the PLL's otherwise
+    by_mode = np.std(free_running_steps(params, 18, {"pll": 2.0, "injection": 0.5}))
+    assert by_mode == pytest.approx(2 * single, rel=0.03)
+    assert np.all(free_running_steps(params, 18, 0.0, cycles=100) == 0)
+
+
+def test_plant_noise_seeded(data):
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=WHITE_ONLY))
+    first = free_running_steps(params, 18, 1.0, seed=3, cycles=200)
+    assert np.array_equal(first, free_running_steps(params, 18, 1.0, seed=3, cycles=200))
+    assert not np.allclose(first, free_running_steps(params, 18, 1.0, seed=4, cycles=200), rtol=0.01, atol=0)
+
+
+def test_ring_noise_source_flicker_follows_one_over_f(data):
+    # S_f = 2 F / f between the generator's corners, checked over 50 kHz to 2 MHz
+    flicker = dict(WHITE_ONLY, white_coefficient=1e-12, flicker_coefficient=1e9)
+    source = model.RingNoiseSource(flicker, 250e6, seed=5)
+    samples = np.array([source.draw()[0] for _ in range(2**17)])
+    freqs, density = signal.welch(samples, fs=250e6, nperseg=2**13)
+    band = (freqs >= 50e3) & (freqs <= 2e6)
+    assert np.mean(density[band] * freqs[band]) == pytest.approx(2 * flicker["flicker_coefficient"], rel=0.15)
+
+
+@pytest.mark.parametrize("ring_noise, message", [
+    (None, "ring noise"),
+    ({"white_coefficient": 1e4, "flicker_coefficient": 0.0, "vctrl_noise_v2_hz": 0.0}, "vctrl_flicker_v2"),
+    (dict(WHITE_ONLY, white_coefficient="1e4"), "white_coefficient"),
+    (dict(WHITE_ONLY, vctrl_noise_v2_hz=-1e-17), "negative"),
+])
+def test_plant_noise_needs_a_whole_ring_noise(data, ring_noise, message):
+    source = dict(data) if ring_noise is None else dict(data, ring_noise=ring_noise)
+    params = model.CornerParameters.from_dict(source)
+    with pytest.raises(ValueError, match=message):
+        model.Plant(params, 18, divider_drops=False, noise=1.0)
+    # without noise the plant needs none
+    model.Plant(params, 18, divider_drops=False)
+
+
+@pytest.mark.parametrize("noise", [-1.0, "1", float("nan"), {"pll": 1.0}, {"pll": 1.0, "injection": 1.0, "search": 0}])
+def test_plant_refuses_a_garbled_noise_scale(data, noise):
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=WHITE_ONLY))
+    with pytest.raises(ValueError):
+        model.Plant(params, 18, divider_drops=False, noise=noise)
+
+
+def test_plant_pump_uses_the_pfd_window(data):
+    # the pump's window is the PFD's own, centred on the PFD's zero plus its offset; the pulse keeps
+    # the injection's window in the ring's phase
+    params = model.CornerParameters.from_dict(dict(data, pfd_delta_s=3e-12, pfd_window_offset_s=1e-12))
+    band, vctrl = on_frequency(params, 18)
+
+    def first(error, pump):
+        plant = model.Plant(params, 18, divider_drops=False, start={"vctrl_v": vctrl, "phase_error_s": error})
+        result = plant.step(band, 64, pump, False, not pump)
+        return result.early, result.late
+
+    centre = params.t_off_s + 1e-12
+    assert first(centre + 3.5 * PS, True) == (False, True)
+    assert first(centre + 2.5 * PS, True) == (False, False)
+    assert first(centre - 2.5 * PS, True) == (False, False)
+    assert first(centre - 3.5 * PS, True) == (True, False)
+    assert first(params.t_off_s + params.delta_s - 0.5 * PS, False) == (False, False)
+    with pytest.raises(ValueError, match="pfd_window_offset_s"):
+        model.CornerParameters.from_dict(dict(data, pfd_delta_s=3e-12))
+    with pytest.raises(ValueError, match="pfd_delta_s"):
+        model.CornerParameters.from_dict(dict(data, pfd_delta_s=0.0, pfd_window_offset_s=0.0))
+
+
+def test_noise_scale_reaches_the_jitter_asked_for(data):
+    params = model.CornerParameters.from_dict(dict(data, ring_noise=dataclasses.asdict(NOISE)))
+    for mode, target in (("pll", 6e-12), ("injection", 3.5e-12)):
+        scale = model.noise_scale(params, 16, mode, target)
+        scaled = model.RingNoise(**{key: value * scale**2 for key, value in dataclasses.asdict(NOISE).items()})
+        assert model.random_jitter(params, 16, mode, scaled)["total_s"] == approx(target, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.noise_scale(params, 16, "pll", 1e-16)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5])
+def test_plant_pll_phase_error_has_the_model_jitter(scale):
+    # the PLL's error at the PFD is the ring's noise through the oscillator transfer, which the model
+    # integrates. the plant runs about 5% above the model at tt, so 10% is allowed.
+    params = model.CornerParameters.load(CASE.parent / "corners" / "tt.json")
+    band, vctrl = on_frequency(params, 16)
+    plant = model.Plant(params, 16, seed=2, divider_drops=False, start={"vctrl_v": vctrl}, noise=scale)
+    errors = np.array([plant.step(band, 64, True, False, False).phase_error_s for _ in range(6000)])[500:]
+    sources = model.random_jitter(params, 16, "pll")["by_source_s"]
+    expected = scale * math.hypot(sources["ring"], sources["vctrl"])
+    assert np.std(errors) == pytest.approx(expected, rel=0.10)

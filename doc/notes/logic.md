@@ -70,9 +70,24 @@ When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 
 
 ### Acquisition, lock and loss
 
-Lock is declared after 32 consecutive cycles with the detector inside its window and 31 to 33 fb edges counted over them. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
+The lock detector judges runs of 64 decisions. The runs follow one another from reset, and each is judged at its last cycle. Lock is found when a run holds at least LOCK_INSIDE (16) decisions inside the window, its early and late decisions differ in number by at most LOCK_BALANCE (24), and 63 to 65 fb edges were counted over it. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
 
-Lock is lost after LOSS_CYCLES (64) consecutive decisions outside the window, or when a 64-cycle window counts other than 63 to 65 edges. A loss in acquisition restarts from bias. In injection, a loss or a fine code within 8 steps of either end starts fallback. A second loss of lock within LOSS_CLEAR_CYCLES of injection restarts band search instead. Fine-code saturation is not counted as a loss.
+Lock is lost after LOSS_CYCLES (64) consecutive decisions outside the window, or at the end of a run that counted other than 63 to 65 edges, held fewer than LOSS_INSIDE (8) inside decisions, or whose early and late decisions differ in number by more than LOSS_BALANCE (40). A loss in acquisition restarts from bias. In injection, a loss or a fine code within 8 steps of either end starts fallback. A second loss of lock within LOSS_CLEAR_CYCLES of injection restarts band search instead. Fine-code saturation is not counted as a loss.
+
+While the pump is on, the window is the PFD's own, ±5.7 ps at tt, ±7.8 ps at ss_hot and ±4.2 ps at ff_cold. At the specification's 6 ps in fallback the phase error at the PFD is as wide as that window, so only 61 to 78% of the decisions fall inside, and 32 inside decisions in a row almost never come. The rule therefore counts inside decisions over a run and adds the balance of early against late, which noise keeps small and a phase held to one side of the window does not. A ring that is still slipping sweeps through the window in a few cycles and reads inside far less than a quarter of the time, and one that gains or loses an edge fails the count. The limits were set from the plant alone (lynlock.model.Plant with the PFD's window, pump on, at the model's band and vctrl of N = 14, 16 and 18, seed 2, 20000 cycles with the first 500 left out, the rule applied to consecutive runs of 64), run by hand:
+
+| figure, per corner, over N = 14, 16 and 18 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rms phase error at the PFD, noise at the limit (ps) | 6.38 to 6.41 | 6.32 to 6.38 | 4.98 to 5.09 |
+| share of decisions inside | 0.61 to 0.62 | 0.77 to 0.78 | 0.63 to 0.64 |
+| fewest inside decisions in a run | 21 | 26 | 24 |
+| early-late difference, 95th percentile and largest | 19, 32 | 19, 28 | 15, 21 |
+| runs that find lock | 99.0% | 98.7 to 99.7% | 100% |
+| runs that lose lock, of 304 | 0 | 0 | 0 |
+| rms phase error at the PFD, noise at the estimate (ps) | 7.57 to 8.38 | 15.1 to 17.2 | 3.53 to 4.28 |
+| runs that find lock at the estimate | 97.7 to 98.4% | 72 to 84% | 100% |
+
+A normal phase error of 6 ps rms whose mean lies one window half-width (5.7 ps) to one side gives an expected early-late difference of 32 in a run, which LOCK_BALANCE refuses. The loss limits lie beyond everything that noise at the limits gave. LOSS_CYCLES alone no longer suffices under noise, because an inside decision now and then breaks the outside run of a ring that has wandered off its null (see the design notes). With LOSS_INSIDE and LOSS_BALANCE a ring that sweeps back through the window is caught at the end of the first whole run after it left, within 132 cycles. A ring held a whole cycle off is caught by LOSS_CYCLES in 69.
 
 ### Fallback
 
@@ -89,11 +104,15 @@ Every count is in reference cycles of 4 ns.
 | DIVIDER_LIMIT_MHZ | 5000 | the highest frequency the divider with its buffer is benched to count at every corner |
 | BRACKET_PRODUCT | 4096 | preset at the window centre |
 | BRACKET_SPEED_MHZ | 2000 | band 7's frequency at a centred preset, between the 1.42 GHz of ss_hot and the 3.25 GHz of ff_cold |
-| ACQUIRE_CYCLES | 400 | a slow pole of 200 ns (ss, -40 C) takes 1.16 us to bring a 12% error into the window, plus 32 cycles and 20% margin |
+| ACQUIRE_CYCLES | 500 | a slow pole of 200 ns (ss, -40 C) takes 1.16 us to bring a 12% error into the window, plus two runs of the lock detector and 20% margin |
 | HOLD_CYCLES | 150 | three slow-pole time constants of lock before the pump is parked |
 | FALLBACK_STEP_CYCLES | 16 | keeps the PLL's error on the fine-code ramp near 5 ps |
-| FALLBACK_CYCLES | 1536 | 56 steps to mid-scale, a full acquisition and the hold |
+| FALLBACK_CYCLES | 1600 | 56 steps to mid-scale, a full acquisition and the hold |
+| LOCK_INSIDE | 16 | a quarter of a run, below the fewest inside decisions at the specification's 6 ps (21) and far above a slipping ring |
+| LOCK_BALANCE | 24 | above the 95th percentile of the early-late difference at 6 ps (19), below the 32 of a phase held a half-width off |
 | LOSS_CYCLES | 64 | eight times the integral path's step interval at the minimum dead zone |
+| LOSS_INSIDE | 8 | a run with fewer inside decisions than this never came at the specification's limits |
+| LOSS_BALANCE | 40 | above the largest early-late difference at the specification's limits (32) |
 | LOSS_CLEAR_CYCLES | 4096 | a second loss within 16 us counts as repeated |
 | DEAD_ZONE_MIN | 3 | least dead zone without a limit cycle in the model, 3 at β = 0.2 and 0 at β = 0.5 |
 | DEAD_ZONE_RESET | 7 | reset value, well above the minimum |
@@ -155,6 +174,7 @@ Every target runs from the project root and writes into build/rtl/, which is not
 | `make -f rtl/Makefile.inc rtl-cosim` | builds both d_cosim files |
 | `make -f rtl/Makefile.inc rtl-smoke` | builds the integral path's vvp file and runs its ngspice smoke test |
 | `python3 benches/logic_bench.py --dir DIR` | the logic bench: the reset test and every cocotb case |
+| `python3 benches/corner_parameters.py --corner CORNER --parallel 3` | the corner file tests/cases/corners/CORNER.json from the blocks bench's model benches, with at most 3 ngspice runs at once |
 | `python3 benches/cold_start.py PARAMS.json DIR` | the cold start alone at one corner's parameters, N = 14 to 18, with the worst lock time, the time of each N and the N that did not lock in 12 us |
 
 The reset test (tests/rtl/tb_lynlock_logic_reset.sv) checks the outputs in reset without a clock and with one, the idle state after release, refused divide and dead-zone writes and their flag, a warm entry into injection from written codes, a band write refused while enabled, a fallback when no feedback arrives, and a cold start with a silent divider that must end in cal_fail. Every output is tested for x or z at every edge from the assertion of reset onwards. It prints `reset_unknowns = N` and ends with `N passed, N failed`.
@@ -173,8 +193,34 @@ The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes 
 | divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
 | dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop, the plant started on the null three cycles before the entry | values below 3 refused and flagged, others stored, no state but injection after the entry, lock at the end, and the code still over the last 400 of 1000 cycles |
 | band_fine_writes_while_enabled | band and fine written while enabled | both refused and flagged |
+| noise_LEVEL_cold_start_CORNER_nN | every corner and N, a cold start with the plant's noise at the model's estimate (LEVEL estimate) or at the specification's limits (LEVEL limit) | lock within 4 us |
+| noise_LEVEL_hold_CORNER_nN | the same cold start, then 1000 cycles of injection | lock within 4 us and not lost over the 1000 cycles |
+| slip_flagged_CORNER_LEVEL | every corner at N = 16, both levels, 200 cycles of injection after lock, then the ring gains one cycle | lock held to the slip, then lost within 72 cycles, into fallback |
+| fallback_relock_CORNER_LEVEL | every corner at N = 16, both levels, the ring gains one cycle on the first cycle of injection with lock | fallback within 132 cycles, back in injection with lock within 1600 cycles of it, no band search |
 
-The bench prints `failures`, `reset_unknowns`, the failed cases and `logic_cpu_min`. A case missing from the cocotb results counts as failed. The corner parameters come from tests/cases/corners/ when all three files exist, otherwise from tests/cases/provisional_corners/, which holds figures typed from the block notes of the first loop and says so in its source key.
+The bench prints `failures`, `reset_unknowns`, the failed cases and `logic_cpu_min`. A case missing from the cocotb results counts as failed. The corner parameters come from tests/cases/corners/ when all three files exist, otherwise from tests/cases/provisional_corners/, which holds figures typed from the block notes of the first loop and says so in its source key. Every case fails on parameters without the PFD's own window.
+
+The corner files are written by `python3 benches/corner_parameters.py --corner CORNER`, which runs the blocks bench's model benches (ring, pump, beta, PFD, divider and noise) and refuses to write a file that lacks a key of the model's inputs. Besides the model's inputs they carry the ring's noise entry of the noise bench (ring_noise) and the PFD's own window, pfd_delta_s (half the sum of window_delta_early_ps and window_delta_late_ps of the PFD bench) and pfd_window_offset_s (window_offset_ps, the window's centre from the PFD's zero). benches/blocks.py puts the same two keys into every blocks run's model inputs, so that its cold start sees the same window.
+
+### Plant noise
+
+With a noise scale the plant carries the free-running ring's noise of the corner's ring_noise entry, seeded by the plant's seed. The ring's own part has L(f) = white_coefficient / f² + flicker_coefficient / f³, and the bias lines' noise on vctrl (vctrl_noise_v2_hz + vctrl_flicker_v2 / f) reaches the ring through the gain of the band and vctrl in use, as the model adds it. Each cycle one frequency deviation is drawn and held over the cycle, so the ring's crossings, the fb edges and the pump's pulses all follow the noisy ring, and the pump or the pulse corrects the phase as it does without noise. White parts are drawn as the mean over the cycle. Each 1/f part is the sum of 14 first-order processes with corners three to a decade from 1 kHz to 22 MHz, each of variance h ln(10^(1/3)), which gives h / f between the corners. The scale multiplies the amplitude. It is one number, or one number for each mode, in which case the injection's applies while the pulse is on and the PLL's otherwise.
+
+The estimate level takes the scale 1. The limit level takes, for each mode, the scale that brings the model's integrated jitter of the case's N (10 kHz to 2 GHz, reference floor unscaled) to the specification's 6 ps in fallback and 3.5 ps with injection (`lynlock.model.noise_scale`). That is 0.75 to 0.84 in fallback and 0.27 to 0.29 with injection at tt, 0.36 to 0.45 and 0.13 to 0.14 at ss_hot, and 1.17 to 1.38 and 0.19 to 0.21 at ff_cold.
+
+The plant's rms phase error at the PFD in fallback, in ps, against the model's random jitter in fallback, with the plant alone as in the table of the lock rule:
+
+| N | tt, plant | tt, model | ss_hot, plant | ss_hot, model | ff_cold, plant | ff_cold, model |
+|---|---|---|---|---|---|---|
+| 14 | 8.00 | 7.61 | 15.43 | 14.70 | 4.28 | 5.13 |
+| 16 | 8.38 | 8.01 | 17.17 | 16.53 | 3.64 | 4.51 |
+| 18 | 7.57 | 7.15 | 15.14 | 14.47 | 3.53 | 4.40 |
+
+At tt and ss_hot the plant runs 4 to 6% above the model. At ff_cold it runs 17 to 20% below it, and with the sign of t_off reversed (-4.3 ps there) the same run at N = 18 gives 4.66 ps against 4.40, so the difference comes from the plant's PFD pulses when the mark comes before the null, not from the noise. The cause is not resolved, so at ff_cold the limit level puts about 5 ps, not 6, at the PFD.
+
+With injection the plant's pull is the measured one-sided curve, so it is compared with the model only with the pull made linear at the model's β on both sides, over ±400 ps, and no droop (N = 16, dead zone 7, seed 3, 12000 cycles with the first 1000 left out, run by hand). The plant's error before the pulse is then 13.2 ps rms against the model's 12.9 ps at tt and 15.1 against 16.7 ps at ff_cold. At ss_hot the ring did not settle, and the fine code ran to 120.
+
+The tests in tests/test_model.py check the noise on the plant. A free-running ring with white noise alone moves by sqrt(W / f_ref) / f0 rms a reference cycle, within 3% over 10000 cycles, whether W comes from the ring or from the bias lines. A scale of 2 doubles that within 3%, and a scale of 0 leaves the ring silent. The 1/f part follows 2F / f within 15% from 50 kHz to 2 MHz. The same seed repeats the sequence and another seed changes it. A missing, garbled or negative noise entry, and a garbled scale, raise an error. At tt the plant's PLL error at N = 16 lies within 10% of the model's jitter at scales 1 and 0.5. tests/test_logic_bench.py runs slip_flagged_tt_limit in Icarus and requires the lock to be lost within 72 cycles of the slip, into fallback.
 
 ## d_cosim
 
@@ -228,33 +274,68 @@ The following points are easy to get wrong.
 
 ## Results
 
-The figures below come from `python3 benches/logic_bench.py --dir /tmp/lynlock-runs/logic4/run2`, with lynlock/model.py as the plant and the measured corner files of tests/cases/corners/, each with sync_cycles = 2 added, because the committed files do not yet carry that key. The run had 42 cases, 1 failure (droop_recentres_ff_cold) and 0 unknown outputs, in 2.22 CPU minutes. Lock times of the cold starts are below, in us, with the band in use at the end in parentheses.
+The figures below come from one run of `python3 benches/logic_bench.py --dir DIR` in an empty run folder, with lynlock/model.py as the plant and the corner files of tests/cases/corners/ as `python3 benches/corner_parameters.py --corner CORNER --parallel 3` wrote them, with the pull curve measured across the basin. The run had 114 cases, 13 failures and 0 unknown outputs, in 2.46 CPU minutes. Lock times of the noiseless cold starts are below, in us, with the band in use at the end in parentheses. Lock can only be found at the end of a run of 64 cycles counted from reset, so the times come in steps of 0.256 us.
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 14 | 2.57 (3) | 3.08 (1) | 2.48 (7) |
-| 15 | 2.39 (3) | 2.91 (1) | 2.45 (6) |
-| 16 | 2.40 (2) | 2.98 (0) | 2.49 (6) |
-| 17 | 2.06 (2) | 2.92 (0) | 2.18 (5) |
-| 18 | 2.33 (2) | 2.87 (0) | 2.20 (5) |
+| 14 | 2.88 (3) | 3.39 (1) | 2.62 (7) |
+| 15 | 2.62 (3) | 3.14 (1) | 2.62 (6) |
+| 16 | 2.62 (2) | 3.39 (0) | 2.62 (6) |
+| 17 | 2.37 (2) | 3.14 (0) | 2.37 (5) |
+| 18 | 2.62 (2) | 3.14 (0) | 2.37 (5) |
 
-Every cold start keeps a band that reaches the channel at the first try, so none of them uses the retry. The slowest is ss_hot N = 14, whose band 1 starts 12% fast and needs the slow pole's full settling.
+Every cold start keeps a band that reaches the channel at the first try, so none of them uses the retry. The slowest are ss_hot N = 14 and 16, at 3.39 us. The blocks bench's cold start, `python3 benches/cold_start.py tests/cases/corners/CORNER.json DIR`, gave the same worst times: 2.88 us at tt, 3.39 us at ss_hot and 2.62 us at ff_cold.
 
-The droop cases run N = 14 with the measured droop raised 10 times over 50000 cycles. The drift is the ring's relative speed-up over the run at the channel's band and vctrl, and the usable range is the code's span from 64 to 119 in that band.
+### With the ring's noise
+
+With the noise at the specification's limits, lock is declared within 4 us at every corner and N, and injection holds it over the next 1000 cycles in 14 of 15. In the cells below are the lock time (us), the rms phase error at the PFD in acquisition after lock (ps), and how injection held over the next 1000 cycles with its rms and largest phase error (ps).
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 14 | 3.14, 6.56, held, 2.38, 10.2 | 3.39, 6.46, held, 2.19, 17.3 | 2.62, 5.88, held, 1.54, 5.7 |
+| 15 | 2.88, 5.25, held, 2.18, 8.5 | 3.39, 5.35, held, 2.34, 19.3 | 2.62, 4.84, held, 1.90, 12.0 |
+| 16 | 2.62, 6.08, held, 2.09, 17.4 | 3.39, 6.55, held, 2.11, 35.2 | 2.62, 5.34, held, 1.50, 5.2 |
+| 17 | 2.37, 6.10, held, 2.28, 22.9 | 3.39, 6.85, held, 1.73, 20.2 | 2.37, 5.83, held, 1.63, 13.5 |
+| 18 | 2.88, 6.22, held, 1.97, 16.3 | 3.14, 5.47, held, 2.29, 27.0 | 2.37, 6.49, lost at 76, 16.94, 56.3 |
+
+Over the locked runs in acquisition the fewest inside decisions were 26 and the largest early-late difference 24. The one loss in injection, ff_cold N = 18, is the ring's own: its error reached 56 ps before the loss detector fired. At ff_cold N = 17 and 18 run in band 5, whose ring gain (31 to 33 GHz/V) is 9 to 13% above that of the bands the model's noise figures take (finding 25 of the design review), so the same scale puts more noise on that ring. With the pull curve cut at a 16th of a period, as the corner files held it before, nine of these fifteen lost lock, every one after its error had left the curve's span, where the model applies no pull.
+
+With the noise at the model's estimate, lock is declared in 14 of 15 cold starts within 4 us (ss_hot N = 16 at 4.67 us). Injection then holds at tt and loses lock at every N at ss_hot and ff_cold.
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 14 | 3.14, 8.21, held, 7.95, 31.8 | 3.39, 15.95, lost at 107, 23.52, 77.1 | 2.62, 4.96, lost at 299, 23.54, 77.7 |
+| 15 | 2.88, 6.25, held, 7.47, 24.2 | 3.39, 11.95, lost at 416, 47.99, 161.9 | 2.62, 3.86, lost at 580, 15.53, 69.7 |
+| 16 | 2.62, 7.95, held, 8.00, 30.4 | 4.67, 13.57, lost at 216, 57.25, 156.9 | 2.62, 3.92, lost at 171, 31.74, 121.5 |
+| 17 | 2.37, 7.51, held, 9.14, 45.8 | 3.14, 14.15, lost at 87, 53.40, 140.5 | 2.37, 4.12, lost at 284, 46.16, 133.5 |
+| 18 | 2.88, 7.35, held, 7.04, 26.8 | 3.14, 12.83, lost at 541, 37.09, 147.9 | 2.37, 4.60, lost at 76, 18.74, 67.8 |
+
+The model gives 12 to 27 ps rms with injection at this noise, 3.5 to 8 times the specification's, so these are the expected misses until the ring is quieter (finding 26 of the design review).
+
+| case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slip_flagged, limit | loss after 69 cycles, to fallback | loss after 69 cycles, to fallback | loss after 69 cycles, to fallback |
+| slip_flagged, estimate | loss after 69 cycles, to fallback | loss after 16 cycles, to fallback | fails: lock lost before the slip |
+| fallback_relock, limit | fallback after 69, relock after 379, 6.78 ps | fallback after 69, relock after 443, 7.04 ps | fallback after 69, relock after 262, 6.90 ps |
+| fallback_relock, estimate | fallback after 69, relock after 379, 8.88 ps | fallback after 69, relock after 379, 13.81 ps | fallback after 69, relock after 262, 5.04 ps |
+
+No relock needed a band search. The slip case at ff_cold with the noise at the estimate fails because injection lost lock before the slip came.
+
+The noiseless cases all pass. The droop cases run N = 14 with the measured droop raised 10 times over 50000 cycles. The drift is the ring's relative speed-up over the run at the channel's band and vctrl, and the usable range is the code's span from 64 to 119 in that band.
 
 | corner | droop (V/s) | drift | usable | exits from injection | earliest phase in injection | result |
 |---|---|---|---|---|---|---|
-| tt | -1.52 | 1.90% | 0.98% | one fallback at code 119, cycle 27661 | -12.85 ps | pass |
-| ss_hot | -1.18 | 1.24% | 1.56% | none, code 64 to 108 | -0.87 ps | pass |
-| ff_cold | -2.84 | 4.08% | 0.55% | 45 losses of lock at code 72, the first to fallback and the others to band search | -38.17 ps | fail |
+| tt | -1.54 | 1.92% | 0.98% | one fallback at code 119, cycle 27362 | -10.86 ps | pass |
+| ss_hot | -1.23 | 1.29% | 1.55% | none | 0.0 ps | pass |
+| ff_cold | -2.90 | 4.16% | 0.54% | six fallbacks at code 119, about every 7800 cycles | -15.88 ps | pass |
 
-At ff_cold the measured droop itself breaks lock, so the failure is not an effect of the scaling. The early-side pull peaks at 1.32 ps a cycle at -9.9 ps and falls beyond it, while the window's early edge (t_off - δ) is at -12.8 ps. Once the ring's speed-up passes the pull's peak (hold_early, 0.033%), the phase runs away before the detector reports early, and the integral path needs four steps of 0.4 ps a cycle, 32 cycles, to stop a slip of 1.3 ps a cycle. By then the phase is 35 ps early, and the loss detector fires after 64 early decisions. In a run by hand with the case's harness at the measured rate (20000 cycles), this happened first at cycle 10286 of injection, and the fallback began with the code at 76. Because a loss comes only every 10000 cycles or so at the measured rate, more than LOSS_CLEAR_CYCLES apart, the real part would fall back and relock each time rather than restart band search. At 10 times the rate the losses come 1128 cycles apart, and every one after the first restarts band search. The repair belongs to the injection and the PFD (a stronger early-side pull, or the window's early edge inside the pull's peak), and the logic is not changed.
+With the pull cut at a 16th of a period, droop_recentres_ff_cold failed: the ring ran past the end of the curve's early side, where the model then applied no pull, and lock was lost 44 times at codes 70 to 72. The measured curve goes on pulling to about -25 ps, so the ring now holds and the code walks to its end, as the case expects.
 
 A repair by early give-up in acquisition was studied and not built. In the plant, a band that cannot reach the channel does not read as a count error. With vctrl held at the window's end, the pump's proportional path still speeds the ring during its up pulses, so the loop settles at the right count with its phase held outside the window. Only the lock detector tells it from a reachable band still settling, and that takes the slow pole's settling time, which leaves no room for a retry within 4 us.
 
 The two dead-zone sweeps pass. Every value from 0 to 15 gives injection without a fallback and lock at the end, and the code is still over the last 400 cycles.
 
-The Icarus reset test prints `19 passed, 0 failed` and `reset_unknowns = 0`. Yosys (read_slang, synth) builds the logic with no warning into 2413 generic cells, 271 of them flip-flops.
+The Icarus reset test prints `19 passed, 0 failed` and `reset_unknowns = 0`. Yosys (`read_slang` of the four sources with `--top lynlock_logic`, then `synth -top lynlock_logic` and `stat`) builds the logic with no Yosys warning into 4408 generic cells, 280 of them flip-flops, where the same command gave 4392 and 281 for the lock rule of 32 consecutive inside decisions.
 
 ### Integral path
 
@@ -318,3 +399,24 @@ Cause: the dead-zone sweep entered injection with the ring at whatever phase the
 
 ### Droop case scaled past the tracking path
 Cause: the droop case raised the measured droop 100 times over 5000 cycles, so that at tt the ring sped up by one fine step every 47 cycles instead of about every 4700. The window's early edge (t_off - δ) is at -11.7 ps there and the last point of the measured pull at -14.1 ps, and between them the pull is flat at its peak of 2.1 ps a cycle. The ring crossed that gap in about 9 cycles, faster than the two synchroniser cycles and eight votes of the integral path, and ran off the pull 160 cycles after entering injection. The detector read early for 64 cycles and lock was lost at cycle 222 of injection with the code at 72. The next injection lost lock the same way 223 cycles after its entry, which is a repeated loss within LOSS_CLEAR_CYCLES, so band search restarted as designed. The code never came near its ends, and the logic broke no rule. Fix: the droop is raised 10 times over 50000 cycles, and the case runs at every corner. In runs by hand with the case's harness at tt, the earliest phase in injection was -12.13 ps at the measured rate (30000 cycles), -12.85 ps at 10 times and -13.33 ps at 20 times, and lock was lost at 100 times. The case also fails on any exit from injection with the code short of its ends, which the old case let through as a fallback.
+
+### Lock never declared at the loop's noise
+
+Cause: lock needed 32 consecutive inside decisions. In fallback the model's random jitter is 7.2 to 8.0 ps at tt against the PFD's window of ±5.7 ps, and even at the specification's 6 ps only 62% of the decisions fall inside, so such a run almost never comes, and every cold start would have timed out into cal_fail. The logic bench could not see it, because its plant was noiseless and its window with the pump on was the injection's δ in ring phase, 3.3 times the PFD's own. Fix: the plant carries the ring's noise and the PFD's own window, and lock is judged on runs of 64 decisions as above.
+
+### Noise applied as a move of the reference edge
+
+Cause: the first cut of the plant's noise moved each reference edge by the cycle's phase through the plant's move_reference. A crossing that the move carried across the edge was counted without an fb edge, and one that it took back was sent twice, so a ring resting at the edge lost and doubled edges, and a free-running run of the plant alone showed jumps of 5 ps in its phase error. Fix: the noise is a frequency deviation held over the cycle, which the plant's own crossing and pump arithmetic follows.
+
+### A wandering ring kept lock
+
+Cause: with LOSS_CYCLES as the only phase rule, an inside decision now and then broke the outside run of a ring that had left its null. In a run of `python3 benches/logic_bench.py --dir DIR` with that rule, the ss_hot slip case with the noise at the limit held lock through its 200 cycles of injection with 41 ps rms of phase error. Fix: a run with fewer than LOSS_INSIDE inside decisions, or an early-late difference above LOSS_BALANCE, also loses lock.
+
+### Slip bound of the relock case
+
+Cause: the relock case first asked for fallback within the 72 cycles of a ring held a cycle off. At ss_hot with the noise at the limit the ring swept back through the window after its slip, which broke the outside run, and the loss came from the run rule after 107 cycles. Fix: the relock case waits two runs and the status read (132 cycles) for fallback, and the slip case keeps 72 cycles for a ring held a cycle off.
+
+### Acquisition time with runs of 64
+
+Cause: lock can only be found at the end of a whole run, so it comes up to two runs after the phase has settled, where the streak took 32 cycles. ACQUIRE_CYCLES (400) left no margin over the slow pole's 1.16 us at ss, -40 C, and FALLBACK_CYCLES (1536) fell short of the fine ramp, an acquisition and the hold. Fix: ACQUIRE_CYCLES is 500 and FALLBACK_CYCLES 1600. Against the run before, which also had the earlier corner files, the cold starts took 0.13 to 0.41 us longer, and the worst is 3.39 us at ss_hot.
+
