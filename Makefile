@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/Makefile.inc
 
-.PHONY: all setup rtl test signoff loop blocks logic clean
+.PHONY: all setup rtl test signoff loop blocks logic settle clean
 
 all: setup rtl
 
@@ -36,6 +36,13 @@ loop: all
 
 logic: all
 	signoff sim signoff/lynlock.toml logic
+
+# settling runs in ngspice with the behavioural ring and divider, on a corner file's parameters; about
+# 150k Newton iterations a run, so not part of the loop bench yet
+TRIM ?= 7
+settle: all
+	$(PYTHON) benches/loop_settle.py --corner $(CORNER) --params tests/cases/corners/$(CORNER).json --trim $(TRIM) \
+		--dir build/settle/$(CORNER) --jobs 4
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import json
 import pathlib
 import re
@@ -22,33 +23,35 @@ STAND_INS = ROOT / "spice" / "behavioural.sp"
 HOLD_CYCLES = 32
 LIMIT_CYCLES = 44
 CALIBRATION_CYCLES = 6
-REF_START = 2.0e-9
+WINDOW_MARGIN = 2e-12
+FALLBACK_STEP = 1 / 8
+FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
+INJECTION_N = 18
+# the phase stands still for 35.5 ns, while vbp settles from its start and the ring's stand-in learns
+# vbp's offset from vctrl
+REF_START = 36.0e-9
 ARM = REF_START - 0.5e-9
-# Trap stalled on ref_in, ref_clk and the pulser's nodes ("timestep too small") once the step may
-# grow past 4 ps, with the default options and also with gear. A tighter truncation and relative
-# tolerance hold up to a 10 ps step, and the short first step gets the blocks through the start
-# from rest. The node shunts are 100 Gohm: the loop deck's 100 Mohm drained the parked vctrl at
+# Newton fails at the reference, receiver and detector edges once a step may grow past 10 ps (4 ps on
+# the ff process), and ngspice then stops with "timestep too small" at any smaller step. Gear holds at
+# ff_cold where trap stalled on the reference's falling edge, and costs about a quarter more Newton
+# iterations at tt. The node shunts are 100 Gohm: the loop deck's 100 Mohm drained the parked vctrl at
 # 2.2 mV/us, a thousand times the pump's own droop, and without shunts the calibration stalled at 12 ns.
-OPTIONS = ".options method=trap minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
-FIRST_STEP = 4e-12
-MAX_STEP = 10e-12
+OPTIONS = ".options method=gear minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 
-# These stalls come and go with small changes of the deck, so a deck that stalls is run again with a
-# shorter first step and step limit. Only the solver's steps change, and the tries' iterations all count.
-STEPS = ((FIRST_STEP, MAX_STEP), (2e-12, 8e-12), (1e-12, 6e-12))
+# A deck that still stalls is run again with a shorter first step and step limit. Only the solver's
+# steps change, and every try's iterations count.
+STEPS = {"tt": ((1e-12, 10e-12), (1e-12, 8e-12), (0.5e-12, 6e-12)),
+         "ss": ((1e-12, 10e-12), (1e-12, 8e-12), (0.5e-12, 6e-12)),
+         "ff": ((1e-12, 4e-12), (1e-12, 3e-12), (0.5e-12, 2.5e-12))}
 FB_HIGH_CYCLES = 4
 FB_EDGE = 15e-12
 FREQUENCY_TOLERANCE = 5e-4
 PULL_TOLERANCE = 0.1
 
-# steps are shares of the output period, positive for a ring late of the reference
-RUNS = {
-    "injection_late": {"mode": "injection", "n": 18, "step": 1 / 8},
-    "injection_early": {"mode": "injection", "n": 18, "step": -1 / 24},
-    "fallback": {"mode": "fallback", "n": {"tt": 16, "ss_hot": 18, "ff_cold": 14}, "step": 1 / 8},
-}
+RUNS = ("injection_late", "injection_early", "fallback_late", "fallback_early")
+RECORD_COLUMNS = ("cycle", "ref_mark_s", "error_s", "early", "late", "fine")
 
-SIGNALS = ["v(xtop.ref_mark)", "v(fb)", "v(early)", "v(late)", "v(vctrl)", "v(beh_theta)", "v(beh_freq)",
+SIGNALS = ["v(ref_clk)", "v(xtop.ref_mark)", "v(fb)", "v(early)", "v(late)", "v(vctrl)", "v(beh_theta)", "v(beh_freq)",
            "v(xtop.xpulser.gate)", "v(xtop.dn)", *(f"v(fine{bit})" for bit in range(7))]
 
 
@@ -57,21 +60,52 @@ SIGNALS = ["v(xtop.ref_mark)", "v(fb)", "v(early)", "v(late)", "v(vctrl)", "v(be
 def pull_points(phase_s, shift_s, period):
     """The pull curve in ps, closed to zero a quarter period from the null on either side.
 
-    A pulse halfway between a rising and a falling crossing of the differential stage
-    pulls neither way, so the curve is taken linearly from its last measured point to zero
-    there and held at zero beyond."""
+    The stand-in reads the curve at the nearest crossing of either sense, so it never needs
+    more than a quarter period. A pulse halfway between a rising and a falling crossing pulls
+    neither way, so the curve runs linearly from its last measured point to zero there and is
+    zero beyond. Measured points at or beyond a quarter period are left out."""
     phase = np.asarray(phase_s, dtype=float)
     shift = np.asarray(shift_s, dtype=float)
     if phase.ndim != 1 or phase.size != shift.size or phase.size < 4:
         raise ValueError("the pull curve needs four or more points, each with a phase and a shift")
+    if not np.all(np.isfinite(phase)) or not np.all(np.isfinite(shift)):
+        raise ValueError("the pull curve holds a value that is not a number")
     if np.any(np.diff(phase) <= 0):
         raise ValueError("the pull curve's phases do not rise")
     quarter = period / 4
-    if phase[0] <= -quarter or phase[-1] >= quarter:
-        raise ValueError("the pull curve reaches a quarter period from the null")
-    xs = np.concatenate(([-period, -quarter], phase, [quarter, period])) * 1e12
-    ys = np.concatenate(([0.0, 0.0], shift, [0.0, 0.0])) * 1e12
+    keep = np.abs(phase) < quarter
+    if keep.sum() < 4 or phase[keep][0] >= 0 or phase[keep][-1] <= 0:
+        raise ValueError("the pull curve needs points on both sides of the null within a quarter period")
+    xs = np.concatenate(([-period, -quarter], phase[keep], [quarter, period])) * 1e12
+    ys = np.concatenate(([0.0, 0.0], shift[keep], [0.0, 0.0])) * 1e12
     return xs, ys
+
+
+def basin_edges(phase_s, shift_s, period):
+    """Early and late ends of the span around the null where the pull curve restores, in
+    seconds from the null, as the stand-in takes the curve."""
+    xs, ys = pull_points(phase_s, shift_s, period)
+    xs, ys = xs * 1e-12, ys * 1e-12
+    signed = np.flatnonzero(ys != 0)
+    changes = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if ys[a] > 0 > ys[b]]
+    if len(changes) != 1:
+        raise ValueError(f"the pull curve restores around {len(changes)} nulls")
+    k, after = changes[0]
+    if after == k + 1:
+        null = xs[k] + (xs[k + 1] - xs[k]) * ys[k] / (ys[k] - ys[k + 1])
+    else:
+        null = float(np.mean(xs[k + 1:after]))
+
+    def zero(left, right):
+        return xs[left] + (xs[right] - xs[left]) * ys[left] / (ys[left] - ys[right])
+
+    early = k
+    while early > 0 and ys[early] > 0:
+        early -= 1
+    late = after
+    while late < xs.size - 1 and ys[late] < 0:
+        late += 1
+    return float(zero(early, early + 1) - null), float(zero(late - 1, late) - null)
 
 
 def frequency_points(params, band, margin=0.1):
@@ -114,17 +148,62 @@ def start_phase(frequency, crossing, n, run=0.0):
     return theta, round(cycles + theta) % n
 
 
-def held_from(inside, consecutive=HOLD_CYCLES):
-    """First index of the final unbroken run of inside decisions, or None when that run does
-    not reach the end or is shorter than `consecutive`."""
-    inside = np.asarray(inside, dtype=bool)
-    if inside.ndim != 1 or inside.size == 0:
-        raise ValueError("no decisions")
-    if not inside[-1]:
-        return None
+# pass rule
+
+def lock_cycle(errors, inside, hold=HOLD_CYCLES):
+    """First cycle of the held stretch, or -1.
+
+    A run passes when its error has fallen below a quarter of its first value in magnitude
+    and the detector has then read inside the window on every cycle to the end of the
+    record, for `hold` cycles or more."""
+    errors = np.asarray(errors, dtype=float)
+    inside = np.asarray(inside)
+    if errors.ndim != 1 or errors.size == 0 or inside.shape != errors.shape:
+        raise ValueError("a record needs one error and one decision a cycle")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a record holds an error that is not a number")
+    if inside.dtype != bool:
+        if not np.all(np.isin(inside, (0, 1))):
+            raise ValueError("a decision is neither inside nor outside")
+        inside = inside.astype(bool)
+    if errors[0] == 0:
+        raise ValueError("a run that starts on its zero has nothing to settle")
+
+    fallen = np.flatnonzero(np.abs(errors) < abs(errors[0]) / 4)
+    if fallen.size == 0 or not inside[-1]:
+        return -1
     outside = np.flatnonzero(~inside)
-    first = int(outside[-1]) + 1 if outside.size else 0
-    return first if inside.size - first >= consecutive else None
+    held = int(outside[-1]) + 1 if outside.size else 0
+    first = max(held, int(fallen[0]))
+    return first if errors.size - first >= hold else -1
+
+
+def write_record(path, command, record):
+    lines = [f"# generated by {command}", ",".join(RECORD_COLUMNS)]
+    for k in range(len(record["errors"])):
+        lines.append(f"{k},{record['marks'][k]:.6e},{record['errors'][k]:.4e},{int(record['early'][k])},"
+                     f"{int(record['late'][k])},{int(record['fine'][k])}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """errors and inside decisions of a record written by write_record."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# generated by "):
+        raise ValueError(f"{path}: no generator line or no rows")
+    if tuple(lines[1].split(",")) != RECORD_COLUMNS:
+        raise ValueError(f"{path}: the columns are not {','.join(RECORD_COLUMNS)}")
+    errors, inside = [], []
+    for number, line in enumerate(lines[2:]):
+        cells = line.split(",")
+        if len(cells) != len(RECORD_COLUMNS) or int(cells[0]) != number:
+            raise ValueError(f"{path}: row {number} is garbled")
+        early, late = int(cells[3]), int(cells[4])
+        if early not in (0, 1) or late not in (0, 1):
+            raise ValueError(f"{path}: row {number} has a decision that is not 0 or 1")
+        errors.append(float(cells[2]))
+        inside.append(not early and not late)
+    return np.array(errors), np.array(inside, dtype=bool)
 
 
 # deck
@@ -141,7 +220,7 @@ def stand_in_cells():
     return "\n".join(cells.values()) + "\n" + STAND_INS.read_text()
 
 
-def fit_lines(params, band, n, width, delay, theta, origin, arm, null):
+def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offset):
     f_nom = n * F_REF
     phase, shift = pull_points(params.pull_phase_s + null, params.pull_shift_s, 1 / f_nom)
     return "\n".join([
@@ -150,14 +229,19 @@ def fit_lines(params, band, n, width, delay, theta, origin, arm, null):
         f".param beh_f_nom={f_nom:.9g} beh_fine_step={params.fine_step[band]:.9g}",
         f".param beh_width_ps={width * 1e12:.6g} beh_delay={delay:.6g} beh_high={FB_HIGH_CYCLES}",
         f".param beh_sharp={edge_sharpness(n):.6g} beh_origin={origin} beh_arm={arm:.6g} beh_run={ARM:.6g}",
+        f".param beh_square_at={SQUARE_AT:.6g}",
         "ebeh_gate beh_gate 0 xtop.xpulser.gate 0 1",
         "ebeh_vctrl beh_vctrl 0 vctrl 0 1",
+        f".ic v(xtop.xring.offset)={vbp_offset:.6g}",
         f".ic v(beh_theta)={theta:.9f}",
     ])
 
 
 # a single operating point of the pump failed at ff_cold, so vctrl is swept up to the run's value
 SWEEP_START = 0.15
+# where the sweep fails too, the pump settles from rest in a transient of its own
+SETTLE_STOP = 300e-9
+SETTLE_STEP = 100e-12
 
 
 def cell_nodes(cell):
@@ -175,68 +259,114 @@ def cell_nodes(cell):
 
 
 def bias_point(folder, corner, vctrl, park):
-    """Every node of the pump at its operating point for this vctrl, so that its bias generator
-    starts settled. From rest it moved vbp by some mV over tens of ns, and the ring with it."""
+    """Every node of the pump and of the ring's stages at rest at their operating point for this
+    vctrl, and the Newton iterations spent. From rest the stages' tails kicked vbn and vbp, and the
+    ring ran some percent off its table for tens of ns."""
     header = spice.header(corner)
     vdd = spice.supply(header)
-    cell = loop_deck.split_cells(spice.netlist())["pump"]
-    nodes = cell_nodes(cell)
+    cells = loop_deck.split_cells(spice.netlist())
+    pump, stage = cells["pump"], cells["ring_stage"]
+    names = ["v(vbp)", "v(vbn)", "v(cm)", *(f"v(xpump.{node})" for node in cell_nodes(pump))]
+    names += [f"v(o{k}{side})" for k in range(1, 5) for side in "pn"]
+    names += [f"v(xstage{k}.{node})" for k in range(1, 5) for node in cell_nodes(stage)]
+    common = ["pump and ring bias", header, pump, stage, f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
+              f"vpark park 0 {vdd if park else 0}", "vpreset preset 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
+              "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump",
+              *(f"xstage{k} cm cm o{k}p o{k}n vbp vbn vdd 0 ring_stage" for k in range(1, 5)),
+              "bcm cmraw 0 v = 0.5*(v(o1p) + v(o1n))", "rcm cmraw cm 100k", "ccm cm 0 10f"]
+    folder = pathlib.Path(folder)
     step = (vctrl - SWEEP_START) / 20
-    text = "\n".join(["pump bias", header, cell, f"vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.6g}",
-                      f"vpark park 0 {vdd if park else 0}", "vpreset preset 0 0", "vup up 0 0", f"vupb upb 0 {vdd}",
-                      "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump",
-                      f".dc vvctrl {SWEEP_START} {vctrl + step / 2:.9g} {step:.9g}"])
-    names = ["v(vbp)", "v(vbn)", *(f"v(xpump.{node})" for node in nodes)]
-    data = spice.run(text, folder, "pump_bias", names)
-    if abs(data["v-sweep"][-1] - vctrl) > 1e-6:
-        raise spice.SimulationError(f"the pump's sweep ended at {data['v-sweep'][-1]:.4f} V, not at {vctrl:.4f} V")
-    return {name[2:-1].replace("xpump.", "xtop.xpump.", 1) if "xpump." in name else "xtop." + name[2:-1]:
-            float(data[name][-1]) for name in names}
+    try:
+        data = spice.run("\n".join(common + [f".dc vvctrl {SWEEP_START} {vctrl + step / 2:.9g} {step:.9g}"]),
+                         folder, "pump_bias", names)
+        if abs(data["v-sweep"][-1] - vctrl) > 1e-6:
+            raise spice.SimulationError(f"the pump's sweep ended at {data['v-sweep'][-1]:.4f} V, not at {vctrl:.4f} V")
+        values = {name: float(data[name][-1]) for name in names}
+        iterations = log_effort(folder, "pump_bias")
+    except spice.SimulationError:
+        iterations = log_effort(folder, "pump_bias")
+        settle = common + [".options method=gear", f".ic v(vbp)={vdd} v(vbn)=0",
+                           f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.4g} 0 {SETTLE_STEP:.4g} uic"]
+        data = spice.run("\n".join(settle), folder, "pump_settle", names, stop=SETTLE_STOP)
+        iterations += log_effort(folder, "pump_settle")
+        late = data["time"] > SETTLE_STOP - 20e-9
+        for name in ("v(vbp)", "v(vbn)"):
+            drift = np.ptp(data[name][late])
+            if drift > 1e-4:
+                raise spice.SimulationError(f"the pump's {name} still moves {drift * 1e3:.2f} mV at the end of its settling run")
+        values = {name: float(data[name][-1]) for name in names}
+
+    def deck_node(name):
+        node = name[2:-1]
+        if node.startswith("xpump."):
+            return "xtop." + node
+        if node in ("vbp", "vbn"):
+            return "xtop." + node
+        return "xtop.xring." + node
+
+    return {deck_node(name): value for name, value in values.items()}, iterations
 
 
 def start_lines(corner, band, fine, bias, trip):
     vdd = spice.supply(spice.header(corner))
-    vbp = bias["xtop.vbp"]
     lines = [f".ic v({node})={value:.5f}" for node, value in bias.items()]
-    lines.append(f".ic v(xtop.xring.vbpslow)={vbp:.5f}")
-
-    # the stages at rest sit at the ring's common mode
-    common = (vdd + vbp) / 2
-    nodes = ["xtop.xring.cm", "xtop.s1p", "xtop.s1n", "xtop.s3p", "xtop.s3n"] + [f"xtop.xring.s{k}{side}" for k in (2, 4) for side in "pn"]
-    lines += [f".ic v({node})={common:.4f}" for node in nodes]
     lines += [f".ic v(xtop.{name}.g{side})={vdd / 2:.4f}" for name in ("xbufdiv", "xbufout") for side in "pn"]
-    lines.append(f".ic v(xtop.xreceiver.a)={trip - 0.005:.4f} v(xtop.xreceiver.b)={trip + 0.05:.4f}")
+    # the coupling capacitor starts charged to the reference's mean, as in the loop deck, because from
+    # the trip point the input sat 5 mV off trip at the end of every falling edge and crept across it
+    lines.append(f".ic v(xtop.xreceiver.a)={trip - vdd / 2:.4f} v(xtop.xreceiver.b)={vdd:.4f}")
     codes = [(f"band{k}", band >> k & 1) for k in range(3)] + [(f"fine{k}", fine >> k & 1) for k in range(7)]
     for side in "pn":
         lines += [f".ic v(xtop.xring.xbank1{side}.x{name})={vdd:.4f}" for name, bit in codes if not bit]
     return "\n".join(lines)
 
 
-def deck(corner, mode, n, band, fine, vctrl, trim, stop, fit, start, inject=True):
-    """The top level with the stand-ins. `mode` is injection (pump parked, fine code from the
-    integral path) or fallback (pump on, fine code held)."""
-    inj_en = 1 if mode == "injection" and inject else 0
-    if mode == "fallback":
-        wake = REF_START - 0.2e-9
-        park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
-    else:
-        park = "{vdd}"
-    release = ARM
+# the stand-in's port signals switch the buffers (spice/behavioural.sp) this long after beh_square_at
+# in every reference period
+PORT_EDGES = (0.2e-9, 0.7e-9, 2.4e-9)
+SQUARE_AT = REF_START - 0.3e-9
+
+
+def port_edge_points(stop, before=32e-12, after=200e-12, spacing=8e-12):
+    """Breakpoints around every switching of the stand-in's port signals and of the buffers behind
+    them. ngspice steps onto each breakpoint and starts from a tenth of the gap to the next one, so
+    the buffers switch on steps of 8 ps or less instead of a step grown over the quiet part of the
+    cycle, which stopped ngspice."""
+    points = []
+    for k in range(int(np.floor(-SQUARE_AT / T_REF)), int(np.ceil((stop - SQUARE_AT) / T_REF)) + 1):
+        for edge in PORT_EDGES:
+            at = SQUARE_AT + k * T_REF + edge
+            points += [at + offset for offset in np.arange(-before, after + spacing / 2, spacing)]
+    return [point for point in points if 0 < point < stop]
+
+
+def deck(corner, run, stop, fit, start):
+    """The top level with the stand-ins. An injection run parks the pump and takes its fine code
+    from the integral path, a fallback run holds the code and wakes the pump before the first
+    reference edge. A run with `inject` false keeps inj_en low, one with `pump` false keeps
+    park high."""
+    mode, n = run["mode"], run["n"]
+    inj_en = int(mode == "injection" and run.get("inject", True))
+    # a fallback run starts unparked at its own operating point, because the release of park moved vbp
+    # by tens of mV for some 30 ns and the ring with it
+    park = "0" if mode == "fallback" and run.get("pump", True) else "{vdd}"
+    fine = run["fine"]
+    edges = " ".join(f"{at:.6g} {1e-6 * (k % 2):g}" for k, at in enumerate(port_edge_points(stop)))
     lines = [f"lynlock settling, {mode} at N = {n}", spice.header(corner), stand_in_cells(),
              f".include {ROOT / 'spice' / 'lynlock.sp'}", OPTIONS, fit,
              "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"vedges edges 0 pwl(0 0 {edges})", "redges edges 0 1k",
              f"vref ref_source vss pulse(0 {{vdd}} {REF_START:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
              "rref ref_source ref_in 50",
-             *loop_deck.code_bits("band", band, 3), *loop_deck.code_bits("nsel", n - 14, 3),
-             *loop_deck.code_bits("trim", trim, 3),
-             loop_deck.logic_lines(1, fine) if inj_en else "\n".join(loop_deck.code_bits("fine", fine, 7)),
+             *loop_deck.code_bits("band", run["band"], 3), *loop_deck.code_bits("nsel", n - 14, 3),
+             *loop_deck.code_bits("trim", run["trim"], 3),
+             loop_deck.logic_lines(1, fine) if mode == "injection" else "\n".join(loop_deck.code_bits("fine", fine, 7)),
              f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
-             f"vdiv_rstb div_rstb vss pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})",
+             f"vdiv_rstb div_rstb vss pwl(0 0 {ARM:.6g} 0 {ARM + 20e-12:.6g} {{vdd}})",
              "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
              "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
              f"cload clk_out vss {loop_deck.OUTPUT_LOAD:.6g}",
-             f".ic v(vctrl)={vctrl:.6g}", start,
-             f".tran {FIRST_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic"]
+             f".ic v(vctrl)={run['vctrl']:.6g}", start,
+             f".tran {STEPS['tt'][0][0]:.4g} {stop:.6g} 0 {STEPS['tt'][0][1]:.4g} uic"]
     return "\n".join(lines)
 
 
@@ -250,6 +380,8 @@ def rising(waves, name, vdd, after=0.0):
 def gate_pulses(waves, vdd):
     """(start, end) of every switch pulse, at half supply on the gate."""
     time, gate = waves["time"], waves["v(xtop.xpulser.gate)"]
+    if np.all(gate >= vdd / 2):
+        return np.zeros((0, 2))
     on = measure.crossings(time, gate, vdd / 2, rising=False)
     off = measure.crossings(time, gate, vdd / 2)
     pulses = []
@@ -285,11 +417,31 @@ def pulse_shift(waves, n, pulse, guard=100e-12):
     return float(-offset / f), float(-(after - before) / f)
 
 
+def ring_errors(waves, n, centres, null, guard=100e-12):
+    """The ring's rising crossing against the null at each pulse centre, in seconds, positive
+    when the ring is late, from the phase before the pulse acts and within half a period."""
+    centres = np.asarray(centres, dtype=float)
+    f = 1e9 * np.interp(centres, waves["time"], waves["v(beh_freq)"])
+    before = ring_phase(waves, n, centres - guard) + f * guard
+    ahead = before - np.floor(before + 0.5)
+    errors = -ahead / f - null
+    period = 1 / f
+    return (errors + period / 2) % period - period / 2
+
+
 def decisions(waves, vdd, marks):
-    """Early and late at mid-cycle after each ref_mark edge."""
-    at = marks + T_REF / 2
-    early = np.interp(at, waves["time"], waves["v(early)"]) > vdd / 2
-    late = np.interp(at, waves["time"], waves["v(late)"]) > vdd / 2
+    """Early and late at the first ref_clk rising edge after each ref_mark edge, where the
+    integral path samples them, for the marks that have one."""
+    clocks = rising(waves, "v(ref_clk)", vdd, ARM)
+    reads = []
+    for mark in marks:
+        later = clocks[clocks > mark]
+        if not later.size or later[0] - mark > T_REF:
+            break
+        reads.append(later[0])
+    reads = np.array(reads)
+    early = np.interp(reads, waves["time"], waves["v(early)"]) > vdd / 2
+    late = np.interp(reads, waves["time"], waves["v(late)"]) > vdd / 2
     return early, late
 
 
@@ -312,98 +464,115 @@ def pfd_delay(waves, vdd):
     return float(np.mean(delays))
 
 
-def run_deck(text, folder, name, stop):
+def log_effort(folder, name):
+    log = pathlib.Path(folder) / f"{name}.log"
+    if not log.exists():
+        raise ValueError(f"{name}: no log to count Newton iterations from")
+    iterations = spice.log_iterations(log.read_text())
+    if not iterations:
+        raise ValueError(f"{name}: the log gives no Newton iterations")
+    return iterations
+
+
+def run_deck(text, folder, name, stop, corner):
     """spice.run with the steps of STEPS in turn after a stall; returns the waves, the
-    iterations of every try and the step limit that passed."""
+    iterations of every try and the step limit that passed. A stalled try's log is kept."""
     iterations = 0
-    for first, step in STEPS:
+    tries = STEPS[spice.process(corner)]
+    for number, (first, step) in enumerate(tries):
         deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {first:.4g} {stop:.6g} 0 {step:.4g} uic", text)
         try:
             waves = spice.run(deck_text, folder, name, SIGNALS, stop=stop)
         except spice.SimulationError as error:
-            iterations += effort_of(folder, name)
-            if "timestep too small" not in str(error).lower() or (first, step) == STEPS[-1]:
+            iterations += log_effort(folder, name)
+            if "timestep too small" not in str(error).lower() or number == len(tries) - 1:
                 raise
+            log = pathlib.Path(folder) / f"{name}.log"
+            log.replace(log.with_name(f"{name}.try{number}.log"))
             continue
-        return waves, iterations + effort_of(folder, name), step
-
-
-def effort_of(folder, name):
-    log = (pathlib.Path(folder) / f"{name}.log").read_text()
-    found = re.findall(r"(?m)^Transient iterations = (\d+)", log)
-    if not found:
-        raise ValueError(f"{name}: the log gives no Newton iterations")
-    return int(found[-1])
+        return waves, iterations + log_effort(folder, name), step
 
 
 # runs
 
 def calibrate(folder, corner, params, run, trip, null):
     """A run with the switch pulsing but not yet acting on the ring: the pulse's width and
-    centre, the PFD's delay, and the free-running ring against the parameters."""
-    n, band, fine, vctrl, trim = run["n"], run["band"], run["fine"], run["vctrl"], run["trim"]
+    centre, the marker's lead on it, the PFD's delay, and the free-running ring against the
+    parameters."""
+    n, band, fine, vctrl = run["n"], run["band"], run["fine"], run["vctrl"]
     vdd = spice.supply(spice.header(corner))
-    bias = bias_point(folder, corner, vctrl, park=True)
+    bias, iterations = bias_point(folder, corner, vctrl, park=True)
     stop = REF_START + CALIBRATION_CYCLES * T_REF
     f0 = params.frequency(band, vctrl, fine)
     theta, origin = start_phase(f0, REF_START + 0.5 * T_REF, n, ARM)
     provisional = divider_delay(params.loop_delay_s, 0.5 * params.loop_delay_s)
-    fit = fit_lines(params, band, n, 30e-12, provisional, theta, origin, 1.0, null)
-    text = deck(corner, "injection", n, band, fine, vctrl, trim, stop, fit,
-                start_lines(corner, band, fine, bias, trip))
+    fit = fit_lines(params, band, n, 30e-12, provisional, theta, origin, 1.0, null, bias["xtop.vbp"] - vctrl)
+    setting = dict(run, mode="injection", inject=True)
+    text = deck(corner, setting, stop, fit, start_lines(corner, band, fine, bias, trip))
     loop_deck.link_logic(folder)
-    waves, iterations, step = run_deck(text, folder, "calibration", stop)
+    waves, effort, step = run_deck(text, folder, "calibration", stop, corner)
 
     pulses = gate_pulses(waves, vdd)
     sources = REF_START + T_REF * np.arange(CALIBRATION_CYCLES)
     if len(pulses) != CALIBRATION_CYCLES:
         raise ValueError(f"calibration: {len(pulses)} switch pulses for {CALIBRATION_CYCLES} reference edges")
+    marks = rising(waves, "v(xtop.ref_mark)", vdd, ARM)
+    if marks.size != CALIBRATION_CYCLES:
+        raise ValueError(f"calibration: {marks.size} ref_mark edges for {CALIBRATION_CYCLES} reference edges")
     width = float(np.mean(pulses[:, 1] - pulses[:, 0]))
     # the receiver's self-bias is still settling, so the centre moves some 15 ps over these cycles at tt
     # and the first pulse's own is the one a run starts from
     centre = float(pulses[0].mean() - sources[0])
     measured = free_frequency(waves, n, REF_START, stop)
-    return {"width": width, "centre": centre, "pfd_delay": pfd_delay(waves, vdd),
+    return {"width": width, "centre": centre, "mark": float(marks[0] - sources[0]),
+            "mark_lead": float(np.mean(marks - pulses.mean(axis=1))), "pfd_delay": pfd_delay(waves, vdd),
             "frequency": measured, "expected": f0, "frequency_error": measured / f0 - 1,
-            "iterations": iterations, "step": step}
+            "iterations": iterations + effort, "step": step}
 
 
 def settling_run(folder, corner, params, name, run, calibration, trip, null):
-    n, band, fine, vctrl, trim, mode = run["n"], run["band"], run["fine"], run["vctrl"], run["trim"], run["mode"]
+    n, band, fine, vctrl, mode = run["n"], run["band"], run["fine"], run["vctrl"], run["mode"]
     vdd = spice.supply(spice.header(corner))
-    bias = bias_point(folder / name, corner, vctrl, park=mode == "injection")
+    pumped = mode == "fallback" and run.get("pump", True)
+    bias, iterations = bias_point(folder / name, corner, vctrl, park=not pumped)
+    vbp_offset = bias["xtop.vbp"] - vctrl
     f0 = params.frequency(band, vctrl, fine)
     delay = divider_delay(params.loop_delay_s, calibration["pfd_delay"])
-    first_crossing = REF_START + calibration["centre"] + null + run["step_s"]
+    if mode == "injection":
+        # placed from the marker, as the error is read, so that the first error is the intended start
+        first_crossing = REF_START + calibration["mark"] - calibration["mark_lead"] + null + run["step_s"]
+    else:
+        first_crossing = REF_START + calibration["mark"] + run["step_s"] - delay
     theta, origin = start_phase(f0, first_crossing, n, ARM)
-    fit = fit_lines(params, band, n, calibration["width"], delay, theta, origin, ARM, null)
+    fit = fit_lines(params, band, n, calibration["width"], delay, theta, origin, ARM, null, vbp_offset)
     stop = REF_START + (LIMIT_CYCLES + 0.5) * T_REF
-    text = deck(corner, mode, n, band, fine, vctrl, trim, stop, fit, start_lines(corner, band, fine, bias, trip))
+    text = deck(corner, run, stop, fit, start_lines(corner, band, fine, bias, trip))
     if mode == "injection":
         loop_deck.link_logic(folder / name)
-    waves, iterations, step = run_deck(text, folder / name, name, stop)
-    figures, record = analyse(waves, params, name, run, vdd, null)
-    figures[f"settle_{name}_ngspice_iterations"] = iterations
+    waves, effort, step = run_deck(text, folder / name, name, stop, corner)
+    figures, record = analyse(waves, params, name, run, vdd, null, calibration)
+    figures[f"settle_{name}_ngspice_iterations"] = iterations + effort
     figures[f"settle_{name}_max_step_ps"] = step * 1e12
     return figures, record
 
 
-def analyse(waves, params, name, run, vdd, null):
+def analyse(waves, params, name, run, vdd, null, calibration):
     """Figures and per-cycle record of one settling run from its waveforms."""
-    n, band, fine, mode = run["n"], run["band"], run["fine"], run["mode"]
-    stop = waves["time"][-1]
+    n, band, mode = run["n"], run["band"], run["mode"]
     marks = rising(waves, "v(xtop.ref_mark)", vdd, ARM)
-    feedback = rising(waves, "v(fb)", vdd, ARM)
-    if marks.size < LIMIT_CYCLES or feedback.size < 2:
-        raise ValueError(f"{name}: {marks.size} ref_mark and {feedback.size} fb edges in {LIMIT_CYCLES} cycles")
-    errors = measure.phase_error(feedback, marks)
-    marks = marks[:errors.size]
-    early, late = decisions(waves, vdd, marks[marks + T_REF / 2 < stop])
+    early, late = decisions(waves, vdd, marks)
+    if early.size < LIMIT_CYCLES:
+        raise ValueError(f"{name}: {early.size} detector decisions in {LIMIT_CYCLES} cycles")
+    marks, early, late = marks[:LIMIT_CYCLES], early[:LIMIT_CYCLES], late[:LIMIT_CYCLES]
+    if mode == "injection":
+        errors = ring_errors(waves, n, marks - calibration["mark_lead"], null)
+    else:
+        feedback = rising(waves, "v(fb)", vdd, ARM)
+        errors = measure.phase_error(feedback, marks)
+        if errors.size < LIMIT_CYCLES:
+            raise ValueError(f"{name}: {errors.size} comparisons in {LIMIT_CYCLES} cycles")
     inside = ~early & ~late
-    first = held_from(inside)
-    periods = np.diff(feedback)
-    held = periods[-HOLD_CYCLES:]
-    counts = bool(held.size == HOLD_CYCLES and np.all(np.abs(held - T_REF) < 0.25 / (n * F_REF)))
+    first = lock_cycle(errors, inside)
     codes = fine_codes(waves, vdd, marks)
 
     # the ring free running between pulses in the last eight cycles, against the parameters at the
@@ -417,18 +586,22 @@ def analyse(waves, params, name, run, vdd, null):
     free_error = max(errors_free, key=abs)
 
     figures = {
-        f"settle_{name}_locked": int(first is not None and counts),
-        f"settle_{name}_lock_cycle": first if first is not None else -1,
+        f"settle_{name}_locked": int(first >= 0),
+        f"settle_{name}_lock_cycle": first,
         f"settle_{name}_step_ps": run["step_s"] * 1e12,
-        f"settle_{name}_phase_error_start_ps": errors[0] * 1e12,
-        f"settle_{name}_phase_error_end_ps": errors[-1] * 1e12,
+        f"settle_{name}_error_start_ps": errors[0] * 1e12,
+        f"settle_{name}_error_end_ps": errors[-1] * 1e12,
         f"settle_{name}_fine_min": int(codes.min()),
         f"settle_{name}_fine_max": int(codes.max()),
-        f"settle_{name}_cycles": int(inside.size),
+        f"settle_{name}_cycles": int(errors.size),
         f"settle_{name}_free_error_ppm": 1e6 * free_error,
     }
-    if mode == "injection":
+    if "basin_s" in run:
+        figures[f"settle_{name}_basin_ps"] = run["basin_s"] * 1e12
+    if mode == "injection" and run.get("inject", True):
         pulses = gate_pulses(waves, vdd)
+        if not pulses.size:
+            raise ValueError(f"{name}: no switch pulse with the injection on")
         phase, shift = pulse_shift(waves, n, pulses[0])
         curve = pull_points(params.pull_phase_s + null, params.pull_shift_s, 1 / (n * F_REF))
         expected = float(np.interp(phase * 1e12, *curve)) * 1e-12
@@ -436,11 +609,22 @@ def analyse(waves, params, name, run, vdd, null):
         figures[f"settle_{name}_pull_shift_ps"] = shift * 1e12
         figures[f"settle_{name}_pull_expected_ps"] = expected * 1e12
         figures[f"settle_{name}_pull_error_pct"] = 100 * (shift / expected - 1)
-    return figures, {"marks": marks, "errors": errors, "inside": inside, "fine": codes}
+    return figures, {"marks": marks, "errors": errors, "early": early, "late": late, "fine": codes}
 
 
-def settle(folder, corner, params, runs):
-    """Settling runs with the behavioural ring and divider; figures by run."""
+def disabled(run):
+    """The run with the injection or, in fallback, the pump held off."""
+    return dict(run, inject=False) if run["mode"] == "injection" else dict(run, pump=False)
+
+
+def enabled(run):
+    return run.get("inject", True) and run.get("pump", True)
+
+
+def settle(folder, corner, params, runs, records=None, jobs=1):
+    """Settling runs with the behavioural ring and divider; figures by run. The per-cycle
+    records are returned in `records` when a dict is given, and `jobs` runs go at once after
+    the shared calibration."""
     folder = pathlib.Path(folder)
     cp = CornerParameters.from_dict(params)
     # the parameters place the pull curve against its null; without null_s the null is taken at the pulse centre
@@ -451,64 +635,128 @@ def settle(folder, corner, params, runs):
             raise ValueError(f"run {name} lacks {', '.join(missing)}")
         if run["mode"] not in ("injection", "fallback"):
             raise ValueError(f"run {name} has mode {run['mode']!r}")
+    if not runs:
+        raise ValueError("no settling run is given")
     trip = loop_deck.receiver_trip(folder / "receiver", corner)
+    total = log_effort(folder / "receiver", "receiver_trip")
 
+    # one calibration a trim code, at the injection channel where there is one
     figures = {}
     calibrations = {}
-    for name, run in runs.items():
-        if run["trim"] not in calibrations:
-            calibrations[run["trim"]] = calibrate(folder / f"calibration_trim{run['trim']}", corner, cp, run, trip, null)
-            c = calibrations[run["trim"]]
-            tag = f"settle_trim{run['trim']}"
-            figures[f"{tag}_pulse_width_ps"] = c["width"] * 1e12
-            figures[f"{tag}_pulse_centre_ps"] = c["centre"] * 1e12
-            figures[f"{tag}_pfd_delay_ps"] = c["pfd_delay"] * 1e12
-            figures[f"{tag}_free_error_ppm"] = c["frequency_error"] * 1e6
-            figures[f"{tag}_calibration_iterations"] = c["iterations"]
-            figures[f"{tag}_calibration_max_step_ps"] = c["step"] * 1e12
+    ordered = sorted(runs.items(), key=lambda item: item[1]["mode"] != "injection")
+    for name, run in ordered:
+        trim = run["trim"]
+        if trim in calibrations:
+            continue
+        c = calibrations[trim] = calibrate(folder / f"calibration_trim{trim}", corner, cp, run, trip, null)
+        tag = f"settle_trim{trim}"
+        figures[f"{tag}_pulse_width_ps"] = c["width"] * 1e12
+        figures[f"{tag}_pulse_centre_ps"] = c["centre"] * 1e12
+        figures[f"{tag}_mark_lead_ps"] = c["mark_lead"] * 1e12
+        figures[f"{tag}_pfd_delay_ps"] = c["pfd_delay"] * 1e12
+        figures[f"{tag}_free_error_ppm"] = c["frequency_error"] * 1e6
+        figures[f"{tag}_calibration_iterations"] = c["iterations"]
+        figures[f"{tag}_calibration_max_step_ps"] = c["step"] * 1e12
+        total += c["iterations"]
 
-    total = sum(c["iterations"] for c in calibrations.values())
-    records = {}
-    for name, run in runs.items():
-        result, records[name] = settling_run(folder, corner, cp, name, run, calibrations[run["trim"]], trip, null)
-        figures |= result
-        total += result[f"settle_{name}_ngspice_iterations"]
+    def one(item):
+        name, run = item
+        try:
+            return name, *settling_run(folder, corner, cp, name, run, calibrations[run["trim"]], trip, null)
+        except spice.SimulationError as error:
+            # a run that ngspice could not finish is reported and counts as neither passing nor failing
+            print(f"{name}: {error}", flush=True)
+            effort = sum(spice.log_iterations(path.read_text()) for path in (folder / name).glob("*.log"))
+            return name, {f"settle_{name}_simulated": 0, f"settle_{name}_locked": 0,
+                          f"settle_{name}_ngspice_iterations": effort}, None
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, result, record in pool.map(one, runs.items()):
+            figures |= result
+            total += result[f"settle_{name}_ngspice_iterations"]
+            if record is None:
+                continue
+            figures[f"settle_{name}_simulated"] = 1
+            if records is not None:
+                records[name] = record
+            print(f"{name}: error start {result[f'settle_{name}_error_start_ps']:.2f} ps, end "
+                  f"{result[f'settle_{name}_error_end_ps']:.2f} ps, lock cycle {result[f'settle_{name}_lock_cycle']}, "
+                  f"{result[f'settle_{name}_ngspice_iterations']} Newton iterations", flush=True)
 
     fit_ok = all(abs(c["frequency_error"]) <= FREQUENCY_TOLERANCE for c in calibrations.values())
-    fit_ok = fit_ok and all(abs(figures[f"settle_{name}_free_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE for name in runs)
+    fit_ok = fit_ok and all(abs(figures.get(f"settle_{name}_free_error_ppm", np.inf)) <= 1e6 * FREQUENCY_TOLERANCE
+                            for name in runs)
     pulls = [figures[key] for key in figures if key.endswith("_pull_error_pct")]
     fit_ok = fit_ok and all(abs(value) <= 100 * PULL_TOLERANCE for value in pulls)
     figures["settle_fit_ok"] = int(fit_ok)
-    figures["settle_locked"] = int(fit_ok and all(figures[f"settle_{name}_locked"] for name in runs))
+    simulated = all(figures[f"settle_{name}_simulated"] for name in runs)
+    passing = simulated and all(figures[f"settle_{name}_locked"] for name, run in runs.items() if enabled(run))
+    failing = not any(figures[f"settle_{name}_locked"] for name, run in runs.items() if not enabled(run))
+    figures["settle_locked"] = int(fit_ok and passing and failing)
     figures["settle_ngspice_iterations"] = total
     return figures
 
 
-def development_runs(params, corner, trim, names):
-    """Presets from the parameters alone: each run's band and vctrl on frequency at fine code 64."""
-    runs = {}
-    for name in names:
-        spec = RUNS[name]
-        n = spec["n"][corner] if isinstance(spec["n"], dict) else spec["n"]
-        band = params.channel_band(n)
-        if band is None:
-            raise ValueError(f"no band holds N = {n} at {corner}")
-        vctrl = params.vctrl_for(band, n * F_REF)
-        runs[name] = {"mode": spec["mode"], "n": n, "band": band, "vctrl": vctrl, "fine": FINE_MID, "trim": trim,
-                      "step_s": spec["step"] / (n * F_REF)}
+def loop_runs(params, channels, corner):
+    """The four settling runs from the channels' presets and the model inputs.
+
+    The injection runs start just outside the detector's window, which lies t_off_s ± delta_s
+    from the null in ring phase, and the fallback runs an eighth of a ring period off."""
+    t_off, delta = float(params["t_off_s"]), float(params["delta_s"])
+    for mode in ("injection", "fallback"):
+        missing = [key for key in ("n", "band", "vctrl", "trim") if key not in channels.get(mode, {})]
+        if missing:
+            raise ValueError(f"the {mode} channel lacks {', '.join(missing)}")
+    expected = {"injection": INJECTION_N, "fallback": FALLBACK_N.get(corner)}
+    for mode, n in expected.items():
+        if n is not None and channels[mode]["n"] != n:
+            raise ValueError(f"the {mode} channel is N = {channels[mode]['n']}, the runs are made at N = {n}")
+
+    def settings(mode, step):
+        channel = channels[mode]
+        return {"mode": mode, "n": int(channel["n"]), "band": int(channel["band"]), "vctrl": float(channel["vctrl"]),
+                "fine": FINE_MID, "trim": int(channel["trim"]), "step_s": step}
+
+    period = 1 / (channels["injection"]["n"] * F_REF)
+    early_edge, late_edge = basin_edges(params["pull_phase_s"], params["pull_shift_s"], period)
+    runs = {"injection_late": settings("injection", t_off + delta + WINDOW_MARGIN) | {"basin_s": late_edge},
+            "injection_early": settings("injection", t_off - delta - WINDOW_MARGIN) | {"basin_s": early_edge}}
+    fallback_period = 1 / (channels["fallback"]["n"] * F_REF)
+    runs["fallback_late"] = settings("fallback", FALLBACK_STEP * fallback_period)
+    runs["fallback_early"] = settings("fallback", -FALLBACK_STEP * fallback_period)
     return runs
 
 
+def development_runs(params, corner, trim):
+    """Channels from the parameters alone: each channel's band and vctrl on frequency at fine code 64."""
+    cp = CornerParameters.from_dict(params)
+    channels = {}
+    for mode, n in (("injection", INJECTION_N), ("fallback", FALLBACK_N[corner])):
+        band = cp.channel_band(n)
+        if band is None:
+            raise ValueError(f"no band holds N = {n} at {corner}")
+        channels[mode] = {"n": n, "band": band, "vctrl": cp.vctrl_for(band, n * F_REF), "trim": trim}
+    return loop_runs(params, channels, corner)
+
+
 def main():
+    global LIMIT_CYCLES
     parser = argparse.ArgumentParser(description="settling runs of the loop with a behavioural ring and divider")
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--params", required=True, help="model_inputs.json, copied into the run folder")
     parser.add_argument("--trim", type=int, required=True)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--runs", default=",".join(RUNS))
+    parser.add_argument("--disabled", action="store_true",
+                        help="the same runs with the injection or, in fallback, the pump held off, which must fail")
+    parser.add_argument("--records", help="folder for each run's per-cycle record (CORNER_RUN.csv)")
+    parser.add_argument("--jobs", type=int, default=1, help="settling runs at once, one ngspice each")
+    parser.add_argument("--cycles", type=int, default=LIMIT_CYCLES,
+                        help="reference cycles a run lasts; fewer than 33 cannot pass and serve only to try a deck")
     parser.add_argument("--calibration-only", action="store_true",
                         help="the calibration run of the first run's trim, with its free-running check")
     args = parser.parse_args()
+    LIMIT_CYCLES = args.cycles
 
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -516,7 +764,14 @@ def main():
     if pathlib.Path(args.params).resolve() != copy.resolve():
         shutil.copyfile(args.params, copy)
     params = json.loads(copy.read_text())
-    runs = development_runs(CornerParameters.from_dict(params), args.corner, args.trim, args.runs.split(","))
+    every = development_runs(params, args.corner, args.trim)
+    names = args.runs.split(",")
+    unknown = [name for name in names if name not in every]
+    if unknown:
+        raise SystemExit(f"unknown runs: {', '.join(unknown)}")
+    runs = {name: every[name] for name in names}
+    if args.disabled:
+        runs = {f"{name}_disabled": disabled(run) for name, run in runs.items()}
     (folder / "runs.json").write_text(json.dumps(runs, indent=1) + "\n")
     if args.calibration_only:
         run = next(iter(runs.values()))
@@ -526,8 +781,16 @@ def main():
         for name, value in result.items():
             print(f"{name} = {float(value):.6g}")
         return
-    for name, value in settle(folder, args.corner, params, runs).items():
+    records = {}
+    figures = settle(folder, args.corner, params, runs, records, args.jobs)
+    for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
+    if args.records:
+        target = pathlib.Path(args.records)
+        target.mkdir(parents=True, exist_ok=True)
+        command = " ".join(["python3", "benches/loop_settle.py", *sys.argv[1:]])
+        for name, record in records.items():
+            write_record(target / f"{args.corner}_{name}.csv", command, record)
 
 
 if __name__ == "__main__":

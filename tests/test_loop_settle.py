@@ -30,13 +30,33 @@ def test_pull_closes_to_zero_a_quarter_period_out():
     assert np.interp(80.0, xs, ys) == 0.0
 
 
-def test_pull_needs_rising_phases_inside_a_quarter():
+def test_pull_needs_rising_phases_on_both_sides():
     with pytest.raises(ValueError):
         loop_settle.pull_points([-5 * PS, -10 * PS, 5 * PS, 10 * PS], [1, 2, -1, -2], 200 * PS)
     with pytest.raises(ValueError):
-        loop_settle.pull_points([-10 * PS, -5 * PS, 5 * PS, 60 * PS], [1, 2, -1, -2], 200 * PS)
-    with pytest.raises(ValueError):
         loop_settle.pull_points([-10 * PS, 10 * PS], [1, -1], 200 * PS)
+    with pytest.raises(ValueError):
+        loop_settle.pull_points([5 * PS, 10 * PS, 15 * PS, 20 * PS], [-1, -2, -3, -4], 200 * PS)
+
+
+def test_pull_drops_points_beyond_a_quarter():
+    xs, ys = loop_settle.pull_points([-10 * PS, -5 * PS, 5 * PS, 10 * PS, 60 * PS], [2 * PS, 1 * PS, -1 * PS, -4 * PS, 3 * PS],
+                                     200 * PS)
+    assert 60.0 not in xs
+    assert np.interp(50.0, xs, ys) == 0.0
+
+
+def test_basin_ends_where_the_curve_stops_restoring():
+    phase = [-10 * PS, -5 * PS, 5 * PS, 10 * PS, 20 * PS]
+    early, late = loop_settle.basin_edges(phase, [-1 * PS, 2 * PS, -1 * PS, -3 * PS, 1 * PS], 200 * PS)
+    null = -5 + 10 * 2 / 3
+    assert early == pytest.approx((-10 + 5 / 3 - null) * PS)
+    assert late == pytest.approx((17.5 - null) * PS)
+    # restoring to the last point, the basin runs to the quarter period of the closure
+    early, late = loop_settle.basin_edges(phase, [2 * PS, 2 * PS, -1 * PS, -3 * PS, -1 * PS], 200 * PS)
+    null = -5 + 10 * 2 / 3
+    assert early == pytest.approx((-50 - null) * PS)
+    assert late == pytest.approx((50 - null) * PS)
 
 
 # frequency and divider
@@ -76,16 +96,119 @@ def test_fb_edges_are_near_the_wanted_steepness():
         assert 2 * np.arctanh(0.8) / (sharp * slope) == pytest.approx(15 * PS, rel=1e-3)
 
 
-# lock
+# pass rule
 
-def test_held_from_finds_the_last_unbroken_run():
-    inside = [False] * 3 + [True] * 40
-    assert loop_settle.held_from(inside) == 3
-    assert loop_settle.held_from([True] * 40 + [False] * 3) is None
-    assert loop_settle.held_from([True] * 10 + [False] + [True] * 31) is None
-    assert loop_settle.held_from([True] * 10 + [False] + [True] * 32) == 11
+def record(start, fall_at, inside_from, length, leave_at=None):
+    errors = np.full(length, start / 10)
+    errors[:fall_at] = start
+    inside = np.arange(length) >= inside_from
+    if leave_at is not None:
+        inside[leave_at] = False
+    return errors, inside
+
+
+def test_a_run_that_falls_and_holds_32_cycles_passes():
+    errors, inside = record(30 * PS, 4, 6, 38)
+    assert loop_settle.lock_cycle(errors, inside) == 6
+    # inside before the error has fallen: the hold counts from the fall
+    errors, inside = record(30 * PS, 6, 2, 38)
+    assert loop_settle.lock_cycle(errors, inside) == 6
+
+
+def test_a_run_that_holds_31_cycles_fails():
+    errors, inside = record(30 * PS, 4, 6, 37)
+    assert loop_settle.lock_cycle(errors, inside) == -1
+    errors, inside = record(30 * PS, 7, 2, 38)
+    assert loop_settle.lock_cycle(errors, inside) == -1
+
+
+def test_a_run_that_never_falls_below_a_quarter_fails():
+    errors, inside = record(-30 * PS, 1, 0, 44)
+    errors[1:] = -7.6 * PS
+    assert loop_settle.lock_cycle(errors, inside) == -1
+    errors[-1] = -7.4 * PS
+    assert loop_settle.lock_cycle(errors, inside) == -1
+    errors[1] = 7.4 * PS
+    assert loop_settle.lock_cycle(errors, inside) == 1
+
+
+def test_a_run_that_leaves_the_window_at_the_end_fails():
+    errors, inside = record(30 * PS, 4, 2, 44, leave_at=43)
+    assert loop_settle.lock_cycle(errors, inside) == -1
+    errors, inside = record(30 * PS, 4, 2, 44, leave_at=10)
+    assert loop_settle.lock_cycle(errors, inside) == 11
+
+
+def test_a_garbled_or_empty_record_raises(tmp_path):
     with pytest.raises(ValueError):
-        loop_settle.held_from([])
+        loop_settle.lock_cycle([], [])
+    with pytest.raises(ValueError):
+        loop_settle.lock_cycle([1 * PS, 2 * PS], [True])
+    with pytest.raises(ValueError):
+        loop_settle.lock_cycle([1 * PS, float("nan")], [True, True])
+    with pytest.raises(ValueError):
+        loop_settle.lock_cycle([1 * PS, 1 * PS], [1, 2])
+    errors, inside = record(30 * PS, 4, 6, 40)
+    good = {"marks": np.arange(40) * 4e-9, "errors": errors, "early": ~inside, "late": np.zeros(40), "fine": np.full(40, 64)}
+    path = tmp_path / "run.csv"
+    loop_settle.write_record(path, "python3 benches/loop_settle.py", good)
+    read_errors, read_inside = loop_settle.read_record(path)
+    assert loop_settle.lock_cycle(read_errors, read_inside) == 6
+    lines = path.read_text().splitlines()
+    for broken in (lines[1:], lines[:2], lines[:5] + ["5,2e-08,1e-12,0"] + lines[6:],
+                   lines[:5] + ["9,2e-08,1e-12,0,0,64"] + lines[6:], lines[:5] + ["3,2e-08,x,0,0,64"] + lines[6:],
+                   lines[:5] + ["3,2e-08,1e-12,2,0,64"] + lines[6:], []):
+        path.write_text("\n".join(broken) + "\n")
+        with pytest.raises(ValueError):
+            loop_settle.read_record(path)
+
+
+# records of the bench's runs
+
+CASES = ROOT / "tests" / "cases" / "settle"
+MUST_PASS = ["tt_injection_late", "tt_injection_early"]
+MUST_FAIL = [f"{name}_disabled" for name in MUST_PASS]
+
+
+@pytest.mark.parametrize("name", MUST_PASS)
+def test_enabled_runs_settle(name):
+    errors, inside = loop_settle.read_record(CASES / f"{name}.csv")
+    assert loop_settle.lock_cycle(errors, inside) >= 0
+
+
+@pytest.mark.parametrize("name", MUST_FAIL)
+def test_runs_without_injection_or_pump_do_not_settle(name):
+    errors, inside = loop_settle.read_record(CASES / f"{name}.csv")
+    assert loop_settle.lock_cycle(errors, inside) == -1
+
+
+# runs
+
+def test_injection_runs_start_just_outside_the_window():
+    channels = {"injection": {"n": 18, "band": 2, "vctrl": 0.22, "trim": 7},
+                "fallback": {"n": 16, "band": 2, "vctrl": 0.24, "trim": 7}}
+    runs = loop_settle.loop_runs(PARAMS, channels, "tt")
+    t_off, delta = PARAMS["t_off_s"], PARAMS["delta_s"]
+    assert runs["injection_late"]["step_s"] == pytest.approx(t_off + delta + loop_settle.WINDOW_MARGIN)
+    assert runs["injection_early"]["step_s"] == pytest.approx(t_off - delta - loop_settle.WINDOW_MARGIN)
+    assert runs["fallback_late"]["step_s"] == pytest.approx(1 / (8 * 16 * loop_settle.F_REF))
+    assert runs["fallback_early"]["step_s"] == pytest.approx(-1 / (8 * 16 * loop_settle.F_REF))
+    assert runs["fallback_late"]["mode"] == "fallback" and runs["fallback_late"]["n"] == 16
+    assert runs["injection_early"]["basin_s"] < 0 < runs["injection_late"]["basin_s"]
+    off = loop_settle.disabled(runs["injection_late"])
+    assert off["inject"] is False and not loop_settle.enabled(off)
+    off = loop_settle.disabled(runs["fallback_early"])
+    assert off["pump"] is False and not loop_settle.enabled(off)
+
+
+def test_runs_refuse_another_channel():
+    channels = {"injection": {"n": 18, "band": 2, "vctrl": 0.22, "trim": 7},
+                "fallback": {"n": 18, "band": 2, "vctrl": 0.24, "trim": 7}}
+    with pytest.raises(ValueError):
+        loop_settle.loop_runs(PARAMS, channels, "tt")
+    del channels["fallback"]["vctrl"]
+    with pytest.raises(ValueError):
+        loop_settle.loop_runs(PARAMS, channels, "ss_hot")
 
 
 # waveforms
@@ -119,7 +242,7 @@ def test_free_frequency_reads_the_phase_slope():
 
 
 def test_pfd_delay_pairs_each_fb_edge_with_the_next_dn():
-    time = np.linspace(0, 20e-9, 20001)
+    time = np.linspace(0, loop_settle.ARM + 20e-9, 40001)
     fb_rises = loop_settle.ARM + 1e-9 + 4e-9 * np.arange(4)
     fb = sum(((time > t) & (time < t + 1e-9)) for t in fb_rises) * VDD
     dn = sum(((time > t + 55 * PS) & (time < t + 100 * PS)) for t in fb_rises) * VDD
