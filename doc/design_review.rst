@@ -231,3 +231,49 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
      - The buffer's inputs start with stage 1's swing, and a case whose null is far from where it was placed runs
        again from it.
      - Blocks bench ``beta_late_*`` at every corner (doc/notes/pulser.md).
+
+Review of the model and logic
+-----------------------------
+
+The model, the noise estimate, the logic and the loop bench were reviewed by reading their sources and records and by
+one independent review with the requirements, the plan and the project's files. Findings M23 to M28 carry the numbers
+of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M23
+     - In fallback the model's rms phase error at the PFD (7.5 ps at tt, 14 ps at ss_hot, 5.0 ps at ff_cold) is
+       larger than the PFD's own half-window (5.7, 7.8 and 4.2 ps), so 32 inside decisions in a row almost never
+       come and every cold start would end in the calibration-failure flag. The logic bench could not show it, since
+       its plant was noiseless and its fallback window was δ over the marker slope.
+     - blocking
+     - The plant carries the ring's noise from the corner's estimate, seeded, and at the specification's limits
+       (3.5 ps with injection, 6 ps in fallback), with the PFD's own window while the pump is on. Lock is judged on
+       runs of 64 decisions: at least 16 inside, early and late within 24 of each other, and 63 to 65 feedback edges.
+       A run with fewer than 8 inside or a difference above 40, or 64 outside decisions in a row, loses lock. The
+       corner files carry the pull measured across the basin, so the plant pulls where the transistors do.
+     - Logic bench cases ``noise_LEVEL_cold_start_*``, ``noise_LEVEL_hold_*``, ``slip_flagged_*`` and
+       ``fallback_relock_*`` at every corner, and ``tests/test_logic_bench.py`` (a slip must be flagged within 72
+       cycles). With the noise at the estimate injection loses lock at ss_hot and ff_cold, a listed miss of the ring's
+       noise (``lynlock:spec:logic_failures`` in ``signoff/pending``).
+   * - M24
+     - The settling runs behind both lock rows were runs of the model that start inside the window and still pass
+       with the pull set to zero. At ss_hot the injection run started at 31.7 ps and ended at 31.4 ps and counted
+       as locked, while the transistor run slipped about 4 ps a cycle.
+     - blocking
+     - The settling run is the specification's: ngspice with a phase-domain ring and divider fitted to the corner's
+       parameters and every other block on transistors (``benches/loop_settle.py``). Injection runs start just
+       outside the window on each side, fallback runs an eighth of a period off, and a run passes when its error has
+       fallen below a quarter of its start and stayed inside for 32 cycles. The same runs with the injection or the
+       pump disabled must fail. Not finished: a run costs about 150 thousand Newton iterations, the fallback runs do
+       not settle at ss_hot, and no 44-cycle run was made at ff_cold, so the loop bench's ``locked`` still takes the
+       model's runs.
+     - ``tests/test_loop_settle.py`` on the committed tt records (both injection runs pass, both with the injection
+       disabled fail) and runs by hand (doc/notes/settle.md). Pending (``settle-deck``).
