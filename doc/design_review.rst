@@ -205,8 +205,8 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
        table, and its second channel's first probe starts from the first channel's deck-to-table ratio. The CPU report
        prints ngspice time points and Newton iterations beside CPU minutes, and every ngspice log its analysis time.
      - ``.ci/run``'s CPU report: 165.6 and 154.6 CPU minutes for the same Newton iterations on fresh clones of
-       5c72fcb and eb04eac (202 and 192 in the two CI runs before). Pending (``ci-budget``) while it stays above 150
-       CPU minutes.
+       5c72fcb and eb04eac (202 and 192 in the two CI runs before), and 124.5 CPU minutes for 3.32 million Newton
+       iterations on a fresh clone of af2f8cb.
    * - L20
      - The transistor fallback run removed 72 to 89% of its phase step in the first cycle against the model's 17 to
        22%, which read as a proportional gain four times the model's.
@@ -277,3 +277,13 @@ of that review.
        model's runs.
      - ``tests/test_loop_settle.py`` on the committed tt records (both injection runs pass, both with the injection
        disabled fail) and runs by hand (doc/notes/settle.md). Pending (``settle-deck``).
+   * - M27
+     - The model's pull curve ended a 16th of a period from the null, where the transistors still pull, so after the
+       late step the model's trace stayed flat (392% at tt on the injection step). Its band table sits 1.6% off the
+       ring at tt, and the ss_hot ring starts about 780 ppm off.
+     - serious
+     - The beta bench measures the case that the model takes, and the loop's own case, across the basin: seven more
+       pulses from about a tenth of a period early to seven 32nds late of the null. The band table and the ss_hot start
+       offset are not mended.
+     - Loop bench ``step_error_injection_pct``: 8.0% at tt and 9.8% at ff_cold, 252% at ss_hot (pending
+       ``step_injection``), and the corner files' test in ``tests/test_block_figures.py``.

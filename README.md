@@ -22,7 +22,7 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone of 5c72fcb, whose `signoff run signoff/lynlock.toml` ran the benches
+Each figure comes from one run of `.ci/run` on a fresh clone of af2f8cb, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
 (`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
 transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
@@ -41,35 +41,51 @@ figures miss their limit.
 | fallback peaking, greatest over N, dB (at most 1.5) | 0.70 | 0.75 | 1.11 | model |
 | random jitter with injection, ps rms (at most 3.5) | **12.9** | **27.1** | **18.1** | model, estimate |
 | random jitter in fallback, ps rms (at most 6) | **8.0** | **16.5** | 5.1 | model, estimate |
-| cold-start lock, worst N, µs (at most 4) | 2.61 | 3.13 | 2.49 | logic in Icarus around the model |
-| loop locks: ten-cycle transistor runs and settling runs | 1 | **0** | 1 | schematic and model, loop bench |
+| cold-start lock, worst N, µs (at most 4) | 2.88 | 3.39 | 2.62 | logic in Icarus around the model |
+| loop locks: ten-cycle transistor runs and settling runs on the model | 1 | **0** | 1 | schematic and model, loop bench (settling runs that cannot fail, see below) |
 | power with injection, mW (at most 10, tt) | 0.65 | 0.41 | 1.08 | schematic, loop bench, N = 18 |
-| model against transistors, injection step, % (at most 20) | **392** | **831** | **241** | model and schematic, loop bench |
+| model against transistors, injection step, % (at most 20) | 8.0 | **252** | 9.8 | model and schematic, loop bench |
 | model against transistors, fallback step, % (at most 20) | 18.3 | **63.8** | 7.4 | model and schematic, loop bench |
 | figure of merit with injection, dB (stretch, at most -222, tt) | -222.6 | | | model jitter estimate at N = 18 and loop-run power |
 | reference spur, dBc (at most -30) | none | none | none | no run rests at an edge of the window |
-| logic bench failures, reset unknowns (at most 0) | **1** of 42, 0 | | | cocotb and Icarus, no corner |
+| logic bench failures, reset unknowns (at most 0) | **13** of 114, 0 | | | cocotb and Icarus, no corner |
 
 The loop follows the specification's two-run rule, because the whole loop on transistors costs about 8 ms a Newton
 iteration: ten reference cycles on transistors, started in lock, show the right count and a correction of the right
-sign after a late and an early phase step with injection and a late step in fallback, and settling runs on the model,
-with block parameters measured in the loop bench's own folder, show the lock from preset codes with a phase error
-(doc/loop_bench.md). At ss_hot the transistor injection run fails its sign check at the early step, because the early
-side of the pull repels there. The model follows the transistors' fallback step at tt and ff_cold, but not the
-injection steps (doc/model_comparison.md and `doc/plots/step_tt.png`, made by `benches/step_plot.py` from the tt loop
-run of the same CI run). With wire loads doubled every blocks row prints a figure at every corner, and β_min falls to
-0.017 at ss_hot. The figure of merit takes the ring noise of the N = 18 channel whose power it uses; earlier CI runs
-took the noisier N = 14 channel's, which gave -221.5 dB. No run measures the injection power at N = 14, so the worst
-channel's figure of merit is not given (`fom-channel` in `signoff/pending`).
+sign after a late and an early phase step with injection and a late step in fallback (doc/loop_bench.md). The settling
+half is not yet the specification's. `locked` still takes settling runs on the model, which start inside the
+detector's window and pass with the pull set to zero, so lock_typical and lock_corners rest on a check that cannot
+fail. The specification's settling run, ngspice with a phase-domain ring and divider fitted to the corner and every
+other block on transistors (`benches/loop_settle.py`, `make settle CORNER=tt`), passes both injection runs at tt from
+just outside the window and fails them with the injection disabled (`tests/cases/settle`), but costs about 150
+thousand Newton iterations a run and does not yet settle in fallback at ss_hot, so it is not in the loop bench
+(doc/notes/settle.md, `settle-deck` in `signoff/pending`). At ss_hot the transistor injection run fails its sign check
+at the early step, because the early side of the pull repels there.
+
+The beta bench now measures the pull across the basin, to about 25 ps early of the null, where the early side turns,
+and 41 to 44 ps late, where the late side still pulls 5 to 16 ps a pulse. With that curve the model follows the
+transistors' injection steps within 10% at tt and ff_cold (392% and 241% before), and its fallback step at tt and
+ff_cold (doc/model_comparison.md). With wire loads doubled every blocks row prints a figure at every corner, and
+β_min falls to 0.017 at ss_hot. The figure of merit takes the ring noise of the N = 18 channel whose power it uses. No
+run measures the injection power at N = 14, so the worst channel's figure of merit is not given (`fom-channel` in
+`signoff/pending`).
+
+The lock detector judges runs of 64 decisions: lock needs 16 inside, early and late within 24 of each other and 63 to
+65 feedback edges, because at the specification's 6 ps in fallback only 60 to 80% of the decisions fall inside the
+PFD's own window. The logic bench's plant carries the ring's noise, seeded, at the model's estimate and at the
+specification's limits. At the limits every cold start locks within 4 µs and injection holds 1000 cycles at every
+corner and N but ff_cold N = 18, and a slip is flagged within 72 cycles. At the estimate injection loses lock at
+ss_hot and ff_cold, which the quiet ring must cure (doc/notes/logic.md).
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
 estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's
 bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's
 phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
-fine steps), which sets β_low, the missing spur figure, the ss_hot loop and the one failing logic case. The CI run took
-31 minutes of wall time on 8 cores and 165.6 CPU minutes for the benches (blocks 13.4 to 16.7 a run, loop 19.4 to
-33.3), and a second one on a fresh clone of eb04eac, which changes only docs, made the same Newton iterations in 154.6
-CPU minutes and 30 minutes: still above the plan's 150.
+fine steps), which sets β_low, the missing spur figure and the ss_hot loop. The CI run took 21 minutes of wall time on
+8 cores and 124.5 CPU minutes for the benches (blocks 9.4 to 12.2 a run, loop 15.2, 14.5 and 26.8 at tt, ss_hot and
+ff_cold, logic 2.4), within the plan's 150, for 3.32 million Newton iterations. The CI runs of 5c72fcb and eb04eac
+took 165.6 and 154.6 CPU minutes for 3.195 million, so the CPU figure moves with the machine and its load as well as
+with the work.
 
 ## Set-up and use
 
@@ -84,7 +100,7 @@ that failed is listed in `signoff/pending`. Everything else (ngspice, Icarus Ver
 | `make test` | installs what is missing and runs the project's tests (pytest, the Icarus bench of the integral path and the Icarus reset test of the whole logic) |
 
 While designing, `make blocks CORNER=tt` and `make loop CORNER=tt` run one bench at one corner through `signoff sim`,
-and `make logic` runs the logic bench. CI runs `.ci/run`, which does both of the above, prints `signoff/pending` and the
+`make logic` runs the logic bench, and `make settle CORNER=tt` runs the settling deck in ngspice on a corner file. CI runs `.ci/run`, which does both of the above, prints `signoff/pending` and the
 CPU time, ngspice time points and Newton iterations of each bench.
 
 ## Layout of the repository

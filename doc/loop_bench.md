@@ -9,12 +9,17 @@ import.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
-and a correction of the right sign. Settling from preset codes with a phase error is shown by settling runs on the loop model
-(`loop_model.settle`), whose inputs the bench measures in its own folder at the same corner and channels
-(`loop_params.measure`), and the model is compared with the transistor records (doc/model_comparison.md). A settling
-deck with a phase-domain ring and divider and every other block as transistors (`benches/loop_settle.py`) locks in
-injection at tt, but costs about 100 thousand Newton iterations a run, so it stays outside the bench
-(doc/notes/settle.md).
+and a correction of the right sign. Settling from preset codes with a phase error is still taken from settling runs on
+the loop model (`loop_model.settle`), whose inputs the bench measures in its own folder at the same corner and channels
+(`loop_params.measure`), and the model is compared with the transistor records (doc/model_comparison.md). Those runs
+start inside the detector's window and pass with the pull set to zero, so they cannot fail (design review M24), and
+`locked` is not yet the specification's figure. The specification's settling run, a deck with a phase-domain ring and
+divider and every other block as transistors (`benches/loop_settle.py`, `make settle`), passes both injection runs at
+tt on the corner file and fails them with the injection disabled, but costs about 150 thousand Newton iterations a
+run and does not yet settle in fallback at ss_hot, so it stays outside the bench (doc/notes/settle.md).
+
+The loop's beta case measures the pull on across the basin, a twelfth and five 48ths of a period early and an eighth
+to seven 32nds late of its null (`beta_bench.BASIN_TARGETS`), and the model takes the whole curve.
 
 ## Transistor runs
 
@@ -131,7 +136,7 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-Each column is the loop bench of one `.ci/run` on a fresh clone of 5c72fcb (`signoff run signoff/lynlock.toml`, bench
+Each column is the loop bench of one `.ci/run` on a fresh clone of af2f8cb (`signoff run signoff/lynlock.toml`, bench
 `loop`).
 Phase errors are from the run's rest phase.
 
@@ -145,7 +150,7 @@ Phase errors are from the run's rest phase.
 | fallback step: at its comparison, two later | 34.5, 22.6 | 27.4, 17.7 | 38.0, 21.4 | ps |
 | fallback count, sign | 1, 1 | 1, 1 | 1, 1 | |
 | settling runs on the model | 1 | 1 | 1 | |
-| step_error_injection_pct, step_error_fallback_pct | 392, 18.3 | 831, 63.8 | 241, 7.4 | % |
+| step_error_injection_pct, step_error_fallback_pct | 8.0, 18.3 | 252, 63.8 | 9.8, 7.4 | % |
 | `locked` | 1 | 0 | 1 | |
 
 At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
@@ -158,14 +163,14 @@ options drained the parked vctrl (loop notes). With 100 GΩ shunts it passes.
 
 | corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tt | 283k | 91k | 20.7 | 18.9 |
-| ss_hot | 254k | 86k | 19.4 | 18.0 |
-| ff_cold | 373k | 161k | 33.3 | 25.6 |
+| tt | 295k | 91k | 15.2 | 13.5 |
+| ss_hot | 266k | 86k | 14.5 | 13.2 |
+| ff_cold | 388k | 161k | 26.8 | 20.6 |
 
 The runs are those of the results table, with the other benches of the CI run sharing the eight cores. At ff_cold the
 tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of every whole-loop deck;
 looser options and larger steps there stall ngspice or move the run's phase by several ps (loop notes). The loop's own
-model inputs (pump, PFD over the window's phases, the divider's delay, one beta case, the fine range in each channel's
-band) take about 110k Newton iterations a corner, and at tt the noise run for fom_db, at the injection channel's N
+model inputs (pump, PFD over the window's phases, the divider's delay, one beta case, the fine range in each channel's band) take
+about 110k Newton iterations a corner, the beta case's basin pulses 12k to 15k more, and at tt the noise run for fom_db, at the injection channel's N
 with its band from the presets' table, about 30k more. A Newton iteration costs 1 to 9 ms of CPU by the deck's
 device count (the whole loop about 8 ms), so the iterations rank runs of one deck, not of different decks.

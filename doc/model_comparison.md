@@ -98,26 +98,26 @@ The figure of merit takes `model.random_jitter` with injection at the injection 
 
 ## Results
 
-The figures below come from the loop bench of one `.ci/run` on a fresh clone of 5c72fcb (`signoff run signoff/lynlock.toml`,
-bench `loop`, at each corner), whose transistor runs last ten comparisons and whose model inputs were measured in the
-same bench run. The receiver's coupling capacitor started at the reference's mean and park was released 2 ns ahead in
-that run, so the reference walk and the release dip of the earlier runs (below) are gone from these records.
+The figures below come from the loop bench of one `.ci/run` on a fresh clone of af2f8cb (`signoff run
+signoff/lynlock.toml`, bench `loop`, at each corner), whose transistor runs last ten comparisons and whose model inputs
+were measured in the same bench run, with the pull curve of its beta case measured across the basin.
 
 | corner | injection late step (%) | injection early step (%) | fallback step (%) | injection table offset (ppm) |
 |---|---|---|---|---|
-| tt | 133.8 | 391.9 | 18.3 | -15976 |
-| ss_hot | 252.9 | 831.1 | 63.8 | -2648 |
-| ff_cold | 85.8 | 241.2 | 7.4 | 9724 |
+| tt | 7.3 | 8.0 | 18.3 | -15976 |
+| ss_hot | 54.8 | 252.1 | 63.8 | -2648 |
+| ff_cold | 9.4 | 9.8 | 7.4 | 9724 |
 
-`step_error_fallback_pct` meets the 20% limit at tt and ff_cold. At ss_hot the transistor ring drifts from its start
-while the model starts on frequency, and the cause of that start offset is not found. `step_error_injection_pct` misses
-at every corner. The model's injection trace stays flat after each step (`doc/plots/step_tt.png`, made by
-`python3 benches/step_plot.py <loop run> tt --out doc/plots/step_tt.png` from the tt loop run of that CI run), because
-the record's first comparison maps to a ring phase about 13 ps late of the null, at the end of the measured pull span
-(-14 to +13 ps at tt), and the late step carries it beyond, where the model takes no pull. The transistors remove most
-of the late step within two cycles. fom_db is -222.6 dB at tt, from a random-jitter estimate of 9.16 ps at N = 18, with
-the ring noise of the N = 18 channel, and the injection run's 0.655 mW. The CI run of 4671afc gave -221.5 dB (10.4 ps),
-with the ring noise of the noisier N = 14 channel, which the noise run then picked as the worst of both.
+`step_error_injection_pct` now meets the 20% limit at tt and ff_cold. The CI run of 5c72fcb gave 392% at tt and 241% at
+ff_cold, when the pull curve ended a 16th of a period from the null and the model took no pull beyond it, while the
+record's first comparison already lies about 13 ps late of the null and the late step carries it further. At ss_hot the
+transistor run slips early after its early step (doc/loop_bench.md), which no settling model follows, and the late
+step misses by 55%. `step_error_fallback_pct` meets the limit at tt and ff_cold. At ss_hot the transistor ring drifts
+from its start while the model starts on frequency, and the cause of that start offset is not found. The table offsets
+are unchanged, because the model still takes the presets' band table. fom_db is -222.6 dB at tt, from a random-jitter
+estimate at N = 18 with the ring noise of the N = 18 channel and the injection run's 0.655 mW. The step plot
+`doc/plots/step_tt.png` was made by `python3 benches/step_plot.py <loop run> tt --out doc/plots/step_tt.png` from the
+tt loop run of the CI run of 5c72fcb and has not been made again.
 
 ## Earlier runs
 

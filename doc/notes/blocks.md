@@ -41,7 +41,8 @@ The keys follow the shared corner-parameter interface. Every value comes from a 
 | loop_delay_s | divider and PFD benches, as above |
 | divider_max_hz | divider bench, highest frequency at which every N counts |
 | delta_s, t_off_s | PFD window and beta bench marker line, in the ring's phase (below) |
-| pull_phase_s, pull_shift_s | beta bench, the case with the smallest early hold range; its channel and band are `pull_channel` and `pull_band` |
+| pull_phase_s, pull_shift_s | beta bench, the case with the smallest early hold range, with seven more pulses placed from its null across the basin (a twelfth and five 48ths of a period early, an eighth to seven 32nds late); its channel and band are `pull_channel` and `pull_band` |
+| pfd_delta_s, pfd_window_offset_s | PFD bench, the detector's own half-window and its centre, which the logic bench's plant takes while the pump is on |
 | beta_early, beta_late, hold_early, hold_late | beta bench, the smallest over its cases |
 
 `fb` follows the ring's phase at the slope of the marker line (0.3 to 0.7, because the short holds the crossing that clocks the divider), so the PFD's half-window δ becomes δ/slope in the ring's phase. The window's centre in the ring's phase is where the marker line meets the PFD's window centre, and `t_off_s` is its distance from the null. The largest δ and the t_off of largest magnitude over the beta cases are written, as they give the largest resting error.

@@ -99,6 +99,25 @@ The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and
 
 `channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run (with the refinement run when the null needs it), and returns the same dictionary as one case of `measure`.
 
+### Pull across the basin
+
+The case that the model takes its pull curve from, and the loop bench's own case, carry a further run of seven pulses
+placed from the case's null: at the null, a twelfth and five 48ths of a period early, and an eighth, five 32nds,
+three 16ths and seven 32nds late (`BASIN_TARGETS`). The early side turns about 25 ps before the null and pushes the
+ring away beyond it, which ends the early basin, while the late side still pulls 5 to 16 ps a pulse at 40 ps. A
+pulse planned past a quarter period lands on the other crossing and is kept as an early point. The runs below are
+`beta_bench.channel_case(FOLDER, CORNER, 18, BAND, VCTRL, 7, basin=beta_bench.BASIN_TARGETS)` by hand, at the loop's
+injection channel of the last CI run (tt band 2 at 0.2208 V, ss_hot band 0 at 0.2280 V, ff_cold band 6 at
+0.2311 V), each taking about 1.5 CPU minutes with the case.
+
+| corner | early pulses, phase (ps) and shift (ps) | late pulses, phase (ps) and shift (ps) |
+|---|---|---|
+| tt | −18.7, +1.22; −25.1, −0.17 | 22.2, −10.26; 28.4, −12.14; 35.2, −12.54; 43.9, −10.38 |
+| ss_hot | −18.9, +0.18; −26.3, −2.61 | 18.6, −7.49; 27.7, −11.04; 35.7, −13.70; 43.5, −15.64 |
+| ff_cold | −18.9, +0.58; −25.9, −0.13; −54.0, −2.59 | 21.4, −7.68; 30.3, −7.90; 41.3, −5.44 |
+
+Phases are from each case's null, positive for a ring late of it. A positive shift delays the ring.
+
 ### Run plan and cost
 
 The counts are Newton iterations, summed over the ngspice logs of each group of runs. Before this plan they come from the last CI run of main, after it from the runs named below the next table.
