@@ -180,8 +180,11 @@ the deck's detector read inside from the first cycle (fb minus ref_mark went fro
 The early side pulls only a fraction of a ps a cycle that close to the null, so the error fell below a quarter of
 its start too late in the run to leave the 32 cycles that the rule asks for after it.
 Both fallback runs at ss_hot started away from their intended eighth of a period (±27.8 ps) and ran off by more than
-six ring periods, as the earlier 12-cycle run there did, so the stand-in's proportional path or its start is still
-wrong at ss_hot. No ff_cold run of 44 cycles and no fallback run with the pump disabled has been made with this deck.
+six ring periods, as the earlier 12-cycle run there did. In fallback_late, with the pump running and no edge at the
+detector yet, vctrl fell from 0.2275 to 0.2202 V in the first 35 ns and the stand-in ran at 4.667 GHz against 4.5 GHz
+when the first reference edge came. After the first comparison the stand-in's frequency fell to 2.92 GHz and the error
+reached 2.2 ns within three cycles. So both the pump's start in fallback and the stand-in's reading of vbp, which
+takes the ring's gain to vbp as its gain to vctrl, are still wrong at ss_hot. No ff_cold run of 44 cycles and no fallback run with the pump disabled has been made with this deck.
 
 ## Cost
 
