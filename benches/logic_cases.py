@@ -688,8 +688,9 @@ async def noisy_lock(dut, corner, n, level, facts):
     return harness
 
 
-def noise_cold_start_case(corner, n, level):
-    name = f"noise_{level}_cold_start_{corner}_n{n}"
+def noisy_case(name, corner, n, level, after):
+    """A case that starts cold with the plant's noise at `level` and must find lock, then runs
+    `after(harness, facts)`. Its facts are recorded whether it passes or not."""
 
     async def case(dut):
         facts = {}
@@ -697,38 +698,39 @@ def noise_cold_start_case(corner, n, level):
             harness = await noisy_lock(dut, corner, n, level, facts)
             assert facts["lock_time_us"] is not None, \
                 f"{name}: no lock in {REPORT_LIMIT_CYCLES} cycles, state {harness.state_now}"
-            assert facts["lock_time_us"] <= 4.0, f"{name}: lock after {facts['lock_time_us']:.2f} us"
+            await after(harness, facts)
         finally:
             record(name, **facts)
 
     case.__name__ = name
     case.__qualname__ = name
     return case
+
+
+def noise_cold_start_case(corner, n, level):
+    name = f"noise_{level}_cold_start_{corner}_n{n}"
+
+    async def after(harness, facts):
+        assert facts["lock_time_us"] <= 4.0, f"{name}: lock after {facts['lock_time_us']:.2f} us"
+
+    return noisy_case(name, corner, n, level, after)
 
 
 def noise_hold_case(corner, n, level):
     name = f"noise_{level}_hold_{corner}_n{n}"
 
-    async def case(dut):
-        facts = {}
-        try:
-            harness = await noisy_lock(dut, corner, n, level, facts)
-            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
-            begin = harness.cycle
-            lost = await harness.run(HOLD_CHECK_CYCLES, until=lambda h: not h.tracking())
-            facts["held_cycles"] = harness.cycle - begin
-            facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
-            facts["inject_peak_ps"] = largest_error_ps(harness.errors, INJECT)
-            facts["inject_runs"] = run_figures(harness.errors, (INJECT,))
-            facts["fine"] = harness.read("fine")
-            assert not lost, f"{name}: lock lost after {facts['held_cycles']} cycles of injection, " \
-                f"largest error {facts['inject_peak_ps']} ps"
-        finally:
-            record(name, **facts)
+    async def after(harness, facts):
+        begin = harness.cycle
+        lost = await harness.run(HOLD_CHECK_CYCLES, until=lambda h: not h.tracking())
+        facts["held_cycles"] = harness.cycle - begin
+        facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
+        facts["inject_peak_ps"] = largest_error_ps(harness.errors, INJECT)
+        facts["inject_runs"] = run_figures(harness.errors, (INJECT,))
+        facts["fine"] = harness.read("fine")
+        assert not lost, f"{name}: lock lost after {facts['held_cycles']} cycles of injection, " \
+            f"largest error {facts['inject_peak_ps']} ps"
 
-    case.__name__ = name
-    case.__qualname__ = name
-    return case
+    return noisy_case(name, corner, n, level, after)
 
 
 for _level in NOISE_LEVELS:
@@ -750,59 +752,43 @@ def one_cycle_slip(harness):
 def slip_case(corner, level):
     name = f"slip_flagged_{corner}_{level}"
 
-    async def case(dut):
+    async def after(harness, facts):
         # the pulse holds a ring that has gained a cycle, because the next crossing is as good a
         # null, so the divider's edge stays a ring period early until the loss detector acts
-        facts = {}
-        try:
-            harness = await noisy_lock(dut, corner, SLIP_CHANNEL, level, facts)
-            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
-            held = not await harness.run(SLIP_SETTLE_CYCLES, until=lambda h: not h.tracking())
-            facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
-            assert held, f"{name}: lock lost before the slip"
+        held = not await harness.run(SLIP_SETTLE_CYCLES, until=lambda h: not h.tracking())
+        facts["inject_rms_ps"] = error_rms_ps(harness.errors, INJECT)
+        assert held, f"{name}: lock lost before the slip"
 
-            first = one_cycle_slip(harness)
-            await harness.run(SLIP_LIMIT_CYCLES, until=lambda h: h.state_now != INJECT)
-            facts["loss_cycles"] = slip_seen(harness.states[first:], SLIP_LIMIT_CYCLES)
-            facts["left_to"] = harness.state_now
-            assert facts["loss_cycles"] is not None, f"{name}: no loss of lock within {SLIP_LIMIT_CYCLES} cycles"
-            assert facts["left_to"] == FALLBACK, f"{name}: the slip led to state {facts['left_to']}, not fallback"
-        finally:
-            record(name, **facts)
+        first = one_cycle_slip(harness)
+        await harness.run(SLIP_LIMIT_CYCLES, until=lambda h: h.state_now != INJECT)
+        facts["loss_cycles"] = slip_seen(harness.states[first:], SLIP_LIMIT_CYCLES)
+        facts["left_to"] = harness.state_now
+        assert facts["loss_cycles"] is not None, f"{name}: no loss of lock within {SLIP_LIMIT_CYCLES} cycles"
+        assert facts["left_to"] == FALLBACK, f"{name}: the slip led to state {facts['left_to']}, not fallback"
 
-    case.__name__ = name
-    case.__qualname__ = name
-    return case
+    return noisy_case(name, corner, SLIP_CHANNEL, level, after)
 
 
 def relock_case(corner, level):
     name = f"fallback_relock_{corner}_{level}"
 
-    async def case(dut):
+    async def after(harness, facts):
         # the slip comes on the first cycle of injection with lock, so every corner enters fallback
-        facts = {}
-        try:
-            harness = await noisy_lock(dut, corner, SLIP_CHANNEL, level, facts)
-            assert facts["lock_time_us"] is not None, f"{name}: no first lock, state {harness.state_now}"
-            first = one_cycle_slip(harness)
-            entered = await harness.run(LOSS_LIMIT_CYCLES, until=lambda h: h.state_now == FALLBACK)
-            facts["loss_cycles"] = len(harness.states) - first
-            assert entered, f"{name}: no fallback within {LOSS_LIMIT_CYCLES} cycles of the slip"
+        first = one_cycle_slip(harness)
+        entered = await harness.run(LOSS_LIMIT_CYCLES, until=lambda h: h.state_now == FALLBACK)
+        facts["loss_cycles"] = len(harness.states) - first
+        assert entered, f"{name}: no fallback within {LOSS_LIMIT_CYCLES} cycles of the slip"
 
-            begin = harness.cycle
-            relocked = await harness.run(RELOCK_LIMIT_CYCLES, until=lambda h: h.tracking())
-            facts["relock_cycles"] = harness.cycle - begin if relocked else None
-            facts["fallback_rms_ps"] = error_rms_ps(harness.errors, FALLBACK)
-            facts["fallback_runs"] = run_figures(harness.errors, (FALLBACK,))
-            facts["search_cycles"] = sum(1 for state in harness.states[first:] if state in (BIAS, SEARCH))
-            assert relocked, f"{name}: no relock within {RELOCK_LIMIT_CYCLES} cycles of fallback"
-            assert facts["search_cycles"] == 0, f"{name}: band search restarted"
-        finally:
-            record(name, **facts)
+        begin = harness.cycle
+        relocked = await harness.run(RELOCK_LIMIT_CYCLES, until=lambda h: h.tracking())
+        facts["relock_cycles"] = harness.cycle - begin if relocked else None
+        facts["fallback_rms_ps"] = error_rms_ps(harness.errors, FALLBACK)
+        facts["fallback_runs"] = run_figures(harness.errors, (FALLBACK,))
+        facts["search_cycles"] = sum(1 for state in harness.states[first:] if state in (BIAS, SEARCH))
+        assert relocked, f"{name}: no relock within {RELOCK_LIMIT_CYCLES} cycles of fallback"
+        assert facts["search_cycles"] == 0, f"{name}: band search restarted"
 
-    case.__name__ = name
-    case.__qualname__ = name
-    return case
+    return noisy_case(name, corner, SLIP_CHANNEL, level, after)
 
 
 for _level in NOISE_LEVELS:
