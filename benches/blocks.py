@@ -126,6 +126,7 @@ def combine(figures, data, corner):
         inputs["prop_resistance_ohm"] = pump["prop_resistance_ohm"]
         inputs["loop_cap_f"] = pump["loop_cap_f"]
         inputs["droop_v_per_s"] = pump["droop_v_per_s"]
+        inputs["ring_gain_vbp_ratio"] = pump["ring_gain_vbp_ratio"]
     if ring and pump:
         inputs["vctrl_window_v"] = list(channels.usable_window(pump["window_v"], ring["vctrl"]))
         extra |= channels.channel_figures(ring, pump)[0]

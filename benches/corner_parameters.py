@@ -13,7 +13,7 @@ import blocks  # noqa: E402
 
 KEYS = ["corner", "f_ref_hz", "vctrl_points_v", "band_hz", "fine_step", "fine_range", "vctrl_preset_v",
         "vctrl_window_v", "icp_a", "icp_vctrl_v", "icp_curve_a", "prop_resistance_ohm", "loop_cap_f",
-        "loop_delay_s", "divider_max_hz", "droop_v_per_s", "delta_s", "t_off_s", "pfd_delta_s",
+        "ring_gain_vbp_ratio", "loop_delay_s", "divider_max_hz", "droop_v_per_s", "delta_s", "t_off_s", "pfd_delta_s",
         "pfd_window_offset_s", "pull_phase_s", "pull_shift_s", "beta_early", "beta_late", "hold_early",
         "hold_late", "ring_noise"]
 MOST_RUNS = 3

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
 import loop_model  # noqa: E402
+import loop_settle  # noqa: E402
 import loop_params  # noqa: E402
 import presets  # noqa: E402
 from lynlock import measure, spice  # noqa: E402
@@ -25,7 +26,11 @@ CYCLES = 10
 INJECTION_N = 18
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 SAMPLE_LEAD = T_REF / 4
-PARALLEL = 3
+PARALLEL = 4
+# The ngspice settling runs cost about 25 CPU minutes a corner (four runs of some 90 thousand Newton
+# iterations, doc/notes/settle.md), and CI holds them at tt alone within its budget; `make settle CORNER=C`
+# makes them at the other corners, where lock_corners stays open without them.
+SETTLE_CORNERS = ("tt",)
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
 # reference itself moves earlier. The early step comes while the late step's residue still holds the ring 4 to 5 ps
@@ -276,7 +281,8 @@ def print_record(record):
 
 
 def settling_runs(settings, corner):
-    """The model's settling runs at the transistor runs' channels, bands and codes."""
+    """The model's settling runs at the transistor runs' channels, bands and codes. They are a figure of
+    the model's own, named model_settle_*, and feed no lock row."""
     runs = {}
     for name, (mode, share) in loop_model.SETTLING.items():
         base = next((s for s in settings.values() if s["mode"] == mode), None)
@@ -287,25 +293,46 @@ def settling_runs(settings, corner):
     return runs
 
 
+def settle_channels(settings):
+    """The channel of each mode for the ngspice settling runs: the transistor runs' N, band, vctrl and trim."""
+    channels = {}
+    for setting in settings.values():
+        channels[setting["mode"]] = {key: setting[key] for key in ("n", "band", "vctrl", "trim")}
+    return channels
+
+
 def modelled(folder, corner, settings, records, presets_data):
-    """The loop's own model inputs, the settling runs on them, and the model against the transistor records.
+    """The loop's own model inputs, the ngspice settling runs on them, the model's own settling runs, and the
+    model against the transistor records.
 
     A part that fails prints a note and gives no figures, so its rows fail and the others still print."""
     channels = [{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")} for setting in settings.values()]
     params = loop_params.measure(folder / "params", corner, channels, presets_data)
-    settled, compared = {}, {}
+    settled, modelled_settle, compared = {}, {}, {}
+    if corner in SETTLE_CORNERS:
+        try:
+            runs = loop_settle.loop_runs(params, settle_channels(settings), corner)
+            settled = loop_settle.settle(folder / "settle", corner, params, runs, jobs=len(runs))
+        except (ValueError, RuntimeError, spice.SimulationError) as error:
+            print(f"note: the ngspice settling runs gave no figures: {error}")
+        settled["settle_made"] = int("settle_locked" in settled)
+    else:
+        print(f"note: the ngspice settling runs are made at {', '.join(SETTLE_CORNERS)} only within the CI budget, "
+              f"so locked stays 0 at {corner}; make settle CORNER={corner} makes them")
+        settled["settle_made"] = 0
     try:
-        settled = loop_model.settle(params, settling_runs(settings, corner))
+        modelled_settle = {f"model_{key}": value
+                           for key, value in loop_model.settle(params, settling_runs(settings, corner)).items()}
     except (ValueError, RuntimeError) as error:
-        print(f"note: the settling runs gave no figures: {error}")
+        print(f"note: the model's settling runs gave no figures: {error}")
     try:
         compared = loop_model.compare(params, list(records.values()), corner, ring_noise=params.get("ring_noise"))
     except (ValueError, RuntimeError) as error:
         print(f"note: the model comparison gave no figures: {error}")
-    clash = set(settled) & set(compared)
+    clash = (set(settled) & set(compared)) | (set(modelled_settle) & (set(settled) | set(compared)))
     if clash:
         raise ValueError(f"the settling runs and the comparison repeat {sorted(clash)}")
-    return settled | compared
+    return settled | modelled_settle | compared
 
 
 def write_records(path, records):
@@ -345,7 +372,8 @@ def main():
 
     write_records(folder / "records.json", records)
 
-    # a failed model part leaves the transistor figures standing, and locked at 0
+    # a failed model part leaves the transistor figures standing, and locked at 0; locked takes the ten-cycle
+    # transistor runs and the ngspice settling runs, never the model's
     parts = {f"{name}_ok": figures[f"{name}_ok"] for name in names}
     figures["transistor_runs_ok"] = int(all(parts.values()))
     if set(names) == set(RUNS) and not substitutes:

@@ -109,7 +109,7 @@ def assemble(corner, points, table, fine, pump, pfd, divider, cases):
                "icp_vctrl_v": [float(v) for v in pump["icp_vctrl_v"]],
                "icp_curve_a": [float(i) for i in pump["icp_curve_a"]],
                "prop_resistance_ohm": pump["prop_resistance_ohm"], "loop_cap_f": pump["loop_cap_f"],
-               "droop_v_per_s": pump["droop_v_per_s"],
+               "droop_v_per_s": pump["droop_v_per_s"], "ring_gain_vbp_ratio": pump["ring_gain_vbp_ratio"],
                "vctrl_window_v": list(channel_figures.usable_window(pump["window_v"], points))}
 
     figures = pfd | divider

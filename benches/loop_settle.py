@@ -23,26 +23,33 @@ STAND_INS = ROOT / "spice" / "behavioural.sp"
 HOLD_CYCLES = 32
 LIMIT_CYCLES = 44
 CALIBRATION_CYCLES = 6
+# The injection runs start this far outside the window the parameters give, half its half-width and at least 2 ps:
+# on the loop's own inputs at tt the window is estimated from one beta case, and a start 2 ps outside its early
+# edge read inside on the deck's detector from the first cycle.
 WINDOW_MARGIN = 2e-12
+WINDOW_MARGIN_SHARE = 0.5
 FALLBACK_STEP = 1 / 8
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 INJECTION_N = 18
-# the phase stands still for 35.5 ns, while vbp settles from its start and the ring's stand-in learns
-# vbp's offset from vctrl
-REF_START = 36.0e-9
+# the phase stands still for 5.5 ns, from operating points of the pump, the stages and the PFD, while the
+# ring's stand-in learns vbp's offset from vctrl; the receiver's coupling capacitor, charged to the
+# reference's mean, drifts towards the static input over 100 ns, so the standstill is kept short
+REF_START = 6.0e-9
 ARM = REF_START - 0.5e-9
-# Newton fails at the reference, receiver and detector edges once a step may grow past 10 ps (4 ps on
-# the ff process), and ngspice then stops with "timestep too small" at any smaller step. Gear holds at
-# ff_cold where trap stalled on the reference's falling edge, and costs about a quarter more Newton
-# iterations at tt. The node shunts are 100 Gohm: the loop deck's 100 Mohm drained the parked vctrl at
-# 2.2 mV/us, a thousand times the pump's own droop, and without shunts the calibration stalled at 12 ns.
-OPTIONS = ".options method=gear minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
+# Newton fails at the reference, receiver and detector edges once a step may grow past 10 ps, and ngspice
+# then stops with "timestep too small" at every smaller step; limits of 20 to 100 ps, breakpoints around
+# the edges and a truncation-error pacer in windows around them all failed or cost more (doc/notes/settle.md).
+# The node shunts are 100 Gohm: the loop deck's 100 Mohm drained the parked vctrl at 2.2 mV/us, a thousand
+# times the pump's own droop, and without shunts the calibration stalled at 12 ns.
+OPTIONS = ".options minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 
-# A deck that still stalls is run again with a shorter first step and step limit. Only the solver's
-# steps change, and every try's iterations count.
-STEPS = {"tt": ((1e-12, 10e-12), (1e-12, 8e-12), (0.5e-12, 6e-12)),
-         "ss": ((1e-12, 10e-12), (1e-12, 8e-12), (0.5e-12, 6e-12)),
-         "ff": ((1e-12, 4e-12), (1e-12, 3e-12), (0.5e-12, 2.5e-12))}
+# The tries of a deck, in turn after a stall: integration method, first step and step limit. Only the
+# solver changes, and every try's iterations count. At tt trap took half of gear's Newton iterations a
+# time point and passed the fallback run where gear stalled at 70 ns; at ff_cold trap stalled on the
+# reference's falling edge and gear holds.
+STEPS = {"tt": (("trap", 1e-12, 10e-12), ("gear", 1e-12, 10e-12), ("gear", 0.5e-12, 6e-12)),
+         "ss": (("trap", 1e-12, 10e-12), ("gear", 1e-12, 10e-12), ("gear", 0.5e-12, 6e-12)),
+         "ff": (("gear", 1e-12, 10e-12), ("gear", 1e-12, 8e-12), ("gear", 0.5e-12, 6e-12))}
 FB_HIGH_CYCLES = 4
 FB_EDGE = 15e-12
 FREQUENCY_TOLERANCE = 5e-4
@@ -119,6 +126,16 @@ def frequency_points(params, band, margin=0.1):
 def pwl_function(name, xs, ys):
     pairs = ", ".join(f"{x:.9g}, {y:.9g}" for x, y in zip(xs, ys))
     return f".func {name}(x) = pwl(x, {pairs})"
+
+
+def gain_ratio(params):
+    """The ring's gain to vbp alone over its gain to vctrl, from the pump bench of the same corner."""
+    if "ring_gain_vbp_ratio" not in params:
+        raise ValueError("the parameters lack ring_gain_vbp_ratio, the ring's gain to vbp over its gain to vctrl")
+    ratio = float(params["ring_gain_vbp_ratio"])
+    if not 0 < ratio <= 1.5:
+        raise ValueError(f"a gain ratio of {ratio:.3g} is not that of a ring slowed by vbp")
+    return ratio
 
 
 def divider_delay(loop_delay, pfd_delay):
@@ -210,7 +227,7 @@ def read_record(path):
 
 def stand_in_cells():
     cells = loop_deck.split_cells(spice.netlist())
-    for block in ("ring", "divider"):
+    for block in ("ring", "divider", "buffer"):
         if block not in cells:
             raise spice.SimulationError(f"the netlist has no {block} cell to replace")
         del cells[block]
@@ -220,7 +237,7 @@ def stand_in_cells():
     return "\n".join(cells.values()) + "\n" + STAND_INS.read_text()
 
 
-def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offset):
+def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offset, vbp_ratio):
     f_nom = n * F_REF
     phase, shift = pull_points(params.pull_phase_s + null, params.pull_shift_s, 1 / f_nom)
     return "\n".join([
@@ -229,7 +246,7 @@ def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offse
         f".param beh_f_nom={f_nom:.9g} beh_fine_step={params.fine_step[band]:.9g}",
         f".param beh_width_ps={width * 1e12:.6g} beh_delay={delay:.6g} beh_high={FB_HIGH_CYCLES}",
         f".param beh_sharp={edge_sharpness(n):.6g} beh_origin={origin} beh_arm={arm:.6g} beh_run={ARM:.6g}",
-        f".param beh_square_at={SQUARE_AT:.6g}",
+        f".param beh_vbp_ratio={vbp_ratio:.6g}",
         "ebeh_gate beh_gate 0 xtop.xpulser.gate 0 1",
         "ebeh_vctrl beh_vctrl 0 vctrl 0 1",
         f".ic v(xtop.xring.offset)={vbp_offset:.6g}",
@@ -256,6 +273,86 @@ def cell_nodes(cell):
         count = {"n": 4, "r": 2, "c": 2}.get(words[0][0].lower(), 0)
         nodes.update(word.lower() for word in words[1:1 + count])
     return sorted(nodes - ports - {"0"})
+
+
+def deep_nodes(cells, name):
+    """Internal nodes of a cell and of every cell it holds, as instance paths."""
+    lines = cells[name].splitlines()
+    ports = set(word.lower() for word in lines[0].split()[2:])
+    nodes, paths = set(), []
+    for line in lines[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith(("*", "+", ".")):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes.update(word.lower() for word in words[1:-1])
+            paths += [f"{words[0].lower()}.{node}" for node in deep_nodes(cells, words[-1].lower())]
+        else:
+            count = {"n": 4, "r": 2, "c": 2}.get(kind, 0)
+            nodes.update(word.lower() for word in words[1:1 + count])
+    return sorted(nodes - ports - {"0"}) + paths
+
+
+PFD_PORTS = ("up", "upb", "dn", "dnb", "early", "late")
+
+
+def block_rest(folder, corner, name, cell, instance, stimuli, ports, levels):
+    """Every node of a block at rest at the end of a short run of it alone, keyed as the settling deck
+    names them, and the Newton iterations spent.
+
+    `instance` is the block's line in the top cell, `stimuli` the sources of its inputs, `ports` its
+    output ports as the deck names them, and `levels` the level, False for low and True for high,
+    that each output must rest at."""
+    header = spice.header(corner)
+    vdd = spice.supply(header)
+    cells = loop_deck.split_cells(spice.netlist())
+    used = [cell] + [other for other in cells if other.startswith(cell + "_")]
+    label = instance.split()[0].lower()
+    nodes = deep_nodes(cells, cell)
+    names = [f"v({label}.{node})" for node in nodes] + [f"v({port})" for port in ports]
+    text = "\n".join([f"{cell} at rest", header, *(cells[other] for other in used), f"vsupply vdd 0 {vdd}",
+                      *stimuli, instance.replace(" vss ", " 0 "), ".options method=gear", ".tran 1p 5n 0 5p uic"])
+    folder = pathlib.Path(folder)
+    data = spice.run(text, folder, name, names, stop=5e-9)
+    iterations = log_effort(folder, name)
+    values = {key: float(data[key][-1]) for key in names}
+    for port, high in levels.items():
+        level = values[f"v({port})"]
+        if not (level > 0.9 * vdd if high else level < 0.1 * vdd):
+            raise spice.SimulationError(f"the {cell} does not come to rest: {port} at {level:.3f} V")
+    state = {}
+    for key, value in values.items():
+        node = key[2:-1]
+        state[node if node in TOP_NETS else "xtop." + node] = value
+    return state, iterations
+
+
+# nets of the settling deck's own top level; every other node is inside the lynlock instance xtop
+TOP_NETS = ("early", "late", "ref_clk", "fb", "vctrl")
+
+
+def pfd_rest(folder, corner):
+    """The PFD at rest after a reference and a feedback edge that come together. The deck's operating
+    point holds it, so that the PFD starts idle with both pumps off rather than in whatever state the
+    operating point finds for its flops."""
+    edge = f"pwl(0 0 0.5n 0 0.52n {{vdd}} 1.5n {{vdd}} 1.52n 0)"
+    return block_rest(folder, corner, "pfd_rest", "pfd", "xpfd ref_mark fb up upb dn dnb early late vdd vss pfd",
+                      [f"vref ref_mark 0 {edge}", f"vfb fb 0 {edge}"], PFD_PORTS,
+                      {"up": False, "dn": False, "upb": True, "dnb": True})
+
+
+def pulser_rest(folder, corner, inject, trim, ports_v):
+    """The pulser at rest after one reference cycle, with the run's enable and trim and its switch's
+    ends at the stages' common mode. From the operating point alone ref_mark started high at ss_hot,
+    so the first reference edge gave no marker."""
+    bits = [f"vtrim{k} trim{k} 0 {{{trim >> k & 1}*vdd}}" for k in range(3)]
+    return block_rest(folder, corner, "pulser_rest", "pulser",
+                      "xpulser ref_clk inj_en trim0 trim1 trim2 s1p s1n ref_mark vdd vss pulser",
+                      [f"vref ref_clk 0 pwl(0 0 0.5n 0 0.52n {{vdd}} 2.5n {{vdd}} 2.52n 0)",
+                       f"ven inj_en 0 {{{int(inject)}*vdd}}", *bits, f"vs1p s1p 0 {ports_v:.6g}",
+                       f"vs1n s1n 0 {ports_v:.6g}"],
+                      ("ref_mark",), {"ref_mark": False})
 
 
 def bias_point(folder, corner, vctrl, park):
@@ -302,6 +399,9 @@ def bias_point(folder, corner, vctrl, park):
             return "xtop." + node
         if node in ("vbp", "vbn"):
             return "xtop." + node
+        # stages 1 and 3 drive the ring's ports, which are nets of the top cell
+        if node in ("o1p", "o1n", "o3p", "o3n"):
+            return "xtop.s" + node[1:]
         return "xtop.xring." + node
 
     return {deck_node(name): value for name, value in values.items()}, iterations
@@ -310,7 +410,6 @@ def bias_point(folder, corner, vctrl, park):
 def start_lines(corner, band, fine, bias, trip):
     vdd = spice.supply(spice.header(corner))
     lines = [f".ic v({node})={value:.5f}" for node, value in bias.items()]
-    lines += [f".ic v(xtop.{name}.g{side})={vdd / 2:.4f}" for name in ("xbufdiv", "xbufout") for side in "pn"]
     # the coupling capacitor starts charged to the reference's mean, as in the loop deck, because from
     # the trip point the input sat 5 mV off trip at the end of every falling edge and crept across it
     lines.append(f".ic v(xtop.xreceiver.a)={trip - vdd / 2:.4f} v(xtop.xreceiver.b)={vdd:.4f}")
@@ -320,23 +419,21 @@ def start_lines(corner, band, fine, bias, trip):
     return "\n".join(lines)
 
 
-# the stand-in's port signals switch the buffers (spice/behavioural.sp) this long after beh_square_at
-# in every reference period
-PORT_EDGES = (0.2e-9, 0.7e-9, 2.4e-9)
-SQUARE_AT = REF_START - 0.3e-9
+# Breakpoints every 20 ps through the stretches of each reference cycle where the receiver, the pulser, the marker,
+# fb and the PFD switch. ngspice lands on each and takes its next step from a tenth of the gap, so those edges come
+# on short steps. Without them the tt fallback run stalled at 50 ns on trap and at 70 ns on gear, as ref_mark and fb
+# came together near lock, and the same deck with them ran on trap past both.
+LANDINGS = ((20e-12, 320e-12), (2.02e-9, 2.12e-9))
+LANDING_SPACING = 20e-12
 
 
-def port_edge_points(stop, before=32e-12, after=200e-12, spacing=8e-12):
-    """Breakpoints around every switching of the stand-in's port signals and of the buffers behind
-    them. ngspice steps onto each breakpoint and starts from a tenth of the gap to the next one, so
-    the buffers switch on steps of 8 ps or less instead of a step grown over the quiet part of the
-    cycle, which stopped ngspice."""
+def landing_points(stop):
     points = []
-    for k in range(int(np.floor(-SQUARE_AT / T_REF)), int(np.ceil((stop - SQUARE_AT) / T_REF)) + 1):
-        for edge in PORT_EDGES:
-            at = SQUARE_AT + k * T_REF + edge
-            points += [at + offset for offset in np.arange(-before, after + spacing / 2, spacing)]
-    return [point for point in points if 0 < point < stop]
+    for k in range(int(np.ceil((stop - REF_START) / T_REF)) + 1):
+        for begin, end in LANDINGS:
+            at = REF_START + k * T_REF + np.arange(begin, end + LANDING_SPACING / 2, LANDING_SPACING)
+            points += [float(t) for t in at if t < stop]
+    return points
 
 
 def deck(corner, run, stop, fit, start):
@@ -350,11 +447,11 @@ def deck(corner, run, stop, fit, start):
     # by tens of mV for some 30 ns and the ring with it
     park = "0" if mode == "fallback" and run.get("pump", True) else "{vdd}"
     fine = run["fine"]
-    edges = " ".join(f"{at:.6g} {1e-6 * (k % 2):g}" for k, at in enumerate(port_edge_points(stop)))
+    landings = " ".join(f"{at:.6g} {1e-6 * (k % 2):g}" for k, at in enumerate(landing_points(stop)))
     lines = [f"lynlock settling, {mode} at N = {n}", spice.header(corner), stand_in_cells(),
              f".include {ROOT / 'spice' / 'lynlock.sp'}", OPTIONS, fit,
-             "vsupply vdd 0 {vdd}", "vground vss 0 0",
-             f"vedges edges 0 pwl(0 0 {edges})", "redges edges 0 1k",
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", f"vlanding landing 0 pwl(0 0 {landings})",
+             "rlanding landing 0 1k",
              f"vref ref_source vss pulse(0 {{vdd}} {REF_START:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
              "rref ref_source ref_in 50",
              *loop_deck.code_bits("band", run["band"], 3), *loop_deck.code_bits("nsel", n - 14, 3),
@@ -366,7 +463,7 @@ def deck(corner, run, stop, fit, start):
              "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
              f"cload clk_out vss {loop_deck.OUTPUT_LOAD:.6g}",
              f".ic v(vctrl)={run['vctrl']:.6g}", start,
-             f".tran {STEPS['tt'][0][0]:.4g} {stop:.6g} 0 {STEPS['tt'][0][1]:.4g} uic"]
+             ".options method=trap", f".tran {STEPS['tt'][0][1]:.4g} {stop:.6g} 0 {STEPS['tt'][0][2]:.4g}"]
     return "\n".join(lines)
 
 
@@ -390,6 +487,23 @@ def gate_pulses(waves, vdd):
         if later.size and later[0] - start < T_REF / 4:
             pulses.append((start, later[0]))
     return np.array(pulses).reshape(-1, 2)
+
+
+# the stand-in's switch is on as 0.5 * (1 - tanh((gate - vdd / 2) / SWITCH_SCALE)), spice/behavioural.sp
+SWITCH_SCALE = 0.03
+
+
+def switch_integral(waves, vdd, pulses, margin=50e-12):
+    """Mean time integral of the stand-in's switch over each pulse: the width over which it spreads the pull
+    curve's shift. At ss_hot the gate's 49 ps pulses do not reach ground, and spread over their width at half
+    supply the first pulse gave 20% less than the curve."""
+    time, gate = waves["time"], waves["v(xtop.xpulser.gate)"]
+    on = 0.5 * (1 - np.tanh((gate - vdd / 2) / SWITCH_SCALE))
+    widths = []
+    for start, end in pulses:
+        window = (time >= start - margin) & (time <= end + margin)
+        widths.append(float(np.trapezoid(on[window], time[window])))
+    return float(np.mean(widths))
 
 
 def ring_phase(waves, n, at):
@@ -475,12 +589,14 @@ def log_effort(folder, name):
 
 
 def run_deck(text, folder, name, stop, corner):
-    """spice.run with the steps of STEPS in turn after a stall; returns the waves, the
-    iterations of every try and the step limit that passed. A stalled try's log is kept."""
+    """spice.run with the tries of STEPS in turn after a stall; returns the waves, the
+    iterations of every try, and the step limit and number of the try that passed. A stalled
+    try's log is kept."""
     iterations = 0
     tries = STEPS[spice.process(corner)]
-    for number, (first, step) in enumerate(tries):
-        deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {first:.4g} {stop:.6g} 0 {step:.4g} uic", text)
+    for number, (method, first, step) in enumerate(tries):
+        deck_text = re.sub(r"(?m)^\.options method=\w+$", f".options method={method}", text)
+        deck_text = re.sub(r"(?m)^\.tran .*$", f".tran {first:.4g} {stop:.6g} 0 {step:.4g}", deck_text)
         try:
             waves = spice.run(deck_text, folder, name, SIGNALS, stop=stop)
         except spice.SimulationError as error:
@@ -490,27 +606,28 @@ def run_deck(text, folder, name, stop, corner):
             log = pathlib.Path(folder) / f"{name}.log"
             log.replace(log.with_name(f"{name}.try{number}.log"))
             continue
-        return waves, iterations + log_effort(folder, name), step
+        return waves, iterations + log_effort(folder, name), step, number
 
 
 # runs
 
-def calibrate(folder, corner, params, run, trip, null):
+def calibrate(folder, corner, params, run, trip, null, ratio, bias):
     """A run with the switch pulsing but not yet acting on the ring: the pulse's width and
     centre, the marker's lead on it, the PFD's delay, and the free-running ring against the
-    parameters."""
+    parameters. `bias` is the start state of the pump, the stages and the PFD, parked."""
     n, band, fine, vctrl = run["n"], run["band"], run["fine"], run["vctrl"]
     vdd = spice.supply(spice.header(corner))
-    bias, iterations = bias_point(folder, corner, vctrl, park=True)
+    iterations = 0
     stop = REF_START + CALIBRATION_CYCLES * T_REF
     f0 = params.frequency(band, vctrl, fine)
     theta, origin = start_phase(f0, REF_START + 0.5 * T_REF, n, ARM)
     provisional = divider_delay(params.loop_delay_s, 0.5 * params.loop_delay_s)
-    fit = fit_lines(params, band, n, 30e-12, provisional, theta, origin, 1.0, null, bias["xtop.vbp"] - vctrl)
+    fit = fit_lines(params, band, n, 30e-12, provisional, theta, origin, 1.0, null, bias["xtop.vbp"] - vctrl,
+                    ratio)
     setting = dict(run, mode="injection", inject=True)
     text = deck(corner, setting, stop, fit, start_lines(corner, band, fine, bias, trip))
     loop_deck.link_logic(folder)
-    waves, effort, step = run_deck(text, folder, "calibration", stop, corner)
+    waves, effort, step, attempt = run_deck(text, folder, "calibration", stop, corner)
 
     pulses = gate_pulses(waves, vdd)
     sources = REF_START + T_REF * np.arange(CALIBRATION_CYCLES)
@@ -520,21 +637,55 @@ def calibrate(folder, corner, params, run, trip, null):
     if marks.size != CALIBRATION_CYCLES:
         raise ValueError(f"calibration: {marks.size} ref_mark edges for {CALIBRATION_CYCLES} reference edges")
     width = float(np.mean(pulses[:, 1] - pulses[:, 0]))
+    acting = switch_integral(waves, vdd, pulses)
     # the receiver's self-bias is still settling, so the centre moves some 15 ps over these cycles at tt
     # and the first pulse's own is the one a run starts from
     centre = float(pulses[0].mean() - sources[0])
     measured = free_frequency(waves, n, REF_START, stop)
-    return {"width": width, "centre": centre, "mark": float(marks[0] - sources[0]),
+    return {"width": width, "acting": acting, "centre": centre, "mark": float(marks[0] - sources[0]),
             "mark_lead": float(np.mean(marks - pulses.mean(axis=1))), "pfd_delay": pfd_delay(waves, vdd),
             "frequency": measured, "expected": f0, "frequency_error": measured / f0 - 1,
-            "iterations": iterations + effort, "step": step}
+            "iterations": iterations + effort, "step": step, "try": attempt}
 
 
-def settling_run(folder, corner, params, name, run, calibration, trip, null):
+def parked(run):
+    """Whether the pump is parked in the run: always with injection, and in fallback when it is disabled."""
+    return not (run["mode"] == "fallback" and run.get("pump", True))
+
+
+def start_key(run, calibration=False):
+    """What a run's start state depends on: its vctrl, whether the pump is parked, whether the
+    injection is on, and the trim code. The calibration runs parked with the injection on."""
+    if calibration:
+        return run["vctrl"], True, True, run["trim"]
+    return run["vctrl"], parked(run), run["mode"] == "injection" and run.get("inject", True), run["trim"]
+
+
+def start_states(folder, corner, keys, jobs):
+    """The start state of the pump, the stages, the pulser and the PFD for each start key, and the Newton
+    iterations spent on them. Runs of one call with the same key share it."""
+    folder = pathlib.Path(folder)
+    rest, total = pfd_rest(folder / "pfd_rest", corner)
+    ordered = sorted(keys)
+
+    def one(item):
+        k, (vctrl, park, inject, trim) = item
+        bias, iterations = bias_point(folder / f"bias_{k}", corner, vctrl, park=park)
+        pulser, effort = pulser_rest(folder / f"pulser_{k}", corner, inject, trim, bias["xtop.s1p"])
+        return bias | pulser, iterations + effort
+
+    states = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for key, (state, iterations) in zip(ordered, pool.map(one, enumerate(ordered))):
+            states[key] = state | rest
+            total += iterations
+    return states, total
+
+
+def settling_run(folder, corner, params, name, run, calibration, trip, null, ratio, bias):
     n, band, fine, vctrl, mode = run["n"], run["band"], run["fine"], run["vctrl"], run["mode"]
     vdd = spice.supply(spice.header(corner))
-    pumped = mode == "fallback" and run.get("pump", True)
-    bias, iterations = bias_point(folder / name, corner, vctrl, park=not pumped)
+    iterations = 0
     vbp_offset = bias["xtop.vbp"] - vctrl
     f0 = params.frequency(band, vctrl, fine)
     delay = divider_delay(params.loop_delay_s, calibration["pfd_delay"])
@@ -544,15 +695,17 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null):
     else:
         first_crossing = REF_START + calibration["mark"] + run["step_s"] - delay
     theta, origin = start_phase(f0, first_crossing, n, ARM)
-    fit = fit_lines(params, band, n, calibration["width"], delay, theta, origin, ARM, null, vbp_offset)
+    fit = fit_lines(params, band, n, calibration["acting"], delay, theta, origin, ARM, null, vbp_offset,
+                    ratio)
     stop = REF_START + (LIMIT_CYCLES + 0.5) * T_REF
     text = deck(corner, run, stop, fit, start_lines(corner, band, fine, bias, trip))
     if mode == "injection":
         loop_deck.link_logic(folder / name)
-    waves, effort, step = run_deck(text, folder / name, name, stop, corner)
+    waves, effort, step, attempt = run_deck(text, folder / name, name, stop, corner)
     figures, record = analyse(waves, params, name, run, vdd, null, calibration)
     figures[f"settle_{name}_ngspice_iterations"] = iterations + effort
     figures[f"settle_{name}_max_step_ps"] = step * 1e12
+    figures[f"settle_{name}_try"] = attempt
     return figures, record
 
 
@@ -573,6 +726,8 @@ def analyse(waves, params, name, run, vdd, null, calibration):
             raise ValueError(f"{name}: {errors.size} comparisons in {LIMIT_CYCLES} cycles")
     inside = ~early & ~late
     first = lock_cycle(errors, inside)
+    # a run starts outside the window on its own side: late for a late start, early for an early one
+    outside = bool(late[0]) if run["step_s"] > 0 else bool(early[0])
     codes = fine_codes(waves, vdd, marks)
 
     # the ring free running between pulses in the last eight cycles, against the parameters at the
@@ -587,6 +742,7 @@ def analyse(waves, params, name, run, vdd, null, calibration):
 
     figures = {
         f"settle_{name}_locked": int(first >= 0),
+        f"settle_{name}_started_outside": int(outside),
         f"settle_{name}_lock_cycle": first,
         f"settle_{name}_step_ps": run["step_s"] * 1e12,
         f"settle_{name}_error_start_ps": errors[0] * 1e12,
@@ -598,6 +754,10 @@ def analyse(waves, params, name, run, vdd, null, calibration):
     }
     if "basin_s" in run:
         figures[f"settle_{name}_basin_ps"] = run["basin_s"] * 1e12
+    if "vctrl_preset" in run:
+        # how far the fitted table sits from the channel's own preset, found on the transistor loop
+        figures[f"settle_{name}_vctrl_v"] = run["vctrl"]
+        figures[f"settle_{name}_table_offset_ppm"] = 1e6 * (params.frequency(band, run["vctrl_preset"]) / (n * F_REF) - 1)
     if mode == "injection" and run.get("inject", True):
         pulses = gate_pulses(waves, vdd)
         if not pulses.size:
@@ -637,32 +797,41 @@ def settle(folder, corner, params, runs, records=None, jobs=1):
             raise ValueError(f"run {name} has mode {run['mode']!r}")
     if not runs:
         raise ValueError("no settling run is given")
+    ratio = gain_ratio(params)
     trip = loop_deck.receiver_trip(folder / "receiver", corner)
     total = log_effort(folder / "receiver", "receiver_trip")
 
     # one calibration a trim code, at the injection channel where there is one
-    figures = {}
-    calibrations = {}
     ordered = sorted(runs.items(), key=lambda item: item[1]["mode"] != "injection")
+    calibrated = {}
     for name, run in ordered:
-        trim = run["trim"]
-        if trim in calibrations:
-            continue
-        c = calibrations[trim] = calibrate(folder / f"calibration_trim{trim}", corner, cp, run, trip, null)
+        calibrated.setdefault(run["trim"], run)
+    keys = {start_key(run, calibration=True) for run in calibrated.values()}
+    keys |= {start_key(run) for run in runs.values()}
+    states, effort = start_states(folder / "start", corner, keys, jobs)
+    total += effort
+    figures = {"settle_start_iterations": effort}
+    calibrations = {}
+    for trim, run in calibrated.items():
+        c = calibrations[trim] = calibrate(folder / f"calibration_trim{trim}", corner, cp, run, trip, null, ratio,
+                                           states[start_key(run, calibration=True)])
         tag = f"settle_trim{trim}"
         figures[f"{tag}_pulse_width_ps"] = c["width"] * 1e12
+        figures[f"{tag}_switch_integral_ps"] = c["acting"] * 1e12
         figures[f"{tag}_pulse_centre_ps"] = c["centre"] * 1e12
         figures[f"{tag}_mark_lead_ps"] = c["mark_lead"] * 1e12
         figures[f"{tag}_pfd_delay_ps"] = c["pfd_delay"] * 1e12
         figures[f"{tag}_free_error_ppm"] = c["frequency_error"] * 1e6
         figures[f"{tag}_calibration_iterations"] = c["iterations"]
         figures[f"{tag}_calibration_max_step_ps"] = c["step"] * 1e12
+        figures[f"{tag}_calibration_try"] = c["try"]
         total += c["iterations"]
 
     def one(item):
         name, run = item
         try:
-            return name, *settling_run(folder, corner, cp, name, run, calibrations[run["trim"]], trip, null)
+            return name, *settling_run(folder, corner, cp, name, run, calibrations[run["trim"]], trip, null, ratio,
+                                       states[start_key(run)])
         except spice.SimulationError as error:
             # a run that ngspice could not finish is reported and counts as neither passing nor failing
             print(f"{name}: {error}", flush=True)
@@ -690,7 +859,8 @@ def settle(folder, corner, params, runs, records=None, jobs=1):
     fit_ok = fit_ok and all(abs(value) <= 100 * PULL_TOLERANCE for value in pulls)
     figures["settle_fit_ok"] = int(fit_ok)
     simulated = all(figures[f"settle_{name}_simulated"] for name in runs)
-    passing = simulated and all(figures[f"settle_{name}_locked"] for name, run in runs.items() if enabled(run))
+    passing = simulated and all(figures[f"settle_{name}_locked"] and figures[f"settle_{name}_started_outside"]
+                                for name, run in runs.items() if enabled(run))
     failing = not any(figures[f"settle_{name}_locked"] for name, run in runs.items() if not enabled(run))
     figures["settle_locked"] = int(fit_ok and passing and failing)
     figures["settle_ngspice_iterations"] = total
@@ -700,9 +870,12 @@ def settle(folder, corner, params, runs, records=None, jobs=1):
 def loop_runs(params, channels, corner):
     """The four settling runs from the channels' presets and the model inputs.
 
-    The injection runs start just outside the detector's window, which lies t_off_s ± delta_s
-    from the null in ring phase, and the fallback runs an eighth of a ring period off."""
+    Each run takes its channel's N, band and trim, and the vctrl at which the fitted ring runs at N f_ref in that
+    band, as a preset is trimmed to frequency; the channel's own vctrl, found on the transistor loop, is kept to
+    print how far the table sits from it. The injection runs start just outside the detector's window, which lies
+    t_off_s ± delta_s from the null in ring phase, and the fallback runs an eighth of a ring period off."""
     t_off, delta = float(params["t_off_s"]), float(params["delta_s"])
+    cp = CornerParameters.from_dict(params)
     for mode in ("injection", "fallback"):
         missing = [key for key in ("n", "band", "vctrl", "trim") if key not in channels.get(mode, {})]
         if missing:
@@ -714,13 +887,18 @@ def loop_runs(params, channels, corner):
 
     def settings(mode, step):
         channel = channels[mode]
-        return {"mode": mode, "n": int(channel["n"]), "band": int(channel["band"]), "vctrl": float(channel["vctrl"]),
+        n, band = int(channel["n"]), int(channel["band"])
+        vctrl = cp.vctrl_for(band, n * F_REF)
+        if vctrl is None:
+            raise ValueError(f"band {band} does not reach N = {n} within the pump's window")
+        return {"mode": mode, "n": n, "band": band, "vctrl": float(vctrl), "vctrl_preset": float(channel["vctrl"]),
                 "fine": FINE_MID, "trim": int(channel["trim"]), "step_s": step}
 
     period = 1 / (channels["injection"]["n"] * F_REF)
     early_edge, late_edge = basin_edges(params["pull_phase_s"], params["pull_shift_s"], period)
-    runs = {"injection_late": settings("injection", t_off + delta + WINDOW_MARGIN) | {"basin_s": late_edge},
-            "injection_early": settings("injection", t_off - delta - WINDOW_MARGIN) | {"basin_s": early_edge}}
+    margin = max(WINDOW_MARGIN, WINDOW_MARGIN_SHARE * delta)
+    runs = {"injection_late": settings("injection", t_off + delta + margin) | {"basin_s": late_edge},
+            "injection_early": settings("injection", t_off - delta - margin) | {"basin_s": early_edge}}
     fallback_period = 1 / (channels["fallback"]["n"] * F_REF)
     runs["fallback_late"] = settings("fallback", FALLBACK_STEP * fallback_period)
     runs["fallback_early"] = settings("fallback", -FALLBACK_STEP * fallback_period)
@@ -776,8 +954,10 @@ def main():
     if args.calibration_only:
         run = next(iter(runs.values()))
         trip = loop_deck.receiver_trip(folder / "receiver", args.corner)
+        key = start_key(run, calibration=True)
+        states, _ = start_states(folder / "start", args.corner, {key}, 1)
         result = calibrate(folder / f"calibration_trim{run['trim']}", args.corner, CornerParameters.from_dict(params),
-                           run, trip, float(params.get("null_s", 0.0)))
+                           run, trip, float(params.get("null_s", 0.0)), gain_ratio(params), states[key])
         for name, value in result.items():
             print(f"{name} = {float(value):.6g}")
         return

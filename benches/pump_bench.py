@@ -429,7 +429,8 @@ def measure(folder, corner, data=None):
         shape = 0.5 * (integral_up + integral_dn)
         data.update({"preset_v": vmid, "window_v": (low, high), "icp_a": icp1,
                      "icp_vctrl_v": vctrl[inside], "icp_curve_a": icp1 * shape[inside] / at_mid(shape),
-                     "prop_resistance_ohm": resistance, "loop_cap_f": cap, "droop_v_per_s": droop})
+                     "prop_resistance_ohm": resistance, "loop_cap_f": cap, "droop_v_per_s": droop,
+                     "ring_gain_vbp_ratio": kvbp / kvco})
     for key, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{key} is not finite")

@@ -268,15 +268,16 @@ of that review.
        with the pull set to zero. At ss_hot the injection run started at 31.7 ps and ended at 31.4 ps and counted
        as locked, while the transistor run slipped about 4 ps a cycle.
      - blocking
-     - The settling run is the specification's: ngspice with a phase-domain ring and divider fitted to the corner's
-       parameters and every other block on transistors (``benches/loop_settle.py``). Injection runs start just
-       outside the window on each side, fallback runs an eighth of a period off, and a run passes when its error has
-       fallen below a quarter of its start and stayed inside for 32 cycles. The same runs with the injection or the
-       pump disabled must fail. Not finished: a run costs about 150 thousand Newton iterations, the fallback runs do
-       not settle at ss_hot, and no 44-cycle run was made at ff_cold, so the loop bench's ``locked`` still takes the
-       model's runs.
-     - ``tests/test_loop_settle.py`` on the committed tt records (both injection runs pass, both with the injection
-       disabled fail) and runs by hand (doc/notes/settle.md). Pending (``settle-deck``).
+     - The settling run is the specification's: ngspice with a phase-domain ring and divider fitted to the run's
+       own model inputs and every other block on transistors (``benches/loop_settle.py``). Injection runs start
+       outside the window on each side, by half its half-width, fallback runs an eighth of a period off, and a run
+       passes when it started outside on its side, its error has fallen below a quarter of its start and it stayed
+       inside for 32 cycles. The loop bench's ``locked`` takes these runs and the ten-cycle transistor runs; the
+       model's runs print as ``model_settle_*``. Four runs cost about 25 to 45 CPU minutes a corner, so CI makes them
+       at tt alone, and lock_corners stays open at ss_hot and ff_cold.
+     - ``tests/test_loop_settle.py`` on the committed tt records (all four runs start outside on their side and
+       pass; with the injection or the pump disabled all four fail); the loop bench at tt in CI; ss_hot and ff_cold
+       by ``make settle`` (doc/notes/settle.md). Pending (``settle-corners``, lock_corners).
    * - M27
      - The model's pull curve ended a 16th of a period from the null, where the transistors still pull, so after the
        late step the model's trace stayed flat (392% at tt on the injection step). Its band table sits 1.6% off the

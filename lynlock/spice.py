@@ -97,6 +97,31 @@ def supply(text):
     return parameter(text, "vdd")
 
 
+def _outside_completed_gmin_steps(lines):
+    """The log's lines less those of an operating-point search that gmin stepping completed: ngspice warns of a
+    singular matrix when its first Newton search fails, which starts the stepping, and at some of the stepping's
+    own steps, and then finds the operating point, so such a warning is not a failure. A stepping that does not
+    complete keeps its lines, and so does a warning that no stepping follows."""
+    kept, stepping = [], None
+    for line in lines:
+        lower = line.lower()
+        if "starting dynamic gmin stepping" in lower:
+            # the warning that started it is the last line kept before it, blank lines aside
+            while kept and not kept[-1].strip():
+                kept.pop()
+            opener = kept.pop() if kept and "singular matrix" in kept[-1].lower() else None
+            stepping = [line] if opener is None else [opener, line]
+            continue
+        if stepping is not None:
+            if "dynamic gmin stepping completed" in lower:
+                stepping = None
+                continue
+            stepping.append(line)
+            continue
+        kept.append(line)
+    return kept + (stepping or [])
+
+
 def run(deck, folder, name, signals, stop=None):
     """Run one ngspice deck and return its saved vectors by name.
 
@@ -118,7 +143,7 @@ def run(deck, folder, name, signals, stop=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     count_effort(log)
-    trouble = [line for line in log.splitlines()
+    trouble = [line for line in _outside_completed_gmin_steps(log.splitlines())
                if re.search(r"(?i)^\s*error|timestep too small|singular matrix|aborted|fatal|unable to open", line)]
     if done.returncode != 0 or trouble:
         raise SimulationError(f"{name}: ngspice failed ({(trouble or ['exit %d' % done.returncode])[0].strip()}), see {folder / (name + '.log')}")

@@ -13,6 +13,7 @@ import pfd_bench  # noqa: E402
 import pump_bench  # noqa: E402
 import receiver_bench  # noqa: E402
 import ring_bench  # noqa: E402
+from lynlock import spice  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -615,3 +616,22 @@ def test_divider_that_fails_the_probe_bisects_and_fails_the_count(monkeypatch, t
 def test_divider_failing_at_the_bottom_fails_the_count(monkeypatch, tmp_path):
     stub_divider_runs(monkeypatch, lambda freq: freq > 4e9)
     assert divider_bench.measure(tmp_path, "tt", 6e9)["div_count_ok"] == 0.0
+
+
+def test_a_singular_matrix_inside_a_completed_gmin_stepping_is_not_trouble():
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node n.x#t",
+             "Note: Dynamic gmin stepping completed", "Transient iterations = 10"]
+    assert spice._outside_completed_gmin_steps(lines) == ["Transient iterations = 10"]
+
+
+def test_the_singular_matrix_that_starts_a_completed_gmin_stepping_is_not_trouble():
+    lines = ["Warning: singular matrix:  check nodes n.x#t and y", "", "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed", "Transient iterations = 10"]
+    assert spice._outside_completed_gmin_steps(lines) == ["Transient iterations = 10"]
+    alone = ["Warning: singular matrix:  check node n.x#t", "Transient iterations = 10"]
+    assert spice._outside_completed_gmin_steps(alone) == alone
+
+
+def test_a_gmin_stepping_that_never_completes_keeps_its_warning():
+    lines = ["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node n.x#t"]
+    assert spice._outside_completed_gmin_steps(lines) == lines

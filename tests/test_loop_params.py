@@ -42,7 +42,8 @@ def stubs(monkeypatch):
     def pump(folder, corner, data=None):
         data.update({"preset_v": 0.232, "window_v": (0.185, 0.395), "icp_a": 1.9e-6,
                      "icp_vctrl_v": np.linspace(0.185, 0.395, 5), "icp_curve_a": np.full(5, 1.9e-6),
-                     "prop_resistance_ohm": 24.8e3, "loop_cap_f": 5e-12, "droop_v_per_s": -1.5})
+                     "prop_resistance_ohm": 24.8e3, "loop_cap_f": 5e-12, "droop_v_per_s": -1.5,
+                     "ring_gain_vbp_ratio": 0.40})
         return {"pump_up_ua": 1.9}
 
     def pfd(folder, corner, phases):

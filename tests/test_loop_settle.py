@@ -166,13 +166,22 @@ def test_a_garbled_or_empty_record_raises(tmp_path):
 # records of the bench's runs
 
 CASES = ROOT / "tests" / "cases" / "settle"
-MUST_PASS = ["tt_injection_late", "tt_injection_early"]
+RUN_NAMES = ["injection_late", "injection_early", "fallback_late", "fallback_early"]
+MUST_PASS = [f"tt_{name}" for name in RUN_NAMES]
 MUST_FAIL = [f"{name}_disabled" for name in MUST_PASS]
 
 
+def first_decision(name):
+    """early and late of a record's first cycle."""
+    row = (CASES / f"{name}.csv").read_text().splitlines()[2].split(",")
+    return int(row[3]), int(row[4])
+
+
 @pytest.mark.parametrize("name", MUST_PASS)
-def test_enabled_runs_settle(name):
+def test_enabled_runs_start_outside_on_their_side_and_settle(name):
     errors, inside = loop_settle.read_record(CASES / f"{name}.csv")
+    early, late = first_decision(name)
+    assert (late if name.endswith("late") else early) == 1
     assert loop_settle.lock_cycle(errors, inside) >= 0
 
 
@@ -184,17 +193,23 @@ def test_runs_without_injection_or_pump_do_not_settle(name):
 
 # runs
 
-def test_injection_runs_start_just_outside_the_window():
+def test_injection_runs_start_outside_the_window():
     channels = {"injection": {"n": 18, "band": 2, "vctrl": 0.22, "trim": 7},
                 "fallback": {"n": 16, "band": 2, "vctrl": 0.24, "trim": 7}}
     runs = loop_settle.loop_runs(PARAMS, channels, "tt")
     t_off, delta = PARAMS["t_off_s"], PARAMS["delta_s"]
-    assert runs["injection_late"]["step_s"] == pytest.approx(t_off + delta + loop_settle.WINDOW_MARGIN)
-    assert runs["injection_early"]["step_s"] == pytest.approx(t_off - delta - loop_settle.WINDOW_MARGIN)
+    margin = max(loop_settle.WINDOW_MARGIN, loop_settle.WINDOW_MARGIN_SHARE * delta)
+    assert margin >= 2 * PS
+    assert runs["injection_late"]["step_s"] == pytest.approx(t_off + delta + margin)
+    assert runs["injection_early"]["step_s"] == pytest.approx(t_off - delta - margin)
     assert runs["fallback_late"]["step_s"] == pytest.approx(1 / (8 * 16 * loop_settle.F_REF))
     assert runs["fallback_early"]["step_s"] == pytest.approx(-1 / (8 * 16 * loop_settle.F_REF))
     assert runs["fallback_late"]["mode"] == "fallback" and runs["fallback_late"]["n"] == 16
     assert runs["injection_early"]["basin_s"] < 0 < runs["injection_late"]["basin_s"]
+    cp = CornerParameters.from_dict(PARAMS)
+    assert runs["injection_late"]["vctrl"] == pytest.approx(cp.vctrl_for(2, 18 * loop_settle.F_REF))
+    assert runs["fallback_early"]["vctrl"] == pytest.approx(cp.vctrl_for(2, 16 * loop_settle.F_REF))
+    assert runs["injection_late"]["vctrl_preset"] == 0.22 and runs["fallback_late"]["vctrl_preset"] == 0.24
     off = loop_settle.disabled(runs["injection_late"])
     assert off["inject"] is False and not loop_settle.enabled(off)
     off = loop_settle.disabled(runs["fallback_early"])
@@ -264,11 +279,53 @@ def test_a_missing_parameter_fails(tmp_path):
 
 def test_a_run_without_its_step_fails(tmp_path):
     run = {"mode": "injection", "n": 18, "band": 2, "vctrl": 0.22, "fine": 64, "trim": 7}
+    with pytest.raises(ValueError, match="lacks step_s"):
+        loop_settle.settle(tmp_path, "tt", dict(PARAMS, ring_gain_vbp_ratio=0.4), {"injection_late": run})
+
+
+@pytest.mark.parametrize("params", [{}, {"ring_gain_vbp_ratio": 0.0}, {"ring_gain_vbp_ratio": -0.4},
+                                    {"ring_gain_vbp_ratio": 3.0}])
+def test_the_gain_ratio_must_be_given_and_sensible(params):
     with pytest.raises(ValueError):
-        loop_settle.settle(tmp_path, "tt", PARAMS, {"injection_late": run})
+        loop_settle.gain_ratio(params)
+    assert loop_settle.gain_ratio({"ring_gain_vbp_ratio": 0.4}) == 0.4
+
+
+def test_deep_nodes_follow_instances_into_their_cells():
+    cells = {"top": "\n".join([".subckt top a q vdd vss", "xinner a mid vdd vss inner", "nm1 q mid vss vss nmos_lvt l=21n",
+                                ".ends"]),
+             "inner": "\n".join([".subckt inner in out vdd vss", "nm2 x in vss vss nmos_lvt l=21n nfin=1",
+                                  "r1 x out 1k", ".ends"])}
+    assert loop_settle.deep_nodes(cells, "top") == ["mid", "xinner.x"]
+
+
+def test_start_keys_part_the_runs_by_vctrl_park_injection_and_trim():
+    injection = {"mode": "injection", "vctrl": 0.22, "trim": 7}
+    fallback = {"mode": "fallback", "vctrl": 0.24, "trim": 7}
+    assert loop_settle.start_key(injection) == (0.22, True, True, 7)
+    assert loop_settle.start_key(loop_settle.disabled(injection)) == (0.22, True, False, 7)
+    assert loop_settle.start_key(fallback) == (0.24, False, False, 7)
+    assert loop_settle.start_key(loop_settle.disabled(fallback)) == (0.24, True, False, 7)
+    assert loop_settle.start_key(fallback, calibration=True) == (0.24, True, True, 7)
 
 
 def test_cell_nodes_lists_internal_nodes_only():
     cell = "\n".join([".subckt demo a b vdd vss", "* comment", "nm1 x a vss vss nmos_lvt l=21n nfin=1",
                       "+ asej=1e-15", "r1 x y 1k", "cy y 0 1f", "nm2 b y vdd vdd pmos_lvt l=21n nfin=1", ".ends"])
     assert loop_settle.cell_nodes(cell) == ["x", "y"]
+
+
+def test_switch_integral_is_the_width_of_a_full_pulse_and_less_of_a_shallow_one():
+    time = np.linspace(0, 1e-9, 20001)
+
+    def pulse(depth):
+        edge = np.clip((np.abs(time - 0.5e-9) - 20 * PS) / (5 * PS) + 0.5, 0, 1)
+        return VDD - depth * (1 - edge)
+
+    full = {"time": time, "v(xtop.xpulser.gate)": pulse(VDD)}
+    pulses = loop_settle.gate_pulses(full, VDD)
+    assert len(pulses) == 1
+    assert loop_settle.switch_integral(full, VDD, pulses) == pytest.approx(40 * PS, rel=0.02)
+    shallow = {"time": time, "v(xtop.xpulser.gate)": pulse(0.4)}
+    pulses = loop_settle.gate_pulses(shallow, VDD)
+    assert loop_settle.switch_integral(shallow, VDD, pulses) < 0.9 * 40 * PS

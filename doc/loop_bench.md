@@ -9,14 +9,16 @@ import.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
-and a correction of the right sign. Settling from preset codes with a phase error is still taken from settling runs on
-the loop model (`loop_model.settle`), whose inputs the bench measures in its own folder at the same corner and channels
-(`loop_params.measure`), and the model is compared with the transistor records (doc/model_comparison.md). Those runs
-start inside the detector's window and pass with the pull set to zero, so they cannot fail (design review M24), and
-`locked` is not yet the specification's figure. The specification's settling run, a deck with a phase-domain ring and
-divider and every other block as transistors (`benches/loop_settle.py`, `make settle`), passes both injection runs at
-tt on the corner file and fails them with the injection disabled, but costs about 150 thousand Newton iterations a
-run and does not yet settle in fallback at ss_hot, so it stays outside the bench (doc/notes/settle.md).
+and a correction of the right sign. The settling runs are ngspice with a phase-domain ring and divider fitted to the
+bench's own model inputs, which it measures in its own folder at the same corner and channels
+(`loop_params.measure`), and every other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md): two
+injection runs started outside the detector's window on each side and two fallback runs an eighth of a period off,
+each passing when its error has fallen below a quarter of its start and stayed inside for 32 cycles. `locked` takes
+both: every transistor run passes and `settle_locked` is 1. The four settling runs cost about 25 CPU minutes a
+corner, so the bench makes them at tt alone (`SETTLE_CORNERS`); at ss_hot and ff_cold it prints `settle_made` 0 and
+`locked` stays 0, and `make settle CORNER=C` makes them by hand. The model's own settling runs (`loop_model.settle`)
+print as `model_settle_*` and feed no row, and the model is compared with the transistor records
+(doc/model_comparison.md).
 
 The loop's beta case measures the pull on across the basin, a twelfth and five 48ths of a period early and an eighth
 to seven 32nds late of its null (`beta_bench.BASIN_TARGETS`), and the model takes the whole curve.
@@ -111,7 +113,7 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 
 | figure | definition |
 |---|---|
-| `locked` | 1 when both transistor runs pass and every settling run on the model holds lock |
+| `locked` | 1 when both transistor runs pass and the ngspice settling runs pass (`settle_locked`) |
 | `transistor_runs_ok` | both transistor runs pass their count and sign checks |
 | `RUN_ok`, `RUN_count_ok`, `RUN_sign_ok` | the run's checks |
 | `RUN_rest_ps`, `RUN_phase_error_start_ps` | the rest phase and the first comparison |
@@ -123,9 +125,10 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `injection_power_mw`, `power_mw` | supply power over the injection run's held cycles |
 | `RUN_channel_n`, `RUN_band`, `RUN_vctrl_preset_v` | the run's channel and presets |
 | `RUN_probe_error_ppm`, `RUN_trial_error_ppm` | the ring's frequency against N·f_ref in the last probe and in the trial |
-| `settle_RUN_locked`, `settle_RUN_lock_cycle` | settling run on the model: 32 cycles inside the window by cycle 80, and the first of them |
-| `settle_RUN_phase_error_start_ps`, `_end_ps`, `settle_RUN_fine_min`, `_max` | the model's phase error against the null and its fine code |
-| `settle_locked` | every settling run holds lock |
+| `settle_made` | 1 where the bench made the ngspice settling runs and they gave figures |
+| `settle_*` | the ngspice settling runs' figures, defined in doc/notes/settle.md; `settle_locked` is 1 when the fit holds, every run started outside the window on its side and passed |
+| `model_settle_RUN_locked`, `model_settle_RUN_lock_cycle` | settling run on the model: 32 cycles inside the window by cycle 80, and the first of them; a figure of its own |
+| `model_settle_RUN_phase_error_start_ps`, `_end_ps`, `model_settle_RUN_fine_min`, `_max`, `model_settle_locked` | the model's phase error against the null, its fine code, and every model run holding lock |
 | `step_error_injection_pct`, `step_error_fallback_pct` | the model against the transistor records (doc/model_comparison.md) |
 | `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18, from the ring noise of the N = 18 channel, and the injection run's power |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
