@@ -237,14 +237,14 @@ def stand_in_cells():
     return "\n".join(cells.values()) + "\n" + STAND_INS.read_text()
 
 
-def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offset, vbp_ratio):
+def fit_lines(params, band, n, width, delay, theta, origin, arm, null, vbp_offset, vbp_ratio, lag=0.0):
     f_nom = n * F_REF
     phase, shift = pull_points(params.pull_phase_s + null, params.pull_shift_s, 1 / f_nom)
     return "\n".join([
         pwl_function("beh_ftable", *frequency_points(params, band)),
         pwl_function("beh_pull", phase, shift),
         f".param beh_f_nom={f_nom:.9g} beh_fine_step={params.fine_step[band]:.9g}",
-        f".param beh_width_ps={width * 1e12:.6g} beh_delay={delay:.6g} beh_high={FB_HIGH_CYCLES}",
+        f".param beh_width_ps={width * 1e12:.6g} beh_lag_ps={lag * 1e12:.6g} beh_delay={delay:.6g} beh_high={FB_HIGH_CYCLES}",
         f".param beh_sharp={edge_sharpness(n):.6g} beh_origin={origin} beh_arm={arm:.6g} beh_run={ARM:.6g}",
         f".param beh_vbp_ratio={vbp_ratio:.6g}",
         "ebeh_gate beh_gate 0 xtop.xpulser.gate 0 1",
@@ -493,17 +493,23 @@ def gate_pulses(waves, vdd):
 SWITCH_SCALE = 0.03
 
 
-def switch_integral(waves, vdd, pulses, margin=50e-12):
-    """Mean time integral of the stand-in's switch over each pulse: the width over which it spreads the pull
-    curve's shift. At ss_hot the gate's 49 ps pulses do not reach ground, and spread over their width at half
-    supply the first pulse gave 20% less than the curve."""
+def switch_shape(waves, vdd, pulses, margin=50e-12):
+    """Mean time integral of the stand-in's switch over each pulse, and the mean lag of its median on the
+    midpoint of the gate's half-supply crossings. The integral is the width over which the stand-in spreads
+    the pull curve's shift, so that a whole pulse gives the curve's value; it differs from the width at half
+    supply by a few percent (30.1 against 29.6 ps at tt, 50.2 against 49.0 ps at ss_hot). The stand-in finds
+    its pulse centre at the median, and the lag, 0.2 to 0.4 ps at tt and ss_hot, takes it back to the midpoint,
+    where the beta bench and this bench read the crossing's offset."""
     time, gate = waves["time"], waves["v(xtop.xpulser.gate)"]
     on = 0.5 * (1 - np.tanh((gate - vdd / 2) / SWITCH_SCALE))
-    widths = []
+    widths, lags = [], []
     for start, end in pulses:
         window = (time >= start - margin) & (time <= end + margin)
-        widths.append(float(np.trapezoid(on[window], time[window])))
-    return float(np.mean(widths))
+        t, o = time[window], on[window]
+        area = np.concatenate(([0.0], np.cumsum(0.5 * (o[1:] + o[:-1]) * np.diff(t))))
+        widths.append(float(area[-1]))
+        lags.append(float(np.interp(area[-1] / 2, area, t)) - 0.5 * (start + end))
+    return float(np.mean(widths)), float(np.mean(lags))
 
 
 def ring_phase(waves, n, at):
@@ -637,12 +643,12 @@ def calibrate(folder, corner, params, run, trip, null, ratio, bias):
     if marks.size != CALIBRATION_CYCLES:
         raise ValueError(f"calibration: {marks.size} ref_mark edges for {CALIBRATION_CYCLES} reference edges")
     width = float(np.mean(pulses[:, 1] - pulses[:, 0]))
-    acting = switch_integral(waves, vdd, pulses)
+    acting, lag = switch_shape(waves, vdd, pulses)
     # the receiver's self-bias is still settling, so the centre moves some 15 ps over these cycles at tt
     # and the first pulse's own is the one a run starts from
     centre = float(pulses[0].mean() - sources[0])
     measured = free_frequency(waves, n, REF_START, stop)
-    return {"width": width, "acting": acting, "centre": centre, "mark": float(marks[0] - sources[0]),
+    return {"width": width, "acting": acting, "lag": lag, "centre": centre, "mark": float(marks[0] - sources[0]),
             "mark_lead": float(np.mean(marks - pulses.mean(axis=1))), "pfd_delay": pfd_delay(waves, vdd),
             "frequency": measured, "expected": f0, "frequency_error": measured / f0 - 1,
             "iterations": iterations + effort, "step": step, "try": attempt}
@@ -696,7 +702,7 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null, rat
         first_crossing = REF_START + calibration["mark"] + run["step_s"] - delay
     theta, origin = start_phase(f0, first_crossing, n, ARM)
     fit = fit_lines(params, band, n, calibration["acting"], delay, theta, origin, ARM, null, vbp_offset,
-                    ratio)
+                    ratio, calibration["lag"])
     stop = REF_START + (LIMIT_CYCLES + 0.5) * T_REF
     text = deck(corner, run, stop, fit, start_lines(corner, band, fine, bias, trip))
     if mode == "injection":
@@ -818,6 +824,7 @@ def settle(folder, corner, params, runs, records=None, jobs=1):
         tag = f"settle_trim{trim}"
         figures[f"{tag}_pulse_width_ps"] = c["width"] * 1e12
         figures[f"{tag}_switch_integral_ps"] = c["acting"] * 1e12
+        figures[f"{tag}_switch_lag_ps"] = c["lag"] * 1e12
         figures[f"{tag}_pulse_centre_ps"] = c["centre"] * 1e12
         figures[f"{tag}_mark_lead_ps"] = c["mark_lead"] * 1e12
         figures[f"{tag}_pfd_delay_ps"] = c["pfd_delay"] * 1e12

@@ -62,13 +62,19 @@ ggiven vss given rate vss 1e-2
 bgiven given vss i = 0.05*(1 - v(on))*v(given)
 cgiven given vss 10p
 
-* The pull curve's shift, spread over the pulse, in cycles per ns. The crossing's offset from the
-* pulse centre in ps comes from the phase without this pulse's shift. It jumps by half a period
-* where the nearest crossing changes, so it is kept inside this expression: as a node of its own
-* it stops Newton from converging whenever a time point lands on the jump.
-bturn turn vss v = 2*(beh_f_nom*time + v(beh_theta) - v(given))
+* The pull curve's shift, spread over the pulse, in cycles per ns. turn holds the ring's phase in
+* half cycles at the pulse centre, without this pulse's shift: the phase now, less the part of the
+* pulse still to come before the centre or already past it. The switch's median lags the centre,
+* the midpoint of the gate's half-supply crossings, by beh_lag_ps, which the calibration measures. The nearest crossing of either sense is
+* chosen from it, so that one crossing serves the whole pulse. Chosen from the phase now instead, a
+* crossing 47 ps late at ss_hot, 8 ps inside a quarter period, was taken for the crossing a half
+* period away for the first 17 ps of a 49 ps pulse, and the pulse gave 31% less than the curve. The
+* offset jumps by half a period where the nearest crossing changes, so it is kept inside this
+* expression: as a node of its own it stops Newton from converging whenever a time point lands on
+* the jump.
+bturn turn vss v = 2*(beh_f_nom*time + v(beh_theta) - v(given)) - 2e-3*v(beh_freq)*(v(elapsed) - 0.5*beh_width_ps + beh_lag_ps)
 brate rate vss v = -v(beh_freq)*v(on)/beh_width_ps
-+ * beh_pull(-500*(v(turn) - floor(v(turn) + 0.5))/v(beh_freq) + v(elapsed) - 0.5*beh_width_ps)
++ * beh_pull(-500*(v(turn) - floor(v(turn) + 0.5))/v(beh_freq))
 * The phase stands still against beh_f_nom until beh_run, while the blocks start from rest, so
 * the start phase is where the deck puts it.
 bdrive drive vss v = (time > beh_run ? v(offnom) : 0)

@@ -315,7 +315,7 @@ def test_cell_nodes_lists_internal_nodes_only():
     assert loop_settle.cell_nodes(cell) == ["x", "y"]
 
 
-def test_switch_integral_is_the_width_of_a_full_pulse_and_less_of_a_shallow_one():
+def test_switch_shape_gives_the_width_of_a_full_pulse_and_less_of_a_shallow_one():
     time = np.linspace(0, 1e-9, 20001)
 
     def pulse(depth):
@@ -325,7 +325,9 @@ def test_switch_integral_is_the_width_of_a_full_pulse_and_less_of_a_shallow_one(
     full = {"time": time, "v(xtop.xpulser.gate)": pulse(VDD)}
     pulses = loop_settle.gate_pulses(full, VDD)
     assert len(pulses) == 1
-    assert loop_settle.switch_integral(full, VDD, pulses) == pytest.approx(40 * PS, rel=0.02)
+    integral, lag = loop_settle.switch_shape(full, VDD, pulses)
+    assert integral == pytest.approx(40 * PS, rel=0.02)
+    assert abs(lag) < 0.1 * PS
     shallow = {"time": time, "v(xtop.xpulser.gate)": pulse(0.4)}
     pulses = loop_settle.gate_pulses(shallow, VDD)
-    assert loop_settle.switch_integral(shallow, VDD, pulses) < 0.9 * 40 * PS
+    assert loop_settle.switch_shape(shallow, VDD, pulses)[0] < 0.9 * 40 * PS

@@ -22,7 +22,7 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone of af2f8cb, whose `signoff run signoff/lynlock.toml` ran the benches
+Each figure comes from one run of `.ci/run` on a fresh clone of 30bee87, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
 (`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
 transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
@@ -42,7 +42,7 @@ figures miss their limit.
 | random jitter with injection, ps rms (at most 3.5) | **12.9** | **27.1** | **18.1** | model, estimate |
 | random jitter in fallback, ps rms (at most 6) | **8.0** | **16.5** | 5.1 | model, estimate |
 | cold-start lock, worst N, µs (at most 4) | 2.88 | 3.39 | 2.62 | logic in Icarus around the model |
-| loop locks: ten-cycle transistor runs and settling runs on the model | 1 | **0** | 1 | schematic and model, loop bench (settling runs that cannot fail, see below) |
+| loop locks: ten-cycle transistor runs and ngspice settling runs | 1 | **0** | **0** | schematic, loop bench; settling runs made in CI at tt alone (see below) |
 | power with injection, mW (at most 10, tt) | 0.65 | 0.41 | 1.08 | schematic, loop bench, N = 18 |
 | model against transistors, injection step, % (at most 20) | 8.0 | **252** | 9.8 | model and schematic, loop bench |
 | model against transistors, fallback step, % (at most 20) | 18.3 | **63.8** | 7.4 | model and schematic, loop bench |
@@ -51,16 +51,18 @@ figures miss their limit.
 | logic bench failures, reset unknowns (at most 0) | **13** of 114, 0 | | | cocotb and Icarus, no corner |
 
 The loop follows the specification's two-run rule, because the whole loop on transistors costs about 8 ms a Newton
-iteration: ten reference cycles on transistors, started in lock, show the right count and a correction of the right
-sign after a late and an early phase step with injection and a late step in fallback (doc/loop_bench.md). The settling
-half is not yet the specification's. `locked` still takes settling runs on the model, which start inside the
-detector's window and pass with the pull set to zero, so lock_typical and lock_corners rest on a check that cannot
-fail. The specification's settling run, ngspice with a phase-domain ring and divider fitted to the corner and every
-other block on transistors (`benches/loop_settle.py`, `make settle CORNER=tt`), passes both injection runs at tt from
-just outside the window and fails them with the injection disabled (`tests/cases/settle`), but costs about 150
-thousand Newton iterations a run and does not yet settle in fallback at ss_hot, so it is not in the loop bench
-(doc/notes/settle.md, `settle-deck` in `signoff/pending`). At ss_hot the transistor injection run fails its sign check
-at the early step, because the early side of the pull repels there.
+iteration. Ten reference cycles on transistors, started in lock, show the right count and a correction of the right
+sign after a late and an early phase step with injection and a late step in fallback (doc/loop_bench.md). The
+settling runs are ngspice with a phase-domain ring and divider fitted to the loop bench's own model inputs and every
+other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md). Two injection runs start outside the
+detector's window on each side and two fallback runs an eighth of a period off, and each must read outside at its
+first cycle, fall below a quarter of its start and stay inside for 32 cycles; the same runs with the injection or
+the pump disabled fail (`tests/cases/settle`, `tests/test_loop_settle.py`). At tt all four passed in this run (lock
+cycles 3, 7, 5 and 6), so `locked` is 1 and lock_typical is met on runs that can fail. A settling run costs about 85
+thousand Newton iterations, four times the 20 thousand aimed at, so CI makes them at tt alone, and at ss_hot and
+ff_cold `locked` stays 0 (`settle-corners` in `signoff/pending`); `make settle CORNER=C` makes them by hand on the
+corner files. At ss_hot the transistor injection run also fails its sign check at the early step, because the early
+side of the pull repels there.
 
 The beta bench now measures the pull across the basin, to about 25 ps early of the null, where the early side turns,
 and 41 to 44 ps late, where the late side still pulls 5 to 16 ps a pulse. With that curve the model follows the
@@ -81,11 +83,13 @@ Rows not yet met or not yet built are listed, with their reasons and best figure
 estimate misses with injection at every corner, and in fallback at tt and ss_hot, because of the noise of the ring's
 bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's
 phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
-fine steps), which sets β_low, the missing spur figure and the ss_hot loop. The CI run took 21 minutes of wall time on
-8 cores and 124.5 CPU minutes for the benches (blocks 9.4 to 12.2 a run, loop 15.2, 14.5 and 26.8 at tt, ss_hot and
-ff_cold, logic 2.4), within the plan's 150, for 3.32 million Newton iterations. The CI runs of 5c72fcb and eb04eac
-took 165.6 and 154.6 CPU minutes for 3.195 million, so the CPU figure moves with the machine and its load as well as
-with the work.
+fine steps), which sets β_low, the missing spur figure and the ss_hot loop. The CI run took 31 minutes of wall time on
+8 cores and 205.7 CPU minutes for the benches (blocks 13.7 to 18.1 a run, loop 53.4, 19.9 and 32.9 at tt, ss_hot and
+ff_cold, logic 4.0), for 3.69 million Newton iterations, of which the settling runs at tt took 0.37 million. The
+same host ran 1.6 times slower per Newton iteration than for the CI run of a097fb5, which took 115 CPU minutes for
+3.32 million (the blocks bench at tt: the same 389,129 iterations in 16.8 against 10.5 CPU minutes); at that run's
+speed this one would take about 129. The CPU figure moves with the machine and its load as well as with the work,
+and measured here it is over the plan's 150 (`ci-budget` in `signoff/pending`).
 
 ## Set-up and use
 

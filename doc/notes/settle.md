@@ -14,7 +14,7 @@ cycles. The deck is built in `benches/loop_settle.py` and the stand-ins are in `
 The loop bench (`benches/loop.py`) runs these four runs on its own model inputs, at the channels, bands, presets
 and trim of its ten-cycle transistor runs, and its `locked` figure takes both: every transistor run passes its
 count and sign checks, and `settle_locked` is 1. The model's own settling runs print as `model_settle_*` and feed
-no lock row. A corner's four runs cost about 25 CPU minutes (Cost, below), so CI makes them at tt alone
+no lock row. A corner's four runs cost about 370 thousand Newton iterations (Cost, below), so CI makes them at tt alone
 (`loop.SETTLE_CORNERS`), where they decide lock_typical; at ss_hot and ff_cold the loop bench prints
 `settle_made` 0 and keeps `locked` at 0, so lock_corners stays open there, and `make settle` makes those corners'
 runs by hand (Results).
@@ -35,8 +35,11 @@ switch gate and vctrl onto two more.
 | divider | `loop_delay_s` | fb rises one delay after every Nth rising crossing and stays high for four ring cycles; N is read from nsel |
 
 The pull curve is read at the offset of the ring's nearest crossing of either sense from the pulse centre, as the
-beta bench measures it, so it is needed to a quarter period only. During the pulse that offset is formed from the
-phase without the pulse's own shift, the time since the gate fell and half the pulse width. Beyond the measured
+beta bench measures it, so it is needed to a quarter period only. During the pulse the stand-in forms the ring's
+phase at the pulse centre from the phase without the pulse's own shift, less the time since its switch's median
+(the time integral of the switch so far less half its whole) and the median's lag on the midpoint of the gate's
+half-supply crossings, which the calibration measures (`settle_trimT_switch_lag_ps`); it chooses the nearest
+crossing from that phase, so one crossing serves the whole pulse. Beyond the measured
 points the curve is taken linearly to zero a quarter period from the null, where a pulse sits halfway between a
 rising and a falling crossing and pulls neither way, and it is zero further out. Measured points at a quarter
 period or beyond are not used. The basin of each side ends where this curve stops restoring, at a measured
@@ -72,14 +75,18 @@ PFD's delay, and checks the free-running frequency. It serves every run of the c
 
 | run | mode | N | start |
 |---|---|---|---|
-| injection_late | pump parked, injection on, fine code from the integral path | 18 | t_off_s + delta_s + 2 ps late of the null |
-| injection_early | the same | 18 | t_off_s − delta_s − 2 ps |
+| injection_late | pump parked, injection on, fine code from the integral path | 18 | t_off_s + 1.5 delta_s late of the null, at least delta_s + 2 ps |
+| injection_early | the same | 18 | t_off_s − 1.5 delta_s, at least delta_s + 2 ps |
 | fallback_late | pump on, injection off, fine code held at 64 | 16 at tt, 18 at ss_hot, 14 at ff_cold | an eighth of a ring period late |
 | fallback_early | the same | the same | an eighth of a ring period early |
 
-The detector's window in ring phase is t_off_s ± delta_s around the null, so each injection run starts 2 ps outside
-it on its own side. A run whose start lies beyond its side's basin is still run from there and reported. Every run
-lasts 44 reference cycles.
+The detector's window in ring phase is t_off_s ± delta_s around the null, so each injection run starts outside it on
+its own side by half its half-width, at least 2 ps. On the loop's own inputs at tt a start 2 ps outside read inside
+on the deck's detector from the first cycle, because the loop estimates the window from one beta case; a run must
+now read outside on its own side at its first cycle (`settle_RUN_started_outside`) to pass. A run whose start lies
+beyond its side's basin is still run from there and reported. Every run lasts 44 reference cycles. Each run's vctrl
+is the one at which the fitted ring runs at N·f_ref in the channel's band, as a preset is trimmed to frequency; the
+channel's own vctrl, found on the transistor loop, only gives `settle_RUN_table_offset_ppm`.
 
 `--disabled` makes the same runs with the injection disabled (inj_en low, everything else the same) and, in
 fallback, with the pump disabled (park held high). These runs must fail. `--jobs` runs that many settling runs at
@@ -106,6 +113,8 @@ bench and by the tests on the records.
 | figure | definition |
 |---|---|
 | `settle_RUN_locked`, `settle_RUN_lock_cycle` | the pass rule above |
+| `settle_RUN_started_outside` | the detector read outside on the run's own side at its first cycle: late for a late start, early for an early one |
+| `settle_RUN_vctrl_v`, `settle_RUN_table_offset_ppm` | the run's vctrl, and the fitted table's frequency at the channel's own preset vctrl against N·f_ref |
 | `settle_RUN_step_ps`, `settle_RUN_basin_ps` | the intended start and, for injection runs, the end of its side's basin |
 | `settle_RUN_error_start_ps`, `_end_ps` | the error at the first and last cycle |
 | `settle_RUN_fine_min`, `_max` | fine code on the ring's pins at the ref_mark edges |
@@ -115,7 +124,7 @@ bench and by the tests on the records.
 | `settle_start_iterations` | Newton iterations of the start states: the PFD, and the pump, stages and pulser for each vctrl, park, enable and trim of the runs |
 | `settle_trimT_*` | the calibration: pulse width at half supply, the switch's time integral, pulse centre from the source's edge, marker lead, PFD delay, free-running error, iterations, step limit and try |
 | `settle_fit_ok` | every free-running error within 0.05% and every pull error within 10% |
-| `settle_locked` | the fit holds, every enabled run passes and no disabled run passes |
+| `settle_locked` | the fit holds, every enabled run started outside on its side and passes, and no disabled run passes |
 | `settle_ngspice_iterations` | every run of the corner, with the receiver's operating point, the start states and the calibration |
 | `settle_made` (loop bench) | 1 where the loop bench made the settling runs and they gave figures |
 
@@ -125,6 +134,29 @@ command that made it. The records of the runs at tt are in `tests/cases/settle`,
 applies the pass rule to them: the enabled runs must pass and the disabled ones must fail.
 
 ## Results
+
+### tt on the loop's own inputs: the loop bench in CI
+
+The loop bench of `.ci/run` on a fresh clone of 30bee87 made the four runs at the channels of its transistor runs
+(injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own model inputs. Its window in ring
+phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the injection runs start 5.9 ps outside it.
+The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16), where the transistor presets sit at
+0.2208 and 0.2398 V: the table stands 1.60% and 1.57% slow of the presets (`settle_RUN_table_offset_ppm`), the
+band table offset of design review finding 27.
+
+| run | start (ps) | end (ps) | lock cycle | passes | try | Newton iterations |
+|---|---|---|---|---|---|---|
+| injection_late | 26.43 | −0.20 | 3 | yes | 0 | 89.4k |
+| injection_early | −8.93 | −0.20 | 7 | yes | 0 | 89.0k |
+| fallback_late | 32.35 | −2.88 | 5 | yes | 0 | 84.6k |
+| fallback_early | −30.10 | −1.03 | 6 | yes | 0 | 85.2k |
+
+Every run started outside the window on its own side. The first pulses pulled −10.97 ps against the curve's
+−11.67 ps (−6.0%) and +1.93 ps against +1.86 ps (+3.9%), the stand-in ran within 2 ppm of the parameters between
+pulses, and the calibration gave a 29.6 ps pulse, a switch integral of 30.0 ps and a free-running error of 0.05 ppm.
+So `settle_fit_ok` and `settle_locked` are 1, and with both transistor runs passing `locked` is 1 and lock_typical
+is met. The corner's settling runs took 369 thousand Newton iterations, with the calibration (12.8 thousand) and the
+start states (7.8 thousand).
 
 ### tt on the corner file: the committed records
 
@@ -152,8 +184,48 @@ the parameters. The late run's first pulse gave −11.48 ps against the curve's 
 run's, 19.35 ps early of the null, gave +1.00 ps against +1.18 ps (−15%), so `settle_fit_ok` and `settle_locked`
 are 0 on this corner file, although every run passed and every disabled run failed. There the curve rises 0.23 ps
 of shift per ps of phase, so an error of 0.8 ps in the offset at which the stand-in reads it gives that difference.
-A likely cause, not isolated: during the pulse the stand-in forms the offset from the time integral of its switch
-rather than from time, and the two part over the pulse's edges (`settle-fit` in `signoff/pending`). The disabled runs' integral path moved the fine code without bringing the phase back.
+The cause is not found (`settle-fit` in `signoff/pending`). Checked and not it: the stand-in places the pulse centre
+at its switch's median, the measurement at the midpoint of the gate's half-supply crossings, and the two lie within
+0.4 ps of each other in the calibrations at tt and ss_hot; and to first order in the curve's slope the offset's
+drift over a symmetric pulse cancels in the shift. The disabled runs' integral path moved the fine code without bringing the phase back.
+
+### ss_hot and ff_cold on the corner files, by hand
+
+    make settle CORNER=ss_hot
+    make settle CORNER=ff_cold
+
+which run `python3 benches/loop_settle.py --corner CORNER --params tests/cases/corners/CORNER.json --trim 7 --dir
+build/settle/CORNER --jobs 4`. The ff_cold rows below were made with the deck before the fix of the crossing the pulse
+reads (Design failures met), whose first pulses there missed the curve by +4.4% and +6.3%.
+
+| run | corner | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
+|---|---|---|---|---|---|---|
+| injection_late | ss_hot | 47.36 | 0.18 | −1 | no | 85.7k |
+| injection_early | ss_hot | −3.03 | 4.23 | 7 | yes | 83.4k |
+| fallback_late | ss_hot | 28.74 | −2.37 | 5 | yes | 79.1k |
+| fallback_early | ss_hot | −26.60 | −0.67 | 6 | yes | 78.7k |
+
+At ss_hot the window in ring phase runs from +5.5 to +39.1 ps on the corner file, so the null lies early of it and
+the early run starts 3.0 ps early of the null. Every run started outside on its side and passed its first try. The
+late run came within 1 ps of the null by cycle 10 and rested there, but the detector read early at cycles 18 and 19,
+so the window's early edge lies at the null on the deck's detector, and the run held the last 24 cycles inside,
+against 32. The early run's first pulse gave +0.69 ps against the curve's +0.62 ps (+11.9%), so `settle_fit_ok` is
+0 at ss_hot as well; the late run's gave −10.59 against −10.43 ps (+1.5%). The calibration gave a switch integral of
+50.2 ps with a lag of 0.18 ps and a free-running error of −1.7 ppm.
+
+| run | corner | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
+|---|---|---|---|---|---|---|
+| injection_late | ff_cold | 7.30 | −3.00 | 5 | yes | 109.9k |
+| injection_early | ff_cold | −16.05 | −2.10 | −1 | no | 110.7k |
+| fallback_late | ff_cold | 36.43 | −1.89 | −1 | no | 106.3k |
+| fallback_early | ff_cold | −34.98 | −0.95 | 6 | yes | 105.9k |
+
+At ff_cold every run started outside the window on its side and passed its first try. The early injection run came
+to the null within 17 cycles, where the detector then read late on most cycles from +0.6 to +1.4 ps, so the window's
+late edge lies within a picosecond of the null there; the integral path slowed the code from 65 to 63 and the ring
+rested at −2 ps, inside for the last 12 cycles only. The late fallback run overshot from +36.4 ps to −8.8 ps, read
+early from cycle 8 to 24 and held the last 19 cycles inside, against the 32 the rule asks for. The calibration gave
+a 16.8 ps pulse and a free-running error of −2.9 ppm.
 
 ## Cost
 
@@ -256,9 +328,20 @@ delay back in phase at the stand-in's own frequency, so fb's timing moved with e
 time point. Fix: the delay is taken back at the nominal frequency, off by the ring's frequency error times the
 delay, under 0.1 ps at lock. The tt fallback stalls went on after this fix and stopped with the landings below.
 
+### The pulse read the wrong crossing
+Seen: at ss_hot the late injection run's first pulse, 47.3 ps late of the null, gave −7.21 ps against the curve's
+−10.53 ps (−31%). Cause: the stand-in chose the nearest crossing from the phase at each instant of the pulse, and 47
+ps is 8 ps inside a quarter period, so for the first 17 ps of the 49 ps pulse it took the crossing half a period
+away, where the curve is zero (a two-cycle run of that deck with the stand-in's nodes saved). Fix: the crossing is
+chosen from the phase at the pulse centre, and the centre is taken back from the switch's median to the midpoint of
+the gate's half-supply crossings by the lag the calibration measures. In two-cycle runs of the same decks the first
+pulses then missed the curve by +1.5% (ss_hot late), −3.3% (tt late), −8.6% (tt early, −15% before) and +11.9%
+(ss_hot early, +15.7% before).
+
 ### Stalls near lock
 Seen: runs at tt that stalled once or twice, on trap at 50 or 82 ns and on gear at 70 ns, each 150 to 165 ps after a
 reference edge, where ref_mark and fb arrive together once the loop is near lock; a stall costs the try up to it.
 Fix: breakpoints every 20 ps from 20 to 320 ps after each rising reference edge and from 20 to 120 ps after each
 falling one (`loop_settle.LANDINGS`). The fallback run that had stalled at 50 ns on trap ran on trap to 72 ns with
-them (a hand run of its deck), for about 11% more time points a cycle.
+them (a hand run of its deck). A run with them takes 8 to 9% more time points than a run of the same channel
+without them that passed on its first try (29.2 against 27.1 thousand, injection_early at tt).
