@@ -273,7 +273,7 @@ of that review.
        outside the window on each side, by half its half-width, fallback runs an eighth of a period off, and a run
        passes when it started outside on its side, its error has fallen below a quarter of its start and it stayed
        inside for 32 cycles. The loop bench's ``locked`` takes these runs and the ten-cycle transistor runs; the
-       model's runs print as ``model_settle_*``. Four runs cost about 370 thousand Newton iterations a corner, so CI makes them
+       model's runs print as ``model_settle_*``. Four runs cost 370 to 410 thousand Newton iterations a corner, so CI makes them
        at tt alone, and lock_corners stays open at ss_hot and ff_cold.
      - ``tests/test_loop_settle.py`` on the committed tt records (all four runs start outside on their side and
        pass; with the injection or the pump disabled all four fail); the loop bench at tt in CI; ss_hot and ff_cold

@@ -22,7 +22,7 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone of 30bee87, whose `signoff run signoff/lynlock.toml` ran the benches
+Each figure comes from one run of `.ci/run` on a fresh clone of 34456f2, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
 (`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
 transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
@@ -58,10 +58,11 @@ other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md). Two 
 detector's window on each side and two fallback runs an eighth of a period off, and each must read outside at its
 first cycle, fall below a quarter of its start and stay inside for 32 cycles; the same runs with the injection or
 the pump disabled fail (`tests/cases/settle`, `tests/test_loop_settle.py`). At tt all four passed in this run (lock
-cycles 3, 7, 5 and 6), so `locked` is 1 and lock_typical is met on runs that can fail. A settling run costs about 85
+cycles 3, 8, 5 and 6), so `locked` is 1 and lock_typical is met on runs that can fail. A settling run costs about 85
 thousand Newton iterations, four times the 20 thousand aimed at, so CI makes them at tt alone, and at ss_hot and
 ff_cold `locked` stays 0 (`settle-corners` in `signoff/pending`); `make settle CORNER=C` makes them by hand on the
-corner files. At ss_hot the transistor injection run also fails its sign check at the early step, because the early
+corner files, where three of the four pass at ss_hot and two at ff_cold, the others resting at an edge of the
+detector's window or overshooting in fallback (doc/notes/settle.md). At ss_hot the transistor injection run also fails its sign check at the early step, because the early
 side of the pull repels there.
 
 The beta bench now measures the pull across the basin, to about 25 ps early of the null, where the early side turns,
@@ -84,10 +85,10 @@ estimate misses with injection at every corner, and in fallback at tt and ss_hot
 bias lines (vbp and vbn from the replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's
 phase noise (doc/notes/noise.md). The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two
 fine steps), which sets β_low, the missing spur figure and the ss_hot loop. The CI run took 31 minutes of wall time on
-8 cores and 205.7 CPU minutes for the benches (blocks 13.7 to 18.1 a run, loop 53.4, 19.9 and 32.9 at tt, ss_hot and
-ff_cold, logic 4.0), for 3.69 million Newton iterations, of which the settling runs at tt took 0.37 million. The
-same host ran 1.6 times slower per Newton iteration than for the CI run of a097fb5, which took 115 CPU minutes for
-3.32 million (the blocks bench at tt: the same 389,129 iterations in 16.8 against 10.5 CPU minutes); at that run's
+8 cores and 203.2 CPU minutes for the benches (blocks 12.8 to 17.7 a run, loop 55.2, 19.6 and 31.7 at tt, ss_hot and
+ff_cold, logic 4.2), for 3.73 million Newton iterations, of which the settling runs at tt took 0.41 million. The
+same host ran 1.57 times slower per Newton iteration than for the CI run of a097fb5, which took 115 CPU minutes for
+3.32 million (the blocks bench at tt: the same 389,129 iterations in 16.6 against 10.5 CPU minutes); at that run's
 speed this one would take about 129. The CPU figure moves with the machine and its load as well as with the work,
 and measured here it is over the plan's 150 (`ci-budget` in `signoff/pending`).
 

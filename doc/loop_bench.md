@@ -14,7 +14,7 @@ bench's own model inputs, which it measures in its own folder at the same corner
 (`loop_params.measure`), and every other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md): two
 injection runs started outside the detector's window on each side and two fallback runs an eighth of a period off,
 each passing when its error has fallen below a quarter of its start and stayed inside for 32 cycles. `locked` takes
-both: every transistor run passes and `settle_locked` is 1. The four settling runs cost about 370 thousand Newton
+both: every transistor run passes and `settle_locked` is 1. The four settling runs cost 370 to 410 thousand Newton
 iterations a corner, so the bench makes them at tt alone (`SETTLE_CORNERS`); at ss_hot and ff_cold it prints `settle_made` 0 and
 `locked` stays 0, and `make settle CORNER=C` makes them by hand. The model's own settling runs (`loop_model.settle`)
 print as `model_settle_*` and feed no row, and the model is compared with the transistor records
@@ -139,7 +139,7 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-Each column is the loop bench of one `.ci/run` on a fresh clone of 30bee87 (`signoff run signoff/lynlock.toml`, bench
+Each column is the loop bench of one `.ci/run` on a fresh clone of 34456f2 (`signoff run signoff/lynlock.toml`, bench
 `loop`).
 Phase errors are from the run's rest phase.
 
@@ -153,17 +153,18 @@ Phase errors are from the run's rest phase.
 | fallback step: at its comparison, two later | 34.5, 22.6 | 27.4, 17.7 | 38.0, 21.4 | ps |
 | fallback count, sign | 1, 1 | 1, 1 | 1, 1 | |
 | ngspice settling runs: made, passed | 1, 1 | 0, 0 | 0, 0 | |
-| settling runs, lock cycles (injection late, early, fallback late, early) | 3, 7, 5, 6 | | | |
+| settling runs, lock cycles (injection late, early, fallback late, early) | 3, 8, 5, 6 | | | |
 | settling runs on the model (`model_settle_locked`, no row) | 1 | 1 | 1 | |
 | step_error_injection_pct, step_error_fallback_pct | 8.0, 18.3 | 252, 63.8 | 9.8, 7.4 | % |
 | `locked` | 1 | 0 | 0 | |
-| loop_cpu_min, loop_ngspice_iterations | 53.4, 664k | 19.9, 266k | 32.9, 388k | min, |
+| loop_cpu_min, loop_ngspice_iterations | 55.2, 708k | 19.6, 266k | 31.7, 388k | min, |
 
-At tt the four settling runs started 26.4 and 8.9 ps outside the null with injection and 32.3 and 30.1 ps off in
-fallback, each passed on its first try, and together cost 369 thousand Newton iterations with their calibration and
-start states (doc/notes/settle.md). The CPU minutes of this run are 1.6 times those of the run of af2f8cb for the
-same Newton iterations, because the host ran slower (the blocks bench at tt: 389,129 iterations in 16.8 against
-10.5 CPU minutes). At ss_hot and ff_cold the settling runs are not made in CI, so `locked` is 0 there.
+At tt the four settling runs started 26.5 and 8.6 ps outside the null with injection and 32.3 and 30.1 ps off in
+fallback; the early injection run stalled once on trap and passed on gear, the others passed on their first try, and
+together they cost 413 thousand Newton iterations with their calibration and start states (doc/notes/settle.md). The
+CPU minutes of this run are 1.57 times those of the run of a097fb5 for the same Newton iterations, because the host
+ran slower (the blocks bench at tt: 389,129 iterations in 16.6 against 10.5 CPU minutes). At ss_hot and ff_cold the
+settling runs are not made in CI, so `locked` is 0 there.
 
 At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
 about 4 ps of its null, the early step left it early of the null, and each pulse then pushed it further early. The

@@ -14,7 +14,7 @@ cycles. The deck is built in `benches/loop_settle.py` and the stand-ins are in `
 The loop bench (`benches/loop.py`) runs these four runs on its own model inputs, at the channels, bands, presets
 and trim of its ten-cycle transistor runs, and its `locked` figure takes both: every transistor run passes its
 count and sign checks, and `settle_locked` is 1. The model's own settling runs print as `model_settle_*` and feed
-no lock row. A corner's four runs cost about 370 thousand Newton iterations (Cost, below), so CI makes them at tt alone
+no lock row. A corner's four runs cost 370 to 410 thousand Newton iterations (Cost, below), so CI makes them at tt alone
 (`loop.SETTLE_CORNERS`), where they decide lock_typical; at ss_hot and ff_cold the loop bench prints
 `settle_made` 0 and keeps `locked` at 0, so lock_corners stays open there, and `make settle` makes those corners'
 runs by hand (Results).
@@ -137,7 +137,7 @@ applies the pass rule to them: the enabled runs must pass and the disabled ones 
 
 ### tt on the loop's own inputs: the loop bench in CI
 
-The loop bench of `.ci/run` on a fresh clone of 30bee87 made the four runs at the channels of its transistor runs
+The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at the channels of its transistor runs
 (injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own model inputs. Its window in ring
 phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the injection runs start 5.9 ps outside it.
 The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16), where the transistor presets sit at
@@ -146,16 +146,17 @@ band table offset of design review finding 27.
 
 | run | start (ps) | end (ps) | lock cycle | passes | try | Newton iterations |
 |---|---|---|---|---|---|---|
-| injection_late | 26.43 | −0.20 | 3 | yes | 0 | 89.4k |
-| injection_early | −8.93 | −0.20 | 7 | yes | 0 | 89.0k |
+| injection_late | 26.45 | −0.35 | 3 | yes | 0 | 89.5k |
+| injection_early | −8.58 | −0.64 | 8 | yes | 1 | 132.6k |
 | fallback_late | 32.35 | −2.88 | 5 | yes | 0 | 84.6k |
 | fallback_early | −30.10 | −1.03 | 6 | yes | 0 | 85.2k |
 
-Every run started outside the window on its own side. The first pulses pulled −10.97 ps against the curve's
-−11.67 ps (−6.0%) and +1.93 ps against +1.86 ps (+3.9%), the stand-in ran within 2 ppm of the parameters between
-pulses, and the calibration gave a 29.6 ps pulse, a switch integral of 30.0 ps and a free-running error of 0.05 ppm.
-So `settle_fit_ok` and `settle_locked` are 1, and with both transistor runs passing `locked` is 1 and lock_typical
-is met. The corner's settling runs took 369 thousand Newton iterations, with the calibration (12.8 thousand) and the
+Every run started outside the window on its own side. The early injection run stalled once on trap at 23.1 ns
+and passed on gear. The first pulses pulled −11.03 ps against the curve's −11.67 ps (−5.4%) and +1.82 ps against
++1.80 ps (+1.3%), the stand-in ran within 2 ppm of the parameters between pulses, and the calibration gave a
+29.6 ps pulse, a switch integral of 30.0 ps with a lag of 0.21 ps and a free-running error of 0.05 ppm. So
+`settle_fit_ok` and `settle_locked` are 1, and with both transistor runs passing `locked` is 1 and lock_typical is
+met. The corner's settling runs took 413 thousand Newton iterations, with the calibration (12.9 thousand) and the
 start states (7.8 thousand).
 
 ### tt on the corner file: the committed records
@@ -168,26 +169,24 @@ and the same with `--disabled` (trim code 7, each channel's band and vctrl from 
 
 | run | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
 |---|---|---|---|---|---|
-| injection_late | 37.20 | −0.20 | 3 | yes | 88.4k |
-| injection_early | −19.72 | 3.86 | 9 | yes | 88.6k |
-| fallback_late | 32.35 | −2.80 | 5 | yes | 85.0k |
-| fallback_early | −30.10 | −1.10 | 6 | yes | 84.5k |
-| injection_late_disabled | 37.63 | −69.05 | −1 | no, as it must | 84.9k |
-| injection_early_disabled | −19.28 | 48.37 | −1 | no, as it must | 85.2k |
-| fallback_late_disabled | 32.35 | 29.18 | −1 | no, as it must | 86.5k |
-| fallback_early_disabled | −30.10 | −33.33 | −1 | no, as it must | 85.0k |
+| injection_late | 37.28 | −0.41 | 3 | yes | 88.4k |
+| injection_early | −19.68 | 3.66 | 9 | yes | 89.1k |
+| fallback_late | 32.35 | −2.80 | 5 | yes | 84.9k |
+| fallback_early | −30.10 | −1.10 | 6 | yes | 84.7k |
+| injection_late_disabled | 38.65 | −69.12 | −1 | no, as it must | 181.1k, two tries |
+| injection_early_disabled | −19.28 | 48.37 | −1 | no, as it must | 85.4k |
+| fallback_late_disabled | 32.35 | 29.18 | −1 | no, as it must | 85.7k |
+| fallback_early_disabled | −30.10 | −33.33 | −1 | no, as it must | 84.4k |
 
-Every run started outside the window on its own side and passed on its first try (trap at 10 ps). The calibration
-gave a 29.6 ps pulse at half supply and a switch integral of 30.1 ps, a free-running error of 1.2 ppm, in 12.5
-thousand Newton iterations, and the start states took 7.8 thousand. Between pulses the stand-in ran within 2 ppm of
-the parameters. The late run's first pulse gave −11.48 ps against the curve's −11.90 ps (−3.5%), but the early
-run's, 19.35 ps early of the null, gave +1.00 ps against +1.18 ps (−15%), so `settle_fit_ok` and `settle_locked`
-are 0 on this corner file, although every run passed and every disabled run failed. There the curve rises 0.23 ps
-of shift per ps of phase, so an error of 0.8 ps in the offset at which the stand-in reads it gives that difference.
-The cause is not found (`settle-fit` in `signoff/pending`). Checked and not it: the stand-in places the pulse centre
-at its switch's median, the measurement at the midpoint of the gate's half-supply crossings, and the two lie within
-0.4 ps of each other in the calibrations at tt and ss_hot; and to first order in the curve's slope the offset's
-drift over a symmetric pulse cancels in the shift. The disabled runs' integral path moved the fine code without bringing the phase back.
+Every run started outside the window on its own side, and every run but injection_late_disabled passed on its first
+try (trap at 10 ps); that one stalled once and passed on gear. The calibration gave a 29.6 ps pulse at half supply,
+a switch integral of 30.1 ps with a lag of 0.21 ps and a free-running error of 1.2 ppm, in 12.5 thousand Newton
+iterations, and the start states took 7.8 thousand. Between pulses the stand-in ran within 2 ppm of the parameters.
+The late run's first pulse gave −11.52 ps against the curve's −11.91 ps (−3.3%) and the early run's, 19.46 ps early
+of the null where the curve rises 0.23 ps a ps, +1.06 ps against +1.15 ps (−8.6%), so `settle_fit_ok` and
+`settle_locked` are 1 for the enabled runs; for the disabled runs `settle_locked` is 1 too, since none of them
+passes. The disabled runs'
+integral path moved the fine code (59 to 64 late, 63 to 68 early) without bringing the phase back.
 
 ### ss_hot and ff_cold on the corner files, by hand
 
@@ -210,7 +209,7 @@ the early run starts 3.0 ps early of the null. Every run started outside on its 
 late run came within 1 ps of the null by cycle 10 and rested there, but the detector read early at cycles 18 and 19,
 so the window's early edge lies at the null on the deck's detector, and the run held the last 24 cycles inside,
 against 32. The early run's first pulse gave +0.69 ps against the curve's +0.62 ps (+11.9%), so `settle_fit_ok` is
-0 at ss_hot as well; the late run's gave −10.59 against −10.43 ps (+1.5%). The calibration gave a switch integral of
+0 at ss_hot (`settle-fit` in `signoff/pending`); the late run's gave −10.59 against −10.43 ps (+1.5%). The calibration gave a switch integral of
 50.2 ps with a lag of 0.18 ps and a free-running error of −1.7 ppm.
 
 | run | corner | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
