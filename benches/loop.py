@@ -27,9 +27,9 @@ INJECTION_N = 18
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 SAMPLE_LEAD = T_REF / 4
 PARALLEL = 4
-# The ngspice settling runs cost about 370 thousand Newton iterations a corner (four runs of some 85 thousand, with
-# their calibration and start states, doc/notes/settle.md), and CI holds them at tt alone within its budget; `make settle CORNER=C`
-# makes them at the other corners, where lock_corners stays open without them.
+# The ngspice settling runs cost 370 to 410 thousand Newton iterations a corner (four runs of some 85 thousand,
+# with their calibration and start states, doc/notes/settle.md), and CI holds them at tt alone within its budget;
+# `make settle CORNER=C` makes them at the other corners, where lock_corners stays open without them.
 SETTLE_CORNERS = ("tt",)
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the

@@ -185,6 +185,22 @@ def test_enabled_runs_start_outside_on_their_side_and_settle(name):
     assert loop_settle.lock_cycle(errors, inside) >= 0
 
 
+def decisions_of(name):
+    rows = [line.split(",") for line in (CASES / f"{name}.csv").read_text().splitlines()[2:]]
+    return np.array([int(row[3]) for row in rows]), np.array([int(row[4]) for row in rows])
+
+
+@pytest.mark.parametrize("name", MUST_PASS)
+def test_a_run_read_from_its_first_inside_cycle_did_not_start_outside(name):
+    early, late = decisions_of(name)
+    step = 1.0 if name.endswith("late") else -1.0
+    assert loop_settle.started_outside(early, late, step)
+    first_inside = int(np.flatnonzero((early == 0) & (late == 0))[0])
+    assert not loop_settle.started_outside(early[first_inside:], late[first_inside:], step)
+    # and a start read on the other side is not outside on its own side
+    assert not loop_settle.started_outside(early, late, -step)
+
+
 @pytest.mark.parametrize("name", MUST_FAIL)
 def test_runs_without_injection_or_pump_do_not_settle(name):
     errors, inside = loop_settle.read_record(CASES / f"{name}.csv")
@@ -309,10 +325,10 @@ def test_start_keys_part_the_runs_by_vctrl_park_injection_and_trim():
     assert loop_settle.start_key(fallback, calibration=True) == (0.24, True, True, 7)
 
 
-def test_cell_nodes_lists_internal_nodes_only():
+def test_deep_nodes_of_a_flat_cell_are_its_internal_nodes_only():
     cell = "\n".join([".subckt demo a b vdd vss", "* comment", "nm1 x a vss vss nmos_lvt l=21n nfin=1",
                       "+ asej=1e-15", "r1 x y 1k", "cy y 0 1f", "nm2 b y vdd vdd pmos_lvt l=21n nfin=1", ".ends"])
-    assert loop_settle.cell_nodes(cell) == ["x", "y"]
+    assert loop_settle.deep_nodes({"demo": cell}, "demo") == ["x", "y"]
 
 
 def test_switch_shape_gives_the_width_of_a_full_pulse_and_less_of_a_shallow_one():
