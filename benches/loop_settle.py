@@ -45,7 +45,7 @@ OPTIONS = ".options minbreak=1e-13 trtol=1 reltol=1e-4 rshunt=1e11"
 
 # The tries of a deck, in turn after a stall: integration method, first step and step limit. Only the
 # solver changes, and every try's iterations count. At tt trap took half of gear's Newton iterations a
-# time point and passed the fallback run where gear stalled at 70 ns; at ff_cold trap stalled on the
+# time point and ran past the point at 70 ns where gear stalled in the tt fallback run; at ff_cold trap stalled on the
 # reference's falling edge and gear holds.
 STEPS = {"tt": (("trap", 1e-12, 10e-12), ("gear", 1e-12, 10e-12), ("gear", 0.5e-12, 6e-12)),
          "ss": (("trap", 1e-12, 10e-12), ("gear", 1e-12, 10e-12), ("gear", 0.5e-12, 6e-12)),

@@ -36,7 +36,7 @@ ccm cm vss 10f
 * measured against vctrl with vbp and vbn following, is read at vctrl plus vbp's departure from its
 * rest offset, scaled by the ring's gain to vbp alone over its gain to vctrl (beh_vbp_ratio, from the
 * pump bench at the same corner): a kick on vbp leaves vbn where it is. Taken at the full gain the
-* kicks were 2.5 times too strong, and the ss_hot fallback runs ran away. The rest offset starts at
+* kicks were 2.5 times the ring's. The rest offset starts at
 * the operating point's and is learned with a 2 ns time constant while the phase stands still, and
 * held from beh_run on. A high-pass of vbp in its place gave every kick a negative lobe of the same
 * area as vbp recovered, and the fallback loop ran away.
@@ -65,8 +65,9 @@ cgiven given vss 10p
 * The pull curve's shift, spread over the pulse, in cycles per ns. turn holds the ring's phase in
 * half cycles at the pulse centre, without this pulse's shift: the phase now, less the part of the
 * pulse still to come before the centre or already past it. The switch's median lags the centre,
-* the midpoint of the gate's half-supply crossings, by beh_lag_ps, which the calibration measures. The nearest crossing of either sense is
-* chosen from it, so that one crossing serves the whole pulse. Chosen from the phase now instead, a
+* the midpoint of the gate's half-supply crossings, by beh_lag_ps, which the calibration measures.
+* The nearest crossing of either sense is chosen from it, so that one crossing serves the whole pulse.
+* Chosen from the phase now instead, a
 * crossing 47 ps late at ss_hot, 8 ps inside a quarter period, was taken for the crossing a half
 * period away for the first 17 ps of a 49 ps pulse, and the pulse gave 31% less than the curve. The
 * offset jumps by half a period where the nearest crossing changes, so it is kept inside this
@@ -88,7 +89,7 @@ ctheta beh_theta vss 10p
 * from the ring's crossing through the divider's buffer and the divider, so clk, the buffer's output,
 * carries nothing. The delay is taken back in phase at the nominal frequency, which is off by the
 * ring's frequency error times the delay, under 0.1 ps at lock: read at the stand-in's own frequency,
-* it made fb's timing follow each kick on vbp at once, and in fallback ngspice stalled on fb's edge.
+* it made fb's timing follow each kick on vbp within the same time point.
 .subckt divider clk nsel0 nsel1 nsel2 rstb fb vdd vss
 bn n vss v = 14 + floor((v(nsel0) + 2*v(nsel1) + 4*v(nsel2))/v(vdd) + 0.5)
 bcount count vss v = (beh_f_nom*time + v(beh_theta) - beh_f_nom*beh_delay - beh_origin)/v(n)
