@@ -873,8 +873,9 @@ def loop_runs(params, channels, corner):
 
     Each run takes its channel's N, band and trim, and the vctrl at which the fitted ring runs at N f_ref in that
     band, as a preset is trimmed to frequency; the channel's own vctrl, found on the transistor loop, is kept to
-    print how far the table sits from it. The injection runs start just outside the detector's window, which lies
-    t_off_s ± delta_s from the null in ring phase, and the fallback runs an eighth of a ring period off."""
+    print how far the table sits from it. The injection runs start outside the detector's window, which lies
+    t_off_s ± delta_s from the null in ring phase, by half its half-width and at least 2 ps, and the fallback runs an
+    eighth of a ring period off."""
     t_off, delta = float(params["t_off_s"]), float(params["delta_s"])
     cp = CornerParameters.from_dict(params)
     for mode in ("injection", "fallback"):
