@@ -49,9 +49,9 @@ REFINE_OFFSET = -1 / 96
 REFINE_GAP = 1 / 32
 REPLACE_SHARE = 1 / 64
 BETA_STEPS = (1 / 24, 1 / 16)
-# pull across the basin for the loop's settling runs, planned from the case's null; the early side
-# reverses about a tenth of a period out, the late side pulls on past an eighth
-BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, 1 / 8, 5 / 32, 3 / 16, 7 / 32)
+# pull across the basin, planned from the case's null, out to a quarter period each side, where the
+# pulse meets the crossing of the other polarity; the early side reverses about a tenth of a period out
+BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
 # The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
@@ -219,12 +219,9 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, high=0
 
     # the feedback path that ref_mark stands for
     text += "xbufdiv s1p s1n clk_div vdd 0 buffer\nxbufout s3p s3n clk_out vdd 0 buffer\n"
-    text += "xflopa 0 clk_div qa vdd 0 divider_flop\nxflopb 0 clk_div qb vdd 0 divider_flop\n"
-
-    # The flop outputs carry their wire load as in the divider. Bare, a q that floats high
-    # between clock edges has only junction capacitance, clock feedthrough lifts it 0.24 V
-    # above vdd at ff_cold, and trap stalls at the next clock edge (named on s1n).
-    text += "cw_qa qa 0 {0.15f*wire_scale*cap_scale}\ncw_qb qb 0 {0.15f*wire_scale*cap_scale}\n"
+    # the divider's clock load: its release latches and gate delay, since the prescaler runs on the gated clock
+    text += "nmdivp kd clk_div vdd vdd pmos_lvt l=21n nfin=5 asej=6e-15 adej=6e-15\n"
+    text += "nmdivn kd clk_div 0 0 nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15\ncw_kd kd 0 {0.15f*wire_scale*cap_scale}\n"
     text += "xretime ref clk_div fb vdd 0 divider_retime\ncfb fb 0 {0.5f*wire_scale*cap_scale}\n"
     for node in ("s1p", "s1n", "s3p", "s3n", "clk_div"):
         text += f"cw_{node} {node} 0 {{0.3f*wire_scale*cap_scale}}\n"

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -36,6 +37,23 @@ def parse_reset_log(text):
     return int(unknowns.group(1)), int(summary.group(2))
 
 
+def band_table(record):
+    """The band each cold start kept beside the model's band for the same channel, and every channel without both."""
+    rows = [json.loads(line) for line in record.read_text().splitlines()] if record.exists() else []
+    found = {(row["corner"], row["n"]): row for row in rows
+             if row["case"].startswith("cold_start_") and "model_band" in row}
+    lines, missing = [], []
+    for corner in logic_cases.BAND_CORNERS:
+        for n in range(14, 19):
+            row = found.get((corner, n))
+            if row is None:
+                missing.append(f"band_{corner}_n{n} (no cold start record)")
+                continue
+            same = "same" if row["band"] == row["model_band"] else "differs"
+            lines.append(f"band {corner} n{n}: logic {row['band']}, model {row['model_band']} ({same})")
+    return lines, missing
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "/tmp/lynlock-runs/logic/bench"))
@@ -55,6 +73,8 @@ def main():
     verdicts = cocotb_run.run_cases(folder / "cocotb", logic_cases.CASES, {"LYNLOCK_RECORD": str(record)})
     failed += [case for case, passed in verdicts.items() if not passed]
 
+    bands, missing = band_table(record)
+    failed += missing
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (usage.ru_utime + usage.ru_stime) / 60
     print(f"plant parameters from {cocotb_run.corners_folder().relative_to(ROOT)}")
@@ -62,6 +82,8 @@ def main():
     print(f"failures = {len(failed)}")
     if reset is not None:
         print(f"reset_unknowns = {reset[0]}")
+    for line in bands:
+        print(line)
     for case in failed:
         print(f"failed: {case}")
     print(f"logic_cpu_min = {cpu_min:.2f}")

@@ -243,9 +243,12 @@ async def cold_start(dut, corner, n, name):
     await harness.reset()
     start = await harness.start(n)
     lock_us = await harness.lock_time_us(start, REPORT_LIMIT_CYCLES)
-    record(name, corner=corner, n=n, lock_time_us=lock_us, band=harness.read("band"))
+    band = harness.read("band")
+    model_band = harness.plant.params.channel_band(n)
+    record(name, corner=corner, n=n, lock_time_us=lock_us, band=band, model_band=model_band)
     assert lock_us is not None, f"{name}: no lock in {REPORT_LIMIT_CYCLES} cycles, state {harness.state_now}"
     assert lock_us <= 4.0, f"{name}: lock after {lock_us:.2f} us"
+    assert band == model_band, f"{name}: band {band}, the model's {model_band}"
     return harness
 
 
@@ -257,7 +260,9 @@ def cold_start_case(corner, n):
     return case
 
 
-for _corner in ("tt", "ss_hot", "ff_cold"):
+BAND_CORNERS = ("tt", "ss_hot", "ff_cold")
+
+for _corner in BAND_CORNERS:
     for _n in range(14, 19):
         globals()[f"cold_start_{_corner}_n{_n}"] = bench_case(cold_start_case(_corner, _n))
 

@@ -31,6 +31,10 @@ PARALLEL = 4
 # with their calibration and start states, doc/notes/settle.md), and CI holds them at tt alone within its budget;
 # `make settle CORNER=C` makes them at the other corners, where lock_corners stays open without them.
 SETTLE_CORNERS = ("tt",)
+# the logic judges lock at the end of each run of 64 decisions, the first starting on the cycle after the
+# divider's release, and its decisions reach it two cycles late through the synchroniser
+LOGIC_RUN_CYCLES = 64
+LOGIC_SYNC_CYCLES = 2
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
 # reference itself moves earlier. The early step comes while the late step's residue still holds the ring 4 to 5 ps
@@ -185,6 +189,20 @@ def analyse(waves, name, n, vdd, steps, release):
     return figures, data
 
 
+def logic_flags(waves, name, mode, vdd, first):
+    """The logic's own lock and fallback flags at the run's end, and how many comparisons the run holds before the
+    logic's first judgement of lock, which comes at the end of its first run of 64 decisions after the entry."""
+    time = waves["time"]
+    end = len(time) - 1
+    compared = int(np.floor((time[end] - first) / T_REF)) + 1
+    high = {key: bool(waves[f"v({key})"][end] > vdd / 2) for key in ("lock", "fallback", "div_rstb", "inj_en", "park")}
+    # injection parks the pump and pulses, acquisition runs the pump; both leave the divider counting
+    entered = high["div_rstb"] and (high["inj_en"] and high["park"] if mode == "injection" else not high["park"])
+    return {f"{name}_logic_lock": int(high["lock"]), f"{name}_logic_fallback": int(high["fallback"]),
+            f"{name}_logic_mode_entered": int(entered),
+            f"{name}_logic_cycles_to_judgement": LOGIC_RUN_CYCLES + LOGIC_SYNC_CYCLES - compared}
+
+
 def write_step(path, data):
     columns = [data["ref_mark_s"], data["phase_error_s"], data["fine"], data["vctrl_v"]]
     np.savetxt(path, np.column_stack(columns), delimiter=",", header="ref_mark_s,phase_error_s,fine,vctrl_v",
@@ -218,10 +236,7 @@ def presets_for(folder, corner, names, substitutes):
                               common, substitutes)
         # the injection run starts at the null that the trim's test run found, the fallback run at the detector's zero
         start_error = common.get("trim_test", {}).get("window_offset", 0.0) if mode == "injection" else 0.0
-        first = found["first_feedback"] - start_error - found["mark_delay"]
-        if first < loop_deck.release_time(n) + 0.1e-9:
-            raise spice.SimulationError(f"{name}: first feedback edge at {found['first_feedback'] * 1e9:.3f} ns leaves "
-                                        "no room for the reference after the release")
+        first = presets.placed_first(found, n, start_error)
         steps = reference_steps(name, n)
         return {"name": name, "mode": mode, "n": n, "band": band, "vctrl": vctrl, "fine": loop_deck.FINE_MID,
                 "trim": common["trim"], "start_error": start_error, "steps": steps,
@@ -235,11 +250,11 @@ def presets_for(folder, corner, names, substitutes):
 
 
 def simulate(folder, corner, setting, substitutes):
-    if setting["mode"] == "injection":
-        loop_deck.link_logic(folder)
+    loop_deck.link_logic(folder, loop_deck.LOGIC_VVP)
     stop = np.ceil((setting["edges"][-1] + setting["mark_delay"] + T_REF / 8) * 1e12) * 1e-12
-    text = loop_deck.deck(corner, setting["mode"], setting["n"], setting["band"], setting["vctrl"], setting["edges"],
-                          stop, substitutes, fine=setting["fine"], trim=setting["trim"], start=setting["start"])
+    text = loop_deck.logic_deck(corner, setting["mode"], setting["n"], setting["band"], setting["vctrl"],
+                                setting["edges"][0], setting["edges"], stop, substitutes, fine=setting["fine"],
+                                trim=setting["trim"], start=setting["start"])
     return spice.run(text, folder, setting["name"], loop_deck.SIGNALS, stop=stop)
 
 
@@ -252,8 +267,11 @@ def transistor_runs(folder, corner, names, substitutes, settings):
     figures, records = {}, {}
     for name in names:
         setting = settings[name]
-        release = loop_deck.release_time(setting["n"])
+        # the divider leaves reset on the entry edge, a period before the first comparison
+        release = setting["edges"][0] - T_REF / 2
         found, data = analyse(waves[name], name, setting["n"], vdd, setting["steps"], release)
+        found |= logic_flags(waves[name], name, setting["mode"], vdd, setting["edges"][0])
+        found[f"{name}_ok"] = int(found[f"{name}_ok"] and found[f"{name}_logic_mode_entered"])
         write_step(folder / name / "step.csv", data)
         figures |= found
         figures[f"{name}_band"] = setting["band"]
@@ -306,9 +324,15 @@ def modelled(folder, corner, settings, records, presets_data):
     model against the transistor records.
 
     A part that fails prints a note and gives no figures, so its rows fail and the others still print."""
-    channels = [{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")} for setting in settings.values()]
+    # each channel carries its own deck's frequency from the run's trial, which the model's band table is put through
+    channels = [{**{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")},
+                 "frequency_hz": setting["n"] * F_REF * (1 + setting["trial_error"])} for setting in settings.values()]
     params = loop_params.measure(folder / "params", corner, channels, presets_data)
-    settled, modelled_settle, compared = {}, {}, {}
+    settled, modelled_settle, compared, corrected = {}, {}, {}, {}
+    for name, setting in settings.items():
+        for correction in params.get("table_corrections", []):
+            if correction["band"] == setting["band"] and correction["vctrl_v"] == setting["vctrl"]:
+                corrected[f"{name}_table_correction_ppm"] = correction["offset"] * 1e6
     if corner in SETTLE_CORNERS:
         try:
             runs = loop_settle.loop_runs(params, settle_channels(settings), corner)
@@ -332,7 +356,7 @@ def modelled(folder, corner, settings, records, presets_data):
     clash = (set(settled) & set(compared)) | (set(modelled_settle) & (set(settled) | set(compared)))
     if clash:
         raise ValueError(f"the settling runs and the comparison repeat {sorted(clash)}")
-    return settled | modelled_settle | compared
+    return settled | modelled_settle | compared | corrected
 
 
 def write_records(path, records):

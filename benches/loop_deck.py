@@ -1,6 +1,8 @@
 import pathlib
 import re
 
+import numpy as np
+
 from lynlock import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -8,13 +10,25 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 250e6
 T_REF = 1 / F_REF
 STEPS_PER_CYCLE = 50
-RESET_CYCLES = 14
 REF_EDGE = 100e-12
 OUTPUT_LOAD = 10e-15
-PARK_LEAD = 2.0e-9
 DEAD_ZONE = 3
 FINE_MID = 64
 VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
+LOGIC_VVP = ROOT / "build" / "rtl" / "lynlock_logic_cosim.vvp"
+LOGIC_START = 0.2e-9
+# the placement moves the edges by up to a ring period over the reset band's share, about 0.3 ns
+FIRST_EDGE = 1.2e-9
+EARLIEST_EDGE = 0.5e-9
+WRITE_EDGE = 20e-12
+# control words of a warm entry: enable, keep_band and warm, with pll_only for acquisition
+CONTROL = {"injection": 0x19, "fallback": 0x1b}
+ADDRESSES = {"control": 0, "divide": 1, "trim": 2, "dead_zone": 3, "band": 5, "fine": 6}
+LOGIC_INPUTS = ["ref_clk", "logic_rstb", "fb", "early", "late", "reg_write", "ra2", "ra1", "ra0",
+                *(f"wd{bit}" for bit in range(7, -1, -1))]
+LOGIC_OUTPUTS = [*(f"rd{bit}" for bit in range(7, -1, -1)), "band2", "band1", "band0",
+                 *(f"fine{bit}" for bit in range(6, -1, -1)), "nsel2", "nsel1", "nsel0", "trim2", "trim1", "trim0",
+                 "inj_en", "park", "preset", "div_rstb", "lock", "cal_fail", "fallback"]
 
 OPTIONS = ".options method=trap"
 # Trap stalled on the ff process ("timestep too small" on ref_in and the pulser's trim nodes at a
@@ -35,7 +49,7 @@ def simulation_settings(corner, n):
 
 
 SIGNALS = ["v(ref_clk)", "v(xtop.ref_mark)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(early)", "v(late)", "i(vsupply)",
-           *(f"v(fine{bit})" for bit in range(7))]
+           *(f"v(fine{bit})" for bit in range(7)), "v(lock)", "v(fallback)", "v(inj_en)", "v(park)", "v(div_rstb)"]
 
 
 def split_cells(text):
@@ -85,22 +99,81 @@ def logic_lines(enable, fine=FINE_MID):
     ])
 
 
-def link_logic(folder):
+def register_writes(mode, n, band, trim, fine=FINE_MID):
+    """The writes that enter a mode from preset codes as the sequencer's warm entry does: (address, data) in order."""
+    writes = [(ADDRESSES["band"], band), (ADDRESSES["divide"], n - 14), (ADDRESSES["trim"], trim),
+              (ADDRESSES["dead_zone"], DEAD_ZONE)]
+    if fine != FINE_MID:
+        writes.append((ADDRESSES["fine"], fine))
+    return writes + [(ADDRESSES["control"], CONTROL[mode])]
+
+
+def entry_edges(first, count):
+    """Reference edges before the run's first comparison edge `first`: one for each of `count` writes, then the
+    entry edge, a period before `first`, on which the mode starts and the divider leaves reset."""
+    return first - T_REF * np.arange(count + 1, 0, -1)
+
+
+def earliest_first(count):
+    """The earliest first comparison edge that leaves room for `count` writes after the logic's reset."""
+    return FIRST_EDGE + (count + 1) * T_REF
+
+
+def level_source(name, windows, vdd):
+    """A PWL source at vdd inside each (start, end) window and at 0 elsewhere."""
+    points, level = [(0.0, 0.0)], 0
+    windows = [(round(start, 14), round(end, 14)) for start, end in windows]
+    changes = sorted({t for window in windows for t in window})
+    for t in changes:
+        new = int(any(start <= t < end for start, end in windows))
+        if new != level:
+            points += [(t, level * vdd), (t + WRITE_EDGE, new * vdd)]
+            level = new
+    if len(points) == 1:
+        return f"v{name} {name} vss 0"
+    return f"v{name} {name} vss pwl(" + " ".join(f"{t:.12g} {v:.4g}" for t, v in points) + ")"
+
+
+def write_sources(writes, edges, vdd):
+    """reg_write, reg_addr and reg_wdata, each write held from half a reference period before its edge to half a
+    period after, so that ref_clk samples it in the middle."""
+    if len(edges) != len(writes):
+        raise ValueError(f"{len(writes)} writes need as many edges, not {len(edges)}")
+    windows = [(max(edge - T_REF / 2, LOGIC_START + WRITE_EDGE), edge + T_REF / 2) for edge in edges]
+    lines = [level_source("reg_write", windows, vdd)]
+    for bit in range(3):
+        lines.append(level_source(f"ra{bit}", [w for w, (address, _) in zip(windows, writes) if address >> bit & 1], vdd))
+    for bit in range(8):
+        lines.append(level_source(f"wd{bit}", [w for w, (_, data) in zip(windows, writes) if data >> bit & 1], vdd))
+    return lines
+
+
+def whole_logic_lines(writes, edges, vdd):
+    """The whole logic in d_cosim, out of reset before the first reference edge, with its register writes."""
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    driven = [name for name in LOGIC_OUTPUTS if not name.startswith("rd")]
+    return "\n".join([
+        f"vlogic_rstb logic_rstb vss pwl(0 0 {LOGIC_START:.6g} 0 {LOGIC_START + WRITE_EDGE:.6g} {{vdd}})",
+        *write_sources(writes, edges, vdd),
+        f"awhole_adc [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_adc",
+        f"awhole [{digital_in}] [{digital_out}] logic_whole",
+        f"awhole_dac [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] logic_dac",
+        "* equal thresholds, so that an edge never passes through an unknown state",
+        ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f'.model logic_whole d_cosim simulation="ivlng" sim_args=["{LOGIC_VVP.name}"] delay=1p',
+        ".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p",
+    ])
+
+
+def link_logic(folder, vvp=VVP):
     """d_cosim lowers the case of its path, so the model names the file bare and a link sits beside the deck."""
-    if not VVP.exists():
-        raise spice.SimulationError(f"{VVP} is missing; run make rtl first")
+    if not vvp.exists():
+        raise spice.SimulationError(f"{vvp} is missing; run make rtl first")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / VVP.name).unlink(missing_ok=True)
-    (folder / VVP.name).symlink_to(VVP)
-
-
-def release_time(n):
-    """div_rstb rises after the counter has flushed its start-up state.
-
-    With rstb low the counter reaches its start state within 12 ring cycles, and two more cover the ring's own start
-    from its initial values."""
-    return RESET_CYCLES / (n * F_REF)
+    (folder / vvp.name).unlink(missing_ok=True)
+    (folder / vvp.name).symlink_to(vvp)
 
 
 def reference_source(edges, vdd):
@@ -124,30 +197,23 @@ def top_lines(vctrl, start, step, stop):
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic"]
 
 
-def deck(corner, mode, n, band, vctrl, edges, stop, substitutes, fine=FINE_MID, trim=0, start="", wake=None):
-    """The whole loop from rest, with a reference edge at each time in `edges`.
+def logic_deck(corner, mode, n, band, vctrl, first, edges, stop, substitutes, fine=FINE_MID, trim=0, start=""):
+    """The whole loop with the whole logic in d_cosim, entering `mode` through the registers as a warm entry does.
 
-    `mode` is injection (pulser on, fine code from the integral path), fallback
-    (pump on from `wake`) or preset (pump parked, injection off, fine code held)."""
+    The writes take the reference edges before `first`, the run's first comparison edge, and `edges` are the run's
+    own edges from `first` on."""
     options, step = simulation_settings(corner, n)
     vdd = spice.supply(spice.header(corner))
-    release = release_time(n)
-    inj_en = 1 if mode == "injection" else 0
-    if mode == "fallback":
-        # the replica's dip at the release of park passes before the first comparison
-        wake = max((edges[0] if len(edges) else stop) - PARK_LEAD, 0.2e-9) if wake is None else wake
-        park = f"pwl(0 {{vdd}} {wake:.6g} {{vdd}} {wake + 20e-12:.6g} 0)"
-    else:
-        park = "{vdd}"
-    lines = [f"lynlock loop, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
+    writes = register_writes(mode, n, band, trim, fine)
+    before = entry_edges(first, len(writes))
+    if before[0] < EARLIEST_EDGE:
+        raise ValueError(f"the first comparison at {first * 1e9:.3f} ns leaves no room for {len(writes)} writes")
+    lines = [f"lynlock loop with its logic, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
              f".include {ROOT / 'spice' / 'lynlock.sp'}", options,
              "vsupply vdd 0 {vdd}", "vground vss 0 0",
-             f"vref ref_source vss {reference_source(edges, vdd)}",
+             f"vref ref_source vss {reference_source([*before, *edges], vdd)}",
              "rref ref_source ref_in 50",
-             *code_bits("band", band, 3), *code_bits("nsel", n - 14, 3), *code_bits("trim", trim, 3),
-             logic_lines(inj_en, fine) if mode == "injection" else "\n".join(code_bits("fine", fine, 7)),
-             f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
-             f"vdiv_rstb div_rstb vss pwl(0 0 {release:.6g} 0 {release + 20e-12:.6g} {{vdd}})",
+             whole_logic_lines(writes, before[:-1], vdd),
              *top_lines(vctrl, start, step, stop)]
     return "\n".join(lines)
 

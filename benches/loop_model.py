@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lynlock import model  # noqa: E402
 
 DEAD_ZONE = 3
+# the band table is put through each run's own frequency, so a larger offset means the model runs another ring
+TABLE_OFFSET_LIMIT = 1e-3
 MODES = {"injection": "injection", "fallback": "pll"}
 RECORD_KEYS = ("name", "mode", "n", "band", "fine_start", "vctrl_start_v", "steps", "ref_mark_s", "phase_error_s",
                "fine")
@@ -159,6 +161,11 @@ def compare(params, records, corner, ring_noise=None):
     if not records:
         raise ValueError("no transistor record to compare")
     figures, judged = {}, {"injection": [], "fallback": []}
+    for record in records:
+        offset = table_offset(params, record)
+        if abs(offset) > TABLE_OFFSET_LIMIT:
+            raise ValueError(f"the model's band table is {offset * 1e6:.0f} ppm off {record['name']}'s start, "
+                             f"beyond {TABLE_OFFSET_LIMIT * 1e6:.0f} ppm")
     for record in records:
         checked = check_record(record)
         _, slope = observation(params, checked["mode"])

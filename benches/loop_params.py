@@ -40,7 +40,10 @@ def check_channels(channels):
             raise ValueError(f"channel {index} has N = {channel['n']}")
         if not 0 <= int(channel["band"]) < BANDS:
             raise ValueError(f"channel {index} has band {channel['band']}")
-        checked.append({key: channel[key] for key in CHANNEL_KEYS})
+        kept = {key: channel[key] for key in CHANNEL_KEYS}
+        if "frequency_hz" in channel:
+            kept["frequency_hz"] = float(channel["frequency_hz"])
+        checked.append(kept)
     if not any(channel["mode"] == "injection" for channel in checked):
         raise ValueError("no injection channel, so the pull curve cannot be measured")
     return checked
@@ -69,6 +72,34 @@ def fine_ends(folder, corner, law, band, vctrl, frequency):
     rows = ring_bench.sized(folder, corner, f"fine_b{band}_{corner}", vbps, ring_bench.vbn_for(law, vbps), [band] * 3,
                             [0, ring_bench.FINE_MID, ring_bench.FINE_TOP], frequency * np.array([1.02, 1.0, 0.98]))
     return rows[:, 0]
+
+
+def anchored_table(points, table, channels):
+    """The band table through the loop deck's own frequency at each channel's band and vctrl (fine code at
+    mid-scale), and the table's error there before the correction.
+
+    Each anchor's vctrl joins the table's points, so the corrected row passes exactly through it. A band with one
+    anchor is scaled by one ratio, a band with two by a ratio linear in vctrl between them and held outside."""
+    anchors = {}
+    for channel in channels:
+        if "frequency_hz" in channel:
+            anchors.setdefault(int(channel["band"]), {})[float(channel["vctrl"])] = channel["frequency_hz"]
+    points = np.asarray(points, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if not anchors:
+        return points, table, {}
+    grid = np.unique(np.concatenate([points, [v for band in anchors.values() for v in band]]))
+    if grid[0] < points[0] or grid[-1] > points[-1]:
+        raise ValueError("a channel's vctrl lies outside the band table")
+    rows = np.array([np.interp(grid, points, row) for row in table])
+    offsets = {}
+    for band, measured in anchors.items():
+        where = np.array(sorted(measured))
+        ratios = np.array([measured[v] / (1e9 * np.interp(v, points, table[band])) for v in where])
+        for v, ratio in zip(where, ratios):
+            offsets[(band, v)] = 1 / ratio - 1
+        rows[band] *= np.interp(grid, where, ratios)
+    return grid, rows, offsets
 
 
 def fine_table(measured, points, table):
@@ -187,8 +218,11 @@ def measure(folder, corner, channels, presets_data, noise=None):
                 print(f"note: the noise bench failed, so the comparison gives no fom_db: {error}")
 
     fine, measured = fine_table(ends, points, table)
-    inputs = assemble(corner, points, table, fine, pump, pfd, divider, cases)
+    grid, rows, offsets = anchored_table(points, table, channels)
+    inputs = assemble(corner, grid, rows, fine, pump, pfd, divider, cases)
     inputs["fine_bands_measured"] = measured
+    inputs["table_corrections"] = [{"band": band, "vctrl_v": v, "offset": offset}
+                                   for (band, v), offset in sorted(offsets.items())]
     if ring_noise is not None:
         inputs["ring_noise"] = ring_noise
     folder.mkdir(parents=True, exist_ok=True)

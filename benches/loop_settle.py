@@ -36,6 +36,8 @@ INJECTION_N = 18
 # reference's mean, drifts towards the static input over 100 ns, so the standstill is kept short
 REF_START = 6.0e-9
 ARM = REF_START - 0.5e-9
+# the PFD's flops stay cleared for about a nanosecond after the divider's release
+DIVIDER_RELEASE = REF_START - 2.5e-9
 # Newton fails at the reference, receiver and detector edges once a step may grow past 10 ps, and ngspice
 # then stops with "timestep too small" at every smaller step; limits of 20 to 100 ps, breakpoints around
 # the edges and a truncation-error pacer in windows around them all failed or cost more (doc/notes/settle.md).
@@ -332,8 +334,9 @@ def pfd_rest(folder, corner):
     point holds it, so that the PFD starts idle with both pumps off rather than in whatever state the
     operating point finds for its flops."""
     edge = f"pwl(0 0 0.5n 0 0.52n {{vdd}} 1.5n {{vdd}} 1.52n 0)"
-    return block_rest(folder, corner, "pfd_rest", "pfd", "xpfd ref_mark fb up upb dn dnb early late vdd vss pfd",
-                      [f"vref ref_mark 0 {edge}", f"vfb fb 0 {edge}"], PFD_PORTS,
+    return block_rest(folder, corner, "pfd_rest", "pfd",
+                      "xpfd ref_mark fb div_rstb up upb dn dnb early late vdd vss pfd",
+                      [f"vref ref_mark 0 {edge}", f"vfb fb 0 {edge}", "vrun div_rstb 0 {vdd}"], PFD_PORTS,
                       {"up": False, "dn": False, "upb": True, "dnb": True})
 
 
@@ -453,7 +456,7 @@ def deck(corner, run, stop, fit, start):
              *loop_deck.code_bits("trim", run["trim"], 3),
              loop_deck.logic_lines(1, fine) if mode == "injection" else "\n".join(loop_deck.code_bits("fine", fine, 7)),
              f"vinj_en inj_en vss {{{inj_en}*vdd}}", f"vpark park vss {park}", "vpreset preset vss 0",
-             f"vdiv_rstb div_rstb vss pwl(0 0 {ARM:.6g} 0 {ARM + 20e-12:.6g} {{vdd}})",
+             f"vdiv_rstb div_rstb vss pwl(0 0 {DIVIDER_RELEASE:.6g} 0 {DIVIDER_RELEASE + 20e-12:.6g} {{vdd}})",
              "xtop ref_in clk_out ref_clk fb early late band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6",
              "+ trim0 trim1 trim2 nsel0 nsel1 nsel2 inj_en park preset div_rstb vctrl vdd vss lynlock",
              f"cload clk_out vss {loop_deck.OUTPUT_LOAD:.6g}",

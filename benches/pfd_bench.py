@@ -78,7 +78,8 @@ def deck(corner, step, cycles):
         text += fet(f"drv{net}n", "n", net, f"{net}_src", "vss", 2) + fet(f"drv{net}p", "p", net, f"{net}_src", "vdd", 2)
         text += f"cwire_{net} {net} vss 1f\n"
 
-    text += "xpfd ref fb up upb dn dnb early late vdd vss pfd\n"
+    # the release delay starts charged, so the flops are free from the start
+    text += f"vrun run vss {vdd}\nxpfd ref fb run up upb dn dnb early late vdd vss pfd\n.ic v(xpfd.rund)={vdd}\n"
 
     # pump switch gates and synchroniser inputs
     for net in ("up", "upb", "dn", "dnb"):

@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+import channels  # noqa: E402
 import loop_deck  # noqa: E402
 from lynlock import measure, spice  # noqa: E402
 
@@ -13,13 +14,15 @@ FREQUENCY_TOLERANCE = 1e-4
 PROBE_STOP = 6e-9
 PROBE_FIT = 3.5e-9
 PROBES = 4
-TRIAL_CYCLES = 12
 TRIAL_TAIL = 0.4e-9
+# the ring's band follows the band write one reference edge later, through the receiver and the logic
+BAND_SETTLE = 0.5e-9
+START_SETTLE = 0.3e-9
 
 
 def table_setting(common, corner, target, substitutes):
-    """Band whose vctrl span holds the channel nearest its middle, the vctrl the ring table gives there, and the
-    ring's gain (Hz/V) at that point."""
+    """Band that the sequencer keeps for the channel (needed vctrl nearest the window's centre), the vctrl the ring
+    table gives there, and the ring's gain (Hz/V) at that point."""
     if "ring" in substitutes:
         for band in range(8):
             scale = 1 - 0.06 * band
@@ -28,20 +31,11 @@ def table_setting(common, corner, target, substitutes):
                 return band, vctrl, -2.5e9 * scale
         raise spice.SimulationError(f"no behavioural band reaches {target / 1e9:.3f} GHz")
     points, table = common["table"]
-    best = None
-    for band, row in enumerate(table * 1e9):
-        low, high = min(row), max(row)
-        if not low <= target <= high:
-            continue
-        centre = abs(np.log(target / np.sqrt(low * high)))
-        if best is None or centre < best[0]:
-            order = np.argsort(row)
-            vctrl = float(np.interp(target, row[order], points[order]))
-            gain = float(np.gradient(row, points)[min(np.searchsorted(points, vctrl), len(points) - 1)])
-            best = (centre, band, vctrl, gain)
-    if best is None:
-        raise spice.SimulationError(f"no band of the ring reaches {target / 1e9:.3f} GHz at {corner}")
-    return best[1], best[2], best[3]
+    try:
+        band, vctrl = channels.keep_band(points, table * 1e9, target, (points[0], points[-1]))
+    except ValueError as error:
+        raise spice.SimulationError(f"{error} at {corner}") from None
+    return band, vctrl, channels.gain_at(points, table[band] * 1e9, vctrl)
 
 
 def ring_model(folder, header, tag):
@@ -151,33 +145,71 @@ def on_frequency(folder, corner, n, common, substitutes, scale=1.0, tell=None):
 
 
 def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
-    """The run's own deck up to the divider's first edge after the release, with one reference edge after it.
+    """The run's own deck with the logic's writes and entry, up to the divider's first edge after the release.
 
-    The divider's prescaler is not reset and takes its phase from the ring's start, so only the run's own deck,
-    codes and start state tell where the first feedback edge falls. The reference edge gives the delay from the
-    source to ref_mark out of the same rest state as the run's first edge."""
+    It enters acquisition whatever the run's mode, because the pump stays parked there until after that edge, so
+    nothing but the band write acts on the ring. It gives the divider clock's edges, the ring's frequency before
+    and after the band write takes effect, the divider's clock-to-fb delay and the delay from the entry edge to
+    ref_mark."""
     vdd = spice.supply(spice.header(corner))
     folder = pathlib.Path(folder)
-    if mode == "injection":
-        loop_deck.link_logic(folder)
+    loop_deck.link_logic(folder, loop_deck.LOGIC_VVP)
     start = run_start(common, corner, band, fine, vctrl, substitutes)
-    release = loop_deck.release_time(n)
-    reference = release + TRIAL_CYCLES / (n * loop_deck.F_REF)
-    stop = np.ceil((reference + TRIAL_TAIL) * 1e12) * 1e-12
-    text = loop_deck.deck(corner, mode, n, band, vctrl, [reference], stop, substitutes, fine=fine, trim=common["trim"],
-                          start=start, wake=stop)
-    waves = spice.run(text, folder, "trial", loop_deck.SIGNALS, stop=stop)
-    feedback = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2)
-    feedback = feedback[feedback > release]
-    marks = measure.crossings(waves["time"], waves["v(xtop.ref_mark)"], vdd / 2)
-    marks = marks[marks > reference]
-    if not len(feedback) or not len(marks) or feedback[0] > reference:
-        raise spice.SimulationError(f"trial in {folder}: {len(feedback)} feedback and {len(marks)} reference edges, "
-                                    "or the divider's first edge after the reference")
-    output = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
-    frequency = measure.frequency(output[(output > release) & (output < reference)])
-    return {"first_feedback": float(feedback[0]), "mark_delay": float(marks[0] - reference),
+    writes = loop_deck.register_writes("fallback", n, band, common["trim"], fine)
+    first = loop_deck.earliest_first(len(writes))
+    edges = loop_deck.entry_edges(first, len(writes))
+    entry = edges[-1]
+    stop = np.ceil((first + TRIAL_TAIL) * 1e12) * 1e-12
+    text = loop_deck.logic_deck(corner, "fallback", n, band, vctrl, first, [], stop, substitutes, fine=fine,
+                                trim=common["trim"], start=start)
+    waves = spice.run(text, folder, "trial", [*loop_deck.SIGNALS, "v(xtop.clk_div)", "v(band0)"], stop=stop)
+    time = waves["time"]
+    released = measure.crossings(time, waves["v(div_rstb)"], vdd / 2)
+    released = released[released > entry]
+    feedback = measure.crossings(time, waves["v(fb)"], vdd / 2)
+    marks = measure.crossings(time, waves["v(xtop.ref_mark)"], vdd / 2)
+    marks = marks[marks > entry]
+    clock = measure.crossings(time, waves["v(xtop.clk_div)"], vdd / 2)
+    if not len(released) or not len(marks):
+        raise spice.SimulationError(f"trial in {folder}: the divider was not released or ref_mark did not follow "
+                                    "the entry edge")
+    feedback = feedback[feedback > released[0]]
+    if not len(feedback):
+        raise spice.SimulationError(f"trial in {folder}: no feedback edge after the release")
+    # the band write takes effect on the edge after it
+    switch = edges[1] + BAND_SETTLE
+    before = clock[(clock > START_SETTLE) & (clock < edges[1])]
+    after = clock[(clock > switch) & (clock < entry)]
+    output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    frequency = measure.frequency(output[(output > switch) & (output < feedback[0])])
+    return {"entry": float(entry), "release": float(released[0]), "first_feedback": float(feedback[0]),
+            "clock": clock, "divider_delay": float(feedback[0] - clock[clock < feedback[0]][-1]),
+            "mark_delay": float(marks[0] - entry), "ratio": measure.frequency(before) / measure.frequency(after),
             "error": frequency / (n * loop_deck.F_REF) - 1}
+
+
+def placed_first(found, n, start_error):
+    """The run's first comparison edge, placed so that its first comparison reads `start_error`.
+
+    The divider's first edge after the release comes N clock edges after the clock edge it counts from and one
+    clock-to-fb delay later. Moving every reference edge by a time D moves the band write with them, so the ring
+    runs D longer at the reset band's frequency and its later edges move by D (1 - ratio), where ratio is that
+    frequency over the channel band's. The error then moves by -ratio D. For a given error the release keeps the
+    same place against the edge counted from, whichever edge that is, so of the edges near the entry the one that
+    needs the least move is taken."""
+    clock = np.asarray(found["clock"])
+    first = found["entry"] + loop_deck.T_REF
+    best = None
+    for k in np.flatnonzero(np.abs(clock - found["entry"]) < loop_deck.T_REF / n * 1.5):
+        if k + n >= clock.size:
+            continue
+        error = clock[k + n] + found["divider_delay"] - first - found["mark_delay"]
+        move = (error - start_error) / found["ratio"]
+        if best is None or abs(move) < abs(best):
+            best = move
+    if best is None:
+        raise spice.SimulationError("the trial's clock ends before the run's first feedback edge")
+    return float(first + best)
 
 
 def drift(folder, corner, n, band, vctrl, trim, stop, window=4e-9):

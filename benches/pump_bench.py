@@ -10,6 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lynlock import measure as metrics, spice  # noqa: E402
+import ring_bench  # noqa: E402
 
 WINDOW_MISMATCH = 0.10
 REGULATION = 0.020
@@ -39,6 +40,8 @@ PARK_STEPS = (30e-12, 20e-12)
 PRESET_ON = 60e-9
 PRESET_OFF = 260e-9
 PRESET_TOLERANCE = 0.005
+# the band table's vctrl points, whose centre the band search assumes at the preset
+WINDOW_CENTRE = 0.5 * (min(ring_bench.VCTRL) + max(ring_bench.VCTRL))
 STARTUP_STEPS = (100e-12, 20e-12)
 
 # crossings run by hand, outside signoff
@@ -410,6 +413,7 @@ def measure(folder, corner, data=None):
         "prop_resistance_kohm": resistance / 1e3,
         "loop_cap_pf": cap * 1e12,
         "preset_v": vmid,
+        "preset_centre_mv": (vmid - WINDOW_CENTRE) * 1e3,
         "vctrl_window_low_v": low,
         "vctrl_window_high_v": high,
         "amp_error_mv": at_mid(regulation) * 1e3,

@@ -278,13 +278,48 @@ of that review.
      - ``tests/test_loop_settle.py`` on the committed tt records (all four runs start outside on their side and
        pass; with the injection or the pump disabled all four fail); the loop bench at tt in CI; ss_hot and ff_cold
        by ``make settle`` (doc/notes/settle.md). Pending (``settle-corners``, lock_corners).
+   * - M25
+     - At ff_cold the logic's cold starts chose bands 7, 6, 6, 5, 5 for N = 14 to 18, while the model, the channel
+       figures, the noise bench and the loop bench took 7, 7, 7, 7, 6, because the search compared only the two bands
+       of the bracket found at a preset 33 mV above the window centre, with a limit fitted on the corner speeds.
+     - serious
+     - The preset sits at the window centre at every corner (0.2287, 0.2299 and 0.2311 V at tt, ss_hot and ff_cold,
+       ``python3 benches/pump_bench.py --corner CORNER``), and the bracket keeps the fast band when the product of
+       its counts is below 4096, which at a centred preset is the band whose needed vctrl lies nearer the centre.
+       That is the rule of the model's ``channel_band``, the channel figures, the noise bench and the loop's presets.
+     - The logic bench prints the band of every cold start beside the model's for N = 14 to 18 at every corner and
+       fails a cold start whose band differs. ``tests/test_logic_bench.py`` runs the ff_cold N = 16 cold start with
+       the preset put back 33 mV above the centre, where the check must fail.
+   * - M26
+     - The ring's free-running phase noise is 15 dB above its budget, and the bias lines (vbp and vbn from the
+       replica bias) give 93 to 96% of it at 1 MHz.
+     - blocking
+     - Quieter bias lines and stage devices. The circuit repair is not made yet.
+     - Pending: ``lynlock:spec:jitter_injection`` and ``lynlock:spec:jitter_fallback`` in ``signoff/pending``.
    * - M27
      - The model's pull curve ended a 16th of a period from the null, where the transistors still pull, so after the
        late step the model's trace stayed flat (392% at tt on the injection step). Its band table sits 1.6% off the
        ring at tt, and the ss_hot ring starts about 780 ppm off.
      - serious
-     - The beta bench measures the case that the model takes, and the loop's own case, across the basin: seven more
-       pulses from about a tenth of a period early to seven 32nds late of the null. The band table and the ss_hot start
-       offset are not mended.
-     - Loop bench ``step_error_injection_pct``: 8.0% at tt and 9.8% at ff_cold, 252% at ss_hot (pending
-       ``step_injection``), and the corner files' test in ``tests/test_block_figures.py``.
+     - The beta bench measures the case that the model takes, and the loop's own case, across the basin, out to
+       about a quarter period each side of the null, where the early side has reversed and the pulse meets the
+       crossing of the other sense (``beta_bench.BASIN_TARGETS``). The loop bench puts each run's band row of the
+       model's table through that run's own trial frequency at its band, vctrl and code, prints the correction and
+       the offset left, and gives no comparison beyond 1000 ppm. The cause of the ss_hot start offset is not found.
+     - Loop bench ``RUN_table_offset_ppm``, ``RUN_table_correction_ppm`` and ``step_error_*_pct`` at every corner
+       (pending ``step_injection``, ``step_fallback``), ``tests/test_loop_params.py`` (the corrected row passes through
+       each channel's frequency) and ``tests/test_loop_model.py`` (a table 2000 ppm off gives no comparison).
+   * - M28
+     - After div_rstb rose on a ref_clk edge, the divider's 2/3 prescaler, which its reset left running, made the
+       first feedback edge come 4 to 7 ring cycles later than N, so the loop bench carried the integral path alone
+       and the logic's lock detection and fallback never acted on transistors.
+     - serious
+     - The divider's reset holds every state statically in the state that follows an fb edge, and the release
+       reaches the prescaler's clock through three latches, so the first fb edge comes N clock edges after the first
+       clock edge after the release, as in lock, where the release comes about 80 ps before that edge. The PFD's
+       flops stay cleared until about 0.9 ns after the release, so the first fb edge pairs with the right marker. The
+       logic does not preset vctrl in idle, and its lock detector starts a run when the divider leaves reset. The
+       loop bench's transistor runs carry the whole logic in d_cosim and enter their modes through its registers.
+     - Divider bench ``div_first_edge_cycles_nNN`` and ``div_first_edge_ok`` at every corner and
+       ``tests/test_divider.py`` (the reading fails on the old divider's first edges); the loop bench's
+       ``RUN_logic_*`` figures. The settling runs still carry the integral path alone (pending ``loop-logic``).

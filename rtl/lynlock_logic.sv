@@ -7,14 +7,6 @@ module lynlock_logic #(
     parameter int unsigned SETTLE_CYCLES = 4,
     // highest ring frequency that the divider with its buffer is benched to count at every corner
     parameter int unsigned DIVIDER_LIMIT_MHZ = 5000,
-    // keep the fast band of the bracket when the product of the two counts is below this value.
-    // it is 4096 * exp(-2 * K * (v_preset - v_centre)) for a relative ring gain K per volt,
-    // so 4096 puts the preset at the window centre.
-    parameter int unsigned BRACKET_PRODUCT = 4096,
-    // the preset follows the process, 27 mV below the window centre at ss_hot and 33 mV above it
-    // at ff_cold, so the product's limit is scaled by this frequency over band 7's at the preset.
-    // band 7 runs at 1.42, 2.03 and 3.25 GHz at the preset at ss_hot, tt and ff_cold.
-    parameter int unsigned BRACKET_SPEED_MHZ = 2000,
     // slow pole of 200 ns (ss, -40 C) over ln(2.55 ns / 7.8 ps) from a 12% residual error is
     // 1.16 us, plus two runs of the lock detector and 20% margin
     parameter int unsigned ACQUIRE_CYCLES = 500,
@@ -172,10 +164,25 @@ module lynlock_logic #(
 
     assign in_window = early_sync == late_sync;
 
+    // divider release
+    // the cycle in which was_reset and div_rstb are both high is the first with the divider counting
+    logic was_reset;
+    logic entry_restart;
+
+    always_ff @(posedge ref_clk or negedge rstb) begin
+        if (!rstb)
+            was_reset <= 1'b1;
+        else
+            was_reset <= state == IDLE || state == BIAS;
+    end
+
+    assign entry_restart = was_reset && div_rstb;
+
     // lock detector
     // every run of 64 decisions is judged at its last cycle: enough inside decisions, early and
     // late in balance, and 63 to 65 feedback edges. the count is allowed one edge either way
-    // because its synchroniser and the detector's differ by a cycle.
+    // because its synchroniser and the detector's differ by a cycle. a run starts again when the
+    // divider leaves reset, because a run across the reset can never hold the right edge count.
     logic [5:0] run_cycle;
     logic [6:0] inside_count;
     logic [7:0] balance;
@@ -203,7 +210,7 @@ module lynlock_logic #(
             inside_count <= '0;
             balance      <= '0;
             run_start    <= '0;
-        end else if (run_end) begin
+        end else if (run_end || entry_restart) begin
             run_cycle    <= '0;
             inside_count <= '0;
             balance      <= '0;
@@ -301,7 +308,7 @@ module lynlock_logic #(
     logic [18:0] walk_product;
     logic [9:0]  walk_next;
 
-    // largest frequency ratio of band b - 1 over band b at the preset, over the corners, times 256
+    // largest frequency ratio of band b - 1 over band b at the window centre, over the corners, times 256
     logic [8:0] band_ratio;
 
     always_comb begin
@@ -310,7 +317,7 @@ module lynlock_logic #(
             3'd2:    band_ratio = 9'd331;
             3'd3:    band_ratio = 9'd313;
             3'd4:    band_ratio = 9'd307;
-            3'd5:    band_ratio = 9'd295;
+            3'd5:    band_ratio = 9'd296;
             3'd6:    band_ratio = 9'd292;
             3'd7:    band_ratio = 9'd287;
             default: band_ratio = 9'd256;
@@ -320,16 +327,13 @@ module lynlock_logic #(
     assign walk_product = walk_count * band_ratio;
     assign walk_next = walk_product[18:8] > 11'd1023 ? 10'd1023 : walk_product[17:8];
 
+    // the preset sits at the window centre, so the band whose needed vctrl lies nearer the centre
+    // is the one whose count lies nearer the target in ratio: the fast band wins below the square
     logic [19:0] bracket_product;
-    logic [9:0]  seven_count;
-    logic [14:0] seven_speed;
-    logic [34:0] bracket_key;
 
-    localparam logic [34:0] BRACKET_LIMIT = 35'(BRACKET_PRODUCT) * 35'(BRACKET_SPEED_MHZ * COUNT_CYCLES / 250);
+    localparam logic [19:0] BRACKET_LIMIT = 20'(COUNT_CYCLES * COUNT_CYCLES);
 
     assign bracket_product = fast_count * slow_count;
-    assign seven_speed = seven_count * (5'd14 + 5'(nsel));
-    assign bracket_key = bracket_product * seven_speed;
 
     logic [2:0] middle;
 
@@ -350,7 +354,6 @@ module lynlock_logic #(
             slow_band       <= 3'd7;
             fast_count      <= '0;
             slow_count      <= '0;
-            seven_count     <= '0;
             fast_known      <= 1'b0;
             slow_known      <= 1'b0;
             count_start     <= '0;
@@ -399,7 +402,7 @@ module lynlock_logic #(
                 base_fine <= MID_SCALE;
             end
 
-            // a warm entry starts from the preset vctrl that the bench or the last run left
+            // a warm entry starts from the vctrl that the bench or the last run left
             if (keep_band && warm && state == IDLE && pll_only)
                 state <= ACQUIRE;
             else if (keep_band && warm && state == IDLE)
@@ -454,9 +457,6 @@ module lynlock_logic #(
                         end
 
                         PROBE_RESULT: begin
-                            if (probe == 3'd7)
-                                seven_count <= probe_count;
-
                             if (probe_count >= TARGET) begin
                                 fast_band  <= probe;
                                 fast_count <= probe_count;
@@ -538,7 +538,7 @@ module lynlock_logic #(
                                 chosen_band <= fast_band;
                                 other_band  <= fast_band == 3'd7 ? 3'd6 : fast_band + 3'd1;
                                 band        <= fast_band;
-                            end else if (fast_count < TARGET || bracket_key < BRACKET_LIMIT) begin
+                            end else if (fast_count < TARGET || bracket_product < BRACKET_LIMIT) begin
                                 chosen_band <= fast_band;
                                 other_band  <= slow_band;
                                 band        <= fast_band;
@@ -677,7 +677,8 @@ module lynlock_logic #(
     // mode outputs
     assign inj_en   = state == INJECT;
     assign park     = state == IDLE || state == BIAS || state == SEARCH || state == INJECT || state == FAIL;
-    assign preset   = state == IDLE || state == BIAS || state == SEARCH || state == FAIL;
+    // idle leaves vctrl on the parked loop capacitor, so a warm entry starts where the last run left it
+    assign preset   = state == BIAS || state == SEARCH || state == FAIL;
     assign div_rstb = !(state == IDLE || state == BIAS);
     assign lock     = locked;
     assign fallback = state == FALLBACK;

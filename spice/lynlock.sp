@@ -10,7 +10,7 @@ xpulser ref_clk inj_en trim0 trim1 trim2 s1p s1n ref_mark vdd vss pulser
 * feedback path
 xbufdiv s1p s1n clk_div vdd vss buffer
 xdivider clk_div nsel0 nsel1 nsel2 div_rstb fb vdd vss divider
-xpfd ref_mark fb up upb dn dnb early late vdd vss pfd
+xpfd ref_mark fb div_rstb up upb dn dnb early late vdd vss pfd
 xpump up upb dn dnb park preset vctrl vbp vbn vdd vss pump
 
 * oscillator and output

@@ -137,7 +137,7 @@ cw_qi qi vss {0.15f*wire_scale*cap_scale}
 cw_qt qt vss {0.15f*wire_scale*cap_scale}
 .ends
 
-.subckt pfd ref fb up upb dn dnb early late vdd vss
+.subckt pfd ref fb run up upb dn dnb early late vdd vss
 * input buffers
 nmni1 refb ref vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ light load on the marker
 nmpi1 refb ref vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ light load on the marker
@@ -152,11 +152,22 @@ nmpi4 fbi fbb vdd vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ flip-flo
 xup refi rst qup vdd vss pfd_edge
 xdn fbi rst qdn vdd vss pfd_edge
 
+* release after the divider
+* While the divider is held, every reference edge would set qup and the first fb edge would pair with
+* a stale one. The flops stay cleared until about a nanosecond after run (the divider's rstb) rises,
+* after the marker of the releasing reference edge and well before the divider's first edge.
+rrun run rund {130k*res_scale}
+crun rund vss {10f*cap_scale}
+nmnq1 runb rund vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, one gate load
+nmpq1 runb rund vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, one gate load
+
 * reset through a delay
 nmnr1 rn qup rm vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ series pair of the nand
 nmnr2 rm qdn vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ series pair of the nand
-nmpr1 rn qup vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum
-nmpr2 rn qdn vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum
+nmnr8 rn runb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ holds the reset while the divider is held
+nmpr8 rp runb vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ in series with the nand's pull-up, kept wide
+nmpr1 rn qup rp vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum
+nmpr2 rn qdn rp vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum
 nmnr3 r1 rn vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ delay stage
 nmpr3 r1 rn vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ delay stage
 nmnr4 r2 r1 vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ delay stage
@@ -213,6 +224,8 @@ cw_fbi fbi vss {0.15f*wire_scale*cap_scale}
 cw_qup qup vss {0.15f*wire_scale*cap_scale}
 cw_qdn qdn vss {0.15f*wire_scale*cap_scale}
 cw_rn rn vss {0.15f*wire_scale*cap_scale}
+cw_rp rp vss {0.15f*wire_scale*cap_scale}
+cw_runb runb vss {0.15f*wire_scale*cap_scale}
 cw_rm rm vss {0.15f*wire_scale*cap_scale}
 cw_r1 r1 vss {0.15f*wire_scale*cap_scale}
 cw_r2 r2 vss {0.15f*wire_scale*cap_scale}

@@ -97,8 +97,8 @@ nmpu7 ck bs vdd vdd pmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ copy of th
 nmnu7 ck bs vss vss nmos_lvt l=21n nfin=6 asej=7.2e-15 adej=7.2e-15 $ copy of the buffer
 
 * divider clock load
-nmpk1 kd ck vdd vdd pmos_lvt l=21n nfin=10 asej=12e-15 adej=12e-15 $ clock gates of the prescaler flops and the held master device
-nmnk1 kd ck vss vss nmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ clock gates of the prescaler flops
+nmpk1 kd ck vdd vdd pmos_lvt l=21n nfin=5 asej=6e-15 adej=6e-15 $ clock gates of the release latches and the gate delay
+nmnk1 kd ck vss vss nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ clock gates of the release latches and the gate delay
 
 * retime flop replica
 * The master is held open as a plain inverter, so the marker falls on the falling

@@ -96,18 +96,20 @@ nmp2d vbp dnonb i2p vdd pmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ wide, 
 nmp2f vfol dnoffb i2p vdd pmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ same as its vbp switch
 
 * mid-window bias, on only with preset
-nmngm nref preset nmid vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ passes a static bias
-nmpgm nref presetb nmid vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ passes a static bias
-nmngz nmid presetb vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ holds the mid bias off
-nmnmid vmid nmid vss vss nmos_lvt l=42n nfin=16 asej=19.2e-15 adej=19.2e-15 $ eight references, slews vctrl in tens of ns
-nmpmid vmid vmid vdd vdd pmos_lvt l=42n nfin=8 asej=9.6e-15 adej=9.6e-15 $ ring load density at mid window
+* vmid is the diode's vgs less the follower's. A low supply and high resistors starve the diode,
+* and heat lowers the follower's vgs by as much, so vmid holds at slow-hot and fast-cold but not at slow-cold.
+nmpmh mh presetb vdd vdd pmos_lvt l=21n nfin=32 asej=38.4e-15 adej=38.4e-15 $ wide, since its drop moves vmid
+rmid mh mx {7.5k*res_scale}
+nmnmx mx mx vss vss nmos_lvt l=42n nfin=1 asej=1.2e-15 adej=1.2e-15 $ 20 ua in one fin
+nmnmf mh mx vmid vss nmos_lvt l=21n nfin=8 asej=9.6e-15 adej=9.6e-15 $ a sixth of the diode's density
+rsink vmid vss {8.2k*res_scale}
 
 * preset switch
 nmnpi presetb preset vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives gate loads only
 nmppi presetb preset vdd vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ minimum, drives gate loads only
 nmnsa vmid preset pm vss nmos_lvt l=21n nfin=10 asej=12.0e-15 adej=12.0e-15 $ nmos carries the low window at low supply
 nmpsa vmid presetb pm vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ helps near the window top
-nmnsb vctrl preset pm vss nmos_lvt l=21n nfin=10 asej=12.0e-15 adej=12.0e-15 $ off with zero volts when parked
+nmnsb vctrl preset pm vss nmos_lvt l=21n nfin=6 asej=7.2e-15 adej=7.2e-15 $ off with zero volts when parked, narrow since its gidl sets the droop
 nmpsb vctrl presetb pm vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ off with zero volts when parked
 nmnsc vfol presetb pm vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ only holds the middle node
 nmpsc vfol preset pm vdd pmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ only holds the middle node
@@ -150,7 +152,8 @@ cw_i1p i1p vss {0.15f*wire_scale*cap_scale}
 cw_i1p_1 i1p_1 vss {0.15f*wire_scale*cap_scale}
 cw_i2n i2n vss {0.15f*wire_scale*cap_scale}
 cw_i2p i2p vss {0.15f*wire_scale*cap_scale}
-cw_nmid nmid vss {0.15f*wire_scale*cap_scale}
+cw_mh mh vss {0.15f*wire_scale*cap_scale}
+cw_mx mx vss {0.15f*wire_scale*cap_scale}
 cw_vmid vmid vss {0.15f*wire_scale*cap_scale}
 cw_presetb presetb vss {0.15f*wire_scale*cap_scale}
 cw_pm pm vss {0.15f*wire_scale*cap_scale}

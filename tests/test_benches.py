@@ -586,7 +586,7 @@ def stub_divider_runs(monkeypatch, counting):
 
     def counts_at(folder, corner, vdd, freq, vctrl, name):
         tried.append(freq)
-        return counting(freq), [30 * PS], [1e-9]
+        return counting(freq), [30 * PS], [1e-9], (True, {n: (n, n, 0.25) for n in divider_bench.RATIOS})
 
     monkeypatch.setattr(divider_bench, "counts_at", counts_at)
     monkeypatch.setattr(divider_bench, "path_delay", lambda folder, corner, vctrl: {

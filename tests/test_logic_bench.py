@@ -198,3 +198,36 @@ def test_corner_files_carry_what_the_plant_needs():
         params = logic_cases.plant_parameters(data)
         model.RingNoise.from_dict(params.ring_noise)
         assert params.pfd_delta_s < params.delta_s
+
+
+def test_band_table_names_each_difference_and_each_missing_channel(tmp_path):
+    record = tmp_path / "record.jsonl"
+    rows = [{"case": f"cold_start_{corner}_n{n}", "corner": corner, "n": n, "band": 3, "model_band": 3}
+            for corner in logic_cases.BAND_CORNERS for n in range(14, 19)]
+    rows[0]["band"] = 2
+    rows.pop()
+    record.write_text("".join(json.dumps(row) + "\n" for row in rows))
+    lines, missing = logic_bench.band_table(record)
+    assert lines[0] == "band tt n14: logic 2, model 3 (differs)"
+    assert sum("(same)" in line for line in lines) == 13
+    assert missing == ["band_ff_cold_n18 (no cold start record)"]
+    assert len(logic_bench.band_table(tmp_path / "absent.jsonl")[1]) == 15
+
+
+def test_a_preset_off_the_window_centre_fails_the_band_check(tmp_path):
+    # the ff_cold corner file with its preset 33 mV above the centre, where the bracket's product rule
+    # keeps a faster band than the model
+    corners = tmp_path / "corners"
+    corners.mkdir()
+    data = json.loads((cocotb_run.corners_folder() / "ff_cold.json").read_text())
+    data["vctrl_preset_v"] = 0.5 * sum(data["vctrl_window_v"]) + 0.033
+    (corners / "ff_cold.json").write_text(json.dumps(data))
+    record = tmp_path / "record.jsonl"
+    # under pytest the cocotb runner raises SystemExit on a failed case
+    with pytest.raises(SystemExit):
+        cocotb_run.run_cases(tmp_path / "cocotb", ["cold_start_ff_cold_n16"],
+                             {"LYNLOCK_RECORD": str(record), "LYNLOCK_CORNERS": str(corners)})
+    verdicts = cocotb_run.verdicts(tmp_path / "cocotb" / "results.xml", ["cold_start_ff_cold_n16"])
+    entry = json.loads(record.read_text().splitlines()[0])
+    assert entry["model_band"] == 7 and entry["band"] != 7
+    assert verdicts == {"cold_start_ff_cold_n16": False}

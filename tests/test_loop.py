@@ -90,9 +90,36 @@ def test_reference_source_edges():
         loop_deck.reference_source([1 * NS, 3 * NS], VDD)
 
 
-def test_release_covers_the_counter_flush():
-    assert loop_deck.release_time(18) == pytest.approx(14 / 4.5e9)
-    assert loop_deck.release_time(14) > loop_deck.release_time(18)
+def test_warm_entry_writes_the_codes_and_then_the_control_word():
+    writes = loop_deck.register_writes("injection", 18, 2, 7)
+    assert writes == [(5, 2), (1, 4), (2, 7), (3, loop_deck.DEAD_ZONE), (0, 0x19)]
+    assert loop_deck.register_writes("fallback", 14, 7, 3, fine=70)[-2:] == [(6, 70), (0, 0x1b)]
+    edges = loop_deck.entry_edges(30 * NS, len(writes))
+    assert list(edges) == pytest.approx([6 * NS, 10 * NS, 14 * NS, 18 * NS, 22 * NS, 26 * NS])
+    assert loop_deck.earliest_first(len(writes)) == pytest.approx(loop_deck.FIRST_EDGE + 6 * loop_deck.T_REF)
+
+
+def levels_at(line, instants):
+    """Levels of a PWL source line at the given instants."""
+    text = line.split("pwl(", 1)[1].rstrip(")").split() if "pwl(" in line else ["0", line.split()[-1]]
+    times, values = np.array(text[0::2], dtype=float), np.array(text[1::2], dtype=float)
+    return np.interp(instants, times, values)
+
+
+def test_write_sources_hold_each_write_across_its_edge():
+    writes = [(5, 2), (1, 4), (0, 0x19)]
+    edges = [1 * NS, 5 * NS, 9 * NS]
+    lines = {line.split()[0][1:]: line for line in loop_deck.write_sources(writes, edges, VDD)}
+    at = np.array(edges)
+    assert list(levels_at(lines["reg_write"], at)) == [VDD] * 3
+    assert levels_at(lines["reg_write"], 12 * NS) == 0
+    address = sum((levels_at(lines[f"ra{bit}"], at) > VDD / 2).astype(int) << bit for bit in range(3))
+    data = sum((levels_at(lines[f"wd{bit}"], at) > VDD / 2).astype(int) << bit for bit in range(8))
+    assert list(address) == [5, 1, 0] and list(data) == [2, 4, 0x19]
+    # no dip where two writes meet
+    assert levels_at(lines["reg_write"], np.linspace(1 * NS, 9 * NS, 801)).min() == VDD
+    with pytest.raises(ValueError):
+        loop_deck.write_sources(writes, edges[:2], VDD)
 
 
 def test_sign_check_passes_a_correcting_ring():
@@ -242,8 +269,8 @@ def band_common():
     return {"table": (points, table)}
 
 
-@pytest.mark.parametrize("target, band", [(4.2e9, 0), (3.6e9, 1)])
-def test_band_nearest_its_middle(target, band):
+@pytest.mark.parametrize("target, band", [(4.2e9, 0), (4.0e9, 1), (3.6e9, 1)])
+def test_band_whose_vctrl_is_nearest_the_window_centre(target, band):
     chosen, vctrl, gain = presets.table_setting(band_common(), "tt", target, [])
     assert chosen == band and 0.19 < vctrl < 0.27 and gain < 0
 
@@ -297,3 +324,26 @@ def test_a_channel_given_the_decks_ratio_needs_fewer_probes(monkeypatch):
     assert len(calls) == 1
     assert abs(0.975 * table_at(second["vctrl"]) / (15.6 * 250e6) - 1) < 1e-4
     assert abs(0.975 * table_at(first["vctrl"]) / (15.2 * 250e6) - 1) < 1e-4
+
+
+@pytest.mark.parametrize("start_error", [0.0, 3e-12, -5e-12])
+def test_placed_first_gives_the_start_error_with_the_band_write_moved(start_error):
+    # a ring at 4 GHz after the band write, whose edges move by (1 - ratio) of any move of the reference
+    n, period, ratio, delay, mark = 16, 0.25e-9, 0.45, 30e-12, 0.2e-9
+    clock = 0.137e-9 + period * np.arange(120)
+    found = {"clock": clock, "entry": 21e-9, "divider_delay": delay, "mark_delay": mark, "ratio": ratio}
+    first = presets.placed_first(found, n, start_error)
+    move = first - (found["entry"] + loop_deck.T_REF)
+    assert abs(move) <= period / ratio / 2 + 1e-15
+    # the divider counts from the first clock edge after the release, 100 ps after the entry edge
+    moved = clock + (1 - ratio) * move
+    counted = int(np.flatnonzero(moved > found["entry"] + move + 100e-12)[0])
+    error = moved[counted + n] + delay - first - mark
+    assert error == pytest.approx(start_error, abs=1e-15)
+
+
+def test_placed_first_needs_the_clock_past_the_first_edge():
+    found = {"clock": 0.1e-9 + 0.25e-9 * np.arange(80), "entry": 18e-9, "divider_delay": 30e-12,
+             "mark_delay": 0.2e-9, "ratio": 0.5}
+    with pytest.raises(presets.spice.SimulationError, match="clock ends"):
+        presets.placed_first(found, 16, 0.0)

@@ -290,3 +290,15 @@ def test_a_settling_run_without_its_step_fails(params):
     del runs["fallback"]["step_s"]
     with pytest.raises(ValueError, match="step_s"):
         loop_model.settle(params, runs)
+
+
+def test_a_band_table_off_the_run_by_more_than_its_limit_gives_no_comparison(params):
+    record = injection(params)
+    corner = model.CornerParameters.from_dict(params)
+    # 2000 ppm fast of N f_ref at the record's start
+    record["vctrl_start_v"] = corner.vctrl_for(record["band"], 18 * corner.f_ref_hz * 1.002)
+    with pytest.raises(ValueError, match="ppm off injection"):
+        loop_model.compare(params, [made_by(params, record), made_by(params, fallback(params))], "tt")
+    record["vctrl_start_v"] = corner.vctrl_for(record["band"], 18 * corner.f_ref_hz * 1.0005)
+    figures = loop_model.compare(params, [made_by(params, record), made_by(params, fallback(params))], "tt")
+    assert figures["injection_table_offset_ppm"] == pytest.approx(500, rel=0.01)

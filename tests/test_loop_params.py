@@ -224,3 +224,30 @@ def test_a_garbled_basin_fails():
     found["basin_shift"] = np.array([-9.0, -8.0]) * PS
     with pytest.raises(ValueError):
         beta_bench.pull_curve(found)
+
+
+def test_anchored_table_passes_through_each_channel_frequency():
+    points = np.array([0.19, 0.23, 0.27])
+    table = np.array([[5.0 - 0.1 * b, 4.4 - 0.1 * b, 3.9 - 0.1 * b] for b in range(8)])
+    channels = [{"band": 2, "vctrl": 0.2208, "frequency_hz": 4.5e9},
+                {"band": 2, "vctrl": 0.2398, "frequency_hz": 4.0e9},
+                {"band": 5, "vctrl": 0.25, "frequency_hz": 3.7e9},
+                {"band": 6, "vctrl": 0.21}]
+    grid, rows, offsets = loop_params.anchored_table(points, table, channels)
+    assert list(grid) == [0.19, 0.2208, 0.23, 0.2398, 0.25, 0.27]
+    for channel in channels[:3]:
+        assert np.interp(channel["vctrl"], grid, rows[channel["band"]]) * 1e9 == pytest.approx(channel["frequency_hz"])
+        before = np.interp(channel["vctrl"], points, table[channel["band"]]) * 1e9
+        assert offsets[(channel["band"], channel["vctrl"])] == pytest.approx(before / channel["frequency_hz"] - 1)
+    for band in (0, 6, 7):
+        assert np.allclose(np.interp(grid, points, table[band]), rows[band])
+    assert len(offsets) == 3
+
+
+def test_anchored_table_without_anchors_and_outside_the_table():
+    points = np.array([0.19, 0.23, 0.27])
+    table = np.ones((8, 3)) * np.array([5.0, 4.4, 3.9])
+    grid, rows, offsets = loop_params.anchored_table(points, table, [{"band": 1, "vctrl": 0.2}])
+    assert offsets == {} and np.array_equal(grid, points) and np.array_equal(rows, table)
+    with pytest.raises(ValueError, match="outside"):
+        loop_params.anchored_table(points, table, [{"band": 1, "vctrl": 0.3, "frequency_hz": 3e9}])

@@ -101,13 +101,13 @@ module tb_lynlock_logic_reset;
         watching = 1'b1;
         cycles(8);
         check(band == 3'd7 && fine == 7'd64 && nsel == 3'd0 && trim == 3'd0, "reset codes");
-        check(preset && park && !inj_en && !div_rstb, "reset modes");
+        check(!preset && park && !inj_en && !div_rstb, "reset modes");
         check(!lock && !cal_fail && !fallback, "reset flags");
 
         // release with the inputs at known values
         rstb = 1'b1;
         cycles(64);
-        check(preset && park && !div_rstb && fine == 7'd64, "idle after release");
+        check(!preset && park && !div_rstb && fine == 7'd64, "idle after release");
         read(3'd4, value);
         check(value == 8'h00, "status idle");
         read(3'd3, value);
@@ -151,7 +151,15 @@ module tb_lynlock_logic_reset;
         // disable, then a cold start with a silent divider ends in the flag
         write(3'd0, 8'h00);
         cycles(1);
-        check(preset && park && !div_rstb, "disabled");
+        check(!preset && park && !div_rstb, "disabled");
+
+        // warm acquisition entry releases the divider and the pump together
+        write(3'd0, 8'h1b);
+        cycles(1);
+        #1;
+        check(!park && !preset && div_rstb && !inj_en && !fallback, "warm entry to acquisition");
+        write(3'd0, 8'h00);
+        cycles(1);
         write(3'd0, 8'h01);
         cycles(3000);
         check(cal_fail && !lock, "silent divider ends in cal_fail");

@@ -2,10 +2,14 @@
 
 The loop bench (`benches/loop.py`, bench `loop` of `signoff/lynlock.toml`) closes the whole clock multiplier on
 transistors at one corner. The deck includes the seven block subcircuits as signoff hands them over, the top level
-`spice/lynlock.sp`, and the integral path of `rtl/integral_path.sv` in d_cosim under Icarus. The reference is a
-full-swing PWL source with 100 ps edges behind 50 Ω, the output drives 10 fF, and the register values (band, nsel,
-trim, dead zone) are static levels. The deck is built in `benches/loop_deck.py`, which both the bench and its presets
-import.
+`spice/lynlock.sp`, and the whole logic of `rtl/lynlock_logic.sv` in d_cosim under Icarus (`lynlock_logic_cosim`).
+The reference is a full-swing PWL source with 100 ps edges behind 50 Ω, and the output drives 10 fF. Every code and
+mode line of the top level (band, fine, nsel, trim, inj_en, park, preset, div_rstb) comes from the logic, which enters
+each run's mode through its registers as a warm entry does: after its reset it takes writes of band, divide, trim and
+the dead zone (3) on five reference edges, then the control word (0x19 for injection, 0x1b for acquisition), and the
+mode starts on the next edge, which also releases the divider. The deck is built in `benches/loop_deck.py`, which both
+the bench and its presets import. The settling runs still carry the integral path alone (`loop-logic` in
+`signoff/pending`).
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
@@ -28,26 +32,31 @@ to seven 32nds late of its null (`beta_bench.BASIN_TARGETS`), and the model take
 | run | channel | injection | pump | held cycles | steps (share of the ring period, on the ring's side) |
 |---|---|---|---|---|---|
 | injection | N = 18 | on | parked | 3 | late 1/8 at comparison 3, early 1/24 at comparison 7 |
-| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from 2 ns before the first reference edge | 3 | late 1/8 at comparison 3 |
+| fallback | N = 16 at tt, 18 at ss_hot, 14 at ff_cold | off | on from the entry edge, a reference period before the first comparison | 3 | late 1/8 at comparison 3 |
 
 Both runs start together, each on one core, with the fine code at 64 and vctrl at the value that puts the ring at
 N·f_ref. A late step leaves the ring late of the reference, so the reference edge itself moves earlier by the step.
 Each run lasts ten comparisons after the divider's release and stops an eighth of a reference period after the last
-ref_mark edge.
+ref_mark edge. Each also prints the logic's own flags at its end (`RUN_logic_lock`, `RUN_logic_fallback`) beside the
+bench's criterion, whether the logic entered the mode (`RUN_logic_mode_entered`, part of `RUN_ok`), and how many
+comparisons short of the logic's first judgement of lock the run ends (`RUN_logic_cycles_to_judgement`). The logic
+judges lock at the end of each run of 64 decisions, the first starting on the cycle after the divider's release, so
+the ten-cycle runs end before it and their lock flag reads 0.
 
 The runs start from rest (`uic`) because the whole loop has no reliable operating point. The ring is set in motion
 for the run's band and fine code, vctrl is set to its preset, vbp and vbn to the replica's values and the self-biased
-nodes to their trip points. The divider is held in reset for 14 ring cycles, the 12 that its counter needs to flush
-its start state plus two for the ring's own start.
+nodes to their trip points. The logic leaves reset at 0.2 ns and takes its first write 1.2 ns in, so the ring runs in
+the logic's reset band (7) until the band write takes effect on the second reference edge, and then in the run's band
+for four more cycles before the entry. Idle does not preset vctrl, so vctrl holds its start value on the parked loop
+capacitor.
 
-The injection run is placed so that its first feedback edge falls at the null that the trim's test run found
-(`window_offset` of the beta bench's test result). That estimate comes from the test conditions and lies a few
-picoseconds late of the loop's own null, and the late side pulls hard, so the ring takes its null within one cycle.
-The fallback run is placed with its first feedback edge on its first ref_mark edge. Its pump wakes 2 ns before the
-first reference edge, because the replica's output dips for about 1.5 ns at the release of park and, released 0.2 ns
-before the first edge, moved the ring 2 to 6 ps early with no phase error driving it (model notes). The receiver's
-coupling capacitor starts charged to the reference's mean (vdd/2). Started at its trip point, it settled with its
-100 ns pole and walked ref_clk 6 to 10 ps late in the first cycle and 1 to 2.5 ps a cycle after.
+The divider's first edge after its release comes N clock edges after the first clock edge after the release, and the
+PFD's flops are held cleared until about 0.9 ns after the release, so the first feedback edge pairs with the marker of
+the reference edge a period after the entry. The injection run is placed so that its first feedback edge falls at the
+null that the trim's test run found (`window_offset` of the beta bench's test result), and the fallback run so that
+its first feedback edge falls on its first ref_mark edge. The receiver's coupling capacitor starts charged to the
+reference's mean (vdd/2). Started at its trip point, it settled with its 100 ns pole and walked ref_clk 6 to 10 ps late
+in the first cycle and 1 to 2.5 ps a cycle after.
 
 The early step is a 24th of a period. It comes four cycles after the late step, while the ring is still 4 to 5 ps
 late of its null, so it leaves the ring about 5 ps early of the null. At ss_hot even that lies outside the early basin
@@ -64,7 +73,7 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
 2. The band table comes from two ring runs (bands 0 and 4 at three vctrl points), since the band bank is binary and
    the period is close to linear in the band code. Where the corner's temperature and supply equal the test's, the
    trim's own ring runs serve.
-3. For each channel the band whose vctrl span holds N·f_ref nearest its middle is chosen. The ring's frequency is then
+3. For each channel the band is chosen as the logic and the model choose it, the one whose needed vctrl lies nearest the window's centre in the presets' table. The ring's frequency is then
    measured in the ring-and-pump deck (`loop_deck.ring_pump_deck`), which is the whole loop without the receiver and
    the detector. The ring, pump, pulser, buffers and divider carry the same loads as in the loop, the pump is parked
    with its bias generator running, and the divider is held in reset. The first probe is at the table's estimate, the
@@ -75,9 +84,15 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    18 and 16 in a loop bench run by hand at tt, `python3 benches/loop.py --corner tt`, whose probes all started from
    the table), so the channel of the larger N probes first and hands the ratio of its first probe to the other, whose
    first probe then aims at N·f_ref over that ratio in the table and lands within a few hundred ppm.
-4. Each run gets one trial of its own whole-loop deck up to 12 ring cycles after the release, with one reference edge
-   there. The trial gives the first feedback edge, the delay from the source's first edge to ref_mark, and the ring's
-   frequency in the whole loop before the reference arrives. The run's reference edges are placed from these.
+4. Each run gets one trial of its own deck with the logic's writes and an entry into acquisition, up to the divider's
+   first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off until
+   then, so only the band write acts on the ring. The trial gives the divider clock's edges, the ring's frequency in
+   the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
+   ref_mark. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
+   by D times one less the two bands' frequency ratio, and the run's first comparison moves by minus the ratio times
+   D. The run's reference edges are moved from the trial's by the D that gives the run's start error, taking the
+   clock edge that needs the least move (`presets.placed_first`). By hand at tt (N = 16, band 2, vctrl 0.2398 V), the
+   fallback run placed this way read 0.43 ps at its first comparison against 0 aimed at.
 
 The alignment must come from the run's own deck because the divider's prescaler is not reset and takes its phase from
 the ring's start (loop notes, "Injection run at ff_cold started two ring cycles off").

@@ -69,7 +69,7 @@ Every column comes from `python3 benches/corner_parameters.py --corner CORNER` o
 | t_off in the ring's phase, largest (ps) | 7.5 | 20.0 | 4.8 |
 | CPU (min) and ngspice time points | 42.2, 317 844 | 38.0, 298 217 | 45.9, 322 959 |
 
-The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel. The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
+The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel, and the preset has since been moved there (doc/notes/pump.md). The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
 
 The whole bench at tt (`python3 benches/blocks.py --corner tt`, every bench, with the final code) gave the same channel figures within 1% and took 44.8 CPU minutes and 23.1 minutes of wall time, with 363 576 ngspice time points and 1.103 million Newton iterations. Those iterations split as ring 266k, beta 376k, PFD 136k, pump 116k, receiver 84k, divider 81k and buffer 17k. The CPU figures were taken while other loop runs shared the eight cores; the time points and iterations do not move with load (see Cost below for how much the CPU figure does). The seven-pulse beta cases (about 48k iterations each, where three pulses took about 20k) and the fine-code segments of the band runs add an estimated fifth to the bench's iterations.
 

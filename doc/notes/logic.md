@@ -38,13 +38,13 @@ The logic (rtl/lynlock_logic.sv) runs on the rising edge of ref_clk at 250 MHz. 
 | 5 | band | 3 | 7 | written band, reads the band in use |
 | 6 | fine | 7 | 64 | written fine code, reads the code in use |
 
-A write is refused, and the refused flag set, when divide is above 4, the dead zone is below DEAD_ZONE_MIN (3), band or fine is written with enable high, or the status or the unused address 7 is written. A refused write leaves the register unchanged. The flag stays set until a control write with restart set. A divide write accepted while the logic is running restarts band search, so that the new N is applied with the divider in reset. With keep_band set, the written band and fine are used and band search is skipped. With keep_band and warm both set, enabling the logic enters the tracking state of the mode directly from the preset vctrl, which is injection with the pump parked, or acquisition with the pump on when pll_only is set. The fallback count saturates at 3 and clears at every start.
+A write is refused, and the refused flag set, when divide is above 4, the dead zone is below DEAD_ZONE_MIN (3), band or fine is written with enable high, or the status or the unused address 7 is written. A refused write leaves the register unchanged. The flag stays set until a control write with restart set. A divide write accepted while the logic is running restarts band search, so that the new N is applied with the divider in reset. With keep_band set, the written band and fine are used and band search is skipped. With keep_band and warm both set, enabling the logic enters the tracking state of the mode directly, which is injection with the pump parked, or acquisition with the pump on when pll_only is set. Idle does not preset vctrl, so a warm entry starts from the vctrl that the parked loop capacitor holds from the last run. The fallback count saturates at 3 and clears at every start.
 
 ## States
 
 | state | code | band, fine | inj_en | park | preset | div_rstb | leaves when |
 |---|---|---|---|---|---|---|---|
-| idle | 0 | written codes | 0 | 1 | 1 | 0 | enable is set |
+| idle | 0 | written codes | 0 | 1 | 0 | 0 | enable is set |
 | bias | 1 | band 7 or written, fine 64 or written | 0 | 1 | 1 | 0 | BIAS_CYCLES have passed |
 | search | 2 | probed band, fine 64 | 0 | 1 | 1 | 1 | the band is chosen |
 | acquire | 3 | chosen band | 0 | 0 | 0 | 1 | lock and HOLD_CYCLES, timeout, or loss after lock |
@@ -58,19 +58,13 @@ The search holds vctrl at the preset and the fine code at mid-scale, and counts 
 
 No probe may be faster than the divider can count, because a divider that drops edges reads slow and would steer the search further toward faster bands. Before each probe the logic therefore walks from the slow side of the bracket toward faster bands, one band a cycle, multiplying the count by the largest band-to-band frequency ratio seen at the preset over the corners. The probe moves to the fastest band whose estimate stays within the count that DIVIDER_LIMIT_MHZ (5 GHz) gives at the applied N (91 at N = 14, 71 at N = 18). When even the next faster band would exceed it, that band's estimate stands in for its count.
 
-The two bands of the final bracket are then compared by the vctrl that each needs. With a relative ring gain K per volt, the band needs ln(count / 64) / K of vctrl from the preset, so the fast band is nearer the window centre when the product of the two counts is below 4096 exp(-2 K (v_preset - v_centre)). For a preset at the centre that limit is BRACKET_PRODUCT, 4096.
-
-The preset is not at the centre. It follows the process, 27 mV below the centre at ss_hot and 33 mV above it at ff_cold, and no fixed limit serves both corners. The logic therefore takes band 7's count at the preset, the first probe, as its measure of the corner. Band 7's frequency there is count × N × f_ref / 64, and the limit is scaled by BRACKET_SPEED_MHZ (2000) over that frequency. The fast band is kept when
-
-count_fast × count_slow × count_7 × N < 4096 × 512
-
-where 512 is BRACKET_SPEED_MHZ expressed as count_7 × N. Band 7 runs at 1.42, 2.03 and 3.25 GHz at the preset at ss_hot, tt and ff_cold, which makes the limit about 5770, 4040 and 2520. Over the three corners and N = 14 to 18, the left side is at most 1.66 million where only the fast band reaches the channel and at least 3.62 million where only the slow band does, and at tt the limit falls between the last case that prefers the fast band (2.01 million) and the first that prefers the slow band (2.30 million). The rule holds only while the preset keeps that relation to the process, and must be checked again when the blocks bench's corner files or a trimmed preset arrive.
+The two bands of the final bracket are then compared by the vctrl that each needs. The preset sits at the window's centre at every corner (doc/notes/pump.md), and with a relative ring gain K per volt a band needs ln(count / 64) / K of vctrl from it. The fast band is therefore nearer the centre when the product of the two counts is below 4096, the square of the target count. This is the rule by which the model, the channel figures, the noise bench and the loop's presets choose a channel's band (the band whose needed vctrl lies nearest the window's centre), and the logic bench compares the two for every N at every corner.
 
 When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 is taken. Acquisition then fails and the part ends in cal_fail, which is how a ring that reaches no band is reported.
 
 ### Acquisition, lock and loss
 
-The lock detector judges runs of 64 decisions. The runs follow one another from reset, and each is judged at its last cycle. Lock is found when a run holds at least LOCK_INSIDE (16) decisions inside the window, its early and late decisions differ in number by at most LOCK_BALANCE (24), and 63 to 65 fb edges were counted over it. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
+The lock detector judges runs of 64 decisions. The runs follow one another from reset and start again on the cycle after the divider leaves reset, because a run across the reset cannot hold the right edge count. Each run is judged at its last cycle, so a warm entry is first judged 64 cycles after its entry edge. Lock is found when a run holds at least LOCK_INSIDE (16) decisions inside the window, its early and late decisions differ in number by at most LOCK_BALANCE (24), and 63 to 65 fb edges were counted over it. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
 
 Lock is lost after LOSS_CYCLES (64) consecutive decisions outside the window, or at the end of a run that counted other than 63 to 65 edges, held fewer than LOSS_INSIDE (8) inside decisions, or whose early and late decisions differ in number by more than LOSS_BALANCE (40). A loss in acquisition restarts from bias. In injection, a loss or a fine code within 8 steps of either end starts fallback. A second loss of lock within LOSS_CLEAR_CYCLES of injection restarts band search instead. Fine-code saturation is not counted as a loss.
 
@@ -102,8 +96,6 @@ Every count is in reference cycles of 4 ns.
 | BIAS_CYCLES | 75 | the preset settles from the rail in 163 ns at ss_hot, and 0.3 us are allowed |
 | SETTLE_CYCLES | 4 | covers the count synchroniser after a band change |
 | DIVIDER_LIMIT_MHZ | 5000 | the highest frequency the divider with its buffer is benched to count at every corner |
-| BRACKET_PRODUCT | 4096 | preset at the window centre |
-| BRACKET_SPEED_MHZ | 2000 | band 7's frequency at a centred preset, between the 1.42 GHz of ss_hot and the 3.25 GHz of ff_cold |
 | ACQUIRE_CYCLES | 500 | a slow pole of 200 ns (ss, -40 C) takes 1.16 us to bring a 12% error into the window, plus two runs of the lock detector and 20% margin |
 | HOLD_CYCLES | 150 | three slow-pole time constants of lock before the pump is parked |
 | FALLBACK_STEP_CYCLES | 16 | keeps the PLL's error on the fine-code ramp near 5 ps |
@@ -117,7 +109,7 @@ Every count is in reference cycles of 4 ns.
 | DEAD_ZONE_MIN | 3 | least dead zone without a limit cycle in the model, 3 at β = 0.2 and 0 at β = 0.5 |
 | DEAD_ZONE_RESET | 7 | reset value, well above the minimum |
 
-The band ratios used by the search walk are 1.342, 1.291, 1.221, 1.199, 1.153, 1.140 and 1.122 from band 0 over band 1 to band 6 over band 7, the largest of the three corners in the ring's band table at the preset.
+The band ratios used by the search walk are 1.344, 1.293, 1.223, 1.199, 1.156, 1.141 and 1.121 from band 0 over band 1 to band 6 over band 7, at least the largest of the three corners in the ring's band table at the window's centre (0.23 V) in the corner files of `python3 benches/corner_parameters.py`.
 
 DEAD_ZONE_MIN comes from `least_stable_dead_zone` in lynlock/model.py, run on the three provisional corner files at N = 14 and 18 and on the hand-made typical file tests/cases/model_tt.json at N = 18, with a linear pull of β = 0.2 and 0.5 and no droop. The code starts four fine steps off on each side, and a dead zone limit-cycles when the code still moves in the last 600 of 1500 cycles. The logic's sum register adds one cycle to the two synchroniser cycles, so the search runs with three cycles of latency. At β = 0.2 it gives 2 at tt and ss_hot, 1 at ff_cold and 3 on the hand-made file, and at β = 0.5 it gives 0 everywhere. The largest, 3, is used.
 
@@ -392,7 +384,7 @@ Cause: the plant's PFD took its reference at the injection null while its window
 Cause: the bench only hid fb while div_rstb was low, and the plant's divider kept its phase through every bias phase. Fix: the plant takes divider_reset, gives the PFD no edge while it is set, and counts N crossings afresh from the crossing nearest the releasing edge.
 
 ### Bracket limit and an off-centre preset
-Cause: the bracket's choice assumed a preset at the window centre. At ss_hot the preset sits 27 mV below it, so band 1 was kept for N = 17 and 18 although its fastest point is 4.19 GHz, and the retry in band 0 locked near 5 us. At ff_cold the preset sits 33 mV above the centre, which needs the opposite correction. Fix: the limit on the product of the bracket's counts is scaled by band 7's frequency at the preset, which follows the same process shift as the preset.
+Cause: the bracket's choice assumed a preset at the window centre. At ss_hot the preset sits 27 mV below it, so band 1 was kept for N = 17 and 18 although its fastest point is 4.19 GHz, and the retry in band 0 locked near 5 us. At ff_cold the preset sits 33 mV above the centre, which needs the opposite correction. Fix: first, the limit on the product of the bracket's counts was scaled by band 7's frequency at the preset, which follows the same process shift as the preset. That rule was fitted on the corner speeds and still chose bands 7, 6, 6, 5, 5 at ff_cold where the figures took 7, 7, 7, 7, 6. The preset now sits at the window centre at every corner (doc/notes/pump.md), the product's limit is 4096 again, and the logic bench fails a cold start whose band differs from the model's.
 
 ### Warm entry on the ring's other crossing
 Cause: the dead-zone sweep entered injection with the ring at whatever phase the reset and register writes had left, 75 ps from the null. The injection pulls the nearest crossing of either sign, so the ring settled half a period (125 ps) from the divider's edge, the detector read late at every cycle, and each entry fell back after ACQUIRE_CYCLES. Fix: the sweep starts the plant on the null three cycles before the entry, as the model's limit-cycle search does. A warm entry from an arbitrary phase is not a designed start, and the fallback recovers it.

@@ -4,7 +4,7 @@ The loop model in `lynlock/model.py` is the multirate timestamp model of "Multir
 
 ## Corner parameters
 
-`CornerParameters.load(path)` and `CornerParameters.from_dict(data)` read the keys of the corner file that the blocks bench writes as `model_inputs.json`. A missing or garbled key raises `ValueError` with the key's name. The band table is interpolated linearly in vctrl and extended by its end segments, and each fine code step changes the frequency by `fine_step` of the band from code 64. The pull curve is interpolated between its measured points and gives no shift outside them, because no bench has seen the pulse act there.
+`CornerParameters.load(path)` and `CornerParameters.from_dict(data)` read the keys of the corner file that the blocks bench writes as `model_inputs.json`. A missing or garbled key raises `ValueError` with the key's name. The band table is interpolated linearly in vctrl and extended by its end segments, and each fine code step changes the frequency by `fine_step` of the band from code 64. The pull curve is interpolated between its measured points and gives no shift outside them, because no bench has seen the pulse act there. The beta bench measures it across the basin, out to about a quarter period on either side of the null (`beta_bench.BASIN_TARGETS`), where the pulse meets the crossing of the other sense, and the plant reads it at the nearest crossing of either sense, so only the last few hundredths of a period beyond the outermost points give no shift.
 
 | method | returns |
 |---|---|
@@ -105,7 +105,7 @@ Cause: a start ahead of the reference applied its down pulse before the first ph
 Cause: a step that carried the ring's phase past the divider's next count left that count pending, so the plant fired it at once and snapped the phase back to the count. An early step of 5 ps read as 0 ps on the next cycle. Fix: `move_reference` advances the divider's count for every crossing the step passes, and in fallback starts the down pulse that such a crossing starts.
 
 ### The model started at the record's vctrl ran off frequency
-Cause: the blocks bench's band table at tt puts band 2 at 1.27% above N f_ref at the vctrl where the loop's presets found the transistor ring on frequency, so the model walked 40 ps a cycle from the start. Fix: the comparison starts the model on frequency with its own table and prints the table's error at the record's vctrl as a figure of its own.
+Cause: the blocks bench's band table at tt puts band 2 at 1.27% above N f_ref at the vctrl where the loop's presets found the transistor ring on frequency, so the model walked 40 ps a cycle from the start. Fix: the comparison starts the model on frequency with its own table and prints the table's error at the record's vctrl as a figure of its own. That error was still 15 976 ppm at tt, because the loop's own table came from two ring runs of the presets. The loop bench now puts each channel's band row through the frequency of that run's own trial deck at the run's band, vctrl and code (`loop_params.anchored_table`), prints the correction (`RUN_table_correction_ppm`) and the offset left (`RUN_table_offset_ppm`), and gives no comparison when an offset exceeds 1000 ppm (`loop_model.TABLE_OFFSET_LIMIT`).
 
 ### The rms over the cycles after a step missed a loop gain off by two
 Cause: a fallback step decays within a few cycles, so the rms over eight cycles after it averaged the difference down to 16.6% for twice the pump current on the hand-made typical corner. Fix: each step is judged by the largest difference after it, which gives 21.8% there, and the rms is printed beside it.
@@ -208,4 +208,4 @@ Every row holds (8 to 25 MHz, at most 1.5 dB). The fitted gains put the transist
 
 ## Not done
 
-The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The model gives no pull outside the measured pull curve, where the transistors still pull hard (see Model against transistors). The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk, the release of park and the start frequency offset, so the fallback error at tt and ss_hot stays above 20%.
+The cold start, the logic's calibration failure and the lock time are run by the logic testbench around `Plant`, not here. The fallback comparison has been run on the last CI run's records at tt and ss_hot and on the ten-cycle records at every corner, with the injection records left out. The cause of the ss_hot ring's start offset of about 780 ppm in the model notes' runs with park held high was not found; the comparison now starts from each run's own trial frequency instead. The comparison does not yet drive the model with the record's ref_mark walk, and the transistor runs still carry the receiver's start walk, the release of park and the start frequency offset, so the fallback error at tt and ss_hot stays above 20%.

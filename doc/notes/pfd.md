@@ -6,6 +6,8 @@ The block holds a tri-state phase-frequency detector and a window phase detector
 
 Two static master-slave flip-flops (`pfd_edge`) with the data input tied high are clocked by `refi` and `fbi`. A NAND of the two outputs, four inverters and a final driver form the reset `rst`, which clears the master and the slave of both flip-flops. The master must be cleared as well as the slave, because both clocks are still high when the reset ends and a slave that stayed open on a set master would set the output again.
 
+While the divider is held in reset, `fb` has no edges, and every `ref` edge would set `qup` and leave it set, so the divider's first edge would pair with a stale reference edge and the loop would start a whole cycle off. The `run` input (the divider's rstb) therefore holds the reset through an extra NMOS on the NAND's output and a PMOS in series with its pull-up. Its release passes an RC of 130 kΩ and 10 fF, so the flops are freed about 0.9 ns after `run` rises. The marker of the reference edge that releases the divider comes about 0.2 ns after it and is ignored, and the divider's first edge, a reference period later, pairs with the next marker. The window detector does not see `run`.
+
 `up` is asserted while `ref` leads `fb` (the ring must speed up), `dn` while `fb` leads. Each output pair comes from `pfd_drive`, where the true output passes two inverters and the complement passes a transmission gate and one inverter. Two minimum inverters cross-coupled between the outputs pull the crossings together.
 
 ## Window detector
@@ -23,6 +25,7 @@ Two static master-slave flip-flops (`pfd_edge`) with the data input tied high ar
 | port | direction | load or drive |
 |---|---|---|
 | `ref`, `fb` | in | one inverter of two fins each, about 0.25 fF |
+| `run` | in | the divider's rstb, low holds the flops cleared; a 130 kΩ resistor into 10 fF |
 | `up`, `upb`, `dn`, `dnb` | out | four-fin driver, 0.5 fF route in the block, designed for a four-fin NMOS and a four-fin PMOS gate each |
 | `early`, `late` | out | two-fin driver, 1 fF route in the block, designed for one flip-flop input |
 
@@ -93,3 +96,7 @@ Cause: MOS capacitors with drain and source tied together left internal device n
 
 ### The late output's settling was timed from fb
 Cause: the settle figure timed `late` from the `fb` edge. Once the sweep put the full +50 ps cycle before the -50 ps one, `late` fell in a cycle whose `fb` came 50 ps early, and the figure rose from 100 to 150 ps at tt with no change in the circuit. Fix: both outputs are timed from the `ref` edge, whose delayed copy clocks both flip-flops.
+
+### The first feedback edge paired with a stale reference edge
+Cause: with the whole logic in the loop runs, the divider is held from reset until the entry edge while the reference keeps running, so `qup` was set from the first reference edge on. At tt in fallback (N = 16) the divider's first edge came 250 ps before its marker, cleared the stale state, and the marker then waited for the next feedback edge. The PFD read the ring 3.7 ns late, the pump ran the ring up to 5.4 GHz, and the loop would have slipped a cycle. Fix: the flops are held cleared while the divider is held and for about 0.9 ns after its release. The same run then started 269 ps early and pulled in without a slip (`benches/loop.py` fallback run by hand at tt, N = 16, band 2). The detector's figures at tt moved by less than 0.4 ps (`python3 benches/pfd_bench.py --corner tt`: reset pulse 46.3 ps, window ±5.715 ps, offset -0.14 ps, skew 1.42 ps).
+

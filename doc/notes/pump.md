@@ -12,11 +12,19 @@ The loop capacitor is 5 pF to vss, so vctrl powers up at 0 V with the bias at fu
 
 ### Park
 
-With park high the up and dn paths are gated off, the pump current sources lose their gate bias, and every branch node that meets vctrl is held at vfol through its own steering switch. The switches on vctrl are then off with about 3 mV across them and a reverse gate voltage, because vctrl sits in the middle of the supply. What remains on vctrl is gate tunnelling of the two PMOS gates on vctrl and GIDL of the preset switch's 10-fin NMOS at the top of the window.
+With park high the up and dn paths are gated off, the pump current sources lose their gate bias, and every branch node that meets vctrl is held at vfol through its own steering switch. The switches on vctrl are then off with about 3 mV across them and a reverse gate voltage, because vctrl sits in the middle of the supply. What remains on vctrl is gate tunnelling of the two PMOS gates on vctrl and GIDL of the preset switch's 6-fin NMOS at the top of the window.
 
 ### Preset
 
-The mid-window bias is a PMOS diode of 8 load fins at 42 nm carrying eight reference currents, so the ring sits near 10 µA per load fin (about 170 µA a stage at typical). The bias runs only while preset is high. Preset connects it to vctrl through two transmission gates in series, whose middle node is held at vfol while preset is low. The NMOS halves are wide because the PMOS halves do not conduct at the low end of the window at 0.665 V.
+The preset places vctrl at 0.230 V, the centre of the window over which the ring's band table is measured (0.19 to 0.27 V), because the band search compares the bands of its last bracket by their counts at the preset and that comparison holds only at the centre.
+
+The mid-window bias (vmid) is the gate-source voltage of an NMOS diode less that of an NMOS follower. The diode is one fin at 42 nm, fed with about 20 µA through 7.5 kΩ, and its voltage sets the follower's gate. The follower is 8 fins at 21 nm with 8.2 kΩ from its source to vss, so it runs at a sixth of the diode's current density. At ss_hot the low supply and the high resistors cut the diode's current by about a third, which lowers its voltage, and the heat lowers the follower's gate-source voltage by about as much. ff_cold is the mirror case. The two shifts cancel only where process and temperature move together, so the slow-cold crossing sits 33 mV below the centre and the fast-hot crossing 5 mV above it (Results).
+
+A resistor divider from vdd is free of the process but not of the supply, and the corners do not share one: vdd is 0.665 V at ss_hot and 0.735 V at ff_cold, where a ratio set for 0.230 V at 0.70 V gives 0.2185 and 0.2415 V.
+
+A 32-fin PMOS header feeds both branches and turns off with preset, so the bias then draws only the header's leakage. A DC operating point of the cell with preset low, run by hand at each corner and crossing, drew 0.17 µA more than with the previous bias at ss_hot, 0.30 µA more at the fast-hot crossing and less than 0.01 µA more elsewhere. The header is wide because its drop moves vmid.
+
+Preset connects vmid to vctrl through two transmission gates in series, whose middle node is held at vfol while preset is low. The follower only sources current, so vctrl comes down from the rail through the gates and the 8.2 kΩ sink, and the follower takes over in the last few millivolts. The NMOS halves carry the current near the preset, where the PMOS halves barely conduct. The gate on the vctrl side has 6 NMOS fins against 10 on the bias side, because its GIDL sets the parked droop at the top of the window, and its resistance sets the tail of the settling.
 
 ### Start-up
 
@@ -34,55 +42,59 @@ A 6-fin copy of the tail is compared with half the reference current. When the s
 | integral pump | source, sink | 1 fin, 2 × 42 nm | stacked for output resistance |
 | proportional pump | sink, source | 3 fins tail, 2 fins load | a tenth of the stage current |
 | proportional pump | PMOS switches | 8 fins | the source keeps its load's drain voltage |
-| preset | NMOS switches | 10 fins | settles 5 pF at 0.665 V |
-| preset | bias sink, diode | 16 fins, 8 fins | slews vctrl from the rail in about 50 ns |
+| preset | NMOS switches | 10 fins on the bias side, 6 on the vctrl side | settle 5 pF at 0.665 V, the narrow one keeps GIDL off vctrl |
+| preset | diode, follower | 1 fin 42 nm, 8 fins 21 nm | the follower at a sixth of the diode's density, so heat offsets a weak feed |
+| preset | feed, sink | 7.5 kΩ, 8.2 kΩ | vmid at 0.230 V, and vctrl down from the rail in 174 ns at ss_hot |
+| preset | header | 32 fins, 21 nm | a drop of about 11 mV at 48 µA |
 | start-up | detector, injector | 6 fins 42 nm, 6 fins 21 nm | trips near 25 µA a stage |
 | loop capacitor | cloop | 5 pF | bandwidth and damping below, droop |
 
 ## Loop at typical
 
-The figures come from `python3 benches/pump_bench.py --corner tt` with the ring of spice/ring.sp in band 3, fine code 64, at the preset voltage.
+The figures come from `python3 benches/pump_bench.py --corner tt --dir /tmp/lynlock-runs/preset/tt` with the ring of spice/ring.sp in band 3, fine code 64, at the preset voltage.
 
 | quantity | value |
 |---|---|
-| integral pump current Icp | 1.90 µA (up 1.86, down 1.93) |
-| proportional pump current | 16.0 µA |
+| integral pump current Icp | 1.95 µA (up 1.91, down 1.98) |
+| proportional pump current | 16.3 µA |
 | loop capacitor C | 5 pF |
-| vbp buffer output resistance | 7.34 kΩ |
-| ring gain to vctrl, band 3 at 3.54 GHz | -22.2 GHz/V, 6.3% of frequency per 10 mV |
-| ring gain to vbp alone | -8.9 GHz/V |
-| effective loop resistance R | 24.8 kΩ |
+| vbp buffer output resistance | 7.15 kΩ |
+| ring gain to vctrl, band 3 at 3.58 GHz | -22.2 GHz/V, 6.2% of frequency per 10 mV |
+| ring gain to vbp alone | -9.0 GHz/V |
+| effective loop resistance R | 24.4 kΩ |
 
 The effective resistance is the buffer resistance times the ratio of the vbp gain to the vctrl gain times the ratio of the two pump currents. It is measured at the preset only. The loop of each channel, with its own band, vctrl, gain and pump current, is computed by the blocks bench and given in the blocks bench note.
 
 ## Results
 
-Each column is `python3 benches/pump_bench.py --corner C --dir /tmp/lynlock-runs/pump/g_C`. The ss_cold (ss, -40 °C, 0.665 V) and ff_hot (ff, 125 °C, 0.665 V) columns are the crossings, built by the bench from the ss_hot and ff_cold headers. Each column took 52 to 59 s of CPU.
+Each column is `python3 benches/pump_bench.py --corner CORNER --dir /tmp/lynlock-runs/preset/CORNER`. The ss_cold (ss, -40 °C, 0.665 V) and ff_hot (ff, 125 °C, 0.665 V) columns are the crossings, built by the bench from the ss_hot and ff_cold headers. Each column took 54 to 62 s of CPU.
 
 | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump_up_ua | 1.86 | 1.47 | 2.53 | 1.31 | 2.33 |
-| pump_dn_ua | 1.93 | 1.58 | 2.58 | 1.36 | 2.46 |
-| pump_mismatch_pct | 3.4 | 6.8 | 2.1 | 3.8 | 5.6 |
-| prop_up_ua | 16.3 | 12.3 | 22.3 | 11.7 | 19.4 |
-| prop_dn_ua | 15.7 | 11.9 | 21.7 | 11.2 | 18.8 |
-| icp_ratio | 8.4 | 7.9 | 8.6 | 8.6 | 8.0 |
-| prop_resistance_kohm | 24.8 | 31.3 | 15.9 | 35.3 | 17.7 |
+| pump_up_ua | 1.91 | 1.21 | 3.40 | 1.44 | 1.97 |
+| pump_dn_ua | 1.98 | 1.25 | 3.53 | 1.51 | 2.04 |
+| pump_mismatch_pct | 3.6 | 3.7 | 3.8 | 4.5 | 3.4 |
+| prop_up_ua | 16.6 | 10.4 | 29.2 | 12.8 | 16.8 |
+| prop_dn_ua | 16.0 | 10.1 | 27.8 | 12.1 | 16.4 |
+| icp_ratio | 8.4 | 8.3 | 8.2 | 8.4 | 8.3 |
+| prop_resistance_kohm | 24.4 | 40.1 | 13.8 | 33.8 | 21.6 |
 | loop_cap_pf | 5 | 6 | 4 | 6 | 4 |
-| preset_v | 0.232 | 0.203 | 0.263 | 0.206 | 0.215 |
+| preset_v | 0.2287 | 0.2299 | 0.2311 | 0.1966 | 0.2355 |
+| preset_centre_mv | -1.3 | -0.1 | 1.1 | -33.4 | 5.5 |
 | vctrl_window_low_v | 0.185 | 0.190 | 0.190 | 0.160 | 0.195 |
 | vctrl_window_high_v | 0.395 | 0.405 | 0.400 | 0.340 | 0.405 |
-| parked_leakage_pa | -7.6 | -7.1 | -11.4 | -2.6 | -14.3 |
-| droop_mv_per_us | -0.0015 | -0.0012 | -0.0028 | -0.0004 | -0.0036 |
-| ring_f_mid_ghz (band 3) | 3.54 | 2.50 | 5.55 | 2.10 | 5.58 |
-| ring_gain_ghz_per_v | -22.2 | -12.6 | -42.0 | -16.4 | -30.7 |
-| bias_power_mw | 0.088 | 0.065 | 0.127 | 0.060 | 0.102 |
+| parked_leakage_pa | -4.8 | -4.2 | -7.3 | -1.4 | -9.3 |
+| droop_mv_per_us | -0.0010 | -0.0007 | -0.0018 | -0.0002 | -0.0023 |
+| ring_f_mid_ghz (band 3) | 3.58 | 2.17 | 6.89 | 2.25 | 4.94 |
+| ring_gain_ghz_per_v | -22.2 | -11.5 | -44.9 | -16.7 | -28.0 |
+| bias_power_mw | 0.090 | 0.058 | 0.151 | 0.064 | 0.093 |
 | startup_vbn_v | 0.23 | 0.20 | 0.25 | 0.22 | 0.20 |
-| preset_settle_ns | 97 | 163 | 53 | 142 | 69 |
+| preset_settle_ns | 109 | 174 | 64 | 160 | 78 |
+| preset_error_mv | 0.04 | 2.8 | 0.00 | 1.2 | 0.00 |
 
-The window is the range around the preset voltage where both pumps' up and down currents agree within 10%, the amplifier holds r1 within 20 mV of vctrl, and the start-up is idle. The parked leakage is the worst of the window's two ends and the preset voltage, and a negative value lowers vctrl and speeds the ring up. The reset charge for a 40 ps pulse with both pumps on is below 0.005 fC at every corner. Preset settling is timed from vctrl at the supply to within 5 mV.
+The window is the range around the preset voltage where both pumps' up and down currents agree within 10%, the amplifier holds r1 within 20 mV of vctrl, and the start-up is idle. The parked leakage is the worst of the window's two ends and the preset voltage, and a negative value lowers vctrl and speeds the ring up. The reset charge for a 40 ps pulse with both pumps on is below 0.006 fC at every corner. preset_centre_mv is the preset against the centre of the ring bench's vctrl points. Preset settling is timed from vctrl at the supply until it stays within 5 mV of vmid at the end of the preset, and preset_error_mv is what remains then against the static preset voltage.
 
-The columns above were run before the bench stopped printing the fine range's life and the loop figures of N = 14 and 18. Those came from the planned half range of 3.2% and the band-3 gain scaled to each channel, and gave 1.5 to 9.3 ms and 10.4 to 14.7 MHz. The blocks bench now computes both for every channel from the measured fine range of the channel's own band, its gain at its vctrl and the pump current there.
+The currents, the resistance, the ring's frequency and gains and the bias power are read at the preset, so they follow it from corner to corner.
 
 ## Simulation plan
 
@@ -97,7 +109,7 @@ The bench runs six DC sweeps of vctrl, the preset point and five transients. Eac
 
 The three ring runs always share one step, because the gains are differences of a few percent between them. The parked run aborted at ff_cold with 40, 50, 100 and 200 ps, each time during the park ramp at 1.1 to 1.3 ns, and a tighter trtol did not help. At 10 ps the pulses doubled the reset charge, which 1, 2 and 5 ps put at 0.0034 to 0.0037 fC at tt.
 
-With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) the bench took 41.8k Newton iterations at tt and 46.4k at ff_cold, against 121k and 123k before. Against the columns above, which were run at 20, 2, 1 and 20 ps, the currents and the resistance move by less than 0.1%, the parked leakage and droop by 1.3% (tt) and 2.0% (ff_cold), the ring frequency at the preset by 0.3%, the ring gains by 0.2% (tt) and 0.8% (ff_cold), and every voltage by less than 0.01 mV.
+With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) the bench took 41.8k Newton iterations at tt and 46.4k at ff_cold, against 121k and 123k before. Against the same bench run at 20, 2, 1 and 20 ps, the currents and the resistance move by less than 0.1%, the parked leakage and droop by 1.3% (tt) and 2.0% (ff_cold), the ring frequency at the preset by 0.3%, the ring gains by 0.2% (tt) and 0.8% (ff_cold), and every voltage by less than 0.01 mV.
 
 ## Model data
 
@@ -114,7 +126,8 @@ Leaving park disturbs the bias for about 1.5 ns. In the ss_hot loop deck the rep
 - The logic should leave about 0.2 µs after raising preset before the first count window, since vctrl can start at the rail.
 - up, upb, dn and dnb each drive four to six gate fins. park and preset drive about ten.
 - vbp and vbn are driven at a tenth of a stage's current, so their ring-side loads are gates only. vbn carries 3 pF and the amplifier slews it at about 5 mV/ns.
-- The preset voltage is a current set by the resistor reference, about 170 µA a stage at typical, not a fixed voltage. The ring's bands should be placed around it.
+- The preset is 0.2287, 0.2299 and 0.2311 V at tt, ss_hot and ff_cold, within 1.3 mV of the band table's centre, so the band search's comparison of counts at the preset holds at every corner. At the crossings it is 0.197 V (slow-cold) and 0.236 V (fast-hot).
+- Band 0 at the preset now runs at 13.2 GHz at ff_cold and 4.5 GHz at ss_hot (the band table at 0.23 V in the Ring note's Results, from the run named there), against 10.7 and 5.2 GHz at the previous preset (the Divider note's probe frequencies less their 10%), so the divider's probe frequency rises at ff_cold.
 
 ## Design failures
 
@@ -136,6 +149,9 @@ Cause: the stack nodes of the gating logic and mirrors carry attoamperes at -40 
 ### Preset took 180 ns at ss_hot
 Cause: the PMOS halves of the preset gates are off at the low end of the window at 0.665 V, and the mid-window bias could sink only 30 µA. Fix: 10-fin NMOS halves and a 16-fin sink that runs only with preset.
 
+### Preset followed the process
+Cause: the mid-window bias was a PMOS diode carrying eight reference currents, so vctrl sat one PMOS gate-source voltage below vdd and followed the supply of each corner, at 0.203 V at ss_hot and 0.263 V at ff_cold against the band table's centre of 0.230 V. The band search compares the bracket's two bands by their counts at the preset, so at ff_cold it kept other bands than the channel figures assume. Fix: vmid is a diode's gate-source voltage less a follower's, whose corner shifts cancel, giving 0.229 to 0.231 V at the three corners. A divider from vdd was not used, because the corners' supplies differ by 5%.
+
 ### Pulse charge hidden by capacitor ringing
 Cause: trap alternates the current of a capacitor held by an ideal source, so the loop capacitor's current swung by hundreds of nanoamperes between steps. Fix: the pulse bench reaches vctrl and vbp through 10 Ω and integrates charge over each pulse.
 
@@ -152,8 +168,10 @@ Cause: at a maximum step of 40 ps or more, ngspice failed to converge on node `n
 
 - Wire loads doubled were not run.
 - The proportional resistance is measured at the preset only, and every channel uses it.
-- Up and down mismatch at the preset voltage reaches 6.8% at ss_hot. It sets a static phase offset of about 3 ps in fallback with a 40 ps reset pulse.
-- The preset voltage is not yet checked against the ring's band table.
+- Up and down mismatch at the preset voltage reaches 3.8% at ff_cold and 4.5% at the slow-cold crossing. It sets a static phase offset of about 1.5 ps in fallback with a 40 ps reset pulse.
+- Mismatch was not run on the preset. vmid is the difference of two gate-source voltages, so the specification's 10 mV threshold sigma on each device moves it by about 14 mV sigma, far more than its spread over the corners.
+- The logic bench's cold starts were not rerun with the preset at the centre, so the band that the search keeps at each corner is not yet compared with the channel figures.
+- The preset holds its corner value only where process and temperature move together. It misses the centre by 33 mV at the slow-cold crossing.
 
 ### Ring mode check in the pump bench could not fail
 Cause: the lag of s3 behind s1 was folded with a modulo of half a period, which maps the third harmonic's 0.75 onto the fundamental's 0.25. Fix: the modulo is removed and `fundamental` has its own test with a third-harmonic case. The lag measured at tt is 0.2501 in all three ring runs, so no figure moved.
