@@ -222,7 +222,7 @@ def ring_deck(header, law, band, vbp, edges, codes, stop, vbp_steps=None, high=0
     # the divider's clock load: its release latches and gate delay, since the prescaler runs on the gated clock
     text += "nmdivp kd clk_div vdd vdd pmos_lvt l=21n nfin=5 asej=6e-15 adej=6e-15\n"
     text += "nmdivn kd clk_div 0 0 nmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15\ncw_kd kd 0 {0.15f*wire_scale*cap_scale}\n"
-    text += "xretime ref clk_div fb vdd 0 divider_retime\ncfb fb 0 {0.5f*wire_scale*cap_scale}\n"
+    text += "xretime ref clk_div vdd 0 fb vdd 0 divider_retime_reset\ncfb fb 0 {0.5f*wire_scale*cap_scale}\n"
     for node in ("s1p", "s1n", "s3p", "s3n", "clk_div"):
         text += f"cw_{node} {node} 0 {{0.3f*wire_scale*cap_scale}}\n"
     text += "cout clk_out 0 {10f*cap_scale}\n"

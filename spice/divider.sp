@@ -32,40 +32,9 @@ cw_x x vss {0.15f*wire_scale*cap_scale}
 cw_y y vss {0.15f*wire_scale*cap_scale}
 .ends
 
-.subckt divider_retime d clk q vdd vss
-* static-output master-slave, so fb never carries the tspc output glitch
-nmp1 clkb clk vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ local clock inverter
-nmn1 clkb clk vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ local clock inverter
-
-* master, open while clk is low
-nmp2 m1 d vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ master at full clk rate
-nmp3 m clk m1 vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ master at full clk rate
-nmn2 m clkb m2 vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ master at full clk rate
-nmn3 m2 d vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ master at full clk rate
-
-* slave, open while clk is high
-nmp4 s1 m vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ slave at full clk rate
-nmp5 s clkb s1 vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ slave at full clk rate
-nmn4 s clk s2 vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ slave at full clk rate
-nmn5 s2 m vss vss nmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ slave at full clk rate
-
-* output drive
-nmp6 sb s vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ fan-out of three into the driver
-nmn6 sb s vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ fan-out of three into the driver
-nmp7 q sb vdd vdd pmos_lvt l=21n nfin=4 asej=4.8e-15 adej=4.8e-15 $ drives pfd, logic and wire
-nmn7 q sb vss vss nmos_lvt l=21n nfin=3 asej=3.6e-15 adej=3.6e-15 $ drives pfd, logic and wire
-cw_clkb clkb vss {0.15f*wire_scale*cap_scale}
-cw_m1 m1 vss {0.15f*wire_scale*cap_scale}
-cw_m2 m2 vss {0.15f*wire_scale*cap_scale}
-cw_m m vss {0.15f*wire_scale*cap_scale}
-cw_s1 s1 vss {0.15f*wire_scale*cap_scale}
-cw_s2 s2 vss {0.15f*wire_scale*cap_scale}
-cw_s s vss {0.15f*wire_scale*cap_scale}
-cw_sb sb vss {0.15f*wire_scale*cap_scale}
-.ends
-
 .subckt divider_retime_reset d clk run held q vdd vss
-* divider_retime with its two storage nodes held while the divider is held, so fb rests low with the clock stopped
+* static-output master-slave flop, so fb never carries the tspc output glitch; its two storage nodes are
+* held while the divider is held, so fb rests low with the clock stopped
 nmp1 clkb clk vdd vdd pmos_lvt l=21n nfin=2 asej=2.4e-15 adej=2.4e-15 $ local clock inverter
 nmn1 clkb clk vss vss nmos_lvt l=21n nfin=1 asej=1.2e-15 adej=1.2e-15 $ local clock inverter
 

@@ -24,7 +24,7 @@ The counter advances on every rising edge of qa (`cclk`). Its seven states, with
 
 While rstb is low the divider rests in the state that follows an fb rising edge: prescaler 01, counter 0011, `armed` low and fb low. The clock reaches the prescaler from the second clk rising edge after the release, so the first fb edge is launched N clk edges after the first clk rising edge after the release, as every later one is launched N edges after the one before. In lock the release comes about 80 ps before the clk edge that lines up with the reference, because the logic's delay from the reference edge to rstb is shorter than the marker's delay to the PFD, so the first fb edge meets the marker of the next reference edge.
 
-Every state is held statically, so rstb can stay low for any time with clk running or stopped at either level. The release latch (`gate`) is cleared at once by rstb low in either clock phase, and the clock gate then holds `pclk` low. With `pclk` low the prescaler flops, and with `cclk` low the counter flops, drive their input and precharge nodes from static gates and leave only their outputs floating. One-fin devices gated by `run` and `held` (buffered copies of `gate`) hold those outputs at an = 1, qb = 1 and o3 o2 o1 o0 = 0 1 1 0. They never fight a flop, because each holds a node that its own stage has released. `divider_retime_reset` holds its master node high and its slave node low in the same way, and its input is low because `armed` and `run` are.
+Every state is held statically, so rstb can stay low for any time with clk running or stopped at either level. The release latches are cleared at once by rstb low in either clock phase, and the clock gate then holds `pclk` low. With `pclk` low the prescaler flops, and with `cclk` low the counter flops, drive their input and precharge nodes from static gates and leave only their outputs floating. One-fin devices gated by `run` and `held` (buffered copies of `gate`) hold those outputs at an = 1, qb = 1 and o3 o2 o1 o0 = 0 1 1 0. They never fight a flop, because each holds a node that its own stage has released. `divider_retime_reset` holds its master node high and its slave node low in the same way, and its input is low because `armed` and `run` are.
 
 The held state has c1 high, so the retime input is c1 AND `armed` AND `run`. `armed` is a NAND latch that `run` clears and c1 low sets, so fb stays low through the counter's first pass through 0011, 0111 and 1110 and rises at the next 0011, N clk edges after the release. The `run` input of the gate keeps a counter output forced high at the entry into the hold from reaching fb.
 
@@ -42,7 +42,7 @@ The held state was also checked as an operating point by hand (one divider, rstb
 
 ## Retime flip-flop
 
-`divider_retime` (ports `d clk q vdd vss`) is a C2MOS master-slave flip-flop with a local clock inverter and a two-inverter output stage, non-inverting. A TSPC flip-flop was not used here because its output dips at each clock edge while it holds a high level, which would put false rising edges on `fb`. The divider uses `divider_retime_reset` (ports `d clk run held q vdd vss`), the same flop with the two holds of the reset, which add one fin of drain to the slave node. `divider_retime` stays for the replica delay of ref_mark.
+`divider_retime_reset` (ports `d clk run held q vdd vss`) is a C2MOS master-slave flip-flop with a local clock inverter and a two-inverter output stage, non-inverting, with the two holds of the reset, which add one fin of drain to the slave node. A TSPC flip-flop was not used here because its output dips at each clock edge while it holds a high level, which would put false rising edges on `fb`. The beta bench clocks it with run high and held low as the feedback path that ref_mark stands for, and the pulser's marker copies its transistors.
 
 ## Sizes
 

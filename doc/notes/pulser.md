@@ -58,7 +58,7 @@ comes one buffer and one flop delay after the pulse centre. The falling edge fol
 reference edge through the transparent slave, so ref_mark is high for about 2 ns and low for about
 2 ns, and it runs with en low.
 
-The 13 kohm is set so that fb (the real buffer and divider_retime, clocked by the ring) meets ref_mark
+The 13 kohm is set so that fb (the real buffer and the divider's retime flop, clocked by the ring) meets ref_mark
 when the ring's stage-1 crossing sits at the injection null. ref_mark rises 117 ps after ref at tt,
 170 ps at ss_hot and 83 ps at ff_cold (`mark.py`, pulser alone, code 0). The real buffer's delay follows
 the ring's slope, so the offset moves by about 5 ps between the ends of the vctrl window and between

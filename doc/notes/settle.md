@@ -66,7 +66,7 @@ Each run starts from an operating point with the run's band, vctrl and fine code
 - every node of the pulser at rest after one reference cycle, with the run's enable and trim, so ref_mark is low;
 - the receiver's coupling capacitor charged to the reference's mean.
 
-ngspice finds the operating point with these nodes held and releases them at time zero. Injection runs start parked,
+ngspice finds the operating point with these nodes held and releases them at time zero. The divider's rstb rises at 3.5 ns, 2.5 ns before the first reference edge, because the PFD keeps its flops cleared for about 0.9 ns after it (doc/notes/pfd.md). Injection runs start parked,
 and fallback runs start unparked with park low. The phase node stands still until 5.5 ns, while the stand-in learns
 vbp's offset from vctrl, and then the divider is released. The first reference edge comes at 6 ns. One calibration
 run a trim code, six reference cycles at the injection channel with the switch pulsing but not yet acting on the
@@ -164,7 +164,7 @@ start states (7.8 thousand).
     python3 benches/loop_settle.py --corner tt --params tests/cases/corners/tt.json --trim 7 --dir DIR --jobs 4 --records tests/cases/settle
 
 and the same with `--disabled` (trim code 7, each channel's band and vctrl from the parameters alone,
-`loop_settle.development_runs`). The window in ring phase runs from −10.2 to +27.8 ps, so the injection runs start
+`loop_settle.development_runs`), on the corner file, the divider, the PFD and the preset as they were before the PFD took the divider's rstb; the records were not made again with the present blocks. The window in ring phase runs from −10.2 to +27.8 ps, so the injection runs start
 9.5 ps outside it, and the early side's basin ends at −24.3 ps, where the measured curve reverses.
 
 | run | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
