@@ -33,6 +33,8 @@ GUARD = 0.05e-9
 PULSE_SPAN = 0.05e-9
 FIT_PERIODS = 3
 PLAN_MARGIN = 0.1
+# the basin's planned offsets move a pulse by up to a sixth of a period against its neighbour
+BASIN_MARGIN = 0.25
 FIRST_PERIODS = 1.5
 START_MATCH = 0.05e-12
 STEP_SHARE = 1 / 24
@@ -50,8 +52,10 @@ REFINE_GAP = 1 / 32
 REPLACE_SHARE = 1 / 64
 BETA_STEPS = (1 / 24, 1 / 16)
 # pull across the basin, planned from the case's null, out to a quarter period each side, where the
-# pulse meets the crossing of the other polarity; the early side reverses about a tenth of a period out
-BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
+# pulse meets the crossing of the other polarity; the early side reverses about a tenth of a period out.
+# The return through a 16th early keeps each pulse within a sixth of a period of the one planned before
+# it, and the basin run spaces its pulses for that (BASIN_MARGIN).
+BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, -1 / 16, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
 
 # The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
@@ -366,14 +370,14 @@ def plan_offsets(targets, period, early=GUESS_EARLY, late=GUESS_LATE, drift=DRIF
     return offsets
 
 
-def pulse_spacing(period):
+def pulse_spacing(period, margin=PLAN_MARGIN):
     """Ring periods between pulses: the pulse, its settling, a fit of the crossings and the
     guard before the next pulse.
 
     The ring's phase settles to within 0.05 ps some 100 ps after a pulse ends, so the pulses
     need not come every N periods. The hold range still counts N periods a pulse. The planned
-    offsets move a pulse by up to a tenth of a period against its neighbour."""
-    return int(np.ceil((PULSE_SPAN + SETTLE + GUARD) / period + FIT_PERIODS + PLAN_MARGIN))
+    offsets move a pulse by up to `margin` of a period against its neighbour."""
+    return int(np.ceil((PULSE_SPAN + SETTLE + GUARD) / period + FIT_PERIODS + margin))
 
 
 def schedule(grid, spacing, centre_delay, offsets):
@@ -397,7 +401,7 @@ def tuned_free_run(header, law, band, vbp, n, slope, folder, name):
     return vbp, grid
 
 
-def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
+def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay, margin=PLAN_MARGIN):
     """One transient from the free run's start with a pulse every few ring periods, the
     reference edges planned to put each pulse at its target phase from the null (`targets`,
     shares of a period); returns one row per pulse.
@@ -405,7 +409,7 @@ def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, ce
     `grid` comes from a free run of the same band and vbp, whose deck the transient repeats
     up to the first pulse."""
     period = grid[1]
-    spacing = pulse_spacing(period)
+    spacing = pulse_spacing(period, margin)
     count = len(codes)
     edges = schedule(grid, spacing, centre_delay, plan_offsets(targets, period))
 
@@ -413,7 +417,7 @@ def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, ce
     # between pulses, and the code changes a quarter spacing ahead of the next edge
     high = min(0.5 / F_REF, 0.5 * spacing * period)
     changes = [(0.0, codes[0])] + [(edges[k] - 0.25 * spacing * period, codes[k]) for k in range(1, count)]
-    stop = round(edges[-1] + centre_delay + PULSE_SPAN + SETTLE + (FIT_PERIODS + PLAN_MARGIN) * period, 12)
+    stop = round(edges[-1] + centre_delay + PULSE_SPAN + SETTLE + (FIT_PERIODS + margin) * period, 12)
     deck = ring_deck(header, law, band, vbp, edges, changes, stop, high=high)
     data = spice.run(deck, folder, name, SIGNALS, stop=stop)
     rows = pulse_rows(data, spice.supply(header), codes, targets, stop, name, grid)
@@ -690,7 +694,8 @@ def channel_case(folder, corner, n, band, vctrl, trim, basin=()):
 
 def basin_pull(header, law, band, vbp, grid, code, targets, folder, name, centre, null):
     """Phases against `null` and shifts of pulses at `targets` across the basin, placed from that null."""
-    rows, _ = injection_run(header, law, band, vbp, grid, [code] * len(targets), targets, folder, name, centre + null)
+    rows, _ = injection_run(header, law, band, vbp, grid, [code] * len(targets), targets, folder, name, centre + null,
+                            margin=BASIN_MARGIN)
     return np.array([r["phase"] for r in rows]) - null, np.array([r["shift"] for r in rows])
 
 

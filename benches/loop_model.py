@@ -116,14 +116,14 @@ def table_offset(params, record):
 def predict(params, record):
     """The model's fb - ref_mark, fine code and vctrl at each of the record's comparisons.
 
-    A transistor run starts in lock, so the model starts on frequency as well,
-    at the vctrl that puts its own band table at N f_ref.  Started at the
-    record's vctrl instead, a table off by 1% would walk 40 ps a cycle."""
+    The model starts at the record's vctrl, where the loop bench puts the band table through the frequency of
+    the run's own trial deck, so the model's ring runs as fast as the transistor ring did before the run's
+    entry. The comparison refuses a table more than TABLE_OFFSET_LIMIT off N f_ref there."""
     record = check_record(record)
     corner = model.CornerParameters.from_dict(params)
     centre, slope = observation(params, record["mode"])
     errors = record["phase_error_s"]
-    vctrl = on_frequency(corner, record["band"], record["n"], record["fine_start"])
+    vctrl = record["vctrl_start_v"]
     start = {"band": record["band"], "fine": record["fine_start"], "vctrl_v": vctrl,
              "phase_error_s": corner.t_off_s + (errors[0] - centre) / slope}
     run = model.step_run(corner, record["n"], MODES[record["mode"]], start, errors.size,

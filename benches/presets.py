@@ -181,7 +181,8 @@ def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
     before = clock[(clock > START_SETTLE) & (clock < edges[1])]
     after = clock[(clock > switch) & (clock < entry)]
     output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
-    frequency = measure.frequency(output[(output > switch) & (output < feedback[0])])
+    # before the entry, where the pump is parked as in the injection run; its release moves vbp
+    frequency = measure.frequency(output[(output > switch) & (output < entry)])
     return {"entry": float(entry), "release": float(released[0]), "first_feedback": float(feedback[0]),
             "clock": clock, "divider_delay": float(feedback[0] - clock[clock < feedback[0]][-1]),
             "mark_delay": float(marks[0] - entry), "ratio": measure.frequency(before) / measure.frequency(after),

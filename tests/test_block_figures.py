@@ -408,7 +408,7 @@ def test_divider_buffer_starts_with_the_swing_of_stage_one():
 def fake_runs(monkeypatch, null, miss=-0.5 * PS):
     runs = []
 
-    def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay):
+    def injection_run(header, law, band, vbp, grid, codes, targets, folder, name, centre_delay, margin=None):
         runs.append((name, centre_delay, list(targets)))
         beta_bench.plan_offsets(targets, PERIOD)
         # the pulses land at their targets from where the schedule put the null, the case's own a little off
@@ -545,3 +545,14 @@ def test_a_header_parameter_is_read_by_name():
     assert spice.supply(head) == 0.665
     with pytest.raises(spice.SimulationError, match="res_scale"):
         spice.parameter(head, "res_scale")
+
+
+def test_the_basin_plan_moves_no_pulse_past_the_basin_margin():
+    # a planned move larger than the margin shortens the stretch before the pulse below the fit's crossings,
+    # as the ss_hot loop case showed with the basin's early targets before the return through a 16th
+    period = 1 / (18 * 250e6)
+    moves = np.diff(beta_bench.plan_offsets(beta_bench.BASIN_TARGETS, period))
+    assert np.max(np.abs(moves)) < beta_bench.BASIN_MARGIN
+    assert beta_bench.pulse_spacing(period, beta_bench.BASIN_MARGIN) > beta_bench.pulse_spacing(period)
+    earlier = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
+    assert np.max(np.abs(np.diff(beta_bench.plan_offsets(earlier, period)))) > beta_bench.BASIN_MARGIN

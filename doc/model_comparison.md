@@ -8,7 +8,7 @@ The loop model is checked against the whole transistor loop on its response to r
 
 | input | source |
 |---|---|
-| vctrl points, band table | the presets' ring model (bands 0 and 4, three vctrl points), reused |
+| vctrl points, band table | the presets' ring model (bands 0 and 4, three vctrl points), reused, with each channel's band row put through the frequency of that channel's own trial deck at its vctrl and code before the entry (`anchored_table`), and each channel's vctrl added to the points |
 | fine_range, fine_step | codes 0, 64 and 127 in each channel's band at its vctrl (`ring_bench.stepped`), other bands scaled by frequency |
 | pump window, preset, icp curve, R, C, droop | `pump_bench.measure` |
 | loop delay | `divider_bench.path_delay` (one divider at N = 18 and 4.5 GHz, clocked from the preset vctrl to vdd, which must count 18) and `pfd_bench.measure` over the phases within 20 ps (`WINDOW_PS`, each window edge refined), which give the same window edges and delays as the whole sweep (doc/notes/pfd.md); the loop's model runs no band search, so its inputs carry no divider_max_hz |
@@ -16,7 +16,9 @@ The loop model is checked against the whole transistor loop on its response to r
 | marker_slope, window_centre_s | the same case's marker line, and the centre of the PFD's window |
 | ring_noise (tt) | `noise_bench.measure` at the injection channels' N, with the presets' table as a coarse one: it gives each channel's band, and sized ring runs put the channel on N·f_ref and give its gain (doc/notes/noise.md) |
 
-`channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
+`channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, with `frequency_hz` from its trial, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
+
+The model starts each comparison at the record's own vctrl, so its ring runs at the transistor ring's measured frequency, and a table more than 1000 ppm off N f_ref there gives no comparison. The figures below predate that and the loop's entry through the logic; the CI run of f7202a2 gave 71.7% and 27.5% on the injection step and 12.4% and 7.1% on the fallback step at tt and ff_cold, with the model still started on N f_ref (README).
 
 The inputs were measured by `loop_params.measure` in `/tmp/lynlock-runs/loopmodel/<corner>/params` for the channels of the last CI run's loop bench, with the presets' ring model run in the same folder and trim 7 at every corner.
 

@@ -217,3 +217,9 @@ a ring an eighth late was moved back only by the integral path.
 
 Fix: the settling runs on the model take steps of a 24th of a period each way, inside the measured span. The
 transistor runs keep the eighth. Measuring the pull wider is the repair, and the step_injection row lists it.
+
+### The first runs through the logic started a ring cycle off
+Cause: the divider first counted its N edges from the release itself, and in lock the logic's release comes about 80 ps before the clock edge that lines up with the reference (the marker's delay from the reference edge is longer than the logic's), so the first feedback edge came one ring cycle early, and the PFD, which had held the reference's edge since the writes began, paired it with a stale edge. At tt in fallback (N = 16) the first comparison read -269 ps and the ring ran up to 5.4 GHz. Fix: the divider counts N edges from the first clock edge after the release, the PFD stays cleared until about 0.9 ns after the release, and the fallback run placed by its trial then read 0.43 ps at its first comparison (`presets.trial` and `loop.transistor_runs` by hand at tt, N = 16, band 2, vctrl 0.2398 V).
+
+### The trial's frequency included the release of park
+Cause: the trial enters acquisition, and its frequency was read up to the divider's first edge, across the release of park, which moves vbp. At tt the trials read 388 and 269 ppm, and the model, put through them, would have started faster than the parked injection ring. Fix: the trial's frequency is read between the band write and the entry. At ss_hot the ring still reads 1238 ppm fast of the presets' probes there (N = 18, band 0, vctrl 0.2280 V, by hand); the probes run in the channel's band from the start, while the loop deck runs in the logic's reset band 7 until the band write, and the bias lines then settle with their slow pole. That offset is not mended (`step_fallback` in `signoff/pending`).
