@@ -22,7 +22,7 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone of f7202a2, whose `signoff run signoff/lynlock.toml` ran the benches
+Each figure comes from one run of `.ci/run` on a fresh clone of af78c2a, whose `signoff run signoff/lynlock.toml` ran the benches
 `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
 (`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 10 of 25 items passed. Schematic figures are
 transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
@@ -44,11 +44,11 @@ figures miss their limit.
 | cold-start lock, worst N, µs (at most 4) | 2.96 | 3.73 | 1.94 | logic in Icarus around the model |
 | loop locks: ten-cycle transistor runs and ngspice settling runs | 1 | **0** | **0** | schematic, loop bench; settling runs made in CI at tt alone (see below) |
 | power with injection, mW (at most 10, tt) | 0.66 | 0.41 | 1.09 | schematic, loop bench, N = 18 |
-| model against transistors, injection step, % (at most 20) | **71.7** | **none** | **27.5** | model and schematic, loop bench |
-| model against transistors, fallback step, % (at most 20) | 12.4 | **none** | 7.1 | model and schematic, loop bench |
+| model against transistors, injection step, % (at most 20) | **28.2** | **none** | 19.1 | model and schematic, loop bench |
+| model against transistors, fallback step, % (at most 20) | 5.6 | **none** | 16.0 | model and schematic, loop bench |
 | figure of merit with injection, dB (stretch, at most -222, tt) | **-221.6** | | | model jitter estimate at N = 18 and loop-run power |
 | reference spur, dBc (at most -30) | none | none | none | no run rests at an edge of the window |
-| logic bench failures, reset unknowns (at most 0) | **12** of 114, 0 | | | cocotb and Icarus, no corner |
+| logic bench failures, reset unknowns (at most 0) | **10** of 114, 0 | | | cocotb and Icarus, no corner |
 
 The loop follows the specification's two-run rule, because the whole loop on transistors costs about 8 ms a Newton
 iteration. Ten reference cycles on transistors, started in lock, show the right count and a correction of the right
@@ -64,22 +64,22 @@ loop bench's own model inputs and every other block on transistors (`benches/loo
 still with the integral path alone in d_cosim. Two injection runs start outside the detector's window on each side and
 two fallback runs an eighth of a period off, and each must read outside at its first cycle, fall below a quarter of
 its start and stay inside for 32 cycles; the same runs with the injection or the pump disabled fail
-(`tests/cases/settle`, `tests/test_loop_settle.py`). At tt all four passed in this run (lock cycles 3, 6, 5 and 6), so
-`locked` is 1. A settling run costs about 85 thousand Newton iterations, so CI makes them at tt alone, and at ss_hot
+(`tests/cases/settle`, `tests/test_loop_settle.py`). At tt all four passed in this run, so
+`locked` is 1 (lock cycles 3, 7, 5 and 6). A settling run costs about 85 thousand Newton iterations, so CI makes them at tt alone, and at ss_hot
 and ff_cold `locked` stays 0 (`settle-corners` in `signoff/pending`); `make settle CORNER=C` makes them by hand on the
 corner files (doc/notes/settle.md). At ss_hot the transistor injection run also fails its sign check, because the
-early side of the pull repels there and the ring ran 1309 ppm fast of the probes in its trial.
+early side of the pull repels there and the ring ran 1238 ppm fast of the probes in its trial.
 
 The band search presets vctrl to the window's centre, 0.2287, 0.2299 and 0.2311 V at tt, ss_hot and ff_cold, so the
 bracket of counts keeps the band whose needed vctrl lies nearest the centre, which is the rule of the model, the
 channel figures, the noise bench and the loop's presets. The logic bench prints both bands for every N at every
 corner, and in this run they agree everywhere (3, 3, 2, 2, 2 at tt, 1, 1, 0, 0, 0 at ss_hot and 7, 7, 7, 7, 6 at
 ff_cold). The beta bench measures the pull across the basin, out to a quarter period on either side of the null. The
-model's band row of each loop run is put through the frequency of that run's own trial deck, 16354 and 15960 ppm from
-the presets' two-run table at tt, and the offset left is printed and may not pass 1000 ppm. In this run the model
-against the transistors missed with injection at tt and ff_cold, because the model started on N f_ref while the
-transistor ring ran 390 ppm fast, and gave no figure at ss_hot, where the loop's own beta case stopped on the wider
-basin; both are mended in the sources but were not run in CI (`step_injection`, `step_fallback`). The figure of merit
+model's band row of each loop run is put through the frequency of that run's own trial deck, 16262 and 15848 ppm from
+the presets' two-run table at tt, and the offset left is printed and may not pass 1000 ppm. The model starts at the run's own vctrl on that table, and in this run it follows the transistors'
+injection step within 28.2% at tt and 19.1% at ff_cold and their fallback step within 5.6% and 16.0%. At ss_hot the
+ring in the loop's own deck runs 1238 ppm fast of the presets' probes before the entry, so the comparison refuses it
+(`step_injection`, `step_fallback`). The figure of merit
 takes the ring noise of the N = 18 channel whose power it uses.
 
 The lock detector judges runs of 64 decisions: lock needs 16 inside, early and late within 24 of each other and 63 to
@@ -87,16 +87,16 @@ The lock detector judges runs of 64 decisions: lock needs 16 inside, early and l
 PFD's own window. The logic bench's plant carries the ring's noise, seeded, at the model's estimate and at the
 specification's limits. At the limits every cold start locks within 4 µs and injection holds 1000 cycles at every
 corner and N but ff_cold N = 14, and a slip is flagged within 72 cycles. At the estimate injection loses lock at tt
-N = 17 and 18 and at most channels of ss_hot and ff_cold, which the quiet ring must cure (doc/notes/logic.md).
+N = 17 and 18, ss_hot N = 16 and every N at ff_cold, which the quiet ring must cure (doc/notes/logic.md).
 
 Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
 estimate misses in both modes at every corner, because of the noise of the ring's bias lines (vbp and vbn from the
 replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's phase noise (doc/notes/noise.md).
 The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two fine steps), which sets β_low,
-the missing spur figure and the ss_hot loop. The CI run took 28 minutes of wall time on 8 cores and 175.4 CPU minutes
-for the benches (blocks 9.9 to 13.0 a run, loop 44.9, 22.0 and 38.9 at tt, ss_hot and ff_cold, logic 2.3), for 4.06
+the missing spur figure and the ss_hot loop. The CI run took 34 minutes of wall time on 8 cores and 211.4 CPU minutes
+for the benches (blocks 11.9 to 15.7 a run, loop 53.7, 26.6 and 46.3 at tt, ss_hot and ff_cold, logic 2.6), for 4.10
 million Newton iterations, over the plan's 150 (`ci-budget` in `signoff/pending`). The CPU figure moves with the
-machine and its load as well as with the work.
+machine and its load as well as with the work: the run of f7202a2 took 175.4 CPU minutes for 4.06 million.
 
 ## Set-up and use
 

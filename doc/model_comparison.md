@@ -18,7 +18,7 @@ The loop model is checked against the whole transistor loop on its response to r
 
 `channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, with `frequency_hz` from its trial, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
 
-The model starts each comparison at the record's own vctrl, so its ring runs at the transistor ring's measured frequency, and a table more than 1000 ppm off N f_ref there gives no comparison. The figures below predate that and the loop's entry through the logic; the CI run of f7202a2 gave 71.7% and 27.5% on the injection step and 12.4% and 7.1% on the fallback step at tt and ff_cold, with the model still started on N f_ref (README).
+The model starts each comparison at the record's own vctrl, so its ring runs at the transistor ring's measured frequency, and a table more than 1000 ppm off N f_ref there gives no comparison. The figures below predate that and the loop's entry through the logic; the CI run of f7202a2 gave 71.7% and 27.5% on the injection step and 12.4% and 7.1% on the fallback step at tt and ff_cold, with the model still started on N f_ref, and that of af78c2a, with the model started at the record's vctrl, gave 28.2% and 19.1% on the injection step and 5.6% and 16.0% on the fallback step, and refused ss_hot, whose ring ran 1238 ppm fast (README).
 
 The inputs were measured by `loop_params.measure` in `/tmp/lynlock-runs/loopmodel/<corner>/params` for the channels of the last CI run's loop bench, with the presets' ring model run in the same folder and trim 7 at every corner.
 
