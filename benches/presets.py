@@ -11,10 +11,15 @@ import loop_deck  # noqa: E402
 from lynlock import measure, spice  # noqa: E402
 
 FREQUENCY_TOLERANCE = 1e-4
-PROBE_STOP = 6e-9
-PROBE_FIT = 3.5e-9
+# From their start state the bias lines take about 10 ns to settle with the ring running: at ss_hot vbn
+# creeps up 0.1 mV and the ring speeds up by 750 ppm, so a probe read before 6 ns set the loop's ring
+# 1238 ppm fast of N f_ref. The probe is read from 12 ns on.
+PROBE_STOP = 16e-9
+PROBE_FIT = 4e-9
 PROBES = 4
 TRIAL_TAIL = 0.4e-9
+# the trial's frequency is read over the periods just before the entry, after the band write's transient
+TRIAL_FIT = 2 * loop_deck.T_REF
 # the ring's band follows the band write one reference edge later, through the receiver and the logic
 BAND_SETTLE = 0.5e-9
 START_SETTLE = 0.3e-9
@@ -182,7 +187,7 @@ def trial(folder, corner, mode, n, band, fine, vctrl, common, substitutes):
     after = clock[(clock > switch) & (clock < entry)]
     output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
     # before the entry, where the pump is parked as in the injection run; its release moves vbp
-    frequency = measure.frequency(output[(output > switch) & (output < entry)])
+    frequency = measure.frequency(output[(output > max(switch, entry - TRIAL_FIT)) & (output < entry)])
     return {"entry": float(entry), "release": float(released[0]), "first_feedback": float(feedback[0]),
             "clock": clock, "divider_delay": float(feedback[0] - clock[clock < feedback[0]][-1]),
             "mark_delay": float(marks[0] - entry), "ratio": measure.frequency(before) / measure.frequency(after),

@@ -305,7 +305,11 @@ of that review.
        about a quarter period each side of the null, where the early side has reversed and the pulse meets the
        crossing of the other sense (``beta_bench.BASIN_TARGETS``). The loop bench puts each run's band row of the
        model's table through that run's own trial frequency at its band, vctrl and code, prints the correction and
-       the offset left, and gives no comparison beyond 1000 ppm. The cause of the ss_hot start offset is not found.
+       the offset left, and gives no comparison beyond 1000 ppm. The ss_hot start offset came from the presets'
+       probes, which read the ring before its bias lines had settled from the start state (about 10 ns, 750 ppm at
+       ss_hot). Each probe now reads the ring from 12 to 16 ns, and the trial reads it over the two reference periods
+       before the entry, so the runs start within a few hundred ppm of N·f_ref at every corner (loop notes, "The
+       probes read the ring before its bias lines settled").
      - Loop bench ``RUN_table_offset_ppm``, ``RUN_table_correction_ppm`` and ``step_error_*_pct`` at every corner
        (pending ``step_injection``, ``step_fallback``), ``tests/test_loop_params.py`` (the corrected row passes through
        each channel's frequency) and ``tests/test_loop_model.py`` (a table 2000 ppm off gives no comparison).

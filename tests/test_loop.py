@@ -347,3 +347,33 @@ def test_placed_first_needs_the_clock_past_the_first_edge():
              "mark_delay": 0.2e-9, "ratio": 0.5}
     with pytest.raises(presets.spice.SimulationError, match="clock ends"):
         presets.placed_first(found, 16, 0.0)
+
+
+def flag_waves(**levels):
+    """Waves whose logic outputs end at the given levels (1 high, 0 low) after 44 ns."""
+    time = np.arange(0.0, 44 * NS, 10 * PS)
+    return {"time": time, **{f"v({name})": np.full(time.shape, value * VDD) for name, value in levels.items()}}
+
+
+ENTERED = {"injection": dict(lock=0, fallback=0, div_rstb=1, inj_en=1, park=1),
+           "fallback": dict(lock=0, fallback=0, div_rstb=1, inj_en=0, park=0)}
+
+
+@pytest.mark.parametrize("mode", ["injection", "fallback"])
+def test_logic_mode_entered_on_a_warm_entry(mode):
+    flags = loop.logic_flags(flag_waves(**ENTERED[mode]), mode, mode, VDD, 8 * NS)
+    assert flags[f"{mode}_logic_mode_entered"] == 1
+    assert flags[f"{mode}_logic_cycles_to_judgement"] == loop.LOGIC_RUN_CYCLES + loop.LOGIC_SYNC_CYCLES - 9
+
+
+@pytest.mark.parametrize("mode, change", [
+    # no control write: the logic idles with the divider in reset and the pump parked
+    ("injection", dict(div_rstb=0, inj_en=0)),
+    ("fallback", dict(div_rstb=0, park=1)),
+    # the other mode's control word
+    ("injection", dict(inj_en=0, park=0)),
+    ("fallback", dict(inj_en=1, park=1)),
+])
+def test_logic_mode_not_entered_without_its_control_word(mode, change):
+    flags = loop.logic_flags(flag_waves(**(ENTERED[mode] | change)), mode, mode, VDD, 8 * NS)
+    assert flags[f"{mode}_logic_mode_entered"] == 0

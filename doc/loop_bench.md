@@ -79,7 +79,8 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    with its bias generator running, and the divider is held in reset. The first probe is at the table's estimate, the
    second is moved from it along the table's gain, and then the secant through the two probes nearest the target is
    taken until a probe is within 100 ppm of N·f_ref, a third of the early side's smallest hold range. Each probe runs
-   6 ns and reads the frequency over its last 3.5 ns. The table sits about 1% off the ring-and-pump deck, by nearly
+   16 ns and reads the frequency over its last 4 ns, because the bias lines take about 10 ns to settle from the start
+   state with the ring running (loop notes, "The probes read the ring before its bias lines settled"). The table sits about 1% off the ring-and-pump deck, by nearly
    the same ratio in each channel of a corner (the model comparison's table offsets were -15976 and -15696 ppm at N =
    18 and 16 in a loop bench run by hand at tt, `python3 benches/loop.py --corner tt`, whose probes all started from
    the table), so the channel of the larger N probes first and hands the ratio of its first probe to the other, whose
@@ -88,7 +89,8 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off until
    then, so only the band write acts on the ring. The trial gives the divider clock's edges, the ring's frequency in
    the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
-   ref_mark. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
+   ref_mark. The ring's frequency that the model takes is read over the two reference periods before the entry, after
+   the band write's own transient. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
    by D times one less the two bands' frequency ratio, and the run's first comparison moves by minus the ratio times
    D. The run's reference edges are moved from the trial's by the D that gives the run's start error, taking the
    clock edge that needs the least move (`presets.placed_first`). By hand at tt (N = 16, band 2, vctrl 0.2398 V), the

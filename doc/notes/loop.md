@@ -222,4 +222,17 @@ transistor runs keep the eighth. Measuring the pull wider is the repair, and the
 Cause: the divider first counted its N edges from the release itself, and in lock the logic's release comes about 80 ps before the clock edge that lines up with the reference (the marker's delay from the reference edge is longer than the logic's), so the first feedback edge came one ring cycle early, and the PFD, which had held the reference's edge since the writes began, paired it with a stale edge. At tt in fallback (N = 16) the first comparison read -269 ps and the ring ran up to 5.4 GHz. Fix: the divider counts N edges from the first clock edge after the release, the PFD stays cleared until about 0.9 ns after the release, and the fallback run placed by its trial then read 0.43 ps at its first comparison (`presets.trial` and `loop.transistor_runs` by hand at tt, N = 16, band 2, vctrl 0.2398 V).
 
 ### The trial's frequency included the release of park
-Cause: the trial enters acquisition, and its frequency was read up to the divider's first edge, across the release of park, which moves vbp. At tt the trials read 388 and 269 ppm, and the model, put through them, would have started faster than the parked injection ring. Fix: the trial's frequency is read between the band write and the entry. At ss_hot the ring still reads 1238 ppm fast of the presets' probes there (N = 18, band 0, vctrl 0.2280 V, by hand); the probes run in the channel's band from the start, while the loop deck runs in the logic's reset band 7 until the band write, and the bias lines then settle with their slow pole. That offset is not mended (`step_fallback` in `signoff/pending`).
+Cause: the trial enters acquisition, and its frequency was read up to the divider's first edge, across the release of park, which moves vbp. At tt the trials read 388 and 269 ppm, and the model, put through them, would have started faster than the parked injection ring. Fix: the trial's frequency is read between the band write and the entry. At ss_hot the ring still reads 1238 ppm fast of the presets' probes there (N = 18, band 0, vctrl 0.2280 V, by hand); the probes run in the channel's band from the start, while the loop deck runs in the logic's reset band 7 until the band write, and the bias lines then settle with their slow pole. That offset is mended below.
+
+### The probes read the ring before its bias lines settled
+Cause: each probe ran 6 ns from the start state and read the ring over its last 3.5 ns, while vbn, which starts at
+the replica's law, was still creeping up by 0.1 mV. The ring ran 10 ppm fast of N·f_ref over 2 to 6 ns and settled
+750 ppm fast after about 10 ns (`python3 benches/presets.py --corner ss_hot --n 18 --band 0 --vctrl 0.228039
+--stop 60e-9`). The probes therefore set vctrl for a ring still settling, and the loop's own deck, whose bias had
+some 16 ns to settle after the band write, ran 1238 ppm fast in its trial at ss_hot, beyond the comparison's 1000 ppm.
+Fix: each probe runs 16 ns and reads its last 4 ns, and the trial reads the ring's frequency over the two reference
+periods before the entry, past the band write's own transient. At ss_hot the trial then read 191 ppm, both
+transistor runs passed their count and sign checks, and the comparison gave 9.8% on the late injection step, 21.0% on
+the early one and 4.4% on the fallback step (`signoff sim signoff/lynlock.toml loop --corner ss_hot`). A probe now
+costs about 13.7 thousand Newton iterations at ss_hot against 5.3 thousand.
+
