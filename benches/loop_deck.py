@@ -14,7 +14,6 @@ REF_EDGE = 100e-12
 OUTPUT_LOAD = 10e-15
 DEAD_ZONE = 3
 FINE_MID = 64
-VVP = ROOT / "build" / "rtl" / "integral_path_cosim.vvp"
 LOGIC_VVP = ROOT / "build" / "rtl" / "lynlock_logic_cosim.vvp"
 LOGIC_START = 0.2e-9
 # the placement moves the edges by up to a ring period over the reset band's share, about 0.3 ns
@@ -26,6 +25,13 @@ CONTROL = {"injection": 0x19, "fallback": 0x1b}
 ADDRESSES = {"control": 0, "divide": 1, "trim": 2, "dead_zone": 3, "band": 5, "fine": 6}
 LOGIC_INPUTS = ["ref_clk", "logic_rstb", "fb", "early", "late", "reg_write", "ra2", "ra1", "ra0",
                 *(f"wd{bit}" for bit in range(7, -1, -1))]
+# the logic's band and trim out of reset, before the writes
+RESET_BAND = 7
+RESET_TRIM = 0
+# the logic judges lock at the end of each run of 64 decisions, the first starting on the cycle after the
+# divider's release, and its decisions reach it two cycles late through the synchroniser
+LOGIC_RUN_CYCLES = 64
+LOGIC_SYNC_CYCLES = 2
 LOGIC_OUTPUTS = [*(f"rd{bit}" for bit in range(7, -1, -1)), "band2", "band1", "band0",
                  *(f"fine{bit}" for bit in range(6, -1, -1)), "nsel2", "nsel1", "nsel0", "trim2", "trim1", "trim0",
                  "inj_en", "park", "preset", "div_rstb", "lock", "cal_fail", "fallback"]
@@ -74,29 +80,6 @@ def cells_text(substitutes, n=18):
 
 def code_bits(name, value, width):
     return [f"v{name}{bit} {name}{bit} vss {{{(value >> bit) & 1}*vdd}}" for bit in range(width)]
-
-
-def logic_lines(enable, fine=FINE_MID):
-    """The integral path in d_cosim, tracking in injection and holding its code otherwise."""
-    ties = {"enable": enable, "load": 0}
-    ties |= {f"dz{bit}": DEAD_ZONE >> bit & 1 for bit in range(4)}
-    ties |= {f"fi{bit}": fine >> bit & 1 for bit in range(7)}
-    return "\n".join([
-        *(f"r{name} {name} {'logic_one' if value else 'vss'} 1" for name, value in ties.items()),
-        "vlogic_one logic_one vss {vdd}",
-        "alogic_adc [ref_clk div_rstb early late enable load dz3 dz2 dz1 dz0 fi6 fi5 fi4 fi3 fi2 fi1 fi0]",
-        "+ [d_ref_clk d_rstb d_early d_late d_enable d_load d_dz3 d_dz2 d_dz1 d_dz0",
-        "+ d_fi6 d_fi5 d_fi4 d_fi3 d_fi2 d_fi1 d_fi0] logic_adc",
-        "alogic [d_ref_clk d_rstb d_early d_late d_enable d_load d_dz3 d_dz2 d_dz1 d_dz0",
-        "+ d_fi6 d_fi5 d_fi4 d_fi3 d_fi2 d_fi1 d_fi0]",
-        "+ [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_near_end] logic_integral",
-        "alogic_dac [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_near_end]",
-        "+ [fine6 fine5 fine4 fine3 fine2 fine1 fine0 near_end] logic_dac",
-        "* equal thresholds, so that an edge never passes through an unknown state",
-        ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f'.model logic_integral d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p',
-        ".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p",
-    ])
 
 
 def register_writes(mode, n, band, trim, fine=FINE_MID):
@@ -148,17 +131,32 @@ def write_sources(writes, edges, vdd):
     return lines
 
 
-def whole_logic_lines(writes, edges, vdd):
-    """The whole logic in d_cosim, out of reset before the first reference edge, with its register writes."""
+def logic_net(name, held=()):
+    """The net that carries the logic's own output `name`: the top's net, or a net of its own where the top's is
+    held by the bench."""
+    return f"logic_{name}" if name in held else name
+
+
+def whole_logic_lines(writes, edges, vdd, held=None):
+    """The whole logic in d_cosim, out of reset before the first reference edge, with its register writes.
+
+    `held` maps outputs to the level, 0 or 1, at which the bench ties the top's net; the logic's own output then
+    drives a net of its own (logic_net)."""
+    held = held or {}
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     driven = [name for name in LOGIC_OUTPUTS if not name.startswith("rd")]
+    unknown = sorted(set(held) - set(driven))
+    if unknown or any(level not in (0, 1) for level in held.values()):
+        raise ValueError(f"the bench can hold only the logic's outputs at 0 or 1, not {held}")
     return "\n".join([
         f"vlogic_rstb logic_rstb vss pwl(0 0 {LOGIC_START:.6g} 0 {LOGIC_START + WRITE_EDGE:.6g} {{vdd}})",
         *write_sources(writes, edges, vdd),
+        *(f"v{name} {name} vss {{{level}*vdd}}" for name, level in held.items()),
         f"awhole_adc [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_adc",
         f"awhole [{digital_in}] [{digital_out}] logic_whole",
-        f"awhole_dac [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] logic_dac",
+        f"awhole_dac [{' '.join(f'd_{name}' for name in driven)}] "
+        f"[{' '.join(logic_net(name, held) for name in driven)}] logic_dac",
         "* equal thresholds, so that an edge never passes through an unknown state",
         ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         f'.model logic_whole d_cosim simulation="ivlng" sim_args=["{LOGIC_VVP.name}"] delay=1p',
@@ -166,7 +164,7 @@ def whole_logic_lines(writes, edges, vdd):
     ])
 
 
-def link_logic(folder, vvp=VVP):
+def link_logic(folder, vvp=LOGIC_VVP):
     """d_cosim lowers the case of its path, so the model names the file bare and a link sits beside the deck."""
     if not vvp.exists():
         raise spice.SimulationError(f"{vvp} is missing; run make rtl first")
@@ -204,18 +202,23 @@ def logic_deck(corner, mode, n, band, vctrl, first, edges, stop, substitutes, fi
     own edges from `first` on."""
     options, step = simulation_settings(corner, n)
     vdd = spice.supply(spice.header(corner))
+    lines = [f"lynlock loop with its logic, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
+             f".include {ROOT / 'spice' / 'lynlock.sp'}", options,
+             "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             *entry_lines(mode, n, band, trim, fine, first, edges, vdd),
+             *top_lines(vctrl, start, step, stop)]
+    return "\n".join(lines)
+
+
+def entry_lines(mode, n, band, trim, fine, first, edges, vdd, held=None):
+    """The reference with the writes' edges, the entry edge and the run's own `edges` from `first` on, and the
+    whole logic that takes the writes and enters `mode` as a warm entry does."""
     writes = register_writes(mode, n, band, trim, fine)
     before = entry_edges(first, len(writes))
     if before[0] < EARLIEST_EDGE:
         raise ValueError(f"the first comparison at {first * 1e9:.3f} ns leaves no room for {len(writes)} writes")
-    lines = [f"lynlock loop with its logic, {mode} at N = {n}", spice.header(corner), cells_text(substitutes, n),
-             f".include {ROOT / 'spice' / 'lynlock.sp'}", options,
-             "vsupply vdd 0 {vdd}", "vground vss 0 0",
-             f"vref ref_source vss {reference_source([*before, *edges], vdd)}",
-             "rref ref_source ref_in 50",
-             whole_logic_lines(writes, before[:-1], vdd),
-             *top_lines(vctrl, start, step, stop)]
-    return "\n".join(lines)
+    return [f"vref ref_source vss {reference_source([*before, *edges], vdd)}", "rref ref_source ref_in 50",
+            whole_logic_lines(writes, before[:-1], vdd, held)]
 
 
 def ring_pump_deck(corner, n, band, vctrl, stop, fine=FINE_MID, trim=0, inj_en=0, start=""):

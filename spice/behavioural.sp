@@ -94,7 +94,13 @@ ctheta beh_theta vss 10p
 bn n vss v = 14 + floor((v(nsel0) + 2*v(nsel1) + 4*v(nsel2))/v(vdd) + 0.5)
 bcount count vss v = (beh_f_nom*time + v(beh_theta) - beh_f_nom*beh_delay - beh_origin)/v(n)
 bgate release vss v = 0.5*(1 + tanh((v(rstb) - 0.5*v(vdd))/0.02))
-bout out vss v = v(vdd)*v(release)*0.5*(1 + tanh(beh_sharp*(cos(6.2831853*(v(count) - 0.5*beh_high/v(n))) - cos(3.14159265*beh_high/v(n)))))
+* The divider holds every state in reset and counts N clock edges from its release, so it gives no edge in
+* the reference cycle of the release. since counts the ring's cycles from the release, and fb is let through
+* from half a reference period and two ring cycles after it, while fb is low.
+bsince vss since i = 1e-3*(v(beh_freq)*v(release) - (1 - v(release))*v(since))
+csince since vss 1p
+bcounting counting vss v = 0.5*(1 + tanh((v(since) - 0.5*v(n) - 2)/0.2))
+bout out vss v = v(vdd)*v(release)*v(counting)*0.5*(1 + tanh(beh_sharp*(cos(6.2831853*(v(count) - 0.5*beh_high/v(n))) - cos(3.14159265*beh_high/v(n)))))
 rout out fb 1k
 .ends
 

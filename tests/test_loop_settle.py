@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import loop_deck  # noqa: E402
 import loop_settle  # noqa: E402
 from lynlock.model import CornerParameters  # noqa: E402
 
@@ -149,18 +150,23 @@ def test_a_garbled_or_empty_record_raises(tmp_path):
     with pytest.raises(ValueError):
         loop_settle.lock_cycle([1 * PS, 1 * PS], [1, 2])
     errors, inside = record(30 * PS, 4, 6, 40)
-    good = {"marks": np.arange(40) * 4e-9, "errors": errors, "early": ~inside, "late": np.zeros(40), "fine": np.full(40, 64)}
+    good = {"marks": np.arange(40) * 4e-9, "errors": errors, "early": ~inside, "late": np.zeros(40),
+            "fine": np.full(40, 64), "lock": np.arange(40) >= 30}
     path = tmp_path / "run.csv"
     loop_settle.write_record(path, "python3 benches/loop_settle.py", good)
     read_errors, read_inside = loop_settle.read_record(path)
     assert loop_settle.lock_cycle(read_errors, read_inside) == 6
+    assert list(loop_settle.read_logic_lock(path)) == list(good["lock"])
     lines = path.read_text().splitlines()
-    for broken in (lines[1:], lines[:2], lines[:5] + ["5,2e-08,1e-12,0"] + lines[6:],
-                   lines[:5] + ["9,2e-08,1e-12,0,0,64"] + lines[6:], lines[:5] + ["3,2e-08,x,0,0,64"] + lines[6:],
-                   lines[:5] + ["3,2e-08,1e-12,2,0,64"] + lines[6:], []):
+    for broken in (lines[1:], lines[:2], lines[:5] + ["3,2e-08,1e-12,0,0,64"] + lines[6:],
+                   lines[:5] + ["9,2e-08,1e-12,0,0,64,0"] + lines[6:], lines[:5] + ["3,2e-08,x,0,0,64,0"] + lines[6:],
+                   lines[:5] + ["3,2e-08,1e-12,2,0,64,0"] + lines[6:], lines[:5] + ["3,2e-08,1e-12,0,0,64,2"] + lines[6:],
+                   []):
         path.write_text("\n".join(broken) + "\n")
         with pytest.raises(ValueError):
             loop_settle.read_record(path)
+        with pytest.raises(ValueError):
+            loop_settle.read_logic_lock(path)
 
 
 # records of the bench's runs
@@ -205,6 +211,65 @@ def test_a_run_read_from_its_first_inside_cycle_did_not_start_outside(name):
 def test_runs_without_injection_or_pump_do_not_settle(name):
     errors, inside = loop_settle.read_record(CASES / f"{name}.csv")
     assert loop_settle.lock_cycle(errors, inside) == -1
+
+
+def test_records_reach_the_logics_first_judgement():
+    for name in MUST_PASS + MUST_FAIL:
+        errors, _ = loop_settle.read_record(CASES / f"{name}.csv")
+        assert errors.size >= loop_settle.LIMIT_CYCLES
+
+
+@pytest.mark.xfail(strict=True, reason="the logic's first judgement after the entry counts 62 feedback edges, "
+                                       "one short of its 63 (doc/notes/settle.md)")
+@pytest.mark.parametrize("name", MUST_PASS)
+def test_the_logic_reads_lock_at_the_end_of_enabled_runs(name):
+    assert loop_settle.read_logic_lock(CASES / f"{name}.csv")[-1]
+
+
+@pytest.mark.parametrize("name", MUST_FAIL)
+def test_the_logic_never_reads_lock_without_injection_or_pump(name):
+    assert not loop_settle.read_logic_lock(CASES / f"{name}.csv").any()
+
+
+def run_figures(name, **changes):
+    figures = {f"settle_{name}_{key}": 1 for key in ("locked", "started_outside", "logic_mode_entered",
+                                                      "logic_judged", "logic_lock")}
+    return figures | {f"settle_{name}_{key}": value for key, value in changes.items()}
+
+
+def test_a_run_passes_only_with_the_logics_lock_flag():
+    assert loop_settle.run_passes(run_figures("injection_late"), "injection_late")
+    for key in ("locked", "started_outside", "logic_mode_entered", "logic_judged", "logic_lock"):
+        assert not loop_settle.run_passes(run_figures("injection_late", **{key: 0}), "injection_late")
+    assert not loop_settle.run_passes({}, "injection_late")
+
+
+def test_a_disabled_run_fails_only_when_neither_reading_locks():
+    name = "fallback_late_disabled"
+    assert loop_settle.twin_fails(run_figures(name, locked=0, logic_lock=0), name)
+    assert not loop_settle.twin_fails(run_figures(name, locked=0), name)
+    assert not loop_settle.twin_fails(run_figures(name, logic_lock=0), name)
+    # a record that ends before the judgement, or a logic that never entered the mode, tells nothing
+    assert not loop_settle.twin_fails(run_figures(name, locked=0, logic_lock=0, logic_judged=0), name)
+    assert not loop_settle.twin_fails(run_figures(name, locked=0, logic_lock=0, logic_mode_entered=0), name)
+    assert not loop_settle.twin_fails({}, name)
+
+
+def record_figures(name, path):
+    errors, inside = loop_settle.read_record(path)
+    early, late = decisions_of(name)
+    return run_figures(name, locked=int(loop_settle.lock_cycle(errors, inside) >= 0),
+                       started_outside=int(loop_settle.started_outside(early, late, 1 if name.endswith("late") else -1)),
+                       logic_lock=int(loop_settle.read_logic_lock(path)[-1]))
+
+
+@pytest.mark.parametrize("name", MUST_PASS)
+@pytest.mark.parametrize("flag", ["0", "1"])
+def test_an_enabled_record_passes_only_when_its_lock_flag_reads_1(name, flag, tmp_path):
+    lines = (CASES / f"{name}.csv").read_text().splitlines()
+    path = tmp_path / f"{name}.csv"
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:-1] + flag]) + "\n")
+    assert loop_settle.run_passes(record_figures(name, path), name) == (flag == "1")
 
 
 # runs
@@ -273,15 +338,16 @@ def test_free_frequency_reads_the_phase_slope():
 
 
 def test_pfd_delay_pairs_each_fb_edge_with_the_next_dn():
-    time = np.linspace(0, loop_settle.ARM + 20e-9, 40001)
-    fb_rises = loop_settle.ARM + 1e-9 + 4e-9 * np.arange(4)
+    after = 25e-9
+    time = np.linspace(0, after + 20e-9, 40001)
+    fb_rises = after + 1e-9 + 4e-9 * np.arange(4)
     fb = sum(((time > t) & (time < t + 1e-9)) for t in fb_rises) * VDD
     dn = sum(((time > t + 55 * PS) & (time < t + 100 * PS)) for t in fb_rises) * VDD
     waves = {"time": time, "v(fb)": fb.astype(float), "v(xtop.dn)": dn.astype(float)}
-    assert loop_settle.pfd_delay(waves, VDD) == pytest.approx(55 * PS, abs=1.5 * PS)
+    assert loop_settle.pfd_delay(waves, VDD, after) == pytest.approx(55 * PS, abs=1.5 * PS)
     waves["v(xtop.dn)"] = np.zeros_like(time)
     with pytest.raises(ValueError):
-        loop_settle.pfd_delay(waves, VDD)
+        loop_settle.pfd_delay(waves, VDD, after)
 
 
 # inputs
@@ -315,14 +381,25 @@ def test_deep_nodes_follow_instances_into_their_cells():
     assert loop_settle.deep_nodes(cells, "top") == ["mid", "xinner.x"]
 
 
-def test_start_keys_part_the_runs_by_vctrl_park_injection_and_trim():
+def test_every_run_starts_from_the_logics_reset_at_its_vctrl():
     injection = {"mode": "injection", "vctrl": 0.22, "trim": 7}
     fallback = {"mode": "fallback", "vctrl": 0.24, "trim": 7}
-    assert loop_settle.start_key(injection) == (0.22, True, True, 7)
-    assert loop_settle.start_key(loop_settle.disabled(injection)) == (0.22, True, False, 7)
-    assert loop_settle.start_key(fallback) == (0.24, False, False, 7)
-    assert loop_settle.start_key(loop_settle.disabled(fallback)) == (0.24, True, False, 7)
-    assert loop_settle.start_key(fallback, calibration=True) == (0.24, True, True, 7)
+    assert loop_settle.start_key(injection) == loop_settle.start_key(loop_settle.disabled(injection)) == 0.22
+    assert loop_settle.start_key(fallback) == loop_settle.start_key(loop_settle.disabled(fallback)) == 0.24
+
+
+def test_disabled_runs_cut_their_outputs_from_the_logic():
+    injection = {"mode": "injection", "n": 18, "band": 2, "vctrl": 0.22, "fine": 64, "trim": 7}
+    fallback = dict(injection, mode="fallback", n=16)
+    assert loop_settle.held_outputs(injection) == loop_settle.held_outputs(fallback) == {}
+    assert loop_settle.held_outputs(loop_settle.disabled(injection)) == {"inj_en": 0}
+    assert loop_settle.held_outputs(loop_settle.disabled(fallback)) == {"park": 1}
+    first = loop_settle.first_edge(injection)
+    lines = "\n".join(loop_deck.entry_lines("fallback", 16, 2, 7, 64, first, [first], VDD, {"park": 1}))
+    assert "vpark park vss {1*vdd}" in lines
+    assert " logic_park " in lines and " park " not in lines.split("awhole_dac")[1]
+    with pytest.raises(ValueError):
+        loop_deck.entry_lines("fallback", 16, 2, 7, 64, first, [first], VDD, {"early": 0})
 
 
 def test_deep_nodes_of_a_flat_cell_are_its_internal_nodes_only():

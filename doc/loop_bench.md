@@ -17,9 +17,11 @@ and a correction of the right sign. The settling runs are ngspice with a phase-d
 bench's own model inputs, which it measures in its own folder at the same corner and channels
 (`loop_params.measure`), and every other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md): two
 injection runs started outside the detector's window on each side and two fallback runs an eighth of a period off,
-each passing when its error has fallen below a quarter of its start and stayed inside for 32 cycles. `locked` takes
-both: every transistor run passes and `settle_locked` is 1. The four settling runs cost 370 to 410 thousand Newton
-iterations a corner, so the bench makes them at tt alone (`SETTLE_CORNERS`); at ss_hot and ff_cold it prints `settle_made` 0 and
+each carrying the whole logic in d_cosim and entering its mode through the registers as the transistor runs do. A
+settling run passes when its error has fallen below a quarter of its start and stayed inside for 32 cycles, and the
+logic reads lock at its first judgement, 66 cycles after the first comparison. `locked` takes both: every
+transistor run passes and `settle_locked` is 1. The four settling runs cost about 580 thousand Newton iterations a
+corner (`make settle CORNER=tt` by hand, doc/notes/settle.md), so the bench makes them at tt alone (`SETTLE_CORNERS`); at ss_hot and ff_cold it prints `settle_made` 0 and
 `locked` stays 0, and `make settle CORNER=C` makes them by hand. The model's own settling runs (`loop_model.settle`)
 print as `model_settle_*` and feed no row, and the model is compared with the transistor records
 (doc/model_comparison.md).
@@ -141,7 +143,7 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `RUN_channel_n`, `RUN_band`, `RUN_vctrl_preset_v` | the run's channel and presets |
 | `RUN_probe_error_ppm`, `RUN_trial_error_ppm` | the ring's frequency against N·f_ref in the last probe and in the trial |
 | `settle_made` | 1 where the bench made the ngspice settling runs and they gave figures |
-| `settle_*` | the ngspice settling runs' figures, defined in doc/notes/settle.md; `settle_locked` is 1 when the fit holds, every run started outside the window on its side and passed |
+| `settle_*` | the ngspice settling runs' figures, defined in doc/notes/settle.md; `settle_locked` is 1 when the fit holds, every run started outside the window on its side and passed with the logic's own lock flag reading 1 |
 | `model_settle_RUN_locked`, `model_settle_RUN_lock_cycle` | settling run on the model: 32 cycles inside the window by cycle 80, and the first of them; a figure of its own |
 | `model_settle_RUN_phase_error_start_ps`, `_end_ps`, `model_settle_RUN_fine_min`, `_max`, `model_settle_locked` | the model's phase error against the null, its fine code, and every model run holding lock |
 | `step_error_injection_pct`, `step_error_fallback_pct` | the model against the transistor records (doc/model_comparison.md) |

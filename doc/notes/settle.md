@@ -1,7 +1,7 @@
 # Settling runs
 
 The settling runs close the loop with the ring and the divider replaced by behavioural stand-ins, fitted to the
-corner parameters, while the receiver, pulser, PFD and pump stay transistors and the integral path runs in
+corner parameters, while the receiver, pulser, PFD and pump stay transistors and the whole logic runs in
 d_cosim. They are the settling half of the specification's two-run rule, beside the loop bench's ten transistor
 cycles. The deck is built in `benches/loop_settle.py` and the stand-ins are in `spice/behavioural.sp`.
 `loop_settle.loop_runs(params, channels, corner)` builds the four runs from a loop's channels and
@@ -14,7 +14,7 @@ cycles. The deck is built in `benches/loop_settle.py` and the stand-ins are in `
 The loop bench (`benches/loop.py`) runs these four runs on its own model inputs, at the channels, bands, presets
 and trim of its ten-cycle transistor runs, and its `locked` figure takes both: every transistor run passes its
 count and sign checks, and `settle_locked` is 1. The model's own settling runs print as `model_settle_*` and feed
-no lock row. A corner's four runs cost 370 to 410 thousand Newton iterations (Cost, below), so CI makes them at tt alone
+no lock row. A corner's four runs cost about 580 thousand Newton iterations (Cost, below), so CI makes them at tt alone
 (`loop.SETTLE_CORNERS`), where they decide lock_typical; at ss_hot and ff_cold the loop bench prints
 `settle_made` 0 and keeps `locked` at 0, so lock_corners stays open there, and `make settle` makes those corners'
 runs by hand (Results).
@@ -32,7 +32,7 @@ switch gate and vctrl onto two more.
 | frequency | `band_hz`, `vctrl_points_v`, `fine_step` | the model's own interpolation (`CornerParameters.frequency`) in the run's band, written as a table against vctrl, times 1 − fine_step·(code − 64) with the code read from the fine pins |
 | proportional kick | the same table, `ring_gain_vbp_ratio` | the table is read at vctrl plus vbp's departure from its rest offset, scaled by the ring's gain to vbp alone over its gain to vctrl, which the pump bench measures at the same corner (0.40 at tt, 0.42 at ss_hot, 0.36 at ff_cold): a kick on vbp leaves vbn where it is |
 | injection | `pull_phase_s`, `pull_shift_s` | while the switch is on, the phase moves at the pull curve's shift divided by the time integral of the switch's on state over a pulse, which the calibration measures, so that a whole pulse gives the curve's shift |
-| divider | `loop_delay_s` | fb rises one delay after every Nth rising crossing and stays high for four ring cycles; N is read from nsel |
+| divider | `loop_delay_s` | fb rises one delay after every Nth rising crossing and stays high for four ring cycles; N is read from nsel, and no edge comes in the reference cycle of the release |
 
 The pull curve is read at the offset of the ring's nearest crossing of either sense from the pulse centre, as the
 beta bench measures it, so it is needed to a quarter period only. During the pulse the stand-in forms the ring's
@@ -57,42 +57,60 @@ by its input load, 0.29 fF a side (an ac run of the buffer at tt, 1 to 10 GHz), 
 
 ## Runs
 
-Each run starts from an operating point with the run's band, vctrl and fine code 64, with these nodes held:
+Each run starts from an operating point with the run's vctrl, with these nodes held at the state that the logic
+drives out of reset (band 7, trim code 0, fine code 64, park high, inj_en low, divider in reset):
 
-- every node of the pump and of the stages at rest at their own operating point for that vctrl, parked or not;
-  where the pump's operating point does not converge (ff_cold), the pump and stages alone settle from rest for
-  300 ns and their last values are taken;
+- every node of the pump, parked, and of the stages at rest at their own operating point for that vctrl; where the
+  pump's operating point does not converge (ff_cold), the pump and stages alone settle from rest for 300 ns and
+  their last values are taken;
 - every node of the PFD at rest after a reference and a feedback edge that came together, so both pumps are off;
-- every node of the pulser at rest after one reference cycle, with the run's enable and trim, so ref_mark is low;
+- every node of the pulser at rest after one reference cycle, disabled and at trim code 0, so ref_mark is low;
 - the receiver's coupling capacitor charged to the reference's mean.
 
-ngspice finds the operating point with these nodes held and releases them at time zero. The divider's rstb rises at 3.5 ns, 2.5 ns before the first reference edge, because the PFD keeps its flops cleared for about 0.9 ns after it (doc/notes/pfd.md). Injection runs start parked,
-and fallback runs start unparked with park low. The phase node stands still until 5.5 ns, while the stand-in learns
-vbp's offset from vctrl, and then the divider is released. The first reference edge comes at 6 ns. One calibration
-run a trim code, six reference cycles at the injection channel with the switch pulsing but not yet acting on the
-phase, gives the pulse width and centre, the switch's time integral, the marker's lead on the pulse centre and the
-PFD's delay, and checks the free-running frequency. It serves every run of the corner.
+ngspice finds the operating point with these nodes held and releases them at time zero. The logic leaves reset at
+0.2 ns and enters the run's mode through its registers, as the sequencer's warm entry does and as the loop bench's
+ten-cycle runs do (`loop_deck.entry_lines`): band, divide, trim and dead zone are written on the reference edges
+from 1.2 ns on, then the control word (0x19 for injection, 0x1b for acquisition with pll_only), and the mode starts
+on the next reference edge, the entry edge at 21.2 ns. The entry edge releases the divider, so the PFD stays
+cleared until about 0.9 ns after it (doc/notes/pfd.md), and in acquisition it releases park. The first comparison
+comes one period later, at 25.2 ns. The writes cost five reference cycles with the pump parked, the divider in
+reset and the stand-in's phase still.
+
+The phase node stands still until 0.5 ns before the entry edge, while the stand-in learns vbp's offset from vctrl,
+and moves from then on, so the release of park acts on the fallback runs. The switch acts on the phase from 0.5 ns
+before the first comparison edge, so the entry edge's pulse, into which inj_en rises, does not act. One calibration
+run a trim code enters injection in the same way and runs six reference cycles from the first comparison edge at
+the injection channel, with the switch pulsing but not yet acting on the phase. It gives the pulse width and
+centre, the switch's time integral, the marker's lead on the pulse centre and the PFD's delay, and checks the
+free-running frequency against the parameters at each cycle's own fine code, because the integral path tracks from
+the entry edge on. It serves every run of the corner.
 
 | run | mode | N | start |
 |---|---|---|---|
-| injection_late | pump parked, injection on, fine code from the integral path | 18 | t_off_s + 1.5 delta_s late of the null, at least delta_s + 2 ps |
+| injection_late | injection: pump parked, switch on, fine code from the integral path | 18 | t_off_s + 1.5 delta_s late of the null, at least delta_s + 2 ps |
 | injection_early | the same | 18 | t_off_s − 1.5 delta_s, at least delta_s + 2 ps |
-| fallback_late | pump on, injection off, fine code held at 64 | 16 at tt, 18 at ss_hot, 14 at ff_cold | an eighth of a ring period late |
+| fallback_late | acquisition with pll_only: pump on, switch off, fine code held at 64 | 16 at tt, 18 at ss_hot, 14 at ff_cold | an eighth of a ring period late |
 | fallback_early | the same | the same | an eighth of a ring period early |
 
 The detector's window in ring phase is t_off_s ± delta_s around the null, so each injection run starts outside it on
 its own side by half its half-width, at least 2 ps. On the loop's own inputs at tt a start 2 ps outside read inside
 on the deck's detector from the first cycle, because the loop estimates the window from one beta case; a run must
 now read outside on its own side at its first cycle (`settle_RUN_started_outside`) to pass. A run whose start lies
-beyond its side's basin is still run from there and reported. Every run lasts 44 reference cycles. Each run's vctrl
-is the one at which the fitted ring runs at N·f_ref in the channel's band, as a preset is trimmed to frequency; the
-channel's own vctrl, found on the transistor loop, only gives `settle_RUN_table_offset_ppm`.
+beyond its side's basin is still run from there and reported. Each run's vctrl is the one at which the fitted ring
+runs at N·f_ref in the channel's band, as a preset is trimmed to frequency; the channel's own vctrl, found on the
+transistor loop, only gives `settle_RUN_table_offset_ppm`.
 
-`--disabled` makes the same runs with the injection disabled (inj_en low, everything else the same) and, in
-fallback, with the pump disabled (park held high). These runs must fail. `--jobs` runs that many settling runs at
-once after the shared calibration, and `--cycles` sets the runs' length (fewer than 33 cycles cannot pass). A run
-that ngspice cannot finish on any of its tries (Cost) prints `settle_RUN_simulated` 0 and keeps `settle_locked`
-at 0.
+Every run lasts 66 reference cycles from the first comparison. The logic judges lock at the end of each run of 64
+detector decisions, the first starting on the cycle after the divider's release, and its decisions reach it two
+cycles late through the synchroniser, so its first judgement falls on the ref_clk edge 64 periods after the first
+comparison edge and is read at the run's end.
+
+`--disabled` makes the same runs with the top's inj_en cut from the logic and tied low in injection, and the top's
+park cut from the logic and tied high in fallback. The logic runs as in the enabled run, and its own outputs drive
+nets of their own (`loop_deck.logic_net`). These runs must fail. `--jobs` runs that many settling runs at once after
+the shared calibration, and `--cycles` sets the runs' length (fewer than 66 cycles reach no judgement of the logic,
+so they cannot pass). A run that ngspice cannot finish on any of its tries (Cost) prints `settle_RUN_simulated` 0 and
+keeps `settle_locked` at 0.
 
 ## Error and pass rule
 
@@ -103,16 +121,26 @@ the same error. The error of fallback runs is fb minus ref_mark at the PFD's inp
 A cycle is inside when early and late are both low at the first ref_clk rising edge after its ref_mark edge,
 where the integral path samples them.
 
-A run passes when its error has fallen below a quarter of its first value in magnitude and the detector has then
-read inside on every cycle to the end of the run, for 32 cycles or more. The lock cycle is the first cycle of that
-stretch that also follows the fall, and −1 when there is none. `loop_settle.lock_cycle` is the one rule, used by the
-bench and by the tests on the records.
+The bench's criterion holds when the error has fallen below a quarter of its first value in magnitude and the
+detector has then read inside on every cycle to the end of the run, for 32 cycles or more. The lock cycle is the
+first cycle of that stretch that also follows the fall, and −1 when there is none. `loop_settle.lock_cycle` is the
+one rule, used by the bench and by the tests on the records.
+
+An enabled run passes when the bench's criterion holds, the run started outside on its own side, and the logic
+entered the run's mode, reached its first judgement within the record and reads lock at the end
+(`loop_settle.run_passes`). A disabled run fails as it must when the logic entered the mode and reached its first
+judgement, and neither the bench's criterion nor the logic's lock flag holds (`loop_settle.twin_fails`).
 
 ## Figures
 
 | figure | definition |
 |---|---|
-| `settle_RUN_locked`, `settle_RUN_lock_cycle` | the pass rule above |
+| `settle_RUN_locked`, `settle_RUN_lock_cycle` | the bench's criterion above |
+| `settle_RUN_logic_lock`, `settle_RUN_logic_fallback` | the logic's own lock and fallback flags at the end of the run |
+| `settle_RUN_logic_lock_cycle` | the first cycle at whose detector read the logic's lock flag is high, or −1 |
+| `settle_RUN_logic_mode_entered` | at the end of the run the logic's own outputs hold the run's mode: divider released, and inj_en and park high in injection, both low in acquisition |
+| `settle_RUN_logic_judged` | the record reaches the logic's first judgement of lock |
+| `settle_RUN_passed` | the run passes (Error and pass rule) |
 | `settle_RUN_started_outside` | the detector read outside on the run's own side at its first cycle: late for a late start, early for an early one |
 | `settle_RUN_vctrl_v`, `settle_RUN_table_offset_ppm` | the run's vctrl, and the fitted table's frequency at the channel's own preset vctrl against N·f_ref |
 | `settle_RUN_step_ps`, `settle_RUN_basin_ps` | the intended start and, for injection runs, the end of its side's basin |
@@ -121,23 +149,25 @@ bench and by the tests on the records.
 | `settle_RUN_free_error_ppm` | the worst of the stand-in's free-running frequency between pulses (0.8 to 3.2 ns after ref_mark) in the last eight cycles, against the parameters at the deck's vctrl and the code of that cycle |
 | `settle_RUN_pull_phase_ps`, `_shift_ps`, `_expected_ps`, `_error_pct` | first pulse of an injection run with the injection on: the crossing's offset from the pulse centre, the shift it gave, the pull curve's value there, and their difference |
 | `settle_RUN_ngspice_iterations`, `settle_RUN_max_step_ps`, `settle_RUN_try` | Newton iterations of the run's every try, and the step limit and number (0 first) of the try that passed |
-| `settle_start_iterations` | Newton iterations of the start states: the PFD, and the pump, stages and pulser for each vctrl, park, enable and trim of the runs |
+| `settle_start_iterations` | Newton iterations of the start states: the PFD, and the pump, stages and pulser for each vctrl of the runs |
 | `settle_trimT_*` | the calibration: pulse width at half supply, the switch's time integral, pulse centre from the source's edge, marker lead, PFD delay, free-running error, iterations, step limit and try |
 | `settle_fit_ok` | every free-running error within 0.05% and every pull error within 10% |
-| `settle_locked` | the fit holds, every enabled run started outside on its side and passes, and no disabled run passes |
+| `settle_locked` | the fit holds, every enabled run passes and every disabled run fails (Error and pass rule) |
 | `settle_ngspice_iterations` | every run of the corner, with the receiver's operating point, the start states and the calibration |
 | `settle_made` (loop bench) | 1 where the loop bench made the settling runs and they gave figures |
 
-Each run prints its start error, end error, lock cycle and Newton iterations. `--records FOLDER` writes each
-run's per-cycle record as `CORNER_RUN.csv` (cycle, ref_mark_s, error_s, early, late, fine), whose first line is the
-command that made it. The records of the runs at tt are in `tests/cases/settle`, and `tests/test_loop_settle.py`
-applies the pass rule to them: the enabled runs must pass and the disabled ones must fail.
+Each run prints its start error, end error, lock cycle, the logic's lock flag and Newton iterations. `--records
+FOLDER` writes each run's per-cycle record as `CORNER_RUN.csv` (cycle, ref_mark_s, error_s, early, late, fine, and
+lock, the logic's lock flag at the detector read), whose first line is the command that made it. The records of the
+runs at tt are in `tests/cases/settle`, and `tests/test_loop_settle.py` applies the rules to them: the enabled runs
+must meet the bench's criterion, and the disabled ones must fail it and never read the logic's lock.
 
 ## Results
 
 ### tt on the loop's own inputs: the loop bench in CI
 
-The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at the channels of its transistor runs
+These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels,
+44 cycles) and have not been made again. The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at the channels of its transistor runs
 (injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own model inputs. Its window in ring
 phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the injection runs start 5.9 ps outside it.
 The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16), where the transistor presets sit at
@@ -161,34 +191,51 @@ start states (7.8 thousand).
 
 ### tt on the corner file: the committed records
 
-    python3 benches/loop_settle.py --corner tt --params tests/cases/corners/tt.json --trim 7 --dir DIR --jobs 4 --records tests/cases/settle
+    make settle CORNER=tt
+    python3 benches/loop_settle.py --corner tt --params tests/cases/corners/tt.json --trim 7 --dir DIR --jobs 4 --records DIR
 
-and the same with `--disabled` (trim code 7, each channel's band and vctrl from the parameters alone,
-`loop_settle.development_runs`), on the corner file, the divider, the PFD and the preset as they were before the PFD took the divider's rstb; the records were not made again with the present blocks. The window in ring phase runs from −10.2 to +27.8 ps, so the injection runs start
-9.5 ps outside it, and the early side's basin ends at −24.3 ps, where the measured curve reverses.
+and the same with `--disabled`, by hand on the tree of this note (trim code 7, each channel's band and vctrl from
+the parameters alone, `loop_settle.development_runs`). The window in ring phase runs from −11.3 to +26.0 ps, so the
+injection runs start 9.3 ps outside it, and the early side's basin ends at −24.2 ps, where the measured curve
+reverses. The records in `tests/cases/settle` are these runs'.
 
-| run | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
-|---|---|---|---|---|---|
-| injection_late | 37.28 | −0.41 | 3 | yes | 88.4k |
-| injection_early | −19.68 | 3.66 | 9 | yes | 89.1k |
-| fallback_late | 32.35 | −2.80 | 5 | yes | 84.9k |
-| fallback_early | −30.10 | −1.10 | 6 | yes | 84.7k |
-| injection_late_disabled | 38.65 | −69.12 | −1 | no, as it must | 181.1k, two tries |
-| injection_early_disabled | −19.28 | 48.37 | −1 | no, as it must | 85.4k |
-| fallback_late_disabled | 32.35 | 29.18 | −1 | no, as it must | 85.7k |
-| fallback_early_disabled | −30.10 | −33.33 | −1 | no, as it must | 84.4k |
+| run | start (ps) | end (ps) | lock cycle | bench's criterion | logic's lock | Newton iterations |
+|---|---|---|---|---|---|---|
+| injection_late | 35.55 | −3.84 | 3 | holds | 0 | 141.3k |
+| injection_early | −20.42 | 1.65 | 10 | holds | 0 | 140.4k |
+| fallback_late | 30.15 | −2.11 | 5 | holds | 0 | 134.5k |
+| fallback_early | −32.31 | −1.30 | 6 | holds | 0 | 134.2k |
+| injection_late_disabled | 35.03 | −31.83 | −1 | fails | 0 | 134.0k |
+| injection_early_disabled | −20.95 | 4.70 | −1 | fails | 0 | 134.9k |
+| fallback_late_disabled | 31.67 | 33.49 | −1 | fails | 0 | 139.3k |
+| fallback_early_disabled | −30.72 | −28.96 | −1 | fails | 0 | 136.1k |
 
-Every run started outside the window on its own side, and every run but injection_late_disabled passed on its first
-try (trap at 10 ps); that one stalled once and passed on gear. The calibration gave a 29.6 ps pulse at half supply,
-a switch integral of 30.1 ps with a lag of 0.21 ps and a free-running error of 1.2 ppm, in 12.5 thousand Newton
-iterations, and the start states took 7.8 thousand. Between pulses the stand-in ran within 2 ppm of the parameters.
-The late run's first pulse gave −11.52 ps against the curve's −11.91 ps (−3.3%) and the early run's, 19.46 ps early
-of the null where the curve rises 0.23 ps a ps, +1.06 ps against +1.15 ps (−8.6%), so `settle_fit_ok` and
-`settle_locked` are 1 for the enabled runs; for the disabled runs `settle_locked` is 1 too, since none of them
-passes. The disabled runs'
-integral path moved the fine code (59 to 64 late, 63 to 68 early) without bringing the phase back.
+Every run started outside the window on its own side and passed its first try (trap at 10 ps), and in every run
+the logic entered its mode and reached its first judgement. The calibration gave a 28.8 ps pulse at half supply, a
+switch integral of 27.4 ps with a lag of −0.90 ps and a free-running error of 6.7 ppm, in 22.1 thousand Newton
+iterations, and the start states took 7.9 thousand. Between pulses the stand-in ran within 1.4 ppm of the
+parameters. The late run's first pulse gave −13.20 ps against the curve's −12.59 ps (+4.9%) and the early run's
++0.83 ps against +0.86 ps (−3.5%), so `settle_fit_ok` is 1. The disabled injection runs' integral path moved the
+fine code (59 to 69 late, 59 to 68 early) without bringing the phase back.
+
+The bench's criterion holds on every enabled run, but the logic's lock flag reads 0 at the end of all four, so no
+enabled run passes and `settle_locked` is 0 for the enabled runs; for the disabled runs it is 1, since all four fail
+both readings. The logic's first judgement fails on its feedback count alone. A replay of each run's ref_clk, fb,
+early, late and register writes into `rtl/lynlock_logic.sv` in Icarus gives, at the judgement (the ref_clk edge
+64 periods after the first comparison edge), 53 to 60 inside decisions and early less late between −7 and +7 in the
+enabled runs, which meet the 16 and 24 asked, but 62 feedback edges against the 63 to 65 asked. The run's count
+starts on the cycle after the release, when the counter's synchroniser still shows the count of two cycles before,
+and ends with the same two-cycle lag, so it counts the edges of the 64 periods from the reference edge before the
+entry edge. The divider gives none in the first two of them, because it holds every state in reset and its first
+edge after the release comes N clock edges after the first clock edge after it, at the first comparison. So the
+first judgement after an entry can count 62 edges at most and never finds lock, and the logic can first read lock at
+its second judgement, 128 periods after the first comparison edge. In the disabled runs the replay gives 0 to 3
+inside decisions, so they fail the logic's judgement on that count as well.
 
 ### ss_hot and ff_cold on the corner files, by hand
+
+These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels,
+44 cycles) and have not been made again.
 
     make settle CORNER=ss_hot
     make settle CORNER=ff_cold
@@ -230,9 +277,9 @@ a 16.8 ps pulse and a free-running error of −2.9 ppm.
 
 The behavioural parts add only fb, so the step follows the blocks' own edges, but Newton fails at the reference,
 receiver, pulser and detector edges once a step may grow past 10 ps, and ngspice then stops with "timestep too
-small" at every smaller step. So the quiet part of each cycle is also taken at 10 ps, and a run of 44 cycles costs
-about 80 to 100 thousand Newton iterations, four to five times the aim of 20 thousand (Results). Each try below was
-the tt calibration deck, six cycles, run by hand:
+small" at every smaller step. So the quiet part of each cycle is also taken at 10 ps, and a run of 66 cycles after
+the logic's writes costs about 134 to 141 thousand Newton iterations at tt, seven times the aim of 20 thousand
+(Results). Each try below was the tt calibration deck of the deck before the whole logic, six cycles, run by hand:
 
 | try | outcome |
 |---|---|
@@ -247,6 +294,17 @@ the tt calibration deck, six cycles, run by hand:
 A deck that stalls is run again: trap at 10 ps, then gear at 10 ps, then gear at 6 ps at tt and ss_hot, where trap
 comes first; at ff_cold, where trap stalls on the reference's falling edge, gear at 10, 8 and 6 ps. The iterations
 of every try count.
+
+The whole logic and its first judgement add about 50 thousand Newton iterations a run. `make settle CORNER=tt` by
+hand on the tree before the whole logic (44 cycles from 6 ns) took 88.6, 89.6, 85.2 and 84.6 thousand for
+injection_late, injection_early, fallback_late and fallback_early, with the calibration 13.0 and the start states 8.0
+thousand, 369 thousand in all; that tree's run failed `settle_fit_ok` on the early run's first pulse (−12.9%). With
+the whole logic the same runs took 141.3, 140.4, 134.5 and 134.2 thousand, the calibration 22.1 and the start states
+7.9 thousand, 580.5 thousand in all. The 22 further cycles take about 41 thousand of the 50 (1.86 thousand a cycle
+between a three-cycle and the 66-cycle fallback_late run) and the writes the rest: a write cycle, with the pump
+parked, the divider in reset and the phase still, takes 495 time points against about 575 for a cycle of the run,
+because the 10 ps limit sets most of them. The calibration enters injection in the same way, which adds six cycles
+of writes and entry to its six. The loop bench's own settling runs, on its own inputs, were not made with this deck.
 
 ## Design failures met
 
@@ -305,9 +363,29 @@ so the proportional path gave no net phase over a cycle. Fix: the table is read 
 and now at vctrl plus that departure scaled by the ring's gain to vbp over its gain to vctrl (above).
 
 ### The release of park moved the ring
-Cause: the replica's dip at the release of park, 0.2 ns before the first reference edge, went through the
-stand-in's proportional path and moved the phase by about 90 ps before the first comparison. Fix: fallback runs
-start unparked from their own operating point.
+Cause: on an earlier pump, the replica's dip at the release of park, 0.2 ns before the first reference edge, went
+through the stand-in's proportional path and moved the phase by about 90 ps before the first comparison. Fix: the
+fallback runs started unparked from their own operating point. With the whole logic, park is the logic's, so every
+run starts parked at the logic's reset and acquisition releases park on the entry edge, 4 ns before the first
+comparison. On the present pump the dip is small: in a run of the pump and the stages alone at tt (vctrl 0.2416 V,
+park released at 2 ns) vbp fell by 0.86 mV and was back within 0.01 mV after 2 ns, and the parked and unparked
+operating points give the same vbp (0.24119 V). The stand-in learns its offset before the release and its phase
+moves through it, so the release advances the phase by 1.5 ps before the first comparison (fallback_late at tt on
+the corner file), and the fallback runs start 1.1 ps early of their eighth of a period (30.15 and −32.31 ps against
+±31.25 ps). The start keeps it, because it is the release that the entry makes.
+
+### The calibration's frequency check followed the integral path
+Seen: a three-cycle try of the tt deck with the whole logic (`--cycles 3`, tt corner file) gave a free-running error
+of 107 ppm in the calibration. Cause: the detector reads late on every reference edge while the divider is in reset,
+and the logic's integral path tracks from the entry edge on, so it stepped the fine code from 64 to 63 at 38 ns,
+within the six cycles that were held against code 64. Fix: each cycle is held against the parameters at its own
+code (6.7 ppm in the run of Results).
+
+### The logic's first judgement counts 62 feedback edges
+Seen: in all four enabled runs at tt the bench's criterion holds and the logic's lock flag reads 0 at the end.
+Cause: the edge count of the logic's first run of 64 decisions after the entry (Results). Not changed here: the
+logic is not the bench's to change, and the runs are not lengthened to the second judgement, which would double
+their cost. So `settle_locked` is 0 at tt.
 
 ### The pump's operating point at ff_cold
 Cause: gmin and source stepping fail on the pump's reference node at ff_cold, at the run's vctrl and along a sweep
