@@ -38,7 +38,7 @@ logic: all
 	signoff sim signoff/lynlock.toml logic
 
 # settling runs in ngspice with the behavioural ring and divider, on a corner file's parameters; about
-# 150k Newton iterations a run, so not part of the loop bench yet
+# 140k Newton iterations a run, so the loop bench makes them at tt alone
 TRIM ?= 7
 settle: all
 	$(PYTHON) benches/loop_settle.py --corner $(CORNER) --params tests/cases/corners/$(CORNER).json --trim $(TRIM) \

@@ -34,8 +34,9 @@ FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 INJECTION_N = 18
 # The stand-in's phase stands still through the logic's writes, while it learns vbp's offset from vctrl, and
 # moves from half a nanosecond before the entry edge, so that the release of park in acquisition acts on it. The
-# switch acts from half a nanosecond before the first comparison edge, so that the entry edge's pulse, into which
-# inj_en rises, does not.
+# switch acts from half a nanosecond before the first comparison edge. inj_en rises before the pulser's start and
+# stop lines meet, so the entry edge already gives a full pulse; it is left out, so that each injection run starts
+# from its placed error at the first comparison.
 PHASE_LEAD = 0.5e-9
 # Newton fails at the reference, receiver and detector edges once a step may grow past 10 ps, and ngspice
 # then stops with "timestep too small" at every smaller step; limits of 20 to 100 ps, breakpoints around
@@ -678,7 +679,7 @@ def calibrate(folder, corner, params, run, trip, null, ratio, bias):
     loop_deck.link_logic(folder, loop_deck.LOGIC_VVP)
     waves, effort, step, attempt = run_deck(text, folder, "calibration", stop, corner)
 
-    # the pulse of the entry edge, into which inj_en rises, is left out
+    # the entry edge's pulse does not act on the phase and is left out
     pulses = gate_pulses(waves, vdd)
     pulses = pulses[pulses[:, 0] > first - T_REF / 2]
     sources = first + T_REF * np.arange(CALIBRATION_CYCLES)
@@ -788,6 +789,12 @@ def logic_flags(waves, name, run, vdd, first, reads):
             f"{tag}_lock_cycle": int(rose[0]) if rose.size else -1}
 
 
+def check_first_feedback(name, feedback, marks):
+    """The divider gives no edge in the entry cycle, and its first edge after the entry is the first comparison's."""
+    if not feedback.size or not marks.size or abs(feedback[0] - marks[0]) > T_REF / 4:
+        raise ValueError(f"{name}: the divider's first edge after the entry is not the first comparison's")
+
+
 def analyse(waves, params, name, run, vdd, null, calibration, first_edge):
     """Figures and per-cycle record of one settling run from its waveforms, whose first comparison edge is
     `first_edge`."""
@@ -797,10 +804,8 @@ def analyse(waves, params, name, run, vdd, null, calibration, first_edge):
     if early.size < LIMIT_CYCLES:
         raise ValueError(f"{name}: {early.size} detector decisions in {LIMIT_CYCLES} cycles")
     marks, early, late, reads = marks[:LIMIT_CYCLES], early[:LIMIT_CYCLES], late[:LIMIT_CYCLES], reads[:LIMIT_CYCLES]
-    # the divider gives no edge in the entry cycle, and its first edge is the first comparison's
     feedback = rising(waves, "v(fb)", vdd, first_edge - T_REF)
-    if not feedback.size or abs(feedback[0] - marks[0]) > T_REF / 4:
-        raise ValueError(f"{name}: the divider's first edge after the entry is not the first comparison's")
+    check_first_feedback(name, feedback, marks)
     if mode == "injection":
         errors = ring_errors(waves, n, marks - calibration["mark_lead"], null)
     else:

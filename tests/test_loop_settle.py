@@ -337,6 +337,17 @@ def test_free_frequency_reads_the_phase_slope():
     assert loop_settle.free_frequency(waves, 18, 0.1e-9, 1.5e-9) == pytest.approx(4.49e9, rel=1e-9)
 
 
+def test_a_feedback_edge_in_the_entry_cycle_is_refused():
+    marks = 25.4e-9 + 4e-9 * np.arange(5)
+    loop_settle.check_first_feedback("run", marks + 10 * PS, marks)
+    with pytest.raises(ValueError):
+        loop_settle.check_first_feedback("run", np.concatenate(([21.5e-9], marks + 10 * PS)), marks)
+    with pytest.raises(ValueError):
+        loop_settle.check_first_feedback("run", marks[1:] + 10 * PS, marks)
+    with pytest.raises(ValueError):
+        loop_settle.check_first_feedback("run", np.array([]), marks)
+
+
 def test_pfd_delay_pairs_each_fb_edge_with_the_next_dn():
     after = 25e-9
     time = np.linspace(0, after + 20e-9, 40001)

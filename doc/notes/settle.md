@@ -78,12 +78,14 @@ reset and the stand-in's phase still.
 
 The phase node stands still until 0.5 ns before the entry edge, while the stand-in learns vbp's offset from vctrl,
 and moves from then on, so the release of park acts on the fallback runs. The switch acts on the phase from 0.5 ns
-before the first comparison edge, so the entry edge's pulse, into which inj_en rises, does not act. One calibration
-run a trim code enters injection in the same way and runs six reference cycles from the first comparison edge at
-the injection channel, with the switch pulsing but not yet acting on the phase. It gives the pulse width and
-centre, the switch's time integral, the marker's lead on the pulse centre and the PFD's delay, and checks the
-free-running frequency against the parameters at each cycle's own fine code, because the integral path tracks from
-the entry edge on. It serves every run of the corner.
+before the first comparison edge. The entry edge already gives a full pulse (28.4 ps at half supply in the tt runs of Results), because
+inj_en crosses half supply 14 ps after ref_clk and the gate falls 38 ps after it. The stand-in leaves it out, so
+each injection run starts from its placed error at the first comparison, one reference cycle after the ring would
+first be pulled. One calibration run a trim code enters injection in the same way and runs six reference cycles from
+the first comparison edge at the injection channel, with the switch pulsing but not yet acting on the phase. It
+gives the pulse width and centre, the switch's time integral, the marker's lead on the pulse centre and the PFD's
+delay, and checks the free-running frequency against the parameters at each cycle's own fine code, because the
+integral path tracks from the entry edge on. It serves every run of the corner.
 
 | run | mode | N | start |
 |---|---|---|---|
@@ -219,18 +221,21 @@ parameters. The late run's first pulse gave −13.20 ps against the curve's −1
 fine code (59 to 69 late, 59 to 68 early) without bringing the phase back.
 
 The bench's criterion holds on every enabled run, but the logic's lock flag reads 0 at the end of all four, so no
-enabled run passes and `settle_locked` is 0 for the enabled runs; for the disabled runs it is 1, since all four fail
-both readings. The logic's first judgement fails on its feedback count alone. A replay of each run's ref_clk, fb,
-early, late and register writes into `rtl/lynlock_logic.sv` in Icarus gives, at the judgement (the ref_clk edge
-64 periods after the first comparison edge), 53 to 60 inside decisions and early less late between −7 and +7 in the
-enabled runs, which meet the 16 and 24 asked, but 62 feedback edges against the 63 to 65 asked. The run's count
-starts on the cycle after the release, when the counter's synchroniser still shows the count of two cycles before,
-and ends with the same two-cycle lag, so it counts the edges of the 64 periods from the reference edge before the
-entry edge. The divider gives none in the first two of them, because it holds every state in reset and its first
-edge after the release comes N clock edges after the first clock edge after it, at the first comparison. So the
-first judgement after an entry can count 62 edges at most and never finds lock, and the logic can first read lock at
-its second judgement, 128 periods after the first comparison edge. In the disabled runs the replay gives 0 to 3
-inside decisions, so they fail the logic's judgement on that count as well.
+enabled run passes and `settle_locked` is 0 for the enabled runs. For the disabled runs it is 1, since all four fail
+both readings. The logic's first judgement fails on its feedback count alone. A replay by hand, a testbench outside
+the tree that drives each run's ref_clk, fb, early, late and register writes into `rtl/lynlock_logic.sv` in Icarus,
+gives at the judgement (the ref_clk edge 64 periods after the first comparison edge), 53 to 60 inside decisions and
+early less late between −7 and +7 in the enabled runs, which meet the 16 and 24 asked, but 62 feedback edges against
+the 63 to 65 asked. The run's count starts on the cycle after the release, when the counter's synchroniser still
+shows the count of two cycles before, and ends with the same two-cycle lag, so it counts the edges of the 64 periods
+from the reference edge before the entry edge. The divider gives none in the first two of them, because it holds
+every state in reset and its first edge after the release comes N clock edges after the first clock edge after it,
+at the first comparison. So the first judgement after an entry can count 62 edges at most and never finds lock, and
+the logic can first read lock at its second judgement, 128 periods after the first comparison edge. fallback_late
+lengthened to 132 cycles (the same command with `--runs fallback_late --cycles 132`) read the logic's lock from
+cycle 128 on, for 256.5 thousand Newton iterations. In the disabled runs the replay gives 0 to 3 inside decisions,
+so they fail the logic's judgement on that count as well, but while the first judgement can count no more than 62
+edges the logic's half of their check cannot fail.
 
 ### ss_hot and ff_cold on the corner files, by hand
 
@@ -295,16 +300,17 @@ A deck that stalls is run again: trap at 10 ps, then gear at 10 ps, then gear at
 comes first; at ff_cold, where trap stalls on the reference's falling edge, gear at 10, 8 and 6 ps. The iterations
 of every try count.
 
-The whole logic and its first judgement add about 50 thousand Newton iterations a run. `make settle CORNER=tt` by
-hand on the tree before the whole logic (44 cycles from 6 ns) took 88.6, 89.6, 85.2 and 84.6 thousand for
-injection_late, injection_early, fallback_late and fallback_early, with the calibration 13.0 and the start states 8.0
-thousand, 369 thousand in all; that tree's run failed `settle_fit_ok` on the early run's first pulse (−12.9%). With
-the whole logic the same runs took 141.3, 140.4, 134.5 and 134.2 thousand, the calibration 22.1 and the start states
-7.9 thousand, 580.5 thousand in all. The 22 further cycles take about 41 thousand of the 50 (1.86 thousand a cycle
-between a three-cycle and the 66-cycle fallback_late run) and the writes the rest: a write cycle, with the pump
-parked, the divider in reset and the phase still, takes 495 time points against about 575 for a cycle of the run,
-because the 10 ps limit sets most of them. The calibration enters injection in the same way, which adds six cycles
-of writes and entry to its six. The loop bench's own settling runs, on its own inputs, were not made with this deck.
+The whole logic and its first judgement add about 50 thousand Newton iterations a run. The command of `make settle
+CORNER=tt`, run by hand on the tree before the whole logic (44 cycles from 6 ns), took 88.6, 89.6, 85.2 and 84.6
+thousand for injection_late, injection_early, fallback_late and fallback_early, with the calibration 13.0 and the
+start states 8.0 thousand, 369 thousand in all. That tree's run failed `settle_fit_ok` on the early run's first
+pulse (−12.9%). With the whole logic the same runs took 141.3, 140.4, 134.5 and 134.2 thousand, the calibration 22.1
+and the start states 7.9 thousand, 580.5 thousand in all. The 22 further cycles take about 41 thousand of the 50
+(1.86 thousand a cycle between a three-cycle and the 66-cycle fallback_late run) and the writes the rest: a write
+cycle, with the pump parked, the divider in reset and the phase still, takes 495 time points against about 575 for a
+cycle of the run, because the 10 ps limit sets most of them. The calibration enters injection in the same way, which
+adds six cycles of writes and entry to its six. The loop bench's own settling runs, on its own inputs, were not made
+with this deck.
 
 ## Design failures met
 
