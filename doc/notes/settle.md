@@ -168,13 +168,13 @@ must meet the bench's criterion, and the disabled ones must fail it and never re
 
 ### tt on the loop's own inputs: the loop bench in CI
 
-These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels,
-44 cycles) and have not been made again. The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at the channels of its transistor runs
-(injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own model inputs. Its window in ring
-phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the injection runs start 5.9 ps outside it.
-The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16), where the transistor presets sit at
-0.2208 and 0.2398 V: the table stands 1.60% and 1.57% slow of the presets (`settle_RUN_table_offset_ppm`), the
-band table offset of design review finding 27.
+These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels, 44
+cycles) and have not been made again. The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at
+the channels of its transistor runs (injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own
+model inputs. Its window in ring phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the
+injection runs start 5.9 ps outside it. The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16),
+where the transistor presets sit at 0.2208 and 0.2398 V: the table stands 1.60% and 1.57% slow of the presets
+(`settle_RUN_table_offset_ppm`), the band table offset of design review finding 27.
 
 | run | start (ps) | end (ps) | lock cycle | passes | try | Newton iterations |
 |---|---|---|---|---|---|---|
@@ -319,8 +319,9 @@ Seen: the stand-in started at 1.2 GHz and came to its table over some 10 ns, vbp
 operating point's 0.2226 V, and a 6 ns start left the stand-in 3600 ppm fast. Cause: with uic ngspice takes the .ic
 node voltages as the first guess but the transistors' charges start from zero, so the first time point moved almost
 every node away from its .ic value. Fix: no uic; ngspice finds the operating point with the .ic nodes held, and
-every node starts where it was set (a two-picosecond run of the tt calibration deck matched every .ic value, and
-the stand-in ran within 2 ppm of its table from the first cycle). The phase then stands still for 5.5 ns, not 35.5.
+every node starts where it was set (a two-picosecond run of the tt calibration deck matched every .ic value, and the
+stand-in ran within 2 ppm of its table from the first cycle). The phase then stood still for 5.5 ns, not 35.5, and
+now stands still through the logic's writes (Runs).
 
 ### The flops' operating point
 Seen: at ss_hot the first reference edge gave no ref_mark edge, because ref_mark started high. Cause: with the
