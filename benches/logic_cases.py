@@ -594,6 +594,49 @@ dead_zone_sweep_beta_0p2 = bench_case(dead_zone_sweep_case(0.2))
 dead_zone_sweep_beta_0p5 = bench_case(dead_zone_sweep_case(0.5))
 
 
+# a warm entry into each mode from a ring on frequency at the null; lock must come at the first judgement.
+# counted from the control write: the entry edge, the divider's first edge, three edges until the count shows
+# it, the run of 64 decisions, the lock register and the bench's read
+FIRST_JUDGEMENT_CYCLES = 1 + 1 + 3 + 64 + 1 + 1
+FIRST_JUDGEMENT_SLACK = 2
+
+
+def warm_entry_case(control, mode):
+    name = f"warm_entry_first_judgement_{mode}"
+
+    async def case(dut):
+        from lynlock.model import CornerParameters
+
+        n = 16
+        data = corner_data("tt")
+        params = CornerParameters.from_dict(data)
+        band = params.channel_band(n)
+        data["vctrl_preset_v"] = params.vctrl_for(band, n * params.f_ref_hz)
+        harness = Harness(dut, data, n, divider_drops=False)
+        await harness.reset()
+        harness.write(DIVIDE, n - 14)
+        harness.write(BAND, band)
+        await harness.run(4)
+        harness.new_plant(data, n, {"vctrl_v": data["vctrl_preset_v"], "phase_error_s": params.t_off_s})
+        harness.write(CONTROL, control)
+        await harness.run(1)
+        entered = len(harness.states)
+        locked = await harness.run(FIRST_JUDGEMENT_CYCLES + FIRST_JUDGEMENT_SLACK, until=lambda h: h.read("lock"))
+        cycles = len(harness.states) - entered
+        record(name, lock_cycles=cycles if locked else None)
+        assert locked, f"{name}: no lock within {FIRST_JUDGEMENT_CYCLES + FIRST_JUDGEMENT_SLACK} cycles of the entry"
+        assert cycles >= FIRST_JUDGEMENT_CYCLES - FIRST_JUDGEMENT_SLACK, \
+            f"{name}: lock after {cycles} cycles, before a whole run of decisions"
+
+    case.__name__ = name
+    case.__qualname__ = name
+    return case
+
+
+warm_entry_first_judgement_injection = bench_case(warm_entry_case(ENABLE | KEEP_BAND | WARM, "injection"))
+warm_entry_first_judgement_fallback = bench_case(warm_entry_case(ENABLE | PLL_ONLY | KEEP_BAND | WARM, "fallback"))
+
+
 @bench_case
 async def band_fine_writes_while_enabled(dut):
     harness = Harness(dut, corner_data("tt"), 16)

@@ -27,14 +27,10 @@ INJECTION_N = 18
 FALLBACK_N = {"tt": 16, "ss_hot": 18, "ff_cold": 14}
 SAMPLE_LEAD = T_REF / 4
 PARALLEL = 4
-# The ngspice settling runs cost 370 to 410 thousand Newton iterations a corner (four runs of some 85 thousand,
+# The ngspice settling runs cost about 0.6 million Newton iterations a corner (four runs of some 140 thousand,
 # with their calibration and start states, doc/notes/settle.md), and CI holds them at tt alone within its budget;
 # `make settle CORNER=C` makes them at the other corners, where lock_corners stays open without them.
 SETTLE_CORNERS = ("tt",)
-# the logic judges lock at the end of each run of 64 decisions, the first starting on the cycle after the
-# divider's release, and its decisions reach it two cycles late through the synchroniser
-LOGIC_RUN_CYCLES = 64
-LOGIC_SYNC_CYCLES = 2
 
 # Steps are shares of the ring period on the ring's side: a late step leaves the ring late of the reference, so the
 # reference itself moves earlier. The early step comes while the late step's residue still holds the ring 4 to 5 ps
@@ -190,8 +186,8 @@ def analyse(waves, name, n, vdd, steps, release):
 
 
 def logic_flags(waves, name, mode, vdd, first):
-    """The logic's own lock and fallback flags at the run's end, and how many comparisons the run holds before the
-    logic's first judgement of lock, which comes at the end of its first run of 64 decisions after the entry."""
+    """The logic's own lock and fallback flags at the run's end, and how many reference edges the run lacks to
+    reach the logic's first judgement of lock (loop_deck.LOGIC_JUDGEMENT_CYCLES after the first comparison)."""
     time = waves["time"]
     end = len(time) - 1
     compared = int(np.floor((time[end] - first) / T_REF)) + 1
@@ -200,7 +196,7 @@ def logic_flags(waves, name, mode, vdd, first):
     entered = high["div_rstb"] and (high["inj_en"] and high["park"] if mode == "injection" else not high["park"])
     return {f"{name}_logic_lock": int(high["lock"]), f"{name}_logic_fallback": int(high["fallback"]),
             f"{name}_logic_mode_entered": int(entered),
-            f"{name}_logic_cycles_to_judgement": LOGIC_RUN_CYCLES + LOGIC_SYNC_CYCLES - compared}
+            f"{name}_logic_cycles_to_judgement": loop_deck.LOGIC_JUDGEMENT_CYCLES + 1 - compared}
 
 
 def write_step(path, data):

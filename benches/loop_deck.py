@@ -28,10 +28,12 @@ LOGIC_INPUTS = ["ref_clk", "logic_rstb", "fb", "early", "late", "reg_write", "ra
 # the logic's band and trim out of reset, before the writes
 RESET_BAND = 7
 RESET_TRIM = 0
-# the logic judges lock at the end of each run of 64 decisions, the first starting on the cycle after the
-# divider's release, and its decisions reach it two cycles late through the synchroniser
+# the logic judges lock at the end of each run of 64 decisions; after the divider's release the first run starts
+# when the count shows the divider's first edge, three reference edges after it, so the first judgement comes on
+# the reference edge 67 periods after the first comparison's
 LOGIC_RUN_CYCLES = 64
-LOGIC_SYNC_CYCLES = 2
+LOGIC_COUNT_CYCLES = 3
+LOGIC_JUDGEMENT_CYCLES = LOGIC_RUN_CYCLES + LOGIC_COUNT_CYCLES
 LOGIC_OUTPUTS = [*(f"rd{bit}" for bit in range(7, -1, -1)), "band2", "band1", "band0",
                  *(f"fine{bit}" for bit in range(6, -1, -1)), "nsel2", "nsel1", "nsel0", "trim2", "trim1", "trim0",
                  "inj_en", "park", "preset", "div_rstb", "lock", "cal_fail", "fallback"]

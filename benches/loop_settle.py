@@ -21,8 +21,8 @@ T_REF = loop_deck.T_REF
 STAND_INS = ROOT / "spice" / "behavioural.sp"
 
 HOLD_CYCLES = 32
-# a run lasts until the logic's first judgement of lock can be read at its end
-LIMIT_CYCLES = loop_deck.LOGIC_RUN_CYCLES + loop_deck.LOGIC_SYNC_CYCLES
+# a run lasts one comparison past the logic's first judgement of lock, so that the flag shows in its last read
+LIMIT_CYCLES = loop_deck.LOGIC_JUDGEMENT_CYCLES + 1
 CALIBRATION_CYCLES = 6
 # The injection runs start this far outside the window the parameters give, half its half-width and at least 2 ps:
 # on the loop's own inputs at tt the window is estimated from one beta case, and a start 2 ps outside its early
@@ -765,8 +765,8 @@ def logic_reads(waves, vdd, reads):
 
 def logic_flags(waves, name, run, vdd, first, reads):
     """The logic's own flags at the run's end: lock and fallback, whether it entered the run's mode, and whether
-    the record reaches its first judgement of lock, which comes at the end of its first run of 64 decisions after
-    the entry, two cycles of synchroniser later; and the cycle at whose read the lock flag first stood high, or -1.
+    the record reaches the logic's first judgement of lock (loop_deck.LOGIC_JUDGEMENT_CYCLES); and the cycle at
+    whose read the lock flag first stood high, or -1.
 
     The mode is read on the logic's own outputs, which in a disabled run drive nets of their own."""
     time = waves["time"]
@@ -785,7 +785,7 @@ def logic_flags(waves, name, run, vdd, first, reads):
     tag = f"settle_{name}_logic"
     return {f"{tag}_lock": int(high["lock"]), f"{tag}_fallback": int(high["fallback"]),
             f"{tag}_mode_entered": int(entered),
-            f"{tag}_judged": int(compared >= loop_deck.LOGIC_RUN_CYCLES + loop_deck.LOGIC_SYNC_CYCLES),
+            f"{tag}_judged": int(compared > loop_deck.LOGIC_JUDGEMENT_CYCLES),
             f"{tag}_lock_cycle": int(rose[0]) if rose.size else -1}
 
 
@@ -1023,7 +1023,7 @@ def main():
     parser.add_argument("--records", help="folder for each run's per-cycle record (CORNER_RUN.csv)")
     parser.add_argument("--jobs", type=int, default=1, help="settling runs at once, one ngspice each")
     parser.add_argument("--cycles", type=int, default=LIMIT_CYCLES,
-                        help="reference cycles a run lasts; fewer than 66 reach no judgement of the logic's, so "
+                        help=f"reference cycles a run lasts; fewer than {LIMIT_CYCLES} reach no judgement of the logic's, so "
                              "they cannot pass and serve only to try a deck")
     parser.add_argument("--calibration-only", action="store_true",
                         help="the calibration run of the first run's trim, with its free-running check")

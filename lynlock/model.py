@@ -921,10 +921,12 @@ class Plant:
         # a divider held in reset gives the PFD no edge, and on release it counts N crossings afresh.
         # the count starts from the crossing nearest the releasing edge, because a crossing that
         # falls on that edge would otherwise shift every later edge by a ring cycle on rounding.
+        released = False
         if divider_reset:
             self.resetting = True
         elif self.resetting:
             self.resetting = False
+            released = True
             self.last_fb = math.floor(self.theta + 0.5)
             self.next_fb = self.last_fb + self.N
 
@@ -956,7 +958,12 @@ class Plant:
         # the PFD's zero is the window's centre, so its reference mark comes t_off after the null
         edges = [t - self.T_ref for t in self.pending]
         self.pending = []
-        mark = params.t_off_s % self.T_ref if pumping else math.inf
+        # the PFD is held cleared while the divider is in reset and past the mark of the releasing edge, so the
+        # divider's first edge pairs with the next mark
+        cleared = self.resetting or released
+        if cleared:
+            self.pfd = 0
+        mark = params.t_off_s % self.T_ref if pumping and not cleared else math.inf
         # the ring's noise is a frequency deviation held over the cycle, so crossings, fb edges and
         # pump pulses all follow the noisy ring
         running = f + self._ring_noise(band, inject)

@@ -181,9 +181,11 @@ module lynlock_logic #(
     // lock detector
     // every run of 64 decisions is judged at its last cycle: enough inside decisions, early and
     // late in balance, and 63 to 65 feedback edges. the count is allowed one edge either way
-    // because its synchroniser and the detector's differ by a cycle. a run starts again when the
-    // divider leaves reset, because a run across the reset can never hold the right edge count.
+    // because its synchroniser and the detector's differ by a cycle. after the divider leaves
+    // reset the first run waits until the count shows the divider's first edge. a run started at
+    // the release itself spans two cycles without an edge and can never count more than 62.
     logic [5:0] run_cycle;
+    logic       first_edge_wait;
     logic [6:0] inside_count;
     logic [7:0] balance;
     logic [9:0] run_start;
@@ -195,7 +197,7 @@ module lynlock_logic #(
     logic       edges_right;
     logic       lock_found;
 
-    assign run_end       = run_cycle == 6'(RUN_CYCLES - 1);
+    assign run_end       = !first_edge_wait && run_cycle == 6'(RUN_CYCLES - 1);
     assign run_edges     = fb_count - run_start;
     assign edges_right   = run_edges >= 10'(RUN_CYCLES - 1) && run_edges <= 10'(RUN_CYCLES + 1);
     assign inside_total  = inside_count + 7'(in_window);
@@ -206,15 +208,23 @@ module lynlock_logic #(
 
     always_ff @(posedge ref_clk or negedge rstb) begin
         if (!rstb) begin
-            run_cycle    <= '0;
-            inside_count <= '0;
-            balance      <= '0;
-            run_start    <= '0;
-        end else if (run_end || entry_restart) begin
-            run_cycle    <= '0;
-            inside_count <= '0;
-            balance      <= '0;
-            run_start    <= fb_count;
+            run_cycle       <= '0;
+            inside_count    <= '0;
+            balance         <= '0;
+            run_start       <= '0;
+            first_edge_wait <= 1'b0;
+        end else if (entry_restart) begin
+            run_cycle       <= '0;
+            inside_count    <= '0;
+            balance         <= '0;
+            run_start       <= fb_count;
+            first_edge_wait <= 1'b1;
+        end else if (run_end || (first_edge_wait && fb_count != run_start)) begin
+            run_cycle       <= '0;
+            inside_count    <= '0;
+            balance         <= '0;
+            run_start       <= fb_count;
+            first_edge_wait <= 1'b0;
         end else begin
             run_cycle    <= run_cycle + 6'd1;
             inside_count <= inside_total;

@@ -363,7 +363,7 @@ ENTERED = {"injection": dict(lock=0, fallback=0, div_rstb=1, inj_en=1, park=1),
 def test_logic_mode_entered_on_a_warm_entry(mode):
     flags = loop.logic_flags(flag_waves(**ENTERED[mode]), mode, mode, VDD, 8 * NS)
     assert flags[f"{mode}_logic_mode_entered"] == 1
-    assert flags[f"{mode}_logic_cycles_to_judgement"] == loop.LOGIC_RUN_CYCLES + loop.LOGIC_SYNC_CYCLES - 9
+    assert flags[f"{mode}_logic_cycles_to_judgement"] == loop_deck.LOGIC_JUDGEMENT_CYCLES + 1 - 9
 
 
 @pytest.mark.parametrize("mode, change", [

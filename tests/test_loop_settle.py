@@ -219,8 +219,6 @@ def test_records_reach_the_logics_first_judgement():
         assert errors.size >= loop_settle.LIMIT_CYCLES
 
 
-@pytest.mark.xfail(strict=True, reason="the logic's first judgement after the entry counts 62 feedback edges, "
-                                       "one short of its 63 (doc/notes/settle.md)")
 @pytest.mark.parametrize("name", MUST_PASS)
 def test_the_logic_reads_lock_at_the_end_of_enabled_runs(name):
     assert loop_settle.read_logic_lock(CASES / f"{name}.csv")[-1]

@@ -519,20 +519,20 @@ def test_plant_pll_rests_at_the_window_centre(params, t_off):
     assert all(not r.early and not r.late for r in results[-32:])
 
 
-def test_plant_divider_reset_holds_up_and_restarts_the_count(params):
-    # with no feedback edge the PFD keeps up asserted, so vctrl falls at Icp/C to the window's low end
+def test_plant_divider_reset_clears_the_pfd_and_restarts_the_count(params):
+    # the PFD is held cleared with the divider, so the pump gives no pulse without feedback edges
     plant = model.Plant(params, 18, divider_drops=False)
     plant.step(7, 64, True, False, False, divider_reset=True)
     first = plant.step(7, 64, True, False, False, divider_reset=True)
     second = plant.step(7, 64, True, False, False, divider_reset=True)
     assert first.fb_edges == [] and second.fb_edges == []
-    assert first.vctrl_v - second.vctrl_v == approx(params.icp_a / params.loop_cap_f / params.f_ref_hz, rel=1e-6)
+    assert first.vctrl_v == second.vctrl_v
     for _ in range(200):
         plant.step(7, 64, True, False, False, divider_reset=True)
-    assert plant.vctrl == params.vctrl_window_v[0]
+    assert plant.vctrl == second.vctrl_v
 
     # released, the divider's first edge comes N crossings later
-    f = params.frequency(7, params.vctrl_window_v[0])
+    f = params.frequency(7, plant.vctrl)
     theta = plant.theta
     edges = []
     cycle = 0
@@ -542,6 +542,18 @@ def test_plant_divider_reset_holds_up_and_restarts_the_count(params):
     crossing = (cycle - 1) * plant.T_ref + edges[0] - params.loop_delay_s
     expected = (math.floor(theta + 0.5) + 18 - theta) / f
     assert crossing == approx(expected, rel=1e-3)
+
+
+def test_plant_release_pairs_the_first_edge_with_the_next_mark(params):
+    # a warm entry with the pump on: the releasing cycle's mark must give no up pulse that lasts until the
+    # divider's first edge, a reference period later
+    band, vctrl = on_frequency(params, 18)
+    plant = model.Plant(params, 18, divider_drops=False, start={"vctrl_v": vctrl, "phase_error_s": params.t_off_s})
+    for _ in range(3):
+        plant.step(band, 64, False, False, False, divider_reset=True)
+    errors = [plant.step(band, 64, True, False, False).phase_error_s for _ in range(8)]
+    assert max(abs(error) for error in errors[1:]) < 20e-12
+    assert abs(plant.vctrl - vctrl) < 2e-3
 
 
 def test_plant_pll_acquires_from_the_preset(params):

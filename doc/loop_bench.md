@@ -19,7 +19,7 @@ bench's own model inputs, which it measures in its own folder at the same corner
 injection runs started outside the detector's window on each side and two fallback runs an eighth of a period off,
 each carrying the whole logic in d_cosim and entering its mode through the registers as the transistor runs do. A
 settling run passes when its error has fallen below a quarter of its start and stayed inside for 32 cycles, and the
-logic reads lock at its first judgement, 66 cycles after the first comparison. `locked` takes both: every
+logic reads lock at its first judgement, 67 reference periods after the first comparison. `locked` takes both: every
 transistor run passes and `settle_locked` is 1. The four settling runs cost about 580 thousand Newton iterations a
 corner (`make settle CORNER=tt` by hand, doc/notes/settle.md), so the bench makes them at tt alone (`SETTLE_CORNERS`); at ss_hot and ff_cold it prints `settle_made` 0 and
 `locked` stays 0, and `make settle CORNER=C` makes them by hand. The model's own settling runs (`loop_model.settle`)
@@ -42,8 +42,8 @@ Each run lasts ten comparisons after the divider's release and stops an eighth o
 ref_mark edge. Each also prints the logic's own flags at its end (`RUN_logic_lock`, `RUN_logic_fallback`) beside the
 bench's criterion, whether the logic entered the mode (`RUN_logic_mode_entered`, part of `RUN_ok`), and how many
 comparisons short of the logic's first judgement of lock the run ends (`RUN_logic_cycles_to_judgement`). The logic
-judges lock at the end of each run of 64 decisions, the first starting on the cycle after the divider's release, so
-the ten-cycle runs end before it and their lock flag reads 0.
+judges lock at the end of each run of 64 decisions, the first starting when its count shows the divider's first
+edge after the release, so the ten-cycle runs end before it and their lock flag reads 0.
 
 The runs start from rest (`uic`) because the whole loop has no reliable operating point. The ring is set in motion
 for the run's band and fine code, vctrl is set to its preset, vbp and vbn to the replica's values and the self-biased

@@ -64,7 +64,7 @@ When every band reads fast, band 7 is taken, and when band 0 reads slow, band 0 
 
 ### Acquisition, lock and loss
 
-The lock detector judges runs of 64 decisions. The runs follow one another from reset and start again on the cycle after the divider leaves reset, because a run across the reset cannot hold the right edge count. Each run is judged at its last cycle, so a warm entry is first judged 64 cycles after its entry edge. Lock is found when a run holds at least LOCK_INSIDE (16) decisions inside the window, its early and late decisions differ in number by at most LOCK_BALANCE (24), and 63 to 65 fb edges were counted over it. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
+The lock detector judges runs of 64 decisions. The runs follow one another from reset. When the divider leaves reset the run in progress is dropped, and the next run starts on the cycle in which the synchronised count first shows the divider's first edge, three cycles after that edge, because a run that spans the cycles before the first edge can never hold the right edge count. Each run is judged at its last cycle, so a warm entry is first judged 68 cycles after its entry edge. Lock is found when a run holds at least LOCK_INSIDE (16) decisions inside the window, its early and late decisions differ in number by at most LOCK_BALANCE (24), and 63 to 65 fb edges were counted over it. The one-edge tolerance covers the one-cycle difference between the count's synchroniser and the detector's. After lock the PLL runs for HOLD_CYCLES before the pump is parked and injection starts. Acquisition that finds no lock within ACQUIRE_CYCLES retries once in the other band of the bracket, after a new bias phase, and sets cal_fail after the second timeout. With keep_band there is no retry.
 
 Lock is lost after LOSS_CYCLES (64) consecutive decisions outside the window, or at the end of a run that counted other than 63 to 65 edges, held fewer than LOSS_INSIDE (8) inside decisions, or whose early and late decisions differ in number by more than LOSS_BALANCE (40). A loss in acquisition restarts from bias. In injection, a loss or a fine code within 8 steps of either end starts fallback. A second loss of lock within LOSS_CLEAR_CYCLES of injection restarts band search instead. Fine-code saturation is not counted as a loss.
 
@@ -184,6 +184,7 @@ The cocotb bench (benches/logic_cases.py, run by benches/logic_bench.py) closes 
 | drift_exhausts_vctrl | tt at N = 16, the ring slowed by 35% over 100 us | a band search after a fallback, then injection again |
 | divide_A_to_B_in_injection, _in_fallback | 14 to 18, 18 to 14 and 16 to 17, fallback forced by an early detector | nsel follows, and lock within 4 us or cal_fail |
 | dead_zone_sweep_beta_0p2, _0p5 | every value 0 to 15 written, then a warm entry at tt, N = 16, four fine steps slow, with a linear pull of that β and no droop, the plant started on the null three cycles before the entry | values below 3 refused and flagged, others stored, no state but injection after the entry, lock at the end, and the code still over the last 400 of 1000 cycles |
+| warm_entry_first_judgement_injection, _fallback | a warm entry at tt, N = 16, into injection and into acquisition, the plant started on frequency at the window's centre | lock 71 cycles after the control write, within 2: the entry, the divider's first edge, three cycles of the count's synchroniser, the run of 64, the lock register and the bench's read |
 | band_fine_writes_while_enabled | band and fine written while enabled | both refused and flagged |
 | noise_LEVEL_cold_start_CORNER_nN | every corner and N, a cold start with the plant's noise at the model's estimate (LEVEL estimate) or at the specification's limits (LEVEL limit) | lock within 4 us |
 | noise_LEVEL_hold_CORNER_nN | the same cold start, then 1000 cycles of injection | lock within 4 us and not lost over the 1000 cycles |
@@ -411,4 +412,16 @@ Cause: the relock case first asked for fallback within the 72 cycles of a ring h
 ### Acquisition time with runs of 64
 
 Cause: lock can only be found at the end of a whole run, so it comes up to two runs after the phase has settled, where the streak took 32 cycles. ACQUIRE_CYCLES (400) left no margin over the slow pole's 1.16 us at ss, -40 C, and FALLBACK_CYCLES (1536) fell short of the fine ramp, an acquisition and the hold. Fix: ACQUIRE_CYCLES is 500 and FALLBACK_CYCLES 1600. Against the run before, which also had the earlier corner files, the cold starts took 0.13 to 0.41 us longer, and the worst is 3.39 us at ss_hot.
+
+### First judgement after a warm entry
+Cause: after the divider left reset the first run of 64 decisions started on the next cycle, while the synchronised
+count still lagged the divider by two cycles and the divider gives its first edge a reference period after the
+release. The first run therefore counted 62 edges at most against the 63 to 65 asked, and lock after a warm entry or
+a retry came at the second judgement, 64 cycles late. The loop's ngspice settling runs showed it: at tt all four
+enabled runs held the bench's criterion with the logic's flag low after 66 cycles. The same cause made the plant's
+PFD pump up through the releasing cycle, because it ignored the PFD's clear while the divider is in reset. Fix: the
+first run after the release waits until the count shows the divider's first edge, and the plant holds its PFD
+cleared while the divider is in reset and through the releasing edge's mark. The logic bench cases
+warm_entry_first_judgement_injection and _fallback require lock 71 cycles after the control write, within 2, and
+fail on the former logic. tests/test_model.py checks the plant's clear on a warm entry with the pump on.
 
