@@ -322,8 +322,13 @@ of that review.
        reaches the prescaler's clock through three latches, so the first fb edge comes N clock edges after the first
        clock edge after the release, as in lock, where the release comes about 80 ps before that edge. The PFD's
        flops stay cleared until about 0.9 ns after the release, so the first fb edge pairs with the right marker. The
-       logic does not preset vctrl in idle, and its lock detector starts a run when the divider leaves reset. The
-       loop bench's transistor runs carry the whole logic in d_cosim and enter their modes through its registers.
+       logic does not preset vctrl in idle, and after the divider leaves reset its lock detector starts the first run
+       when its count shows the divider's first edge, so a warm entry is judged 67 periods after the first
+       comparison. The loop bench's transistor runs and its ngspice settling runs carry the whole logic in d_cosim and
+       enter their modes through its registers, and each settling run lasts past the logic's first judgement.
      - Divider bench ``div_first_edge_cycles_nNN`` and ``div_first_edge_ok`` at every corner and
        ``tests/test_divider.py`` (the reading fails on the old divider's first edges); the loop bench's
-       ``RUN_logic_*`` figures. The settling runs still carry the integral path alone (pending ``loop-logic``).
+       ``RUN_logic_*`` and ``settle_RUN_logic_*`` figures, with a settling run passing only when the logic reads lock
+       at its first judgement as well (``tests/test_loop_settle.py`` on the tt records, whose disabled twins never
+       read lock); logic bench cases ``warm_entry_first_judgement_*``, which fail on the logic whose first run counted
+       62 edges.

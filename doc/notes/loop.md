@@ -236,3 +236,11 @@ transistor runs passed their count and sign checks, and the comparison gave 9.8%
 the early one and 4.4% on the fallback step (`signoff sim signoff/lynlock.toml loop --corner ss_hot`). A probe now
 costs about 13.7 thousand Newton iterations at ss_hot against 5.3 thousand.
 
+### The ff_cold injection run fails its early step after the probe repair
+Seen: with the probes read after the bias lines settle, the ff_cold injection run started 85 ppm fast of N·f_ref
+(trial), the integral path stepped the fine code from 64 to 63 at comparison 7, and after the early step the error
+went from −5.08 to −5.45 ps instead of falling, so `injection_sign_ok` is 0 there (`signoff sim
+signoff/lynlock.toml loop --corner ff_cold`). Cause: the early side of the pull is weak at ff_cold (β_early 0.046,
+design review finding 16), so a ring a few ps early and a step faster is not brought back within two cycles. Not
+mended here: the symmetric pull is the repair, and lock_corners stays open at ff_cold.
+

@@ -102,15 +102,15 @@ beyond its side's basin is still run from there and reported. Each run's vctrl i
 runs at N·f_ref in the channel's band, as a preset is trimmed to frequency; the channel's own vctrl, found on the
 transistor loop, only gives `settle_RUN_table_offset_ppm`.
 
-Every run lasts 66 reference cycles from the first comparison. The logic judges lock at the end of each run of 64
-detector decisions, the first starting on the cycle after the divider's release, and its decisions reach it two
-cycles late through the synchroniser, so its first judgement falls on the ref_clk edge 64 periods after the first
-comparison edge and is read at the run's end.
+Every run lasts 68 comparisons from the first. The logic judges lock at the end of each run of 64 detector
+decisions, the first starting when its synchronised count shows the divider's first edge, three reference edges
+after that edge, so its first judgement falls on the ref_clk edge 67 periods after the first comparison edge and
+shows in the run's last read.
 
 `--disabled` makes the same runs with the top's inj_en cut from the logic and tied low in injection, and the top's
 park cut from the logic and tied high in fallback. The logic runs as in the enabled run, and its own outputs drive
 nets of their own (`loop_deck.logic_net`). These runs must fail. `--jobs` runs that many settling runs at once after
-the shared calibration, and `--cycles` sets the runs' length (fewer than 66 cycles reach no judgement of the logic,
+the shared calibration, and `--cycles` sets the runs' length (fewer than 68 cycles reach no judgement of the logic,
 so they cannot pass). A run that ngspice cannot finish on any of its tries (Cost) prints `settle_RUN_simulated` 0 and
 keeps `settle_locked` at 0.
 
@@ -201,41 +201,24 @@ the parameters alone, `loop_settle.development_runs`). The window in ring phase 
 injection runs start 9.3 ps outside it, and the early side's basin ends at −24.2 ps, where the measured curve
 reverses. The records in `tests/cases/settle` are these runs'.
 
-| run | start (ps) | end (ps) | lock cycle | bench's criterion | logic's lock | Newton iterations |
+| run | start (ps) | end (ps) | lock cycle | bench's criterion | logic's lock (from cycle) | Newton iterations |
 |---|---|---|---|---|---|---|
-| injection_late | 35.55 | −3.84 | 3 | holds | 0 | 141.3k |
-| injection_early | −20.42 | 1.65 | 10 | holds | 0 | 140.4k |
-| fallback_late | 30.15 | −2.11 | 5 | holds | 0 | 134.5k |
-| fallback_early | −32.31 | −1.30 | 6 | holds | 0 | 134.2k |
-| injection_late_disabled | 35.03 | −31.83 | −1 | fails | 0 | 134.0k |
-| injection_early_disabled | −20.95 | 4.70 | −1 | fails | 0 | 134.9k |
-| fallback_late_disabled | 31.67 | 33.49 | −1 | fails | 0 | 139.3k |
-| fallback_early_disabled | −30.72 | −28.96 | −1 | fails | 0 | 136.1k |
+| injection_late | 35.55 | −3.68 | 3 | holds | 1 (67) | 145.3k |
+| injection_early | −20.42 | 2.18 | 10 | holds | 1 (67) | 144.3k |
+| fallback_late | 30.15 | −2.11 | 5 | holds | 1 (67) | 138.2k |
+| fallback_early | −32.31 | −1.33 | 6 | holds | 1 (67) | 138.0k |
+| injection_late_disabled | 35.03 | −23.35 | −1 | fails | 0 | 137.7k |
+| injection_early_disabled | −20.95 | −4.68 | −1 | fails | 0 | 138.6k |
+| fallback_late_disabled | 31.67 | 33.48 | −1 | fails | 0 | 143.1k |
+| fallback_early_disabled | −30.72 | −28.97 | −1 | fails | 0 | 139.9k |
 
 Every run started outside the window on its own side and passed its first try (trap at 10 ps), and in every run
-the logic entered its mode and reached its first judgement. The calibration gave a 28.8 ps pulse at half supply, a
-switch integral of 27.4 ps with a lag of −0.90 ps and a free-running error of 6.7 ppm, in 22.1 thousand Newton
-iterations, and the start states took 7.9 thousand. Between pulses the stand-in ran within 1.4 ppm of the
-parameters. The late run's first pulse gave −13.20 ps against the curve's −12.59 ps (+4.9%) and the early run's
-+0.83 ps against +0.86 ps (−3.5%), so `settle_fit_ok` is 1. The disabled injection runs' integral path moved the
-fine code (59 to 69 late, 59 to 68 early) without bringing the phase back.
-
-The bench's criterion holds on every enabled run, but the logic's lock flag reads 0 at the end of all four, so no
-enabled run passes and `settle_locked` is 0 for the enabled runs. For the disabled runs it is 1, since all four fail
-both readings. The logic's first judgement fails on its feedback count alone. A replay by hand, a testbench outside
-the tree that drives each run's ref_clk, fb, early, late and register writes into `rtl/lynlock_logic.sv` in Icarus,
-gives at the judgement (the ref_clk edge 64 periods after the first comparison edge), 53 to 60 inside decisions and
-early less late between −7 and +7 in the enabled runs, which meet the 16 and 24 asked, but 62 feedback edges against
-the 63 to 65 asked. The run's count starts on the cycle after the release, when the counter's synchroniser still
-shows the count of two cycles before, and ends with the same two-cycle lag, so it counts the edges of the 64 periods
-from the reference edge before the entry edge. The divider gives none in the first two of them, because it holds
-every state in reset and its first edge after the release comes N clock edges after the first clock edge after it,
-at the first comparison. So the first judgement after an entry can count 62 edges at most and never finds lock, and
-the logic can first read lock at its second judgement, 128 periods after the first comparison edge. fallback_late
-lengthened to 132 cycles (the same command with `--runs fallback_late --cycles 132`) read the logic's lock from
-cycle 128 on, for 256.5 thousand Newton iterations. In the disabled runs the replay gives 0 to 3 inside decisions,
-so they fail the logic's judgement on that count as well, but while the first judgement can count no more than 62
-edges the logic's half of their check cannot fail.
+the logic entered its mode and reached its first judgement. The logic read lock at its first judgement in every
+enabled run and never in a disabled one, so all four enabled runs pass and all four twins fail, and `settle_locked`
+is 1 for both sets. The calibration gave a free-running error within 7 ppm and the first pulses met the pull curve
+within 5%, so `settle_fit_ok` is 1. The enabled set took 596 thousand Newton iterations and the disabled set 589
+thousand, calibration and start states included. The disabled injection runs' integral path moved the fine code
+without bringing the phase back.
 
 ### ss_hot and ff_cold on the corner files, by hand
 
@@ -282,8 +265,8 @@ a 16.8 ps pulse and a free-running error of −2.9 ppm.
 
 The behavioural parts add only fb, so the step follows the blocks' own edges, but Newton fails at the reference,
 receiver, pulser and detector edges once a step may grow past 10 ps, and ngspice then stops with "timestep too
-small" at every smaller step. So the quiet part of each cycle is also taken at 10 ps, and a run of 66 cycles after
-the logic's writes costs about 134 to 141 thousand Newton iterations at tt, seven times the aim of 20 thousand
+small" at every smaller step. So the quiet part of each cycle is also taken at 10 ps, and a run of 68 comparisons
+after the logic's writes costs about 138 to 145 thousand Newton iterations at tt, seven times the aim of 20 thousand
 (Results). Each try below was the tt calibration deck of the deck before the whole logic, six cycles, run by hand:
 
 | try | outcome |
@@ -300,17 +283,15 @@ A deck that stalls is run again: trap at 10 ps, then gear at 10 ps, then gear at
 comes first; at ff_cold, where trap stalls on the reference's falling edge, gear at 10, 8 and 6 ps. The iterations
 of every try count.
 
-The whole logic and its first judgement add about 50 thousand Newton iterations a run. The command of `make settle
+The whole logic and its first judgement add about 55 thousand Newton iterations a run. The command of `make settle
 CORNER=tt`, run by hand on the tree before the whole logic (44 cycles from 6 ns), took 88.6, 89.6, 85.2 and 84.6
 thousand for injection_late, injection_early, fallback_late and fallback_early, with the calibration 13.0 and the
-start states 8.0 thousand, 369 thousand in all. That tree's run failed `settle_fit_ok` on the early run's first
-pulse (−12.9%). With the whole logic the same runs took 141.3, 140.4, 134.5 and 134.2 thousand, the calibration 22.1
-and the start states 7.9 thousand, 580.5 thousand in all. The 22 further cycles take about 41 thousand of the 50
-(1.86 thousand a cycle between a three-cycle and the 66-cycle fallback_late run) and the writes the rest: a write
-cycle, with the pump parked, the divider in reset and the phase still, takes 495 time points against about 575 for a
-cycle of the run, because the 10 ps limit sets most of them. The calibration enters injection in the same way, which
-adds six cycles of writes and entry to its six. The loop bench's own settling runs, on its own inputs, were not made
-with this deck.
+start states 8.0 thousand, 369 thousand in all. With the whole logic and 68 comparisons the same runs took 145.3,
+144.3, 138.2 and 138.0 thousand, 596 thousand in all with the calibration and the start states. The 24 further
+cycles take most of it, at about 1.86 thousand a cycle, and the writes the rest: a write cycle, with the pump
+parked, the divider in reset and the phase still, takes 495 time points against about 575 for a cycle of the run,
+because the 10 ps limit sets most of them. The calibration enters injection in the same way, which adds six cycles
+of writes and entry to its six.
 
 ## Design failures met
 
@@ -388,11 +369,15 @@ and the logic's integral path tracks from the entry edge on, so it stepped the f
 within the six cycles that were held against code 64. Fix: each cycle is held against the parameters at its own
 code (6.7 ppm in the run of Results).
 
-### The logic's first judgement counts 62 feedback edges
-Seen: in all four enabled runs at tt the bench's criterion holds and the logic's lock flag reads 0 at the end.
-Cause: the edge count of the logic's first run of 64 decisions after the entry (Results). Not changed here: the
-logic is not the bench's to change, and the runs are not lengthened to the second judgement, which would double
-their cost. So `settle_locked` is 0 at tt.
+### The logic's first judgement counted 62 feedback edges
+Seen: in all four enabled runs at tt the bench's criterion held and the logic's lock flag read 0 after 66 cycles. A
+replay of each run's ref_clk, fb, early, late and register writes into the logic in Icarus gave 53 to 60 inside
+decisions and early less late within ±7 at the first judgement, but 62 feedback edges against the 63 to 65 asked.
+Cause: the logic's first run of 64 decisions started on the cycle after the divider's release, while its
+synchronised count lags the divider by two cycles and the divider's first edge comes a reference period after the
+release. Fix: in the logic, the first run after the release starts when the count shows the divider's first edge
+(doc/notes/logic.md, "First judgement after a warm entry"), so the first judgement falls 67 reference periods after
+the first comparison, and each run lasts 68 comparisons so that its last read shows the flag.
 
 ### The pump's operating point at ff_cold
 Cause: gmin and source stepping fail on the pump's reference node at ff_cold, at the run's vctrl and along a sweep
