@@ -347,6 +347,11 @@ def deep_nodes(cells, name):
 PFD_PORTS = ("up", "upb", "dn", "dnb", "early", "late")
 
 
+# the pulser at rest with the injection off and trim code 0 stalls at the ff process's reference edge on a 5 ps
+# limit, and passes on 2 ps
+REST_STEPS = (5e-12, 2e-12)
+
+
 def block_rest(folder, corner, name, cell, instance, stimuli, ports, levels):
     """Every node of a block at rest at the end of a short run of it alone, keyed as the settling deck
     names them, and the Newton iterations spent.
@@ -361,11 +366,23 @@ def block_rest(folder, corner, name, cell, instance, stimuli, ports, levels):
     label = instance.split()[0].lower()
     nodes = deep_nodes(cells, cell)
     names = [f"v({label}.{node})" for node in nodes] + [f"v({port})" for port in ports]
-    text = "\n".join([f"{cell} at rest", header, *(cells[other] for other in used), f"vsupply vdd 0 {vdd}",
-                      *stimuli, instance.replace(" vss ", " 0 "), ".options method=gear", ".tran 1p 5n 0 5p uic"])
     folder = pathlib.Path(folder)
-    data = spice.run(text, folder, name, names, stop=5e-9)
-    iterations = log_effort(folder, name)
+    iterations = 0
+    for number, step in enumerate(REST_STEPS):
+        text = "\n".join([f"{cell} at rest", header, *(cells[other] for other in used), f"vsupply vdd 0 {vdd}",
+                          *stimuli, instance.replace(" vss ", " 0 "), ".options method=gear",
+                          f".tran 1p 5n 0 {step:.4g} uic"])
+        try:
+            data = spice.run(text, folder, name, names, stop=5e-9)
+        except spice.SimulationError:
+            iterations += log_effort(folder, name)
+            log = folder / f"{name}.log"
+            if "timestep too small" not in log.read_text().lower() or number == len(REST_STEPS) - 1:
+                raise
+            log.replace(log.with_name(f"{name}.try{number}.log"))
+            continue
+        iterations += log_effort(folder, name)
+        break
     values = {key: float(data[key][-1]) for key in names}
     for port, high in levels.items():
         level = values[f"v({port})"]

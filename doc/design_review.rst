@@ -206,7 +206,9 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
        prints ngspice time points and Newton iterations beside CPU minutes, and every ngspice log its analysis time.
      - ``.ci/run``'s CPU report: 165.6 and 154.6 CPU minutes for the same Newton iterations on fresh clones of
        5c72fcb and eb04eac (202 and 192 in the two CI runs before), and 124.5 CPU minutes for 3.32 million Newton
-       iterations on a fresh clone of af2f8cb.
+       iterations on a fresh clone of af2f8cb. The report now judges the total count against the budget of 4.5
+       million Newton iterations (``tests/test_cpu_report.py``): 4.47 million, 160.7 CPU minutes, on a fresh clone of
+       45cb3e5.
    * - L20
      - The transistor fallback run removed 72 to 89% of its phase step in the first cycle against the model's 17 to
        22%, which read as a proportional gain four times the model's.

@@ -8,8 +8,7 @@ mode line of the top level (band, fine, nsel, trim, inj_en, park, preset, div_rs
 each run's mode through its registers as a warm entry does: after its reset it takes writes of band, divide, trim and
 the dead zone (3) on five reference edges, then the control word (0x19 for injection, 0x1b for acquisition), and the
 mode starts on the next edge, which also releases the divider. The deck is built in `benches/loop_deck.py`, which both
-the bench and its presets import. The settling runs still carry the integral path alone (`loop-logic` in
-`signoff/pending`).
+the bench and its presets import. The settling runs carry the same logic and enter the same way.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
@@ -158,46 +157,44 @@ No run rests at an edge of the detector's window, so the bench gives no spur fig
 
 ## Results
 
-Each column is the loop bench of one `.ci/run` on a fresh clone of 34456f2 (`signoff run signoff/lynlock.toml`, bench
+Each column is the loop bench of one `.ci/run` on a fresh clone of 45cb3e5 (`signoff run signoff/lynlock.toml`, bench
 `loop`).
 Phase errors are from the run's rest phase.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| injection band, vctrl | 2, 0.2208 | 0, 0.2280 | 6, 0.2311 | V |
-| late step: at its comparison, two later | 14.8, 3.6 | 9.1, 0.4 | 20.8, 6.8 | ps |
-| early step: at its comparison, two later | -3.5, -2.2 | -11.4, -14.9 | -3.1, -1.9 | ps |
-| injection count, sign | 1, 1 | 1, 0 | 1, 1 | |
-| power_mw (held cycles) | 0.655 | 0.407 | 1.081 | mW |
-| fallback step: at its comparison, two later | 34.5, 22.6 | 27.4, 17.7 | 38.0, 21.4 | ps |
+| injection band, vctrl | 2, 0.2208 | 0, 0.2282 | 6, 0.2311 | V |
+| ring's start against N·f_ref in its own deck, injection and fallback | 200, 118 | 191, 191 | 85, -93 | ppm |
+| late step: at its comparison, two later | 15.7, 3.2 | 11.4, 2.3 | 20.1, 6.1 | ps |
+| early step: at its comparison, two later | -5.6, -5.5 | -6.9, -5.4 | -5.1, -5.4 | ps |
+| injection count, sign | 1, 1 | 1, 1 | 1, 0 | |
+| power_mw (held cycles) | 0.660 | 0.413 | 1.087 | mW |
+| fallback step: at its comparison, two later | 30.7, 15.7 | 26.5, 14.7 | 35.5, 16.7 | ps |
 | fallback count, sign | 1, 1 | 1, 1 | 1, 1 | |
 | ngspice settling runs: made, passed | 1, 1 | 0, 0 | 0, 0 | |
-| settling runs, lock cycles (injection late, early, fallback late, early) | 3, 8, 5, 6 | | | |
+| settling runs, lock cycles (injection late, early, fallback late, early) | 3, 5, 5, 6 | | | |
+| settling runs, the logic's lock at its first judgement | 1, 1, 1, 1 | | | |
 | settling runs on the model (`model_settle_locked`, no row) | 1 | 1 | 1 | |
-| step_error_injection_pct, step_error_fallback_pct | 8.0, 18.3 | 252, 63.8 | 9.8, 7.4 | % |
+| step_error_injection_pct, step_error_fallback_pct | 48.3, 11.4 | 21.0, 4.4 | 26.5, 15.2 | % |
 | `locked` | 1 | 0 | 0 | |
-| loop_cpu_min, loop_ngspice_iterations | 55.2, 708k | 19.6, 266k | 31.7, 388k | min, |
 
-At tt the four settling runs started 26.5 and 8.6 ps outside the null with injection and 32.3 and 30.1 ps off in
-fallback; the early injection run stalled once on trap and passed on gear, the others passed on their first try, and
-together they cost 413 thousand Newton iterations with their calibration and start states (doc/notes/settle.md). The
-CPU minutes of this run are 1.57 times those of the run of a097fb5 for the same Newton iterations, because the host
-ran slower (the blocks bench at tt: 389,129 iterations in 16.6 against 10.5 CPU minutes). At ss_hot and ff_cold the
-settling runs are not made in CI, so `locked` is 0 there.
+At tt the four settling runs passed on their first try and cost 594 thousand Newton iterations with their
+calibration and start states (doc/notes/settle.md). At ss_hot and ff_cold the settling runs are not made in CI, so
+`locked` is 0 there.
 
-At ss_hot the injection run fails its sign check at the early step. The ring came back from the late step to within
-about 4 ps of its null, the early step left it early of the null, and each pulse then pushed it further early. The
-early side of the pull already repels at that distance at ss_hot with trim code 7 (design review finding 16). The
-ff_cold injection run slipped the same way in an earlier version of the bench, when the 100 MΩ node shunts of the ff
-options drained the parked vctrl (loop notes). With 100 GΩ shunts it passes.
+At ff_cold the injection run fails its sign check at the early step. The integral path stepped the fine code from 64
+to 63 at the early step's own comparison, and the ring, left 5 ps early of its rest, was not brought back within two
+cycles, because the early side of the pull is weak there (β_early 0.046, design review finding 16). At ss_hot the
+same run failed in the CI run of af78c2a, whose ring started 1238 ppm fast (loop notes, "The probes read the ring
+before its bias lines settled"), and it passes now.
 
 ## Cost
 
 | corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tt | 295k | 91k | 15.2 | 13.5 |
-| ss_hot | 266k | 86k | 14.5 | 13.2 |
-| ff_cold | 388k | 161k | 26.8 | 20.6 |
+| tt | 1023k | 168k | 47.7 | 23.8 |
+| ss_hot | 371k | 157k | 19.2 | 15.6 |
+| ff_cold | 617k | 296k | 36.3 | 24.9 |
 
 The runs are those of the results table, with the other benches of the CI run sharing the eight cores. At ff_cold the
 tighter options of the N = 18 decks and the 2.5 ps step of the N = 14 decks double the cost of every whole-loop deck;

@@ -18,7 +18,7 @@ The loop model is checked against the whole transistor loop on its response to r
 
 `channels` lists `{n, band, vctrl, trim, mode}` for each transistor run, with `frequency_hz` from its trial, and `presets_data` holds `trim`, `law` and `table` (vctrl points and band frequencies in GHz) from the presets of the same run. The fine bank is the same capacitor array in every band, so its relative span falls in proportion to the band's frequency. In the ring bench's eight bands at tt and ss_hot it holds within 2% between neighbours from band 1 up, 7 to 8% from band 0 to band 1 and 10 to 11% from band 0 to band 2. A band that no channel uses takes its span from the nearest measured band, and `fine_bands_measured` names the bands measured.
 
-The model starts each comparison at the record's own vctrl, so its ring runs at the transistor ring's measured frequency, and a table more than 1000 ppm off N f_ref there gives no comparison. The figures below predate that and the loop's entry through the logic; the CI run of f7202a2 gave 71.7% and 27.5% on the injection step and 12.4% and 7.1% on the fallback step at tt and ff_cold, with the model still started on N f_ref, and that of af78c2a, with the model started at the record's vctrl, gave 28.2% and 19.1% on the injection step and 5.6% and 16.0% on the fallback step, and refused ss_hot, whose ring ran 1238 ppm fast (README).
+The model starts each comparison at the record's own vctrl, so its ring runs at the transistor ring's measured frequency, read over the two reference periods before the run's entry, and a table more than 1000 ppm off N f_ref there gives no comparison. The presets read each probe after the ring's bias lines have settled (loop notes, "The probes read the ring before its bias lines settled"), so every run now starts within a few hundred ppm of N f_ref and no corner is refused.
 
 The inputs were measured by `loop_params.measure` in `/tmp/lynlock-runs/loopmodel/<corner>/params` for the channels of the last CI run's loop bench, with the presets' ring model run in the same folder and trim 7 at every corner.
 
@@ -100,26 +100,24 @@ The figure of merit takes `model.random_jitter` with injection at the injection 
 
 ## Results
 
-The figures below come from the loop bench of one `.ci/run` on a fresh clone of af2f8cb (`signoff run
+The figures below come from the loop bench of one `.ci/run` on a fresh clone of 45cb3e5 (`signoff run
 signoff/lynlock.toml`, bench `loop`, at each corner), whose transistor runs last ten comparisons and whose model inputs
-were measured in the same bench run, with the pull curve of its beta case measured across the basin.
+were measured in the same bench run.
 
-| corner | injection late step (%) | injection early step (%) | fallback step (%) | injection table offset (ppm) |
+| corner | injection late step (%) | injection early step (%) | fallback step (%) | start against N·f_ref, injection and fallback (ppm) |
 |---|---|---|---|---|
-| tt | 7.3 | 8.0 | 18.3 | -15976 |
-| ss_hot | 54.8 | 252.1 | 63.8 | -2648 |
-| ff_cold | 9.4 | 9.8 | 7.4 | 9724 |
+| tt | 10.4 | 48.3 | 11.4 | 200, 118 |
+| ss_hot | 9.8 | 21.0 | 4.4 | 191, 191 |
+| ff_cold | 5.6 | 26.5 | 15.2 | 85, -93 |
 
-`step_error_injection_pct` now meets the 20% limit at tt and ff_cold. The CI run of 5c72fcb gave 392% at tt and 241% at
-ff_cold, when the pull curve ended a 16th of a period from the null and the model took no pull beyond it, while the
-record's first comparison already lies about 13 ps late of the null and the late step carries it further. At ss_hot the
-transistor run slips early after its early step (doc/loop_bench.md), which no settling model follows, and the late
-step misses by 55%. `step_error_fallback_pct` meets the limit at tt and ff_cold. At ss_hot the transistor ring drifts
-from its start while the model starts on frequency, and the cause of that start offset is not found. The table offsets
-are unchanged, because the model still takes the presets' band table. fom_db is -222.6 dB at tt, from a random-jitter
-estimate at N = 18 with the ring noise of the N = 18 channel and the injection run's 0.655 mW. The step plot
-`doc/plots/step_tt.png` was made by `python3 benches/step_plot.py <loop run> tt --out doc/plots/step_tt.png` from the
-tt loop run of the CI run of 5c72fcb and has not been made again.
+`step_error_fallback_pct` meets the 20% limit at every corner, and ss_hot has a comparison again since its ring
+starts 191 ppm fast instead of 1238. The late injection step meets it at every corner and the early one misses at
+every corner. At tt and ff_cold the transistors' integral path stepped the fine code from 64 to 63 at comparison 7,
+the early step's own, and the model's did not, which leaves about 2 ps between them for the rest of the record; at
+ss_hot the model's ring drifts about 0.4 ps a cycle less than the transistors' before the early step. The CI run of
+af2f8cb gave 8.0 and 9.8% on the early step at tt and ff_cold, with the presets read before the bias lines settled.
+fom_db is -221.75 dB at tt. The step plot `doc/plots/step_tt.png` was made by `python3 benches/step_plot.py <loop
+run> tt --out doc/plots/step_tt.png` from the tt loop run of the CI run of 5c72fcb and has not been made again.
 
 ## Earlier runs
 

@@ -168,28 +168,22 @@ must meet the bench's criterion, and the disabled ones must fail it and never re
 
 ### tt on the loop's own inputs: the loop bench in CI
 
-These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels, 44
-cycles) and have not been made again. The loop bench of `.ci/run` on a fresh clone of 34456f2 made the four runs at
-the channels of its transistor runs (injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own
-model inputs. Its window in ring phase runs from −2.9 to +20.7 ps (δ 11.8 ps from the one beta case), so the
-injection runs start 5.9 ps outside it. The fitted ring is on frequency at 0.2182 V in band 2 (0.2372 V for N = 16),
-where the transistor presets sit at 0.2208 and 0.2398 V: the table stands 1.60% and 1.57% slow of the presets
-(`settle_RUN_table_offset_ppm`), the band table offset of design review finding 27.
+The loop bench of `.ci/run` on a fresh clone of 45cb3e5 made the four runs at the channels of its transistor runs
+(injection N = 18 and fallback N = 16, both in band 2, trim code 7) on its own model inputs, with the whole logic.
+Its band table is put through each channel's trial frequency, so the fitted ring is on frequency at 0.2208 V
+(0.2398 V for N = 16), 200 and 118 ppm from the channels' N·f_ref (`settle_RUN_table_offset_ppm`).
 
-| run | start (ps) | end (ps) | lock cycle | passes | try | Newton iterations |
+| run | start (ps) | end (ps) | lock cycle | logic's lock (from cycle) | passes | Newton iterations |
 |---|---|---|---|---|---|---|
-| injection_late | 26.45 | −0.35 | 3 | yes | 0 | 89.5k |
-| injection_early | −8.58 | −0.64 | 8 | yes | 1 | 132.6k |
-| fallback_late | 32.35 | −2.88 | 5 | yes | 0 | 84.6k |
-| fallback_early | −30.10 | −1.03 | 6 | yes | 0 | 85.2k |
+| injection_late | 25.29 | −3.56 | 3 | 1 (67) | yes | 144.7k |
+| injection_early | −10.24 | 0.18 | 5 | 1 (67) | yes | 143.4k |
+| fallback_late | 30.22 | −2.11 | 5 | 1 (67) | yes | 138.2k |
+| fallback_early | −32.25 | −1.28 | 6 | 1 (67) | yes | 138.1k |
 
-Every run started outside the window on its own side. The early injection run stalled once on trap at 23.1 ns
-and passed on gear. The first pulses pulled −11.03 ps against the curve's −11.67 ps (−5.4%) and +1.82 ps against
-+1.80 ps (+1.3%), the stand-in ran within 2 ppm of the parameters between pulses, and the calibration gave a
-29.6 ps pulse, a switch integral of 30.0 ps with a lag of 0.21 ps and a free-running error of 0.05 ppm. So
-`settle_fit_ok` and `settle_locked` are 1, and with both transistor runs passing `locked` is 1 and lock_typical is
-met. The corner's settling runs took 413 thousand Newton iterations, with the calibration (12.9 thousand) and the
-start states (7.8 thousand).
+Every run started outside the window on its own side and passed its first try. The first pulses met the pull curve
+within 4.7% and 5.2%, and the calibration's free-running error was 6.7 ppm, so `settle_fit_ok` and `settle_locked`
+are 1, and with both transistor runs passing `locked` is 1 and lock_typical is met. The corner's settling runs took
+594 thousand Newton iterations, with the calibration (22.1 thousand) and the start states (7.9 thousand).
 
 ### tt on the corner file: the committed records
 
@@ -222,44 +216,30 @@ without bringing the phase back.
 
 ### ss_hot and ff_cold on the corner files, by hand
 
-These runs were made with the deck before the whole logic (the integral path alone in d_cosim, fixed mode levels,
-44 cycles) and have not been made again.
-
     make settle CORNER=ss_hot
     make settle CORNER=ff_cold
 
 which run `python3 benches/loop_settle.py --corner CORNER --params tests/cases/corners/CORNER.json --trim 7 --dir
-build/settle/CORNER --jobs 4`. The ff_cold rows below were made with the deck before the fix of the crossing the pulse
-reads (Design failures met), whose first pulses there missed the curve by +4.4% and +6.3%.
+build/settle/CORNER --jobs 4`, on the deck with the whole logic and the lock detector's first run after the release.
 
-| run | corner | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
-|---|---|---|---|---|---|---|
-| injection_late | ss_hot | 47.36 | 0.18 | −1 | no | 85.7k |
-| injection_early | ss_hot | −3.03 | 4.23 | 7 | yes | 83.4k |
-| fallback_late | ss_hot | 28.74 | −2.37 | 5 | yes | 79.1k |
-| fallback_early | ss_hot | −26.60 | −0.67 | 6 | yes | 78.7k |
+| run | corner | start (ps) | end (ps) | lock cycle | logic's lock (from cycle) | passes | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| injection_late | ss_hot | 45.52 | 5.41 | 19 | 1 (67) | yes | 136.2k |
+| injection_early | ss_hot | −4.99 | 1.12 | 6 | 1 (67) | yes | 138.4k |
+| fallback_late | ss_hot | 26.37 | −1.61 | 5 | 1 (67) | yes | 129.3k |
+| fallback_early | ss_hot | −28.96 | −0.67 | 6 | 1 (67) | yes | 129.0k |
+| injection_late | ff_cold | 6.67 | −2.05 | 4 | 1 (67) | yes | 235.8k |
+| injection_early | ff_cold | −16.50 | 1.49 | 10 | 1 (67) | yes | 235.6k |
+| fallback_late | ff_cold | | | | | not simulated | 317.6k |
+| fallback_early | ff_cold | | | | | not simulated | 106.0k |
 
-At ss_hot the window in ring phase runs from +5.5 to +39.1 ps on the corner file, so the null lies early of it and
-the early run starts 3.0 ps early of the null. Every run started outside on its side and passed its first try. The
-late run came within 1 ps of the null by cycle 10 and rested there, but the detector read early at cycles 18 and 19,
-so the window's early edge lies at the null on the deck's detector, and the run held the last 24 cycles inside,
-against 32. The early run's first pulse gave +0.69 ps against the curve's +0.62 ps (+11.9%), so `settle_fit_ok` is
-0 at ss_hot (`settle-fit` in `signoff/pending`); the late run's gave −10.59 against −10.43 ps (+1.5%). The calibration gave a switch integral of
-50.2 ps with a lag of 0.18 ps and a free-running error of −1.7 ppm.
-
-| run | corner | start (ps) | end (ps) | lock cycle | passes | Newton iterations |
-|---|---|---|---|---|---|---|
-| injection_late | ff_cold | 7.30 | −3.00 | 5 | yes | 109.9k |
-| injection_early | ff_cold | −16.05 | −2.10 | −1 | no | 110.7k |
-| fallback_late | ff_cold | 36.43 | −1.89 | −1 | no | 106.3k |
-| fallback_early | ff_cold | −34.98 | −0.95 | 6 | yes | 105.9k |
-
-At ff_cold every run started outside the window on its side and passed its first try. The early injection run came
-to the null within 17 cycles, where the detector then read late on most cycles from +0.6 to +1.4 ps, so the window's
-late edge lies within a picosecond of the null there; the integral path slowed the code from 65 to 63 and the ring
-rested at −2 ps, inside for the last 12 cycles only. The late fallback run overshot from +36.4 ps to −8.8 ps, read
-early from cycle 8 to 24 and held the last 19 cycles inside, against the 32 the rule asks for. The calibration gave
-a 16.8 ps pulse and a free-running error of −2.9 ppm.
+At ss_hot every run started outside on its side, passed its first try and passed, the first pulses met the pull curve
+within 6.5% and the calibration's free-running error was 5.5 ppm, so `settle_fit_ok` and `settle_locked` are 1 there.
+With the deck before the whole logic the late injection run had held only 24 of its last cycles inside and the early
+run's first pulse had missed the curve by 11.9%. At ff_cold both injection runs passed, on the third try (gear at
+6 ps) as the calibration did, and both fallback runs stalled with "timestep too small" on all three tries, at 77 and
+65 ns, so `settle_fit_ok` and `settle_locked` are 0 there. Before the whole logic the same fallback runs ran to
+their end on their first try. The stall is not mended.
 
 ## Cost
 
