@@ -422,6 +422,8 @@ enabled runs held the bench's criterion with the logic's flag low after 66 cycle
 PFD pump up through the releasing cycle, because it ignored the PFD's clear while the divider is in reset. Fix: the
 first run after the release waits until the count shows the divider's first edge, and the plant holds its PFD
 cleared while the divider is in reset and through the releasing edge's mark. The logic bench cases
-warm_entry_first_judgement_injection and _fallback require lock 71 cycles after the control write, within 2, and
-fail on the former logic. tests/test_model.py checks the plant's clear on a warm entry with the pump on.
+warm_entry_first_judgement_injection and _fallback require lock 71 cycles after the control write, within 2. Run by
+hand on a tree with the former logic and the new plant (`cocotb_run.run_cases` on the two cases), both failed with no
+lock within 71 cycles. tests/test_model.py checks the plant's clear on a warm entry with the pump on, and both of its
+cases fail on the former plant.
 
