@@ -192,8 +192,7 @@ def logic_flags(waves, name, mode, vdd, first):
     end = len(time) - 1
     compared = int(np.floor((time[end] - first) / T_REF)) + 1
     high = {key: bool(waves[f"v({key})"][end] > vdd / 2) for key in ("lock", "fallback", "div_rstb", "inj_en", "park")}
-    # injection parks the pump and pulses, acquisition runs the pump; both leave the divider counting
-    entered = high["div_rstb"] and (high["inj_en"] and high["park"] if mode == "injection" else not high["park"])
+    entered = loop_deck.mode_entered(mode, high["div_rstb"], high["inj_en"], high["park"])
     return {f"{name}_logic_lock": int(high["lock"]), f"{name}_logic_fallback": int(high["fallback"]),
             f"{name}_logic_mode_entered": int(entered),
             f"{name}_logic_cycles_to_judgement": loop_deck.LOGIC_JUDGEMENT_CYCLES + 1 - compared}

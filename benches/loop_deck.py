@@ -133,6 +133,14 @@ def write_sources(writes, edges, vdd):
     return lines
 
 
+def mode_entered(mode, div_rstb, inj_en, park):
+    """Whether the logic's outputs hold `mode`: the divider released, and inj_en and park high with injection,
+    both low in acquisition."""
+    if mode == "injection":
+        return bool(div_rstb and inj_en and park)
+    return bool(div_rstb and not inj_en and not park)
+
+
 def logic_net(name, held=()):
     """The net that carries the logic's own output `name`: the top's net, or a net of its own where the top's is
     held by the bench."""

@@ -792,10 +792,7 @@ def logic_flags(waves, name, run, vdd, first, reads):
     high = {key: bool(waves[signal][end] > vdd / 2)
             for key, signal in (("lock", "v(lock)"), ("fallback", "v(fallback)"), ("div_rstb", "v(div_rstb)"),
                                 ("inj_en", inj_en), ("park", park))}
-    if run["mode"] == "injection":
-        entered = high["div_rstb"] and high["inj_en"] and high["park"]
-    else:
-        entered = high["div_rstb"] and not high["inj_en"] and not high["park"]
+    entered = loop_deck.mode_entered(run["mode"], high["div_rstb"], high["inj_en"], high["park"])
     compared = int(np.floor((time[end] - first) / T_REF)) + 1
     flags = logic_reads(waves, vdd, reads)
     rose = np.flatnonzero(flags)

@@ -377,3 +377,8 @@ def test_logic_mode_entered_on_a_warm_entry(mode):
 def test_logic_mode_not_entered_without_its_control_word(mode, change):
     flags = loop.logic_flags(flag_waves(**(ENTERED[mode] | change)), mode, mode, VDD, 8 * NS)
     assert flags[f"{mode}_logic_mode_entered"] == 0
+
+
+def test_acquisition_with_the_pulser_on_is_not_entered():
+    flags = loop.logic_flags(flag_waves(**(ENTERED["fallback"] | dict(inj_en=1))), "fallback", "fallback", VDD, 8 * NS)
+    assert flags["fallback_logic_mode_entered"] == 0
