@@ -48,6 +48,13 @@ DEVICE_FIT = (1e4, 1e9)
 BIAS_FIT = (1e4, 1e7)
 OFFSET = noise.REFERENCE_OFFSET
 
+# Limits of the bias lines' noise at vctrl, 1 MHz (V/sqrt(Hz)), from the architecture's Budgets table as set by
+# the design review's finding 30 for beta = 0.25 and today's stage devices. They are the plan's, not this run's.
+VCTRL_BUDGET = {"tt": 8.4e-9, "ss_hot": 6.3e-9, "ff_cold": 8.7e-9}
+TOP_DEVICES = 3
+# every device's contributions must add up to the output noise to this ratio, or the split is refused
+DEVICE_SUM_TOLERANCE = 0.01
+
 WAVES = ["v(s1p)", "v(s1n)", "v(xring.s2p)", "v(xring.s2n)", "v(s3p)", "v(s3n)", "v(xring.s4p)", "v(xring.s4n)",
          f"v({TAIL})"]
 
@@ -381,37 +388,141 @@ def pump_deck(corner, output):
     text += "xpump up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
     # each load stage sits as the replica does, one input high, so its gates load vbp and vbn
     text += "".join(f"xload{k} vdd 0 high{k} low{k} vbp vbn vdd 0 ring_stage\n" for k in range(STAGES))
-    text += f".noise v({output}) vsupply dec 5 1e3 1e10\n"
+    # the summary count of 1 makes ngspice keep each device's contribution in noise1
+    text += f".noise v({output}) vsupply dec 5 1e3 1e10 1\n"
     return text
 
 
+def noisy_devices(text):
+    """ngspice's names of the transistors and resistors of a deck, subcircuits flattened
+    (n.xpump.nmpa1 for nmpa1 in the instance xpump)."""
+    cells, top, cell = {}, [], None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split("$")[0].lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            cell = fields[1]
+            cells[cell] = []
+        elif fields[0] == ".ends":
+            cell = None
+        else:
+            (cells[cell] if cell else top).append(fields)
+    names = []
+
+    def expand(lines, path):
+        for fields in lines:
+            kind = fields[0][0]
+            if kind == "x":
+                model = [field for field in fields[1:] if "=" not in field][-1]
+                if model not in cells:
+                    raise spice.SimulationError(f"the deck holds no cell {model} for {fields[0]}")
+                expand(cells[model], path + [fields[0]])
+            elif kind in "nr":
+                names.append(f"{kind}.{'.'.join(path + [fields[0]])}" if path else fields[0])
+
+    expand(top, [])
+    return names
+
+
 def bias_noise(folder, corner):
-    """Noise densities of vbp, vbn, their difference and vctrl, on one frequency axis."""
+    """Noise densities of vbp, vbn, their difference and vctrl on one frequency axis, and each device's
+    part of them, its total and its flicker (the _1overf source of the BSIM-CMG devices and resistors)."""
     outputs = {"vbp": "vbp", "vbn": "vbn", "difference": "vbp,vbn", "vctrl": "vctrl"}
 
     def one(item):
         name, output = item
-        data = spice.run(pump_deck(corner, output), folder / name, f"pump_{name}", ["noise1.onoise_spectrum"])
-        return name, data
+        text = pump_deck(corner, output)
+        devices = noisy_devices(text)
+        if not devices:
+            raise spice.SimulationError("the pump deck holds no noisy devices")
+        signals = ["noise1.onoise_spectrum"] + [f"noise1.onoise_{device}{part}" for device in devices
+                                                for part in ("", "_1overf")]
+        data = spice.run(text, folder / name, f"pump_{name}", signals)
+        return name, data, devices
 
-    runs = dict(map(one, outputs.items()))
-    frequency = runs["vbp"]["frequency"]
-    for data in runs.values():
+    runs = {name: (data, devices) for name, data, devices in map(one, outputs.items())}
+    frequency = runs["vbp"][0]["frequency"]
+    densities, parts = {}, {}
+    for name, (data, devices) in runs.items():
         if data["frequency"].size != frequency.size or not np.allclose(data["frequency"], frequency):
             raise spice.SimulationError("the pump noise runs have unequal frequency axes")
-    return frequency, {name: data["noise1.onoise_spectrum"] ** 2 for name, data in runs.items()}
+        densities[name] = data["noise1.onoise_spectrum"] ** 2
+        for device in devices:
+            entry = parts.setdefault(device.split(".", 1)[-1], {"total": {}, "flicker": {}})
+            for part, suffix in (("total", ""), ("flicker", "_1overf")):
+                if f"noise1.onoise_{device}{suffix}" not in data:
+                    raise spice.SimulationError(f"pump_{name} gives no noise of {device}{suffix}")
+                entry[part][name] = data[f"noise1.onoise_{device}{suffix}"] ** 2
+        summed = sum(entry["total"][name] for entry in parts.values())
+        if not np.allclose(summed, densities[name], rtol=DEVICE_SUM_TOLERANCE, atol=0):
+            raise spice.SimulationError(f"the devices' parts of v({outputs[name]}) do not add up to its noise")
+    return frequency, densities, parts
 
 
-def bias_frequency_noise(densities, vbp_gain, vbn_gain):
-    """Density of the ring's frequency (Hz^2/Hz) from correlated noise on vbp and vbn.
+def line_terms(densities, vbp_gain, vbn_gain):
+    """vbp, vbn and correlation terms of the ring's frequency noise (Hz^2/Hz) from densities on vbp,
+    vbn and vbp - vbn, of one source or of independent sources together.
 
     The cross density comes from the difference: Re S_pn = (S_p + S_n - S_p-n) / 2."""
     p, n, difference = densities["vbp"], densities["vbn"], densities["difference"]
-    cross = (p + n - difference) / 2
-    total = vbp_gain ** 2 * p + vbn_gain ** 2 * n + 2 * vbp_gain * vbn_gain * cross
-    if np.any(total < -1e-6 * (vbp_gain ** 2 * p + vbn_gain ** 2 * n)):
+    return vbp_gain ** 2 * p, vbn_gain ** 2 * n, vbp_gain * vbn_gain * (p + n - difference)
+
+
+def bias_frequency_noise(densities, vbp_gain, vbn_gain):
+    """Density of the ring's frequency (Hz^2/Hz) from correlated noise on vbp and vbn."""
+    vbp, vbn, correlation = line_terms(densities, vbp_gain, vbn_gain)
+    total = vbp + vbn + correlation
+    if np.any(total < -1e-6 * (vbp + vbn)):
         raise ValueError("the bias noise densities are not consistent with one another")
     return np.maximum(total, 0.0)
+
+
+def at_offset(frequency, density, offset=OFFSET):
+    return np.interp(np.log(offset), np.log(frequency), density)
+
+
+def vctrl_referred(densities, vbp_gain, vbn_gain, vco_gain):
+    """The noise that one device gives through vbp and vbn, referred to vctrl (V^2/Hz), as its
+    vbp, vbn and correlation terms.
+
+    Each device is referred through both lines before the square, so a source that moves vbp and
+    vbn together counts once with its sign. What the lines carry of the device's noise on vctrl
+    itself (Kvco^2 S_vctrl, the preset network while it holds vctrl) is taken off the three terms
+    in their own proportions."""
+    terms = np.array(line_terms(densities, vbp_gain, vbn_gain), dtype=float) / vco_gain ** 2
+    lines = terms.sum(axis=0)
+    kept = lines - densities["vctrl"]
+    scale = np.divide(kept, lines, out=np.zeros_like(kept, dtype=float), where=lines > 0)
+    return terms * scale
+
+
+def bias_devices(axis, parts, vbp_gain, vbn_gain, vco_gain, offset=OFFSET):
+    """At `offset`, every device's bias-line noise at vctrl (V^2/Hz) as (total, flicker, white,
+    vbp, vbn, correlation), and the sum over the devices."""
+    rows = {}
+    for name, entry in parts.items():
+        total = {line: at_offset(axis, density, offset) for line, density in entry["total"].items()}
+        flicker = {line: at_offset(axis, density, offset) for line, density in entry["flicker"].items()}
+        terms = vctrl_referred(total, vbp_gain, vbn_gain, vco_gain)
+        flicker_sum = float(vctrl_referred(flicker, vbp_gain, vbn_gain, vco_gain).sum())
+        rows[name] = (float(terms.sum()), flicker_sum, float(terms.sum()) - flicker_sum, *map(float, terms))
+    if not rows:
+        raise ValueError("no device parts of the bias-line noise")
+    return rows, tuple(float(value) for value in np.sum(list(rows.values()), axis=0))
+
+
+def top_devices(rows, count=TOP_DEVICES):
+    """The `count` devices of the largest total, largest first, as (name, total, flicker, white)."""
+    if len(rows) < count:
+        raise ValueError(f"the bias-line noise has {len(rows)} device parts where {count} are ranked")
+    ranked = sorted(rows.items(), key=lambda item: item[1][0], reverse=True)[:count]
+    return [(name, *values[:3]) for name, values in ranked]
+
+
+def root(power):
+    """Square root that keeps the sign of a power taken off."""
+    return float(np.sign(power) * np.sqrt(abs(power)))
 
 
 # one channel
@@ -432,9 +543,12 @@ def channel(n, band, vctrl, vco_gain, law, bias, text, waves, kicks, gain_vbn, d
     stage_flicker = STAGES * sum(value[1] for value in per_device.values())
 
     # bias lines, less the part that vctrl's own noise gives through the ring gain
-    axis, densities = bias
+    axis, densities, parts = bias
     gain_vbp = vco_gain - gain_vbn * law_slope(law, vctrl)
     lines = bias_frequency_noise(densities, gain_vbp, gain_vbn)
+    rows, referred = bias_devices(axis, parts, gain_vbp, gain_vbn, vco_gain)
+    if not referred[0] > 0:
+        raise ValueError("the bias lines give no noise at vctrl")
     replica = np.maximum(lines - vco_gain ** 2 * densities["vctrl"], 0.0)
     replica_white, replica_flicker = noise.fit_white_flicker(axis, replica, *BIAS_FIT)
     preset_white, preset_flicker = noise.fit_white_flicker(axis, densities["vctrl"], *BIAS_FIT)
@@ -464,6 +578,8 @@ def channel(n, band, vctrl, vco_gain, law, bias, text, waves, kicks, gain_vbn, d
         "jitter": float(np.hypot(stage_jitter, bias_jitter)), "stage_jitter": stage_jitter,
         "bias_jitter": bias_jitter,
         "devices": per_device,
+        "vctrl_noise": referred[0], "vctrl_shares": np.array(referred[3:]) / referred[0],
+        "top_devices": top_devices(rows),
     }
 
 
@@ -498,8 +614,37 @@ def figures(result):
         "noise_period_jitter_fs": result["jitter"] * 1e15,
         "noise_period_jitter_stage_fs": result["stage_jitter"] * 1e15,
         "noise_period_jitter_bias_fs": result["bias_jitter"] * 1e15,
+        "noise_bias_vctrl_nv_per_rthz": np.sqrt(result["vctrl_noise"]) * 1e9,
+        "noise_bias_vbp_share_pct": 100 * result["vctrl_shares"][0],
+        "noise_bias_vbn_share_pct": 100 * result["vctrl_shares"][1],
+        "noise_bias_correlation_share_pct": 100 * result["vctrl_shares"][2],
     }
+    for rank, (_, total, flicker, white) in enumerate(result["top_devices"], 1):
+        values[f"noise_bias_device{rank}_nv_per_rthz"] = root(total) * 1e9
+        values[f"noise_bias_device{rank}_flicker_nv_per_rthz"] = root(flicker) * 1e9
+        values[f"noise_bias_device{rank}_white_nv_per_rthz"] = root(white) * 1e9
     return {name + suffix: float(value) for name, value in values.items()}
+
+
+def bias_report(results, corner):
+    """Figures of the noisiest channel's bias lines at vctrl against the plan's budget, and printed lines
+    naming each channel's largest devices."""
+    worst_n = max(results, key=lambda n: results[n]["vctrl_noise"])
+    worst = np.sqrt(results[worst_n]["vctrl_noise"])
+    values = {"noise_bias_vctrl_worst_nv_per_rthz": worst * 1e9, "noise_bias_vctrl_worst_n": worst_n}
+    lines = []
+    for n, result in results.items():
+        named = ", ".join(f"{name} {root(total) * 1e9:.2f} (flicker {root(flicker) * 1e9:.2f}, "
+                          f"white {root(white) * 1e9:.2f})" for name, total, flicker, white in result["top_devices"])
+        lines.append(f"noise bias devices at vctrl, 1 MHz, N = {n}, nV/rtHz: {named}")
+    budget = VCTRL_BUDGET.get(corner)
+    if budget is None:
+        lines.append(f"note: the plan sets no budget for the bias lines at vctrl at {corner}")
+    else:
+        values["noise_bias_vctrl_over_budget_db"] = 20 * np.log10(worst / budget)
+        lines.append(f"noise bias lines at vctrl, 1 MHz: {worst * 1e9:.2f} nV/rtHz at N = {worst_n} against "
+                     f"the budget of {budget * 1e9:.1f} nV/rtHz at {corner}")
+    return {name: float(value) for name, value in values.items()}, lines
 
 
 def ring_noise_entry(result):
@@ -583,6 +728,10 @@ def measure(folder, corner, ring=None, pump=None, coarse=False, channels_n=CHANN
     values = {}
     for result in results.values():
         values |= figures(result)
+    bias_values, lines = bias_report(results, corner)
+    values |= bias_values
+    for line in lines:
+        print(line)
     worst_n, _ = noise.worst({n: {"jitter": result["jitter"]} for n, result in results.items()}, "jitter")
     values["noise_period_jitter_worst_fs"] = results[worst_n]["jitter"] * 1e15
     values |= {f"ring_noise_{key}": float(value) for key, value in ring_noise_entry(results[worst_n]).items()}

@@ -257,6 +257,119 @@ def test_bias_noise_adds_correlated_lines_coherently():
                                          1.0, 1.0)
 
 
+def line_part(vbp, vbn, vctrl=0.0):
+    """Densities of one source that moves vbp by `vbp` and vbn by `vbn` (V/sqrt(Hz), signed) and vctrl by `vctrl`."""
+    return {"vbp": vbp ** 2, "vbn": vbn ** 2, "difference": (vbp - vbn) ** 2, "vctrl": vctrl ** 2}
+
+
+def test_a_device_is_referred_through_both_lines_before_the_square():
+    # -1 GHz/V on 3 nV and 2 GHz/V on 1 nV cancel to 1 Hz, and 0.5 GHz/V refers it as 2 nV at vctrl
+    terms = noise_bench.vctrl_referred(line_part(3e-9, 1e-9), -1e9, 2e9, -0.5e9)
+    assert terms.sum() == pytest.approx((2e-9) ** 2, rel=1e-9, abs=0)
+    assert terms == pytest.approx(np.array([36.0, 16.0, -48.0]) * 1e-18, rel=1e-9, abs=0)
+    # the same source with the ring's gain to vbp turned over adds up to 10 nV
+    assert noise_bench.vctrl_referred(line_part(3e-9, 1e-9), 1e9, 2e9, 0.5e9).sum() == \
+        pytest.approx((10e-9) ** 2, rel=1e-9, abs=0)
+
+
+def test_what_the_lines_track_of_vctrl_is_taken_off_in_proportion():
+    # a source of 3 nV on vctrl that both lines follow by 2 nV: 4 nV at vctrl on the lines, 3 of them vctrl's own
+    terms = noise_bench.vctrl_referred(line_part(2e-9, 2e-9, 3e-9), 1e9, 1e9, 1e9)
+    assert terms.sum() == pytest.approx(7e-18, rel=1e-9, abs=0)
+    assert terms == pytest.approx(np.array([0.25, 0.25, 0.5]) * 7e-18, rel=1e-9, abs=0)
+
+
+def made_up_parts():
+    axis = np.array([1e5, 1e6, 1e7])
+    # name: (total, flicker) on vbp alone at 1 MHz, V^2/Hz; each density is white plus flicker over f
+    table = {"xpump.nmnrt": (9e-18, 5e-18), "xpump.nmprd": (16e-18, 4e-18), "xpump.nmpa1": (4e-18, 3e-18),
+             "xload0.nmtail": (1e-18, 0.0), "xpump.nmpbd": (12e-18, 12e-18)}
+    parts = {}
+    for name, (total, flicker) in table.items():
+        flicker_density = flicker * 1e6 / axis
+        total_density = total - flicker + flicker_density
+        parts[name] = {kind: {"vbp": density, "vbn": 0 * axis, "difference": density, "vctrl": 0 * axis}
+                       for kind, density in (("total", total_density), ("flicker", flicker_density))}
+    return axis, parts
+
+
+def test_the_largest_devices_come_first_with_their_flicker_and_white_parts():
+    axis, parts = made_up_parts()
+    rows, total = noise_bench.bias_devices(axis, parts, -2e9, 1e9, -2e9)
+    assert total[0] == pytest.approx(42e-18, rel=1e-9, abs=0)
+    ranked = noise_bench.top_devices(rows)
+    assert [name for name, *_ in ranked] == ["xpump.nmprd", "xpump.nmpbd", "xpump.nmnrt"]
+    assert ranked[0][1:] == pytest.approx((16e-18, 4e-18, 12e-18), rel=1e-9, abs=0)
+    assert ranked[1][1:] == pytest.approx((12e-18, 12e-18, 0.0), abs=1e-27)
+    assert ranked[2][1:] == pytest.approx((9e-18, 5e-18, 4e-18), rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise_bench.top_devices(dict(list(rows.items())[:2]))
+
+
+def test_shares_of_correlated_lines_add_up_to_the_whole():
+    # A moves vbp by 3 nV and vbn by 1 nV, B vbp alone by 2 nV, at 1 GHz/V on both lines and on vctrl:
+    # (3 + 1)^2 + 2^2 = 20, of which vbp 13, vbn 1 and the correlation 6
+    axis = np.array([1e5, 1e6, 1e7])
+    parts = {}
+    for name, source in (("a", line_part(3e-9, 1e-9)), ("b", line_part(2e-9, 0.0))):
+        densities = {line: np.full(3, value) for line, value in source.items()}
+        parts[name] = {"total": densities, "flicker": {line: 0 * axis for line in densities}}
+    _, total = noise_bench.bias_devices(axis, parts, 1e9, 1e9, 1e9)
+    assert total[0] == pytest.approx(20e-18, rel=1e-9, abs=0)
+    assert np.array(total[3:]) / total[0] == pytest.approx([0.65, 0.05, 0.30], rel=1e-9, abs=0)
+    # the lines added as powers would give 14
+    assert total[0] != pytest.approx(14e-18, rel=0.1, abs=0)
+
+
+def test_the_noisiest_channel_is_held_against_the_budget_of_its_corner():
+    ranked = [("xpump.nmnrt", 4e-18, 1e-18, 3e-18)] * 3
+    results = {18: {"vctrl_noise": (12.6e-9) ** 2, "top_devices": ranked},
+               14: {"vctrl_noise": (16.8e-9) ** 2, "top_devices": ranked}}
+    values, lines = noise_bench.bias_report(results, "tt")
+    assert values["noise_bias_vctrl_worst_nv_per_rthz"] == pytest.approx(16.8)
+    assert values["noise_bias_vctrl_worst_n"] == 14
+    assert values["noise_bias_vctrl_over_budget_db"] == pytest.approx(6.02, abs=0.01)
+    assert "xpump.nmnrt 2.00 (flicker 1.00, white 1.73)" in lines[0]
+    values, lines = noise_bench.bias_report(results, "ss_cold")
+    assert "noise_bias_vctrl_over_budget_db" not in values and lines[-1].startswith("note:")
+
+
+def test_flattened_device_names_follow_ngspice():
+    text = ("* deck\n.subckt inner a b\nrload a b 1k\nnmone a b b b nmos_lvt l=21n\n+ nfin=2\n.ends\n"
+            ".subckt outer a b\nxin a b inner\ncw a 0 1f\n.ends\nxtop n1 0 outer\nrtop n1 0 1k\nvs n1 0 1\n")
+    assert noise_bench.noisy_devices(text) == ["r.xtop.xin.rload", "n.xtop.xin.nmone", "rtop"]
+    with pytest.raises(Exception):
+        noise_bench.noisy_devices("xtop n1 0 missing\n")
+
+
+def pump_runs(monkeypatch, spoil):
+    axis = np.array([1e5, 1e6, 1e7])
+
+    def run(text, folder, name, signals, stop=None):
+        data = {"frequency": axis, "noise1.onoise_spectrum": np.sqrt(np.full(3, 7e-18))}
+        for signal in signals[1:]:
+            data[signal] = np.sqrt(np.full(3, 1e-18 if signal.endswith("_1overf") else 3e-18))
+        data[signals[1]] = np.sqrt(np.full(3, 4e-18))
+        if spoil:
+            data[signals[1]] *= 2
+        return data
+
+    monkeypatch.setattr(noise_bench.spice, "run", run)
+    monkeypatch.setattr(noise_bench, "pump_deck", lambda corner, output: ".subckt p a\nrone a 0 1k\nrtwo a 0 1k\n"
+                        ".ends\nxpump n 0 p\n")
+    return axis
+
+
+def test_device_parts_that_miss_the_output_noise_fail(monkeypatch, tmp_path):
+    pump_runs(monkeypatch, spoil=False)
+    _, densities, parts = noise_bench.bias_noise(tmp_path, "tt")
+    assert sorted(parts) == ["xpump.rone", "xpump.rtwo"]
+    assert parts["xpump.rone"]["total"]["vbn"] == pytest.approx(np.full(3, 4e-18), rel=1e-9, abs=0)
+    pump_runs(monkeypatch, spoil=True)
+    with pytest.raises(noise_bench.spice.SimulationError, match="do not add up"):
+        noise_bench.bias_noise(tmp_path, "tt")
+
+
 def test_stage_devices_and_nodes_from_the_ring_netlist():
     text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "ring.sp").read_text()
     devices = noise_bench.stage_devices(text)
