@@ -52,6 +52,26 @@ and L(f) = S_f / (2 f^2), which is S_phi = (Kvco / f)^2 S_v for a single control
 
 While preset holds vctrl, the preset network's noise on vctrl reaches the lines as Kvco^2 S_vctrl. That part exists only during band search, so it is reported on its own (preset vctrl) and taken out of the lines. What remains is the replica bias (reference, bias amplifier and vbp buffer), which is present in every mode and is reported as the bias lines. Both are fitted as white + flicker / f over 10 kHz to 10 MHz.
 
+## Bias lines by device
+
+With a summary count on its `.noise` line, ngspice keeps every device's part of the output noise in the noise1 plot (`onoise_n.xpump.nmpa1` for nmpa1 in the instance xpump). For the kit's BSIM-CMG devices, which ngspice-45 loads through OSDI, it also keeps one vector for each noise source of the model: `_1overf` (flicker), `_id` (channel thermal, listed twice), `_corl`, `_igs`, `_igd`, `_igb`, `_igbs`, `_igbd` (gate current) and `_rd`, `_rs`, `_rg`. Resistors give `_thermal` and `_1overf`. A device's vector is the root sum of squares of its sources, and the devices add up to `onoise_spectrum`. The four pump runs read every transistor's and resistor's total and its `_1overf` vector, and a run whose devices miss the output noise by more than 1% at any frequency fails. The white part of a device is its total less its flicker. The summary count adds no Newton iteration: a pump run takes 381, 376 and 372 at tt, ss_hot and ff_cold with it and without it.
+
+Every device is a source of its own, so its parts on vbp, vbn and vbp - vbn give its cross density, and its frequency noise is the sum of three terms:
+
+S_f = Kvbp^2 S_p + Kvbn^2 S_n + 2 Kvbp Kvbn Re S_pn.
+
+Divided by Kvco^2 this is the device's noise referred to vctrl. Only the preset network puts noise on vctrl itself, and what the lines carry of it (its S_vctrl) is taken off the device's three terms in their own proportions. The devices then add up to the bias lines' total exactly. All of these figures are read from the spectra at 1 MHz, not from the fitted coefficients.
+
+| figure | meaning |
+|---|---|
+| noise_bias_vctrl_nv_per_rthz_nN | bias lines referred to vctrl at 1 MHz, nV/sqrt(Hz) |
+| noise_bias_vbp_share_pct_nN, noise_bias_vbn_share_pct_nN, noise_bias_correlation_share_pct_nN | the three terms as shares of that power, adding up to 100 |
+| noise_bias_deviceK_nv_per_rthz_nN, with _flicker_ and _white_ parts | the K-th largest device (K = 1 to 3), named on a printed line of its own |
+| noise_bias_vctrl_worst_nv_per_rthz, noise_bias_vctrl_worst_n | the noisiest channel |
+| noise_bias_vctrl_over_budget_db | the noisiest channel against the budget of its corner |
+
+The budgets are the plan's (8.4, 6.3 and 8.7 nV/sqrt(Hz) at tt, ss_hot and ff_cold) and are kept in the bench as `VCTRL_BUDGET`. A corner without one gets a note and no over-budget figure. The correlation term is positive and large because an error of the replica moves vbn, and vbn moves vbp through the buffer's tail in the direction that also speeds the ring. An ideal filter on vbp would therefore remove the vbp and correlation terms together.
+
 ## Period jitter
 
 The period jitter of the stage devices is sqrt(W / f0^3) for the white part, plus the flicker part integrated from 10 kHz. The bias lines roll off far below the ring frequency, so their period jitter is integrated from their measured spectrum, sigma^2 = integral of S_f sin^2(pi f / f0) / (pi f f0)^2 df from 10 kHz to 10 GHz. The total is the root sum of squares.
@@ -97,6 +117,8 @@ The kick run was repeated outside the bench, with the bench's own `kick_run` and
 | 60 | 0.01596 | 0.00084 | 0.0093 | 23 680 |
 
 Gamma_rms holds within 1% down to 60 steps a cycle. Gamma_dc is a small difference of large shifts, and it rises roughly with the square of the step, as if every kick added a few femtoseconds of shift, which is the size of the grid residual. The kick phases move it more: the same run at 100 steps with the first kick after 8 cycles gave Gamma_dc = 0.00054 at vctrl 0.2325 V and 0.00018 at 0.2320 V, where the 0.3% lower frequency moves the later kicks by up to a quarter cycle, and Gamma_rms moved from 0.0161 to 0.0149. The tail's Gamma_rms moves by some 10% in the same way. The white coefficient and L(1 MHz) therefore carry a scatter of about 10%, and the flicker coefficient, which goes with Gamma_dc squared, a factor of two or more. The bias lines set L(1 MHz) and the model's jitter, so the model's rj figures move by less than 3% between such runs.
+
+The same kick runs were repeated outside the bench at the channels of the runs in "Bias lines at vctrl", with only the step or the kick plan changed. At 60 steps a cycle every kick run took 2.3k to 2.9k fewer Newton iterations (10 to 12%), Gamma_rms moved by 0.3 to 0.8%, the tail's Gamma_rms by -3.8 to +7.9%, Gamma_dc by -2 to +19%, the stage devices' white L(1 MHz) by 0.14 dB or less and their flicker by up to 0.8 dB (ff_cold), and the pair linearity stayed at 5.2% or less. A leaner plan (14 kicks on s1p, 8 on s1n, 8 on the tail and 3 pairs) took 25% fewer iterations but moved Gamma_rms by 1.3 to 1.9% and the tail's Gamma_rms by up to 16%, beyond the scatter above. The bench still runs 70 steps a cycle and the full plan.
 
 ## Results
 
@@ -148,6 +170,29 @@ The kick runs take about 23k Newton iterations each, the vbn runs 2.3k each and 
 Against that run, the channels now sit at the vctrl of the channel figures, 0.1 to 0.6 mV from the old search, and Kvco is the channel figures' local slope. At ff_cold for N = 14 the old chord over 0.21 to 0.25 V gave 23.6 GHz/V where the channel's vctrl is 0.253 V, against 25.7 GHz/V from the slope there, and the bias part of the period jitter follows it (904 fs against 825). Gamma_rms moved by less than 1% at every corner and channel. Gamma_dc, the tail's Gamma_rms and the s1n symmetry moved by up to 65%, 23% and a factor of four, which is the scatter described in the section above, and the flicker coefficient of the model entry moved by 5 to 29%. The model entry's white coefficient moved by 1.3, 5.5 and 6.6% at ss_hot, tt and ff_cold.
 
 The bias lines set the ring's free-running noise at every corner. At 1 MHz they are 8 to 14 dB above the stage devices, and about 40 nV/sqrt(Hz) on vbp at tt is enough because the ring gain to vbp and vbn is 8 to 18 GHz/V. The replica bias devices are one to four fins, and their flicker noise still rises at 1 MHz. The preset network adds about as much again while preset holds vctrl, which matters only during band search. In the locked modes the model's loop and injection suppress all of this within their bandwidths, so the figure that sets the specification's rows is the model's integrated jitter, not the free-running figures here.
+
+### Bias lines at vctrl
+
+Each column is `python3 benches/blocks.py --corner CORNER --only ring_bench,pump_bench,noise_bench --dir DIR` on commit d887326, run once at each corner. The noise bench needs the ring and pump benches of the same run, so blocks refuses `--only noise_bench` alone. These runs give the same bands, vctrl, gains and Gamma as the tables above, but the bias lines' L(1 MHz) moved by +0.7, -2.6 and +4.8 dB at tt, ss_hot and ff_cold for N = 18 (-67.4, -65.3 and -69.1 dBc/Hz) and by +0.1, -2.5 and +2.7 dB for N = 14 (-68.7, -67.6 and -68.7 dBc/Hz). The tables predate the mid-window bias that puts the preset at the window centre at every corner, and the pump deck is held at the preset, so its operating point moved by up to 33 mV. That is the likely cause, which these runs did not isolate.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bias lines at vctrl, N = 18 (nV/sqrt(Hz)) | 21.8 | 34.2 | 16.3 |
+| bias lines at vctrl, N = 14 (nV/sqrt(Hz)) | 23.3 | 32.7 | 20.2 |
+| budget (nV/sqrt(Hz)) | 8.4 | 6.3 | 8.7 |
+| noisiest channel over the budget (dB) | 8.9, N = 14 | 14.7, N = 18 | 7.3, N = 14 |
+| vbp, vbn, correlation shares, N = 18 (%) | 29, 27, 43 | 25, 31, 44 | 26, 31, 43 |
+| vbp, vbn, correlation shares, N = 14 (%) | 24, 33, 43 | 27, 29, 44 | 15, 43, 41 |
+
+The three largest devices are the same at every corner and channel. On the noisiest channel, in nV/sqrt(Hz) at vctrl, total (flicker, white):
+
+| device | tt, N = 14 | ss_hot, N = 18 | ff_cold, N = 14 |
+|---|---|---|---|
+| xpump.nmnrt, replica tail | 13.0 (7.9, 10.4) | 18.7 (9.7, 15.9) | 10.2 (7.0, 7.5) |
+| xpump.nmprd, replica diode load | 8.9 (6.7, 5.8) | 12.0 (8.3, 8.7) | 7.7 (6.3, 4.4) |
+| xpump.nmprb, replica bias load | 8.9 (6.7, 5.8) | 11.9 (8.2, 8.7) | 7.7 (6.3, 4.4) |
+
+The design review measured 23, 33 and 20 nV/sqrt(Hz), which are the N = 14 figures here. At ss_hot the N = 18 channel is the noisier one. Summed by device group from the pump data of the same runs, the replica half-stage gives 55 to 62% of the power, the amplifier's pair and tail 14 to 18%, its mirror and output stage 12 to 17%, and the vbp buffer 6 to 12%. Of these only nmprb and the pair's nmpa1 have their gate on vctrl. At 1 MHz flicker is 40, 31 and 49% of the power on the noisiest channel, so the white part alone (18.0, 28.4 and 14.4 nV/sqrt(Hz)) is over every budget, and gate area, which acts on flicker alone, cannot meet any of them. The preset network's remainder, the part of its vctrl noise that the lines do not follow, is -3 to +13% of the total and puts the preset diode (nmnmx) fourth at ff_cold for N = 14.
 
 ## Design failures
 
