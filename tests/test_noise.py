@@ -350,8 +350,10 @@ def pump_runs(monkeypatch, spoil):
         for signal in signals[1:]:
             data[signal] = np.sqrt(np.full(3, 1e-18 if signal.endswith("_1overf") else 3e-18))
         data[signals[1]] = np.sqrt(np.full(3, 4e-18))
-        if spoil:
+        if spoil == "sum":
             data[signals[1]] *= 2
+        if spoil == "missing":
+            del data[signals[2]]
         return data
 
     monkeypatch.setattr(noise_bench.spice, "run", run)
@@ -361,12 +363,15 @@ def pump_runs(monkeypatch, spoil):
 
 
 def test_device_parts_that_miss_the_output_noise_fail(monkeypatch, tmp_path):
-    pump_runs(monkeypatch, spoil=False)
+    pump_runs(monkeypatch, spoil=None)
     _, densities, parts = noise_bench.bias_noise(tmp_path, "tt")
     assert sorted(parts) == ["xpump.rone", "xpump.rtwo"]
     assert parts["xpump.rone"]["total"]["vbn"] == pytest.approx(np.full(3, 4e-18), rel=1e-9, abs=0)
-    pump_runs(monkeypatch, spoil=True)
+    pump_runs(monkeypatch, spoil="sum")
     with pytest.raises(noise_bench.spice.SimulationError, match="do not add up"):
+        noise_bench.bias_noise(tmp_path, "tt")
+    pump_runs(monkeypatch, spoil="missing")
+    with pytest.raises(noise_bench.spice.SimulationError, match="gives no noise of r.xpump.rone_1overf"):
         noise_bench.bias_noise(tmp_path, "tt")
 
 
