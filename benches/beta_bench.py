@@ -57,6 +57,8 @@ BETA_STEPS = (1 / 24, 1 / 16)
 # it, and the basin run spaces its pulses for that (BASIN_MARGIN).
 BASIN_TARGETS = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, -1 / 16, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
 GUESS_EARLY, GUESS_LATE = 0.15, 0.35
+# distances from the null, in shares of a period, at which the basin curve is split into odd and even parts
+PART_SHARES = ((16, 1 / 16), (8, 1 / 8))
 
 # The reference runs 3 ps a cycle ahead of the ring, so the ring locks on the late side of
 # the null, where the pull is steep. On the early side it is 1 to 2 ps a cycle at most, and
@@ -506,7 +508,9 @@ def pull_figures(rows, n, steps=BETA_STEPS):
     the pulses whose target was one of `steps` (shares of a period) on that side;
     the smallest and largest are kept. The hold range of a side is the largest
     shift that a pulse on that side gave, over n ring periods, the relative
-    frequency error that the pulses alone can hold there."""
+    frequency error that the pulses alone can hold there. A fast ring drifts early
+    and rests where the pulse delays it, so the early side's hold range is the fast
+    side's (printed as hold_fast) and the late side's the slow side's (hold_slow)."""
     phase = np.array([r["phase"] for r in rows])
     shift = np.array([r["shift"] for r in rows])
     target = np.array([r["target"] for r in rows])
@@ -715,6 +719,54 @@ def pull_curve(case, least_gap=0.5e-12):
     return phase[order], shift[order]
 
 
+def pull_parts(phase, shift, period, shares=PART_SHARES):
+    """Odd and even parts of a pull curve about its null, at each distance of `shares`.
+
+    `phase` is measured from the null, positive for a ring late of it, and a positive shift
+    delays the ring. With s read off the curve by linear interpolation, the odd part at
+    phi = share T is (s(phi) - s(-phi)) / 2 and the even part (s(phi) + s(-phi)) / 2. A
+    negative odd part pulls the ring back to the null from either side, and a negative even
+    part advances it on both sides. Returns ({label: (odd, even)} for every distance that the
+    curve reaches on both sides, the earliest phase and the latest phase)."""
+    phase = np.asarray(phase, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if phase.ndim != 1 or phase.shape != shift.shape or phase.size < 2:
+        raise ValueError("the pull curve needs two or more pulses, each with a phase and a shift")
+    if not np.all(np.isfinite(phase)) or not np.all(np.isfinite(shift)) or not period > 0:
+        raise ValueError("the pull curve holds a phase, shift or period that is not finite")
+    order = np.argsort(phase)
+    phase, shift = phase[order], shift[order]
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("two pulses of the pull curve share a phase")
+    parts = {}
+    for label, share in shares:
+        distance = share * period
+        if phase[0] <= -distance and distance <= phase[-1]:
+            late, early = np.interp([distance, -distance], phase, shift)
+            parts[label] = (float(late - early) / 2, float(late + early) / 2)
+    return parts, float(phase[0]), float(phase[-1])
+
+
+def basin_figures(case):
+    """Odd and even parts of the basin case's pull, and how far its curve reaches each side of the null.
+
+    A distance that the curve does not reach on both sides gets a note instead of a figure."""
+    phase, shift = pull_curve(case)
+    period = case["period"]
+    parts, earliest, latest = pull_parts(phase, shift, period)
+    figures = {"pull_basin_n": case["n"], "pull_basin_band": case["band"],
+               "pull_reach_early_ps": -earliest * 1e12, "pull_reach_late_ps": latest * 1e12}
+    for label, share in PART_SHARES:
+        if label in parts:
+            figures[f"pull_odd_{label}th_ps"] = parts[label][0] * 1e12
+            figures[f"pull_even_{label}th_ps"] = parts[label][1] * 1e12
+        else:
+            print(f"note: the basin curve reaches {-earliest * 1e12:.1f} ps early and {latest * 1e12:.1f} ps late "
+                  f"of the null, short of a {label}th of a period ({share * period * 1e12:.1f} ps) on one side, "
+                  f"so pull_odd_{label}th_ps and pull_even_{label}th_ps are missing")
+    return figures
+
+
 def measure(folder, corner, data=None):
     """Figures of the pulser on the ring; `data`, if given, receives every case's pull."""
     folder = pathlib.Path(folder)
@@ -764,7 +816,8 @@ def measure(folder, corner, data=None):
         tag = f"n{pull['n']}_{pull['end']}"
         for side in ("early", "late"):
             result[f"beta_{side}_{tag}"] = pull[f"beta_{side}_low"]
-            result[f"hold_{side}_{tag}_pct"] = 100 * pull[f"hold_{side}"]
+        result[f"hold_fast_{tag}_pct"] = 100 * pull["hold_early"]
+        result[f"hold_slow_{tag}_pct"] = 100 * pull["hold_late"]
         result[f"null_{tag}_ps"] = pull["null"] * 1e12
         result[f"pulser_window_offset_{tag}_ps"] = pull["window_offset"] * 1e12
         result[f"f_{tag}_ghz"] = pull["frequency"] * 1e-9
@@ -787,8 +840,8 @@ def measure(folder, corner, data=None):
         "beta_late_max": max(late_high),
         "beta_min": min(early_low + late_low),
         "beta_max": max(early_high + late_high),
-        "hold_early_min_pct": 100 * min(p["hold_early"] for p in pulls),
-        "hold_late_min_pct": 100 * min(p["hold_late"] for p in pulls),
+        "hold_fast_min_pct": 100 * min(p["hold_early"] for p in pulls),
+        "hold_slow_min_pct": 100 * min(p["hold_late"] for p in pulls),
         "pulse_width_ps": float(np.mean([w for p in pulls for w in p["widths"]])) * 1e12,
         "pulse_on_ps": float(np.mean([t for p in pulls for t in p["ons"]])) * 1e12,
         "null_ps": float(np.mean(nulls)) * 1e12,
@@ -799,6 +852,7 @@ def measure(folder, corner, data=None):
         "pulser_window_offset_ps": float(np.mean(offsets)) * 1e12,
         "pulser_window_offset_spread_ps": float(np.ptp(offsets)) * 1e12,
     })
+    result |= basin_figures(pulls[weakest])
     return result
 
 

@@ -556,3 +556,60 @@ def test_the_basin_plan_moves_no_pulse_past_the_basin_margin():
     assert beta_bench.pulse_spacing(period, beta_bench.BASIN_MARGIN) > beta_bench.pulse_spacing(period)
     earlier = (0.0, -1 / 12, -5 / 48, -5 / 32, -3 / 16, -7 / 32, 1 / 8, 5 / 32, 3 / 16, 7 / 32, 1 / 4)
     assert np.max(np.abs(np.diff(beta_bench.plan_offsets(earlier, period)))) > beta_bench.BASIN_MARGIN
+
+
+# odd and even parts of the pull about its null
+
+BASIN_PERIOD = 1 / (18 * 250e6)
+
+
+def split_pull(phase, null=-2.5 * PS, odd=4 * PS, even=7 * PS):
+    # a positive shift delays the ring, so the odd part pulls back to the null and the even part advances
+    error = np.asarray(phase) - null
+    return -odd * np.tanh(error / (3 * PS)) - even * (1 - np.cos(4 * np.pi * error / BASIN_PERIOD))
+
+
+def test_pull_parts_known_answer_about_a_null_off_zero():
+    phase = np.arange(-55, 50.5, 1.0) * PS
+    shift = split_pull(phase)
+    null = beta_bench.null_of(phase, shift)
+    assert null == pytest.approx(-2.5 * PS, abs=0.05 * PS)
+    parts, earliest, latest = beta_bench.pull_parts(phase - null, shift, BASIN_PERIOD)
+    for label, share in beta_bench.PART_SHARES:
+        distance = share * BASIN_PERIOD
+        odd, even = parts[label]
+        assert odd == pytest.approx(-4 * PS * np.tanh(distance / (3 * PS)), abs=0.05 * PS)
+        assert even == pytest.approx(-7 * PS * (1 - np.cos(4 * np.pi * share)), abs=0.05 * PS)
+    assert parts[8][1] == pytest.approx(-7 * PS, abs=0.05 * PS)
+    assert (earliest, latest) == pytest.approx((-52.5 * PS, 52.5 * PS), abs=0.1 * PS)
+
+
+def test_pull_parts_keep_their_signs_for_a_pull_that_delays_on_both_sides():
+    phase = np.arange(-40, 41, 2.0) * PS
+    parts, _, _ = beta_bench.pull_parts(phase, split_pull(phase, null=0.0, odd=-3 * PS, even=-5 * PS), BASIN_PERIOD)
+    assert parts[8] == pytest.approx((3 * PS * np.tanh(BASIN_PERIOD / (24 * PS)), 5 * PS), abs=0.05 * PS)
+
+
+def test_pull_parts_leave_out_a_distance_the_curve_does_not_reach():
+    phase = np.arange(-20, 40.5, 1.0) * PS
+    parts, earliest, latest = beta_bench.pull_parts(phase, split_pull(phase, null=0.0), BASIN_PERIOD)
+    assert set(parts) == {16}
+    assert (earliest, latest) == pytest.approx((-20 * PS, 40 * PS))
+
+
+@pytest.mark.parametrize("phase, shift", [([0.0], [0.0]), ([0.0, np.nan], [1.0, -1.0]), ([0.0, 1.0], [1.0]),
+                                          ([-1.0, 1.0, 1.0], [1.0, -1.0, -2.0])])
+def test_pull_parts_refuse_a_garbled_curve(phase, shift):
+    with pytest.raises(ValueError):
+        beta_bench.pull_parts(np.array(phase) * PS, np.array(shift) * PS, BASIN_PERIOD)
+
+
+def test_basin_figures_note_a_distance_the_curve_does_not_reach(capsys):
+    phase = np.array([-20, -14, -8, 0, 8, 14, 30, 40]) * PS
+    case = {"pull_phase": phase[2:6], "pull_shift": split_pull(phase[2:6], null=0.0), "basin_phase": phase,
+            "basin_shift": split_pull(phase, null=0.0), "period": BASIN_PERIOD, "n": 18, "band": 2}
+    figures = beta_bench.basin_figures(case)
+    assert "pull_odd_16th_ps" in figures and "pull_even_16th_ps" in figures
+    assert "pull_odd_8th_ps" not in figures and "pull_even_8th_ps" not in figures
+    assert figures["pull_reach_early_ps"] == pytest.approx(20) and figures["pull_reach_late_ps"] == pytest.approx(40)
+    assert "note:" in capsys.readouterr().out
