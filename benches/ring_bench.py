@@ -436,6 +436,22 @@ def fine_steps(folder, corner, law, guess):
     return 100 * (f[FINE_MID - 1] - f[FINE_MID]) / f[FINE_MID]
 
 
+def band_shape(points, row, middle=MID):
+    """Span and relative gain of one band over the vctrl points.
+
+    The span is the frequency at the first point over that at the last, less one. The
+    relative gain is the gain at the middle point, from the points either side of it,
+    over the frequency there, in 1/V, positive when the ring slows as vctrl rises."""
+    points = np.asarray(points, dtype=float)
+    row = np.asarray(row, dtype=float)
+    if points.ndim != 1 or points.shape != row.shape or not 0 < middle < len(points) - 1:
+        raise ValueError("a band's shape needs one frequency at each vctrl point and a middle point inside them")
+    if not np.all(np.isfinite(row)) or np.any(row <= 0) or np.any(np.diff(points) <= 0):
+        raise ValueError("a band's frequencies must be finite and positive at rising vctrl points")
+    gain = (row[middle - 1] - row[middle + 1]) / (points[middle + 1] - points[middle - 1])
+    return row[0] / row[-1] - 1, gain / row[middle]
+
+
 def measure(folder, corner, data=None):
     """Figures of the ring; `data`, if given, receives the band table and fine ends for the model."""
     folder = pathlib.Path(folder)
@@ -463,13 +479,19 @@ def measure(folder, corner, data=None):
         "ring_power_mw": power[REFERENCE_BAND, MID],
         "vbn_mid_v": float(vbn_for(law, VCTRL[MID])[0]),
     }
+    shapes = np.array([band_shape(vctrl, table[band]) for band in range(8)])
     for band in range(8):
         result[f"band{band}_top_ghz"] = table[band, 0]
         result[f"band{band}_mid_ghz"] = table[band, MID]
         result[f"band{band}_bottom_ghz"] = table[band, -1]
-        result[f"band{band}_span_pct"] = 100 * (table[band, 0] / table[band, -1] - 1)
-        result[f"kvco_band{band}_ghz_per_v"] = (table[band, MID - 1] - table[band, MID + 1]) / (VCTRL[MID + 1] - VCTRL[MID - 1])
+        result[f"band{band}_span_pct"] = 100 * shapes[band, 0]
+        result[f"kvco_band{band}_ghz_per_v"] = shapes[band, 1] * table[band, MID]
+        result[f"band{band}_relative_gain_per_v"] = shapes[band, 1]
         result[f"fine_range_band{band}_pct"] = 100 * spans[band]
+    result["band_span_min_pct"] = 100 * shapes[:, 0].min()
+    result["band_span_max_pct"] = 100 * shapes[:, 0].max()
+    result["relative_gain_min_per_v"] = shapes[:, 1].min()
+    result["relative_gain_max_per_v"] = shapes[:, 1].max()
     return result
 
 

@@ -43,6 +43,33 @@ def test_segment_lengths_from_one_value_or_a_list():
         ring_bench.holds_for([1e-9], 3)
 
 
+# span and relative gain of a band
+
+def test_band_shape_of_a_straight_band_known_answer():
+    points = np.array(ring_bench.VCTRL)
+    span, gain = ring_bench.band_shape(points, 5.0 - 10.0 * points)
+    assert span == pytest.approx(3.1 / 2.3 - 1)
+    assert gain == pytest.approx(10.0 / 2.7)
+
+
+def test_band_shape_reads_an_exponential_band_at_its_own_gain():
+    points = np.array(ring_bench.VCTRL)
+    span, gain = ring_bench.band_shape(points, 3.5 * np.exp(-6.4 * (points - 0.23)))
+    assert gain == pytest.approx(6.4, rel=0.005)
+    assert span == pytest.approx(np.exp(6.4 * 0.08) - 1)
+
+
+def test_band_shape_gives_a_band_that_speeds_up_a_negative_gain():
+    points = np.array(ring_bench.VCTRL)
+    assert ring_bench.band_shape(points, 1.0 + 10.0 * points)[1] == pytest.approx(-10.0 / 3.3)
+
+
+@pytest.mark.parametrize("row", [[4.5, 4.0, 3.5, 3.0], [4.5, 4.0, np.nan, 3.0, 2.7], [4.5, 4.0, 0.0, 3.0, 2.7]])
+def test_band_shape_refuses_a_garbled_band(row):
+    with pytest.raises(ValueError):
+        ring_bench.band_shape(ring_bench.VCTRL, row)
+
+
 # injection pull
 
 def pull(phase, null=-2.5 * PS, early=0.15, late=0.35):
