@@ -726,8 +726,9 @@ def pull_parts(phase, shift, period, shares=PART_SHARES):
     delays the ring. With s read off the curve by linear interpolation, the odd part at
     phi = share T is (s(phi) - s(-phi)) / 2 and the even part (s(phi) + s(-phi)) / 2. A
     negative odd part pulls the ring back to the null from either side, and a negative even
-    part advances it on both sides. Returns ({label: (odd, even)} for every distance that the
-    curve reaches on both sides, the earliest phase and the latest phase)."""
+    part advances it on both sides. The gap is the wider of the two pulse pairs that the
+    interpolation spans at -phi and +phi. Returns ({label: (odd, even, gap)} for every distance
+    that the curve reaches on both sides, the earliest phase and the latest phase)."""
     phase = np.asarray(phase, dtype=float)
     shift = np.asarray(shift, dtype=float)
     if phase.ndim != 1 or phase.shape != shift.shape or phase.size < 2:
@@ -743,12 +744,15 @@ def pull_parts(phase, shift, period, shares=PART_SHARES):
         distance = share * period
         if phase[0] <= -distance and distance <= phase[-1]:
             late, early = np.interp([distance, -distance], phase, shift)
-            parts[label] = (float(late - early) / 2, float(late + early) / 2)
+            pairs = np.clip(np.searchsorted(phase, [distance, -distance]), 1, phase.size - 1)
+            gap = float(np.max(phase[pairs] - phase[pairs - 1]))
+            parts[label] = (float(late - early) / 2, float(late + early) / 2, gap)
     return parts, float(phase[0]), float(phase[-1])
 
 
 def basin_figures(case):
-    """Odd and even parts of the basin case's pull, and how far its curve reaches each side of the null.
+    """Odd and even parts of the basin case's pull, the widest pulse gap they are read across, and how
+    far its curve reaches each side of the null.
 
     A distance that the curve does not reach on both sides gets a note instead of a figure."""
     phase, shift = pull_curve(case)
@@ -760,6 +764,7 @@ def basin_figures(case):
         if label in parts:
             figures[f"pull_odd_{label}th_ps"] = parts[label][0] * 1e12
             figures[f"pull_even_{label}th_ps"] = parts[label][1] * 1e12
+            figures[f"pull_gap_{label}th_ps"] = parts[label][2] * 1e12
         else:
             print(f"note: the basin curve reaches {-earliest * 1e12:.1f} ps early and {latest * 1e12:.1f} ps late "
                   f"of the null, short of a {label}th of a period ({share * period * 1e12:.1f} ps) on one side, "

@@ -604,7 +604,8 @@ def test_pull_parts_known_answer_about_a_null_off_zero():
     parts, earliest, latest = beta_bench.pull_parts(phase - null, shift, BASIN_PERIOD)
     for label, share in beta_bench.PART_SHARES:
         distance = share * BASIN_PERIOD
-        odd, even = parts[label]
+        odd, even, gap = parts[label]
+        assert gap == pytest.approx(1 * PS, abs=1e-3 * PS)
         assert odd == pytest.approx(-4 * PS * np.tanh(distance / (3 * PS)), abs=0.05 * PS)
         assert even == pytest.approx(-7 * PS * (1 - np.cos(4 * np.pi * share)), abs=0.05 * PS)
     assert parts[8][1] == pytest.approx(-7 * PS, abs=0.05 * PS)
@@ -614,7 +615,7 @@ def test_pull_parts_known_answer_about_a_null_off_zero():
 def test_pull_parts_keep_their_signs_for_a_pull_that_delays_on_both_sides():
     phase = np.arange(-40, 41, 2.0) * PS
     parts, _, _ = beta_bench.pull_parts(phase, split_pull(phase, null=0.0, odd=-3 * PS, even=-5 * PS), BASIN_PERIOD)
-    assert parts[8] == pytest.approx((3 * PS * np.tanh(BASIN_PERIOD / (24 * PS)), 5 * PS), abs=0.05 * PS)
+    assert parts[8][:2] == pytest.approx((3 * PS * np.tanh(BASIN_PERIOD / (24 * PS)), 5 * PS), abs=0.05 * PS)
 
 
 def test_pull_parts_leave_out_a_distance_the_curve_does_not_reach():
@@ -638,5 +639,7 @@ def test_basin_figures_note_a_distance_the_curve_does_not_reach(capsys):
     figures = beta_bench.basin_figures(case)
     assert "pull_odd_16th_ps" in figures and "pull_even_16th_ps" in figures
     assert "pull_odd_8th_ps" not in figures and "pull_even_8th_ps" not in figures
+    # a 16th is 13.9 ps, between the pulses at -14 and -8 ps early and at 8 and 14 ps late
+    assert figures["pull_gap_16th_ps"] == pytest.approx(6)
     assert figures["pull_reach_early_ps"] == pytest.approx(20) and figures["pull_reach_late_ps"] == pytest.approx(40)
     assert "note:" in capsys.readouterr().out
