@@ -95,15 +95,16 @@ The trim is chosen as at test by `test_trim(folder, corner)`: 25 C, 0.70 V, the 
 
 The ss_hot run with wire_scale = 2 stopped at the marker fit of its trim run and gave no β. Code 7 is therefore measured first, and when it misses 0.3 it is kept. Otherwise a bisection over codes 0 to 6 finds the first code that reaches 0.3, and it or the code below is kept, whichever is nearer 0.3. Each code measured gets two runs after one shared free run. A probe run puts two pulses at the pulse centre and a 48th of a period early of it, and the line through their shifts places the null. The code's own run then puts a pulse at that null and steps of a 24th of a period on both sides. Every run computes its own trim.
 
-`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the measured null lies more than a 64th of a period from the null the case was placed from, its steps have landed that far from their targets, and the case runs again placed from the measured null. When the two pulses on either side of the null are then more than a 32nd of a period apart, the case gets one more run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. Every run of a case follows its one free run. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_early_min_pct` and `hold_late_min_pct` the smallest hold ranges. `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
+`measure(folder, corner, data)` then runs N = 14 and 18 at the corner's own temperature and supply, in the bands that put vctrl nearest each end of the window, with the pulses placed from the null found at test. Each case has a pulse at the null, steps of a 24th and a 16th of a period on each side and one a 48th late of the null. The late side is close to a line through the null, and the first pulse tends to land early of the null, so the point a 48th late of it is the one that places the null. When the measured null lies more than a 64th of a period from the null the case was placed from, its steps have landed that far from their targets, and the case runs again placed from the measured null. When the two pulses on either side of the null are then more than a 32nd of a period apart, the case gets one more run with two pulses a 96th of a period either side of the null found, and the null and pull curve are taken from both runs. Every run of a case follows its one free run. β_early and β_late of a case are the smallest over its 24th and 16th steps, `beta_min` and `beta_max` the extremes over both sides and every case, and `hold_fast_min_pct` and `hold_slow_min_pct` the smallest hold ranges. A fast ring drifts early and rests where the pulse delays it, so the fast side's hold range is the early side's and the slow side's the late side's (`hold_fast_N_END_pct` and `hold_slow_N_END_pct` for each case). `data` receives every case's pull curve (phase from the null against shift), its β, hold ranges and marker line for the blocks bench.
 
 `channel_case(folder, corner, n, band, vctrl, trim)` measures one such case at the band, vctrl and trim code given, at the corner's own temperature and supply, for the loop bench's model. It runs its own bias law at that vctrl, a centre run, a free run, a probe run for the null and the case run (with the refinement run when the null needs it), and returns the same dictionary as one case of `measure`.
 
 ### Pull across the basin
 
-The case that the model takes its pull curve from, and the loop bench's own case, carry a further run of seven pulses
-placed from the case's null: at the null, a twelfth and five 48ths of a period early, and an eighth, five 32nds,
-three 16ths and seven 32nds late (`BASIN_TARGETS`). The early side turns about 25 ps before the null and pushes the
+The case that the model takes its pull curve from (the one with the least fast-side hold range), and the loop bench's
+own case, carry a further run of twelve pulses placed from the case's null: at the null, then a twelfth, five 48ths,
+five 32nds, three 16ths and seven 32nds of a period early, back through a 16th early, and an eighth, five 32nds,
+three 16ths, seven 32nds and a quarter late (`BASIN_TARGETS`). The early side turns about 25 ps before the null and pushes the
 ring away beyond it, which ends the early basin, while the late side still pulls 5 to 16 ps a pulse at 40 ps. A
 pulse planned past a quarter period lands on the other crossing and is kept as an early point. The runs below are
 `beta_bench.channel_case(FOLDER, CORNER, 18, BAND, VCTRL, 7, basin=beta_bench.BASIN_TARGETS)` by hand, at the loop's
@@ -117,6 +118,38 @@ injection channel of the last CI run (tt band 2 at 0.2208 V, ss_hot band 0 at 0.
 | ff_cold | −18.9, +0.58; −25.9, −0.13; −54.0, −2.59 | 21.4, −7.68; 30.3, −7.90; 41.3, −5.44 |
 
 Phases are from each case's null, positive for a ring late of it. A positive shift delays the ring.
+
+### Odd and even parts of the pull
+
+About its null the pull splits into an odd part, which pulls the ring back toward the null, and an even part, which
+moves it the same way on both sides. With φ the phase from the null and s the shift, `measure` prints the odd part
+(s(φ) - s(-φ))/2 as `pull_odd_16th_ps` and `pull_odd_8th_ps`, and the even part (s(φ) + s(-φ))/2 as
+`pull_even_16th_ps` and `pull_even_8th_ps`, at φ a 16th and an 8th of a period. s is read by linear interpolation off
+the basin case's whole curve, its case pulses and its basin pulses. A negative odd part restores the ring, and a
+negative even part advances it on both sides. `pull_reach_early_ps` and `pull_reach_late_ps` give how far the curve
+reaches from the null, and a distance that it does not reach on both sides is left out with a note.
+`pull_gap_16th_ps` and `pull_gap_8th_ps` give the wider of the two pulse pairs that each reading spans. These figures
+take no simulation of their own. With them the beta and ring benches together took 216302, 215167 and 254732 Newton
+iterations at tt, ss_hot and ff_cold, exactly as before, from the same decks. Each column is
+`python3 benches/blocks.py --corner CORNER --only beta_bench,ring_bench --dir RUN`:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| basin case (N, band) | 18, 2 | 18, 0 | 18, 7 |
+| odd part at a 16th and an 8th (ps) | -4.16, -5.44 | -3.31, -3.58 | -3.01, -3.34 |
+| even part at a 16th and an 8th (ps) | -2.15, -6.18 | -2.07, -6.97 | -1.81, -3.42 |
+| reach, early and late (ps) | 40.4, 55.5 | 44.1, 65.0 | 54.0, 41.4 |
+| widest pair spanned at a 16th and an 8th (ps) | 12.1, 10.3 | 4.5, 21.6 | 11.5, 15.3 |
+| `hold_fast_min_pct` | 0.052 | 0.040 | 0.034 |
+| `hold_slow_min_pct` | 0.148 | 0.124 | 0.117 |
+
+The odd part is 3.0 to 4.2 ps at a 16th and 3.3 to 5.4 ps at an 8th. Read as -a·(1 - cos 4πφ/T) at an 8th, where
+the cosine term is one, the even part gives a of 6.2 ps at tt, 7.0 ps at ss_hot and 3.4 ps at ff_cold. That form
+predicts 1.8, 2.0 and 1.0 ps at a 16th against 2.2, 2.1 and 1.8 ps read. On the early side the two parts
+subtract: a pulse a 16th early still delays the ring by 1.2 to 2.0 ps, but one an 8th early advances it by 0.7 ps at
+tt and 3.4 ps at ss_hot, away from the null, and moves it by less than 0.1 ps at ff_cold. Finding 32 of the Design
+review of the architecture puts this down to the switch, which is no stronger than the stage load, so the short
+leaves about a third of the swing on stage 1 and can hurry a stage about to cross but cannot hold one that has crossed.
 
 ### Run plan and cost
 
@@ -267,6 +300,15 @@ settled, and the fit needs 4. Fix: each segment lasts 0.75 ns plus 0.15 ns a ban
 conditions band 4 at 0.27 V runs at 672 ps and again left 3 crossings. Segments long enough for that
 everywhere would take the ff_cold bench past its budget, so a band whose fit fails runs once more with
 every segment twice as long.
+
+### Basin pulses land far from their targets
+Cause: the basin run plans each pulse from guessed strengths (0.15 early, 0.35 late), but past the reversal an early
+pulse pushes the ring further early, by 11 ps from 44 ps early at ss_hot, and every later pulse lands off its target
+by as much or more. At ss_hot the late targets from an eighth to a quarter of a period landed at 62 and 65 ps late and
+then on the early side, and the late side has no pulse between 14.6 and 36.2 ps, so the parts at an 8th are read
+across 21.6 ps there. Fix: none yet. The basin run takes 23k to 32k Newton iterations, so two more pulses would
+cost about 4k in each of the blocks and loop runs that carry one, more than the CI budget has left. The bench prints
+the widest pair spanned.
 
 ### Pulser power read high with pulses a few periods apart
 Cause: the pulser's supply current does not return to its quiet level within a 4-period gap, so the

@@ -45,7 +45,28 @@ The replica loses control below vbp = 0.18 V at ff_cold, where vbn rises past 0.
 
 ## Window and band spans
 
-The vctrl window is 0.19 to 0.27 V, with the preset at 0.23 V. The corner speed ratio R, ff_cold over ss_hot at band 3, fine 64 and vbp = 0.23 V, is 6.98 / 2.17 = 3.21. The review's formula then asks for a span of 28% a band. The bank is binary, so its steps are equal in capacitance and its first step, from band 0 to band 1, is a frequency ratio of about 1.3. That step falls inside the range at ss_hot, where the span is smallest, and it sets the window. The spans measured over the window are 50 to 55% at ss_hot, 61 to 68% at tt and 62 to 73% at ff_cold. At mid window, the gain of the bands that reach 3.5 to 4.5 GHz is 19 to 34 GHz/V at tt, 18 to 23 GHz/V at ss_hot and 28 to 35 GHz/V at ff_cold. The bench prints it for every band as kvco_bandN_ghz_per_v.
+The vctrl window is 0.19 to 0.27 V, with the preset at 0.23 V. The corner speed ratio R, ff_cold over ss_hot at band 3, fine 64 and vbp = 0.23 V, is 6.98 / 2.17 = 3.21. The review's formula then asks for a span of 28% a band. The bank is binary, so its steps are equal in capacitance and its first step, from band 0 to band 1, is a frequency ratio of about 1.3. That step falls inside the range at ss_hot, where the span is smallest, and it sets the window. At mid window, the gain of the bands that reach 3.5 to 4.5 GHz is 19 to 34 GHz/V at tt, 18 to 23 GHz/V at ss_hot and 28 to 35 GHz/V at ff_cold. The bench prints it for every band as kvco_bandN_ghz_per_v.
+
+## Span and relative gain
+
+A band's span is f(0.19 V)/f(0.27 V) - 1 (`bandN_span_pct`), and its relative gain is the gain at 0.23 V, taken from the points at 0.21 and 0.25 V, over the frequency at 0.23 V (`bandN_relative_gain_per_v`, positive when the ring slows as vctrl rises). The bench also prints the least and greatest of each over the eight bands (`band_span_min_pct`, `band_span_max_pct`, `relative_gain_min_per_v`, `relative_gain_max_per_v`). The window is the band table's, 0.19 to 0.27 V. The pump's own window is wider (0.185 to 0.405 V over the three corners, see Pump), so the window that the channel figures use is the band table's at every corner, and its centre is the preset.
+
+Each column comes from `python3 benches/blocks.py --corner CORNER --only beta_bench,ring_bench --dir RUN`:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| span, band 0 (%) | 60.6 | 49.4 | 62.3 |
+| span, band 3 (%) | 67.1 | 54.1 | 71.1 |
+| span, band 7 (%) | 67.5 | 54.0 | 72.5 |
+| span, least and greatest (%) | 60.6, 67.5 | 49.4, 54.1 | 62.3, 72.5 |
+| relative gain, band 0 (1/V) | 5.81 | 4.95 | 5.96 |
+| relative gain, band 3 (1/V) | 6.32 | 5.34 | 6.63 |
+| relative gain, band 7 (1/V) | 6.35 | 5.33 | 6.73 |
+| relative gain, least and greatest (1/V) | 5.81, 6.35 | 4.95, 5.34 | 5.96, 6.73 |
+
+Bands 2 to 7 lie within 3% of band 7 at every corner and band 1 within 6%, so the coarse bank scales a band without changing its shape, and it cannot lower the ring's relative gain. Band 0 is 7 to 12% below band 7. 1/f is close to linear in the band code. Fitted over the eight bands at 0.19 and 0.27 V in the same runs, its slope per code, which the bank's capacitors set, tunes at 6.6, 5.5 and 7.1 per volt at tt, ss_hot and ff_cold, while its part at code 0 (the fixed capacitor, the stage's own capacitance and its intrinsic delay) tunes at 6.1, 5.2 and 6.2 per volt, both over the whole window. That part weighs most in band 0.
+
+The relative gain also rises across the window, from 6.0 per volt over its lower half to 6.8 per volt over its upper half in band 3 at tt (5.2 to 5.6 at ss_hot, 6.3 to 7.2 at ff_cold). A figure taken at another vctrl or over the whole window therefore differs from the centre figure by several percent. Taken as ln(f(0.19 V)/f(0.27 V))/0.08 V, band 3 reads 6.42, 5.41 and 6.71 per volt, 0.07 to 0.09 above the centre figure. Finding 30 of the Design review of the architecture gives about 6.4, 5.0 and 7.0 per volt in every band. The centre figure is 1% below it at tt, 5.0 at ss_hot holds only for band 0 (bands 1 to 7 read 5.24 to 5.34), and at ff_cold 7.0 is reached only over the window's upper half (6.73 at the centre of band 7).
 
 ## Results
 
