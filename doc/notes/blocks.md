@@ -1,14 +1,14 @@
 # Blocks bench and model inputs
 
-The blocks bench (`benches/blocks.py`, bench `blocks` of `signoff/lynlock.toml`) runs every block bench at one corner, then derives the figures that need more than one block, and writes the loop model's inputs into its own run folder as `model_inputs.json`. Nothing is carried between runs or between benches of different runs. The same code, limited to the ring, pump, beta, PFD and divider benches, is run by `benches/corner_parameters.py` to write the committed corner files in `tests/cases/corners/`.
+The blocks bench (`benches/blocks.py`, bench `blocks` of `signoff/lynlock.toml`) runs every block bench at one corner, derives the figures that need more than one block, and writes the loop model's inputs into its own run folder as `model_inputs.json`. Nothing is carried between runs or between benches of different runs. `benches/corner_parameters.py` runs the same code, limited to the ring, pump, beta, PFD and divider benches, to write the committed corner files in `tests/cases/corners/`.
 
 ## Order of the benches
 
-Every bench runs in its own thread and the runner caps the ngspice processes of the whole bench at two, whatever the benches' own thread pools ask for. The divider and the noise bench wait for the ring and pump of the same run. The divider is benched up to the fastest band that a search can probe, which is band 0 at the preset vctrl, and the noise bench takes the bias law, the band table and each channel's band and vctrl from the ring bench and the window from the pump bench, so it runs no search of its own. The channel figures and the model's inputs are computed last, from the figures and the raw curves that the ring, pump and beta benches hand back, and the model then gives the bandwidth, peaking, jitter and lock-time figures (`model_figures`).
+Every bench runs in its own thread, with at most two ngspice processes for the whole bench. The divider and the noise bench wait for the ring and pump of the same run, because the divider is benched up to band 0 at the preset vctrl, the fastest band a search can probe, and the noise bench takes each channel's band, vctrl and bias law from them. The channel figures, the model's inputs and the model's figures (`model_figures`) come last.
 
 ## Channel figures
 
-Each channel N = 14 to 18 gets the band that a sequencer keeps: of the bands whose fine-64 curve reaches N·f_ref inside the usable window, the one whose needed vctrl is nearest the window's centre. The usable window is the pump's working window cut to the band table's span (0.19 to 0.27 V), because the table is not measured outside it. At that vctrl the channel takes the ring gain from the local slope of its band's curve, and the integral pump current from the pump's static sweep (up and down averaged) scaled to the pulsed current at the preset. The proportional resistance is the one measured at the preset.
+Each channel N = 14 to 18 gets the band that a sequencer keeps: of the bands whose fine-64 curve reaches N·f_ref inside the usable window, the one whose needed vctrl is nearest the window's centre. The usable window is the pump's working window cut to the band table's span (0.19 to 0.27 V), because the table is not measured outside it. At that vctrl the channel takes the ring gain from its band's local slope and the integral pump current from the pump's static sweep (up and down averaged), scaled to the pulsed current at the preset. The proportional resistance is the one measured at the preset.
 
 | figure | meaning |
 |---|---|
@@ -21,35 +21,31 @@ Each channel N = 14 to 18 gets the band that a sequencer keeps: of the bands who
 | fine_life_min_ms, slow_tau_max_ns, residual_max_pct | worst channel, each printed with its channel |
 | loop_delay_ps, loop_delay_nN_cycles | ring crossing to the PFD's output, in seconds and ring cycles |
 
-The fine life uses the half of the fine range that the droop walks. A falling vctrl speeds the ring up and the code climbs from 64 toward 119, 8 codes from the end, so the span above code 64 counts, scaled by 55/63. A rising vctrl uses the span below code 64, scaled by 56/64. The droop is the pump bench's worst parked drift over the window's ends and the preset, and the span is taken as linear in the code because the bank is binary.
-
-The loop delay is the divider bench's buffer-input crossing to `fb` (buffer, divider and retime, at 4.5 GHz, N = 18, the clock swinging from the preset vctrl) plus the PFD bench's `fb` to `dn` delay.
-
-The residual and the slow time constant are the two figures from which the logic's acquisition timeout is set.
+The fine life takes the half of the fine range that the droop walks. A falling vctrl speeds the ring and the code climbs from 64 toward 119, so the span above 64 counts, scaled by 55/63, and a rising vctrl uses the span below 64, scaled by 56/64. The droop is the pump bench's worst parked drift over the window's ends and the preset, and the span is taken as linear in the code because the bank is binary. The loop delay is the divider bench's buffer-input crossing to `fb` (buffer, divider and retime at 4.5 GHz, N = 18, the clock swinging from the preset vctrl) plus the PFD bench's `fb` to `dn` delay. The residual and the slow time constant set the logic's acquisition timeout.
 
 ## Model inputs
 
-The keys follow the shared corner-parameter interface. Every value comes from a simulation of the same run. `sync_cycles` is a property of the logic and `ring_noise` needs the noise bench, so neither is written.
+The keys follow the shared corner-parameter interface, and every value comes from a simulation of the same run. `sync_cycles` is a property of the logic and `ring_noise` needs the noise bench, so neither is written.
 
 | key | source |
 |---|---|
 | vctrl_points_v, band_hz | ring bench band table, fine 64 |
-| fine_range, fine_step | ring bench, codes 0 and 127 against 64 in every band, at vctrl 0.23 V; the step is the range over 127 |
+| fine_range, fine_step | ring bench, codes 0 and 127 against 64 in every band at 0.23 V, the step being the range over 127 |
 | vctrl_preset_v, icp_a, prop_resistance_ohm, loop_cap_f, droop_v_per_s | pump bench |
 | icp_vctrl_v, icp_curve_a | pump bench static sweep over the pump window, scaled to the pulsed current |
-| vctrl_window_v | pump window cut to the band table's span; the pump's own window is `pump_window_v` |
+| vctrl_window_v | pump window cut to the band table's span (the pump's own is `pump_window_v`) |
 | loop_delay_s | divider and PFD benches, as above |
 | divider_max_hz | divider bench, highest frequency at which every N counts |
-| delta_s, t_off_s | PFD window and beta bench marker line, in the ring's phase (below) |
-| pull_phase_s, pull_shift_s | beta bench, the case with the smallest early hold range, with seven more pulses placed from its null across the basin (a twelfth and five 48ths of a period early, an eighth to seven 32nds late); its channel and band are `pull_channel` and `pull_band` |
-| pfd_delta_s, pfd_window_offset_s | PFD bench, the detector's own half-window and its centre, which the logic bench's plant takes while the pump is on |
+| delta_s, t_off_s | PFD window and beta bench marker line, in the ring's phase |
+| pull_phase_s, pull_shift_s | beta bench, the case with the smallest early hold range plus seven pulses across the basin (a twelfth and five 48ths of a period early, an eighth to seven 32nds late), with `pull_channel` and `pull_band` |
+| pfd_delta_s, pfd_window_offset_s | PFD bench, the detector's own half-window and centre, which the logic bench's plant takes while the pump is on |
 | beta_early, beta_late, hold_early, hold_late | beta bench, the smallest over its cases |
 
-`fb` follows the ring's phase at the slope of the marker line (0.3 to 0.7, because the short holds the crossing that clocks the divider), so the PFD's half-window δ becomes δ/slope in the ring's phase. The window's centre in the ring's phase is where the marker line meets the PFD's window centre, and `t_off_s` is its distance from the null. The largest δ and the t_off of largest magnitude over the beta cases are written, as they give the largest resting error.
+`fb` follows the ring's phase at the slope of the marker line (0.3 to 0.7, because the short holds the crossing that clocks the divider), so the PFD's half-window δ becomes δ/slope in the ring's phase. `t_off_s` is the distance from the null to where the marker line meets the PFD's window centre. The largest δ and the t_off of largest magnitude over the beta cases are written, as they give the largest resting error.
 
 ## Results
 
-Every column comes from `python3 benches/corner_parameters.py --corner CORNER` on the schematic, which runs the ring, pump, beta, PFD and divider benches of this bench and writes `tests/cases/corners/CORNER.json`.
+Every column comes from `python3 benches/corner_parameters.py --corner CORNER` on the schematic, with the preset still off the window's centre. The preset has since moved to the centre (doc/notes/pump.md), so the preset, residual and fine-life rows are of the former preset, and signoff/pending (fine-life) holds the fine life of the CI run.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -69,13 +65,11 @@ Every column comes from `python3 benches/corner_parameters.py --corner CORNER` o
 | t_off in the ring's phase, largest (ps) | 7.5 | 20.0 | 4.8 |
 | CPU (min) and ngspice time points | 42.2, 317 844 | 38.0, 298 217 | 45.9, 322 959 |
 
-The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The residual after the search is large at ss_hot and ff_cold because the preset lies 27 mV below and 33 mV above the window's centre, where the kept band is chosen, and the ring starts at the preset. A preset at the centre would cut it to the band's spacing around the channel, and the preset has since been moved there (doc/notes/pump.md). The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay.
-
-The whole bench at tt (`python3 benches/blocks.py --corner tt`, every bench, with the final code) gave the same channel figures within 1% and took 44.8 CPU minutes and 23.1 minutes of wall time, with 363 576 ngspice time points and 1.103 million Newton iterations. Those iterations split as ring 266k, beta 376k, PFD 136k, pump 116k, receiver 84k, divider 81k and buffer 17k. The CPU figures were taken while other loop runs shared the eight cores; the time points and iterations do not move with load (see Cost below for how much the CPU figure does). The seven-pulse beta cases (about 48k iterations each, where three pulses took about 20k) and the fine-code segments of the band runs add an estimated fifth to the bench's iterations.
+The fine life misses the 1 ms budget at tt (0.98 ms) and at ff_cold (0.26 ms), where every channel sits in band 6 or 7 with a fine range of 1.3 to 1.4%. The droop is -1.5, -1.2 and -2.8 µV/µs at tt, ss_hot and ff_cold, so vctrl falls and the code climbs. The continuous-time bandwidth falls below 8 MHz at ss_hot for N = 16 to 18, which the model must confirm with its loop delay. The whole bench at tt (`python3 benches/blocks.py --corner tt`, every bench) gave the same channel figures within 1%.
 
 ## Cost
 
-Every ngspice log now ends with its own analysis time (`rusage ... time`). That is the run's elapsed time, so it splits a bench's CPU by run only where every run has a core to itself: in the CI run of 5c72fcb the tt blocks bench's logs add up to 1694 s against 15.6 CPU minutes. The whole bench at tt, run by hand on an otherwise idle machine with its two runs at a time before the cuts below (`python3 benches/blocks.py --corner tt --dir DIR` at 820c8b8 with that line added), took 15.7 CPU minutes, of which ngspice's analysis time was 936 s:
+Every ngspice log ends with its analysis time (`rusage ... time`), which is elapsed time and splits a bench's CPU by run only where every run has a core to itself. In the CI run of 5c72fcb the tt blocks bench's logs add up to 1694 s against 15.6 CPU minutes. The whole bench at tt, run by hand on an otherwise idle machine with two runs at a time, before the cut of the divider's count runs (Design notes) (`python3 benches/blocks.py --corner tt --dir DIR` at 820c8b8 with that line added), took 15.7 CPU minutes, of which ngspice's analysis time was 936 s.
 
 | bench | Newton iterations | analysis time (s) | time a Newton iteration (ms) |
 |---|---|---|---|
@@ -88,14 +82,18 @@ Every ngspice log now ends with its own analysis time (`rusage ... time`). That 
 | buffer (20 mismatch seeds in one deck) | 9.1k | 36 | 3.9 |
 | receiver | 13.8k | 5 | 0.4 |
 
-The time a Newton iteration goes with the deck's device count, since about 80% of it is the BSIM-CMG evaluation (perf on the pump bench's parked deck: `eval_0` of the kit's OSDI library and its libm calls), so iterations alone do not rank the benches. A fresh OpenVAF build of the kit's BSIM-CMG source ran that deck no faster. Load moves the CPU figure far less than the earlier notes said: eight and sixteen copies of that deck at once on the eight cores took 13.5 to 16.6 s each against 12.6 s alone, and the CI run of 4671afc gave this bench 15.9 CPU minutes at tt.
-
-The divider's count runs were the largest single cost, and with wire loads doubled they counted at 3.5 GHz, which no wire_scale = 2 row reads; they now count over one interval, and the wire_scale = 2 runs count at the probe alone (doc/notes/divider.md).
+The time a Newton iteration goes with the deck's device count, because about 80% of it is the BSIM-CMG evaluation (`eval_0` of the kit's OSDI library and its libm calls in perf on the pump bench's parked deck), and a fresh OpenVAF build of the kit's source ran no faster. Load moves the CPU figure little: eight and sixteen copies of that deck at once on the eight cores took 13.5 to 16.6 s each against 12.6 s alone, and the CI run of 4671afc gave this bench 15.9 CPU minutes at tt.
 
 ## Design notes
 
 ### The trim moved to the widest code at tt
-Cause: the trim is now judged by the weaker side of the pull. The early side is below 0.3 for every code, so the choice falls to the strongest early code, which is code 7 at tt, where code 0 was kept before. Fix: none in this bench. Code 7 also gives the largest margin to both limits at the test conditions, and the loop bench's presets take the same code.
+Cause: the trim is judged by the weaker side of the pull, and the early side is below 0.3 for every code, so the choice falls to the strongest early code, code 7 at tt, where code 0 was kept before. Fix: none in this bench. Code 7 also gives the largest margin to both limits at the test conditions, and the loop bench's presets take the same code.
 
 ### A null placed between two pulses is biased
-Cause: the null is the zero of the line between the last pulse that delays the ring and the first that advances it. The pull bends at the null, so with unequal slopes the line misses it by up to a picosecond, and β taken against it moves by some 10% for a 24th-of-a-period step. Fix: each case carries pulses at a 48th of a period on both sides and the resting pulse, so the bracket is narrow.
+Cause: the null is the zero of the line between the last pulse that delays the ring and the first that advances it, and the pull bends there, so with unequal slopes the line misses the null by up to a picosecond and β moves by some 10% for a 24th-of-a-period step. Fix: each case carries pulses at a 48th of a period on both sides and the resting pulse, so the bracket is narrow.
+
+### Residual after the search with an off-centre preset
+Cause: the kept band is chosen at the window's centre while the ring starts at the preset, which lay 27 mV below the centre at ss_hot and 33 mV above it at ff_cold, so the residual reached 29.3% and 23.5% there. Fix: a preset at the centre would cut it to the band's spacing around the channel, and the preset has been moved there (doc/notes/pump.md).
+
+### Divider count runs the largest cost
+Cause: the divider's count runs were the largest single cost, and with wire loads doubled they counted at 3.5 GHz, which no wire_scale = 2 row reads. Fix: they count over one interval, and the wire_scale = 2 runs count at the probe alone (doc/notes/divider.md).
