@@ -216,7 +216,7 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
      - Cause found in the bench, not the loop. The receiver's coupling capacitor started at its trip point and walked
        ref_clk 6 to 10 ps late in the first cycle and 1 to 2.5 ps a cycle after, and park was released 0.2 ns before
        the first edge, where the replica's dip moved the ring early. The capacitor now starts at the reference's mean
-       and park is released 2 ns ahead. Gains fitted to the records agree with the model's within 35%
+       and the logic releases park on the entry edge, a reference period before the first comparison. Gains fitted to the records agree with the model's within 35%
        (doc/notes/model.md).
      - Loop bench ``step_error_fallback_pct`` at every corner.
    * - L21
@@ -334,3 +334,77 @@ of that review.
        at its first judgement as well (``tests/test_loop_settle.py`` on the tt records, whose disabled twins never
        read lock); logic bench cases ``warm_entry_first_judgement_*``, which fail on the logic whose first run counted
        62 edges.
+
+Review of the ring, bias and injection
+--------------------------------------
+
+The ring, pump, pulser and top netlists, their notes, the tt settling records and the corner files were read in one
+independent review, and the CI budget was read from the fresh-clone CI runs. Findings B29 to B34 carry the
+numbers of that review. Each row names the figure that shows the finding at every corner. The circuit repairs that
+follow from them are not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B29
+     - fb is clocked from stage 1, which the short holds, so the PFD's window is about 18.7 ps of ring phase each side
+       of a centre 7.4 ps late at tt. The integral path holds anywhere inside it, and a ring 0.285% slow rests at the
+       slow edge, where the pull removes about 11.4 ps a cycle (-26 dBc at tt, -24 dBc at ss_hot by hand). The spur
+       run planned before rested at the fast edge, which is the harmless one.
+     - blocking
+     - The resting window must be set from the spur at its slow edge, within 4.4 ps of pull a cycle at every corner,
+       with a marker that follows corner and vctrl. The repair is not made yet.
+     - SPUR_ROW
+   * - B30
+     - A capacitor bank scales a band without changing its shape over vctrl, so the coarse bank cannot lower the
+       ring's relative gain, which the stage sets at about 6.4, 5.0 and 7.0 per volt at tt, ss_hot and ff_cold.
+     - serious
+     - The bank is no noise lever. A lower relative gain must come from the stage's tuning law. The bias lines are
+       budgeted at vctrl: 8.4, 6.3 and 8.7 nV/√Hz at 1 MHz at tt, ss_hot and ff_cold.
+     - Ring bench ``bandK_span_pct``, ``bandK_relative_gain_per_v``, ``band_span_min_pct``, ``band_span_max_pct``,
+       ``relative_gain_min_per_v`` and ``relative_gain_max_per_v`` at every corner, and ``tests/test_block_figures.py``.
+       Noise bench ``noise_bias_vctrl_worst_nv_per_rthz`` and ``noise_bias_vctrl_over_budget_db`` at every corner,
+       and ``tests/test_noise.py``. Pending (``lynlock:spec:jitter_injection``, ``lynlock:spec:jitter_fallback``).
+   * - B31
+     - vbp is the loop resistor, so a capacitor on vbp either lands a pole on the loop's zero (about 17.5 pF) or
+       filters nothing within the injection's suppression band (0.40 pF costs 11 degrees for 0.5 dB).
+     - serious
+     - vbp is quieted by transconductance: the vbp buffer and the proportional pump are scaled by one factor, which
+       keeps the zero and the bandwidth. vbn's share is cut inside the bias amplifier. The repair is not made yet.
+     - Noise bench ``noise_bias_vbp_share_pct_nN``, ``noise_bias_vbn_share_pct_nN`` and
+       ``noise_bias_correlation_share_pct_nN`` at every corner (the correlation term goes with vbp, so a vbp filter
+       removes both), and ``tests/test_noise.py``. Bandwidth and peaking after the repair are blocks bench rows.
+   * - B32
+     - The pull curve is an odd part of 3.7 to 5.5 ps and an even part of about 7 ps that advances the ring on both
+       sides, because the 4-fin switch is no stronger than the stage load. On the early side they subtract, and trim
+       and timing only slide the curve with its null.
+     - blocking
+     - A switch of about five times the fins, gate-charge cancellation by half-size dummies, and the dummies on
+       stages 2 to 4 following. The repair is not made yet.
+     - Beta bench ``pull_odd_16th_ps``, ``pull_odd_8th_ps``, ``pull_even_16th_ps``, ``pull_even_8th_ps``,
+       ``pull_gap_*_ps``, ``hold_fast_min_pct`` and ``hold_slow_min_pct`` at every corner, and
+       ``tests/test_block_figures.py``. Pending (``lynlock:spec:beta_low``, ``injection-range``).
+   * - B33
+     - Four times the gate area of whatever sets the bias flicker was to be added on vctrl, which would raise the
+       parked leakage 2.5 to 3 times and cut the fine life to about 0.15 ms at ff_cold.
+     - serious
+     - Split the bias noise by device before adding area. Where area goes on vctrl, the loop capacitor and the
+       integral pump current are raised by one factor. The split shows that the replica half-stage (``nmnrt``,
+       ``nmprd``, ``nmprb``) sets the bias noise, that of the three only ``nmprb`` has its gate on vctrl, and that at
+       1 MHz the white part alone is over every budget, so gate area cannot meet it.
+     - Noise bench ``noise_bias_deviceK_nv_per_rthz`` with its ``_flicker_`` and ``_white_`` parts (K = 1 to 3) and
+       the printed device names at every corner, and ``tests/test_noise.py``. Fine life is pending (``fine-life``).
+   * - B34
+     - The same 4.10 million Newton iterations took 211.4 CPU minutes on one host and 105.5 on another, so a budget
+       in CPU minutes is true on one machine and false on the other.
+     - minor
+     - The budget is a count: 4.5 million ngspice Newton iterations before the faults and 5.0 million with them,
+       with the CPU minutes printed beside it.
+     - ``benches/cpu_report.py`` prints the total count against the budget at the end of ``.ci/run``, and
+       ``tests/test_cpu_report.py``.
