@@ -34,7 +34,8 @@ GAIN_STEP = 0.005
 
 PARK_SETTLE = 5e-9
 PARK_RAMP = 2e-9
-PARK_PLATEAU = 60e-9
+# the worst leakage, on the far plateau, moved by 1.6% at most when the plateaus were halved from 60 ns
+PARK_PLATEAU = 30e-9
 PARK_STEPS = (30e-12, 20e-12)
 
 PRESET_ON = 60e-9
@@ -100,27 +101,48 @@ def levels(vdd, up, dn, park=0, preset=0):
             f"vdnb dnb 0 {(1 - dn) * vdd}\nvpark park 0 {park * vdd}\nvpreset preset 0 {preset * vdd}\n")
 
 
-def static_deck(head, text, vdd, up, dn, park=0, force_vbp=True):
+def static_deck(head, text, vdd, up, dn, park=0, force_vbp=True, sweep=SWEEP):
     vbp = "ebp vbp 0 vol='v(xp.r1)'\n" if force_vbp else ""
-    low, high, step = SWEEP
+    low, high, step = sweep
     return (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 {low}\n" + levels(vdd, up, dn, park) + vbp
             + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
             + "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
-            + f".dc vc {low} {high + step / 2} {step}\n")
+            + f".dc vc {low:.6g} {high + step / 2:.6g} {step}\n")
+
+
+SIGNALS = ["i(vc)", "i(vsup)", "v(vbp)", "v(vbn)", "v(xp.r1)", "v(xp.vfol)", "v(xp.su)"]
 
 
 def static_sweeps(folder, head, text, vdd):
-    """Pump currents, follower, amplifier and start-up over vctrl, with static levels."""
-    signals = ["i(vc)", "i(vsup)", "v(vbp)", "v(vbn)", "v(xp.r1)", "v(xp.vfol)", "v(xp.su)"]
+    """Pump currents, follower, amplifier and start-up over vctrl, with static levels and vbp forced to r1."""
     runs = {}
-    for name, up, dn, park, force in [("idle", 0, 0, 0, True), ("up", 1, 0, 0, True), ("dn", 0, 1, 0, True),
-                                      ("free", 0, 0, 0, False), ("free_up", 1, 0, 0, False),
-                                      ("free_dn", 0, 1, 0, False)]:
-        sig = signals + (["i(ebp)"] if force else [])
-        runs[name] = spice.run(static_deck(head, text, vdd, up, dn, park, force), folder, f"dc_{name}", sig)
+    for name, up, dn in [("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)]:
+        runs[name] = spice.run(static_deck(head, text, vdd, up, dn), folder, f"dc_{name}", SIGNALS + ["i(ebp)"])
     lengths = {len(run["v-sweep"]) for run in runs.values()}
     if len(lengths) != 1:
         raise spice.SimulationError("the static sweeps have unequal lengths")
+    return runs
+
+
+def sweep_around(centre, sweep=SWEEP):
+    """The points of `sweep`'s own grid from the one below the pair that holds `centre` to the one above it."""
+    low, high, step = sweep
+    below = low + step * np.floor((centre - low) / step + 1e-9)
+    if not low + step <= below <= high - 2 * step:
+        raise ValueError(f"{centre:.4f} V lies too near the end of the sweep")
+    return below - step, below + 2 * step, step
+
+
+def free_sweeps(folder, head, text, vdd, centre):
+    """vbp left to its buffer, idle and with each pump on, over the sweep's points next to `centre`. The buffer's
+    resistance is read at the preset alone, so these sweeps take four points of the grid, not the whole."""
+    runs = {}
+    for name, up, dn in [("free", 0, 0), ("free_up", 1, 0), ("free_dn", 0, 1)]:
+        runs[name] = spice.run(static_deck(head, text, vdd, up, dn, force_vbp=False, sweep=sweep_around(centre)),
+                               folder, f"dc_{name}", SIGNALS)
+    lengths = {len(run["v-sweep"]) for run in runs.values()}
+    if lengths != {4}:
+        raise spice.SimulationError(f"the buffer's sweeps hold {sorted(lengths)} points, not 4")
     return runs
 
 
@@ -179,18 +201,16 @@ def drivers(vdd, name, edges, inverted):
 def pulse_plan():
     up_on = SETTLE
     dn_on = up_on + PULSE + 1e-9
-    both_on = dn_on + PULSE + 1e-9
-    reset_start = both_on + PULSE + 1e-9
+    reset_start = dn_on + PULSE + 1e-9
     resets = [reset_start + k * RESET_SPACING for k in range(RESET_COUNT)]
     stop = resets[-1] + RESET_SPACING + 0.5e-9
-    up_edges = [up_on, up_on + PULSE, both_on, both_on + PULSE]
+    up_edges = [up_on, up_on + PULSE]
     for t in resets:
         up_edges += [t, t + RESET_PULSE]
-    dn_edges = [dn_on, dn_on + PULSE, both_on, both_on + PULSE]
+    dn_edges = [dn_on, dn_on + PULSE]
     for t in resets:
         dn_edges += [t, t + RESET_PULSE]
-    return {"up": up_on, "dn": dn_on, "both": both_on, "resets": resets, "stop": stop,
-            "up_edges": up_edges, "dn_edges": dn_edges}
+    return {"up": up_on, "dn": dn_on, "resets": resets, "stop": stop, "up_edges": up_edges, "dn_edges": dn_edges}
 
 
 def pulse_deck(head, text, vdd, vmid, plan, step):
@@ -226,7 +246,6 @@ def pulse_currents(waves, plan):
         results[node] = {
             "up": -moved(plan["up"]) / PULSE,
             "dn": moved(plan["dn"]) / PULSE,
-            "both": moved(plan["both"]) / PULSE,
             "reset": moved(plan["resets"][0], RESET_COUNT * RESET_SPACING) / RESET_COUNT,
         }
     return results
@@ -350,8 +369,9 @@ def loop_figures(icp, kvco, resistance, cap, n):
             "peak": float(20 * np.log10(closed.max())), "slow_pole": slow}
 
 
-def measure(folder, corner, data=None):
-    """Figures of the pump; `data`, if given, receives what the loop model takes from it."""
+def measure(folder, corner, data=None, startup=True):
+    """Figures of the pump; `data`, if given, receives what the loop model takes from it. Without `startup`
+    the start-up and preset run is left out, since the model takes nothing from it."""
     folder = pathlib.Path(folder)
     head = header(corner)
     vdd = spice.supply(head)
@@ -374,8 +394,13 @@ def measure(folder, corner, data=None):
     def at_mid(values):
         return float(np.interp(vmid, vctrl, values))
 
-    step_up = at_mid(runs["free"]["v(vbp)"] - runs["free_up"]["v(vbp)"])
-    step_dn = at_mid(runs["free_dn"]["v(vbp)"] - runs["free"]["v(vbp)"])
+    free = free_sweeps(folder, head, text, vdd, vmid)
+
+    def buffer_at_mid(values):
+        return float(np.interp(vmid, free["free"]["v-sweep"], values))
+
+    step_up = buffer_at_mid(free["free"]["v(vbp)"] - free["free_up"]["v(vbp)"])
+    step_dn = buffer_at_mid(free["free_dn"]["v(vbp)"] - free["free"]["v(vbp)"])
     buffer_resistance = 0.5 * (step_up / at_mid(proportional_up) + step_dn / at_mid(proportional_dn))
     leakage = parked_leakage(folder, head, text, vdd, [low, vmid, high])
     worst = int(np.argmax(np.abs(leakage)))
@@ -425,7 +450,8 @@ def measure(folder, corner, data=None):
         "ring_gain_vbp_ghz_per_v": kvbp / 1e9,
         "bias_power_mw": at_mid(-runs["idle"]["i(vsup)"]) * vdd * 1e3,
     }
-    figures.update(startup_and_preset(folder, head, text, vdd, vmid))
+    if startup:
+        figures.update(startup_and_preset(folder, head, text, vdd, vmid))
 
     # static sweep for the shape of the integral current against vctrl, pulsed run for its scale
     if data is not None:

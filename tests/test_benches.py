@@ -492,6 +492,78 @@ def test_pump_charge_refuses_a_window_with_too_few_samples():
         pump_bench.charge(time, np.full(time.size, 1e-6), 0.2 * NS, 0.25 * NS)
 
 
+def fake_pump_runs(monkeypatch):
+    """pump_bench.measure with every ngspice run replaced by a pump that holds its window and pulses; returns
+    the names of the runs it asked for."""
+    asked = []
+    ones = np.ones(SWEEP.size)
+
+    def sweeps(folder, head, text, vdd):
+        asked.append("dc")
+        regulated = np.where((SWEEP > 0.1975) & (SWEEP < 0.4025), SWEEP, SWEEP + 0.03)
+        idle = {"v-sweep": SWEEP, "i(vc)": 0 * ones, "i(ebp)": 0 * ones, "v(xp.r1)": regulated, "v(xp.su)": 0 * ones,
+                "v(xp.vfol)": SWEEP, "v(vbp)": SWEEP, "v(vbn)": 0.3 * ones, "i(vsup)": -1e-4 * ones}
+        up = idle | {"i(vc)": -2e-6 * ones, "i(ebp)": -16e-6 * ones}
+        dn = idle | {"i(vc)": 2e-6 * ones, "i(ebp)": 16e-6 * ones}
+        return {"idle": idle, "up": up, "dn": dn}
+
+    def free(folder, head, text, vdd, centre):
+        asked.append("free")
+        points = np.array([0.29, 0.295, 0.3, 0.305])
+        return {"free": {"v-sweep": points, "v(vbp)": points}, "free_up": {"v-sweep": points, "v(vbp)": points - 0.1},
+                "free_dn": {"v-sweep": points, "v(vbp)": points + 0.1}}
+
+    def steps(make, ladder, folder, name, signals, stop):
+        asked.append(name)
+        return {}
+
+    def startup(folder, head, text, vdd, vmid):
+        asked.append("startup")
+        return {"startup_vbn_v": 0.2, "preset_settle_ns": 100.0, "preset_error_mv": 0.0, "preset_release_mv": 0.0}
+
+    pulses = {"up": 2e-6, "dn": 2e-6, "reset": 0.0}
+    monkeypatch.setattr(pump_bench, "header", lambda corner: ".param vdd=0.7\n.param cap_scale=1\n")
+    monkeypatch.setattr(pump_bench, "block_text", lambda: ".subckt pump\ncloop vctrl vss {5p*cap_scale}\n.ends\n")
+    monkeypatch.setattr(pump_bench, "static_sweeps", sweeps)
+    monkeypatch.setattr(pump_bench, "free_sweeps", free)
+    monkeypatch.setattr(pump_bench, "preset_voltage", lambda folder, head, text, vdd: 0.3)
+    monkeypatch.setattr(pump_bench, "parked_leakage", lambda folder, head, text, vdd, points: [-5e-12] * 3)
+    monkeypatch.setattr(pump_bench, "run_steps", steps)
+    monkeypatch.setattr(pump_bench, "pulse_currents", lambda waves, plan: {"vctrl": pulses, "vbp": pulses})
+    monkeypatch.setattr(pump_bench, "ring_frequencies", lambda *args: [4.0e9, 3.9e9, 3.96e9])
+    monkeypatch.setattr(pump_bench, "startup_and_preset", startup)
+    return asked
+
+
+@pytest.mark.parametrize("startup", [True, False])
+def test_pump_startup_run_only_when_asked(monkeypatch, tmp_path, startup):
+    asked = fake_pump_runs(monkeypatch)
+    data = {}
+    figures = pump_bench.measure(tmp_path, "tt", data, startup=startup)
+    assert ("startup" in asked) == startup
+    assert ("preset_settle_ns" in figures) == startup
+    assert data["droop_v_per_s"] == pytest.approx(-1.0)
+    assert figures["vbp_resistance_kohm"] == pytest.approx(0.1 / 16e-6 / 1e3)
+    assert "pulses" in asked and "free" in asked
+
+
+@pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.5449, 0.535)])
+def test_buffer_sweep_takes_the_grid_points_around_the_preset(centre, first):
+    low, high, step = pump_bench.sweep_around(centre)
+    points = np.arange(low, high + step / 2, step)
+    assert step == pump_bench.SWEEP[2]
+    assert points.size == 4 and points[0] == pytest.approx(first)
+    assert points[1] <= centre + 1e-12 and centre < points[2]
+    grid = np.arange(pump_bench.SWEEP[0], pump_bench.SWEEP[1] + step / 2, step)
+    assert np.min(np.abs(grid[:, None] - points[None, :]), axis=0) == pytest.approx(np.zeros(4), abs=1e-12)
+
+
+@pytest.mark.parametrize("centre", [0.1, 0.103, 0.546, 0.7])
+def test_buffer_sweep_refuses_a_preset_at_the_end_of_the_grid(centre):
+    with pytest.raises(ValueError):
+        pump_bench.sweep_around(centre)
+
+
 def pump_ring_waves(frequency, lag):
     time = np.arange(0, pump_bench.RING_STOP, 1 * PS)
     one = np.sin(2 * np.pi * frequency * time)

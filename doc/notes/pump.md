@@ -98,18 +98,34 @@ The currents, the resistance, the ring's frequency and gains and the bias power 
 
 ## Simulation plan
 
-The bench runs six DC sweeps of vctrl, the preset point and five transients. Each transient is repeated whole at the finer step in brackets if ngspice aborts with a time step too small, which it does on the kit's devices at steps that pass elsewhere.
+The bench runs three DC sweeps of vctrl over the whole range with vbp forced to r1, three more with vbp left to its buffer over the four points of the same grid around the preset, where alone the buffer's resistance is read, the preset point and five transients. Each transient is repeated whole at the finer step in brackets if ngspice aborts with a time step too small, which it does on the kit's devices at steps that pass elsewhere.
 
 | run | maximum step | length | measures |
 |---|---|---|---|
-| parked | 30 ps (20 ps), gear | 191 ns | leakage over the last 20 ns of each 60 ns plateau |
-| pulses | 5 ps (2 ps) | 17.5 ns | charge of each pulse |
+| parked | 30 ps (20 ps), gear | 101 ns | leakage over the last 10 ns of each 30 ns plateau |
+| pulses | 5 ps (2 ps) | 13.5 ns | charge of the up and down pulses and of ten reset pulses |
 | ring_mid, ring_vctrl, ring_vbp | 4 ps (1 ps) | 3.5 ns | ring period from 1.5 ns on |
 | startup | 100 ps (20 ps) | 280 ns | start-up bias, preset settling and release |
 
 The three ring runs always share one step, because the gains are differences of a few percent between them. The parked run aborted at ff_cold with 40, 50, 100 and 200 ps, each time during the park ramp at 1.1 to 1.3 ns, and a tighter trtol did not help. At 10 ps the pulses doubled the reset charge, which 1, 2 and 5 ps put at 0.0034 to 0.0037 fC at tt.
 
 With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) the bench took 41.8k Newton iterations at tt and 46.4k at ff_cold, against 121k and 123k before. Against the same bench run at 20, 2, 1 and 20 ps, the currents and the resistance move by less than 0.1%, the parked leakage and droop by 1.3% (tt) and 2.0% (ff_cold), the ring frequency at the preset by 0.3%, the ring gains by 0.2% (tt) and 0.8% (ff_cold), and every voltage by less than 0.01 mV.
+
+### Cost
+
+The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k at ff_cold and 62.6k at ff_cold with wire loads doubled, 14 to 33k of it in the parked run. The plan above takes 33.6k at tt and 35.4k at ff_cold (`python3 benches/blocks.py --corner CORNER --only pump_bench`), and every figure is unchanged to six digits but for these:
+
+| figure | tt, CI | tt | ff_cold, CI | ff_cold |
+|---|---|---|---|---|
+| parked_leakage_pa | -4.780 | -4.762 | -7.250 | -7.131 |
+| droop_mv_per_us | -0.000956 | -0.000952 | -0.001813 | -0.001783 |
+| reset_charge_fc | -0.003440 | -0.003438 | -0.002022 | -0.002014 |
+
+The parked plateaus were 60 ns, though the leakage on the far plateau, the worst at every corner, settles within about 15 ns. With 30 ns plateaus the worst leakage moved by -0.39% at tt, -0.43% at ss_hot and -1.64% at ff_cold, and by -0.37%, -0.39% and -0.54% with wire loads doubled, and the parked run took 8.2k, 9.8k and 8.0k Newton iterations against 14.6k, 16.1k and 14.2k (9.5k against 32.8k at ff_cold with wire loads doubled), each run alone through a short script calling `pump_bench.parked_leakage` on the CI run's window. The figure scatters by that much with any change of the run's history: the CI run gave -4.19 and -4.43 pA at ss_hot without and with doubled wire loads, which carry no DC current, and 40 ns plateaus moved it by -1.38% at ff_cold. In the CI run's data the middle plateau at ss_hot still read 9 pA over the last third of its first 20 ns, so 20 ns plateaus would have made it the worst. Longer steps on the plateaus, with breakpoints every 30 ps through the park edge, were tried and left out, because the leakage then moved by 4 to 10% (300 ps at ff_cold, 100 ps at tt and ss_hot, with reltol 1e-4; with the default reltol 300 ps moved it by 5.5% at tt).
+
+The pulsed run also held both pumps on together for 3 ns, a pulse that no figure read, so it was dropped. The reset pulses now follow the down pulse, which moved the reset charge by 0.08% at tt and 0.44% at ff_cold and saved 1.7k Newton iterations. The sweeps with vbp left to its buffer ran over the whole grid, but the buffer's resistance is read at the preset alone, so they take the grid's four points around it (`pump_bench.sweep_around`), with the resistance unchanged, and 0.6 to 0.7k fewer iterations.
+
+The loop bench measures the pump again for its own model inputs (`loop_params.measure`) without the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., startup=False)`). That saves the run's 5.8k to 6.0k Newton iterations at each of the loop's corners.
 
 ## Model data
 
