@@ -43,7 +43,8 @@ PRESET_OFF = 260e-9
 PRESET_TOLERANCE = 0.005
 # the band table's vctrl points, whose centre the band search assumes at the preset
 WINDOW_CENTRE = 0.5 * (min(ring_bench.VCTRL) + max(ring_bench.VCTRL))
-STARTUP_STEPS = (100e-12, 20e-12)
+# the settling time is interpolated between samples, so the longer first step moved it by 0.11 ns at most
+STARTUP_STEPS = (200e-12, 100e-12, 20e-12)
 
 # crossings run by hand, outside signoff
 CROSSINGS = {"ss_cold": ("ss_hot", -40, None), "ff_hot": ("ff_cold", 125, 0.665)}
@@ -320,6 +321,18 @@ def startup_deck(head, text, vdd, stop, step):
     return deck
 
 
+def settle_time(time, error, start=PRESET_ON, end=PRESET_OFF, tolerance=PRESET_TOLERANCE):
+    """Time from `start` until `error` stays within `tolerance` up to `end`, interpolated between the last sample
+    outside and the next, so that it does not move with the step."""
+    span = (time >= start) & (time <= end)
+    outside = np.nonzero(span & (np.abs(error) > tolerance))[0]
+    if len(outside) == 0 or time[outside[-1]] >= end - 5e-9:
+        raise ValueError("vctrl did not settle at the preset voltage")
+    last = outside[-1]
+    high, low = abs(error[last]), abs(error[last + 1])
+    return float(time[last] + (time[last + 1] - time[last]) * (high - tolerance) / (high - low) - start)
+
+
 def startup_and_preset(folder, head, text, vdd, vmid):
     stop = PRESET_OFF + 20e-9
     waves = run_steps(lambda step: startup_deck(head, text, vdd, stop, step), STARTUP_STEPS, folder, "startup",
@@ -327,11 +340,8 @@ def startup_and_preset(folder, head, text, vdd, vmid):
     time, vctrl = waves["time"], waves["v(vctrl)"]
     vbn = float(np.interp(PRESET_ON, time, waves["v(vbn)"]))
     target = float(np.interp(PRESET_OFF, time, waves["v(xp.vmid)"]))
-    outside = np.nonzero((time >= PRESET_ON) & (time <= PRESET_OFF) & (np.abs(vctrl - target) > PRESET_TOLERANCE))[0]
-    if len(outside) == 0 or time[outside[-1]] >= PRESET_OFF - 5e-9:
-        raise ValueError("vctrl did not settle at the preset voltage")
     held = float(np.interp(stop, time, vctrl)) - float(np.interp(PRESET_OFF, time, vctrl))
-    return {"startup_vbn_v": vbn, "preset_settle_ns": (time[outside[-1]] - PRESET_ON) * 1e9,
+    return {"startup_vbn_v": vbn, "preset_settle_ns": settle_time(time, vctrl - target) * 1e9,
             "preset_error_mv": (float(np.interp(PRESET_OFF, time, vctrl)) - vmid) * 1e3,
             "preset_release_mv": held * 1e3}
 

@@ -564,6 +564,22 @@ def test_buffer_sweep_refuses_a_preset_at_the_end_of_the_grid(centre):
         pump_bench.sweep_around(centre)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step", [10 * NS, 7 * NS, 0.2 * NS])
+def test_pump_settle_time_is_the_interpolated_last_crossing(sign, step):
+    time = np.arange(0, 280 * NS, step)
+    error = sign * np.clip(0.105 - (time - 60 * NS) * 1e6, 0.0, 0.105)
+    assert pump_bench.settle_time(time, error) == pytest.approx(100 * NS, rel=1e-9)
+
+
+def test_pump_settle_time_refuses_a_late_or_missing_excursion():
+    time = np.arange(0, 280 * NS, 1 * NS)
+    with pytest.raises(ValueError):
+        pump_bench.settle_time(time, np.clip(0.3 - (time - 60 * NS) * 1e6, 0.0, 0.3))
+    with pytest.raises(ValueError):
+        pump_bench.settle_time(time, np.zeros(time.size))
+
+
 def pump_ring_waves(frequency, lag):
     time = np.arange(0, pump_bench.RING_STOP, 1 * PS)
     one = np.sin(2 * np.pi * frequency * time)
