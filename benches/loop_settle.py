@@ -23,6 +23,9 @@ STAND_INS = ROOT / "spice" / "behavioural.sp"
 HOLD_CYCLES = 32
 # a run lasts one comparison past the logic's first judgement of lock, so that the flag shows in its last read
 LIMIT_CYCLES = loop_deck.LOGIC_JUDGEMENT_CYCLES + 1
+# The last read is the ref_clk rising edge after the last comparison's ref_mark. ref_clk rose 86 ps after its
+# reference edge in the tt runs and the receiver's delay is 130 ps at most, so a run stops this long after that edge.
+LAST_READ_MARGIN = 0.5e-9
 CALIBRATION_CYCLES = 6
 # The injection runs start this far outside the window the parameters give, half its half-width and at least 2 ps:
 # on the loop's own inputs at tt the window is estimated from one beta case, and a start 2 ps outside its early
@@ -69,6 +72,12 @@ def first_edge(run):
     """The run's first comparison edge, a period after the entry edge that follows the logic's writes."""
     writes = loop_deck.register_writes(run["mode"], run["n"], run["band"], run["trim"], run["fine"])
     return loop_deck.earliest_first(len(writes))
+
+
+def run_stop(first):
+    """End of a settling run whose first comparison edge is `first`: just past the read of its last comparison, on
+    the reference edge LIMIT_CYCLES periods later."""
+    return first + LIMIT_CYCLES * T_REF + LAST_READ_MARGIN
 
 
 def phase_start(first):
@@ -762,7 +771,7 @@ def settling_run(folder, corner, params, name, run, calibration, trip, null, rat
     theta, origin = start_phase(f0, first_crossing, n, phase_start(first))
     fit = fit_lines(params, band, n, calibration["acting"], delay, theta, origin, first - PHASE_LEAD,
                     phase_start(first), null, vbp_offset, ratio, calibration["lag"])
-    stop = first + (LIMIT_CYCLES + 0.5) * T_REF
+    stop = run_stop(first)
     text = deck(corner, run, first, stop, fit, start_lines(corner, loop_deck.RESET_BAND, fine, bias, trip))
     loop_deck.link_logic(folder / name, loop_deck.LOGIC_VVP)
     waves, effort, step, attempt = run_deck(text, folder / name, name, stop, corner, SIGNALS + logic_signals(run))

@@ -346,6 +346,22 @@ def test_a_feedback_edge_in_the_entry_cycle_is_refused():
         loop_settle.check_first_feedback("run", np.array([]), marks)
 
 
+@pytest.mark.parametrize("delay", [86 * PS, 130 * PS])
+def test_a_run_stops_after_the_read_of_its_last_comparison(delay):
+    first = loop_deck.earliest_first(5)
+    stop = loop_settle.run_stop(first)
+    time = np.arange(0, stop + 0.5 * PS, 1 * PS)
+    period = loop_settle.T_REF
+    phase = (time - first - delay) % period
+    clock = np.where(phase < period / 2, VDD, 0.0)
+    waves = {"time": time, "v(ref_clk)": clock, "v(early)": np.zeros(time.size), "v(late)": np.zeros(time.size)}
+    marks = first + period * np.arange(loop_settle.LIMIT_CYCLES) + 200 * PS
+    early, _, reads = loop_settle.decisions(waves, VDD, marks)
+    assert early.size == loop_settle.LIMIT_CYCLES
+    assert reads[-1] == pytest.approx(first + loop_settle.LIMIT_CYCLES * period + delay, abs=2 * PS)
+    assert stop - reads[-1] > 0.3e-9
+
+
 def test_pfd_delay_pairs_each_fb_edge_with_the_next_dn():
     after = 25e-9
     time = np.linspace(0, after + 20e-9, 40001)

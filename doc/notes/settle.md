@@ -273,6 +273,18 @@ parked, the divider in reset and the phase still, takes 495 time points against 
 because the 10 ps limit sets most of them. The calibration enters injection in the same way, which adds six cycles
 of writes and entry to its six.
 
+A run ended half a period after the reference edge on which its last comparison is read, and nothing after that
+read is used. It now ends 0.5 ns after that edge (`loop_settle.run_stop`), where ref_clk rises 86 ps after the edge
+in the tt runs. The four runs of `make settle CORNER=tt` then wrote records identical row by row to those in
+`tests/cases/settle`, printed the same figures, and took 144.9, 143.9, 137.8 and 137.6 thousand Newton iterations;
+injection_late took 145.3 thousand with the previous stop on the same tree, so each run saves about 0.4 thousand.
+
+Three more savings were tried on the tt calibration deck (`loop_settle.py --calibration-only`, tt corner file, trim
+code 7) and left out. A truncation tolerance of 7 in place of 1 gave the same 7260 time points and 22.1 thousand
+Newton iterations, because the 10 ps limit, the landings and Newton's own cuts set every step. With reltol 1e-3 the
+deck stalled at 1.4 ns on all three tries. Without the landings trap stalled at 23.8 ns and gear passed in 26.6
+thousand iterations.
+
 ## Design failures met
 
 ### uic left the transistors' charges empty
