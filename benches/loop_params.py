@@ -186,8 +186,9 @@ def measure(folder, corner, channels, presets_data, noise=None):
 
     pump = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
-        # the start-up and preset settling are the blocks bench's, and the model takes nothing from them
-        pump_job = pool.submit(pump_bench.measure, folder / "pump", corner, pump, startup=False)
+        # the reset pulses and the start-up and preset settling are the blocks bench's, and the model takes nothing
+        # from them
+        pump_job = pool.submit(pump_bench.measure, folder / "pump", corner, pump, model_only=True)
         # the loop reads the detector's window and delays; its sense and hold are the blocks bench's
         pfd_job = pool.submit(pfd_bench.measure, folder / "pfd", corner, pfd_bench.WINDOW_PS)
         ends_jobs = {band: pool.submit(fine_ends, folder / f"ring_b{band}", corner, law, band, vctrl,

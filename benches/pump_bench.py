@@ -199,19 +199,19 @@ def drivers(vdd, name, edges, inverted):
             f"cw_{name} {name} 0 {{0.5f*wire_scale*cap_scale}}\n")
 
 
-def pulse_plan():
+def pulse_plan(resets=RESET_COUNT):
     up_on = SETTLE
     dn_on = up_on + PULSE + 1e-9
     reset_start = dn_on + PULSE + 1e-9
-    resets = [reset_start + k * RESET_SPACING for k in range(RESET_COUNT)]
-    stop = resets[-1] + RESET_SPACING + 0.5e-9
+    starts = [reset_start + k * RESET_SPACING for k in range(resets)]
+    stop = starts[-1] + RESET_SPACING + 0.5e-9 if starts else dn_on + PULSE + 0.5e-9
     up_edges = [up_on, up_on + PULSE]
-    for t in resets:
+    for t in starts:
         up_edges += [t, t + RESET_PULSE]
     dn_edges = [dn_on, dn_on + PULSE]
-    for t in resets:
+    for t in starts:
         dn_edges += [t, t + RESET_PULSE]
-    return {"up": up_on, "dn": dn_on, "resets": resets, "stop": stop, "up_edges": up_edges, "dn_edges": dn_edges}
+    return {"up": up_on, "dn": dn_on, "resets": starts, "stop": stop, "up_edges": up_edges, "dn_edges": dn_edges}
 
 
 def pulse_deck(head, text, vdd, vmid, plan, step):
@@ -244,11 +244,10 @@ def pulse_currents(waves, plan):
         def moved(start, length=span):
             return charge(time, current, start - 0.1e-9, start - 0.1e-9 + length) - idle * length
 
-        results[node] = {
-            "up": -moved(plan["up"]) / PULSE,
-            "dn": moved(plan["dn"]) / PULSE,
-            "reset": moved(plan["resets"][0], RESET_COUNT * RESET_SPACING) / RESET_COUNT,
-        }
+        results[node] = {"up": -moved(plan["up"]) / PULSE, "dn": moved(plan["dn"]) / PULSE}
+        if plan["resets"]:
+            count = len(plan["resets"])
+            results[node]["reset"] = moved(plan["resets"][0], count * RESET_SPACING) / count
     return results
 
 
@@ -379,9 +378,9 @@ def loop_figures(icp, kvco, resistance, cap, n):
             "peak": float(20 * np.log10(closed.max())), "slow_pole": slow}
 
 
-def measure(folder, corner, data=None, startup=True):
-    """Figures of the pump; `data`, if given, receives what the loop model takes from it. Without `startup`
-    the start-up and preset run is left out, since the model takes nothing from it."""
+def measure(folder, corner, data=None, model_only=False):
+    """Figures of the pump; `data`, if given, receives what the loop model takes from it. With `model_only` the
+    reset pulses and the start-up and preset run are left out, since the model takes nothing from them."""
     folder = pathlib.Path(folder)
     head = header(corner)
     vdd = spice.supply(head)
@@ -416,7 +415,7 @@ def measure(folder, corner, data=None, startup=True):
     worst = int(np.argmax(np.abs(leakage)))
     droop = leakage[worst] / cap
 
-    plan = pulse_plan()
+    plan = pulse_plan(0 if model_only else RESET_COUNT)
     waves = run_steps(lambda step: pulse_deck(head, text, vdd, vmid, plan, step), PULSE_STEPS, folder, "pulses",
                       ["i(vc)", "i(ebp)", "v(up)", "v(dn)"], plan["stop"])
     pulsed = pulse_currents(waves, plan)
@@ -442,7 +441,6 @@ def measure(folder, corner, data=None, startup=True):
         "prop_up_ua": pulsed["vbp"]["up"] * 1e6,
         "prop_dn_ua": pulsed["vbp"]["dn"] * 1e6,
         "prop_mismatch_pct": 100 * (pulsed["vbp"]["dn"] - pulsed["vbp"]["up"]) / icp2,
-        "reset_charge_fc": pulsed["vctrl"]["reset"] * 1e15,
         "icp_ratio": icp2 / icp1,
         "vbp_resistance_kohm": buffer_resistance / 1e3,
         "prop_resistance_kohm": resistance / 1e3,
@@ -460,7 +458,8 @@ def measure(folder, corner, data=None, startup=True):
         "ring_gain_vbp_ghz_per_v": kvbp / 1e9,
         "bias_power_mw": at_mid(-runs["idle"]["i(vsup)"]) * vdd * 1e3,
     }
-    if startup:
+    if not model_only:
+        figures["reset_charge_fc"] = pulsed["vctrl"]["reset"] * 1e15
         figures.update(startup_and_preset(folder, head, text, vdd, vmid))
 
     # static sweep for the shape of the integral current against vctrl, pulsed run for its scale

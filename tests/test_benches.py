@@ -515,13 +515,17 @@ def fake_pump_runs(monkeypatch):
 
     def steps(make, ladder, folder, name, signals, stop):
         asked.append(name)
-        return {}
+        return {"deck": make(ladder[0])}
 
     def startup(folder, head, text, vdd, vmid):
         asked.append("startup")
         return {"startup_vbn_v": 0.2, "preset_settle_ns": 100.0, "preset_error_mv": 0.0, "preset_release_mv": 0.0}
 
-    pulses = {"up": 2e-6, "dn": 2e-6, "reset": 0.0}
+    def pulsed(waves, plan):
+        asked.append(f"resets {len(plan['resets'])}")
+        pulses = {"up": 2e-6, "dn": 2e-6} | ({"reset": 0.0} if plan["resets"] else {})
+        return {"vctrl": pulses, "vbp": pulses}
+
     monkeypatch.setattr(pump_bench, "header", lambda corner: ".param vdd=0.7\n.param cap_scale=1\n")
     monkeypatch.setattr(pump_bench, "block_text", lambda: ".subckt pump\ncloop vctrl vss {5p*cap_scale}\n.ends\n")
     monkeypatch.setattr(pump_bench, "static_sweeps", sweeps)
@@ -529,22 +533,51 @@ def fake_pump_runs(monkeypatch):
     monkeypatch.setattr(pump_bench, "preset_voltage", lambda folder, head, text, vdd: 0.3)
     monkeypatch.setattr(pump_bench, "parked_leakage", lambda folder, head, text, vdd, points: [-5e-12] * 3)
     monkeypatch.setattr(pump_bench, "run_steps", steps)
-    monkeypatch.setattr(pump_bench, "pulse_currents", lambda waves, plan: {"vctrl": pulses, "vbp": pulses})
+    monkeypatch.setattr(pump_bench, "pulse_currents", pulsed)
     monkeypatch.setattr(pump_bench, "ring_frequencies", lambda *args: [4.0e9, 3.9e9, 3.96e9])
     monkeypatch.setattr(pump_bench, "startup_and_preset", startup)
     return asked
 
 
-@pytest.mark.parametrize("startup", [True, False])
-def test_pump_startup_run_only_when_asked(monkeypatch, tmp_path, startup):
+@pytest.mark.parametrize("model_only", [False, True])
+def test_pump_runs_for_the_model_alone_leave_out_the_resets_and_the_startup(monkeypatch, tmp_path, model_only):
     asked = fake_pump_runs(monkeypatch)
     data = {}
-    figures = pump_bench.measure(tmp_path, "tt", data, startup=startup)
-    assert ("startup" in asked) == startup
-    assert ("preset_settle_ns" in figures) == startup
+    figures = pump_bench.measure(tmp_path, "tt", data, model_only=model_only)
+    assert ("startup" in asked) != model_only
+    assert ("preset_settle_ns" in figures) != model_only and ("reset_charge_fc" in figures) != model_only
+    assert (f"resets {pump_bench.RESET_COUNT}" in asked) != model_only and ("resets 0" in asked) == model_only
     assert data["droop_v_per_s"] == pytest.approx(-1.0)
     assert figures["vbp_resistance_kohm"] == pytest.approx(0.1 / 16e-6 / 1e3)
     assert "pulses" in asked and "free" in asked
+
+
+@pytest.mark.parametrize("resets", [0, pump_bench.RESET_COUNT])
+def test_pump_pulse_currents_of_known_pulses(resets):
+    plan = pump_bench.pulse_plan(resets)
+    time = np.arange(0, plan["stop"], 1 * PS)
+    idle = 3e-9
+    current = np.full(time.size, idle)
+    current[(time >= plan["up"]) & (time < plan["up"] + pump_bench.PULSE)] -= 2e-6
+    current[(time >= plan["dn"]) & (time < plan["dn"] + pump_bench.PULSE)] += 1.5e-6
+    for start in plan["resets"]:
+        current[(time >= start) & (time < start + 20 * PS)] += 1e-6
+    result = pump_bench.pulse_currents({"time": time, "i(vc)": current, "i(ebp)": 2 * current}, plan)
+    assert result["vctrl"]["up"] == pytest.approx(2e-6, rel=1e-3)
+    assert result["vctrl"]["dn"] == pytest.approx(1.5e-6, rel=1e-3)
+    assert result["vbp"]["up"] == pytest.approx(4e-6, rel=1e-3)
+    assert ("reset" in result["vctrl"]) == bool(resets)
+    if resets:
+        assert result["vctrl"]["reset"] == pytest.approx(20e-18, rel=0.05)
+
+
+def test_pump_pulse_plan_without_resets_ends_after_the_down_pulse():
+    full, short = pump_bench.pulse_plan(), pump_bench.pulse_plan(0)
+    assert len(full["resets"]) == pump_bench.RESET_COUNT and short["resets"] == []
+    assert (short["up"], short["dn"]) == (full["up"], full["dn"])
+    assert short["up_edges"] == full["up_edges"][:2] and short["dn_edges"] == full["dn_edges"][:2]
+    assert short["stop"] == pytest.approx(short["dn"] + pump_bench.PULSE + 0.5 * NS)
+    assert full["stop"] == pytest.approx(full["resets"][-1] + pump_bench.RESET_SPACING + 0.5 * NS)
 
 
 @pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.5449, 0.535)])

@@ -39,8 +39,8 @@ def case(n, band, slope=0.5, hold_early=5e-4):
 def stubs(monkeypatch):
     calls = {"cases": [], "divider": [], "ends": [], "noise": []}
 
-    def pump(folder, corner, data=None, startup=True):
-        calls["pump_startup"] = startup
+    def pump(folder, corner, data=None, model_only=False):
+        calls["pump_model_only"] = model_only
         data.update({"preset_v": 0.232, "window_v": (0.185, 0.395), "icp_a": 1.9e-6,
                      "icp_vctrl_v": np.linspace(0.185, 0.395, 5), "icp_curve_a": np.full(5, 1.9e-6),
                      "prop_resistance_ohm": 24.8e3, "loop_cap_f": 5e-12, "droop_v_per_s": -1.5,
@@ -120,9 +120,9 @@ def test_a_divider_that_miscounts_fails_the_inputs(stubs, monkeypatch, tmp_path)
         loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
 
 
-def test_the_pump_is_measured_without_its_startup_run(stubs, tmp_path):
+def test_the_pump_is_measured_for_the_model_alone(stubs, tmp_path):
     loop_params.measure(tmp_path, "tt", CHANNELS, presets_data())
-    assert stubs["pump_startup"] is False
+    assert stubs["pump_model_only"] is True
 
 
 def test_noise_only_at_tt(stubs, tmp_path):

@@ -127,7 +127,7 @@ The pulsed run also held both pumps on together for 3 ns, a pulse that no figure
 
 The start-up run took a 100 ps step and timed the preset's settling at the last sample outside the 5 mV band, so the figure moved with the step. It is now interpolated to the crossing (`pump_bench.settle_time`), and the run takes 200 ps. preset_settle_ns was 109.41 and 64.09 ns in the CI run at tt and ff_cold, 109.49 and 64.14 ns interpolated on the 100 ps run, and is 109.52 and 64.05 ns at 200 ps. The other start-up figures moved by less than 0.2 µV, and the run took 3.1k and 3.2k Newton iterations against 5.9k and 6.0k (each through a short script calling `pump_bench.startup_and_preset` at the CI run's preset).
 
-The loop bench measures the pump again for its own model inputs (`loop_params.measure`) without the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., startup=False)`). That saves the run's 5.8k to 6.0k Newton iterations at each of the loop's corners.
+The loop bench measures the pump again for its own model inputs (`loop_params.measure`), without the reset pulses and the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., model_only=True)`). Through a short script calling `pump_bench.measure` that way, the loop's pump took 24.8k Newton iterations at tt and 26.4k at ff_cold against 42.4k and 44.4k in the CI run of 84e6ff8, and every model input it gives (preset, window, pulsed and static integral current, resistance, capacitor, gain ratio) was the same as that run's but the droop, which follows the parked leakage above.
 
 ## Model data
 
