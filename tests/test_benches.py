@@ -580,7 +580,7 @@ def test_pump_pulse_plan_without_resets_ends_after_the_down_pulse():
     assert full["stop"] == pytest.approx(full["resets"][-1] + pump_bench.RESET_SPACING + 0.5 * NS)
 
 
-@pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.5449, 0.535)])
+@pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.4649, 0.455)])
 def test_buffer_sweep_takes_the_grid_points_around_the_preset(centre, first):
     low, high, step = pump_bench.sweep_around(centre)
     points = np.arange(low, high + step / 2, step)
@@ -591,7 +591,7 @@ def test_buffer_sweep_takes_the_grid_points_around_the_preset(centre, first):
     assert np.min(np.abs(grid[:, None] - points[None, :]), axis=0) == pytest.approx(np.zeros(4), abs=1e-12)
 
 
-@pytest.mark.parametrize("centre", [0.1, 0.103, 0.546, 0.7])
+@pytest.mark.parametrize("centre", [0.1, 0.103, 0.466, 0.7])
 def test_buffer_sweep_refuses_a_preset_at_the_end_of_the_grid(centre):
     with pytest.raises(ValueError):
         pump_bench.sweep_around(centre)
