@@ -23,6 +23,8 @@ RESET_COUNT = 10
 RESET_SPACING = 0.4e-9
 EDGE = 20e-12
 SETTLE = 0.6e-9
+# each pulse's charge is read to 0.4 ns after its end, where the next window starts
+PULSE_GAP = 0.5e-9
 PULSE_STEPS = (5e-12, 2e-12)
 
 RING_BAND = 3
@@ -201,8 +203,8 @@ def drivers(vdd, name, edges, inverted):
 
 def pulse_plan(resets=RESET_COUNT):
     up_on = SETTLE
-    dn_on = up_on + PULSE + 1e-9
-    reset_start = dn_on + PULSE + 1e-9
+    dn_on = up_on + PULSE + PULSE_GAP
+    reset_start = dn_on + PULSE + PULSE_GAP
     starts = [reset_start + k * RESET_SPACING for k in range(resets)]
     stop = starts[-1] + RESET_SPACING + 0.5e-9 if starts else dn_on + PULSE + 0.5e-9
     up_edges = [up_on, up_on + PULSE]
