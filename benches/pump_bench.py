@@ -206,7 +206,8 @@ def pulse_plan(resets=RESET_COUNT):
     dn_on = up_on + PULSE + PULSE_GAP
     reset_start = dn_on + PULSE + PULSE_GAP
     starts = [reset_start + k * RESET_SPACING for k in range(resets)]
-    stop = starts[-1] + RESET_SPACING + 0.5e-9 if starts else dn_on + PULSE + 0.5e-9
+    # the run ends 0.1 ns after the last charge window
+    stop = starts[-1] + RESET_SPACING if starts else dn_on + PULSE + 0.5e-9
     up_edges = [up_on, up_on + PULSE]
     for t in starts:
         up_edges += [t, t + RESET_PULSE]

@@ -577,7 +577,7 @@ def test_pump_pulse_plan_without_resets_ends_after_the_down_pulse():
     assert (short["up"], short["dn"]) == (full["up"], full["dn"])
     assert short["up_edges"] == full["up_edges"][:2] and short["dn_edges"] == full["dn_edges"][:2]
     assert short["stop"] == pytest.approx(short["dn"] + pump_bench.PULSE + 0.5 * NS)
-    assert full["stop"] == pytest.approx(full["resets"][-1] + pump_bench.RESET_SPACING + 0.5 * NS)
+    assert full["stop"] == pytest.approx(full["resets"][0] - 0.1 * NS + pump_bench.RESET_COUNT * pump_bench.RESET_SPACING + 0.1 * NS)
 
 
 @pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.4649, 0.455)])
