@@ -27,6 +27,8 @@ LIMIT_CYCLES = loop_deck.LOGIC_JUDGEMENT_CYCLES + 1
 # reference edge in the tt runs and the receiver's delay is 130 ps at most, so a run stops this long after that edge.
 LAST_READ_MARGIN = 0.5e-9
 CALIBRATION_CYCLES = 6
+# the stand-in runs free between pulses over this span after each reference edge
+FREE_SPAN = (0.8e-9, 3.2e-9)
 # The injection runs start this far outside the window the parameters give, half its half-width and at least 2 ps:
 # on the loop's own inputs at tt the window is estimated from one beta case, and a start 2 ps outside its early
 # edge read inside on the deck's detector from the first cycle.
@@ -78,6 +80,11 @@ def run_stop(first):
     """End of a settling run whose first comparison edge is `first`: just past the read of its last comparison, on
     the reference edge LIMIT_CYCLES periods later."""
     return first + LIMIT_CYCLES * T_REF + LAST_READ_MARGIN
+
+
+def calibration_stop(first):
+    """End of the calibration whose first comparison edge is `first`: just past its last free-running span."""
+    return first + (CALIBRATION_CYCLES - 1) * T_REF + FREE_SPAN[1] + 0.1e-9
 
 
 def phase_start(first):
@@ -695,7 +702,7 @@ def calibrate(folder, corner, params, run, trip, null, ratio, bias):
     vdd = spice.supply(spice.header(corner))
     setting = dict(run, mode="injection", inject=True, pump=True)
     first = first_edge(setting)
-    stop = first + CALIBRATION_CYCLES * T_REF
+    stop = calibration_stop(first)
     f0 = params.frequency(band, vctrl, fine)
     theta, origin = start_phase(f0, first + 0.5 * T_REF, n, phase_start(first))
     provisional = divider_delay(params.loop_delay_s, 0.5 * params.loop_delay_s)
@@ -720,8 +727,8 @@ def calibrate(folder, corner, params, run, trip, null, ratio, bias):
     # is the one a run starts from
     centre = float(pulses[0].mean() - sources[0])
     # the integral path tracks from the entry edge on, so each cycle is held against its own fine code
-    free = [free_frequency(waves, n, source + 0.8e-9, source + 3.2e-9) for source in sources]
-    codes = fine_codes(waves, vdd, sources + 0.8e-9)
+    free = [free_frequency(waves, n, source + FREE_SPAN[0], source + FREE_SPAN[1]) for source in sources]
+    codes = fine_codes(waves, vdd, sources + FREE_SPAN[0])
     errors = [measured / params.frequency(band, vctrl, int(code)) - 1 for measured, code in zip(free, codes)]
     return {"width": width, "acting": acting, "lag": lag, "centre": centre, "mark": float(marks[0] - sources[0]),
             "mark_lead": float(np.mean(marks - pulses.mean(axis=1))),
@@ -844,7 +851,7 @@ def analyse(waves, params, name, run, vdd, null, calibration, first_edge):
     # deck's own vctrl and code; the worse of them is kept
     errors_free = []
     for mark, code in zip(marks[-9:-1], codes[-9:-1]):
-        begin, end = mark + 0.8e-9, mark + 3.2e-9
+        begin, end = mark + FREE_SPAN[0], mark + FREE_SPAN[1]
         window = (waves["time"] >= begin) & (waves["time"] <= end)
         expected = params.frequency(band, float(np.mean(waves["v(vctrl)"][window])), int(code))
         errors_free.append(free_frequency(waves, n, begin, end) / expected - 1)

@@ -362,6 +362,14 @@ def test_a_run_stops_after_the_read_of_its_last_comparison(delay):
     assert stop - reads[-1] > 0.3e-9
 
 
+def test_the_calibration_stops_after_its_last_free_running_span():
+    first = loop_deck.earliest_first(5)
+    last_source = first + (loop_settle.CALIBRATION_CYCLES - 1) * loop_settle.T_REF
+    stop = loop_settle.calibration_stop(first)
+    assert last_source + loop_settle.FREE_SPAN[1] < stop < last_source + loop_settle.T_REF
+    assert stop - (last_source + loop_settle.FREE_SPAN[1]) == pytest.approx(0.1e-9)
+
+
 def test_pfd_delay_pairs_each_fb_edge_with_the_next_dn():
     after = 25e-9
     time = np.linspace(0, after + 20e-9, 40001)

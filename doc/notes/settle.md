@@ -278,12 +278,15 @@ read is used. It now ends 0.5 ns after that edge (`loop_settle.run_stop`), where
 in the tt runs. The four runs of `make settle CORNER=tt` then wrote records identical row by row to those in
 `tests/cases/settle`, printed the same figures, and took 144.9, 143.9, 137.8 and 137.6 thousand Newton iterations;
 injection_late took 145.3 thousand with the previous stop on the same tree, so each run saves about 0.4 thousand.
+The calibration likewise ends 0.1 ns after its last free-running span (`loop_settle.calibration_stop`) rather than
+a whole period after its last reference edge, which left every calibration figure unchanged and took 21.99
+thousand Newton iterations against 22.13 thousand (`--calibration-only`, tt corner file, trim code 7).
 
 Three more savings were tried on the tt calibration deck (`loop_settle.py --calibration-only`, tt corner file, trim
 code 7) and left out. A truncation tolerance of 7 in place of 1 gave the same 7260 time points and 22.1 thousand
 Newton iterations, because the 10 ps limit, the landings and Newton's own cuts set every step. With reltol 1e-3 the
-deck stalled at 1.4 ns on all three tries. Without the landings trap stalled at 23.8 ns and gear passed in 26.6
-thousand iterations.
+deck stalled at 1.4 ns on all three tries. Without the landings trap stalled at 23.8 ns, and gear then passed in 26.6
+thousand iterations, 49.5 thousand with the stalled try.
 
 ## Design failures met
 
