@@ -45,7 +45,7 @@ PRESET_OFF = 260e-9
 PRESET_TOLERANCE = 0.005
 # the band table's vctrl points, whose centre the band search assumes at the preset
 WINDOW_CENTRE = 0.5 * (min(ring_bench.VCTRL) + max(ring_bench.VCTRL))
-# the settling time is interpolated between samples, so the longer first step moved it by 0.11 ns at most
+# the settling time is interpolated between samples, so the longer first step moved it by 0.12 ns at most
 STARTUP_STEPS = (200e-12, 100e-12, 20e-12)
 
 # crossings run by hand, outside signoff
