@@ -102,4 +102,4 @@ Cause: with the whole logic in the loop runs, the divider is held from reset unt
 
 
 ### The 3 ps plan overstates δ and the delays
-Seen: against runs of the same plan at a fixed 1 ps step (0.5 ps at tt), the bench's 3 ps plan gives δ 0.47 ps wider at tt (5.71 against 5.25 ps) and 0.45 ps wider at ff_cold (4.20 against 3.75 ps), beyond the ±0.25 ps of its grid, and fb to dn 0.84 ps and 0.82 ps longer (55.64 against 54.80 ps, 40.82 against 40.00 ps). Each was a short script calling `pfd_bench.measure` with its step ladder and options set. Shifting every edge 0.6 ns earlier (`START` 0.4 ns) left every figure at ss_hot unchanged but moved δ early at ff_cold from 4.20 to 4.70 ps, so a δ near a grid point rests on the step's numerical error. Cause: the edges are taken on 3 ps steps, where trap's error on the arbiters' race is a fraction of a picosecond. Fix: none made yet, because it moves the figures. A 10 ps limit with trtol 0.03 put δ within 0.04 ps of the 1 ps runs at tt and ff_cold (5.21 and 3.71 ps), fb to dn within 0.27 and 0.03 ps, and the reset pulse within 0.27 and 0.04 ps, in 27.4k and 29.1k Newton iterations against 31.1k and 30.6k. With trtol 0.1 the same limit took 20.4k at tt but kept the 3 ps plan's error and moved the reset pulse by 0.9 ps at ff_cold.
+Seen: against runs of the same plan at a fixed 1 ps step (0.5 ps at tt), the bench's 3 ps plan gives δ 0.47 ps wider at tt (5.71 against 5.25 ps) and 0.45 ps wider at ff_cold (4.20 against 3.75 ps), beyond the ±0.25 ps of its grid, and fb to dn 0.84 ps and 0.82 ps longer (55.64 against 54.80 ps, 40.82 against 40.00 ps). Each was a short script calling `pfd_bench.measure` with its step ladder and options set. Shifting every edge 0.6 ns earlier (`START` 0.4 ns) left every figure at ss_hot unchanged but moved δ early at ff_cold from 4.20 to 4.70 ps, so a δ near a grid point rests on the step's numerical error. Cause: the edges are taken on 3 ps steps, where trap's error on the arbiters' race is a fraction of a picosecond. Fix: none made yet, because it moves the figures. A 10 ps limit with trtol 0.03 put δ within 0.04 ps of the 1 ps runs at tt and ff_cold (5.21 and 3.71 ps), fb to dn within 0.21 and 0.03 ps, and the reset pulse within 0.21 and 0.04 ps, in 27.4k and 29.1k Newton iterations against 31.1k and 30.6k. With trtol 0.1 the same limit took 20.4k at tt but left δ 0.42 and 0.35 ps wide at tt and ff_cold.
