@@ -128,7 +128,7 @@ The parked plateaus were 60 ns, though the leakage on the far plateau, the worst
 
 The pulsed run also held both pumps on together for 3 ns, a pulse that no figure read, so it was dropped. The reset pulses now follow the down pulse, which moved the reset charge by 0.08% at tt and 0.44% at ff_cold and saved 1.7k Newton iterations. The sweeps with vbp left to its buffer ran over the whole grid, but the buffer's resistance is read at the preset alone, so they take the grid's four points around it (`pump_bench.sweep_around`), with the resistance unchanged, and 0.6 to 0.7k fewer iterations. The forced sweeps ran on to 0.55 V, past every window's top (0.405 V at most, fast-hot crossing included), and now stop at 0.47 V. The pulsed run starts from its operating point, so the idle current is read over its first 0.5 ns and the up pulse starts at 0.6 ns, not 1 ns. These two changed no figure by more than 0.0002 (prop_mismatch_pct) and saved 0.34k Newton iterations at tt and at ff_cold. The pulses were 1 ns apart, though each pulse's charge is read only to 0.4 ns after its end, and are now 0.5 ns apart, so that each window starts where the last ended. That moved the reset charge by -0.6% at tt and -1.6% at ff_cold, within the 0.0034 to 0.0037 fC that the step alone gives (above), and the mismatches by less than 0.003 points, and saved 0.4k Newton iterations. The run now ends 0.1 ns after the reset pulses' window rather than 0.6 ns, which changed no figure and saved 0.2k.
 
-The start-up run took a 100 ps step and timed the preset's settling at the last sample outside the 5 mV band, so the figure moved with the step. It is now interpolated to the crossing (`pump_bench.settle_time`), and the run takes 200 ps. preset_settle_ns was 109.41 and 64.09 ns in the CI run at tt and ff_cold, 109.49 and 64.14 ns interpolated on the 100 ps run, and is 109.52 and 64.05 ns at 200 ps. The other start-up figures moved by less than 0.2 µV, and the run took 3.1k and 3.2k Newton iterations against 5.9k and 6.0k (each through a short script calling `pump_bench.startup_and_preset` at the CI run's preset).
+The start-up run took a 100 ps step and timed the preset's settling at the last sample outside the 5 mV band, so the figure moved with the step. It is now interpolated to the crossing (`pump_bench.settle_time`), and the run takes 200 ps. preset_settle_ns was 109.41 and 64.09 ns in the CI run at tt and ff_cold, 109.49 and 64.14 ns interpolated on the 100 ps run, and is 109.52 and 64.05 ns at 200 ps. The other start-up figures moved by less than 0.2 µV (but preset_release_mv by 2.3 µV, from -0.0463 to -0.0486 mV, at ff_cold with wire loads doubled), and the run took 3.1k and 3.2k Newton iterations against 5.9k and 6.0k (each through a short script calling `pump_bench.startup_and_preset` at the CI run's preset).
 
 The loop bench measures the pump again for its own model inputs (`loop_params.measure`), without the reset pulses and the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., model_only=True)`). Through a short script calling `pump_bench.measure` that way, the loop's pump took 24.8k Newton iterations at tt and 26.4k at ff_cold against 42.4k and 44.4k in the CI run of 84e6ff8, and every model input it gives (preset, window, pulsed and static integral current, resistance, capacitor, gain ratio) was the same as that run's but the droop, which follows the parked leakage above.
 
