@@ -30,8 +30,9 @@ PULSE_STEPS = (5e-12, 2e-12)
 RING_BAND = 3
 RING_FINE = 64
 RING_STEPS = (4e-12, 1e-12)
-RING_STOP = 3.5e-9
-RING_MEASURE_FROM = 1.5e-9
+RING_STOP = 3.0e-9
+# the ring is on its frequency within 0.05% from 1 ns on (ring_mid at tt, ss_hot and ff_cold)
+RING_MEASURE_FROM = 1.0e-9
 GAIN_STEP = 0.005
 
 PARK_SETTLE = 5e-9

@@ -614,9 +614,10 @@ def test_pump_settle_time_refuses_a_late_or_missing_excursion():
 
 
 def pump_ring_waves(frequency, lag):
+    """Ideal ring waves whose crossings keep a tenth of a period clear of the measurement's start."""
     time = np.arange(0, pump_bench.RING_STOP, 1 * PS)
-    one = np.sin(2 * np.pi * frequency * time)
-    three = np.sin(2 * np.pi * frequency * (time - lag / frequency))
+    one = np.sin(2 * np.pi * frequency * time - 0.2 * np.pi)
+    three = np.sin(2 * np.pi * frequency * (time - lag / frequency) - 0.2 * np.pi)
     return {"time": time, "v(s1p)": one, "v(s1n)": -one, "v(s3p)": three, "v(s3n)": -three}
 
 
@@ -697,7 +698,7 @@ def test_pump_ring_frequency_refuses_another_mode(lag):
 def test_pump_ring_frequency_refuses_a_ring_that_stopped():
     waves = pump_ring_waves(4e9, 0.25)
     for key in ("v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"):
-        waves[key] = np.where(waves["time"] > 2 * NS, 0.3, waves[key])
+        waves[key] = np.where(waves["time"] > pump_bench.RING_MEASURE_FROM + 0.5 * NS, 0.3, waves[key])
     with pytest.raises((ValueError, pump_bench.spice.SimulationError)):
         pump_bench.fundamental(waves, "ring")
 

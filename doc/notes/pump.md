@@ -104,7 +104,7 @@ The bench runs three DC sweeps of vctrl from 0.10 to 0.47 V in 5 mV steps with v
 |---|---|---|---|
 | parked | 30 ps (20 ps), gear | 101 ns | leakage over the last 10 ns of each 30 ns plateau |
 | pulses | 5 ps (2 ps) | 11.6 ns | charge of the up and down pulses and of ten reset pulses, against the idle current over the first 0.5 ns |
-| ring_mid, ring_vctrl, ring_vbp | 4 ps (1 ps) | 3.5 ns | ring period from 1.5 ns on |
+| ring_mid, ring_vctrl, ring_vbp | 4 ps (1 ps) | 3.0 ns | ring period from 1.0 ns on |
 | startup | 200 ps (100 ps, 20 ps) | 280 ns | start-up bias, preset settling and release |
 
 The three ring runs always share one step, because the gains are differences of a few percent between them. The parked run aborted at ff_cold with 40, 50, 100 and 200 ps, each time during the park ramp at 1.1 to 1.3 ns, and a tighter trtol did not help. At 10 ps the pulses doubled the reset charge, which 1, 2 and 5 ps put at 0.0034 to 0.0037 fC at tt.
@@ -113,7 +113,7 @@ With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) t
 
 ### Cost
 
-The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k at ff_cold and 62.6k at ff_cold with wire loads doubled, 14 to 33k of it in the parked run. The plan above takes 29.9k at tt and 31.6k at ff_cold (`python3 benches/blocks.py --corner CORNER --only pump_bench`). These figures moved, and every other by less than 0.01% or 0.2 µV:
+The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k at ff_cold and 62.6k at ff_cold with wire loads doubled, 14 to 33k of it in the parked run. The plan above takes 28.6k at tt and 30.1k at ff_cold (`python3 benches/blocks.py --corner CORNER --only pump_bench`). These figures moved, and every other by less than 0.01% or 0.2 µV:
 
 | figure | tt, CI | tt | ff_cold, CI | ff_cold |
 |---|---|---|---|---|
@@ -123,10 +123,14 @@ The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k a
 | pump_mismatch_pct | 3.6314 | 3.6292 | 3.7891 | 3.7889 |
 | prop_mismatch_pct | -3.6432 | -3.6459 | -4.7722 | -4.7724 |
 | preset_settle_ns | 109.41 | 109.52 | 64.09 | 64.05 |
+| prop_resistance_kohm | 24.373 | 24.334 | 13.757 | 13.765 |
+| ring_gain_vbp_ghz_per_v | -9.032 | -9.024 | -19.392 | -19.398 |
 
 The parked plateaus were 60 ns, though the leakage on the far plateau, the worst at every corner, settles within about 15 ns. With 30 ns plateaus the worst leakage moved by -0.39% at tt, -0.43% at ss_hot and -1.64% at ff_cold, and by -0.37%, -0.39% and -0.54% with wire loads doubled, and the parked run took 8.2k, 9.8k and 8.0k Newton iterations against 14.6k, 16.1k and 14.2k (9.5k against 32.8k at ff_cold with wire loads doubled), each run alone through a short script calling `pump_bench.parked_leakage` on the CI run's window. The figure scatters by that much with any change of the run's history: the CI run gave -4.19 and -4.43 pA at ss_hot without and with doubled wire loads, which carry no DC current, and 40 ns plateaus moved it by -1.38% at ff_cold. In the CI run's data the middle plateau at ss_hot still read 9 pA over the last third of its first 20 ns, so 20 ns plateaus would have made it the worst. Longer steps on the plateaus, with breakpoints every 30 ps through the park edge, were tried and left out, because the leakage then moved by 4 to 10% (300 ps at ff_cold, 100 ps at tt and ss_hot, with reltol 1e-4; with the default reltol 300 ps moved it by 5.5% at tt).
 
 The pulsed run also held both pumps on together for 3 ns, a pulse that no figure read, so it was dropped. The reset pulses now follow the down pulse, which moved the reset charge by 0.08% at tt and 0.44% at ff_cold and saved 1.7k Newton iterations. The sweeps with vbp left to its buffer ran over the whole grid, but the buffer's resistance is read at the preset alone, so they take the grid's four points around it (`pump_bench.sweep_around`), with the resistance unchanged, and 0.6 to 0.7k fewer iterations. The forced sweeps ran on to 0.55 V, past every window's top (0.405 V at most, fast-hot crossing included), and now stop at 0.47 V. The pulsed run starts from its operating point, so the idle current is read over its first 0.5 ns and the up pulse starts at 0.6 ns, not 1 ns. These two changed no figure by more than 0.0002 (prop_mismatch_pct) and saved 0.34k Newton iterations at tt and at ff_cold. The pulses were 1 ns apart, though each pulse's charge is read only to 0.4 ns after its end, and are now 0.5 ns apart, so that each window starts where the last ended. That moved the reset charge by -0.6% at tt and -1.6% at ff_cold, within the 0.0034 to 0.0037 fC that the step alone gives (above), and the mismatches by less than 0.003 points, and saved 0.4k Newton iterations. The run now ends 0.1 ns after the reset pulses' window rather than 0.6 ns, which changed no figure and saved 0.2k.
+
+The ring runs measured their period from 1.5 to 3.5 ns, though the ring is on its frequency within 0.05% from 1 ns on in the CI run's ring_mid at tt, ss_hot and ff_cold. They now measure it over the same 2 ns from 1.0 ns and stop at 3.0 ns. Against the bench before (`python3 benches/blocks.py --corner CORNER --only pump_bench`), ring_f_mid_ghz moved by +0.018%, +0.045% and -0.006% at tt, ss_hot and ff_cold, the gain to vctrl by at most 0.073% and the gain to vbp by at most 0.148%, and prop_resistance_kohm by -0.16%, +0.18% and +0.05% (24.37 to 24.33, 40.13 to 40.20 and 13.76 to 13.76 kΩ), within the 0.3% and 0.2 to 0.8% that the step alone gives them (above). The three runs took 1.2k to 1.6k fewer Newton iterations.
 
 The start-up run took a 100 ps step and timed the preset's settling at the last sample outside the 5 mV band, so the figure moved with the step. It is now interpolated to the crossing (`pump_bench.settle_time`), and the run takes 200 ps. preset_settle_ns was 109.41 and 64.09 ns in the CI run at tt and ff_cold, 109.49 and 64.14 ns interpolated on the 100 ps run, and is 109.52 and 64.05 ns at 200 ps. The other start-up figures moved by less than 0.2 µV (but preset_release_mv by 2.3 µV, from -0.0463 to -0.0486 mV, at ff_cold with wire loads doubled), and the run took 3.1k and 3.2k Newton iterations against 5.9k and 6.0k (each through a short script calling `pump_bench.startup_and_preset` at the CI run's preset).
 
