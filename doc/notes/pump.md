@@ -113,7 +113,7 @@ With this plan (`python3 benches/blocks.py --corner CORNER --only pump_bench`) t
 
 ### Cost
 
-The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k at ff_cold and 62.6k at ff_cold with wire loads doubled, 14 to 33k of it in the parked run. The plan above takes 28.6k at tt and 30.1k at ff_cold (`python3 benches/blocks.py --corner CORNER --only pump_bench`). These figures moved, and every other by less than 0.01% or 0.2 µV:
+The CI run of 84e6ff8 spent 42.4k Newton iterations on this bench at tt, 44.4k at ff_cold and 62.6k at ff_cold with wire loads doubled, 14 to 33k of it in the parked run. The plan above takes 28.6k at tt and 30.1k at ff_cold (`python3 benches/blocks.py --corner CORNER --only pump_bench`). These figures moved, the ring's frequency and its gain to vctrl by less than 0.08% (below), and every other by less than 0.01% or 0.2 µV:
 
 | figure | tt, CI | tt | ff_cold, CI | ff_cold |
 |---|---|---|---|---|
