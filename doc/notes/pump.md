@@ -134,7 +134,7 @@ The ring runs measured their period from 1.5 to 3.5 ns, though the ring is on it
 
 The start-up run took a 100 ps step and timed the preset's settling at the last sample outside the 5 mV band, so the figure moved with the step. It is now interpolated to the crossing (`pump_bench.settle_time`), and the run takes 200 ps. preset_settle_ns was 109.41 and 64.09 ns in the CI run at tt and ff_cold, 109.49 and 64.14 ns interpolated on the 100 ps run, and is 109.52 and 64.05 ns at 200 ps. The other start-up figures moved by less than 0.2 µV (but preset_release_mv by 2.3 µV, from -0.0463 to -0.0486 mV, at ff_cold with wire loads doubled), and the run took 3.1k and 3.2k Newton iterations against 5.9k and 6.0k (each through a short script calling `pump_bench.startup_and_preset` at the CI run's preset).
 
-The loop bench measures the pump again for its own model inputs (`loop_params.measure`), without the reset pulses and the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., model_only=True)`). Through a short script calling `pump_bench.measure` that way, the loop's pump took 24.8k Newton iterations at tt and 26.4k at ff_cold against 42.4k and 44.4k in the CI run of 84e6ff8, and every model input it gives (preset, window, pulsed and static integral current, resistance, capacitor, gain ratio) was the same as that run's but the droop, which follows the parked leakage above.
+The loop bench measures the pump again for its own model inputs (`loop_params.measure`), without the reset pulses and the start-up and preset run, whose figures are this bench's alone and feed no input of the model (`measure(..., model_only=True)`). Through a short script calling `pump_bench.measure` that way, the loop's pump took 23.0k Newton iterations at tt, 23.2k at ss_hot and 24.3k at ff_cold against 42.4k, 42.5k and 44.4k in the CI run of 84e6ff8. The model inputs it gives (preset, window, pulsed and static integral current, capacitor) are that run's within 0.002%, and the droop, the resistance and the gain ratio moved as the blocks bench's figures above (at tt -0.39%, -0.16% and -0.16%).
 
 ## Model data
 
