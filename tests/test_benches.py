@@ -563,12 +563,12 @@ def test_pump_pulse_currents_of_known_pulses(resets):
     for start in plan["resets"]:
         current[(time >= start) & (time < start + 20 * PS)] += 1e-6
     result = pump_bench.pulse_currents({"time": time, "i(vc)": current, "i(ebp)": 2 * current}, plan)
-    assert result["vctrl"]["up"] == pytest.approx(2e-6, rel=1e-3)
-    assert result["vctrl"]["dn"] == pytest.approx(1.5e-6, rel=1e-3)
-    assert result["vbp"]["up"] == pytest.approx(4e-6, rel=1e-3)
+    assert result["vctrl"]["up"] == pytest.approx(2e-6, rel=1e-3, abs=0)
+    assert result["vctrl"]["dn"] == pytest.approx(1.5e-6, rel=1e-3, abs=0)
+    assert result["vbp"]["up"] == pytest.approx(4e-6, rel=1e-3, abs=0)
     assert ("reset" in result["vctrl"]) == bool(resets)
     if resets:
-        assert result["vctrl"]["reset"] == pytest.approx(20e-18, rel=0.05)
+        assert result["vctrl"]["reset"] == pytest.approx(20e-18, rel=0.05, abs=0)
 
 
 def test_pump_pulse_plan_without_resets_ends_after_the_down_pulse():
