@@ -278,6 +278,8 @@ read is used. It now ends 0.5 ns after that edge (`loop_settle.run_stop`), where
 in the tt runs. The four runs of `make settle CORNER=tt` then wrote records identical row by row to those in
 `tests/cases/settle`, printed the same figures, and took 144.9, 143.9, 137.8 and 137.6 thousand Newton iterations;
 injection_late took 145.3 thousand with the previous stop on the same tree, so each run saves about 0.4 thousand.
+With `make settle CORNER=ss_hot` the four runs printed the starts, ends, lock cycles and lock flags of the ss_hot
+table in Results and took 135.8, 138.0, 128.9 and 128.6 thousand, 0.4 thousand fewer each.
 The calibration likewise ends 0.1 ns after its last free-running span (`loop_settle.calibration_stop`) rather than
 a whole period after its last reference edge, which left every calibration figure unchanged and took 21.99
 thousand Newton iterations against 22.13 thousand (`--calibration-only`, tt corner file, trim code 7).
