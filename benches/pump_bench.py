@@ -15,26 +15,30 @@ import ring_bench  # noqa: E402
 WINDOW_MISMATCH = 0.10
 REGULATION = 0.020
 STARTUP_IDLE = 0.25
-SWEEP = (0.10, 0.55, 0.005)
+SWEEP = (0.10, 0.47, 0.005)
 
 PULSE = 3e-9
 RESET_PULSE = 40e-12
 RESET_COUNT = 10
 RESET_SPACING = 0.4e-9
 EDGE = 20e-12
-SETTLE = 1e-9
+SETTLE = 0.6e-9
+# each pulse's charge is read to 0.4 ns after its end, where the next window starts
+PULSE_GAP = 0.5e-9
 PULSE_STEPS = (5e-12, 2e-12)
 
 RING_BAND = 3
 RING_FINE = 64
 RING_STEPS = (4e-12, 1e-12)
-RING_STOP = 3.5e-9
-RING_MEASURE_FROM = 1.5e-9
+RING_STOP = 3.0e-9
+# the ring is on its frequency within 0.05% from 1 ns on (ring_mid at tt, ss_hot and ff_cold)
+RING_MEASURE_FROM = 1.0e-9
 GAIN_STEP = 0.005
 
 PARK_SETTLE = 5e-9
 PARK_RAMP = 2e-9
-PARK_PLATEAU = 60e-9
+# the worst leakage, on the far plateau, moved by 1.6% at most when the plateaus were halved from 60 ns
+PARK_PLATEAU = 30e-9
 PARK_STEPS = (30e-12, 20e-12)
 
 PRESET_ON = 60e-9
@@ -42,7 +46,8 @@ PRESET_OFF = 260e-9
 PRESET_TOLERANCE = 0.005
 # the band table's vctrl points, whose centre the band search assumes at the preset
 WINDOW_CENTRE = 0.5 * (min(ring_bench.VCTRL) + max(ring_bench.VCTRL))
-STARTUP_STEPS = (100e-12, 20e-12)
+# the settling time is interpolated between samples, so the longer first step moved it by 0.12 ns at most
+STARTUP_STEPS = (200e-12, 100e-12, 20e-12)
 
 # crossings run by hand, outside signoff
 CROSSINGS = {"ss_cold": ("ss_hot", -40, None), "ff_hot": ("ff_cold", 125, 0.665)}
@@ -100,27 +105,48 @@ def levels(vdd, up, dn, park=0, preset=0):
             f"vdnb dnb 0 {(1 - dn) * vdd}\nvpark park 0 {park * vdd}\nvpreset preset 0 {preset * vdd}\n")
 
 
-def static_deck(head, text, vdd, up, dn, park=0, force_vbp=True):
+def static_deck(head, text, vdd, up, dn, park=0, force_vbp=True, sweep=SWEEP):
     vbp = "ebp vbp 0 vol='v(xp.r1)'\n" if force_vbp else ""
-    low, high, step = SWEEP
+    low, high, step = sweep
     return (head + text + f"\nvsup vdd 0 {vdd}\nvc vctrl 0 {low}\n" + levels(vdd, up, dn, park) + vbp
             + "xp up upb dn dnb park preset vctrl vbp vbn vdd 0 pump\n"
             + "cw_vbp vbp 0 {1f*wire_scale*cap_scale}\ncw_vbn vbn 0 {1f*wire_scale*cap_scale}\n"
-            + f".dc vc {low} {high + step / 2} {step}\n")
+            + f".dc vc {low:.6g} {high + step / 2:.6g} {step}\n")
+
+
+SIGNALS = ["i(vc)", "i(vsup)", "v(vbp)", "v(vbn)", "v(xp.r1)", "v(xp.vfol)", "v(xp.su)"]
 
 
 def static_sweeps(folder, head, text, vdd):
-    """Pump currents, follower, amplifier and start-up over vctrl, with static levels."""
-    signals = ["i(vc)", "i(vsup)", "v(vbp)", "v(vbn)", "v(xp.r1)", "v(xp.vfol)", "v(xp.su)"]
+    """Pump currents, follower, amplifier and start-up over vctrl, with static levels and vbp forced to r1."""
     runs = {}
-    for name, up, dn, park, force in [("idle", 0, 0, 0, True), ("up", 1, 0, 0, True), ("dn", 0, 1, 0, True),
-                                      ("free", 0, 0, 0, False), ("free_up", 1, 0, 0, False),
-                                      ("free_dn", 0, 1, 0, False)]:
-        sig = signals + (["i(ebp)"] if force else [])
-        runs[name] = spice.run(static_deck(head, text, vdd, up, dn, park, force), folder, f"dc_{name}", sig)
+    for name, up, dn in [("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)]:
+        runs[name] = spice.run(static_deck(head, text, vdd, up, dn), folder, f"dc_{name}", SIGNALS + ["i(ebp)"])
     lengths = {len(run["v-sweep"]) for run in runs.values()}
     if len(lengths) != 1:
         raise spice.SimulationError("the static sweeps have unequal lengths")
+    return runs
+
+
+def sweep_around(centre, sweep=SWEEP):
+    """The points of `sweep`'s own grid from the one below the pair that holds `centre` to the one above it."""
+    low, high, step = sweep
+    below = low + step * np.floor((centre - low) / step + 1e-9)
+    if not low + step <= below <= high - 2 * step:
+        raise ValueError(f"{centre:.4f} V lies too near the end of the sweep")
+    return below - step, below + 2 * step, step
+
+
+def free_sweeps(folder, head, text, vdd, centre):
+    """vbp left to its buffer, idle and with each pump on, over the sweep's points next to `centre`. The buffer's
+    resistance is read at the preset alone, so these sweeps take four points of the grid, not the whole."""
+    runs = {}
+    for name, up, dn in [("free", 0, 0), ("free_up", 1, 0), ("free_dn", 0, 1)]:
+        runs[name] = spice.run(static_deck(head, text, vdd, up, dn, force_vbp=False, sweep=sweep_around(centre)),
+                               folder, f"dc_{name}", SIGNALS)
+    lengths = {len(run["v-sweep"]) for run in runs.values()}
+    if lengths != {4}:
+        raise spice.SimulationError(f"the buffer's sweeps hold {sorted(lengths)} points, not 4")
     return runs
 
 
@@ -176,21 +202,20 @@ def drivers(vdd, name, edges, inverted):
             f"cw_{name} {name} 0 {{0.5f*wire_scale*cap_scale}}\n")
 
 
-def pulse_plan():
+def pulse_plan(resets=RESET_COUNT):
     up_on = SETTLE
-    dn_on = up_on + PULSE + 1e-9
-    both_on = dn_on + PULSE + 1e-9
-    reset_start = both_on + PULSE + 1e-9
-    resets = [reset_start + k * RESET_SPACING for k in range(RESET_COUNT)]
-    stop = resets[-1] + RESET_SPACING + 0.5e-9
-    up_edges = [up_on, up_on + PULSE, both_on, both_on + PULSE]
-    for t in resets:
+    dn_on = up_on + PULSE + PULSE_GAP
+    reset_start = dn_on + PULSE + PULSE_GAP
+    starts = [reset_start + k * RESET_SPACING for k in range(resets)]
+    # the run ends 0.1 ns after the last charge window
+    stop = starts[-1] + RESET_SPACING if starts else dn_on + PULSE + 0.5e-9
+    up_edges = [up_on, up_on + PULSE]
+    for t in starts:
         up_edges += [t, t + RESET_PULSE]
-    dn_edges = [dn_on, dn_on + PULSE, both_on, both_on + PULSE]
-    for t in resets:
+    dn_edges = [dn_on, dn_on + PULSE]
+    for t in starts:
         dn_edges += [t, t + RESET_PULSE]
-    return {"up": up_on, "dn": dn_on, "both": both_on, "resets": resets, "stop": stop,
-            "up_edges": up_edges, "dn_edges": dn_edges}
+    return {"up": up_on, "dn": dn_on, "resets": starts, "stop": stop, "up_edges": up_edges, "dn_edges": dn_edges}
 
 
 def pulse_deck(head, text, vdd, vmid, plan, step):
@@ -223,12 +248,10 @@ def pulse_currents(waves, plan):
         def moved(start, length=span):
             return charge(time, current, start - 0.1e-9, start - 0.1e-9 + length) - idle * length
 
-        results[node] = {
-            "up": -moved(plan["up"]) / PULSE,
-            "dn": moved(plan["dn"]) / PULSE,
-            "both": moved(plan["both"]) / PULSE,
-            "reset": moved(plan["resets"][0], RESET_COUNT * RESET_SPACING) / RESET_COUNT,
-        }
+        results[node] = {"up": -moved(plan["up"]) / PULSE, "dn": moved(plan["dn"]) / PULSE}
+        if plan["resets"]:
+            count = len(plan["resets"])
+            results[node]["reset"] = moved(plan["resets"][0], count * RESET_SPACING) / count
     return results
 
 
@@ -301,6 +324,18 @@ def startup_deck(head, text, vdd, stop, step):
     return deck
 
 
+def settle_time(time, error, start=PRESET_ON, end=PRESET_OFF, tolerance=PRESET_TOLERANCE):
+    """Time from `start` until `error` stays within `tolerance` up to `end`, interpolated between the last sample
+    outside and the next, so that it does not move with the step."""
+    span = (time >= start) & (time <= end)
+    outside = np.nonzero(span & (np.abs(error) > tolerance))[0]
+    if len(outside) == 0 or time[outside[-1]] >= end - 5e-9:
+        raise ValueError("vctrl did not settle at the preset voltage")
+    last = outside[-1]
+    high, low = abs(error[last]), abs(error[last + 1])
+    return float(time[last] + (time[last + 1] - time[last]) * (high - tolerance) / (high - low) - start)
+
+
 def startup_and_preset(folder, head, text, vdd, vmid):
     stop = PRESET_OFF + 20e-9
     waves = run_steps(lambda step: startup_deck(head, text, vdd, stop, step), STARTUP_STEPS, folder, "startup",
@@ -308,11 +343,8 @@ def startup_and_preset(folder, head, text, vdd, vmid):
     time, vctrl = waves["time"], waves["v(vctrl)"]
     vbn = float(np.interp(PRESET_ON, time, waves["v(vbn)"]))
     target = float(np.interp(PRESET_OFF, time, waves["v(xp.vmid)"]))
-    outside = np.nonzero((time >= PRESET_ON) & (time <= PRESET_OFF) & (np.abs(vctrl - target) > PRESET_TOLERANCE))[0]
-    if len(outside) == 0 or time[outside[-1]] >= PRESET_OFF - 5e-9:
-        raise ValueError("vctrl did not settle at the preset voltage")
     held = float(np.interp(stop, time, vctrl)) - float(np.interp(PRESET_OFF, time, vctrl))
-    return {"startup_vbn_v": vbn, "preset_settle_ns": (time[outside[-1]] - PRESET_ON) * 1e9,
+    return {"startup_vbn_v": vbn, "preset_settle_ns": settle_time(time, vctrl - target) * 1e9,
             "preset_error_mv": (float(np.interp(PRESET_OFF, time, vctrl)) - vmid) * 1e3,
             "preset_release_mv": held * 1e3}
 
@@ -350,8 +382,9 @@ def loop_figures(icp, kvco, resistance, cap, n):
             "peak": float(20 * np.log10(closed.max())), "slow_pole": slow}
 
 
-def measure(folder, corner, data=None):
-    """Figures of the pump; `data`, if given, receives what the loop model takes from it."""
+def measure(folder, corner, data=None, model_only=False):
+    """Figures of the pump; `data`, if given, receives what the loop model takes from it. With `model_only` the
+    reset pulses and the start-up and preset run are left out, since the model takes nothing from them."""
     folder = pathlib.Path(folder)
     head = header(corner)
     vdd = spice.supply(head)
@@ -374,14 +407,19 @@ def measure(folder, corner, data=None):
     def at_mid(values):
         return float(np.interp(vmid, vctrl, values))
 
-    step_up = at_mid(runs["free"]["v(vbp)"] - runs["free_up"]["v(vbp)"])
-    step_dn = at_mid(runs["free_dn"]["v(vbp)"] - runs["free"]["v(vbp)"])
+    free = free_sweeps(folder, head, text, vdd, vmid)
+
+    def buffer_at_mid(values):
+        return float(np.interp(vmid, free["free"]["v-sweep"], values))
+
+    step_up = buffer_at_mid(free["free"]["v(vbp)"] - free["free_up"]["v(vbp)"])
+    step_dn = buffer_at_mid(free["free_dn"]["v(vbp)"] - free["free"]["v(vbp)"])
     buffer_resistance = 0.5 * (step_up / at_mid(proportional_up) + step_dn / at_mid(proportional_dn))
     leakage = parked_leakage(folder, head, text, vdd, [low, vmid, high])
     worst = int(np.argmax(np.abs(leakage)))
     droop = leakage[worst] / cap
 
-    plan = pulse_plan()
+    plan = pulse_plan(0 if model_only else RESET_COUNT)
     waves = run_steps(lambda step: pulse_deck(head, text, vdd, vmid, plan, step), PULSE_STEPS, folder, "pulses",
                       ["i(vc)", "i(ebp)", "v(up)", "v(dn)"], plan["stop"])
     pulsed = pulse_currents(waves, plan)
@@ -407,7 +445,6 @@ def measure(folder, corner, data=None):
         "prop_up_ua": pulsed["vbp"]["up"] * 1e6,
         "prop_dn_ua": pulsed["vbp"]["dn"] * 1e6,
         "prop_mismatch_pct": 100 * (pulsed["vbp"]["dn"] - pulsed["vbp"]["up"]) / icp2,
-        "reset_charge_fc": pulsed["vctrl"]["reset"] * 1e15,
         "icp_ratio": icp2 / icp1,
         "vbp_resistance_kohm": buffer_resistance / 1e3,
         "prop_resistance_kohm": resistance / 1e3,
@@ -425,7 +462,9 @@ def measure(folder, corner, data=None):
         "ring_gain_vbp_ghz_per_v": kvbp / 1e9,
         "bias_power_mw": at_mid(-runs["idle"]["i(vsup)"]) * vdd * 1e3,
     }
-    figures.update(startup_and_preset(folder, head, text, vdd, vmid))
+    if not model_only:
+        figures["reset_charge_fc"] = pulsed["vctrl"]["reset"] * 1e15
+        figures.update(startup_and_preset(folder, head, text, vdd, vmid))
 
     # static sweep for the shape of the integral current against vctrl, pulsed run for its scale
     if data is not None:

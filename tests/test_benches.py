@@ -492,10 +492,132 @@ def test_pump_charge_refuses_a_window_with_too_few_samples():
         pump_bench.charge(time, np.full(time.size, 1e-6), 0.2 * NS, 0.25 * NS)
 
 
+def fake_pump_runs(monkeypatch):
+    """pump_bench.measure with every ngspice run replaced by a pump that holds its window and pulses; returns
+    the names of the runs it asked for."""
+    asked = []
+    ones = np.ones(SWEEP.size)
+
+    def sweeps(folder, head, text, vdd):
+        asked.append("dc")
+        regulated = np.where((SWEEP > 0.1975) & (SWEEP < 0.4025), SWEEP, SWEEP + 0.03)
+        idle = {"v-sweep": SWEEP, "i(vc)": 0 * ones, "i(ebp)": 0 * ones, "v(xp.r1)": regulated, "v(xp.su)": 0 * ones,
+                "v(xp.vfol)": SWEEP, "v(vbp)": SWEEP, "v(vbn)": 0.3 * ones, "i(vsup)": -1e-4 * ones}
+        up = idle | {"i(vc)": -2e-6 * ones, "i(ebp)": -16e-6 * ones}
+        dn = idle | {"i(vc)": 2e-6 * ones, "i(ebp)": 16e-6 * ones}
+        return {"idle": idle, "up": up, "dn": dn}
+
+    def free(folder, head, text, vdd, centre):
+        asked.append("free")
+        points = np.array([0.29, 0.295, 0.3, 0.305])
+        return {"free": {"v-sweep": points, "v(vbp)": points}, "free_up": {"v-sweep": points, "v(vbp)": points - 0.1},
+                "free_dn": {"v-sweep": points, "v(vbp)": points + 0.1}}
+
+    def steps(make, ladder, folder, name, signals, stop):
+        asked.append(name)
+        return {"deck": make(ladder[0])}
+
+    def startup(folder, head, text, vdd, vmid):
+        asked.append("startup")
+        return {"startup_vbn_v": 0.2, "preset_settle_ns": 100.0, "preset_error_mv": 0.0, "preset_release_mv": 0.0}
+
+    def pulsed(waves, plan):
+        asked.append(f"resets {len(plan['resets'])}")
+        pulses = {"up": 2e-6, "dn": 2e-6} | ({"reset": 0.0} if plan["resets"] else {})
+        return {"vctrl": pulses, "vbp": pulses}
+
+    monkeypatch.setattr(pump_bench, "header", lambda corner: ".param vdd=0.7\n.param cap_scale=1\n")
+    monkeypatch.setattr(pump_bench, "block_text", lambda: ".subckt pump\ncloop vctrl vss {5p*cap_scale}\n.ends\n")
+    monkeypatch.setattr(pump_bench, "static_sweeps", sweeps)
+    monkeypatch.setattr(pump_bench, "free_sweeps", free)
+    monkeypatch.setattr(pump_bench, "preset_voltage", lambda folder, head, text, vdd: 0.3)
+    monkeypatch.setattr(pump_bench, "parked_leakage", lambda folder, head, text, vdd, points: [-5e-12] * 3)
+    monkeypatch.setattr(pump_bench, "run_steps", steps)
+    monkeypatch.setattr(pump_bench, "pulse_currents", pulsed)
+    monkeypatch.setattr(pump_bench, "ring_frequencies", lambda *args: [4.0e9, 3.9e9, 3.96e9])
+    monkeypatch.setattr(pump_bench, "startup_and_preset", startup)
+    return asked
+
+
+@pytest.mark.parametrize("model_only", [False, True])
+def test_pump_runs_for_the_model_alone_leave_out_the_resets_and_the_startup(monkeypatch, tmp_path, model_only):
+    asked = fake_pump_runs(monkeypatch)
+    data = {}
+    figures = pump_bench.measure(tmp_path, "tt", data, model_only=model_only)
+    assert ("startup" in asked) != model_only
+    assert ("preset_settle_ns" in figures) != model_only and ("reset_charge_fc" in figures) != model_only
+    assert (f"resets {pump_bench.RESET_COUNT}" in asked) != model_only and ("resets 0" in asked) == model_only
+    assert data["droop_v_per_s"] == pytest.approx(-1.0)
+    assert figures["vbp_resistance_kohm"] == pytest.approx(0.1 / 16e-6 / 1e3)
+    assert "pulses" in asked and "free" in asked
+
+
+@pytest.mark.parametrize("resets", [0, pump_bench.RESET_COUNT])
+def test_pump_pulse_currents_of_known_pulses(resets):
+    plan = pump_bench.pulse_plan(resets)
+    time = np.arange(0, plan["stop"], 1 * PS)
+    idle = 3e-9
+    current = np.full(time.size, idle)
+    current[(time >= plan["up"]) & (time < plan["up"] + pump_bench.PULSE)] -= 2e-6
+    current[(time >= plan["dn"]) & (time < plan["dn"] + pump_bench.PULSE)] += 1.5e-6
+    for start in plan["resets"]:
+        current[(time >= start) & (time < start + 20 * PS)] += 1e-6
+    result = pump_bench.pulse_currents({"time": time, "i(vc)": current, "i(ebp)": 2 * current}, plan)
+    assert result["vctrl"]["up"] == pytest.approx(2e-6, rel=1e-3, abs=0)
+    assert result["vctrl"]["dn"] == pytest.approx(1.5e-6, rel=1e-3, abs=0)
+    assert result["vbp"]["up"] == pytest.approx(4e-6, rel=1e-3, abs=0)
+    assert ("reset" in result["vctrl"]) == bool(resets)
+    if resets:
+        assert result["vctrl"]["reset"] == pytest.approx(20e-18, rel=0.05, abs=0)
+
+
+def test_pump_pulse_plan_without_resets_ends_after_the_down_pulse():
+    full, short = pump_bench.pulse_plan(), pump_bench.pulse_plan(0)
+    assert len(full["resets"]) == pump_bench.RESET_COUNT and short["resets"] == []
+    assert (short["up"], short["dn"]) == (full["up"], full["dn"])
+    assert short["up_edges"] == full["up_edges"][:2] and short["dn_edges"] == full["dn_edges"][:2]
+    assert short["stop"] == pytest.approx(short["dn"] + pump_bench.PULSE + 0.5 * NS)
+    assert full["stop"] == pytest.approx(full["resets"][0] - 0.1 * NS + pump_bench.RESET_COUNT * pump_bench.RESET_SPACING + 0.1 * NS)
+
+
+@pytest.mark.parametrize("centre, first", [(0.2287, 0.22), (0.2311, 0.225), (0.23, 0.225), (0.1051, 0.10), (0.4649, 0.455)])
+def test_buffer_sweep_takes_the_grid_points_around_the_preset(centre, first):
+    low, high, step = pump_bench.sweep_around(centre)
+    points = np.arange(low, high + step / 2, step)
+    assert step == pump_bench.SWEEP[2]
+    assert points.size == 4 and points[0] == pytest.approx(first)
+    assert points[1] <= centre + 1e-12 and centre < points[2]
+    grid = np.arange(pump_bench.SWEEP[0], pump_bench.SWEEP[1] + step / 2, step)
+    assert np.min(np.abs(grid[:, None] - points[None, :]), axis=0) == pytest.approx(np.zeros(4), abs=1e-12)
+
+
+@pytest.mark.parametrize("centre", [0.1, 0.103, 0.466, 0.7])
+def test_buffer_sweep_refuses_a_preset_at_the_end_of_the_grid(centre):
+    with pytest.raises(ValueError):
+        pump_bench.sweep_around(centre)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step", [10 * NS, 7 * NS, 0.2 * NS])
+def test_pump_settle_time_is_the_interpolated_last_crossing(sign, step):
+    time = np.arange(0, 280 * NS, step)
+    error = sign * np.clip(0.105 - (time - 60 * NS) * 1e6, 0.0, 0.105)
+    assert pump_bench.settle_time(time, error) == pytest.approx(100 * NS, rel=1e-9)
+
+
+def test_pump_settle_time_refuses_a_late_or_missing_excursion():
+    time = np.arange(0, 280 * NS, 1 * NS)
+    with pytest.raises(ValueError):
+        pump_bench.settle_time(time, np.clip(0.3 - (time - 60 * NS) * 1e6, 0.0, 0.3))
+    with pytest.raises(ValueError):
+        pump_bench.settle_time(time, np.zeros(time.size))
+
+
 def pump_ring_waves(frequency, lag):
+    """Ideal ring waves whose crossings keep a tenth of a period clear of the measurement's start."""
     time = np.arange(0, pump_bench.RING_STOP, 1 * PS)
-    one = np.sin(2 * np.pi * frequency * time)
-    three = np.sin(2 * np.pi * frequency * (time - lag / frequency))
+    one = np.sin(2 * np.pi * frequency * time - 0.2 * np.pi)
+    three = np.sin(2 * np.pi * frequency * (time - lag / frequency) - 0.2 * np.pi)
     return {"time": time, "v(s1p)": one, "v(s1n)": -one, "v(s3p)": three, "v(s3n)": -three}
 
 
@@ -576,7 +698,7 @@ def test_pump_ring_frequency_refuses_another_mode(lag):
 def test_pump_ring_frequency_refuses_a_ring_that_stopped():
     waves = pump_ring_waves(4e9, 0.25)
     for key in ("v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"):
-        waves[key] = np.where(waves["time"] > 2 * NS, 0.3, waves[key])
+        waves[key] = np.where(waves["time"] > pump_bench.RING_MEASURE_FROM + 0.5 * NS, 0.3, waves[key])
     with pytest.raises((ValueError, pump_bench.spice.SimulationError)):
         pump_bench.fundamental(waves, "ring")
 
