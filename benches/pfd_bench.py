@@ -13,8 +13,10 @@ PERIOD = 4e-9
 SHORT = 1e-9
 EDGE = 20e-12
 START = 1e-9
-# ngspice can abort on the kit's devices at any of these; each is a complete run, so the next is tried
-STEP_LADDER = (3e-12, 2.5e-12, 2e-12)
+# (maximum step, trtol) of each plan, tried in turn when ngspice aborts. Fixed 3 ps steps left the arbiters' race
+# 0.45 ps wide of 1 ps runs, while a tight truncation-error limit puts fine steps on the edges and lands within
+# 0.04 ps of them in fewer iterations. The last plan is the 1 ps reference itself.
+STEP_LADDER = ((10e-12, 0.03), (1e-12, 7.0))
 
 # the decision is static, so the sweep runs 1 ns cycles. Early and late must still hold for a whole
 # reference period, which these two phases check at its full length.
@@ -61,7 +63,8 @@ def gate_load(name, node, nfin):
             + f"c{name} {out} vss 1f\n")
 
 
-def deck(corner, step, cycles):
+def deck(corner, plan_step, cycles):
+    step, trtol = plan_step
     head = spice.header(corner)
     vdd = spice.supply(head)
     lengths = [length for _, length in cycles]
@@ -89,7 +92,7 @@ def deck(corner, step, cycles):
 
     # start from rest, because the operating point balances the reset loop at mid-supply
     stop = START + sum(lengths)
-    text += f".tran 1p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p uic\n"
+    text += f".options trtol={trtol:g}\n.tran 1p {stop * 1e9:.3f}n 0 {step * 1e12:.1f}p uic\n"
     return text, vdd, stop, ref_edges
 
 
@@ -306,7 +309,7 @@ def measure(folder, corner, phases=None):
         steps.append(more_step)
 
     figures = analyse(rows, skew)
-    figures["pfd_step_ps"] = max(steps) * 1e12
+    figures["pfd_step_ps"] = max(step for step, _ in steps) * 1e12
     return figures
 
 

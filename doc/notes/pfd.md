@@ -52,7 +52,7 @@ The table below was made with the earlier plan of 45 full reference cycles with 
 
 At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme) δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
 
-With the present plan (`python3 benches/blocks.py --corner CORNER --only pfd_bench`) the figures are as follows. No figure moves by more than 0.15 ps against the earlier plan, and δ by no more than 0.003 ps.
+With the 3 ps plan (`python3 benches/blocks.py --corner CORNER --only pfd_bench`) the figures were as follows. The 10 ps plan with a tight truncation-error limit that replaced it narrows δ by 0.5 ps at tt and ff_cold ("The 3 ps plan overstates δ and the delays"). No figure moves by more than 0.15 ps against the earlier plan, and δ by no more than 0.003 ps.
 
 | figure | tt | ff_cold |
 |---|---|---|
@@ -71,7 +71,7 @@ The earlier plan took 136k Newton iterations at every corner.
 
 The bench also prints the clock-to-output delays `pfd_fb_to_dn_ps` (fb at the pin to `dn` rising) and `pfd_ref_to_up_ps`, the median over every cycle. The blocks bench adds the first to the divider path for the loop delay. At tt both are 55.7 ps (`python3 benches/corner_parameters.py --corner tt`).
 
-δ spreads from 4.2 to 7.8 ps over the corners, with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The window resolution is the 0.5 ps phase step, so each δ is good to ±0.25 ps.
+δ spreads from 3.7 to 7.8 ps over the corners (10 ps plan, below), with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The window resolution is the 0.5 ps phase step, so each δ is good to ±0.25 ps.
 
 ## The loop's own run of the detector
 
@@ -89,7 +89,7 @@ Cause: with a three-stage hold delay the flip-flops were clocked at about 30 ps 
 Cause: the flip-flop latches and the reset loop have a DC solution with `qup` and `rst` near mid-supply, and ngspice found it. Fix: the bench starts from rest (`uic`) and lets the first cycle settle before any measurement.
 
 ### ngspice aborted with "timestep too small"
-Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Each of the two runs is complete at one step, and the coarser of their steps is printed as `pfd_step_ps`. A later try at tt with 10 and 20 ps aborted within the first three cycles, with trap or gear, with KLU, and with the 1 kΩ input resistor shorted or loaded by 5 fF, so the bench cuts cycles instead of raising the step. A 5 ps first step (by hand through a short script calling `pfd_bench.measure` with the ladder 5, 3 ps) ran at tt and ss_hot but widened the window by 1.0 and 0.45 ps and moved fb-to-dn by 1.2 and 0.9 ps, and at ff_cold it aborted and fell back to 3 ps, so the ladder stands.
+Cause: on the kit's devices ngspice took steps as long as the maximum step through fast edges and could then fail to converge shortly after an edge, at a point that moved with the step and the circuit. Above 4 ps it aborted at every corner, and no single step passed every corner in every configuration tried. Fix: the bench runs with a 3 ps maximum step and, only if ngspice reports that failure, repeats the whole run at 2.5 ps and then 2 ps. Each of the two runs is complete at one step, and the coarser of their steps is printed as `pfd_step_ps`. A later try at tt with 10 and 20 ps aborted within the first three cycles, with trap or gear, with KLU, and with the 1 kΩ input resistor shorted or loaded by 5 fF, so the bench cuts cycles instead of raising the step. A 5 ps first step (by hand through a short script calling `pfd_bench.measure` with the ladder 5, 3 ps) ran at tt and ss_hot but widened the window by 1.0 and 0.45 ps and moved fb-to-dn by 1.2 and 0.9 ps, and at ff_cold it aborted and fell back to 3 ps. A long limit runs only with a tight trtol, which the last entry below takes.
 
 ### Gate loads with drain and source on a rail made the matrix singular
 Cause: MOS capacitors with drain and source tied together left internal device nodes without a defined solution. Fix: each load is an inverter with a small capacitor on its output.
@@ -102,4 +102,4 @@ Cause: with the whole logic in the loop runs, the divider is held from reset unt
 
 
 ### The 3 ps plan overstates δ and the delays
-Seen: against runs of the same plan at a fixed 1 ps step (0.5 ps at tt), the bench's 3 ps plan gives δ 0.47 ps wider at tt (5.71 against 5.25 ps) and 0.45 ps wider at ff_cold (4.20 against 3.75 ps), beyond the ±0.25 ps of its grid, and fb to dn 0.84 ps and 0.82 ps longer (55.64 against 54.80 ps, 40.82 against 40.00 ps). Each was a short script calling `pfd_bench.measure` with its step ladder and options set. Shifting every edge 0.6 ns earlier (`START` 0.4 ns) left every figure at ss_hot unchanged but moved δ early at ff_cold from 4.20 to 4.70 ps, so a δ near a grid point rests on the step's numerical error. Cause: the edges are taken on 3 ps steps, where trap's error on the arbiters' race is a fraction of a picosecond. Fix: none made yet, because it moves the figures. A 10 ps limit with trtol 0.03 put δ within 0.04 ps of the 1 ps runs at tt and ff_cold (5.21 and 3.71 ps), fb to dn within 0.21 and 0.03 ps, and the reset pulse within 0.21 and 0.04 ps, in 27.4k and 29.1k Newton iterations against 31.1k and 30.6k. With trtol 0.1 the same limit took 20.4k at tt but left δ 0.42 and 0.35 ps wide at tt and ff_cold.
+Seen: against runs of the same plan at a fixed 1 ps step (0.5 ps at tt), the bench's 3 ps plan gives δ 0.47 ps wider at tt (5.71 against 5.25 ps) and 0.45 ps wider at ff_cold (4.20 against 3.75 ps), beyond the ±0.25 ps of its grid, and fb to dn 0.84 ps and 0.82 ps longer (55.64 against 54.80 ps, 40.82 against 40.00 ps). Each was a short script calling `pfd_bench.measure` with its step ladder and options set. Shifting every edge 0.6 ns earlier (`START` 0.4 ns) left every figure at ss_hot unchanged but moved δ early at ff_cold from 4.20 to 4.70 ps, so a δ near a grid point rests on the step's numerical error. Cause: the edges are taken on 3 ps steps, where trap's error on the arbiters' race is a fraction of a picosecond. Fix: the bench now runs a 10 ps limit with trtol 0.03, which puts fine steps on the edges, and falls back to the 1 ps plan if ngspice aborts. `python3 benches/pfd_bench.py --corner C` then gives δ of 5.21, 7.74 (early) and 7.79 (late), and 3.71 ps at tt, ss_hot and ff_cold, against 5.71, 7.76 and 4.20 ps with the 3 ps plan, fb to dn 55.01, 79.02 and 40.03 ps, and the reset pulse 45.93, 66.76 and 33.06 ps, in 27.4k, 25.6k and 29.1k Newton iterations a corner against 31.1k, 31.9k and 30.6k. With trtol 0.1 the same limit took 20.4k at tt but left δ 0.42 and 0.35 ps wide at tt and ff_cold.
