@@ -35,7 +35,7 @@ While the divider is held in reset `fb` has no edges, and a set `qup` would pair
 
 The bench sets one phase (`fb` minus `ref` at the pins) a cycle. Each input comes from a 20 ps ideal ramp through 1 kΩ and a two-fin inverter with 1 fF of route. The first run holds a settling cycle, ±50 ps in full 4 ns reference cycles, which check that `early` and `late` hold for a whole period, and then 0, ±1, ±2, ±4, ±6, ±8, ±10, ±20 and ±300 ps in 1 ns cycles, in rising order. Every output settles within 150 ps of an edge, so a 1 ns cycle decides as a 4 ns one does. A second, short run sets every 0.5 ps phase strictly between the last phase where each window output stayed low and the first where it went high, so each δ is good to ±0.25 ps. The runs are `pfd_CORNER` and `pfd_CORNER_refine` in the run folder. Transients take a 10 ps limit with trtol 0.03 and fall back to a 1 ps plan if ngspice aborts. Each run is complete at one step, and the coarser of the two runs' steps is printed as `pfd_step_ps`.
 
-The first rows are from the present plan, `python3 benches/pfd_bench.py --corner CORNER`. The rows below the rule of the table (offset to settling) are from the earlier plan of 45 full reference cycles at a 3 ps step, and moved by no more than 0.15 ps under the 3 ps plan at tt and ff_cold (`python3 benches/blocks.py --corner CORNER --only pfd_bench`).
+The first four rows are from the present plan, `python3 benches/pfd_bench.py --corner CORNER`. The rows marked earlier plan are from a plan of 45 full reference cycles at a 3 ps step, and moved by no more than 0.15 ps under the later 3 ps plan at tt and ff_cold (`python3 benches/blocks.py --corner CORNER --only pfd_bench`).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The first rows are from the present plan, `python3 benches/pfd_bench.py --corner
 | window centre from the PFD zero (ps), earlier plan | 0.19 | 0.20 | 0.18 |
 | `early`/`late` settled after the `ref` edge (ps), earlier plan | 100 | 148 | 71 |
 
-At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme), run by hand with the earlier plan, δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
+At the crossings (ss, -40 °C, 0.665 V and ff, 125 °C, 0.665 V, both with passives at the opposite extreme), run by hand, δ is 5.7 ps, the reset pulse 49 and 48 ps, the skew 1.4 and 1.5 ps and the window centre 0.21 ps from the PFD zero, with no dead zone.
 
 δ spreads from 3.7 to 7.8 ps over the corners with a window offset of 0.2 ps, so δ + t_off stays under 8 ps before the pulser's own offset is added. The bench also prints `pfd_ref_to_up_ps`, and both delays are the median over every cycle. The blocks bench adds `pfd_fb_to_dn_ps` to the divider path for the loop delay.
 
