@@ -60,7 +60,7 @@ The held state was also run by hand as an operating point (one divider, rstb at 
 
 ## Results
 
-The blocks bench benches the divider up to the fastest band a search can probe, band 0 at the preset vctrl from the ring bench's band table plus 10% (`divider_probe_ghz`). Five dividers (N = 14 to 18) are clocked through a copy of the buffer from a differential sine that swings from the preset vctrl to vdd through 2 kΩ, with `fb` loaded by 2 fF. If any N miscounts at the probe, the bench bisects four times in log frequency down to 3.5 GHz, and `divider_max_ghz` is the highest frequency at which every N counted exactly N. Every N is also counted at 3.5 GHz, except with wire loads doubled, where no row reads that count and the runs count at the probe alone (`div_count_low_ghz`). One divider at N = 18 and 4.5 GHz gives delay and power (`path_delay`) and must count 18, and the loop bench runs it alone for its loop delay.
+The blocks bench benches the divider up to the fastest band a search can probe, band 0 at the preset vctrl from the ring bench's band table plus 10% (`divider_probe_ghz`). Five dividers (N = 14 to 18) are clocked through a copy of the buffer from a differential sine that swings from the preset vctrl to vdd through 2 kΩ, with `fb` loaded by 2 fF. If any N miscounts at the probe, the bench checks 3.5 GHz and halves the gap four times in log frequency, and `divider_max_ghz` is the highest frequency at which every N counted exactly N. Every N is also counted at 3.5 GHz, except with wire loads doubled, where no row reads that count and the runs count at the probe alone (`div_count_low_ghz`). One divider at N = 18 and 4.5 GHz gives delay and power (`path_delay`) and must count 18, and the loop bench runs it alone for its loop delay.
 
 Each divider's rstb (1 kΩ, 20 ps edge) is released in the third clk cycle, a quarter or five eighths of a period after a clk rising edge in turn, swapped at 3.5 GHz so that each N is released with clk high and low. Each run counts over the one interval between the first two fb edges. `div_first_edge_ok` is 1 only when, in every run that counted, the first edge (`div_first_edge_cycles_nNN`) and the next (`div_next_edge_cycles_nNN`) came N clk edges apart at every N and every release came within 0.1 of a period of its aim.
 
