@@ -239,19 +239,18 @@ aimed at. These tries were made by hand on the six-cycle tt calibration deck bef
 A deck that stalls is run again: trap at 10 ps, gear at 10 ps, then gear at 6 ps at tt and ss_hot, and at ff_cold,
 where trap stalls on the reference's falling edge, gear at 10, 8 and 6 ps. Every try's iterations count.
 
-The whole logic and its first judgement add about 55 thousand Newton iterations a run. `make settle CORNER=tt` on
-the tree before the whole logic (44 cycles from 6 ns) took 84.6 to 89.6 thousand a run, 369 thousand in all with
-the calibration (13.0) and the start states (8.0). With the whole logic and 68 comparisons the runs took 138.0 to
-145.3 thousand, 596 thousand in all. The 24 further cycles take most of it, at about 1.86 thousand a cycle, and the
-writes the rest, because the 10 ps limit sets most time points (495 for a write cycle against about 575 for a cycle
-of the run). Ending each run 0.5 ns after its last read, rather than half a period, saved about 0.4 thousand a run
-at tt and at ss_hot (Results), and ending the calibration after its last free-running span took it from 22.13 to
-21.99 thousand with every figure unchanged (`--calibration-only`, tt corner file, trim code 7).
+The whole logic and its first judgement add about 55 thousand Newton iterations a run: `make settle CORNER=tt` took
+84.6 to 89.6 thousand a run before it (44 cycles from 6 ns, 369 thousand in all) and 138.0 to 145.3 thousand with it
+(596 thousand in all). The 24 further cycles take most of that, at about 1.86 thousand a cycle, and the writes the
+rest, because the 10 ps limit sets most time points (495 for a write cycle against about 575 for a cycle of the
+run). Ending each run 0.5 ns after its last read, rather than half a period, saved about 0.4 thousand a run at tt
+and ss_hot, and ending the calibration after its last free-running span took it from 22.13 to 21.99 thousand with
+every figure unchanged (`--calibration-only`, tt corner file, trim code 7).
 
-Three more savings were tried on that calibration deck and left out. A truncation tolerance of 7 in place of 1 gave
-the same 7260 time points and 22.1 thousand iterations, because the 10 ps limit, the landings and Newton's own cuts
-set every step. With reltol 1e-3 the deck stalled at 1.4 ns on all three tries. Without the landings trap stalled at
-23.8 ns, and gear then passed in 26.6 thousand iterations, 49.5 thousand with the stalled try.
+On that calibration deck a truncation tolerance of 7 in place of 1 gave the same 7260 time points, because the 10 ps
+limit, the landings and Newton's own cuts set every step. With reltol 1e-3 it stalled at 1.4 ns on all three tries,
+and without the landings trap stalled at 23.8 ns and gear passed in 26.6 thousand iterations (49.5 thousand with the
+stalled try). These were left out.
 
 ## Design failures met
 
