@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
 import loop_model  # noqa: E402
+import loop_spur  # noqa: E402
 import loop_settle  # noqa: E402
 import loop_params  # noqa: E402
 import presets  # noqa: E402
@@ -224,11 +225,23 @@ def presets_for(folder, corner, names, substitutes):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(channels)) as pool:
         tuned = dict(zip(channels, pool.map(tuned_channel, channels)))
 
+    # the trial enters acquisition whatever the run's mode, so runs of one channel share its deck and its trial
+    trials = {}
+    for name in names:
+        trials.setdefault(channel(name, corner), name)
+
+    def tried(n):
+        band, vctrl = tuned[n]["band"], tuned[n]["vctrl"]
+        return presets.trial(folder / f"preset_n{n}" / trials[n], corner, "fallback", n, band, loop_deck.FINE_MID,
+                             vctrl, common, substitutes)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(trials)) as pool:
+        found_by_channel = dict(zip(trials, pool.map(tried, trials)))
+
     def one(name):
         n, mode = channel(name, corner), RUNS[name]["mode"]
         band, vctrl = tuned[n]["band"], tuned[n]["vctrl"]
-        found = presets.trial(folder / f"preset_n{n}" / name, corner, mode, n, band, loop_deck.FINE_MID, vctrl,
-                              common, substitutes)
+        found = found_by_channel[n]
         # the injection run starts at the null that the trim's test run found, the fallback run at the detector's zero
         start_error = common.get("trim_test", {}).get("window_offset", 0.0) if mode == "injection" else 0.0
         first = presets.placed_first(found, n, start_error)
@@ -236,11 +249,10 @@ def presets_for(folder, corner, names, substitutes):
         return {"name": name, "mode": mode, "n": n, "band": band, "vctrl": vctrl, "fine": loop_deck.FINE_MID,
                 "trim": common["trim"], "start_error": start_error, "steps": steps,
                 "edges": reference_edges(first, steps), "mark_delay": found["mark_delay"],
-                "probe_error": tuned[n]["error"], "trial_error": found["error"],
+                "probe_error": tuned[n]["error"], "trial_error": found["error"], "trial": found,
                 "start": presets.run_start(common, corner, band, loop_deck.FINE_MID, vctrl, substitutes)}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        settings = dict(zip(names, pool.map(one, names)))
+    settings = {name: one(name) for name in names}
     return common, tuned, settings
 
 
@@ -281,7 +293,7 @@ def transistor_runs(folder, corner, names, substitutes, settings):
 
 def whole_iterations(folder, names):
     """Newton iterations of every whole-loop deck of the bench: the trials and the ten-cycle runs."""
-    logs = [folder / name / f"{name}.log" for name in names]
+    logs = [folder / name / f"{name}.log" for name in [*names, "spur"]]
     logs += sorted(folder.glob("preset_n*/*/trial.log"))
     return sum(log_iterations(path) for path in logs if path.exists())
 
@@ -314,15 +326,49 @@ def settle_channels(settings):
     return channels
 
 
-def modelled(folder, corner, settings, records, presets_data):
-    """The loop's own model inputs, the ngspice settling runs on them, the model's own settling runs, and the
-    model against the transistor records.
+def spur_figures(folder, corner, settings, params, substitutes):
+    """The spur run at the injection channel, or a note and no figures where it cannot run."""
+    try:
+        spur = loop_spur.setting(settings["injection"], params, INJECTION_N)
+        figures, data = loop_spur.run(folder / "spur", corner, spur, params, substitutes)
+    except (KeyError, ValueError, RuntimeError, spice.SimulationError) as error:
+        print(f"note: the spur run gave no figures: {error}")
+        return {}
+    plan = spur["plan"]
+    print(f"note: spur run at fine code {spur['fine']}, {figures['spur_fine_steps_slow']:.2f} steps slow of the "
+          f"channel's on-frequency code, planned to rest {plan['rest_s'] * 1e12:.1f} ps late of the null against "
+          f"the slow edge at {plan['edge_s'] * 1e12:.1f} ps; the code reached the pins at "
+          f"{data['switch_seen'] * 1e9 if data['switch_seen'] else float('nan'):.3f} ns, the entry edge at "
+          f"{(spur['edges'][0] - T_REF) * 1e9:.3f} ns")
+    rest = data["rest"]
+    if "spur_dbc" in figures:
+        print("note: the spur run rests at the slow (late) edge of the detector's window, the worst edge: the pull "
+              "is steepest for a ring late of the null, so the largest correction a cycle, and the largest spur, "
+              "that the integral path leaves standing is the pull at that edge")
+    else:
+        print(f"note: the spur run does not rest (code still {int(rest['code_still'])}, inside at every comparison "
+              f"{int(rest['inside'])}, phase moved {rest['moved_s'] * 1e12:.2f} ps against "
+              f"{figures['spur_rest_bound_ps']:.2f} ps, {int(rest['counted'])} for the count), so no spur figure "
+              f"is given")
+    return figures
+
+
+def modelled(folder, corner, settings, records, presets_data, substitutes=()):
+    """The loop's own model inputs, the spur run and the ngspice settling runs on them, the model's own settling
+    runs, and the model against the transistor records.
 
     A part that fails prints a note and gives no figures, so its rows fail and the others still print."""
     # each channel carries its own deck's frequency from the run's trial, which the model's band table is put through
     channels = [{**{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")},
                  "frequency_hz": setting["n"] * F_REF * (1 + setting["trial_error"])} for setting in settings.values()]
     params = loop_params.measure(folder / "params", corner, channels, presets_data)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        spur = pool.submit(spur_figures, folder, corner, settings, params, substitutes)
+        figures = settled_and_compared(folder, corner, settings, records, params)
+        return figures | spur.result()
+
+
+def settled_and_compared(folder, corner, settings, records, params):
     settled, modelled_settle, compared, corrected = {}, {}, {}, {}
     for name, setting in settings.items():
         for correction in params.get("table_corrections", []):
@@ -366,12 +412,31 @@ def write_records(path, records):
     path.write_text("# generated by benches/loop.py\n" + json.dumps(rows, indent=1) + "\n")
 
 
+def spur_alone(folder, corner, substitutes, started):
+    """The injection channel's presets and model inputs, and the spur run on them, while designing."""
+    common, _, settings = presets_for(folder, corner, ["injection"], substitutes)
+    setting = settings["injection"]
+    channel = {**{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")},
+               "frequency_hz": setting["n"] * F_REF * (1 + setting["trial_error"])}
+    presets_data = {"trim": common["trim"], "law": common.get("law"), "table": common.get("table")}
+    params = loop_params.measure(folder / "params", corner, [channel], presets_data, noise=False)
+    figures = spur_figures(folder, corner, settings, params, substitutes)
+    figures["loop_wall_min"] = (time.time() - started) / 60
+    figures["loop_ngspice_iterations"] = spice.effort["iterations"]
+    figures["loop_whole_iterations"] = whole_iterations(folder, ["injection"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--behavioural", default="", help="blocks to take from spice/dev/behavioural.sp")
     parser.add_argument("--runs", default=",".join(RUNS), help="comma-separated runs")
+    parser.add_argument("--spur-only", action="store_true",
+                        help="the injection channel's presets, its model inputs and the spur run alone")
     args = parser.parse_args()
 
     corner = args.corner
@@ -383,6 +448,8 @@ def main():
         parser.error(f"unknown runs {sorted(unknown)}")
     spice.limit_runs(PARALLEL)
     started = time.time()
+    if args.spur_only:
+        return spur_alone(folder, corner, substitutes, started)
 
     common, tuned, settings = presets_for(folder, corner, names, substitutes)
     figures, records = transistor_runs(folder, corner, names, substitutes, settings)
@@ -413,7 +480,6 @@ def main():
     figures["loop_ngspice_points"] = spice.effort["points"]
     figures["loop_ngspice_iterations"] = spice.effort["iterations"]
     figures["loop_whole_iterations"] = whole_iterations(folder, names)
-    print("note: no run rests at an edge of the detector's window, so no spur figure is given")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name in names:
