@@ -326,10 +326,11 @@ def settle_channels(settings):
     return channels
 
 
-def spur_figures(folder, corner, settings, params, substitutes):
+def spur_figures(folder, corner, settings, records, params, substitutes):
     """The spur run at the injection channel, or a note and no figures where it cannot run."""
     try:
-        spur = loop_spur.setting(settings["injection"], params, INJECTION_N)
+        injection = {"aim": settings["injection"]["start_error"], "read": records["injection"]["phase_error_s"][0]}
+        spur = loop_spur.setting(settings["injection"], params, INJECTION_N, injection)
         figures, data = loop_spur.run(folder / "spur", corner, spur, params, substitutes)
     except (KeyError, ValueError, RuntimeError, spice.SimulationError) as error:
         print(f"note: the spur run gave no figures: {error}")
@@ -363,7 +364,7 @@ def modelled(folder, corner, settings, records, presets_data, substitutes=()):
                  "frequency_hz": setting["n"] * F_REF * (1 + setting["trial_error"])} for setting in settings.values()]
     params = loop_params.measure(folder / "params", corner, channels, presets_data)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        spur = pool.submit(spur_figures, folder, corner, settings, params, substitutes)
+        spur = pool.submit(spur_figures, folder, corner, settings, records, params, substitutes)
         figures = settled_and_compared(folder, corner, settings, records, params)
         return figures | spur.result()
 
@@ -413,14 +414,16 @@ def write_records(path, records):
 
 
 def spur_alone(folder, corner, substitutes, started):
-    """The injection channel's presets and model inputs, and the spur run on them, while designing."""
+    """The injection channel's presets, its ten-cycle run and model inputs, and the spur run on them, while
+    designing."""
     common, _, settings = presets_for(folder, corner, ["injection"], substitutes)
+    _, records = transistor_runs(folder, corner, ["injection"], substitutes, settings)
     setting = settings["injection"]
     channel = {**{key: setting[key] for key in ("n", "band", "vctrl", "trim", "mode")},
                "frequency_hz": setting["n"] * F_REF * (1 + setting["trial_error"])}
     presets_data = {"trim": common["trim"], "law": common.get("law"), "table": common.get("table")}
     params = loop_params.measure(folder / "params", corner, [channel], presets_data, noise=False)
-    figures = spur_figures(folder, corner, settings, params, substitutes)
+    figures = spur_figures(folder, corner, settings, records, params, substitutes)
     figures["loop_wall_min"] = (time.time() - started) / 60
     figures["loop_ngspice_iterations"] = spice.effort["iterations"]
     figures["loop_whole_iterations"] = whole_iterations(folder, ["injection"])

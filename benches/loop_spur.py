@@ -81,14 +81,20 @@ def predicted_spur(correction_s, f_out):
     return 20.0 * np.log10(f_out * correction_s)
 
 
-def start_error(params, rest, drift):
-    """fb minus ref_mark that the placement aims at, in the free-running terms of presets.placed_first, for a
-    ring that meets the entry's pulse `rest` late of the null and runs free by `drift` until the first comparison.
+def ring_phase(params, reading):
+    """The ring's phase from the null for fb minus ref_mark under injection, through the marker slope."""
+    return (np.asarray(reading) - params["window_centre_s"]) / params["marker_slope"] + params["t_off_s"]
 
-    The null reads window_centre - slope * t_off (blocks.window_in_ring_phase), and a free-running ring moves fb
-    one for one."""
-    null = params["window_centre_s"] - params["marker_slope"] * params["t_off_s"]
-    return null + rest + drift
+
+def start_error(params, rest, injection):
+    """fb minus ref_mark that the placement aims at, in the free-running terms of presets.placed_first, for a
+    ring that is to read `rest` from the null at its first comparison.
+
+    A free-running ring moves fb one for one with its phase, while an injected one moves it at the marker slope,
+    and the divider's release speeds the ring up over the first cycle, so the aim is taken from the injection
+    run of the same channel and trial: its aim (`injection["aim"]`) and what its first comparison read
+    (`injection["read"]`)."""
+    return injection["aim"] + rest - float(ring_phase(params, injection["read"]))
 
 
 def free_clock(found, until, span=T_REF):
@@ -185,13 +191,14 @@ def analyse(waves, vdd, n, release, params, plan):
     removed, phases, counts = pulse_figures(lines, starts, n)
     fine = codes(time, waves, vdd, marks - SAMPLE_LEAD)
     span = output[output > starts[0] + QUIET_AFTER][:SPAN_PERIODS * n + 2]
-    bound = params["fine_step"][plan["band"]] * T_REF
+    # the code places the rest no closer than one step, so the pull may differ from the drift by up to one step's
+    # drift a cycle on average over the span
+    bound = SPAN_PERIODS * params["fine_step"][plan["band"]] * T_REF
     rest = rest_check(fine, early, late, phases, counts, n, bound)
     held = removed
-    slope, centre, offset = params["marker_slope"], params["window_centre_s"], params["t_off_s"]
     figures = {"spur_fine": int(fine[0]), "spur_fine_steps_slow": plan["offset"] - plan["frequency_error"] / plan["step"],
                "spur_slow_edge_ps": plan["edge_s"] * 1e12, "spur_rest_planned_ps": plan["rest_s"] * 1e12,
-               "spur_rest_ps": float(np.mean((errors - centre) / slope + offset)) * 1e12,
+               "spur_rest_ps": float(np.mean(ring_phase(params, errors))) * 1e12,
                "spur_rest_moved_ps": rest["moved_s"] * 1e12, "spur_rest_bound_ps": bound * 1e12,
                "spur_correction_ps": float(np.mean(held)) * 1e12,
                "spur_correction_spread_ps": float(np.ptp(held)) * 1e12,
@@ -210,12 +217,13 @@ def codes(time, waves, vdd, instants):
     return np.sum(bits, axis=0)
 
 
-def setting(base, params, n):
+def setting(base, params, n, injection):
     """The spur run's codes and reference edges, from the injection run's setting and trial.
 
     The spur run enters injection as the injection run does, with a fine write before the control word. Up to
     the trial's entry its deck is the trial's, so the trial's divider clock is carried on from there, and the
-    edges are placed for a ring that meets the entry's pulse at its balance phase."""
+    edges are placed for a ring that reads its balance phase at the first comparison. The written code reaches the
+    pins on the entry edge, so the ring runs at mid-scale until the entry's pulse."""
     import presets
     plan = detuning(params, base["band"], base["trial_error"])
     plan["frequency_error"] = base["trial_error"]
@@ -225,9 +233,8 @@ def setting(base, params, n):
     writes = loop_deck.register_writes("injection", n, base["band"], base["trim"], fine)
     before = loop_deck.entry_edges(loop_deck.earliest_first(len(writes)), len(writes))
     found = base["trial"]
-    clock, period = free_clock(found, before[-1] + 2 * T_REF)
-    # the written code reaches the pins on the entry edge, so the ring runs free at mid-scale until the entry's pulse
-    aimed = start_error(params, plan["rest_s"], n * period - T_REF)
+    clock, _ = free_clock(found, before[-1] + 2 * T_REF)
+    aimed = start_error(params, plan["rest_s"], injection)
     first = presets.placed_first({**found, "clock": clock, "entry": before[-1]}, n, aimed)
     cycles = SETTLE_COMPARISONS + SPAN_PERIODS + 1
     return {**{key: base[key] for key in ("mode", "n", "band", "vctrl", "trim", "mark_delay", "start", "trial_error")},

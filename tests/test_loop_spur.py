@@ -155,3 +155,15 @@ def test_free_clock_carries_on_from_the_trials_entry():
     assert carried[:41] == pytest.approx(clock[:41])
     assert carried[45] == pytest.approx(9 * NS)
     assert carried[-1] > 12 * NS
+
+
+def test_ring_phase_through_the_marker_slope():
+    assert loop_spur.ring_phase(params(), 0.3 * (20 * PS - 7.4 * PS)) == pytest.approx(20 * PS)
+    assert loop_spur.ring_phase(params(), 0.0) == pytest.approx(7.4 * PS)
+
+
+def test_start_error_moves_the_injection_runs_aim_by_the_phase_wanted():
+    # the injection run aimed at -3 ps and read a ring 2 ps late of the null; the spur run wants 20 ps
+    injection = {"aim": -3 * PS, "read": 0.3 * (2 * PS - 7.4 * PS)}
+    assert loop_spur.start_error(params(), 20 * PS, injection) == pytest.approx(15 * PS)
+    assert loop_spur.start_error(params(), 2 * PS, injection) == pytest.approx(-3 * PS)

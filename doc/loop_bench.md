@@ -8,7 +8,7 @@ mode line of the top level (band, fine, nsel, trim, inj_en, park, preset, div_rs
 each run's mode through its registers as a warm entry does: after its reset it takes writes of band, divide, trim and
 the dead zone (3) on five reference edges, then the control word (0x19 for injection, 0x1b for acquisition), and the
 mode starts on the next edge, which also releases the divider. The deck is built in `benches/loop_deck.py`, which both
-the bench and its presets import. The settling runs carry the same logic and enter the same way.
+the bench and its presets import. The settling runs and the spur run carry the same logic and enter the same way.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
@@ -86,9 +86,10 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    18 and 16 in a loop bench run by hand at tt, `python3 benches/loop.py --corner tt`, whose probes all started from
    the table), so the channel of the larger N probes first and hands the ratio of its first probe to the other, whose
    first probe then aims at N·f_ref over that ratio in the table and lands within a few hundred ppm.
-4. Each run gets one trial of its own deck with the logic's writes and an entry into acquisition, up to the divider's
-   first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off until
-   then, so only the band write acts on the ring. The trial gives the divider clock's edges, the ring's frequency in
+4. Each channel gets one trial of its runs' deck with the logic's writes and an entry into acquisition, up to the
+   divider's first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off
+   until then, so only the band write acts on the ring. The trial's deck is the same for both modes, so at ss_hot,
+   where both runs are at N = 18, the two runs share one trial. The trial gives the divider clock's edges, the ring's frequency in
    the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
    ref_mark. The ring's frequency that the model takes is read over the two reference periods before the entry, after
    the band write's own transient. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
@@ -127,6 +128,51 @@ Each run writes its per-cycle record to `step.csv` in its folder, and the bench 
 power_w and steps (comparison index and step in seconds, positive when the reference moves later), and the presets'
 data (trim and its test result, band table, replica law, each channel's probes, each run's settings).
 
+## Spur run
+
+The spur row (`spur_dbc`) is read from a run of its own at the injection channel (N = 18), made after the loop's own
+model inputs (`benches/loop_spur.py`). In injection the integral path holds the fine code while the detector reads
+inside its window, so a ring detuned slow by the fine code is held by the injection alone and rests where the pull
+of one pulse equals its drift over a reference cycle. The window's slow (late) edge is the worst place to rest. The
+pull is steepest for a ring late of the null (β_late 0.33 to 0.53 against β_early 0.05 to 0.12), so the largest
+correction a cycle that the integral path leaves standing, and so the largest spur, is the pull at that edge. The
+fast edge cannot be run at all, because a ring one or two fine steps fast slips (loop notes, "Early injection run
+slips half a period at tt").
+
+The run is placed from the model inputs of the same bench run (`loop_params.measure`): the window's half-width δ and
+centre t_off in ring phase (from the detector's window through the beta case's marker slope), the pull curve with its
+basin pulses, and the fine step of the channel's band, with the ring's own error at mid-scale from the injection
+trial. A code k steps slow drifts (k·s − e)·T_ref a cycle, where s is the fine step and e the trial's error (positive
+fast). The code is the largest k whose balance point, the first phase late of the null where the pull meets that
+drift, lies inside the slow edge t_off + δ, so the ring rests within one fine step's pull of the edge.
+
+The run enters injection as the ten-cycle run does, with the fine code written before the control word. The logic
+puts a written code on the pins on the entry edge, so the ring runs at mid-scale until the entry's pulse. Up to the
+trial's entry the spur deck is the injection trial's deck, so the trial's divider clock up to its entry is carried on
+at its last period, and the reference edges are placed (`presets.placed_first`) so that the first comparison reads
+the balance phase. The trial's clock after its own entry is not used, because the divider's release speeds the ring
+by 570 ppm (tt) to 1700 ppm (ss_hot) for a few nanoseconds (loop notes, "The spur run was placed from the trial's
+release"). The placement works in the trial's free-running terms, in which fb moves one for one with the ring, while
+the injected ring moves fb at the marker slope. The aim is therefore the injection run's own aim moved by the phase
+wanted less the phase that the injection run's first comparison read, which carries the release and the injected
+crossing over from a run of the same channel and trial.
+
+The span is four reference periods (`measure.MIN_REFERENCE_PERIODS`) of clk_out's rising edges, starting 0.5 ns after
+the pulse of comparison `SETTLE_COMPARISONS` (1), with the comparisons from its start to its end. Each cycle's edges
+clear of the pulse give a line, and each pulse's correction is the line before it less the line after it at its
+reference edge. The run rests when, over the span:
+
+- the fine code on the pins is the same at every comparison;
+- the detector reads inside at every comparison, with early and late read 0.3 ns after ref_mark, where the detector
+  has settled and holds the decision that the logic samples on the next ref_clk edge;
+- the ring's phase after each pulse, against its reference edge, moves by less than one fine step's drift a cycle
+  over each cycle of the span (4·s·T_ref in all), so the pull and the drift differ on average by less than one step
+  of the code that set the rest, which is as close as the code can place it;
+- every reference cycle holds N output cycles.
+
+Only a run that rests prints `spur_dbc`, taken with `measure.spur_dbc` over the span's 4N + 2 edges. Otherwise the
+bench prints a note with the failed condition and no spur figure, so the row fails.
+
 ## Figures
 
 | figure | definition |
@@ -151,9 +197,15 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18, from the ring noise of the N = 18 channel, and the injection run's power |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
 | `loop_ngspice_points`, `loop_ngspice_iterations` | transient time points and Newton iterations of every simulation |
-| `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials and transistor runs) |
-
-No run rests at an edge of the detector's window, so the bench gives no spur figure.
+| `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials, transistor runs and spur run) |
+| `spur_dbc` | spur of the spur run's output over its span, given only when the run rests |
+| `spur_predicted_dbc` | 20·log10(N·f_ref·D), the spur of a sawtooth of height D, the mean measured correction |
+| `spur_correction_ps`, `spur_correction_spread_ps` | phase the pulse removes each cycle over the span (D), mean and spread |
+| `spur_correction_planned_ps` | the drift a cycle at the run's code, which the placement expects D to equal |
+| `spur_slow_edge_ps`, `spur_rest_ps`, `spur_rest_planned_ps` | slow edge of the window, the rest from the comparisons through the marker slope, and the planned balance phase, each in ring phase from the null |
+| `spur_rest_moved_ps`, `spur_rest_bound_ps` | the ring's phase motion over the span and its bound, 4·s·T_ref |
+| `spur_fine`, `spur_fine_steps_slow` | the run's fine code and its steps slow of the on-frequency code (64 plus the trial's error in steps) |
+| `spur_early`, `spur_late`, `spur_rested` | comparisons of the span read early and late, and the rest check |
 
 ## Results
 

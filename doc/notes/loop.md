@@ -244,3 +244,19 @@ signoff/lynlock.toml loop --corner ff_cold`). Cause: the early side of the pull 
 design review finding 16), so a ring a few ps early and a step faster is not brought back within two cycles. Not
 mended here: the symmetric pull is the repair, and lock_corners stays open at ff_cold.
 
+
+### The spur run was placed from the trial's release
+Seen: the first spur run at tt (`python3 benches/loop.py --corner tt --spur-only`, band 2, fine code 74, ten steps
+slow) read 8.4 ps early of its rest at the first comparison of its span, which is about 17 ps of ring phase, and was
+still pulling in by 4.6, 2.3 and 1.2 ps a cycle. Its phase moved 8.7 ps over the span against a bound of 0.85 ps, so it
+gave no spur figure.
+
+Cause: the placement took the written fine code to reach the pins on the edge after its write, and carried the trial's
+divider clock on from past the trial's own entry. The logic puts a code written while it is disabled on the pins only
+on the entry edge, so the ring did not drift slow before the entry. The trial enters a period earlier than the spur
+run, and its divider's release sped its ring up by 571 ppm over the following 3.7 ns (59 ppm before it), which the
+spur run, still in reset then, did not share.
+
+Fix: the trial's clock is taken up to its own entry and carried on at its last period, and the ring runs at mid-scale
+until the entry's pulse. The same deck, placed again, moved 0.08 ps over its span, rested 17.3 ps late of the null
+against a planned 18.1 ps and read -28.5 dBc.
