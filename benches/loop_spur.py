@@ -1,8 +1,9 @@
 import numpy as np
 
 import loop_deck
+import presets
 from loop_deck import F_REF, T_REF
-from lynlock import measure
+from lynlock import measure, spice
 
 # comparisons before the spur's span, which start it one pulse past the entry's
 SETTLE_COMPARISONS = 1
@@ -100,9 +101,9 @@ def start_error(params, rest, injection):
 def free_clock(found, until, span=T_REF):
     """The trial's divider clock up to its entry, carried on at the period of its last `span` to `until`.
 
-    The divider's release speeds the ring by some 500 ppm for about a nanosecond, so a run released a period
-    later than the trial does not follow the trial's clock past the trial's entry. Returns the clock and its
-    period."""
+    The divider's release speeds the ring up by 570 ppm (tt) to 1700 ppm (ss_hot) over the next few nanoseconds,
+    so a run released a period later than the trial does not follow the trial's clock past the trial's entry.
+    Returns the clock and its period."""
     clock = np.asarray(found["clock"], dtype=float)
     clock = clock[clock <= found["entry"]]
     tail = clock[clock > found["entry"] - span]
@@ -195,16 +196,15 @@ def analyse(waves, vdd, n, release, params, plan):
     # drift a cycle on average over the span
     bound = SPAN_PERIODS * params["fine_step"][plan["band"]] * T_REF
     rest = rest_check(fine, early, late, phases, counts, n, bound)
-    held = removed
     figures = {"spur_fine": int(fine[0]), "spur_fine_steps_slow": plan["offset"] - plan["frequency_error"] / plan["step"],
                "spur_slow_edge_ps": plan["edge_s"] * 1e12, "spur_rest_planned_ps": plan["rest_s"] * 1e12,
                "spur_rest_ps": float(np.mean(ring_phase(params, errors))) * 1e12,
                "spur_rest_moved_ps": rest["moved_s"] * 1e12, "spur_rest_bound_ps": bound * 1e12,
-               "spur_correction_ps": float(np.mean(held)) * 1e12,
-               "spur_correction_spread_ps": float(np.ptp(held)) * 1e12,
+               "spur_correction_ps": float(np.mean(removed)) * 1e12,
+               "spur_correction_spread_ps": float(np.ptp(removed)) * 1e12,
                "spur_correction_planned_ps": plan["drift_s"] * 1e12,
                "spur_early": rest["early"], "spur_late": rest["late"], "spur_rested": int(rest["rested"])}
-    figures["spur_predicted_dbc"] = predicted_spur(float(np.mean(held)), n * F_REF)
+    figures["spur_predicted_dbc"] = predicted_spur(float(np.mean(removed)), n * F_REF)
     data = {"marks": marks, "errors": errors, "early": early, "late": late, "fine": fine, "removed": removed,
             "phases": phases, "counts": counts, "rest": rest}
     if rest["rested"]:
@@ -224,7 +224,6 @@ def setting(base, params, n, injection):
     the trial's entry its deck is the trial's, so the trial's divider clock is carried on from there, and the
     edges are placed for a ring that reads its balance phase at the first comparison. The written code reaches the
     pins on the entry edge, so the ring runs at mid-scale until the entry's pulse."""
-    import presets
     plan = detuning(params, base["band"], base["trial_error"])
     plan["frequency_error"] = base["trial_error"]
     fine = loop_deck.FINE_MID + plan["offset"]
@@ -243,7 +242,6 @@ def setting(base, params, n, injection):
 
 
 def simulate(folder, corner, spur, substitutes):
-    from lynlock import spice
     loop_deck.link_logic(folder, loop_deck.LOGIC_VVP)
     stop = np.ceil((spur["edges"][-1] + TAIL) * 1e12) * 1e-12
     text = loop_deck.logic_deck(corner, spur["mode"], spur["n"], spur["band"], spur["vctrl"], spur["edges"][0],
@@ -254,7 +252,6 @@ def simulate(folder, corner, spur, substitutes):
 
 def run(folder, corner, spur, params, substitutes=()):
     """The spur run and its figures; a run that does not rest gives no spur_dbc."""
-    from lynlock import spice
     vdd = spice.supply(spice.header(corner))
     waves = simulate(folder, corner, spur, substitutes)
     # the divider leaves reset on the entry edge, a period before the first comparison

@@ -171,7 +171,10 @@ reference edge. The run rests when, over the span:
 - every reference cycle holds N output cycles.
 
 Only a run that rests prints `spur_dbc`, taken with `measure.spur_dbc` over the span's 4N + 2 edges. Otherwise the
-bench prints a note with the failed condition and no spur figure, so the row fails.
+bench prints a note with the failed condition and no spur figure, so the row fails. The spur run follows the model
+inputs and the injection run, and at tt it runs beside the ngspice settling runs. While designing,
+`python3 benches/loop.py --corner C --spur-only` makes the injection channel's presets, its ten-cycle run, its model
+inputs (without the noise run) and the spur run alone.
 
 ## Figures
 
@@ -240,6 +243,39 @@ cycles, because the early side of the pull is weak there (β_early 0.046, design
 same run failed in the CI run of af78c2a, whose ring started 1238 ppm fast (loop notes, "The probes read the ring
 before its bias lines settled"), and it passes now.
 
+### Spur run
+
+The tt column is the whole bench by hand (`python3 benches/loop.py --corner tt`, TT_RUN_NOTE). The ss_hot and ff_cold
+columns are `python3 benches/loop.py --corner C --spur-only` by hand, which makes the injection channel's presets,
+its ten-cycle run, its model inputs and the spur run alone, and whose spur run was repeated on the same presets and
+inputs after the placement was mended (loop notes, "The spur run was placed from the trial's release"). Phases are
+in ring phase from the null, positive late.
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| band, fine code | TT_BAND | 0, 73 | 6, 70 | |
+| steps slow of the on-frequency code | TT_STEPS | 8.45 | 5.23 | |
+| marker slope, δ, t_off | TT_WINDOW | 0.525, 14.8, 19.0 | 0.650, 6.5, 0.6 | , ps, ps |
+| slow edge (`spur_slow_edge_ps`) | TT_EDGE | 33.7 | 7.0 | ps |
+| rest planned, measured | TT_REST | 30.7, 27.3 | 6.3, 5.3 | ps |
+| correction a cycle planned, measured (spread) | TT_CORR | 11.8, 12.19 (0.38) | 2.30, 2.52 (0.14) | ps |
+| phase motion over the span, bound | TT_MOVE | 1.61, 5.59 | 0.21, 1.76 | ps |
+| detector early, late over the span | TT_EL | 0, 0 | 0, 0 | |
+| `spur_predicted_dbc` | TT_PRED | -25.2 | -38.9 | dBc |
+| `spur_dbc` | TT_SPUR | -25.2 | -39.2 | dBc |
+| spur run, Newton iterations | TT_ITER | 46.2k | 98.6k | |
+
+The spur meets the specification's -30 dBc at ff_cold only. The review of the ring, bias and injection (finding 29)
+estimated -26 dBc at tt, -24 dBc at ss_hot and about -45 dBc at ff_cold from windows of -11.3 to +26.0, +3.3 to
++37.0 and -13.1 to +2.6 ps. Those windows correspond to marker slopes of 0.31, 0.46 and 0.54, while this bench's own
+beta case at the N = 18 channel measures TT_SLOPE, 0.525 and 0.650, so its window is narrower and, at ff_cold, sits
+later of the null (edge at +7.0 ps against +2.6 ps). The spur follows the pull at the edge: 20·log10(N·f_ref·D) of
+the measured correction agrees with `spur_dbc` within 0.3 dB at every corner. Every run rests 1 to 6 ps early of the
+planned balance: the loop deck pulls harder at a given phase than the beta case's curve, which at ss_hot has no pulse
+between 14.8 and 36.4 ps of the null and is taken as a line there. A code one step slower would still rest inside the
+window at ss_hot and ff_cold, so the figures there are about one step short of the edge's own spur (about 1 dB at
+ss_hot, 0.8 dB at ff_cold).
+
 ## Cost
 
 | corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
@@ -255,3 +291,15 @@ model inputs (pump, PFD over the window's phases, the divider's delay, one beta 
 about 110k Newton iterations a corner, the beta case's basin pulses 12k to 15k more, and at tt the noise run for fom_db, at the injection channel's N
 with its band from the presets' table, about 30k more. A Newton iteration costs 1 to 9 ms of CPU by the deck's
 device count (the whole loop about 8 ms), so the iterations rank runs of one deck, not of different decks.
+
+The spur run is a whole-loop deck of about 50 ns, of which the logic's six writes and entry take 29 ns. It costs
+50.5k Newton iterations at tt, 46.2k at ss_hot and 98.6k at ff_cold (the runs of the spur table). At ss_hot the two
+ten-cycle runs now share one trial, which saves 22.3k (the trial of the ss_hot spur table's run). The bench therefore
+grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all. TT_COST_NOTE
+
+Two savings were tried and dropped. A probe started from the settled state of the channel's first probe (vbn against
+the replica's law, vbp, and the charge of every coupling capacitor on the ring's nodes) and read after 2 ns came out
+340 ppm fast of a 16 ns probe at the same vctrl at ss_hot, 0.1 mV from the first probe's vctrl, because the pump's
+internal nodes start from zero under `uic` and lift vbn by 0.2 mV within the first 0.5 ns (by hand, ring-and-pump
+deck at ss_hot, band 0, vctrl 0.2280 V). Reading the probes earlier than 12 ns was not taken either: over 4 ns
+windows the tt probes still move by 10 to 40 ppm between 2 and 8 ns and the ss_hot probes by 40 to 1200 ppm.

@@ -296,6 +296,17 @@ a 64th of a period from the null it was placed from runs again from the measured
 - fb moves only about half as fast as the ring's phase near the null, so the window detector sees a
   phase error at about half its size, and the window's centre sits t_off away from the null
   (`t_off_ps`, mean over the corner's cases, with `t_off_max_ps` the largest).
+- The loop bench's own case at N = 18 (`loop_params.measure`) puts the detector's window at these places in ring
+  phase, which set where its spur run rests (doc/loop_bench.md, "Spur run"):
+
+  | corner | marker slope | δ (ps) | t_off (ps) | slow edge (ps) |
+  |---|---|---|---|---|
+  | tt | TT_SLOPE | TT_DELTA | TT_TOFF | TT_EDGE |
+  | ss_hot | 0.525 | 14.8 | 19.0 | 33.7 |
+  | ff_cold | 0.650 | 6.5 | 0.6 | 7.0 |
+
+  The tt row is from `python3 benches/loop.py --corner tt`, the others from `python3 benches/loop.py --corner C
+  --spur-only`, each by hand.
 - The bench reports the marker offset as `pulser_window_offset_ps`, because `window_offset_ps` belongs
   to the PFD bench and the block bench set refuses a figure name used twice.
 - ref_mark rises 117 ps (tt), 170 ps (ss_hot) and 83 ps (ff_cold) after ref.
