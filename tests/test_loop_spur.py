@@ -167,3 +167,10 @@ def test_start_error_moves_the_injection_runs_aim_by_the_phase_wanted():
     injection = {"aim": -3 * PS, "read": 0.3 * (2 * PS - 7.4 * PS)}
     assert loop_spur.start_error(params(), 20 * PS, injection) == pytest.approx(15 * PS)
     assert loop_spur.start_error(params(), 2 * PS, injection) == pytest.approx(-3 * PS)
+
+
+def test_a_spur_run_that_cannot_be_placed_prints_a_note_and_no_figure(tmp_path, capsys):
+    import loop
+    figures = loop.spur_figures(tmp_path, "tt", {}, {}, params(), ())
+    assert figures == {}
+    assert "note: the spur run gave no figures" in capsys.readouterr().out

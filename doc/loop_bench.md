@@ -89,8 +89,8 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
 4. Each channel gets one trial of its runs' deck with the logic's writes and an entry into acquisition, up to the
    divider's first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off
    until then, so only the band write acts on the ring. The trial's deck is the same for both modes, so at ss_hot,
-   where both runs are at N = 18, the two runs share one trial. The trial gives the divider clock's edges, the ring's frequency in
-   the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
+   where both runs are at N = 18, the two runs share one trial. The trial gives the divider clock's edges, the ring's
+   frequency in the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
    ref_mark. The ring's frequency that the model takes is read over the two reference periods before the entry, after
    the band write's own transient. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
    by D times one less the two bands' frequency ratio, and the run's first comparison moves by minus the ratio times
@@ -245,36 +245,37 @@ before its bias lines settled"), and it passes now.
 
 ### Spur run
 
-The tt column is the whole bench by hand (`python3 benches/loop.py --corner tt`, TT_RUN_NOTE). The ss_hot and ff_cold
-columns are `python3 benches/loop.py --corner C --spur-only` by hand, which makes the injection channel's presets,
+The tt column is the whole bench by hand (`python3 benches/loop.py --corner tt`, with at most two simulations at a
+time). The ss_hot and ff_cold columns are `python3 benches/loop.py --corner C --spur-only` by hand, which makes the injection channel's presets,
 its ten-cycle run, its model inputs and the spur run alone, and whose spur run was repeated on the same presets and
 inputs after the placement was mended (loop notes, "The spur run was placed from the trial's release"). Phases are
 in ring phase from the null, positive late.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| band, fine code | TT_BAND | 0, 73 | 6, 70 | |
-| steps slow of the on-frequency code | TT_STEPS | 8.45 | 5.23 | |
-| marker slope, δ, t_off | TT_WINDOW | 0.525, 14.8, 19.0 | 0.650, 6.5, 0.6 | , ps, ps |
-| slow edge (`spur_slow_edge_ps`) | TT_EDGE | 33.7 | 7.0 | ps |
-| rest planned, measured | TT_REST | 30.7, 27.3 | 6.3, 5.3 | ps |
-| correction a cycle planned, measured (spread) | TT_CORR | 11.8, 12.19 (0.38) | 2.30, 2.52 (0.14) | ps |
-| phase motion over the span, bound | TT_MOVE | 1.61, 5.59 | 0.21, 1.76 | ps |
-| detector early, late over the span | TT_EL | 0, 0 | 0, 0 | |
-| `spur_predicted_dbc` | TT_PRED | -25.2 | -38.9 | dBc |
-| `spur_dbc` | TT_SPUR | -25.2 | -39.2 | dBc |
-| spur run, Newton iterations | TT_ITER | 46.2k | 98.6k | |
+| band, fine code | 2, 75 | 0, 73 | 6, 70 | |
+| steps slow of the on-frequency code | 10.06 | 8.45 | 5.23 | |
+| marker slope, δ, t_off | 0.482, 11.9, 7.3 | 0.525, 14.8, 19.0 | 0.650, 6.5, 0.6 | , ps, ps |
+| slow edge (`spur_slow_edge_ps`) | 19.2 | 33.7 | 7.0 | ps |
+| rest planned, measured | 19.1, 17.9 | 30.7, 27.3 | 6.3, 5.3 | ps |
+| correction a cycle planned, measured (spread) | 8.55, 8.70 (0.03) | 11.8, 12.19 (0.38) | 2.30, 2.52 (0.14) | ps |
+| phase motion over the span, bound | 0.14, 3.40 | 1.61, 5.59 | 0.21, 1.76 | ps |
+| detector early, late over the span | 0, 0 | 0, 0 | 0, 0 | |
+| `spur_predicted_dbc` | -28.1 | -25.2 | -38.9 | dBc |
+| `spur_dbc` | -28.2 | -25.2 | -39.2 | dBc |
+| spur run, Newton iterations | 50.5k | 46.2k | 98.6k | |
 
-The spur meets the specification's -30 dBc at ff_cold only. The review of the ring, bias and injection (finding 29)
-estimated -26 dBc at tt, -24 dBc at ss_hot and about -45 dBc at ff_cold from windows of -11.3 to +26.0, +3.3 to
-+37.0 and -13.1 to +2.6 ps. Those windows correspond to marker slopes of 0.31, 0.46 and 0.54, while this bench's own
-beta case at the N = 18 channel measures TT_SLOPE, 0.525 and 0.650, so its window is narrower and, at ff_cold, sits
-later of the null (edge at +7.0 ps against +2.6 ps). The spur follows the pull at the edge: 20·log10(N·f_ref·D) of
-the measured correction agrees with `spur_dbc` within 0.3 dB at every corner. Every run rests 1 to 6 ps early of the
-planned balance: the loop deck pulls harder at a given phase than the beta case's curve, which at ss_hot has no pulse
-between 14.8 and 36.4 ps of the null and is taken as a line there. A code one step slower would still rest inside the
-window at ss_hot and ff_cold, so the figures there are about one step short of the edge's own spur (about 1 dB at
-ss_hot, 0.8 dB at ff_cold).
+The spur meets the specification's -30 dBc at ff_cold only (loop notes, "The spur misses -30 dBc at tt and
+ss_hot"). The review of the ring, bias and injection (finding 29) estimated -26 dBc at tt, -24 dBc at ss_hot and
+about -45 dBc at ff_cold from windows of -11.3 to +26.0, +3.3 to +37.0 and -13.1 to +2.6 ps. Those windows take δ from
+the beta bench's case with the least marker slope (0.31 at tt, N = 18, band 1 at 0.258 V), while this bench's own
+case at its N = 18 channel measures 0.482, 0.525 and 0.650, so its window is narrower and, at ff_cold, sits later
+of the null (edge at +7.0 ps against +2.6 ps). The spur follows the pull at the rest: 20·log10(N·f_ref·D) of the
+measured correction agrees with `spur_dbc` within 0.3 dB at every corner. The runs rest 1.3, 6.4 and 1.7 ps early
+of the slow edge and 1.1, 3.4 and 1.0 ps early of the planned balance, because the loop deck pulls harder at a
+given phase than the beta case's curve, which at ss_hot has no pulse between 14.8 and 36.4 ps of the null and is
+taken as a line there. At ss_hot and ff_cold that gap is more than the pull of one fine step, so those runs rest
+short of the edge and their spur is below the edge's own. A run one step slower was not made.
 
 ## Cost
 
@@ -295,7 +296,7 @@ device count (the whole loop about 8 ms), so the iterations rank runs of one dec
 The spur run is a whole-loop deck of about 50 ns, of which the logic's six writes and entry take 29 ns. It costs
 50.5k Newton iterations at tt, 46.2k at ss_hot and 98.6k at ff_cold (the runs of the spur table). At ss_hot the two
 ten-cycle runs now share one trial, which saves 22.3k (the trial of the ss_hot spur table's run). The bench therefore
-grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all. TT_COST_NOTE
+grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all. At tt the whole bench took 1073k Newton iterations with the spur run, of which 218k in whole-loop decks, against 1023k and 168k in the CI run of 45cb3e5; the figures of the ten-cycle runs, the settling runs and the model comparison came out the same as there (`locked` 1, step_error_injection_pct 48.3, step_error_fallback_pct 11.4).
 
 Two savings were tried and dropped. A probe started from the settled state of the channel's first probe (vbn against
 the replica's law, vbp, and the charge of every coupling capacitor on the ring's nodes) and read after 2 ns came out

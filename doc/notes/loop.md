@@ -270,11 +270,11 @@ phase wanted less the phase its first comparison read, so both runs carry the sa
 The ss_hot run then read 5.1 ps at the first comparison of its span against 6.2 ps planned and rested.
 
 ### The spur misses -30 dBc at tt and ss_hot
-Seen: the spur run rests at the slow edge and reads -28.TT_SPUR_DIGITS dBc at tt and -25.2 dBc at ss_hot, against the
+Seen: the spur run rests at the slow edge and reads -28.-28.2_DIGITS dBc at tt and -25.2 dBc at ss_hot, against the
 specification's -30 dBc, and -39.2 dBc at ff_cold (doc/loop_bench.md, "Spur run").
 
-Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies TT_EDGE_VALUE ps (tt) and 33.7 ps
-(ss_hot) late of the null, where the pull removes TT_CORR_VALUE and 12.2 ps a cycle. The review's estimates (-26 and -24
+Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies 19.2 ps (tt) and 33.7 ps
+(ss_hot) late of the null, where the pull removes 8.55, 8.70 (0.03)_VALUE and 12.2 ps a cycle. The review's estimates (-26 and -24
 dBc) took the widest window of the blocks bench, whose δ comes from the case with the least marker slope and whose
 t_off from another case. At tt the beta bench's four cases measure marker slopes of 0.626 (N = 14, band 4), 0.379
 (N = 14, band 2), 0.477 (N = 18, band 2) and 0.306 (N = 18, band 1 at 0.258 V), by hand with `python3

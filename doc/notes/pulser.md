@@ -301,7 +301,7 @@ a 64th of a period from the null it was placed from runs again from the measured
 
   | corner | marker slope | δ (ps) | t_off (ps) | slow edge (ps) |
   |---|---|---|---|---|
-  | tt | TT_SLOPE | TT_DELTA | TT_TOFF | TT_EDGE |
+  | tt | 0.482 | 11.9 | 7.3 | 19.2 |
   | ss_hot | 0.525 | 14.8 | 19.0 | 33.7 |
   | ff_cold | 0.650 | 6.5 | 0.6 | 7.0 |
 
