@@ -292,7 +292,7 @@ def transistor_runs(folder, corner, names, substitutes, settings):
 
 
 def whole_iterations(folder, names):
-    """Newton iterations of every whole-loop deck of the bench: the trials and the ten-cycle runs."""
+    """Newton iterations of every whole-loop deck of the bench: the trials, the ten-cycle runs and the spur run."""
     logs = [folder / name / f"{name}.log" for name in [*names, "spur"]]
     logs += sorted(folder.glob("preset_n*/*/trial.log"))
     return sum(log_iterations(path) for path in logs if path.exists())
@@ -347,10 +347,14 @@ def spur_figures(folder, corner, settings, records, params, substitutes):
               "is steepest for a ring late of the null, so the largest correction a cycle, and the largest spur, "
               "that the integral path leaves standing is the pull at that edge")
     else:
-        print(f"note: the spur run does not rest (code still {int(rest['code_still'])}, inside at every comparison "
-              f"{int(rest['inside'])}, phase moved {rest['moved_s'] * 1e12:.2f} ps against "
-              f"{figures['spur_rest_bound_ps']:.2f} ps, {int(rest['counted'])} for the count), so no spur figure "
-              f"is given")
+        failed = [text for key, text in (("code_still", "the fine code moved"),
+                                         ("inside", f"the detector read early {rest['early']} and late "
+                                                    f"{rest['late']} times"),
+                                         ("phase_still", f"the phase moved {rest['moved_s'] * 1e12:.2f} ps against "
+                                                         f"{figures['spur_rest_bound_ps']:.2f} ps"),
+                                         ("counted", "a reference cycle held other than N output cycles"))
+                  if not rest[key]]
+        print(f"note: the spur run does not rest over its span ({'; '.join(failed)}), so no spur figure is given")
     return figures
 
 
@@ -439,7 +443,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to take from spice/dev/behavioural.sp")
     parser.add_argument("--runs", default=",".join(RUNS), help="comma-separated runs")
     parser.add_argument("--spur-only", action="store_true",
-                        help="the injection channel's presets, its model inputs and the spur run alone")
+                        help="the injection channel's presets, ten-cycle run and model inputs, and the spur run")
     args = parser.parse_args()
 
     corner = args.corner

@@ -196,7 +196,8 @@ def analyse(waves, vdd, n, release, params, plan):
     # drift a cycle on average over the span
     bound = SPAN_PERIODS * params["fine_step"][plan["band"]] * T_REF
     rest = rest_check(fine, early, late, phases, counts, n, bound)
-    figures = {"spur_fine": int(fine[0]), "spur_fine_steps_slow": plan["offset"] - plan["frequency_error"] / plan["step"],
+    steps_slow = plan["offset"] - plan["frequency_error"] / plan["step"]
+    figures = {"spur_fine": int(fine[0]), "spur_fine_steps_slow": steps_slow,
                "spur_slow_edge_ps": plan["edge_s"] * 1e12, "spur_rest_planned_ps": plan["rest_s"] * 1e12,
                "spur_rest_ps": float(np.mean(ring_phase(params, errors))) * 1e12,
                "spur_rest_moved_ps": rest["moved_s"] * 1e12, "spur_rest_bound_ps": bound * 1e12,

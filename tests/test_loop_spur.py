@@ -174,3 +174,16 @@ def test_a_spur_run_that_cannot_be_placed_prints_a_note_and_no_figure(tmp_path, 
     figures = loop.spur_figures(tmp_path, "tt", {}, {}, params(), ())
     assert figures == {}
     assert "note: the spur run gave no figures" in capsys.readouterr().out
+
+
+def test_a_run_that_does_not_rest_names_what_failed(tmp_path, capsys, monkeypatch):
+    import loop
+    waves, references = spur_waves(injected=False)
+    figures, data = loop_spur.analyse(waves, VDD, N, references[0] - T_REF / 2, params(), plan())
+    monkeypatch.setattr(loop_spur, "setting", lambda *args: {"plan": plan(), "fine": 72, "edges": references[1:]})
+    monkeypatch.setattr(loop_spur, "run", lambda *args: (figures, {**data, "switch_seen": None}))
+    settings = {"injection": {"start_error": 0.0}}
+    records = {"injection": {"phase_error_s": [0.0]}}
+    assert "spur_dbc" not in loop.spur_figures(tmp_path, "tt", settings, records, params(), ())
+    out = capsys.readouterr().out
+    assert "does not rest" in out and "the phase moved" in out and "late" in out
