@@ -293,10 +293,14 @@ about 110k Newton iterations a corner, the beta case's basin pulses 12k to 15k m
 with its band from the presets' table, about 30k more. A Newton iteration costs 1 to 9 ms of CPU by the deck's
 device count (the whole loop about 8 ms), so the iterations rank runs of one deck, not of different decks.
 
-The spur run is a whole-loop deck of about 50 ns, of which the logic's six writes and entry take 29 ns. It costs
-50.5k Newton iterations at tt, 46.2k at ss_hot and 98.6k at ff_cold (the runs of the spur table). At ss_hot the two
+The spur run is a whole-loop deck of about 50 ns, of which the logic's six writes and entry take 29 ns. It costs 50.5k
+Newton iterations at tt, 46.2k at ss_hot and 98.6k at ff_cold (the runs of the spur table). At ss_hot the two
 ten-cycle runs now share one trial, which saves 22.3k (the trial of the ss_hot spur table's run). The bench therefore
-grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all. At tt the whole bench took 1073k Newton iterations with the spur run, of which 218k in whole-loop decks, against 1023k and 168k in the CI run of 45cb3e5; the figures of the ten-cycle runs, the settling runs and the model comparison came out the same as there (`locked` 1, step_error_injection_pct 48.3, step_error_fallback_pct 11.4).
+grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all, which takes CI's 4.47 million of the CI run
+of 45cb3e5 above its budget of 4.5 million. At tt the whole bench took 1073k Newton iterations with the spur run, of
+which 218k in whole-loop decks, against 1023k and 168k in the CI run of 45cb3e5. The figures of the ten-cycle runs,
+the settling runs and the model comparison came out as there (`locked` 1, step_error_injection_pct 48.3,
+step_error_fallback_pct 11.4).
 
 Two savings were tried and dropped. A probe started from the settled state of the channel's first probe (vbn against
 the replica's law, vbp, and the charge of every coupling capacitor on the ring's nodes) and read after 2 ns came out

@@ -261,26 +261,26 @@ Fix: the trial's clock is taken up to its own entry and carried on at its last p
 until the entry's pulse. The same deck, placed again, moved 0.08 ps over its span, rested 17.3 ps late of the null
 against a planned 18.1 ps and read -28.5 dBc.
 
-At ss_hot the same placement (`python3 benches/loop.py --corner ss_hot --spur-only`) put the ring some 13 ps later
-than planned, beyond the slow edge. The detector read late at the first comparison, and with the entry's own late
+At ss_hot the same placement (`python3 benches/loop.py --corner ss_hot --spur-only`) put the ring about 13 ps later
+than planned, judged from its first comparisons, beyond the slow edge. The detector read late at the first comparison, and with the entry's own late
 decisions (the window detector reads late while the divider is held) the integral path stepped the code from 73 to
-72 inside the span, so no spur figure was given. A free-running ring moves fb one for one and an injected one at the
-marker slope, and the two readings do not meet at the null there. Fix: the aim is the injection run's aim moved by the
+72 inside the span, so no spur figure was given. The placement took a free-running ring, which moves fb one for one,
+and an injected one, which moves it at the marker slope, to read the same at the null, and at ss_hot they do not.
+Fix: the aim is the injection run's aim moved by the
 phase wanted less the phase its first comparison read, so both runs carry the same release and injected crossing.
 The ss_hot run then read 5.1 ps at the first comparison of its span against 6.2 ps planned and rested.
 
 ### The spur misses -30 dBc at tt and ss_hot
-Seen: the spur run rests at the slow edge and reads -28.-28.2_DIGITS dBc at tt and -25.2 dBc at ss_hot, against the
+Seen: the spur run rests at the slow edge and reads -28.2 dBc at tt and -25.2 dBc at ss_hot, against the
 specification's -30 dBc, and -39.2 dBc at ff_cold (doc/loop_bench.md, "Spur run").
 
 Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies 19.2 ps (tt) and 33.7 ps
-(ss_hot) late of the null, where the pull removes 8.55, 8.70 (0.03)_VALUE and 12.2 ps a cycle. The review's estimates (-26 and -24
-dBc) took the widest window of the blocks bench, whose δ comes from the case with the least marker slope and whose
+(ss_hot) late of the null, where the pull removes 8.7 and 12.2 ps a cycle. The review's estimates (-26 and -24 dBc) took the widest window of the blocks bench, whose δ comes from the case with the least marker slope and whose
 t_off from another case. At tt the beta bench's four cases measure marker slopes of 0.626 (N = 14, band 4), 0.379
 (N = 14, band 2), 0.477 (N = 18, band 2) and 0.306 (N = 18, band 1 at 0.258 V), by hand with `python3
 benches/blocks.py --corner tt --only beta_bench` and the cases read back through `beta_bench.measure`. The loop's
-channel is N = 18, band 2 at 0.221 V, where the loop bench's own case measures 0.483, so its window is ±11.8 ps
-against the review's ±18.7 ps. A channel at the high end of the vctrl window (slope 0.31) would rest later and its
+channel is N = 18, band 2 at 0.221 V, where the loop bench's own case measures 0.482 (`python3 benches/loop.py
+--corner tt`), so its window is ±11.9 ps against the review's ±18.7 ps. A channel at the high end of the vctrl window (slope 0.31) would rest later and its
 spur would be worse; it is not run.
 
 Fix: none in the bench. The resting window is to be set from the spur, a half-width of about 7 ps of ring phase and a
