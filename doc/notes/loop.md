@@ -111,8 +111,8 @@ Cause: the injection's pull is repelling on the early side of the null near the 
 finding 16), so a ring even slightly early of the null is driven to the opposite null. A fast ring therefore has no rest
 state at the fast edge of the window. Fix: the early run now takes its early step from the on-frequency code, which
 is the row's start from preset codes with a phase error of the other sign, and the fast-edge spur is listed as not
-measured. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. No `spur_dbc` is given
-until a run can rest at the fast edge.
+measured. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. `spur_dbc` is read at
+the slow edge, which is the worse one (doc/loop_bench.md, "Spur run").
 
 ### ff_cold injection run after the alignment fix
 Seen: at ff_cold the late injection run was started by hand from the bench's own presets and alignment trial
