@@ -245,11 +245,10 @@ before its bias lines settled"), and it passes now.
 
 ### Spur run
 
-The tt and ss_hot columns are the whole bench by hand (`python3 benches/loop.py --corner C`, with one or two
-simulations at a time). The ff_cold column is `python3 benches/loop.py --corner ff_cold --spur-only` by hand, which
-makes the injection channel's presets, its ten-cycle run, its model inputs and the spur run alone, and whose spur run
-was repeated on the same presets and inputs after the placement was mended (loop notes, "The spur run was placed from
-the trial's release"). The ss_hot spur-only run gave the same figures as the whole bench there. Phases are
+Each column is the whole bench by hand (`python3 benches/loop.py --corner C`, with one to three simulations at a
+time). At ss_hot and ff_cold, `python3 benches/loop.py --corner C --spur-only`, whose spur run was repeated on the same
+presets and inputs after the placement was mended (loop notes, "The spur run was placed from the trial's release"),
+gave the same figures. Phases are
 in ring phase from the null, positive late.
 
 | figure | tt | ss_hot | ff_cold | unit |
@@ -302,7 +301,9 @@ of 45cb3e5 above its budget of 4.5 million. At tt the whole bench took 1073k New
 which 218k in whole-loop decks, against 1023k and 168k in the CI run of 45cb3e5. The figures of the ten-cycle runs,
 the settling runs and the model comparison came out as there (`locked` 1, step_error_injection_pct 48.3,
 step_error_fallback_pct 11.4). At ss_hot the whole bench took 395k against 371k, of which 181k in whole-loop decks
-against 157k, with the same step errors as there (9.8, 21.0 and 4.4%).
+against 157k, with the same step errors as there (9.8, 21.0 and 4.4%). At ff_cold it took 715k against 617k, of
+which 395k in whole-loop decks against 296k, with the same step errors (5.6, 26.5 and 15.2%) and the same failed
+early step of the injection run.
 
 Two savings were tried and dropped. A probe started from the settled state of the channel's first probe (vbn against
 the replica's law, vbp, and the charge of every coupling capacitor on the ring's nodes) and read after 2 ns came out

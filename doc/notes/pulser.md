@@ -305,8 +305,7 @@ a 64th of a period from the null it was placed from runs again from the measured
   | ss_hot | 0.525 | 14.8 | 19.0 | 33.7 |
   | ff_cold | 0.650 | 6.5 | 0.6 | 7.0 |
 
-  The tt and ss_hot rows are from `python3 benches/loop.py --corner C`, the ff_cold row from `python3
-  benches/loop.py --corner ff_cold --spur-only`, each by hand.
+  Each row is from `python3 benches/loop.py --corner C` by hand.
 - The bench reports the marker offset as `pulser_window_offset_ps`, because `window_offset_ps` belongs
   to the PFD bench and the block bench set refuses a figure name used twice.
 - ref_mark rises 117 ps (tt), 170 ps (ss_hot) and 83 ps (ff_cold) after ref.
