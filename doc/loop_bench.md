@@ -8,7 +8,7 @@ mode line of the top level (band, fine, nsel, trim, inj_en, park, preset, div_rs
 each run's mode through its registers as a warm entry does: after its reset it takes writes of band, divide, trim and
 the dead zone (3) on five reference edges, then the control word (0x19 for injection, 0x1b for acquisition), and the
 mode starts on the next edge, which also releases the divider. The deck is built in `benches/loop_deck.py`, which both
-the bench and its presets import. The settling runs carry the same logic and enter the same way.
+the bench and its presets import. The settling runs and the spur run carry the same logic and enter the same way.
 
 A settling run of the whole loop on transistors would take well over 30 minutes a corner, so the specification's
 two-run rule applies. The transistor runs are ten reference cycles each, started in lock, and show the right count
@@ -86,10 +86,11 @@ stalled there with "timestep too small" (loop notes, "Trap stalled on the ff pro
    18 and 16 in a loop bench run by hand at tt, `python3 benches/loop.py --corner tt`, whose probes all started from
    the table), so the channel of the larger N probes first and hands the ratio of its first probe to the other, whose
    first probe then aims at N·f_ref over that ratio in the table and lands within a few hundred ppm.
-4. Each run gets one trial of its own deck with the logic's writes and an entry into acquisition, up to the divider's
-   first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off until
-   then, so only the band write acts on the ring. The trial gives the divider clock's edges, the ring's frequency in
-   the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
+4. Each channel gets one trial of its runs' deck with the logic's writes and an entry into acquisition, up to the
+   divider's first edge after the release, whatever the run's mode, because the pump stays parked and the pulser off
+   until then, so only the band write acts on the ring. The trial's deck is the same for both modes, so at ss_hot,
+   where both runs are at N = 18, the two runs share one trial. The trial gives the divider clock's edges, the ring's
+   frequency in the reset band and in the run's band, the divider's clock-to-fb delay and the delay from the entry edge to
    ref_mark. The ring's frequency that the model takes is read over the two reference periods before the entry, after
    the band write's own transient. Moving every reference edge by a time D moves the band write with them, so the ring's later edges move
    by D times one less the two bands' frequency ratio, and the run's first comparison moves by minus the ratio times
@@ -127,6 +128,54 @@ Each run writes its per-cycle record to `step.csv` in its folder, and the bench 
 power_w and steps (comparison index and step in seconds, positive when the reference moves later), and the presets'
 data (trim and its test result, band table, replica law, each channel's probes, each run's settings).
 
+## Spur run
+
+The spur row (`spur_dbc`) is read from a run of its own at the injection channel (N = 18), made after the loop's own
+model inputs (`benches/loop_spur.py`). In injection the integral path holds the fine code while the detector reads
+inside its window, so a ring detuned slow by the fine code is held by the injection alone and rests where the pull
+of one pulse equals its drift over a reference cycle. The window's slow (late) edge is the worst place to rest. The
+pull is steepest for a ring late of the null (β_late 0.33 to 0.53 against β_early 0.05 to 0.12), so the largest
+correction a cycle that the integral path leaves standing, and so the largest spur, is the pull at that edge. The
+fast edge cannot be run at all, because a ring one or two fine steps fast slips (loop notes, "Early injection run
+slips half a period at tt").
+
+The run is placed from the model inputs of the same bench run (`loop_params.measure`): the window's half-width δ and
+centre t_off in ring phase (from the detector's window through the beta case's marker slope), the pull curve with its
+basin pulses, and the fine step of the channel's band, with the ring's own error at mid-scale from the injection
+trial. A code k steps slow drifts (k·s − e)·T_ref a cycle, where s is the fine step and e the trial's error (positive
+fast). The code is the largest k whose balance point, the first phase late of the null where the pull meets that
+drift, lies inside the slow edge t_off + δ, so the ring rests within one fine step's pull of the edge.
+
+The run enters injection as the ten-cycle run does, with the fine code written before the control word. The logic
+puts a written code on the pins on the entry edge, so the ring runs at mid-scale until the entry's pulse. Up to the
+trial's entry the spur deck is the injection trial's deck, so the trial's divider clock up to its entry is carried on
+at its last period, and the reference edges are placed (`presets.placed_first`) so that the first comparison reads
+the balance phase. The trial's clock after its own entry is not used, because the divider's release speeds the ring
+by 570 ppm (tt) to 1700 ppm (ss_hot) for a few nanoseconds (loop notes, "The spur run was placed from the trial's
+release"). The placement works in the trial's free-running terms, in which fb moves one for one with the ring, while
+the injected ring moves fb at the marker slope. The aim is therefore the injection run's own aim moved by the phase
+wanted less the phase that the injection run's first comparison read, which carries the release and the injected
+crossing over from a run of the same channel and trial.
+
+The span is four reference periods (`measure.MIN_REFERENCE_PERIODS`) of clk_out's rising edges, starting 0.5 ns after
+the pulse of comparison `SETTLE_COMPARISONS` (1), with the comparisons from its start to its end. Each cycle's edges
+clear of the pulse give a line, and each pulse's correction is the line before it less the line after it at its
+reference edge. The run rests when, over the span:
+
+- the fine code on the pins is the same at every comparison;
+- the detector reads inside at every comparison, with early and late read 0.3 ns after ref_mark, where the detector
+  has settled and holds the decision that the logic samples on the next ref_clk edge;
+- the ring's phase after each pulse, against its reference edge, moves by less than one fine step's drift a cycle
+  over each cycle of the span (4·s·T_ref in all), so the pull and the drift differ on average by less than one step
+  of the code that set the rest, which is as close as the code can place it;
+- every reference cycle holds N output cycles.
+
+Only a run that rests prints `spur_dbc`, taken with `measure.spur_dbc` over the span's 4N + 2 edges. Otherwise the
+bench prints a note with the failed condition and no spur figure, so the row fails. The spur run follows the model
+inputs and the injection run, and at tt it runs beside the ngspice settling runs. While designing,
+`python3 benches/loop.py --corner C --spur-only` makes the injection channel's presets, its ten-cycle run, its model
+inputs (without the noise run) and the spur run alone.
+
 ## Figures
 
 | figure | definition |
@@ -151,9 +200,15 @@ data (trim and its test result, band table, replica law, each channel's probes, 
 | `fom_db` | tt only: the model's random-jitter estimate with injection at N = 18, from the ring noise of the N = 18 channel, and the injection run's power |
 | `loop_cpu_min`, `loop_wall_min` | CPU time of every simulation of the bench, and its wall time |
 | `loop_ngspice_points`, `loop_ngspice_iterations` | transient time points and Newton iterations of every simulation |
-| `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials and transistor runs) |
-
-No run rests at an edge of the detector's window, so the bench gives no spur figure.
+| `loop_whole_iterations` | Newton iterations of the whole-loop decks alone (trials, transistor runs and spur run) |
+| `spur_dbc` | spur of the spur run's output over its span, given only when the run rests |
+| `spur_predicted_dbc` | 20·log10(N·f_ref·D), the spur of a sawtooth of height D, the mean measured correction |
+| `spur_correction_ps`, `spur_correction_spread_ps` | phase the pulse removes each cycle over the span (D), mean and spread |
+| `spur_correction_planned_ps` | the drift a cycle at the run's code, which the placement expects D to equal |
+| `spur_slow_edge_ps`, `spur_rest_ps`, `spur_rest_planned_ps` | slow edge of the window, the rest from the comparisons through the marker slope, and the planned balance phase, each in ring phase from the null |
+| `spur_rest_moved_ps`, `spur_rest_bound_ps` | the ring's phase motion over the span and its bound, 4·s·T_ref |
+| `spur_fine`, `spur_fine_steps_slow` | the run's fine code and its steps slow of the on-frequency code (64 plus the trial's error in steps) |
+| `spur_early`, `spur_late`, `spur_rested` | comparisons of the span read early and late, and the rest check |
 
 ## Results
 
@@ -188,6 +243,40 @@ cycles, because the early side of the pull is weak there (β_early 0.046, design
 same run failed in the CI run of af78c2a, whose ring started 1238 ppm fast (loop notes, "The probes read the ring
 before its bias lines settled"), and it passes now.
 
+### Spur run
+
+Each column is the whole bench by hand (`python3 benches/loop.py --corner C`, with one to three simulations at a
+time). At ss_hot and ff_cold, `python3 benches/loop.py --corner C --spur-only`, whose spur run was repeated on the same
+presets and inputs after the placement was mended (loop notes, "The spur run was placed from the trial's release"),
+gave the same figures. Phases are
+in ring phase from the null, positive late.
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| band, fine code | 2, 75 | 0, 73 | 6, 70 | |
+| steps slow of the on-frequency code | 10.06 | 8.45 | 5.23 | |
+| marker slope, δ, t_off | 0.482, 11.9, 7.3 | 0.525, 14.8, 19.0 | 0.650, 6.5, 0.6 | , ps, ps |
+| slow edge (`spur_slow_edge_ps`) | 19.2 | 33.7 | 7.0 | ps |
+| rest planned, measured | 19.1, 17.9 | 30.7, 27.3 | 6.3, 5.3 | ps |
+| correction a cycle planned, measured (spread) | 8.55, 8.70 (0.03) | 11.8, 12.19 (0.38) | 2.30, 2.52 (0.14) | ps |
+| phase motion over the span, bound | 0.14, 3.40 | 1.61, 5.59 | 0.21, 1.76 | ps |
+| detector early, late over the span | 0, 0 | 0, 0 | 0, 0 | |
+| `spur_predicted_dbc` | -28.1 | -25.2 | -38.9 | dBc |
+| `spur_dbc` | -28.2 | -25.2 | -39.2 | dBc |
+| spur run, Newton iterations | 50.5k | 46.2k | 98.6k | |
+
+The spur meets the specification's -30 dBc at ff_cold only (loop notes, "The spur misses -30 dBc at tt and
+ss_hot"). The review of the ring, bias and injection (finding 29) estimated -26 dBc at tt, -24 dBc at ss_hot and
+about -45 dBc at ff_cold from windows of -11.3 to +26.0, +3.3 to +37.0 and -13.1 to +2.6 ps. Those windows take δ from
+the beta bench's case with the least marker slope (0.31 at tt, N = 18, band 1 at 0.258 V), while this bench's own
+case at its N = 18 channel measures 0.482, 0.525 and 0.650, so its window is narrower and, at ff_cold, sits later
+of the null (edge at +7.0 ps against +2.6 ps). The spur follows the pull at the rest: 20·log10(N·f_ref·D) of the
+measured correction agrees with `spur_dbc` within 0.3 dB at every corner. The runs rest 1.3, 6.4 and 1.7 ps early
+of the slow edge and 1.1, 3.4 and 1.0 ps early of the planned balance, because the loop deck pulls harder at a
+given phase than the beta case's curve, which at ss_hot has no pulse between 14.8 and 36.4 ps of the null and is
+taken as a line there. At ss_hot and ff_cold that gap is more than the pull of one fine step, so those runs rest
+short of the edge and their spur is below the edge's own. A run one step slower was not made.
+
 ## Cost
 
 | corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
@@ -203,3 +292,22 @@ model inputs (pump, PFD over the window's phases, the divider's delay, one beta 
 about 110k Newton iterations a corner, the beta case's basin pulses 12k to 15k more, and at tt the noise run for fom_db, at the injection channel's N
 with its band from the presets' table, about 30k more. A Newton iteration costs 1 to 9 ms of CPU by the deck's
 device count (the whole loop about 8 ms), so the iterations rank runs of one deck, not of different decks.
+
+The spur run is a whole-loop deck of about 50 ns, of which the logic's six writes and entry take 29 ns. It costs 50.5k
+Newton iterations at tt, 46.2k at ss_hot and 98.6k at ff_cold (the runs of the spur table). At ss_hot the two
+ten-cycle runs now share one trial, which saves 22.3k (the trial of the ss_hot spur table's run). The bench therefore
+grows by 50.5k at tt, 23.9k at ss_hot and 98.6k at ff_cold, 173k in all, which takes CI's 4.47 million of the CI run
+of 45cb3e5 above its budget of 4.5 million. At tt the whole bench took 1073k Newton iterations with the spur run, of
+which 218k in whole-loop decks, against 1023k and 168k in the CI run of 45cb3e5. The figures of the ten-cycle runs,
+the settling runs and the model comparison came out as there (`locked` 1, step_error_injection_pct 48.3,
+step_error_fallback_pct 11.4). At ss_hot the whole bench took 395k against 371k, of which 181k in whole-loop decks
+against 157k, with the same step errors as there (9.8, 21.0 and 4.4%). At ff_cold it took 715k against 617k, of
+which 395k in whole-loop decks against 296k, with the same step errors (5.6, 26.5 and 15.2%) and the same failed
+early step of the injection run.
+
+Two savings were tried and dropped. A probe started from the settled state of the channel's first probe (vbn against
+the replica's law, vbp, and the charge of every coupling capacitor on the ring's nodes) and read after 2 ns came out
+340 ppm fast of a 16 ns probe at the same vctrl at ss_hot, 0.1 mV from the first probe's vctrl, because the pump's
+internal nodes start from zero under `uic` and lift vbn by 0.2 mV within the first 0.5 ns (by hand, ring-and-pump
+deck at ss_hot, band 0, vctrl 0.2280 V). Reading the probes earlier than 12 ns was not taken either: over 4 ns
+windows the tt probes still move by 10 to 40 ppm between 2 and 8 ns and the ss_hot probes by 40 to 1200 ppm.

@@ -111,8 +111,8 @@ Cause: the injection's pull is repelling on the early side of the null near the 
 finding 16), so a ring even slightly early of the null is driven to the opposite null. A fast ring therefore has no rest
 state at the fast edge of the window. Fix: the early run now takes its early step from the on-frequency code, which
 is the row's start from preset codes with a phase error of the other sign, and the fast-edge spur is listed as not
-measured. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. No `spur_dbc` is given
-until a run can rest at the fast edge.
+measured. The repair is the symmetric pull that finding 16 asks for, in the pulser and ring. `spur_dbc` is read at
+the slow edge, which is the worse one (doc/loop_bench.md, "Spur run").
 
 ### ff_cold injection run after the alignment fix
 Seen: at ff_cold the late injection run was started by hand from the bench's own presets and alignment trial
@@ -244,3 +244,44 @@ signoff/lynlock.toml loop --corner ff_cold`). Cause: the early side of the pull 
 design review finding 16), so a ring a few ps early and a step faster is not brought back within two cycles. Not
 mended here: the symmetric pull is the repair, and lock_corners stays open at ff_cold.
 
+
+### The spur run was placed from the trial's release
+Seen: the first spur run at tt (`python3 benches/loop.py --corner tt --spur-only`, band 2, fine code 74, ten steps
+slow) read 8.4 ps early of its rest at the first comparison of its span, which is about 17 ps of ring phase, and was
+still pulling in by 4.6, 2.3 and 1.2 ps a cycle. Its phase moved 8.7 ps over the span against a bound of 0.85 ps, so it
+gave no spur figure.
+
+Cause: the placement took the written fine code to reach the pins on the edge after its write, and carried the trial's
+divider clock on from past the trial's own entry. The logic puts a code written while it is disabled on the pins only
+on the entry edge, so the ring did not drift slow before the entry. The trial enters a period earlier than the spur
+run, and its divider's release sped its ring up by 571 ppm over the following 3.7 ns (59 ppm before it), which the
+spur run, still in reset then, did not share.
+
+Fix: the trial's clock is taken up to its own entry and carried on at its last period, and the ring runs at mid-scale
+until the entry's pulse. The same deck, placed again, moved 0.08 ps over its span, rested 17.3 ps late of the null
+against a planned 18.1 ps and read -28.5 dBc.
+
+At ss_hot the same placement (`python3 benches/loop.py --corner ss_hot --spur-only`) put the ring about 13 ps later
+than planned, judged from its first comparisons, beyond the slow edge. The detector read late at the first comparison, and with the entry's own late
+decisions (the window detector reads late while the divider is held) the integral path stepped the code from 73 to
+72 inside the span, so no spur figure was given. The placement took a free-running ring, which moves fb one for one,
+and an injected one, which moves it at the marker slope, to read the same at the null, and at ss_hot they do not.
+Fix: the aim is the injection run's aim moved by the
+phase wanted less the phase its first comparison read, so both runs carry the same release and injected crossing.
+The ss_hot run then read 5.1 ps at the first comparison of its span against 6.2 ps planned and rested.
+
+### The spur misses -30 dBc at tt and ss_hot
+Seen: the spur run rests at the slow edge and reads -28.2 dBc at tt and -25.2 dBc at ss_hot, against the
+specification's -30 dBc, and -39.2 dBc at ff_cold (doc/loop_bench.md, "Spur run").
+
+Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies 19.2 ps (tt) and 33.7 ps
+(ss_hot) late of the null, where the pull removes 8.7 and 12.2 ps a cycle. The review's estimates (-26 and -24 dBc) took the widest window of the blocks bench, whose δ comes from the case with the least marker slope and whose
+t_off from another case. At tt the beta bench's four cases measure marker slopes of 0.626 (N = 14, band 4), 0.379
+(N = 14, band 2), 0.477 (N = 18, band 2) and 0.306 (N = 18, band 1 at 0.258 V), by hand with `python3
+benches/blocks.py --corner tt --only beta_bench` and the cases read back through `beta_bench.measure`. The loop's
+channel is N = 18, band 2 at 0.221 V, where the loop bench's own case measures 0.482 (`python3 benches/loop.py
+--corner tt`), so its window is ±11.9 ps against the review's ±18.7 ps. A channel at the high end of the vctrl window (slope 0.31) would rest later and its
+spur would be worse; it is not run.
+
+Fix: none in the bench. The resting window is to be set from the spur, a half-width of about 7 ps of ring phase and a
+t_off of 3 ps or less (finding 29).

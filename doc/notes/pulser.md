@@ -96,6 +96,14 @@ The early side is the weak one, with β of 0.05 to 0.26 and a hold range of 0.03
 
 For the loop, a ring that runs fast by more than the early hold range (1 to 2 ps a reference cycle) is not held and slips, so the fine-code path must correct a fast ring early. Near the null fb moves about half as fast as the ring's phase, so the window detector sees about half the phase error, and the window's centre sits t_off from the null. The marker offset is printed as `pulser_window_offset_ps`, because `window_offset_ps` belongs to the PFD bench and the block bench set refuses a figure name used twice.
 
+The loop bench's own case at N = 18 (`loop_params.measure`) puts the detector's window at these places in ring phase, which set where its spur run rests (doc/loop_bench.md, "Spur run"). The tt and ss_hot rows are from `python3 benches/loop.py --corner C`, the ff_cold row from `python3 benches/loop.py --corner ff_cold --spur-only`, each by hand with the PFD bench's earlier 3 ps plan.
+
+| corner | marker slope | δ (ps) | t_off (ps) | slow edge (ps) |
+|---|---|---|---|---|
+| tt | 0.482 | 11.9 | 7.3 | 19.2 |
+| ss_hot | 0.525 | 14.8 | 19.0 | 33.7 |
+| ff_cold | 0.650 | 6.5 | 0.6 | 7.0 |
+
 ## Design failures
 
 ### Singular-matrix warnings in the operating point
