@@ -184,9 +184,10 @@ L19 below carry the numbers of that review, and L20 to L22 were found in the loo
    * - L17
      - The spur was judged on one case that is not the worst, and δ was below the blind half-width.
      - serious
-     - The loop's injection run rests at the slow edge of the window. The fast edge slips before it can rest there,
-       because the early side holds only one to two fine steps.
-     - Loop bench ``spur_dbc``. Pending (``spur``, ``spur-resting-window``).
+     - The loop bench's spur run rests at the slow edge of the window, the worst one, where the pull is steepest. The
+       fast edge slips before it can rest there, because the early side holds only one to two fine steps. δ against
+       the blind half-width is left to the window's repair (B29).
+     - Loop bench ``spur_dbc`` at every corner from the spur run (B29). Pending (``lynlock:spec:spur``).
    * - L18
      - The beta bench kept its trim in a cache.
      - minor
@@ -275,7 +276,7 @@ of that review.
        outside the window on each side, by half its half-width, fallback runs an eighth of a period off, and a run
        passes when it started outside on its side, its error has fallen below a quarter of its start and it stayed
        inside for 32 cycles. The loop bench's ``locked`` takes these runs and the ten-cycle transistor runs; the
-       model's runs print as ``model_settle_*``. Four runs cost 370 to 410 thousand Newton iterations a corner, so CI makes them
+       model's runs print as ``model_settle_*``. With the whole logic four runs cost about 0.6 million Newton iterations a corner, so CI makes them
        at tt alone, and lock_corners stays open at ss_hot and ff_cold.
      - ``tests/test_loop_settle.py`` on the committed tt records (all four runs start outside on their side and
        pass; with the injection or the pump disabled all four fail); the loop bench at tt in CI; ss_hot and ff_cold
@@ -360,7 +361,12 @@ follow from them are not made yet.
      - blocking
      - The resting window must be set from the spur at its slow edge, within 4.4 ps of pull a cycle at every corner,
        with a marker that follows corner and vctrl. The repair is not made yet.
-     - SPUR_ROW
+     - The loop bench's spur run (``benches/loop_spur.py``) at N = 18 at every corner: the fine code is set the
+       largest number of steps slow whose balance lies inside the slow edge, the run rests when the code holds, the
+       detector reads inside and the phase holds over four reference periods, and only then prints ``spur_dbc``,
+       with ``spur_correction_ps``, ``spur_predicted_dbc``, ``spur_slow_edge_ps`` and ``spur_rest_ps`` beside it
+       (doc/loop_bench.md, "Spur run"). ``tests/test_loop_spur.py`` fails the rest on a record with the injection
+       disabled, one whose code moves and one read outside. Pending (``lynlock:spec:spur``).
    * - B30
      - A capacitor bank scales a band without changing its shape over vctrl, so the coarse bank cannot lower the
        ring's relative gain, which the stage sets at about 6.4, 5.0 and 7.0 per volt at tt, ss_hot and ff_cold.
