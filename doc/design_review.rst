@@ -99,9 +99,10 @@ from the first review and S1 to S5 from a second reading of the plan.
      - serious
      - The late side is budgeted as β/(1-β)·(δ + t_off). The spur is measured with the ring offset towards an edge of the
        resting window.
-     - The loop bench's injection run starts six fine steps slow of the code that puts the ring on frequency, and the code
-       rests there with the phase inside the window, so ``spur_dbc`` is read off frequency. The fast edge is pending
-       (``spur-resting-window``).
+     - The loop bench's spur run starts the fine code the largest number of steps slow whose balance lies inside the
+       window's slow edge, 9.1, 8.5 and 4.2 steps at tt, ss_hot and ff_cold, and reads ``spur_dbc`` only when it rests
+       there (B29). The fast edge is not run, because a ring one or two fine steps fast slips before it rests
+       (``injection-range``).
    * - S2
      - Warming from -40 C after band search can run vctrl out of its window. Lock is then lost once and never regained,
        so no second failure restarts the search.

@@ -22,12 +22,11 @@ ring stage 3 --> buffer --> clk_out
 
 ## Results
 
-Each figure comes from one run of `.ci/run` on a fresh clone of 45cb3e5, whose `signoff run signoff/lynlock.toml`
+Each figure comes from one run of `.ci/run` on a fresh clone of 4e22f2e, whose `signoff run signoff/lynlock.toml`
 ran the benches `blocks` (`python3 benches/blocks.py`), `loop` (`python3 benches/loop.py`) and `logic`
-(`python3 benches/logic_bench.py`); it ended in SIGNOFF OPEN with 11 of 25 items passed. Schematic figures are
-transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model (`lynlock/model.py`)
-fed by the same run's block benches, and its jitter is an estimate from simulated sensitivities and device noise. Bold
-figures miss their limit.
+(`python3 benches/logic_bench.py`) and ended in SIGNOFF OPEN with 11 of 25 items passed. Schematic figures are
+transistor-level ngspice with estimated wire loads. Model figures are the multirate timestamp model
+(`lynlock/model.py`) fed by the same run's block benches, and its jitter is an estimate. Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
@@ -37,65 +36,42 @@ figures miss their limit.
 | β, least of early and late steps (at least 0.2) | **0.122** | **0.075** | **0.046** | schematic, beta bench, trim chosen as at test |
 | β, greatest of early and late steps (at most 0.5) | **0.530** | 0.449 | 0.469 | schematic, beta bench, trim chosen as at test |
 | fallback bandwidth, least over N, MHz (at least 8) | 14.6 | 10.4 | 16.4 | model |
-| fallback bandwidth, greatest over N, MHz (at most 25) | 16.6 | 14.0 | 20.4 | model |
-| fallback peaking, greatest over N, dB (at most 1.5) | 0.72 | 0.50 | 1.38 | model |
+| fallback bandwidth, greatest over N, MHz (at most 25) | 16.5 | 14.0 | 20.4 | model |
+| fallback peaking, greatest over N, dB (at most 1.5) | 0.72 | 0.49 | 1.38 | model |
 | random jitter with injection, ps rms (at most 3.5) | **13.1** | **20.6** | **25.0** | model, estimate |
 | random jitter in fallback, ps rms (at most 6) | **8.2** | **11.3** | **7.1** | model, estimate |
 | cold-start lock, worst N, µs (at most 4) | 2.98 | 3.75 | 1.95 | logic in Icarus around the model |
-| loop locks: ten-cycle transistor runs and ngspice settling runs | 1 | **0** | **0** | schematic, loop bench; settling runs made in CI at tt alone (see below) |
+| loop locks: ten-cycle transistor runs and ngspice settling runs | 1 | **0** | **0** | schematic, loop bench; settling runs made in CI at tt alone |
 | power with injection, mW (at most 10, tt) | 0.66 | 0.41 | 1.09 | schematic, loop bench, N = 18 |
 | model against transistors, injection step, % (at most 20) | **48.3** | **21.0** | **26.5** | model and schematic, loop bench |
-| model against transistors, fallback step, % (at most 20) | 11.4 | 4.4 | 15.2 | model and schematic, loop bench |
+| model against transistors, fallback step, % (at most 20) | 11.4 | 4.5 | 15.2 | model and schematic, loop bench |
 | figure of merit with injection, dB (stretch, at most -222, tt) | **-221.8** | | | model jitter estimate at N = 18 and loop-run power |
-| reference spur, dBc (at most -30) | none | none | none | no run rests at an edge of the window |
+| reference spur at the window's slow edge, dBc (at most -30) | **-29.0** | **-25.2** | -41.1 | schematic, loop bench's spur run, N = 18 |
 | logic bench failures, reset unknowns (at most 0) | **11** of 116, 0 | | | cocotb and Icarus, no corner |
 
-The loop follows the specification's two-run rule, because the whole loop on transistors costs about 8 ms a Newton
-iteration. Ten reference cycles on transistors, started in lock, show the right count and a correction of the right
-sign after a late and an early phase step with injection and a late step in fallback (doc/loop_bench.md). The
-settling runs are ngspice with a phase-domain ring and divider fitted to the loop bench's own model inputs and every
-other block on transistors (`benches/loop_settle.py`, doc/notes/settle.md). Both kinds of run carry the whole logic
-in d_cosim: after its reset it takes the run's band, divide, trim and dead zone through its registers and then the
-control word of a warm entry, and the mode starts on the next reference edge, which releases the divider. Two
-injection runs start outside the detector's window on each side and two fallback runs an eighth of a period off.
-Each must read outside at its first cycle, fall below a quarter of its start and stay inside for 32 cycles, and the
-logic must read lock at its first judgement, 67 periods after the first comparison. The same runs with the injection
-or the pump disabled fail both (`tests/cases/settle`, `tests/test_loop_settle.py`). At tt all four passed in this
-run, with lock cycles 3, 5, 5 and 6 and the logic's lock at every first judgement, so `locked` is 1. A settling run
-costs about 140 thousand Newton iterations, so CI makes them at tt alone, and at ss_hot and ff_cold `locked` stays 0
-(`settle-corners` in `signoff/pending`); `make settle CORNER=C` makes them by hand on the corner files. The ten-cycle
-runs end before the logic's first judgement and print how far short they stop. Their count and sign checks pass at
-tt and ss_hot, and at ff_cold the injection run fails its early step, where the early side of the pull is weak.
+The figures below show the causes of the open rows, from the same run (design review, findings 29 to 33).
 
-The band search presets vctrl to the window's centre, 0.2287, 0.2299 and 0.2311 V at tt, ss_hot and ff_cold, so the
-bracket of counts keeps the band whose needed vctrl lies nearest the centre, which is the rule of the model, the
-channel figures, the noise bench and the loop's presets. The logic bench prints both bands for every N at every
-corner, and in this run they agree everywhere (3, 3, 2, 2, 2 at tt, 1, 1, 0, 0, 0 at ss_hot and 7, 7, 7, 7, 6 at
-ff_cold). The presets put each channel on N·f_ref in the ring-and-pump deck, read after the ring's bias lines have
-settled from their start state, and the ring in each run's own deck then starts within 201 ppm of N·f_ref (-93 to
-+201 ppm over the corners). The model's band row of each run is put through that deck's frequency, and the model
-starts at the run's own vctrl. In this run it follows the transistors' fallback step within 11.4, 4.4 and 15.2% at
-tt, ss_hot and ff_cold and their late injection step within 10.4, 9.8 and 5.6%, while the early injection step
-misses at every corner (48.3, 21.0 and 26.5%): at tt and ff_cold the transistors' integral path stepped the fine
-code once before it and the model's did not. The figure of merit takes the ring noise of the N = 18 channel whose
-power it uses.
+| figure | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| spur run: correction a cycle at rest, ps (rest, slow edge, ps late of the null) | 7.94 (16.4, 18.2) | 12.19 (27.3, 33.8) | 2.05 (4.9, 6.3) | loop bench, `spur_*` |
+| bias lines at vctrl, 1 MHz, noisiest channel, nV/√Hz (plan's budget) | 23.3 (8.4) | 34.2 (6.3) | 20.2 (8.7) | noise bench |
+| shares of that noise: vbp, vbn, their correlation, % | 24, 33, 43 | 25, 31, 44 | 15, 43, 41 | noise bench |
+| largest device at vctrl, nV/√Hz (flicker, white) | nmnrt 13.0 (7.9, 10.4) | nmnrt 18.7 (9.7, 15.9) | nmnrt 10.2 (7.0, 7.5) | noise bench, replica tail |
+| ring's relative gain Kvco/f at the window centre, least to greatest band, 1/V | 5.81 to 6.35 | 4.95 to 5.34 | 5.96 to 6.73 | ring bench |
+| band span over the vctrl window, least to greatest band, % | 60.6 to 67.5 | 49.4 to 54.1 | 62.3 to 72.5 | ring bench |
+| pull at an 8th of a period from the null, odd and even parts, ps | -5.44, -6.18 | -3.58, -6.97 | -3.34, -3.42 | beta bench, N = 18, negative advances the ring |
+| hold range of the injection alone, fast and slow side, % | 0.052, 0.148 | 0.040, 0.124 | 0.034, 0.117 | beta bench |
 
-The lock detector judges runs of 64 decisions: lock needs 16 inside, early and late within 24 of each other and 63 to
-65 feedback edges, because at the specification's 6 ps in fallback only 60 to 80% of the decisions fall inside the
-PFD's own window. After the divider leaves reset the first run starts when the count shows the divider's first edge.
-The logic bench's plant carries the ring's noise, seeded, at the model's estimate and at the specification's limits.
-At the limits every cold start locks within 4 µs and injection holds 1000 cycles at every corner and N but ff_cold
-N = 14, and a slip is flagged within 72 cycles. At the estimate injection loses lock at tt N = 16 to 18 and every N
-at ff_cold, which the quiet ring must cure (doc/notes/logic.md).
-
-Rows not yet met or not yet built are listed, with their reasons and best figures, in `signoff/pending`. The jitter
-estimate misses in both modes at every corner, because of the noise of the ring's bias lines (vbp and vbn from the
-replica bias), which the ring gain of 18 to 35 GHz/V turns into most of the ring's phase noise (doc/notes/noise.md).
-The early side of the injection is weak (β_early 0.05 to 0.12, hold range one to two fine steps), which sets β_low,
-the missing spur figure and the ff_cold loop. The CI run took 4.47 million ngspice Newton iterations, within the
-budget of 4.5 million, and 160.7 CPU minutes for the benches (blocks 6.6 to 11.2 a run, loop 47.7, 19.2 and 36.3 at
-tt, ss_hot and ff_cold, logic 1.7), 25 minutes of wall time on 8 cores. The budget is a count because CPU minutes
-move twofold between hosts for the same work.
+The loop follows the specification's two-run rule: ten reference cycles of the whole loop on transistors show the
+count and the sign of the correction after phase steps, and the ngspice settling runs, with a phase-domain ring and
+divider and every other block on transistors, show lock with the whole logic in d_cosim and fail with the injection
+or the pump disabled (doc/loop_bench.md, doc/notes/settle.md). They cost about 140 thousand Newton iterations each,
+so CI makes them at tt alone. The spur run rests at the slow edge of the detector's window, where the pull is
+steepest, and meets -30 dBc only at ff_cold. The jitter rows miss because the replica bias sets the ring's noise, and
+the white part alone is over every budget at vctrl, so the repair is transconductance, not gate area. The early side
+of the pull is cancelled by an even part that advances the ring on both sides, which sets β_low. Rows not met or not
+built are listed with their reasons in `signoff/pending`. The run took 4.46 million ngspice Newton iterations against
+the budget of 4.5 million, and 191.5 CPU minutes, which move twofold between hosts for the same count.
 
 ## Set-up and use
 

@@ -108,34 +108,35 @@ condition. At tt the spur run runs beside the settling runs. While designing, `p
 --spur-only` makes the injection channel's presets, its ten-cycle run, its model inputs without the noise run, and the
 spur run.
 
-Each column is the whole bench by hand (`python3 benches/loop.py --corner C`). At ss_hot and ff_cold the spur run of
-`--spur-only`, repeated on the same presets and inputs after the placement was mended, gave the same figures. Phases
-are in ring phase from the null, positive late.
+Each column is the loop bench in the fresh-clone `.ci/run` of 4e22f2e, with the PFD bench's 10 ps plan (doc/notes/pfd.md).
+Phases are in ring phase from the null, positive late. The window's marker slope, δ and t_off of the by-hand runs
+before that plan are in doc/notes/pulser.md.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| band, fine code | 2, 75 | 0, 73 | 6, 70 | |
-| steps slow of the on-frequency code | 10.06 | 8.45 | 5.23 | |
-| marker slope, δ, t_off | 0.482, 11.9, 7.3 | 0.525, 14.8, 19.0 | 0.650, 6.5, 0.6 | , ps, ps |
-| slow edge (`spur_slow_edge_ps`) | 19.2 | 33.7 | 7.0 | ps |
-| rest planned, measured | 19.1, 17.9 | 30.7, 27.3 | 6.3, 5.3 | ps |
-| correction a cycle planned, measured (spread) | 8.55, 8.70 (0.03) | 11.8, 12.19 (0.38) | 2.30, 2.52 (0.14) | ps |
-| phase motion over the span, bound | 0.14, 3.40 | 1.61, 5.59 | 0.21, 1.76 | ps |
+| band, fine code | 2, 74 | 0, 73 | 6, 69 | |
+| steps slow of the on-frequency code | 9.06 | 8.45 | 4.23 | |
+| slow edge (`spur_slow_edge_ps`) | 18.2 | 33.8 | 6.3 | ps |
+| rest planned, measured | 17.2, 16.4 | 30.7, 27.3 | 5.1, 4.9 | ps |
+| correction a cycle planned, measured (spread) | 7.70, 7.94 (0.04) | 11.81, 12.19 (0.38) | 1.86, 2.05 (0.29) | ps |
+| phase motion over the span, bound | 0.17, 3.40 | 1.61, 5.59 | 0.38, 1.76 | ps |
 | detector early, late over the span | 0, 0 | 0, 0 | 0, 0 | |
-| `spur_predicted_dbc` | -28.1 | -25.2 | -38.9 | dBc |
-| `spur_dbc` | -28.2 | -25.2 | -39.2 | dBc |
-| spur run, Newton iterations | 50.5k | 46.2k | 98.6k | |
+| `spur_predicted_dbc` | -28.9 | -25.2 | -40.7 | dBc |
+| `spur_dbc` | -29.0 | -25.2 | -41.1 | dBc |
+| spur run, Newton iterations | 50.9k | 46.2k | 96.9k | |
 
 The spur meets the specification's -30 dBc at ff_cold only (loop notes, "The spur misses -30 dBc at tt and ss_hot").
 The design review's estimates (finding 29, -26, -24 and about -45 dBc) took the beta bench's case with the least
-marker slope, 0.31 at tt, so its windows were wider. The predicted spur agrees with `spur_dbc` within 0.3 dB. The runs
-rest 1.3, 6.4 and 1.7 ps early of the slow edge, because the loop deck pulls harder than the beta case's curve, which
-at ss_hot has no pulse between 14.8 and 36.4 ps of the null. At ss_hot and ff_cold that gap exceeds one fine step's
-pull, so their spur lies below the edge's own. A run one step slower was not made.
+marker slope, 0.31 at tt, so its windows were wider. The predicted spur agrees with `spur_dbc` within 0.5 dB. The runs
+rest 1.8, 6.5 and 1.4 ps early of the slow edge, because the loop deck pulls harder than the beta case's curve, which
+at ss_hot has no pulse between 14.8 and 36.4 ps of the null. At ss_hot that gap exceeds one fine step's pull, so its
+spur lies below the edge's own. A run one step slower was not made. With the PFD's 3 ps plan, whose δ was 0.5 ps wider
+at tt and ff_cold, the same runs by hand gave -28.2, -25.2 and -39.2 dBc.
 
 The spur run is a whole-loop deck of about 50 ns, of which the writes and entry take 29 ns. The two ss_hot ten-cycle
-runs now share one trial, which saves 22.3k, so the spur run adds 50.5k Newton iterations at tt, 23.9k at ss_hot and
-98.6k at ff_cold, 173k in all, which takes the 4.47 million of the CI run of 45cb3e5 above CI's budget of 4.5 million.
+runs share one trial, which saves 22.3k Newton iterations. In the CI run of 4e22f2e the whole CI took 4.46 million
+Newton iterations, within the budget of 4.5 million, because the pump and PFD benches and the settling runs' stops
+were cut by about 0.19 million at the same time (doc/notes/pump.md, doc/notes/pfd.md).
 
 ## Figures
 
@@ -173,7 +174,7 @@ runs now share one trial, which saves 22.3k, so the spur run adds 50.5k Newton i
 
 ## Results
 
-Each column is the loop bench of one `.ci/run` on a fresh clone of 45cb3e5 (`signoff run signoff/lynlock.toml`, bench
+Each column is the loop bench of one `.ci/run` on a fresh clone of 4e22f2e (`signoff run signoff/lynlock.toml`, bench
 `loop`). Phase errors are from the run's rest phase.
 
 | figure | tt | ss_hot | ff_cold | unit |
@@ -190,23 +191,22 @@ Each column is the loop bench of one `.ci/run` on a fresh clone of 45cb3e5 (`sig
 | settling runs, lock cycles (injection late, early, fallback late, early) | 3, 5, 5, 6 | | | |
 | settling runs, the logic's lock at its first judgement | 1, 1, 1, 1 | | | |
 | settling runs on the model (`model_settle_locked`, no row) | 1 | 1 | 1 | |
-| step_error_injection_pct, step_error_fallback_pct | 48.3, 11.4 | 21.0, 4.4 | 26.5, 15.2 | % |
+| step_error_injection_pct, step_error_fallback_pct | 48.3, 11.4 | 21.0, 4.5 | 26.5, 15.2 | % |
 | `locked` | 1 | 0 | 0 | |
 
 At ff_cold the injection run fails its sign check at the early step, where the early side of the pull is weak (β_early
-0.046, loop notes, "The ff_cold injection run fails its early step after the probe repair"). The whole bench by hand
-with the spur run gave the same step errors at every corner, and at tt the same ten-cycle and settling figures.
+0.046, loop notes, "The ff_cold injection run fails its early step after the probe repair"). The CI run of 45cb3e5,
+before the spur run, gave the same figures but 4.4% on the ss_hot fallback step.
 
 ## Cost
 
-| corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) | with the spur run (by hand): all, whole-loop decks |
-|---|---|---|---|---|---|
-| tt | 1023k | 168k | 47.7 | 23.8 | 1073k, 218k |
-| ss_hot | 371k | 157k | 19.2 | 15.6 | 395k, 181k |
-| ff_cold | 617k | 296k | 36.3 | 24.9 | 715k, 395k |
+| corner | Newton iterations, all | whole-loop decks | CPU (min) | wall (min) |
+|---|---|---|---|---|
+| tt | 1052k | 219k | 57.2 | 29.7 |
+| ss_hot | 372k | 181k | 25.3 | 22.0 |
+| ff_cold | 694k | 393k | 49.4 | 36.3 |
 
-The first four columns are the CI run of the results table, with the other benches sharing the eight cores, and the
-last the whole bench by hand of the spur table. At ff_cold the ff settings double the cost of every whole-loop deck.
+These are the CI run of the results table, with the other benches sharing the eight cores. At ff_cold the ff settings double the cost of every whole-loop deck.
 The model inputs take about 110k Newton iterations a corner, the basin pulses 12k to 15k more, and at tt the noise run
 for `fom_db` about 30k more. An iteration costs 1 to 9 ms of CPU by the deck's size (the whole loop about 8 ms).
 

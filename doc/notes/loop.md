@@ -18,12 +18,11 @@ probe after the bias lines settle.
 | `locked` | 1 | 0 | 0 | |
 | `power_mw` (injection, held cycles) | 0.660 | 0.413 | 1.087 | mW |
 | `step_error_injection_pct` | 48.3 | 21.0 | 26.5 | % |
-| `step_error_fallback_pct` | 11.4 | 4.4 | 15.2 | % |
-| `spur_dbc` (spur run, by hand) | -28.2 | -25.2 | -39.2 | dBc |
+| `step_error_fallback_pct` | 11.4 | 4.5 | 15.2 | % |
+| `spur_dbc` (spur run at the slow edge) | -29.0 | -25.2 | -41.1 | dBc |
 
-Every row but the spur is the loop bench of `.ci/run` on a fresh clone of 45cb3e5 (`signoff run signoff/lynlock.toml`,
-bench `loop`), which makes the ngspice settling runs at tt alone. The spur row is the whole bench by hand (`python3
-benches/loop.py --corner C`).
+Every row is the loop bench of `.ci/run` on a fresh clone of 4e22f2e (`signoff run signoff/lynlock.toml`, bench
+`loop`), which makes the ngspice settling runs at tt alone.
 
 ## Design failures
 
@@ -157,8 +156,8 @@ trial's clock is taken up to its entry and carried on at its last period, and th
 by the phase wanted less that run's first comparison (`python3 benches/loop.py --corner C --spur-only`).
 
 ### The spur misses -30 dBc at tt and ss_hot
-Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies 19.2 ps (tt) and 33.7 ps
-(ss_hot) late of the null, where the pull removes 8.7 and 12.2 ps a cycle, so the spur reads -28.2 and -25.2 dBc
-(doc/loop_bench.md, "Spur run"). A channel at the high end of the vctrl window (marker slope 0.31) would be worse and
+Cause: the detector's window in ring phase (design review finding 29). Its slow edge lies 18.2 ps (tt) and 33.8 ps
+(ss_hot) late of the null, where the pull removes 7.9 and 12.2 ps a cycle, so the spur reads -29.0 and -25.2 dBc
+(doc/loop_bench.md, "Spur run", CI run of 4e22f2e). A channel at the high end of the vctrl window (marker slope 0.31) would be worse and
 is not run. Fix: none in the bench. The window is to be set from the spur, a half-width of about 7 ps of ring phase
 and a t_off of 3 ps or less (finding 29).
